@@ -1,0 +1,50 @@
+CONFIG := signoff/liemdll.toml
+CORNER ?= tt
+PYTHON ?= python3
+RTL := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all test build rtl unit signoff pending loop tuning prescaler divider mismatch behavioural plots clean
+
+all: build
+
+# build from source
+build: rtl
+
+rtl: build/rtl/liemdll_ctrl.vvp
+
+build/rtl/liemdll_ctrl.vvp: $(RTL)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module liemdll_ctrl $(RTL)
+	iverilog -g2012 -o $@ -s liemdll_ctrl $(RTL)
+
+# unit tests of measurements and logic
+unit: build
+	$(PYTHON) -m pytest -q tests
+
+# the main job: closed loop on transistors at one corner
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+tuning prescaler divider mismatch:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+behavioural:
+	$(PYTHON) -m benches.loop_behavioural
+
+plots:
+	$(PYTHON) -m benches.plot_tuning
+	$(PYTHON) -m benches.plot_loop
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build
