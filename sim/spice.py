@@ -1,0 +1,141 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+# ngspice can abort a transient and still exit 0, so the log is read too
+FATAL_PATTERNS = [
+    r"simulation\(s\) aborted",
+    r"timestep too small",
+    r"^\s*error",
+    r"could not find",
+    r"unknown subckt",
+    r"unable to find definition",
+    r"no such vector",
+    r"fatal",
+    r"cannot open",
+    r"unable to open input file",
+    r"syntax error",
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+    workdir: Path
+    params: dict = field(default_factory=dict)
+
+
+def corner_from_environment():
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR")
+               if not os.environ.get(k)]
+    if missing:
+        raise SimulationError("not started by signoff: missing " + ", ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing input file {path}")
+    params = {}
+    for key in ("RES_FACTOR", "CAP_FACTOR", "WIRE_CAP"):
+        value = os.environ.get("SIGNOFF_" + key)
+        if value is None:
+            raise SimulationError("missing SIGNOFF_" + key)
+        params[key.lower()] = float(value)
+    return Corner(
+        name=os.environ.get("SIGNOFF_CORNER", "tt"),
+        header=header,
+        netlist=netlist,
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        workdir=Path(os.environ["SIGNOFF_DIR"]),
+        params=params,
+    )
+
+
+def circuit(name):
+    path = ROOT / "circuits" / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"missing circuit {path}")
+    return path
+
+
+def write_spiceinit(folder):
+    if not OSDI.is_file():
+        raise SimulationError(f"missing device model {OSDI}")
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ngbehavior=hsa\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        f"osdi {OSDI}\n")
+
+
+def run(deck, name, folder, timeout=3600):
+    """Run one ngspice deck in batch mode and return the log text."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from error
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log_path}")
+    for pattern in FATAL_PATTERNS:
+        hit = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
+        if hit:
+            line = log[log.rfind("\n", 0, hit.start()) + 1: log.find("\n", hit.end())]
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log
+
+
+def measures(log, names):
+    """Values of .meas results printed in a log; a missing or failed one raises."""
+    values = {}
+    for name in names:
+        hit = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+        if not hit:
+            raise SimulationError(f"measure {name} was not printed")
+        values[name] = float(hit.group(1))
+    return values
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"garbled waveform file {path}")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def header_lines(corner):
+    return f".include {corner.header}\n.include {corner.netlist}\n"
