@@ -1,0 +1,222 @@
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from sim import measure, ring, spice
+
+BANDS = range(8)
+# just inside 3.0 and 5.0 GHz, so that an interpolation error still leaves the points in the range
+INSIDE_TARGETS = (3.1e9, 4.0e9, 4.9e9)
+DRIFT_TARGETS = (3.1e9, 4.9e9)
+# the DAC current is BASE_UNITS + code units
+BASE_UNITS = 100
+DRIFT_STEP = 20.0
+DUTY_RANGE = (3.0e9, 5.0e9)
+FIRST_GUESS = {0: 4.5e9, 1: 4.0e9}
+# lower bound of the rise from code 0 to code 127, so that a run is not longer than it need be
+TOP_SPEED_UP = 1.15
+
+# the mux check runs near 5 GHz with ref_g toggling at the reference rate and sel low
+REFERENCE_PERIOD = 4e-9
+REFERENCE_EDGE = 20e-12
+REFERENCE_SETTLE = 300e-12
+MUX_STEP = 1e-12
+MUX_REFERENCE_CYCLES = 1.5
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def overlap_pct(ranges):
+    """Least overlap of adjacent bands as a percentage of the wider of the two band spans.
+
+    ranges[k] is (lowest, highest) frequency of band k, band 0 the fastest. The overlap of bands k and k+1
+    is the highest frequency of band k+1 less the lowest of band k, negative for a gap."""
+    if len(ranges) < 2:
+        raise ValueError("need at least two bands")
+    least = None
+    for (low_fast, high_fast), (low_slow, high_slow) in zip(ranges[:-1], ranges[1:]):
+        if high_fast <= low_fast or high_slow <= low_slow:
+            raise ValueError("a band has no span")
+        span = max(high_fast - low_fast, high_slow - low_slow)
+        share = 100.0 * (high_slow - low_fast) / span
+        least = share if least is None else min(least, share)
+    return least
+
+
+def local_step(codes, frequencies, code):
+    """Frequency change for one code at code, from a parabola through three (code, frequency) points."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size != 3 or frequencies.size != 3 or len(set(codes)) != 3:
+        raise ValueError("need three distinct codes")
+    slope = np.polyval(np.polyder(np.polyfit(codes, frequencies, 2)), code)
+    if slope <= 0:
+        raise ValueError("frequency does not rise with code")
+    return float(slope)
+
+
+def drift_codes(reference, moved, step):
+    """Frequency moved by a temperature step, in DAC codes."""
+    if step <= 0:
+        raise ValueError("DAC step must be positive")
+    return abs(moved - reference) / step
+
+
+def period_shift(rises, reference_times, reference_levels, settle):
+    """Mean ring period with the reference high less the mean with it low.
+
+    rises are rising crossings of the ring; a period counts only when it lies whole inside one reference level,
+    at least settle after the last reference edge."""
+    rises = np.asarray(rises, dtype=float)
+    reference_times = np.asarray(reference_times, dtype=float)
+    reference_levels = np.asarray(reference_levels, dtype=float)
+    middle = 0.5 * (reference_levels.max() + reference_levels.min())
+    if reference_levels.max() - reference_levels.min() < 0.1:
+        raise measure.MeasurementError("reference pin never toggles")
+    edges = np.sort(np.concatenate([
+        measure.crossings(reference_times, reference_levels, middle, "rise"),
+        measure.crossings(reference_times, reference_levels, middle, "fall")]))
+    periods = {True: [], False: []}
+    for start, stop in zip(rises[:-1], rises[1:]):
+        before = edges[edges <= start]
+        if before.size == 0 or start - before[-1] < settle or np.any((edges > start) & (edges < stop)):
+            continue
+        high = np.interp(0.5 * (start + stop), reference_times, reference_levels) > middle
+        periods[high].append(stop - start)
+    if len(periods[True]) < 3 or len(periods[False]) < 3:
+        raise measure.MeasurementError("too few whole periods at one reference level")
+    return float(np.mean(periods[True]) - np.mean(periods[False]))
+
+
+def run_point(corner, band, code, guess, temperature=None):
+    try:
+        return ring.free_running(corner, band, code, temperature=temperature, guess=guess)
+    except measure.MeasurementError:
+        # a guess above the true frequency leaves too few cycles; rerun at the rate the short run showed
+        name = f"ring_b{band}_c{code}" + ("" if temperature is None else f"_t{temperature:g}")
+        waves = spice.read_wrdata(corner.workdir / name / "ring.txt")
+        rises = measure.crossings(waves["time"], waves["v(n2)"], corner.vdd / 2, "rise")
+        seen = (rises.size - 1) / (rises[-1] - rises[0]) if rises.size >= 3 else guess / 2
+        return ring.free_running(corner, band, code, temperature=temperature, guess=0.9 * min(seen, guess))
+
+
+def inside_point(ranges, target):
+    """Band and code expected to run at target: the band that holds it nearest its middle, and the code from
+    a frequency that follows a power of the DAC current, the power fitted to the band ends."""
+    holding = [band for band, (low, high) in enumerate(ranges) if low <= target <= high]
+    if not holding:
+        raise ValueError(f"no band reaches {target / 1e9:g} GHz")
+    band = min(holding, key=lambda band: abs(np.log(target / np.sqrt(ranges[band][0] * ranges[band][1]))))
+    low, high = ranges[band]
+    power = np.log(high / low) / np.log((BASE_UNITS + 127) / BASE_UNITS)
+    code = int(round(BASE_UNITS * ((target / low) ** (1 / power) - 1)))
+    return band, min(max(code, 1), 126)
+
+
+def slowest_codes(corner, pool):
+    results = {}
+    guesses = dict(FIRST_GUESS)
+
+    def chain(first):
+        for band in range(first, 8, 2):
+            guess = guesses[band] if band in guesses else results[(band - 2, 0)]["frequency"] / 1.6
+            results[(band, 0)] = run_point(corner, band, 0, guess)
+            log(f"band {band} code 0: {results[(band, 0)]['frequency'] / 1e9:.3f} GHz")
+
+    list(pool.map(chain, (0, 1)))
+    return results
+
+
+def mux_period_shift(corner, band, code, guess):
+    folder = corner.workdir / f"mux_b{band}_c{code}"
+    stop = REFERENCE_PERIOD * MUX_REFERENCE_CYCLES
+    deck = ring.deck(corner, band, code, stop=stop, step=MUX_STEP, reference=(REFERENCE_PERIOD, REFERENCE_EDGE))
+    spice.run(deck, "ring", folder)
+    waves = spice.read_wrdata(folder / "ring.txt")
+    rises = measure.crossings(waves["time"], waves["v(n2)"], corner.vdd / 2, "rise")
+    rises = rises[rises > ring.SETTLE_CYCLES / guess]
+    return period_shift(rises, waves["time"], waves["v(ref_g)"], REFERENCE_SETTLE)
+
+
+def main():
+    corner = spice.corner_from_environment()
+    with ThreadPoolExecutor(2) as pool:
+        results = slowest_codes(corner, pool)
+        jobs = {(band, 127): pool.submit(run_point, corner, band, 127, results[(band, 0)]["frequency"] * TOP_SPEED_UP)
+                for band in BANDS}
+        for key, job in jobs.items():
+            results[key] = job.result()
+            log(f"band {key[0]} code 127: {results[key]['frequency'] / 1e9:.3f} GHz")
+        ranges = [(results[(band, 0)]["frequency"], results[(band, 127)]["frequency"]) for band in BANDS]
+        for band, (low, high) in enumerate(ranges):
+            if not low < high:
+                raise measure.MeasurementError(f"band {band} does not rise with code")
+
+        # points inside bands near 3, 4 and 5 GHz, for the duty and as drift and mux operating points
+        inside = {target: inside_point(ranges, target) for target in INSIDE_TARGETS}
+        jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0]) for point in set(inside.values())}
+        for key, job in jobs.items():
+            results[key] = job.result()
+            log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
+        frequency = {key: value["frequency"] for key, value in results.items()}
+
+        in_range = [value for value in results.values() if DUTY_RANGE[0] <= value["frequency"] <= DUTY_RANGE[1]]
+        if not in_range:
+            raise measure.MeasurementError("no point lies between 3.0 and 5.0 GHz")
+        covered = sorted(value["frequency"] for value in in_range)
+        log(f"duty points from {covered[0] / 1e9:.2f} to {covered[-1] / 1e9:.2f} GHz")
+
+        # drift at the points near 3 and 5 GHz, 20 C inward at ss and ff and both ways at tt
+        if corner.name == "tt":
+            temperatures = (corner.temp - DRIFT_STEP, corner.temp + DRIFT_STEP)
+        elif corner.temp > 25:
+            temperatures = (corner.temp - DRIFT_STEP,)
+        else:
+            temperatures = (corner.temp + DRIFT_STEP,)
+        drift_jobs = {(inside[target], temperature): pool.submit(run_point, corner, *inside[target],
+                                                                 ranges[inside[target][0]][0], temperature)
+                      for target in DRIFT_TARGETS for temperature in temperatures}
+        drifts = []
+        for ((band, code), temperature), job in drift_jobs.items():
+            moved = job.result()
+            results[(band, code, temperature)] = moved
+            codes = (0, code, 127)
+            step = local_step(codes, [frequency[(band, point)] for point in codes], code)
+            drifts.append(drift_codes(frequency[(band, code)], moved["frequency"], step))
+            log(f"band {band} code {code} at {temperature:g} C: {moved['frequency'] / 1e9:.4f} GHz, "
+                f"step {step / 1e6:.2f} MHz, {drifts[-1]:.2f} codes")
+
+    mux_band, mux_code = inside[DRIFT_TARGETS[-1]]
+    shift = mux_period_shift(corner, mux_band, mux_code, frequency[(mux_band, 0)])
+
+    with open(corner.workdir / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "band", "code", "temperature_c", "frequency_ghz", "duty_pct",
+                         "duty_min_pct", "duty_max_pct", "vn_v", "vp_v", "core_current_ua", "outbuf_current_ua"])
+        for key in sorted(results, key=lambda key: (key[0], key[1], key[2] if len(key) > 2 else corner.temp)):
+            value = results[key]
+            temperature = key[2] if len(key) > 2 else corner.temp
+            writer.writerow([corner.name, key[0], key[1], f"{temperature:g}", f"{value['frequency'] / 1e9:.5f}",
+                             f"{100 * value['duty']:.2f}", f"{100 * value['duty_min']:.2f}",
+                             f"{100 * value['duty_max']:.2f}", f"{value['vn']:.4f}", f"{value['vp']:.4f}",
+                             f"{value['core_current'] * 1e6:.2f}", f"{value['outbuf_current'] * 1e6:.2f}"])
+
+    print(f"fmin_ghz = {min(frequency.values()) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(frequency.values()) / 1e9:.4f}")
+    print(f"overlap_pct = {overlap_pct(ranges):.2f}")
+    print(f"duty_min_pct = {100 * min(value['duty_min'] for value in in_range):.2f}")
+    print(f"duty_max_pct = {100 * max(value['duty_max'] for value in in_range):.2f}")
+    print(f"drift_codes = {max(drifts):.2f}")
+    print(f"mux_period_shift_ps = {abs(shift) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        log(f"tuning failed: {error}")
+        sys.exit(1)
