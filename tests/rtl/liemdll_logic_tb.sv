@@ -1,0 +1,303 @@
+`timescale 1ps / 1ps
+
+module liemdll_logic_tb;
+
+  localparam int Period = 4000;
+  localparam int Tracking = 9;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  int   failures = 0;
+  int   checks = 0;
+
+  always #(Period / 2) clk = !clk;
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %0t ps: %s", $time, what);
+    end
+  endtask
+
+  // integrator
+  logic        load = 1'b0;
+  logic [14:0] preset_code = '0;
+  logic [3:0]  preset_gain = '0;
+  logic        enable = 1'b0;
+  logic        early = 1'b0;
+  logic        miss = 1'b0;
+  logic [14:0] code;
+  logic [3:0]  gain;
+
+  liemdll_integrator integrator (
+    .clk, .rst_n, .load, .preset_code, .preset_gain, .enable, .early, .miss, .code, .next_code(),
+    .gain
+  );
+
+  // inputs change away from the rising edge, as the detector's do
+  task automatic preset(input int value, input int index);
+    @(negedge clk);
+    load = 1'b1;
+    enable = 1'b0;
+    preset_code = 15'(value);
+    preset_gain = 4'(index);
+    @(negedge clk);
+    load = 1'b0;
+    check(code == 15'(value) && gain == 4'(index), $sformatf("preset loads code %0d gain %0d", value, index));
+  endtask
+
+  task automatic decide(input bit is_early, input bit is_miss);
+    @(negedge clk);
+    early = is_early;
+    miss = is_miss;
+    enable = 1'b1;
+    @(negedge clk);
+    enable = 1'b0;
+  endtask
+
+  task automatic expect_step(input bit is_early, input bit is_miss, input int delta, input string what);
+    int previous;
+    previous = code;
+    decide(is_early, is_miss);
+    check(int'(code) - previous == delta,
+          $sformatf("%s: code moved by %0d, expected %0d", what, int'(code) - previous, delta));
+  endtask
+
+  task automatic test_integrator;
+    int expected_step;
+    bit is_early;
+
+    // direction at the tracking gain of 4 LSB (2^-6 code)
+    preset(60 * 256, Tracking);
+    expect_step(1'b1, 1'b0, -4, "early lowers the code");
+    expect_step(1'b1, 1'b0, -4, "early again lowers the code");
+    expect_step(1'b0, 1'b0, 4, "late raises the code");
+    check(gain == 4'(Tracking), "gain stays at the tracking gain");
+
+    // a miss forces late whatever the detector says
+    preset(60 * 256, Tracking);
+    expect_step(1'b1, 1'b1, 4, "a miss with early raises the code");
+    expect_step(1'b0, 1'b1, 4, "a miss with late raises the code");
+
+    // schedule: 8 codes, then half at every reversal down to 2^-6 code
+    preset(64 * 256, 0);
+    expect_step(1'b0, 1'b0, 2048, "first decision after a preset uses 8 codes");
+    expect_step(1'b0, 1'b0, 2048, "no reversal keeps 8 codes");
+    check(gain == 4'd0, "no reversal keeps gain index 0");
+    is_early = 1'b1;
+    expected_step = 2048;
+    for (int index = 1; index <= Tracking + 3; index++) begin
+      if (index <= Tracking)
+        expected_step = expected_step / 2;
+      expect_step(is_early, 1'b0, is_early ? -expected_step : expected_step,
+                  $sformatf("reversal %0d", index));
+      check(int'(gain) == (index < Tracking ? index : Tracking),
+            $sformatf("gain index %0d after reversal %0d", gain, index));
+      is_early = !is_early;
+    end
+    check(gain == 4'(Tracking), "gain stops at 2^-6 code");
+
+    // a preset restarts the schedule with no reversal remembered
+    preset(64 * 256, 2);
+    expect_step(1'b0, 1'b0, 512, "first decision after a preset at index 2");
+    preset(64 * 256, 2);
+    expect_step(1'b1, 1'b0, -512, "first decision after a preset is never a reversal");
+
+    // a preset beyond the tracking gain is held at it
+    preset(64 * 256, Tracking);
+    @(negedge clk);
+    load = 1'b1;
+    preset_gain = 4'd15;
+    @(negedge clk);
+    load = 1'b0;
+    check(gain == 4'(Tracking), "preset gain index 15 is held at the tracking index");
+
+    // saturation at both ends
+    preset(3 * 256, 0);
+    expect_step(1'b1, 1'b0, -3 * 256, "early near zero stops at zero");
+    decide(1'b1, 1'b0);
+    check(code == 15'd0, "code saturates at 0");
+    preset(125 * 256, 0);
+    decide(1'b0, 1'b0);
+    check(code == 15'h7fff, "code saturates at 127 and all fraction bits");
+    decide(1'b0, 1'b0);
+    check(code == 15'h7fff, "code stays at the top");
+
+    // disabled, the integrator holds
+    preset(50 * 256, 0);
+    @(negedge clk);
+    early = 1'b1;
+    repeat (3) @(negedge clk);
+    check(code == 15'(50 * 256), "enable low holds the code");
+  endtask
+
+  // modulator
+  logic [14:0] modulator_input = '0;
+  logic [6:0]  modulator_output;
+
+  liemdll_dsm modulator (.clk, .rst_n, .code(modulator_input), .dac_code(modulator_output));
+
+  task automatic test_modulator(input int value);
+    int sum;
+    int lowest;
+    int highest;
+    real mean;
+    real expected;
+
+    @(negedge clk);
+    modulator_input = 15'(value);
+    repeat (4) @(negedge clk);
+    sum = 0;
+    lowest = 127;
+    highest = 0;
+    for (int cycle = 0; cycle < 256; cycle++) begin
+      @(negedge clk);
+      sum += modulator_output;
+      if (modulator_output < lowest) lowest = modulator_output;
+      if (modulator_output > highest) highest = modulator_output;
+    end
+    mean = sum / 256.0;
+    expected = value / 256.0;
+    check(mean - expected <= 1.0 / 64 && expected - mean <= 1.0 / 64,
+          $sformatf("modulator mean %f for input %f", mean, expected));
+    check(real'(lowest) > expected - 2.0 && real'(highest) < expected + 2.0,
+          $sformatf("modulator output %0d to %0d for input %f", lowest, highest, expected));
+  endtask
+
+  task automatic test_modulator_clipping;
+    @(negedge clk);
+    modulator_input = 15'h7fff;
+    repeat (8) begin
+      @(negedge clk);
+      check(modulator_output == 7'd127 || modulator_output == 7'd126,
+            $sformatf("modulator at full scale gives %0d", modulator_output));
+    end
+    modulator_input = 15'd0;
+    repeat (4) @(negedge clk);
+    repeat (8) begin
+      @(negedge clk);
+      check(modulator_output <= 7'd1, $sformatf("modulator at zero gives %0d", modulator_output));
+    end
+  endtask
+
+  // control top
+  logic        ctrl_early = 1'b0;
+  logic        ctrl_miss = 1'b0;
+  logic [6:0]  ctrl_code;
+  logic [2:0]  band;
+  logic [2:0]  p;
+  logic [1:0]  s;
+  logic        relock;
+  logic        run;
+  bit          watch_outputs = 1'b0;
+  logic        ctrl_freeze = 1'b0;
+  int          unknown_outputs = 0;
+
+  liemdll_ctrl #(
+    .PRESET_BAND(3'd5), .PRESET_CODE(15'(70 * 256 + 128)), .PRESET_GAIN(4'd2),
+    .PRESET_P(3'd5), .PRESET_S(2'd1), .HOLD_CYCLES(8'd4)
+  ) ctrl (
+    .clk, .rst_n, .early(ctrl_early), .miss(ctrl_miss), .freeze(ctrl_freeze), .div_out(1'b0),
+    .code(ctrl_code), .band, .p, .s, .relock, .run
+  );
+
+  always @(posedge clk or negedge clk) begin
+    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, code, gain, modulator_output} === 1'bx) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 4)
+        $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b %b", $time,
+                 ctrl_code, band, p, s, relock, run, code, gain, modulator_output);
+    end
+  end
+
+  task automatic test_ctrl;
+    int released;
+
+    // presets from reset on, so the DAC never sees a code the loop did not ask for
+    check(ctrl_code == 7'd70 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run,
+          "outputs take their presets in reset");
+    check(relock, "filter bypassed at 2 codes per decision");
+
+    // hold for four edges, then release run on an edge
+    released = 0;
+    for (int edge_count = 1; edge_count <= 8 && released == 0; edge_count++) begin
+      @(posedge clk);
+      #1;
+      if (run) released = edge_count;
+    end
+    check(released == 5, $sformatf("run released at edge %0d after reset, expected 5", released));
+    check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd2, "integrator holds the preset");
+
+    // the decision seen at the first edge after release is ignored, the next one counts
+    ctrl_early = 1'b1;
+    @(posedge clk);
+    #1;
+    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision of the releasing edge ignored");
+    @(posedge clk);
+    #1;
+    check(ctrl.integrator_code == 15'(68 * 256 + 128), "early lowers the code by 2 codes at index 2");
+    check(ctrl_code >= 7'd67 && ctrl_code <= 7'd70, $sformatf("DAC code %0d follows in the same cycle", ctrl_code));
+    check(relock, "filter still bypassed before a reversal");
+    ctrl_early = 1'b0;
+    @(posedge clk);
+    #1;
+    check(ctrl.gain == 4'd3 && ctrl.integrator_code == 15'(69 * 256 + 128),
+          "reversal halves the gain before stepping");
+    check(!relock, "filter in circuit at 1 code per decision");
+    repeat (4) @(posedge clk);
+    #1;
+    check(ctrl_code >= 7'd68 && ctrl_code <= 7'd74, $sformatf("modulated code %0d near the integrator", ctrl_code));
+
+    // freeze holds the integrator whatever the decisions
+    ctrl_freeze = 1'b1;
+    ctrl_early = 1'b1;
+    @(posedge clk);
+    #1;
+    begin
+      automatic logic [14:0] frozen = ctrl.integrator_code;
+      repeat (6) @(posedge clk);
+      #1;
+      check(ctrl.integrator_code == frozen, "freeze holds the integrator code");
+      ctrl_freeze = 1'b0;
+      @(posedge clk);
+      #1;
+      check(ctrl.integrator_code < frozen, "released from freeze, early lowers the code again");
+    end
+    ctrl_early = 1'b0;
+  endtask
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #1 watch_outputs = 1'b1;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+
+    test_ctrl();
+    test_integrator();
+    test_modulator(60 * 256 + 77);
+    test_modulator(4 * 256);
+    test_modulator(4 * 256 + 1);
+    test_modulator(123 * 256 + 255);
+    test_modulator(15437);
+    test_modulator(90 * 256 + 128);
+    test_modulator_clipping();
+
+    // reset again in the middle of a cycle: outputs must be known throughout
+    #(Period / 4) rst_n = 1'b0;
+    #(Period / 4);
+    check(ctrl_code == 7'd70 && !run && relock && code == 15'd0, "asynchronous reset restores the presets");
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (8) @(posedge clk);
+
+    failures += unknown_outputs;
+    $display("checks = %0d", checks);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("failures = %0d", failures);
+    if (failures != 0)
+      $fatal(1, "logic testbench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,57 @@
+# Control logic and behavioural loop
+
+## Logic
+
+liemdll_ctrl is clocked by the conditioned reference ref_r. It holds the divider and retime in reset for a number of reference cycles, releases them on a reference edge, and then runs the integrator and the modulator. The bang-bang decision for reference edge k settles a few tens of picoseconds after ref_g rises, so it is sampled at edge k+1. The decision sampled at the first edge after the release belongs to the edge that released the ring, which was not a framed injection, and the integrator ignores it.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | ref_r |
+| rst_n | in | asynchronous reset, active low |
+| early | in | detector decision: the ring's own edge came before the reference |
+| miss | in | the reference was already high when the select opened |
+| div_out | in | divider output, not used yet |
+| code[6:0] | out | DAC code from the modulator |
+| band[2:0], p[2:0], s[1:0] | out | band and divider setting |
+| relock | out | filter bypass, asserted while the gain is above 1 code per decision |
+| run | out | divider and retime reset release |
+
+| parameter | meaning |
+|---|---|
+| PRESET_BAND, PRESET_P, PRESET_S | band and divider setting |
+| PRESET_CODE | integrator code in 7.8 fixed point, also the reset value of the modulator's output |
+| PRESET_GAIN | initial gain index |
+| HOLD_CYCLES | reference cycles held before run is asserted |
+
+The integrator (liemdll_integrator) keeps a 15-bit code, 7 integer and 8 fractional bits, and saturates at 0 and at 127 with all fraction bits set. A late decision raises the code and an early one lowers it. A miss counts as late. The step is 2^(3 - g) codes for gain index g, from 8 codes at index 0 to the tracking gain of 2^-6 code at index 9. The index rises by one at every reversal of the decision and stops at 9. The first decision after a preset is never a reversal. A load input sets code and gain index, and the reset values are parameters.
+
+The modulator (liemdll_dsm) is a second-order error-feedback modulator at the reference rate. Its output stays within two codes of its input and is clipped to 0 and 127. It takes the integrator's next code, so the DAC code moves at the same edge that samples the decision.
+
+## Co-simulation
+
+benches/cosim.py holds the set-up that the transistor bench can reuse. `compile_logic(folder, parameters, trace)` compiles the logic with Icarus (`iverilog -g2012 -s liemdll_cosim -Pliemdll_cosim.NAME=VALUE` on the four files in rtl/) and returns the vvp file. `logic_lines(vvp, vdd, nodes)` returns the SPICE lines: the d_cosim model (simulation="ivlng", 10 ps output delay), the instance and its adc_bridge and dac_bridge with 10 ps edges, thresholds at vdd/2. The wrapper liemdll_cosim has one input and one output vector, most significant bit first:
+
+| vector | bits |
+|---|---|
+| input | ref_r rst_n early miss div_out |
+| output | code6 … code0 band2 band1 band0 p2 p1 p0 s1 s0 relock run |
+
+`check_log(log)` must be called on the ngspice log, because ngspice runs on without the logic when vvp fails. With a trace file the wrapper writes one line at every rising edge of ref_r: the inputs as sampled, the integrator code and gain index before the edge updates them, the DAC code, relock and run.
+
+## Behavioural loop
+
+benches/loop_behavioural.py closes the loop at N = 20 from a 250 MHz reference with the real logic in d_cosim. The analog blocks are behavioural subcircuits written by Python functions, whose parameters (the Blocks class) are the ones a fit to block benches would set.
+
+| subcircuit | model |
+|---|---|
+| ring_model | cycle count integrating f = f0 (1 + 0.0017 (code − 60.3)) with f0 = 5.0 GHz. A track and hold restarts the count at each rising edge of ref_g, and the output stalls low a quarter cycle before the Nth edge until the reference replaces it. |
+| dac_model | binary DAC of 4 mV a code into a 15.9 kΩ and 1 pF filter (10 MHz), scaled by res_factor and cap_factor, with a bypass switch driven by relock |
+| refgate_model | ref_g = ref_r AND sel |
+| divider_model | one-hot count of ring edges with a 15 ps delay. sel opens on the falling edge after edge N−1 and closes on the injected edge, and a flop on the rising select reports a miss. |
+| detector_model | flop with a 20 ps delay, clocked by ref_g, that samples whether the ring's free-running Nth edge has passed |
+
+The reference has 10 ps edges through 50 Ω. The logic is held for four cycles and releases the ring on a reference edge, and the reference steps 25 ps late at the fourth cycle after the release. The preset is code 60.5 at gain index 9 with the filter node at the same code, and the run lasts 60 reference cycles. The time step is at most 5 ps, and 0.25 ps within 50 ps of every reference edge, which sets the detector's resolution. Gear integration damps the track and hold nodes.
+
+The error of a cycle is the ring's free-running Nth edge less the reference edge, (N − n)/f, where n is the number of ring cycles counted between two injections. It is negative when the ring's edge came first. The loop counts as locked when, over the last 16 cycles, every error is within 3 ps, both decisions appear with no run longer than 8, and the integer part of the integrator code spans at most 2. settle_cycles is the first cycle after the release from which every error stays within 3 ps. The bench prints locked, final_code, settle_cycles (only if settled) and cpu_seconds, and writes loop_behavioural_cycles.csv (cycle, decision, code, gain index, error in ps) to $SIGNOFF_DIR or build/loop_behavioural/. `--gain` and `--cycles` change the initial gain index and the length of the run.
+
+The default run (behavioural model, logic in d_cosim) prints locked = 1, final_code = 60.3125, settle_cycles = 5 and about 13 CPU seconds, compilation included. The gain schedule from index 0 is slower, see logic-gain-schedule.md.
