@@ -1,0 +1,356 @@
+import csv
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import cosim
+from sim import measure, ring, spice
+
+REFERENCE_HZ = 250e6
+N = 20
+P, S = 5, 0
+TARGET_HZ = N * REFERENCE_HZ
+
+HOLD_CYCLES = 2
+STEP_CYCLE = 5
+SETTLE_CYCLES = 16
+SPUR_CYCLES = 16
+PHASE_STEP_S = 25e-12
+START_GAIN = 8
+REFERENCE_EDGE_S = 20e-12
+REFERENCE_SOURCE_OHMS = 200
+LOAD_F = 20e-15
+CODE_SPAN = (8, 119)
+MAX_STEP_S = 4e-12
+START_S = 0.5e-9
+CALIBRATION_CYCLES = 18
+CALIBRATION_OFFSET = 4
+CALIBRATION_MARGIN_S = 2e-12
+TRACKING_GAIN = 9
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def ring_at(corner, band, code, folder):
+    return ring.free_running(corner, band, code, cycles=4, folder=folder)
+
+
+def choose_band(corner, folder):
+    """Band whose code range holds the target with room at both ends, by bisection on the band at code 64."""
+    low_band, high_band = 0, 7
+    for _ in range(3):
+        band = (low_band + high_band) // 2
+        if ring_at(corner, band, 64, folder)["frequency"] > TARGET_HZ:
+            low_band = band + 1
+        else:
+            high_band = band
+        if low_band >= high_band:
+            break
+    for band in dict.fromkeys([low_band, max(low_band - 1, 0), min(low_band + 1, 7)]):
+        low = ring_at(corner, band, CODE_SPAN[0], folder)
+        high = ring_at(corner, band, CODE_SPAN[1], folder)
+        log(f"band {band}: {low['frequency'] / 1e9:.3f} to {high['frequency'] / 1e9:.3f} GHz over codes {CODE_SPAN}")
+        if low["frequency"] <= TARGET_HZ <= high["frequency"]:
+            return band, (CODE_SPAN[0], low), (CODE_SPAN[1], high)
+    raise spice.SimulationError(f"no band near {low_band} holds {TARGET_HZ / 1e9:.2f} GHz between codes {CODE_SPAN}")
+
+
+def fine_sweep(corner, band, folder, below, above):
+    """Lock code from secant estimates on the free-running frequency, ending on the two codes around it."""
+    runs = dict([below, above])
+
+    def bracket():
+        low_code = max(c for c, r in runs.items() if r["frequency"] <= TARGET_HZ)
+        high_code = min(c for c, r in runs.items() if r["frequency"] >= TARGET_HZ)
+        return low_code, high_code
+
+    for _ in range(6):
+        low_code, high_code = bracket()
+        if high_code - low_code <= 1:
+            break
+        low, high = runs[low_code], runs[high_code]
+        estimate = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"]) * (high_code - low_code)
+        code = min(max(int(np.floor(estimate)), low_code), high_code - 1)
+        for candidate in (code, code + 1):
+            if candidate not in runs:
+                runs[candidate] = ring_at(corner, band, candidate, folder)
+    low_code, high_code = bracket()
+    if high_code - low_code != 1:
+        raise spice.SimulationError(f"fine sweep ended between codes {low_code} and {high_code}")
+    low, high = runs[low_code], runs[high_code]
+    fraction = (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"])
+    code = low_code + fraction
+    gain = (high["frequency"] - low["frequency"]) / TARGET_HZ
+    log(f"free-running lock code {code:.3f} in band {band}, {gain * 100:.3f} % per code, {len(runs)} runs")
+    return code, runs, gain
+
+
+def reference_source(corner, cycles, start, step_cycle):
+    """PWL reference with real edges; from edge step_cycle on, the edges come PHASE_STEP_S late."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        rise = start + k / REFERENCE_HZ + (PHASE_STEP_S if step_cycle is not None and k >= step_cycle else 0.0)
+        fall = rise + 0.5 / REFERENCE_HZ
+        points += [(rise, 0.0), (rise + REFERENCE_EDGE_S, corner.vdd),
+                   (fall, corner.vdd), (fall + REFERENCE_EDGE_S, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def circuit_lines(corner, cycles, step_cycle):
+    return [
+        spice.header_lines(corner),
+        f".include {spice.circuit('ring')}",
+        f".include {spice.circuit('divider')}",
+        f".include {spice.circuit('mdll')}",
+        "",
+        "* the IP alone on vdd",
+        f"Vdd vdd 0 {corner.vdd}",
+        "",
+        "* reference with real edges through a source impedance",
+        f"Vreference reference_source 0 PWL({reference_source(corner, cycles + 1, START_S, step_cycle)})",
+        f"Rreference reference_source ref {REFERENCE_SOURCE_OHMS}",
+        "",
+        "Xmdll vdd 0 ref 0 relock rst code6 code5 code4 code3 code2 code1 code0 band2 band1 band0 "
+        "p2 p1 p0 s1 s0 ref_r early miss div_out clk_out mdll",
+        f"Cload clk_out 0 {LOAD_F}",
+        "",
+    ]
+
+
+def held_levels(band, code):
+    """Logic outputs while the ring is held, for the operating point."""
+    levels = {f"code{i}": (int(code) >> i) & 1 for i in range(7)}
+    levels.update({f"band{i}": (band >> i) & 1 for i in range(3)})
+    levels.update({f"p{i}": (P >> i) & 1 for i in range(3)})
+    levels.update({f"s{i}": (S >> i) & 1 for i in range(2)})
+    levels.update({"relock": 0, "rst": 1})
+    return levels
+
+
+def operating_point_deck(corner, band, code, filters):
+    lines = ["operating point of the held loop", *circuit_lines(corner, 1, None)]
+    lines += [f"Vlogic_{name} {name} 0 {level * corner.vdd:g}" for name, level in held_levels(band, code).items()]
+    lines += [
+        f".ic v(xmdll.vn)={filters['vn']:.5f} v(xmdll.vp)={filters['vp']:.5f}",
+        "* 10 Gohm from every node to ground lets the operating point settle the floating band plates and dynamic",
+        "* nodes; without it the search ended in NaN at ff",
+        ".options rshunt=1e10",
+        ".control",
+        "op",
+        "print all > operating_point.txt",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def initial_conditions(path):
+    """.ic lines for every node of a printed operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing operating point {path}")
+    lines = []
+    for row in path.read_text().splitlines():
+        parts = row.split()
+        if len(parts) != 3 or parts[1] != "=":
+            raise spice.SimulationError(f"unparsed operating point line: {row!r}")
+        name, value = parts[0], float(parts[2])
+        if "#" in name or "(" in name:
+            continue
+        lines.append(f".ic v({name})={value:.6g}")
+    if len(lines) < 100:
+        raise spice.SimulationError(f"operating point holds only {len(lines)} nodes")
+    return lines
+
+
+def loop_deck(corner, vvp, initial, cycles, step_cycle):
+    stop = START_S + cycles / REFERENCE_HZ + 0.2e-9
+    lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle)]
+    lines += [
+        "* logic in co-simulation; rst_n of the logic comes from a power-on source",
+        f"Vpower_on rst_n 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
+        cosim.logic_lines(vvp, corner.vdd, {"hold": "rst"}),
+        "* start from the held operating point, because the logic's bridges stop the operating point search",
+        *initial,
+        "* trap failed at a reference edge with a step of 2.5e-24 s (see the loop notes)",
+        ".option method=gear rshunt=1e10",
+        f".tran 1p {stop:.4e} 0 {MAX_STEP_S:g} uic",
+        ".control",
+        "run",
+        "wrdata waves.txt v(xmdll.ref_g) v(xmdll.fb) v(clk_out) i(vdd) v(ref_r) v(xmdll.sel) v(xmdll.n1) "
+        "v(early) v(miss) v(rst) v(xmdll.vn) v(xmdll.vp)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_trace(path):
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing logic trace {path}")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise spice.SimulationError("empty logic trace")
+    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+
+
+def settle_cycles(edges, errors, step_time, limit=5e-12):
+    """Reference cycles from the phase step until the injected-edge error stays within limit."""
+    after = np.nonzero(edges >= step_time - 0.1 / REFERENCE_HZ)[0]
+    if after.size == 0:
+        raise measure.MeasurementError("no reference edge after the phase step")
+    outside = [i for i in after if abs(errors[i]) > limit]
+    if not outside:
+        return 0
+    return int(outside[-1] - after[0] + 1)
+
+
+def cycle_table(edges, errors, steps):
+    """One row per injected edge: its error, the decision and miss that the logic read for it at the next
+    reference edge, and the integrator and DAC codes before that edge updated them."""
+    times = steps["time_ps"] * 1e-12
+    rows = []
+    for edge, error in zip(edges, errors):
+        if edge > times.max():
+            break
+        later = np.nonzero((times > edge) & (times < edge + 1 / REFERENCE_HZ))[0]
+        if later.size != 1:
+            raise measure.MeasurementError(f"no single logic edge follows the injected edge at {edge:g} s")
+        k = later[0]
+        rows.append({"reference_edge_ns": edge * 1e9, "error_ps": error * 1e12, "early": int(steps["early"][k]),
+                     "miss": int(steps["miss"][k]), "integrator_code": steps["integrator_code"][k] / 256,
+                     "dac_code": int(steps["dac_code"][k])})
+    return rows
+
+
+def write_table(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value for key, value in row.items()})
+
+
+def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze):
+    """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace."""
+    folder.mkdir(parents=True, exist_ok=True)
+    trace = folder / "logic_trace.csv"
+    vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
+                                       "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze)}, trace=trace)
+    spice.run(operating_point_deck(corner, band, code, filters), "operating_point", folder)
+    initial = initial_conditions(folder / "operating_point.txt")
+    cosim.check_log(spice.run(loop_deck(corner, vvp, initial, cycles, step_cycle), "loop", folder))
+    return spice.read_wrdata(folder / "waves.txt"), read_trace(trace)
+
+
+def calibrate(corner, folder, band, code, runs, gain):
+    """Lock code from two short runs with the integrator frozen.
+
+    The closed loop runs slower than the free ring at the same code (the injected cycle is longer and the
+    dither moves the DAC), so the free-running estimate alone misses the lock point by a few codes. The first
+    trial lies a few codes above the estimate, where the ring must be early: on the slow side, beyond the select
+    margin, the select opens after the reference and the ring injects itself, which hides the error. The second
+    trial lies half a code above the lock point that the first predicts with the free-running slope, and the
+    lock code comes from the line through both. The runs last long enough for the filter nodes to settle, and
+    their settled values give the lock run's filter preset.
+    """
+    def error_at(index, trial_code, filters):
+        waves, _ = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
+                            None, TRACKING_GAIN, filters, True)
+        start = START_S + (CALIBRATION_CYCLES - 4) / REFERENCE_HZ
+        _, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], corner.vdd / 2,
+                                        start=start)
+        late = waves["time"] >= start
+        settled = {name: float(np.mean(waves[f"v(xmdll.{name})"][late])) for name in ("vn", "vp")}
+        log(f"calibration at code {trial_code:.3f}: error {np.mean(errors) * 1e12:.2f} ps")
+        return float(np.mean(errors)), settled
+
+    first = int(np.ceil(code)) + CALIBRATION_OFFSET
+    if first > CODE_SPAN[1]:
+        raise spice.SimulationError(f"calibration code {first} lies past the top of the band")
+    runs[first] = ring_at(corner, band, first, folder / "blocks")
+    first_error, first_filters = error_at(1, first, {name: runs[first][name] for name in ("vn", "vp")})
+    if first_error > -CALIBRATION_MARGIN_S:
+        raise spice.SimulationError(f"the ring was not early at code {first}, so its error is not a measure")
+
+    step_per_code = gain / REFERENCE_HZ
+    second = first + first_error / step_per_code + 0.5
+    second_error, second_filters = error_at(2, second, first_filters)
+    slope = (first_error - second_error) / (first - second)
+    if slope >= 0:
+        raise spice.SimulationError(f"calibration error does not fall with code: {second_error:g} at {second:.3f}, "
+                                    f"{first_error:g} at {first}")
+    locked_code = second - second_error / slope
+    if not CODE_SPAN[0] <= locked_code <= CODE_SPAN[1]:
+        raise spice.SimulationError(f"calibrated lock code {locked_code:.2f} lies outside {CODE_SPAN}")
+
+    # filter preset from the settled runs, since the running ring pulls the filter nodes off their DC values
+    fraction = (locked_code - second) / (first - second)
+    filters = {name: second_filters[name] + fraction * (first_filters[name] - second_filters[name]) for name in ("vn", "vp")}
+    log(f"calibrated lock code {locked_code:.3f}, vn {filters['vn']:.4f} V, vp {filters['vp']:.4f} V")
+    return locked_code, filters
+
+
+def main():
+    started = time.time()
+    corner = spice.corner_from_environment()
+    folder = corner.workdir
+    log(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C")
+
+    # block measurements at the corner
+    band, below, above = choose_band(corner, folder / "blocks")
+    free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
+    code, filters = calibrate(corner, folder, band, free_code, runs, gain)
+
+    # whole transistor loop
+    cycles = HOLD_CYCLES + STEP_CYCLE + SETTLE_CYCLES + SPUR_CYCLES
+    waves, steps = run_loop(corner, folder / "lock", band, code, cycles, HOLD_CYCLES + STEP_CYCLE, START_GAIN,
+                            filters, False)
+    t = waves["time"]
+    level = corner.vdd / 2
+
+    # per-cycle log
+    edges, errors = measure.edge_errors(t, waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], level,
+                                        start=START_S + (HOLD_CYCLES + 1) / REFERENCE_HZ)
+    rows = cycle_table(edges, errors, steps)
+    write_table(folder / "loop_cycles.csv", rows)
+
+    # lock over the last cycles
+    decisions = np.array([row["early"] for row in rows])
+    codes = np.array([row["integrator_code"] for row in rows])
+    locked, checks = measure.lock_verdict(np.array([row["error_ps"] for row in rows]) * 1e-12, decisions, codes)
+    log(f"lock checks: {checks}")
+
+    spur_start = edges[-SPUR_CYCLES - 1]
+    spur = measure.reference_spur_dbc(t, waves["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, spur_start, SPUR_CYCLES)
+    duties = measure.duty_cycles(t, waves["v(clk_out)"], level, start=spur_start)
+    power = measure.average_power(t, waves["i(vdd)"], corner.vdd, spur_start, spur_start + SPUR_CYCLES / REFERENCE_HZ)
+    settle = settle_cycles(edges, errors, START_S + (HOLD_CYCLES + STEP_CYCLE) / REFERENCE_HZ)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"locked = {int(locked)}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"duty_min_pct = {duties.min() * 100:.2f}")
+    print(f"duty_max_pct = {duties.max() * 100:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"settle_cycles = {settle}")
+    print(f"final_code = {codes[-1]:.3f}")
+    print(f"preset_code = {code:.3f}")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    log(f"wall time {(time.time() - started) / 60:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        log(f"loop bench failed: {error}")
+        sys.exit(1)
