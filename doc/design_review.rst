@@ -19,7 +19,7 @@ First review
      - The detector saw the ring's edge through a buffer that the mux did not, and the reference was a sharp edge against a slow starved node, so the ring's edge led by about 10 ps at balance (static error 10 ps, spur -26 dBc).
      - high
      - The detector takes clock and data from the two mux pins through identical buffers with equal loads, and the reference reaches its mux pin through a replica starved stage with a replica band load.
-     - mismatch bench, offset_mean_ps with no mismatch at both band ends (-0.72 ps at tt, above the 0.3 ps budget); loop bench, ref_spur_dbc
+     - mismatch bench, offset_mean_ps with no mismatch at both band ends (-0.65 ps at tt, above the 0.3 ps budget); loop bench, ref_spur_dbc
    * - R2
      - With sel low the mux pull-up depended on the reference level, so the ring's period moved with the reference (1 ps step, -30 dBc).
      - high
@@ -64,7 +64,7 @@ First review
      - A 40-cycle transistor loop cannot settle from a preset error of a code at the tracking gain, and would take about 37 CPU minutes a corner.
      - medium
      - The loop bench presets the code from block runs made in the same run, a free-running sweep refined by two closed-loop runs with the integrator frozen, presets the filter nodes and logs code, decisions and CPU time.
-     - loop bench, settle_cycles, final_code and cpu_minutes (locked at tt in 21.5 CPU minutes, preset 0.14 code from the final code)
+     - loop bench, settle_cycles, final_code and cpu_minutes (locked at tt in 21.4 CPU minutes, preset 0.05 code from the final code)
 
 Second review
 -------------

@@ -23,7 +23,7 @@ The reference is gated by sel before the replica stage, so that the replica, loa
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn) and was printed by `signoff sim signoff/liemdll.toml BENCH --corner CORNER`. The lock criterion and the loop bench are described below.
+Every figure is from the schematic (no layout is drawn) and was printed by its bench in the sign-off run of `make test` (`signoff run signoff/liemdll.toml`) from a fresh clone. `signoff sim signoff/liemdll.toml BENCH --corner CORNER` prints the same figures for one bench and corner. The lock criterion and the loop bench are described below.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -36,14 +36,14 @@ Every figure is from the schematic (no layout is drawn) and was printed by `sign
 | prescaler highest input frequency (GHz) | at least 5.0 | 28.5 | 20.1 | 34.6 | prescaler |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | 0 | divider |
 | select margin at 5 GHz (ps) | budget 15 | 0.0 | -19.8 | 8.1 | divider |
-| detector offset with no mismatch (ps) | budget 0.3 | -0.72 | -0.68 | -0.67 | mismatch |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 12.1 | 12.8 | 10.5 | mismatch |
+| detector offset with no mismatch (ps) | budget 0.3 | -0.65 | -0.59 | 0.68 | mismatch |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 10.9 | 11.6 | 10.4 | mismatch |
 | closed loop locked at 5.0 GHz | 1 | 1 | no figure | no figure | loop |
-| reference spur at 5.0 GHz (dBc) | at most -30 | -34.8 | | | loop |
+| reference spur at 5.0 GHz (dBc) | at most -30 | -35.9 | | | loop |
 | locked duty into 20 fF (%) | 45 to 55 | 49.8 to 51.1 | | | loop |
 | supply power at 5.0 GHz (mW) | at most 6 | 0.37 | | | loop |
 
-At tt the loop settled at code 95.4 in band 3 (preset 95.28), with every injected-edge error of the last 16 cycles within 1.1 ps. At ss and ff the loop bench stops before the lock run, so it prints no loop figure there (see below). The mismatch bench ran on earlier versions of the ring cells at some corners, since the cells changed while it ran. Figures that miss a limit are listed in signoff/pending with their reasons. doc/plots/tuning_tt.png shows the eight bands at tt and doc/plots/lock_tt.png the lock transient, both drawn from the bench's own output files (`python3 -m benches.plot_tuning` and `python3 -m benches.plot_loop`).
+At tt the loop settled at code 95.29 in band 3 (preset 95.24). At ss and ff the loop bench stops before the lock run, so it prints no loop figure there (see below). Figures that miss a limit are listed in signoff/pending with their reasons. doc/plots/tuning_tt.png shows the eight bands at tt and doc/plots/lock_tt.png the lock transient of the sign-off run at tt, both drawn from the benches' own output files (`python3 -m benches.plot_tuning` and `python3 -m benches.plot_loop`).
 
 ## Running
 
@@ -58,17 +58,17 @@ At tt the loop settled at code 95.4 in band 3 (preset 95.28), with every injecte
 
 ## Closed-loop bench
 
-benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, at two codes where the ring is early, give the injected-edge error against code, and the lock code is where it crosses zero. Those runs also give the filter node voltages of a running ring. The lock run then presets band, code and filter nodes, holds the ring with sel high for two reference cycles, releases it on a reference edge, moves the reference 25 ps late five cycles later, and runs 16 cycles to settle and 16 to measure. Every analog block is transistors, and the logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog. The deck starts from the operating point of the held loop and integrates with Gear's method (doc/notes/loop-operating-point.md, doc/notes/loop-trap-timestep.md).
+benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen give the injected-edge error against code, the first a few codes above the estimate where the ring must be early, the second half a code above the lock point that the first predicts, and the lock code is where the line through them crosses zero. Those runs also give the filter node voltages of a running ring. The lock run then presets band, code and filter nodes, holds the ring with sel high for two reference cycles, releases it on a reference edge, moves the reference 25 ps late five cycles later, and runs 16 cycles to settle and 16 to measure. Every analog block is transistors, and the logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog. The deck starts from the operating point of the held loop and integrates with Gear's method (doc/notes/loop-operating-point.md, doc/notes/loop-trap-timestep.md).
 
 The loop counts as locked when, over the last 16 reference cycles, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, both decisions occur with no run of more than 8 equal ones, and the integrator code spans at most 2 codes. The spur is the larger reference sideband of clk_out against the carrier over those 16 cycles, the duty is the worst cycle of clk_out, and the power is the mean supply power of the IP over the same window. The bench also prints settle_cycles, final_code, preset_code and cpu_minutes.
 
 | corner | CPU minutes | note |
 |---|---|---|
-| tt | 21.5 | locked; free-running runs, two calibration runs of 18 cycles and the lock run of 39 cycles |
-| ss | 11.1 until it stopped | the calibration runs gave the same error at two codes, because the select opens after the reference (select margin -19.8 ps) and the ring injects itself |
-| ff | 5.2 until it stopped | the first calibration run stopped on a time step of 5e-24 s at 28.6 ns |
+| tt | 21.4 | locked; free-running runs, two calibration runs of 18 cycles and the lock run of 39 cycles |
+| ss | about 11 until it stopped | the calibration runs gave the same error at two codes, because the select opens after the reference (select margin -19.8 ps) and the ring injects itself |
+| ff | about 5 until it stopped | the first calibration run stopped on a time step of 5e-24 s at 28.6 ns |
 
-A complete run at ss or ff would take about as long as at tt, under 30 minutes. A corner that needs more moves to the two-run form, in which the behavioural settling run of benches/loop_behavioural.py, fitted to that corner's block runs, settles the loop, and ten transistor cycles started in lock show the count and the sign of the correction.
+A complete run at ss or ff is expected to take about as long as at tt, under 30 minutes, since it runs the same number of cycles; that has not been measured. A corner that needs more moves to the two-run form, in which the behavioural settling run of benches/loop_behavioural.py, fitted to that corner's block runs, settles the loop, and ten transistor cycles started in lock show the count and the sign of the correction.
 
 ## Layout
 

@@ -49,3 +49,5 @@ The figures below are from the schematic, each from `signoff sim signoff/liemdll
 | ff | 6 | -0.67 | 10.5 | 23.2 | 739 s |
 
 At tt both presets flip inside the same 0.000015 ps interval, and at the skews closest to the flip early still moved within 64.3 ps of the clock, so the skew range in which the detector takes longer than 200 ps is narrower than that interval.
+
+The sign-off run of `make test` on the final cells gave offset_mean_ps of -0.65, -0.59 and 0.68 ps and static_phase_error_ps of 10.9, 11.6 and 10.4 ps at tt, ss and ff.
