@@ -251,6 +251,22 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
     return spice.read_wrdata(folder / "waves.txt"), read_trace(trace)
 
 
+def zero_crossing(one, other):
+    """Code where the line through two (code, error) points crosses zero error; the error must fall with code,
+    since a higher code runs the ring faster and its edge earlier."""
+    (code_a, error_a), (code_b, error_b) = sorted([one, other])
+    values = [code_a, error_a, code_b, error_b]
+    if not all(np.isfinite(values)):
+        raise measure.MeasurementError(f"non-finite calibration point in {values}")
+    if code_b == code_a:
+        raise measure.MeasurementError(f"both calibration points lie at code {code_a}")
+    slope = (error_b - error_a) / (code_b - code_a)
+    if slope >= 0:
+        raise measure.MeasurementError(f"calibration error does not fall with code: {error_a:g} at {code_a:g}, "
+                                       f"{error_b:g} at {code_b:g}")
+    return code_a - error_a / slope
+
+
 def calibrate(corner, folder, band, code, runs, gain):
     """Lock code from two short runs with the integrator frozen.
 
@@ -284,11 +300,7 @@ def calibrate(corner, folder, band, code, runs, gain):
     step_per_code = gain / REFERENCE_HZ
     second = first + first_error / step_per_code + 0.5
     second_error, second_filters = error_at(2, second, first_filters)
-    slope = (first_error - second_error) / (first - second)
-    if slope >= 0:
-        raise spice.SimulationError(f"calibration error does not fall with code: {second_error:g} at {second:.3f}, "
-                                    f"{first_error:g} at {first}")
-    locked_code = second - second_error / slope
+    locked_code = zero_crossing((second, second_error), (first, first_error))
     if not CODE_SPAN[0] <= locked_code <= CODE_SPAN[1]:
         raise spice.SimulationError(f"calibrated lock code {locked_code:.2f} lies outside {CODE_SPAN}")
 

@@ -64,7 +64,7 @@ First review
      - A 40-cycle transistor loop cannot settle from a preset error of a code at the tracking gain, and would take about 37 CPU minutes a corner.
      - medium
      - The loop bench presets the code from block runs made in the same run, a free-running sweep refined by two closed-loop runs with the integrator frozen, presets the filter nodes and logs code, decisions and CPU time.
-     - loop bench, settle_cycles, final_code and cpu_minutes (locked at tt in 21.4 CPU minutes, preset 0.05 code from the final code)
+     - loop bench, settle_cycles, final_code and cpu_minutes (locked at tt in 19.4 CPU minutes in the sign-off run, preset 0.05 code from the final code)
 
 Second review
 -------------

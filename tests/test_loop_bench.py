@@ -54,3 +54,19 @@ def test_cycle_table_rejects_a_missing_logic_edge():
     edges = 1e-9 + np.arange(5) * PERIOD
     with pytest.raises(MeasurementError):
         loop.cycle_table(edges, np.zeros(5), steps)
+
+
+def test_zero_crossing_known_answer_in_either_order():
+    points = [(97.0, -7.0e-12), (96.5, -4.0e-12)]
+    assert loop.zero_crossing(*points) == pytest.approx(95.8333, abs=1e-3)
+    assert loop.zero_crossing(*reversed(points)) == pytest.approx(95.8333, abs=1e-3)
+    assert loop.zero_crossing((94.0, 3e-12), (96.0, -3e-12)) == pytest.approx(95.0)
+
+
+def test_zero_crossing_rejects_a_rising_error_or_a_garbled_point():
+    with pytest.raises(MeasurementError):
+        loop.zero_crossing((94.0, -3e-12), (96.0, 3e-12))
+    with pytest.raises(MeasurementError):
+        loop.zero_crossing((95.0, -3e-12), (95.0, -5e-12))
+    with pytest.raises(MeasurementError):
+        loop.zero_crossing((95.0, float("nan")), (96.0, -5e-12))

@@ -62,9 +62,11 @@ benches/loop.py (bench loop) measures the blocks it needs at the corner before t
 
 The loop counts as locked when, over the last 16 reference cycles, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, both decisions occur with no run of more than 8 equal ones, and the integrator code spans at most 2 codes. The spur is the larger reference sideband of clk_out against the carrier over those 16 cycles, the duty is the worst cycle of clk_out, and the power is the mean supply power of the IP over the same window. The bench also prints settle_cycles, final_code, preset_code and cpu_minutes.
 
+CPU minutes are those of the loop bench in the sign-off run of `make test` from a fresh clone (schematic).
+
 | corner | CPU minutes | note |
 |---|---|---|
-| tt | 21.4 | locked; free-running runs, two calibration runs of 18 cycles and the lock run of 39 cycles |
+| tt | 19.4 | locked; free-running runs, two calibration runs of 18 cycles and the lock run of 39 cycles |
 | ss | about 11 until it stopped | the calibration runs gave the same error at two codes, because the select opens after the reference (select margin -19.8 ps) and the ring injects itself |
 | ff | about 5 until it stopped | the first calibration run stopped on a time step of 5e-24 s at 28.6 ns |
 
