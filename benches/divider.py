@@ -176,7 +176,7 @@ def free_ring_deck(corner, band, code, stop, divider):
     if divider is None:
         # only the clock buffer of the divider loads n2; a capacitor of the prescaler's clock input (10 fins and
         # the wire) stands in behind it in these runs, which only choose a band and code
-        load = """Xclkbuf_load vdd_digital vss n2 load_clock clkbuf
+        load = """Xclkbuf_load vdd_digital vss vss n2 load_clock clkbuf
 Cload_clock load_clock vss {0.63e-15+wire_cap*cap_factor}"""
         saved = "v(n2)"
     else:
@@ -187,13 +187,13 @@ Cload_clock load_clock vss {0.63e-15+wire_cap*cap_factor}"""
 Vrst rst_source vss PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)
 Rrst rst_source rst {CONTROL_OHMS}
 Crst rst vss {{wire_cap*cap_factor}}
-Xdivider vdd_digital vss n2 p2 p1 p0 s1 s0 rst tc div_out divider
-Xretime_tc vdd_digital vss n1 tc vss vdd_digital retime_sel retime_selb retime_miss retime
+Xdivider vdd_digital vss vss n2 p2 p1 p0 s1 s0 rst tc div_out divider
+Xretime_tc vdd_digital vss n1 tc vss vss vdd_digital retime_sel retime_selb retime_miss retime
 Ctc tc vss {{wire_cap*cap_factor}}
 Cdiv_out div_out vss {{wire_cap*cap_factor}}"""
         saved = "v(n2) v(tc) v(div_out)"
     retime_load = "" if divider is not None else \
-        "Xretime_load vdd_digital vss n1 vss vss vdd_digital retime_sel retime_selb retime_miss retime"
+        "Xretime_load vdd_digital vss n1 vss vss vss vdd_digital retime_sel retime_selb retime_miss retime"
     return f"""ring at band {band} code {code}
 {spice.header_lines(corner)}.include {spice.circuit('ring')}
 .include {spice.circuit('divider')}
@@ -334,7 +334,7 @@ Vvss vss 0 0
 Vdd vdd vss PWL(0 0 100p {{vdd}})
 * clock: a sine squared by a driver buffer, then a source resistance; the sine has no breakpoints
 Vclock clock_sine vss SIN({{vdd/2}} {{vdd/2}} {frequency:.6e} 0 0 -90)
-Xdriver vdd vss clock_sine clock_driven clkbuf
+Xdriver vdd vss vss clock_sine clock_driven clkbuf
 Rclock clock_driven clk {SOURCE_OHMS}
 Cclock_driven clock_driven vss {{wire_cap*cap_factor}}
 Cclk clk vss {{wire_cap*cap_factor}}
@@ -342,10 +342,10 @@ Cclk clk vss {{wire_cap*cap_factor}}
 Vrst rst_source vss PWL({' '.join(rst)})
 Rrst rst_source rst {CONTROL_OHMS}
 Crst rst vss {{wire_cap*cap_factor}}
-Xdivider vdd vss clk p2 p1 p0 s1 s0 rst tc div_out divider
+Xdivider vdd vss vss clk p2 p1 p0 s1 s0 rst tc div_out divider
 
 * the retime's tc input and the logic's div_out input as loads
-Xretime vdd vss n1_load tc vss vdd retime_sel retime_selb retime_miss retime
+Xretime vdd vss n1_load tc vss vss vdd retime_sel retime_selb retime_miss retime
 Vn1_load n1_load vss 0
 Cretime_sel retime_sel vss {{wire_cap*cap_factor}}
 Cretime_selb retime_selb vss {{wire_cap*cap_factor}}
@@ -421,7 +421,7 @@ Vrst rst_source vss PWL(0 {{vdd}} 0.4n {{vdd}} 0.42n 0)
 Rrst rst_source rst {CONTROL_OHMS}
 
 * reference path and ring
-Xrefbuf vdd vss ref ref_r refbuf
+Xrefbuf vdd vss vn vp sleep ref ref_r ref_g refbuf
 Xrefgate vdd vss ref_r sel ref_gb refgate
 Xreplica vdd vss ref_gb ref_g vn vp sleep starved_inv
 Xreplica_band vss ref_g band2 band1 band0 band_bank
@@ -429,8 +429,8 @@ Xpd_clock vdd vss ref_g pd_clock pdbuf
 {ring_block('sel', 'selb', 'ref_g')}
 
 * divider and select
-Xdivider vdd_digital vss n2 p2 p1 p0 s1 s0 rst tc div_out divider
-Xretime vdd_digital vss n1 tc ref_r rst sel selb miss retime
+Xdivider vdd_digital vss vss n2 p2 p1 p0 s1 s0 rst tc div_out divider
+Xretime vdd_digital vss n1 tc ref_r vdd rst sel selb miss retime
 
 * probe: a second refgate with its reference input high, loaded as ref_g is, shows the sel to ref_g delay
 * of an early reference; it adds one refgate input to the load on sel

@@ -116,9 +116,10 @@ def circuit_lines(corner, cycles, step_cycle):
         f"Vreference reference_source 0 PWL({reference_source(corner, cycles + 1, START_S, step_cycle)})",
         f"Rreference reference_source ref {REFERENCE_SOURCE_OHMS}",
         "",
-        "Xmdll vdd 0 ref 0 relock rst code6 code5 code4 code3 code2 code1 code0 band2 band1 band0 "
+        "Xmdll vdd 0 ref 0 relock rst inj_en code6 code5 code4 code3 code2 code1 code0 band2 band1 band0 "
         "p2 p1 p0 s1 s0 ref_r early miss div_out clk_out mdll",
         f"Cload clk_out 0 {LOAD_F}",
+        f"Vinj_en inj_en 0 {corner.vdd}",
         "",
     ]
 

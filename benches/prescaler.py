@@ -55,9 +55,9 @@ Vdd vdd vss PWL(0 0 {RAMP_S:.3e} {{supply}})
 * clock: a sine squared by a driver buffer, then a source resistance into the real clock buffer; the sine
 * has no breakpoints, at which ngspice's time step can collapse
 Vclock clock_sine vss SIN({{supply/2}} {{supply/2}} {frequency:.6e} 0 0 -90)
-Xdriver vdd vss clock_sine clock_driven clkbuf
+Xdriver vdd vss vss clock_sine clock_driven clkbuf
 Rclock clock_driven clock_in {SOURCE_OHMS}
-Xclkbuf vdd vss clock_in clock clkbuf
+Xclkbuf vdd vss vss clock_in clock clkbuf
 
 * mc low first (divide by 4), then high (divide by 5), after rst falls
 Vmc mc_source vss PWL(0 0 {switch:.4e} 0 {switch + CONTROL_EDGE_S:.4e} {{supply}})

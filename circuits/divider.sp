@@ -1,6 +1,6 @@
 * pulse-swallow divider, N = 4P + S
-.subckt divider vdd vss clk p2 p1 p0 s1 s0 rst tc div_out
-Xclkbuf vdd vss clk clock clkbuf
+.subckt divider vdd vss sleep clk p2 p1 p0 s1 s0 rst tc div_out
+Xclkbuf vdd vss sleep clk clock clkbuf
 Xprescaler vdd vss clock mc rst clk4 prescaler
 Xswallow vdd vss clk4 p2 p1 p0 s1 s0 rst mc tc div_out swallow
 

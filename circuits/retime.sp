@@ -1,4 +1,4 @@
-.subckt retime vdd vss n1 tc ref_r rst sel selb miss
+.subckt retime vdd vss n1 tc ref inj_en rst sel selb miss
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * hold, set by rst and cleared on the first falling n1 after rst falls
@@ -33,12 +33,18 @@ Nseen_p4 seen seen_y vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area}
 Nseen_n4 seen n1 seen_f vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ n-latch clock device, next to the output
 Nseen_n5 seen_f seen_y vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ n-latch
 
+* injection enable, static; while inj_en is low arm stays low, so sel stays low and the ring runs free
+Ninjb_p inj_b inj_en vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static control
+Ninjb_n inj_b inj_en vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static control
+
 * arm, tc high now and low at the last rising n1; p-latch open while n1 is low
 Narm_p1 arm n1 arm_c vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ clock device, next to the output
-Narm_p2 arm_c tc_b arm_m vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of three
-Narm_p3 arm_m seen vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of three
+Narm_p2 arm_c tc_b arm_m vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of four
+Narm_p3 arm_m seen arm_i vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of four
+Narm_p4 arm_i inj_b vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of four, static
 Narm_n1 arm tc_b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down
 Narm_n2 arm seen vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down
+Narm_n3 arm inj_b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down, static
 
 * select, n-dynamic on n1; selb falls on the armed rising n1 and rises on the next falling n1, and sel
 * follows it, so selb rises before sel falls
@@ -55,17 +61,17 @@ Nsel_n sel selb vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej
 * reference delay into the miss flop
 * The flop reads a reference that rises up to about 14 ps after sel as already high, because its
 * evaluation is not finished when the reference arrives. In lock the reference rises only about 12 ps
-* after sel at tt, so the miss flop samples a copy of ref_r delayed by about that hold time.
-Nlate1_pa ref_late1 ref_r late1_p vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay, minimum load on ref_r
-Nlate1_pb late1_p ref_r vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
-Nlate1_na ref_late1 ref_r late1_n vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
-Nlate1_nb late1_n ref_r vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
+* after sel at tt, so the miss flop samples a copy of ref delayed by about that hold time.
+Nlate1_pa ref_late1 ref late1_p vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay, minimum load on ref
+Nlate1_pb late1_p ref vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
+Nlate1_na ref_late1 ref late1_n vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
+Nlate1_nb late1_n ref vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
 Nlate2_pa ref_late ref_late1 late2_p vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
 Nlate2_pb late2_p ref_late1 vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
 Nlate2_na ref_late ref_late1 late2_n vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
 Nlate2_nb late2_n ref_late1 vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
 
-* window miss, the delayed ref_r sampled on the rising sel
+* window miss, the delayed ref sampled on the rising sel
 Nmissx_p1 miss_x sel miss_c vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ p-latch clock device, next to the output
 Nmissx_p2 miss_c ref_late vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ p-latch
 Nmissx_n1 miss_x ref_late vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ p-latch
@@ -99,6 +105,8 @@ Cw_seen_f seen_f vss {wire_cap*cap_factor}
 Cw_arm arm vss {wire_cap*cap_factor}
 Cw_arm_c arm_c vss {wire_cap*cap_factor}
 Cw_arm_m arm_m vss {wire_cap*cap_factor}
+Cw_arm_i arm_i vss {wire_cap*cap_factor}
+Cw_inj_b inj_b vss {wire_cap*cap_factor}
 Cw_selb_c selb_c vss {wire_cap*cap_factor}
 Cw_selb_e selb_e vss {wire_cap*cap_factor}
 Cw_miss_x miss_x vss {wire_cap*cap_factor}

@@ -65,8 +65,8 @@ Xidac vdd_core vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 
 Xring vdd_core vss ref_g sel selb vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
 
 * loads of the ring nodes, retime and prescaler held in reset
-Xretime vdd_load vss n1 vss vss vdd_load retime_sel retime_selb retime_miss retime
-Xclkbuf vdd_load vss n2 clk clkbuf
+Xretime vdd_load vss n1 vss vss vss vdd_load retime_sel retime_selb retime_miss retime
+Xclkbuf vdd_load vss vss n2 clk clkbuf
 Xprescaler vdd_load vss clk vss vdd_load prescaler_out prescaler
 Xoutbuf vdd_out vss n2 out outbuf
 Cout out vss {OUTPUT_LOAD:.6e}
