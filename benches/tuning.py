@@ -18,12 +18,12 @@ FIRST_GUESS = {0: 4.5e9, 1: 4.0e9}
 # lower bound of the rise from code 0 to code 127, so that a run is not longer than it need be
 TOP_SPEED_UP = 1.15
 
-# the mux check runs near 5 GHz with ref_g toggling at the reference rate and sel low
+# pin slope and period shift at the points near 3 and 5 GHz, with the reference into refbuf toggling at the
+# reference rate or held, and sel low; 1.5 periods hold a rising and a falling reference edge
 REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 20e-12
-REFERENCE_SETTLE = 300e-12
-MUX_STEP = 1e-12
-MUX_REFERENCE_CYCLES = 1.5
+REFERENCE_CYCLES = 1.5
+SHIFT_STEP = 1e-12
 
 
 def log(message):
@@ -66,30 +66,36 @@ def drift_codes(reference, moved, step):
     return abs(moved - reference) / step
 
 
-def period_shift(rises, reference_times, reference_levels, settle):
-    """Mean ring period with the reference high less the mean with it low.
+def period_shift(toggled, held, reference_edges):
+    """Largest change of one ring period that the toggling reference makes.
 
-    rises are rising crossings of the ring; a period counts only when it lies whole inside one reference level,
-    at least settle after the last reference edge."""
-    rises = np.asarray(rises, dtype=float)
-    reference_times = np.asarray(reference_times, dtype=float)
-    reference_levels = np.asarray(reference_levels, dtype=float)
-    middle = 0.5 * (reference_levels.max() + reference_levels.min())
-    if reference_levels.max() - reference_levels.min() < 0.1:
-        raise measure.MeasurementError("reference pin never toggles")
-    edges = np.sort(np.concatenate([
-        measure.crossings(reference_times, reference_levels, middle, "rise"),
-        measure.crossings(reference_times, reference_levels, middle, "fall")]))
-    periods = {True: [], False: []}
-    for start, stop in zip(rises[:-1], rises[1:]):
-        before = edges[edges <= start]
-        if before.size == 0 or start - before[-1] < settle or np.any((edges > start) & (edges < stop)):
-            continue
-        high = np.interp(0.5 * (start + stop), reference_times, reference_levels) > middle
-        periods[high].append(stop - start)
-    if len(periods[True]) < 3 or len(periods[False]) < 3:
-        raise measure.MeasurementError("too few whole periods at one reference level")
-    return float(np.mean(periods[True]) - np.mean(periods[False]))
+    toggled and held are the rising edges of the same ring from the same start, with the reference toggling and
+    held. Each period's distance from its run's mean is compared between the runs, cycle by cycle, so that the
+    start-up of the ring cancels; every cycle counts, those with a reference edge inside too."""
+    toggled = np.asarray(toggled, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if toggled.ndim != 1 or held.ndim != 1 or min(toggled.size, held.size) < 4:
+        raise measure.MeasurementError("too few ring edges")
+    if np.any(np.diff(toggled) <= 0) or np.any(np.diff(held) <= 0):
+        raise measure.MeasurementError("ring edges must rise strictly")
+    count = min(toggled.size, held.size)
+    toggled, held = toggled[:count], held[:count]
+    periods = np.diff(held)
+    if np.any(np.abs(toggled - held) > 0.25 * periods.min()):
+        raise measure.MeasurementError("the two runs slipped by more than a quarter period")
+    edges = np.asarray(reference_edges, dtype=float)
+    if not np.any((edges > toggled[0]) & (edges < toggled[-1])):
+        raise measure.MeasurementError("no reference edge inside the counted cycles")
+    shift = np.diff(toggled) - np.diff(held)
+    return float(np.max(np.abs(shift - shift.mean())))
+
+
+def worst_slope(slopes):
+    """Least of several arrays of edge slopes."""
+    slopes = [np.asarray(group, dtype=float) for group in slopes]
+    if not slopes or any(group.size == 0 for group in slopes):
+        raise measure.MeasurementError("a pin has no rising edge")
+    return float(min(group.min() for group in slopes))
 
 
 def run_point(corner, band, code, guess, temperature=None):
@@ -131,15 +137,23 @@ def slowest_codes(corner, pool):
     return results
 
 
-def mux_period_shift(corner, band, code, guess):
-    folder = corner.workdir / f"mux_b{band}_c{code}"
-    stop = REFERENCE_PERIOD * MUX_REFERENCE_CYCLES
-    deck = ring.deck(corner, band, code, stop=stop, step=MUX_STEP, reference=(REFERENCE_PERIOD, REFERENCE_EDGE))
-    spice.run(deck, "ring", folder)
+def reference_run(corner, band, code, guess, reference):
+    """The ring with its reference toggling or held, both through refbuf: ring edges, pin slopes, ref_g edges."""
+    folder = corner.workdir / f"{'toggled' if reference else 'held'}_b{band}_c{code}"
+    stop = REFERENCE_PERIOD * REFERENCE_CYCLES
+    clock = (REFERENCE_PERIOD, REFERENCE_EDGE) if reference else None
+    spice.run(ring.deck(corner, band, code, stop=stop, step=SHIFT_STEP, reference=clock), "ring", folder)
     waves = spice.read_wrdata(folder / "ring.txt")
-    rises = measure.crossings(waves["time"], waves["v(n2)"], corner.vdd / 2, "rise")
-    rises = rises[rises > ring.SETTLE_CYCLES / guess]
-    return period_shift(rises, waves["time"], waves["v(ref_g)"], REFERENCE_SETTLE)
+    t = waves["time"]
+    start = ring.SETTLE_CYCLES / guess
+    rises = measure.crossings(t, waves["v(n2)"], corner.vdd / 2, "rise")
+    result = {"rises": rises[rises > start], "fb": ring.rising_slopes(t, waves["v(fb)"], corner.vdd, start)}
+    if reference:
+        middle = corner.vdd / 2
+        result["ref_g"] = ring.rising_slopes(t, waves["v(ref_g)"], corner.vdd, start)
+        result["edges"] = np.sort(np.concatenate([measure.crossings(t, waves["v(ref_g)"], middle, "rise"),
+                                                  measure.crossings(t, waves["v(ref_g)"], middle, "fall")]))
+    return result
 
 
 def main():
@@ -156,7 +170,7 @@ def main():
             if not low < high:
                 raise measure.MeasurementError(f"band {band} does not rise with code")
 
-        # points inside bands near 3, 4 and 5 GHz, for the duty and as drift and mux operating points
+        # points inside bands near 3, 4 and 5 GHz, for the duty and as the operating band ends
         inside = {target: inside_point(ranges, target) for target in INSIDE_TARGETS}
         jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0]) for point in set(inside.values())}
         for key, job in jobs.items():
@@ -180,6 +194,10 @@ def main():
         drift_jobs = {(inside[target], temperature): pool.submit(run_point, corner, *inside[target],
                                                                  ranges[inside[target][0]][0], temperature)
                       for target in DRIFT_TARGETS for temperature in temperatures}
+        # both operating band ends, reference toggling and held
+        ends = sorted({inside[target] for target in DRIFT_TARGETS})
+        runs = {(point, toggling): pool.submit(reference_run, corner, *point, frequency[point], toggling)
+                for point in ends for toggling in (True, False)}
         drifts = []
         for ((band, code), temperature), job in drift_jobs.items():
             moved = job.result()
@@ -189,9 +207,15 @@ def main():
             drifts.append(drift_codes(frequency[(band, code)], moved["frequency"], step))
             log(f"band {band} code {code} at {temperature:g} C: {moved['frequency'] / 1e9:.4f} GHz, "
                 f"step {step / 1e6:.2f} MHz, {drifts[-1]:.2f} codes")
+        runs = {key: job.result() for key, job in runs.items()}
 
-    mux_band, mux_code = inside[DRIFT_TARGETS[-1]]
-    shift = mux_period_shift(corner, mux_band, mux_code, frequency[(mux_band, 0)])
+    shifts, slopes = [], []
+    for point in ends:
+        toggled, held = runs[(point, True)], runs[(point, False)]
+        shifts.append(period_shift(toggled["rises"], held["rises"], toggled["edges"]))
+        slopes += [toggled["fb"], held["fb"], toggled["ref_g"]]
+        log(f"band {point[0]} code {point[1]}: period shift {shifts[-1] * 1e12:.3f} ps, slope fb "
+            f"{min(toggled['fb'].min(), held['fb'].min()) / 1e9:.1f} ref_g {toggled['ref_g'].min() / 1e9:.1f} mV/ps")
 
     with open(corner.workdir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -211,7 +235,8 @@ def main():
     print(f"duty_min_pct = {100 * min(value['duty_min'] for value in in_range):.2f}")
     print(f"duty_max_pct = {100 * max(value['duty_max'] for value in in_range):.2f}")
     print(f"drift_codes = {max(drifts):.2f}")
-    print(f"mux_period_shift_ps = {abs(shift) * 1e12:.3f}")
+    print(f"period_shift_ps = {max(shifts) * 1e12:.3f}")
+    print(f"pin_slope_mv_per_ps = {worst_slope(slopes) / 1e9:.2f}")
 
 
 if __name__ == "__main__":

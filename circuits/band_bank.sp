@@ -1,46 +1,46 @@
 .subckt band_bank vss node band2 band1 band0
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
-* switched loads, load k on when band >= k; values set from the tuning bench for about 1.17 a band at typical
-C1 node x1 {3.27e-15*cap_factor}
-C2 node x2 {2.37e-15*cap_factor}
-C3 node x3 {5.67e-15*cap_factor}
-C4 node x4 {0.60e-15*cap_factor}
-C5 node x5 {7.61e-15*cap_factor}
-C6 node x6 {6.65e-15*cap_factor}
-C7 node x7 {18.15e-15*cap_factor}
+* switched loads, load k on when band >= k; the bank sits twice on n2, so each copy carries half the load
+C1 node x1 {8.18e-15*cap_factor}
+C2 node x2 {5.93e-15*cap_factor}
+C3 node x3 {14.18e-15*cap_factor}
+C4 node x4 {1.50e-15*cap_factor}
+C5 node x5 {19.03e-15*cap_factor}
+C6 node x6 {16.62e-15*cap_factor}
+C7 node x7 {45.38e-15*cap_factor}
 
 * load 1, band2 or band1 or band0
-N1a x1 band0 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one switch of three in parallel
-N1b x1 band1 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one switch of three in parallel
-N1c x1 band2 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one switch of three in parallel
+N1a x1 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel
+N1b x1 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel
+N1c x1 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel
 
 * load 2, band2 or band1
-N2a x2 band1 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one switch of two in parallel
-N2b x2 band2 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one switch of two in parallel
+N2a x2 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of two in parallel
+N2b x2 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of two in parallel
 
 * load 3, band2 or (band1 and band0)
-N3a x3 band2 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ single-device branch
-N3b x3 band1 s3 vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ series pair, small so that s3 adds little load in band 2
-N3c s3 band0 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ series pair, small so that s3 adds little load in band 2
+N3a x3 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ single-device branch
+N3b x3 band1 s3 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series pair, small so that s3 adds little load
+N3c s3 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series pair, small so that s3 adds little load
 
 * load 4, band2
-N4a x4 band2 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ single switch
+N4a x4 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ single switch
 
 * load 5, band2 and (band1 or band0)
 * Every series network has band2 next to its load, so that a half-on network only loads the node in band 4 and above.
-N5a x5 band2 s5 vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ series device next to the load
-N5b s5 band1 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one of the parallel pair
-N5c s5 band0 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ one of the parallel pair
+N5a x5 band2 s5 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series device next to the load
+N5b s5 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of the parallel pair
+N5c s5 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of the parallel pair
 
 * load 6, band2 and band1
-N6a x6 band2 s6 vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ series device next to the load
-N6b s6 band1 vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ series device
+N6a x6 band2 s6 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series device next to the load
+N6b s6 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series device
 
 * load 7, band2 and band1 and band0
-N7a x7 band2 s7a vss nmos_lvt nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ three in series on the largest load
-N7b s7a band1 s7b vss nmos_lvt nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ three in series on the largest load
-N7c s7b band0 vss vss nmos_lvt nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ three in series on the largest load
+N7a x7 band2 s7a vss nmos_lvt nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ three in series on the largest load
+N7b s7a band1 s7b vss nmos_lvt nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ three in series on the largest load
+N7c s7b band0 vss vss nmos_lvt nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ three in series on the largest load
 
 * wire loads
 Cw1 x1 vss {wire_cap*cap_factor}

@@ -5,25 +5,25 @@
 * Each data device is three in series. The long gate matches the two paths, and the low gain that it gives
 * keeps the ring out of a small-swing mode at the heavy bands, which a mux of wide single devices falls into.
 Nnfbsel n1 selb xnfb vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ select next to n1, so n1 never sees the stack below
-Nnfb1 xnfb fb xnfb1 vss nmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ fall drive, top third of a long gate
-Nnfb2 xnfb1 fb xnfb2 vss nmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ fall drive, middle third of a long gate
-Nnfb3 xnfb2 fb vss vss nmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ fall drive, bottom third of a long gate
+Nnfb1 xnfb fb xnfb1 vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ fall drive, top third of a long gate
+Nnfb2 xnfb1 fb xnfb2 vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ fall drive, middle third of a long gate
+Nnfb3 xnfb2 fb vss vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ fall drive, bottom third of a long gate
 Npfbsel n1 sel xpfb vdd pmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ select next to n1
-Npfb1 xpfb fb xpfb1 vdd pmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ rise drive, bottom third of a long gate
-Npfb2 xpfb1 fb xpfb2 vdd pmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ rise drive, middle third of a long gate
-Npfb3 xpfb2 fb vdd vdd pmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ rise drive, top third of a long gate
+Npfb1 xpfb fb xpfb1 vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ rise drive, bottom third of a long gate
+Npfb2 xpfb1 fb xpfb2 vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ rise drive, middle third of a long gate
+Npfb3 xpfb2 fb vdd vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ rise drive, top third of a long gate
 
 * reference path, the same devices, on while sel is high and selb is low
 * The pull-up is the complement of the pull-down only while sel and selb are complementary. With sel low the
 * selb pmos is off, so the reference level cannot change the pull-up that the ring sees.
 Nnrefsel n1 sel xnref vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ matches the ring-path select
-Nnref1 xnref ref_g xnref1 vss nmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ matches the ring fall drive
-Nnref2 xnref1 ref_g xnref2 vss nmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ matches the ring fall drive
-Nnref3 xnref2 ref_g vss vss nmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ matches the ring fall drive
+Nnref1 xnref ref_g xnref1 vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring fall drive
+Nnref2 xnref1 ref_g xnref2 vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring fall drive
+Nnref3 xnref2 ref_g vss vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring fall drive
 Nprefsel n1 selb xpref vdd pmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ matches the ring-path select
-Npref1 xpref ref_g xpref1 vdd pmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ matches the ring rise drive
-Npref2 xpref1 ref_g xpref2 vdd pmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ matches the ring rise drive
-Npref3 xpref2 ref_g vdd vdd pmos_lvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} $ matches the ring rise drive
+Npref1 xpref ref_g xpref1 vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring rise drive
+Npref2 xpref1 ref_g xpref2 vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring rise drive
+Npref3 xpref2 ref_g vdd vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring rise drive
 
 * wire loads
 Cw1 xnfb vss {wire_cap*cap_factor}

@@ -2,7 +2,7 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * stage 1
-Nn1 b1 in vss vss nmos_lvt nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ stronger than the pmos, a low threshold on the slow ring edge evens the duty
+Nn1 b1 in vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ equal to the pmos, a threshold near the middle of the n2 swing evens the duty
 Np1 b1 in vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ light load on the ring node
 
 * stage 2

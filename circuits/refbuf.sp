@@ -10,21 +10,47 @@ Nn2 ref_r mid vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={
 Np2 ref_r mid vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ sharp edge into the logic clock buffer and retime
 
 * replica driver, inverts ref_r into the replica stage as n2 drives the third ring stage
-Nn3 ref_rb ref_r vss vss nmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ drives the replica input
-Np3 ref_rb ref_r vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ drives the replica input
+Nn3 ref_rb ref_r vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the three replica inputs
+Np3 ref_rb ref_r vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the three replica inputs
 
-* replica of the third ring stage, the same devices as starved_inv, so ref_g has the edge of fb
-Npstarve phead vp vdd vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
-Nnstarve nhead vn vss vss nmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
-Npsleep psupply sleep phead vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
-Nclamp ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ holds ref_g low in standby
-Npinv ref_g ref_rb psupply vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
-Nninv ref_g ref_rb nhead vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
+* replica of the third ring stage, three copies of the starved_inv devices as in the ring, so ref_g has the edge of fb
+Npstarve_a phead_a vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Nnstarve_a nhead_a vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Npsleep_a psupply_a sleep phead_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
+Nclamp_a ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
+Npinv_a ref_g ref_rb psupply_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
+Nninv_a ref_g ref_rb nhead_a vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
+Npfb_a psupply_a ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
+Nnfb_a nhead_a ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
+
+Npstarve_b phead_b vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Nnstarve_b nhead_b vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Npsleep_b psupply_b sleep phead_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
+Nclamp_b ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
+Npinv_b ref_g ref_rb psupply_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
+Nninv_b ref_g ref_rb nhead_b vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
+Npfb_b psupply_b ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
+Nnfb_b nhead_b ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
+
+Npstarve_c phead_c vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Nnstarve_c nhead_c vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Npsleep_c psupply_c sleep phead_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
+Nclamp_c ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
+Npinv_c ref_g ref_rb psupply_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
+Nninv_c ref_g ref_rb nhead_c vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
+Npfb_c psupply_c ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
+Nnfb_c nhead_c ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
 * wire loads
 Cw1 mid vss {wire_cap*cap_factor}
 Cw2 ref_rb vss {wire_cap*cap_factor}
-Cw3 phead vss {wire_cap*cap_factor}
-Cw4 psupply vss {wire_cap*cap_factor}
-Cw5 nhead vss {wire_cap*cap_factor}
+Cw3 phead_a vss {wire_cap*cap_factor}
+Cw4 psupply_a vss {wire_cap*cap_factor}
+Cw5 nhead_a vss {wire_cap*cap_factor}
+Cw6 phead_b vss {wire_cap*cap_factor}
+Cw7 psupply_b vss {wire_cap*cap_factor}
+Cw8 nhead_b vss {wire_cap*cap_factor}
+Cw9 phead_c vss {wire_cap*cap_factor}
+Cw10 psupply_c vss {wire_cap*cap_factor}
+Cw11 nhead_c vss {wire_cap*cap_factor}
 .ends refbuf

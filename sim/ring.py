@@ -24,15 +24,12 @@ def level_sources(prefix, value, width):
 
 
 def reference_pin(reference):
-    """ref_g held low, or driven with a clock (period, edge) through a source resistance and loaded as in the top."""
+    """The reference into refbuf through a source resistance, held low or a clock (period, edge)."""
     if reference is None:
-        return "Vref_g ref_g vss 0"
+        return "Vref_drive ref_drive vss 0"
     period, edge = reference
-    return f"""Vref_drive ref_drive vss PULSE(0 {{vdd}} {period / 4:.6e} {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})
-Rref_drive ref_drive ref_g {SOURCE_OHMS}
-Xpd_clock vdd_load vss ref_g pd_clock pdbuf
-Xref_band vss ref_g band2 band1 band0 band_bank
-Cpd_clock pd_clock vss {{wire_cap*cap_factor}}"""
+    return (f"Vref_drive ref_drive vss PULSE(0 {{vdd}} {period / 4:.6e} {edge:.6e} {edge:.6e} "
+            f"{period / 2 - edge:.6e} {period:.6e})")
 
 
 def deck(corner, band, code, temperature=None, stop=5e-9, step=1e-12, reference=None):
@@ -58,30 +55,36 @@ Vselb selb vss {{vdd}}
 Vring_sleep ring_sleep_drive vss PWL(0 {{vdd}} {RELEASE:.3e} {{vdd}} {RELEASE + RELEASE_EDGE:.3e} 0)
 Rring_sleep ring_sleep_drive ring_sleep {SOURCE_OHMS}
 {reference_pin(reference)}
+Rref_drive ref_drive ref {SOURCE_OHMS}
 
-* bias, DAC and ring
+* bias, DAC, reference buffer and ring
 Xbias vdd_core vss sleep nbias bias
 Xidac vdd_core vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 vn vp idac
+Xrefbuf vdd_load vss vn vp ring_sleep ref ref_r ref_g refbuf
 Xring vdd_core vss ref_g sel selb vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
 
-* loads of the ring nodes, retime and prescaler held in reset
-Xretime vdd_load vss n1 vss vss vss vdd_load retime_sel retime_selb retime_miss retime
+* loads of the ring nodes and of both mux pins as in the top, retime and prescaler held in reset
+Xretime vdd_load vss n1 vss ref_r vss vdd_load retime_sel retime_selb retime_miss retime
 Xclkbuf vdd_load vss vss n2 clk clkbuf
 Xprescaler vdd_load vss clk vss vdd_load prescaler_out prescaler
 Xoutbuf vdd_out vss n2 out outbuf
 Cout out vss {OUTPUT_LOAD:.6e}
 Xpd_data vdd_load vss fb pd_data pdbuf
+Xpd_clock vdd_load vss ref_g pd_clock pdbuf
 
 * wire loads
 Cnbias nbias vss {{wire_cap*cap_factor}}
 Cvn vn vss {{wire_cap*cap_factor}}
 Cvp vp vss {{wire_cap*cap_factor}}
+Cref ref vss {{wire_cap*cap_factor}}
+Cref_r ref_r vss {{wire_cap*cap_factor}}
 Cref_g ref_g vss {{wire_cap*cap_factor}}
 Cn1 n1 vss {{wire_cap*cap_factor}}
 Cn2 n2 vss {{wire_cap*cap_factor}}
 Cfb fb vss {{wire_cap*cap_factor}}
 Cclk clk vss {{wire_cap*cap_factor}}
 Cpd_data pd_data vss {{wire_cap*cap_factor}}
+Cpd_clock pd_clock vss {{wire_cap*cap_factor}}
 
 * abstol at 0.1 nA halves the Newton iterations and moves the frequency by under 20 ppm. rshunt (70 pA at vdd)
 * lets the operating point settle the floating nodes of the dynamic retime gates.
@@ -89,7 +92,7 @@ Cpd_data pd_data vss {{wire_cap*cap_factor}}
 .tran {step:.3e} {stop:.6e} 0 {step:.3e}
 .control
 run
-wrdata ring.txt v(n2) v(out) v(vn) v(vp) i(vdd_core) i(vdd_out) v(ref_g)
+wrdata ring.txt v(n2) v(out) v(vn) v(vp) i(vdd_core) i(vdd_out) v(ref_g) v(fb) v(n1)
 .endc
 .end
 """
@@ -127,3 +130,22 @@ def analyse(waves, vdd, cycles):
         "core_current": measure.average_power(t, waves["i(vdd_core)"], 1.0, start, stop),
         "outbuf_current": measure.average_power(t, waves["i(vdd_out)"], 1.0, start, stop),
     }
+
+
+def rising_slopes(t, v, vdd, start=0.0):
+    """20 to 80 % slope of every whole rising edge that starts after start, in V/s.
+
+    An edge runs from the last upward 20 % crossing before an upward 80 % crossing; an edge that turns back
+    before 80 % is no edge."""
+    low = measure.crossings(t, v, 0.2 * vdd, "rise")
+    high = measure.crossings(t, v, 0.8 * vdd, "rise")
+    slopes = []
+    previous = -np.inf
+    for top in high:
+        before = low[low < top]
+        if before.size and before[-1] >= start and before[-1] > previous:
+            slopes.append(0.6 * vdd / (top - before[-1]))
+        previous = top
+    if not slopes:
+        raise measure.MeasurementError("no rising edge from 20 to 80 % of vdd")
+    return np.array(slopes)

@@ -127,38 +127,100 @@ def test_drift_in_codes_either_way():
 
 # period shift with the reference toggling
 
-def reference_and_rises(period_high, period_low, transient=50e-12):
-    t = np.linspace(0, 8e-9, 8001)
-    level = np.where(((t - 1e-9) % 4e-9) < 2e-9, VDD, 0.0)
-    level[t < 1e-9] = 0.0
-    rises, now = [], 0.2e-9
-    while now < 8e-9:
-        rises.append(now)
-        high = np.interp(now, t, level) > VDD / 2
-        recent = any(0 <= now - edge < 150e-12 for edge in (1e-9, 3e-9, 5e-9, 7e-9))
-        now += (period_high if high else period_low) + (transient if recent else 0.0)
-    return np.array(rises), t, level
+def ring_edges(periods, start=0.1e-9):
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
 
 
-def test_period_shift_known_sign():
-    rises, t, level = reference_and_rises(200e-12, 201e-12)
-    assert tuning.period_shift(rises, t, level, 300e-12) == pytest.approx(-1e-12, abs=1e-15)
+def test_period_shift_counts_the_cycle_with_a_reference_edge():
+    held = ring_edges(np.full(30, 200e-12))
+    periods = np.full(30, 200e-12)
+    periods[10] += 0.6e-12
+    toggled = ring_edges(periods)
+    edge = 0.5 * (toggled[10] + toggled[11])
+    expected = 0.6e-12 * (1 - 1 / 30)
+    assert tuning.period_shift(toggled, held, [edge]) == pytest.approx(expected, rel=1e-6)
 
 
-def test_period_shift_other_sign():
-    rises, t, level = reference_and_rises(201e-12, 200e-12)
-    assert tuning.period_shift(rises, t, level, 300e-12) == pytest.approx(1e-12, abs=1e-15)
+def test_period_shift_either_sign_and_either_order():
+    held = ring_edges(np.full(30, 200e-12))
+    for step in (0.4e-12, -0.4e-12):
+        periods = np.full(30, 200e-12)
+        periods[5] += step
+        periods[20] -= 2 * step
+        toggled = ring_edges(periods)
+        assert tuning.period_shift(toggled, held, [toggled[5]]) == pytest.approx(0.8e-12 * (1 - 1 / 30 * 0.5),
+                                                                                  rel=1e-6)
 
 
-def test_period_shift_skips_periods_after_an_edge():
-    rises, t, level = reference_and_rises(200e-12, 200e-12, transient=30e-12)
-    assert tuning.period_shift(rises, t, level, 300e-12) == pytest.approx(0.0, abs=1e-15)
+def test_period_shift_cancels_the_start_up():
+    start_up = 200e-12 + 5e-12 * np.exp(-np.arange(30) / 3)
+    held = ring_edges(start_up)
+    periods = start_up.copy()
+    periods[12] += 0.2e-12
+    toggled = ring_edges(periods)
+    assert tuning.period_shift(toggled, held, [toggled[12]]) == pytest.approx(0.2e-12 * (1 - 1 / 30), rel=1e-6)
 
 
-def test_period_shift_needs_a_toggling_reference():
-    rises, t, level = reference_and_rises(200e-12, 200e-12)
+def test_period_shift_of_equal_runs_is_zero():
+    held = ring_edges(np.full(30, 200e-12))
+    assert tuning.period_shift(held.copy(), held, [held[3]]) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_period_shift_rejects_garbled_input():
+    held = ring_edges(np.full(30, 200e-12))
     with pytest.raises(MeasurementError):
-        tuning.period_shift(rises, t, np.zeros_like(t), 300e-12)
+        tuning.period_shift(held[:3], held, [held[1]])
+    with pytest.raises(MeasurementError):
+        tuning.period_shift(held[::-1], held, [held[3]])
+    with pytest.raises(MeasurementError):
+        tuning.period_shift(held + 100e-12, held, [held[3]])
+    with pytest.raises(MeasurementError):
+        tuning.period_shift(held, held, [held[-1] + 1e-9])
+
+
+# pin slope
+
+def edge_wave(rise, fall, period=400e-12, cycles=4, top=VDD):
+    """Trapezoid that rises from 0 to top in rise seconds and falls in fall seconds."""
+    t = np.linspace(0, cycles * period, cycles * 4000 + 1)
+    phase = t % period
+    v = np.clip(phase / rise, 0, 1)
+    v = np.where(phase > period / 2, np.clip(1 - (phase - period / 2) / fall, 0, 1), v)
+    return t, top * v
+
+
+def test_pin_slope_of_a_known_ramp():
+    t, v = edge_wave(rise=28e-12, fall=10e-12)
+    slopes = ring.rising_slopes(t, v, VDD, start=100e-12)
+    assert slopes.size == 3
+    assert slopes.min() == pytest.approx(VDD / 28e-12, rel=2e-3)
+
+
+def test_pin_slope_takes_the_rising_edge():
+    slow_rise = ring.rising_slopes(*edge_wave(rise=40e-12, fall=10e-12), VDD)
+    slow_fall = ring.rising_slopes(*edge_wave(rise=10e-12, fall=40e-12), VDD)
+    assert slow_rise.min() == pytest.approx(VDD / 40e-12, rel=2e-3)
+    assert slow_fall.min() == pytest.approx(VDD / 10e-12, rel=2e-3)
+
+
+def test_pin_slope_ramp_short_of_80_percent_fails():
+    with pytest.raises(MeasurementError):
+        ring.rising_slopes(*edge_wave(rise=20e-12, fall=20e-12, top=0.75 * VDD), VDD)
+
+
+def test_pin_slope_skips_an_edge_begun_before_start():
+    t, v = edge_wave(rise=40e-12, fall=10e-12)
+    slopes = ring.rising_slopes(t, v, VDD, start=405e-12)
+    assert slopes.size == 3
+    assert slopes.min() == pytest.approx(VDD / 40e-12, rel=2e-3)
+
+
+def test_worst_slope_picks_the_least_in_either_order():
+    steep, slow = np.array([30e9, 31e9]), np.array([22e9, 40e9])
+    assert tuning.worst_slope([steep, slow]) == pytest.approx(22e9)
+    assert tuning.worst_slope([slow, steep]) == pytest.approx(22e9)
+    with pytest.raises(MeasurementError):
+        tuning.worst_slope([steep, np.array([])])
 
 
 # operating points inside the bands
