@@ -2,13 +2,13 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * switched loads, load k on when band >= k; the bank sits twice on n2, so each copy carries half the load
-C1 node x1 {8.18e-15*cap_factor}
-C2 node x2 {5.93e-15*cap_factor}
-C3 node x3 {14.18e-15*cap_factor}
-C4 node x4 {1.50e-15*cap_factor}
-C5 node x5 {19.03e-15*cap_factor}
-C6 node x6 {16.62e-15*cap_factor}
-C7 node x7 {45.38e-15*cap_factor}
+C1 node x1 {9.16e-15*cap_factor}
+C2 node x2 {6.64e-15*cap_factor}
+C3 node x3 {15.88e-15*cap_factor}
+C4 node x4 {1.68e-15*cap_factor}
+C5 node x5 {21.31e-15*cap_factor}
+C6 node x6 {18.62e-15*cap_factor}
+C7 node x7 {50.82e-15*cap_factor}
 
 * load 1, band2 or band1 or band0
 N1a x1 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel

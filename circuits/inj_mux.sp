@@ -25,6 +25,15 @@ Npref1 xpref ref_g xpref1 vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_a
 Npref2 xpref1 ref_g xpref2 vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring rise drive
 Npref3 xpref2 ref_g vdd vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches the ring rise drive
 
+* inner clamps
+* While a branch is off, its node next to the select device is held at the rail, so a data edge on the off
+* branch cannot step that node and kick n1 through the select device. selb leads sel at both ends of the
+* window, so a clamp and its select device are never on together while n1 is in the opposite state.
+Nnfbclamp xnfb sel vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ holds the ring branch's nmos node low during the window
+Npfbclamp xpfb selb vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ holds the ring branch's pmos node high during the window
+Nnrefclamp xnref selb vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ holds the reference branch's nmos node low outside the window
+Nprefclamp xpref sel vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ holds the reference branch's pmos node high outside the window
+
 * wire loads
 Cw1 xnfb vss {wire_cap*cap_factor}
 Cw2 xnfb1 vss {wire_cap*cap_factor}

@@ -13,9 +13,18 @@ Np2 ref_r mid vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={
 Nn3 ref_rb ref_r vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the three replica inputs
 Np3 ref_rb ref_r vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the three replica inputs
 
+* starving gates of the replica, isolated from vn and vp
+* The replica's starved source nodes sit at a level that follows ref_g, so each reference edge moves charge
+* through the starving devices' overlap capacitance. Without the resistors that charge reached the ring's vn and
+* vp, and the ring's period followed the reference level.
+Rvn vn vn_replica {50e3*res_factor} $ with Cvn, a time constant well above the reference period
+Rvp vp vp_replica {50e3*res_factor} $ with Cvp, a time constant well above the reference period
+Cvn vn_replica vss {200e-15*cap_factor} $ takes the replica's kick, so its own bias moves little
+Cvp vp_replica vss {200e-15*cap_factor} $ takes the replica's kick, so its own bias moves little
+
 * replica of the third ring stage, three copies of the starved_inv devices as in the ring, so ref_g has the edge of fb
-Npstarve_a phead_a vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
-Nnstarve_a nhead_a vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Npstarve_a phead_a vp_replica vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Nnstarve_a nhead_a vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
 Npsleep_a psupply_a sleep phead_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
 Nclamp_a ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_a ref_g ref_rb psupply_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
@@ -23,8 +32,8 @@ Nninv_a ref_g ref_rb nhead_a vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fi
 Npfb_a psupply_a ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 Nnfb_a nhead_a ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
-Npstarve_b phead_b vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
-Nnstarve_b nhead_b vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Npstarve_b phead_b vp_replica vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Nnstarve_b nhead_b vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
 Npsleep_b psupply_b sleep phead_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
 Nclamp_b ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_b ref_g ref_rb psupply_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
@@ -32,8 +41,8 @@ Nninv_b ref_g ref_rb nhead_b vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fi
 Npfb_b psupply_b ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 Nnfb_b nhead_b ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
-Npstarve_c phead_c vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
-Nnstarve_c nhead_c vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ as starved_inv
+Npstarve_c phead_c vp_replica vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Nnstarve_c nhead_c vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
 Npsleep_c psupply_c sleep phead_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
 Nclamp_c ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_c ref_g ref_rb psupply_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
@@ -44,6 +53,8 @@ Nnfb_c nhead_c ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area}
 * wire loads
 Cw1 mid vss {wire_cap*cap_factor}
 Cw2 ref_rb vss {wire_cap*cap_factor}
+Cw15 vn_replica vss {wire_cap*cap_factor}
+Cw16 vp_replica vss {wire_cap*cap_factor}
 Cw3 phead_a vss {wire_cap*cap_factor}
 Cw4 psupply_a vss {wire_cap*cap_factor}
 Cw5 nhead_a vss {wire_cap*cap_factor}

@@ -2,8 +2,8 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * starving devices, single, since a stack leaves too little headroom at 0.7 V
-Npstarve phead vp vdd vdd pmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ sets the rise current, 40 fins against the 7-fin DAC pmos diode
-Nnstarve nhead vn vss vss nmos_lvt nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ sets the fall current, 40 fins against the 7-fin DAC nmos diode
+Npstarve phead vp vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ sets the rise current, 44 fins against the 7-fin DAC pmos diode
+Nnstarve nhead vn vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ sets the fall current, 44 fins against the 7-fin DAC nmos diode
 
 * sleep cut-off and output clamp
 Npsleep psupply sleep phead vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as wide as the inverter pmos, so it adds little resistance
