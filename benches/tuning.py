@@ -123,6 +123,24 @@ def inside_point(ranges, target):
     return band, min(max(code, 1), 126)
 
 
+def refined_code(points, target):
+    """Code expected to run at target, from a power of the DAC current fitted to the two measured (code,
+    frequency) points that bracket it, the nearest two if none does."""
+    points = sorted(points)
+    if len(points) < 2 or len({code for code, _ in points}) != len(points):
+        raise ValueError("need at least two distinct codes")
+    pairs = list(zip(points[:-1], points[1:]))
+    bracket = next(((a, b) for a, b in pairs if a[1] <= target <= b[1]), None)
+    if bracket is None:
+        bracket = pairs[0] if target < points[0][1] else pairs[-1]
+    (code_a, low), (code_b, high) = bracket
+    if not high > low > 0:
+        raise ValueError("frequency does not rise with code")
+    power = np.log(high / low) / np.log((BASE_UNITS + code_b) / (BASE_UNITS + code_a))
+    code = (BASE_UNITS + code_a) * (target / low) ** (1 / power) - BASE_UNITS
+    return min(max(int(round(code)), 1), 126)
+
+
 def slowest_codes(corner, pool):
     results = {}
     guesses = dict(FIRST_GUESS)
@@ -176,6 +194,17 @@ def main():
         for key, job in jobs.items():
             results[key] = job.result()
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
+        # one secant step from the first guess toward each target
+        refined = {}
+        for target, (band, code) in inside.items():
+            points = [(point, results[(band, point)]["frequency"]) for point in (0, code, 127)]
+            refined[target] = (band, refined_code(points, target))
+        jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0])
+                for point in set(refined.values()) if point not in results}
+        for key, job in jobs.items():
+            results[key] = job.result()
+            log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
+        inside = refined
         frequency = {key: value["frequency"] for key, value in results.items()}
 
         in_range = [value for value in results.values() if DUTY_RANGE[0] <= value["frequency"] <= DUTY_RANGE[1]]

@@ -22,29 +22,36 @@ Rvp vp vp_replica {50e3*res_factor} $ with Cvp, a time constant well above the r
 Cvn vn_replica vss {200e-15*cap_factor} $ takes the replica's kick, so its own bias moves little
 Cvp vp_replica vss {200e-15*cap_factor} $ takes the replica's kick, so its own bias moves little
 
+* sleep of the replica through its own buffer, so its kick lands on a local driven node and not on the sleep net of
+* the ring's stages
+Nns1 sleep_b sleep vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ small load on the shared sleep net
+Nps1 sleep_b sleep vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ small load on the shared sleep net
+Nns2 sleep_replica sleep_b vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ holds the replica's sleep gates low against their kick
+Nps2 sleep_replica sleep_b vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the replica's sleep gates high in standby
+
 * replica of the third ring stage, three copies of the starved_inv devices as in the ring, so ref_g has the edge of fb
-Npstarve_a phead_a vp_replica vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Npstarve_a phead_a vp_replica vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ as starved_inv
 Nnstarve_a nhead_a vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
-Npsleep_a psupply_a sleep phead_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
-Nclamp_a ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
+Npsleep_a psupply_a sleep_replica phead_a vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
+Nclamp_a ref_g sleep_replica vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_a ref_g ref_rb psupply_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
 Nninv_a ref_g ref_rb nhead_a vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
 Npfb_a psupply_a ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 Nnfb_a nhead_a ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
-Npstarve_b phead_b vp_replica vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Npstarve_b phead_b vp_replica vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ as starved_inv
 Nnstarve_b nhead_b vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
-Npsleep_b psupply_b sleep phead_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
-Nclamp_b ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
+Npsleep_b psupply_b sleep_replica phead_b vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
+Nclamp_b ref_g sleep_replica vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_b ref_g ref_rb psupply_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
 Nninv_b ref_g ref_rb nhead_b vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
 Npfb_b psupply_b ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 Nnfb_b nhead_b ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
-Npstarve_c phead_c vp_replica vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Npstarve_c phead_c vp_replica vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ as starved_inv
 Nnstarve_c nhead_c vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
-Npsleep_c psupply_c sleep phead_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
-Nclamp_c ref_g sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
+Npsleep_c psupply_c sleep_replica phead_c vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
+Nclamp_c ref_g sleep_replica vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_c ref_g ref_rb psupply_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
 Nninv_c ref_g ref_rb nhead_c vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as starved_inv
 Npfb_c psupply_c ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
@@ -55,6 +62,8 @@ Cw1 mid vss {wire_cap*cap_factor}
 Cw2 ref_rb vss {wire_cap*cap_factor}
 Cw15 vn_replica vss {wire_cap*cap_factor}
 Cw16 vp_replica vss {wire_cap*cap_factor}
+Cw17 sleep_replica vss {wire_cap*cap_factor}
+Cw18 sleep_b vss {wire_cap*cap_factor}
 Cw3 phead_a vss {wire_cap*cap_factor}
 Cw4 psupply_a vss {wire_cap*cap_factor}
 Cw5 nhead_a vss {wire_cap*cap_factor}

@@ -2,11 +2,11 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * starving devices, single, since a stack leaves too little headroom at 0.7 V
-Npstarve phead vp vdd vdd pmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ sets the rise current, 44 fins against the 7-fin DAC pmos diode
+Npstarve phead vp vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ sets the rise current, 42 fins against the 7-fin DAC pmos diode, a little under the nmos to centre the duty
 Nnstarve nhead vn vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ sets the fall current, 44 fins against the 7-fin DAC nmos diode
 
 * sleep cut-off and output clamp
-Npsleep psupply sleep phead vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as wide as the inverter pmos, so it adds little resistance
+Npsleep psupply sleep phead vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ twice the inverter pmos, so that at high codes its drop does not slow the rise and lower the duty
 Nclamp out sleep vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ small pull-down holds out low in sleep
 
 * inverter

@@ -241,6 +241,21 @@ def test_inside_point_code_follows_the_current_law():
     assert tuning.inside_point([(low, high)], low) == (0, 1)
 
 
+def test_refined_code_lands_on_a_power_law():
+    def frequency(code):
+        return 3e9 * ((tuning.BASE_UNITS + code) / tuning.BASE_UNITS) ** 0.7
+    points = [(0, frequency(0)), (60, frequency(60)), (127, frequency(127))]
+    assert tuning.refined_code(points, frequency(30)) == 30
+    assert tuning.refined_code(points[::-1], frequency(100)) == 100
+
+
+def test_refined_code_rejects_falling_or_short_input():
+    with pytest.raises(ValueError):
+        tuning.refined_code([(0, 3e9), (127, 2.9e9)], 2.95e9)
+    with pytest.raises(ValueError):
+        tuning.refined_code([(0, 3e9)], 3e9)
+
+
 def test_inside_point_needs_a_band_that_reaches():
     with pytest.raises(ValueError):
         tuning.inside_point([(6.0e9, 8.0e9), (4.5e9, 6.2e9)], 3.0e9)
