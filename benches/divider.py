@@ -9,6 +9,8 @@ from sim import measure, spice
 REFERENCE_HZ = 250e6
 N_VALUES = range(12, 21)
 SPEED_MARGIN = 1.1
+SWEEP_PERIODS = 10
+RING_PERIODS = 3
 
 # ring settings for the counting runs, as (band, code, N)
 RING_CASES = {"top": (0, 127, 19), "bottom": (7, 0, 12)}
@@ -17,6 +19,22 @@ RING_CASES = {"top": (0, 127, 19), "bottom": (7, 0, 12)}
 SELECT_CASES = ((5.0e9, 20), (3.0e9, 12))
 SELECT_ABOVE = (1.01, 1.06)
 SEARCH_STEPS = 5
+MARGIN_HZ = 5.0e9
+START_EDGE_S = 1.7e-9
+LATE_PERIODS = 2
+
+# timed run: after one late period, the reference at lock, 15 ps early and 30 ps early
+TIMED_OFFSETS = (0.0, -15e-12, -30e-12)
+OFFSET_TOLERANCE = 4e-12
+MISS_FREE_FROM = -19e-12
+MISS_BELOW = -26e-12
+MISS_READ_S = 0.5e-9
+
+# control run: rst falls, inj_en rises, rst rises again
+CONTROL_CLOCK_HZ = 5e9
+CONTROL_N = 12
+CONTROL_STEPS_S = (1.0e-9, 5.0e-9, 11.0e-9)
+CONTROL_TAIL_S = 1.5e-9
 
 SOURCE_OHMS = 200
 CONTROL_OHMS = 1000
@@ -139,19 +157,58 @@ def stage_pair_delay(n1_rises, fb_rises, windows):
     return float(np.median(delays[delays < 2 * np.median(delays)]))
 
 
-def select_delays(n1_rises, sel_rises, probe_rises):
-    """Worst clock-to-output delay (rising n1 to rising sel) plus refgate delay (rising sel to rising probe)."""
+def select_delays(n1_rises, sel_rises):
+    """Worst delay from a rising n1 to the rising sel that it sets, over every select pulse."""
+    n1_rises = np.asarray(n1_rises, dtype=float)
     worst = None
-    for sel in sel_rises:
+    for sel in np.asarray(sel_rises, dtype=float):
         before = n1_rises[n1_rises < sel]
-        after = probe_rises[probe_rises > sel]
-        if before.size == 0 or after.size == 0:
-            raise measure.MeasurementError(f"select at {sel:g} s has no n1 edge before it or no probe edge after it")
-        total = (sel - before[-1]) + (after[0] - sel)
-        worst = total if worst is None else max(worst, total)
+        if before.size == 0:
+            raise measure.MeasurementError(f"select at {sel:g} s has no n1 edge before it")
+        delay = sel - before[-1]
+        worst = delay if worst is None else max(worst, delay)
     if worst is None:
         raise measure.MeasurementError("no select pulse")
     return worst
+
+
+def window_edges(sel_rises, fb_rises, ref_g_rises):
+    """For each select pulse, the ring's own rising fb after it and the rising ref_g nearest to that fb edge.
+
+    The ring's fb edge comes two stages after the n1 edge that set sel whether or not the reference has
+    already replaced it at n1, so its time marks lock; the reference offset is ref_g less fb, negative when the
+    reference is early.
+    """
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    ref_g_rises = np.asarray(ref_g_rises, dtype=float)
+    result = []
+    for sel in np.asarray(sel_rises, dtype=float):
+        later = fb_rises[fb_rises > sel]
+        if later.size == 0 or ref_g_rises.size == 0:
+            raise measure.MeasurementError(f"select at {sel:g} s has no fb edge after it or no reference")
+        fb = later[0]
+        ref_g = ref_g_rises[np.argmin(np.abs(ref_g_rises - fb))]
+        result.append((fb, ref_g))
+    return result
+
+
+def miss_errors(offsets, misses, no_miss_from, miss_below):
+    """Wrong miss readings over the select pulses, from each reference offset (ref_g less the ring's fb).
+
+    A reference no earlier than no_miss_from must not read as a miss, and one at or before miss_below must; an
+    offset between the two judges nothing and raises, since the run did not place the reference as it meant to.
+    """
+    if len(offsets) != len(misses) or not len(offsets):
+        raise measure.MeasurementError("offsets and miss readings do not pair up")
+    errors = 0
+    for offset, missed in zip(offsets, misses):
+        if offset >= no_miss_from:
+            errors += bool(missed)
+        elif offset <= miss_below:
+            errors += not missed
+        else:
+            raise measure.MeasurementError(f"reference offset {offset * 1e12:.1f} ps lies between the two checks")
+    return errors
 
 
 def ring_block(sel, selb, reference):
@@ -291,7 +348,7 @@ def counting_run(corner, name, band, code, n, folder):
     """Divider clocked by the free ring; returns the error flag of the case and the ring frequency."""
     guess = free_frequency(corner, band, code, 5e9 if name == "top" else 2.5e9, folder)
     release = 0.4e-9
-    stop = release + (2 * n + 4) / guess
+    stop = release + ((RING_PERIODS + 1) * n + 4) / guess
     run_folder = folder / f"ring_{name}"
     spice.run(free_ring_deck(corner, band, code, stop, (n, release)), "ring", run_folder)
     waves = read_waves(run_folder / "ring.txt")
@@ -304,7 +361,7 @@ def counting_run(corner, name, band, code, n, folder):
     div = div[div > release]
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     log(f"ring {name} (band {band} code {code}): {frequency / 1e9:.3f} GHz")
-    return case_error(f"ring {name}", n, tc, div, edges, 1), frequency
+    return case_error(f"ring {name}", n, tc, div, edges, RING_PERIODS), frequency
 
 
 def sweep_deck(corner, frequency, segments, stop):
@@ -369,7 +426,7 @@ def sweep_run(corner, frequency, folder):
     for n in N_VALUES:
         release = start + 1.3 * period
         segments.append((start, release, n))
-        start = release + (2 * n + 3) * period
+        start = release + ((SWEEP_PERIODS + 1) * n + 3) * period
     run_folder = folder / "sweep"
     spice.run(sweep_deck(corner, frequency, segments, start), "sweep", run_folder)
     waves = read_waves(run_folder / "sweep.txt")
@@ -381,24 +438,26 @@ def sweep_run(corner, frequency, folder):
     bounds = [s[0] for s in segments[1:]] + [start]
     for (begin, release, n), end in zip(segments, bounds):
         inside = lambda marks: marks[(marks > release) & (marks < end)]
-        errors += case_error(f"sweep N = {n}", n, inside(tc), inside(div), edges, 1)
+        errors += case_error(f"sweep N = {n}", n, inside(tc), inside(div), edges, SWEEP_PERIODS)
     return errors
 
 
-def reference_source(start_edge, stop, corner):
-    """Reference PWL: a short first cycle while rst is high, then 250 MHz from the start edge on."""
+def reference_source(rises, corner):
+    """Reference PWL: a short first cycle while rst is high, then a rising edge at each of rises, each high for
+    half a reference period or until shortly before the next rise."""
     points = [(0.0, 0.0), (0.1e-9, 0.0), (0.1e-9 + REFERENCE_EDGE_S, corner.vdd),
               (0.9e-9, corner.vdd), (0.9e-9 + REFERENCE_EDGE_S, 0.0)]
-    rise = start_edge
-    while rise < stop:
+    for k, rise in enumerate(rises):
         fall = rise + 0.5 / REFERENCE_HZ
+        if k + 1 < len(rises):
+            fall = min(fall, (rise + rises[k + 1]) / 2)
         points += [(rise, 0.0), (rise + REFERENCE_EDGE_S, corner.vdd),
                    (fall, corner.vdd), (fall + REFERENCE_EDGE_S, 0.0)]
-        rise += 1 / REFERENCE_HZ
-    return " ".join(f"{t:.5e} {v:g}" for t, v in points)
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def select_deck(corner, band, code, n, stop):
+def select_deck(corner, band, code, n, rises, stop):
+    """The top level of circuits/mdll.sp around the ring, with the divider and the retime on a ramped supply."""
     p, s = swallow_settings(n)
     return f"""select path at N = {n}, band {band} code {code}
 {spice.header_lines(corner)}.include {spice.circuit('ring')}
@@ -413,102 +472,221 @@ Vdd vdd vss {{vdd}}
 {static_sources('s', s, 2)}
 Vsleep sleep vss 0
 Vrelock relock vss 0
+Vinj_en inj_en vss {{vdd}}
 
 * reference with real edges through a source resistance; rst falls 300 ps after its first rising edge
-Vref ref_source vss PWL({reference_source(1.7e-9, stop, corner)})
+Vref ref_source vss PWL({reference_source(rises, corner)})
 Rref ref_source ref {SOURCE_OHMS}
 Vrst rst_source vss PWL(0 {{vdd}} 0.4n {{vdd}} 0.42n 0)
 Rrst rst_source rst {CONTROL_OHMS}
 
-* reference path and ring
+* reference path, ring and detector as in the top level
 Xrefbuf vdd vss vn vp sleep ref ref_r ref_g refbuf
-Xrefgate vdd vss ref_r sel ref_gb refgate
-Xreplica vdd vss ref_gb ref_g vn vp sleep starved_inv
-Xreplica_band vss ref_g band2 band1 band0 band_bank
-Xpd_clock vdd vss ref_g pd_clock pdbuf
 {ring_block('sel', 'selb', 'ref_g')}
+Xpd_clock vdd vss ref_g pd_clock pdbuf
+Xbbpd vdd vss pd_clock pd_data early bbpd
 
 * divider and select
-Xdivider vdd_digital vss vss n2 p2 p1 p0 s1 s0 rst tc div_out divider
-Xretime vdd_digital vss n1 tc ref_r vdd rst sel selb miss retime
-
-* probe: a second refgate with its reference input high, loaded as ref_g is, shows the sel to ref_g delay
-* of an early reference; it adds one refgate input to the load on sel
-Xprobe_gate vdd vss vdd sel probe_gb refgate
-Xprobe_stage vdd vss probe_gb probe_g vn vp sleep starved_inv
-Xprobe_band vss probe_g band2 band1 band0 band_bank
-Xprobe_pd vdd vss probe_g probe_pd pdbuf
-Xprobe_mux vdd vss vss probe_g vss vdd probe_n1 inj_mux
+Xdivider vdd_digital vss sleep n2 p2 p1 p0 s1 s0 rst tc div_out divider
+Xretime vdd_digital vss n1 tc ref_r inj_en rst sel selb miss retime
 
 * wire loads
 Cref ref vss {{wire_cap*cap_factor}}
 Crst rst vss {{wire_cap*cap_factor}}
 Cref_r ref_r vss {{wire_cap*cap_factor}}
-Cref_gb ref_gb vss {{wire_cap*cap_factor}}
 Cref_g ref_g vss {{wire_cap*cap_factor}}
 Cpd_clock pd_clock vss {{wire_cap*cap_factor}}
+Cearly early vss {{wire_cap*cap_factor}}
 Csel sel vss {{wire_cap*cap_factor}}
 Cselb selb vss {{wire_cap*cap_factor}}
 Ctc tc vss {{wire_cap*cap_factor}}
 Cdiv_out div_out vss {{wire_cap*cap_factor}}
 Cmiss miss vss {{wire_cap*cap_factor}}
-Cprobe_gb probe_gb vss {{wire_cap*cap_factor}}
-Cprobe_g probe_g vss {{wire_cap*cap_factor}}
-Cprobe_pd probe_pd vss {{wire_cap*cap_factor}}
-Cprobe_n1 probe_n1 vss {{wire_cap*cap_factor}}
 
 {transient(stop)}
 .control
 run
-wrdata select.txt v(ref_r) v(ref_g) v(n1) v(n2) v(fb) v(sel) v(selb) v(probe_g) v(miss) v(rst)
+wrdata select.txt v(ref_r) v(ref_g) v(n1) v(n2) v(fb) v(sel) v(selb) v(miss)
 .endc
 .end
 """
 
 
+def select_waves(corner, band, code, n, rises, folder):
+    stop = rises[-1] + 0.45e-9
+    spice.run(select_deck(corner, band, code, n, rises, stop), "select", folder)
+    waves = read_waves(folder / "select.txt")
+    t, level = waves["time"], corner.vdd / 2
+    edges = {}
+    for name in ("ref_r", "ref_g", "n1", "n2", "fb", "sel"):
+        edges[name] = measure.crossings(t, waves[f"v({name})"], level, "rise")
+    for name in ("n1", "sel"):
+        edges[name + "_fall"] = measure.crossings(t, waves[f"v({name})"], level, "fall")
+    # sel also rises while the digital supply ramps up, before the start edge
+    edges["sel"] = edges["sel"][edges["sel"] > rises[0]]
+    if edges["sel"].size < len(rises) - 1:
+        raise measure.MeasurementError(f"{edges['sel'].size} select pulses for {len(rises) - 1} reference periods")
+    return t, waves, edges
+
+
 def select_run(corner, target, n, folder):
-    """Returns edge-count errors, worst n1 low level and, for the 5 GHz case, the retime margin."""
+    """Edge counts, n1 low level and select timing with the reference late in every period (ring fast)."""
     band, code, free = choose_setting(corner, target, folder)
     log(f"select path at {target / 1e9:.1f} GHz, N = {n}: band {band} code {code}, free ring {free / 1e9:.3f} GHz")
-    start_edge, periods = 1.7e-9, 2
-    stop = start_edge + periods / REFERENCE_HZ + 0.45e-9
-    run_folder = folder / f"select_{n}"
-    spice.run(select_deck(corner, band, code, n, stop), "select", run_folder)
-    waves = read_waves(run_folder / "select.txt")
-    t, level = waves["time"], corner.vdd / 2
-    rise = lambda name: measure.crossings(t, waves[f"v({name})"], level, "rise")
-    fall = lambda name: measure.crossings(t, waves[f"v({name})"], level, "fall")
+    rises = [START_EDGE_S + k / REFERENCE_HZ for k in range(LATE_PERIODS + 1)]
+    t, waves, edges = select_waves(corner, band, code, n, rises, folder / f"select_{n}")
 
-    references = rise("ref_r")
-    references = references[references > start_edge - 0.1e-9]
-    if references.size < periods + 1:
+    references = edges["ref_r"][edges["ref_r"] > START_EDGE_S - 0.1e-9]
+    if references.size < LATE_PERIODS + 1:
         raise measure.MeasurementError(f"only {references.size} reference edges after the start")
-    counts = {name: edge_counts(references[:periods + 1], rise(name)) for name in ("n1", "n2")}
-    errors = sum(1 for k in range(periods) if counts["n1"][k] != n or counts["n2"][k] != n)
+    counts = {name: edge_counts(references[:LATE_PERIODS + 1], edges[name]) for name in ("n1", "n2")}
+    errors = sum(1 for k in range(LATE_PERIODS) if counts["n1"][k] != n or counts["n2"][k] != n)
     log(f"edges per reference period: n1 {counts['n1']}, n2 {counts['n2']} (N = {n})")
 
-    n1_falls, ref_g_rises = fall("n1"), rise("ref_g")
-    injected = [n1_falls[n1_falls > r][0] for r in ref_g_rises[ref_g_rises > start_edge - 0.1e-9]
-                if np.any(n1_falls > r)]
+    ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
+    n1_falls = edges["n1_fall"]
+    injected = [n1_falls[n1_falls > r][0] for r in ref_g if np.any(n1_falls > r)]
     low = low_phase_maximum(t, waves["v(n1)"], injected, corner.vdd, 1 / (n * REFERENCE_HZ))
-    # sel also rises while the digital supply ramps up, before the start edge
-    sel_rises, sel_falls = rise("sel"), fall("sel")
-    sel_rises = sel_rises[sel_rises > start_edge]
-    misses = [float(np.interp(s + 0.1e-9, t, waves["v(miss)"])) > level for s in sel_rises]
-    log(f"injected edges {len(injected)}, n1 low phase maximum {low * 1e3:.1f} mV, misses {sum(misses)}")
+    log(f"injected edges {len(injected)}, n1 low phase maximum {low * 1e3:.1f} mV")
 
-    n1_rises = rise("n1")
-    windows = [(n1_rises[n1_rises < r][-1], sel_falls[sel_falls > r][0]) for r in sel_rises
-               if np.any(n1_rises < r) and np.any(sel_falls > r)]
-    pair = stage_pair_delay(n1_rises[n1_rises > start_edge], rise("fb"), windows)
-    delay = select_delays(rise("n1"), sel_rises, rise("probe_g"))
-    log(f"two stage delays {pair * 1e12:.1f} ps, retime and refgate {delay * 1e12:.1f} ps")
-    return errors, low, pair - delay
+    sel_rises, n1_rises = edges["sel"], edges["n1"]
+    windows = [(n1_rises[n1_rises < r][-1], edges["sel_fall"][edges["sel_fall"] > r][0]) for r in sel_rises
+               if np.any(n1_rises < r) and np.any(edges["sel_fall"] > r)]
+    pair = stage_pair_delay(n1_rises[n1_rises > START_EDGE_S], edges["fb"], windows)
+    delay = select_delays(n1_rises, sel_rises)
+    pairs = window_edges(sel_rises, edges["fb"], ref_g)
+    log(f"two stage delays {pair * 1e12:.1f} ps, rising n1 to rising sel {delay * 1e12:.1f} ps (worst), "
+        f"sel to the ring's fb in the windows {', '.join(f'{(fb - s) * 1e12:.1f}' for s, (fb, _) in zip(sel_rises, pairs))} ps")
+    # time from the injected reference edge to the ring's own fb edge N cycles later, for the timed run
+    ring_time = pairs[-1][0] - ref_g[-2]
+    return {"errors": errors, "low": low, "pair": pair, "delay": delay, "band": band, "code": code,
+            "ring_time": ring_time, "sel_rises": sel_rises, "n1_rises": n1_rises}
+
+
+def timed_run(corner, n, setting, folder):
+    """Reference placed at lock and early by the set offsets after one late period; miss readings and offsets."""
+    rises = [START_EDGE_S, START_EDGE_S + 1 / REFERENCE_HZ]
+    for offset in TIMED_OFFSETS:
+        rises.append(rises[-1] + setting["ring_time"] + offset)
+    t, waves, edges = select_waves(corner, setting["band"], setting["code"], n, rises, folder / f"timed_{n}")
+    ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
+    pairs = window_edges(edges["sel"], edges["fb"], ref_g)
+    offsets = [r - fb for fb, r in pairs]
+    misses = [float(np.interp(s + MISS_READ_S, t, waves["v(miss)"])) > corner.vdd / 2 for s in edges["sel"]]
+    wanted = [None] + list(TIMED_OFFSETS)
+    for offset, aim in zip(offsets, wanted):
+        if aim is not None and abs(offset - aim) > OFFSET_TOLERANCE:
+            raise measure.MeasurementError(f"reference offset {offset * 1e12:.1f} ps where "
+                                           f"{aim * 1e12:.1f} ps was set")
+    log("reference offsets " + ", ".join(f"{o * 1e12:.1f}" for o in offsets) + " ps, misses " +
+        ", ".join(str(int(m)) for m in misses))
+    errors = miss_errors(offsets, misses, MISS_FREE_FROM, MISS_BELOW)
+    return errors, select_delays(edges["n1"], edges["sel"])
+
+
+def control_deck(corner, stop):
+    """The retime block alone, n1 from a 5 GHz clock, tc pulsed every N cycles, inj_en and rst stepped."""
+    period = 1 / CONTROL_CLOCK_HZ
+    tc = ["0 0"]
+    k = CONTROL_N - 1
+    while (k + 3) * period < stop:
+        rise = (k + 0.25) * period
+        tc += [f"{rise:.5e} 0", f"{rise + 20e-12:.5e} {{vdd}}", f"{rise + 2 * period:.5e} {{vdd}}",
+               f"{rise + 2 * period + 20e-12:.5e} 0"]
+        k += CONTROL_N
+    inj_rise, rst_rise = CONTROL_STEPS_S[1], CONTROL_STEPS_S[2]
+    return f"""retime under inj_en and rst
+{spice.header_lines(corner)}
+Vvss vss 0 0
+Vdd vdd vss PWL(0 0 100p {{vdd}})
+Vclock clock_sine vss SIN({{vdd/2}} {{vdd/2}} {CONTROL_CLOCK_HZ:.6e} 0 0 -90)
+Xdriver vdd vss vss clock_sine clock_driven clkbuf
+Rclock clock_driven n1 {SOURCE_OHMS}
+Vtc tc_source vss PWL({' '.join(tc)})
+Rtc tc_source tc {CONTROL_OHMS}
+Vref ref_source vss 0
+Rref ref_source ref {CONTROL_OHMS}
+Vinj_en inj_source vss PWL(0 0 {inj_rise:.4e} 0 {inj_rise + 20e-12:.4e} {{vdd}})
+Rinj_en inj_source inj_en {CONTROL_OHMS}
+Vrst rst_source vss PWL(0 {{vdd}} {CONTROL_STEPS_S[0]:.4e} {{vdd}} {CONTROL_STEPS_S[0] + 20e-12:.4e} 0 {rst_rise:.4e} 0 {rst_rise + 20e-12:.4e} {{vdd}})
+Rrst rst_source rst {CONTROL_OHMS}
+Xretime vdd vss n1 tc ref inj_en rst sel selb miss retime
+
+* the mux's select gates as the load of sel and selb
+Xmux vdd vss vss vss sel selb mux_n1 inj_mux
+
+* wire loads
+Cclock_driven clock_driven vss {{wire_cap*cap_factor}}
+Cn1 n1 vss {{wire_cap*cap_factor}}
+Ctc tc vss {{wire_cap*cap_factor}}
+Cref ref vss {{wire_cap*cap_factor}}
+Cinj_en inj_en vss {{wire_cap*cap_factor}}
+Crst rst vss {{wire_cap*cap_factor}}
+Csel sel vss {{wire_cap*cap_factor}}
+Cselb selb vss {{wire_cap*cap_factor}}
+Cmiss miss vss {{wire_cap*cap_factor}}
+Cmux_n1 mux_n1 vss {{wire_cap*cap_factor}}
+
+{transient(stop)}
+.control
+run
+wrdata control.txt v(n1) v(sel) v(selb)
+.endc
+.end
+"""
+
+
+def control_errors(t, sel, level, steps, stop, period):
+    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from a period after rst falls
+    until inj_en rises, pulsing after, and high from a period after rst rises again to the end."""
+    release, inj_rise, rst_rise = steps
+    t = np.asarray(t, dtype=float)
+    sel = np.asarray(sel, dtype=float)
+    errors = 0
+    held = (t > 0.2e-9) & (t < release)
+    free = (t > release + period) & (t < inj_rise)
+    injecting = (t > inj_rise) & (t < rst_rise)
+    stopped = (t > rst_rise + period) & (t < stop)
+    if not all(np.any(phase) for phase in (held, free, injecting, stopped)):
+        raise measure.MeasurementError("a phase of the control run holds no sample")
+    errors += int(sel[held].min() < level)
+    errors += int(sel[free].max() > level)
+    pulses = measure.crossings(t[injecting], sel[injecting], level, "rise")
+    errors += int(pulses.size < 1)
+    errors += int(sel[stopped].min() < level)
+    return errors
+
+
+def control_run(corner, folder):
+    stop = CONTROL_STEPS_S[2] + CONTROL_TAIL_S
+    spice.run(control_deck(corner, stop), "control", folder / "control")
+    waves = read_waves(folder / "control" / "control.txt")
+    errors = control_errors(waves["time"], waves["v(sel)"], corner.vdd / 2, CONTROL_STEPS_S, stop,
+                            1 / CONTROL_CLOCK_HZ)
+    log(f"control run: {errors} phases where sel disobeys rst or inj_en")
+    return errors
 
 
 def main():
     corner = spice.corner_from_environment()
     folder = corner.workdir / "divider"
+
+    # control_errors: sel not held high by rst or low by inj_en, or no select once both allow it
+    controls = control_run(corner, folder)
+
+    # retime_margin_ps: two stage delays of a free ring cycle (rising n1 to rising fb) less the worst rising n1
+    # to rising sel at the mux, at 5 GHz
+    # miss_errors: a miss read with the reference late, at lock or 15 ps early, or none read 30 ps early
+    # edge_count_errors: reference periods, at about 3 and 5 GHz, without exactly N rising edges on n1 and on n2
+    # n1_low_max_mv: highest n1 in the low phase after each injected edge has settled below 2 % of vdd
+    edge_errors, lows, margin, misses = 0, [], None, None
+    for target, n in SELECT_CASES:
+        setting = select_run(corner, target, n, folder)
+        edge_errors += setting["errors"]
+        lows.append(setting["low"])
+        if target == MARGIN_HZ:
+            misses, timed_delay = timed_run(corner, n, setting, folder)
+            margin = setting["pair"] - max(setting["delay"], timed_delay)
 
     # ratio_errors: one count for each case (nine N values at 1.1 times the ring's top, and the ring's top and
     # bottom) that shows a wrong number of input cycles between rising tc or rising div_out edges, or too few
@@ -521,24 +699,14 @@ def main():
             top_frequency = frequency
     ratio_errors += sweep_run(corner, SPEED_MARGIN * top_frequency, folder)
 
-    # edge_count_errors: reference periods, at about 3 and 5 GHz, without exactly N rising edges on n1 and on n2
-    # n1_low_max_mv: highest n1 in the quarter ring period after each injected edge has settled below 2 % of vdd
-    # retime_margin_ps: two stage delays (rising n1 to rising fb) less the worst rising n1 to rising sel delay
-    # plus the sel to ref_g delay of an early reference, at 5 GHz
-    edge_errors, lows, margin = 0, [], None
-    for target, n in SELECT_CASES:
-        errors, low, pair_margin = select_run(corner, target, n, folder)
-        edge_errors += errors
-        lows.append(low)
-        if target == 5.0e9:
-            margin = pair_margin
-
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log(f"divider bench at {corner.name}: {cpu:.0f} s of simulator CPU")
     print(f"ratio_errors = {ratio_errors}")
     print(f"edge_count_errors = {edge_errors}")
     print(f"n1_low_max_mv = {max(lows) * 1e3:.1f}")
     print(f"retime_margin_ps = {margin * 1e12:.1f}")
+    print(f"miss_errors = {misses}")
+    print(f"control_errors = {controls}")
 
 
 if __name__ == "__main__":

@@ -6,23 +6,28 @@ import numpy as np
 
 from sim import measure, spice
 
-SEARCH_STEPS = 6
-SUPPLY_SEARCH_STEPS = 5
+# the search starts at the row's limit, which is simulated whatever the search finds above it
+REQUIRED_HZ = 5e9
 LOW_HZ = 3e9
-HIGH_HZ = 36e9
+CEILING_HZ = 36e9
+CEILING_RAISE = 1.5
+CEILING_RAISES = 2
+SEARCH_STEPS = 6
+SUPPLY_SEARCH_STEPS = 4
 SUPPLIES = {"fmax_ghz_600mv": 0.60, "fmax_ghz_700mv": 0.70, "fmax_ghz_800mv": 0.80}
 
-# cycles of the input clock: reset, settling, then each modulus
+# the swallow counter closes the modulus loop at N = 4P + S, so every count holds S periods of 5 and P - S of 4
+LOAD_P, LOAD_S = 4, 3
+COUNTS = 3
+
 RESET_CYCLES = 3
 RAMP_S = 100e-12
-SETTLE_CYCLES = 4
-PERIODS = 2
-GUARD_CYCLES = 4
+GUARD_CYCLES = 6
+SKEW_CYCLES = 0.75
 
 SOURCE_OHMS = 200
 CONTROL_OHMS = 1000
 CONTROL_EDGE_S = 20e-12
-LOAD_P, LOAD_S = 3, 0
 
 
 def log(message):
@@ -30,21 +35,19 @@ def log(message):
 
 
 def timeline(frequency):
-    """Times of the reset release, the switch of mc from low to high, and the end of the run."""
+    """Times of the reset release and of the end of the run: the first count and COUNTS more."""
     period = 1 / frequency
     release = max(RESET_CYCLES + 0.25, round(2 * RAMP_S * frequency) + 0.25) * period
-    # room for one more period and the output latency in each window
-    switch = release + (SETTLE_CYCLES + 4 * PERIODS + 6) * period
-    stop = switch + (GUARD_CYCLES + 5 * PERIODS + 7) * period
-    return release, switch, stop
+    n = 4 * LOAD_P + LOAD_S
+    stop = release + ((COUNTS + 1) * n + GUARD_CYCLES) * period
+    return release, stop
 
 
 def deck(corner, frequency, supply):
     period = 1 / frequency
-    release, switch, stop = timeline(frequency)
+    release, stop = timeline(frequency)
     step = min(1e-12, period / 40)
-    p_bits = [(LOAD_P >> k) & 1 for k in (2, 1, 0)]
-    s_bits = [(LOAD_S >> k) & 1 for k in (1, 0)]
+    bits = [(LOAD_P >> k) & 1 for k in (2, 1, 0)] + [(LOAD_S >> k) & 1 for k in (1, 0)]
     return f"""prescaler at {frequency / 1e9:.3f} GHz and {supply:.3f} V
 {spice.header_lines(corner)}.param supply={supply}
 
@@ -59,15 +62,15 @@ Xdriver vdd vss vss clock_sine clock_driven clkbuf
 Rclock clock_driven clock_in {SOURCE_OHMS}
 Xclkbuf vdd vss vss clock_in clock clkbuf
 
-* mc low first (divide by 4), then high (divide by 5), after rst falls
-Vmc mc_source vss PWL(0 0 {switch:.4e} 0 {switch + CONTROL_EDGE_S:.4e} {{supply}})
-Rmc mc_source mc {CONTROL_OHMS}
 Vrst rst_source vss PWL(0 {{supply}} {release:.4e} {{supply}} {release + CONTROL_EDGE_S:.4e} 0)
 Rrst rst_source rst {CONTROL_OHMS}
-Xprescaler vdd vss clock mc rst out prescaler
 
-* the swallow counter as load, counting with P = {LOAD_P}, S = {LOAD_S}
-Xswallow vdd vss out {' '.join('vdd' if b else 'vss' for b in p_bits + s_bits)} rst load_mc load_tc load_div swallow
+* modulus loop closed through the swallow counter at P = {LOAD_P}, S = {LOAD_S}
+Xprescaler vdd vss clock mc rst out prescaler
+Xswallow vdd vss out {' '.join('vdd' if b else 'vss' for b in bits)} rst mc tc div_out swallow
+
+* the retime's tc input as the load of tc
+Xretime vdd vss vss tc vss vss vdd retime_sel retime_selb retime_miss retime
 
 * wire loads
 Cclock_driven clock_driven vss {{wire_cap*cap_factor}}
@@ -76,15 +79,17 @@ Cclock clock vss {{wire_cap*cap_factor}}
 Cmc mc vss {{wire_cap*cap_factor}}
 Crst rst vss {{wire_cap*cap_factor}}
 Cout out vss {{wire_cap*cap_factor}}
-Cload_mc load_mc vss {{wire_cap*cap_factor}}
-Cload_tc load_tc vss {{wire_cap*cap_factor}}
-Cload_div load_div vss {{wire_cap*cap_factor}}
+Ctc tc vss {{wire_cap*cap_factor}}
+Cdiv_out div_out vss {{wire_cap*cap_factor}}
+Cretime_sel retime_sel vss {{wire_cap*cap_factor}}
+Cretime_selb retime_selb vss {{wire_cap*cap_factor}}
+Cretime_miss retime_miss vss {{wire_cap*cap_factor}}
 
 .options method=trap abstol=1e-10
 .tran {step / 4:.3e} {stop:.4e} 0 {step:.3e}
 .control
 run
-wrdata prescaler.txt v(clock) v(out)
+wrdata prescaler.txt v(clock) v(out) v(tc) v(div_out)
 .endc
 .end
 """
@@ -100,72 +105,100 @@ def read_waves(path):
     return {name: values[keep] for name, values in waves.items()}
 
 
-def divides(t, out, frequency, supply, release, switch):
-    """True when the output divides by 4 before the switch of mc and by 5 after it.
+def divides(t, clock, out, tc, supply, release, p, s):
+    """True when every count between rising tc edges after the release is N = 4P + S input cycles long and
+    holds P prescaler periods, each within the merge skew of 4 or 5 cycles, with the output at full swing.
 
-    A period counts when both of its rising edges lie in the window, and its length is taken in input cycles.
-    A divide-by-5 output rises alternately through the two merge paths, so single periods differ by the merge
-    skew; every two consecutive periods must therefore add up to twice the modulus within a quarter cycle, and
-    each period must lie within three quarters of a cycle of the modulus.
+    Input cycles come from the rising edges of the prescaler's clock, so a count that is one cycle short or
+    long fails however the clock's own frequency came out. At least COUNTS counts must be seen.
     """
-    period = 1 / frequency
     level = supply / 2
+    edges = measure.crossings(t, clock, level, "rise")
     rises = measure.crossings(t, out, level, "rise")
-    windows = ((4, release + SETTLE_CYCLES * period, switch),
-               (5, switch + GUARD_CYCLES * period, t[-1]))
-    for modulus, start, stop in windows:
-        edges = rises[(rises >= start) & (rises <= stop)]
-        if edges.size < PERIODS + 1:
+    marks = measure.crossings(t, tc, level, "rise")
+    marks = marks[marks > release]
+    if marks.size < COUNTS + 1 or edges.size < 3:
+        return False
+    n = 4 * p + s
+    for first, second in zip(marks[:-1], marks[1:]):
+        inside = edges[(edges >= first) & (edges <= second)]
+        if inside.size < 3:
             return False
-        cycles = np.diff(edges) * frequency
-        pairs = cycles[:-1] + cycles[1:]
-        if np.any(np.abs(cycles - modulus) > 0.75) or np.any(np.abs(pairs - 2 * modulus) > 0.25):
+        period = (inside[-1] - inside[0]) / (inside.size - 1)
+        if round((second - first) / period) != n:
             return False
-        inside = (t >= edges[0]) & (t <= edges[-1])
-        if out[inside].max() < 0.8 * supply or out[inside].min() > 0.2 * supply:
+        if np.count_nonzero((rises >= first) & (rises < second)) != p:
             return False
-    return True
+    counted = rises[(rises >= marks[0]) & (rises <= marks[-1])]
+    inside = edges[(edges >= marks[0]) & (edges <= marks[-1])]
+    cycles = np.diff(counted) * (inside.size - 1) / (inside[-1] - inside[0])
+    if not np.all((np.abs(cycles - 4) <= SKEW_CYCLES) | (np.abs(cycles - 5) <= SKEW_CYCLES)):
+        return False
+    inside = (t >= marks[0]) & (t <= marks[-1])
+    return bool(out[inside].max() >= 0.8 * supply and out[inside].min() <= 0.2 * supply)
 
 
 def passes(corner, frequency, supply, tag):
     folder = corner.workdir / tag / f"f{frequency / 1e9:.3f}"
     spice.run(deck(corner, frequency, supply), "prescaler", folder)
     waves = read_waves(folder / "prescaler.txt")
-    release, switch, _ = timeline(frequency)
-    good = divides(waves["time"], waves["v(out)"], frequency, supply, release, switch)
+    release, _ = timeline(frequency)
+    good = divides(waves["time"], waves["v(clock)"], waves["v(out)"], waves["v(tc)"], supply, release,
+                   LOAD_P, LOAD_S)
     log(f"{tag}: {frequency / 1e9:.3f} GHz {'divides' if good else 'fails'}")
     return good
 
 
-def highest_frequency(corner, supply, tag, steps):
-    """Highest passing frequency by bisection in log frequency between LOW_HZ and HIGH_HZ.
+def highest_frequency(test, steps, required=REQUIRED_HZ, low_end=LOW_HZ, ceiling=CEILING_HZ):
+    """Highest frequency at which test(frequency) passes, and whether it is only a bound.
 
-    When the first step fails, the low end is simulated next, and 0 means that it failed too.
+    The required frequency is tried first. When it fails, the search runs between the low end and it, and a
+    failing low end gives 0, so no figure at or above the requirement comes from a divider that fails there.
+    When it passes, the ceiling is tried and raised while it passes; a raised ceiling that still passes is
+    returned as a bound. Otherwise a bisection in log frequency runs between the highest pass and the lowest
+    failure.
     """
-    low, high = math.log(LOW_HZ), math.log(HIGH_HZ)
-    for step in range(steps):
+    if test(required):
+        low = required
+        high = ceiling
+        for _ in range(CEILING_RAISES + 1):
+            if not test(high):
+                break
+            low, high = high, high * CEILING_RAISE
+        else:
+            return low, True
+    else:
+        if not test(low_end):
+            return 0.0, False
+        low, high = low_end, required
+    low, high = math.log(low), math.log(high)
+    for _ in range(steps):
         middle = (low + high) / 2
-        if passes(corner, math.exp(middle), supply, tag):
+        if test(math.exp(middle)):
             low = middle
         else:
             high = middle
-            if step == 0 and not passes(corner, LOW_HZ, supply, tag):
-                return 0.0
-    return math.exp(low)
+    return math.exp(low), False
 
 
 def main():
     corner = spice.corner_from_environment()
-    results = {"fmax_ghz": highest_frequency(corner, corner.vdd, "corner_supply", SEARCH_STEPS)}
+    results = {}
+    runs = [("fmax_ghz", corner.vdd, "corner_supply", SEARCH_STEPS)]
+    runs += [(name, supply, name, SUPPLY_SEARCH_STEPS) for name, supply in SUPPLIES.items()
+             if abs(supply - corner.vdd) > 1e-6]
+    for name, supply, tag, steps in runs:
+        value, bound = highest_frequency(lambda f: passes(corner, f, supply, tag), steps)
+        if bound:
+            log(f"{name}: the raised ceiling of {value / 1e9:.3f} GHz still divides, so this figure is a lower bound")
+        results[name] = value
     for name, supply in SUPPLIES.items():
-        if abs(supply - corner.vdd) < 1e-6:
+        if abs(supply - corner.vdd) <= 1e-6:
             results[name] = results["fmax_ghz"]
-        else:
-            results[name] = highest_frequency(corner, supply, name, SUPPLY_SEARCH_STEPS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log(f"prescaler bench at {corner.name}: {cpu:.0f} s of simulator CPU")
-    for name, value in results.items():
-        print(f"{name} = {value / 1e9:.3f}")
+    for name in ["fmax_ghz", *SUPPLIES]:
+        print(f"{name} = {results[name] / 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -15,63 +15,99 @@ def square(t, rises, high_time):
     return VDD * v
 
 
-def prescaler_output(frequency, release, switch, stop, before, after):
+def prescaler_run(moduli, counts=5, frequency=10e9, p=4, s=3, skew=0.0):
+    """Clock, prescaler output and tc of a closed modulus loop: moduli repeats, and tc rises two cycles after
+    the first prescaler period of each count begins; odd output edges come skew cycles late."""
     period = 1 / frequency
-    rises, time = [], release + 1.3 * period
-    while time < stop:
-        rises.append(time)
-        time += (before if time < switch else after) * period
+    release = 2.3 * period
+    time, rises, marks = release + 1.1 * period, [], []
+    for count in range(counts):
+        for k, modulus in enumerate(moduli):
+            if k == 0:
+                marks.append(time + 2 * period)
+            rises.append(time + (skew * period if len(rises) % 2 else 0.0))
+            time += modulus * period
+    stop = time + 3 * period
     t = np.arange(0, stop, period / 50)
-    return t, square(t, rises, 2 * period)
+    clock = square(t, np.arange(0, stop, period), period / 2)
+    return t, clock, square(t, rises, 2 * period), square(t, marks, period), release
 
 
-def test_prescaler_accepts_four_then_five():
-    frequency = 10e9
-    release, switch, stop = prescaler.timeline(frequency)
-    t, out = prescaler_output(frequency, release, switch, stop, 4, 5)
-    assert prescaler.divides(t, out, frequency, VDD, release, switch)
+def test_prescaler_accepts_the_closed_loop_counts():
+    t, clock, out, tc, release = prescaler_run([5, 5, 5, 4])
+    assert prescaler.divides(t, clock, out, tc, VDD, release, 4, 3)
+    t, clock, out, tc, release = prescaler_run([5, 5, 5, 4], skew=0.4)
+    assert prescaler.divides(t, clock, out, tc, VDD, release, 4, 3)
 
 
-def test_prescaler_accepts_merge_skew_and_rejects_a_short_period():
-    frequency = 10e9
-    release, switch, stop = prescaler.timeline(frequency)
-    period = 1 / frequency
-    for lengths, good in (([4.6, 5.4], True), ([5.4, 4.6], True), ([5.0, 4.0, 5.0, 5.0], False)):
-        rises, time, k = [], release + 1.3 * period, 0
-        while time < stop:
-            rises.append(time)
-            if time < switch:
-                time += 4 * period
-            else:
-                time += lengths[k % len(lengths)] * period
-                k += 1
-        t = np.arange(0, stop, period / 50)
-        assert prescaler.divides(t, square(t, rises, 2 * period), frequency, VDD, release, switch) is good
+@pytest.mark.parametrize("moduli", [[4, 4, 4, 5], [5, 5, 5, 5], [5, 5, 4], [10, 9], [2, 2.5, 2, 2.5, 2, 2.5, 2, 2.5, 2]])
+def test_prescaler_rejects_wrong_counts_or_moduli(moduli):
+    t, clock, out, tc, release = prescaler_run(moduli)
+    assert not prescaler.divides(t, clock, out, tc, VDD, release, 4, 3)
 
 
-@pytest.mark.parametrize("before, after", [(5, 4), (8, 10), (2, 2.5), (4, 4), (5, 5)])
-def test_prescaler_rejects_wrong_or_swapped_moduli(before, after):
-    frequency = 10e9
-    release, switch, stop = prescaler.timeline(frequency)
-    t, out = prescaler_output(frequency, release, switch, stop, before, after)
-    assert not prescaler.divides(t, out, frequency, VDD, release, switch)
+def test_prescaler_rejects_a_modulus_of_three_and_six_with_the_right_sum():
+    t, clock, out, tc, release = prescaler_run([6, 6, 4, 3])
+    assert not prescaler.divides(t, clock, out, tc, VDD, release, 4, 3)
 
 
-def test_prescaler_rejects_small_swing_and_a_stuck_output():
-    frequency = 10e9
-    release, switch, stop = prescaler.timeline(frequency)
-    t, out = prescaler_output(frequency, release, switch, stop, 4, 5)
-    assert not prescaler.divides(t, 0.35 + 0.2 * out, frequency, VDD, release, switch)
-    assert not prescaler.divides(t, np.zeros_like(t), frequency, VDD, release, switch)
+def test_prescaler_rejects_small_swing_stuck_output_and_too_few_counts():
+    t, clock, out, tc, release = prescaler_run([5, 5, 5, 4])
+    assert not prescaler.divides(t, clock, 0.35 + 0.2 * out / VDD, tc, VDD, release, 4, 3)
+    assert not prescaler.divides(t, clock, np.zeros_like(t), tc, VDD, release, 4, 3)
+    t, clock, out, tc, release = prescaler_run([5, 5, 5, 4], counts=2)
+    assert not prescaler.divides(t, clock, out, tc, VDD, release, 4, 3)
 
 
 def test_prescaler_rejects_garbled_waveform():
-    frequency = 10e9
-    release, switch, stop = prescaler.timeline(frequency)
-    t, out = prescaler_output(frequency, release, switch, stop, 4, 5)
+    t, clock, out, tc, release = prescaler_run([5, 5, 5, 4])
     out[100] = np.nan
     with pytest.raises(MeasurementError):
-        prescaler.divides(t, out, frequency, VDD, release, switch)
+        prescaler.divides(t, clock, out, tc, VDD, release, 4, 3)
+
+
+def threshold_test(threshold_hz, calls):
+    def test(frequency):
+        calls.append(frequency)
+        return frequency <= threshold_hz
+    return test
+
+
+def test_search_finds_the_threshold_between_required_and_ceiling():
+    calls = []
+    value, bound = prescaler.highest_frequency(threshold_test(20e9, calls), 8)
+    assert not bound
+    assert calls[0] == prescaler.REQUIRED_HZ
+    assert 19e9 < value <= 20e9
+
+
+def test_search_raises_a_passing_ceiling_and_reports_a_bound():
+    calls = []
+    value, bound = prescaler.highest_frequency(threshold_test(45e9, calls), 6)
+    assert calls[:2] == [prescaler.REQUIRED_HZ, prescaler.CEILING_HZ]
+    assert prescaler.CEILING_HZ * prescaler.CEILING_RAISE in calls
+    assert not bound and prescaler.CEILING_HZ <= value <= 45e9
+    calls = []
+    value, bound = prescaler.highest_frequency(threshold_test(1e12, calls), 6)
+    assert bound
+    assert value == pytest.approx(prescaler.CEILING_HZ * prescaler.CEILING_RAISE ** prescaler.CEILING_RAISES)
+
+
+def test_search_below_the_requirement_stays_below_it():
+    calls = []
+    value, bound = prescaler.highest_frequency(threshold_test(4e9, calls), 6)
+    assert not bound and prescaler.LOW_HZ <= value <= 4e9
+    assert max(calls[1:]) < prescaler.REQUIRED_HZ
+
+
+def test_search_reports_a_failing_low_end_as_zero():
+    value, bound = prescaler.highest_frequency(threshold_test(2e9, []), 6)
+    assert value == 0.0 and not bound
+
+
+def test_a_failure_at_the_requirement_wins_over_a_pass_above():
+    value, bound = prescaler.highest_frequency(lambda f: f != prescaler.REQUIRED_HZ, 6)
+    assert value < prescaler.REQUIRED_HZ and not bound
 
 
 def test_ratios_count_input_cycles_despite_merge_skew():
@@ -155,13 +191,64 @@ def test_stage_pair_delay_skips_select_windows():
 
 
 def test_select_delays_take_the_worst_in_either_order():
-    n1 = np.array([1e-9, 2e-9])
+    n1 = np.array([1e-9, 1.2e-9, 2e-9, 2.2e-9])
     for tcq in ([20e-12, 35e-12], [35e-12, 20e-12]):
-        sel = n1 + np.array(tcq)
-        probe = sel + 40e-12
-        assert divider.select_delays(n1, sel, probe) == pytest.approx(75e-12)
+        sel = n1[[0, 2]] + np.array(tcq)
+        assert divider.select_delays(n1, sel) == pytest.approx(35e-12)
     with pytest.raises(MeasurementError):
-        divider.select_delays(n1, n1 + 20e-12, np.array([0.5e-9]))
+        divider.select_delays(n1, np.array([0.5e-9]))
+    with pytest.raises(MeasurementError):
+        divider.select_delays(n1, np.array([]))
+
+
+def test_margin_from_known_edges():
+    n1 = np.arange(20) * 200e-12
+    fb = n1 + 66e-12
+    sel = n1[[5, 15]] + np.array([30e-12, 41e-12])
+    windows = [(n1[5], sel[0] + 100e-12), (n1[15], sel[1] + 100e-12)]
+    margin = divider.stage_pair_delay(n1, fb, windows) - divider.select_delays(n1, sel)
+    assert margin == pytest.approx(25e-12)
+
+
+def test_window_edges_pair_the_ring_edge_with_the_nearest_reference():
+    sel = np.array([1.0e-9, 2.0e-9])
+    fb = np.array([0.9e-9, 1.04e-9, 1.3e-9, 2.05e-9])
+    ref_g = np.array([1.02e-9, 2.2e-9])
+    pairs = divider.window_edges(sel, fb, ref_g)
+    assert pairs[0] == pytest.approx((1.04e-9, 1.02e-9))
+    assert pairs[1] == pytest.approx((2.05e-9, 2.2e-9))
+    with pytest.raises(MeasurementError):
+        divider.window_edges(np.array([3e-9]), fb, ref_g)
+
+
+def test_miss_errors_judge_each_side():
+    offsets = [120e-12, 0.0, -15e-12, -30e-12]
+    assert divider.miss_errors(offsets, [False, False, False, True], -19e-12, -26e-12) == 0
+    assert divider.miss_errors(offsets, [False, True, False, True], -19e-12, -26e-12) == 1
+    assert divider.miss_errors(offsets, [False, False, False, False], -19e-12, -26e-12) == 1
+    assert divider.miss_errors(offsets, [True, True, True, False], -19e-12, -26e-12) == 4
+    with pytest.raises(MeasurementError):
+        divider.miss_errors([-22e-12], [True], -19e-12, -26e-12)
+    with pytest.raises(MeasurementError):
+        divider.miss_errors(offsets, [False], -19e-12, -26e-12)
+
+
+def test_control_errors_follow_rst_and_inj_en():
+    steps = (1e-9, 5e-9, 11e-9)
+    stop, period = 12.5e-9, 200e-12
+    t = np.arange(0, stop, 1e-12)
+    good = np.where(t < steps[0] + 50e-12, VDD, 0.0)
+    pulses = (t > 6e-9) & (t < 6.1e-9) | (t > 8.4e-9) & (t < 8.5e-9) | (t > steps[2] + 30e-12)
+    good[pulses] = VDD
+    assert divider.control_errors(t, good, VDD / 2, steps, stop, period) == 0
+    free_running = good.copy()
+    free_running[(t > 3e-9) & (t < 3.1e-9)] = VDD
+    assert divider.control_errors(t, free_running, VDD / 2, steps, stop, period) == 1
+    never = np.where(t < steps[0] + 50e-12, VDD, 0.0)
+    assert divider.control_errors(t, never, VDD / 2, steps, stop, period) == 2
+    assert divider.control_errors(t, np.zeros_like(t), VDD / 2, steps, stop, period) == 3
+    with pytest.raises(MeasurementError):
+        divider.control_errors(t[:100], good[:100], VDD / 2, steps, stop, period)
 
 
 def test_swallow_settings():
