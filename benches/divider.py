@@ -23,7 +23,7 @@ MARGIN_HZ = 5.0e9
 START_EDGE_S = 1.7e-9
 LATE_PERIODS = 2
 
-# timed run: after one late period, the reference at lock, 15 ps early and 30 ps early
+# timed run: the reference at lock, 15 ps early and 30 ps early, each after a late period
 TIMED_OFFSETS = (0.0, -15e-12, -30e-12)
 OFFSET_TOLERANCE = 4e-12
 MISS_FREE_FROM = -19e-12
@@ -565,15 +565,18 @@ def select_run(corner, target, n, folder):
 
 def timed_run(corner, n, setting, folder):
     """Reference placed at lock and early by the set offsets after one late period; miss readings and offsets."""
-    rises = [START_EDGE_S, START_EDGE_S + 1 / REFERENCE_HZ]
+    # The ring's time from an injected edge to its Nth fb edge depends on how long n1 stalled before it, so
+    # every timed period follows a late one, as the period that measured that time did.
+    rises = [START_EDGE_S]
     for offset in TIMED_OFFSETS:
+        rises.append(rises[-1] + 1 / REFERENCE_HZ)
         rises.append(rises[-1] + setting["ring_time"] + offset)
     t, waves, edges = select_waves(corner, setting["band"], setting["code"], n, rises, folder / f"timed_{n}")
     ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
     pairs = window_edges(edges["sel"], edges["fb"], ref_g)
     offsets = [r - fb for fb, r in pairs]
     misses = [float(np.interp(s + MISS_READ_S, t, waves["v(miss)"])) > corner.vdd / 2 for s in edges["sel"]]
-    wanted = [None] + list(TIMED_OFFSETS)
+    wanted = [aim for offset in TIMED_OFFSETS for aim in (None, offset)]
     for offset, aim in zip(offsets, wanted):
         if aim is not None and abs(offset - aim) > OFFSET_TOLERANCE:
             raise measure.MeasurementError(f"reference offset {offset * 1e12:.1f} ps where "
@@ -637,14 +640,15 @@ wrdata control.txt v(n1) v(sel) v(selb)
 
 
 def control_errors(t, sel, level, steps, stop, period):
-    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from a period after rst falls
-    until inj_en rises, pulsing after, and high from a period after rst rises again to the end."""
+    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from two periods after rst
+    falls (the hold ends on the first falling n1) until inj_en rises, pulsing after, and high from a period after
+    rst rises again to the end."""
     release, inj_rise, rst_rise = steps
     t = np.asarray(t, dtype=float)
     sel = np.asarray(sel, dtype=float)
     errors = 0
     held = (t > 0.2e-9) & (t < release)
-    free = (t > release + period) & (t < inj_rise)
+    free = (t > release + 2 * period) & (t < inj_rise)
     injecting = (t > inj_rise) & (t < rst_rise)
     stopped = (t > rst_rise + period) & (t < stop)
     if not all(np.any(phase) for phase in (held, free, injecting, stopped)):

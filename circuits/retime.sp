@@ -33,18 +33,21 @@ Nseen_p4 seen seen_y vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area}
 Nseen_n4 seen n1 seen_f vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ n-latch clock device, next to the output
 Nseen_n5 seen_f seen_y vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ n-latch
 
-* injection enable, static; while inj_en is low arm stays low, so sel stays low and the ring runs free
-Ninjb_p inj_b inj_en vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static control
-Ninjb_n inj_b inj_en vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static control
+* tc gated by the injection enable, static; while inj_en is low arm stays low, so sel stays low and the ring
+* runs free
+Ntcen_p1 tcen_b tc vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ nand, the rising tc is the edge that counts
+Ntcen_p2 tcen_b inj_en vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ nand, static control
+Ntcen_n1 tcen_b tc tcen_s vss nmos_lvt nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ stack of two, tc next to the output
+Ntcen_n2 tcen_s inj_en vss vss nmos_lvt nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ stack of two, static control
 
 * arm, tc high now and low at the last rising n1; p-latch open while n1 is low
-Narm_p1 arm n1 arm_c vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ clock device, next to the output
-Narm_p2 arm_c tc_b arm_m vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of four
-Narm_p3 arm_m seen arm_i vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of four
-Narm_p4 arm_i inj_b vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ stack of four, static
-Narm_n1 arm tc_b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down
+* At ss the rising tc comes about 165 ps after the rising n1 before the one that sets sel, so arm has about
+* 25 ps of the n1 low phase to rise; the pull-up is a stack of three wide devices for that.
+Narm_p1 arm n1 arm_c vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ clock device, next to the output
+Narm_p2 arm_c tcen_b arm_m vdd pmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ stack of three
+Narm_p3 arm_m seen vdd vdd pmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ stack of three, seen is settled a cycle ahead
+Narm_n1 arm tcen_b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down
 Narm_n2 arm seen vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down
-Narm_n3 arm inj_b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ parallel pull-down, static
 
 * select, n-dynamic on n1; selb falls on the armed rising n1 and rises on the next falling n1, and sel
 * follows it, so selb rises before sel falls
@@ -105,8 +108,8 @@ Cw_seen_f seen_f vss {wire_cap*cap_factor}
 Cw_arm arm vss {wire_cap*cap_factor}
 Cw_arm_c arm_c vss {wire_cap*cap_factor}
 Cw_arm_m arm_m vss {wire_cap*cap_factor}
-Cw_arm_i arm_i vss {wire_cap*cap_factor}
-Cw_inj_b inj_b vss {wire_cap*cap_factor}
+Cw_tcen_b tcen_b vss {wire_cap*cap_factor}
+Cw_tcen_s tcen_s vss {wire_cap*cap_factor}
 Cw_selb_c selb_c vss {wire_cap*cap_factor}
 Cw_selb_e selb_e vss {wire_cap*cap_factor}
 Cw_miss_x miss_x vss {wire_cap*cap_factor}

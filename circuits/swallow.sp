@@ -158,10 +158,12 @@ Nfirstb_n first_b first vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_ar
 * terminal-count pulse in the low phase of the first prescaler period of each count; its rising edge comes two
 * input cycles after that period starts whatever the modulus, so it marks a fixed input edge
 * (N - 1 cycles after the previous count began)
+* The retime block must arm on it within the same ring cycle, so it follows clk4 itself, two inverters ahead of
+* ck; first changes only after a rising ck, while clk4 already holds tc low.
 Ntc_p1 tc_m first_b vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ stack of two, edge set by ck
-Ntc_p2 tc ck tc_m vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ stack of two, edge set by ck
+Ntc_p2 tc clk4 tc_m vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ stack of two, taken from clk4 ahead of the counter clock buffer
 Ntc_n1 tc first_b vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives the retime input
-Ntc_n2 tc ck vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives the retime input
+Ntc_n2 tc clk4 vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives the retime input
 Ndiv_p div_out first_b vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ output to the logic
 Ndiv_n div_out first_b vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ output to the logic
 
