@@ -13,7 +13,10 @@ SWEEP_PERIODS = 10
 RING_PERIODS = 3
 
 # ring settings for the counting runs, as (band, code, N)
-RING_CASES = {"top": (0, 127, 19), "bottom": (7, 0, 12)}
+# The operating point of the ring deck fails at ff at band 7 code 0, so the bottom stops at the fourth code, the
+# lowest that the loop uses outside the modulator's dither
+CODE_LOW = 4
+RING_CASES = {"top": (0, 127, 19), "bottom": (7, CODE_LOW, 12)}
 
 # select-path runs, as (target frequency, N); the ring is set to run free just above the target
 SELECT_CASES = ((5.0e9, 20), (3.0e9, 12))
@@ -278,6 +281,7 @@ Cretime_miss retime_miss vss {{wire_cap*cap_factor}}
 {load}
 
 {transient(stop)}
+.save {saved}
 .control
 run
 wrdata ring.txt {saved}
@@ -327,9 +331,9 @@ def choose_setting(corner, target, folder):
         else:
             slowest = middle
     band = slowest if frequency(slowest, 127) >= low * target else fastest
-    bottom, top = 0, 127
-    if frequency(band, 0) >= low * target:
-        return band, 0, frequency(band, 0)
+    bottom, top = CODE_LOW, 127
+    if frequency(band, CODE_LOW) >= low * target:
+        return band, CODE_LOW, frequency(band, CODE_LOW)
     for _ in range(SEARCH_STEPS):
         if top - bottom <= 1 or frequency(band, top) <= high * target:
             break
@@ -401,16 +405,21 @@ Rrst rst_source rst {CONTROL_OHMS}
 Crst rst vss {{wire_cap*cap_factor}}
 Xdivider vdd vss vss clk p2 p1 p0 s1 s0 rst tc div_out divider
 
-* the retime's tc input and the logic's div_out input as loads
-Xretime vdd vss n1_load tc vss vss vdd retime_sel retime_selb retime_miss retime
-Vn1_load n1_load vss 0
-Cretime_sel retime_sel vss {{wire_cap*cap_factor}}
-Cretime_selb retime_selb vss {{wire_cap*cap_factor}}
-Cretime_miss retime_miss vss {{wire_cap*cap_factor}}
+* the two gates of the retime block on tc (an inverter and the nand with inj_en, as in circuits/retime.sp) as its
+* load; the whole block, idle here, would add a fifth to the run time of this longest run
+Ntcb_p tc_b tc vdd vdd pmos_lvt nfin=1 asej={{1*7.29e-16}} adej={{1*7.29e-16}} psej={{1*5.4e-8}} pdej={{1*5.4e-8}}
+Ntcb_n tc_b tc vss vss nmos_lvt nfin=1 asej={{1*7.29e-16}} adej={{1*7.29e-16}} psej={{1*5.4e-8}} pdej={{1*5.4e-8}}
+Ntcen_p tcen_b tc vdd vdd pmos_lvt nfin=1 asej={{1*7.29e-16}} adej={{1*7.29e-16}} psej={{1*5.4e-8}} pdej={{1*5.4e-8}}
+Ntcen_n tcen_b tc tcen_s vss nmos_lvt nfin=3 asej={{3*7.29e-16}} adej={{3*7.29e-16}} psej={{3*5.4e-8}} pdej={{3*5.4e-8}}
+Ntcen_s tcen_s vdd vss vss nmos_lvt nfin=3 asej={{3*7.29e-16}} adej={{3*7.29e-16}} psej={{3*5.4e-8}} pdej={{3*5.4e-8}}
+Ctc_b tc_b vss {{wire_cap*cap_factor}}
+Ctcen_b tcen_b vss {{wire_cap*cap_factor}}
+Ctcen_s tcen_s vss {{wire_cap*cap_factor}}
 Ctc tc vss {{wire_cap*cap_factor}}
 Cdiv_out div_out vss {{wire_cap*cap_factor}}
 
 {transient(stop)}
+.save v(clk) v(tc) v(div_out)
 .control
 run
 wrdata sweep.txt v(clk) v(tc) v(div_out)
@@ -484,7 +493,8 @@ Rrst rst_source rst {CONTROL_OHMS}
 Xrefbuf vdd vss vn vp sleep ref ref_r ref_g refbuf
 {ring_block('sel', 'selb', 'ref_g')}
 Xpd_clock vdd vss ref_g pd_clock pdbuf
-Xbbpd vdd vss pd_clock pd_data early bbpd
+* the detector's latch has no reliable operating point at ff, so it shares the ramped supply
+Xbbpd vdd_digital vss pd_clock pd_data early bbpd
 
 * divider and select
 Xdivider vdd_digital vss sleep n2 p2 p1 p0 s1 s0 rst tc div_out divider
@@ -504,6 +514,7 @@ Cdiv_out div_out vss {{wire_cap*cap_factor}}
 Cmiss miss vss {{wire_cap*cap_factor}}
 
 {transient(stop)}
+.save v(ref_r) v(ref_g) v(n1) v(n2) v(fb) v(sel) v(selb) v(miss)
 .control
 run
 wrdata select.txt v(ref_r) v(ref_g) v(n1) v(n2) v(fb) v(sel) v(selb) v(miss)
@@ -631,6 +642,7 @@ Cmiss miss vss {{wire_cap*cap_factor}}
 Cmux_n1 mux_n1 vss {{wire_cap*cap_factor}}
 
 {transient(stop)}
+.save v(n1) v(sel) v(selb)
 .control
 run
 wrdata control.txt v(n1) v(sel) v(selb)

@@ -87,6 +87,7 @@ Cretime_miss retime_miss vss {{wire_cap*cap_factor}}
 
 .options method=trap abstol=1e-10
 .tran {step / 4:.3e} {stop:.4e} 0 {step:.3e}
+.save v(clock) v(out) v(tc) v(div_out)
 .control
 run
 wrdata prescaler.txt v(clock) v(out) v(tc) v(div_out)

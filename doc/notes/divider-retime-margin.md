@@ -1,15 +1,17 @@
 # Retime margin at 5 GHz
 
-The select window must open early enough that a reference which is already high reaches the mux before the ring's own edge. With the reference high, ref_g rises after the clock-to-output delay of the retime block (rising n1 to rising sel) and the delay of refgate (its NAND and the replica starved stage), while fb rises two stage delays after n1. The design review (finding R4) asks for two stage delays less that sum to stay above 15 ps at the slow corner at 5 GHz. The divider bench prints this difference as retime_margin_ps at each corner; its refgate delay comes from a second refgate and replica stage with the reference input tied high, which adds one refgate input to the load on sel.
+With the reference gate gone, the mux's reference branch is cut at both rails by sel and selb, so an early reference reaches n1 as soon as sel opens that branch. In lock the reference edge at ref_g coincides with the ring's own rising fb edge, which comes two stage delays after the rising n1 that sets sel. The divider bench therefore prints retime_margin_ps as the two stage delays of a free ring cycle (rising n1 to rising fb, median over the cycles outside the select windows) less the worst delay from a rising n1 to the rising sel at the mux that it sets, 50 % crossings, at 5.0 GHz. The bound is 15 ps at every corner (design review R4 and F1). The earlier figures (0.0 ps at tt, -19.8 ps at ss, 8.1 ps at ff) included the refgate and its replica stage and do not compare with these.
 
-The requirement is not met. Three sizings of the select stage were run:
+The select runs hold the top level around the ring: refbuf, the ring with its band banks, both detector buffers and the detector, the output buffer, the divider on n2 and the retime block on n1, with the ring set 1 to 6 % above 5.0 GHz so that the reference comes late and n1 stalls until it arrives. The bench also prints the delay from the rising sel to the ring's fb edge inside each window, which is the margin seen directly.
 
-| attempt | select stage | run | two stage delays | clock-to-output and refgate | margin |
+## Attempts
+
+| attempt | change | run | two stage delays | rising n1 to rising sel | margin |
 |---|---|---|---|---|---|
-| 1 | 4-fin evaluation stack and precharge, sel inverter 6 + 6 fins | scratch ring, mux, retime and divider deck, tt, ring at 5.26 GHz free | 76 ps | 42 + 54 ps | -20 ps |
-| 2 | 10-fin evaluation stack, 6-fin precharge, sel inverter 10 n + 16 p fins | divider bench, tt, band 3 code 95 | 75.9 ps | 68.6 ps | 7.3 ps |
-| 3 | as 2, with a 4-fin precharge and the sel inverter skewed to 6 n + 20 p fins | divider bench, tt, band 3 code 116 | 65.8 ps | 65.8 ps | 0.0 ps |
+| 1 | sizing of the last sign-off (10-fin evaluation stack, 4-fin precharge, sel inverter 6 n + 20 p fins) | scratch select run, tt, band 5 code 127, free ring 5.18 GHz | 65.6 ps | 20.2 ps | 45.4 ps |
+| 1 | as above | scratch select run, ss, band 1 code 127, free ring 5.21 GHz | no select: the ring ran free | | |
+| 2 | arm pull-up a stack of three (4, 6 and 6 fins) behind a nand of tc and inj_en, tc taken from clk4 | scratch select run, ss, band 1 code 127, free ring 5.21 GHz | 58.6 ps | 26.2 ps | 32.4 ps |
 
-Attempts 2 and 3 ran on different versions of the ring, whose stage delays changed between them. Attempt 3 is the design as it stands; its divider bench runs give a margin of -19.8 ps at ss (two stage delays 59.8 ps, band 0 code 56), 0.0 ps at tt and 8.1 ps at ff (70.3 ps, band 5 code 107), all from the schematic. The replica stage in refgate is as slow as a ring stage by design, so the bound leaves the retime block and the NAND together one stage delay less 15 ps, about 18 ps at 5 GHz. The retime block needs two inversions from n1 to sel, into 48 fins of mux select gates on each of sel and selb and the refgate input, and every fin added to the select stage loads n1, the ring's own node.
+In attempt 1 at ss the rising tc came 160 ps after the rising n1 before the one that sets sel, with a ring period of 193 ps, and the arm latch, a stack of four 2-fin devices into the 10-fin evaluation device, did not rise inside the remaining 33 ps of the n1 low phase, so no select fired and the ring ran free. The chain behind tc is the second ring stage, the clock buffer, the prescaler from its clock to its output (75 ps at ss) and the swallow counter's tc gate. Attempt 2 takes tc from clk4 instead of the counter clock buffer behind it (16 ps earlier) and moves inj_en out of the arm stack into a nand with tc, which gives a stack of three wider devices; arm then rises 21 ps after tc and 29 ps before the rising n1.
 
-A related effect was seen in the tt run of attempt 3 on the earlier ring (band 4 code 127): the window-miss flop reported a miss on both selects in lock, because it samples ref_r, which leads ref_g by the refgate delay, and ref_r rose 10 ps before sel. The window-miss flop only separates early references from references in lock when the margin above is positive, so the same shortfall also affects the loss-of-lock rule of four misses in 16 cycles.
+All figures come from the schematic.
