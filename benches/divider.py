@@ -1,5 +1,7 @@
+import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -77,7 +79,10 @@ def static_sources(prefix, value, width):
 
 
 def transient(stop):
-    return f"{TRAN_OPTIONS}\n.tran {MAX_STEP / 4:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"
+    """Transient to stop, rounded up to a whole picosecond: a stop time a fraction of a step past the last time
+    point once made ngspice collapse its final step to 1e-24 s at ff."""
+    stop = math.ceil(stop / 1e-12) * 1e-12
+    return f"{TRAN_OPTIONS}\n.tran {MAX_STEP / 4:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
 
 
 def ratios(marks, edges):
@@ -218,7 +223,7 @@ def ring_block(sel, selb, reference):
     """Bias, DAC and ring, with the loads on n1, n2 and fb that the top level gives them."""
     return f"""Xbias vdd vss sleep nbias bias
 Xidac vdd vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 vn vp idac
-Xring vdd vss {reference} {sel} {selb} vn vp band2 band1 band0 sleep n1 n2 fb ring
+Xring vdd vss {reference} {sel} {selb} vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
 Xoutbuf vdd vss n2 clk_out outbuf
 Cout clk_out vss {{20e-15}}
 Xpd_data vdd vss fb pd_data pdbuf
@@ -228,7 +233,13 @@ Cvp vp vss {{wire_cap*cap_factor}}
 Cn1 n1 vss {{wire_cap*cap_factor}}
 Cn2 n2 vss {{wire_cap*cap_factor}}
 Cfb fb vss {{wire_cap*cap_factor}}
-Cpd_data pd_data vss {{wire_cap*cap_factor}}"""
+Cpd_data pd_data vss {{wire_cap*cap_factor}}
+
+* The ring's sleep holds n2 and fb low in the operating point, which the starved stages with hysteresis need at
+* ff, and falls to start the ring.
+Vring_sleep ring_sleep_source vss PWL(0 {{vdd}} 50p {{vdd}} 70p 0)
+Rring_sleep ring_sleep_source ring_sleep {CONTROL_OHMS}
+Cring_sleep ring_sleep vss {{wire_cap*cap_factor}}"""
 
 
 def free_ring_deck(corner, band, code, stop, divider):
@@ -490,7 +501,7 @@ Vrst rst_source vss PWL(0 {{vdd}} 0.4n {{vdd}} 0.42n 0)
 Rrst rst_source rst {CONTROL_OHMS}
 
 * reference path, ring and detector as in the top level
-Xrefbuf vdd vss vn vp sleep ref ref_r ref_g refbuf
+Xrefbuf vdd vss vn vp ring_sleep ref ref_r ref_g refbuf
 {ring_block('sel', 'selb', 'ref_g')}
 Xpd_clock vdd vss ref_g pd_clock pdbuf
 * the detector's latch has no reliable operating point at ff, so it shares the ramped supply
@@ -690,30 +701,31 @@ def main():
     # control_errors: sel not held high by rst or low by inj_en, or no select once both allow it
     controls = control_run(corner, folder)
 
-    # retime_margin_ps: two stage delays of a free ring cycle (rising n1 to rising fb) less the worst rising n1
-    # to rising sel at the mux, at 5 GHz
-    # miss_errors: a miss read with the reference late, at lock or 15 ps early, or none read 30 ps early
-    # edge_count_errors: reference periods, at about 3 and 5 GHz, without exactly N rising edges on n1 and on n2
-    # n1_low_max_mv: highest n1 in the low phase after each injected edge has settled below 2 % of vdd
-    edge_errors, lows, margin, misses = 0, [], None, None
-    for target, n in SELECT_CASES:
-        setting = select_run(corner, target, n, folder)
-        edge_errors += setting["errors"]
-        lows.append(setting["low"])
-        if target == MARGIN_HZ:
-            misses, timed_delay = timed_run(corner, n, setting, folder)
-            margin = setting["pair"] - max(setting["delay"], timed_delay)
-
     # ratio_errors: one count for each case (nine N values at 1.1 times the ring's top, and the ring's top and
     # bottom) that shows a wrong number of input cycles between rising tc or rising div_out edges, or too few
-    ratio_errors = 0
-    top_frequency = None
-    for name, (band, code, n) in RING_CASES.items():
-        error, frequency = counting_run(corner, name, band, code, n, folder)
-        ratio_errors += error
-        if name == "top":
-            top_frequency = frequency
-    ratio_errors += sweep_run(corner, SPEED_MARGIN * top_frequency, folder)
+    band, code, n = RING_CASES["top"]
+    ratio_errors, top_frequency = counting_run(corner, "top", band, code, n, folder)
+
+    # The sweep is the longest run, so it runs beside the others: two simulator processes at most.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(sweep_run, corner, SPEED_MARGIN * top_frequency, folder)
+        band, code, n = RING_CASES["bottom"]
+        ratio_errors += counting_run(corner, "bottom", band, code, n, folder)[0]
+
+        # retime_margin_ps: two stage delays of a free ring cycle (rising n1 to rising fb) less the worst rising
+        # n1 to rising sel at the mux, at 5 GHz
+        # miss_errors: a miss read with the reference late, at lock or 15 ps early, or none read 30 ps early
+        # edge_count_errors: reference periods, at about 3 and 5 GHz, without exactly N rising edges on n1 and n2
+        # n1_low_max_mv: highest n1 in the low phase after each injected edge has settled below 2 % of vdd
+        edge_errors, lows, margin, misses = 0, [], None, None
+        for target, n in SELECT_CASES:
+            setting = select_run(corner, target, n, folder)
+            edge_errors += setting["errors"]
+            lows.append(setting["low"])
+            if target == MARGIN_HZ:
+                misses, timed_delay = timed_run(corner, n, setting, folder)
+                margin = setting["pair"] - max(setting["delay"], timed_delay)
+        ratio_errors += sweep.result()
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log(f"divider bench at {corner.name}: {cpu:.0f} s of simulator CPU")

@@ -62,9 +62,10 @@ Nsel_p sel selb vdd vdd pmos_lvt nfin=20 asej={20*fin_area} adej={20*fin_area} p
 Nsel_n sel selb vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ falling sel has half a ring period
 
 * reference delay into the miss flop
-* The flop reads a reference that rises up to about 14 ps after sel as already high, because its
-* evaluation is not finished when the reference arrives. In lock the reference rises only about 12 ps
-* after sel at tt, so the miss flop samples a copy of ref delayed by about that hold time.
+* In lock ref_r rises 20 ps after sel at tt, 0 ps at ss and 34 ps at ff at 5 GHz, and the flop reads ref_r
+* as high up to 5 to 8 ps after sel, so ref_r is delayed by two stacked pairs (21 ps at tt). A reference then reads
+* as a miss when it comes 35 ps (tt), 20 ps (ss) or 45 ps (ff) early, inside the select margin at each corner
+* and never within 15 ps of lock; see doc/notes/divider-miss-flop.md.
 Nlate1_pa ref_late1 ref late1_p vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay, minimum load on ref
 Nlate1_pb late1_p ref vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
 Nlate1_na ref_late1 ref late1_n vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ stacked pair for delay
