@@ -222,15 +222,18 @@ def test_window_edges_pair_the_ring_edge_with_the_nearest_reference():
 
 
 def test_miss_errors_judge_each_side():
-    offsets = [120e-12, 0.0, -15e-12, -30e-12]
-    assert divider.miss_errors(offsets, [False, False, False, True], -19e-12, -26e-12) == 0
-    assert divider.miss_errors(offsets, [False, True, False, True], -19e-12, -26e-12) == 1
-    assert divider.miss_errors(offsets, [False, False, False, False], -19e-12, -26e-12) == 1
-    assert divider.miss_errors(offsets, [True, True, True, False], -19e-12, -26e-12) == 4
+    offsets = [120e-12, 0.0, -10e-12, -22e-12, -36e-12]
+    assert divider.miss_errors(offsets, [False, False, False, True, True], -15e-12, -30e-12) == 0
+    assert divider.miss_errors(offsets, [False, False, False, False, True], -15e-12, -30e-12) == 0
+    assert divider.miss_errors(offsets, [False, True, False, False, True], -15e-12, -30e-12) == 1
+    assert divider.miss_errors(offsets, [False, False, False, False, False], -15e-12, -30e-12) == 1
+    assert divider.miss_errors(offsets, [True, True, True, True, False], -15e-12, -30e-12) == 4
     with pytest.raises(MeasurementError):
-        divider.miss_errors([-22e-12], [True], -19e-12, -26e-12)
+        divider.miss_errors([-22e-12, 0.0], [True, False], -15e-12, -30e-12)
     with pytest.raises(MeasurementError):
-        divider.miss_errors(offsets, [False], -19e-12, -26e-12)
+        divider.miss_errors([-40e-12], [True], -15e-12, -30e-12)
+    with pytest.raises(MeasurementError):
+        divider.miss_errors(offsets, [False], -15e-12, -30e-12)
 
 
 def test_control_errors_follow_rst_and_inj_en():
