@@ -27,6 +27,10 @@ SEARCH_STEPS = 5
 MARGIN_HZ = 5.0e9
 START_EDGE_S = 1.7e-9
 LATE_PERIODS = 2
+# The ring's time from an injection to its Nth edge depends on how long n1 stalled before it, by up to 150 ps at
+# tt after a 75 ps stall against one of 9 ps. Reference periods of 4.5 ns let the ring stall about 500 ps in every
+# late period, so the time measured in one late period holds in the next.
+LATE_PERIOD_S = 4.5e-9
 
 # timed run: the reference at lock, 10 ps early and 36 ps early, each after a late period
 # The ring's time from an injection to its Nth edge also depends a little on how long n1 stalled before the one
@@ -558,7 +562,7 @@ def select_run(corner, target, n, folder):
     """Edge counts, n1 low level and select timing with the reference late in every period (ring fast)."""
     band, code, free = choose_setting(corner, target, folder)
     log(f"select path at {target / 1e9:.1f} GHz, N = {n}: band {band} code {code}, free ring {free / 1e9:.3f} GHz")
-    rises = [START_EDGE_S + k / REFERENCE_HZ for k in range(LATE_PERIODS + 1)]
+    rises = [START_EDGE_S + k * LATE_PERIOD_S for k in range(LATE_PERIODS + 1)]
     t, waves, edges = select_waves(corner, band, code, n, rises, folder / f"select_{n}")
 
     references = edges["ref_r"][edges["ref_r"] > START_EDGE_S - 0.1e-9]
@@ -594,7 +598,7 @@ def timed_run(corner, n, setting, folder):
     # every timed period follows a late one, as the period that measured that time did.
     rises = [START_EDGE_S]
     for offset in TIMED_OFFSETS:
-        rises.append(rises[-1] + 1 / REFERENCE_HZ)
+        rises.append(rises[-1] + LATE_PERIOD_S)
         rises.append(rises[-1] + setting["ring_time"] + offset)
     t, waves, edges = select_waves(corner, setting["band"], setting["code"], n, rises, folder / f"timed_{n}")
     ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
