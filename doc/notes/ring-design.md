@@ -8,7 +8,7 @@ The mux is one complex gate. Each of its two paths is a select device next to n1
 
 A starved inverter is a 42-fin starving pmos (gate vp), a 60-fin sleep pmos, a 30-fin and 24-fin inverter pair, a 44-fin starving nmos (gate vn), and an 8-fin hysteresis pair. The hysteresis devices, gated by the output, lift the source of the inverter nmos while the output is high and pull down that of the pmos while it is low. Without them the ring had a frequency floor once the band load grew (doc/notes/ring-n2-floor.md). They draw a static current through the starving device of the side that is off. Sleep opens the pull-up, and a one-fin nmos holds the output low. The sleep pmos is twice the inverter pmos, because its drop at high codes slowed the rise of n2 and pulled the duty at the slow corner below 45 %.
 
-refbuf feeds the starving gates of its replica through 50 kΩ with 200 fF to vss, so the charge that each reference edge moves through the replica's starving devices stays off the ring's vn and vp. The replica's input comes from an 8-fin inverter on ref_r.
+refbuf feeds the starving gates of its replica through 50 kΩ with 200 fF to vss, so the charge that each reference edge moves through the replica's starving devices stays off the ring's vn and vp. Its sleep gates take sleep through a local pair of inverters, because the replica's sleep pmos kicked the sleep net that the ring's stages share at every reference edge (doc/notes/ring-period-shift.md). The replica's input comes from an 8-fin inverter on ref_r.
 
 The band bank switches seven capacitors between the node and floating plates, each plate tied to vss by an nmos network that conducts when the band is k or more. The bank sits twice on n2, so each copy carries half the load. Band 0 is the fastest and has every load off. The switches are 6 fins (9 for the three in series on the largest load), half the earlier size, because the off plates of both copies loaded n2 in band 0 and cost the top band.
 
@@ -49,19 +49,16 @@ The bench writes tuning.csv (every point, with duty, vn, vp and the core and out
 
 ## Results
 
-Figures from `signoff sim signoff/liemdll.toml tuning --corner X`, schematic.
+Figures from `signoff sim signoff/liemdll.toml tuning --corner X` on commit 010b037, schematic, the crossings with `--at` (`--at temp=-40` sets the temperature of the run).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| fmin_ghz | 1.864 | 1.544 | 2.524 |
-| fmax_ghz | 7.444 | 5.660 | 9.588 |
-| overlap_pct | 52.8 | 42.6 | 53.7 |
-| duty_min_pct | 49.28 | 49.18 | 49.73 |
-| duty_max_pct | 52.70 | 52.45 | 52.13 |
-| drift_codes | 3.65 | 2.52 | 4.08 |
-| mux_period_shift_ps | 0.016 | 0.044 | 0.016 |
-| CPU time of the bench (s) | 267 | 319 | 231 |
+RESULTS_TABLE
 
-At 5.0 GHz at typical (band 2, code 41) the core draws 273 µA, of which the bias and DAC take 108 µA with the ring held asleep, so the ring takes about 0.12 mW, the bias and DAC 0.075 mW and outbuf 0.079 mW (113 µA). With bias, DAC and ring all asleep the core draws 0.03 µA at typical.
+The bench takes about 4.5 minutes of wall time a corner with two processes.
 
-A scratch run of the band 0 top and band 7 bottom at the crossings of the corners (ss devices at -40 °C and ff devices at 125 °C and 0.665 V, and ss and ff devices with the passives of the other corner) gave 6.01 to 8.09 GHz at the top and 1.16 to 2.79 GHz at the bottom.
+At typical the bands run from 2.27 to 7.66 GHz. At code 0 each band is 1.10 to 1.16 times the next slower one. The DAC spans 1.42 times the frequency in band 0 and 2.25 times in band 7, much more than the ±11 % of the plan, because n2 is the only slow node and stage 2 is starved, so one code is 0.3 to 0.6 % of the frequency. The heavier bands span more, so at code 127 bands 2 and 3 and bands 4 and 5 nearly meet. The overlap never falls below 50 %. The loop is to be designed from these measured gains.
+
+At 5.0 GHz at typical (band 3, code 40) the core draws 919 µA, of which the bias and DAC take about 108 µA, so the ring takes about 0.57 mW against its 0.4 mW share, most of it the static current of the hysteresis (doc/notes/ring-n2-floor.md). outbuf takes 114 µA.
+
+The top band at ff reaches 9.65 GHz, so the divider must count to 10.6 GHz there.
+
+Notes on the failures met on the way: ring-n2-floor.md (frequency floor with both banks on n2), ring-period-shift.md (the reference kicking the ring through the mux and the replica's shared nets), ring-duty-sleep-drop.md (duty falling with code at ss), ring-pin-slope.md (fb slope at the slow operating end, three attempts).

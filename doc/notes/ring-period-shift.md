@@ -20,4 +20,11 @@ The step in the edge cycle came through the mux. While sel is low, the reference
 | replica gates isolated by RC | 1.293 |
 | and inner clamps in the mux | 0.248 |
 
-What remains sits at the falling reference edge (-0.25 ps in one cycle). In the bench ref_r also drives the retime block that taps n1, as in circuits/mdll.sp, so part of it may come through retime.
+That was not the end of it. Once the sleep pmos was widened (doc/notes/ring-duty-sleep-drop.md), the tuning bench at tt on the next front end gave 0.917 ps at band 7, code 27, with steps of -0.80 and +0.86 ps in the cycles holding a falling and a rising reference edge. Cutting ref_g away from the mux left the steps in place (0.845 ps) and so did cutting ref_r away from retime, so neither mux nor retime carried them. They came through the sleep net: the replica's sleep pmos, in series with the starving pmos, sees its source and drain move with ref_g, and it kicked the sleep net that the ring's stages share (driven through 500 Ω in the bench, by a logic gate in the top), so the ring's sleep pmos devices moved with every reference edge. A resistor and capacitor on the replica's sleep gates cured the kick but held the replica asleep for tens of nanoseconds after release, so refbuf now gives the replica its own sleep through two inverters (2 and 8 fins).
+
+| change, tt | band 7 code 27 | band 3 code 40 |
+|---|---|---|
+| before the sleep buffer | 0.917 ps | 0.397 ps |
+| replica sleep through a local buffer | 0.070 ps | 0.020 ps |
+
+What remains is a slow drift of vn and vp by about 0.05 mV. The replica spends half its time in each state while toggling and all of it in one state while held, so the charge on its starving gates differs on average, and the 10 ns isolation passes that difference on to the DAC filter within the 6 ns run. In lock the reference always toggles, so the offset is constant there and the loop takes it up.

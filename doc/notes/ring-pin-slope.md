@@ -6,7 +6,8 @@ The target is 25 mV/ps from 20 to 80 % of vdd on the rising edge of fb and of re
 |---|---|---|---|---|
 | first cut, 45-fin starving, 6-fin hysteresis, 3.2 x band loads (not committed) | 16.9 | | | fb, band 7 code 41 at tt |
 | commit 888e94b | 19.6 | 13.9 | 29.8 | fb, band 7 (tt), band 5 (ss) |
-| commit 1179d45 | 19.4 | 12.9 | see ring-design.md | fb, band 7 (tt), band 6 (ss) |
+| commit 1179d45 | 19.4 | 12.9 | 29.7 | fb, band 7 (tt), band 6 (ss) |
+| commit 010b037 (final) | 18.6 | 11.2 | 28.8 | fb, band 7 at every corner |
 
 The fb rising edge is regenerative. While fb is low, the hysteresis device holds the source of the stage-3 pmos down, so when n2 falls through the trip point the pull-up first recharges that node through the starving device. The edge therefore follows the starving current and the pace of n2, not the size of the stage. Three attempts, scratch runs of the free-running ring at tt band 7 code 42 and ss band 5 code 41 (fb slope in mV/ps, schematic):
 
@@ -18,4 +19,4 @@ The fb rising edge is regenerative. While fb is low, the hysteresis device holds
 | pmos hysteresis device cut to 1 fin | 13.4 | 11.3 | the frequency floor returns (band 7 code 0 at 3.07 GHz, tt) |
 | inverter devices of 20 and 16 fins instead of 30 and 24 | 19.4 | 13.9 | top band at ss 5.41 GHz |
 
-The best figure is 12.9 mV/ps at ss (commit 1179d45), 19.4 at tt. A steeper fb at the slow end needs a stage 3 that is less starved than stage 2. With one cell for both that needs a second starving bias, which the ring's ports do not carry, or a lightly starved pin driver behind a one-copy receiver, which adds two inversions to the loop and costs the top band at ss. Both are a change of the cell list or the ports, so they are left to the plan.
+The best figure at ss is 13.9 mV/ps (commit 888e94b); the final front end gives 18.6 at tt, 11.2 at ss and 28.8 at ff, its slow end now lying at the heaviest band at every corner. At the point near 5 GHz fb reaches 26.0 (tt), 22.3 (ss) and 35.0 (ff), and ref_g 26.3 or more everywhere. A steeper fb at the slow end needs a stage 3 that is less starved than stage 2. With one cell for both that needs a second starving bias, which the ring's ports do not carry, or a lightly starved pin driver behind a one-copy receiver, which adds two inversions to the loop and costs the top band at ss. Both are a change of the cell list or the ports, so they are left to the plan.
