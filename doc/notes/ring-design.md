@@ -51,7 +51,18 @@ The bench writes tuning.csv (every point, with duty, vn, vp and the core and out
 
 Figures from `signoff sim signoff/liemdll.toml tuning --corner X` on commit 010b037, schematic, the crossings with `--at` (`--at temp=-40` sets the temperature of the run).
 
-RESULTS_TABLE
+| figure | tt | ss | ff | ss, -40 °C | tt, R x1.2, C x1.15 | ff, 125 °C, 0.665 V | tt, R x0.8, C x0.85 |
+|---|---|---|---|---|---|---|---|
+| fmin_ghz | 2.266 | 2.438 | 2.407 | 1.411 | 1.571 | stopped, band 7 code 0 at 3.824 | stopped, band 7 code 0 at 3.309 |
+| fmax_ghz | 7.659 | 5.834 | 9.647 | 6.390 | 7.194 | band 0 code 127 at 8.062 | band 0 code 127 at 8.136 |
+| overlap_pct | 67.92 | 55.88 | 75.28 | 64.91 | 68.86 | | |
+| duty_min_pct | 51.57 | 50.78 | 51.44 | 49.69 | 50.43 | | |
+| duty_max_pct | 53.88 | 53.37 | 54.18 | 53.72 | 53.69 | | |
+| drift_codes | 5.54 | 4.26 | 5.90 | 5.20 | 6.10 | | |
+| period_shift_ps | 0.070 | 0.226 | 0.151 | 0.031 | 0.048 | | |
+| pin_slope_mv_per_ps | 18.64 | 11.23 | 28.80 | 20.21 | 19.64 | | |
+
+The two crossings marked stopped printed no figure: no band reached 3.1 GHz, so range_low fails there (doc/notes/ring-hot-fast-floor.md). The band ends are from the bench's log.
 
 The bench takes about 4.5 minutes of wall time a corner with two processes.
 
