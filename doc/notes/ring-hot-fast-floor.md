@@ -17,6 +17,6 @@ So range_low (3.0 GHz at most) fails at this crossing, by 0.82 GHz. The slow ban
 
 A scratch run with 12-fin hysteresis devices instead of 8 brought band 7, code 0 at this crossing down to 2.88 GHz, but the top band at ss fell to 5.37 GHz, below the 5.5 GHz that the plan's 10 % margin asks for. Both at once need more hysteresis without the loss of speed, for instance a wider starving pair with 10 to 12-fin hysteresis and the band loads refitted. That change and its full set of runs did not fit in this session, so the front end stays at 8 fins.
 
-The crossing of typical devices with small passives (`--at res_factor=0.8 --at cap_factor=0.85`) stopped the same way, with band 7, code 0 at 3.309 GHz and band 6 at 3.607 GHz. There the bands still step by about 1.09, so the low end is simply too high: the band loads are 15 % smaller and the bias current larger. About 25 % more band capacitance would bring it under 3.0 GHz while the typical corner's lowest band moved from 2.27 to about 2.0 GHz, within the plan.
+The crossing of typical devices with small passives (`--at res_factor=0.8 --at cap_factor=0.85`) stopped the same way, with band 7, code 0 at 3.309 GHz and band 6 at 3.607 GHz. The band loads are 15 % smaller and the bias current larger, and the slow bands already crowd (1.09 from band 6 to band 7). A scratch run with 25 % more band capacitance gave only 3.07 GHz there (band 7, code 0), so more capacitance alone does not reach 3.0 GHz. The fix is the same as for the hot crossing: wider hysteresis with the speed of the top band kept.
 
 `--at temp=125,vdd=0.665` does not set two parameters: signoff reads the comma as a sweep of temp and rejects it ("at.temp takes numbers"), and `--at res_factor=1.2,cap_factor=1.15` ran res_factor at 1.2 and at the text "cap_factor=1.15". A repeated `--at` works: `--at temp=125 --at vdd=0.665`.
