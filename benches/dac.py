@@ -1,0 +1,178 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+from benches.mismatch import SAMPLES, subckt_devices, threshold_offsets
+from sim import spice
+from sim.measure import MeasurementError
+
+CODES = 128
+TABLE_CODES = (0, 16, 32, 64, 96, 127)
+CODE_BITS = 7
+
+
+def code_sources():
+    """Seven code bits from one swept voltage, so that a single DC sweep steps through every code.
+
+    The half-code offset keeps floor() away from the sweep points."""
+    lines = ["Vcode code 0 0"]
+    for bit in range(CODE_BITS - 1, -1, -1):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*(floor((v(code)+0.5)/{low})-2*floor((v(code)+0.5)/{high}))")
+    return "\n".join(lines)
+
+
+def dac_devices(netlist_text):
+    """Device paths of the bias and the DAC, in file order, with their fin counts."""
+    devices = [(f"n.xbias.{name}", fins) for name, fins in subckt_devices(netlist_text, "bias")]
+    devices += [(f"n.xidac.{name}", fins) for name, fins in subckt_devices(netlist_text, "idac")]
+    return devices
+
+
+def deck(corner, offsets=None, data="dac.txt"):
+    alters = "\n".join(f"alter @{path}[delvtrand]={value:.6e}" for path, value in (offsets or {}).items())
+    codes = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+    return f"""dac transfer
+{spice.header_lines(corner)}
+Vdd vdd 0 {{vdd}}
+Vsleep sleep 0 0
+Vrelock relock 0 0
+{code_sources()}
+Xbias vdd 0 sleep nbias bias
+Xidac vdd 0 sleep relock nbias {codes} vn vp idac
+Cnbias nbias 0 {{wire_cap*cap_factor}}
+.control
+save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
+{alters}
+dc Vcode 0 {CODES - 1} 1
+wrdata {data} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
+.endc
+.end
+"""
+
+
+def read_table(path):
+    """Code, vn, vp, nbias and the current into the pmos diode (positive) at every code."""
+    waves = spice.read_wrdata(path)
+    try:
+        code = waves["v-sweep"]
+        columns = [waves["v(vn)"], waves["v(vp)"], waves["v(nbias)"], -waves["@n.xidac.npdiode[ids]"]]
+    except KeyError as error:
+        raise MeasurementError(f"{path} lacks {error}") from error
+    if code.size != CODES or not np.array_equal(np.round(code), np.arange(CODES)):
+        raise MeasurementError(f"{path} does not hold codes 0 to {CODES - 1}")
+    table = {"code": np.arange(CODES)}
+    table.update(zip(("vn", "vp", "nbias", "current"), columns))
+    return table
+
+
+def step_errors(currents):
+    """Signed step errors in LSB (step over the mean LSB, less 1) and the smallest step in LSB, of one table."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
+        raise MeasurementError(f"need {CODES} finite currents")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasurementError("the current does not rise from code 0 to the top code")
+    steps = np.diff(currents) / lsb
+    return steps - 1.0, float(steps.min())
+
+
+def statistics(tables):
+    """Sample sigma of the signed step errors over every transition of every table, and the smallest step."""
+    if len(tables) < 2:
+        raise MeasurementError("need at least two current tables")
+    errors, worst = [], []
+    for currents in tables:
+        error, smallest = step_errors(currents)
+        errors.append(error)
+        worst.append(smallest)
+    errors = np.concatenate(errors)
+    return {"sigma_lsb": float(errors.std(ddof=1)), "worst_lsb": float(min(worst)),
+            "mean_error_lsb": float(errors.mean())}
+
+
+def run_table(corner, folder, offsets=None, name="dac"):
+    spice.run(deck(corner, offsets, f"{name}.txt"), name, folder)
+    return read_table(os.path.join(folder, f"{name}.txt"))
+
+
+def step_statistics(corner, seeds, folder):
+    """Step sigma and the smallest step over the given seeds, seed k giving each bias and DAC device its
+    threshold offset in file order."""
+    devices = dac_devices(corner.netlist.read_text())
+    tables = [run_table(corner, folder, threshold_offsets(devices, seed), f"dac_seed{seed}")["current"]
+              for seed in seeds]
+    return statistics(tables)
+
+
+def nbias_gates(netlist_text):
+    """Paths of the bias and DAC devices whose gate is nbias."""
+    paths = []
+    for cell in ("bias", "idac"):
+        body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not body:
+            raise MeasurementError(f"subcircuit {cell} is not in the netlist")
+        for line in body.group(0).splitlines():
+            fields = line.split()
+            if len(fields) > 4 and re.match(r"^N\w*$", fields[0], re.IGNORECASE) and fields[2].lower() == "nbias":
+                paths.append(f"n.x{cell}.{fields[0].lower()}")
+    return paths
+
+
+def nbias_capacitance(corner, folder, code=64):
+    """Gate capacitance on nbias at one code: cgg of every stack device and of the bias output diode."""
+    paths = nbias_gates(corner.netlist.read_text())
+    if not paths:
+        raise MeasurementError("no device on nbias")
+    codes = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+    levels = "\n".join(f"Vcode{bit} code{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(CODE_BITS - 1, -1, -1))
+    prints = "\n".join(f"print @{path}[cgg]" for path in paths)
+    log = spice.run(f"""nbias capacitance
+{spice.header_lines(corner)}
+Vdd vdd 0 {{vdd}}
+Vsleep sleep 0 0
+Vrelock relock 0 0
+{levels}
+Xbias vdd 0 sleep nbias bias
+Xidac vdd 0 sleep relock nbias {codes} vn vp idac
+.control
+op
+{prints}
+.endc
+.end
+""", "nbias_cap", folder)
+    values = spice.measures(log, [f"@{path}[cgg]" for path in paths])
+    return sum(values.values()), len(paths)
+
+
+def main():
+    corner = spice.corner_from_environment()
+    folder = corner.workdir / "dac"
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = run_table(corner, folder)
+    for code in TABLE_CODES:
+        print(f"code {code:3d}: vn {nominal['vn'][code]:.4f} V vp {nominal['vp'][code]:.4f} V "
+              f"nbias {nominal['nbias'][code]:.4f} V current {nominal['current'][code] * 1e6:.3f} uA",
+              file=sys.stderr)
+    error, smallest = step_errors(nominal["current"])
+    capacitance, gates = nbias_capacitance(corner, folder)
+    found = step_statistics(corner, range(SAMPLES), folder)
+    print(f"dac_nominal_step_sigma_lsb = {error.std(ddof=1):.4f}")
+    print(f"dac_nominal_worst_step_lsb = {smallest:.4f}")
+    print(f"dac_unit_current_ua = {(nominal['current'][-1] - nominal['current'][0]) / (CODES - 1) * 1e6:.4f}")
+    print(f"nbias_gate_cap_ff = {capacitance * 1e15:.1f}")
+    print(f"dac_step_sigma_lsb = {found['sigma_lsb']:.4f}")
+    print(f"dac_worst_step_lsb = {found['worst_lsb']:.4f}")
+    used = os.times()
+    print(f"dac bench: {gates} gates on nbias, cpu {used.children_user + used.children_system:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"dac bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
