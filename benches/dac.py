@@ -11,16 +11,25 @@ from sim.measure import MeasurementError
 CODES = 128
 TABLE_CODES = (0, 16, 32, 64, 96, 127)
 CODE_BITS = 7
+SUBSTEPS = 8
+
+
+def bit_level(count, bit):
+    return f"(floor(({count})/{2 ** bit})-2*floor(({count})/{2 ** (bit + 1)}))"
 
 
 def code_sources():
     """Seven code bits from one swept voltage, so that a single DC sweep steps through every code.
 
-    The half-code offset keeps floor() away from the sweep points."""
+    Between two codes each bit ramps from its old to its new level. The long stacks do not converge
+    from one code to the next when a switch gate jumps, and a ramp in SUBSTEPS steps needs gmin
+    stepping only at a few points."""
+    count = "floor(v(code)+1e-6)"
+    share = f"(v(code)-{count})"
     lines = ["Vcode code 0 0"]
     for bit in range(CODE_BITS - 1, -1, -1):
-        low, high = 2 ** bit, 2 ** (bit + 1)
-        lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*(floor((v(code)+0.5)/{low})-2*floor((v(code)+0.5)/{high}))")
+        now, following = bit_level(count, bit), bit_level(f"{count}+1", bit)
+        lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*({now}+({following}-{now})*{share})")
     return "\n".join(lines)
 
 
@@ -46,7 +55,7 @@ Cnbias nbias 0 {{wire_cap*cap_factor}}
 .control
 save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
 {alters}
-dc Vcode 0 {CODES - 1} 1
+dc Vcode 0 {CODES - 1} {1 / SUBSTEPS}
 wrdata {data} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
 .endc
 .end
@@ -61,6 +70,9 @@ def read_table(path):
         columns = [waves["v(vn)"], waves["v(vp)"], waves["v(nbias)"], -waves["@n.xidac.npdiode[ids]"]]
     except KeyError as error:
         raise MeasurementError(f"{path} lacks {error}") from error
+    whole = np.isclose(code, np.round(code), rtol=0, atol=1e-6)
+    code = code[whole]
+    columns = [column[whole] for column in columns]
     if code.size != CODES or not np.array_equal(np.round(code), np.arange(CODES)):
         raise MeasurementError(f"{path} does not hold codes 0 to {CODES - 1}")
     table = {"code": np.arange(CODES)}

@@ -19,11 +19,22 @@ Nctat3 y pc vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*
 Nctat4 y x vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ low current density for a steep Vgs against temperature
 R3 x vss {190e3*res_factor}
 
-* output diode, matched to a DAC unit with its switch
+* output diode, a DAC stack with its switch
 Noutptat nbias pb vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ PTAT share
 Noutctat nbias pc vdd vdd pmos_lvt nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ CTAT share
-Noutdiode nbias nbias sout vss nmos_lvt nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 21 DAC units, so one unit is a 21st of the output current
-Noutswitch sout sleepb vss vss nmos_lvt nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ same as the DAC bit switches
+Noutswitch nbias sleepb sout vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ on top as in the DAC stacks, as wide as its stack
+Noutdiode_1 sout nbias outstack_1 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 DAC units: a third of the 21 of the first build, less a seventh for the current that the copies lose at the higher nbias
+Noutdiode_2 outstack_1 nbias outstack_2 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_3 outstack_2 nbias outstack_3 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_4 outstack_3 nbias outstack_4 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_5 outstack_4 nbias outstack_5 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_6 outstack_5 nbias outstack_6 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_7 outstack_6 nbias outstack_7 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_8 outstack_7 nbias outstack_8 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_9 outstack_8 nbias outstack_9 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_10 outstack_9 nbias outstack_10 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_11 outstack_10 nbias outstack_11 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_12 outstack_11 nbias vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
 
 * start-up, kicks both loops until copies of both currents appear
 Nsenseptat on1 pb vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ quarter of the PTAT current into Rsense1
@@ -60,4 +71,15 @@ Cw10 on2 vss {wire_cap*cap_factor}
 Cw11 st1 vss {wire_cap*cap_factor}
 Cw12 st2 vss {wire_cap*cap_factor}
 Cw13 st vss {wire_cap*cap_factor}
+Cw14 outstack_1 vss {wire_cap*cap_factor}
+Cw15 outstack_2 vss {wire_cap*cap_factor}
+Cw16 outstack_3 vss {wire_cap*cap_factor}
+Cw17 outstack_4 vss {wire_cap*cap_factor}
+Cw18 outstack_5 vss {wire_cap*cap_factor}
+Cw19 outstack_6 vss {wire_cap*cap_factor}
+Cw20 outstack_7 vss {wire_cap*cap_factor}
+Cw21 outstack_8 vss {wire_cap*cap_factor}
+Cw22 outstack_9 vss {wire_cap*cap_factor}
+Cw23 outstack_10 vss {wire_cap*cap_factor}
+Cw24 outstack_11 vss {wire_cap*cap_factor}
 .ends bias

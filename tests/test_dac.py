@@ -1,0 +1,119 @@
+import re
+from math import floor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import dac
+from sim.measure import MeasurementError
+from sim.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def table_from_steps(steps, first=40e-6, lsb=0.8e-6):
+    return first + lsb * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def alternating(amplitude):
+    # errors of +a and -a on 126 of the 127 steps, so that the mean step stays one LSB
+    pattern = np.array([1.0, -1.0] * 63 + [0.0])
+    return 1.0 + amplitude * pattern
+
+
+def test_known_sigma():
+    found = dac.statistics([table_from_steps(alternating(0.2)), table_from_steps(alternating(0.2))])
+    # 252 errors of 0.2 and 2 of zero, over 253
+    assert found["sigma_lsb"] == pytest.approx(0.2 * np.sqrt(252 / 253), rel=1e-9)
+    assert found["worst_lsb"] == pytest.approx(0.8)
+    assert found["mean_error_lsb"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sigma_follows_the_table_not_its_scale():
+    small = dac.statistics([table_from_steps(alternating(0.1), lsb=0.3e-6)] * 2)
+    large = dac.statistics([table_from_steps(alternating(0.1), lsb=3e-6)] * 2)
+    assert small["sigma_lsb"] == pytest.approx(large["sigma_lsb"])
+    assert small["sigma_lsb"] == pytest.approx(0.1 * np.sqrt(252 / 253))
+
+
+def test_negative_step_is_worst_in_either_order():
+    steps = np.ones(127)
+    steps[63], steps[64] = -0.5, 2.5
+    backward = table_from_steps(steps)
+    shallow = table_from_steps(alternating(0.3))
+    for tables in ([backward, shallow], [shallow, backward]):
+        found = dac.statistics(tables)
+        assert found["worst_lsb"] == pytest.approx(-0.5)
+    error, worst = dac.step_errors(backward)
+    assert error[63] == pytest.approx(-1.5) and error[64] == pytest.approx(1.5)
+    assert worst == pytest.approx(-0.5)
+
+
+def test_non_monotonic_table_gives_negative_worst():
+    currents = table_from_steps(np.ones(127))
+    currents[16:32] = currents[16:32][::-1]
+    _, worst = dac.step_errors(currents)
+    assert worst < 0
+
+
+def test_bad_tables_fail():
+    with pytest.raises(MeasurementError):
+        dac.step_errors(np.linspace(1e-6, 2e-6, 127))
+    with pytest.raises(MeasurementError):
+        dac.step_errors(np.full(128, 1e-6))
+    falling = np.linspace(2e-6, 1e-6, 128)
+    with pytest.raises(MeasurementError):
+        dac.step_errors(falling)
+    broken = table_from_steps(np.ones(127))
+    broken[5] = np.nan
+    with pytest.raises(MeasurementError):
+        dac.step_errors(broken)
+    with pytest.raises(MeasurementError):
+        dac.statistics([table_from_steps(np.ones(127))])
+
+
+def test_read_table_takes_whole_codes():
+    table = dac.read_table(CASES / "dac_table.txt")
+    assert np.array_equal(table["code"], np.arange(128))
+    assert table["current"][0] == pytest.approx(33e-6)
+    assert table["current"][127] == pytest.approx(33e-6 + 127 * 0.5e-6)
+    assert table["vn"][64] == pytest.approx(0.33 + 64e-4)
+
+
+def test_read_table_rejects_missing_garbled_and_short():
+    with pytest.raises(SimulationError):
+        dac.read_table(CASES / "absent.txt")
+    with pytest.raises((SimulationError, ValueError)):
+        dac.read_table(CASES / "dac_table_garbled.txt")
+    with pytest.raises(MeasurementError):
+        dac.read_table(CASES / "dac_table_short.txt")
+
+
+def evaluate(expression, code):
+    text = expression.replace("v(code)", repr(float(code))).replace("{vdd}", "1.0")
+    return eval(text, {"floor": floor})
+
+
+def test_code_sources_step_every_bit_in_order():
+    sources = {}
+    for line in dac.code_sources().splitlines():
+        hit = re.match(r"Bcode(\d) code\1 0 V=(.*)$", line)
+        if hit:
+            sources[int(hit.group(1))] = hit.group(2)
+    assert sorted(sources) == list(range(7))
+    for code in (0, 1, 5, 15, 16, 63, 64, 100, 127):
+        assert [round(evaluate(sources[bit], code), 9) for bit in range(7)] == [(code >> bit) & 1 for bit in range(7)]
+    # halfway from 15 to 16 the lower bits are falling and bit 4 rising
+    assert evaluate(sources[0], 15.5) == pytest.approx(0.5)
+    assert evaluate(sources[4], 15.5) == pytest.approx(0.5)
+    assert evaluate(sources[5], 15.5) == pytest.approx(0.0)
+
+
+def test_nbias_gates_found_by_gate_node():
+    netlist = (".subckt bias vdd vss sleep nbias\nNa nbias nbias x vss nmos_lvt nfin=6\nNb x sleepb vss vss nmos_lvt nfin=6\n.ends bias\n"
+               ".subckt idac vdd vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 vn vp\n"
+               "Nc sum nbias y vss nmos_lvt nfin=16\nNd y t0 vss vss nmos_lvt nfin=16\n.ends idac\n")
+    assert dac.nbias_gates(netlist) == ["n.xbias.na", "n.xidac.nc"]
+    with pytest.raises(MeasurementError):
+        dac.nbias_gates(netlist.replace("idac", "other"))
