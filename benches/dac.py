@@ -11,7 +11,14 @@ from sim.measure import MeasurementError
 CODES = 128
 TABLE_CODES = (0, 16, 32, 64, 96, 127)
 CODE_BITS = 7
-SUBSTEPS = 8
+LOWER_BITS = 4
+BLOCKS = CODES >> LOWER_BITS
+BLOCK = 1 << LOWER_BITS
+# The upper bits are held for each block of 16 codes, so that no sweep passes through the thermometer
+# decoder, whose outputs jump between two sweep points where no solution near the last one converges.
+# Inside a block the lower bits ramp from one code to the next over SUBSTEPS sweep points: a switch
+# gate that jumps does not converge either.
+SUBSTEPS = 4
 
 
 def bit_level(count, bit):
@@ -19,18 +26,18 @@ def bit_level(count, bit):
 
 
 def code_sources():
-    """Seven code bits from one swept voltage, so that a single DC sweep steps through every code.
-
-    Between two codes each bit ramps from its old to its new level. The long stacks do not converge
-    from one code to the next when a switch gate jumps, and a ramp in SUBSTEPS steps needs gmin
-    stepping only at a few points."""
-    count = "floor(v(code)+1e-6)"
-    share = f"(v(code)-{count})"
-    lines = ["Vcode code 0 0"]
-    for bit in range(CODE_BITS - 1, -1, -1):
+    count = "floor(v(lower)+1e-6)"
+    share = f"(v(lower)-{count})"
+    lines = ["Vlower lower 0 0"]
+    lines += [f"Vcode{bit} code{bit} 0 0" for bit in range(CODE_BITS - 1, LOWER_BITS - 1, -1)]
+    for bit in range(LOWER_BITS - 1, -1, -1):
         now, following = bit_level(count, bit), bit_level(f"{count}+1", bit)
         lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*({now}+({following}-{now})*{share})")
     return "\n".join(lines)
+
+
+def block_files(data):
+    return [f"{data}.block{block}" for block in range(BLOCKS)]
 
 
 def dac_devices(netlist_text):
@@ -43,6 +50,14 @@ def dac_devices(netlist_text):
 def deck(corner, offsets=None, data="dac.txt"):
     alters = "\n".join(f"alter @{path}[delvtrand]={value:.6e}" for path, value in (offsets or {}).items())
     codes = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+    sweeps = []
+    for block, name in enumerate(block_files(data)):
+        upper = block << LOWER_BITS
+        sweeps += [f"alter @vcode{bit}[dc]={corner.vdd * (upper >> bit & 1):g}"
+                   for bit in range(CODE_BITS - 1, LOWER_BITS - 1, -1)]
+        sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / SUBSTEPS}",
+                   f"wrdata {name} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]"]
+    sweeps = "\n".join(sweeps)
     return f"""dac transfer
 {spice.header_lines(corner)}
 Vdd vdd 0 {{vdd}}
@@ -52,31 +67,38 @@ Vrelock relock 0 0
 Xbias vdd 0 sleep nbias bias
 Xidac vdd 0 sleep relock nbias {codes} vn vp idac
 Cnbias nbias 0 {{wire_cap*cap_factor}}
+* Idle decoder and switch nodes float at -40 C, and an operating point may not converge without a
+* path to ground. 1 Gohm takes about 0.3 nA, a thousandth of a unit.
+.options rshunt=1e9
 .control
 save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
 {alters}
-dc Vcode 0 {CODES - 1} {1 / SUBSTEPS}
-wrdata {data} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
+{sweeps}
 .endc
 .end
 """
 
 
-def read_table(path):
-    """Code, vn, vp, nbias and the current into the pmos diode (positive) at every code."""
+def read_block(path):
     waves = spice.read_wrdata(path)
     try:
-        code = waves["v-sweep"]
-        columns = [waves["v(vn)"], waves["v(vp)"], waves["v(nbias)"], -waves["@n.xidac.npdiode[ids]"]]
+        lower = waves["v-sweep"]
+        columns = {"vn": waves["v(vn)"], "vp": waves["v(vp)"], "nbias": waves["v(nbias)"],
+                   "current": -waves["@n.xidac.npdiode[ids]"]}
     except KeyError as error:
         raise MeasurementError(f"{path} lacks {error}") from error
-    whole = np.isclose(code, np.round(code), rtol=0, atol=1e-6)
-    code = code[whole]
-    columns = [column[whole] for column in columns]
-    if code.size != CODES or not np.array_equal(np.round(code), np.arange(CODES)):
-        raise MeasurementError(f"{path} does not hold codes 0 to {CODES - 1}")
+    whole = np.isclose(lower, np.round(lower), rtol=0, atol=1e-6)
+    if not np.array_equal(np.round(lower[whole]), np.arange(BLOCK)):
+        raise MeasurementError(f"{path} does not hold the {BLOCK} codes of a block")
+    return {name: values[whole] for name, values in columns.items()}
+
+
+def read_table(data):
+    """Code, vn, vp, nbias and the current into the pmos diode (positive) at every code, from the block files."""
+    blocks = [read_block(path) for path in block_files(data)]
     table = {"code": np.arange(CODES)}
-    table.update(zip(("vn", "vp", "nbias", "current"), columns))
+    for name in blocks[0]:
+        table[name] = np.concatenate([block[name] for block in blocks])
     return table
 
 

@@ -73,41 +73,54 @@ def test_bad_tables_fail():
         dac.statistics([table_from_steps(np.ones(127))])
 
 
-def test_read_table_takes_whole_codes():
-    table = dac.read_table(CASES / "dac_table.txt")
+def test_read_table_joins_the_blocks_at_whole_codes():
+    table = dac.read_table(CASES / "dac_good.txt")
     assert np.array_equal(table["code"], np.arange(128))
     assert table["current"][0] == pytest.approx(33e-6)
     assert table["current"][127] == pytest.approx(33e-6 + 127 * 0.5e-6)
+    assert table["current"][16] == pytest.approx(33e-6 + 16 * 0.5e-6)
     assert table["vn"][64] == pytest.approx(0.33 + 64e-4)
+    _, worst = dac.step_errors(table["current"])
+    assert worst == pytest.approx(1.0)
 
 
 def test_read_table_rejects_missing_garbled_and_short():
     with pytest.raises(SimulationError):
         dac.read_table(CASES / "absent.txt")
     with pytest.raises((SimulationError, ValueError)):
-        dac.read_table(CASES / "dac_table_garbled.txt")
+        dac.read_table(CASES / "dac_garbled.txt")
     with pytest.raises(MeasurementError):
-        dac.read_table(CASES / "dac_table_short.txt")
+        dac.read_table(CASES / "dac_short.txt")
 
 
-def evaluate(expression, code):
-    text = expression.replace("v(code)", repr(float(code))).replace("{vdd}", "1.0")
+def evaluate(expression, lower):
+    text = expression.replace("v(lower)", repr(float(lower))).replace("{vdd}", "1.0")
     return eval(text, {"floor": floor})
 
 
-def test_code_sources_step_every_bit_in_order():
+def test_lower_bits_ramp_in_order():
     sources = {}
     for line in dac.code_sources().splitlines():
         hit = re.match(r"Bcode(\d) code\1 0 V=(.*)$", line)
         if hit:
             sources[int(hit.group(1))] = hit.group(2)
-    assert sorted(sources) == list(range(7))
-    for code in (0, 1, 5, 15, 16, 63, 64, 100, 127):
-        assert [round(evaluate(sources[bit], code), 9) for bit in range(7)] == [(code >> bit) & 1 for bit in range(7)]
-    # halfway from 15 to 16 the lower bits are falling and bit 4 rising
-    assert evaluate(sources[0], 15.5) == pytest.approx(0.5)
-    assert evaluate(sources[4], 15.5) == pytest.approx(0.5)
-    assert evaluate(sources[5], 15.5) == pytest.approx(0.0)
+    assert sorted(sources) == [0, 1, 2, 3]
+    for lower in range(16):
+        assert [round(evaluate(sources[bit], lower), 9) for bit in range(4)] == [(lower >> bit) & 1 for bit in range(4)]
+    # halfway from 7 to 8 the three lower bits fall and bit 3 rises
+    assert [evaluate(sources[bit], 7.5) for bit in range(4)] == pytest.approx([0.5] * 4)
+    assert evaluate(sources[0], 4.25) == pytest.approx(0.25)
+    assert evaluate(sources[2], 4.25) == pytest.approx(1.0)
+
+
+def test_deck_holds_the_upper_bits_of_each_block():
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"})()
+    text = dac.deck(corner, {"n.xidac.nbit0_1": 0.01})
+    upper = re.findall(r"alter @vcode6\[dc\]=(\S+)\nalter @vcode5\[dc\]=(\S+)\nalter @vcode4\[dc\]=(\S+)", text)
+    assert [tuple(round(float(v) / 0.7) for v in levels) for levels in upper] == \
+        [((block >> 2) & 1, (block >> 1) & 1, block & 1) for block in range(8)]
+    assert "alter @n.xidac.nbit0_1[delvtrand]=1.000000e-02" in text
+    assert text.index("delvtrand") < text.index("dc Vlower")
 
 
 def test_nbias_gates_found_by_gate_node():
