@@ -56,7 +56,7 @@ def deck(corner, offsets=None, data="dac.txt"):
         sweeps += [f"alter @vcode{bit}[dc]={corner.vdd * (upper >> bit & 1):g}"
                    for bit in range(CODE_BITS - 1, LOWER_BITS - 1, -1)]
         sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / SUBSTEPS}",
-                   f"wrdata {name} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]"]
+                   f"wrdata {name} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)"]
     sweeps = "\n".join(sweeps)
     return f"""dac transfer
 {spice.header_lines(corner)}
@@ -71,7 +71,7 @@ Cnbias nbias 0 {{wire_cap*cap_factor}}
 * path to ground. 1 Gohm takes about 0.3 nA, a thousandth of a unit.
 .options rshunt=1e9
 .control
-save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids]
+save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 {alters}
 {sweeps}
 .endc
@@ -84,7 +84,7 @@ def read_block(path):
     try:
         lower = waves["v-sweep"]
         columns = {"vn": waves["v(vn)"], "vp": waves["v(vp)"], "nbias": waves["v(nbias)"],
-                   "current": -waves["@n.xidac.npdiode[ids]"]}
+                   "current": -waves["@n.xidac.npdiode[ids]"], "supply": -waves.get("i(vdd)", np.nan * lower)}
     except KeyError as error:
         raise MeasurementError(f"{path} lacks {error}") from error
     whole = np.isclose(lower, np.round(lower), rtol=0, atol=1e-6)
@@ -189,7 +189,8 @@ def main():
     nominal = run_table(corner, folder)
     for code in TABLE_CODES:
         print(f"code {code:3d}: vn {nominal['vn'][code]:.4f} V vp {nominal['vp'][code]:.4f} V "
-              f"nbias {nominal['nbias'][code]:.4f} V current {nominal['current'][code] * 1e6:.3f} uA",
+              f"nbias {nominal['nbias'][code]:.4f} V current {nominal['current'][code] * 1e6:.3f} uA "
+              f"bias and DAC power {nominal['supply'][code] * corner.vdd * 1e6:.1f} uW",
               file=sys.stderr)
     error, smallest = step_errors(nominal["current"])
     capacitance, gates = nbias_capacitance(corner, folder)
@@ -198,6 +199,7 @@ def main():
     print(f"dac_nominal_worst_step_lsb = {smallest:.4f}")
     print(f"dac_unit_current_ua = {(nominal['current'][-1] - nominal['current'][0]) / (CODES - 1) * 1e6:.4f}")
     print(f"nbias_gate_cap_ff = {capacitance * 1e15:.1f}")
+    print(f"dac_power_mid_code_uw = {nominal['supply'][64] * corner.vdd * 1e6:.1f}")
     print(f"dac_step_sigma_lsb = {found['sigma_lsb']:.4f}")
     print(f"dac_worst_step_lsb = {found['worst_lsb']:.4f}")
     used = os.times()

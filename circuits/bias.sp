@@ -24,17 +24,21 @@ Noutptat nbias pb vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} ps
 Noutctat nbias pc vdd vdd pmos_lvt nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ CTAT share
 Noutswitch nbias sleepb sout vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ on top as in the DAC stacks, as wide as its stack
 Noutdiode_1 sout nbias outstack_1 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 6 DAC units: a third of the 21 of the first build, less a seventh for the current that the copies lose at the higher nbias
-Noutdiode_2 outstack_1 nbias outstack_2 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_3 outstack_2 nbias outstack_3 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_4 outstack_3 nbias outstack_4 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_5 outstack_4 nbias outstack_5 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_6 outstack_5 nbias outstack_6 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_7 outstack_6 nbias outstack_7 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_8 outstack_7 nbias outstack_8 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_9 outstack_8 nbias outstack_9 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_10 outstack_9 nbias outstack_10 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_11 outstack_10 nbias outstack_11 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
-Noutdiode_12 outstack_11 nbias vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 12 in series, as in a DAC stack
+Noutdiode_2 outstack_1 nbias outstack_2 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_3 outstack_2 nbias outstack_3 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_4 outstack_3 nbias outstack_4 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_5 outstack_4 nbias outstack_5 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_6 outstack_5 nbias outstack_6 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_7 outstack_6 nbias outstack_7 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_8 outstack_7 nbias outstack_8 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_9 outstack_8 nbias outstack_9 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_10 outstack_9 nbias outstack_10 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_11 outstack_10 nbias outstack_11 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_12 outstack_11 nbias outstack_12 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_13 outstack_12 nbias outstack_13 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_14 outstack_13 nbias outstack_14 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_15 outstack_14 nbias outstack_15 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
+Noutdiode_16 outstack_15 nbias vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of 16 in series, as in a DAC stack
 
 * start-up, kicks both loops until copies of both currents appear
 Nsenseptat on1 pb vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ quarter of the PTAT current into Rsense1
@@ -82,4 +86,8 @@ Cw21 outstack_8 vss {wire_cap*cap_factor}
 Cw22 outstack_9 vss {wire_cap*cap_factor}
 Cw23 outstack_10 vss {wire_cap*cap_factor}
 Cw24 outstack_11 vss {wire_cap*cap_factor}
+Cw25 outstack_12 vss {wire_cap*cap_factor}
+Cw26 outstack_13 vss {wire_cap*cap_factor}
+Cw27 outstack_14 vss {wire_cap*cap_factor}
+Cw28 outstack_15 vss {wire_cap*cap_factor}
 .ends bias
