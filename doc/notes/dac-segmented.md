@@ -73,9 +73,24 @@ DC operating points from the same bench (no mismatch), before (first build) and 
 
 The largest change is vp at ss and code 127, 2.5 % (5.5 mV) high, where the stacks lose most current to compression. The current is about 2.8 times that of the first build, and the 20-fin pmos diode takes it at nearly the first build's density.
 
+## Sleep and relock
+
+Sleep, relock, the filter and the diodes' power-down are as in the first build. One operating point at tt, code 64 (scratch deck, final design): with sleep high vn is 0.3 µV, vp 0.69999 V, nbias 4 µV and the bias and DAC draw 11 nA from vdd; with relock high and sleep low vn and vp are 0.3686 V and 0.2959 V, as in the table above, and the decoder gives segment 0 on and segment 4 off.
+
 ## Temperature drift
 
-The tuning bench (`signoff sim signoff/liemdll.toml tuning --corner tt`) gave no drift figure: with the final DAC it stops at "no band reaches 3.1 GHz" after the band ends (band 7 at code 0 runs at 3.34 GHz, band 0 at code 127 at 7.56 GHz), before the drift points. It was run as a copy with one worker instead of two, so that only one ngspice ran at a time (bench entry tuning_serial in the working copy of the configuration, not committed). BASELINE_SENTENCE
+The tuning bench (`signoff sim signoff/liemdll.toml tuning --corner tt`) gave no drift figure: with the final DAC it stops at "no band reaches 3.1 GHz" after the band ends (band 7 at code 0 runs at 3.34 GHz, band 0 at code 127 at 7.56 GHz), before the drift points. It was run as a copy with one worker instead of two, so that only one ngspice ran at a time (bench entry tuning_serial in the working copy of the configuration, not committed). The first build (commit f38128a, same copy of the bench) stops at the same point, so the failure lies in the band range and not in the DAC. Its band ends agree with the final design's within 1.1 %, which confirms the transfer in the ring's own terms:
+
+| band | code 0, first build (GHz) | code 0, final (GHz) | code 127, first build (GHz) | code 127, final (GHz) |
+|---|---|---|---|---|
+| 0 | 5.523 | 5.470 | 7.533 | 7.562 |
+| 1 | 5.053 | 5.003 | 6.924 | 6.952 |
+| 2 | 4.682 | 4.637 | 6.401 | 6.427 |
+| 3 | 4.395 | 4.353 | 5.999 | 6.023 |
+| 4 | 4.022 | 3.984 | 5.444 | 5.465 |
+| 5 | 3.814 | 3.777 | 5.187 | 5.207 |
+| 6 | 3.583 | 3.547 | 4.893 | 4.913 |
+| 7 | 3.373 | 3.337 | 4.719 | 4.739 |
 
 In its place the DAC current at a fixed code was compared between the first build and the final design at 5, 25 and 45 C (tt models and supply, DC operating points of benches/dac.py, no mismatch). The ring sees the DAC only through vn and vp, which follow this current through diodes of the same density in both designs.
 
