@@ -1,6 +1,9 @@
+import importlib
+import importlib.util
 import os
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -14,99 +17,124 @@ from sim.measure import MeasurementError, crossings
 
 SIGMA_ONE_FIN = 0.025
 SAMPLES = 20
-MATCHED_CELLS = ("bbpd", "pdbuf", "inj_mux")
+PILOT_SAMPLES = 3
 METASTABLE_LIMIT = 200e-12
 
-# search windows in source skew, fb minus ref; each ends below 0.05 ps
+# search windows in source skew, fb minus ref
 NOMINAL_SPAN = 4e-12
 NOMINAL_STEPS = 8
-SAMPLE_SPAN = 24e-12
-SAMPLE_STEPS = 10
+SAMPLE_SPAN = 12e-12
+SAMPLE_STEPS = 8
+WIDENINGS = 2
 METASTABLE_SPAN = 2e-12
-METASTABLE_STEPS = 18
+METASTABLE_STEPS = 14
 CLEAR_SKEW = 10e-12
 
-# the loop's output range sets the band ends: band 0, and the slowest band that reaches 3.0 GHz
-LOWEST_FREQUENCY = 3.0e9
+# operating band ends, found as calibration finds them: the slowest band that exceeds the target at the
+# trial code, then the lowest code that reaches it
+FAST_TARGET = 5.0e9
+SLOW_TARGET = 3.0e9
+TRIAL_CODE = 112
+TOP_CODE = 127
 TOP_BAND = 7
-CALIBRATION_HALF_PERIOD = 400e-12
-MID_CODE = 64
+CODE_STEPS = 4
+SETTLE_CYCLES = 2
+COUNTED_CYCLES = 3
+FIRST_GUESS = 3.0e9
 
 SOURCE_EDGE = 20e-12
-FIRST_EDGE = 60e-12
+TEST_EDGE = 3
 SELECT_DELAY = 10e-12
 DECISION_SETTLE = 100e-12
+RING_RELEASE = 10e-12
+OUTPUT_LOAD = 20e-15
+
+DAC_MODULE = "benches.dac"
+DAC_FIGURES = ("sigma_lsb", "worst_lsb")
+
+
+class NoFlipError(MeasurementError):
+    pass
 
 
 class Timeline:
-    """Source pulses of one run, (rise, width) pairs, with the test edge on each pin at the same time.
+    """Times of one run: the ring's test edge at fb, the reference pulse, the window and the stop.
 
-    Without a preset both chains get a long first pulse too, the reference one shifted by the same skew,
-    so that both pins carry edges of the same history and the window can open on a real n1 rise. With a
-    preset the latch starts at the given decision and only the test pulses are driven, so that both
-    presets see the same edges."""
+    The ring runs free from its release, and its TEST_EDGE-th rising fb edge is the test edge, so fb has
+    the edge and history of a running ring. The reference source gets one pulse after a low that lasts
+    from the operating point, as the 250 MHz reference is low for 2 ns before each rising edge. skew is
+    the fb pin time minus the reference pin time that the calibration run predicts. Since the detector is
+    clocked by the reference pin alone, a preset of its latch holds until the test edge."""
 
-    def __init__(self, half_period, skew, settle, select=None, preset=None):
+    def __init__(self, test, reference_delay, half_period, skew, settle, select=None, preset=None):
         if preset not in (None, "late", "early"):
             raise ValueError(f"preset must be late, early or None, not {preset!r}")
+        self.test = test
         self.half_period = half_period
-        self.test = FIRST_EDGE + 2.5 * half_period
+        self.reference = test - skew - reference_delay
+        if self.reference < SOURCE_EDGE:
+            raise ValueError(f"skew {skew:g} s moves the reference edge before the start")
         self.preset = preset
-        if preset is None:
-            self.fb_pulses = [(FIRST_EDGE, 1.5 * half_period), (self.test, half_period)]
-            self.ref_pulses = [(FIRST_EDGE - skew, 1.5 * half_period), (self.test - skew, half_period)]
-        else:
-            # the first edge after the operating point is slower, so its pulse is longer
-            self.fb_pulses = [(self.test, 1.5 * half_period)]
-            self.ref_pulses = [(self.test - skew, 1.5 * half_period)]
-        if min(rise for rise, _ in self.ref_pulses) < SOURCE_EDGE:
-            raise ValueError(f"skew {skew:g} s moves the first reference edge before the start")
         self.select = select
-        self.stop = self.test + max(0.0, -skew) + half_period + settle
+        self.stop = max(test, test - skew) + half_period + settle
 
 
-def pulse_source(name, node, pulses):
-    points = ["0 0"]
-    for rise, width in pulses:
-        points += [f"{rise:.6e} 0", f"{rise + SOURCE_EDGE:.6e} {{vdd}}",
-                   f"{rise + width:.6e} {{vdd}}", f"{rise + width + SOURCE_EDGE:.6e} 0"]
-    return f"V{name} {node} 0 PWL({' '.join(points)})"
+def calibration_timeline(half_period):
+    """A closed run long enough for the test edge, with the reference pulse near it."""
+    test = RING_RELEASE + (2 * TEST_EDGE - 0.5) * half_period
+    return Timeline(test, 0.0, 2 * half_period, 0.0, DECISION_SETTLE)
 
 
-def deck(corner, band, timeline, bias, offsets=None):
-    band2, band1, band0 = (f"{{{(band >> bit) & 1}*vdd}}" for bit in (2, 1, 0))
-    if timeline.select is None:
-        sel_rise = selb_fall = 2 * timeline.stop
+def pulse_source(name, node, rise, width):
+    return (f"V{name} {node} 0 PWL(0 0 {rise:.6e} 0 {rise + SOURCE_EDGE:.6e} {{vdd}} "
+            f"{rise + width:.6e} {{vdd}} {rise + width + SOURCE_EDGE:.6e} 0)")
+
+
+def band_sources(band):
+    return "\n".join(f"Vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in (2, 1, 0))
+
+
+def gate_load(name, node, fins):
+    """One logic input on a node, an inverter of the given fins with its output wire."""
+    area = f"asej={fins * 7.29e-16:.4e} adej={fins * 7.29e-16:.4e} psej={fins * 5.4e-8:.4e} pdej={fins * 5.4e-8:.4e}"
+    return (f"N{name}_n {name}_b {node} 0 0 nmos_lvt nfin={fins} {area}\n"
+            f"N{name}_p {name}_b {node} vdd vdd pmos_lvt nfin={fins} {area}\n"
+            f"C{name}_b {name}_b 0 {{wire_cap*cap_factor}}")
+
+
+def deck(corner, band, bias, stop, reference=None, select=None, offsets=None, preset=None,
+         probes="v(fb) v(ref_g) v(n1) v(pd_clock) v(early) v(xbbpd.sod) v(xbbpd.soc)"):
+    """The ring released from the sleep of stages 2 and 3 at RING_RELEASE, with every load of its nodes, the
+    reference path from a source with one pulse at the given time (none: held low), and the detector."""
+    if select is None:
+        sel_rise = selb_fall = 2 * stop
     else:
-        sel_rise, selb_fall = timeline.select, timeline.select + 10e-12
+        sel_rise, selb_fall = select, select + 10e-12
+    source = "Vrefsource ref_source 0 0" if reference is None else \
+        pulse_source("refsource", "ref_source", reference, 2 * RING_RELEASE + stop)
     alters = "\n".join(f"alter @{name}[delvtrand]={value:.6e}" for name, value in (offsets or {}).items())
-    early = int(timeline.preset == "early")
+    early = int(preset == "early")
     latch = f"v(xbbpd.sq)={{{early}*vdd}} v(xbbpd.sqb)={{{1 - early}*vdd}} v(early)={{{early}*vdd}}"
-    preset = f".ic {latch}" if timeline.preset is not None else ""
-    return f"""detector offset bench
+    initial = f".ic {latch}" if preset is not None else ""
+    return f"""detector offset bench at band {band}
 {spice.header_lines(corner)}
 Vdd vdd 0 {{vdd}}
 Vsleep sleep 0 0
-Vband2 band2 0 {band2}
-Vband1 band1 0 {band1}
-Vband0 band0 0 {band0}
+{band_sources(band)}
 
-* starving gates held where the DAC puts them at mid code
+* starving gates held where the DAC puts them at the operating code
 {bias_lines(bias)}
 
-* ring edges into both mux pins, two starved stages each with their band loads
-{pulse_source("fbsource", "fb_source", timeline.fb_pulses)}
-{pulse_source("refsource", "ref_source", timeline.ref_pulses)}
-Rfb fb_source fb_in {{1e3*res_factor}}
+* ring stages 2 and 3 released from sleep
+Vring_sleep ring_sleep_source 0 PWL(0 {{vdd}} {RING_RELEASE:.3e} {{vdd}} {RING_RELEASE + SOURCE_EDGE:.3e} 0)
+Rring_sleep ring_sleep_source ring_sleep {{1e3*res_factor}}
+
+* reference pin through the reference path, the input buffer and the replica stage, and ref_r into the
+* logic clock buffer and the retime flop
+{source}
 Rref ref_source ref_in {{1e3*res_factor}}
-Xfb_first vdd 0 fb_in fb_mid vn vp sleep starved_inv
-Xfb_first_band 0 fb_mid band2 band1 band0 band_bank
-Xfb_last vdd 0 fb_mid fb vn vp sleep starved_inv
-Xfb_band 0 fb band2 band1 band0 band_bank
-Xref_first vdd 0 ref_in ref_mid vn vp sleep starved_inv
-Xref_first_band 0 ref_mid band2 band1 band0 band_bank
-Xref_last vdd 0 ref_mid ref_g vn vp sleep starved_inv
-Xref_band 0 ref_g band2 band1 band0 band_bank
+Xrefbuf vdd 0 vn vp sleep ref_in ref_r ref_g refbuf
+{gate_load("ref_r_load", "ref_r", 2)}
 
 * selects open the window after n1 rises before the test edge, selb falling after sel rises
 Vselsource sel_source 0 PWL(0 0 {sel_rise:.6e} 0 {sel_rise + SOURCE_EDGE:.6e} {{vdd}})
@@ -114,55 +142,74 @@ Vselbsource selb_source 0 PWL(0 {{vdd}} {selb_fall:.6e} {{vdd}} {selb_fall + SOU
 Rsel sel_source sel {{1e3*res_factor}}
 Rselb selb_source selb {{1e3*res_factor}}
 
-* mux with the next ring stage as its load
+* ring, with the retime tap on n1, and both band banks, the clock buffer and the output buffer on n2
 Xmux vdd 0 fb ref_g sel selb n1 inj_mux
-Xstage2 vdd 0 n1 n2 vn vp sleep starved_inv
-Xstage2_band 0 n2 band2 band1 band0 band_bank
+{gate_load("retime_tap", "n1", 1)}
+Xstage2 vdd 0 n1 n2 vn vp ring_sleep starved_inv
+Xband_a 0 n2 band2 band1 band0 band_bank
+Xband_b 0 n2 band2 band1 band0 band_bank
+Xclkbuf vdd 0 sleep n2 clk clkbuf
+Xoutbuf vdd 0 n2 out outbuf
+Cout out 0 {OUTPUT_LOAD:.3e}
+Xstage3 vdd 0 n2 fb vn vp ring_sleep starved_inv
 
-* detector
+* detector on both pins, and early into one logic input
 Xpd_reference vdd 0 ref_g pd_clock pdbuf
 Xpd_feedback vdd 0 fb pd_data pdbuf
 Xbbpd vdd 0 pd_clock pd_data early bbpd
-
-* logic input on early
-Nlogic_n early_b early 0 0 nmos_lvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-7 pdej=1.08e-7
-Nlogic_p early_b early vdd vdd pmos_lvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-7 pdej=1.08e-7
+{gate_load("logic", "early", 2)}
 
 * wire loads
-Cfb_mid fb_mid 0 {{wire_cap*cap_factor}}
-Cref_mid ref_mid 0 {{wire_cap*cap_factor}}
-Cfb fb 0 {{wire_cap*cap_factor}}
+Cref_r ref_r 0 {{wire_cap*cap_factor}}
 Cref_g ref_g 0 {{wire_cap*cap_factor}}
 Cn1 n1 0 {{wire_cap*cap_factor}}
 Cn2 n2 0 {{wire_cap*cap_factor}}
+Cfb fb 0 {{wire_cap*cap_factor}}
+Cclk clk 0 {{wire_cap*cap_factor}}
 Csel sel 0 {{wire_cap*cap_factor}}
 Cselb selb 0 {{wire_cap*cap_factor}}
 Cpd_clock pd_clock 0 {{wire_cap*cap_factor}}
 Cpd_data pd_data 0 {{wire_cap*cap_factor}}
 Cearly early 0 {{wire_cap*cap_factor}}
-Cearly_b early_b 0 {{wire_cap*cap_factor}}
 
 * Start the operating point at the idle levels. Without them it needs gmin stepping, which can stop
 * on a singular matrix.
-.nodeset v(fb_mid)={{vdd}} v(ref_mid)={{vdd}} v(fb)=0 v(ref_g)=0 v(n1)={{vdd}} v(n2)=0 v(pd_clock)=0 v(pd_data)=0
+.nodeset v(fb)=0 v(ref_r)=0 v(ref_g)=0 v(n1)={{vdd}} v(n2)=0 v(pd_clock)=0 v(pd_data)=0
 .nodeset v(xbbpd.sod)={{vdd}} v(xbbpd.soc)={{vdd}} v(xbbpd.mod)={{vdd}} v(xbbpd.moc)={{vdd}} v(xbbpd.mq)=0
-.nodeset v(xbbpd.mqb)={{vdd}} {latch} v(early_b)={{{1 - early}*vdd}}
-{preset}
+.nodeset v(xbbpd.mqb)={{vdd}} {latch} v(logic_b)={{{1 - early}*vdd}}
+{initial}
 
 .control
 {alters}
-tran 1p {timeline.stop:.6e} 0 1p
-wrdata edges.txt v(fb_mid) v(fb) v(ref_g) v(n1) v(pd_clock) v(pd_data) v(early) v(xbbpd.sod) v(xbbpd.soc)
+tran 1p {stop:.6e} 0 1p
+wrdata waves.txt {probes}
 .endc
 .end
 """
 
 
+def ring_period(waves, vdd):
+    """Period of n2 over COUNTED_CYCLES after SETTLE_CYCLES, and its swing; a ring that stays between 35 and 65 %
+    of the supply raises."""
+    try:
+        t, n2 = waves["time"], waves["v(n2)"]
+    except KeyError as error:
+        raise MeasurementError(f"waveform lacks {error}") from error
+    rises = crossings(t, n2, vdd / 2, "rise")
+    if rises.size < SETTLE_CYCLES + COUNTED_CYCLES + 1:
+        raise MeasurementError(f"ring made only {rises.size} rising edges")
+    window = rises[SETTLE_CYCLES:SETTLE_CYCLES + COUNTED_CYCLES + 1]
+    inside = (t >= window[0]) & (t <= window[-1])
+    swing = (float(n2[inside].min()), float(n2[inside].max()))
+    if swing[0] > 0.35 * vdd or swing[1] < 0.65 * vdd:
+        raise MeasurementError(f"n2 swings only from {swing[0]:.3f} to {swing[1]:.3f} V")
+    return float((window[-1] - window[0]) / COUNTED_CYCLES), swing
 
-def bias_deck(corner):
+
+def bias_deck(corner, code):
     codes = " ".join(f"code{bit}" for bit in range(6, -1, -1))
-    levels = "\n".join(f"Vcode{bit} code{bit} 0 {{{(MID_CODE >> bit) & 1}*vdd}}" for bit in range(6, -1, -1))
-    return f"""starving bias at mid code
+    levels = "\n".join(f"Vcode{bit} code{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(6, -1, -1))
+    return f"""starving bias at code {code}
 {spice.header_lines(corner)}
 Vdd vdd 0 {{vdd}}
 Vsleep sleep 0 0
@@ -177,11 +224,6 @@ print v(vn) v(vp)
 .endc
 .end
 """
-
-
-def bias_point(corner, folder):
-    """Starving gate voltages that the DAC holds at mid code, from a DC operating point."""
-    return bias_values(spice.run(bias_deck(corner), "bias", folder), corner.vdd)
 
 
 def bias_values(log, vdd):
@@ -229,8 +271,15 @@ def logic_level(value, vdd):
     raise MeasurementError(f"level {value:.3f} V is not settled")
 
 
+def rise_slope(t, v, vdd, after):
+    """Slope of the first rising edge after a time, from 20 to 80 % of the supply, in V/s."""
+    low = first_crossing(t, v, 0.2 * vdd, "rise", after)
+    high = first_crossing(t, v, 0.8 * vdd, "rise", low)
+    return 0.6 * vdd / (high - low)
+
+
 def measure_run(waves, timeline, vdd):
-    """Decision, injected or natural n1 edge, pin skew and resolution time of the test edge."""
+    """Decision, injected or natural n1 edge, pin skew, pin slopes and resolution time of the test edge."""
     t = waves["time"]
     middle = vdd / 2
     try:
@@ -239,10 +288,10 @@ def measure_run(waves, timeline, vdd):
         data_side, clock_side = waves["v(xbbpd.sod)"], waves["v(xbbpd.soc)"]
     except KeyError as error:
         raise MeasurementError(f"waveform lacks {error}") from error
-    start = timeline.test - timeline.half_period / 4
+    start = timeline.test - timeline.half_period / 2
     fb_pin = first_crossing(t, fb, middle, "rise", start)
-    ref_pin = first_crossing(t, ref_g, middle, "rise", start)
-    clock = first_crossing(t, pd_clock, middle, "rise", start)
+    ref_pin = first_crossing(t, ref_g, middle, "rise", timeline.reference)
+    clock = first_crossing(t, pd_clock, middle, "rise", timeline.reference)
 
     # Both amplifier outputs fall together before the latch splits them, so the decision is the side
     # that first reaches 10 % of the supply. The latch must agree by the end.
@@ -274,30 +323,24 @@ def measure_run(waves, timeline, vdd):
         "n1_fall": n1_fall,
         "n1_rise": n1_rises[-1] if n1_rises.size else None,
         "pin_skew": fb_pin - ref_pin,
+        "fb_slope": rise_slope(t, fb, vdd, start),
+        "ref_slope": rise_slope(t, ref_g, vdd, timeline.reference),
         "resolve_time": resolved,
     }
 
 
-def ring_half_period(waves, timeline, vdd):
-    """Half period of a ring of these stages: the mux delay and two starved stage delays, rise and fall averaged."""
+def calibrate_run(waves, timeline, vdd):
+    """Time of the test edge, the TEST_EDGE-th rising fb edge, and the delay from the reference source to its pin."""
     t = waves["time"]
-    middle = vdd / 2
     try:
-        fb_mid, fb, n1 = waves["v(fb_mid)"], waves["v(fb)"], waves["v(n1)"]
+        fb, ref_g = waves["v(fb)"], waves["v(ref_g)"]
     except KeyError as error:
         raise MeasurementError(f"waveform lacks {error}") from error
-    mid_fall = first_crossing(t, fb_mid, middle, "fall", timeline.test)
-    fb_rise = first_crossing(t, fb, middle, "rise", mid_fall)
-    n1_fall = first_crossing(t, n1, middle, "fall", fb_rise)
-    mid_rise = first_crossing(t, fb_mid, middle, "rise", fb_rise)
-    fb_fall = first_crossing(t, fb, middle, "fall", mid_rise)
-    n1_rise = first_crossing(t, n1, middle, "rise", fb_fall)
-    starved = (fb_rise - mid_fall + fb_fall - mid_rise) / 2
-    mux = (n1_fall - fb_rise + n1_rise - fb_fall) / 2
-    half_period = mux + 2 * starved
-    if not 0 < half_period < timeline.half_period:
-        raise MeasurementError(f"half period {half_period:g} s does not fit a pulse of {timeline.half_period:g} s")
-    return half_period
+    rises = crossings(t, fb, vdd / 2, "rise")
+    if rises.size < TEST_EDGE:
+        raise MeasurementError(f"fb rose only {rises.size} times")
+    reference_delay = first_crossing(t, ref_g, vdd / 2, "rise", timeline.reference) - timeline.reference
+    return float(rises[TEST_EDGE - 1]), float(reference_delay)
 
 
 def bisect_flip(decide, low, high, steps):
@@ -318,11 +361,11 @@ def bisect_flip(decide, low, high, steps):
     if low_result is None:
         low_result = decide(low)
         if not low_result["early"]:
-            raise MeasurementError(f"decision is late over the whole window from {low:g}")
+            raise NoFlipError(f"decision is late over the whole window from {low:g}")
     if high_result is None:
         high_result = decide(high)
         if high_result["early"]:
-            raise MeasurementError(f"decision is early over the whole window up to {high:g}")
+            raise NoFlipError(f"decision is early over the whole window up to {high:g}")
     return low, high, low_result, high_result
 
 
@@ -333,11 +376,19 @@ def worst_by_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def mean_plus_three_sigma(values, minimum_count=SAMPLES):
-    values = np.abs(np.asarray(values, dtype=float))
+def static_phase_error(values, minimum_count=SAMPLES):
+    """Size of the signed mean plus three sample sigmas of the signed offsets."""
+    values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < minimum_count or not np.all(np.isfinite(values)):
         raise MeasurementError(f"need at least {minimum_count} finite values")
-    return float(values.mean() + 3 * values.std(ddof=1))
+    return float(abs(values.mean()) + 3 * values.std(ddof=1))
+
+
+def rms_deviation(values, reference):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("need a non-empty list of finite values")
+    return float(np.sqrt(np.mean((values - reference) ** 2)))
 
 
 def subckt_devices(netlist_text, cell):
@@ -359,6 +410,16 @@ def subckt_devices(netlist_text, cell):
     return devices
 
 
+def replica_devices(netlist_text):
+    """The devices of refbuf's replica stage, those named as the devices of starved_inv, with refbuf's fins."""
+    stage = [name for name, _ in subckt_devices(netlist_text, "starved_inv")]
+    buffer = dict(subckt_devices(netlist_text, "refbuf"))
+    missing = [name for name in stage if name not in buffer]
+    if missing:
+        raise MeasurementError(f"refbuf lacks the replica devices {', '.join(missing)}")
+    return [(name, buffer[name]) for name in stage]
+
+
 def threshold_offsets(devices, seed):
     """delvtrand for each device path, 25 mV over the root of its fin count, drawn in the given order."""
     generator = np.random.default_rng(seed)
@@ -366,13 +427,46 @@ def threshold_offsets(devices, seed):
 
 
 def matched_devices(netlist_text):
-    instances = {"bbpd": ["xbbpd"], "pdbuf": ["xpd_reference", "xpd_feedback"], "inj_mux": ["xmux"]}
-    devices = []
-    for cell in MATCHED_CELLS:
-        for name, fins in subckt_devices(netlist_text, cell):
-            for instance in instances[cell]:
-                devices.append((f"n.{instance}.{name}", fins))
-    return devices
+    """Every device that sees a pin edge or drives a pin, cell by cell in a fixed order, each device in file
+    order over its instances."""
+    groups = [
+        (subckt_devices(netlist_text, "bbpd"), ["xbbpd"]),
+        (subckt_devices(netlist_text, "pdbuf"), ["xpd_reference", "xpd_feedback"]),
+        (subckt_devices(netlist_text, "inj_mux"), ["xmux"]),
+        (replica_devices(netlist_text), ["xrefbuf"]),
+        (subckt_devices(netlist_text, "starved_inv"), ["xstage3"]),
+    ]
+    return [(f"n.{instance}.{name}", fins) for devices, instances in groups
+            for name, fins in devices for instance in instances]
+
+
+def dac_statistics(corner, seeds, folder, module=DAC_MODULE):
+    """Step sigma and worst step of the DAC over the same seeds, from the DAC bench's own function."""
+    if importlib.util.find_spec(module) is None:
+        raise MeasurementError(f"{module} is missing, so the DAC steps cannot be measured")
+    figures = importlib.import_module(module).step_statistics(corner, list(seeds), folder)
+    try:
+        values = {name: float(figures[name]) for name in DAC_FIGURES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"the DAC statistics lack {error}") from error
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError(f"the DAC statistics are not finite: {values}")
+    return values
+
+
+@dataclass
+class End:
+    name: str
+    band: int
+    code: int
+    frequency: float
+    bias: dict
+    test: float = 0.0
+    reference_delay: float = 0.0
+
+    @property
+    def half_period(self):
+        return 0.5 / self.frequency
 
 
 class Bench:
@@ -381,69 +475,134 @@ class Bench:
         self.log = log
         self.runs = 0
         self.folder = corner.workdir / "mismatch"
-        self.bias = bias_point(corner, self.folder)
-        print(f"starving bias vn {self.bias['vn']:.4f} V vp {self.bias['vp']:.4f} V", file=log)
-        self.half_periods = {}
+        self.biases = {}
+        self.frequencies = {}
 
-    def slow_end(self):
-        """The slowest band whose ring reaches the lowest output frequency at mid code, searched from band 1 up."""
-        band = 0
-        while band < TOP_BAND and 1 / (2 * self.half_period(band + 1)) >= LOWEST_FREQUENCY:
-            band += 1
-        return band
-
-    def half_period(self, band):
-        """The ring's half period at this band and the mid code, from one closed run with long pulses."""
-        if band not in self.half_periods:
-            timeline = Timeline(CALIBRATION_HALF_PERIOD, 0.0, CALIBRATION_HALF_PERIOD)
-            spice.run(deck(self.corner, band, timeline, self.bias), "detector", self.folder)
-            self.runs += 1
-            waves = spice.read_wrdata(self.folder / "edges.txt")
-            self.half_periods[band] = ring_half_period(waves, timeline, self.corner.vdd)
-            print(f"band {band}: ring half period {self.half_periods[band] * 1e12:.1f} ps", file=self.log)
-        return self.half_periods[band]
-
-    def run(self, band, skew, offsets=None, settle=DECISION_SETTLE, select=None, preset=None):
-        timeline = Timeline(self.half_period(band), skew, settle, select, preset)
-        spice.run(deck(self.corner, band, timeline, self.bias, offsets), "detector", self.folder)
+    def simulate(self, text):
+        spice.run(text, "detector", self.folder)
         self.runs += 1
-        result = measure_run(spice.read_wrdata(self.folder / "edges.txt"), timeline, self.corner.vdd)
+        return spice.read_wrdata(self.folder / "waves.txt")
+
+    def bias(self, code):
+        """Starving gate voltages that the DAC holds at a code, from a DC operating point."""
+        if code not in self.biases:
+            log = spice.run(bias_deck(self.corner, code), "bias", self.folder)
+            self.biases[code] = bias_values(log, self.corner.vdd)
+        return self.biases[code]
+
+    def frequency(self, band, code):
+        """The free-running ring's frequency at a band and code, run long enough for a slow guess."""
+        if (band, code) not in self.frequencies:
+            known = [f for (b, _), f in self.frequencies.items() if b <= band]
+            guess = 0.7 * min(known) if known else FIRST_GUESS
+            for _ in range(3):
+                stop = RING_RELEASE + (SETTLE_CYCLES + COUNTED_CYCLES + 1.5) / guess
+                waves = self.simulate(deck(self.corner, band, self.bias(code), stop, probes="v(n2)"))
+                rises = crossings(waves["time"], waves["v(n2)"], self.corner.vdd / 2, "rise")
+                if rises.size >= SETTLE_CYCLES + COUNTED_CYCLES + 1:
+                    break
+                guess /= 2
+            period, swing = ring_period(waves, self.corner.vdd)
+            self.frequencies[band, code] = 1 / period
+            print(f"band {band} code {code}: ring at {1e-9 / period:.4f} GHz, n2 from {swing[0]:.3f} to "
+                  f"{swing[1]:.3f} V", file=self.log)
+        return self.frequencies[band, code]
+
+    def operating_point(self, name, target):
+        """The band and code at which calibration leaves the ring for a target frequency, with the time of
+        its test edge and the delay of the reference path there."""
+        band = None
+        for trial in range(TOP_BAND + 1):
+            if self.frequency(trial, TRIAL_CODE) <= target:
+                break
+            band = trial
+        top = TRIAL_CODE
+        if band is None:
+            band, top = 0, TOP_CODE
+            if self.frequency(band, top) < target:
+                raise MeasurementError(f"band 0 at code {top} runs at {self.frequency(band, top) / 1e9:.3f} GHz, "
+                                       f"below {target / 1e9:.2f} GHz")
+        code = self.code_for(band, target, top)
+        end = End(name, band, code, self.frequency(band, code), self.bias(code))
+        timeline = calibration_timeline(end.half_period)
+        waves = self.simulate(deck(self.corner, band, end.bias, timeline.stop, reference=timeline.reference))
+        end.test, end.reference_delay = calibrate_run(waves, timeline, self.corner.vdd)
+        print(f"{name} end: band {band} code {code} at {end.frequency / 1e9:.4f} GHz for a target of "
+              f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
+              f"{end.reference_delay * 1e12:.1f} ps", file=self.log)
+        return end
+
+    def code_for(self, band, target, top):
+        """Lowest code found at or above the target by interpolation between bracketing codes."""
+        low, high = 0, top
+        low_frequency, high_frequency = self.frequency(band, low), self.frequency(band, high)
+        if low_frequency >= high_frequency:
+            raise MeasurementError(f"band {band}: the ring does not speed up from code {low} to {high}")
+        if low_frequency >= target:
+            return low
+        for _ in range(CODE_STEPS):
+            if high - low <= 1:
+                break
+            guess = low + (target - low_frequency) / (high_frequency - low_frequency) * (high - low)
+            code = min(high - 1, max(low + 1, int(round(guess))))
+            found = self.frequency(band, code)
+            if found >= target:
+                high, high_frequency = code, found
+            else:
+                low, low_frequency = code, found
+        return high
+
+    def run(self, end, skew, offsets=None, settle=DECISION_SETTLE, select=None, preset=None):
+        timeline = Timeline(end.test, end.reference_delay, end.half_period, skew, settle, select, preset)
+        waves = self.simulate(deck(self.corner, end.band, end.bias, timeline.stop, timeline.reference, select,
+                                   offsets, preset))
+        result = measure_run(waves, timeline, self.corner.vdd)
         if preset is not None and result["preset"] != (preset == "early"):
             raise MeasurementError(f"the preset left early at {result['preset']}")
-        print(f"{band} {'closed' if select is None else 'window'} skew {skew * 1e12:+.4f} ps "
+        print(f"{end.name} {'closed' if select is None else 'window'} skew {skew * 1e12:+.4f} ps "
               f"early {int(result['early'])} n1 fall {result['n1_fall'] * 1e12:.4f} ps "
               f"pin skew {result['pin_skew'] * 1e12:+.4f} ps", file=self.log)
         return result
 
-    def flip(self, band, span, steps, offsets=None, center=None):
-        """Decision flip by bisection around center, or around the skew that aligns the pins in a closed run.
+    def flip(self, end, span, steps, offsets=None, pin_skew=0.0):
+        """Decision flip by bisection around the skew that puts the pins at the given pin skew in a closed run.
 
         The closed run gives the n1 edge that the ring makes itself, and the n1 rise before it, on which the
-        selects open the window in the runs that follow."""
-        closed = self.run(band, center or 0.0, offsets=offsets)
+        selects open the window in the runs that follow. A window without the flip is widened twice."""
+        closed = self.run(end, pin_skew, offsets=offsets)
         if closed["n1_rise"] is None:
             raise MeasurementError("n1 did not rise before the test edge")
-        if center is None:
-            center = -closed["pin_skew"]
+        center = 2 * pin_skew - closed["pin_skew"]
         select = closed["n1_rise"] + SELECT_DELAY
-        low, high, low_result, high_result = bisect_flip(
-            lambda skew: self.run(band, skew, offsets=offsets, select=select), center - span, center + span, steps)
+        for widening in range(WIDENINGS + 1):
+            try:
+                low, high, low_result, high_result = bisect_flip(
+                    lambda skew: self.run(end, skew, offsets=offsets, select=select),
+                    center - span, center + span, steps)
+                break
+            except NoFlipError as error:
+                if widening == WIDENINGS:
+                    raise
+                print(f"{end.name}: {error}, window widened to {2 * span * 1e12:.1f} ps", file=self.log)
+                span, steps = 2 * span, steps + 1
         return {
             "skew": (low + high) / 2,
             "select": select,
             "offset": closed["n1_fall"] - (low_result["n1_fall"] + high_result["n1_fall"]) / 2,
             "pin_skew": (low_result["pin_skew"] + high_result["pin_skew"]) / 2,
+            "pin_slope": min(closed["fb_slope"], closed["ref_slope"]),
+            "slopes": (closed["fb_slope"], closed["ref_slope"]),
             "resolution": high - low,
         }
 
-    def resolution(self, band, center, select, preset):
+    def resolution(self, end, center, select, preset):
         """Decision flip after a preset, to a fine step, and the time that early took at the closest skew."""
         low, high, low_result, high_result = bisect_flip(
-            lambda skew: self.run(band, skew, settle=METASTABLE_LIMIT, select=select, preset=preset),
+            lambda skew: self.run(end, skew, settle=METASTABLE_LIMIT, select=select, preset=preset),
             center - METASTABLE_SPAN, center + METASTABLE_SPAN, METASTABLE_STEPS)
         # the decision that differs from the preset is the one that moved early
         resolve_time = (low_result if preset == "late" else high_result)["resolve_time"]
-        print(f"{band} preset {preset}: flip within {low * 1e12:+.6f} .. {high * 1e12:+.6f} ps, "
+        print(f"{end.name} preset {preset}: flip within {low * 1e12:+.6f} .. {high * 1e12:+.6f} ps, "
               f"early moved {resolve_time * 1e12:.2f} ps after the clock at the closest skew", file=self.log)
         return high - low, resolve_time
 
@@ -452,46 +611,71 @@ def main():
     corner = spice.corner_from_environment()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     log_path = corner.workdir / "mismatch.log"
+    dac_missing = importlib.util.find_spec(DAC_MODULE) is None
+    if dac_missing:
+        print(f"mismatch bench: {DAC_MODULE} is missing, so the bench will fail after the detector figures",
+              file=sys.stderr)
     with log_path.open("w", buffering=1) as log:
         bench = Bench(corner, log)
         devices = matched_devices(corner.netlist.read_text())
+        print(f"{len(devices)} devices take threshold mismatch", file=log)
+
+        ends = [bench.operating_point("fast", FAST_TARGET), bench.operating_point("slow", SLOW_TARGET)]
 
         # no mismatch, both band ends
-        slow_band = bench.slow_end()
         nominal = {}
-        for band in (0, slow_band):
-            nominal[band] = found = bench.flip(band, NOMINAL_SPAN, NOMINAL_STEPS)
-            print(f"band {band}: flip at source skew {found['skew'] * 1e12:+.4f} ps, pin skew "
-                  f"{found['pin_skew'] * 1e12:+.4f} ps, offset {found['offset'] * 1e12:+.4f} ps, "
-                  f"resolution {found['resolution'] * 1e12:.4f} ps", file=log)
-        offset_mean = worst_by_magnitude([found["offset"] for found in nominal.values()])
+        for end in ends:
+            nominal[end.name] = found = bench.flip(end, NOMINAL_SPAN, NOMINAL_STEPS)
+            print(f"{end.name} end: flip at source skew {found['skew'] * 1e12:+.4f} ps, pin skew "
+                  f"{found['pin_skew'] * 1e12:+.4f} ps, offset {found['offset'] * 1e12:+.4f} ps, resolution "
+                  f"{found['resolution'] * 1e12:.4f} ps, rising slope fb {found['slopes'][0] * 1e-9:.2f} and "
+                  f"ref_g {found['slopes'][1] * 1e-9:.2f} mV/ps", file=log)
+        nominal_offset = worst_by_magnitude([found["offset"] for found in nominal.values()])
+        pin_slope = min(found["pin_slope"] for found in nominal.values())
 
-        # detector timing at band 0
-        fast = nominal[0]
-        clear = bench.run(0, fast["skew"] - CLEAR_SKEW, select=fast["select"], preset="late")
+        # detector timing at the fast end
+        fast = nominal["fast"]
+        clear = bench.run(ends[0], fast["skew"] - CLEAR_SKEW, select=fast["select"], preset="late")
         if clear["resolve_time"] is None:
             raise MeasurementError("early did not rise for a clearly early ring edge")
         timing = None
         if corner.name == "tt":
-            timing = [bench.resolution(0, fast["skew"], fast["select"], preset) for preset in ("late", "early")]
+            timing = [bench.resolution(ends[0], fast["skew"], fast["select"], preset) for preset in ("late", "early")]
 
-        # Fixed seeds, seed k for sample k, at the slow band end: a threshold offset moves the decision by
-        # its size over the pin slope, and the pins are slowest there.
-        offsets = []
-        for seed in range(SAMPLES):
-            sample = bench.flip(slow_band, SAMPLE_SPAN, SAMPLE_STEPS, threshold_offsets(devices, seed),
-                                nominal[slow_band]["skew"])
-            offsets.append(sample["offset"])
-            print(f"sample {seed}: offset {sample['offset'] * 1e12:+.4f} ps", file=log)
+        # Fixed seeds, seed k for sample k. The first seeds run at both ends, and the rest only at the end
+        # where they spread more, since twenty samples at both ends would double the bench's time.
+        def sample(end, seed):
+            found = bench.flip(end, SAMPLE_SPAN, SAMPLE_STEPS, threshold_offsets(devices, seed),
+                               nominal[end.name]["pin_skew"])
+            print(f"{end.name} sample {seed}: offset {found['offset'] * 1e12:+.4f} ps", file=log)
+            return found["offset"]
 
-    static_phase_error = mean_plus_three_sigma(offsets)
-    print(f"offset_mean_ps = {offset_mean * 1e12:.4f}")
-    print(f"static_phase_error_ps = {static_phase_error * 1e12:.4f}")
+        pilot = {end.name: [sample(end, seed) for seed in range(PILOT_SAMPLES)] for end in ends}
+        spread = {end.name: rms_deviation(pilot[end.name], nominal[end.name]["offset"]) for end in ends}
+        worse = max(ends, key=lambda end: spread[end.name])
+        print(f"pilot seeds 0 to {PILOT_SAMPLES - 1}: rms deviation from the nominal offset "
+              + ", ".join(f"{name} end {value * 1e12:.3f} ps" for name, value in spread.items())
+              + f"; seeds {PILOT_SAMPLES} to {SAMPLES - 1} run at the {worse.name} end only", file=log)
+        offsets = pilot[worse.name] + [sample(worse, seed) for seed in range(PILOT_SAMPLES, SAMPLES)]
+
+    print(f"static_phase_error_ps = {static_phase_error(offsets) * 1e12:.4f}")
+    print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.4f}")
+    print(f"offset_sigma_ps = {np.std(offsets, ddof=1) * 1e12:.4f}")
+    print(f"nominal_offset_ps = {nominal_offset * 1e12:.4f}")
+    print(f"pin_slope_mv_per_ps = {pin_slope * 1e-9:.2f}")
+    print(f"sample_end_band = {worse.band}")
+    for end in ends:
+        print(f"{end.name}_band = {end.band}")
+        print(f"{end.name}_code = {end.code}")
     print(f"clock_to_early_ps = {clear['resolve_time'] * 1e12:.2f}")
-    print(f"slow_band = {slow_band}")
     if timing:
         print(f"metastable_window_ps = {max(width for width, _ in timing) * 1e12:.6f}")
         print(f"slowest_resolve_ps = {max(time for _, time in timing) * 1e12:.2f}")
+    sys.stdout.flush()
+
+    dac = dac_statistics(corner, range(SAMPLES), corner.workdir / "dac")
+    print(f"dac_step_sigma_lsb = {dac['sigma_lsb']:.4f}")
+    print(f"dac_worst_step_lsb = {dac['worst_lsb']:.4f}")
     used = os.times()
     cpu = used.user + used.system + used.children_user + used.children_system
     print(f"mismatch bench: {bench.runs} runs, cpu {cpu:.0f} s, log {log_path}", file=sys.stderr)

@@ -1,9 +1,13 @@
+import importlib.machinery
+import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import mismatch
+from sim import spice
 from sim.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -57,18 +61,36 @@ def test_worst_by_magnitude_rejects_garbage():
             mismatch.worst_by_magnitude(values)
 
 
-def test_mean_plus_three_sigma_known_answer():
+def test_static_phase_error_keeps_signs():
+    # mean -1, sample sigma sqrt(320 / 19); magnitudes would give mean 4 and sigma sqrt(20 / 19)
+    values = np.tile([-5.0, 3.0], 10)
+    expected = 1.0 + 3 * np.sqrt(320.0 / 19.0)
+    assert mismatch.static_phase_error(values) == pytest.approx(expected)
+    assert mismatch.static_phase_error(-values) == pytest.approx(expected)
+    magnitudes = np.abs(values)
+    assert abs(magnitudes.mean() + 3 * magnitudes.std(ddof=1) - expected) > 1.0
+
+
+def test_static_phase_error_known_answer_one_sign():
     values = np.arange(1.0, 21.0)
-    expected = 10.5 + 3 * np.sqrt(35.0)
-    assert mismatch.mean_plus_three_sigma(values) == pytest.approx(expected)
-    assert mismatch.mean_plus_three_sigma(-values) == pytest.approx(expected)
+    assert mismatch.static_phase_error(values) == pytest.approx(10.5 + 3 * np.sqrt(35.0))
+    assert mismatch.static_phase_error(values - 10.5) == pytest.approx(3 * np.sqrt(35.0))
 
 
-def test_mean_plus_three_sigma_needs_every_sample():
+def test_static_phase_error_needs_every_sample():
     with pytest.raises(MeasurementError):
-        mismatch.mean_plus_three_sigma(np.ones(19))
+        mismatch.static_phase_error(np.ones(19))
     with pytest.raises(MeasurementError):
-        mismatch.mean_plus_three_sigma(np.r_[np.ones(19), np.inf])
+        mismatch.static_phase_error(np.r_[np.ones(19), np.inf])
+    with pytest.raises(MeasurementError):
+        mismatch.static_phase_error(np.r_[np.ones(19), np.nan])
+
+
+def test_rms_deviation_known_answer():
+    assert mismatch.rms_deviation([1.0, -3.0], -1.0) == pytest.approx(2.0)
+    assert mismatch.rms_deviation([-3.0, 1.0], 1.0) == pytest.approx(np.sqrt(8.0))
+    with pytest.raises(MeasurementError):
+        mismatch.rms_deviation([], 0.0)
 
 
 # threshold offsets
@@ -103,6 +125,29 @@ def test_subckt_devices_rejects_missing_cell_and_fin_count():
         mismatch.subckt_devices(text, "nofins")
 
 
+def test_replica_devices_take_stage_names_and_buffer_fins():
+    text = (CASES / "detector_matched.sp").read_text()
+    assert mismatch.replica_devices(text) == [("npinv", 25), ("nninv", 20)]
+
+
+def test_replica_devices_reject_buffer_without_replica():
+    text = (CASES / "detector_noreplica.sp").read_text()
+    with pytest.raises(MeasurementError):
+        mismatch.replica_devices(text)
+
+
+def test_matched_devices_in_fixed_order():
+    text = (CASES / "detector_matched.sp").read_text()
+    assert mismatch.matched_devices(text) == [
+        ("n.xbbpd.nsind", 12), ("n.xbbpd.nsinc", 12),
+        ("n.xpd_reference.nnin", 6), ("n.xpd_feedback.nnin", 6),
+        ("n.xpd_reference.npin", 3), ("n.xpd_feedback.npin", 3),
+        ("n.xmux.nnfb1", 8),
+        ("n.xrefbuf.npinv", 25), ("n.xrefbuf.nninv", 20),
+        ("n.xstage3.npinv", 30), ("n.xstage3.nninv", 24),
+    ]
+
+
 # one run's waveforms
 
 def ramp(t, when, rising=True, width=10e-12):
@@ -111,7 +156,8 @@ def ramp(t, when, rising=True, width=10e-12):
 
 
 def timeline(preset="late"):
-    return mismatch.Timeline(100e-12, 0.0, 80e-12, preset=preset)
+    # test edge at 400 ps, reference path of 50 ps, so the reference source rises at 350 ps
+    return mismatch.Timeline(400e-12, 50e-12, 100e-12, 0.0, 80e-12, preset=preset)
 
 
 def waves(data_first=True, fb_after=60e-12, ref_after=62e-12):
@@ -124,7 +170,7 @@ def waves(data_first=True, fb_after=60e-12, ref_after=62e-12):
     return {
         "time": t,
         "v(fb)": ramp(t, test - 140e-12) - ramp(t, test - 50e-12) + ramp(t, test + fb_after),
-        "v(ref_g)": ramp(t, test + ref_after),
+        "v(ref_g)": ramp(t, test + ref_after, width=20e-12),
         "v(n1)": VDD - ramp(t, test - 100e-12) + ramp(t, test - 20e-12) - ramp(t, test + 85e-12),
         "v(pd_clock)": ramp(t, clock_at),
         "v(pd_data)": ramp(t, test + fb_after + 20e-12),
@@ -197,35 +243,119 @@ def test_logic_level_rejects_mid_supply():
         mismatch.logic_level(0.35, VDD)
 
 
-def test_ring_half_period_known_delays():
-    t = np.linspace(0, 1.4e-9, 14001)
-    timeline = mismatch.Timeline(300e-12, 0.0, 100e-12)
-    test = timeline.test
-    # starved stage 40 ps rising and 60 ps falling, mux 20 ps falling and 30 ps rising
-    data = {
-        "time": t,
-        "v(fb_mid)": VDD - ramp(t, test + 50e-12) + ramp(t, test + 350e-12),
-        "v(fb)": ramp(t, test + 90e-12) - ramp(t, test + 410e-12),
-        "v(n1)": VDD - ramp(t, test + 110e-12) + ramp(t, test + 440e-12),
-    }
-    assert mismatch.ring_half_period(data, timeline, VDD) == pytest.approx(25e-12 + 2 * 50e-12, abs=0.05e-12)
+def test_measure_run_reads_pin_slopes():
+    result = mismatch.measure_run(waves(), timeline(), VDD)
+    assert result["fb_slope"] == pytest.approx(VDD / 10e-12, rel=0.01)
+    assert result["ref_slope"] == pytest.approx(VDD / 20e-12, rel=0.01)
 
 
-def test_ring_half_period_rejects_missing_or_overlong_edges():
-    t = np.linspace(0, 1.4e-9, 14001)
-    timeline = mismatch.Timeline(300e-12, 0.0, 100e-12)
-    flat = {"time": t, "v(fb_mid)": np.full_like(t, VDD), "v(fb)": np.zeros_like(t), "v(n1)": np.full_like(t, VDD)}
+def test_measure_run_rejects_garbled_waveform():
+    data = waves()
+    data["v(fb)"] = data["v(fb)"][:-10]
     with pytest.raises(MeasurementError):
-        mismatch.ring_half_period(flat, timeline, VDD)
-    test = timeline.test
-    slow = {
-        "time": t,
-        "v(fb_mid)": VDD - ramp(t, test + 50e-12) + ramp(t, test + 350e-12),
-        "v(fb)": ramp(t, test + 200e-12) - ramp(t, test + 500e-12),
-        "v(n1)": VDD - ramp(t, test + 300e-12) + ramp(t, test + 600e-12),
-    }
+        mismatch.measure_run(data, timeline(), VDD)
+    data = waves()
+    data["v(ref_g)"][3000] = np.nan
     with pytest.raises(MeasurementError):
-        mismatch.ring_half_period(slow, timeline, VDD)
+        mismatch.measure_run(data, timeline(), VDD)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(fb) v(ref_g)\n0 0 0\n1e-12 0.1\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(path)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_timeline_places_reference_and_stop():
+    line = mismatch.Timeline(400e-12, 50e-12, 100e-12, 3e-12, 80e-12)
+    assert line.reference == pytest.approx(347e-12)
+    assert line.stop == pytest.approx(580e-12)
+    late_reference = mismatch.Timeline(400e-12, 50e-12, 100e-12, -5e-12, 80e-12)
+    assert late_reference.reference == pytest.approx(355e-12)
+    assert late_reference.stop == pytest.approx(585e-12)
+    with pytest.raises(ValueError):
+        mismatch.Timeline(60e-12, 50e-12, 100e-12, 0.0, 80e-12)
+
+
+# free-running ring and calibration run
+
+def ring_waves(period=200e-12, first=50e-12, low=0.0, high=VDD):
+    t = np.linspace(0, first + 7 * period, 20001)
+    edges = first + period * np.arange(8)
+    level = np.zeros_like(t)
+    for rise in edges:
+        level += np.clip((t - rise) / 10e-12 + 0.5, 0, 1) - np.clip((t - rise - period / 2) / 10e-12 + 0.5, 0, 1)
+    return {"time": t, "v(n2)": low + (high - low) * level}
+
+
+def test_ring_period_known_answer():
+    period, swing = mismatch.ring_period(ring_waves(period=180e-12), VDD)
+    assert period == pytest.approx(180e-12, abs=0.05e-12)
+    assert swing == pytest.approx((0.0, VDD), abs=1e-3)
+
+
+def test_ring_period_rejects_small_swing_few_edges_and_missing_node():
+    with pytest.raises(MeasurementError):
+        mismatch.ring_period(ring_waves(low=0.3, high=0.42), VDD)
+    short = ring_waves()
+    keep = short["time"] < 50e-12 + 4 * 200e-12
+    with pytest.raises(MeasurementError):
+        mismatch.ring_period({"time": short["time"][keep], "v(n2)": short["v(n2)"][keep]}, VDD)
+    with pytest.raises(MeasurementError):
+        mismatch.ring_period({"time": short["time"]}, VDD)
+
+
+def test_calibrate_run_reads_test_edge_and_reference_path():
+    line = mismatch.Timeline(600e-12, 0.0, 100e-12, 0.0, 80e-12)
+    data = ring_waves(period=200e-12, first=50e-12)
+    t = data["time"]
+    data = {"time": t, "v(fb)": data["v(n2)"], "v(ref_g)": ramp(t, 640e-12)}
+    test, delay = mismatch.calibrate_run(data, line, VDD)
+    assert test == pytest.approx(50e-12 + (mismatch.TEST_EDGE - 1) * 200e-12, abs=0.05e-12)
+    assert delay == pytest.approx(40e-12, abs=0.05e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.calibrate_run({"time": t, "v(fb)": np.zeros_like(t), "v(ref_g)": data["v(ref_g)"]}, line, VDD)
+    with pytest.raises(MeasurementError):
+        mismatch.calibrate_run({"time": t, "v(fb)": data["v(fb)"]}, line, VDD)
+
+
+# DAC statistics over the same seeds
+
+def stub_dac(monkeypatch, figures):
+    module = types.ModuleType("stub_dac")
+    module.__spec__ = importlib.machinery.ModuleSpec("stub_dac", None)
+    calls = []
+
+    def step_statistics(corner, seeds, folder):
+        calls.append((corner, seeds, folder))
+        return figures
+
+    module.step_statistics = step_statistics
+    monkeypatch.setitem(sys.modules, "stub_dac", module)
+    return calls
+
+
+def test_dac_statistics_calls_with_same_seeds(monkeypatch, tmp_path):
+    calls = stub_dac(monkeypatch, {"sigma_lsb": 0.21, "worst_lsb": 0.43})
+    figures = mismatch.dac_statistics("corner", range(20), tmp_path, module="stub_dac")
+    assert figures == {"sigma_lsb": pytest.approx(0.21), "worst_lsb": pytest.approx(0.43)}
+    assert calls == [("corner", list(range(20)), tmp_path)]
+
+
+def test_dac_statistics_missing_module_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        mismatch.dac_statistics("corner", range(20), tmp_path, module="benches.no_such_dac_bench")
+
+
+def test_dac_statistics_rejects_missing_or_bad_figures(monkeypatch, tmp_path):
+    for figures in ({"sigma_lsb": 0.2}, {"sigma_lsb": 0.2, "worst_lsb": float("nan")}, None,
+                    {"sigma_lsb": "none", "worst_lsb": 0.4}):
+        stub_dac(monkeypatch, figures)
+        with pytest.raises(MeasurementError):
+            mismatch.dac_statistics("corner", range(20), tmp_path, module="stub_dac")
 
 
 # starving bias from the operating point log
