@@ -104,7 +104,7 @@ def gate_load(name, node, fins):
 
 def deck(corner, band, bias, stop, reference=None, select=None, offsets=None, preset=None,
          probes="v(fb) v(ref_g) v(n1) v(pd_clock) v(early) v(xbbpd.sod) v(xbbpd.soc)"):
-    """The ring released from the sleep of stages 2 and 3 at RING_RELEASE, with every load of its nodes, the
+    """The ring released from the sleep of its stages at RING_RELEASE, with every load of its nodes, the
     reference path from a source with one pulse at the given time (none: held low), and the detector."""
     if select is None:
         sel_rise = selb_fall = 2 * stop
@@ -117,7 +117,7 @@ def deck(corner, band, bias, stop, reference=None, select=None, offsets=None, pr
     latch = f"v(xbbpd.sq)={{{early}*vdd}} v(xbbpd.sqb)={{{1 - early}*vdd}} v(early)={{{early}*vdd}}"
     initial = f".ic {latch}" if preset is not None else ""
     return f"""detector offset bench at band {band}
-{spice.header_lines(corner)}
+{spice.header_lines(corner)}.include {spice.circuit("ring")}
 Vdd vdd 0 {{vdd}}
 Vsleep sleep 0 0
 {band_sources(band)}
@@ -125,7 +125,7 @@ Vsleep sleep 0 0
 * starving gates held where the DAC puts them at the operating code
 {bias_lines(bias)}
 
-* ring stages 2 and 3 released from sleep
+* ring stages released from sleep
 Vring_sleep ring_sleep_source 0 PWL(0 {{vdd}} {RING_RELEASE:.3e} {{vdd}} {RING_RELEASE + SOURCE_EDGE:.3e} 0)
 Rring_sleep ring_sleep_source ring_sleep {{1e3*res_factor}}
 
@@ -142,16 +142,12 @@ Vselbsource selb_source 0 PWL(0 {{vdd}} {selb_fall:.6e} {{vdd}} {selb_fall + SOU
 Rsel sel_source sel {{1e3*res_factor}}
 Rselb selb_source selb {{1e3*res_factor}}
 
-* ring, with the retime tap on n1, and both band banks, the clock buffer and the output buffer on n2
-Xmux vdd 0 fb ref_g sel selb n1 inj_mux
+* ring, with the retime tap on n1, and the clock buffer and the output buffer on n2
+Xring vdd 0 ref_g sel selb vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
 {gate_load("retime_tap", "n1", 1)}
-Xstage2 vdd 0 n1 n2 vn vp ring_sleep starved_inv
-Xband_a 0 n2 band2 band1 band0 band_bank
-Xband_b 0 n2 band2 band1 band0 band_bank
 Xclkbuf vdd 0 sleep n2 clk clkbuf
 Xoutbuf vdd 0 n2 out outbuf
 Cout out 0 {OUTPUT_LOAD:.3e}
-Xstage3 vdd 0 n2 fb vn vp ring_sleep starved_inv
 
 * detector on both pins, and early into one logic input
 Xpd_reference vdd 0 ref_g pd_clock pdbuf
@@ -411,13 +407,37 @@ def subckt_devices(netlist_text, cell):
 
 
 def replica_devices(netlist_text):
-    """The devices of refbuf's replica stage, those named as the devices of starved_inv, with refbuf's fins."""
-    stage = [name for name, _ in subckt_devices(netlist_text, "starved_inv")]
-    buffer = dict(subckt_devices(netlist_text, "refbuf"))
-    missing = [name for name in stage if name not in buffer]
-    if missing:
-        raise MeasurementError(f"refbuf lacks the replica devices {', '.join(missing)}")
-    return [(name, buffer[name]) for name in stage]
+    """The devices of refbuf's replica stage, in file order with refbuf's fins: those named as a device of
+    starved_inv, alone or with a suffix after an underscore for each copy. Every starved_inv device must be
+    there, as often as each other."""
+    stage = {name for name, _ in subckt_devices(netlist_text, "starved_inv")}
+    replica = [(name, fins) for name, fins in subckt_devices(netlist_text, "refbuf")
+               if name in stage or name.rsplit("_", 1)[0] in stage]
+    counts = {base: sum(1 for name, _ in replica if name == base or name.rsplit("_", 1)[0] == base)
+              for base in stage}
+    if min(counts.values()) < 1 or len(set(counts.values())) != 1:
+        raise MeasurementError(f"refbuf does not hold whole copies of starved_inv: {counts}")
+    return replica
+
+
+def ring_instances(ring_text):
+    """Instance names in the ring of the mux and of each stage 3 copy, a starved_inv from n2 to fb."""
+    body = re.search(r"^\.subckt\s+ring\b.*?^\.ends", ring_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise MeasurementError("subcircuit ring is not in the ring netlist")
+    mux, stage3 = [], []
+    for line in body.group(0).splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        cell = tokens[-1].lower()
+        if cell == "inj_mux":
+            mux.append(tokens[0].lower())
+        elif cell == "starved_inv" and len(tokens) == 9 and tokens[3:5] == ["n2", "fb"]:
+            stage3.append(tokens[0].lower())
+    if len(mux) != 1 or not stage3:
+        raise MeasurementError(f"the ring holds {len(mux)} muxes and {len(stage3)} stage 3 copies")
+    return mux[0], stage3
 
 
 def threshold_offsets(devices, seed):
@@ -426,15 +446,16 @@ def threshold_offsets(devices, seed):
     return {path: SIGMA_ONE_FIN / np.sqrt(fins) * generator.standard_normal() for path, fins in devices}
 
 
-def matched_devices(netlist_text):
+def matched_devices(netlist_text, ring_text):
     """Every device that sees a pin edge or drives a pin, cell by cell in a fixed order, each device in file
     order over its instances."""
+    mux, stage3 = ring_instances(ring_text)
     groups = [
         (subckt_devices(netlist_text, "bbpd"), ["xbbpd"]),
         (subckt_devices(netlist_text, "pdbuf"), ["xpd_reference", "xpd_feedback"]),
-        (subckt_devices(netlist_text, "inj_mux"), ["xmux"]),
+        (subckt_devices(netlist_text, "inj_mux"), [f"xring.{mux}"]),
         (replica_devices(netlist_text), ["xrefbuf"]),
-        (subckt_devices(netlist_text, "starved_inv"), ["xstage3"]),
+        (subckt_devices(netlist_text, "starved_inv"), [f"xring.{name}" for name in stage3]),
     ]
     return [(f"n.{instance}.{name}", fins) for devices, instances in groups
             for name, fins in devices for instance in instances]
@@ -452,6 +473,39 @@ def dac_statistics(corner, seeds, folder, module=DAC_MODULE):
     if not all(np.isfinite(value) for value in values.values()):
         raise MeasurementError(f"the DAC statistics are not finite: {values}")
     return values
+
+
+def calibrated_setting(frequency, target):
+    """Band and code as calibration finds them from frequency(band, code): the slowest band that runs above
+    the target at the trial code (band 0 up to the top code if none does), then the lowest code found at or
+    above the target by interpolation between bracketing codes."""
+    band, top = None, TRIAL_CODE
+    for trial in range(TOP_BAND + 1):
+        if frequency(trial, TRIAL_CODE) <= target:
+            break
+        band = trial
+    if band is None:
+        band, top = 0, TOP_CODE
+        if frequency(band, top) < target:
+            raise MeasurementError(f"band 0 at code {top} runs at {frequency(band, top) / 1e9:.3f} GHz, "
+                                   f"below {target / 1e9:.2f} GHz")
+    low, high = 0, top
+    low_frequency, high_frequency = frequency(band, low), frequency(band, high)
+    if low_frequency >= high_frequency:
+        raise MeasurementError(f"band {band}: the ring does not speed up from code {low} to {high}")
+    if low_frequency >= target:
+        return band, low
+    for _ in range(CODE_STEPS):
+        if high - low <= 1:
+            break
+        guess = low + (target - low_frequency) / (high_frequency - low_frequency) * (high - low)
+        code = min(high - 1, max(low + 1, int(round(guess))))
+        found = frequency(band, code)
+        if found >= target:
+            high, high_frequency = code, found
+        else:
+            low, low_frequency = code, found
+    return band, high
 
 
 @dataclass
@@ -511,18 +565,7 @@ class Bench:
     def operating_point(self, name, target):
         """The band and code at which calibration leaves the ring for a target frequency, with the time of
         its test edge and the delay of the reference path there."""
-        band = None
-        for trial in range(TOP_BAND + 1):
-            if self.frequency(trial, TRIAL_CODE) <= target:
-                break
-            band = trial
-        top = TRIAL_CODE
-        if band is None:
-            band, top = 0, TOP_CODE
-            if self.frequency(band, top) < target:
-                raise MeasurementError(f"band 0 at code {top} runs at {self.frequency(band, top) / 1e9:.3f} GHz, "
-                                       f"below {target / 1e9:.2f} GHz")
-        code = self.code_for(band, target, top)
+        band, code = calibrated_setting(self.frequency, target)
         end = End(name, band, code, self.frequency(band, code), self.bias(code))
         timeline = calibration_timeline(end.half_period)
         waves = self.simulate(deck(self.corner, band, end.bias, timeline.stop, reference=timeline.reference))
@@ -531,26 +574,6 @@ class Bench:
               f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
               f"{end.reference_delay * 1e12:.1f} ps", file=self.log)
         return end
-
-    def code_for(self, band, target, top):
-        """Lowest code found at or above the target by interpolation between bracketing codes."""
-        low, high = 0, top
-        low_frequency, high_frequency = self.frequency(band, low), self.frequency(band, high)
-        if low_frequency >= high_frequency:
-            raise MeasurementError(f"band {band}: the ring does not speed up from code {low} to {high}")
-        if low_frequency >= target:
-            return low
-        for _ in range(CODE_STEPS):
-            if high - low <= 1:
-                break
-            guess = low + (target - low_frequency) / (high_frequency - low_frequency) * (high - low)
-            code = min(high - 1, max(low + 1, int(round(guess))))
-            found = self.frequency(band, code)
-            if found >= target:
-                high, high_frequency = code, found
-            else:
-                low, low_frequency = code, found
-        return high
 
     def run(self, end, skew, offsets=None, settle=DECISION_SETTLE, select=None, preset=None):
         timeline = Timeline(end.test, end.reference_delay, end.half_period, skew, settle, select, preset)
@@ -617,7 +640,7 @@ def main():
               file=sys.stderr)
     with log_path.open("w", buffering=1) as log:
         bench = Bench(corner, log)
-        devices = matched_devices(corner.netlist.read_text())
+        devices = matched_devices(corner.netlist.read_text(), spice.circuit("ring").read_text())
         print(f"{len(devices)} devices take threshold mismatch", file=log)
 
         ends = [bench.operating_point("fast", FAST_TARGET), bench.operating_point("slow", SLOW_TARGET)]

@@ -2,12 +2,12 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * input inverter
-Nnin mid in vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ two fins, all the ring node can carry
-Npin mid in vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ equal to the pull-down, threshold near mid-supply
+Nnin mid in vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ sees the rising pin edge, 7 mV sigma, and fast enough that its drive moves the delay little
+Npin mid in vdd vdd pmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ half the pull-down, so the threshold sits below mid-supply where the mux pull-down turns on
 
 * output inverter
-Nnout out mid vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ fan-out of four from the input inverter
-Npout out mid vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ sharp rising edge into the detector
+Nnout out mid vss vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ sharp edge into about 44 fins of detector gate, so the detector pair's offset counts little
+Npout out mid vdd vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ rising edge into the detector clock and data
 
 * wire loads
 Cw1 mid vss {wire_cap*cap_factor}

@@ -125,9 +125,9 @@ def test_subckt_devices_rejects_missing_cell_and_fin_count():
         mismatch.subckt_devices(text, "nofins")
 
 
-def test_replica_devices_take_stage_names_and_buffer_fins():
+def test_replica_devices_in_buffer_order_with_buffer_fins():
     text = (CASES / "detector_matched.sp").read_text()
-    assert mismatch.replica_devices(text) == [("npinv", 25), ("nninv", 20)]
+    assert mismatch.replica_devices(text) == [("nninv", 20), ("npinv", 25)]
 
 
 def test_replica_devices_reject_buffer_without_replica():
@@ -136,16 +136,37 @@ def test_replica_devices_reject_buffer_without_replica():
         mismatch.replica_devices(text)
 
 
+def test_replica_devices_take_every_copy():
+    text = (CASES / "detector_replica_copies.sp").read_text()
+    with pytest.raises(MeasurementError):
+        mismatch.replica_devices(text)
+    whole = text.replace(".ends refbuf", "Nninv_c ref_g mid vss vss nmos_lvt nfin=24\n.ends refbuf")
+    assert mismatch.replica_devices(whole) == [
+        ("npinv_a", 30), ("nninv_a", 24), ("npinv_b", 30), ("nninv_b", 24), ("npinv_c", 30), ("nninv_c", 24)]
+
+
+def test_ring_instances_find_mux_and_every_stage3_copy():
+    text = (CASES / "detector_ring.sp").read_text()
+    assert mismatch.ring_instances(text) == ("xmux", ["xstage3a", "xstage3b", "xstage3c"])
+    with pytest.raises(MeasurementError):
+        mismatch.ring_instances(text.replace(".subckt ring ", ".subckt other ").replace(".ends ring\n", ".ends other\n"))
+    lone = text.split(".subckt ring_without_stage3")[0].replace("n2 fb vn", "n2 fbx vn")
+    with pytest.raises(MeasurementError):
+        mismatch.ring_instances(lone)
+
+
 def test_matched_devices_in_fixed_order():
     text = (CASES / "detector_matched.sp").read_text()
-    assert mismatch.matched_devices(text) == [
+    ring = (CASES / "detector_ring.sp").read_text()
+    stage3 = [(f"n.xring.xstage3{copy}.{name}", fins) for name, fins in (("npinv", 30), ("nninv", 24))
+              for copy in "abc"]
+    assert mismatch.matched_devices(text, ring) == [
         ("n.xbbpd.nsind", 12), ("n.xbbpd.nsinc", 12),
         ("n.xpd_reference.nnin", 6), ("n.xpd_feedback.nnin", 6),
         ("n.xpd_reference.npin", 3), ("n.xpd_feedback.npin", 3),
-        ("n.xmux.nnfb1", 8),
-        ("n.xrefbuf.npinv", 25), ("n.xrefbuf.nninv", 20),
-        ("n.xstage3.npinv", 30), ("n.xstage3.nninv", 24),
-    ]
+        ("n.xring.xmux.nnfb1", 8),
+        ("n.xrefbuf.nninv", 20), ("n.xrefbuf.npinv", 25),
+    ] + stage3
 
 
 # one run's waveforms
@@ -320,6 +341,53 @@ def test_calibrate_run_reads_test_edge_and_reference_path():
         mismatch.calibrate_run({"time": t, "v(fb)": np.zeros_like(t), "v(ref_g)": data["v(ref_g)"]}, line, VDD)
     with pytest.raises(MeasurementError):
         mismatch.calibrate_run({"time": t, "v(fb)": data["v(fb)"]}, line, VDD)
+
+
+# operating band ends
+
+def ring_model(top=7.5e9, ratio=1.17, span=0.3, curve=0.0):
+    calls = []
+
+    def frequency(band, code):
+        calls.append((band, code))
+        x = code / 127
+        return top / ratio ** band * (1 - span + span * (x + curve * x * (1 - x)))
+    return frequency, calls
+
+
+def lowest_code(frequency, band, target):
+    return min(code for code in range(128) if frequency(band, code) >= target)
+
+
+def test_calibrated_setting_slowest_band_and_lowest_code():
+    frequency, calls = ring_model()
+    for target in (5.0e9, 3.0e9):
+        band = max(b for b in range(8) if frequency(b, mismatch.TRIAL_CODE) > target)
+        expected = (band, lowest_code(frequency, band, target))
+        calls.clear()
+        assert mismatch.calibrated_setting(frequency, target) == expected
+        # a band search and a few codes, not a sweep
+        assert len(calls) < 20
+
+
+def test_calibrated_setting_curved_code_law_lands_at_or_above_target():
+    frequency, _ = ring_model(curve=0.6)
+    band, code = mismatch.calibrated_setting(frequency, 5.0e9)
+    assert frequency(band, code) >= 5.0e9
+    assert code - lowest_code(frequency, band, 5.0e9) in (0, 1, 2)
+
+
+def test_calibrated_setting_uses_top_code_when_no_band_reaches_target_at_trial_code():
+    frequency, _ = ring_model(top=5.1e9)
+    band, code = mismatch.calibrated_setting(frequency, 5.05e9)
+    assert band == 0 and code > mismatch.TRIAL_CODE and frequency(0, code) >= 5.05e9
+    with pytest.raises(MeasurementError):
+        mismatch.calibrated_setting(ring_model(top=4.9e9)[0], 5.0e9)
+
+
+def test_calibrated_setting_rejects_ring_that_slows_with_code():
+    with pytest.raises(MeasurementError):
+        mismatch.calibrated_setting(ring_model(span=-0.3)[0], 5.0e9)
 
 
 # DAC statistics over the same seeds

@@ -19,21 +19,29 @@ A mirror amplifier clocked by d, with the same devices, its own buffers and latc
 
 ## Offset bench
 
-The bench (`python3 -m benches.mismatch`) drives both mux pins with ring edges: a source through 1 kΩ feeds two starved_inv stages, each with its band_bank, on each pin. The pins carry the mux, one pdbuf and the band load as in the loop, n1 drives the next starved stage with its band load, and early drives one logic input. The starving gates are held at the voltages that the bias and the DAC give at mid code, found by an operating point at the corner, behind the DAC's 20 kΩ and 0.8 pF filter.
+The bench (`python3 -m benches.mismatch`) drives both mux pins as in the IP. fb comes from a running ring, the mux, stage 2 with both band banks, the clock buffer and the output buffer (into 20 fF) on n2, and stage 3, released from the sleep of stages 2 and 3. ref_g comes through refbuf, its input buffer and replica stage, from a source with 20 ps edges through 1 kΩ, and ref_r drives a logic input. Each pin carries its mux data stack, one pdbuf and its wire, n1 carries the retime tap, the detector drives one logic input, and the selects come from sources through 1 kΩ. The starving gates are held at the voltages that the bias and the DAC give at the operating code, found by an operating point at the corner, behind the DAC's 20 kΩ and 0.8 pF filter.
 
-One closed-window run with long pulses measures the delays of the mux and the starved stages at a band, and their sum is the ring's half period there, which sets the drive of every run at that band. The band ends are band 0 and the slowest band whose ring still reaches 3.0 GHz at mid code, found from band 1 upward, since the loop uses no band that cannot reach the lowest output frequency. Both chains then get the same two pulses, the reference one shifted by the skew under test, so that both test edges have the same history. A closed-window run gives the n1 edge that the ring makes through the fb stack. In the other runs the select window opens 10 ps after n1 rises before the test edge, as the retime block does, and n1 falls through the reference stack.
+The operating band ends are found as calibration finds them, from short runs of the same ring running free with sel low. Each band from 0 up is tried at code 112, and the slowest band that runs above the target is kept, then the code is searched by interpolation between bracketing codes and the lowest code found at or above the target is kept. The targets are 5.0 GHz and 3.0 GHz. A ring whose n2 stays between 35 % and 65 % of the supply is rejected. One closed run at each end then gives the time of the test edge, the third rising fb edge after the release, and the delay of the reference path.
 
-The decision is read from the amplifier output that first falls below 10 % of the supply, and early must end at the same value. The skew is searched by bisection with a fixed count of steps: 8 steps over ±4 ps without mismatch (0.031 ps) and 10 steps over ±24 ps for a mismatch sample (0.047 ps). The offset is the time of the ring's own n1 edge minus the time of the injected n1 edge at the flip, so it holds the detector, both buffers and both mux paths. A positive offset means that the loop locks with the ring's own edge behind the reference.
+The reference source gets one pulse, after a low that lasts from the operating point, as the 250 MHz reference is low for 2 ns before each rising edge. A closed run (sel held low) gives the n1 edge that the ring makes through the fb stack. In the other runs the select window opens 10 ps after n1 rises before the test edge, as the retime block does, and n1 falls through the reference stack. The skew under test is the fb pin time minus the reference pin time that the calibration run predicts.
 
-Mismatch is applied to every device of bbpd, both pdbuf instances and inj_mux, through the BSIM-CMG instance parameter delvtrand, set by `alter` before the transient. A positive delvtrand raises the drive of both device types like a gate overdrive of the same size (checked at tt on a 4-fin device, where 25 mV of delvtrand gave exactly the current of 25 mV more gate voltage). Each device draws from a normal distribution of 25 mV over the root of its fin count, sample k from seed k, in the order of the netlist. The samples run at the slow band end, where the pin edges are slowest, since a threshold offset moves the decision by its size over the pin slope.
+The decision is read from the amplifier output that first falls below 10 % of the supply, and early must end at the same value. The skew is searched by bisection with a fixed count of steps: 8 steps over ±4 ps without mismatch (0.031 ps) and 8 steps over ±12 ps for a mismatch sample (0.094 ps, centred where the pins sit at the nominal flip). A window that holds no flip is doubled, twice at most. The offset is the time of the ring's own n1 edge minus the time of the injected n1 edge at the flip, so it holds the detector, both buffers, both mux paths and the difference between the stage 3 and replica edges. A positive offset means that the loop locks with the ring's own edge behind the reference.
+
+Mismatch is applied through the BSIM-CMG instance parameter delvtrand, set by `alter` before the transient, to every device of bbpd, both pdbuf instances and inj_mux, the replica stage of refbuf (its devices named as those of starved_inv) and stage 3. A positive delvtrand raises the drive of both device types like a gate overdrive of the same size (checked at tt on a 4-fin device, where 25 mV of delvtrand gave exactly the current of 25 mV more gate voltage). Each device draws from a normal distribution of 25 mV over the root of its fin count, sample k from seed k, cell by cell in the order bbpd, pdbuf, inj_mux, replica, stage 3, each cell's devices in file order over its instances.
+
+Seeds 0 to 2 run at both band ends. The remaining seeds, 3 to 19, run only at the end where the first three spread more about the nominal offset (rms), since twenty samples at both ends would double the bench's time. The bench log says which end that was and gives both spreads.
 
 | figure | meaning |
 |---|---|
-| offset_mean_ps | offset without mismatch at the band end where it is larger in size, with its sign |
-| static_phase_error_ps | mean plus three sigma of the absolute offset over 20 samples at the slow band end |
-| clock_to_early_ps | clk rising to early rising for a ring edge 10 ps early at band 0, latch preset late |
-| slow_band | the slow band end |
-| metastable_window_ps | at tt only, the bisection interval around the flip after 18 steps over ±2 ps, once with each preset |
+| static_phase_error_ps | size of the mean plus three sample sigmas of the signed offsets over the 20 samples at the sample end |
+| offset_mean_ps | signed mean of those 20 offsets |
+| offset_sigma_ps | sample sigma of those 20 offsets |
+| nominal_offset_ps | offset without mismatch at the band end where it is larger in size, with its sign |
+| pin_slope_mv_per_ps | the slowest rising pin edge, fb or ref_g, 20 to 80 % of the supply, at both ends without mismatch |
+| fast_band, fast_code, slow_band, slow_code, sample_end_band | the operating band ends and the end the samples ran at |
+| dac_step_sigma_lsb, dac_worst_step_lsb | from benches.dac.step_statistics over the same seeds; the bench fails if that module is missing |
+| clock_to_early_ps | clk rising to early rising for a ring edge 10 ps early at the fast end, latch preset late |
+| metastable_window_ps | at tt only, the bisection interval around the flip after 14 steps over ±2 ps, once with each preset |
 | slowest_resolve_ps | at tt only, the longest time from clk to early at the skews closest to the flip |
 
 When slowest_resolve_ps is below 200 ps, the skew range in which the detector takes longer than 200 ps lies inside metastable_window_ps.
