@@ -185,20 +185,20 @@ wrdata waves.txt {probes}
 
 
 def ring_period(waves, vdd):
-    """Period of n2 over COUNTED_CYCLES after SETTLE_CYCLES, and its swing; a ring that stays between 35 and 65 %
-    of the supply raises."""
+    """Period of fb over COUNTED_CYCLES after SETTLE_CYCLES, and its swing. n2 carries the band load and may
+    swing little, but the pin must pass 20 % and 80 % of the supply."""
     try:
-        t, n2 = waves["time"], waves["v(n2)"]
+        t, fb = waves["time"], waves["v(fb)"]
     except KeyError as error:
         raise MeasurementError(f"waveform lacks {error}") from error
-    rises = crossings(t, n2, vdd / 2, "rise")
+    rises = crossings(t, fb, vdd / 2, "rise")
     if rises.size < SETTLE_CYCLES + COUNTED_CYCLES + 1:
         raise MeasurementError(f"ring made only {rises.size} rising edges")
     window = rises[SETTLE_CYCLES:SETTLE_CYCLES + COUNTED_CYCLES + 1]
     inside = (t >= window[0]) & (t <= window[-1])
-    swing = (float(n2[inside].min()), float(n2[inside].max()))
-    if swing[0] > 0.35 * vdd or swing[1] < 0.65 * vdd:
-        raise MeasurementError(f"n2 swings only from {swing[0]:.3f} to {swing[1]:.3f} V")
+    swing = (float(fb[inside].min()), float(fb[inside].max()))
+    if swing[0] > 0.2 * vdd or swing[1] < 0.8 * vdd:
+        raise MeasurementError(f"fb swings only from {swing[0]:.3f} to {swing[1]:.3f} V")
     return float((window[-1] - window[0]) / COUNTED_CYCLES), swing
 
 
@@ -551,14 +551,14 @@ class Bench:
             guess = 0.7 * min(known) if known else FIRST_GUESS
             for _ in range(3):
                 stop = RING_RELEASE + (SETTLE_CYCLES + COUNTED_CYCLES + 1.5) / guess
-                waves = self.simulate(deck(self.corner, band, self.bias(code), stop, probes="v(n2)"))
-                rises = crossings(waves["time"], waves["v(n2)"], self.corner.vdd / 2, "rise")
+                waves = self.simulate(deck(self.corner, band, self.bias(code), stop, probes="v(fb)"))
+                rises = crossings(waves["time"], waves["v(fb)"], self.corner.vdd / 2, "rise")
                 if rises.size >= SETTLE_CYCLES + COUNTED_CYCLES + 1:
                     break
                 guess /= 2
             period, swing = ring_period(waves, self.corner.vdd)
             self.frequencies[band, code] = 1 / period
-            print(f"band {band} code {code}: ring at {1e-9 / period:.4f} GHz, n2 from {swing[0]:.3f} to "
+            print(f"band {band} code {code}: ring at {1e-9 / period:.4f} GHz, fb from {swing[0]:.3f} to "
                   f"{swing[1]:.3f} V", file=self.log)
         return self.frequencies[band, code]
 
@@ -694,14 +694,14 @@ def main():
     if timing:
         print(f"metastable_window_ps = {max(width for width, _ in timing) * 1e12:.6f}")
         print(f"slowest_resolve_ps = {max(time for _, time in timing) * 1e12:.2f}")
+    used = os.times()
+    cpu = used.user + used.system + used.children_user + used.children_system
+    print(f"mismatch bench: {bench.runs} detector runs, cpu {cpu:.0f} s, log {log_path}", file=sys.stderr)
     sys.stdout.flush()
 
     dac = dac_statistics(corner, range(SAMPLES), corner.workdir / "dac")
     print(f"dac_step_sigma_lsb = {dac['sigma_lsb']:.4f}")
     print(f"dac_worst_step_lsb = {dac['worst_lsb']:.4f}")
-    used = os.times()
-    cpu = used.user + used.system + used.children_user + used.children_system
-    print(f"mismatch bench: {bench.runs} runs, cpu {cpu:.0f} s, log {log_path}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -309,7 +309,7 @@ def ring_waves(period=200e-12, first=50e-12, low=0.0, high=VDD):
     level = np.zeros_like(t)
     for rise in edges:
         level += np.clip((t - rise) / 10e-12 + 0.5, 0, 1) - np.clip((t - rise - period / 2) / 10e-12 + 0.5, 0, 1)
-    return {"time": t, "v(n2)": low + (high - low) * level}
+    return {"time": t, "v(fb)": low + (high - low) * level}
 
 
 def test_ring_period_known_answer():
@@ -320,11 +320,11 @@ def test_ring_period_known_answer():
 
 def test_ring_period_rejects_small_swing_few_edges_and_missing_node():
     with pytest.raises(MeasurementError):
-        mismatch.ring_period(ring_waves(low=0.3, high=0.42), VDD)
+        mismatch.ring_period(ring_waves(low=0.1, high=0.5), VDD)
     short = ring_waves()
     keep = short["time"] < 50e-12 + 4 * 200e-12
     with pytest.raises(MeasurementError):
-        mismatch.ring_period({"time": short["time"][keep], "v(n2)": short["v(n2)"][keep]}, VDD)
+        mismatch.ring_period({"time": short["time"][keep], "v(fb)": short["v(fb)"][keep]}, VDD)
     with pytest.raises(MeasurementError):
         mismatch.ring_period({"time": short["time"]}, VDD)
 
@@ -333,7 +333,7 @@ def test_calibrate_run_reads_test_edge_and_reference_path():
     line = mismatch.Timeline(600e-12, 0.0, 100e-12, 0.0, 80e-12)
     data = ring_waves(period=200e-12, first=50e-12)
     t = data["time"]
-    data = {"time": t, "v(fb)": data["v(n2)"], "v(ref_g)": ramp(t, 640e-12)}
+    data = {"time": t, "v(fb)": data["v(fb)"], "v(ref_g)": ramp(t, 640e-12)}
     test, delay = mismatch.calibrate_run(data, line, VDD)
     assert test == pytest.approx(50e-12 + (mismatch.TEST_EDGE - 1) * 200e-12, abs=0.05e-12)
     assert delay == pytest.approx(40e-12, abs=0.05e-12)

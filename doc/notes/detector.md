@@ -21,7 +21,7 @@ A mirror amplifier clocked by d, with the same devices, its own buffers and latc
 
 The bench (`python3 -m benches.mismatch`) drives both mux pins as in the IP. fb comes from a running ring, the mux, stage 2 with both band banks, the clock buffer and the output buffer (into 20 fF) on n2, and stage 3, released from the sleep of stages 2 and 3. ref_g comes through refbuf, its input buffer and replica stage, from a source with 20 ps edges through 1 kΩ, and ref_r drives a logic input. Each pin carries its mux data stack, one pdbuf and its wire, n1 carries the retime tap, the detector drives one logic input, and the selects come from sources through 1 kΩ. The starving gates are held at the voltages that the bias and the DAC give at the operating code, found by an operating point at the corner, behind the DAC's 20 kΩ and 0.8 pF filter.
 
-The operating band ends are found as calibration finds them, from short runs of the same ring running free with sel low. Each band from 0 up is tried at code 112, and the slowest band that runs above the target is kept, then the code is searched by interpolation between bracketing codes and the lowest code found at or above the target is kept. The targets are 5.0 GHz and 3.0 GHz. A ring whose n2 stays between 35 % and 65 % of the supply is rejected. One closed run at each end then gives the time of the test edge, the third rising fb edge after the release, and the delay of the reference path.
+The operating band ends are found as calibration finds them, from short runs of the same ring running free with sel low. Each band from 0 up is tried at code 112, and the slowest band that runs above the target is kept, then the code is searched by interpolation between bracketing codes and the lowest code found at or above the target is kept. The targets are 5.0 GHz and 3.0 GHz. A ring whose fb does not pass 20 % and 80 % of the supply is rejected. One closed run at each end then gives the time of the test edge, the third rising fb edge after the release, and the delay of the reference path.
 
 The reference source gets one pulse, after a low that lasts from the operating point, as the 250 MHz reference is low for 2 ns before each rising edge. A closed run (sel held low) gives the n1 edge that the ring makes through the fb stack. In the other runs the select window opens 10 ps after n1 rises before the test edge, as the retime block does, and n1 falls through the reference stack. The skew under test is the fb pin time minus the reference pin time that the calibration run predicts.
 
