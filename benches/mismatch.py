@@ -666,7 +666,8 @@ def main():
             timing = [bench.resolution(ends[0], fast["skew"], fast["select"], preset) for preset in ("late", "early")]
 
         # Fixed seeds, seed k for sample k. The first seeds run at both ends, and the rest only at the end
-        # where they spread more, since twenty samples at both ends would double the bench's time.
+        # where the nominal offset and the spread of the first seeds promise the larger static phase error,
+        # since twenty samples at both ends would double the bench's time.
         def sample(end, seed):
             found = bench.flip(end, SAMPLE_SPAN, SAMPLE_STEPS, threshold_offsets(devices, seed),
                                nominal[end.name]["pin_skew"])
@@ -675,9 +676,11 @@ def main():
 
         pilot = {end.name: [sample(end, seed) for seed in range(PILOT_SAMPLES)] for end in ends}
         spread = {end.name: rms_deviation(pilot[end.name], nominal[end.name]["offset"]) for end in ends}
-        worse = max(ends, key=lambda end: spread[end.name])
+        expected = {end.name: abs(nominal[end.name]["offset"]) + 3 * spread[end.name] for end in ends}
+        worse = max(ends, key=lambda end: expected[end.name])
         print(f"pilot seeds 0 to {PILOT_SAMPLES - 1}: rms deviation from the nominal offset "
-              + ", ".join(f"{name} end {value * 1e12:.3f} ps" for name, value in spread.items())
+              + ", ".join(f"{name} end {spread[name] * 1e12:.3f} ps (nominal size plus three of it "
+                          f"{expected[name] * 1e12:.3f} ps)" for name in spread)
               + f"; seeds {PILOT_SAMPLES} to {SAMPLES - 1} run at the {worse.name} end only", file=log)
         offsets = pilot[worse.name] + [sample(worse, seed) for seed in range(PILOT_SAMPLES, SAMPLES)]
 

@@ -29,7 +29,7 @@ The decision is read from the amplifier output that first falls below 10 % of th
 
 Mismatch is applied through the BSIM-CMG instance parameter delvtrand, set by `alter` before the transient, to every device of bbpd, both pdbuf instances and inj_mux, the replica stage of refbuf (its devices named as those of starved_inv) and stage 3. A positive delvtrand raises the drive of both device types like a gate overdrive of the same size (checked at tt on a 4-fin device, where 25 mV of delvtrand gave exactly the current of 25 mV more gate voltage). Each device draws from a normal distribution of 25 mV over the root of its fin count, sample k from seed k, cell by cell in the order bbpd, pdbuf, inj_mux, replica, stage 3, each cell's devices in file order over its instances.
 
-Seeds 0 to 2 run at both band ends. The remaining seeds, 3 to 19, run only at the end where the first three spread more about the nominal offset (rms), since twenty samples at both ends would double the bench's time. The bench log says which end that was and gives both spreads.
+Seeds 0 to 2 run at both band ends. The remaining seeds, 3 to 19, run only at the end where the size of the nominal offset plus three times the rms spread of the first three about it is larger, since twenty samples at both ends would double the bench's time. The bench log says which end that was and gives both spreads.
 
 | figure | meaning |
 |---|---|
