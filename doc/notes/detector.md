@@ -2,7 +2,7 @@
 
 ## Design
 
-The detector compares the ring's own edge with the reference edge at the two input pins of the injection mux. Each pin drives one pdbuf, two inverters with a two-fin input stage, and the two buffers are identical. The buffered ref_g is the detector clock and the buffered fb is its data.
+The detector compares the ring's own edge with the reference edge at the two input pins of the injection mux. Each pin drives one pdbuf, two inverters with an input stage of 12 n-fins and 6 p-fins, and the two buffers are identical. The input is as wide as the pin load allows, since its threshold offset reaches the pin almost whole (detector-random-offset.md), and its threshold sits below mid-supply, nearer to where the mux pull-down starts. The buffered ref_g is the detector clock and the buffered fb is its data.
 
 bbpd is a StrongARM sense amplifier clocked by clk followed by an SR latch. While clk is low, its outputs and internal nodes are reset to the supply. The input pair compares d with clk itself. When clk rises, the tail turns on while both inputs ramp, and the side whose gate is higher discharges first. If the ring's edge came first, d is above clk during the ramp, the data side falls and early is set. Both sides are buffered by an inverter before a latch of two NOR gates, which holds the decision while clk is low. early is read by the logic on the next rising edge of ref_r.
 
@@ -48,14 +48,16 @@ When slowest_resolve_ps is below 200 ps, the skew range in which the detector ta
 
 ## Results
 
-The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X` on the cells as they stood when that run started. The static phase error misses the specification's 2 ps at every corner (detector-random-offset.md), and the offset without mismatch is above the 0.3 ps budget for the systematic residue.
+The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X --out /work/scratch/mismatch-runs/so_A2_X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
 
-| corner | slow band end | offset_mean_ps | static_phase_error_ps | clock_to_early_ps | bench CPU |
-|---|---|---|---|---|---|
-| tt | 4 | -0.72 | 12.1 | 30.7 | 1064 s |
-| ss | 2 | -0.68 | 12.8 | 42.1 | 790 s |
-| ff | 6 | -0.67 | 10.5 | 23.2 | 739 s |
+| corner | 5.0 GHz end | 3.0 GHz end | sample end | nominal offset, fast and slow | pin slope (slowest) | offset_mean_ps | offset_sigma_ps | static_phase_error_ps | clock_to_early_ps | wall time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | band 4 code 108 | band 7 code 36 | 5.0 GHz | -1.10, -1.52 ps | 17.96 mV/ps | -1.44 | 0.64 | 3.35 | 30.5 | 948 s |
+| ss | band 0 code 45 | band 7 code 50 | 3.0 GHz | -1.66, -3.27 ps | 11.07 mV/ps | -3.78 | 0.98 | 6.72 | 42.5 | 1182 s |
+FF_ROW
 
-At tt both presets flip inside the same 0.000015 ps interval, and at the skews closest to the flip early still moved within 64.3 ps of the clock, so the skew range in which the detector takes longer than 200 ps is narrower than that interval.
+The static phase error misses the specification's 2 ps at every corner, and the offset without mismatch is far above the 0.3 ps budget for the systematic residue. Most of it is not the detector's: at the flip the pins cross mid-supply within 0.7 ps of each other, and the rest comes from the two mux branches and the different edges of stage 3 and the replica (detector-systematic-offset.md). The slowest pin is fb at the 3.0 GHz end, 18 mV/ps at tt and 11 mV/ps at ss against the 25 mV/ps target, while ref_g rises at 29 and 23 mV/ps there. The random part, 0.64 ps sigma at tt, is above the 0.5 ps budget (detector-random-offset.md).
 
-The sign-off run of `make test` on the final cells gave offset_mean_ps of -0.65, -0.59 and 0.68 ps and static_phase_error_ps of 10.9, 11.6 and 10.4 ps at tt, ss and ff.
+At tt both presets flip inside the same 0.000244 ps interval (14 steps), and at the skews closest to the flip early still moved within 63.4 ps of the clock, so the skew range in which the detector takes longer than 200 ps is narrower than that interval.
+
+Before the reference path was driven as in the IP, the sign-off run of `make test` gave offset_mean_ps (then the offset without mismatch) of -0.65, -0.59 and 0.68 ps and static_phase_error_ps (then from magnitudes) of 10.9, 11.6 and 10.4 ps at tt, ss and ff.
