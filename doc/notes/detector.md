@@ -54,9 +54,9 @@ The figures below are from the schematic, each from `signoff sim signoff/liemdll
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | band 4 code 108 | band 7 code 36 | 5.0 GHz | -1.10, -1.52 ps | 17.96 mV/ps | -1.44 | 0.64 | 3.35 | 30.5 | 948 s |
 | ss | band 0 code 45 | band 7 code 50 | 3.0 GHz | -1.66, -3.27 ps | 11.07 mV/ps | -3.78 | 0.98 | 6.72 | 42.5 | 1182 s |
-FF_ROW
+| ff | band 7 code 93 | band 7 code 25 | 3.0 GHz | -0.97, -1.58 ps | 27.52 mV/ps | -1.84 | 0.44 | 3.17 | 22.6 | 1019 s |
 
-The static phase error misses the specification's 2 ps at every corner, and the offset without mismatch is far above the 0.3 ps budget for the systematic residue. Most of it is not the detector's: at the flip the pins cross mid-supply within 0.7 ps of each other, and the rest comes from the two mux branches and the different edges of stage 3 and the replica (detector-systematic-offset.md). The slowest pin is fb at the 3.0 GHz end, 18 mV/ps at tt and 11 mV/ps at ss against the 25 mV/ps target, while ref_g rises at 29 and 23 mV/ps there. The random part, 0.64 ps sigma at tt, is above the 0.5 ps budget (detector-random-offset.md).
+The static phase error misses the specification's 2 ps at every corner, and the offset without mismatch is far above the 0.3 ps budget for the systematic residue. Most of it is not the detector's: at the flip the pins cross mid-supply within 0.7 ps of each other, and the rest comes from the two mux branches and the different edges of stage 3 and the replica (detector-systematic-offset.md). The slowest pin is fb at the 3.0 GHz end, 18 mV/ps at tt and 11 mV/ps at ss against the 25 mV/ps target (27.5 at ff), while ref_g rises at 29, 23 and 33 mV/ps there. The random part, 0.64 ps sigma at tt and 0.98 ps at ss, is above the 0.5 ps budget, and 0.44 ps at ff meets it (detector-random-offset.md).
 
 At tt both presets flip inside the same 0.000244 ps interval (14 steps), and at the skews closest to the flip early still moved within 63.4 ps of the clock, so the skew range in which the detector takes longer than 200 ps is narrower than that interval.
 
