@@ -6,9 +6,9 @@
 * exactly the load that clk sees.
 
 * sense amplifier, clocked by clk
-Nstail st clk vss vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ as wide as one input device
-Nsind sxd d st vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ data input, 5 mV sigma; its offset moves the flip by about 0.04 ps a mV even behind sharp buffers
-Nsinc sxc clk st vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ clock input, matches the data input
+Nstail st clk vss vss nmos_lvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ as wide as one input device
+Nsind sxd d st vss nmos_lvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ data input, 3.6 mV sigma, since its offset moves the flip by about 0.04 ps a mV even behind sharp buffers
+Nsinc sxc clk st vss nmos_lvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ clock input, matches the data input
 Nslnd sod soc sxd vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ latch pull-down, half the input device
 Nslnc soc sod sxc vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ latch pull-down
 Nslpd sod soc vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ latch pull-up, holds the losing side high
@@ -41,9 +41,9 @@ Nsdnq sqd sq vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2
 Nsdpq sqd sq vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ dummy
 
 * mirror amplifier, clocked by d, the same devices with clk and d swapped
-Nmtail mt d vss vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ mirror of the tail
-Nmind mxd clk mt vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ mirror of the data input
-Nminc mxc d mt vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ mirror of the clock input
+Nmtail mt d vss vss nmos_lvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ mirror of the tail
+Nmind mxd clk mt vss nmos_lvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ mirror of the data input
+Nminc mxc d mt vss nmos_lvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ mirror of the clock input
 Nmlnd mod moc mxd vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ mirror latch pull-down
 Nmlnc moc mod mxc vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ mirror latch pull-down
 Nmlpd mod moc vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ mirror latch pull-up

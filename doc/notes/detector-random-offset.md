@@ -71,7 +71,20 @@ Each attempt is one change of sizes, run through the bench's sample flips at two
 | 1 | 12, 6 | 16, 16 | 12 | 1.07 ps | 1.26 ps | -1.74, +2.87 ps |
 | 2 | 12, 6 | 16, 16 | 24 | 0.86 ps | 0.95 ps | -1.57, +3.07 ps |
 
-The wider pdbuf input slowed that ring by 3.5 % at band 4 and its fb slope from 11.7 to 10.8 mV/ps. Attempt 2 is delivered. Its figures on the merged front end are in detector.md.
+The wider pdbuf input slowed that ring by 3.5 % at band 4 and its fb slope from 11.7 to 10.8 mV/ps.
+
+On the front end of 888e94b (mux data stacks of 3 x 16 fins, three stage 3 copies and a replica of three), the sign-off bench gave the figures below (schematic, `signoff sim ... mismatch --corner X`, runs in /work/scratch/mismatch-runs/so_A2_X and so_A3_tt). Attempt 3 widened the bbpd pair, tail and mirror to 48 fins and the pdbuf output to 24 and 24, to cut the bbpd share, which does not fall with a steeper pin.
+
+| attempt | corner | sample end | pin slope, fb at the sample end | offset sigma | offset_mean_ps | static_phase_error_ps |
+|---|---|---|---|---|---|---|
+| 2 | tt | 5.0 GHz | 26.4 mV/ps | 0.64 ps | -1.44 | 3.35 |
+| 2 | ss | 3.0 GHz | 11.1 mV/ps | 0.98 ps | -3.78 | 6.72 |
+| 2 | ff | 3.0 GHz | 27.5 mV/ps | 0.44 ps | -1.84 | 3.17 |
+| 3 | tt | 3.0 GHz | 18.0 mV/ps | 0.58 ps | -1.78 | 3.53 |
+
+The tt run of attempt 2 sampled the 5.0 GHz end by the earlier rule of the pilot spread alone. Over the same three pilot seeds, attempt 3 spread 0.95 ps (5.0 GHz) and 0.93 ps (3.0 GHz) about the nominal offset against 1.08 and 1.04 ps for attempt 2, and it adds no load to the pins, so attempt 3 is delivered. Its ss and ff figures were not run before the stop, and the ss and ff rows above are those of attempt 2. The best figure is 3.17 ps at ff (attempt 2), and 3.35 ps at tt (attempt 2, at the 5.0 GHz end).
+
+The random part meets its 0.5 ps only at ff. The row of 2 ps is missed at every corner, mostly through the systematic offset of the mux branches and pin edges (detector-systematic-offset.md), which the detector's sizes do not reach.
 
 ## Earlier attempts
 

@@ -48,16 +48,17 @@ When slowest_resolve_ps is below 200 ps, the skew range in which the detector ta
 
 ## Results
 
-The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X --out /work/scratch/mismatch-runs/so_A2_X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
+The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X --out /work/scratch/mismatch-runs/so_A2_X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins), and the delivered attempt 3 at tt (pdbuf output 24 and 24, bbpd pair, tail and mirror 48 fins, run so_A3_tt). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
 
 | corner | 5.0 GHz end | 3.0 GHz end | sample end | nominal offset, fast and slow | pin slope (slowest) | offset_mean_ps | offset_sigma_ps | static_phase_error_ps | clock_to_early_ps | wall time |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | band 4 code 108 | band 7 code 36 | 5.0 GHz | -1.10, -1.52 ps | 17.96 mV/ps | -1.44 | 0.64 | 3.35 | 30.5 | 948 s |
 | ss | band 0 code 45 | band 7 code 50 | 3.0 GHz | -1.66, -3.27 ps | 11.07 mV/ps | -3.78 | 0.98 | 6.72 | 42.5 | 1182 s |
+| tt, attempt 3 | band 4 code 108 | band 7 code 36 | 3.0 GHz | -1.04, -1.50 ps | 18.02 mV/ps | -1.78 | 0.58 | 3.53 | 30.0 | 1089 s |
 | ff | band 7 code 93 | band 7 code 25 | 3.0 GHz | -0.97, -1.58 ps | 27.52 mV/ps | -1.84 | 0.44 | 3.17 | 22.6 | 1019 s |
 
 The static phase error misses the specification's 2 ps at every corner, and the offset without mismatch is far above the 0.3 ps budget for the systematic residue. Most of it is not the detector's: at the flip the pins cross mid-supply within 0.7 ps of each other, and the rest comes from the two mux branches and the different edges of stage 3 and the replica (detector-systematic-offset.md). The slowest pin is fb at the 3.0 GHz end, 18 mV/ps at tt and 11 mV/ps at ss against the 25 mV/ps target (27.5 at ff), while ref_g rises at 29, 23 and 33 mV/ps there. The random part, 0.64 ps sigma at tt and 0.98 ps at ss, is above the 0.5 ps budget, and 0.44 ps at ff meets it (detector-random-offset.md).
 
-At tt both presets flip inside the same 0.000244 ps interval (14 steps), and at the skews closest to the flip early still moved within 63.4 ps of the clock, so the skew range in which the detector takes longer than 200 ps is narrower than that interval.
+At tt both presets flip inside the same 0.000244 ps interval (14 steps), and at the skews closest to the flip early still moved within 63.4 ps of the clock (58.8 ps with attempt 3), so the skew range in which the detector takes longer than 200 ps is narrower than that interval.
 
 Before the reference path was driven as in the IP, the sign-off run of `make test` gave offset_mean_ps (then the offset without mismatch) of -0.65, -0.59 and 0.68 ps and static_phase_error_ps (then from magnitudes) of 10.9, 11.6 and 10.4 ps at tt, ss and ff.
