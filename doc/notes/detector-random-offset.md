@@ -67,7 +67,7 @@ Each attempt is one change of sizes, run through the bench's sample flips at two
 
 | attempt | pdbuf input n, p | pdbuf output n, p | bbpd pair, tail, mirror | slow end sigma | fast end sigma | slow, fast nominal offset |
 |---|---|---|---|---|---|---|
-| delivered | 2, 2 | 8, 8 | 12 | 1.72 ps | 1.90 ps | -2.07, +2.43 ps |
+| before | 2, 2 | 8, 8 | 12 | 1.72 ps | 1.90 ps | -2.07, +2.43 ps |
 | 1 | 12, 6 | 16, 16 | 12 | 1.07 ps | 1.26 ps | -1.74, +2.87 ps |
 | 2 | 12, 6 | 16, 16 | 24 | 0.86 ps | 0.95 ps | -1.57, +3.07 ps |
 
