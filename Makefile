@@ -14,7 +14,7 @@ rtl: build/rtl/liemdll_ctrl.vvp
 
 build/rtl/liemdll_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module liemdll_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module liemdll_ctrl $(RTL)
 	iverilog -g2012 -o $@ -s liemdll_ctrl $(RTL)
 
 # unit tests of measurements and logic

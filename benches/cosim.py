@@ -5,16 +5,18 @@ from pathlib import Path
 
 from sim.spice import ROOT, SimulationError
 
-SOURCES = ["liemdll_integrator.sv", "liemdll_dsm.sv", "liemdll_ctrl.sv", "liemdll_cosim.sv"]
+SOURCES = [ROOT / "rtl" / name for name in ("liemdll_integrator.sv", "liemdll_dsm.sv", "liemdll_ctrl.sv")]
+# the bench's own wrapper holds the frozen integrator, the trace writer and done
+WRAPPER = ROOT / "benches" / "liemdll_cosim.sv"
 TOP = "liemdll_cosim"
 
 # port order of the wrapper's two vectors, most significant bit first
 INPUTS = ["ref_r", "rst_n", "early", "miss", "div_out"]
 OUTPUTS = ["code6", "code5", "code4", "code3", "code2", "code1", "code0", "band2", "band1", "band0",
-           "p2", "p1", "p0", "s1", "s0", "relock", "run", "hold"]
+           "p2", "p1", "p0", "s1", "s0", "relock", "run", "hold", "inj_en", "done"]
 
 PARAMETERS = {"BAND": (0, 7), "CODE": (0, 2**15 - 1), "GAIN": (0, 9), "P": (0, 7), "S": (0, 3),
-              "HOLD_CYCLES": (0, 255), "FREEZE": (0, 1)}
+              "HOLD_CYCLES": (0, 255), "FREEZE": (0, 1), "DONE_CYCLES": (1, 255)}
 
 STARTED = "liemdll_cosim: logic running"
 # ngspice carries on without the logic when vvp fails, so its messages are looked for in the log
@@ -45,7 +47,7 @@ def compile_logic(folder, parameters, trace=None):
             raise SimulationError(f"unusable trace path {trace}")
         options.append(f'-P{TOP}.TRACE="{trace}"')
     output = folder.resolve() / f"{TOP}.vvp"
-    sources = [str(ROOT / "rtl" / name) for name in SOURCES]
+    sources = [str(path) for path in (*SOURCES, WRAPPER)]
     for source in sources:
         if not Path(source).is_file():
             raise SimulationError(f"missing logic source {source}")

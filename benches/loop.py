@@ -16,11 +16,15 @@ P, S = 5, 0
 TARGET_HZ = N * REFERENCE_HZ
 
 HOLD_CYCLES = 2
-STEP_CYCLE = 5
-SETTLE_CYCLES = 16
+# the ring restarts on the reference edge after the release, so the first framed injection is two edges on
+STEP_CYCLE = HOLD_CYCLES + 2
+WINDOW_CYCLES = 16
 SPUR_CYCLES = 16
+DONE_CYCLES = WINDOW_CYCLES + 2
+MAX_LOCK_CYCLES = 96
 PHASE_STEP_S = 25e-12
-START_GAIN = 8
+START_GAIN = 3
+START_OFFSET_CODES = 2.0
 REFERENCE_EDGE_S = 20e-12
 REFERENCE_SOURCE_OHMS = 200
 LOAD_F = 20e-15
@@ -31,6 +35,10 @@ CALIBRATION_CYCLES = 18
 CALIBRATION_OFFSET = 4
 CALIBRATION_MARGIN_S = 2e-12
 TRACKING_GAIN = 9
+FINE_GAIN = 6
+START_ERROR_S = 20e-12
+FIN_AREA = 7.29e-16
+FIN_PERIMETER = 5.4e-8
 
 
 def log(message):
@@ -102,8 +110,31 @@ def reference_source(corner, cycles, start, step_cycle):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
+def inverter_lines(name, input_node, output_node, fins):
+    area, perimeter = fins * FIN_AREA, fins * FIN_PERIMETER
+    junctions = f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+    return [f"N{name}_p {output_node} {input_node} vdd vdd pmos_lvt nfin={fins} {junctions}",
+            f"N{name}_n {output_node} {input_node} vss vss nmos_lvt nfin={fins} {junctions}"]
+
+
+def buffer_subcircuit(name, first_fins, second_fins):
+    """Two transistor inverters with wire loads, the logic's input stage in the bench."""
+    return "\n".join([
+        f".subckt {name} vdd vss in out",
+        *inverter_lines("first", "in", "middle", first_fins),
+        *inverter_lines("second", "middle", "out", second_fins),
+        "Cmiddle middle vss {wire_cap*cap_factor}",
+        "Cout out vss {wire_cap*cap_factor}",
+        f".ends {name}",
+    ])
+
+
+# logic input nets: the analog net, the gated net the bridge reads
+LOGIC_INPUTS = {"early": "early_g", "miss": "miss_g", "div_out": "div_g"}
+
+
 def circuit_lines(corner, cycles, step_cycle):
-    return [
+    lines = [
         spice.header_lines(corner),
         f".include {spice.circuit('ring')}",
         f".include {spice.circuit('divider')}",
@@ -119,24 +150,19 @@ def circuit_lines(corner, cycles, step_cycle):
         "Xmdll vdd 0 ref 0 relock rst inj_en code6 code5 code4 code3 code2 code1 code0 band2 band1 band0 "
         "p2 p1 p0 s1 s0 ref_r early miss div_out clk_out mdll",
         f"Cload clk_out 0 {LOAD_F}",
-        f"Vinj_en inj_en 0 {corner.vdd}",
         "",
+        "* the logic's clock buffer on ref_r and a gate input on each of its analog inputs",
+        buffer_subcircuit("logic_clock_buffer", 2, 4),
+        buffer_subcircuit("logic_gate_input", 1, 2),
+        "Xclock_buffer vdd 0 ref_r ref_clock logic_clock_buffer",
     ]
-
-
-def held_levels(band, code):
-    """Logic outputs while the ring is held, for the operating point."""
-    levels = {f"code{i}": (int(code) >> i) & 1 for i in range(7)}
-    levels.update({f"band{i}": (band >> i) & 1 for i in range(3)})
-    levels.update({f"p{i}": (P >> i) & 1 for i in range(3)})
-    levels.update({f"s{i}": (S >> i) & 1 for i in range(2)})
-    levels.update({"relock": 0, "rst": 1})
-    return levels
-
-
-def operating_point_deck(corner, band, code, filters):
+    for net, gated in LOGIC_INPUTS.items():
+        lines += [f"Xinput_{net} vdd 0 {net} {gated} logic_gate_input",
+                  f"Cwire_{net} {net} 0 {{wire_cap*cap_factor}}"]
+    return lines + [""]
+def operating_point_deck(corner, band, code, gain, filters):
     lines = ["operating point of the held loop", *circuit_lines(corner, 1, None)]
-    lines += [f"Vlogic_{name} {name} 0 {level * corner.vdd:g}" for name, level in held_levels(band, code).items()]
+    lines += [f"Vlogic_{name} {name} 0 {level * corner.vdd:g}" for name, level in held_levels(band, code, gain).items()]
     lines += [
         f".ic v(xmdll.vn)={filters['vn']:.5f} v(xmdll.vp)={filters['vp']:.5f}",
         "* 10 Gohm from every node to ground lets the operating point settle the floating band plates and dynamic",
@@ -170,26 +196,34 @@ def initial_conditions(path):
     return lines
 
 
-def loop_deck(corner, vvp, initial, cycles, step_cycle):
+def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done):
     stop = START_S + cycles / REFERENCE_HZ + 0.2e-9
+    nodes = {"ref_r": "ref_clock", "hold": "rst", **LOGIC_INPUTS}
     lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle)]
     lines += [
         "* logic in co-simulation; rst_n of the logic comes from a power-on source",
         f"Vpower_on rst_n 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
-        cosim.logic_lines(vvp, corner.vdd, {"hold": "rst"}),
+        cosim.logic_lines(vvp, corner.vdd, nodes),
         "* start from the held operating point, because the logic's bridges stop the operating point search",
         *initial,
         "* trap failed at a reference edge with a step of 2.5e-24 s (see the loop notes)",
         ".option method=gear rshunt=1e10",
-        f".tran 1p {stop:.4e} 0 {MAX_STEP_S:g} uic",
         ".control",
-        "run",
+    ]
+    if stop_on_done:
+        lines.append(f"stop when v(done) > {corner.vdd / 2:g}")
+    lines += [
+        f"tran 1p {stop:.4e} 0 {MAX_STEP_S:g} uic",
         "wrdata waves.txt v(xmdll.ref_g) v(xmdll.fb) v(clk_out) i(vdd) v(ref_r) v(xmdll.sel) v(xmdll.n1) "
-        "v(early) v(miss) v(rst) v(xmdll.vn) v(xmdll.vp)",
+        "v(early) v(miss) v(rst) v(xmdll.vn) v(xmdll.vp) v(done)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+TRACE_COLUMNS = ["time_ps", "early", "miss", "integrator_code", "gain", "dac_code", "relock", "run", "inj_en",
+                 "decide"]
 
 
 def read_trace(path):
@@ -200,7 +234,13 @@ def read_trace(path):
         rows = list(csv.DictReader(handle))
     if not rows:
         raise spice.SimulationError("empty logic trace")
-    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+    missing = [key for key in TRACE_COLUMNS if key not in rows[0]]
+    if missing:
+        raise spice.SimulationError(f"logic trace {path} lacks " + ", ".join(missing))
+    try:
+        return {key: np.array([float(row[key]) for row in rows]) for key in TRACE_COLUMNS}
+    except (TypeError, ValueError) as error:
+        raise spice.SimulationError(f"garbled logic trace {path}: {error}") from error
 
 
 def settle_cycles(edges, errors, step_time, limit=5e-12):
@@ -214,21 +254,22 @@ def settle_cycles(edges, errors, step_time, limit=5e-12):
     return int(outside[-1] - after[0] + 1)
 
 
-def cycle_table(edges, errors, steps):
-    """One row per injected edge: its error, the decision and miss that the logic read for it at the next
-    reference edge, and the integrator and DAC codes before that edge updated them."""
+def cycle_table(edges, errors, margins, steps):
+    """One row per injected edge: its error, the select margin, the decision and miss that the logic read for
+    it at the next reference edge, and the gain, integrator and DAC codes before that edge updated them."""
     times = steps["time_ps"] * 1e-12
     rows = []
-    for edge, error in zip(edges, errors):
-        if edge > times.max():
+    for edge, error, margin in zip(edges, errors, margins):
+        if edge + 0.5 / REFERENCE_HZ > times.max():
             break
-        later = np.nonzero((times > edge) & (times < edge + 1 / REFERENCE_HZ))[0]
+        later = np.nonzero((times > edge + 0.5 / REFERENCE_HZ) & (times < edge + 1.5 / REFERENCE_HZ))[0]
         if later.size != 1:
             raise measure.MeasurementError(f"no single logic edge follows the injected edge at {edge:g} s")
         k = later[0]
-        rows.append({"reference_edge_ns": edge * 1e9, "error_ps": error * 1e12, "early": int(steps["early"][k]),
-                     "miss": int(steps["miss"][k]), "integrator_code": steps["integrator_code"][k] / 256,
-                     "dac_code": int(steps["dac_code"][k])})
+        rows.append({"reference_edge_ns": edge * 1e9, "error_ps": error * 1e12, "select_margin_ps": margin * 1e12,
+                     "early": int(steps["early"][k]), "miss": int(steps["miss"][k]),
+                     "decide": int(steps["decide"][k]), "gain": int(steps["gain"][k]),
+                     "integrator_code": steps["integrator_code"][k] / 256, "dac_code": int(steps["dac_code"][k])})
     return rows
 
 
@@ -241,14 +282,17 @@ def write_table(path, rows):
 
 
 def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze):
-    """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace."""
+    """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace. A run that is not
+    frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges."""
     folder.mkdir(parents=True, exist_ok=True)
     trace = folder / "logic_trace.csv"
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
-                                       "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze)}, trace=trace)
-    spice.run(operating_point_deck(corner, band, code, filters), "operating_point", folder)
+                                       "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze),
+                                       "DONE_CYCLES": DONE_CYCLES}, trace=trace)
+    spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
     initial = initial_conditions(folder / "operating_point.txt")
-    cosim.check_log(spice.run(loop_deck(corner, vvp, initial, cycles, step_cycle), "loop", folder))
+    deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze)
+    cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
     return spice.read_wrdata(folder / "waves.txt"), read_trace(trace)
 
 
@@ -312,6 +356,22 @@ def calibrate(corner, folder, band, code, runs, gain):
     return locked_code, filters
 
 
+def summary(rows):
+    """Per-cycle log lines, one for each change of gain and the last cycle."""
+    lines = []
+    for index, row in enumerate(rows):
+        if index == 0 or index == len(rows) - 1 or row["gain"] != rows[index - 1]["gain"]:
+            lines.append(f"cycle {index + 1}: error {row['error_ps']:.2f} ps, select margin {row['select_margin_ps']:.1f} ps, "
+                         f"{'early' if row['early'] else 'late'}{' miss' if row['miss'] else ''}, gain {row['gain']}, "
+                         f"code {row['integrator_code']:.3f}, DAC {row['dac_code']}")
+    return lines
+
+
+def cpu_minutes():
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (cpu.ru_utime + cpu.ru_stime) / 60
+
+
 def main():
     started = time.time()
     corner = spice.corner_from_environment()
@@ -323,41 +383,64 @@ def main():
     free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
     code, filters = calibrate(corner, folder, band, free_code, runs, gain)
 
-    # whole transistor loop
-    cycles = HOLD_CYCLES + STEP_CYCLE + SETTLE_CYCLES + SPUR_CYCLES
-    waves, steps = run_loop(corner, folder / "lock", band, code, cycles, HOLD_CYCLES + STEP_CYCLE, START_GAIN,
-                            filters, False)
+    # whole transistor loop, started fast at 1 code per decision with a reference phase step
+    start_code = code + START_OFFSET_CODES
+    cycles = HOLD_CYCLES + MAX_LOCK_CYCLES
+    waves, steps = run_loop(corner, folder / "lock", band, start_code, cycles, STEP_CYCLE, START_GAIN, filters, False)
     t = waves["time"]
     level = corner.vdd / 2
 
     # per-cycle log
     edges, errors = measure.edge_errors(t, waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], level,
-                                        start=START_S + (HOLD_CYCLES + 1) / REFERENCE_HZ)
-    rows = cycle_table(edges, errors, steps)
+                                        start=START_S + (STEP_CYCLE - 0.5) / REFERENCE_HZ)
+    margins = measure.select_margins(t, waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"], level, edges,
+                                     window=1 / TARGET_HZ)
+    rows = cycle_table(edges, errors, margins, steps)
+    if not rows:
+        raise measure.MeasurementError("no injected edge in the lock run")
     write_table(folder / "loop_cycles.csv", rows)
+    for line in summary(rows):
+        log(line)
+    log(f"lock run: {len(rows)} cycles, preset {start_code:.3f} at gain index {START_GAIN}, "
+        f"first error {rows[0]['error_ps']:.2f} ps")
+    if abs(rows[0]["error_ps"]) < START_ERROR_S * 1e12:
+        log(f"the first injected edge was only {rows[0]['error_ps']:.2f} ps off the reference")
 
     # lock over the last cycles
-    decisions = np.array([row["early"] for row in rows])
-    codes = np.array([row["integrator_code"] for row in rows])
-    locked, checks = measure.lock_verdict(np.array([row["error_ps"] for row in rows]) * 1e-12, decisions, codes)
-    log(f"lock checks: {checks}")
-
-    spur_start = edges[-SPUR_CYCLES - 1]
-    spur = measure.reference_spur_dbc(t, waves["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, spur_start, SPUR_CYCLES)
-    duties = measure.duty_cycles(t, waves["v(clk_out)"], level, start=spur_start)
-    power = measure.average_power(t, waves["i(vdd)"], corner.vdd, spur_start, spur_start + SPUR_CYCLES / REFERENCE_HZ)
-    settle = settle_cycles(edges, errors, START_S + (HOLD_CYCLES + STEP_CYCLE) / REFERENCE_HZ)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    column = {key: np.array([row[key] for row in rows], dtype=float) for key in rows[0]}
+    locked, checks, worst = measure.lock_verdict(column["error_ps"] * 1e-12, column["miss"],
+                                                 column["select_margin_ps"] * 1e-12, column["gain"],
+                                                 column["integrator_code"], code, window=WINDOW_CYCLES,
+                                                 tracking_gain=TRACKING_GAIN)
+    log(f"lock checks over the last {WINDOW_CYCLES} cycles: {checks}")
+    log(f"worst of the window: {worst}")
+    reached = np.nonzero(column["gain"] == TRACKING_GAIN)[0]
+    settle = settle_cycles(edges[: len(rows)], errors[: len(rows)], START_S + STEP_CYCLE / REFERENCE_HZ)
 
     print(f"locked = {int(locked)}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"duty_min_pct = {duties.min() * 100:.2f}")
-    print(f"duty_max_pct = {duties.max() * 100:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    if locked:
+        spur_start = edges[len(rows) - SPUR_CYCLES - 1]
+        spur = measure.reference_spur_dbc(t, waves["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, spur_start, SPUR_CYCLES)
+        duties = measure.duty_cycles(t, waves["v(clk_out)"], level, start=spur_start)
+        duties = duties[: N * SPUR_CYCLES]
+        power = measure.average_power(t, waves["i(vdd)"], corner.vdd, spur_start,
+                                      spur_start + SPUR_CYCLES / REFERENCE_HZ)
+        print(f"ref_spur_dbc = {spur:.2f}")
+        print(f"duty_min_pct = {duties.min() * 100:.2f}")
+        print(f"duty_max_pct = {duties.max() * 100:.2f}")
+        print(f"power_mw = {power * 1e3:.3f}")
+    else:
+        log("not locked: " + ", ".join(name for name, passed in checks.items() if not passed))
+    print(f"worst_error_ps = {worst['worst_error_ps']:.2f}")
+    print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
+    print(f"code_offset = {worst['code_offset']:.3f}")
+    if reached.size:
+        print(f"tracking_cycle = {reached[0] + 1}")
+    print(f"lock_cycles = {len(rows)}")
     print(f"settle_cycles = {settle}")
-    print(f"final_code = {codes[-1]:.3f}")
+    print(f"final_code = {column['integrator_code'][-1]:.3f}")
     print(f"preset_code = {code:.3f}")
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     log(f"wall time {(time.time() - started) / 60:.1f} min")
 
 
@@ -366,4 +449,5 @@ if __name__ == "__main__":
         main()
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"loop bench failed: {error}")
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         sys.exit(1)

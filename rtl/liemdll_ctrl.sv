@@ -10,7 +10,6 @@ module liemdll_ctrl #(
   input  logic       rst_n,
   input  logic       early,
   input  logic       miss,
-  input  logic       freeze,
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic       div_out,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -19,12 +18,19 @@ module liemdll_ctrl #(
   output logic [2:0] p,
   output logic [1:0] s,
   output logic       relock,
-  output logic       run
+  output logic       run,
+  output logic       inj_en
 );
+
+  // a step of a quarter code or more is gain index 5 or lower
+  localparam logic [3:0] FineGain = 4'd6;
 
   logic [7:0]  held;
   logic        armed;
-  // the integrator's registered code is read only by the co-simulation trace
+  logic        coarse;
+  logic        stepped;
+  logic        decide;
+  // the registered code is read by the benches only
   /* verilator lint_off UNUSEDSIGNAL */
   logic [14:0] integrator_code;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -52,6 +58,21 @@ module liemdll_ctrl #(
     end
   end
 
+  // injection follows the release until the sequencer takes it over
+  assign inj_en = run;
+
+  // While coarse, the decision read at the edge after a code change was made on the old code, so the
+  // integrator skips it and acts every second cycle.
+  assign coarse = gain < FineGain;
+  assign decide = armed && !(coarse && stepped);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      stepped <= 1'b0;
+    else
+      stepped <= decide;
+  end
+
   // The decision sampled at the edge after the release belongs to the edge that released the ring,
   // which was not a framed injection, so the integrator waits one more cycle (armed).
   liemdll_integrator #(
@@ -63,7 +84,7 @@ module liemdll_ctrl #(
     .load(!run),
     .preset_code(PRESET_CODE),
     .preset_gain(PRESET_GAIN),
-    .enable(armed && !freeze),
+    .enable(decide),
     .early,
     .miss,
     .code(integrator_code),
@@ -77,11 +98,12 @@ module liemdll_ctrl #(
   ) modulator (
     .clk,
     .rst_n,
+    .enable(!coarse),
     .code(next_code),
     .dac_code(code)
   );
 
-  // filter bypass while the gain is above 1 code per decision (index 0 to 2)
-  assign relock = gain < 4'd3;
+  // filter resistor bypassed while coarse
+  assign relock = coarse;
 
 endmodule

@@ -116,35 +116,59 @@ def edge_errors(t, reference, feedback, level, start=0.0):
     return reference_edges, nearest - reference_edges
 
 
-def longest_run(values):
-    values = list(values)
-    if not values:
-        return 0
-    best = current = 1
-    for previous, value in zip(values[:-1], values[1:]):
-        current = current + 1 if value == previous else 1
-        best = max(best, current)
-    return best
+def select_margins(t, sel, reference, level, reference_edges, window):
+    """Reference rising edge at the mux pin less the nearest rising sel within window, for each edge.
+
+    Positive means sel opened first and the injected edge followed the reference; NaN means no sel edge
+    came within window of that reference edge.
+    """
+    sel_edges = crossings(t, sel, level, "rise")
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if sel_edges.size == 0:
+        raise MeasurementError("sel never rose")
+    if reference_edges.size == 0 or not np.all(np.isfinite(reference_edges)):
+        raise MeasurementError("no reference edges to time the select against")
+    index = np.searchsorted(sel_edges, reference_edges)
+    before = sel_edges[np.clip(index - 1, 0, sel_edges.size - 1)]
+    after = sel_edges[np.clip(index, 0, sel_edges.size - 1)]
+    nearest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
+    margins = reference_edges - nearest
+    return np.where(np.abs(margins) <= window, margins, np.nan)
 
 
-def lock_verdict(errors_s, decisions, codes, window=16, max_error_s=5e-12, max_run=8, max_code_span=2):
-    """Lock over the last `window` reference cycles: every injected-edge error within max_error_s,
-    both decisions present with no run longer than max_run, and the DAC code spanning at most
-    max_code_span codes."""
-    errors_s = np.asarray(errors_s, dtype=float)
-    decisions = np.asarray(decisions)
-    codes = np.asarray(codes, dtype=float)
-    if min(errors_s.size, decisions.size, codes.size) < window:
+def lock_verdict(errors_s, misses, margins_s, gains, codes, lock_code, window=16, max_error_s=5e-12,
+                 tracking_gain=9, max_code_offset=0.5):
+    """Lock over the last `window` reference cycles: no miss, every injected edge timed by the reference
+    (sel rose before ref_g), every injected-edge error within max_error_s, the gain at the tracking gain and
+    the integrator code within max_code_offset of the calibrated lock code.
+
+    Returns the verdict, the check of each condition, and the worst figures of the window.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (errors_s, misses, margins_s, gains, codes)]
+    if any(column.ndim != 1 for column in columns) or len({column.size for column in columns}) != 1:
+        raise MeasurementError("the cycle columns must be 1-D and of one length")
+    if columns[0].size < window:
         raise MeasurementError(f"fewer than {window} cycles to judge lock")
-    if not (np.all(np.isfinite(errors_s)) and np.all(np.isfinite(codes))):
-        raise MeasurementError("non-finite error or code")
-    if not set(np.unique(decisions)) <= {0, 1}:
-        raise MeasurementError("decisions must be 0 or 1")
-    errors_s, decisions, codes = errors_s[-window:], decisions[-window:], codes[-window:]
-    checks = {
-        "error": bool(np.max(np.abs(errors_s)) <= max_error_s),
-        "both_decisions": bool(0 < decisions.sum() < window),
-        "run": longest_run(decisions) <= max_run,
-        "code_span": bool(codes.max() - codes.min() <= max_code_span),
+    if not all(np.all(np.isfinite(columns[i])) for i in (0, 1, 3, 4)):
+        raise MeasurementError("non-finite error, miss, gain or code")
+    if not set(np.unique(columns[1])) <= {0, 1}:
+        raise MeasurementError("misses must be 0 or 1")
+    errors_s, misses, margins_s, gains, codes = (column[-window:] for column in columns)
+    if not np.isfinite(lock_code):
+        raise MeasurementError("non-finite lock code")
+    timed = np.isfinite(margins_s)
+    figures = {
+        "worst_error_ps": float(errors_s[np.argmax(np.abs(errors_s))] * 1e12),
+        "select_margin_ps": float(np.min(margins_s[timed]) * 1e12) if timed.any() else float("nan"),
+        "misses": int(misses.sum()),
+        "code_offset": float(codes[np.argmax(np.abs(codes - lock_code))] - lock_code),
+        "lowest_gain": int(gains.min()),
     }
-    return all(checks.values()), checks
+    checks = {
+        "no_miss": bool(misses.sum() == 0),
+        "reference_timed": bool(timed.all() and np.all(margins_s > 0)),
+        "error": bool(np.max(np.abs(errors_s)) <= max_error_s),
+        "tracking_gain": bool(np.all(gains == tracking_gain)),
+        "code": bool(np.max(np.abs(codes - lock_code)) <= max_code_offset),
+    }
+    return all(checks.values()), checks, figures

@@ -10,6 +10,7 @@ from sim.spice import ROOT, SimulationError
 
 RTL = [ROOT / "rtl" / name for name in ("liemdll_integrator.sv", "liemdll_dsm.sv", "liemdll_ctrl.sv")]
 TESTBENCH = ROOT / "tests" / "rtl" / "liemdll_logic_tb.sv"
+WRAPPER_TESTBENCH = ROOT / "tests" / "rtl" / "liemdll_cosim_tb.sv"
 
 
 def figure(text, name):
@@ -30,6 +31,36 @@ def test_logic_testbench_passes(tmp_path):
     assert figure(text, "failures") == 0
     assert figure(text, "unknown_outputs") == 0
     assert figure(text, "checks") >= 80
+
+
+def test_rtl_alone_lints_clean_and_holds_no_bench_code():
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "liemdll_ctrl", *map(str, RTL)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (ROOT / "rtl").glob("*.sv")) == sorted(path.name for path in RTL)
+    for path in RTL:
+        text = path.read_text()
+        for word in ("$fopen", "$fdisplay", "$display", "freeze", "force"):
+            assert word not in text, f"{word} in {path.name}"
+
+
+def test_wrapper_freezes_traces_and_signals_done(tmp_path):
+    output = tmp_path / "wrapper_tb.vvp"
+    trace = tmp_path / "trace.csv"
+    built = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(output), "-s", "liemdll_cosim_tb",
+                            f'-Pliemdll_cosim_tb.TRACE="{trace}"', *map(str, cosim.SOURCES), str(cosim.WRAPPER),
+                            str(WRAPPER_TESTBENCH)], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", "-n", str(output)], capture_output=True, text=True, timeout=60)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0 and "FAIL" not in text, text
+    assert figure(text, "failures") == 0 and figure(text, "checks") >= 20
+    lines = trace.read_text().splitlines()
+    assert lines[0] == "time_ps,early,miss,integrator_code,gain,dac_code,relock,run,inj_en,decide"
+    assert len(lines) == 1 + 18
+    rows = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
+    assert {row["integrator_code"] for row in rows} == {str(60 * 256 + 64)}
+    assert {row["decide"] for row in rows} == {"0"}
 
 
 # compile and SPICE lines
@@ -54,7 +85,7 @@ def test_logic_lines_order_and_names(tmp_path):
     bridge_out = next(line for line in lines if line.startswith("alogic_out "))
     assert bridge_in.split("[")[1].split("]")[0].split() == ["reference", "rst_n", "early", "miss", "div_out"]
     assert bridge_out.split("[")[2].split("]")[0].split()[:2] == ["dac6", "code5"]
-    assert bridge_out.split("[")[2].split("]")[0].split()[-3:] == ["relock", "run", "hold"]
+    assert bridge_out.split("[")[2].split("]")[0].split()[-5:] == ["relock", "run", "hold", "inj_en", "done"]
     model = next(line for line in lines if "d_cosim" in line)
     assert 'simulation="ivlng"' in model and str(vvp.resolve()) in model
     assert "t_rise=1e-11" in "\n".join(lines) and "rise_delay=1e-11" in "\n".join(lines)
@@ -81,7 +112,8 @@ def test_check_log():
 
 def test_cosim_code_falls_with_early_decisions(tmp_path):
     # Runs the compiled logic in ngspice: held for one edge, then every decision is early, so the code
-    # falls by 1 code a cycle from 70.5 at gain index 3. Reading the bits back checks their order.
+    # falls by 1 code every second cycle from 70.5 at gain index 3, with the modulator off. Reading the bits
+    # back checks their order.
     vvp = cosim.compile_logic(tmp_path, {"CODE": 70 * 256 + 128, "GAIN": 3, "HOLD_CYCLES": 1})
     deck = f"""cosim check
 Vref ref_r 0 PULSE(0 0.7 1n 10p 10p 2n 4n)
@@ -92,7 +124,7 @@ Vdivider div_out 0 0
 {cosim.logic_lines(vvp, 0.7)}
 .control
 tran 10p 40n 0 10p
-wrdata codes.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(run) v(relock)
+wrdata codes.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(run) v(relock) v(inj_en)
 .endc
 .end
 """
@@ -102,10 +134,10 @@ wrdata codes.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) 
     bits = [np.interp(samples, waves["time"], waves[f"v(code{bit})"]) > 0.35 for bit in range(7)]
     codes = sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
     run = np.interp(samples, waves["time"], waves["v(run)"]) > 0.35
+    inj_en = np.interp(samples, waves["time"], waves["v(inj_en)"]) > 0.35
     assert not run[0] and run[1:].all()
-    assert abs(codes[0] - 70.5) <= 2
-    # two edges after release the code falls by one code a cycle, within the modulator's two codes
-    expected = 70.5 - np.maximum(0, np.arange(9) - 2)
-    assert np.all(np.abs(codes - expected) <= 2), codes
-    assert codes[-1] <= 66
-    assert np.all(np.interp(samples, waves["time"], waves["v(relock)"]) < 0.35)
+    assert np.array_equal(inj_en, run)
+    # two edges after release the code falls by one code every second edge, rounded from 70.5
+    expected = 71 - (np.maximum(0, np.arange(9) - 1) // 2)
+    assert np.array_equal(codes, expected), codes
+    assert np.all(np.interp(samples, waves["time"], waves["v(relock)"]) > 0.35)

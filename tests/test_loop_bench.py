@@ -3,6 +3,7 @@ import pytest
 
 from benches import loop
 from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError
 
 PERIOD = 1 / loop.REFERENCE_HZ
 
@@ -26,25 +27,30 @@ def test_settle_needs_an_edge_after_the_step():
 
 
 def trace(count, offset=50e-12):
-    times = 1e-9 + np.arange(count) * PERIOD - offset
+    times = 1e-9 + np.arange(count) * PERIOD + offset
     return {"time_ps": times * 1e12, "early": np.arange(count) % 2, "miss": np.zeros(count),
-            "integrator_code": 256 * (60 + np.arange(count) / 64), "dac_code": np.full(count, 60)}
+            "integrator_code": 256 * (60 + np.arange(count) / 64), "dac_code": np.full(count, 60),
+            "gain": np.full(count, 9), "decide": np.ones(count)}
 
 
-def test_cycle_table_takes_the_decision_read_at_the_next_reference_edge():
-    steps = trace(6)
+@pytest.mark.parametrize("offset", [50e-12, -50e-12])
+def test_cycle_table_takes_the_decision_read_at_the_next_reference_edge(offset):
+    # the logic's edge may come before or after the injected edge at the mux pin
+    steps = trace(6, offset)
     edges = 1e-9 + np.arange(5) * PERIOD
-    rows = loop.cycle_table(edges, np.full(5, -2e-12), steps)
+    rows = loop.cycle_table(edges, np.full(5, -2e-12), np.full(5, 12e-12), steps)
     assert len(rows) == 5
     assert [row["early"] for row in rows] == [1, 0, 1, 0, 1]
     assert rows[0]["integrator_code"] == pytest.approx(60 + 1 / 64)
     assert rows[0]["error_ps"] == pytest.approx(-2.0)
+    assert rows[0]["select_margin_ps"] == pytest.approx(12.0)
+    assert rows[0]["gain"] == 9
 
 
 def test_cycle_table_drops_only_the_edge_after_the_last_logic_edge():
     steps = trace(5)
     edges = 1e-9 + np.arange(5) * PERIOD
-    assert len(loop.cycle_table(edges, np.zeros(5), steps)) == 4
+    assert len(loop.cycle_table(edges, np.zeros(5), np.zeros(5), steps)) == 4
 
 
 def test_cycle_table_rejects_a_missing_logic_edge():
@@ -53,7 +59,45 @@ def test_cycle_table_rejects_a_missing_logic_edge():
     steps = {key: value[keep] for key, value in steps.items()}
     edges = 1e-9 + np.arange(5) * PERIOD
     with pytest.raises(MeasurementError):
-        loop.cycle_table(edges, np.zeros(5), steps)
+        loop.cycle_table(edges, np.zeros(5), np.zeros(5), steps)
+
+
+TRACE_HEADER = "time_ps,early,miss,integrator_code,gain,dac_code,relock,run,inj_en,decide\n"
+
+
+def test_read_trace(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text(TRACE_HEADER + "2015,1,0,15488,9,60,0,1,1,1\n4015,0,0,15492,9,61,0,1,1,1\n")
+    steps = loop.read_trace(path)
+    assert steps["integrator_code"].tolist() == [15488, 15492] and steps["early"].tolist() == [1, 0]
+
+
+@pytest.mark.parametrize("text", ["", TRACE_HEADER, TRACE_HEADER.replace("gain", "gains") + "2015,1,0,15488,9,60,0,1,1,1\n",
+                                  TRACE_HEADER + "2015,1,0,x,9,60,0,1,1,1\n", TRACE_HEADER + "2015,1,0,15488,9,60,0,1\n"])
+def test_read_trace_rejects_a_garbled_trace(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        loop.read_trace(path)
+
+
+def test_read_trace_rejects_a_missing_trace(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.read_trace(tmp_path / "missing.csv")
+
+
+def test_deck_buffers_the_logic_inputs_and_stops_on_done(tmp_path):
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    vvp = tmp_path / "logic.vvp"
+    vvp.write_text("")
+    deck = loop.loop_deck(corner, vvp, [".ic v(x)=0"], 4, None, True)
+    bridge_in = next(line for line in deck.splitlines() if line.startswith("alogic_in "))
+    assert bridge_in.split("[")[1].split("]")[0].split() == ["ref_clock", "rst_n", "early_g", "miss_g", "div_g"]
+    assert "Xclock_buffer vdd 0 ref_r ref_clock logic_clock_buffer" in deck
+    for net, gated in (("early", "early_g"), ("miss", "miss_g"), ("div_out", "div_g")):
+        assert f"Xinput_{net} vdd 0 {net} {gated} logic_gate_input" in deck
+    assert "Vinj_en" not in deck and "stop when v(done) > 0.35" in deck
+    assert "stop when" not in loop.loop_deck(corner, vvp, [".ic v(x)=0"], 4, None, False)
 
 
 def test_zero_crossing_known_answer_in_either_order():

@@ -148,46 +148,144 @@ def test_edge_errors_reject_missing_feedback():
         measure.edge_errors(t, np.where(t > 1e-9, 0.7, 0.0), np.zeros_like(t), 0.35)
 
 
-def alternating(count):
-    return np.arange(count) % 2
+# select timing
+
+def select_trace(margins, period=4e-9, ring_period=200e-12):
+    """sel pulses of half a ring period opening margins[k] before the reference edge k at the mux pin."""
+    t = np.linspace(0, (len(margins) + 1) * period, (len(margins) + 1) * 40000 + 1)
+    reference_edges = period * (1 + np.arange(len(margins)))
+    sel = np.zeros_like(t)
+    for edge, margin in zip(reference_edges, margins):
+        sel[(t >= edge - margin) & (t < edge - margin + ring_period / 2)] = 0.7
+    return t, sel, reference_edges
 
 
-def test_lock_accepts_a_settled_loop():
-    locked, checks = measure.lock_verdict(np.full(20, 1e-12), alternating(20), np.full(20, 60.0))
+def test_select_margins_sign_and_size():
+    t, sel, edges = select_trace([12e-12, -8e-12, 30e-12])
+    margins = measure.select_margins(t, sel, None, 0.35, edges, window=200e-12)
+    assert np.allclose(margins, [12e-12, -8e-12, 30e-12], atol=0.2e-12)
+
+
+def test_select_margins_flag_an_edge_without_select():
+    t, sel, edges = select_trace([12e-12, 12e-12])
+    edges = np.append(edges, edges[-1] + 4e-9)
+    margins = measure.select_margins(t, sel, None, 0.35, edges, window=200e-12)
+    assert np.isfinite(margins[:2]).all() and np.isnan(margins[2])
+
+
+def test_select_margins_reject_missing_select_or_edges():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasurementError):
+        measure.select_margins(t, np.zeros_like(t), None, 0.35, [4e-9], window=200e-12)
+    t, sel, edges = select_trace([12e-12])
+    with pytest.raises(MeasurementError):
+        measure.select_margins(t, sel, None, 0.35, [], window=200e-12)
+
+
+# lock verdict
+
+LOCK_CODE = 60.3
+
+
+def locked_cycles(count=20):
+    """Columns of a locked run: small alternating errors, no miss, sel 12 ps ahead, tracking gain, code at lock."""
+    return {"errors_s": np.where(np.arange(count) % 2, 1e-12, -1e-12), "misses": np.zeros(count),
+            "margins_s": np.full(count, 12e-12), "gains": np.full(count, 9),
+            "codes": LOCK_CODE + 0.02 * (np.arange(count) % 3)}
+
+
+def verdict(columns, **options):
+    return measure.lock_verdict(columns["errors_s"], columns["misses"], columns["margins_s"], columns["gains"],
+                                columns["codes"], LOCK_CODE, **options)
+
+
+def test_lock_accepts_a_clean_locked_run():
+    locked, checks, worst = verdict(locked_cycles())
     assert locked and all(checks.values())
+    assert worst["select_margin_ps"] == pytest.approx(12.0) and worst["misses"] == 0
+    assert worst["lowest_gain"] == 9 and abs(worst["worst_error_ps"]) == pytest.approx(1.0)
 
 
-def test_lock_rejects_each_failure():
-    errors, decisions, codes = np.full(20, 1e-12), alternating(20), np.full(20, 60.0)
-    late = errors.copy()
-    late[-1] = 6e-12
-    assert not measure.lock_verdict(late, decisions, codes)[0]
-    early = errors.copy()
-    early[-3] = -6e-12
-    assert not measure.lock_verdict(early, decisions, codes)[0]
-    run = decisions.copy()
-    run[-10:] = 1
-    assert not measure.lock_verdict(errors, run, codes)[0]
-    wandering = codes.copy()
-    wandering[-1] = 63.0
-    assert not measure.lock_verdict(errors, decisions, wandering)[0]
-    wandering = codes.copy()
-    wandering[-16] = 57.0
-    assert not measure.lock_verdict(errors, decisions, wandering)[0]
+def test_lock_rejects_a_miss():
+    columns = locked_cycles()
+    columns["misses"][-5] = 1
+    locked, checks, worst = verdict(columns)
+    assert not locked and not checks["no_miss"] and worst["misses"] == 1
+
+
+def test_lock_rejects_a_select_timed_injection():
+    # sel opened after the reference, so the injected edge followed sel
+    columns = locked_cycles()
+    columns["margins_s"][-3] = -4e-12
+    locked, checks, worst = verdict(columns)
+    assert not locked and not checks["reference_timed"] and worst["select_margin_ps"] == pytest.approx(-4.0)
+    columns = locked_cycles()
+    columns["margins_s"][-3] = np.nan
+    locked, checks, _ = verdict(columns)
+    assert not locked and not checks["reference_timed"]
+
+
+def test_lock_rejects_a_stalled_gain():
+    columns = locked_cycles()
+    columns["gains"][:] = 8
+    locked, checks, worst = verdict(columns)
+    assert not locked and not checks["tracking_gain"] and worst["lowest_gain"] == 8
+    columns = locked_cycles()
+    columns["gains"][-16] = 8
+    assert not verdict(columns)[0]
+
+
+@pytest.mark.parametrize("offset", [0.51, -0.51])
+def test_lock_rejects_a_code_half_a_code_off(offset):
+    columns = locked_cycles()
+    columns["codes"][-7] = LOCK_CODE + offset
+    locked, checks, worst = verdict(columns)
+    assert not locked and not checks["code"] and worst["code_offset"] == pytest.approx(offset)
+    columns["codes"][-7] = LOCK_CODE + 0.49 * np.sign(offset)
+    assert verdict(columns)[0]
+
+
+@pytest.mark.parametrize("value, expected", [(4.9e-12, True), (5.1e-12, False), (-4.9e-12, True), (-5.1e-12, False)])
+def test_lock_error_just_inside_and_outside_5_ps(value, expected):
+    columns = locked_cycles()
+    columns["errors_s"][-9] = value
+    locked, checks, worst = verdict(columns)
+    assert locked == expected and checks["error"] == expected
+    assert worst["worst_error_ps"] == pytest.approx(value * 1e12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_picks_the_worst_in_either_order(order):
+    columns = locked_cycles()
+    columns["errors_s"][-10:-8] = np.array([3e-12, -4e-12])[::order]
+    columns["margins_s"][-10:-8] = np.array([7e-12, 9e-12])[::order]
+    columns["codes"][-10:-8] = LOCK_CODE + np.array([0.3, -0.4])[::order]
+    _, _, worst = verdict(columns)
+    assert worst["worst_error_ps"] == pytest.approx(-4.0)
+    assert worst["select_margin_ps"] == pytest.approx(7.0)
+    assert worst["code_offset"] == pytest.approx(-0.4)
 
 
 def test_lock_looks_only_at_the_window():
-    errors = np.full(30, 1e-12)
-    errors[:10] = 40e-12
-    assert measure.lock_verdict(errors, alternating(30), np.full(30, 60.0))[0]
+    columns = locked_cycles(30)
+    columns["errors_s"][:10] = 40e-12
+    columns["misses"][:10] = 1
+    columns["gains"][:10] = 3
+    assert verdict(columns)[0]
 
 
 def test_lock_rejects_short_or_garbled_logs():
     with pytest.raises(MeasurementError):
-        measure.lock_verdict(np.zeros(10), alternating(10), np.zeros(10))
-    codes = np.full(20, 60.0)
-    codes[3] = np.nan
+        verdict(locked_cycles(10))
+    columns = locked_cycles()
+    columns["codes"][3] = np.nan
     with pytest.raises(MeasurementError):
-        measure.lock_verdict(np.zeros(20), alternating(20), codes)
+        verdict(columns)
+    columns = locked_cycles()
+    columns["misses"][5] = 2
     with pytest.raises(MeasurementError):
-        measure.lock_verdict(np.zeros(20), np.full(20, 2), np.full(20, 60.0))
+        verdict(columns)
+    columns = locked_cycles()
+    columns["gains"] = columns["gains"][:-1]
+    with pytest.raises(MeasurementError):
+        verdict(columns)

@@ -136,7 +136,12 @@ module liemdll_logic_tb;
   logic [14:0] modulator_input = '0;
   logic [6:0]  modulator_output;
 
-  liemdll_dsm modulator (.clk, .rst_n, .code(modulator_input), .dac_code(modulator_output));
+  logic        modulator_enable = 1'b1;
+  int          off_inputs[5] = '{60 * 256 + 127, 60 * 256 + 128, 60 * 256, 127 * 256 + 200, 0};
+  int          off_outputs[5] = '{60, 61, 60, 127, 0};
+
+  liemdll_dsm modulator (.clk, .rst_n, .enable(modulator_enable), .code(modulator_input),
+                         .dac_code(modulator_output));
 
   task automatic test_modulator(input int value);
     int sum;
@@ -190,36 +195,50 @@ module liemdll_logic_tb;
   logic [1:0]  s;
   logic        relock;
   logic        run;
+  logic        inj_en;
   bit          watch_outputs = 1'b0;
-  logic        ctrl_freeze = 1'b0;
   int          unknown_outputs = 0;
 
   liemdll_ctrl #(
-    .PRESET_BAND(3'd5), .PRESET_CODE(15'(70 * 256 + 128)), .PRESET_GAIN(4'd2),
+    .PRESET_BAND(3'd5), .PRESET_CODE(15'(70 * 256 + 128)), .PRESET_GAIN(4'd3),
     .PRESET_P(3'd5), .PRESET_S(2'd1), .HOLD_CYCLES(8'd4)
   ) ctrl (
-    .clk, .rst_n, .early(ctrl_early), .miss(ctrl_miss), .freeze(ctrl_freeze), .div_out(1'b0),
-    .code(ctrl_code), .band, .p, .s, .relock, .run
+    .clk, .rst_n, .early(ctrl_early), .miss(ctrl_miss), .div_out(1'b0),
+    .code(ctrl_code), .band, .p, .s, .relock, .run, .inj_en
   );
 
   always @(posedge clk or negedge clk) begin
-    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, code, gain, modulator_output} === 1'bx) begin
+    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, inj_en, code, gain, modulator_output} === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 4)
-        $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b %b", $time,
-                 ctrl_code, band, p, s, relock, run, code, gain, modulator_output);
+        $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b %b %b", $time,
+                 ctrl_code, band, p, s, relock, run, inj_en, code, gain, modulator_output);
     end
   end
 
+  // one reference edge with the given decision, read just after the edge
+  task automatic ctrl_edge(input bit is_early);
+    ctrl_early = is_early;
+    @(posedge clk);
+    #1;
+  endtask
+
+  // DAC code the modulator gives when off: the integrator code rounded to the nearest code
+  function automatic int rounded(input int value);
+    return (value + 128) / 256;
+  endfunction
+
   task automatic test_ctrl;
     int released;
+    int previous;
+    bit is_early;
 
     // presets from reset on, so the DAC never sees a code the loop did not ask for
-    check(ctrl_code == 7'd70 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run,
+    check(ctrl_code == 7'd70 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run && !inj_en,
           "outputs take their presets in reset");
-    check(relock, "filter bypassed at 2 codes per decision");
+    check(relock, "filter bypassed at 1 code per decision");
 
-    // hold for four edges, then release run on an edge
+    // hold for four edges, then release run and injection on an edge
     released = 0;
     for (int edge_count = 1; edge_count <= 8 && released == 0; edge_count++) begin
       @(posedge clk);
@@ -227,44 +246,74 @@ module liemdll_logic_tb;
       if (run) released = edge_count;
     end
     check(released == 5, $sformatf("run released at edge %0d after reset, expected 5", released));
-    check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd2, "integrator holds the preset");
+    check(inj_en, "injection enabled with the release");
+    check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd3, "integrator holds the preset");
 
     // the decision seen at the first edge after release is ignored, the next one counts
-    ctrl_early = 1'b1;
-    @(posedge clk);
-    #1;
+    ctrl_edge(1'b1);
     check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision of the releasing edge ignored");
-    @(posedge clk);
-    #1;
-    check(ctrl.integrator_code == 15'(68 * 256 + 128), "early lowers the code by 2 codes at index 2");
-    check(ctrl_code >= 7'd67 && ctrl_code <= 7'd70, $sformatf("DAC code %0d follows in the same cycle", ctrl_code));
-    check(relock, "filter still bypassed before a reversal");
-    ctrl_early = 1'b0;
-    @(posedge clk);
-    #1;
-    check(ctrl.gain == 4'd3 && ctrl.integrator_code == 15'(69 * 256 + 128),
-          "reversal halves the gain before stepping");
-    check(!relock, "filter in circuit at 1 code per decision");
-    repeat (4) @(posedge clk);
-    #1;
-    check(ctrl_code >= 7'd68 && ctrl_code <= 7'd74, $sformatf("modulated code %0d near the integrator", ctrl_code));
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(69 * 256 + 128), "early lowers the code by 1 code at index 3");
+    check(int'(ctrl_code) == rounded(69 * 256 + 128), $sformatf("DAC code %0d is the rounded code, modulator off",
+                                                                ctrl_code));
 
-    // freeze holds the integrator whatever the decisions
-    ctrl_freeze = 1'b1;
-    ctrl_early = 1'b1;
-    @(posedge clk);
-    #1;
-    begin
-      automatic logic [14:0] frozen = ctrl.integrator_code;
-      repeat (6) @(posedge clk);
-      #1;
-      check(ctrl.integrator_code == frozen, "freeze holds the integrator code");
-      ctrl_freeze = 1'b0;
-      @(posedge clk);
-      #1;
-      check(ctrl.integrator_code < frozen, "released from freeze, early lowers the code again");
+    // while coarse, the decision after a code change was made on the old code and is skipped
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(69 * 256 + 128), "coarse: the decision after a step is skipped");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(68 * 256 + 128), "coarse: the next decision steps again");
+    check(relock, "filter still bypassed before a reversal");
+
+    // a skipped decision is not a reversal either
+    ctrl_edge(1'b0);
+    check(ctrl.integrator_code == 15'(68 * 256 + 128) && ctrl.gain == 4'd3, "skipped late decision ignored");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(67 * 256 + 128) && ctrl.gain == 4'd3, "early again, no reversal");
+
+    // reversals at every acted decision down to a step of 1/8 code, skipping one edge each
+    is_early = 1'b0;
+    for (int index = 4; index <= 6; index++) begin
+      ctrl_edge(!is_early);
+      check(ctrl.gain == 4'(index - 1), $sformatf("skipped edge keeps gain index %0d", index - 1));
+      previous = ctrl.integrator_code;
+      ctrl_edge(is_early);
+      check(ctrl.gain == 4'(index), $sformatf("reversal gives gain index %0d", index));
+      check(int'(ctrl.integrator_code) - previous == (is_early ? -(2048 >> index) : (2048 >> index)),
+            $sformatf("step of %0d LSB at gain index %0d", int'(ctrl.integrator_code) - previous, index));
+      if (index < 6) begin
+        check(relock, $sformatf("filter bypassed at gain index %0d", index));
+        check(int'(ctrl_code) == rounded(ctrl.integrator_code),
+              $sformatf("modulator off at gain index %0d: DAC %0d", index, ctrl_code));
+      end
+      is_early = !is_early;
     end
+
+    // below a quarter code every decision counts, the filter is in circuit and the modulator on
+    check(!relock, "filter in circuit at 1/8 code per decision");
+    previous = ctrl.integrator_code;
+    ctrl_edge(!is_early);
+    check(int'(ctrl.integrator_code) - previous == (is_early ? 32 : -32) && ctrl.gain == 4'd6,
+          "fine: the decision after a step counts");
+    previous = ctrl.integrator_code;
+    ctrl_edge(!is_early);
+    check(int'(ctrl.integrator_code) - previous == (is_early ? 32 : -32), "fine: every decision counts");
+    repeat (4) ctrl_edge(!is_early);
+    check(int'(ctrl_code) >= rounded(ctrl.integrator_code) - 2 && int'(ctrl_code) <= rounded(ctrl.integrator_code) + 2,
+          $sformatf("modulated code %0d near the integrator", ctrl_code));
     ctrl_early = 1'b0;
+  endtask
+
+  task automatic test_modulator_off;
+    @(negedge clk);
+    modulator_enable = 1'b0;
+    foreach (off_inputs[i]) begin
+      modulator_input = 15'(off_inputs[i]);
+      @(negedge clk);
+      check(int'(modulator_output) == off_outputs[i],
+            $sformatf("modulator off gives %0d for input %0d, expected %0d", modulator_output, off_inputs[i],
+                      off_outputs[i]));
+    end
+    modulator_enable = 1'b1;
   endtask
 
   initial begin
@@ -282,6 +331,8 @@ module liemdll_logic_tb;
     test_modulator(15437);
     test_modulator(90 * 256 + 128);
     test_modulator_clipping();
+    test_modulator_off();
+    test_modulator(60 * 256 + 77);
 
     // reset again in the middle of a cycle: outputs must be known throughout
     #(Period / 4) rst_n = 1'b0;

@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
-// One input and one output vector, most significant bit first, since vlnggen reorders separate ports.
+// Bench wrapper of the logic for d_cosim. One input and one output vector, most significant bit first,
+// since vlnggen reorders separate ports. The frozen integrator, the trace and done are bench-only.
 module liemdll_cosim #(
   parameter int BAND = 0,
   parameter int CODE = 0,
@@ -9,11 +10,14 @@ module liemdll_cosim #(
   parameter int S = 0,
   parameter int HOLD_CYCLES = 4,
   parameter bit FREEZE = 1'b0,
+  parameter int DONE_CYCLES = 18,
   parameter TRACE = ""
 ) (
   input  logic [4:0]  digital_in,
-  output logic [17:0] digital_out
+  output logic [19:0] digital_out
 );
+
+  localparam logic [3:0] TrackingGain = 4'd9;
 
   logic       clk;
   logic       rst_n;
@@ -26,10 +30,13 @@ module liemdll_cosim #(
   logic [1:0] s;
   logic       relock;
   logic       run;
+  logic       inj_en;
+  logic       done = 1'b0;
+  int         tracking = 0;
 
   assign {clk, rst_n, early, miss, div_out} = digital_in;
   // hold is run inverted, the active-high reset of the divider and retime
-  assign digital_out = {code, band, p, s, relock, run, !run};
+  assign digital_out = {code, band, p, s, relock, run, !run, inj_en, done};
 
   liemdll_ctrl #(
     .PRESET_BAND(3'(BAND)),
@@ -43,15 +50,29 @@ module liemdll_cosim #(
     .rst_n,
     .early,
     .miss,
-    .freeze(FREEZE),
     .div_out,
     .code,
     .band,
     .p,
     .s,
     .relock,
-    .run
+    .run,
+    .inj_en
   );
+
+  // the calibration runs hold the integrator at its preset
+  initial begin
+    if (FREEZE)
+      force ctrl.integrator.enable = 1'b0;
+  end
+
+  // done once the gain has been at the tracking gain for DONE_CYCLES edges, so the bench can stop
+  always @(posedge clk) begin
+    if (ctrl.gain == TrackingGain && run)
+      tracking <= tracking + 1;
+    if (tracking + 1 >= DONE_CYCLES && ctrl.gain == TrackingGain && run)
+      done <= 1'b1;
+  end
 
   // per-edge trace: the inputs as sampled and the integrator before the edge updates it
   integer trace_file = 0;
@@ -61,14 +82,16 @@ module liemdll_cosim #(
     $display("liemdll_cosim: logic running");
     if (TRACE != "") begin
       trace_file = $fopen(TRACE, "w");
-      $fdisplay(trace_file, "time_ps,early,miss,integrator_code,gain,dac_code,relock,run");
+      $fdisplay(trace_file, "time_ps,early,miss,integrator_code,gain,dac_code,relock,run,inj_en,decide");
     end
   end
 
   always @(posedge clk) begin
-    if (trace_file != 0)
-      $fdisplay(trace_file, "%0t,%0d,%0d,%0d,%0d,%0d,%0d,%0d", $time, early, miss,
-                ctrl.integrator_code, ctrl.gain, code, relock, run);
+    if (trace_file != 0) begin
+      $fdisplay(trace_file, "%0t,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d", $time, early, miss,
+                ctrl.integrator_code, ctrl.gain, code, relock, run, inj_en, ctrl.integrator.enable);
+      $fflush(trace_file);
+    end
   end
 
 endmodule
