@@ -33,7 +33,8 @@ behavioural:
 
 plots:
 	$(PYTHON) -m benches.plot_tuning
-	$(PYTHON) -m benches.plot_loop
+	for corner in tt ss ff; do table=build/signoff/liemdll/spec/loop/$$corner/loop_cycles.csv; \
+		if [ -f $$table ]; then $(PYTHON) -m benches.plot_loop $$table doc/plots/lock_$$corner.png $$corner; fi; done
 
 signoff:
 	signoff run $(CONFIG)

@@ -160,6 +160,18 @@ def circuit_lines(corner, cycles, step_cycle):
         lines += [f"Xinput_{net} vdd 0 {net} {gated} logic_gate_input",
                   f"Cwire_{net} {net} 0 {{wire_cap*cap_factor}}"]
     return lines + [""]
+def held_levels(band, code, gain):
+    """Logic outputs while the ring is held, for the operating point."""
+    # the DAC code of the held logic is the preset rounded to the nearest code
+    dac_code = min((int(round(code * 256)) + 128) >> 8, 127)
+    levels = {f"code{i}": (dac_code >> i) & 1 for i in range(7)}
+    levels.update({f"band{i}": (band >> i) & 1 for i in range(3)})
+    levels.update({f"p{i}": (P >> i) & 1 for i in range(3)})
+    levels.update({f"s{i}": (S >> i) & 1 for i in range(2)})
+    levels.update({"relock": int(gain < FINE_GAIN), "rst": 1, "inj_en": 0})
+    return levels
+
+
 def operating_point_deck(corner, band, code, gain, filters):
     lines = ["operating point of the held loop", *circuit_lines(corner, 1, None)]
     lines += [f"Vlogic_{name} {name} 0 {level * corner.vdd:g}" for name, level in held_levels(band, code, gain).items()]

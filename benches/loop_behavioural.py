@@ -207,7 +207,7 @@ def read_trace(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing logic trace {path}")
-    columns = ["time_ps", "early", "miss", "integrator_code", "gain", "dac_code", "relock", "run"]
+    columns = ["time_ps", "early", "miss", "integrator_code", "gain", "dac_code", "relock", "run", "inj_en", "decide"]
     with path.open() as handle:
         reader = csv.reader(handle)
         header = next(reader, None)

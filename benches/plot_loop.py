@@ -7,29 +7,40 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+WINDOW_CYCLES = 16
 
-def main(table, image):
+
+def main(table, image, corner):
     with open(table) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise SystemExit(f"empty loop table {table}")
-    cycles = range(len(rows))
-    errors = [float(row["error_ps"]) for row in rows]
-    codes = [float(row["integrator_code"]) for row in rows]
+    cycles = range(1, len(rows) + 1)
+    column = {key: [float(row[key]) for row in rows] for key in ("error_ps", "integrator_code", "gain",
+                                                                 "select_margin_ps")}
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(cycles, errors, "o-", markersize=3)
-    top.axhline(0, color="grey", linewidth=0.5)
-    top.set_ylabel("injected-edge error (ps)")
-    bottom.plot(cycles, codes, "o-", markersize=3, color="tab:red")
-    bottom.set_ylabel("integrator code")
-    bottom.set_xlabel("reference cycle after release")
-    top.set_title("closed loop on transistors, tt, N = 20")
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.5, 6), dpi=100)
+    errors, codes, gains = axes
+    errors.plot(cycles, column["error_ps"], "o-", markersize=3, label="injected-edge error")
+    errors.plot(cycles, column["select_margin_ps"], ".", markersize=3, color="tab:green", label="select margin")
+    errors.axhline(0, color="grey", linewidth=0.5)
+    for limit in (-5, 5):
+        errors.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
+    errors.set_ylabel("ps")
+    errors.legend(fontsize=7, loc="lower right")
+    codes.plot(cycles, column["integrator_code"], "o-", markersize=3, color="tab:red")
+    codes.set_ylabel("integrator code")
+    gains.step(cycles, column["gain"], where="mid", color="tab:purple")
+    gains.set_ylabel("gain index")
+    gains.set_xlabel("reference cycle of the lock run")
+    for axis in axes:
+        axis.axvspan(len(rows) - WINDOW_CYCLES + 0.5, len(rows) + 0.5, color="grey", alpha=0.12)
+    errors.set_title(f"closed loop on transistors, {corner}, N = 20 (schematic); shaded: lock window")
     figure.tight_layout()
     figure.savefig(image)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m benches.plot_loop LOOP_CYCLES_CSV PNG")
-    main(Path(sys.argv[1]), Path(sys.argv[2]))
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: python3 -m benches.plot_loop LOOP_CYCLES_CSV PNG CORNER")
+    main(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3])

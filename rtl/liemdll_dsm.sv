@@ -16,6 +16,7 @@ module liemdll_dsm #(
   logic signed [8:0]  level;
   logic [6:0]         clipped;
   logic [6:0]         rounded;
+  logic [6:0]         reset_code;
 
   assign sum = $signed({2'b00, code}) + $signed({8'd0, error1, 1'b0}) - $signed({9'd0, error2});
   assign level = sum[16:8];
@@ -25,12 +26,13 @@ module liemdll_dsm #(
 
   // off, the output is the input rounded to the nearest code
   assign rounded = (&code[14:8]) ? 7'd127 : code[14:8] + {6'd0, code[7]};
+  assign reset_code = (&RESET_CODE[14:8]) ? 7'd127 : RESET_CODE[14:8] + {6'd0, RESET_CODE[7]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       error1 <= '0;
       error2 <= '0;
-      dac_code <= RESET_CODE[14:8];
+      dac_code <= reset_code;
     end else if (!enable) begin
       error1 <= '0;
       error2 <= '0;

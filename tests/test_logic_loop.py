@@ -104,7 +104,7 @@ def synthetic_run(extra_cycles, release_edge=2, edges=12):
     start = np.where(index >= 0, starts[np.maximum(index, 0)], 0.0)
     trace = [{"time_ps": round((edge_time + 15e-12) * 1e12), "early": edge % 2, "miss": 0,
               "integrator_code": 15488 + edge, "gain": 9, "dac_code": 60, "relock": 0,
-              "run": int(edge > release_edge)} for edge, edge_time in enumerate(reference)]
+              "run": int(edge > release_edge), "inj_en": int(edge > release_edge), "decide": 1} for edge, edge_time in enumerate(reference)]
     return trace, reference, time, start, cycles
 
 
@@ -142,12 +142,12 @@ def test_cycle_log_rejects_a_trace_off_the_reference():
 
 def test_read_trace(tmp_path):
     path = tmp_path / "trace.csv"
-    header = "time_ps,early,miss,integrator_code,gain,dac_code,relock,run\n"
-    path.write_text(header + "2015,1,0,15488,9,60,0,1\n")
+    header = "time_ps,early,miss,integrator_code,gain,dac_code,relock,run,inj_en,decide\n"
+    path.write_text(header + "2015,1,0,15488,9,60,0,1,1,1\n")
     assert loop.read_trace(path) == [{"time_ps": 2015, "early": 1, "miss": 0, "integrator_code": 15488, "gain": 9,
-                                      "dac_code": 60, "relock": 0, "run": 1}]
-    for text in ("", header, header.replace("early", "late"), header + "2015,1,0,15488,9,60,0\n",
-                 header + "2015,1,0,x,9,60,0,1\n"):
+                                      "dac_code": 60, "relock": 0, "run": 1, "inj_en": 1, "decide": 1}]
+    for text in ("", header, header.replace("early", "late"), header + "2015,1,0,15488,9,60,0,1,1\n",
+                 header + "2015,1,0,x,9,60,0,1,1,1\n"):
         path.write_text(text)
         with pytest.raises(SimulationError):
             loop.read_trace(path)

@@ -114,3 +114,15 @@ def test_zero_crossing_rejects_a_rising_error_or_a_garbled_point():
         loop.zero_crossing((95.0, -3e-12), (95.0, -5e-12))
     with pytest.raises(MeasurementError):
         loop.zero_crossing((95.0, float("nan")), (96.0, -5e-12))
+
+
+def test_held_operating_point_takes_the_rounded_preset_and_the_bypass_of_a_coarse_start(tmp_path):
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    deck = loop.operating_point_deck(corner, 5, 70.5, 3, {"vn": 0.3, "vp": 0.4})
+    levels = {line.split()[1]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("Vlogic_")}
+    assert sum(int(levels[f"code{bit}"] > 0.35) << bit for bit in range(7)) == 71
+    assert levels["relock"] == 0.7 and levels["rst"] == 0.7 and levels["inj_en"] == 0.0
+    deck = loop.operating_point_deck(corner, 5, 70.49, 9, {"vn": 0.3, "vp": 0.4})
+    levels = {line.split()[1]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("Vlogic_")}
+    assert sum(int(levels[f"code{bit}"] > 0.35) << bit for bit in range(7)) == 70
+    assert levels["relock"] == 0.0

@@ -234,7 +234,7 @@ module liemdll_logic_tb;
     bit is_early;
 
     // presets from reset on, so the DAC never sees a code the loop did not ask for
-    check(ctrl_code == 7'd70 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run && !inj_en,
+    check(ctrl_code == 7'd71 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run && !inj_en,
           "outputs take their presets in reset");
     check(relock, "filter bypassed at 1 code per decision");
 
@@ -337,7 +337,7 @@ module liemdll_logic_tb;
     // reset again in the middle of a cycle: outputs must be known throughout
     #(Period / 4) rst_n = 1'b0;
     #(Period / 4);
-    check(ctrl_code == 7'd70 && !run && relock && code == 15'd0, "asynchronous reset restores the presets");
+    check(ctrl_code == 7'd71 && !run && relock && code == 15'd0, "asynchronous reset restores the presets");
     @(negedge clk);
     rst_n = 1'b1;
     repeat (8) @(posedge clk);
