@@ -1,7 +1,8 @@
 `timescale 1ps / 1ps
 
 // Bench wrapper of the logic for d_cosim. One input and one output vector, most significant bit first,
-// since vlnggen reorders separate ports. The frozen integrator, the trace and done are bench-only.
+// since vlnggen reorders separate ports. The frozen integrator, the free-running ring (injection held off),
+// the trace and done are bench-only.
 module liemdll_cosim #(
   parameter int BAND = 0,
   parameter int CODE = 0,
@@ -10,6 +11,7 @@ module liemdll_cosim #(
   parameter int S = 0,
   parameter int HOLD_CYCLES = 4,
   parameter bit FREEZE = 1'b0,
+  parameter bit FREE_RUN = 1'b0,
   parameter int DONE_CYCLES = 18,
   parameter TRACE = ""
 ) (
@@ -36,7 +38,7 @@ module liemdll_cosim #(
 
   assign {clk, rst_n, early, miss, div_out} = digital_in;
   // hold is run inverted, the active-high reset of the divider and retime
-  assign digital_out = {code, band, p, s, relock, run, !run, inj_en, done};
+  assign digital_out = {code, band, p, s, relock, run, !run, inj_en && !FREE_RUN, done};
 
   liemdll_ctrl #(
     .PRESET_BAND(3'(BAND)),

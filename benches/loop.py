@@ -32,6 +32,7 @@ CODE_SPAN = (8, 119)
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 CALIBRATION_CYCLES = 18
+FREE_CYCLES = HOLD_CYCLES + 4
 CALIBRATION_OFFSET = 4
 CALIBRATION_MARGIN_S = 2e-12
 TRACKING_GAIN = 9
@@ -293,19 +294,30 @@ def write_table(path, rows):
             writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value for key, value in row.items()})
 
 
-def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze):
+def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze, free_run=False):
     """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace. A run that is not
-    frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges."""
+    frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges. With free_run the logic
+    holds inj_en low and the ring runs free in the whole loop."""
     folder.mkdir(parents=True, exist_ok=True)
     trace = folder / "logic_trace.csv"
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
-                                       "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze),
+                                       "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze), "FREE_RUN": int(free_run),
                                        "DONE_CYCLES": DONE_CYCLES}, trace=trace)
     spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
     initial = initial_conditions(folder / "operating_point.txt")
     deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze)
     cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
     return spice.read_wrdata(folder / "waves.txt"), read_trace(trace)
+
+
+def free_in_loop(corner, folder, band, code, filters):
+    """Frequency of the ring running free in the whole loop deck, injection held off by the logic."""
+    waves, _ = run_loop(corner, folder, band, code, FREE_CYCLES, None, TRACKING_GAIN, filters, True, free_run=True)
+    start = START_S + (HOLD_CYCLES + 1.5) / REFERENCE_HZ
+    frequency = measure.frequency(waves["time"], waves["v(xmdll.fb)"], corner.vdd / 2, start=start,
+                                  minimum_cycles=2 * N)
+    log(f"ring free in the loop at code {code}: {frequency / 1e9:.4f} GHz")
+    return frequency
 
 
 def zero_crossing(one, other):
@@ -336,16 +348,32 @@ def calibrate(corner, folder, band, code, runs, gain):
     their settled values give the lock run's filter preset.
     """
     def error_at(index, trial_code, filters):
-        waves, _ = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
-                            None, TRACKING_GAIN, filters, True)
+        waves, steps = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
+                                None, TRACKING_GAIN, filters, True)
         start = START_S + (CALIBRATION_CYCLES - 4) / REFERENCE_HZ
-        _, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], corner.vdd / 2,
-                                        start=start)
+        edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"],
+                                            corner.vdd / 2, start=start)
+        margins = measure.select_margins(waves["time"], waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"],
+                                         corner.vdd / 2, edges, window=1 / TARGET_HZ)
+        misses = steps["miss"][steps["time_ps"] * 1e-12 > start]
+        log(f"calibration at code {trial_code:.3f}: errors {np.round(errors * 1e12, 2).tolist()} ps, select margins "
+            f"{np.round(margins * 1e12, 1).tolist()} ps, {int(misses.sum())} misses")
+        if not np.all(margins > 0) or misses.any():
+            raise spice.SimulationError(f"the select opened after the reference at code {trial_code:.3f}, so the "
+                                        "injected-edge error is not a measure")
         late = waves["time"] >= start
         settled = {name: float(np.mean(waves[f"v(xmdll.{name})"][late])) for name in ("vn", "vp")}
         log(f"calibration at code {trial_code:.3f}: error {np.mean(errors) * 1e12:.2f} ps")
         return float(np.mean(errors)), settled
 
+    # the ring runs slower in the loop than on the tuning bench, so the estimate is moved by the free-running
+    # frequency of the whole loop at the nearest code
+    nearest = int(round(code))
+    in_loop = free_in_loop(corner, folder / "free", band, nearest,
+                           {name: runs.get(nearest, runs[min(runs, key=lambda c: abs(c - nearest))])[name]
+                            for name in ("vn", "vp")})
+    code = nearest + (TARGET_HZ / in_loop - 1) / gain
+    log(f"free-running lock code in the loop {code:.3f}")
     first = int(np.ceil(code)) + CALIBRATION_OFFSET
     if first > CODE_SPAN[1]:
         raise spice.SimulationError(f"calibration code {first} lies past the top of the band")

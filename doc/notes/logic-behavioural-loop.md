@@ -13,8 +13,9 @@ liemdll_ctrl is clocked by the conditioned reference ref_r. It holds the divider
 | div_out | in | divider output, not used yet |
 | code[6:0] | out | DAC code from the modulator |
 | band[2:0], p[2:0], s[1:0] | out | band and divider setting |
-| relock | out | filter bypass, asserted while the gain is above 1 code per decision |
+| relock | out | filter bypass, asserted while the step is a quarter code or more (gain index 5 or lower) |
 | run | out | divider and retime reset release |
+| inj_en | out | injection enable, high from the release on until the sequencer takes it over |
 
 | parameter | meaning |
 |---|---|
@@ -25,18 +26,20 @@ liemdll_ctrl is clocked by the conditioned reference ref_r. It holds the divider
 
 The integrator (liemdll_integrator) keeps a 15-bit code, 7 integer and 8 fractional bits, and saturates at 0 and at 127 with all fraction bits set. A late decision raises the code and an early one lowers it. A miss counts as late. The step is 2^(3 - g) codes for gain index g, from 8 codes at index 0 to the tracking gain of 2^-6 code at index 9. The index rises by one at every reversal of the decision and stops at 9. The first decision after a preset is never a reversal. A load input sets code and gain index, and the reset values are parameters.
 
-The modulator (liemdll_dsm) is a second-order error-feedback modulator at the reference rate. Its output stays within two codes of its input and is clipped to 0 and 127. It takes the integrator's next code, so the DAC code moves at the same edge that samples the decision.
+The modulator (liemdll_dsm) is a second-order error-feedback modulator at the reference rate. Its output stays within two codes of its input and is clipped to 0 and 127. It takes the integrator's next code, so the DAC code moves at the same edge that samples the decision. Its enable input turns it off, and then its output is the input rounded to the nearest code with the error registers cleared. Its reset output is the rounded preset.
+
+While the step is a quarter code or more (gain index 0 to 5), the modulator is off, relock bypasses the filter resistor, and the integrator acts only on every second decision. The decision read at the edge after a code change was made by the ring on the old code, and taking it would step twice. From gain index 6 on, every decision counts and the modulator runs. tests/rtl/liemdll_logic_tb.sv checks the skipped decisions, the rounded DAC code and the bypass at each coarse gain, and fails if either rule is taken out.
 
 ## Co-simulation
 
-benches/cosim.py holds the set-up that the transistor bench can reuse. `compile_logic(folder, parameters, trace)` compiles the logic with Icarus (`iverilog -g2012 -s liemdll_cosim -Pliemdll_cosim.NAME=VALUE` on the four files in rtl/) and returns the vvp file. `logic_lines(vvp, vdd, nodes)` returns the SPICE lines: the d_cosim model (simulation="ivlng", 10 ps output delay), the instance and its adc_bridge and dac_bridge with 10 ps edges, thresholds at vdd/2. The wrapper liemdll_cosim has one input and one output vector, most significant bit first:
+benches/cosim.py holds the set-up that the transistor bench can reuse. `compile_logic(folder, parameters, trace)` compiles the logic with Icarus (`iverilog -g2012 -s liemdll_cosim -Pliemdll_cosim.NAME=VALUE` on the three files in rtl/ and the bench wrapper benches/liemdll_cosim.sv) and returns the vvp file. The bench-only controls live in the wrapper, never in rtl/: FREEZE holds the integrator by a hierarchical force on its enable, TRACE names the trace file, and done rises once the gain has been at the tracking gain for DONE_CYCLES edges, so the bench can stop the run there. rtl/ alone lints clean under `verilator --lint-only -Wall`. `logic_lines(vvp, vdd, nodes)` returns the SPICE lines: the d_cosim model (simulation="ivlng", 10 ps output delay), the instance and its adc_bridge and dac_bridge with 10 ps edges, thresholds at vdd/2. The wrapper liemdll_cosim has one input and one output vector, most significant bit first:
 
 | vector | bits |
 |---|---|
 | input | ref_r rst_n early miss div_out |
-| output | code6 … code0 band2 band1 band0 p2 p1 p0 s1 s0 relock run |
+| output | code6 … code0 band2 band1 band0 p2 p1 p0 s1 s0 relock run hold inj_en done |
 
-`check_log(log)` must be called on the ngspice log, because ngspice runs on without the logic when vvp fails. With a trace file the wrapper writes one line at every rising edge of ref_r: the inputs as sampled, the integrator code and gain index before the edge updates them, the DAC code, relock and run.
+`check_log(log)` must be called on the ngspice log, because ngspice runs on without the logic when vvp fails. With a trace file the wrapper writes one line at every rising edge of ref_r: the inputs as sampled, the integrator code and gain index before the edge updates them, the DAC code, relock, run, inj_en and whether the integrator acts on the decision at that edge (decide).
 
 ## Behavioural loop
 
