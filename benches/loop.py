@@ -219,8 +219,9 @@ def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done):
         cosim.logic_lines(vvp, corner.vdd, nodes),
         "* start from the held operating point, because the logic's bridges stop the operating point search",
         *initial,
-        "* trap failed at a reference edge with a step of 2.5e-24 s (see the loop notes)",
-        ".option method=gear rshunt=1e10",
+        "* trap failed at a reference edge with a step of 2.5e-24 s, and at ff Gear stopped on a step of 5e-24 s",
+        "* where a latch regenerates; 10 aF from every node to ground carries it through (see the loop notes)",
+        ".option method=gear rshunt=1e10 cshunt=1e-17",
         ".control",
     ]
     if stop_on_done:
