@@ -26,7 +26,9 @@ module liemdll_ctrl #(
   localparam logic [3:0] FineGain = 4'd6;
 
   logic [7:0]  held;
+  logic        running;
   logic        armed;
+  logic        settled;
   logic        coarse;
   logic        stepped;
   logic        decide;
@@ -41,21 +43,32 @@ module liemdll_ctrl #(
   assign p = PRESET_P;
   assign s = PRESET_S;
 
-  // hold, then release the divider and retime on a reference edge
+  // hold, then release the ring
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       held <= '0;
-      run <= 1'b0;
+      running <= 1'b0;
       armed <= 1'b0;
+      settled <= 1'b0;
     end else begin
-      armed <= run;
-      if (!run) begin
+      armed <= running;
+      settled <= armed;
+      if (!running) begin
         if (held >= HOLD_CYCLES)
-          run <= 1'b1;
+          running <= 1'b1;
         else
           held <= held + 8'd1;
       end
     end
+  end
+
+  // The release leaves on the falling reference edge, so the retime's hold clears on the next rising one and
+  // the ring restarts from the reference, never in a race with the edge that clocked the logic.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      run <= 1'b0;
+    else
+      run <= running;
   end
 
   // injection follows the release until the sequencer takes it over
@@ -64,7 +77,7 @@ module liemdll_ctrl #(
   // While coarse, the decision read at the edge after a code change was made on the old code, so the
   // integrator skips it and acts every second cycle.
   assign coarse = gain < FineGain;
-  assign decide = armed && !(coarse && stepped);
+  assign decide = settled && !(coarse && stepped);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -73,15 +86,15 @@ module liemdll_ctrl #(
       stepped <= decide;
   end
 
-  // The decision sampled at the edge after the release belongs to the edge that released the ring,
-  // which was not a framed injection, so the integrator waits one more cycle (armed).
+  // The ring restarts on the first reference edge after the release and the next one is the first framed
+  // injection, whose decision is read one edge later (settled).
   liemdll_integrator #(
     .RESET_CODE(PRESET_CODE),
     .RESET_GAIN(PRESET_GAIN)
   ) integrator (
     .clk,
     .rst_n,
-    .load(!run),
+    .load(!running),
     .preset_code(PRESET_CODE),
     .preset_gain(PRESET_GAIN),
     .enable(decide),

@@ -137,7 +137,8 @@ wrdata codes.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) 
     inj_en = np.interp(samples, waves["time"], waves["v(inj_en)"]) > 0.35
     assert not run[0] and run[1:].all()
     assert np.array_equal(inj_en, run)
-    # two edges after release the code falls by one code every second edge, rounded from 70.5
-    expected = 71 - (np.maximum(0, np.arange(9) - 1) // 2)
+    # run leaves on the falling edge after edge 1; the decisions read at edges 2 and 3 are ignored, and from
+    # edge 4 on the code falls by one code every second edge, rounded from 70.5
+    expected = 71 - np.maximum(0, np.arange(9) - 2) // 2
     assert np.array_equal(codes, expected), codes
     assert np.all(np.interp(samples, waves["time"], waves["v(relock)"]) > 0.35)

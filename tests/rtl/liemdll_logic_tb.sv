@@ -238,20 +238,26 @@ module liemdll_logic_tb;
           "outputs take their presets in reset");
     check(relock, "filter bypassed at 1 code per decision");
 
-    // hold for four edges, then release run and injection on an edge
+    // hold for four edges, then release run and injection on the falling edge after the fourth
     released = 0;
     for (int edge_count = 1; edge_count <= 8 && released == 0; edge_count++) begin
       @(posedge clk);
       #1;
+      check(!run, $sformatf("run stays low just after rising edge %0d", edge_count));
+      @(negedge clk);
+      #1;
       if (run) released = edge_count;
     end
-    check(released == 5, $sformatf("run released at edge %0d after reset, expected 5", released));
+    check(released == 5, $sformatf("run released after edge %0d after reset, expected 5", released));
     check(inj_en, "injection enabled with the release");
     check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd3, "integrator holds the preset");
 
-    // the decision seen at the first edge after release is ignored, the next one counts
+    // the ring restarts on the next edge and the one after is the first framed injection, so the decisions
+    // read at the next two edges are ignored and the third counts
     ctrl_edge(1'b1);
-    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision of the releasing edge ignored");
+    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision read at the restart edge ignored");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision of the restart edge ignored");
     ctrl_edge(1'b1);
     check(ctrl.integrator_code == 15'(69 * 256 + 128), "early lowers the code by 1 code at index 3");
     check(int'(ctrl_code) == rounded(69 * 256 + 128), $sformatf("DAC code %0d is the rounded code, modulator off",
