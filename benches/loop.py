@@ -209,7 +209,12 @@ def initial_conditions(path):
     return lines
 
 
-def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done):
+# Gear first; the transient at ff can stop on a time step of 5e-24 s where a latch regenerates, and then the
+# deck runs again with a tighter tolerance (see the loop notes)
+TOLERANCES = [{"reltol": 1e-3}, {"reltol": 5e-4}, {"reltol": 2e-4}]
+
+
+def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None):
     stop = START_S + cycles / REFERENCE_HZ + 0.2e-9
     nodes = {"ref_r": "ref_clock", "hold": "rst", **LOGIC_INPUTS}
     lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle)]
@@ -219,9 +224,8 @@ def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done):
         cosim.logic_lines(vvp, corner.vdd, nodes),
         "* start from the held operating point, because the logic's bridges stop the operating point search",
         *initial,
-        "* trap failed at a reference edge with a step of 2.5e-24 s, and at ff Gear stopped on a step of 5e-24 s",
-        "* where a latch regenerates; 10 aF from every node to ground carries it through (see the loop notes)",
-        ".option method=gear rshunt=1e10 cshunt=1e-17",
+        "* trap failed at a reference edge with a step of 2.5e-24 s (see the loop notes)",
+        f".option method=gear rshunt=1e10 reltol={(tolerance or TOLERANCES[0])['reltol']:g}",
         ".control",
     ]
     if stop_on_done:
@@ -306,8 +310,19 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
                                        "DONE_CYCLES": DONE_CYCLES}, trace=trace)
     spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
     initial = initial_conditions(folder / "operating_point.txt")
-    deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze)
-    cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
+    for attempt, tolerance in enumerate(TOLERANCES):
+        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze, tolerance)
+        try:
+            cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
+            break
+        except spice.SimulationError:
+            log_path = folder / "loop.log"
+            stopped = log_path.is_file() and "timestep too small" in log_path.read_text().lower()
+            if not stopped or attempt == len(TOLERANCES) - 1:
+                raise
+            (folder / "loop.log").rename(folder / f"loop_stopped{attempt}.log")
+            log(f"{folder.name}: the transient stopped on its time step at reltol {tolerance['reltol']:g}, "
+                f"running again at {TOLERANCES[attempt + 1]['reltol']:g}")
     return spice.read_wrdata(folder / "waves.txt"), read_trace(trace)
 
 

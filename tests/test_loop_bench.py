@@ -126,3 +126,37 @@ def test_held_operating_point_takes_the_rounded_preset_and_the_bypass_of_a_coars
     levels = {line.split()[1]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("Vlogic_")}
     assert sum(int(levels[f"code{bit}"] > 0.35) << bit for bit in range(7)) == 70
     assert levels["relock"] == 0.0
+
+
+def test_a_time_step_stop_runs_the_deck_again_at_a_tighter_tolerance(tmp_path, monkeypatch):
+    corner = Corner("ff", tmp_path / "h.sp", tmp_path / "n.sp", 0.735, -40.0, tmp_path)
+    decks = []
+
+    def fake_run(deck, name, folder, timeout=None):
+        decks.append(deck)
+        if name == "operating_point":
+            return ""
+        if len(decks) == 2:
+            (folder / "loop.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.6e-08\n")
+            raise SimulationError("loop: ngspice exit code 1")
+        return "liemdll_cosim: logic running\n"
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "initial_conditions", lambda path: [".ic v(x)=0"])
+    monkeypatch.setattr(loop.cosim, "compile_logic", lambda folder, parameters, trace: tmp_path / "logic.vvp")
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(loop, "read_trace", lambda path: {})
+    (tmp_path / "logic.vvp").write_text("")
+    loop.run_loop(corner, tmp_path / "run", 7, 40.0, 4, None, 9, {"vn": 0.3, "vp": 0.4}, True)
+    assert "reltol=0.001" in decks[1] and "reltol=0.0005" in decks[2] and len(decks) == 3
+    assert (tmp_path / "run" / "loop_stopped0.log").is_file()
+
+    def failing_run(deck, name, folder, timeout=None):
+        if name == "loop":
+            (folder / "loop.log").write_text("Error: unknown subckt\n")
+            raise SimulationError("loop: unknown subckt")
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", failing_run)
+    with pytest.raises(SimulationError):
+        loop.run_loop(corner, tmp_path / "other", 7, 40.0, 4, None, 9, {"vn": 0.3, "vp": 0.4}, True)
