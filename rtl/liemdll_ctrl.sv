@@ -31,6 +31,7 @@ module liemdll_ctrl #(
   logic        settled;
   logic        coarse;
   logic        stepped;
+  logic        changing;
   logic        decide;
   // the registered code is read by the benches only
   /* verilator lint_off UNUSEDSIGNAL */
@@ -74,8 +75,8 @@ module liemdll_ctrl #(
   // injection follows the release until the sequencer takes it over
   assign inj_en = run;
 
-  // While coarse, the decision read at the edge after a code change was made on the old code, so the
-  // integrator skips it and acts every second cycle.
+  // While coarse, the decision read at the edge after the DAC code changed was made on the old code, so the
+  // integrator skips it; a step that leaves the rounded code alone costs no wait.
   assign coarse = gain < FineGain;
   assign decide = settled && !(coarse && stepped);
 
@@ -83,7 +84,7 @@ module liemdll_ctrl #(
     if (!rst_n)
       stepped <= 1'b0;
     else
-      stepped <= decide;
+      stepped <= changing;
   end
 
   // The ring restarts on the first reference edge after the release and the next one is the first framed
@@ -113,7 +114,8 @@ module liemdll_ctrl #(
     .rst_n,
     .enable(!coarse),
     .code(next_code),
-    .dac_code(code)
+    .dac_code(code),
+    .changing
   );
 
   // filter resistor bypassed while coarse

@@ -5,7 +5,8 @@ module liemdll_dsm #(
   input  logic        rst_n,
   input  logic        enable,
   input  logic [14:0] code,
-  output logic [6:0]  dac_code
+  output logic [6:0]  dac_code,
+  output logic        changing
 );
 
   // Second-order error feedback. The output is the input less the truncation error shaped by (1 - z^-1)^2,
@@ -27,6 +28,9 @@ module liemdll_dsm #(
   // off, the output is the input rounded to the nearest code
   assign rounded = (&code[14:8]) ? 7'd127 : code[14:8] + {6'd0, code[7]};
   assign reset_code = (&RESET_CODE[14:8]) ? 7'd127 : RESET_CODE[14:8] + {6'd0, RESET_CODE[7]};
+
+  // the output takes a new code at this edge
+  assign changing = (enable ? clipped : rounded) != dac_code;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -141,7 +141,7 @@ module liemdll_logic_tb;
   int          off_outputs[5] = '{60, 61, 60, 127, 0};
 
   liemdll_dsm modulator (.clk, .rst_n, .enable(modulator_enable), .code(modulator_input),
-                         .dac_code(modulator_output));
+                         .dac_code(modulator_output), .changing());
 
   task automatic test_modulator(input int value);
     int sum;
@@ -263,9 +263,9 @@ module liemdll_logic_tb;
     check(int'(ctrl_code) == rounded(69 * 256 + 128), $sformatf("DAC code %0d is the rounded code, modulator off",
                                                                 ctrl_code));
 
-    // while coarse, the decision after a code change was made on the old code and is skipped
+    // while coarse, the decision read after the DAC code changed was made on the old code and is skipped
     ctrl_edge(1'b1);
-    check(ctrl.integrator_code == 15'(69 * 256 + 128), "coarse: the decision after a step is skipped");
+    check(ctrl.integrator_code == 15'(69 * 256 + 128), "coarse: the decision after a DAC change is skipped");
     ctrl_edge(1'b1);
     check(ctrl.integrator_code == 15'(68 * 256 + 128), "coarse: the next decision steps again");
     check(relock, "filter still bypassed before a reversal");
@@ -275,24 +275,29 @@ module liemdll_logic_tb;
     check(ctrl.integrator_code == 15'(68 * 256 + 128) && ctrl.gain == 4'd3, "skipped late decision ignored");
     ctrl_edge(1'b1);
     check(ctrl.integrator_code == 15'(67 * 256 + 128) && ctrl.gain == 4'd3, "early again, no reversal");
+    check(int'(ctrl_code) == 68, $sformatf("DAC code %0d, the rounded 67.5", ctrl_code));
+    ctrl_edge(1'b0);
+    check(ctrl.integrator_code == 15'(67 * 256 + 128), "skipped after the DAC moved to 68");
 
-    // reversals at every acted decision down to a step of 1/8 code, skipping one edge each
-    is_early = 1'b0;
-    for (int index = 4; index <= 6; index++) begin
-      ctrl_edge(!is_early);
-      check(ctrl.gain == 4'(index - 1), $sformatf("skipped edge keeps gain index %0d", index - 1));
-      previous = ctrl.integrator_code;
-      ctrl_edge(is_early);
-      check(ctrl.gain == 4'(index), $sformatf("reversal gives gain index %0d", index));
-      check(int'(ctrl.integrator_code) - previous == (is_early ? -(2048 >> index) : (2048 >> index)),
-            $sformatf("step of %0d LSB at gain index %0d", int'(ctrl.integrator_code) - previous, index));
-      if (index < 6) begin
-        check(relock, $sformatf("filter bypassed at gain index %0d", index));
-        check(int'(ctrl_code) == rounded(ctrl.integrator_code),
-              $sformatf("modulator off at gain index %0d: DAC %0d", index, ctrl_code));
-      end
-      is_early = !is_early;
-    end
+    // a reversal at gain index 4 leaves the rounded code at 68, so the next decision counts
+    ctrl_edge(1'b0);
+    check(ctrl.gain == 4'd4 && ctrl.integrator_code == 15'(68 * 256), "reversal halves the step to 1/2 code");
+    check(int'(ctrl_code) == 68 && relock, "DAC unchanged at 68, filter bypassed");
+    ctrl_edge(1'b0);
+    check(ctrl.gain == 4'd4 && ctrl.integrator_code == 15'(68 * 256 + 128),
+          "coarse: the decision after a step that left the DAC alone counts");
+    check(int'(ctrl_code) == 69, $sformatf("DAC code %0d, the rounded 68.5", ctrl_code));
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(68 * 256 + 128) && ctrl.gain == 4'd4, "skipped after the DAC moved to 69");
+    ctrl_edge(1'b1);
+    check(ctrl.gain == 4'd5 && ctrl.integrator_code == 15'(68 * 256 + 64), "reversal to 1/4 code");
+    check(int'(ctrl_code) == 68 && relock, $sformatf("modulator off at gain index 5: DAC %0d", ctrl_code));
+    ctrl_edge(1'b0);
+    check(ctrl.integrator_code == 15'(68 * 256 + 64), "skipped after the DAC moved back to 68");
+    ctrl_edge(1'b0);
+    check(ctrl.gain == 4'd6 && ctrl.integrator_code == 15'(68 * 256 + 96), "reversal to 1/8 code");
+    // late decisions from here on, so no further reversal
+    is_early = 1'b1;
 
     // below a quarter code every decision counts, the filter is in circuit and the modulator on
     check(!relock, "filter in circuit at 1/8 code per decision");
