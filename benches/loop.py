@@ -1,4 +1,5 @@
 import csv
+import re
 import resource
 import sys
 import time
@@ -33,8 +34,12 @@ MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 CALIBRATION_CYCLES = 18
 FREE_CYCLES = HOLD_CYCLES + 4
+SETTLE_RAMP_S = 1e-9
 CALIBRATION_OFFSET = 4
 CALIBRATION_MARGIN_S = 2e-12
+# the second trial stays this far on the fast side of the predicted lock point, because at tt on the
+# front end with hysteresis a trial half a code above it was timed by the select
+SECOND_TRIAL_CODES = 1.5
 TRACKING_GAIN = 9
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
@@ -190,6 +195,46 @@ def operating_point_deck(corner, band, code, gain, filters):
     return "\n".join(lines) + "\n"
 
 
+def settle_deck(corner, band, code, gain, filters):
+    """The held loop from zero with the supply and the logic levels ramped up, for its final state."""
+    deck = operating_point_deck(corner, band, code, gain, filters)
+    deck = re.sub(r"^Vdd vdd 0 (\S+)$", lambda m: f"Vdd vdd 0 PWL(0 0 {SETTLE_RAMP_S:g} {m.group(1)})", deck,
+                  flags=re.M)
+    deck = re.sub(r"^(Vlogic_\S+ \S+ 0) (\S+)$", lambda m: f"{m.group(1)} PWL(0 0 {SETTLE_RAMP_S:g} {m.group(2)})",
+                  deck, flags=re.M)
+    deck = deck.replace("op\nprint all > operating_point.txt",
+                        f"tran 1p {3 * SETTLE_RAMP_S:g} 0 {MAX_STEP_S:g} uic\nwrite settle.raw all")
+    return deck.replace(".options rshunt=1e10", ".options rshunt=1e10 method=gear\n.options filetype=binary")
+
+
+def settled_conditions(path):
+    """.ic lines for every node at the last point of a binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing settled state {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise spice.SimulationError(f"garbled raw file {path}")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points")).split(":")[1])
+        first = header.index("Variables:") + 1
+        names = [header[first + i].split()[1] for i in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"garbled raw file {path}") from error
+    values = np.frombuffer(data[marker + 8: marker + 8 + count * points * 8], dtype=float)
+    if values.size != count * points:
+        raise spice.SimulationError(f"short raw file {path}")
+    last = values.reshape(points, count)[-1]
+    lines = [f".ic v({name[2:-1]})={value:.6g}" for name, value in zip(names, last)
+             if name.startswith("v(") and "#" not in name]
+    if len(lines) < 100:
+        raise spice.SimulationError(f"settled state holds only {len(lines)} nodes")
+    return lines
+
+
 def initial_conditions(path):
     """.ic lines for every node of a printed operating point."""
     path = Path(path)
@@ -308,8 +353,13 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
                                        "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze), "FREE_RUN": int(free_run),
                                        "DONE_CYCLES": DONE_CYCLES}, trace=trace)
-    spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
-    initial = initial_conditions(folder / "operating_point.txt")
+    try:
+        spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
+        initial = initial_conditions(folder / "operating_point.txt")
+    except spice.SimulationError as error:
+        log(f"{folder.name}: {error}; the held loop settles in a transient instead")
+        spice.run(settle_deck(corner, band, code, gain, filters), "settle", folder)
+        initial = settled_conditions(folder / "settle.raw")
     for attempt, tolerance in enumerate(TOLERANCES):
         deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze, tolerance)
         try:
@@ -399,7 +449,7 @@ def calibrate(corner, folder, band, code, runs, gain):
         raise spice.SimulationError(f"the ring was not early at code {first}, so its error is not a measure")
 
     step_per_code = gain / REFERENCE_HZ
-    second = first + first_error / step_per_code + 0.5
+    second = first + first_error / step_per_code + SECOND_TRIAL_CODES
     second_error, second_filters = error_at(2, second, first_filters)
     locked_code = zero_crossing((second, second_error), (first, first_error))
     if not CODE_SPAN[0] <= locked_code <= CODE_SPAN[1]:
