@@ -160,3 +160,36 @@ def test_a_time_step_stop_runs_the_deck_again_at_a_tighter_tolerance(tmp_path, m
     monkeypatch.setattr(loop.spice, "run", failing_run)
     with pytest.raises(SimulationError):
         loop.run_loop(corner, tmp_path / "other", 7, 40.0, 4, None, 9, {"vn": 0.3, "vp": 0.4}, True)
+
+
+def raw_file(path, names, rows):
+    header = "Title: settle\nPlotname: Transient Analysis\nFlags: real\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n"
+    header += "".join(f"\t{i}\t{name}\tvoltage\n" for i, name in enumerate(names))
+    path.write_bytes(header.encode() + b"Binary:\n" + np.array(rows, dtype=float).tobytes())
+
+
+def test_settled_conditions_take_the_last_point_of_every_node(tmp_path):
+    names = ["time"] + [f"v(xmdll.n{i})" for i in range(120)] + ["v(n.xmdll.xbbpd.nmind#di)", "i(vdd)"]
+    rows = [[0.0] + [0.0] * 122, [3e-9] + [0.001 * i for i in range(120)] + [0.5, -1e-3]]
+    raw_file(tmp_path / "settle.raw", names, rows)
+    lines = loop.settled_conditions(tmp_path / "settle.raw")
+    assert len(lines) == 120
+    assert lines[7] == ".ic v(xmdll.n7)=0.007"
+
+
+def test_settled_conditions_reject_a_missing_short_or_garbled_file(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "missing.raw")
+    names = ["time"] + [f"v(n{i})" for i in range(120)]
+    raw_file(tmp_path / "short.raw", names, [[0.0] * 121])
+    data = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-16])
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "short.raw")
+    (tmp_path / "garbled.raw").write_text("Title: settle\nNo. Points: 1\n")
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "garbled.raw")
+    raw_file(tmp_path / "few.raw", ["time", "v(a)", "v(b)"], [[0.0, 0.1, 0.2]])
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "few.raw")
