@@ -35,6 +35,8 @@ START_S = 0.5e-9
 CALIBRATION_CYCLES = 18
 FREE_CYCLES = HOLD_CYCLES + 4
 SETTLE_RAMP_S = 1e-9
+# the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
+SETTLE_S = 20e-9
 CALIBRATION_OFFSET = 4
 CALIBRATION_MARGIN_S = 2e-12
 # the second trial stays this far on the fast side of the predicted lock point, because at tt on the
@@ -203,7 +205,7 @@ def settle_deck(corner, band, code, gain, filters):
     deck = re.sub(r"^(Vlogic_\S+ \S+ 0) (\S+)$", lambda m: f"{m.group(1)} PWL(0 0 {SETTLE_RAMP_S:g} {m.group(2)})",
                   deck, flags=re.M)
     deck = deck.replace("op\nprint all > operating_point.txt",
-                        f"tran 1p {3 * SETTLE_RAMP_S:g} 0 {MAX_STEP_S:g} uic\nwrite settle.raw all")
+                        f"tran 1p {SETTLE_S:g} 0 {MAX_STEP_S:g} uic\nwrite settle.raw all")
     return deck.replace(".options rshunt=1e10", ".options rshunt=1e10 method=gear\n.options filetype=binary")
 
 
