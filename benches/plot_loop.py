@@ -33,9 +33,12 @@ def main(table, image, corner):
     gains.step(cycles, column["gain"], where="mid", color="tab:purple")
     gains.set_ylabel("gain index")
     gains.set_xlabel("reference cycle of the lock run")
-    for axis in axes:
-        axis.axvspan(len(rows) - WINDOW_CYCLES + 0.5, len(rows) + 0.5, color="grey", alpha=0.12)
-    errors.set_title(f"closed loop on transistors, {corner}, N = 20 (schematic); shaded: lock window")
+    title = f"closed loop on transistors (schematic), N = 20\n{corner}"
+    if len(rows) >= WINDOW_CYCLES:
+        for axis in axes:
+            axis.axvspan(len(rows) - WINDOW_CYCLES + 0.5, len(rows) + 0.5, color="grey", alpha=0.12)
+        title += "; shaded: lock window"
+    errors.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(image)
 

@@ -12,3 +12,11 @@ At tt the first trial predicted the lock point at 67.74 with the tuning bench's 
 At ss the ring never met the reference at code 58, 4 codes above the in-loop estimate. The divider bench puts the select window after the reference at ss (plan:retime-margin), so this stop waits on the retime rework and no bench change can help it.
 
 At ff the held loop's operating point failed on the new circuits (gmin and source stepping, the transient operating point, tighter tolerances, and an operating point first at 25 °C all failed, trouble with node ref), while the same deck converged from the node voltages of the tt solution. The bench now falls back to a 3 ns transient of the held loop from zero, with the supply and the logic levels ramped over 1 ns, and starts the loop from its last point (run ff6).
+
+## Second trial 1.5 codes fast (run tt6)
+
+With the second trial at 69.24, 1.5 codes above the predicted lock point, the run was again timed by the select. The ring's restart edge came 269 ps after the reference, and at the first framed injection sel opened only 9.7 ps before ref_g while the ring's own edge came 37 ps before it, so the ring's edge passed the mux before the window opened. From there every cycle missed and the errors wandered from -96 to +79 ps, while the ring ran at 198 ps a period, 1 % fast. The first trial at 71 had started cleanly and held a select margin of 87 ps. The select that follows a restart is framed from the restart edge, and a restart that lags the reference by a quarter of a ring period leaves the first window late. Whether a calibration point starts cleanly therefore depends on the restart, which the sequencer's handoff (plan:handoff-phase) and the retime rework must settle; the bench cannot choose its way around it.
+
+## ff after the settling transient
+
+A 3 ns settling transient left the bias short of its start: in the free-running run that followed, the ring's period fell from 1.5 ns to 0.45 ns over 12 ns (run ff6). With 20 ns of settling the ring reached 40 rising edges in the 10 ns after the release, one short of the 41 the frequency measure asks for (a run alone, not through the bench). The free-running run needs a longer window at ff, or the bias a faster start; not done.
