@@ -112,7 +112,9 @@ def divider_model(n, delay, vdd):
 .model divider_or d_or rise_delay=1e-12 fall_delay=1e-12
 .model divider_inverter d_inverter rise_delay=1e-12 fall_delay=1e-12
 aadc [out ref_r run] [clock reference released] divider_adc
-ahold released held divider_inverter
+* as the retime's hold, the release takes effect at the next rising reference edge
+arelease released reference NULL NULL released_edge NULL divider_flop
+ahold released_edge held divider_inverter
 {chr(10).join(flops)}
 awindow [q{n - 1} ~clock] window divider_gate
 aselect [window held] select divider_or
@@ -237,7 +239,9 @@ def cycle_log(trace, edges, time, start, cycles, n=N):
     running = [edge for edge, row in by_edge.items() if row["run"]]
     if not running:
         raise SimulationError("the logic never released the ring")
-    release = min(running) - 1
+    # run leaves the logic half a cycle before the edge that restarts the ring, so the first edge whose trace
+    # line shows it is the restart edge, and the next one is the first framed injection
+    release = min(running)
 
     # the cycle count at each injection, read in the middle of the following cycle
     middle = np.interp(edges + REFERENCE_PERIOD / 2, time, start)

@@ -113,7 +113,8 @@ def test_cycle_log_error_sign_and_size():
     trace, edges, time, start, cycles = synthetic_run({6: 0.1, 8: -0.05})
     log = loop.cycle_log(trace, edges, time, start, cycles)
     errors = {item["cycle"]: item["error_ps"] for item in log}
-    release = 2
+    # run shows first at edge 3, the restart edge, so cycle 1 is edge 4
+    release = 3
     assert errors[6 - release] == pytest.approx(-20.0, abs=0.05)
     assert errors[8 - release] == pytest.approx(10.0, abs=0.05)
     assert all(abs(value) < 0.05 for cycle, value in errors.items() if cycle not in (6 - release, 8 - release))
@@ -123,9 +124,10 @@ def test_cycle_log_starts_after_release_and_pairs_decision_with_next_edge():
     trace, edges, time, start, cycles = synthetic_run({})
     log = loop.cycle_log(trace, edges, time, start, cycles)
     assert log[0]["cycle"] == 1
-    # cycle 1 is edge 3, whose decision and code appear in the trace line of edge 4
-    assert log[0]["decision"] == "late" and log[0]["code"] == pytest.approx((15488 + 4) / 256)
-    assert log[1]["decision"] == "early"
+    # run shows first at edge 3, where the ring restarts; cycle 1 is edge 4, the first framed injection, whose
+    # decision and code appear in the trace line of edge 5
+    assert log[0]["decision"] == "early" and log[0]["code"] == pytest.approx((15488 + 5) / 256)
+    assert log[1]["decision"] == "late"
 
 
 def test_cycle_log_rejects_a_trace_off_the_reference():

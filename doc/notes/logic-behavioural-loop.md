@@ -57,4 +57,4 @@ The reference has 10 ps edges through 50 Ω. The logic is held for four cycles a
 
 The error of a cycle is the ring's free-running Nth edge less the reference edge, (N − n)/f, where n is the number of ring cycles counted between two injections. It is negative when the ring's edge came first. The loop counts as locked when, over the last 16 cycles, every error is within 3 ps, both decisions appear with no run longer than 8, and the integer part of the integrator code spans at most 2. settle_cycles is the first cycle after the release from which every error stays within 3 ps. The bench prints locked, final_code, settle_cycles (only if settled) and cpu_seconds, and writes loop_behavioural_cycles.csv (cycle, decision, code, gain index, error in ps) to $SIGNOFF_DIR or build/loop_behavioural/. `--gain` and `--cycles` change the initial gain index and the length of the run.
 
-The default run (behavioural model, logic in d_cosim) prints locked = 1, final_code = 60.3125, settle_cycles = 5 and about 13 CPU seconds, compilation included. The gain schedule from index 0 is slower, see logic-gain-schedule.md.
+The divider model releases its hold at the first rising reference edge after run rises, as the retime block does, and run leaves the logic on a falling edge (logic-release-edge.md). The default run (behavioural model, logic in d_cosim) prints locked = 1, final_code = 60.2969, settle_cycles = 4 and about 9 CPU seconds, compilation included. The gain schedule from index 0 is slower, see logic-gain-schedule.md.
