@@ -33,15 +33,15 @@ CODE_SPAN = (8, 119)
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 CALIBRATION_CYCLES = 18
-FREE_CYCLES = HOLD_CYCLES + 4
+FREE_CYCLES = HOLD_CYCLES + 5
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
 CALIBRATION_OFFSET = 4
 CALIBRATION_MARGIN_S = 2e-12
 # the second trial stays this far on the fast side of the predicted lock point, because at tt on the
-# front end with hysteresis a trial half a code above it was timed by the select
-SECOND_TRIAL_CODES = 1.5
+# front end with hysteresis trials half a code and 1.5 codes above it were timed by the select
+SECOND_TRIAL_CODES = 2.5
 TRACKING_GAIN = 9
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
