@@ -14,7 +14,7 @@ rtl: build/rtl/liemdll_ctrl.vvp
 
 build/rtl/liemdll_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module liemdll_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module liemdll_ctrl $(RTL)
 	iverilog -g2012 -o $@ -s liemdll_ctrl $(RTL)
 
 # unit tests of measurements and logic
@@ -33,7 +33,8 @@ behavioural:
 
 plots:
 	$(PYTHON) -m benches.plot_tuning
-	$(PYTHON) -m benches.plot_loop
+	for corner in tt ss ff; do table=build/signoff/liemdll/spec/loop/$$corner/loop_cycles.csv; \
+		if [ -f $$table ]; then $(PYTHON) -m benches.plot_loop $$table doc/plots/lock_$$corner.png $$corner; fi; done
 
 signoff:
 	signoff run $(CONFIG)

@@ -10,7 +10,6 @@ module liemdll_ctrl #(
   input  logic       rst_n,
   input  logic       early,
   input  logic       miss,
-  input  logic       freeze,
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic       div_out,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -19,12 +18,22 @@ module liemdll_ctrl #(
   output logic [2:0] p,
   output logic [1:0] s,
   output logic       relock,
-  output logic       run
+  output logic       run,
+  output logic       inj_en
 );
 
+  // a step of a quarter code or more is gain index 5 or lower
+  localparam logic [3:0] FineGain = 4'd6;
+
   logic [7:0]  held;
+  logic        running;
   logic        armed;
-  // the integrator's registered code is read only by the co-simulation trace
+  logic        settled;
+  logic        coarse;
+  logic        stepped;
+  logic        changing;
+  logic        decide;
+  // the registered code is read by the benches only
   /* verilator lint_off UNUSEDSIGNAL */
   logic [14:0] integrator_code;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -35,35 +44,61 @@ module liemdll_ctrl #(
   assign p = PRESET_P;
   assign s = PRESET_S;
 
-  // hold, then release the divider and retime on a reference edge
+  // hold, then release the ring
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       held <= '0;
-      run <= 1'b0;
+      running <= 1'b0;
       armed <= 1'b0;
+      settled <= 1'b0;
     end else begin
-      armed <= run;
-      if (!run) begin
+      armed <= running;
+      settled <= armed;
+      if (!running) begin
         if (held >= HOLD_CYCLES)
-          run <= 1'b1;
+          running <= 1'b1;
         else
           held <= held + 8'd1;
       end
     end
   end
 
-  // The decision sampled at the edge after the release belongs to the edge that released the ring,
-  // which was not a framed injection, so the integrator waits one more cycle (armed).
+  // The release leaves on the falling reference edge, so the retime's hold clears on the next rising one and
+  // the ring restarts from the reference, never in a race with the edge that clocked the logic.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      run <= 1'b0;
+    else
+      run <= running;
+  end
+
+  // injection follows the release until the sequencer takes it over
+  assign inj_en = run;
+
+  // While coarse, the decision read at the edge after the DAC code changed was made on the old code, so the
+  // integrator skips it; a step that leaves the rounded code alone costs no wait.
+  assign coarse = gain < FineGain;
+  assign decide = settled && !(coarse && stepped);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      stepped <= 1'b0;
+    else
+      stepped <= changing;
+  end
+
+  // The ring restarts on the first reference edge after the release and the next one is the first framed
+  // injection, whose decision is read one edge later (settled).
   liemdll_integrator #(
     .RESET_CODE(PRESET_CODE),
     .RESET_GAIN(PRESET_GAIN)
   ) integrator (
     .clk,
     .rst_n,
-    .load(!run),
+    .load(!running),
     .preset_code(PRESET_CODE),
     .preset_gain(PRESET_GAIN),
-    .enable(armed && !freeze),
+    .enable(decide),
     .early,
     .miss,
     .code(integrator_code),
@@ -77,11 +112,13 @@ module liemdll_ctrl #(
   ) modulator (
     .clk,
     .rst_n,
+    .enable(!coarse),
     .code(next_code),
-    .dac_code(code)
+    .dac_code(code),
+    .changing
   );
 
-  // filter bypass while the gain is above 1 code per decision (index 0 to 2)
-  assign relock = gain < 4'd3;
+  // filter resistor bypassed while coarse
+  assign relock = coarse;
 
 endmodule

@@ -104,7 +104,7 @@ def synthetic_run(extra_cycles, release_edge=2, edges=12):
     start = np.where(index >= 0, starts[np.maximum(index, 0)], 0.0)
     trace = [{"time_ps": round((edge_time + 15e-12) * 1e12), "early": edge % 2, "miss": 0,
               "integrator_code": 15488 + edge, "gain": 9, "dac_code": 60, "relock": 0,
-              "run": int(edge > release_edge)} for edge, edge_time in enumerate(reference)]
+              "run": int(edge > release_edge), "inj_en": int(edge > release_edge), "decide": 1} for edge, edge_time in enumerate(reference)]
     return trace, reference, time, start, cycles
 
 
@@ -113,7 +113,8 @@ def test_cycle_log_error_sign_and_size():
     trace, edges, time, start, cycles = synthetic_run({6: 0.1, 8: -0.05})
     log = loop.cycle_log(trace, edges, time, start, cycles)
     errors = {item["cycle"]: item["error_ps"] for item in log}
-    release = 2
+    # run shows first at edge 3, the restart edge, so cycle 1 is edge 4
+    release = 3
     assert errors[6 - release] == pytest.approx(-20.0, abs=0.05)
     assert errors[8 - release] == pytest.approx(10.0, abs=0.05)
     assert all(abs(value) < 0.05 for cycle, value in errors.items() if cycle not in (6 - release, 8 - release))
@@ -123,9 +124,10 @@ def test_cycle_log_starts_after_release_and_pairs_decision_with_next_edge():
     trace, edges, time, start, cycles = synthetic_run({})
     log = loop.cycle_log(trace, edges, time, start, cycles)
     assert log[0]["cycle"] == 1
-    # cycle 1 is edge 3, whose decision and code appear in the trace line of edge 4
-    assert log[0]["decision"] == "late" and log[0]["code"] == pytest.approx((15488 + 4) / 256)
-    assert log[1]["decision"] == "early"
+    # run shows first at edge 3, where the ring restarts; cycle 1 is edge 4, the first framed injection, whose
+    # decision and code appear in the trace line of edge 5
+    assert log[0]["decision"] == "early" and log[0]["code"] == pytest.approx((15488 + 5) / 256)
+    assert log[1]["decision"] == "late"
 
 
 def test_cycle_log_rejects_a_trace_off_the_reference():
@@ -142,12 +144,12 @@ def test_cycle_log_rejects_a_trace_off_the_reference():
 
 def test_read_trace(tmp_path):
     path = tmp_path / "trace.csv"
-    header = "time_ps,early,miss,integrator_code,gain,dac_code,relock,run\n"
-    path.write_text(header + "2015,1,0,15488,9,60,0,1\n")
+    header = "time_ps,early,miss,integrator_code,gain,dac_code,relock,run,inj_en,decide\n"
+    path.write_text(header + "2015,1,0,15488,9,60,0,1,1,1\n")
     assert loop.read_trace(path) == [{"time_ps": 2015, "early": 1, "miss": 0, "integrator_code": 15488, "gain": 9,
-                                      "dac_code": 60, "relock": 0, "run": 1}]
-    for text in ("", header, header.replace("early", "late"), header + "2015,1,0,15488,9,60,0\n",
-                 header + "2015,1,0,x,9,60,0,1\n"):
+                                      "dac_code": 60, "relock": 0, "run": 1, "inj_en": 1, "decide": 1}]
+    for text in ("", header, header.replace("early", "late"), header + "2015,1,0,15488,9,60,0,1,1\n",
+                 header + "2015,1,0,x,9,60,0,1,1,1\n"):
         path.write_text(text)
         with pytest.raises(SimulationError):
             loop.read_trace(path)

@@ -3,6 +3,7 @@ import pytest
 
 from benches import loop
 from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError
 
 PERIOD = 1 / loop.REFERENCE_HZ
 
@@ -26,25 +27,30 @@ def test_settle_needs_an_edge_after_the_step():
 
 
 def trace(count, offset=50e-12):
-    times = 1e-9 + np.arange(count) * PERIOD - offset
+    times = 1e-9 + np.arange(count) * PERIOD + offset
     return {"time_ps": times * 1e12, "early": np.arange(count) % 2, "miss": np.zeros(count),
-            "integrator_code": 256 * (60 + np.arange(count) / 64), "dac_code": np.full(count, 60)}
+            "integrator_code": 256 * (60 + np.arange(count) / 64), "dac_code": np.full(count, 60),
+            "gain": np.full(count, 9), "decide": np.ones(count)}
 
 
-def test_cycle_table_takes_the_decision_read_at_the_next_reference_edge():
-    steps = trace(6)
+@pytest.mark.parametrize("offset", [50e-12, -50e-12])
+def test_cycle_table_takes_the_decision_read_at_the_next_reference_edge(offset):
+    # the logic's edge may come before or after the injected edge at the mux pin
+    steps = trace(6, offset)
     edges = 1e-9 + np.arange(5) * PERIOD
-    rows = loop.cycle_table(edges, np.full(5, -2e-12), steps)
+    rows = loop.cycle_table(edges, np.full(5, -2e-12), np.full(5, 12e-12), steps)
     assert len(rows) == 5
     assert [row["early"] for row in rows] == [1, 0, 1, 0, 1]
     assert rows[0]["integrator_code"] == pytest.approx(60 + 1 / 64)
     assert rows[0]["error_ps"] == pytest.approx(-2.0)
+    assert rows[0]["select_margin_ps"] == pytest.approx(12.0)
+    assert rows[0]["gain"] == 9
 
 
 def test_cycle_table_drops_only_the_edge_after_the_last_logic_edge():
     steps = trace(5)
     edges = 1e-9 + np.arange(5) * PERIOD
-    assert len(loop.cycle_table(edges, np.zeros(5), steps)) == 4
+    assert len(loop.cycle_table(edges, np.zeros(5), np.zeros(5), steps)) == 4
 
 
 def test_cycle_table_rejects_a_missing_logic_edge():
@@ -53,7 +59,45 @@ def test_cycle_table_rejects_a_missing_logic_edge():
     steps = {key: value[keep] for key, value in steps.items()}
     edges = 1e-9 + np.arange(5) * PERIOD
     with pytest.raises(MeasurementError):
-        loop.cycle_table(edges, np.zeros(5), steps)
+        loop.cycle_table(edges, np.zeros(5), np.zeros(5), steps)
+
+
+TRACE_HEADER = "time_ps,early,miss,integrator_code,gain,dac_code,relock,run,inj_en,decide\n"
+
+
+def test_read_trace(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text(TRACE_HEADER + "2015,1,0,15488,9,60,0,1,1,1\n4015,0,0,15492,9,61,0,1,1,1\n")
+    steps = loop.read_trace(path)
+    assert steps["integrator_code"].tolist() == [15488, 15492] and steps["early"].tolist() == [1, 0]
+
+
+@pytest.mark.parametrize("text", ["", TRACE_HEADER, TRACE_HEADER.replace("gain", "gains") + "2015,1,0,15488,9,60,0,1,1,1\n",
+                                  TRACE_HEADER + "2015,1,0,x,9,60,0,1,1,1\n", TRACE_HEADER + "2015,1,0,15488,9,60,0,1\n"])
+def test_read_trace_rejects_a_garbled_trace(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        loop.read_trace(path)
+
+
+def test_read_trace_rejects_a_missing_trace(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.read_trace(tmp_path / "missing.csv")
+
+
+def test_deck_buffers_the_logic_inputs_and_stops_on_done(tmp_path):
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    vvp = tmp_path / "logic.vvp"
+    vvp.write_text("")
+    deck = loop.loop_deck(corner, vvp, [".ic v(x)=0"], 4, None, True)
+    bridge_in = next(line for line in deck.splitlines() if line.startswith("alogic_in "))
+    assert bridge_in.split("[")[1].split("]")[0].split() == ["ref_clock", "rst_n", "early_g", "miss_g", "div_g"]
+    assert "Xclock_buffer vdd 0 ref_r ref_clock logic_clock_buffer" in deck
+    for net, gated in (("early", "early_g"), ("miss", "miss_g"), ("div_out", "div_g")):
+        assert f"Xinput_{net} vdd 0 {net} {gated} logic_gate_input" in deck
+    assert "Vinj_en" not in deck and "stop when v(done) > 0.35" in deck
+    assert "stop when" not in loop.loop_deck(corner, vvp, [".ic v(x)=0"], 4, None, False)
 
 
 def test_zero_crossing_known_answer_in_either_order():
@@ -70,3 +114,82 @@ def test_zero_crossing_rejects_a_rising_error_or_a_garbled_point():
         loop.zero_crossing((95.0, -3e-12), (95.0, -5e-12))
     with pytest.raises(MeasurementError):
         loop.zero_crossing((95.0, float("nan")), (96.0, -5e-12))
+
+
+def test_held_operating_point_takes_the_rounded_preset_and_the_bypass_of_a_coarse_start(tmp_path):
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    deck = loop.operating_point_deck(corner, 5, 70.5, 3, {"vn": 0.3, "vp": 0.4})
+    levels = {line.split()[1]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("Vlogic_")}
+    assert sum(int(levels[f"code{bit}"] > 0.35) << bit for bit in range(7)) == 71
+    assert levels["relock"] == 0.7 and levels["rst"] == 0.7 and levels["inj_en"] == 0.0
+    deck = loop.operating_point_deck(corner, 5, 70.49, 9, {"vn": 0.3, "vp": 0.4})
+    levels = {line.split()[1]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("Vlogic_")}
+    assert sum(int(levels[f"code{bit}"] > 0.35) << bit for bit in range(7)) == 70
+    assert levels["relock"] == 0.0
+
+
+def test_a_time_step_stop_runs_the_deck_again_at_a_tighter_tolerance(tmp_path, monkeypatch):
+    corner = Corner("ff", tmp_path / "h.sp", tmp_path / "n.sp", 0.735, -40.0, tmp_path)
+    decks = []
+
+    def fake_run(deck, name, folder, timeout=None):
+        decks.append(deck)
+        if name == "operating_point":
+            return ""
+        if len(decks) == 2:
+            (folder / "loop.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.6e-08\n")
+            raise SimulationError("loop: ngspice exit code 1")
+        return "liemdll_cosim: logic running\n"
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "initial_conditions", lambda path: [".ic v(x)=0"])
+    monkeypatch.setattr(loop.cosim, "compile_logic", lambda folder, parameters, trace: tmp_path / "logic.vvp")
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(loop, "read_trace", lambda path: {})
+    (tmp_path / "logic.vvp").write_text("")
+    loop.run_loop(corner, tmp_path / "run", 7, 40.0, 4, None, 9, {"vn": 0.3, "vp": 0.4}, True)
+    assert "reltol=0.001" in decks[1] and "reltol=0.0005" in decks[2] and len(decks) == 3
+    assert (tmp_path / "run" / "loop_stopped0.log").is_file()
+
+    def failing_run(deck, name, folder, timeout=None):
+        if name == "loop":
+            (folder / "loop.log").write_text("Error: unknown subckt\n")
+            raise SimulationError("loop: unknown subckt")
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", failing_run)
+    with pytest.raises(SimulationError):
+        loop.run_loop(corner, tmp_path / "other", 7, 40.0, 4, None, 9, {"vn": 0.3, "vp": 0.4}, True)
+
+
+def raw_file(path, names, rows):
+    header = "Title: settle\nPlotname: Transient Analysis\nFlags: real\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n"
+    header += "".join(f"\t{i}\t{name}\tvoltage\n" for i, name in enumerate(names))
+    path.write_bytes(header.encode() + b"Binary:\n" + np.array(rows, dtype=float).tobytes())
+
+
+def test_settled_conditions_take_the_last_point_of_every_node(tmp_path):
+    names = ["time"] + [f"v(xmdll.n{i})" for i in range(120)] + ["v(n.xmdll.xbbpd.nmind#di)", "i(vdd)"]
+    rows = [[0.0] + [0.0] * 122, [3e-9] + [0.001 * i for i in range(120)] + [0.5, -1e-3]]
+    raw_file(tmp_path / "settle.raw", names, rows)
+    lines = loop.settled_conditions(tmp_path / "settle.raw")
+    assert len(lines) == 120
+    assert lines[7] == ".ic v(xmdll.n7)=0.007"
+
+
+def test_settled_conditions_reject_a_missing_short_or_garbled_file(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "missing.raw")
+    names = ["time"] + [f"v(n{i})" for i in range(120)]
+    raw_file(tmp_path / "short.raw", names, [[0.0] * 121])
+    data = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-16])
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "short.raw")
+    (tmp_path / "garbled.raw").write_text("Title: settle\nNo. Points: 1\n")
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "garbled.raw")
+    raw_file(tmp_path / "few.raw", ["time", "v(a)", "v(b)"], [[0.0, 0.1, 0.2]])
+    with pytest.raises(SimulationError):
+        loop.settled_conditions(tmp_path / "few.raw")

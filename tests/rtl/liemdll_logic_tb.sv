@@ -136,7 +136,12 @@ module liemdll_logic_tb;
   logic [14:0] modulator_input = '0;
   logic [6:0]  modulator_output;
 
-  liemdll_dsm modulator (.clk, .rst_n, .code(modulator_input), .dac_code(modulator_output));
+  logic        modulator_enable = 1'b1;
+  int          off_inputs[5] = '{60 * 256 + 127, 60 * 256 + 128, 60 * 256, 127 * 256 + 200, 0};
+  int          off_outputs[5] = '{60, 61, 60, 127, 0};
+
+  liemdll_dsm modulator (.clk, .rst_n, .enable(modulator_enable), .code(modulator_input),
+                         .dac_code(modulator_output), .changing());
 
   task automatic test_modulator(input int value);
     int sum;
@@ -190,81 +195,136 @@ module liemdll_logic_tb;
   logic [1:0]  s;
   logic        relock;
   logic        run;
+  logic        inj_en;
   bit          watch_outputs = 1'b0;
-  logic        ctrl_freeze = 1'b0;
   int          unknown_outputs = 0;
 
   liemdll_ctrl #(
-    .PRESET_BAND(3'd5), .PRESET_CODE(15'(70 * 256 + 128)), .PRESET_GAIN(4'd2),
+    .PRESET_BAND(3'd5), .PRESET_CODE(15'(70 * 256 + 128)), .PRESET_GAIN(4'd3),
     .PRESET_P(3'd5), .PRESET_S(2'd1), .HOLD_CYCLES(8'd4)
   ) ctrl (
-    .clk, .rst_n, .early(ctrl_early), .miss(ctrl_miss), .freeze(ctrl_freeze), .div_out(1'b0),
-    .code(ctrl_code), .band, .p, .s, .relock, .run
+    .clk, .rst_n, .early(ctrl_early), .miss(ctrl_miss), .div_out(1'b0),
+    .code(ctrl_code), .band, .p, .s, .relock, .run, .inj_en
   );
 
   always @(posedge clk or negedge clk) begin
-    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, code, gain, modulator_output} === 1'bx) begin
+    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, inj_en, code, gain, modulator_output} === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 4)
-        $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b %b", $time,
-                 ctrl_code, band, p, s, relock, run, code, gain, modulator_output);
+        $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b %b %b", $time,
+                 ctrl_code, band, p, s, relock, run, inj_en, code, gain, modulator_output);
     end
   end
 
+  // one reference edge with the given decision, read just after the edge
+  task automatic ctrl_edge(input bit is_early);
+    ctrl_early = is_early;
+    @(posedge clk);
+    #1;
+  endtask
+
+  // DAC code the modulator gives when off: the integrator code rounded to the nearest code
+  function automatic int rounded(input int value);
+    return (value + 128) / 256;
+  endfunction
+
   task automatic test_ctrl;
     int released;
+    int previous;
+    bit is_early;
 
     // presets from reset on, so the DAC never sees a code the loop did not ask for
-    check(ctrl_code == 7'd70 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run,
+    check(ctrl_code == 7'd71 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run && !inj_en,
           "outputs take their presets in reset");
-    check(relock, "filter bypassed at 2 codes per decision");
+    check(relock, "filter bypassed at 1 code per decision");
 
-    // hold for four edges, then release run on an edge
+    // hold for four edges, then release run and injection on the falling edge after the fourth
     released = 0;
     for (int edge_count = 1; edge_count <= 8 && released == 0; edge_count++) begin
       @(posedge clk);
       #1;
+      check(!run, $sformatf("run stays low just after rising edge %0d", edge_count));
+      @(negedge clk);
+      #1;
       if (run) released = edge_count;
     end
-    check(released == 5, $sformatf("run released at edge %0d after reset, expected 5", released));
-    check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd2, "integrator holds the preset");
+    check(released == 5, $sformatf("run released after edge %0d after reset, expected 5", released));
+    check(inj_en, "injection enabled with the release");
+    check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd3, "integrator holds the preset");
 
-    // the decision seen at the first edge after release is ignored, the next one counts
-    ctrl_early = 1'b1;
-    @(posedge clk);
-    #1;
-    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision of the releasing edge ignored");
-    @(posedge clk);
-    #1;
-    check(ctrl.integrator_code == 15'(68 * 256 + 128), "early lowers the code by 2 codes at index 2");
-    check(ctrl_code >= 7'd67 && ctrl_code <= 7'd70, $sformatf("DAC code %0d follows in the same cycle", ctrl_code));
+    // the ring restarts on the next edge and the one after is the first framed injection, so the decisions
+    // read at the next two edges are ignored and the third counts
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision read at the restart edge ignored");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(70 * 256 + 128), "decision of the restart edge ignored");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(69 * 256 + 128), "early lowers the code by 1 code at index 3");
+    check(int'(ctrl_code) == rounded(69 * 256 + 128), $sformatf("DAC code %0d is the rounded code, modulator off",
+                                                                ctrl_code));
+
+    // while coarse, the decision read after the DAC code changed was made on the old code and is skipped
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(69 * 256 + 128), "coarse: the decision after a DAC change is skipped");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(68 * 256 + 128), "coarse: the next decision steps again");
     check(relock, "filter still bypassed before a reversal");
-    ctrl_early = 1'b0;
-    @(posedge clk);
-    #1;
-    check(ctrl.gain == 4'd3 && ctrl.integrator_code == 15'(69 * 256 + 128),
-          "reversal halves the gain before stepping");
-    check(!relock, "filter in circuit at 1 code per decision");
-    repeat (4) @(posedge clk);
-    #1;
-    check(ctrl_code >= 7'd68 && ctrl_code <= 7'd74, $sformatf("modulated code %0d near the integrator", ctrl_code));
 
-    // freeze holds the integrator whatever the decisions
-    ctrl_freeze = 1'b1;
-    ctrl_early = 1'b1;
-    @(posedge clk);
-    #1;
-    begin
-      automatic logic [14:0] frozen = ctrl.integrator_code;
-      repeat (6) @(posedge clk);
-      #1;
-      check(ctrl.integrator_code == frozen, "freeze holds the integrator code");
-      ctrl_freeze = 1'b0;
-      @(posedge clk);
-      #1;
-      check(ctrl.integrator_code < frozen, "released from freeze, early lowers the code again");
-    end
+    // a skipped decision is not a reversal either
+    ctrl_edge(1'b0);
+    check(ctrl.integrator_code == 15'(68 * 256 + 128) && ctrl.gain == 4'd3, "skipped late decision ignored");
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(67 * 256 + 128) && ctrl.gain == 4'd3, "early again, no reversal");
+    check(int'(ctrl_code) == 68, $sformatf("DAC code %0d, the rounded 67.5", ctrl_code));
+    ctrl_edge(1'b0);
+    check(ctrl.integrator_code == 15'(67 * 256 + 128), "skipped after the DAC moved to 68");
+
+    // a reversal at gain index 4 leaves the rounded code at 68, so the next decision counts
+    ctrl_edge(1'b0);
+    check(ctrl.gain == 4'd4 && ctrl.integrator_code == 15'(68 * 256), "reversal halves the step to 1/2 code");
+    check(int'(ctrl_code) == 68 && relock, "DAC unchanged at 68, filter bypassed");
+    ctrl_edge(1'b0);
+    check(ctrl.gain == 4'd4 && ctrl.integrator_code == 15'(68 * 256 + 128),
+          "coarse: the decision after a step that left the DAC alone counts");
+    check(int'(ctrl_code) == 69, $sformatf("DAC code %0d, the rounded 68.5", ctrl_code));
+    ctrl_edge(1'b1);
+    check(ctrl.integrator_code == 15'(68 * 256 + 128) && ctrl.gain == 4'd4, "skipped after the DAC moved to 69");
+    ctrl_edge(1'b1);
+    check(ctrl.gain == 4'd5 && ctrl.integrator_code == 15'(68 * 256 + 64), "reversal to 1/4 code");
+    check(int'(ctrl_code) == 68 && relock, $sformatf("modulator off at gain index 5: DAC %0d", ctrl_code));
+    ctrl_edge(1'b0);
+    check(ctrl.integrator_code == 15'(68 * 256 + 64), "skipped after the DAC moved back to 68");
+    ctrl_edge(1'b0);
+    check(ctrl.gain == 4'd6 && ctrl.integrator_code == 15'(68 * 256 + 96), "reversal to 1/8 code");
+    // late decisions from here on, so no further reversal
+    is_early = 1'b1;
+
+    // below a quarter code every decision counts, the filter is in circuit and the modulator on
+    check(!relock, "filter in circuit at 1/8 code per decision");
+    previous = ctrl.integrator_code;
+    ctrl_edge(!is_early);
+    check(int'(ctrl.integrator_code) - previous == (is_early ? 32 : -32) && ctrl.gain == 4'd6,
+          "fine: the decision after a step counts");
+    previous = ctrl.integrator_code;
+    ctrl_edge(!is_early);
+    check(int'(ctrl.integrator_code) - previous == (is_early ? 32 : -32), "fine: every decision counts");
+    repeat (4) ctrl_edge(!is_early);
+    check(int'(ctrl_code) >= rounded(ctrl.integrator_code) - 2 && int'(ctrl_code) <= rounded(ctrl.integrator_code) + 2,
+          $sformatf("modulated code %0d near the integrator", ctrl_code));
     ctrl_early = 1'b0;
+  endtask
+
+  task automatic test_modulator_off;
+    @(negedge clk);
+    modulator_enable = 1'b0;
+    foreach (off_inputs[i]) begin
+      modulator_input = 15'(off_inputs[i]);
+      @(negedge clk);
+      check(int'(modulator_output) == off_outputs[i],
+            $sformatf("modulator off gives %0d for input %0d, expected %0d", modulator_output, off_inputs[i],
+                      off_outputs[i]));
+    end
+    modulator_enable = 1'b1;
   endtask
 
   initial begin
@@ -282,11 +342,13 @@ module liemdll_logic_tb;
     test_modulator(15437);
     test_modulator(90 * 256 + 128);
     test_modulator_clipping();
+    test_modulator_off();
+    test_modulator(60 * 256 + 77);
 
     // reset again in the middle of a cycle: outputs must be known throughout
     #(Period / 4) rst_n = 1'b0;
     #(Period / 4);
-    check(ctrl_code == 7'd70 && !run && relock && code == 15'd0, "asynchronous reset restores the presets");
+    check(ctrl_code == 7'd71 && !run && relock && code == 15'd0, "asynchronous reset restores the presets");
     @(negedge clk);
     rst_n = 1'b1;
     repeat (8) @(posedge clk);
