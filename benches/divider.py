@@ -665,15 +665,18 @@ wrdata control.txt v(n1) v(sel) v(selb)
 
 
 def control_errors(t, sel, level, steps, stop, period):
-    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from two periods after rst
-    falls (the hold ends on the first falling n1) until inj_en rises, pulsing after, and high from a period after
-    rst rises again to the end."""
+    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from three periods after rst
+    falls until inj_en rises, pulsing after, and high from a period after rst rises again to the end.
+
+    The hold ends on the first falling n1 that finds rst low; at ss rst needs more than the 160 ps that this run
+    gives it before the first one, so the hold may end one period later.
+    """
     release, inj_rise, rst_rise = steps
     t = np.asarray(t, dtype=float)
     sel = np.asarray(sel, dtype=float)
     errors = 0
     held = (t > 0.2e-9) & (t < release)
-    free = (t > release + 2 * period) & (t < inj_rise)
+    free = (t > release + 3 * period) & (t < inj_rise)
     injecting = (t > inj_rise) & (t < rst_rise)
     stopped = (t > rst_rise + period) & (t < stop)
     if not all(np.any(phase) for phase in (held, free, injecting, stopped)):

@@ -8,4 +8,4 @@ The operating point did not converge in some decks that hold many dynamic nodes,
 
 Two more operating points failed at ff on the ring after the band banks moved to n2. The free-running ring deck did not converge at band 7 code 0 (trouble with node selb), where it converged at code 8, so the bench's code searches and its bottom counting run stop at code 4, the lowest code that the loop uses outside the modulator's dither. The select deck, which now carries the detector behind both detector buffers, did not converge with the detector on the steady supply (trouble with node ref) and converged with the detector on the ramped supply of the divider and retime, which is where it now sits; it only loads the buffers.
 
-The simulator costs about 15 us for each device and time step with the 1 ps maximum step. The divider bench, with its nine values of N at 1.1 times the ring's top, the ring's top and bottom and two select-path runs of two reference periods, took 578 s of simulator CPU at tt, 659 s at ss and 497 s at ff; a slower ring at its bottom band lengthens it, since its runs are fixed in cycles.
+The simulator costs about 15 us for each device and time step with the 1 ps maximum step. The divider bench checks ten periods of each N from 12 to 20 at 1.1 times the ring's top, which is about 1600 input cycles through 280 devices; that run alone took over 13 minutes at tt. The bench therefore loads tc in that run with the retime block's two input gates instead of the whole idle block, saves only the probed nets, and runs it beside the ring, select and timed runs, so that at most two simulator processes run at once. The whole bench then took 18 minutes of wall time and 1801 s of simulator CPU at tt (run div_tt, 02:38 UTC).

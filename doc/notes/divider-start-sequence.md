@@ -7,3 +7,5 @@ The logic drops rst a few hundred picoseconds after a rising edge of ref_r, whil
 The prescaler counts the falling edges of n2, which follow the rising edges of n1 by one stage. Its reset state is the end of the first period of a count: it decides that period's modulus from mc on the first counted edge, so its output first rises on the first (divide by 4) or second (divide by 5) counted edge, as if the period had begun three counted edges before the first real one. The next count therefore begins on counted edge N - 3, and tc, which rises two edges into the first period of each count when the prescaler output falls, rises after the rising n1 number N - 1. The retime block arms on that tc while n1 is low and sets sel on rising n1 number N, then clears it on the next falling n1, which the reference edge makes. Every later select comes N ring cycles after the one before.
 
 The divider bench shows the sequence in its select-path runs: rst falls 300 ps after the first rising edge of the reference, and each reference period after the start edge must hold exactly N rising edges on n1 and on n2.
+
+The divider bench's select run at 3 GHz (tt, band 7 code 42, free ring 3.15 GHz, N = 12, run div_tt) found 11 rising edges on n1 and n2 in the first reference period after the start and 12 in the second, so the first select after a start framed the 11th edge; the 5 GHz run at N = 20 found 20 in both. The first ring cycle after the start edge took 442 ps there against a period of 317 ps. The cause is not found yet; the sweep of the divider alone, which begins each N from its reset with a driven clock, counts every later period correctly.
