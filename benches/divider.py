@@ -574,7 +574,8 @@ def select_run(corner, target, n, folder):
 
     ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
     n1_falls = edges["n1_fall"]
-    injected = [n1_falls[n1_falls > r][0] for r in ref_g if np.any(n1_falls > r)]
+    # the start edge restarts a ring that stood still in reset, and n1 settles more slowly after it
+    injected = [n1_falls[n1_falls > r][0] for r in ref_g[1:] if np.any(n1_falls > r)]
     low = low_phase_maximum(t, waves["v(n1)"], injected, corner.vdd, 1 / (n * REFERENCE_HZ))
     log(f"injected edges {len(injected)}, n1 low phase maximum {low * 1e3:.1f} mV")
 
