@@ -542,7 +542,8 @@ wrdata select.txt v(ref_r) v(ref_g) v(n1) v(n2) v(fb) v(sel) v(selb) v(miss)
 
 
 def select_waves(corner, band, code, n, rises, folder):
-    stop = rises[-1] + 0.45e-9
+    # after a long stall the ring's first cycle takes longer, over 400 ps at 3 GHz at ss
+    stop = rises[-1] + 1.0e-9
     spice.run(select_deck(corner, band, code, n, rises, stop), "select", folder)
     waves = read_waves(folder / "select.txt")
     t, level = waves["time"], corner.vdd / 2

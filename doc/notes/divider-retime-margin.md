@@ -17,6 +17,14 @@ The select runs hold the top level around the ring: refbuf, the ring with its ba
 
 In attempt 1 at ss the rising tc came 160 ps after the rising n1 before the one that sets sel, with a ring period of 193 ps, and the arm latch, a stack of four 2-fin devices into the 10-fin evaluation device, did not rise inside the remaining 33 ps of the n1 low phase, so no select fired and the ring ran free. The chain behind tc is the second ring stage, the clock buffer, the prescaler from its clock to its output (75 ps at ss) and the swallow counter's tc gate. Attempt 2 takes tc from clk4 instead of the counter clock buffer behind it (16 ps earlier) and moves inj_en out of the arm stack into a nand with tc, which gives a stack of three wider devices; arm then rises 21 ps after tc and 29 ps before the rising n1.
 
+The divider bench on the final design (front end of 888e94b, schematic) gives:
+
+| corner | run | ring at 5 GHz | two stage delays | rising n1 to rising sel | retime_margin_ps |
+|---|---|---|---|---|---|
+| tt | div_tt | band 4 code 127, 5.11 GHz | 63.1 ps | 21.6 ps | 41.5 |
+| ss | div_ss | band 0 code 83, 5.22 GHz | 57.7 ps | 28.5 ps | 29.2 (sel to fb 28.4 ps) |
+| ff | scratch select run | band 7 code 103, 5.22 GHz | 68.2 ps | 16.8 ps | 51.4 |
+
 The bound is met at every corner with attempt 2, so the set stays on the rising n1 and the select devices keep their size; the retime block puts 14 fins of the select stage, 4 of the arm latch and about 7 more on n1. The miss flop's threshold, which depends on the same margin, is in doc/notes/divider-miss-flop.md.
 
 All figures come from the schematic.
