@@ -9,3 +9,5 @@ The operating point did not converge in some decks that hold many dynamic nodes,
 Two more operating points failed at ff on the ring after the band banks moved to n2. The free-running ring deck did not converge at band 7 code 0 (trouble with node selb), where it converged at code 8, so the bench's code searches and its bottom counting run stop at code 4, the lowest code that the loop uses outside the modulator's dither. The select deck, which now carries the detector behind both detector buffers, did not converge with the detector on the steady supply (trouble with node ref) and converged with the detector on the ramped supply of the divider and retime, which is where it now sits; it only loads the buffers.
 
 The simulator costs about 15 us for each device and time step with the 1 ps maximum step. The divider bench checks ten periods of each N from 12 to 20 at 1.1 times the ring's top, which is about 1600 input cycles through 280 devices; that run alone took over 13 minutes at tt. The bench therefore loads tc in that run with the retime block's two input gates instead of the whole idle block, saves only the probed nets, and runs it beside the ring, select and timed runs, so that at most two simulator processes run at once. The whole bench then took 18 minutes of wall time and 1801 s of simulator CPU at tt (run div_tt, 02:38 UTC).
+
+The ss run of the divider bench (div_ss, 03:10 UTC) stopped on its last figure: in the 3 GHz select run (band 7 code 66) the run ended 450 ps after the last reference edge while n1 was still in its low phase, because after the 500 ps stall of a late period the ring's first cycle lasts over 400 ps at ss. The select decks now run 1 ns past the last reference edge. Everything that run reached was right: every ratio (ring top 5.45 GHz, bottom 2.24 GHz and ten periods of each N at 6.0 GHz), 20 edges in each 5 GHz period, no miss at lock or 10 ps early and a miss 183 ps early, and no control error.

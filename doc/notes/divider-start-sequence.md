@@ -8,4 +8,4 @@ The prescaler counts the falling edges of n2, which follow the rising edges of n
 
 The divider bench shows the sequence in its select-path runs: rst falls 300 ps after the first rising edge of the reference, and each reference period after the start edge must hold exactly N rising edges on n1 and on n2.
 
-The divider bench's select run at 3 GHz (tt, band 7 code 42, free ring 3.15 GHz, N = 12, run div_tt) found 11 rising edges on n1 and n2 in the first reference period after the start and 12 in the second, so the first select after a start framed the 11th edge; the 5 GHz run at N = 20 found 20 in both. The first ring cycle after the start edge took 442 ps there against a period of 317 ps. The cause is not found yet; the sweep of the divider alone, which begins each N from its reset with a driven clock, counts every later period correctly.
+The divider bench's select run at 3 GHz (tt, band 7 code 42, free ring 3.15 GHz, N = 12, run div_tt) found 11 rising edges on n1 and n2 in the first reference period after the start and 12 in the second, so the first select after a start framed the 11th edge; the 5 GHz run at N = 20 found 20 in both. The ss run (div_ss, band 7 code 66, 3.18 GHz) found the same 11 and 12. The first ring cycle after the start edge took 442 ps there against a period of 317 ps. The cause is not found yet; the sweep of the divider alone, which begins each N from its reset with a driven clock, counts every later period correctly.
