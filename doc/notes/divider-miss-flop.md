@@ -15,3 +15,5 @@ The first term is the retime margin (sel to the ring's fb edge) less the delay f
 The lock terms come from scratch select runs at 5 GHz (band 4 code 127 at tt, band 0 at ss, band 7 code 103 at ff), the read-high time from a scratch run of the retime block alone with ref_r stepped across sel in 3 ps steps, and the delay from a run of the two stages alone, all from the schematic. The lock term spreads over 34 ps between ss and ff, because the margin and the replica delay move in opposite directions, and the logic delays, slowest at ss, widen the spread further. Any delay puts e_th at ss below 15 ps or at tt above 30 ps: two plain inverters give 25.2, 5.9 and 37.5 ps, one stacked pair and one plain inverter about 31, 13 and 41 ps.
 
 The delay therefore stays at two stacked pairs, which keeps e_th inside the margin at each corner (every select-timed injection reads as a miss) and at least 20 ps from lock (no false miss near lock). A reference 30 ps early reads as a miss at ss only, which the divider bench's miss_errors shows at tt and ff. Placing the threshold within 15 to 30 ps everywhere needs a sampling point that tracks the ring's fb edge rather than sel, for example a flop clocked from the fb detector buffer's output with an equal dummy on the reference buffer, which is a port change on the retime block.
+
+In the divider bench's timed runs the reference came within 1.1 ps of lock and 9.6 ps early without a miss and 183 ps early with one at ss (div_ss), and 0.7 ps from lock without a miss and 167 ps early with one at tt (div_tt). The aims of 10 and 36 ps early were missed by up to 150 ps, because the ring's time from an injection to its Nth edge depends on how long n1 stalled before it; the bench judges each period by the offset it reached, so these runs did not probe the threshold itself, which comes from the scratch runs above.
