@@ -542,7 +542,8 @@ wrdata select.txt v(ref_r) v(ref_g) v(n1) v(n2) v(fb) v(sel) v(selb) v(miss)
 
 
 def select_waves(corner, band, code, n, rises, folder):
-    stop = rises[-1] + 0.45e-9
+    # after a long stall the ring's first cycle takes longer, over 400 ps at 3 GHz at ss
+    stop = rises[-1] + 1.0e-9
     spice.run(select_deck(corner, band, code, n, rises, stop), "select", folder)
     waves = read_waves(folder / "select.txt")
     t, level = waves["time"], corner.vdd / 2
@@ -574,7 +575,8 @@ def select_run(corner, target, n, folder):
 
     ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
     n1_falls = edges["n1_fall"]
-    injected = [n1_falls[n1_falls > r][0] for r in ref_g if np.any(n1_falls > r)]
+    # the start edge restarts a ring that stood still in reset, and n1 settles more slowly after it
+    injected = [n1_falls[n1_falls > r][0] for r in ref_g[1:] if np.any(n1_falls > r)]
     low = low_phase_maximum(t, waves["v(n1)"], injected, corner.vdd, 1 / (n * REFERENCE_HZ))
     log(f"injected edges {len(injected)}, n1 low phase maximum {low * 1e3:.1f} mV")
 
@@ -665,15 +667,18 @@ wrdata control.txt v(n1) v(sel) v(selb)
 
 
 def control_errors(t, sel, level, steps, stop, period):
-    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from two periods after rst
-    falls (the hold ends on the first falling n1) until inj_en rises, pulsing after, and high from a period after
-    rst rises again to the end."""
+    """Phases in which sel disobeys rst and inj_en: high through the first rst, low from three periods after rst
+    falls until inj_en rises, pulsing after, and high from a period after rst rises again to the end.
+
+    The hold ends on the first falling n1 that finds rst low; at ss rst needs more than the 160 ps that this run
+    gives it before the first one, so the hold may end one period later.
+    """
     release, inj_rise, rst_rise = steps
     t = np.asarray(t, dtype=float)
     sel = np.asarray(sel, dtype=float)
     errors = 0
     held = (t > 0.2e-9) & (t < release)
-    free = (t > release + 2 * period) & (t < inj_rise)
+    free = (t > release + 3 * period) & (t < inj_rise)
     injecting = (t > inj_rise) & (t < rst_rise)
     stopped = (t > rst_rise + period) & (t < stop)
     if not all(np.any(phase) for phase in (held, free, injecting, stopped)):
