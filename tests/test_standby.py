@@ -1,0 +1,150 @@
+import numpy as np
+import pytest
+
+from benches import standby
+from sim import spice
+from sim.measure import MeasurementError
+
+PERIOD = standby.PERIOD_S
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def exponential(final, step, tau, cycles, ripple=0.0):
+    t = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    v = final + step * np.exp(-t / tau) + ripple * np.sin(2 * np.pi * t / PERIOD)
+    return t, v
+
+
+def test_settle_count_of_an_exponential_in_either_direction():
+    # cycle k has the mean 0.1 * 2 * (1 - exp(-0.5)) * exp(-k / 2), which drops below 0.1 mV at k = 14
+    for step in (0.1, -0.1):
+        t, v = exponential(0.3, step, 2 * PERIOD, 30)
+        means = standby.cycle_means(t, v, 0.0, PERIOD, 30)
+        assert standby.settle_count(means, 0.3, 1e-4) == 14
+    t, v = exponential(0.3, 0.1, PERIOD, 30)
+    assert standby.settle_count(standby.cycle_means(t, v, 0.0, PERIOD, 30), 0.3, 1e-4) == 7
+
+
+def test_ripple_within_a_cycle_does_not_count():
+    t, v = exponential(0.3, 0.1, 2 * PERIOD, 30, ripple=5e-3)
+    assert standby.settle_count(standby.cycle_means(t, v, 0.0, PERIOD, 30), 0.3, 1e-4) == 14
+
+
+def test_a_wrong_final_value_or_a_short_run_never_settles():
+    t, v = exponential(0.3, 0.1, 2 * PERIOD, 30)
+    means = standby.cycle_means(t, v, 0.0, PERIOD, 30)
+    with pytest.raises(MeasurementError):
+        standby.settle_count(means, 0.3005, 1e-4)
+    with pytest.raises(MeasurementError):
+        standby.settle_count(means[:16], 0.3, 1e-4)
+
+
+def test_overshoot_back_out_of_the_band_counts_to_the_last_exit():
+    tolerance = 1e-4
+    entries = [5e-3, 5e-5, 3e-4, 2e-5, 0.0, 0.0, 0.0, 0.0, 0.0]
+    for sign in (1, -1):
+        approach = np.array(entries) * sign
+        assert standby.settle_count(0.3 + approach, 0.3, tolerance) == 3
+        overshoot = approach.copy()
+        overshoot[2] = -overshoot[2]
+        assert standby.settle_count(0.3 + overshoot, 0.3, tolerance) == 3
+    late = np.array([5e-3, 0.0, 0.0, 0.0, 0.0, -2e-4, 0.0, 0.0, 0.0, 0.0])
+    assert standby.settle_count(0.3 + late, 0.3, tolerance) == 6
+    assert standby.settle_count(0.3 - late, 0.3, tolerance) == 6
+
+
+def test_settle_count_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        standby.settle_count([0.3, np.nan, 0.3, 0.3, 0.3, 0.3], 0.3, 1e-4)
+    with pytest.raises(MeasurementError):
+        standby.settle_count([0.3] * 8, 0.3, 0.0)
+    with pytest.raises(MeasurementError):
+        standby.settle_count([0.3] * 3, 0.3, 1e-4)
+
+
+def test_mean_current_over_whole_periods():
+    # 1 uA of leakage and a 20 fC pulse of 100 ps every period, 6 uA in all, drawn so ngspice prints it negative
+    t = np.linspace(0, 10 * PERIOD, 20001)
+    phase = t % PERIOD
+    pulse = (phase < 100e-12) * 20e-15 / 100e-12 * (1 - np.cos(2 * np.pi * phase / 100e-12))
+    current = -(1e-6 + pulse)
+    start = 2 * PERIOD - 100e-12
+    assert standby.mean_current(t, current, start, PERIOD, 4) == pytest.approx(6e-6, rel=2e-3)
+    assert standby.mean_current(t, -current, start, PERIOD, 4) == pytest.approx(-6e-6, rel=2e-3)
+    assert standby.mean_current(t, current, start, PERIOD, 1) == pytest.approx(6e-6, rel=2e-3)
+
+
+def test_mean_current_rejects_a_partial_window():
+    t = np.linspace(0, 10 * PERIOD, 2001)
+    current = np.full(t.size, -1e-6)
+    with pytest.raises(MeasurementError):
+        standby.mean_current(t, current, 0.0, PERIOD, 2.5)
+    with pytest.raises(MeasurementError):
+        standby.mean_current(t, current, 8 * PERIOD, PERIOD, 4)
+    current[100] = np.nan
+    with pytest.raises(MeasurementError):
+        standby.mean_current(t, current, 0.0, PERIOD, 4)
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "wake.txt")
+    path = tmp_path / "wake.txt"
+    path.write_text(" time i(vvdd) v(xmdll.vn)\n 0 -1e-6 0.3\n 1e-12 -1e-6\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(path)
+    t = np.array([0.0, 1e-9, 1e-9, 2e-9, 5e-9])
+    with pytest.raises(MeasurementError):
+        standby.cycle_means(t, np.zeros(5), 0.0, PERIOD, 1)
+
+
+def point(nbias, vn, vp):
+    return {"nbias": nbias, "vn": vn, "vp": vp}
+
+
+def test_code_tolerances_known_answer():
+    bands = standby.code_tolerances(point(0.22, 0.38, 0.28), point(0.22, 0.3804, 0.2795),
+                                    point(0.219, 0.3792, 0.2810))
+    assert bands["vn"] == pytest.approx(1e-4)
+    assert bands["vp"] == pytest.approx(1.25e-4)
+    # the probe moved vn 2 steps and vp 2 steps for 1 mV of nbias, so a quarter step is 0.125 mV
+    assert bands["nbias"] == pytest.approx(1.25e-4)
+
+
+def test_code_tolerances_rejects_a_wrong_sense_or_missing_node():
+    with pytest.raises(MeasurementError):
+        standby.code_tolerances(point(0.22, 0.38, 0.28), point(0.22, 0.3796, 0.2805), point(0.219, 0.3792, 0.281))
+    with pytest.raises(MeasurementError):
+        standby.code_tolerances(point(0.22, 0.38, 0.28), point(0.22, 0.3804, 0.2795), point(0.22, 0.38, 0.28))
+    with pytest.raises(MeasurementError):
+        standby.code_tolerances(point(0.22, 0.38, 0.28), {"vn": 0.3804, "vp": 0.2795}, point(0.219, 0.3792, 0.281))
+
+
+def test_read_points_needs_every_point():
+    log = "point at_code\nv(xmdll.vn) = 3.8e-01\nv(xmdll.vp) = 2.8e-01\nv(probe_nbias) = 2.2e-01\n"
+    whole = log + log.replace("at_code", "next_code") + log.replace("at_code", "probed")
+    assert standby.read_points(whole)["probed"] == {"vn": 0.38, "vp": 0.28, "nbias": 0.22}
+    with pytest.raises(spice.SimulationError):
+        standby.read_points(log + log.replace("at_code", "next_code"))
+    with pytest.raises(spice.SimulationError):
+        standby.read_points(whole.replace("v(probe_nbias) = 2.2e-01\n", "", 1))
+
+
+def test_split_supplies_gives_each_leaf_its_own_supply():
+    text = (CASES / "standby_parents.sp").read_text()
+    netlist, supplies = standby.split_supplies({"parents": text}, top="outer", expose=("mid",))
+    assert supplies == ["vdd_inner_first", "vdd_driver"]
+    assert netlist.splitlines()[0] == ".global vdd_inner_first vdd_driver probe_mid"
+    assert "Xfirst vdd_inner_first vss a m leaf" in netlist
+    assert "Xload vss m band_bank" in netlist
+    assert "Xinner vdd vss in probe_mid split_inner_inner" in netlist
+    assert "Xdriver vdd_driver vss probe_mid out leaf" in netlist
+    assert "Cmid probe_mid vss 1f" in netlist
+
+
+def test_split_supplies_rejects_an_unknown_supply_port_or_top():
+    text = (CASES / "standby_parents.sp").read_text()
+    with pytest.raises(spice.SimulationError):
+        standby.split_supplies({"parents": text.replace("Xdriver vdd vss", "Xdriver vss2 vss")}, top="outer")
+    with pytest.raises(spice.SimulationError):
+        standby.split_supplies({"parents": text}, top="absent")
