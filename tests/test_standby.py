@@ -148,3 +148,46 @@ def test_split_supplies_rejects_an_unknown_supply_port_or_top():
         standby.split_supplies({"parents": text.replace("Xdriver vdd vss", "Xdriver vss2 vss")}, top="outer")
     with pytest.raises(spice.SimulationError):
         standby.split_supplies({"parents": text}, top="absent")
+
+
+def test_quiet_current_leaves_out_the_edges():
+    t = np.linspace(0, 10 * PERIOD, 40001)
+    phase = t % (PERIOD / 2)
+    pulse = (phase < 100e-12) * 20e-15 / 100e-12 * (1 - np.cos(2 * np.pi * phase / 100e-12))
+    current = -(3e-9 + pulse)
+    assert standby.quiet_current(t, current, 2 * PERIOD, PERIOD, 4) == pytest.approx(3e-9, rel=1e-6)
+    assert standby.mean_current(t, current, 2 * PERIOD, PERIOD, 4) == pytest.approx(3e-9 + 10e-6, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        standby.quiet_current(t, current, 2 * PERIOD, PERIOD, 1.5)
+
+
+def fake_ring(frequencies):
+    def free_running(corner, band, code, cycles, folder):
+        return {"frequency": frequencies(band, code)}
+    return free_running
+
+
+class Corner:
+    name = "tt"
+
+
+def test_search_code_moves_band_and_code_to_the_target(monkeypatch):
+    # 0.2 % a code, band 4 at 4.4 GHz at code 64, each band 15 % slower than the one above
+    runs = []
+
+    def frequency(band, code):
+        runs.append((band, code))
+        return 4.4e9 * 1.15 ** (4 - band) * (1 + 0.002 * (code - 64))
+
+    monkeypatch.setattr(standby.ring, "free_running", fake_ring(frequency))
+    monkeypatch.setitem(standby.FIRST_GUESS, "tt", (4, 64))
+    band, code, found = standby.search_code(Corner(), None)
+    assert band == 3
+    assert abs(found / 5e9 - 1) <= standby.NEAR
+    assert len(runs) <= standby.SEARCH_RUNS
+
+
+def test_search_code_fails_when_no_band_reaches_the_target(monkeypatch):
+    monkeypatch.setattr(standby.ring, "free_running", fake_ring(lambda band, code: 2e9 * (1 + 0.002 * code)))
+    with pytest.raises(MeasurementError):
+        standby.search_code(Corner(), None)
