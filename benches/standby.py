@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import loop
 from sim import measure, ring, spice
 
 REFERENCE_HZ = 250e6
@@ -18,8 +19,9 @@ P, S = 5, 0
 
 TARGET_HZ = 5.0e9
 # first guess of band and code near the target, then a search on the free-running ring
-FIRST_GUESS = {"tt": (4, 95), "ss": (0, 56), "ff": (5, 107)}
-CODE_SPAN = (8, 119)
+FIRST_GUESS = {"tt": (4, 72), "ss": (0, 25), "ff": (6, 64)}
+# a typical lock code keeps room for drift and the wake preset at both ends
+CODE_SPAN = (16, 111)
 NEAR = 0.015
 # the plan's DAC step, used only for the first move
 STEP_PER_CODE = 0.0017
@@ -34,7 +36,7 @@ QUARTER_CODE = 0.25
 PROBE_A = 20e-9
 # the detector's sense amplifier, clocked by the woken replica each reference cycle, collapsed the time step
 # with 10 ps (see the standby wake note)
-MAX_STEPS_S = (5e-12, 2e-12)
+MAX_STEPS_S = (5e-12, 3e-12, 2e-12)
 OPTIONS = ".options method=gear rshunt=1e12"
 SETTLED_NODES = ("nbias", "vn", "vp")
 PARENTS = ("mdll", "ring", "divider")
@@ -248,56 +250,68 @@ def include_lines(corner):
     return [spice.header_lines(corner), *(f".include {spice.circuit(name)}" for name in ("ring", "divider", "mdll"))]
 
 
-def wake_deck(corner, band, code, max_step):
+def wake_lines(corner, band, code):
     wake = START_S + STANDBY_CYCLES * PERIOD_S
-    stop = wake + WAKE_CYCLES * PERIOD_S + 0.1e-9
-    probes = " ".join(f"v(xmdll.{name})" for name in SETTLED_NODES)
     lines = [f"standby and wake of liemdll at band {band} code {code}", *include_lines(corner), ""]
     lines += top_lines(corner, band, code, wake, STANDBY_CYCLES + WAKE_CYCLES + 1)
-    lines += [
-        "",
-        OPTIONS,
-        f".tran 1p {stop:.6e} 0 {max_step:g}",
-        ".control",
-        "run",
-        f"wrdata wake.txt i(vvdd) v(sleep) v(ref) {probes}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return lines, wake + WAKE_CYCLES * PERIOD_S + 0.1e-9
 
 
-def split_deck(corner, band, code, folder, max_step):
+def split_lines(corner, band, code, folder):
     text, supplies = split_supplies(parents_text())
     path = Path(folder) / "blocks.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    stop = START_S + STANDBY_CYCLES * PERIOD_S + 0.1e-9
     lines = [f"standby of liemdll with a supply per block at band {band} code {code}", spice.header_lines(corner),
              f".include {path}", ""]
     lines += top_lines(corner, band, code, None, STANDBY_CYCLES + 1, top="split_mdll", supplies=("vdd", *supplies))
-    lines += [
+    return lines, START_S + STANDBY_CYCLES * PERIOD_S + 0.1e-9, supplies
+
+
+def transient_deck(lines, stop, max_step, initial, output, vectors):
+    return "\n".join([
+        *lines,
         "",
+        *initial,
         OPTIONS,
-        f".tran 1p {stop:.6e} 0 {max_step:g}",
+        f".tran 1p {stop:.6e} 0 {max_step:g}" + (" uic" if initial else ""),
         ".control",
         "run",
-        "wrdata split.txt " + " ".join(f"i(v{supply})" for supply in supplies),
+        f"wrdata {output} {' '.join(vectors)}",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n", supplies
+    ]) + "\n"
 
 
-def run_transient(make_deck, name, folder):
-    """Run a transient at the first maximum step that keeps the time step from collapsing."""
-    for max_step in MAX_STEPS_S:
+def standby_conditions(lines, folder):
+    """Initial conditions from the standby operating point with 10 Gohm from every node to ground."""
+    deck = "\n".join([*lines, "", ".options rshunt=1e10", ".control", "op", "print all > nodes.txt", ".endc",
+                      ".end"]) + "\n"
+    spice.run(deck, "standby_point", folder)
+    return loop.initial_conditions(Path(folder) / "nodes.txt")
+
+
+def run_transient(lines, stop, output, vectors, name, folder):
+    """Run a transient from its operating point at the first maximum step that keeps the time step from
+    collapsing. Where the operating point with 1 Tohm shunts fails (ff), the run starts instead from the
+    operating point with 10 Gohm shunts, so floating nodes begin where those shunts put them."""
+    folder = Path(folder)
+    initial = []
+    steps = list(MAX_STEPS_S)
+    while True:
         try:
-            return spice.run(make_deck(max_step), name, folder)
+            return spice.run(transient_deck(lines, stop, steps[0], initial, output, vectors), name, folder)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
-                raise
-            log(f"{name}: time step collapsed at a maximum step of {max_step:g} s, running again")
+            log_path = folder / f"{name}.log"
+            text = log_path.read_text() if log_path.is_file() else ""
+            if not initial and ("initial timepoint" in text or "Transient op failed" in text):
+                log(f"{name}: no operating point with 1 Tohm shunts, starting from the one with 10 Gohm")
+                initial = standby_conditions(lines, folder)
+            elif "timestep too small" in text.lower() and len(steps) > 1:
+                log(f"{name}: time step collapsed at a maximum step of {steps[0]:g} s, running again")
+                steps.pop(0)
+            else:
+                raise error
 
 
 def operating_deck(corner, band, code, folder):
@@ -309,7 +323,14 @@ def operating_deck(corner, band, code, folder):
     lines = [f"operating points of the woken liemdll at band {band} code {code}", spice.header_lines(corner),
              f".include {path}", ""]
     lines += top_lines(corner, band, code, "awake", 1, top="split_mdll", supplies=("vdd", *supplies))
-    lines += [f"Iprobe probe_nbias 0 0", ""]
+    lines += [
+        "Iprobe probe_nbias 0 0",
+        "",
+        "* the operating point at ff failed after gmin and source stepping with 1 Tohm from every node to ground",
+        "* and converges with 10 Gohm, which moves nbias, vn and vp by about a microvolt",
+        ".options rshunt=1e10",
+        "",
+    ]
     changed = bits(code + 1, 7)
     alter_up = [f"alter vlogic_code{k} dc = {bit * corner.vdd:g}" for k, bit in changed.items()]
     alter_back = [f"alter vlogic_code{k} dc = {bit * corner.vdd:g}" for k, bit in bits(code, 7).items()]
@@ -366,7 +387,7 @@ def search_code(corner, folder):
             runs[band, code] = ring.free_running(corner, band, code, cycles=4, folder=folder)["frequency"]
         frequency = runs[band, code]
         log(f"free-running ring at band {band} code {code}: {frequency / 1e9:.3f} GHz")
-        if abs(frequency / TARGET_HZ - 1) <= NEAR:
+        if abs(frequency / TARGET_HZ - 1) <= NEAR and CODE_SPAN[0] <= code <= CODE_SPAN[1]:
             return band, code, frequency
         known = sorted((c, f) for (b, c), f in runs.items() if b == band)
         if len(known) >= 2:
@@ -377,9 +398,9 @@ def search_code(corner, folder):
         if slope <= 0:
             raise measure.MeasurementError(f"the ring does not speed up with code in band {band}")
         wanted = code + (TARGET_HZ - frequency) / slope
-        if wanted < CODE_SPAN[0] and code == CODE_SPAN[0]:
+        if wanted < CODE_SPAN[0] and code <= CODE_SPAN[0]:
             band, code = band + 1, 64
-        elif wanted > CODE_SPAN[1] and code == CODE_SPAN[1]:
+        elif wanted > CODE_SPAN[1] and code >= CODE_SPAN[1]:
             band, code = band - 1, 64
         else:
             code = int(round(min(max(wanted, CODE_SPAN[0]), CODE_SPAN[1])))
@@ -407,8 +428,8 @@ def main():
     # current by block
     start = START_S + STANDBY_SETTLE_CYCLES * PERIOD_S
     periods = STANDBY_CYCLES - STANDBY_SETTLE_CYCLES
-    supplies = split_deck(corner, band, code, folder / "split", MAX_STEPS_S[0])[1]
-    run_transient(lambda step: split_deck(corner, band, code, folder / "split", step)[0], "split", folder / "split")
+    lines, stop, supplies = split_lines(corner, band, code, folder / "split")
+    run_transient(lines, stop, "split.txt", [f"i(v{supply})" for supply in supplies], "split", folder / "split")
     waves = spice.read_wrdata(folder / "split" / "split.txt")
     blocks = {}
     for supply in supplies:
@@ -417,7 +438,9 @@ def main():
                               quiet_current(waves["time"], current, start, PERIOD_S, periods))
 
     # standby and wake of the whole IP
-    run_transient(lambda step: wake_deck(corner, band, code, step), "wake", folder / "wake")
+    lines, stop = wake_lines(corner, band, code)
+    vectors = ["i(vvdd)", "v(sleep)", "v(ref)", *(f"v(xmdll.{name})" for name in SETTLED_NODES)]
+    run_transient(lines, stop, "wake.txt", vectors, "wake", folder / "wake")
     waves = spice.read_wrdata(folder / "wake" / "wake.txt")
     t = waves["time"]
     current = mean_current(t, waves["i(vvdd)"], start, PERIOD_S, periods)
