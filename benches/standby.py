@@ -29,7 +29,7 @@ SEARCH_RUNS = 8
 
 STANDBY_CYCLES = 6
 STANDBY_SETTLE_CYCLES = 2
-WAKE_CYCLES = 24
+WAKE_CYCLES = 32
 # a node counts as settled only if it stays inside its band for this many cycles before the run ends
 GUARD_CYCLES = 4
 QUARTER_CODE = 0.25
@@ -39,6 +39,8 @@ PROBE_A = 20e-9
 MAX_STEPS_S = (5e-12, 3e-12, 2e-12)
 OPTIONS = ".options method=gear rshunt=1e12"
 SETTLED_NODES = ("nbias", "vn", "vp")
+# starving gates of the refbuf replica, behind their own RC from vn and vp; reported beside wake_cycles
+REPLICA_NODES = {"vn_replica": "vn", "vp_replica": "vp"}
 PARENTS = ("mdll", "ring", "divider")
 
 
@@ -439,7 +441,9 @@ def main():
 
     # standby and wake of the whole IP
     lines, stop = wake_lines(corner, band, code)
-    vectors = ["i(vvdd)", "v(sleep)", "v(ref)", *(f"v(xmdll.{name})" for name in SETTLED_NODES)]
+    replica = [name for name in REPLICA_NODES if re.search(rf"\b{name}\b", spice.circuit("refbuf").read_text())]
+    vectors = ["i(vvdd)", "v(sleep)", "v(ref)", *(f"v(xmdll.{name})" for name in SETTLED_NODES),
+               *(f"v(xmdll.xrefbuf.{name})" for name in replica)]
     run_transient(lines, stop, "wake.txt", vectors, "wake", folder / "wake")
     waves = spice.read_wrdata(folder / "wake" / "wake.txt")
     t = waves["time"]
@@ -457,6 +461,17 @@ def main():
             " ".join(f"{(m - final[name]) * 1e3:+.3f}" for m in means))
         counts[name] = settle_count(means, final[name], tolerances[name])
 
+    replica_counts = {}
+    for name in replica:
+        means = cycle_means(t, waves[f"v(xmdll.xrefbuf.{name})"], wake, PERIOD_S, WAKE_CYCLES)
+        node = REPLICA_NODES[name]
+        log(f"{name} cycle means from wake, mV from final: " +
+            " ".join(f"{(m - final[node]) * 1e3:+.3f}" for m in means))
+        try:
+            replica_counts[name] = settle_count(means, final[node], tolerances[node])
+        except measure.MeasurementError as error:
+            log(f"{name}: {error}; no count printed")
+
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"ring_ghz = {frequency / 1e9:.3f}")
@@ -469,6 +484,8 @@ def main():
         print(f"band_{name}_uv = {tolerances[name] * 1e6:.2f}")
         print(f"wake_cycles_{name} = {counts[name]}")
     print(f"wake_cycles = {max(counts.values())}")
+    for name, count in replica_counts.items():
+        print(f"wake_cycles_{name} = {count}")
 
 
 if __name__ == "__main__":
