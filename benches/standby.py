@@ -29,7 +29,7 @@ SEARCH_RUNS = 8
 
 STANDBY_CYCLES = 6
 STANDBY_SETTLE_CYCLES = 2
-WAKE_CYCLES = 32
+WAKE_CYCLES = 40
 # a node counts as settled only if it stays inside its band for this many cycles before the run ends
 GUARD_CYCLES = 4
 QUARTER_CODE = 0.25
