@@ -42,6 +42,7 @@ SETTLED_NODES = ("nbias", "vn", "vp")
 # starving gates of the refbuf replica, behind their own RC from vn and vp; reported beside wake_cycles
 REPLICA_NODES = {"vn_replica": "vn", "vp_replica": "vp"}
 PARENTS = ("mdll", "ring", "divider")
+ASLEEP = ("xring", "xrefbuf", "xdivider")
 
 
 def log(message):
@@ -117,9 +118,10 @@ def code_tolerances(at_code, next_code, probed, quarter=QUARTER_CODE):
     return {"nbias": quarter * nbias, "vn": quarter * abs(step_vn), "vp": quarter * abs(step_vp)}
 
 
-def split_supplies(sources, top="mdll", expose=()):
+def split_supplies(sources, top="mdll", expose=(), asleep=()):
     """Copy of the parent subcircuits in which every leaf instance takes its supply from a global net of its
-    own, vdd_<path>, and each node named in expose becomes the global net probe_<name> of the top level.
+    own, vdd_<path>, and each node named in expose becomes the global net probe_<name> of the top level. The
+    top-level instances named in asleep take their sleep input from the global net probe_asleep.
 
     sources maps each parent's name to its netlist text. Returns the netlist text and the supply names."""
     bodies = {}
@@ -156,6 +158,8 @@ def split_supplies(sources, top="mdll", expose=()):
             tokens = list(tokens)
             if is_top:
                 tokens = [tokens[0]] + [f"probe_{t}" if t in expose else t for t in tokens[1:]]
+                if tokens[0].lower() in asleep:
+                    tokens = [tokens[0]] + ["probe_asleep" if t == "sleep" else t for t in tokens[1:]]
             if tokens[0][0].lower() == "x":
                 instance = tokens[0][1:].lower()
                 cell = tokens[-1]
@@ -175,7 +179,7 @@ def split_supplies(sources, top="mdll", expose=()):
     copy(top, "", True)
     if not supplies:
         raise spice.SimulationError("no leaf instance takes vdd")
-    nets = supplies + [f"probe_{name}" for name in expose]
+    nets = supplies + [f"probe_{name}" for name in expose] + (["probe_asleep"] if asleep else [])
     return f".global {' '.join(nets)}\n" + "\n\n".join(output) + "\n", supplies
 
 
@@ -317,8 +321,11 @@ def run_transient(lines, stop, output, vectors, name, folder):
 
 
 def operating_deck(corner, band, code, folder):
-    """Operating points of the woken, held IP at code, code + 1, and at code with PROBE_A drawn from nbias."""
-    text, supplies = split_supplies(parents_text(), expose=("nbias",))
+    """Operating points of the woken bias and DAC at code, code + 1, and at code with PROBE_A drawn from nbias.
+
+    The ring, refbuf and divider stay asleep: their gates on vn and vp draw no current, and the woken ring with
+    its bistable stages stopped the operating point at ff."""
+    text, supplies = split_supplies(parents_text(), expose=("nbias",), asleep=ASLEEP)
     path = Path(folder) / "probe.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -327,6 +334,7 @@ def operating_deck(corner, band, code, folder):
     lines += top_lines(corner, band, code, "awake", 1, top="split_mdll", supplies=("vdd", *supplies))
     lines += [
         "Iprobe probe_nbias 0 0",
+        f"Vasleep probe_asleep 0 {corner.vdd}",
         "",
         "* the operating point at ff failed after gmin and source stepping with 1 Tohm from every node to ground",
         "* and converges with 10 Gohm, which moves nbias, vn and vp by about a microvolt",

@@ -138,8 +138,11 @@ def test_split_supplies_gives_each_leaf_its_own_supply():
     assert "Xfirst vdd_inner_first vss a m leaf" in netlist
     assert "Xload vss m band_bank" in netlist
     assert "Xinner vdd vss in probe_mid split_inner_inner" in netlist
-    assert "Xdriver vdd_driver vss probe_mid out leaf" in netlist
+    assert "Xdriver vdd_driver vss probe_mid sleep out leaf" in netlist
     assert "Cmid probe_mid vss 1f" in netlist
+    held, _ = standby.split_supplies({"parents": text}, top="outer", asleep=("xdriver",))
+    assert held.splitlines()[0] == ".global vdd_inner_first vdd_driver probe_asleep"
+    assert "Xdriver vdd_driver vss mid probe_asleep out leaf" in held
 
 
 def test_split_supplies_rejects_an_unknown_supply_port_or_top():

@@ -7,7 +7,7 @@ Cm m vss 1f
 
 .subckt outer vdd vss in out
 Xinner vdd vss in mid inner
-Xdriver vdd vss mid out
+Xdriver vdd vss mid sleep out
 + leaf
 Cmid mid vss 1f
 .ends outer
