@@ -6,7 +6,7 @@ In standby sleep and rst are high and relock is low, so the ring is stopped with
 
 At the sixth reference rising edge sleep falls and relock rises, while rst stays high, as the logic keeps the ring in reset until its wake count has run out. The run goes on for 40 reference cycles. Each of nbias, vn and vp is averaged over every whole reference cycle from the wake edge, which removes the ripple of the ring stages that follow the reference with sel high. The wake count of a node is the number of cycles until every later cycle mean lies within a quarter code of its final value. A node that is not inside its band for the last four cycles has not settled, and the bench then fails. wake_cycles is the largest of the three counts. The starving gates of the refbuf replica (vn_replica and vp_replica, behind their own RC from vn and vp) are counted the same way and printed beside it, or logged as not settled.
 
-The final values are the operating point of the woken IP (sleep low, relock high, rst high) at the band and code. The quarter code of vn and vp is a quarter of their change between the operating points at code and code + 1. nbias does not move with code, so its band is the nbias change that moves vn and vp by a quarter code step, taken from a third operating point in which 20 nA is drawn from nbias, the tighter of the two. At tt the cycle means of the woken IP end within 20 µV of these operating points, against bands of 40 to 140 µV.
+The final values are the operating point of the woken bias and DAC (sleep low into bias and idac, relock high, rst high) at the band and code, with the ring, refbuf and divider kept asleep, since their gates on vn and vp draw no current and the woken ring's bistable stages stopped the operating point at ff. The quarter code of vn and vp is a quarter of their change between the operating points at code and code + 1. nbias does not move with code, so its band is the nbias change that moves vn and vp by a quarter code step, taken from a third operating point in which 20 nA is drawn from nbias, the tighter of the two. At tt the cycle means of the woken IP, whose ring stages follow the reference, end within 20 µV of these operating points, against bands of 40 to 140 µV.
 
 The current by block comes from a second standby run on a copy of mdll, ring and divider that the bench writes, in which every leaf instance takes its own supply (a global net vdd_<instance path>). The blocks must add up to the total of the run on the real netlist within 5 %.
 
@@ -21,10 +21,13 @@ All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on th
 | A | ff | 6, 22 | 5.024 | 1.3181 | 0.025 | 5 (2, 5, 4) | |
 | B, three replica stages behind 50 kΩ and 200 fF | tt | 4, 94 | 5.013 | 2.0366 | 0.100 | 20 (3, 20, 17) | 26, 24 |
 | B | ss | 0, 39 | 5.045 | 4.4386 | 2.747 | 28 (4, 28, 24) | not settled in 32 |
+| C, final front end and retime | tt | 4, 72 | 4.939 | 2.0467 | 0.103 | 20 (3, 20, 17) | 26, 24 |
+| C | ss | 0, 25 | 5.017 | 4.6248 | 2.939 | 28 (3, 28, 24) | 36, 33 |
+| C | ff | FF_ROW |
 
-Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45).
+Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it.
 
-The standby current is set by the reference path, not by leakage. In run B at tt refbuf draws 1.799 µA, of which 0.022 µA is static, and retime 0.161 µA, of which 0.004 µA is static. Every other block is below 0.02 µA. At ss the static part grows to 2.75 µA, led by retime (0.510 µA), refbuf (0.379 µA) and idac (0.289 µA).
+The standby current is set by the reference path, not by leakage. In run C at tt refbuf draws 1.808 µA and retime 0.161 µA, nearly all of it switching, and every other block is below 0.02 µA. The largest static leaker at tt is refbuf (0.024 µA), then idac (0.018 µA). At ss the static part grows to 2.94 µA, led by retime (0.523 µA), refbuf (0.482 µA) and idac (0.272 µA).
 
 ## Findings
 
@@ -36,4 +39,4 @@ The replica's RC (Rvn, Rvp 50 kΩ, Cvn, Cvp 200 fF, about 10 ns) sets the wake t
 
 With a maximum step of 10 ps the wake transient at tt stopped on a time step of 1.25e-23 s in the first reference cycles after the wake, and ngspice named node ref. The node is not the cause: the nodes that moved in the last points were those of the detector's sense amplifier, clocked by pd_clock as the woken replica drives ref_g, while pd_data falls at nearly the same time because the ring follows the reference with sel high. 5 ps ran through at tt and ss, while ff needed 3 ps (4 ps failed there); 2 ps runs everywhere but costs about 11 s of CPU a reference cycle against 5 s. The bench runs at 5 ps and repeats a run that collapses at 3 ps, then at 2 ps.
 
-At ff the operating point of the woken IP and of the standby IP failed after gmin and source stepping, with 1 TΩ shunts from every node to ground. The woken operating points take 10 GΩ shunts, which move nbias, vn and vp by about a microvolt. Where the standby operating point fails, the transients start from the one with 10 GΩ shunts (uic) and run with 1 TΩ, so floating nodes begin where the 10 GΩ shunts put them; this applies at ff only.
+At ff the operating point of the woken IP and of the standby IP failed after gmin and source stepping, with 1 TΩ shunts from every node to ground. 10 GΩ shunts let the woken point converge with the first ring, but not with the ring of run B, whose starved stages have hysteresis, so the woken operating points now keep the ring, refbuf and divider asleep and take 10 GΩ shunts, which move nbias, vn and vp by about a microvolt. Where the standby operating point fails, the transients start from the one with 10 GΩ shunts (uic) and run with 1 TΩ, so floating nodes begin where the 10 GΩ shunts put them; this applies at ff only.
