@@ -23,9 +23,11 @@ All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on th
 | B | ss | 0, 39 | 5.045 | 4.4386 | 2.747 | 28 (4, 28, 24) | not settled in 32 |
 | C, final front end and retime | tt | 4, 72 | 4.939 | 2.0467 | 0.103 | 20 (3, 20, 17) | 26, 24 |
 | C | ss | 0, 25 | 5.017 | 4.6248 | 2.939 | 28 (3, 28, 24) | 36, 33 |
-| C | ff | FF_ROW |
+| C | ff | 6, 59 | 5.002 | 2.2685 | 0.018 | 13 (2, 13, 11) | 18, 17 |
 
 Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it.
+
+The ff run of C took 13.7 minutes, since its wake run collapsed at 5 ps and ran again at 3 ps; tt and ss took 6.6 and about 6 minutes. At ff the idac's static figure comes out at -0.015 µA, because the run starts from the operating point with 10 GΩ shunts and the DAC's nodes are still relaxing in the measured window.
 
 The standby current is set by the reference path, not by leakage. In run C at tt refbuf draws 1.808 µA and retime 0.161 µA, nearly all of it switching, and every other block is below 0.02 µA. The largest static leaker at tt is refbuf (0.024 µA), then idac (0.018 µA). At ss the static part grows to 2.94 µA, led by retime (0.523 µA), refbuf (0.482 µA) and idac (0.272 µA).
 
