@@ -37,6 +37,8 @@ refbuf's replica driver (Nn3, Np3, 8 fins each in run B) toggles ref_rb at 250 M
 
 The replica's RC (Rvn, Rvp 50 kΩ, Cvn, Cvp 200 fF, about 10 ns) sets the wake time in run B. vn and vp now charge the two 200 fF capacitors through 50 kΩ from the DAC's diode nodes, so their tails follow the replica's time constant, and the replica's own gates need 26 cycles at tt and more than 28 at ss. A bypass of Rvn and Rvp while relock is high, as in the DAC's filter, would bring the wake back toward run A.
 
+Both changes were tried together on a scratch copy of run C at tt (refbuf with a relock port, relockb and sleepb inverters, the replica driver as a NAND of ref_r and sleepb with a 16-fin series pair, 4-fin transmission gates across Rvn and Rvp on relock, and mdll passing relock to refbuf). current_ua fell from 2.0467 to 0.8592 (refbuf from 1.808 to 0.623 µA) and wake_cycles from 20 to 10 (nbias 3, vn 10, vp 8), with the replica's gates settled in 10 and 8 cycles instead of 26 and 24. The bypass also passes the replica's kick to vn and vp while relock is high, so it must open before the ring runs with the loop's filter in use, and the NAND changes the replica's input edge, which the front end's pin-slope and mismatch runs would need to see again.
+
 ## Failures met
 
 With a maximum step of 10 ps the wake transient at tt stopped on a time step of 1.25e-23 s in the first reference cycles after the wake, and ngspice named node ref. The node is not the cause: the nodes that moved in the last points were those of the detector's sense amplifier, clocked by pd_clock as the woken replica drives ref_g, while pd_data falls at nearly the same time because the ring follows the reference with sel high. 5 ps ran through at tt and ss, while ff needed 3 ps (4 ps failed there); 2 ps runs everywhere but costs about 11 s of CPU a reference cycle against 5 s. The bench runs at 5 ps and repeats a run that collapses at 3 ps, then at 2 ps.
