@@ -1,0 +1,46 @@
+# Standby current and wake settling
+
+The standby bench (`python3 -m benches.standby`, bench standby) runs the analog top mdll with the logic's outputs as level sources through 500 Ω with 20 ps edges, the reference at 250 MHz with 20 ps edges through 200 Ω, clk_out loaded with 20 fF, and ref_r, early, miss and div_out each into one pdbuf on a separate supply, which stands for the logic's gate inputs. p = 5, s = 0 and inj_en is high. Band and code are those whose free-running ring (sim/ring.py) lies within 1.5 % of 5.0 GHz, searched at the corner from a first guess, with the code kept between 16 and 111.
+
+In standby sleep and rst are high and relock is low, so the ring is stopped with sel high, the replica stages in refbuf are starved off, the divider and retime are held in reset behind the gated clock buffer, and the bias and DAC are off. The reference keeps toggling ref_r. The run starts from the standby operating point, and the supply current is averaged over four whole reference periods after two. The static leakage is the mean over the second and the last quarter of each period, where the reference has been still for a quarter period.
+
+At the sixth reference rising edge sleep falls and relock rises, while rst stays high, as the logic keeps the ring in reset until its wake count has run out. The run goes on for 40 reference cycles. Each of nbias, vn and vp is averaged over every whole reference cycle from the wake edge, which removes the ripple of the ring stages that follow the reference with sel high. The wake count of a node is the number of cycles until every later cycle mean lies within a quarter code of its final value. A node that is not inside its band for the last four cycles has not settled, and the bench then fails. wake_cycles is the largest of the three counts. The starving gates of the refbuf replica (vn_replica and vp_replica, behind their own RC from vn and vp) are counted the same way and printed beside it, or logged as not settled.
+
+The final values are the operating point of the woken bias and DAC (sleep low into bias and idac, relock high, rst high) at the band and code, with the ring, refbuf and divider kept asleep, since their gates on vn and vp draw no current and the woken ring's bistable stages stopped the operating point at ff. The quarter code of vn and vp is a quarter of their change between the operating points at code and code + 1. nbias does not move with code, so its band is the nbias change that moves vn and vp by a quarter code step, taken from a third operating point in which 20 nA is drawn from nbias, the tighter of the two. At tt the cycle means of the woken IP, whose ring stages follow the reference, end within 20 µV of these operating points, against bands of 40 to 140 µV.
+
+The current by block comes from a second standby run on a copy of mdll, ring and divider that the bench writes, in which every leaf instance takes its own supply (a global net vdd_<instance path>). The blocks must add up to the total of the run on the real netlist within 5 %.
+
+## Figures
+
+All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on the branch standby, 2026-12-22. The ring and refbuf changed between the runs.
+
+| run | corner | band, code | free ring (GHz) | current_ua | static leakage (µA) | wake_cycles (nbias, vn, vp) | replica (vn, vp) |
+|---|---|---|---|---|---|---|---|
+| A, one replica stage | tt | 4, 72 | 4.999 | 1.2085 | 0.071 | 8 (3, 8, 6) | |
+| A | ss | 0, 25 | 4.941 | 3.1545 | 2.135 | 13 (3, 13, 10) | |
+| A | ff | 6, 22 | 5.024 | 1.3181 | 0.025 | 5 (2, 5, 4) | |
+| B, three replica stages behind 50 kΩ and 200 fF | tt | 4, 94 | 5.013 | 2.0366 | 0.100 | 20 (3, 20, 17) | 26, 24 |
+| B | ss | 0, 39 | 5.045 | 4.4386 | 2.747 | 28 (4, 28, 24) | not settled in 32 |
+| C, final front end and retime | tt | 4, 72 | 4.939 | 2.0467 | 0.103 | 20 (3, 20, 17) | 26, 24 |
+| C | ss | 0, 25 | 5.017 | 4.6248 | 2.939 | 28 (3, 28, 24) | 36, 33 |
+| C | ff | 6, 59 | 5.002 | 2.2685 | 0.018 | 13 (2, 13, 11) | 18, 17 |
+
+Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it.
+
+The ff run of C took 13.7 minutes, since its wake run collapsed at 5 ps and ran again at 3 ps; tt and ss took 6.6 and about 6 minutes. At ff the idac's static figure comes out at -0.015 µA, because the run starts from the operating point with 10 GΩ shunts and the DAC's nodes are still relaxing in the measured window.
+
+The standby current is set by the reference path, not by leakage. In run C at tt refbuf draws 1.808 µA and retime 0.161 µA, nearly all of it switching, and every other block is below 0.02 µA. The largest static leaker at tt is refbuf (0.024 µA), then idac (0.018 µA). At ss the static part grows to 2.94 µA, led by retime (0.523 µA), refbuf (0.482 µA) and idac (0.272 µA).
+
+## Findings
+
+refbuf's replica driver (Nn3, Np3, 8 fins each in run B) toggles ref_rb at 250 MHz in standby into the gates of the three replica stages (3 × 54 fins, about 10 fF), although they are starved off. That is about 1.6 µA at tt, most of the standby current. Holding ref_rb high in standby, by making the replica driver a NAND of ref_r and the inverted sleep, would remove it, and the clamps already hold ref_g low.
+
+The replica's RC (Rvn, Rvp 50 kΩ, Cvn, Cvp 200 fF, about 10 ns) sets the wake time in run B. vn and vp now charge the two 200 fF capacitors through 50 kΩ from the DAC's diode nodes, so their tails follow the replica's time constant, and the replica's own gates need 26 cycles at tt and more than 28 at ss. A bypass of Rvn and Rvp while relock is high, as in the DAC's filter, would bring the wake back toward run A.
+
+Both changes were tried together on a scratch copy of run C at tt (refbuf with a relock port, relockb and sleepb inverters, the replica driver as a NAND of ref_r and sleepb with a 16-fin series pair, 4-fin transmission gates across Rvn and Rvp on relock, and mdll passing relock to refbuf). current_ua fell from 2.0467 to 0.8592 (refbuf from 1.808 to 0.623 µA) and wake_cycles from 20 to 10 (nbias 3, vn 10, vp 8), with the replica's gates settled in 10 and 8 cycles instead of 26 and 24. The bypass also passes the replica's kick to vn and vp while relock is high, so it must open before the ring runs with the loop's filter in use, and the NAND changes the replica's input edge, which the front end's pin-slope and mismatch runs would need to see again.
+
+## Failures met
+
+With a maximum step of 10 ps the wake transient at tt stopped on a time step of 1.25e-23 s in the first reference cycles after the wake, and ngspice named node ref. The node is not the cause: the nodes that moved in the last points were those of the detector's sense amplifier, clocked by pd_clock as the woken replica drives ref_g, while pd_data falls at nearly the same time because the ring follows the reference with sel high. 5 ps ran through at tt and ss, while ff needed 3 ps (4 ps failed there); 2 ps runs everywhere but costs about 11 s of CPU a reference cycle against 5 s. The bench runs at 5 ps and repeats a run that collapses at 3 ps, then at 2 ps.
+
+At ff the operating point of the woken IP and of the standby IP failed after gmin and source stepping, with 1 TΩ shunts from every node to ground. 10 GΩ shunts let the woken point converge with the first ring, but not with the ring of run B, whose starved stages have hysteresis, so the woken operating points now keep the ring, refbuf and divider asleep and take 10 GΩ shunts, which move nbias, vn and vp by about a microvolt. Where the standby operating point fails, the transients start from the one with 10 GΩ shunts (uic) and run with 1 TΩ, so floating nodes begin where the 10 GΩ shunts put them; this applies at ff only.
