@@ -24,16 +24,15 @@ Logic levels are vss and vdd. A bus such as band[2:0] is written as separate por
 | block | ports | function |
 |---|---|---|
 | bias | vdd vss sleep nbias | beta-multiplier bias with CTAT part, start-up and power-down |
-| idac | vdd vss sleep relock nbias code6 … code0 vn vp | 7-bit binary current DAC on a base current, RC low-pass with bypass switch |
-| inj_mux | vdd vss fb ref_g sel selb n1 | inverting NAND injection mux, first ring stage |
-| starved_inv | vdd vss in out vn vp sleep | current-starved inverter, ring stages 2 and 3 and the reference replica |
+| idac | vdd vss sleep relock nbias code6 … code0 vn vp | segmented current DAC (three thermometer and four binary bits) on a base current, RC low-pass with bypass switch |
+| inj_mux | vdd vss fb ref_g sel selb n1 | two clocked inverters on n1, the first ring stage |
+| starved_inv | vdd vss in out vn vp sleep | current-starved inverter with hysteresis, ring stages 2 and 3 |
 | band_bank | vss node band2 band1 band0 | seven thermometer-decoded switched loads |
-| refbuf | vdd vss in out | reference conditioning |
-| refgate | vdd vss in sel out | select gate of the reference |
+| refbuf | vdd vss vn vp sleep in ref_r ref_g | reference input buffer and a replica of the third ring stage driving the mux pin |
 | pdbuf | vdd vss in out | matched buffer from a mux pin into the detector |
 | bbpd | vdd vss clk d early | StrongARM bang-bang detector with SR latch |
-| clkbuf | vdd vss in out | tapered buffer from the ring tap to the prescaler |
+| clkbuf | vdd vss sleep in out | tapered buffer from the ring tap to the prescaler, input gated in standby |
 | prescaler | vdd vss clk mc rst out | E-TSPC 4/5 dual-modulus prescaler |
 | swallow | vdd vss clk4 p2 p1 p0 s1 s0 rst mc tc div_out | P and S counters and modulus control |
-| retime | vdd vss n1 tc ref_r rst sel selb miss | select retiming and window-miss flop |
+| retime | vdd vss n1 tc ref inj_en rst sel selb miss | select retiming and window-miss flop |
 | outbuf | vdd vss in out | output buffer into 20 fF |
