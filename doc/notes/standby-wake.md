@@ -25,7 +25,7 @@ All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on th
 | C | ss | 0, 25 | 5.017 | 4.6248 | 2.939 | 28 (3, 28, 24) | 36, 33 |
 | C | ff | 6, 59 | 5.002 | 2.2685 | 0.018 | 13 (2, 13, 11) | 18, 17 |
 
-Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it.
+Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it. A tt run after it was merged (main at df7eb26) found band 4 code 82 (5.003 GHz) and settling bands of 169.0 µV on nbias, 107.7 µV on vn and 145.4 µV on vp, but its wake run had not finished when work stopped, so it gives no current or wake figure.
 
 The ff run of C took 13.7 minutes, since its wake run collapsed at 5 ps and ran again at 3 ps; tt and ss took 6.6 and about 6 minutes. At ff the idac's static figure comes out at -0.015 µA, because the run starts from the operating point with 10 GΩ shunts and the DAC's nodes are still relaxing in the measured window.
 
