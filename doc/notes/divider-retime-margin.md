@@ -23,7 +23,7 @@ The divider bench on the final design (front end of 888e94b, schematic) gives:
 |---|---|---|---|---|---|
 | tt | div_tt | band 4 code 127, 5.11 GHz | 63.1 ps | 21.6 ps | 41.5 |
 | ss | div_ss (log; the bench stopped later, see divider-simulation.md) | band 0 code 83, 5.22 GHz | 57.7 ps | 28.5 ps | about 29.2 (sel to fb 28.4 ps) |
-| ff | scratch select run | band 7 code 103, 5.22 GHz | 68.2 ps | 16.8 ps | 51.4 |
+| ff | div_ff (log of the select run; the bench was still running at the hard stop) | band 7 code 103, 5.22 GHz | 68.2 ps | 16.8 ps | 51.4 |
 
 The bound is met at every corner with attempt 2, so the set stays on the rising n1 and the select devices keep their size; the retime block puts 14 fins of the select stage, 4 of the arm latch and about 7 more on n1. The miss flop's threshold, which depends on the same margin, is in doc/notes/divider-miss-flop.md.
 
