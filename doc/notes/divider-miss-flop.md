@@ -17,3 +17,4 @@ The lock terms come from scratch select runs at 5 GHz (band 4 code 127 at tt, ba
 The delay therefore stays at two stacked pairs, which keeps e_th inside the margin at each corner (every select-timed injection reads as a miss) and at least 20 ps from lock (no false miss near lock). A reference 30 ps early reads as a miss at ss only, which the divider bench's miss_errors shows at tt and ff. Placing the threshold within 15 to 30 ps everywhere needs a sampling point that tracks the ring's fb edge rather than sel, for example a flop clocked from the fb detector buffer's output with an equal dummy on the reference buffer, which is a port change on the retime block.
 
 In the divider bench's timed runs the reference came within 1.1 ps of lock and 9.6 ps early without a miss and 183 ps early with one at ss (div_ss), and 0.7 ps from lock without a miss and 167 ps early with one at tt (div_tt). The aims of 10 and 36 ps early were missed by up to 150 ps, because the ring's time from an injection to its Nth edge depends on how long n1 stalled before it; the bench judges each period by the offset it reached, so these runs did not probe the threshold itself, which comes from the scratch runs above.
+At ff (div_ff) the reference 0.1 ps from lock and 18.0 ps early read no miss and 142 ps early read one.
