@@ -25,7 +25,14 @@ SELECT_CASES = ((5.0e9, 20), (3.0e9, 12))
 SELECT_ABOVE = (1.01, 1.06)
 SEARCH_STEPS = 5
 MARGIN_HZ = 5.0e9
+# one held reference cycle, then the restart edge
+HELD_RISE_S = 0.1e-9
+HELD_FALL_S = 0.9e-9
 START_EDGE_S = 1.7e-9
+# rst falls as the logic drops it, on the falling reference edge; the retime samples rst on the falling n1 and
+# the prescaler on the rising n2 one stage later, so a release between those two edges would start the prescaler
+# a ring cycle early (doc/notes/divider-start-count.md)
+RELEASE_DELAY_S = 50e-12
 LATE_PERIODS = 2
 # The ring's time from an injection to its Nth edge depends on how long n1 stalled before it, by up to 150 ps at
 # tt after a 75 ps stall against one of 9 ps. Reference periods of 4.5 ns let the ring stall about 500 ps in every
@@ -125,6 +132,23 @@ def edge_counts(reference_rises, rises):
     """Rising edges in each reference period [r_k, r_k+1)."""
     rises = np.asarray(rises, dtype=float)
     return [int(np.sum((rises >= a) & (rises < b))) for a, b in zip(reference_rises[:-1], reference_rises[1:])]
+
+
+def first_framed_edge(restart, n1_rises, sel_rises):
+    """Which rising n1 after the restart edge the first select after it frames, counting from 1.
+
+    restart is the falling n1 that the reference makes when the hold clears; the framed edge is the last rising
+    n1 before the first rising sel after it.
+    """
+    n1_rises = np.asarray(n1_rises, dtype=float)
+    sel_rises = np.asarray(sel_rises, dtype=float)
+    later = sel_rises[sel_rises > restart]
+    if later.size == 0:
+        raise measure.MeasurementError(f"no select after the restart at {restart:g} s")
+    framed = int(np.sum((n1_rises > restart) & (n1_rises < later[0])))
+    if framed == 0:
+        raise measure.MeasurementError(f"the select at {later[0]:g} s frames no ring edge")
+    return framed
 
 
 def low_phase_maximum(t, n1, injected_falls, vdd, ring_period):
@@ -472,8 +496,8 @@ def sweep_run(corner, frequency, folder):
 def reference_source(rises, corner):
     """Reference PWL: a short first cycle while rst is high, then a rising edge at each of rises, each high for
     half a reference period or until shortly before the next rise."""
-    points = [(0.0, 0.0), (0.1e-9, 0.0), (0.1e-9 + REFERENCE_EDGE_S, corner.vdd),
-              (0.9e-9, corner.vdd), (0.9e-9 + REFERENCE_EDGE_S, 0.0)]
+    points = [(0.0, 0.0), (HELD_RISE_S, 0.0), (HELD_RISE_S + REFERENCE_EDGE_S, corner.vdd),
+              (HELD_FALL_S, corner.vdd), (HELD_FALL_S + REFERENCE_EDGE_S, 0.0)]
     for k, rise in enumerate(rises):
         fall = rise + 0.5 / REFERENCE_HZ
         if k + 1 < len(rises):
@@ -486,6 +510,7 @@ def reference_source(rises, corner):
 def select_deck(corner, band, code, n, rises, stop):
     """The top level of circuits/mdll.sp around the ring, with the divider and the retime on a ramped supply."""
     p, s = swallow_settings(n)
+    release = HELD_FALL_S + REFERENCE_EDGE_S + RELEASE_DELAY_S
     return f"""select path at N = {n}, band {band} code {code}
 {spice.header_lines(corner)}.include {spice.circuit('ring')}
 .include {spice.circuit('divider')}
@@ -501,10 +526,10 @@ Vsleep sleep vss 0
 Vrelock relock vss 0
 Vinj_en inj_en vss {{vdd}}
 
-* reference with real edges through a source resistance; rst falls 300 ps after its first rising edge
+* reference with real edges through a source resistance; rst falls after its first falling edge
 Vref ref_source vss PWL({reference_source(rises, corner)})
 Rref ref_source ref {SOURCE_OHMS}
-Vrst rst_source vss PWL(0 {{vdd}} 0.4n {{vdd}} 0.42n 0)
+Vrst rst_source vss PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)
 Rrst rst_source rst {CONTROL_OHMS}
 
 * reference path, ring and detector as in the top level
@@ -569,12 +594,21 @@ def select_run(corner, target, n, folder):
     references = edges["ref_r"][edges["ref_r"] > START_EDGE_S - 0.1e-9]
     if references.size < LATE_PERIODS + 1:
         raise measure.MeasurementError(f"only {references.size} reference edges after the start")
+    # the first period after the release counts like every later one
     counts = {name: edge_counts(references[:LATE_PERIODS + 1], edges[name]) for name in ("n1", "n2")}
     errors = sum(1 for k in range(LATE_PERIODS) if counts["n1"][k] != n or counts["n2"][k] != n)
     log(f"edges per reference period: n1 {counts['n1']}, n2 {counts['n2']} (N = {n})")
 
     ref_g = edges["ref_g"][edges["ref_g"] > START_EDGE_S - 0.1e-9]
     n1_falls = edges["n1_fall"]
+    # the restart edge is the falling n1 that the first reference edge after the release makes
+    if not np.any(n1_falls > ref_g[0]):
+        raise measure.MeasurementError("n1 does not fall after the first reference edge")
+    restart = n1_falls[n1_falls > ref_g[0]][0]
+    framed = first_framed_edge(restart, edges["n1"], edges["sel"])
+    errors += int(framed != n)
+    log(f"restart edge {(restart - ref_g[0]) * 1e12:.1f} ps after ref_g; the first select frames rising n1 "
+        f"number {framed} after it (N = {n})")
     # the start edge restarts a ring that stood still in reset, and n1 settles more slowly after it
     injected = [n1_falls[n1_falls > r][0] for r in ref_g[1:] if np.any(n1_falls > r)]
     low = low_phase_maximum(t, waves["v(n1)"], injected, corner.vdd, 1 / (n * REFERENCE_HZ))
@@ -722,7 +756,9 @@ def main():
         # retime_margin_ps: two stage delays of a free ring cycle (rising n1 to rising fb) less the worst rising
         # n1 to rising sel at the mux, at 5 GHz
         # miss_errors: a miss read with the reference late or up to 15 ps early, or none read 30 ps early or more
-        # edge_count_errors: reference periods, at about 3 and 5 GHz, without exactly N rising edges on n1 and n2
+        # edge_count_errors: reference periods, at about 3 and 5 GHz, without exactly N rising edges on n1 and n2,
+        # the first after the release included, and a first select that does not frame the Nth ring edge after
+        # the restart edge
         # n1_low_max_mv: highest n1 in the low phase after each injected edge has settled below 2 % of vdd
         edge_errors, lows, margin, misses = 0, [], None, None
         for target, n in SELECT_CASES:

@@ -139,6 +139,26 @@ def test_edge_counts_per_reference_period():
     assert divider.edge_counts(references, rises) == [20, 19]
 
 
+def test_first_framed_edge_counts_from_the_restart():
+    restart = 1.77e-9
+    n1_rises = np.concatenate([[0.99e-9], restart + 0.43e-9 + np.arange(14) * 0.317e-9])
+    # a select set 20 ps after rising n1 number 12, and one set after number 11
+    assert divider.first_framed_edge(restart, n1_rises, [0.5e-9, n1_rises[12] + 20e-12]) == 12
+    assert divider.first_framed_edge(restart, n1_rises, [n1_rises[11] + 20e-12, n1_rises[12] + 20e-12]) == 11
+    # the rising n1 of the held cycle before the restart does not count
+    assert divider.first_framed_edge(restart, n1_rises[1:], [n1_rises[12] + 20e-12]) == 12
+
+
+def test_first_framed_edge_needs_a_select_and_an_edge():
+    restart = 1.77e-9
+    with pytest.raises(MeasurementError):
+        divider.first_framed_edge(restart, [2.2e-9, 2.5e-9], [1.0e-9])
+    with pytest.raises(MeasurementError):
+        divider.first_framed_edge(restart, [2.2e-9, 2.5e-9], [])
+    with pytest.raises(MeasurementError):
+        divider.first_framed_edge(restart, [2.2e-9, 2.5e-9], [1.9e-9])
+
+
 def n1_wave(t, falls, bumps):
     """n1 low after each fall, with a runt of the given height 30 ps later, and high again 80 ps after the fall."""
     v = np.full_like(t, VDD)
