@@ -41,3 +41,9 @@ The first select frames the right edge, but that edge comes this much later than
 ## Bench
 
 edge_count_errors now also counts a first select that does not frame the Nth rising n1 after the restart edge, besides the periods without N rising edges on n1 and n2, the first period after the release included. The p12 start would count twice, for its first period of 11 edges and for framing edge 11.
+
+The divider bench with the release on the falling reference edge (schematic):
+
+| corner | run | ratio_errors | edge_count_errors | first select frames, 5 GHz / 3 GHz | n1_low_max_mv | retime_margin_ps | miss_errors | control_errors |
+|---|---|---|---|---|---|---|---|---|
+| tt | build/signoff (04:18 UTC) | 0 | 0 | 20 / 12 | 34.7 | 40.4 | 0 | 0 |
