@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all test build rtl unit signoff pending loop tuning prescaler divider mismatch behavioural plots clean
+.PHONY: all test build rtl unit signoff pending loop tuning prescaler divider mismatch standby behavioural plots clean
 
 all: build
 
@@ -25,14 +25,15 @@ unit: build
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-tuning prescaler divider mismatch:
+tuning prescaler divider mismatch standby:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 behavioural:
 	$(PYTHON) -m benches.loop_behavioural
 
 plots:
-	$(PYTHON) -m benches.plot_tuning
+	for corner in tt ss ff; do table=build/signoff/liemdll/spec/tuning/$$corner/tuning.csv; \
+		if [ -f $$table ]; then $(PYTHON) -m benches.plot_tuning $$table doc/plots/tuning_$$corner.png; fi; done
 	for corner in tt ss ff; do table=build/signoff/liemdll/spec/loop/$$corner/loop_cycles.csv; \
 		if [ -f $$table ]; then $(PYTHON) -m benches.plot_loop $$table doc/plots/lock_$$corner.png $$corner; fi; done
 

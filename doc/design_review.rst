@@ -18,13 +18,13 @@ First review
    * - R1
      - The detector saw the ring's edge through a buffer that the mux did not, and the reference was a sharp edge against a slow starved node, so the ring's edge led by about 10 ps at balance (static error 10 ps, spur -26 dBc).
      - high
-     - The detector takes clock and data from the two mux pins through identical buffers with equal loads, and the reference reaches its mux pin through a replica starved stage with a replica band load.
-     - mismatch bench, offset_mean_ps with no mismatch at both band ends (-0.65 ps at tt, above the 0.3 ps budget); loop bench, ref_spur_dbc
+     - The detector takes clock and data from the two mux pins through identical buffers with equal loads, and the reference reaches its mux pin through a replica of the third ring stage.
+     - mismatch bench, nominal_offset_ps with no mismatch at both band ends (above the 0.3 ps budget, pending); loop bench, ref_spur_dbc
    * - R2
      - With sel low the mux pull-up depended on the reference level, so the ring's period moved with the reference (1 ps step, -30 dBc).
      - high
-     - The reference is gated by sel before the mux, and the mux's reference branch is cut by selb in its pull-up.
-     - tuning bench, mux_period_shift_ps (reference toggling, sel low)
+     - The mux's reference branch is cut at both rails by sel and selb, with its inner nodes clamped while it is off.
+     - tuning bench, period_shift_ps over every cycle with the reference toggling and sel low
    * - R3
      - Binary-weighted band loads give equal period steps, so the top bands did not overlap and N = 18 fell in a gap at ss.
      - high
@@ -64,7 +64,7 @@ First review
      - A 40-cycle transistor loop cannot settle from a preset error of a code at the tracking gain, and would take about 37 CPU minutes a corner.
      - medium
      - The loop bench presets the code from block runs made in the same run, a free-running sweep refined by two closed-loop runs with the integrator frozen, presets the filter nodes and logs code, decisions and CPU time.
-     - loop bench, settle_cycles, final_code and cpu_minutes (locked at tt in 19.4 CPU minutes in the sign-off run, preset 0.05 code from the final code)
+     - loop bench, its per-cycle table and cpu_minutes; the start from a preset 0.05 code from lock was replaced by the start of finding F4
 
 Second review
 -------------
@@ -92,14 +92,112 @@ Second review
      - The relock count from wake leaves out the restart of the bias and DAC, which no bench measures.
      - high
      - The wake transient of bias, DAC and filter is measured at each corner and enters the model.
-     - standby and model benches are pending
+     - standby bench, wake_cycles at every corner; its entry into the model is pending
    * - C4
      - A ring slow beyond the select window at ss gets a decision of the wrong sign, because ref_g follows sel when the reference is already high.
      - high
-     - A miss forces the decision to late. The refgate delay is part of the retime margin. The miss count is blanked during relock.
-     - logic testbench (miss forces late); divider bench, retime_margin_ps, which misses the bound (pending); the blanking comes with loss-of-lock detection and is pending
+     - A miss forces the decision to late, no gate stands in the reference path, and the miss count is blanked during relock.
+     - logic testbench (miss forces late); divider bench, retime_margin_ps; the blanking comes with loss-of-lock detection and is pending
    * - C5
      - refgate regenerated the reference edge after the replica stage, so the mux saw a fast edge on ref_g against the ring's slow edge on fb.
      - medium
-     - The reference is gated before the replica stage, so the replica drives the mux pin.
-     - mismatch bench, offset_mean_ps with both pins driven by starved stages with band loads; the reference pin is not yet driven through refbuf, refgate and the replica stage in that bench
+     - The gate is gone, and the replica of the third stage at the end of refbuf drives the mux pin (finding F1 of the later review).
+     - mismatch bench, with ref_g driven through refbuf and fb through the ring's stage-3 copies
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor build locked at tt only. Its netlists, benches and sign-off figures were read, with short runs of single blocks at tt, and the findings below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The reference was gated before the replica stage, so with the reference already high ref_g followed the select by clock-to-output, the gate and a stage delay (79.6 ps at ss against 59.8 ps for two stage delays). At ss the injection was timed by sel and the detector read early every cycle.
+     - high
+     - No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, and the select devices are sized for clock-to-output.
+     - divider bench, retime_margin_ps at every corner; loop bench, the select-timing condition of the lock verdict (tests/test_measure.py, test_lock_rejects_a_select_timed_injection)
+   * - F2
+     - The mux pins were slow (band banks on fb and ref_g, 168 fins of mux gate on each pin, about 10 mV/ps), so a 2-fin pdbuf input gave 2.15 ps sigma and the static phase error was 10.9 ps.
+     - high
+     - Band loads only on n2, the third stage and its replica sized for the pin load, small mux data stacks, and pdbuf inputs sized from the offset budget.
+     - tuning bench, pin_slope_mv_per_ps (below the 25 mV/ps target at the 3 GHz end, pending); mismatch bench through refbuf and the stage-3 copies
+   * - F3
+     - The DAC's 1-fin LSB mirror sat in weak inversion, so a step had 7 to 10 LSB sigma over 40 seeds and went backward in about half of them.
+     - high
+     - A segmented DAC, three thermometer and four binary bits, each bit or segment one stack of series devices in moderate or strong inversion.
+     - mismatch bench, dac_step_sigma_lsb and dac_worst_step_lsb from benches/dac.py over the same seeds (tests/test_dac.py)
+   * - F4
+     - The lock run started 0.05 code from lock at 1/32 code a decision, so its span test could not fail, and the verdict passed a select-timed injection and misses.
+     - high
+     - The lock run starts 2 codes fast at 1 code a decision with a reference phase error, and lock needs no miss, reference-timed injection, every error within 5 ps, the tracking gain and the code within half a code of calibration. Spur, duty and power come only from a locked run.
+     - loop bench at every corner; tests/test_measure.py, test_lock_rejects_a_miss, test_lock_rejects_a_select_timed_injection, test_lock_rejects_a_stalled_gain and test_lock_rejects_a_code_half_a_code_off
+   * - F5
+     - The prescaler was searched with the modulus control static, and its ff figure was the search's ceiling; the whole divider failed 7 of 9 ratios at 20 GHz.
+     - medium
+     - The prescaler is searched with the swallow counter as its load and the loop closed, a passing ceiling is raised, and the divider checks ten periods of each N.
+     - prescaler bench with the swallow counter closing the modulus loop, 5 GHz run first (tests/test_divider_measure.py, test_search_raises_a_passing_ceiling_and_reports_a_bound); divider bench, ten periods of each N
+   * - F6
+     - The static phase error took magnitudes before the mean and sigma, which understates mean plus three sigma.
+     - medium
+     - Signed offsets, the absolute mean plus three sample sigmas.
+     - mismatch bench, static_phase_error_ps; tests/test_detector_bench.py, test_static_phase_error_keeps_signs
+   * - F7
+     - A freeze input and a trace writer sat in the product logic.
+     - medium
+     - Bench-only controls live in the bench's wrapper.
+     - tests/test_logic.py, test_rtl_alone_lints_clean_and_holds_no_bench_code; the freeze and trace sit in benches/liemdll_cosim.sv
+   * - F8
+     - ref_r, early, miss and div_out drove unloaded bridges, and nothing stopped the divider and retime in standby.
+     - medium
+     - A clock buffer on ref_r and a gate input on each logic input in the loop deck, and the standby states of the plan.
+     - loop deck (tests/test_loop_bench.py, test_deck_buffers_the_logic_inputs_and_stops_on_done); standby bench, current_ua and wake_cycles at every corner
+   * - F9
+     - The pending list understated the select-margin shortfall and left out the detector's systematic offset and the Verilator co-simulation.
+     - low
+     - Each unmet figure stands in signoff/pending with its measured value.
+     - signoff/pending, printed by every CI run
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - A wake start at 8 codes a decision, acting on a decision made before the last code change reached the ring, stepped twice and ended far on the slow side, where the window recovers only the select margin a cycle.
+     - high
+     - The first step is no larger than the worst drift, and above a quarter code the integrator acts on every second decision with the modulator off and the filter resistor bypassed. The transistor lock run starts 2 codes fast at 1 code a decision.
+     - logic testbench (tests/rtl) for the coarse rule; loop bench lock run from 2 codes fast at 1 code a decision. The model relock from the extreme codes is not built yet (pending).
+   * - G2
+     - Taking the band loads off fb leaves the mux data gates on the pins, so the slope rises only to about 13 mV/ps, and wider detector buffers load the pins.
+     - high
+     - The third stage and its replica drive the pin load, with smaller mux data stacks.
+     - tuning bench, pin_slope_mv_per_ps; mismatch bench, static_phase_error_ps and pin_slope_mv_per_ps
+   * - G3
+     - Long-gate DAC units at 0.3 uA need about 50 devices to reach strong inversion, 0.5 LSB sigma still leaves a chance of a negative step, and 300 fF on nbias slows the wake.
+     - medium
+     - Step sigma at most 0.3 LSB from stack length and unit current, and the nbias charge counted in the wake time.
+     - mismatch bench, dac_step_sigma_lsb and dac_worst_step_lsb; standby bench, wake_cycles with the nbias settling counted
+   * - G4
+     - A DAC of 127 unit stacks would multiply the loop's run time by 4.6 to 6.5.
+     - medium
+     - Each bit or segment is one stack whose fin count is its weight.
+     - loop bench, cpu_minutes at every corner; the DAC holds 257 devices, twelve stacks of sixteen and its decoder
+   * - G5
+     - Band loads moved to n1 would slow the mux and cost band 0 its margin at ss.
+     - medium
+     - Both banks on n2, n1 light.
+     - tuning bench, fmax_ghz at ss

@@ -5,45 +5,24 @@ liemdll is a multiplying delay-locked loop for the clock generator of a system o
 ## Block diagram
 
 ```
- ref --[refbuf]--ref_r--[refgate: NAND with sel]--[replica starved stage + band bank]--ref_g--+
-                   |                                                                         |
-                   |                        +---- fb ----------------------------------+     v
-                   |                        |                                          +--[inj_mux]--n1--[starved_inv]--n2--[starved_inv]--fb
-                   |                        |                                                 ^ sel, selb   |  [band_bank]       [band_bank]
-                   |                 [pdbuf]  [pdbuf] <- ref_g                                 |            |
-                   |                     \    /                                            [retime] <- n1, tc, ref_r --> miss
-                   |                     [bbpd] --> early                                      ^ tc         |
-                   v                                                                           |            +--[outbuf]--> clk_out (20 fF)
-             liemdll_ctrl (clock ref_r) <-- early, miss, div_out                              |            |
-               code[6:0] --> [idac] --vn, vp--> starved stages      [bias] --nbias--> [idac]   |            +--[clkbuf]--[prescaler 4/5]--[swallow P, S]--> tc, div_out
-               band[2:0], p, s, relock, hold
+ ref --[refbuf: input buffer, replica of stage 3]--ref_g--------------------------+
+          |                                                                     v
+          ref_r              +------------- fb ------------------------------[inj_mux]--n1--[starved_inv]--n2--[starved_inv x3]--fb
+          |                  |                                                 ^ sel, selb                |  2 x [band_bank]
+          |            [pdbuf] [pdbuf] <- ref_g                                [retime] <- n1, tc, ref_r, inj_en, rst --> miss
+          |                 \   /                                                ^ tc                        +--[outbuf]--> clk_out (20 fF)
+          |                 [bbpd] --> early                                     |                           +--[clkbuf]--[prescaler 4/5]--[swallow P, S]--> tc, div_out
+          v
+   liemdll_ctrl (clock ref_r through a clock buffer) <-- early, miss, div_out
+     code[6:0] --> [idac] --vn, vp--> starved stages      [bias] --nbias--> [idac]
+     band[2:0], p, s, relock, run (rst of divider and retime), inj_en, sleep
 ```
 
-The reference is gated by sel before the replica stage, so that the replica, loaded like the ring's own fb node, drives the mux pin. The detector takes clock and data from the two mux pins through identical buffers.
+No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, so ref_g has the edge of fb. Both band banks load n2 and the third stage is three copies of the starved inverter, to steepen the mux pins. The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, and the bias and DAC are off.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn) and was printed by its bench in the sign-off run of `make test` (`signoff run signoff/liemdll.toml`) from a fresh clone. `signoff sim signoff/liemdll.toml BENCH --corner CORNER` prints the same figures for one bench and corner. The lock criterion and the loop bench are described below.
-
-| figure | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 3.0 | 1.86 | 1.54 | 2.52 | tuning |
-| highest frequency (GHz) | at least 5.0 | 7.44 | 5.66 | 9.59 | tuning |
-| least band overlap (% of a span) | at least 10 | 52.8 | 42.6 | 53.7 | tuning |
-| free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 49.3 to 52.7 | 49.2 to 52.5 | 49.7 to 52.1 | tuning |
-| drift at a fixed code over 20 °C (codes) | budget 8 | 3.65 | 2.52 | 4.08 | tuning |
-| period shift with the reference level, sel low (ps) | budget 0.3 | 0.016 | 0.044 | 0.016 | tuning |
-| prescaler highest input frequency (GHz) | at least 5.0 | 28.5 | 20.1 | 34.6 | prescaler |
-| wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | 0 | divider |
-| select margin at 5 GHz (ps) | budget 15 | 0.0 | -19.8 | 8.1 | divider |
-| detector offset with no mismatch (ps) | budget 0.3 | -0.65 | -0.59 | 0.68 | mismatch |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 10.9 | 11.6 | 10.4 | mismatch |
-| closed loop locked at 5.0 GHz | 1 | 1 | no figure | no figure | loop |
-| reference spur at 5.0 GHz (dBc) | at most -30 | -35.9 | | | loop |
-| locked duty into 20 fF (%) | 45 to 55 | 49.8 to 51.1 | | | loop |
-| supply power at 5.0 GHz (mW) | at most 6 | 0.37 | | | loop |
-
-At tt the loop settled at code 95.29 in band 3 (preset 95.24). At ss and ff the loop bench stops before the lock run, so it prints no loop figure there (see below). Figures that miss a limit are listed in signoff/pending with their reasons. doc/plots/tuning_tt.png shows the eight bands at tt and doc/plots/lock_tt.png the lock transient of the sign-off run at tt, both drawn from the benches' own output files (`python3 -m benches.plot_tuning` and `python3 -m benches.plot_loop`).
+RESULTS_TABLE
 
 ## Running
 
@@ -51,34 +30,27 @@ At tt the loop settled at code 95.29 in band 3 (preset 95.24). At ss and ff the 
 |---|---|
 | `make loop` | the main job: the closed loop on transistors at tt, printing its figures (CORNER=ss or ff for the others) |
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run signoff/liemdll.toml` whole, then prints signoff/pending |
-| `make tuning`, `make prescaler`, `make divider`, `make mismatch` | one bench at one corner (CORNER=tt by default) |
+| `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation |
+| `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`.
 
 ## Closed-loop bench
 
-benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen give the injected-edge error against code, the first a few codes above the estimate where the ring must be early, the second half a code above the lock point that the first predicts, and the lock code is where the line through them crosses zero. Those runs also give the filter node voltages of a running ring. The lock run then presets band, code and filter nodes, holds the ring with sel high for two reference cycles, releases it on a reference edge, moves the reference 25 ps late five cycles later, and runs 16 cycles to settle and 16 to measure. Every analog block is transistors, and the logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog. The deck starts from the operating point of the held loop and integrates with Gear's method (doc/notes/loop-operating-point.md, doc/notes/loop-trap-timestep.md).
+benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band and estimate the code for 5.0 GHz, and a free-running run of the whole loop deck corrects that estimate. Two runs of the whole transistor loop with the integrator frozen, both on the fast side of lock, give the injected-edge error against code, and the calibrated lock code is where the line through them crosses zero. A run timed by the select stops the bench rather than give a false point. The lock run presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. Every analog block is transistors. The logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The bench-only freeze and trace sit in the wrapper benches/liemdll_cosim.sv.
 
-The loop counts as locked when, over the last 16 reference cycles, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, both decisions occur with no run of more than 8 equal ones, and the integrator code spans at most 2 codes. The spur is the larger reference sideband of clk_out against the carrier over those 16 cycles, the duty is the worst cycle of clk_out, and the power is the mean supply power of the IP over the same window. The bench also prints settle_cycles, final_code, preset_code and cpu_minutes.
+The loop counts as locked when, over the last 16 reference cycles, no miss is reported, the select reaches the mux before ref_g rises on every injected edge, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The spur, duty and power are printed only from a locked run. The bench writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of every cycle) and prints cpu_minutes.
 
-CPU minutes are those of the loop bench in the sign-off run of `make test` from a fresh clone (schematic).
-
-| corner | CPU minutes | note |
-|---|---|---|
-| tt | 19.4 | locked; free-running runs, two calibration runs of 18 cycles and the lock run of 39 cycles |
-| ss | about 11 until it stopped | the calibration runs gave the same error at two codes, because the select opens after the reference (select margin -19.8 ps) and the ring injects itself |
-| ff | about 5 until it stopped | the first calibration run stopped on a time step of 5e-24 s at 28.6 ns |
-
-A complete run at ss or ff is expected to take about as long as at tt, under 30 minutes, since it runs the same number of cycles; that has not been measured. A corner that needs more moves to the two-run form, in which the behavioural settling run of benches/loop_behavioural.py, fitted to that corner's block runs, settles the loop, and ten transistor cycles started in lock show the count and the sign of the correction.
+LOOP_TABLE
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; circuits/README.md gives the conventions (wire loads, junction areas, ports) |
-| rtl/ | the loop logic: integrator with gain schedule, delta-sigma modulator, control top and co-simulation wrapper |
-| benches/ | bench scripts, the behavioural loop and the plot generators |
+| rtl/ | the loop logic: integrator with gain schedule, delta-sigma modulator and control top |
+| benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
 | sim/ | ngspice runner and the measurements (edges, frequency, duty, spur, power, lock) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
 | doc/ | the design review, design notes and failure notes, plots |
