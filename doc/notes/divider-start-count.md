@@ -15,6 +15,7 @@ Scratch runs of the bench's select deck saved rst, the prescaler's reset, its in
 | q12 | ff, 12 | band 7 code 25 | 0.98 ns | 2.08 ns | edge 1 | edge 12 |
 | q20 | tt, 20 | band 4 code 127 | 0.98 ns | 1.93 ns | edge 1 | edge 20 |
 | q20 | ss, 20 | band 1 code 127 | 0.98 ns | 1.93 ns | edge 1 | edge 20 |
+| q20 | ff, 20 | band 7 code 86 | 0.98 ns | 2.00 ns | edge 1 | edge 20 |
 
 ## Cause
 
@@ -35,6 +36,7 @@ The first ring cycle after the restart is longer than the later ones, because n2
 | q12 | ff, band 7 code 25 | 545.3 ps | 321.6 ps | 223.7 ps |
 | q20 | tt, band 4 code 127 | 244.9 ps | 182.6 ps | 62.3 ps |
 | q20 | ss, band 1 code 127 | 248.3 ps | 192.0 ps | 56.4 ps |
+| q20 | ff, band 7 code 86 | 357.3 ps | 191.1 ps | 166.2 ps |
 
 The first select frames the right edge, but that edge comes this much later than N ring periods after the reference, so the first framed reference is early and may be timed by the select. No divider or retime change can take it out. It belongs to the ring's held state (n2 at the rail while the ring is stopped) or to the loop, which must not judge the first framed injection after a release.
 
@@ -48,4 +50,4 @@ The divider bench with the release on the falling reference edge (schematic):
 |---|---|---|---|---|---|---|---|---|
 | tt | build/signoff (04:18 UTC) | 0 | 0 | 20 / 12 | 34.7 | 40.4 | 0 | 0 |
 
-At ff the bench stopped before its select runs (run build/div_ff, 04:20 UTC): the operating point of the ring-top counting run (band 0 code 127, the divider on n2 and the retime's tc gates on n1) failed with trouble at node selb. This change leaves that deck alone. Scratch reruns of the same deck with more gmin and source steps, with a nodeset of 0 on sel and selb, and with a nodeset on n1 at either rail all failed the same way. The ff start figures above come from the scratch select run q12 (N = 12, edge 12); the 5 GHz start at ff was not run.
+At ff the bench stopped before its select runs (run build/div_ff, 04:20 UTC): the operating point of the ring-top counting run (band 0 code 127, the divider on n2 and the retime's tc gates on n1) failed with trouble at node selb. This change leaves that deck alone. Scratch reruns of the same deck with more gmin and source steps, with a nodeset of 0 on sel and selb, and with a nodeset on n1 at either rail all failed the same way. The ff start figures above come from the scratch select runs q12 and q20 (edge 12 at N = 12, edge 20 at N = 20).
