@@ -1,7 +1,7 @@
 .subckt band_bank vss node band2 band1 band0
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
-* switched loads, load k on when band >= k; the bank sits twice on n2, so each copy carries half the load
+* switched loads, load k on when band >= k; one copy sits on n2 and one on fb, so each carries half the load
 C1 node x1 {9.16e-15*cap_factor}
 C2 node x2 {6.64e-15*cap_factor}
 C3 node x3 {15.88e-15*cap_factor}
