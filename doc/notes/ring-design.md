@@ -2,7 +2,7 @@
 
 ## Design
 
-The ring has three inverting stages. The injection mux (inj_mux) drives n1, one starved inverter drives n2 from n1, and three copies of the same starved inverter in parallel drive fb from n2. Both band banks load n2, so n1 stays light for the mux and fb carries only the pin load: the mux data gates, the detector buffer and the wire. The reference reaches the mux pin ref_g through refbuf, which squares it, drives ref_r, and ends in a replica of stage 3 (three copies of the starved_inv devices) with the same pin load, so ref_g has the edge of fb. Stage 2 carries the tuning, since n2 is the only slow node.
+The ring has three inverting stages. The injection mux (inj_mux) drives n1, one starved inverter drives n2 from n1, and three copies of the same starved inverter in parallel drive fb from n2. One band bank loads n2 and one loads fb, so n1 stays light for the mux and fb carries half the band load besides the pin load (the mux data gates, the detector buffer and the wire). With both banks on n2, n2 never settled in a half period and the injected ring fell into a period-two instability (doc/notes/loop-period-two-instability.md). The reference reaches the mux pin ref_g through refbuf, which squares it, drives ref_r, and ends in a replica of stage 3 (three copies of the starved_inv devices) with the same pin load, so ref_g has the edge of fb. Stages 2 and 3 share the tuning.
 
 The mux is one complex gate. Each of its two paths is a select device next to n1 and a data device made of three 16-fin devices in series, in the pull-down and in the pull-up. The pull-up of the reference path is switched by selb and that of the ring path by sel, which is the complement of the pull-down whenever sel and selb are complementary. With sel low the selb pmos is off, so the level of ref_g never reaches the pull-up that the ring sees. While a path is off, 2-fin clamps hold its node next to the select device at the rail, so an edge on the off path cannot kick n1 through the select device (doc/notes/ring-period-shift.md).
 
@@ -10,7 +10,7 @@ A starved inverter is a 42-fin starving pmos (gate vp), a 60-fin sleep pmos, a 3
 
 refbuf feeds the starving gates of its replica through 50 kΩ with 200 fF to vss, so the charge that each reference edge moves through the replica's starving devices stays off the ring's vn and vp. Its sleep gates take sleep through a local pair of inverters, because the replica's sleep pmos kicked the sleep net that the ring's stages share at every reference edge (doc/notes/ring-period-shift.md). The replica's input comes from an 8-fin inverter on ref_r.
 
-The band bank switches seven capacitors between the node and floating plates, each plate tied to vss by an nmos network that conducts when the band is k or more. The bank sits twice on n2, so each copy carries half the load. Band 0 is the fastest and has every load off. The switches are 6 fins (9 for the three in series on the largest load), half the earlier size, because the off plates of both copies loaded n2 in band 0 and cost the top band.
+The band bank switches seven capacitors between the node and floating plates, each plate tied to vss by an nmos network that conducts when the band is k or more. One copy sits on n2 and one on fb, so each carries half the load. Band 0 is the fastest and has every load off. The switches are 6 fins (9 for the three in series on the largest load), half the earlier size, because the off plates of both copies loaded n2 in band 0 and cost the top band.
 
 | load | on when | network from plate to vss | capacitor per copy (fF, times cap_factor) |
 |---|---|---|---|
@@ -72,4 +72,4 @@ At 5.0 GHz at typical (band 3, code 40) the core draws 919 µA, of which the bia
 
 The top band at ff reaches 9.65 GHz, so the divider must count to 10.6 GHz there.
 
-Notes on the failures met on the way: ring-n2-floor.md (frequency floor with both banks on n2), ring-period-shift.md (the reference kicking the ring through the mux and the replica's shared nets), ring-duty-sleep-drop.md (duty falling with code at ss), ring-pin-slope.md (fb slope at the slow operating end, three attempts).
+Notes on the failures met on the way: ring-n2-floor.md (frequency floor with both banks on n2), ring-period-shift.md (the reference kicking the ring through the mux and the replica's shared nets), ring-duty-sleep-drop.md (duty falling with code at ss), ring-pin-slope.md (fb slope at the slow operating end, three attempts), loop-period-two-instability.md (the band bank on fb).

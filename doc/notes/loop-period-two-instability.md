@@ -1,0 +1,41 @@
+# Period-two instability of the injected ring
+
+On the front end with hysteresis (both band banks on n2, three stage-3 copies, 8-fin hysteresis pair in every starved stage) the whole loop stopped locking at tt. In run tt7 (schematic, old retime and DAC) the DAC code sat at 65 from cycle 7 to 16 and the injected-edge error alternated with growing amplitude, -12.4, +5.3, -15.6, +9.1, -21.4, +15.1, -29.8, +25.1, -43.3, +160.9 ps, until the select lost the reference. Nothing in the logic changed over those cycles, so the ring itself carries the error of one cycle into the next.
+
+## Return map
+
+The map e(k+1) against e(k) was measured in short runs of the whole loop deck (benches.loop.run_loop, integrator frozen, 16 reference cycles, the reference 40 ps late from cycle 9 on to kick the map), driven by /work/scratch/loop2-runs/frozen.py at tt. The slope is a least-squares fit of e(k+1) on e(k) with a drift term, since the filter nodes still settle from their preset, over the cycles from the kick on. All runs are schematic.
+
+| run | ring | corner | band, code | errors after the kick (ps) | slope |
+|---|---|---|---|---|---|
+| tt7 lock run, cycles 7 to 16 | both banks on n2 | tt | 3, 65 (old DAC) | -12.4 +5.3 -15.6 +9.1 -21.4 +15.1 -29.8 +25.1 -43.3 | -1.13 for e < 0, -1.39 for e > 0 |
+| base_c48 | both banks on n2 | tt | 3, 48 | -74.6 +20.5 -63.4 +23.2 -59.7 +30.7 -55.8 | -0.99, a period-two cycle of 85 ps that does not decay |
+| base_c50 | both banks on n2 | tt | 3, 50 | -81.5 -14.1 -55.8 -18.7 -45.6 -20.7 -39.0 | -0.72 |
+| split_c61 | one bank on n2, one on fb | tt | 2, 61 | -98.8 -54.3 -52.7 -50.2 -48.4 -46.7 -45.7 | +0.01 |
+| split_c58 | one bank on n2, one on fb | tt | 2, 58 | -64.6 -14.7 -21.2 -16.5 -16.2 -14.4 -13.7 | -0.15 |
+| split_c56 | one bank on n2, one on fb | tt | 2, 56 | -45.5 +10.8 -18.2 +9.3 -11.6 +10.3 -9.9 | -0.66, a period-two cycle of 21 ps that does not decay |
+
+The map is not a line. It is flat while the ring is early by more than the fixed point needs and steep once the ring comes late, so a fixed point near zero error sits on the steep part, which is where the loop must lock.
+
+## Cause
+
+The per-edge times of the frozen runs (/work/scratch/loop2-runs/cyc.py) place the memory in stage 2. The injected n1 edge (the reference, first when the ring is late) falls a fixed 22 to 25 ps after ref_g. The delay from that n1 fall to the n2 rise is what changes:
+
+| ring | e = -45 to -80 ps | e = -8 to -12 ps | e = +10 to +30 ps |
+|---|---|---|---|
+| both banks on n2, band 3 code 48 and 50 | 78 to 95 ps | 48 to 52 ps | 18.5 to 20 ps |
+| one bank on n2, one on fb, band 2 code 56 | 50.7 ps | 43 to 44 ps | 31 ps |
+
+n2 falls in the ring's own half cycle before the injection and is reversed by the injected n1 edge. With both banks on n2 it is the one slow node (a 0.19 to 0.48 V triangle in the free ring at band 3 code 48, against n1 and fb from rail to rail), so the level it reverses from is set by the time since it crossed the stage-3 threshold, and that time is the ring's own timing, that is the error. A ring that was late by e is reversed e earlier in its ramp, gains back about e on the next n2 edge, and the next cycle comes early by about e more than the fixed point: a slope near -1, steeper where the ramp bends. The hysteresis of stage 2 was suspected too, since its device pulls the pmos source down for as long as n2 stays low, but a stage 2 without hysteresis (attempts below) moved its delay by a third of the error all the same, so the unsettled n2 is the main memory.
+
+Moving one band bank to fb (so that n2 and fb each carry half the band load, as on the ring before the front-end merge) lets n2 reach the rail in the free ring (0.05 to 0.62 V at band 2) and makes the map flat for early rings, but n2 still falls only to about 10 % of the supply within the 40 ps that a late ring leaves it, and the step of the stage-2 delay at zero error keeps a period-two cycle of about 21 ps at the lock point.
+
+## Attempts
+
+| attempt | free ring at tt (schematic) | map at tt | other effect |
+|---|---|---|---|
+| one band bank moved from n2 to fb (commit 967201c) | band 2 code 40 4.69 GHz, code 70 5.21 GHz, n2 0.05 to 0.62 V | slope -0.15 and +0.01 with the ring 15 and 45 ps early, a 21 ps period-two cycle at zero error (split_c56) | tuning at tt meets every range and duty row (below); fb slope at the 5 GHz point falls from 26.0 to 16.4 mV/ps |
+| the same with no hysteresis in any stage (replica too) | band 2 code 30 6.18 GHz, code 70 6.69 GHz | not run | tuning across the band falls to about 0.2 % a code, so the frequency floor of ring-n2-floor.md returns |
+| the same with no hysteresis in stage 2 only, a hysteresis copy of starved_inv for stage 3 (scratch cell, not committed) | band 2 code 30 4.95 GHz, band 3 code 50 4.89 GHz, n2 0.01 to 0.61 V | slope -0.47 with the ring 20 ps early (band 3 code 57), -0.12 and -0.02 at 45 and 50 ps early | none; the stage-2 delay after the injection still moves by a third of the error, so the hysteresis of stage 2 is not the main memory |
+
+The tuning bench on commit 967201c (`signoff sim signoff/liemdll.toml tuning --corner tt`, run split_tt, schematic) gave fmin 2.013 GHz, fmax 7.763 GHz, overlap 58.8 %, duty 47.65 to 52.67 %, drift 3.07 codes, period shift 0.030 ps and a pin slope of 7.68 mV/ps (fb at band 5 code 31; 16.4 at band 2 code 54).
