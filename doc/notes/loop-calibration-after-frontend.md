@@ -22,3 +22,7 @@ With the second trial at 69.24, 1.5 codes above the predicted lock point, the ru
 A 3 ns settling transient left the bias short of its start: in the free-running run that followed, the ring's period fell from 1.5 ns to 0.45 ns over 12 ns (run ff6). With 20 ns of settling the ring reached 40 rising edges in the 10 ns after the release, one short of the 41 the frequency measure asks for (a run alone, not through the bench). The free-running run needs a longer window at ff, or the bias a faster start; not done.
 
 The restart is the common thread. In both tt6 calibration runs the ring's edge at the restart came 267 ps after the reference, so the first framed cycle started late. At code 71 the fast ring made up most of it (first framed error +10.5 ps with a select margin of 33 ps, then -85.6 ps and on to -43.6 ps); at 69.24 it did not, the window opened after the ring's own edge, and a frozen integrator cannot recover from that. The second trial now lies 2.5 codes above the predicted point (run tt7). A lock run can recover, since a miss counts as late and raises the code.
+
+## Period-two error at the lock point
+
+The growing alternation of the error in run tt7 comes from the ring, not from the logic (doc/notes/loop-period-two-instability.md). With one band bank moved to fb (commit 843da66) the loop bench at tt chooses band 3 at 0.272 % a code, and the first calibration trial at code 80 was early by 10.67 ps with a select margin of 51 ps (run p2_tt).

@@ -34,8 +34,28 @@ Moving one band bank to fb (so that n2 and fb each carry half the band load, as 
 
 | attempt | free ring at tt (schematic) | map at tt | other effect |
 |---|---|---|---|
-| one band bank moved from n2 to fb (commit 967201c) | band 2 code 40 4.69 GHz, code 70 5.21 GHz, n2 0.05 to 0.62 V | slope -0.15 and +0.01 with the ring 15 and 45 ps early, a 21 ps period-two cycle at zero error (split_c56) | tuning at tt meets every range and duty row (below); fb slope at the 5 GHz point falls from 26.0 to 16.4 mV/ps |
+| one band bank moved from n2 to fb (commit 843da66) | band 2 code 40 4.69 GHz, code 70 5.21 GHz, n2 0.05 to 0.62 V | slope -0.15 and +0.01 with the ring 15 and 45 ps early, a 21 ps period-two cycle at zero error (split_c56) | tuning at tt meets every range and duty row (below); fb slope at the 5 GHz point falls from 26.0 to 16.4 mV/ps |
 | the same with no hysteresis in any stage (replica too) | band 2 code 30 6.18 GHz, code 70 6.69 GHz | not run | tuning across the band falls to about 0.2 % a code, so the frequency floor of ring-n2-floor.md returns |
 | the same with no hysteresis in stage 2 only, a hysteresis copy of starved_inv for stage 3 (scratch cell, not committed) | band 2 code 30 4.95 GHz, band 3 code 50 4.89 GHz, n2 0.01 to 0.61 V | slope -0.47 with the ring 20 ps early (band 3 code 57), -0.12 and -0.02 at 45 and 50 ps early | none; the stage-2 delay after the injection still moves by a third of the error, so the hysteresis of stage 2 is not the main memory |
 
-The tuning bench on commit 967201c (`signoff sim signoff/liemdll.toml tuning --corner tt`, run split_tt, schematic) gave fmin 2.013 GHz, fmax 7.763 GHz, overlap 58.8 %, duty 47.65 to 52.67 %, drift 3.07 codes, period shift 0.030 ps and a pin slope of 7.68 mV/ps (fb at band 5 code 31; 16.4 at band 2 code 54).
+The tuning bench on commit 843da66 (`signoff sim signoff/liemdll.toml tuning --corner C`, runs split_tt, split_ss and split_ff, schematic) keeps every range and duty row, against 010b037 in ring-design.md:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fmin_ghz | 2.013 | 1.881 | 2.071 |
+| fmax_ghz | 7.763 | 5.884 | 9.634 |
+| overlap_pct | 58.8 | 36.51 | 68.93 |
+| duty_min_pct, duty_max_pct | 47.65, 52.67 | 48.32, 53.70 | 48.78, 52.55 |
+| drift_codes | 3.07 | 1.01 | 4.12 |
+| period_shift_ps | 0.030 | 0.194 | 0.072 |
+| fb slope near 5 GHz, near 3 GHz (mV/ps) | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 |
+
+The fb pin slope at the 5 GHz point falls from 26.0, 22.3 and 35.0 mV/ps, since fb now carries half the band load, while ref_g stays at 22 to 37 mV/ps, so the two pins of the detector no longer have the same edge.
+
+## Still open
+
+The slope at the lock point is not below 0.5 at tt on any circuit tried, so the instability is not removed. At zero error the ring that came late leaves n2 about 40 ps past the stage-3 threshold when the injected edge reverses it, and n2 needs about 35 ps to fall from mid-supply to 10 % of the supply even with half the band load. A late ring therefore always reverses n2 early in its ramp. What is left to try, in order:
+
+1. A slower n1, for example a heavier mux or a starved mux. The time that a late ring leaves n2 is the mux delay plus the stage-3 delay less the error, so every picosecond of mux delay is a picosecond of settling for n2 and for fb.
+2. Less band load on n2 than on fb (a third and two thirds), since fb has three drivers and settled in 17 to 27 ps in the free ring. It costs more pin slope.
+3. A detector offset that holds the lock point on the early side, where the map is flat. The plan's lock criterion (every error within 5 ps) leaves little room for it.

@@ -21,4 +21,4 @@ The fb rising edge is regenerative. While fb is low, the hysteresis device holds
 
 The best figure at ss is 13.9 mV/ps (commit 888e94b); the final front end gives 18.6 at tt, 11.2 at ss and 28.8 at ff, its slow end now lying at the heaviest band at every corner. At the point near 5 GHz fb reaches 26.0 (tt), 22.3 (ss) and 35.0 (ff), and ref_g 26.3 or more everywhere. A steeper fb at the slow end needs a stage 3 that is less starved than stage 2. With one cell for both that needs a second starving bias, which the ring's ports do not carry, or a lightly starved pin driver behind a one-copy receiver, which adds two inversions to the loop and costs the top band at ss. Both are a change of the cell list or the ports, so they are left to the plan.
 
-With one band bank moved to fb (commit 967201c, doc/notes/loop-period-two-instability.md) fb carries half the band load, and the tuning bench at tt (run split_tt, schematic) gives 16.4 mV/ps at the point near 5 GHz (band 2 code 54) and 7.7 mV/ps at the point near 3 GHz (band 5 code 31), with ref_g at 35.4 and 31.3 mV/ps.
+With one band bank moved to fb (commit 843da66, doc/notes/loop-period-two-instability.md) fb carries half the band load, and the tuning bench at tt (run split_tt, schematic) gives 16.4 mV/ps at the point near 5 GHz (band 2 code 54) and 7.7 mV/ps at the point near 3 GHz (band 5 code 31), with ref_g at 35.4 and 31.3 mV/ps.
