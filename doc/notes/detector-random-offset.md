@@ -73,7 +73,7 @@ Each attempt is one change of sizes, run through the bench's sample flips at two
 
 The wider pdbuf input slowed that ring by 3.5 % at band 4 and its fb slope from 11.7 to 10.8 mV/ps.
 
-On the front end of 888e94b (mux data stacks of 3 x 16 fins, three stage 3 copies and a replica of three), the sign-off bench gave the figures below (schematic, `signoff sim ... mismatch --corner X`, runs in /work/scratch/mismatch-runs/so_A2_X and so_A3_tt). Attempt 3 widened the bbpd pair, tail and mirror to 48 fins and the pdbuf output to 24 and 24, to cut the bbpd share, which does not fall with a steeper pin.
+On the front end of 888e94b (mux data stacks of 3 x 16 fins, three stage 3 copies and a replica of three), the sign-off bench gave the figures below (schematic, `signoff sim ... mismatch --corner X`). Attempt 3 widened the bbpd pair, tail and mirror to 48 fins and the pdbuf output to 24 and 24, to cut the bbpd share, which does not fall with a steeper pin.
 
 | attempt | corner | sample end | pin slope, fb at the sample end | offset sigma | offset_mean_ps | static_phase_error_ps |
 |---|---|---|---|---|---|---|

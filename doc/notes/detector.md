@@ -48,7 +48,7 @@ When slowest_resolve_ps is below 200 ps, the skew range in which the detector ta
 
 ## Results
 
-The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X --out /work/scratch/mismatch-runs/so_A2_X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins), and the delivered attempt 3 at tt (pdbuf output 24 and 24, bbpd pair, tail and mirror 48 fins, run so_A3_tt). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
+The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins), and the delivered attempt 3 at tt (pdbuf output 24 and 24, bbpd pair, tail and mirror 48 fins). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
 
 | corner | 5.0 GHz end | 3.0 GHz end | sample end | nominal offset, fast and slow | pin slope (slowest) | offset_mean_ps | offset_sigma_ps | static_phase_error_ps | clock_to_early_ps | wall time |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ On the front end with hysteresis (both band banks on n2, three stage-3 copies, 8
 
 ## Return map
 
-The map e(k+1) against e(k) was measured in short runs of the whole loop deck (benches.loop.run_loop, integrator frozen, 16 reference cycles, the reference 40 ps late from cycle 9 on to kick the map), driven by /work/scratch/loop2-runs/frozen.py at tt. The slope is a least-squares fit of e(k+1) on e(k) with a drift term, since the filter nodes still settle from their preset, over the cycles from the kick on. All runs are schematic.
+The map e(k+1) against e(k) was measured in short runs of the whole loop deck (benches.loop.run_loop, integrator frozen, 16 reference cycles, the reference 40 ps late from cycle 9 on to kick the map), driven by a scratch script at tt that is not kept. The slope is a least-squares fit of e(k+1) on e(k) with a drift term, since the filter nodes still settle from their preset, over the cycles from the kick on. All runs are schematic.
 
 | run | ring | corner | band, code | errors after the kick (ps) | slope |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ The map is not a line. It is flat while the ring is early by more than the fixed
 
 ## Cause
 
-The per-edge times of the frozen runs (/work/scratch/loop2-runs/cyc.py) place the memory in stage 2. The injected n1 edge (the reference, first when the ring is late) falls a fixed 22 to 25 ps after ref_g. The delay from that n1 fall to the n2 rise is what changes:
+The per-edge times of the frozen runs place the memory in stage 2. The injected n1 edge (the reference, first when the ring is late) falls a fixed 22 to 25 ps after ref_g. The delay from that n1 fall to the n2 rise is what changes:
 
 | ring | e = -45 to -80 ps | e = -8 to -12 ps | e = +10 to +30 ps |
 |---|---|---|---|
