@@ -52,6 +52,12 @@ The tuning bench on commit 843da66 (`signoff sim signoff/liemdll.toml tuning --c
 
 The fb pin slope at the 5 GHz point falls from 26.0, 22.3 and 35.0 mV/ps, since fb now carries half the band load, while ref_g stays at 22 to 37 mV/ps, so the two pins of the detector no longer have the same edge.
 
+## Loop bench on the ring with one band bank on fb
+
+`signoff sim signoff/liemdll.toml loop --corner tt` on commit 843da66 (run p2_tt, schematic): band 3 at 0.272 % a code, calibration trials at codes 80 (-10.67 ps) and 81.52 (-20.41 ps), calibrated lock code 78.337. The lock run reached the tracking gain at cycle 20 and ran 37 cycles with no miss, every injection timed by the reference (least select margin 20.6 ps) and the code within 0.17 of the calibration, but the error over the last 16 cycles alternated between +17.3 and +22.2 ps and -13.5 and -17.9 ps (slope of the map -1.01 about a fixed point near +2.6 ps), so locked = 0 on the error check alone (worst 22.17 ps), at 48.35 CPU minutes. The cycle no longer grows as in run tt7, where the select lost the reference, but it does not decay. No ref_spur, duty or power is printed, since the loop did not lock. The ss and ff loop runs on this commit were stopped after calibration had started, to free processes for the map runs, and have no figures.
+
+A frozen run at ss (band 0 code 28, 55 ps early, split_ss_b0_c28) gives a flat map (slope -0.01), as at tt on the early side; at code 22 (split_ss_b0_c22) the select opened after the reference from the first cycle and every cycle missed, so it is no measure.
+
 ## Still open
 
 The slope at the lock point is not below 0.5 at tt on any circuit tried, so the instability is not removed. At zero error the ring that came late leaves n2 about 40 ps past the stage-3 threshold when the injected edge reverses it, and n2 needs about 35 ps to fall from mid-supply to 10 % of the supply even with half the band load. A late ring therefore always reverses n2 early in its ramp. What is left to try, in order:
