@@ -22,7 +22,27 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. The ring in the landed design has one band bank on n2 and one on fb (doc/notes/loop-period-two-instability.md). Figures that miss a limit stand in signoff/pending.
+
+| figure | limit | tt | ss | ff | bench, circuits |
+|---|---|---|---|---|---|
+| lowest frequency (GHz) | at most 3.0 | 2.013 | 1.881 | 2.071 | tuning, landed ring |
+| highest frequency (GHz) | at least 5.0 | 7.763 | 5.884 | 9.634 | tuning, landed ring |
+| least band overlap (% of a span) | at least 10 | 58.8 | 36.5 | 68.9 | tuning, landed ring |
+| free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 47.65 to 52.67 | 48.32 to 53.70 | 48.78 to 52.55 | tuning, landed ring |
+| drift at a fixed code over 20 °C (codes) | budget 8 | 3.07 | 1.01 | 4.12 | tuning, landed ring |
+| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.030 | 0.194 | 0.072 | tuning, landed ring |
+| fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, landed ring |
+| prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 23.4 at -40 °C | 29.9 at 125 °C and 0.665 V | prescaler, landed divider |
+| wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
+| select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2 |
+| DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
+| standby current (µA) | stretch 10 | 2.05 | 4.62 | 2.27 | standby, binary DAC |
+| wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, binary DAC |
+| closed loop locked at 5.0 GHz | 1 | 0 | no figure | no figure | loop, landed design |
+
+At tt the lock run reached the tracking gain at cycle 20 with no miss, every injection timed by the reference (least select margin 20.6 ps) and the code 0.17 code from the calibrated 78.34, but the injected-edge error alternated between about +20 and -16 ps, against 5 ps. No spur, duty or power figure is printed from an unlocked run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the ring with both banks on n2, and doc/plots/lock_tt.png the unlocked tt lock run of the landed design (`python3 -m benches.plot_loop TABLE PNG tt` on its loop_cycles.csv).
 
 ## Running
 
@@ -42,7 +62,15 @@ benches/loop.py (bench loop) measures the blocks it needs at the corner before t
 
 The loop counts as locked when, over the last 16 reference cycles, no miss is reported, the select reaches the mux before ref_g rises on every injected edge, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The spur, duty and power are printed only from a locked run. The bench writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of every cycle) and prints cpu_minutes.
 
-LOOP_TABLE
+CPU minutes of the loop bench (schematic, one process a corner):
+
+| corner | CPU minutes | run |
+|---|---|---|
+| tt | 48.4 | lock run of 37 cycles after two calibration runs, not locked, landed design |
+| ss | no figure | the band the bench chooses tops out at 5.009 GHz, so its calibration trial lies past the top code |
+| ff | no figure | not completed on the landed ring |
+
+The tt run is over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built.
 
 ## Layout
 
