@@ -126,7 +126,7 @@ The first transistor build locked at tt only. Its netlists, benches and sign-off
    * - F2
      - The mux pins were slow (band banks on fb and ref_g, 168 fins of mux gate on each pin, about 10 mV/ps), so a 2-fin pdbuf input gave 2.15 ps sigma and the static phase error was 10.9 ps.
      - high
-     - Band loads only on n2, the third stage and its replica sized for the pin load, small mux data stacks, and pdbuf inputs sized from the offset budget.
+     - No band load on ref_g, the third stage and its replica sized for the pin load, small mux data stacks, and pdbuf inputs sized from the offset budget. Both banks went on n2, and one came back to fb after finding L1.
      - tuning bench, pin_slope_mv_per_ps (below the 25 mV/ps target at the 3 GHz end, pending); mismatch bench through refbuf and the stage-3 copies
    * - F3
      - The DAC's 1-fin LSB mirror sat in weak inversion, so a step had 7 to 10 LSB sigma over 40 seeds and went backward in about half of them.
@@ -199,5 +199,25 @@ Review of the revised plan
    * - G5
      - Band loads moved to n1 would slow the mux and cost band 0 its margin at ss.
      - medium
-     - Both banks on n2, n1 light.
+     - n1 stays light. Both banks sat on n2 until finding L1 below moved one to fb.
      - tuning bench, fmax_ghz at ss
+
+Finding of the reworked loop
+----------------------------
+
+This finding comes from the closed-loop runs of the reworked front end, not from a review. Its fix changes the plan's band arrangement, and that change has not had the review that the plan asks for (pending as plan:review-band-split).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - With both band banks on n2, n2 never settles within a half period, so an injected edge that comes before the ring's own reverses n2 from a level that holds the error of the cycle before. At tt the injected-edge error at a fixed code alternated and grew (slope of the return map -1.1 to -1.4) until the select lost the reference.
+     - high
+     - One band bank moved back to fb, which flattens the map for early rings but leaves a period-two cycle of about 20 ps at zero error and lowers the fb pin slope to 16 mV/ps near 5 GHz. The cycle is still open.
+     - loop bench at tt, worst_error_ps and loop_cycles.csv; the return maps in doc/notes/loop-period-two-instability.md
