@@ -36,7 +36,7 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 23.4 at -40 °C | 29.9 at 125 °C and 0.665 V | prescaler, landed divider |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2 |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | no figure, the bench stops on the landed ring | no figure, the bench stops on the landed ring | mismatch, both banks on n2 at tt |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
 | standby current (µA) | stretch 10 | 2.05 | 4.62 | 2.27 | standby, binary DAC |
 | wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, binary DAC |
