@@ -36,7 +36,7 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 23.4 at -40 °C | 29.9 at 125 °C and 0.665 V | prescaler, landed divider |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | no figure, the bench stops on the landed ring | no figure, the bench stops on the landed ring | mismatch, both banks on n2 at tt |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the bench stops at every corner on the landed ring |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
 | standby current (µA) | stretch 10 | 2.05 | 4.62 | 2.27 | standby, binary DAC |
 | wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, binary DAC |
@@ -67,8 +67,8 @@ CPU minutes of the loop bench (schematic, one process a corner):
 | corner | CPU minutes | run |
 |---|---|---|
 | tt | 48.4 | lock run of 37 cycles after two calibration runs, not locked, landed design |
-| ss | no figure | the band the bench chooses tops out at 5.009 GHz, so its calibration trial lies past the top code |
-| ff | no figure | not completed on the landed ring |
+| ss | 14.5 until it stopped | sign-off run: the first calibration trial, at code 114, was timed by the select |
+| ff | 16.1 until it stopped | sign-off run: the ring ran so slow in the loop that the calibration code came to 146, past the top of the band |
 
 The tt run is over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built.
 
