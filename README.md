@@ -38,8 +38,8 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
 | static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the bench stops at every corner on the landed ring |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
-| standby current (µA) | stretch 10 | 2.05 | 4.62 | 2.27 | standby, binary DAC |
-| wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, binary DAC |
+| standby current (µA) | stretch 10 | 2.17 | 4.62 | 2.27 | standby; tt from the sign-off run of the landed design, ss and ff on the binary DAC and both banks on n2 |
+| wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, as the row above |
 | closed loop locked at 5.0 GHz | 1 | 0 | no figure | no figure | loop, landed design |
 
 At tt the lock run reached the tracking gain at cycle 20 with no miss, every injection timed by the reference (least select margin 20.6 ps) and the code 0.17 code from the calibrated 78.34, but the injected-edge error alternated between about +20 and -16 ps, against 5 ps. No spur, duty or power figure is printed from an unlocked run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the ring with both banks on n2, and doc/plots/lock_tt.png the unlocked tt lock run of the landed design (`python3 -m benches.plot_loop TABLE PNG tt` on its loop_cycles.csv).
