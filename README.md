@@ -33,7 +33,7 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | drift at a fixed code over 20 °C (codes) | budget 8 | 3.07 | 1.01 | 4.12 | tuning, landed ring |
 | period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.030 | 0.194 | 0.072 | tuning, landed ring |
 | fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, landed ring |
-| prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 23.4 at -40 °C | 29.9 at 125 °C and 0.665 V | prescaler, landed divider |
+| prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 19.4 | 40.9 | prescaler, sign-off run of the landed design |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
 | static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the bench stops at every corner on the landed ring |
