@@ -30,14 +30,16 @@ REFERENCE_EDGE_S = 20e-12
 REFERENCE_SOURCE_OHMS = 200
 LOAD_F = 20e-15
 CODE_SPAN = (8, 119)
+# the plan's band search tries every band at this code
+BAND_TRIAL_CODE = 112
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 CALIBRATION_CYCLES = 18
-FREE_CYCLES = HOLD_CYCLES + 5
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
 CALIBRATION_OFFSET = 4
+FIRST_TRIAL_ATTEMPTS = 3
 CALIBRATION_MARGIN_S = 2e-12
 # the second trial stays this far on the fast side of the predicted lock point, because at tt on the
 # front end with hysteresis trials half a code and 1.5 codes above it were timed by the select
@@ -49,6 +51,10 @@ FIN_AREA = 7.29e-16
 FIN_PERIMETER = 5.4e-8
 
 
+class SelectTimed(spice.SimulationError):
+    """A trial whose injected edges followed the select, so that its error is no measure."""
+
+
 def log(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -58,23 +64,27 @@ def ring_at(corner, band, code, folder):
 
 
 def choose_band(corner, folder):
-    """Band whose code range holds the target with room at both ends, by bisection on the band at code 64."""
-    low_band, high_band = 0, 7
-    for _ in range(3):
-        band = (low_band + high_band) // 2
-        if ring_at(corner, band, 64, folder)["frequency"] > TARGET_HZ:
-            low_band = band + 1
+    """The plan's band rule: the slowest band whose ring at the trial code runs above the target, found by
+    bisection, since the frequency at a fixed code falls with the band. The lock code then lies below the trial
+    code, with room for drift."""
+    fast, slow = -1, 8
+    trials = {}
+    while slow - fast > 1:
+        band = (fast + slow) // 2
+        trials[band] = ring_at(corner, band, BAND_TRIAL_CODE, folder)
+        log(f"band {band} at code {BAND_TRIAL_CODE}: {trials[band]['frequency'] / 1e9:.3f} GHz")
+        if trials[band]["frequency"] > TARGET_HZ:
+            fast = band
         else:
-            high_band = band
-        if low_band >= high_band:
-            break
-    for band in dict.fromkeys([low_band, max(low_band - 1, 0), min(low_band + 1, 7)]):
-        low = ring_at(corner, band, CODE_SPAN[0], folder)
-        high = ring_at(corner, band, CODE_SPAN[1], folder)
-        log(f"band {band}: {low['frequency'] / 1e9:.3f} to {high['frequency'] / 1e9:.3f} GHz over codes {CODE_SPAN}")
-        if low["frequency"] <= TARGET_HZ <= high["frequency"]:
-            return band, (CODE_SPAN[0], low), (CODE_SPAN[1], high)
-    raise spice.SimulationError(f"no band near {low_band} holds {TARGET_HZ / 1e9:.2f} GHz between codes {CODE_SPAN}")
+            slow = band
+    if fast < 0:
+        raise spice.SimulationError(f"no band reaches {TARGET_HZ / 1e9:.2f} GHz at code {BAND_TRIAL_CODE}")
+    low = ring_at(corner, fast, CODE_SPAN[0], folder)
+    log(f"band {fast}: {low['frequency'] / 1e9:.3f} to {trials[fast]['frequency'] / 1e9:.3f} GHz over codes "
+        f"{CODE_SPAN[0]} to {BAND_TRIAL_CODE}")
+    if low["frequency"] > TARGET_HZ:
+        raise spice.SimulationError(f"band {fast} runs above {TARGET_HZ / 1e9:.2f} GHz at code {CODE_SPAN[0]}")
+    return fast, (CODE_SPAN[0], low), (BAND_TRIAL_CODE, trials[fast])
 
 
 def fine_sweep(corner, band, folder, below, above):
@@ -378,16 +388,6 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
     return spice.read_wrdata(folder / "waves.txt"), read_trace(trace)
 
 
-def free_in_loop(corner, folder, band, code, filters):
-    """Frequency of the ring running free in the whole loop deck, injection held off by the logic."""
-    waves, _ = run_loop(corner, folder, band, code, FREE_CYCLES, None, TRACKING_GAIN, filters, True, free_run=True)
-    start = START_S + (HOLD_CYCLES + 1.5) / REFERENCE_HZ
-    frequency = measure.frequency(waves["time"], waves["v(xmdll.fb)"], corner.vdd / 2, start=start,
-                                  minimum_cycles=2 * N)
-    log(f"ring free in the loop at code {code}: {frequency / 1e9:.4f} GHz")
-    return frequency
-
-
 def zero_crossing(one, other):
     """Code where the line through two (code, error) points crosses zero error; the error must fall with code,
     since a higher code runs the ring faster and its edge earlier."""
@@ -407,10 +407,11 @@ def zero_crossing(one, other):
 def calibrate(corner, folder, band, code, runs, gain):
     """Lock code from two short runs with the integrator frozen.
 
-    The closed loop runs slower than the free ring at the same code (the injected cycle is longer and the
-    dither moves the DAC), so the free-running estimate alone misses the lock point by a few codes. The first
-    trial lies a few codes above the estimate, where the ring must be early: on the slow side, beyond the select
-    margin, the select opens after the reference and the ring injects itself, which hides the error. The second
+    The closed loop does not run at the free ring's frequency at the same code (the injected cycle differs and
+    the filter nodes sit where the running ring pulls them), so the free-running estimate alone misses the lock
+    point by a few codes. The first trial lies a few codes above the estimate, where the ring must be early, and
+    moves up while it is not: on the slow side, beyond the select margin, the select opens after the reference
+    and the ring injects itself, which hides the error. The second
     trial lies half a code above the lock point that the first predicts with the free-running slope, and the
     lock code comes from the line through both. The runs last long enough for the filter nodes to settle, and
     their settled values give the lock run's filter preset.
@@ -427,32 +428,34 @@ def calibrate(corner, folder, band, code, runs, gain):
         log(f"calibration at code {trial_code:.3f}: errors {np.round(errors * 1e12, 2).tolist()} ps, select margins "
             f"{np.round(margins * 1e12, 1).tolist()} ps, {int(misses.sum())} misses")
         if not np.all(margins > 0) or misses.any():
-            raise spice.SimulationError(f"the select opened after the reference at code {trial_code:.3f}, so the "
+            raise SelectTimed(f"the select opened after the reference at code {trial_code:.3f}, so the "
                                         "injected-edge error is not a measure")
         late = waves["time"] >= start
         settled = {name: float(np.mean(waves[f"v(xmdll.{name})"][late])) for name in ("vn", "vp")}
         log(f"calibration at code {trial_code:.3f}: error {np.mean(errors) * 1e12:.2f} ps")
         return float(np.mean(errors)), settled
 
-    # the ring runs slower in the loop than on the tuning bench, so the estimate is moved by the free-running
-    # frequency of the whole loop at the nearest code
-    nearest = int(round(code))
-    in_loop = free_in_loop(corner, folder / "free", band, nearest,
-                           {name: runs.get(nearest, runs[min(runs, key=lambda c: abs(c - nearest))])[name]
-                            for name in ("vn", "vp")})
-    code = nearest + (TARGET_HZ / in_loop - 1) / gain
-    log(f"free-running lock code in the loop {code:.3f}")
+    # first trial on the fast side of the free-running estimate, moved further up while it is not early
     first = int(np.ceil(code)) + CALIBRATION_OFFSET
-    if first > CODE_SPAN[1]:
-        raise spice.SimulationError(f"calibration code {first} lies past the top of the band")
-    runs[first] = ring_at(corner, band, first, folder / "blocks")
-    first_error, first_filters = error_at(1, first, {name: runs[first][name] for name in ("vn", "vp")})
-    if first_error > -CALIBRATION_MARGIN_S:
-        raise spice.SimulationError(f"the ring was not early at code {first}, so its error is not a measure")
+    for attempt in range(FIRST_TRIAL_ATTEMPTS):
+        if first > CODE_SPAN[1]:
+            raise spice.SimulationError(f"calibration code {first} lies past the top of the band")
+        runs[first] = ring_at(corner, band, first, folder / "blocks")
+        try:
+            first_error, first_filters = error_at(1 + attempt, first, {name: runs[first][name] for name in ("vn", "vp")})
+        except SelectTimed as error:
+            log(f"{error}; the first trial moves up")
+            first_error = None
+        if first_error is not None and first_error <= -CALIBRATION_MARGIN_S:
+            break
+        first += CALIBRATION_OFFSET
+    else:
+        raise spice.SimulationError(f"the ring was not early at any first trial up to code {first - CALIBRATION_OFFSET}")
+    index = 1 + attempt
 
     step_per_code = gain / REFERENCE_HZ
     second = first + first_error / step_per_code + SECOND_TRIAL_CODES
-    second_error, second_filters = error_at(2, second, first_filters)
+    second_error, second_filters = error_at(index + 1, second, first_filters)
     locked_code = zero_crossing((second, second_error), (first, first_error))
     if not CODE_SPAN[0] <= locked_code <= CODE_SPAN[1]:
         raise spice.SimulationError(f"calibrated lock code {locked_code:.2f} lies outside {CODE_SPAN}")

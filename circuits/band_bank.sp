@@ -2,6 +2,9 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * switched loads, load k on when band >= k; one copy sits on n2 and one on fb, so each carries half the load
+* The switches are wide for their load. With 6-fin switches a load settled through its switch with a time constant
+* of 20 to 200 ps, so a node reversed soon after its crossing still carried its load's charge from the cycle before,
+* and an injected edge came through faster the later the ring was (doc/notes/loop-period-two-instability.md).
 C1 node x1 {9.16e-15*cap_factor}
 C2 node x2 {6.64e-15*cap_factor}
 C3 node x3 {15.88e-15*cap_factor}
@@ -11,36 +14,36 @@ C6 node x6 {18.62e-15*cap_factor}
 C7 node x7 {50.82e-15*cap_factor}
 
 * load 1, band2 or band1 or band0
-N1a x1 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel
-N1b x1 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel
-N1c x1 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of three in parallel
+N1a x1 band0 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one switch of three in parallel
+N1b x1 band1 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one switch of three in parallel
+N1c x1 band2 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one switch of three in parallel
 
 * load 2, band2 or band1
-N2a x2 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of two in parallel
-N2b x2 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one switch of two in parallel
+N2a x2 band1 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one switch of two in parallel
+N2b x2 band2 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one switch of two in parallel
 
 * load 3, band2 or (band1 and band0)
-N3a x3 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ single-device branch
-N3b x3 band1 s3 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series pair, small so that s3 adds little load
-N3c s3 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series pair, small so that s3 adds little load
+N3a x3 band2 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ single-device branch
+N3b x3 band1 s3 vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ series pair, small so that s3 adds little load
+N3c s3 band0 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ series pair, small so that s3 adds little load
 
 * load 4, band2
-N4a x4 band2 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ single switch
+N4a x4 band2 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ single switch
 
 * load 5, band2 and (band1 or band0)
 * Every series network has band2 next to its load, so that a half-on network only loads the node in band 4 and above.
-N5a x5 band2 s5 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series device next to the load
-N5b s5 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of the parallel pair
-N5c s5 band0 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ one of the parallel pair
+N5a x5 band2 s5 vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ series device next to the load
+N5b s5 band1 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one of the parallel pair
+N5c s5 band0 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ one of the parallel pair
 
 * load 6, band2 and band1
-N6a x6 band2 s6 vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series device next to the load
-N6b s6 band1 vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ series device
+N6a x6 band2 s6 vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ series device next to the load
+N6b s6 band1 vss vss nmos_lvt nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ series device
 
 * load 7, band2 and band1 and band0
-N7a x7 band2 s7a vss nmos_lvt nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ three in series on the largest load
-N7b s7a band1 s7b vss nmos_lvt nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ three in series on the largest load
-N7c s7b band0 vss vss nmos_lvt nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ three in series on the largest load
+N7a x7 band2 s7a vss nmos_lvt nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ three in series on the largest load
+N7b s7a band1 s7b vss nmos_lvt nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ three in series on the largest load
+N7c s7b band0 vss vss nmos_lvt nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ three in series on the largest load
 
 * wire loads
 Cw1 x1 vss {wire_cap*cap_factor}

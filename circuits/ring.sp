@@ -4,7 +4,10 @@
 * n1 stays light for the mux.
 .subckt ring vdd vss ref_g sel selb vn vp band2 band1 band0 sleep n1 n2 fb
 Xmux vdd vss fb ref_g sel selb n1 inj_mux
-Xstage2 vdd vss n1 n2 vn vp sleep starved_inv
+* Stage 2 is two copies, so n2 settles within the two stage delays before the injected n1 edge reverses it, and the
+* doubled load on n1 gives n2 and fb more time
+Xstage2a vdd vss n1 n2 vn vp sleep starved_inv
+Xstage2b vdd vss n1 n2 vn vp sleep starved_inv
 Xstage3a vdd vss n2 fb vn vp sleep starved_inv
 Xstage3b vdd vss n2 fb vn vp sleep starved_inv
 Xstage3c vdd vss n2 fb vn vp sleep starved_inv
