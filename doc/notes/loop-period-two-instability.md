@@ -65,3 +65,18 @@ The slope at the lock point is not below 0.5 at tt on any circuit tried, so the 
 1. A slower n1, for example a heavier mux or a starved mux. The time that a late ring leaves n2 is the mux delay plus the stage-3 delay less the error, so every picosecond of mux delay is a picosecond of settling for n2 and for fb.
 2. Less band load on n2 than on fb (a third and two thirds), since fb has three drivers and settled in 17 to 27 ps in the free ring. It costs more pin slope.
 3. A detector offset that holds the lock point on the early side, where the map is flat. The plan's lock criterion (every error within 5 ps) leaves little room for it.
+
+## Cause found: the band switches and stage 2
+
+Per-edge times of frozen runs on a scratch copy with stage 2 doubled (tt, band 4, code 81, schematic) showed that for a late ring n2 still sat at 93 to 113 mV, and n1 at 607 to 616 mV, when the injected n1 edge came, against 0 and 709 mV for a ring 41 ps early. n2 fell with a tail of about 20 ps time constant. The tail is the band loads settling through their 6-fin switches (about 5.3 kohm a fin at tt, so 20 to 200 ps for the loads in use), so a node reversed soon after its crossing still held its load's charge from the cycle before.
+
+| run (frozen, kicked 40 ps at cycle 7, schematic, tt) | errors after the kick (ps) |
+|---|---|
+| split ring, band 3 code 77 | +163.7 (select-timed), -14.5, +18.3, -14.4, +24.9, -9.9, +23.1 |
+| stage 2 doubled, band 4 code 81 | +18.9, -12.0, +15.5, -6.7, +16.4, -3.8, +16.9 |
+| stage 2 doubled and band switches six times wider, band 2 code 88 | +14.8, +0.5, +13.1, +7.0, +13.2, +10.1, +13.8, decaying |
+| stage 2 doubled and band switches six times wider, band 1 code 46 | +15.1, -0.5, +13.5, +6.1, +13.6, +9.1, +14.2, decaying |
+
+The fixed point drifts in these runs because their filter preset was interpolated and not settled. A mux with 8-fin data devices and a third of the band load on n1 were also tried. The first ran far slower than the target at every code tried, and the second lost the reference from the first cycle, since the select came after it.
+
+The design now has stage 2 doubled and band switches six times wider. `signoff sim signoff/liemdll.toml loop --corner tt` on that commit (schematic, 34.0 CPU minutes) chose band 2 by the code-112 rule, calibrated at 89.36 and ran 31 cycles. It reached the tracking gain at cycle 14. Over the last 16 cycles it had no miss, every injection was timed by the reference (least select margin 42.6 ps) and the worst error was -2.94 ps. It failed only the code check, because the loop settled at 91.30, 1.94 codes from the calibration. The two calibration trials lay half a code apart (94 and 93.53, errors -25.9 and -23.3 ps), so the line through them was poor. The second trial is still placed 2.5 codes above the first one's prediction. That offset was needed only while a trial near lock was timed by the select. The tuning bench at tt on the same commit gave fmin 1.438 GHz, fmax 6.738 GHz, overlap 55.2 %, duty 49.1 to 53.8 %, drift 1.63 codes, period shift 0.03 ps and pin slope 8.61 mV/ps. The ss and ff tuning runs were started in the same build folder at the same time and left no figures, and the loop was not run at ss or ff.
