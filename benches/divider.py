@@ -533,7 +533,7 @@ Vrst rst_source vss PWL(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0
 Rrst rst_source rst {CONTROL_OHMS}
 
 * reference path, ring and detector as in the top level
-Xrefbuf vdd vss vn vp ring_sleep ref ref_r ref_g refbuf
+Xrefbuf vdd vss vn vp ring_sleep relock ref ref_r ref_g refbuf
 {ring_block('sel', 'selb', 'ref_g')}
 Xpd_clock vdd vss ref_g pd_clock pdbuf
 * the detector's latch has no reliable operating point at ff, so it shares the ramped supply

@@ -133,7 +133,7 @@ Rring_sleep ring_sleep_source ring_sleep {{1e3*res_factor}}
 * logic clock buffer and the retime flop
 {source}
 Rref ref_source ref_in {{1e3*res_factor}}
-Xrefbuf vdd 0 vn vp sleep ref_in ref_r ref_g refbuf
+Xrefbuf vdd 0 vn vp sleep 0 ref_in ref_r ref_g refbuf
 {gate_load("ref_r_load", "ref_r", 2)}
 
 * selects open the window after n1 rises before the test edge, selb falling after sel rises

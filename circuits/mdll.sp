@@ -7,7 +7,7 @@ Xbias vdd vss sleep nbias bias
 Xidac vdd vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 vn vp idac
 
 * reference path, ungated; the mux's reference branch is cut by sel and selb
-Xrefbuf vdd vss vn vp sleep ref ref_r ref_g refbuf
+Xrefbuf vdd vss vn vp sleep relock ref ref_r ref_g refbuf
 
 * ring
 Xring vdd vss ref_g sel selb vn vp band2 band1 band0 sleep n1 n2 fb ring

@@ -1,4 +1,4 @@
-.subckt refbuf vdd vss vn vp sleep in ref_r ref_g
+.subckt refbuf vdd vss vn vp sleep relock in ref_r ref_g
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * input inverter
@@ -9,9 +9,12 @@ Np1 mid in vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*f
 Nn2 ref_r mid vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ sharp edge into the logic clock buffer and retime
 Np2 ref_r mid vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ sharp edge into the logic clock buffer and retime
 
-* replica driver, inverts ref_r into the replica stage as n2 drives the third ring stage
-Nn3 ref_rb ref_r vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the three replica inputs
+* replica driver, a NAND of ref_r and sleep_b that inverts ref_r into the replica stage as n2 drives the third
+* ring stage, and holds ref_rb high in standby so the starved-off replica gates do not toggle
+Nn3 ref_rb ref_r n3_tail vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ series pair, twice the old 8-fin inverter so the fall of ref_rb is unchanged
+Nn3s n3_tail sleep_b vss vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ series pair, twice the old 8-fin inverter so the fall of ref_rb is unchanged
 Np3 ref_rb ref_r vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the three replica inputs
+Np3s ref_rb sleep_b vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ holds ref_rb high in standby, a static level
 
 * starving gates of the replica, isolated from vn and vp
 * The replica's starved source nodes sit at a level that follows ref_g, so each reference edge moves charge
@@ -21,6 +24,15 @@ Rvn vn vn_replica {50e3*res_factor} $ with Cvn, a time constant well above the r
 Rvp vp vp_replica {50e3*res_factor} $ with Cvp, a time constant well above the reference period
 Cvn vn_replica vss {200e-15*cap_factor} $ takes the replica's kick, so its own bias moves little
 Cvp vp_replica vss {200e-15*cap_factor} $ takes the replica's kick, so its own bias moves little
+
+* resistor bypass while relocking, so the replica's gates wake with vn and vp
+* Closed, it also passes the replica's kick to vn and vp, so relock must be low in tracking.
+Nrelockbn relockb relock vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum inverter
+Nrelockbp relockb relock vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum inverter
+Nbypassn_n vn relock vn_replica vss nmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ transmission gate, low resistance against 50 kohm
+Nbypassn_p vn relockb vn_replica vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ transmission gate, low resistance against 50 kohm
+Nbypassp_n vp relock vp_replica vss nmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ transmission gate, low resistance against 50 kohm
+Nbypassp_p vp relockb vp_replica vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ transmission gate, low resistance against 50 kohm
 
 * sleep of the replica through its own buffer, so its kick lands on a local driven node and not on the sleep net of
 * the ring's stages
@@ -64,6 +76,8 @@ Cw15 vn_replica vss {wire_cap*cap_factor}
 Cw16 vp_replica vss {wire_cap*cap_factor}
 Cw17 sleep_replica vss {wire_cap*cap_factor}
 Cw18 sleep_b vss {wire_cap*cap_factor}
+Cw19 n3_tail vss {wire_cap*cap_factor}
+Cw20 relockb vss {wire_cap*cap_factor}
 Cw3 phead_a vss {wire_cap*cap_factor}
 Cw4 psupply_a vss {wire_cap*cap_factor}
 Cw5 nhead_a vss {wire_cap*cap_factor}

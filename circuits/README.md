@@ -28,7 +28,7 @@ Logic levels are vss and vdd. A bus such as band[2:0] is written as separate por
 | inj_mux | vdd vss fb ref_g sel selb n1 | two clocked inverters on n1, the first ring stage |
 | starved_inv | vdd vss in out vn vp sleep | current-starved inverter with hysteresis, ring stages 2 and 3 |
 | band_bank | vss node band2 band1 band0 | seven thermometer-decoded switched loads |
-| refbuf | vdd vss vn vp sleep in ref_r ref_g | reference input buffer and a replica of the third ring stage driving the mux pin |
+| refbuf | vdd vss vn vp sleep relock in ref_r ref_g | reference input buffer and a replica of the third ring stage driving the mux pin |
 | pdbuf | vdd vss in out | matched buffer from a mux pin into the detector |
 | bbpd | vdd vss clk d early | StrongARM bang-bang detector with SR latch |
 | clkbuf | vdd vss sleep in out | tapered buffer from the ring tap to the prescaler, input gated in standby |
