@@ -24,8 +24,9 @@ All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on th
 | C, final front end and retime | tt | 4, 72 | 4.939 | 2.0467 | 0.103 | 20 (3, 20, 17) | 26, 24 |
 | C | ss | 0, 25 | 5.017 | 4.6248 | 2.939 | 28 (3, 28, 24) | 36, 33 |
 | C | ff | 6, 59 | 5.002 | 2.2685 | 0.018 | 13 (2, 13, 11) | 18, 17 |
+| D, replica driver gated and replica RC bypassed on relock | tt | 3, 81 | 5.015 | 1.0078 | 0.095 | 10 (7, 10, 8) | 11, 8 |
 
-Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it. A tt run after it was merged (main at df7eb26) found band 4 code 82 (5.003 GHz) and settling bands of 169.0 µV on nbias, 107.7 µV on vn and 145.4 µV on vp, but its wake run had not finished when work stopped, so it gives no current or wake figure.
+Run D is the branch wake at f23de8c on main 314eab6, with the segmented DAC, the replica driver as a NAND of ref_r and the replica's own inverted sleep, and transmission gates across Rvn and Rvp on relock. Its settling bands were 169.8 µV on nbias, 108.0 µV on vn and 145.8 µV on vp. In run D refbuf draws 0.772 µA and retime 0.161 µA, every other block 0.011 µA or less. The ss and ff runs of D were not made before work stopped. Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it. A tt run after it was merged (main at df7eb26) found band 4 code 82 (5.003 GHz) and settling bands of 169.0 µV on nbias, 107.7 µV on vn and 145.4 µV on vp, but its wake run had not finished when work stopped, so it gives no current or wake figure.
 
 The ff run of C took 13.7 minutes, since its wake run collapsed at 5 ps and ran again at 3 ps; tt and ss took 6.6 and about 6 minutes. At ff the idac's static figure comes out at -0.015 µA, because the run starts from the operating point with 10 GΩ shunts and the DAC's nodes are still relaxing in the measured window.
 
@@ -37,7 +38,11 @@ refbuf's replica driver (Nn3, Np3, 8 fins each in run B) toggles ref_rb at 250 M
 
 The replica's RC (Rvn, Rvp 50 kΩ, Cvn, Cvp 200 fF, about 10 ns) sets the wake time in run B. vn and vp now charge the two 200 fF capacitors through 50 kΩ from the DAC's diode nodes, so their tails follow the replica's time constant, and the replica's own gates need 26 cycles at tt and more than 28 at ss. A bypass of Rvn and Rvp while relock is high, as in the DAC's filter, would bring the wake back toward run A.
 
-Both changes were tried together on a scratch copy of run C at tt (refbuf with a relock port, relockb and sleepb inverters, the replica driver as a NAND of ref_r and sleepb with a 16-fin series pair, 4-fin transmission gates across Rvn and Rvp on relock, and mdll passing relock to refbuf). current_ua fell from 2.0467 to 0.8592 (refbuf from 1.808 to 0.623 µA) and wake_cycles from 20 to 10 (nbias 3, vn 10, vp 8), with the replica's gates settled in 10 and 8 cycles instead of 26 and 24. The bypass also passes the replica's kick to vn and vp while relock is high, so it must open before the ring runs with the loop's filter in use, and the NAND changes the replica's input edge, which the front end's pin-slope and mismatch runs would need to see again.
+Both changes are in the design from run D. The replica driver is a NAND of ref_r and sleep_b, the replica's own inverted sleep, with a 16-fin series pair in place of the old 8-fin nmos and the old 8-fin pmos beside a 1-fin pmos that holds ref_rb high in standby. 4-fin transmission gates close across Rvn and Rvp while relock is high, and refbuf has a relock port that mdll drives. At tt current_ua fell from 2.0467 (run C) to 1.0078 and wake_cycles from 20 to 10, with the replica's gates settled in 11 and 8 cycles instead of 26 and 24. An earlier scratch copy of run C with the same change gave 0.8592 µA and 10 cycles.
+
+The bypass passes the replica's kick to vn and vp while relock is high, so it must be open (relock low) whenever the ring runs with injection in tracking. The logic drives relock from its coarse state (gain below the fine gain, 6), and the loop bench sets relock the same way in its held levels, so the bypass is open at the tracking gain of 9 but closed during coarse acquisition, while the ring already runs with injection and the DAC's own filter bypass is also closed. The kick during coarse acquisition has not been measured.
+
+The tuning bench at tt on run D gave pin_slope_mv_per_ps 7.68 and period_shift_ps 0.03, the same as on main. ref_rb's edges were not compared with the old inverter's directly, and the mismatch bench, which would see a change of the replica's input edge, was not run.
 
 ## Failures met
 
