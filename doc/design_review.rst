@@ -219,5 +219,5 @@ This finding comes from the closed-loop runs of the reworked front end, not from
    * - L1
      - With both band banks on n2, n2 never settles within a half period, so an injected edge that comes before the ring's own reverses n2 from a level that holds the error of the cycle before. At tt the injected-edge error at a fixed code alternated and grew (slope of the return map -1.1 to -1.4) until the select lost the reference.
      - high
-     - One band bank moved back to fb, which flattens the map for early rings but leaves a period-two cycle of about 20 ps at zero error and lowers the fb pin slope to 16 mV/ps near 5 GHz. The cycle is still open.
+     - One band bank moved back to fb, stage 2 doubled and the band switches six times wider, since the loads settling through 6-fin switches were the memory. The tt lock run then kept every error within 2.94 ps. ss and ff not yet run.
      - loop bench at tt, worst_error_ps and loop_cycles.csv; the return maps in doc/notes/loop-period-two-instability.md
