@@ -193,3 +193,41 @@ def test_settled_conditions_reject_a_missing_short_or_garbled_file(tmp_path):
     raw_file(tmp_path / "few.raw", ["time", "v(a)", "v(b)"], [[0.0, 0.1, 0.2]])
     with pytest.raises(SimulationError):
         loop.settled_conditions(tmp_path / "few.raw")
+
+
+def stub_ring(monkeypatch, table):
+    def ring_at(corner, band, code, folder):
+        return {"frequency": table[band](code)}
+    monkeypatch.setattr(loop, "ring_at", ring_at)
+    monkeypatch.setattr(loop, "log", lambda message: None)
+
+
+def linear_bands(top):
+    # band b runs at top / 1.15**b at code 112 and 30 % slower at code 8
+    return {band: (lambda code, band=band: top / 1.15 ** band * (0.7 + 0.3 * (code - 8) / 104)) for band in range(8)}
+
+
+def test_choose_band_takes_the_slowest_band_above_target_at_the_trial_code(monkeypatch):
+    stub_ring(monkeypatch, linear_bands(8.0e9))
+    band, (low_code, low), (high_code, high) = loop.choose_band(None, None)
+    # 8.0 / 1.15**3 = 5.26 GHz, 8.0 / 1.15**4 = 4.57 GHz
+    assert band == 3
+    assert (low_code, high_code) == (loop.CODE_SPAN[0], loop.BAND_TRIAL_CODE)
+    assert low["frequency"] < loop.TARGET_HZ < high["frequency"]
+
+
+def test_choose_band_takes_the_slowest_band_at_the_last_band(monkeypatch):
+    stub_ring(monkeypatch, linear_bands(18.0e9))
+    assert loop.choose_band(None, None)[0] == 7
+
+
+def test_choose_band_fails_when_no_band_reaches_the_target(monkeypatch):
+    stub_ring(monkeypatch, linear_bands(4.9e9))
+    with pytest.raises(SimulationError):
+        loop.choose_band(None, None)
+
+
+def test_choose_band_fails_when_the_band_runs_above_target_at_its_lowest_code(monkeypatch):
+    stub_ring(monkeypatch, {band: (lambda code: 6.0e9) for band in range(8)})
+    with pytest.raises(SimulationError):
+        loop.choose_band(None, None)

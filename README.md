@@ -18,21 +18,25 @@ liemdll is a multiplying delay-locked loop for the clock generator of a system o
      band[2:0], p, s, relock, run (rst of divider and retime), inj_en, sleep
 ```
 
-No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, so ref_g has the edge of fb. Both band banks load n2 and the third stage is three copies of the starved inverter, to steepen the mux pins. The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, and the bias and DAC are off.
+No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, so ref_g has the edge of fb. One band bank loads n2 and one fb, stage 2 is two copies of the starved inverter and the third stage three, and the band switches are wide, so that every ring node settles before an injected edge reverses it (doc/notes/loop-period-two-instability.md). The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, and the bias and DAC are off.
 
 ## Results
 
-Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. The ring in the landed design has one band bank on n2 and one on fb (doc/notes/loop-period-two-instability.md). Figures that miss a limit stand in signoff/pending.
+Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning and loop benches at tt only (runs of 2026-12-22 on the commit that made the change), shown in the rows marked "present ring". Figures that miss a limit stand in signoff/pending.
 
 | figure | limit | tt | ss | ff | bench, circuits |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 3.0 | 2.013 | 1.881 | 2.071 | tuning, landed ring |
-| highest frequency (GHz) | at least 5.0 | 7.763 | 5.884 | 9.634 | tuning, landed ring |
-| least band overlap (% of a span) | at least 10 | 58.8 | 36.5 | 68.9 | tuning, landed ring |
-| free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 47.65 to 52.67 | 48.32 to 53.70 | 48.78 to 52.55 | tuning, landed ring |
-| drift at a fixed code over 20 °C (codes) | budget 8 | 3.07 | 1.01 | 4.12 | tuning, landed ring |
-| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.030 | 0.194 | 0.072 | tuning, landed ring |
-| fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, landed ring |
+| lowest frequency (GHz), present ring | at most 3.0 | 1.438 | not run | not run | tuning, present ring |
+| highest frequency (GHz), present ring | at least 5.0 | 6.738 | not run | not run | tuning, present ring |
+| least band overlap (% of a span), present ring | at least 10 | 55.2 | not run | not run | tuning, present ring |
+| free-running duty, present ring (%) | 45 to 55 | 49.1 to 53.8 | not run | not run | tuning, present ring |
+| lowest frequency (GHz) | at most 3.0 | 2.013 | 1.881 | 2.071 | tuning, previous ring |
+| highest frequency (GHz) | at least 5.0 | 7.763 | 5.884 | 9.634 | tuning, previous ring |
+| least band overlap (% of a span) | at least 10 | 58.8 | 36.5 | 68.9 | tuning, previous ring |
+| free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 47.65 to 52.67 | 48.32 to 53.70 | 48.78 to 52.55 | tuning, previous ring |
+| drift at a fixed code over 20 °C (codes) | budget 8 | 3.07 | 1.01 | 4.12 | tuning, previous ring |
+| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.030 | 0.194 | 0.072 | tuning, previous ring |
+| fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, previous ring |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 19.4 | 40.9 | prescaler, sign-off run of the landed design |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
@@ -40,9 +44,10 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
 | standby current (µA) | stretch 10 | 2.17 | 4.62 | 2.27 | standby; tt from the sign-off run of the landed design, ss and ff on the binary DAC and both banks on n2 |
 | wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, as the row above |
-| closed loop locked at 5.0 GHz | 1 | 0 | no figure | no figure | loop, landed design |
+| closed loop locked at 5.0 GHz | 1 | 0 | not run | not run | loop, present ring |
+| worst injected-edge error over the last 16 cycles (ps) | 5 | -2.94 | not run | not run | loop, present ring |
 
-At tt the lock run reached the tracking gain at cycle 20 with no miss, every injection timed by the reference (least select margin 20.6 ps) and the code 0.17 code from the calibrated 78.34, but the injected-edge error alternated between about +20 and -16 ps, against 5 ps. No spur, duty or power figure is printed from an unlocked run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the ring with both banks on n2, and doc/plots/lock_tt.png the unlocked tt lock run of the landed design (`python3 -m benches.plot_loop TABLE PNG tt` on its loop_cycles.csv).
+On the present ring the tt lock run reached the tracking gain at cycle 14 with no miss, every injection timed by the reference (least select margin 42.6 ps) and every error within 2.94 ps, but settled at code 91.30 against a calibrated 89.36, so it fails the code check alone. Its two calibration trials lay half a code apart, which made the calibrated code poor. No spur, duty or power figure is printed from an unlocked run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the ring with both banks on n2, and doc/plots/lock_tt.png the unlocked tt lock run of the previous ring (`python3 -m benches.plot_loop TABLE PNG tt` on its loop_cycles.csv).
 
 ## Running
 
@@ -58,7 +63,7 @@ At tt the lock run reached the tracking gain at cycle 20 with no miss, every inj
 
 ## Closed-loop bench
 
-benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band and estimate the code for 5.0 GHz, and a free-running run of the whole loop deck corrects that estimate. Two runs of the whole transistor loop with the integrator frozen, both on the fast side of lock, give the injected-edge error against code, and the calibrated lock code is where the line through them crosses zero. A run timed by the select stops the bench rather than give a false point. The lock run presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. Every analog block is transistors. The logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The bench-only freeze and trace sit in the wrapper benches/liemdll_cosim.sv.
+benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, both on the fast side of lock, give the injected-edge error against code, and the calibrated lock code is where the line through them crosses zero. A first trial timed by the select, or not early, moves up 4 codes, at most three times. A second trial timed by the select stops the bench rather than give a false point. The lock run presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. Every analog block is transistors. The logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The bench-only freeze and trace sit in the wrapper benches/liemdll_cosim.sv.
 
 The loop counts as locked when, over the last 16 reference cycles, no miss is reported, the select reaches the mux before ref_g rises on every injected edge, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The spur, duty and power are printed only from a locked run. The bench writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of every cycle) and prints cpu_minutes.
 
@@ -66,11 +71,12 @@ CPU minutes of the loop bench (schematic, one process a corner):
 
 | corner | CPU minutes | run |
 |---|---|---|
-| tt | 48.4 | lock run of 37 cycles after two calibration runs, not locked, landed design |
-| ss | 14.5 until it stopped | sign-off run: the first calibration trial, at code 114, was timed by the select |
-| ff | 16.1 until it stopped | sign-off run: the ring ran so slow in the loop that the calibration code came to 146, past the top of the band |
+| tt | 34.0 | present ring: lock run of 31 cycles after two calibration runs, not locked on the code check |
+| tt | 48.4 | previous ring: lock run of 37 cycles after two calibration runs, not locked |
+| ss | 14.5 until it stopped | previous ring, sign-off run: the first calibration trial, at code 114, was timed by the select |
+| ff | 16.1 until it stopped | previous ring, sign-off run: the ring ran so slow in the loop that the calibration code came to 146, past the top of the band |
 
-The tt run is over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built.
+Both tt runs are over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built.
 
 ## Layout
 
