@@ -41,9 +41,9 @@ SETTLE_S = 20e-9
 CALIBRATION_OFFSET = 4
 FIRST_TRIAL_ATTEMPTS = 3
 CALIBRATION_MARGIN_S = 2e-12
-# the second trial stays this far on the fast side of the predicted lock point, because at tt on the
-# front end with hysteresis trials half a code and 1.5 codes above it were timed by the select
-SECOND_TRIAL_CODES = 2.5
+# the second trial lies just on the fast side of the predicted lock point, so that the line through both
+# trials spans most of the way from the first trial to lock; 2.5 codes left them half a code apart at tt
+SECOND_TRIAL_CODES = 0.5
 TRACKING_GAIN = 9
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
