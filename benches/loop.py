@@ -404,6 +404,27 @@ def zero_crossing(one, other):
     return code_a - error_a / slope
 
 
+def trial_error(corner, folder, band, index, trial_code, filters):
+    """Mean injected-edge error of a frozen run at a trial code, and its settled filter nodes."""
+    waves, steps = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
+                            None, TRACKING_GAIN, filters, True)
+    start = START_S + (CALIBRATION_CYCLES - 4) / REFERENCE_HZ
+    edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"],
+                                        corner.vdd / 2, start=start)
+    margins = measure.select_margins(waves["time"], waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"],
+                                     corner.vdd / 2, edges, window=1 / TARGET_HZ)
+    misses = steps["miss"][steps["time_ps"] * 1e-12 > start]
+    log(f"calibration at code {trial_code:.3f}: errors {np.round(errors * 1e12, 2).tolist()} ps, select margins "
+        f"{np.round(margins * 1e12, 1).tolist()} ps, {int(misses.sum())} misses")
+    if not np.all(margins > 0) or misses.any():
+        raise SelectTimed(f"the select opened after the reference at code {trial_code:.3f}, so the "
+                          "injected-edge error is not a measure")
+    late = waves["time"] >= start
+    settled = {name: float(np.mean(waves[f"v(xmdll.{name})"][late])) for name in ("vn", "vp")}
+    log(f"calibration at code {trial_code:.3f}: error {np.mean(errors) * 1e12:.2f} ps")
+    return float(np.mean(errors)), settled
+
+
 def calibrate(corner, folder, band, code, runs, gain):
     """Lock code from two short runs with the integrator frozen.
 
@@ -416,25 +437,6 @@ def calibrate(corner, folder, band, code, runs, gain):
     lock code comes from the line through both. The runs last long enough for the filter nodes to settle, and
     their settled values give the lock run's filter preset.
     """
-    def error_at(index, trial_code, filters):
-        waves, steps = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
-                                None, TRACKING_GAIN, filters, True)
-        start = START_S + (CALIBRATION_CYCLES - 4) / REFERENCE_HZ
-        edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"],
-                                            corner.vdd / 2, start=start)
-        margins = measure.select_margins(waves["time"], waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"],
-                                         corner.vdd / 2, edges, window=1 / TARGET_HZ)
-        misses = steps["miss"][steps["time_ps"] * 1e-12 > start]
-        log(f"calibration at code {trial_code:.3f}: errors {np.round(errors * 1e12, 2).tolist()} ps, select margins "
-            f"{np.round(margins * 1e12, 1).tolist()} ps, {int(misses.sum())} misses")
-        if not np.all(margins > 0) or misses.any():
-            raise SelectTimed(f"the select opened after the reference at code {trial_code:.3f}, so the "
-                                        "injected-edge error is not a measure")
-        late = waves["time"] >= start
-        settled = {name: float(np.mean(waves[f"v(xmdll.{name})"][late])) for name in ("vn", "vp")}
-        log(f"calibration at code {trial_code:.3f}: error {np.mean(errors) * 1e12:.2f} ps")
-        return float(np.mean(errors)), settled
-
     # first trial on the fast side of the free-running estimate, moved further up while it is not early
     first = int(np.ceil(code)) + CALIBRATION_OFFSET
     for attempt in range(FIRST_TRIAL_ATTEMPTS):
@@ -442,7 +444,8 @@ def calibrate(corner, folder, band, code, runs, gain):
             raise spice.SimulationError(f"calibration code {first} lies past the top of the band")
         runs[first] = ring_at(corner, band, first, folder / "blocks")
         try:
-            first_error, first_filters = error_at(1 + attempt, first, {name: runs[first][name] for name in ("vn", "vp")})
+            free_filters = {name: runs[first][name] for name in ("vn", "vp")}
+            first_error, first_filters = trial_error(corner, folder, band, 1 + attempt, first, free_filters)
         except SelectTimed as error:
             log(f"{error}; the first trial moves up")
             first_error = None
@@ -455,7 +458,7 @@ def calibrate(corner, folder, band, code, runs, gain):
 
     step_per_code = gain / REFERENCE_HZ
     second = first + first_error / step_per_code + SECOND_TRIAL_CODES
-    second_error, second_filters = error_at(index + 1, second, first_filters)
+    second_error, second_filters = trial_error(corner, folder, band, index + 1, second, first_filters)
     locked_code = zero_crossing((second, second_error), (first, first_error))
     if not CODE_SPAN[0] <= locked_code <= CODE_SPAN[1]:
         raise spice.SimulationError(f"calibrated lock code {locked_code:.2f} lies outside {CODE_SPAN}")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -231,3 +233,69 @@ def test_choose_band_fails_when_the_band_runs_above_target_at_its_lowest_code(mo
     stub_ring(monkeypatch, {band: (lambda code: 6.0e9) for band in range(8)})
     with pytest.raises(SimulationError):
         loop.choose_band(None, None)
+
+
+def stub_trials(monkeypatch, lock_code, slope, select_timed_below=None, crash_at=None):
+    """Trial errors on a line through lock_code, select-timed below a code, and a crashed run at one code."""
+    trials = []
+
+    def trial_error(corner, folder, band, index, trial_code, filters):
+        trials.append(trial_code)
+        if crash_at is not None and trial_code == crash_at:
+            raise SimulationError("stub crash")
+        if select_timed_below is not None and trial_code < select_timed_below:
+            raise loop.SelectTimed("stub select-timed trial")
+        return slope * (lock_code - trial_code), {"vn": 0.3 + 0.001 * trial_code, "vp": 0.4 - 0.001 * trial_code}
+
+    monkeypatch.setattr(loop, "trial_error", trial_error)
+    monkeypatch.setattr(loop, "ring_at", lambda corner, band, code, folder: {"vn": 0.3, "vp": 0.4})
+    monkeypatch.setattr(loop, "log", lambda message: None)
+    return trials
+
+
+def test_calibration_known_answer_with_the_second_trial_near_lock(monkeypatch):
+    trials = stub_trials(monkeypatch, 91.3, 10e-12)
+    # free gain of 8.7 ps a code against a true 10 ps a code
+    code, filters = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    assert code == pytest.approx(91.3, abs=1e-9)
+    assert filters["vn"] == pytest.approx(0.3 + 0.0913, abs=1e-9)
+    assert filters["vp"] == pytest.approx(0.4 - 0.0913, abs=1e-9)
+    assert trials[0] == 95
+    # the second trial lies half a code fast of the first trial's prediction
+    assert trials[1] == pytest.approx(95 - 37e-12 / 8.7e-12 + loop.SECOND_TRIAL_CODES)
+    assert abs(trials[1] - 91.3) < 1
+
+
+def test_calibration_moves_the_first_trial_up_past_a_select_timed_or_late_ring(monkeypatch):
+    trials = stub_trials(monkeypatch, 96.0, 10e-12, select_timed_below=95)
+    code, _ = loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
+    # 94 is select-timed, 98 is early
+    assert trials[:2] == [94, 98]
+    assert code == pytest.approx(96.0, abs=1e-9)
+
+
+def test_calibration_moves_up_while_the_ring_is_on_time_or_late(monkeypatch):
+    trials = stub_trials(monkeypatch, 99.0, 10e-12)
+    code, _ = loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
+    assert trials[:3] == [94, 98, 102]
+    assert code == pytest.approx(99.0, abs=1e-9)
+
+
+def test_calibration_fails_when_no_first_trial_is_early(monkeypatch):
+    trials = stub_trials(monkeypatch, 110.0, 10e-12)
+    with pytest.raises(SimulationError, match="not early"):
+        loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
+    assert trials == [94, 98, 102]
+
+
+def test_calibration_does_not_retry_a_crashed_trial(monkeypatch):
+    trials = stub_trials(monkeypatch, 91.3, 10e-12, crash_at=94)
+    with pytest.raises(SimulationError, match="stub crash"):
+        loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
+    assert trials == [94]
+
+
+def test_calibration_fails_past_the_top_of_the_band(monkeypatch):
+    stub_trials(monkeypatch, 200.0, 10e-12)
+    with pytest.raises(SimulationError, match="past the top"):
+        loop.calibrate(None, Path("calibration"), 2, 112.5, {}, 10e-12 * loop.REFERENCE_HZ)
