@@ -17,7 +17,9 @@ P, S = 5, 0
 TARGET_HZ = N * REFERENCE_HZ
 
 HOLD_CYCLES = 2
-# the ring restarts on the reference edge after the release, so the first framed injection is two edges on
+# the ring restarts on the reference edge after the release, so the first framed injection is two edges on; the
+# reference moves late there in the calibration runs too, since the first ring cycle after the restart is long
+# and at ss a trial near lock was otherwise timed by the select from its first injection on
 STEP_CYCLE = HOLD_CYCLES + 2
 WINDOW_CYCLES = 16
 SPUR_CYCLES = 16
@@ -247,6 +249,20 @@ def settled_conditions(path):
     return lines
 
 
+# the DAC filter (16 ns) and the replica's bias filter (10 ns) settle slowest; a held operating point leaves them at
+# their static values and the settle transient at ff leaves them far off, so the preset is forced on them
+FILTER_NODES = {"vn": ["xmdll.vn", "xmdll.xrefbuf.vn_replica"], "vp": ["xmdll.vp", "xmdll.xrefbuf.vp_replica"]}
+
+
+def preset_filters(initial, filters):
+    """Initial conditions with the filter nodes set to their preset."""
+    preset = {node: filters[name] for name, nodes in FILTER_NODES.items() for node in nodes}
+    kept = [line for line in initial if line.split("=")[0][len(".ic v("):-1] not in preset]
+    if len(initial) - len(kept) != len(preset):
+        raise spice.SimulationError("the initial state lacks a filter node: " + ", ".join(sorted(preset)))
+    return kept + [f".ic v({node})={value:.6g}" for node, value in preset.items()]
+
+
 def initial_conditions(path):
     """.ic lines for every node of a printed operating point."""
     path = Path(path)
@@ -372,6 +388,7 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
         log(f"{folder.name}: {error}; the held loop settles in a transient instead")
         spice.run(settle_deck(corner, band, code, gain, filters), "settle", folder)
         initial = settled_conditions(folder / "settle.raw")
+    initial = preset_filters(initial, filters)
     for attempt, tolerance in enumerate(TOLERANCES):
         deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze, tolerance)
         try:
@@ -407,7 +424,7 @@ def zero_crossing(one, other):
 def trial_error(corner, folder, band, index, trial_code, filters):
     """Mean injected-edge error of a frozen run at a trial code, and its settled filter nodes."""
     waves, steps = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
-                            None, TRACKING_GAIN, filters, True)
+                            STEP_CYCLE, TRACKING_GAIN, filters, True)
     start = START_S + (CALIBRATION_CYCLES - 4) / REFERENCE_HZ
     edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"],
                                         corner.vdd / 2, start=start)

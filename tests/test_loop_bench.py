@@ -144,13 +144,16 @@ def test_a_time_step_stop_runs_the_deck_again_at_a_tighter_tolerance(tmp_path, m
         return "liemdll_cosim: logic running\n"
 
     monkeypatch.setattr(loop.spice, "run", fake_run)
-    monkeypatch.setattr(loop, "initial_conditions", lambda path: [".ic v(x)=0"])
+    filter_nodes = [".ic v(xmdll.vn)=0", ".ic v(xmdll.vp)=0", ".ic v(xmdll.xrefbuf.vn_replica)=0",
+                    ".ic v(xmdll.xrefbuf.vp_replica)=0"]
+    monkeypatch.setattr(loop, "initial_conditions", lambda path: [".ic v(x)=0", *filter_nodes])
     monkeypatch.setattr(loop.cosim, "compile_logic", lambda folder, parameters, trace: tmp_path / "logic.vvp")
     monkeypatch.setattr(loop.spice, "read_wrdata", lambda path: {})
     monkeypatch.setattr(loop, "read_trace", lambda path: {})
     (tmp_path / "logic.vvp").write_text("")
     loop.run_loop(corner, tmp_path / "run", 7, 40.0, 4, None, 9, {"vn": 0.3, "vp": 0.4}, True)
     assert "reltol=0.001" in decks[1] and "reltol=0.0005" in decks[2] and len(decks) == 3
+    assert ".ic v(xmdll.vp)=0.4" in decks[1] and ".ic v(xmdll.vp)=0\n" not in decks[1]
     assert (tmp_path / "run" / "loop_stopped0.log").is_file()
 
     def failing_run(deck, name, folder, timeout=None):
@@ -299,3 +302,18 @@ def test_calibration_fails_past_the_top_of_the_band(monkeypatch):
     stub_trials(monkeypatch, 200.0, 10e-12)
     with pytest.raises(SimulationError, match="past the top"):
         loop.calibrate(None, Path("calibration"), 2, 112.5, {}, 10e-12 * loop.REFERENCE_HZ)
+
+
+def test_filter_preset_replaces_the_filter_nodes_and_keeps_the_rest():
+    initial = [".ic v(xmdll.vn)=0.2", ".ic v(xmdll.n1)=0.7", ".ic v(xmdll.xrefbuf.vn_replica)=0.21",
+               ".ic v(xmdll.vp)=0.5", ".ic v(xmdll.xrefbuf.vp_replica)=0.49"]
+    lines = loop.preset_filters(initial, {"vn": 0.38, "vp": 0.31})
+    assert ".ic v(xmdll.n1)=0.7" in lines
+    assert sorted(lines) == sorted([".ic v(xmdll.n1)=0.7", ".ic v(xmdll.vn)=0.38", ".ic v(xmdll.xrefbuf.vn_replica)=0.38",
+                                    ".ic v(xmdll.vp)=0.31", ".ic v(xmdll.xrefbuf.vp_replica)=0.31"])
+
+
+def test_filter_preset_needs_every_filter_node():
+    initial = [".ic v(xmdll.vn)=0.2", ".ic v(xmdll.vp)=0.5", ".ic v(xmdll.xrefbuf.vp_replica)=0.49"]
+    with pytest.raises(SimulationError, match="filter node"):
+        loop.preset_filters(initial, {"vn": 0.38, "vp": 0.31})
