@@ -214,6 +214,9 @@ Vrelock relock 0 0
 Xbias vdd 0 sleep nbias bias
 Xidac vdd 0 sleep relock nbias {codes} vn vp idac
 Cnbias nbias 0 {{wire_cap*cap_factor}}
+* Idle decoder and switch nodes of the DAC float, and at ff the operating point does not converge without a
+* path to ground. 1 Gohm takes about 0.3 nA, a thousandth of a unit, as in the DAC bench.
+.options rshunt=1e9
 .control
 op
 print v(vn) v(vp)
