@@ -591,15 +591,19 @@ class Bench:
         return result
 
     def flip(self, end, span, steps, offsets=None, pin_skew=0.0):
-        """Decision flip by bisection around the skew that puts the pins at the given pin skew in a closed run.
+        """Decision flip by bisection around the skew that puts the pins at the given pin skew in a window run.
 
         The closed run gives the n1 edge that the ring makes itself, and the n1 rise before it, on which the
         selects open the window in the runs that follow. A window without the flip is widened twice."""
         closed = self.run(end, pin_skew, offsets=offsets)
         if closed["n1_rise"] is None:
             raise MeasurementError("n1 did not rise before the test edge")
-        center = 2 * pin_skew - closed["pin_skew"]
         select = closed["n1_rise"] + SELECT_DELAY
+        # The select hands n1 to the reference branch while n1 is still rising, which slows the rise and
+        # moves the ring's own fb edge later than in the closed run, by 13 ps at the 3.0 GHz end at ss, so
+        # one window run places the search.
+        placed = self.run(end, pin_skew, offsets=offsets, select=select)
+        center = 2 * pin_skew - placed["pin_skew"]
         for widening in range(WIDENINGS + 1):
             try:
                 low, high, low_result, high_result = bisect_flip(

@@ -301,6 +301,64 @@ def test_timeline_places_reference_and_stop():
         mismatch.Timeline(60e-12, 50e-12, 100e-12, 0.0, 80e-12)
 
 
+
+# flip search on a ring whose fb edge moves when the window opens
+
+RING_N1_FALL = 500e-12
+RING_N1_RISE = 300e-12
+INJECTION_DELAY = 1e-12
+
+
+def stub_bench(tmp_path, flip_pin_skew, window_shift, n1_rise=RING_N1_RISE):
+    """A bench whose window runs move the pin skew by window_shift, deciding early below flip_pin_skew.
+    The injected n1 edge follows the reference pin, so the offset is flip_pin_skew less INJECTION_DELAY."""
+    bench = mismatch.Bench(types.SimpleNamespace(workdir=tmp_path, vdd=VDD), None)
+    calls = []
+
+    def run(end, skew, offsets=None, settle=None, select=None, preset=None):
+        calls.append((skew, select))
+        pin = skew + (window_shift if select is not None else 0.0)
+        n1_fall = RING_N1_FALL if select is None else RING_N1_FALL - pin + INJECTION_DELAY
+        return {"early": pin < flip_pin_skew, "n1_rise": n1_rise, "n1_fall": n1_fall, "pin_skew": pin,
+                "fb_slope": 15e9, "ref_slope": 30e9}
+
+    bench.run = run
+    return bench, calls
+
+
+@pytest.mark.parametrize("window_shift", [13e-12, -13e-12])
+def test_flip_found_where_the_window_run_puts_the_pins(tmp_path, window_shift):
+    bench, calls = stub_bench(tmp_path, -3e-12, window_shift)
+    end = mismatch.End("slow", 3, 47, 3e9, {})
+    found = bench.flip(end, 4e-12, 8)
+    assert found["skew"] == pytest.approx(-3e-12 - window_shift, abs=0.04e-12)
+    assert found["pin_skew"] == pytest.approx(-3e-12, abs=0.04e-12)
+    assert found["offset"] == pytest.approx(-3e-12 - INJECTION_DELAY, abs=0.04e-12)
+    assert found["select"] == pytest.approx(RING_N1_RISE + mismatch.SELECT_DELAY)
+    # the closed run, the placing window run and one bisection, no widening
+    assert len(calls) <= 2 + 8 + 2
+    assert calls[0][1] is None and calls[1][1] == pytest.approx(RING_N1_RISE + mismatch.SELECT_DELAY)
+
+
+def test_flip_centres_on_the_requested_pin_skew(tmp_path):
+    bench, _ = stub_bench(tmp_path, 5e-12, 13e-12)
+    found = bench.flip(mismatch.End("fast", 2, 82, 5e9, {}), 2e-12, 8, pin_skew=4.5e-12)
+    assert found["pin_skew"] == pytest.approx(5e-12, abs=0.02e-12)
+
+
+def test_flip_rejects_missing_n1_rise_and_flip_beyond_the_widened_window(tmp_path):
+    end = mismatch.End("slow", 3, 47, 3e9, {})
+    bench, _ = stub_bench(tmp_path, -3e-12, 13e-12, n1_rise=None)
+    with pytest.raises(MeasurementError):
+        bench.flip(end, 4e-12, 8)
+    # a flip that moves with the skew under test leaves no window that holds it
+    bench, calls = stub_bench(tmp_path, -3e-12, 13e-12)
+    original = bench.run
+    bench.run = lambda end, skew, **keys: dict(original(end, skew, **keys), early=keys.get("select") is None)
+    with pytest.raises(mismatch.NoFlipError):
+        bench.flip(end, 4e-12, 8)
+
+
 # free-running ring and calibration run
 
 def ring_waves(period=200e-12, first=50e-12, low=0.0, high=VDD):
