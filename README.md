@@ -22,7 +22,7 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning and loop benches at tt only (runs of 2026-12-22 on the commit that made the change), shown in the rows marked "present ring". Figures that miss a limit stand in signoff/pending.
+Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning and loop benches at tt only (runs of 2026-12-22 on the commit that made the change) and on the mismatch bench at all three corners (commit 5879868, doc/notes/detector-bench-present-ring.md), shown in the rows marked "present ring". Figures that miss a limit stand in signoff/pending.
 
 | figure | limit | tt | ss | ff | bench, circuits |
 |---|---|---|---|---|---|
@@ -40,7 +40,11 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 19.4 | 40.9 | prescaler, sign-off run of the landed design |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the bench stops at every corner on the landed ring |
+| static phase error, mean plus 3 sigma (ps), present ring | at most 2 | 6.170 | 12.977 | 6.137 | mismatch, present ring |
+| detector offset, signed mean over 20 samples (ps), present ring | | -3.845 | -9.577 | +3.266 | mismatch, present ring |
+| detector offset without mismatch, larger end (ps), present ring | budget 0.3 | -3.452 | -8.956 | +3.508 | mismatch, present ring |
+| DAC step sigma and worst step over 20 seeds (LSB), present ring | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | mismatch, present ring |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the previous ring stopped the bench at every corner |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
 | standby current (µA) | stretch 10 | 2.17 | 4.62 | 2.27 | standby; tt from the sign-off run of the landed design, ss and ff on the binary DAC and both banks on n2 |
 | wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, as the row above |

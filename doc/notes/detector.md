@@ -19,13 +19,13 @@ A mirror amplifier clocked by d, with the same devices, its own buffers and latc
 
 ## Offset bench
 
-The bench (`python3 -m benches.mismatch`) drives both mux pins as in the IP. fb comes from a running ring, the mux, stage 2 with both band banks, the clock buffer and the output buffer (into 20 fF) on n2, and stage 3, released from the sleep of stages 2 and 3. ref_g comes through refbuf, its input buffer and replica stage, from a source with 20 ps edges through 1 kΩ, and ref_r drives a logic input. Each pin carries its mux data stack, one pdbuf and its wire, n1 carries the retime tap, the detector drives one logic input, and the selects come from sources through 1 kΩ. The starving gates are held at the voltages that the bias and the DAC give at the operating code, found by an operating point at the corner, behind the DAC's 20 kΩ and 0.8 pF filter.
+The bench (`python3 -m benches.mismatch`) drives both mux pins as in the IP. fb comes from a running ring, the mux, stage 2 (two copies) with one band bank, the clock buffer and the output buffer (into 20 fF) on n2, and stage 3 (three copies) with the other band bank on fb, released from the sleep of stages 2 and 3. ref_g comes through refbuf, its input buffer and replica stage, from a source with 20 ps edges through 1 kΩ, and ref_r drives a logic input. Each pin carries its mux data stack, one pdbuf and its wire, n1 carries the retime tap, the detector drives one logic input, and the selects come from sources through 1 kΩ. The starving gates are held at the voltages that the bias and the DAC give at the operating code, found by an operating point at the corner, behind the DAC's 20 kΩ and 0.8 pF filter.
 
 The operating band ends are found as calibration finds them, from short runs of the same ring running free with sel low. Each band from 0 up is tried at code 112, and the slowest band that runs above the target is kept, then the code is searched by interpolation between bracketing codes and the lowest code found at or above the target is kept. The targets are 5.0 GHz and 3.0 GHz. A ring whose fb does not pass 20 % and 80 % of the supply is rejected. One closed run at each end then gives the time of the test edge, the third rising fb edge after the release, and the delay of the reference path.
 
 The reference source gets one pulse, after a low that lasts from the operating point, as the 250 MHz reference is low for 2 ns before each rising edge. A closed run (sel held low) gives the n1 edge that the ring makes through the fb stack. In the other runs the select window opens 10 ps after n1 rises before the test edge, as the retime block does, and n1 falls through the reference stack. The skew under test is the fb pin time minus the reference pin time that the calibration run predicts.
 
-The decision is read from the amplifier output that first falls below 10 % of the supply, and early must end at the same value. The skew is searched by bisection with a fixed count of steps: 8 steps over ±4 ps without mismatch (0.031 ps) and 8 steps over ±12 ps for a mismatch sample (0.094 ps, centred where the pins sit at the nominal flip). A window that holds no flip is doubled, twice at most. The offset is the time of the ring's own n1 edge minus the time of the injected n1 edge at the flip, so it holds the detector, both buffers, both mux paths and the difference between the stage 3 and replica edges. A positive offset means that the loop locks with the ring's own edge behind the reference.
+The decision is read from the amplifier output that first falls below 10 % of the supply, and early must end at the same value. The skew is searched by bisection with a fixed count of steps: 8 steps over ±4 ps without mismatch (0.031 ps) and 8 steps over ±12 ps for a mismatch sample (0.094 ps). Each search is centred by one window run, at the skew where the pins of that run would sit at zero pin skew, or at the nominal flip's pin skew for a sample, since opening the window moves the ring's own fb edge (detector-bench-present-ring.md). A window that holds no flip is doubled, twice at most. The offset is the time of the ring's own n1 edge minus the time of the injected n1 edge at the flip, so it holds the detector, both buffers, both mux paths and the difference between the stage 3 and replica edges. A positive offset means that the loop locks with the ring's own edge behind the reference.
 
 Mismatch is applied through the BSIM-CMG instance parameter delvtrand, set by `alter` before the transient, to every device of bbpd, both pdbuf instances and inj_mux, the replica stage of refbuf (its devices named as those of starved_inv) and stage 3. A positive delvtrand raises the drive of both device types like a gate overdrive of the same size (checked at tt on a 4-fin device, where 25 mV of delvtrand gave exactly the current of 25 mV more gate voltage). Each device draws from a normal distribution of 25 mV over the root of its fin count, sample k from seed k, cell by cell in the order bbpd, pdbuf, inj_mux, replica, stage 3, each cell's devices in file order over its instances.
 
@@ -48,7 +48,7 @@ When slowest_resolve_ps is below 200 ps, the skew range in which the detector ta
 
 ## Results
 
-The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins), and the delivered attempt 3 at tt (pdbuf output 24 and 24, bbpd pair, tail and mirror 48 fins). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
+The figures of the present ring, with stage 2 doubled and wide band switches, are in detector-bench-present-ring.md. The figures below are from the schematic, each from `signoff sim signoff/liemdll.toml mismatch --corner X` on the front end of 888e94b with the detector of attempt 2 (pdbuf input 12n and 6p, output 16 and 16, bbpd pair, tail and mirror 24 fins), and the delivered attempt 3 at tt (pdbuf output 24 and 24, bbpd pair, tail and mirror 48 fins). benches.dac was not on main, so every run stopped after the detector figures with the DAC missing and printed no DAC figure. The tt run picked its sample end by the pilot spread alone, an earlier rule; by the present rule (nominal size plus three pilot spreads, 4.35 ps fast against 4.65 ps slow) it would have sampled the 3.0 GHz end.
 
 | corner | 5.0 GHz end | 3.0 GHz end | sample end | nominal offset, fast and slow | pin slope (slowest) | offset_mean_ps | offset_sigma_ps | static_phase_error_ps | clock_to_early_ps | wall time |
 |---|---|---|---|---|---|---|---|---|---|---|
