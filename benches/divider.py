@@ -59,8 +59,10 @@ REFERENCE_EDGE_S = 20e-12
 SETTLED_FRACTION = 0.02
 RAMP_TOLERANCE = 1e-4
 
-# rshunt of 1 Tohm (under 1 pA per node) helps the operating point of the dynamic gates
-TRAN_OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e12"
+# In the operating point the divider and the retime block hold many nodes that only leakage ties to a rail. With a
+# shunt of 1 Tohm every node of the ring-top deck ended as NaN at ff; 10 Gohm converges, and its 70 pA at vdd
+# moves a 0.3 fF dynamic node by about 1 mV in a 4.5 ns reference period.
+TRAN_OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e10"
 MAX_STEP = 1e-12
 
 # The divider and the retime block have their own supply, which ramps up in 100 ps from an all-zero operating

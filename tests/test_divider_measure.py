@@ -3,6 +3,7 @@ import pytest
 
 from benches import divider, prescaler
 from sim.measure import MeasurementError
+from sim.spice import Corner
 
 VDD = 0.7
 
@@ -293,3 +294,16 @@ def test_read_waves_drops_a_repeated_point_and_rejects_garbage(tmp_path):
         prescaler.read_waves(backwards)
     with pytest.raises(Exception):
         prescaler.read_waves(tmp_path / "missing.txt")
+
+
+def test_every_deck_carries_the_shunt_and_a_whole_picosecond_stop(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider.spice, "circuit", lambda name: tmp_path / f"{name}.sp")
+    corner = Corner("ff", tmp_path / "h.sp", tmp_path / "n.sp", 0.735, -40.0, tmp_path)
+    decks = [divider.free_ring_deck(corner, 0, 127, 1.0004e-9, None),
+             divider.free_ring_deck(corner, 0, 127, 1.0004e-9, (19, 0.4e-9)),
+             divider.select_deck(corner, 4, 127, 20, [1.7e-9, 6.2e-9], 1.0004e-9),
+             divider.sweep_deck(corner, 7e9, [(0.0, 0.2e-9, 12)], 1.0004e-9),
+             divider.control_deck(corner, 1.0004e-9)]
+    for deck in decks:
+        assert deck.count("rshunt=1e10") == 1
+        assert ".tran 2.500e-13 1.001000e-09 0 1.000e-12" in deck
