@@ -22,14 +22,17 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning and loop benches at tt only (runs of 2026-12-22 on the commit that made the change), shown in the rows marked "present ring". Figures that miss a limit stand in signoff/pending.
+Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning bench at every corner, the loop bench at tt, the standby bench at ss and ff and the prescaler bench at every corner, all on 2026-12-22, shown in the rows marked "present ring". The tt runs of tuning and loop were made on the commit that made the change, and the others on 1c21778 as `signoff sim signoff/liemdll.toml BENCH --corner C`. The prescaler bench does not include the ring, and its present-ring figures equal those of the sign-off run of the landed design. Figures that miss a limit stand in signoff/pending.
 
 | figure | limit | tt | ss | ff | bench, circuits |
 |---|---|---|---|---|---|
-| lowest frequency (GHz), present ring | at most 3.0 | 1.438 | not run | not run | tuning, present ring |
-| highest frequency (GHz), present ring | at least 5.0 | 6.738 | not run | not run | tuning, present ring |
-| least band overlap (% of a span), present ring | at least 10 | 55.2 | not run | not run | tuning, present ring |
-| free-running duty, present ring (%) | 45 to 55 | 49.1 to 53.8 | not run | not run | tuning, present ring |
+| lowest frequency (GHz), present ring | at most 3.0 | 1.438 | 1.185 | 1.839 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
+| highest frequency (GHz), present ring | at least 5.0 | 6.738 | 5.082 | 8.469 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
+| least band overlap (% of a span), present ring | at least 10 | 55.2 | 37.64 | 64.59 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
+| free-running duty, present ring (%) | 45 to 55 | 49.1 to 53.8 | 50.60 to 53.59 | 49.49 to 53.37 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
+| drift at a fixed code over 20 °C, present ring (codes) | budget 8 | 1.63 | 6.29 | 2.80 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
+| period shift with the reference toggling, sel low, present ring (ps) | budget 0.3 | 0.03 | 0.182 | 0.055 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
+| fb pin slope, worst of the points near 3 and 5 GHz, present ring (mV/ps) | target 25 | 8.61 | 8.37 | 8.69 | tuning, present ring; ss and ff from `signoff sim signoff/liemdll.toml tuning --corner ss` and `--corner ff` |
 | lowest frequency (GHz) | at most 3.0 | 2.013 | 1.881 | 2.071 | tuning, previous ring |
 | highest frequency (GHz) | at least 5.0 | 7.763 | 5.884 | 9.634 | tuning, previous ring |
 | least band overlap (% of a span) | at least 10 | 58.8 | 36.5 | 68.9 | tuning, previous ring |
@@ -37,17 +40,20 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | drift at a fixed code over 20 °C (codes) | budget 8 | 3.07 | 1.01 | 4.12 | tuning, previous ring |
 | period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.030 | 0.194 | 0.072 | tuning, previous ring |
 | fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, previous ring |
+| prescaler highest input frequency, modulus loop closed (GHz), present ring | at least 5.0 | 28.128 | 19.426 | 40.863 | prescaler, present ring; `signoff sim signoff/liemdll.toml prescaler --corner tt`, `ss` and `ff` |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 19.4 | 40.9 | prescaler, sign-off run of the landed design |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
 | static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the bench stops at every corner on the landed ring |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | benches/dac.py, landed DAC |
+| standby current (µA), present ring | stretch 10 | not run | 3.99 | 1.08 | standby, present ring; ss and ff from `signoff sim signoff/liemdll.toml standby --corner ss` and `--corner ff` |
+| wake from standby (reference cycles), present ring | relock budget 4 | not run | 15 | 7 | standby, present ring; ss and ff from `signoff sim signoff/liemdll.toml standby --corner ss` and `--corner ff` |
 | standby current (µA) | stretch 10 | 2.17 | 4.62 | 2.27 | standby; tt from the sign-off run of the landed design, ss and ff on the binary DAC and both banks on n2 |
 | wake from standby (reference cycles) | relock budget 4 | 20 | 28 | 13 | standby, as the row above |
 | closed loop locked at 5.0 GHz | 1 | 0 | not run | not run | loop, present ring |
 | worst injected-edge error over the last 16 cycles (ps) | 5 | -2.94 | not run | not run | loop, present ring |
 
-On the present ring the tt lock run reached the tracking gain at cycle 14 with no miss, every injection timed by the reference (least select margin 42.6 ps) and every error within 2.94 ps, but settled at code 91.30 against a calibrated 89.36, so it fails the code check alone. Its two calibration trials lay half a code apart, which made the calibrated code poor. No spur, duty or power figure is printed from an unlocked run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the ring with both banks on n2, and doc/plots/lock_tt.png the unlocked tt lock run of the previous ring (`python3 -m benches.plot_loop TABLE PNG tt` on its loop_cycles.csv).
+On the present ring the tt lock run reached the tracking gain at cycle 14 with no miss, every injection timed by the reference (least select margin 42.6 ps) and every error within 2.94 ps, but settled at code 91.30 against a calibrated 89.36, so it fails the code check alone. Its two calibration trials lay half a code apart, which made the calibrated code poor. No spur, duty or power figure is printed from an unlocked run. At ss the present ring reaches 5.0 GHz only near the top of band 0 (4.973 GHz at code 104, 5.082 GHz at code 127, tuning bench), against 5.884 GHz on the previous ring, and its drift over 20 °C there is 6.29 codes of the budget of 8. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the ring with both banks on n2, and doc/plots/lock_tt.png the unlocked tt lock run of the previous ring (`python3 -m benches.plot_loop TABLE PNG tt` on its loop_cycles.csv).
 
 ## Running
 
