@@ -18,8 +18,9 @@ START_S = 0.5e-9
 P, S = 5, 0
 
 TARGET_HZ = 5.0e9
-# first guess of band and code near the target, then a search on the free-running ring
-FIRST_GUESS = {"tt": (4, 72), "ss": (0, 25), "ff": (6, 64)}
+# first guess of band and code near the target, then a search on the free-running ring; ss and ff are where
+# the search ended on the ring with stage 2 doubled, since each missed guess costs a ring run
+FIRST_GUESS = {"tt": (4, 72), "ss": (0, 111), "ff": (4, 101)}
 # a typical lock code keeps room for drift and the wake preset at both ends
 CODE_SPAN = (16, 111)
 NEAR = 0.015
@@ -37,6 +38,9 @@ PROBE_A = 20e-9
 # the detector's sense amplifier, clocked by the woken replica each reference cycle, collapsed the time step
 # with 10 ps (see the standby wake note)
 MAX_STEPS_S = (5e-12, 3e-12, 2e-12)
+# at ff on the ring with stage 2 doubled the wake run collapsed at 5 and at 3 ps, and those two tries took about
+# 5 of the bench's 30 minutes
+WAKE_FIRST_STEP_S = {"ff": 2e-12}
 OPTIONS = ".options method=gear rshunt=1e12"
 SETTLED_NODES = ("nbias", "vn", "vp")
 # starving gates of the refbuf replica, behind their own RC from vn and vp; reported beside wake_cycles
@@ -297,13 +301,22 @@ def standby_conditions(lines, folder):
     return loop.initial_conditions(Path(folder) / "nodes.txt")
 
 
-def run_transient(lines, stop, output, vectors, name, folder):
+def wake_steps(corner_name):
+    """Maximum steps to try in turn for the wake run at a corner."""
+    first = WAKE_FIRST_STEP_S.get(corner_name, MAX_STEPS_S[0])
+    steps = tuple(step for step in MAX_STEPS_S if step <= first)
+    if not steps:
+        raise spice.SimulationError(f"no maximum step at or below {first:g} s")
+    return steps
+
+
+def run_transient(lines, stop, output, vectors, name, folder, steps=MAX_STEPS_S):
     """Run a transient from its operating point at the first maximum step that keeps the time step from
     collapsing. Where the operating point with 1 Tohm shunts fails (ff), the run starts instead from the
     operating point with 10 Gohm shunts, so floating nodes begin where those shunts put them."""
     folder = Path(folder)
     initial = []
-    steps = list(MAX_STEPS_S)
+    steps = list(steps)
     while True:
         try:
             return spice.run(transient_deck(lines, stop, steps[0], initial, output, vectors), name, folder)
@@ -452,7 +465,7 @@ def main():
     replica = [name for name in REPLICA_NODES if re.search(rf"\b{name}\b", spice.circuit("refbuf").read_text())]
     vectors = ["i(vvdd)", "v(sleep)", "v(ref)", *(f"v(xmdll.{name})" for name in SETTLED_NODES),
                *(f"v(xmdll.xrefbuf.{name})" for name in replica)]
-    run_transient(lines, stop, "wake.txt", vectors, "wake", folder / "wake")
+    run_transient(lines, stop, "wake.txt", vectors, "wake", folder / "wake", wake_steps(corner.name))
     waves = spice.read_wrdata(folder / "wake" / "wake.txt")
     t = waves["time"]
     current = mean_current(t, waves["i(vvdd)"], start, PERIOD_S, periods)

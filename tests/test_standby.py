@@ -194,3 +194,17 @@ def test_search_code_fails_when_no_band_reaches_the_target(monkeypatch):
     monkeypatch.setattr(standby.ring, "free_running", fake_ring(lambda band, code: 2e9 * (1 + 0.002 * code)))
     with pytest.raises(MeasurementError):
         standby.search_code(Corner(), None)
+
+
+def test_wake_steps_start_at_the_corner_first_step(monkeypatch):
+    assert standby.wake_steps("tt") == (5e-12, 3e-12, 2e-12)
+    assert standby.wake_steps("ss") == (5e-12, 3e-12, 2e-12)
+    assert standby.wake_steps("ff") == (2e-12,)
+    monkeypatch.setitem(standby.WAKE_FIRST_STEP_S, "ss", 3e-12)
+    assert standby.wake_steps("ss") == (3e-12, 2e-12)
+
+
+def test_wake_steps_fail_below_the_smallest_step(monkeypatch):
+    monkeypatch.setitem(standby.WAKE_FIRST_STEP_S, "ff", 1e-12)
+    with pytest.raises(spice.SimulationError):
+        standby.wake_steps("ff")
