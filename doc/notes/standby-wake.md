@@ -12,7 +12,7 @@ The current by block comes from a second standby run on a copy of mdll, ring and
 
 ## Figures
 
-All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on the branch standby, 2026-12-22. The ring and refbuf changed between the runs.
+All from the schematic, runs of `signoff sim signoff/liemdll.toml standby --corner C`, 2026-12-22, runs A to D on the branches standby and wake and run E on the branch tun. The ring and refbuf changed between the runs.
 
 | run | corner | band, code | free ring (GHz) | current_ua | static leakage (µA) | wake_cycles (nbias, vn, vp) | replica (vn, vp) |
 |---|---|---|---|---|---|---|---|
@@ -25,8 +25,10 @@ All from the schematic, runs of `signoff sim signoff/liemdll.toml standby` on th
 | C | ss | 0, 25 | 5.017 | 4.6248 | 2.939 | 28 (3, 28, 24) | 36, 33 |
 | C | ff | 6, 59 | 5.002 | 2.2685 | 0.018 | 13 (2, 13, 11) | 18, 17 |
 | D, replica driver gated and replica RC bypassed on relock | tt | 3, 81 | 5.015 | 1.0078 | 0.095 | 10 (7, 10, 8) | 11, 8 |
+| E, present ring (stage 2 doubled, band switches six times wider) | ss | 0, 111 | 5.009 | 3.9898 | 3.182 | 15 (9, 15, 11) | 15, 11 |
+| E | ff | 4, 101 | 5.012 | 1.0799 | 0.038 | 7 (6, 7, 6) | 7, 6 |
 
-Run D is the branch wake at f23de8c on main 314eab6, with the segmented DAC, the replica driver as a NAND of ref_r and the replica's own inverted sleep, and transmission gates across Rvn and Rvp on relock. Its settling bands were 169.8 µV on nbias, 108.0 µV on vn and 145.8 µV on vp. In run D refbuf draws 0.772 µA and retime 0.161 µA, every other block 0.011 µA or less. The ss and ff runs of D were not made before work stopped. Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it. A tt run after it was merged (main at df7eb26) found band 4 code 82 (5.003 GHz) and settling bands of 169.0 µV on nbias, 107.7 µV on vn and 145.4 µV on vp, but its wake run had not finished when work stopped, so it gives no current or wake figure.
+Run D is the branch wake at f23de8c on main 314eab6, with the segmented DAC, the replica driver as a NAND of ref_r and the replica's own inverted sleep, and transmission gates across Rvn and Rvp on relock. Its settling bands were 169.8 µV on nbias, 108.0 µV on vn and 145.8 µV on vp. In run D refbuf draws 0.772 µA and retime 0.161 µA, every other block 0.011 µA or less. The ss and ff runs of D were not made before work stopped. Run E is the branch tun at 1c21778, the design of run D with stage 2 of the ring doubled and the band switches six times wider. Its tt run has not been made. Its settling bands were 192.0 µV on nbias, 85.8 µV on vn and 149.4 µV on vp at ss, and 137.7, 96.0 and 115.9 µV at ff. At ss refbuf draws 1.151 µA (0.455 static), retime 0.637 µA (0.524 static), outbuf, bbpd, the swallow counter and the prescaler 0.20 to 0.25 µA each, each detector buffer 0.163 µA, bias 0.149 µA, each of the five starved stage copies 0.12 µA and idac 0.118 µA, so 3.18 of the 3.99 µA is static. At ff refbuf draws 0.850 µA and retime 0.193 µA, nearly all of it switching, and every other block is below 0.004 µA. idac comes out at -0.0036 µA there, as in run C. Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it. A tt run after it was merged (main at df7eb26) found band 4 code 82 (5.003 GHz) and settling bands of 169.0 µV on nbias, 107.7 µV on vn and 145.4 µV on vp, but its wake run had not finished when work stopped, so it gives no current or wake figure.
 
 The ff run of C took 13.7 minutes, since its wake run collapsed at 5 ps and ran again at 3 ps; tt and ss took 6.6 and about 6 minutes. At ff the idac's static figure comes out at -0.015 µA, because the run starts from the operating point with 10 GΩ shunts and the DAC's nodes are still relaxing in the measured window.
 
@@ -47,5 +49,7 @@ The tuning bench at tt on run D gave pin_slope_mv_per_ps 7.68 and period_shift_p
 ## Failures met
 
 With a maximum step of 10 ps the wake transient at tt stopped on a time step of 1.25e-23 s in the first reference cycles after the wake, and ngspice named node ref. The node is not the cause: the nodes that moved in the last points were those of the detector's sense amplifier, clocked by pd_clock as the woken replica drives ref_g, while pd_data falls at nearly the same time because the ring follows the reference with sel high. 5 ps ran through at tt and ss, while ff needed 3 ps (4 ps failed there); 2 ps runs everywhere but costs about 11 s of CPU a reference cycle against 5 s. The bench runs at 5 ps and repeats a run that collapses at 3 ps, then at 2 ps.
+
+On the present ring the ff run of E took 29.4 minutes of the bench's 30, 29.3 of them CPU. The search for band and code needed seven free-running runs, about 5 minutes, from the old first guess of band 6 code 64 to band 4 code 101, and the wake run collapsed at 5 ps and then at 3 ps before it ran through at 2 ps. In the rerun below the 3 ps try collapsed at 40.6 ns, four reference cycles after the wake. The first guesses at ss and ff are now the points where the search ended, band 0 code 111 and band 4 code 101, and a rerun at ff with them gave the same figures in 26.7 minutes. The wake run at ff now starts at 2 ps, since the two tries above it took about 5 minutes. With both changes the ff run gave the same figures again in 21.3 minutes, 16.7 of them in the wake run.
 
 At ff the operating point of the woken IP and of the standby IP failed after gmin and source stepping, with 1 TΩ shunts from every node to ground. 10 GΩ shunts let the woken point converge with the first ring, but not with the ring of run B, whose starved stages have hysteresis, so the woken operating points now keep the ring, refbuf and divider asleep and take 10 GΩ shunts, which move nbias, vn and vp by about a microvolt. Where the standby operating point fails, the transients start from the one with 10 GΩ shunts (uic) and run with 1 TΩ, so floating nodes begin where the 10 GΩ shunts put them; this applies at ff only.
