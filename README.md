@@ -22,7 +22,7 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning and loop benches at tt only (runs of 2026-12-22 on the commit that made the change), shown in the rows marked "present ring". Figures that miss a limit stand in signoff/pending.
+Every figure is from the schematic (nothing is drawn). Each was printed by `signoff sim signoff/liemdll.toml BENCH --corner C` during the rework, on the circuits named in the last column, and the sign-off run of `make test` prints them all again for the landed design. "Previous ring" in the last column is the ring before the present one, with one band bank on n2 and one on fb, a single stage 2 and 6-fin band switches. The present ring, with stage 2 doubled and band switches six times wider, has so far been run on the tuning and loop benches at tt only (runs of 2026-12-22 on the commit that made the change) and on the divider bench at every corner (runs of 2026-12-22 on the commit that gave the bench's decks a 10 Gohm shunt, doc/notes/divider-simulation.md), shown in the rows marked "present ring". Figures that miss a limit stand in signoff/pending.
 
 | figure | limit | tt | ss | ff | bench, circuits |
 |---|---|---|---|---|---|
@@ -38,6 +38,8 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.030 | 0.194 | 0.072 | tuning, previous ring |
 | fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, previous ring |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 19.4 | 40.9 | prescaler, sign-off run of the landed design |
+| wrong division ratios, N = 12 to 20 and ring-clocked, present ring | 0 | 0 | 0 | 0 | divider, present ring |
+| select margin at 5 GHz (ps), present ring | budget 15 | 37.7 | 29.9 | 47.4 | divider, present ring |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
 | static phase error, mean plus 3 sigma (ps) | at most 2 | 6.89 | | | mismatch, both banks on n2; the bench stops at every corner on the landed ring |

@@ -18,3 +18,13 @@ The delay therefore stays at two stacked pairs, which keeps e_th inside the marg
 
 In the divider bench's timed runs the reference came within 1.1 ps of lock and 9.6 ps early without a miss and 183 ps early with one at ss (div_ss), and 0.7 ps from lock without a miss and 167 ps early with one at tt (div_tt). The aims of 10 and 36 ps early were missed by up to 150 ps, because the ring's time from an injection to its Nth edge depends on how long n1 stalled before it; the bench judges each period by the offset it reached, so these runs did not probe the threshold itself, which comes from the scratch runs above.
 At ff (div_ff) the reference 0.1 ps from lock and 18.0 ps early read no miss and 142 ps early read one.
+
+On the present ring (stage 2 doubled, band switches six times wider) the divider bench printed miss_errors = 1 at ff and 0 at ss and tt (runs on commit b3fe937, doc/notes/divider-simulation.md). In each run the timed period aimed at 36 ps early printed an offset far beyond its aim, and that offset is wrong. The reference pulled n1 low so soon after the rising n1 that set sel that n2 turned back before fb rose, so the ring's own fb edge never came, and window_edges paired ref_g with the next fb edge, after the ring's stall. Taken instead from the rising n1 before sel plus the run's two stage delays, the offsets come out near the aim.
+
+| corner | printed offset | offset from the rising n1 plus two stage delays | ref_r less sel | miss read |
+|---|---|---|---|---|
+| tt | -157.4 ps | -38.5 ps | -21.5 ps | yes |
+| ss | -194.9 ps | -39.8 ps | -35.6 ps | yes |
+| ff | -142.1 ps | -40.9 ps | -10.6 ps | no |
+
+At ff ref_r rose only 10.6 ps before sel, inside the delay of the two stacked pairs, so no miss is what the threshold of about 45 ps predicts, and the reading counts as an error under the 30 ps bound whichever offset is used. The corrected offsets come from each run's timed waveform, read after the run (schematic). window_edges still assumes that the ring's fb edge survives an early reference, which fails once the reference is about 40 ps early.

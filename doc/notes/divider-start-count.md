@@ -52,4 +52,4 @@ The divider bench with the release on the falling reference edge (schematic):
 | ss | build/div_ss (04:46 UTC) | 0 | 0 | 20 / 12 | 34.2 | 28.2 | 0 | 0 |
 | ff | build/div_ff (04:20 UTC) | stopped at the ring-top operating point, see below | | | | | | |
 
-At ff the bench stopped before its select runs (run build/div_ff, 04:20 UTC): the operating point of the ring-top counting run (band 0 code 127, the divider on n2 and the retime's tc gates on n1) failed with trouble at node selb. This change leaves that deck alone. Scratch reruns of the same deck with more gmin and source steps, with a nodeset of 0 on sel and selb, and with a nodeset on n1 at either rail all failed the same way. The ff start figures above come from the scratch select runs q12 and q20 (edge 12 at N = 12, edge 20 at N = 20).
+At ff the bench stopped before its select runs (run build/div_ff, 04:20 UTC): the operating point of the ring-top counting run (band 0 code 127, the divider on n2 and the retime's tc gates on n1) failed with trouble at node selb. This change leaves that deck alone. Scratch reruns of the same deck with more gmin and source steps, with a nodeset of 0 on sel and selb, and with a nodeset on n1 at either rail all failed the same way. The ff start figures above come from the scratch select runs q12 and q20 (edge 12 at N = 12, edge 20 at N = 20). The stop came from the nodes of the divider and retime that only leakage held under a 1 Tohm shunt, not from sel and selb, and the bench now completes at ff, where its select runs on the present ring framed edge 20 at N = 20 and edge 12 at N = 12 (doc/notes/divider-simulation.md).
