@@ -24,11 +24,11 @@ The message names selb only because it is the first node that no source fixes. D
 | selb held at vdd, so sel and selb complementary | failed the same |
 | the digital supply at vdd instead of its ramp from 0 | failed the same |
 | without the divider | converged |
-| without the retime block's tc gates | converged |
+| without the retime block on n1 and tc | converged |
 | rshunt = 1e11 | failed the same |
 | rshunt = 1e10 or 1e9 | converged by dynamic gmin stepping, n1 at vdd |
 
-The failure needs both digital blocks, whether their supply is at 0 or at vdd, and goes with a shunt of 10 Gohm or less. The divider and the retime block hold many nodes that only the leakage of off devices ties to a rail, which is lowest at -40 °C, and with a shunt of only 1 pS on such nodes the operating-point search did not converge. The same deck on the present ring (stage 2 doubled, band switches six times wider) converged at ff with rshunt = 1e12, also only by dynamic gmin stepping.
+The failure needs both digital blocks, whether their supply is at 0 or at vdd, and goes with a shunt of 10 Gohm or less. The divider and the retime block hold many nodes that only the leakage of off devices ties to a rail, which is lowest at -40 °C, and with a shunt of only 1 pS on such nodes the operating-point search most likely lost its way on them; the runs above show the dependence on the shunt and on the two blocks, not the node that diverged first. The same deck on the present ring (stage 2 doubled, band switches six times wider) converged at ff with rshunt = 1e12, also only by dynamic gmin stepping.
 
 Every deck of the divider bench now carries rshunt = 1e10, as the ring decks of the tuning bench do. Its 70 pA at vdd moves a 0.3 fF dynamic node by about 1 mV in a 4.5 ns reference period. The select drivers and supplies keep their ramps, since the operating point did not depend on them.
 
