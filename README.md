@@ -42,6 +42,8 @@ Every figure is from the schematic (nothing is drawn). Each was printed by `sign
 | fb pin slope near 5 GHz and near 3 GHz (mV/ps) | target 25 | 16.4, 7.7 | 18.6, 7.1 | 16.5, 6.7 | tuning, previous ring |
 | prescaler highest input frequency, modulus loop closed (GHz), present ring | at least 5.0 | 28.128 | 19.426 | 40.863 | prescaler, present ring; `signoff sim signoff/liemdll.toml prescaler --corner tt`, `ss` and `ff` |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.1 | 19.4 | 40.9 | prescaler, sign-off run of the landed design |
+| wrong division ratios, N = 12 to 20 and ring-clocked, present ring | 0 | 0 | 0 | 0 | divider, present ring |
+| select margin at 5 GHz (ps), present ring | budget 15 | 37.7 | 29.9 | 47.4 | divider, present ring |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | no figure, the bench stops at an operating point | divider, both banks on n2 |
 | select margin at 5 GHz (ps) | budget 15 | 40.4 | 28.2 | 51.4 (select runs) | divider, both banks on n2 |
 | static phase error, mean plus 3 sigma (ps), present ring | at most 2 | 6.170 | 12.977 | 6.137 | mismatch, present ring |
