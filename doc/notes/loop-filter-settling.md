@@ -13,3 +13,5 @@ vn and vp moved only 0.5 mV over the last 30 ns of the trial, so the slow state 
 The loop also settles where the detector flips, not at zero error. Over the last 16 cycles of the tt lock run the decisions read early below about -2 ps and late above about -1.5 ps, which is the detector's systematic offset (doc/notes/detector-systematic-offset.md), about a quarter of a code at 6.8 ps a code.
 
 The trials now last 36 reference cycles, still read over their last four.
+
+With 36-cycle trials (`signoff sim signoff/liemdll.toml loop --corner tt`, schematic, present ring) the first trial read -20.07 to -19.79 ps over its last five cycles at code 94, settled to within 0.1 ps a cycle, against -25.77 ps after 18 cycles. The second trial at 92.21 read -7.44 ps and was still moving by about 0.4 ps a cycle. The line through them gave 91.144, and the lock run settled at 91.301, 0.157 code away, so the tt run locked.
