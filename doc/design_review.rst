@@ -219,5 +219,5 @@ This finding comes from the closed-loop runs of the reworked front end, not from
    * - L1
      - With both band banks on n2, n2 never settles within a half period, so an injected edge that comes before the ring's own reverses n2 from a level that holds the error of the cycle before. At tt the injected-edge error at a fixed code alternated and grew (slope of the return map -1.1 to -1.4) until the select lost the reference.
      - high
-     - One band bank moved back to fb, stage 2 doubled and the band switches six times wider, since the loads settling through 6-fin switches were the memory. The tt lock run then kept every error within 2.94 ps. ss and ff not yet run.
-     - loop bench at tt, worst_error_ps and loop_cycles.csv; the return maps in doc/notes/loop-period-two-instability.md
+     - One band bank moved back to fb, stage 2 doubled and the band switches six times wider, since the loads settling through 6-fin switches were the memory. The tt lock run then locked with every error of its last 16 cycles within 2.63 ps, and the ss lock run kept them within 1.48 ps. The ff lock run was stopped by its time limit before its window.
+     - loop bench at tt, ss and ff, worst_error_ps and loop_cycles.csv; the return maps in doc/notes/loop-period-two-instability.md

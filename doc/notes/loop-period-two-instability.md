@@ -80,3 +80,15 @@ Per-edge times of frozen runs on a scratch copy with stage 2 doubled (tt, band 4
 The fixed point drifts in these runs because their filter preset was interpolated and not settled. A mux with 8-fin data devices and a third of the band load on n1 were also tried. The first ran far slower than the target at every code tried, and the second lost the reference from the first cycle, since the select came after it.
 
 The design now has stage 2 doubled and band switches six times wider. `signoff sim signoff/liemdll.toml loop --corner tt` on that commit (schematic, 34.0 CPU minutes) chose band 2 by the code-112 rule, calibrated at 89.36 and ran 31 cycles. It reached the tracking gain at cycle 14. Over the last 16 cycles it had no miss, every injection was timed by the reference (least select margin 42.6 ps) and the worst error was -2.94 ps. It failed only the code check, because the loop settled at 91.30, 1.94 codes from the calibration. The two calibration trials lay half a code apart (94 and 93.53, errors -25.9 and -23.3 ps), so the line through them was poor. The second trial is still placed 2.5 codes above the first one's prediction. That offset was needed only while a trial near lock was timed by the select. The tuning bench at tt on the same commit gave fmin 1.438 GHz, fmax 6.738 GHz, overlap 55.2 %, duty 49.1 to 53.8 %, drift 1.63 codes, period shift 0.03 ps and pin slope 8.61 mV/ps. The ss and ff tuning runs were started in the same build folder at the same time and left no figures, and the loop was not run at ss or ff.
+
+## Every corner on the present ring
+
+With the calibration fixes of doc/notes/loop-calibration-start.md and 36-cycle trials (doc/notes/loop-filter-settling.md), `signoff sim signoff/liemdll.toml loop --corner C` on the present ring (schematic) gave the following. No lock run showed the period-two cycle.
+
+| corner | band, calibrated code | lock run | last 16 cycles | verdict |
+|---|---|---|---|---|
+| tt | 2, 91.144 | 55 cycles, tracking gain at cycle 38 | no miss, least select margin 42.38 ps, errors within 2.63 ps, code 0.157 from calibration | locked, 69.7 CPU minutes |
+| ss | 0, 111.034 | 62 cycles, tracking gain at cycle 45 | no miss, least select margin 29.73 ps, errors within 1.48 ps, code 0.532 from calibration and still climbing | not locked, code check alone, 54.8 CPU minutes |
+| ff | 4, 101.597 | stopped at cycle 42 by the 90-minute limit of `signoff sim` | tracking gain from cycle 31, code 101.47 to 101.57 | no figure |
+
+At ss the decisions over the window read late for errors down to -1.48 ps, so the loop climbs until the error reaches the detector's flip point, and at 2.5 ps a code (the slope of the two ss trials) that is more than half a code above the zero-error code. The cause is the detector's systematic offset (plan:systematic-offset), not the ring.
