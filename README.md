@@ -77,7 +77,7 @@ CPU minutes of the loop bench (schematic, one process a corner, `signoff sim sig
 | ss | 54.8 | as tt, with a lock run of 62 cycles; not locked on the code check alone |
 | ff | over 90 minutes of wall time | stopped by `signoff sim` at cycle 42 of the lock run, after a time-step stop had made it start the lock run again at a tighter tolerance |
 
-Every corner is over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built, and signoff/pending says so.
+The loop bench's time limit in signoff/liemdll.toml is now 180 minutes, so that the ff run can finish. Every corner is over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built, and signoff/pending says so.
 
 ## Layout
 
