@@ -49,7 +49,7 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | duty in lock (%) | 45 to 55 | 50.26 to 53.11 | no figure | no figure | loop |
 | power in lock (mW) | at most 6 at tt | 1.652 | | | loop |
 
-The standby figures at tt were made before the band switches were widened, on the same refbuf (doc/notes/standby-wake.md). The tt loop run locked, and its lock transient is in doc/plots/lock_tt.png. doc/plots/lock_ss.png shows the ss run, which did not lock. The ss loop run met every lock condition but the code, which ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The ff loop run reached the tracking gain at cycle 31 with its code 0.03 to 0.13 below the calibration, but `signoff sim` stopped it at its 90-minute limit at cycle 42 on a machine running eight simulations, so it printed nothing. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by `make plots` from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22.
+The standby figures at tt were made before the band switches were widened, on the same refbuf (doc/notes/standby-wake.md). The tt loop run locked, and its lock transient is in doc/plots/lock_tt.png. doc/plots/lock_ss.png shows the ss run, which did not lock. The ss loop run met every lock condition but the code, which ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The ff loop run reached the tracking gain at cycle 31 with its code 0.03 to 0.13 below the calibration, but `signoff sim` stopped it at its 90-minute limit at cycle 42 on a machine running eight simulations, so it printed nothing. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py, as `make plots` draws them, from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22.
 
 ## Running
 
