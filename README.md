@@ -40,7 +40,7 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | detector offset, signed mean over 20 samples (ps) | | -3.845 | -9.577 | +3.266 | mismatch |
 | detector offset without mismatch, larger end (ps) | budget 0.3 | -3.452 | -8.956 | +3.508 | mismatch |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | mismatch |
-| standby current (µA) | stretch 10 at tt | 1.0078 | 3.99 | 1.08 | standby |
+| standby current (µA) | stretch 10 at tt | 1.0117 | 3.99 | 1.08 | standby |
 | wake from standby (reference cycles) | relock budget 4 | 10 | 15 | 7 | standby |
 | closed loop locked at 5.0 GHz | 1 | 1 | 0 | no figure | loop |
 | worst injected-edge error over the last 16 cycles (ps) | 5 | -2.63 | -1.48 | no figure | loop |
@@ -49,7 +49,7 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | duty in lock (%) | 45 to 55 | 50.26 to 53.11 | no figure | no figure | loop |
 | power in lock (mW) | at most 6 at tt | 1.652 | | | loop |
 
-The standby figures at tt were made before the band switches were widened, on the same refbuf (doc/notes/standby-wake.md). The tt loop run locked, and its lock transient is in doc/plots/lock_tt.png. doc/plots/lock_ss.png shows the ss run, which did not lock. The ss loop run met every lock condition but the code, which ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The ff loop run reached the tracking gain at cycle 31 with its code 0.03 to 0.13 below the calibration, but `signoff sim` stopped it at its 90-minute limit at cycle 42 on a machine running eight simulations, so it printed nothing. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py, as `make plots` draws them, from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22.
+The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22, where the standby bench runs at tt alone (doc/notes/standby-wake.md). The tt loop run locked, and its lock transient is in doc/plots/lock_tt.png. doc/plots/lock_ss.png shows the ss run, which did not lock. The ss loop run met every lock condition but the code, which ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The ff loop run reached the tracking gain at cycle 31 with its code 0.03 to 0.13 below the calibration, but `signoff sim` stopped it at its 90-minute limit at cycle 42 on a machine running eight simulations, so it printed nothing. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py, as `make plots` draws them, from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22.
 
 ## Running
 
