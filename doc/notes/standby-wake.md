@@ -27,7 +27,7 @@ All from the schematic, runs of `signoff sim signoff/liemdll.toml standby --corn
 | D, replica driver gated and replica RC bypassed on relock | tt | 3, 81 | 5.015 | 1.0078 | 0.095 | 10 (7, 10, 8) | 11, 8 |
 | E, present ring (stage 2 doubled, band switches six times wider) | ss | 0, 111 | 5.009 | 3.9898 | 3.182 | 15 (9, 15, 11) | 15, 11 |
 | E | ff | 4, 101 | 5.012 | 1.0799 | 0.038 | 7 (6, 7, 6) | 7, 6 |
-| E, sign-off run of `.ci/run` | tt | | | 1.0117 | | 10 | |
+| E, sign-off run of `.ci/run` | tt | 2, 92 | 5.023 | 1.0117 | 0.099 | 10 (7, 10, 8) | 10, 8 |
 
 Run D is the branch wake at f23de8c on main 314eab6, with the segmented DAC, the replica driver as a NAND of ref_r and the replica's own inverted sleep, and transmission gates across Rvn and Rvp on relock. Its settling bands were 169.8 µV on nbias, 108.0 µV on vn and 145.8 µV on vp. In run D refbuf draws 0.772 µA and retime 0.161 µA, every other block 0.011 µA or less. The ss and ff runs of D were not made before work stopped. Run E is the branch tun at 1c21778, the design of run D with stage 2 of the ring doubled and the band switches six times wider. Its tt run has not been made. Its settling bands were 192.0 µV on nbias, 85.8 µV on vn and 149.4 µV on vp at ss, and 137.7, 96.0 and 115.9 µV at ff. At ss refbuf draws 1.151 µA (0.455 static), retime 0.637 µA (0.524 static), outbuf, bbpd, the swallow counter and the prescaler 0.20 to 0.25 µA each, each detector buffer 0.163 µA, bias 0.149 µA, each of the five starved stage copies 0.12 µA and idac 0.118 µA, so 3.18 of the 3.99 µA is static. At ff refbuf draws 0.850 µA and retime 0.193 µA, nearly all of it switching, and every other block is below 0.004 µA. idac comes out at -0.0036 µA there, as in run C. Run A is the ring and refbuf of the first transistor loop, run B the front end with three stage-3 copies and their replica (main at 1179d45), run C main at 20fc5da with the final front end and the reworked retime block, still with the binary DAC. The segmented DAC had not reached main when these runs were made, so no figure here includes it. A tt run after it was merged (main at df7eb26) found band 4 code 82 (5.003 GHz) and settling bands of 169.0 µV on nbias, 107.7 µV on vn and 145.4 µV on vp, but its wake run had not finished when work stopped, so it gives no current or wake figure.
 
