@@ -1,4 +1,5 @@
 import csv
+import os
 import re
 import resource
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim
+from benches import cosim, loop_behavioural
 from sim import measure, ring, spice
 
 REFERENCE_HZ = 250e6
@@ -48,7 +49,15 @@ CALIBRATION_MARGIN_S = 2e-12
 # the second trial lies just on the fast side of the predicted lock point, so that the line through both
 # trials spans most of the way from the first trial to lock; 2.5 codes left them half a code apart at tt
 SECOND_TRIAL_CODES = 0.5
+# the pair of first trials, both on the fast side at every corner (the injected ring locked 1.3 to 1.9 codes
+# above the free ring's estimate), run at once
+PAIR_SPACING = 2
 TRACKING_GAIN = 9
+# the two-run form: ten reference cycles on transistors from the calibrated code, and the settling run on the
+# behavioural ring and divider
+TRANSISTOR_CYCLES = 10
+IN_LOCK_FROM = 3
+CORRECTION_ERROR_S = 10e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
 FIN_AREA = 7.29e-16
@@ -444,49 +453,71 @@ def trial_error(corner, folder, band, index, trial_code, filters):
     return float(np.mean(errors)), settled
 
 
+def first_trial(corner, folder, band, index, trial_code, runs):
+    """A first trial from the free ring's filter nodes at its code; None when the select timed it."""
+    if trial_code > CODE_SPAN[1]:
+        raise spice.SimulationError(f"calibration code {trial_code} lies past the top of the band")
+    runs[trial_code] = ring_at(corner, band, trial_code, folder / "blocks")
+    free_filters = {name: runs[trial_code][name] for name in ("vn", "vp")}
+    try:
+        return trial_error(corner, folder, band, index, trial_code, free_filters)
+    except SelectTimed as error:
+        log(f"{error}")
+        return None
+
+
+def early(result):
+    return result is not None and result[0] <= -CALIBRATION_MARGIN_S
+
+
 def calibrate(corner, folder, band, code, runs, gain):
-    """Lock code from two short runs with the integrator frozen.
+    """Lock code, filter preset and code gain from short runs with the integrator frozen.
 
     The closed loop does not run at the free ring's frequency at the same code (the injected cycle differs and
     the filter nodes sit where the running ring pulls them), so the free-running estimate alone misses the lock
-    point by a few codes. The first trial lies a few codes above the estimate, where the ring must be early, and
-    moves up while it is not: on the slow side, beyond the select margin, the select opens after the reference
-    and the ring injects itself, which hides the error. The second
-    trial lies half a code above the lock point that the first predicts with the free-running slope, and the
-    lock code comes from the line through both. The runs last long enough for the filter nodes to settle, and
-    their settled values give the lock run's filter preset.
+    point by a few codes. Two first trials run at once a few codes above the estimate, where the ring must be
+    early, and the lock code comes from the line through both. On the slow side, beyond the select margin, the
+    select opens after the reference and the ring injects itself, which hides the error; if the lower trial is
+    not early, a second trial runs half a code above the lock point that the upper one predicts with the
+    free-running slope, and if neither is early the upper trial moves up. The runs last long enough for the
+    filter nodes to settle, and their settled values give the filter preset.
     """
-    # first trial on the fast side of the free-running estimate, moved further up while it is not early
-    first = int(np.ceil(code)) + CALIBRATION_OFFSET
-    for attempt in range(FIRST_TRIAL_ATTEMPTS):
-        if first > CODE_SPAN[1]:
-            raise spice.SimulationError(f"calibration code {first} lies past the top of the band")
-        runs[first] = ring_at(corner, band, first, folder / "blocks")
-        try:
-            free_filters = {name: runs[first][name] for name in ("vn", "vp")}
-            first_error, first_filters = trial_error(corner, folder, band, 1 + attempt, first, free_filters)
-        except SelectTimed as error:
-            log(f"{error}; the first trial moves up")
-            first_error = None
-        if first_error is not None and first_error <= -CALIBRATION_MARGIN_S:
-            break
-        first += CALIBRATION_OFFSET
+    upper = int(np.ceil(code)) + CALIBRATION_OFFSET
+    lower = upper - PAIR_SPACING
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {trial_code: pool.submit(first_trial, corner, folder, band, index, trial_code, runs)
+                   for index, trial_code in ((1, lower), (2, upper))}
+        results = {trial_code: future.result() for trial_code, future in futures.items()}
+    index = 2
+    if early(results[lower]) and early(results[upper]):
+        points = [(lower, results[lower]), (upper, results[upper])]
     else:
-        raise spice.SimulationError(f"the ring was not early at any first trial up to code {first - CALIBRATION_OFFSET}")
-    index = 1 + attempt
+        first, result = upper, results[upper]
+        for _ in range(FIRST_TRIAL_ATTEMPTS - 1):
+            if early(result):
+                break
+            log(f"the ring was not early at code {first}; the first trial moves up")
+            first += CALIBRATION_OFFSET
+            index += 1
+            result = first_trial(corner, folder, band, index, first, runs)
+        if not early(result):
+            raise spice.SimulationError(f"the ring was not early at any first trial up to code {first}")
+        step_per_code = gain / REFERENCE_HZ
+        second = first + result[0] / step_per_code + SECOND_TRIAL_CODES
+        points = [(first, result), (second, trial_error(corner, folder, band, index + 1, second, result[1]))]
 
-    step_per_code = gain / REFERENCE_HZ
-    second = first + first_error / step_per_code + SECOND_TRIAL_CODES
-    second_error, second_filters = trial_error(corner, folder, band, index + 1, second, first_filters)
-    locked_code = zero_crossing((second, second_error), (first, first_error))
+    (code_a, (error_a, filters_a)), (code_b, (error_b, filters_b)) = points
+    locked_code = zero_crossing((code_a, error_a), (code_b, error_b))
     if not CODE_SPAN[0] <= locked_code <= CODE_SPAN[1]:
         raise spice.SimulationError(f"calibrated lock code {locked_code:.2f} lies outside {CODE_SPAN}")
 
     # filter preset from the settled runs, since the running ring pulls the filter nodes off their DC values
-    fraction = (locked_code - second) / (first - second)
-    filters = {name: second_filters[name] + fraction * (first_filters[name] - second_filters[name]) for name in ("vn", "vp")}
-    log(f"calibrated lock code {locked_code:.3f}, vn {filters['vn']:.4f} V, vp {filters['vp']:.4f} V")
-    return locked_code, filters
+    fraction = (locked_code - code_a) / (code_b - code_a)
+    filters = {name: filters_a[name] + fraction * (filters_b[name] - filters_a[name]) for name in ("vn", "vp")}
+    code_gain = -(error_b - error_a) / (code_b - code_a) * REFERENCE_HZ
+    log(f"calibrated lock code {locked_code:.3f}, {code_gain * 100:.3f} % per code, vn {filters['vn']:.4f} V, "
+        f"vp {filters['vp']:.4f} V")
+    return locked_code, filters, code_gain
 
 
 def summary(rows):
@@ -505,32 +536,139 @@ def cpu_minutes():
     return (cpu.ru_utime + cpu.ru_stime) / 60
 
 
-def main():
-    started = time.time()
-    corner = spice.corner_from_environment()
-    folder = corner.workdir
-    log(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C")
+def corrections(rows, threshold=CORRECTION_ERROR_S):
+    """For each cycle whose error lies beyond threshold, whether its decision and the integrator's next step
+    have the sign that error calls for: an early ring edge must read early and lower the code."""
+    checked = []
+    for row, following in zip(rows, rows[1:]):
+        if abs(row["error_ps"]) * 1e-12 <= threshold:
+            continue
+        ring_early = row["error_ps"] < 0
+        step = following["integrator_code"] - row["integrator_code"]
+        checked.append(bool(row["early"]) == ring_early and (step < 0 if ring_early else step > 0))
+    return checked
 
-    # block measurements at the corner
+
+def block_fits(corner, folder):
+    """Band, calibrated lock code, filter preset and code gain at the corner."""
     band, below, above = choose_band(corner, folder / "blocks")
     free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
-    code, filters = calibrate(corner, folder, band, free_code, runs, gain)
+    code, filters, code_gain = calibrate(corner, folder, band, free_code, runs, gain)
+    return band, code, filters, code_gain
 
-    # whole transistor loop, started fast at 1 code per decision with a reference phase step
-    start_code = code + START_OFFSET_CODES
-    cycles = HOLD_CYCLES + MAX_LOCK_CYCLES
-    waves, steps = run_loop(corner, folder / "lock", band, start_code, cycles, STEP_CYCLE, START_GAIN, filters, False)
-    t = waves["time"]
-    level = corner.vdd / 2
 
-    # per-cycle log
-    edges, errors = measure.edge_errors(t, waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], level,
+def cycle_rows(corner, waves, steps):
+    edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], corner.vdd / 2,
                                         start=START_S + (STEP_CYCLE - 0.5) / REFERENCE_HZ)
-    margins = measure.select_margins(t, waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"], level, edges,
-                                     window=1 / TARGET_HZ)
+    margins = measure.select_margins(waves["time"], waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"], corner.vdd / 2,
+                                     edges, window=1 / TARGET_HZ)
     rows = cycle_table(edges, errors, margins, steps)
     if not rows:
-        raise measure.MeasurementError("no injected edge in the lock run")
+        raise measure.MeasurementError("no injected edge in the transistor run")
+    return edges, errors, rows
+
+
+def columns(rows):
+    return {key: np.array([row[key] for row in rows], dtype=float) for key in rows[0]}
+
+
+def locked_figures(corner, waves, start, cycles):
+    """Spur, duty and power of the output over whole reference cycles from start."""
+    t, level = waves["time"], corner.vdd / 2
+    spur = measure.reference_spur_dbc(t, waves["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, start, cycles)
+    duties = measure.duty_cycles(t, waves["v(clk_out)"], level, start=start)[: N * cycles]
+    power = measure.average_power(t, waves["i(vdd)"], corner.vdd, start, start + cycles / REFERENCE_HZ)
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"duty_min_pct = {duties.min() * 100:.2f}")
+    print(f"duty_max_pct = {duties.max() * 100:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+def model_blocks(code, code_gain):
+    """Behavioural ring at the target frequency at the calibrated code, with the calibration's code gain."""
+    return loop_behavioural.Blocks(f0=TARGET_HZ, gain=code_gain, center=code)
+
+
+def settling_run(corner, folder, code, code_gain):
+    """The behavioural loop started fast at 1 code per decision with the reference phase step, judged as the
+    transistor loop is; returns the verdict."""
+    blocks = model_blocks(code, code_gain)
+    start_code = code + START_OFFSET_CODES
+    log_rows, waves, edges = loop_behavioural.settling_run(
+        folder / "settling", corner.vdd, corner.params["res_factor"], corner.params["cap_factor"], blocks,
+        start_code, START_GAIN, HOLD_CYCLES, STEP_CYCLE, PHASE_STEP_S, HOLD_CYCLES + MAX_LOCK_CYCLES)
+    loop_behavioural.write_log(folder / "settling_cycles.csv", log_rows)
+    injected = edges[[row["edge"] for row in log_rows]]
+    margins = measure.select_margins(waves["time"], waves["v(sel)"], waves["v(ref_r)"], corner.vdd / 2,
+                                     injected, window=1 / TARGET_HZ)
+    errors = np.array([row["error_ps"] for row in log_rows]) * 1e-12
+    locked, checks, worst = measure.lock_verdict(
+        errors, [int(row["decision"] == "miss") for row in log_rows], margins, [row["gain"] for row in log_rows],
+        [row["code"] for row in log_rows], code, window=WINDOW_CYCLES, tracking_gain=TRACKING_GAIN)
+    log(f"settling run (model): {len(log_rows)} cycles from {start_code:.3f} at gain index {START_GAIN}, first error "
+        f"{log_rows[0]['error_ps']:.2f} ps, checks {checks}")
+    reached = [row["cycle"] for row in log_rows if row["gain"] == TRACKING_GAIN]
+    print(f"model_locked = {int(locked)}")
+    print(f"model_worst_error_ps = {worst['worst_error_ps']:.2f}")
+    print(f"model_code_offset = {worst['code_offset']:.3f}")
+    if reached:
+        print(f"model_tracking_cycle = {reached[0]}")
+    print(f"model_settle_cycles = {settle_cycles(injected, errors, injected[0])}")
+    return locked
+
+
+def transistor_run(corner, folder, band, code, filters):
+    """Ten reference cycles on transistors from the calibrated code and filter preset at the tracking gain,
+    with the reference late at the first framed injection; returns whether the count, the corrections and
+    the cycles after the first were right."""
+    waves, steps = run_loop(corner, folder / "transistor", band, code, STEP_CYCLE + TRANSISTOR_CYCLES, STEP_CYCLE,
+                            TRACKING_GAIN, filters, False)
+    edges, errors, rows = cycle_rows(corner, waves, steps)
+    write_table(folder / "loop_cycles.csv", rows)
+    for index, row in enumerate(rows):
+        log(f"cycle {index + 1}: error {row['error_ps']:.2f} ps, select margin {row['select_margin_ps']:.1f} ps, "
+            f"{'early' if row['early'] else 'late'}{' miss' if row['miss'] else ''}, gain {row['gain']}, "
+            f"code {row['integrator_code']:.4f}, DAC {row['dac_code']}")
+    if len(rows) != TRANSISTOR_CYCLES or edges.size < len(rows) + 1:
+        raise measure.MeasurementError(f"the transistor run gave {len(rows)} injected cycles, not {TRANSISTOR_CYCLES}")
+
+    counts = measure.cycle_counts(waves["time"], waves["v(clk_out)"], corner.vdd / 2, edges[: len(rows) + 1])
+    checked = corrections(rows)
+    window = TRANSISTOR_CYCLES - IN_LOCK_FROM + 1
+    column = columns(rows)
+    in_lock, checks, worst = measure.lock_verdict(
+        column["error_ps"] * 1e-12, column["miss"], column["select_margin_ps"] * 1e-12, column["gain"],
+        column["integrator_code"], code, window=window, tracking_gain=TRACKING_GAIN)
+    log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {checked}, "
+        f"checks over cycles {IN_LOCK_FROM} to {TRANSISTOR_CYCLES}: {checks}")
+    right = bool(np.all(counts == N)) and bool(checked) and all(checked) and in_lock
+    print(f"count_errors = {int(np.sum(counts != N))}")
+    print(f"right_corrections = {sum(checked)}")
+    print(f"wrong_corrections = {len(checked) - sum(checked)}")
+    print(f"worst_error_ps = {worst['worst_error_ps']:.2f}")
+    print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
+    print(f"code_offset = {worst['code_offset']:.3f}")
+    return right, waves, edges[IN_LOCK_FROM - 1], window
+
+
+def two_run_form(corner, folder):
+    band, code, filters, code_gain = block_fits(corner, folder)
+    print(f"preset_code = {code:.3f}")
+    model_locked = settling_run(corner, folder, code, code_gain)
+    right, waves, start, window = transistor_run(corner, folder, band, code, filters)
+    locked = model_locked and right
+    print(f"locked = {int(locked)}")
+    if locked:
+        locked_figures(corner, waves, start, window)
+
+
+def full_run(corner, folder):
+    """The whole transistor loop, started fast at 1 code per decision with a reference phase step."""
+    band, code, filters, _ = block_fits(corner, folder)
+    start_code = code + START_OFFSET_CODES
+    waves, steps = run_loop(corner, folder / "lock", band, start_code, HOLD_CYCLES + MAX_LOCK_CYCLES, STEP_CYCLE,
+                            START_GAIN, filters, False)
+    edges, errors, rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", rows)
     for line in summary(rows):
         log(line)
@@ -540,28 +678,18 @@ def main():
         log(f"the first injected edge was only {rows[0]['error_ps']:.2f} ps off the reference")
 
     # lock over the last cycles
-    column = {key: np.array([row[key] for row in rows], dtype=float) for key in rows[0]}
+    column = columns(rows)
     locked, checks, worst = measure.lock_verdict(column["error_ps"] * 1e-12, column["miss"],
                                                  column["select_margin_ps"] * 1e-12, column["gain"],
                                                  column["integrator_code"], code, window=WINDOW_CYCLES,
                                                  tracking_gain=TRACKING_GAIN)
     log(f"lock checks over the last {WINDOW_CYCLES} cycles: {checks}")
-    log(f"worst of the window: {worst}")
     reached = np.nonzero(column["gain"] == TRACKING_GAIN)[0]
     settle = settle_cycles(edges[: len(rows)], errors[: len(rows)], START_S + STEP_CYCLE / REFERENCE_HZ)
 
     print(f"locked = {int(locked)}")
     if locked:
-        spur_start = edges[len(rows) - SPUR_CYCLES - 1]
-        spur = measure.reference_spur_dbc(t, waves["v(clk_out)"], TARGET_HZ, REFERENCE_HZ, spur_start, SPUR_CYCLES)
-        duties = measure.duty_cycles(t, waves["v(clk_out)"], level, start=spur_start)
-        duties = duties[: N * SPUR_CYCLES]
-        power = measure.average_power(t, waves["i(vdd)"], corner.vdd, spur_start,
-                                      spur_start + SPUR_CYCLES / REFERENCE_HZ)
-        print(f"ref_spur_dbc = {spur:.2f}")
-        print(f"duty_min_pct = {duties.min() * 100:.2f}")
-        print(f"duty_max_pct = {duties.max() * 100:.2f}")
-        print(f"power_mw = {power * 1e3:.3f}")
+        locked_figures(corner, waves, edges[len(rows) - SPUR_CYCLES - 1], SPUR_CYCLES)
     else:
         log("not locked: " + ", ".join(name for name, passed in checks.items() if not passed))
     print(f"worst_error_ps = {worst['worst_error_ps']:.2f}")
@@ -573,6 +701,21 @@ def main():
     print(f"settle_cycles = {settle}")
     print(f"final_code = {column['integrator_code'][-1]:.3f}")
     print(f"preset_code = {code:.3f}")
+
+
+# the whole transistor loop takes 55 to 100 CPU minutes a corner, over the 30 after which the two runs serve in
+# its place; LOOP_FORM=full runs it
+FORMS = {"two-run": two_run_form, "full": full_run}
+
+
+def main():
+    started = time.time()
+    form = os.environ.get("LOOP_FORM", "two-run")
+    if form not in FORMS:
+        raise spice.SimulationError(f"unknown LOOP_FORM {form!r}, not one of {', '.join(FORMS)}")
+    corner = spice.corner_from_environment()
+    log(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C, {form} form")
+    FORMS[form](corner, corner.workdir)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     log(f"wall time {(time.time() - started) / 60:.1f} min")
 

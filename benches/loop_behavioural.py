@@ -167,8 +167,8 @@ def fine_steps(edges, window=FINE_WINDOW, step=FINE_STEP):
     return " ".join(f"{t:.7e} 0" for t in times)
 
 
-def deck(vvp, vdd, res_factor, cap_factor, edges, blocks, stop):
-    preset_voltage = PRESET_CODE * blocks.lsb
+def deck(vvp, vdd, res_factor, cap_factor, edges, blocks, stop, preset_code=PRESET_CODE):
+    preset_voltage = preset_code * blocks.lsb
     return f"""liemdll behavioural loop, N = {N}
 .param vdd={vdd:g} res_factor={res_factor:g} cap_factor={cap_factor:g}
 {ring_model(blocks, vdd, N)}
@@ -198,7 +198,7 @@ Xdetector ref_g ahead early detector_model
 
 .control
 tran 10p {stop:g} 0 {MAX_STEP:g} uic
-wrdata loop_behavioural.txt v(xring.start) v(xring.cycles)
+wrdata loop_behavioural.txt v(xring.start) v(xring.cycles) v(sel) v(ref_r)
 .endc
 .end
 """
@@ -257,6 +257,7 @@ def cycle_log(trace, edges, time, start, cycles, n=N):
         advance = middle[edge] - middle[edge - 1]
         log.append({
             "cycle": edge - release,
+            "edge": edge,
             "decision": "miss" if row["miss"] else ("early" if row["early"] else "late"),
             "code": row["integrator_code"] / 256,
             "gain": row["gain"],
@@ -303,7 +304,7 @@ def lock_figures(log):
 
 def write_log(path, log):
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=["cycle", "decision", "code", "gain", "error_ps"])
+        writer = csv.DictWriter(handle, fieldnames=["cycle", "edge", "decision", "code", "gain", "error_ps"])
         writer.writeheader()
         for row in log:
             writer.writerow({**row, "code": f"{row['code']:.6f}", "error_ps": f"{row['error_ps']:.3f}"})
@@ -312,6 +313,25 @@ def write_log(path, log):
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def settling_run(folder, vdd, res_factor, cap_factor, blocks, preset_code, gain, hold_cycles, step_edge, step,
+                 cycles):
+    """One behavioural run from a preset code and gain with a reference phase step; returns the cycle log,
+    the waveforms and the reference edges."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    edges = reference_edges(cycles + 1, step_edge=step_edge, step=step)
+    stop = edges[-1] + REFERENCE_PERIOD / 2
+    trace = folder / "logic_trace.csv"
+    trace.unlink(missing_ok=True)
+    vvp = compile_logic(folder, {"BAND": 0, "CODE": int(round(preset_code * 256)), "GAIN": gain,
+                                 "P": P, "S": S, "HOLD_CYCLES": hold_cycles}, trace=trace)
+    check_log(spice.run(deck(vvp, vdd, res_factor, cap_factor, edges, blocks, stop, preset_code),
+                        "loop_behavioural", folder))
+    waves = spice.read_wrdata(folder / "loop_behavioural.txt")
+    log = cycle_log(read_trace(trace), edges, waves["time"], waves["v(xring.start)"], waves["v(xring.cycles)"])
+    return log, waves, edges
 
 
 def main():
@@ -325,21 +345,10 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     res_factor = float(os.environ.get("SIGNOFF_RES_FACTOR", "1.0"))
     cap_factor = float(os.environ.get("SIGNOFF_CAP_FACTOR", "1.0"))
-    blocks = Blocks()
-
-    edges = reference_edges(arguments.cycles + 1, step_edge=HOLD_CYCLES + STEP_AFTER_RELEASE, step=PHASE_STEP)
-    stop = edges[-1] + REFERENCE_PERIOD / 2
-    trace = folder / "logic_trace.csv"
-    trace.unlink(missing_ok=True)
     cpu_before = child_cpu_seconds()
-    vvp = compile_logic(folder, {"BAND": 0, "CODE": round(PRESET_CODE * 256), "GAIN": arguments.gain,
-                                 "P": P, "S": S, "HOLD_CYCLES": HOLD_CYCLES}, trace=trace)
-    log = spice.run(deck(vvp, vdd, res_factor, cap_factor, edges, blocks, stop), "loop_behavioural", folder)
-    check_log(log)
+    log, _, _ = settling_run(folder, vdd, res_factor, cap_factor, Blocks(), PRESET_CODE, arguments.gain, HOLD_CYCLES,
+                             HOLD_CYCLES + STEP_AFTER_RELEASE, PHASE_STEP, arguments.cycles)
     cpu_seconds = child_cpu_seconds() - cpu_before
-
-    waves = spice.read_wrdata(folder / "loop_behavioural.txt")
-    log = cycle_log(read_trace(trace), edges, waves["time"], waves["v(xring.start)"], waves["v(xring.cycles)"])
     write_log(folder / "loop_behavioural_cycles.csv", log)
     figures = lock_figures(log)
 

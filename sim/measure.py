@@ -41,6 +41,18 @@ def frequency(t, v, level, start=0.0, minimum_cycles=3):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def cycle_counts(t, v, level, edges):
+    """Rising crossings of v in each interval [edges[i], edges[i + 1]), the ring cycles between two injections."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the count needs at least two rising, finite edges")
+    t, v = _checked(t, v)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasurementError("the counted intervals lie outside the waveform")
+    rises = crossings(t, v, level, "rise")
+    return np.diff(np.searchsorted(rises, edges, side="left"))
+
+
 def duty_cycles(t, v, level, start=0.0):
     """High time over period, for every whole cycle from a rising edge after start."""
     rises = crossings(t, v, level, "rise")

@@ -256,31 +256,43 @@ def stub_trials(monkeypatch, lock_code, slope, select_timed_below=None, crash_at
     return trials
 
 
-def test_calibration_known_answer_with_the_second_trial_near_lock(monkeypatch):
+def test_calibration_known_answer_from_the_pair_of_first_trials(monkeypatch):
     trials = stub_trials(monkeypatch, 91.3, 10e-12)
     # free gain of 8.7 ps a code against a true 10 ps a code
-    code, filters = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    code, filters, gain = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    assert sorted(trials) == [93, 95]
     assert code == pytest.approx(91.3, abs=1e-9)
     assert filters["vn"] == pytest.approx(0.3 + 0.0913, abs=1e-9)
     assert filters["vp"] == pytest.approx(0.4 - 0.0913, abs=1e-9)
-    assert trials[0] == 95
-    # the second trial lies half a code fast of the first trial's prediction
-    assert trials[1] == pytest.approx(95 - 37e-12 / 8.7e-12 + loop.SECOND_TRIAL_CODES)
-    assert abs(trials[1] - 91.3) < 1
+    # the code gain is the trials' slope, not the free ring's
+    assert gain == pytest.approx(10e-12 * loop.REFERENCE_HZ)
+
+
+def test_calibration_places_a_second_trial_when_the_lower_one_is_late(monkeypatch):
+    trials = stub_trials(monkeypatch, 93.5, 10e-12)
+    code, _, gain = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    assert sorted(trials[:2]) == [93, 95]
+    # the second trial lies half a code fast of the upper trial's prediction
+    assert trials[2] == pytest.approx(95 - 15e-12 / 8.7e-12 + loop.SECOND_TRIAL_CODES)
+    assert len(trials) == 3
+    assert code == pytest.approx(93.5, abs=1e-9)
+    assert gain == pytest.approx(10e-12 * loop.REFERENCE_HZ)
 
 
 def test_calibration_moves_the_first_trial_up_past_a_select_timed_or_late_ring(monkeypatch):
     trials = stub_trials(monkeypatch, 96.0, 10e-12, select_timed_below=95)
-    code, _ = loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
-    # 94 is select-timed, 98 is early
-    assert trials[:2] == [94, 98]
+    code, _, _ = loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
+    # 92 and 94 are select-timed, 98 is early
+    assert sorted(trials[:2]) == [92, 94]
+    assert trials[2] == 98
     assert code == pytest.approx(96.0, abs=1e-9)
 
 
 def test_calibration_moves_up_while_the_ring_is_on_time_or_late(monkeypatch):
     trials = stub_trials(monkeypatch, 99.0, 10e-12)
-    code, _ = loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
-    assert trials[:3] == [94, 98, 102]
+    code, _, _ = loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
+    assert sorted(trials[:2]) == [92, 94]
+    assert trials[2:4] == [98, 102]
     assert code == pytest.approx(99.0, abs=1e-9)
 
 
@@ -288,20 +300,43 @@ def test_calibration_fails_when_no_first_trial_is_early(monkeypatch):
     trials = stub_trials(monkeypatch, 110.0, 10e-12)
     with pytest.raises(SimulationError, match="not early"):
         loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
-    assert trials == [94, 98, 102]
+    assert sorted(trials[:2]) == [92, 94]
+    assert trials[2:] == [98, 102]
 
 
 def test_calibration_does_not_retry_a_crashed_trial(monkeypatch):
     trials = stub_trials(monkeypatch, 91.3, 10e-12, crash_at=94)
     with pytest.raises(SimulationError, match="stub crash"):
         loop.calibrate(None, Path("calibration"), 2, 89.5, {}, 10e-12 * loop.REFERENCE_HZ)
-    assert trials == [94]
+    assert sorted(trials) == [92, 94]
 
 
 def test_calibration_fails_past_the_top_of_the_band(monkeypatch):
     stub_trials(monkeypatch, 200.0, 10e-12)
     with pytest.raises(SimulationError, match="past the top"):
         loop.calibrate(None, Path("calibration"), 2, 112.5, {}, 10e-12 * loop.REFERENCE_HZ)
+
+
+def correction_rows(errors_ps, decisions, codes):
+    return [{"error_ps": error, "early": early, "integrator_code": code}
+            for error, early, code in zip(errors_ps, decisions, codes)]
+
+
+def test_corrections_known_answer_in_both_directions():
+    rows = correction_rows([-40.0, 1.0, 12.0, -2.0], [1, 0, 0, 1], [91.0, 90.98, 90.99, 91.01])
+    # the 1 ps and the last cycle are not judged, the early and the late excursion are right
+    assert loop.corrections(rows) == [True, True]
+
+
+def test_corrections_catch_a_swapped_decision_or_step():
+    assert loop.corrections(correction_rows([-40.0, 0.0], [0, 0], [91.0, 90.98])) == [False]
+    assert loop.corrections(correction_rows([-40.0, 0.0], [1, 0], [91.0, 91.02])) == [False]
+    assert loop.corrections(correction_rows([40.0, 0.0], [0, 0], [91.0, 90.98])) == [False]
+    assert loop.corrections(correction_rows([40.0, 0.0], [0, 0], [91.0, 91.0])) == [False]
+
+
+def test_corrections_judge_only_errors_beyond_the_threshold():
+    assert loop.corrections(correction_rows([-9.0, 9.0, 0.0], [0, 1, 0], [91.0, 91.0, 91.0])) == []
 
 
 def test_filter_preset_replaces_the_filter_nodes_and_keeps_the_rest():

@@ -289,3 +289,38 @@ def test_lock_rejects_short_or_garbled_logs():
     columns["gains"] = columns["gains"][:-1]
     with pytest.raises(MeasurementError):
         verdict(columns)
+
+
+def ring_and_edges(counts, period=4e-9, delay=30e-12):
+    """A clock with counts[i] cycles in reference period i, each starting delay after the period's edge."""
+    t = np.linspace(0, period * len(counts), 200001)
+    v = np.zeros_like(t)
+    for index, count in enumerate(counts):
+        start = index * period + delay
+        inside = (t >= start) & (t < start + period - 2 * delay)
+        phase = (t[inside] - start) / ((period - 2 * delay) / count)
+        v[inside] = (np.mod(phase, 1.0) < 0.5).astype(float)
+    return t, v, period * np.arange(len(counts) + 1)
+
+
+def test_cycle_counts_known_answer():
+    t, v, edges = ring_and_edges([20, 20, 19, 21])
+    assert measure.cycle_counts(t, v, 0.5, edges).tolist() == [20, 20, 19, 21]
+
+
+def test_cycle_counts_catch_a_halved_ring():
+    t, v, edges = ring_and_edges([10, 10])
+    assert measure.cycle_counts(t, v, 0.5, edges).tolist() == [10, 10]
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [2e-9, 1e-9], [0.0, float("nan")], [-1e-9, 2e-9], [0.0, 1e-6]])
+def test_cycle_counts_reject_bad_edges(edges):
+    t, v, _ = ring_and_edges([20, 20])
+    with pytest.raises(MeasurementError):
+        measure.cycle_counts(t, v, 0.5, edges)
+
+
+def test_cycle_counts_reject_a_garbled_waveform():
+    t, v, edges = ring_and_edges([20, 20])
+    with pytest.raises(MeasurementError):
+        measure.cycle_counts(t, v[:-1], 0.5, edges)
