@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all test build rtl unit signoff pending loop tuning prescaler divider mismatch standby behavioural plots clean
+.PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby behavioural plots clean
 
 all: build
 
@@ -21,9 +21,13 @@ build/rtl/liemdll_ctrl.vvp: $(RTL)
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-# the main job: closed loop on transistors at one corner
+# the main job: closed loop at one corner, a settling run on the model and ten cycles on transistors
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole loop on transistors, 55 to 100 CPU minutes a corner, outside CI
+loop-full:
+	LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER)
 
 tuning prescaler divider mismatch standby:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

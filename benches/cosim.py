@@ -16,7 +16,7 @@ OUTPUTS = ["code6", "code5", "code4", "code3", "code2", "code1", "code0", "band2
            "p2", "p1", "p0", "s1", "s0", "relock", "run", "hold", "inj_en", "done"]
 
 PARAMETERS = {"BAND": (0, 7), "CODE": (0, 2**15 - 1), "GAIN": (0, 9), "P": (0, 7), "S": (0, 3),
-              "HOLD_CYCLES": (0, 255), "FREEZE": (0, 1), "FREE_RUN": (0, 1),
+              "HOLD_CYCLES": (0, 255), "FREEZE": (0, 1), "FREEZE_EDGES": (0, 255), "FREE_RUN": (0, 1),
               "DONE_CYCLES": (1, 255)}
 
 STARTED = "liemdll_cosim: logic running"

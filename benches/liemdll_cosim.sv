@@ -11,6 +11,7 @@ module liemdll_cosim #(
   parameter int S = 0,
   parameter int HOLD_CYCLES = 4,
   parameter bit FREEZE = 1'b0,
+  parameter int FREEZE_EDGES = 0,
   parameter bit FREE_RUN = 1'b0,
   parameter int DONE_CYCLES = 18,
   parameter TRACE = ""
@@ -35,6 +36,7 @@ module liemdll_cosim #(
   logic       inj_en;
   logic       done = 1'b0;
   int         tracking = 0;
+  int         run_edges = 0;
 
   assign {clk, rst_n, early, miss, div_out} = digital_in;
   // hold is run inverted, the active-high reset of the divider and retime
@@ -62,11 +64,21 @@ module liemdll_cosim #(
     .inj_en
   );
 
-  // the calibration runs hold the integrator at its preset
+  // the calibration runs hold the integrator at its preset, and the run started in lock holds it for its
+  // first FREEZE_EDGES reference edges with run high
   initial begin
-    if (FREEZE)
+    if (FREEZE || FREEZE_EDGES > 0)
       force ctrl.integrator.enable = 1'b0;
   end
+
+  // released on the falling edge, so that no rising edge races the release
+  always @(posedge clk)
+    if (run)
+      run_edges <= run_edges + 1;
+
+  always @(negedge clk)
+    if (!FREEZE && FREEZE_EDGES > 0 && run_edges == FREEZE_EDGES)
+      release ctrl.integrator.enable;
 
   // done once the gain has been at the tracking gain for DONE_CYCLES edges, so the bench can stop
   always @(posedge clk) begin

@@ -58,6 +58,12 @@ TRACKING_GAIN = 9
 TRANSISTOR_CYCLES = 10
 IN_LOCK_FROM = 3
 CORRECTION_ERROR_S = 10e-12
+# The ring's running pulls the filter nodes about 3 mV off where the held ring leaves them, and they return with
+# a time constant of about 5 reference cycles, so the run from the calibrated code holds its integrator for 20
+# injected cycles before the ten; after 20 cycles a frozen run at tt was within 2 ps of its settled error.
+FROZEN_CYCLES = 20
+# the reference moves this much later at the first of the ten, for a correction of known sign
+CHECK_STEP_S = 20e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
 FIN_AREA = 7.29e-16
@@ -130,11 +136,13 @@ def fine_sweep(corner, band, folder, below, above):
     return code, runs, gain
 
 
-def reference_source(corner, cycles, start, step_cycle):
-    """PWL reference with real edges; from edge step_cycle on, the edges come PHASE_STEP_S late."""
+def reference_source(corner, cycles, start, step_cycle, check_cycle=None):
+    """PWL reference with real edges; from edge step_cycle on, the edges come PHASE_STEP_S late, and from edge
+    check_cycle on CHECK_STEP_S later still."""
     points = [(0.0, 0.0)]
     for k in range(cycles):
         rise = start + k / REFERENCE_HZ + (PHASE_STEP_S if step_cycle is not None and k >= step_cycle else 0.0)
+        rise += CHECK_STEP_S if check_cycle is not None and k >= check_cycle else 0.0
         fall = rise + 0.5 / REFERENCE_HZ
         points += [(rise, 0.0), (rise + REFERENCE_EDGE_S, corner.vdd),
                    (fall, corner.vdd), (fall + REFERENCE_EDGE_S, 0.0)]
@@ -164,7 +172,7 @@ def buffer_subcircuit(name, first_fins, second_fins):
 LOGIC_INPUTS = {"early": "early_g", "miss": "miss_g", "div_out": "div_g"}
 
 
-def circuit_lines(corner, cycles, step_cycle):
+def circuit_lines(corner, cycles, step_cycle, check_cycle=None):
     lines = [
         spice.header_lines(corner),
         f".include {spice.circuit('ring')}",
@@ -175,7 +183,7 @@ def circuit_lines(corner, cycles, step_cycle):
         f"Vdd vdd 0 {corner.vdd}",
         "",
         "* reference with real edges through a source impedance",
-        f"Vreference reference_source 0 PWL({reference_source(corner, cycles + 1, START_S, step_cycle)})",
+        f"Vreference reference_source 0 PWL({reference_source(corner, cycles + 1, START_S, step_cycle, check_cycle)})",
         f"Rreference reference_source ref {REFERENCE_SOURCE_OHMS}",
         "",
         "Xmdll vdd 0 ref 0 relock rst inj_en code6 code5 code4 code3 code2 code1 code0 band2 band1 band0 "
@@ -298,10 +306,10 @@ def initial_conditions(path):
 TOLERANCES = [{"reltol": 1e-3}, {"reltol": 5e-4}, {"reltol": 2e-4}]
 
 
-def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None):
+def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None, check_cycle=None):
     stop = START_S + cycles / REFERENCE_HZ + 0.2e-9
     nodes = {"ref_r": "ref_clock", "hold": "rst", **LOGIC_INPUTS}
-    lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle)]
+    lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle, check_cycle)]
     lines += [
         "* logic in co-simulation; rst_n of the logic comes from a power-on source",
         f"Vpower_on rst_n 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
@@ -383,25 +391,36 @@ def write_table(path, rows):
             writer.writerow({key: f"{value:.4f}" if isinstance(value, float) else value for key, value in row.items()})
 
 
-def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze, free_run=False):
+# corners whose held operating point has failed once; later runs there settle in a transient at once
+OPERATING_POINT_FAILED = set()
+
+
+def held_state(corner, folder, band, code, gain, filters):
+    if corner.name not in OPERATING_POINT_FAILED:
+        try:
+            spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
+            return initial_conditions(folder / "operating_point.txt")
+        except spice.SimulationError as error:
+            OPERATING_POINT_FAILED.add(corner.name)
+            log(f"{folder.name}: {error}; the held loop settles in a transient instead")
+    spice.run(settle_deck(corner, band, code, gain, filters), "settle", folder)
+    return settled_conditions(folder / "settle.raw")
+
+
+def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze, free_run=False,
+             freeze_edges=0, check_cycle=None):
     """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace. A run that is not
     frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges. With free_run the logic
-    holds inj_en low and the ring runs free in the whole loop."""
+    holds inj_en low and the ring runs free in the whole loop. freeze_edges holds the integrator for that many
+    reference edges with run high."""
     folder.mkdir(parents=True, exist_ok=True)
     trace = folder / "logic_trace.csv"
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
                                        "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze), "FREE_RUN": int(free_run),
-                                       "DONE_CYCLES": DONE_CYCLES}, trace=trace)
-    try:
-        spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
-        initial = initial_conditions(folder / "operating_point.txt")
-    except spice.SimulationError as error:
-        log(f"{folder.name}: {error}; the held loop settles in a transient instead")
-        spice.run(settle_deck(corner, band, code, gain, filters), "settle", folder)
-        initial = settled_conditions(folder / "settle.raw")
-    initial = preset_filters(initial, filters)
+                                       "DONE_CYCLES": DONE_CYCLES, "FREEZE_EDGES": freeze_edges}, trace=trace)
+    initial = preset_filters(held_state(corner, folder, band, code, gain, filters), filters)
     for attempt, tolerance in enumerate(TOLERANCES):
-        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze, tolerance)
+        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze, tolerance, check_cycle)
         try:
             cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
             break
@@ -618,21 +637,32 @@ def settling_run(corner, folder, code, code_gain):
 
 
 def transistor_run(corner, folder, band, code, filters):
-    """Ten reference cycles on transistors from the calibrated code and filter preset at the tracking gain,
-    with the reference late at the first framed injection; returns whether the count, the corrections and
-    the cycles after the first were right."""
-    waves, steps = run_loop(corner, folder / "transistor", band, code, STEP_CYCLE + TRANSISTOR_CYCLES, STEP_CYCLE,
-                            TRACKING_GAIN, filters, False)
-    edges, errors, rows = cycle_rows(corner, waves, steps)
-    write_table(folder / "loop_cycles.csv", rows)
+    """Ten reference cycles on transistors in lock: the calibrated code and filter preset at the tracking gain,
+    the integrator held for FROZEN_CYCLES injected cycles while the filter nodes settle, and the reference
+    CHECK_STEP_S later at the first of the ten. Returns whether the count, the corrections and the cycles in
+    lock were right, the waveforms, and the start and length of the window in lock."""
+    check_cycle = STEP_CYCLE + FROZEN_CYCLES
+    # the restart edge and the first framed injection come before the frozen cycles' decisions
+    waves, steps = run_loop(corner, folder / "transistor", band, code, check_cycle + TRANSISTOR_CYCLES, STEP_CYCLE,
+                            TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle)
+    edges, errors, all_rows = cycle_rows(corner, waves, steps)
+    write_table(folder / "loop_cycles.csv", all_rows)
+    if len(all_rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES or edges.size < len(all_rows) + 1:
+        raise measure.MeasurementError(f"the transistor run gave {len(all_rows)} injected cycles, not "
+                                       f"{FROZEN_CYCLES + TRANSISTOR_CYCLES}")
+    live = [row["decide"] for row in all_rows]
+    if any(live[:FROZEN_CYCLES]) or not all(live[FROZEN_CYCLES:]):
+        raise measure.MeasurementError(f"the integrator ran at cycles {[i + 1 for i, on in enumerate(live) if on]}, "
+                                       f"not from cycle {FROZEN_CYCLES + 1}")
+    rows = all_rows[FROZEN_CYCLES:]
+    edges = edges[FROZEN_CYCLES: FROZEN_CYCLES + TRANSISTOR_CYCLES + 1]
+    log(f"frozen cycles: errors {[round(row['error_ps'], 2) for row in all_rows[:FROZEN_CYCLES]]} ps")
     for index, row in enumerate(rows):
         log(f"cycle {index + 1}: error {row['error_ps']:.2f} ps, select margin {row['select_margin_ps']:.1f} ps, "
             f"{'early' if row['early'] else 'late'}{' miss' if row['miss'] else ''}, gain {row['gain']}, "
             f"code {row['integrator_code']:.4f}, DAC {row['dac_code']}")
-    if len(rows) != TRANSISTOR_CYCLES or edges.size < len(rows) + 1:
-        raise measure.MeasurementError(f"the transistor run gave {len(rows)} injected cycles, not {TRANSISTOR_CYCLES}")
 
-    counts = measure.cycle_counts(waves["time"], waves["v(clk_out)"], corner.vdd / 2, edges[: len(rows) + 1])
+    counts = measure.cycle_counts(waves["time"], waves["v(clk_out)"], corner.vdd / 2, edges)
     checked = corrections(rows)
     window = TRANSISTOR_CYCLES - IN_LOCK_FROM + 1
     column = columns(rows)

@@ -65,19 +65,24 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 
 ## Closed-loop bench
 
-benches/loop.py (bench loop) measures the blocks it needs at the corner before the loop runs. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, both on the fast side of lock, give the injected-edge error against code, and the calibrated lock code is where the line through them crosses zero. Each lasts 36 reference cycles and is read over its last four. The first lies 4 codes above the free-running estimate and moves up 4 codes, at most three times, while it is timed by the select or not early. The second lies half a code fast of the lock code that the first predicts with the free-running slope, and if it is timed by the select the bench stops rather than give a false point. The lock run presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. The calibration runs move the reference late in the same way, since the first ring cycle after the release is long (doc/notes/loop-calibration-start.md). Every analog block is transistors. The logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The bench-only freeze and trace sit in the wrapper benches/liemdll_cosim.sv.
+The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The loop counts as locked when, over the last 16 reference cycles, no miss is reported, the select reaches the mux before ref_g rises on every injected edge, every injected-edge error (the ring's own fb edge less the ref_g edge at the mux pins) is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The spur, duty and power are printed only from a locked run. The bench writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of every cycle) and prints cpu_minutes.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 36 reference cycles and is read over its last four. A run timed by the select, or not early, is no point: if the lower one is not early, a second trial runs half a code fast of the lock code that the upper one predicts, and if neither is, the upper trial moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
-CPU minutes of the loop bench (schematic, one process a corner, `signoff sim signoff/liemdll.toml loop --corner C`):
+| run | blocks | start | length | figures |
+|---|---|---|---|---|
+| settling run (model) | behavioural ring at 5.0 GHz at the calibrated code with the calibration's code gain, behavioural DAC filter, divider and detector, the real logic | 2 codes fast of the calibrated code at 1 code a decision, the reference 40 ps late at the first framed injection | 96 reference cycles | model_locked, model_worst_error_ps, model_code_offset, model_tracking_cycle, model_settle_cycles |
+| ten cycles (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset at the tracking gain, the reference 40 ps late at the first framed injection | 10 injected cycles | count_errors, right_corrections, wrong_corrections, worst_error_ps, select_margin_ps, code_offset, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
 
-| corner | CPU minutes | run |
-|---|---|---|
-| tt | 69.7 | band choice and fine sweep, two 36-cycle calibration runs and a lock run of 55 cycles; locked |
-| ss | 54.8 | as tt, with a lock run of 62 cycles; not locked on the code check alone |
-| ff | over 90 minutes of wall time | stopped by `signoff sim` at cycle 42 of the lock run, after a time-step stop had made it start the lock run again at a tighter tolerance |
+The settling run counts as locked when, over its last 16 reference cycles, no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The ten cycles on transistors must show 20 rising output edges between every two injected edges, a decision and an integrator step of the right sign on every cycle whose error lies beyond 10 ps (the first, with the 40 ps step), and cycles 3 to 10 held to the same lock checks as the settling run. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over cycles 3 to 10, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle) and settling_cycles.csv, and prints cpu_minutes.
 
-The loop bench's time limit in signoff/liemdll.toml is now 180 minutes, so that the ff run can finish. Every corner is over the 30 minutes after which the specification asks for two runs in place of one, the settling run with a behavioural ring and divider and ten transistor cycles started in lock. That form is not built, and signoff/pending says so.
+The model's detector has no offset. The transistor detector's systematic offset, which held the whole transistor run at ss half a code from the calibrated code, enters neither run (signoff/pending, plan:systematic-offset).
+
+Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The bench-only freeze and trace sit in the wrapper benches/liemdll_cosim.sv.
+
+The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
+
+RESULTS_PLACEHOLDER
 
 ## Layout
 
