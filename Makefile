@@ -38,8 +38,8 @@ behavioural:
 plots:
 	for corner in tt ss ff; do table=build/signoff/liemdll/spec/tuning/$$corner/tuning.csv; \
 		if [ -f $$table ]; then $(PYTHON) -m benches.plot_tuning $$table doc/plots/tuning_$$corner.png; fi; done
-	for corner in tt ss ff; do table=build/signoff/liemdll/spec/loop/$$corner/loop_cycles.csv; \
-		if [ -f $$table ]; then $(PYTHON) -m benches.plot_loop $$table doc/plots/lock_$$corner.png $$corner; fi; done
+	for corner in tt ss ff; do folder=build/signoff/liemdll/spec/loop/$$corner; \
+		if [ -f $$folder/settling_cycles.csv ]; then $(PYTHON) -m benches.plot_loop $$folder doc/plots/lock_$$corner.png $$corner; fi; done
 
 signoff:
 	signoff run $(CONFIG)

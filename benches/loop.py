@@ -496,9 +496,9 @@ def calibrate(corner, folder, band, code, runs, gain):
     the filter nodes sit where the running ring pulls them), so the free-running estimate alone misses the lock
     point by a few codes. Two first trials run at once a few codes above the estimate, where the ring must be
     early, and the lock code comes from the line through both. On the slow side, beyond the select margin, the
-    select opens after the reference and the ring injects itself, which hides the error; if the lower trial is
-    not early, a second trial runs half a code above the lock point that the upper one predicts with the
-    free-running slope, and if neither is early the upper trial moves up. The runs last long enough for the
+    select opens after the reference and the ring injects itself, which hides the error. The upper trial must be
+    early; if the select timed the lower one, a second trial runs half a code above the lock point that the upper
+    one predicts with the free-running slope, and if the upper one is not early it moves up. The runs last long enough for the
     filter nodes to settle, and their settled values give the filter preset.
     """
     upper = int(np.ceil(code)) + CALIBRATION_OFFSET
@@ -508,7 +508,8 @@ def calibrate(corner, folder, band, code, runs, gain):
                    for index, trial_code in ((1, lower), (2, upper))}
         results = {trial_code: future.result() for trial_code, future in futures.items()}
     index = 2
-    if early(results[lower]) and early(results[upper]):
+    # the lower trial need not be early: a run that the select did not time measures its error on either side
+    if results[lower] is not None and early(results[upper]):
         points = [(lower, results[lower]), (upper, results[upper])]
     else:
         first, result = upper, results[upper]

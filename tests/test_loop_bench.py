@@ -268,8 +268,15 @@ def test_calibration_known_answer_from_the_pair_of_first_trials(monkeypatch):
     assert gain == pytest.approx(10e-12 * loop.REFERENCE_HZ)
 
 
-def test_calibration_places_a_second_trial_when_the_lower_one_is_late(monkeypatch):
+def test_calibration_takes_a_late_lower_trial_that_the_select_did_not_time(monkeypatch):
     trials = stub_trials(monkeypatch, 93.5, 10e-12)
+    code, _, _ = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    assert sorted(trials) == [93, 95]
+    assert code == pytest.approx(93.5, abs=1e-9)
+
+
+def test_calibration_places_a_second_trial_when_the_select_timed_the_lower_one(monkeypatch):
+    trials = stub_trials(monkeypatch, 93.5, 10e-12, select_timed_below=93.2)
     code, _, gain = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
     assert sorted(trials[:2]) == [93, 95]
     # the second trial lies half a code fast of the upper trial's prediction
@@ -352,3 +359,38 @@ def test_filter_preset_needs_every_filter_node():
     initial = [".ic v(xmdll.vn)=0.2", ".ic v(xmdll.vp)=0.5", ".ic v(xmdll.xrefbuf.vp_replica)=0.49"]
     with pytest.raises(SimulationError, match="filter node"):
         loop.preset_filters(initial, {"vn": 0.38, "vp": 0.31})
+
+
+def test_reference_source_steps_known_answer():
+    corner = Corner("tt", Path("h.sp"), Path("n.sp"), 0.7, 25.0, Path("."))
+    points = [float(value) for value in loop.reference_source(corner, 8, 0.5e-9, 2, 5).split()]
+    # each edge gives four corners after the first point; the rising edge starts the first of them
+    rises = points[2::8]
+    period = 1 / loop.REFERENCE_HZ
+    expected = [0.5e-9 + k * period + (loop.PHASE_STEP_S if k >= 2 else 0) + (loop.CHECK_STEP_S if k >= 5 else 0)
+                for k in range(8)]
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert loop.CHECK_STEP_S > 0
+
+
+def test_a_failed_operating_point_sends_later_runs_at_the_corner_to_the_settle_transient(tmp_path, monkeypatch):
+    corner = Corner("ff", tmp_path / "h.sp", tmp_path / "n.sp", 0.735, -40.0, tmp_path)
+    other = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    names = []
+
+    def fake_run(deck, name, folder, timeout=None):
+        names.append(name)
+        if name == "operating_point" and "0.735" in deck:
+            raise SimulationError("operating_point: ngspice exit code 1")
+        return ""
+
+    monkeypatch.setattr(loop, "OPERATING_POINT_FAILED", set())
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "settled_conditions", lambda path: ["settled"])
+    monkeypatch.setattr(loop, "initial_conditions", lambda path: ["held"])
+    monkeypatch.setattr(loop, "log", lambda message: None)
+    filters = {"vn": 0.38, "vp": 0.31}
+    assert loop.held_state(corner, tmp_path, 4, 101.0, 9, filters) == ["settled"]
+    assert loop.held_state(corner, tmp_path, 4, 101.0, 9, filters) == ["settled"]
+    assert loop.held_state(other, tmp_path, 2, 91.0, 9, filters) == ["held"]
+    assert names == ["operating_point", "settle", "settle", "operating_point"]
