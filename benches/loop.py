@@ -408,11 +408,11 @@ def held_state(corner, folder, band, code, gain, filters):
 
 
 def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze, free_run=False,
-             freeze_edges=0, check_cycle=None):
+             freeze_edges=0, check_cycle=None, stop_on_done=None):
     """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace. A run that is not
-    frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges. With free_run the logic
-    holds inj_en low and the ring runs free in the whole loop. freeze_edges holds the integrator for that many
-    reference edges with run high."""
+    frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges, unless stop_on_done is False.
+    With free_run the logic holds inj_en low and the ring runs free in the whole loop. freeze_edges holds the
+    integrator for that many reference edges with run high."""
     folder.mkdir(parents=True, exist_ok=True)
     trace = folder / "logic_trace.csv"
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
@@ -420,7 +420,8 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
                                        "DONE_CYCLES": DONE_CYCLES, "FREEZE_EDGES": freeze_edges}, trace=trace)
     initial = preset_filters(held_state(corner, folder, band, code, gain, filters), filters)
     for attempt, tolerance in enumerate(TOLERANCES):
-        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, not freeze, tolerance, check_cycle)
+        stop = not freeze if stop_on_done is None else stop_on_done
+        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, stop, tolerance, check_cycle)
         try:
             cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
             break
@@ -645,7 +646,8 @@ def transistor_run(corner, folder, band, code, filters):
     check_cycle = STEP_CYCLE + FROZEN_CYCLES
     # the restart edge and the first framed injection come before the frozen cycles' decisions
     waves, steps = run_loop(corner, folder / "transistor", band, code, check_cycle + TRANSISTOR_CYCLES, STEP_CYCLE,
-                            TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle)
+                            TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
+                            stop_on_done=False)
     edges, errors, all_rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", all_rows)
     if len(all_rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES or edges.size < len(all_rows) + 1:
