@@ -56,13 +56,15 @@ TRACKING_GAIN = 9
 # the two-run form: ten reference cycles on transistors from the calibrated code, and the settling run on the
 # behavioural ring and divider
 TRANSISTOR_CYCLES = 10
-IN_LOCK_FROM = 3
+# the first eight of the ten are judged in lock and give the spur, duty and power; the reference then moves
+# CHECK_STEP_S later at the ninth, for a correction of known sign read at the tenth, since after such a step
+# the injected-edge error rings for two cycles
+IN_LOCK_CYCLES = 8
 CORRECTION_ERROR_S = 10e-12
 # The ring's running pulls the filter nodes about 3 mV off where the held ring leaves them, and they return with
 # a time constant of about 5 reference cycles, so the run from the calibrated code holds its integrator for 20
 # injected cycles before the ten; after 20 cycles a frozen run at tt was within 2 ps of its settled error.
 FROZEN_CYCLES = 20
-# the reference moves this much later at the first of the ten, for a correction of known sign
 CHECK_STEP_S = 20e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
@@ -641,9 +643,9 @@ def settling_run(corner, folder, code, code_gain):
 def transistor_run(corner, folder, band, code, filters):
     """Ten reference cycles on transistors in lock: the calibrated code and filter preset at the tracking gain,
     the integrator held for FROZEN_CYCLES injected cycles while the filter nodes settle, and the reference
-    CHECK_STEP_S later at the first of the ten. Returns whether the count, the corrections and the cycles in
-    lock were right, the waveforms, and the start and length of the window in lock."""
-    check_cycle = STEP_CYCLE + FROZEN_CYCLES
+    CHECK_STEP_S later after the cycles judged in lock. Returns whether the count, the corrections and the
+    cycles in lock were right, the waveforms, and the start and length of the window in lock."""
+    check_cycle = STEP_CYCLE + FROZEN_CYCLES + IN_LOCK_CYCLES
     # the restart edge and the first framed injection come before the frozen cycles' decisions
     waves, steps = run_loop(corner, folder / "transistor", band, code, check_cycle + TRANSISTOR_CYCLES, STEP_CYCLE,
                             TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
@@ -659,7 +661,7 @@ def transistor_run(corner, folder, band, code, filters):
                                        f"not from cycle {FROZEN_CYCLES + 1}")
     rows = all_rows[FROZEN_CYCLES:]
     edges = edges[FROZEN_CYCLES: FROZEN_CYCLES + TRANSISTOR_CYCLES + 1]
-    log(f"frozen cycles: errors {[round(row['error_ps'], 2) for row in all_rows[:FROZEN_CYCLES]]} ps")
+    log(f"frozen cycles: errors {[round(float(row['error_ps']), 2) for row in all_rows[:FROZEN_CYCLES]]} ps")
     for index, row in enumerate(rows):
         log(f"cycle {index + 1}: error {row['error_ps']:.2f} ps, select margin {row['select_margin_ps']:.1f} ps, "
             f"{'early' if row['early'] else 'late'}{' miss' if row['miss'] else ''}, gain {row['gain']}, "
@@ -667,13 +669,12 @@ def transistor_run(corner, folder, band, code, filters):
 
     counts = measure.cycle_counts(waves["time"], waves["v(clk_out)"], corner.vdd / 2, edges)
     checked = corrections(rows)
-    window = TRANSISTOR_CYCLES - IN_LOCK_FROM + 1
-    column = columns(rows)
+    column = columns(rows[:IN_LOCK_CYCLES])
     in_lock, checks, worst = measure.lock_verdict(
         column["error_ps"] * 1e-12, column["miss"], column["select_margin_ps"] * 1e-12, column["gain"],
-        column["integrator_code"], code, window=window, tracking_gain=TRACKING_GAIN)
-    log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {checked}, "
-        f"checks over cycles {IN_LOCK_FROM} to {TRANSISTOR_CYCLES}: {checks}")
+        column["integrator_code"], code, window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
+    log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {[bool(c) for c in checked]}, "
+        f"checks over cycles 1 to {IN_LOCK_CYCLES}: {checks}")
     right = bool(np.all(counts == N)) and bool(checked) and all(checked) and in_lock
     print(f"count_errors = {int(np.sum(counts != N))}")
     print(f"right_corrections = {sum(checked)}")
@@ -681,7 +682,7 @@ def transistor_run(corner, folder, band, code, filters):
     print(f"worst_error_ps = {worst['worst_error_ps']:.2f}")
     print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
     print(f"code_offset = {worst['code_offset']:.3f}")
-    return right, waves, edges[IN_LOCK_FROM - 1], window
+    return right, waves, edges[0], IN_LOCK_CYCLES
 
 
 def two_run_form(corner, folder):

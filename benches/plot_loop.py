@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 
 WINDOW_CYCLES = 16
 FROZEN_CYCLES = 20
-IN_LOCK_FROM = 3
+IN_LOCK_CYCLES = 8
 
 
 def read_table(path, keys):
@@ -49,7 +49,7 @@ def main(folder, image, corner):
     transistor_error.legend(fontsize=7, loc="upper right")
     transistor_code.set_xlabel("injected cycle")
     for axis in (transistor_error, transistor_code):
-        axis.axvspan(FROZEN_CYCLES + IN_LOCK_FROM - 0.5, len(cycles) + 0.5, color="grey", alpha=0.12)
+        axis.axvspan(FROZEN_CYCLES + 0.5, FROZEN_CYCLES + IN_LOCK_CYCLES + 0.5, color="grey", alpha=0.12)
         axis.axvline(FROZEN_CYCLES + 0.5, color="grey", linewidth=0.5)
 
     for axis in (model_error, transistor_error):
