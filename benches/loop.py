@@ -62,9 +62,10 @@ TRANSISTOR_CYCLES = 10
 IN_LOCK_CYCLES = 8
 CORRECTION_ERROR_S = 10e-12
 # The ring's running pulls the filter nodes about 3 mV off where the held ring leaves them, and they return with
-# a time constant of about 5 reference cycles, so the run from the calibrated code holds its integrator for 20
-# injected cycles before the ten; after 20 cycles a frozen run at tt was within 2 ps of its settled error.
-FROZEN_CYCLES = 20
+# a time constant of about 5 reference cycles, so the run from the calibrated code holds its integrator for 24
+# injected cycles before the ten; after 20 cycles a frozen run at tt was within 2 ps of its settled error, and
+# at ff the error still moved by 2 to 4 ps a cycle with the dithered DAC code.
+FROZEN_CYCLES = 24
 CHECK_STEP_S = 20e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12

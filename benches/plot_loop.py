@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 WINDOW_CYCLES = 16
-FROZEN_CYCLES = 20
+FROZEN_CYCLES = 24
 IN_LOCK_CYCLES = 8
 
 
