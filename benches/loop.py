@@ -648,7 +648,8 @@ def transistor_run(corner, folder, band, code, filters):
     cycles in lock were right, the waveforms, and the start and length of the window in lock."""
     check_cycle = STEP_CYCLE + FROZEN_CYCLES + IN_LOCK_CYCLES
     # the restart edge and the first framed injection come before the frozen cycles' decisions
-    waves, steps = run_loop(corner, folder / "transistor", band, code, check_cycle + TRANSISTOR_CYCLES, STEP_CYCLE,
+    cycles = STEP_CYCLE + FROZEN_CYCLES + TRANSISTOR_CYCLES
+    waves, steps = run_loop(corner, folder / "transistor", band, code, cycles, STEP_CYCLE,
                             TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
                             stop_on_done=False)
     edges, errors, all_rows = cycle_rows(corner, waves, steps)

@@ -67,14 +67,14 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 36 reference cycles and is read over its last four. A run timed by the select, or not early, is no point: if the lower one is not early, a second trial runs half a code fast of the lock code that the upper one predicts, and if neither is, the upper trial moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 36 reference cycles and is read over its last four. A run timed by the select is no point, and the upper one must be early. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
 | settling run (model) | behavioural ring at 5.0 GHz at the calibrated code with the calibration's code gain, behavioural DAC filter, divider and detector, the real logic | 2 codes fast of the calibrated code at 1 code a decision, the reference 40 ps late at the first framed injection | 96 reference cycles | model_locked, model_worst_error_ps, model_code_offset, model_tracking_cycle, model_settle_cycles |
-| ten cycles (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset at the tracking gain, the reference 40 ps late at the first framed injection | 10 injected cycles | count_errors, right_corrections, wrong_corrections, worst_error_ps, select_margin_ps, code_offset, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
+| ten cycles (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset at the tracking gain, the reference 40 ps late at the first framed injection, the integrator held for 24 injected cycles | 10 injected cycles with the integrator live | count_errors, right_corrections, wrong_corrections, worst_error_ps, select_margin_ps, code_offset, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
 
-The settling run counts as locked when, over its last 16 reference cycles, no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The ten cycles on transistors must show 20 rising output edges between every two injected edges, a decision and an integrator step of the right sign on every cycle whose error lies beyond 10 ps (the first, with the 40 ps step), and cycles 3 to 10 held to the same lock checks as the settling run. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over cycles 3 to 10, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle) and settling_cycles.csv, and prints cpu_minutes.
+The settling run counts as locked when, over its last 16 reference cycles, no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The transistor run holds its integrator for 24 injected cycles, because the held ring leaves the filter nodes about 3 mV off their running values and they take some 20 cycles to return (doc/notes/loop-two-run-form.md). Of the ten cycles that follow, the first eight are held to the same lock checks as the settling run, the reference moves 20 ps later at the ninth, and the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps. Every one of the ten must hold 20 rising output edges between two injected edges. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
 
 The model's detector has no offset. The transistor detector's systematic offset, which held the whole transistor run at ss half a code from the calibrated code, enters neither run (signoff/pending, plan:systematic-offset).
 
