@@ -82,7 +82,15 @@ Every analog block in the transistor runs is transistors. The logic (rtl/) runs 
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
-RESULTS_PLACEHOLDER
+Whole transistor runs of the present ring, recorded outside CI (schematic). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`; its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
+
+| corner | locked | worst error of the last 16 cycles (ps) | code less calibration | spur (dBc) | duty in lock (%) | power (mW) | CPU minutes | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | -2.63 | 0.157 | -28.01 | 50.26 to 53.11 | 1.652 | 69.7 | `signoff sim signoff/liemdll.toml loop --corner tt`, 2026-12-22 |
+| ss | 0 | -1.48 | 0.532 | | | | 54.8 | the same at ss, 2026-12-22; the code check alone failed |
+| ff | 1 | -4.44 | -0.171 | -31.67 | 49.90 to 52.54 | 2.436 | 82.85 | the same at ff on commit 76beb24, 2026-12-22 and 23; the lock run stopped on its time step once and ran again at reltol 5e-4 |
+
+At ss the code ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The calibration pair of the two-run form puts the ss lock code at 111.388 where the earlier calibration put it at 111.034, since the error against code is not a straight line there, and the whole run has not been repeated with it.
 
 ## Layout
 

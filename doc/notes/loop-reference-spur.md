@@ -1,0 +1,36 @@
+# Reference spur of the locked loop
+
+The loop bench's locked tt run (schematic, commit 6be1f07, whose circuits equal those before the changes below) printed a reference spur of -28.01 dBc against the -30 dBc limit. Its waveforms were read again over the same 16 reference cycles, and the spur comes from edge timing alone. A square wave rebuilt from the measured crossings of clk_out gives -28.07 dBc on its worse sideband against -28.06 from the waveform itself, the measured shape less that square wave lies 80 dB below the carrier, and the duty changes from cycle to cycle give only -52 dBc. The supply is an ideal source in the bench, and the ripple on vn and vp at the reference frequency is 15 µV.
+
+## Where the period error sits
+
+Numbered from the clk_out cycle that the injected edge starts, cycles 1 to 18 each last 200.37 ps, 0.37 ps longer than a fifth of a nanosecond. Cycle 19, which ends at the injected edge, is 4.0 ps short of the mean and cycle 0 is 3.1 ps short, with a high phase 3.5 ps short. The ring therefore runs 7.4 ps slow per reference period and each injection pulls it back by that much at once. The swing of clk_out is the same in every cycle to within 2 mV (-7.7 to -5.3 mV and 705.2 to 707.9 mV).
+
+At n1 the correction has three parts.
+
+- The injected n1 edge comes 4.7 ps before the ring's own would have come. The reference branch of the mux pulls n1 down 24.1 ps after ref_g crosses mid-supply, and the fb branch 30.5 ps after fb does, because ref_g rises at about 41 mV/ps and fb at about 16 mV/ps into the same three-high stacks. The detector holds fb 1.6 ps ahead of ref_g, which takes back part of the 6.4 ps.
+- The n1 low phase that follows the injection is 3.4 ps short. Of this 2.9 ps comes from fb's fall to n1's rise, and its cause is the fb branch's pull-up stack. In a ring cycle the node between that branch's select and its fb devices follows n1 down through the open select, and sits at 154 mV 10 ps before fb falls. In the injected cycle n1 fell through the other branch while that select was off, so the node still holds 612 mV when the window closes, and its charge starts n1's rise (open-loop probe run, present circuits, tt, reference period 3996.5 ps).
+- The n1 low phase in which the select opens is 1.1 ps long, for a reason not looked into.
+
+## Proposed fix
+
+Two changes are proposed, and neither is in the design yet, since no sign-off bench has run on them.
+
+A band bank on ref_g, driven by the same band bits as the ones on n2 and fb, would give ref_g the load of fb. In the open-loop runs below the reference branch then pulls n1 down 28.9 ps after ref_g, within 1.6 ps of the fb branch, and ref_g rises at 16.6 mV/ps against fb's 15.7. The same change moves the detector's flip from fb 2.2 ps ahead of ref_g to fb about 0.5 ps behind it, since both detector buffers now see one edge shape. ref_g comes 10.9 ps later after the reference at band 2.
+
+The reference branch's three pull-down devices would then go from 16 to 14 fins. This delays the injected n1 fall by about 2.5 ps, which puts back the 2.9 ps that the following rise gains after the window. The pull-up of that branch only acts outside the window and keeps its 16 fins.
+
+These figures come from open-loop runs of the whole top level at a fixed bias (vn 0.3806 V and vp 0.2797 V, the mean of the locked window), band 2, N = 20 and tt, with a 2 ps maximum step where the loop bench uses 4 ps. Each reference period was set so that the pin skew settles near the detector's flip, as the loop holds it. The spur is the bench's measurement over the last four or more settled reference periods, and the flip comes from the detector's own decisions in the same runs and in a run that stepped the period.
+
+| circuits | reference period | pin skew, fb less ref_g | detector flip | correction per period | spur |
+|---|---|---|---|---|---|
+| before | 3996.5 ps | -2.61 ps | -2.2 ps | -6.20 ps | -29.85 dBc |
+| band bank on ref_g | 3998.3 ps | +0.73 ps | about +0.5 ps | -4.30 ps | -33.16 dBc |
+| and a 13-fin pull-down | 4004.4 ps | +0.97 ps | below +0.6 ps | +1.82 ps | -40.55 dBc |
+| and a 14-fin pull-down | 4003.4 ps | -0.03 ps | +0.1 to +0.6 ps | +0.77 ps | -46.88 dBc |
+
+The correction changes by about 1.3 ps per picosecond of pin skew, and a correction of 3.3 ps gives about -35 dBc, so with 14 fins the spur stays under -35 dBc for a flip anywhere from about -2 to +3 ps. The open-loop form at 2 ps reads the present circuits 1.8 dB better than the loop bench at 4 ps (-29.85 against -28.01). The loop bench has not been run on either change.
+
+## What else moves
+
+The bank adds an estimated 2 µW of switching at 250 MHz (about 16 fF at band 2), not simulated. It slows ref_g to the pin slope of fb, 16 mV/ps here and about 7 mV/ps at the heavy bands, so the random offset of the devices on the reference pin grows in time, while the systematic offset shrinks. The mismatch, divider and tuning benches have not been run on either change, at 5.0 GHz or at the 3.0 GHz end, and no corner other than tt has been tried. The charged stack and the weaker pull-down need not scale alike with band and corner.
