@@ -55,7 +55,8 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop on transistors at tt, printing its figures (CORNER=ss or ff for the others) |
+| `make loop` | the main job: the closed loop at tt in the two-run form, a settling run on the model and ten cycles on transistors, printing its figures (CORNER=ss or ff for the others) |
+| `make loop-full` | the whole closed loop on transistors at one corner, 55 to 100 CPU minutes, outside CI |
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation |
@@ -82,7 +83,7 @@ Every analog block in the transistor runs is transistors. The logic (rtl/) runs 
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
-Whole transistor runs of the present ring, recorded outside CI (schematic). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`; its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
+Whole transistor runs of the present ring, recorded outside CI (schematic). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`. Its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
 
 | corner | locked | worst error of the last 16 cycles (ps) | code less calibration | spur (dBc) | duty in lock (%) | power (mW) | CPU minutes | run |
 |---|---|---|---|---|---|---|---|---|
