@@ -3,7 +3,8 @@ CORNER ?= tt
 PYTHON ?= python3
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby behavioural plots clean
+.PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby behavioural plots clean \
+	model-parameters model-lock
 
 all: build
 
@@ -34,6 +35,26 @@ tuning prescaler divider mismatch standby:
 
 behavioural:
 	$(PYTHON) -m benches.loop_behavioural
+
+# Block figures of the model at each corner: the wake count (standby bench) and select margin (divider bench) of
+# the README's results, the detector's offset at the 5.0 GHz end, its clock to early and the tt aperture (mismatch
+# bench, doc/notes/detector-bench-present-ring.md), and the filter's bypassed time constant (model/filter_step.py).
+MODEL_FIGURES_tt := --wake-cycles 10 --select-margin-ps 37.7 --detector-offset-ps -3.45 --detector-delay-ps 29.94 \
+	--detector-aperture-ps 0.000244 --bypass-ns 1.953
+MODEL_FIGURES_ss := --wake-cycles 15 --select-margin-ps 29.9 --detector-offset-ps -8.96 --detector-delay-ps 41.69 \
+	--detector-aperture-ps 0.000244 --bypass-ns 3.840
+MODEL_FIGURES_ff := --wake-cycles 7 --select-margin-ps 47.4 --detector-offset-ps 0.36 --detector-delay-ps 22.25 \
+	--detector-aperture-ps 0.000244 --bypass-ns 1.015
+MODEL_SOURCE := tuning table of the sign-off run on 691168d; block figures as the Makefile lists them
+
+model/%/liemdll_parameters.svh: tests/cases/tuning_%.csv model/parameters.py
+	$(PYTHON) -m model.parameters $< $@ --corner $* $(MODEL_FIGURES_$*) --source "$(MODEL_SOURCE)"
+
+model-parameters: model/tt/liemdll_parameters.svh model/ss/liemdll_parameters.svh model/ff/liemdll_parameters.svh
+
+# the present logic with presets closed around the model, started 2 codes fast with a 40 ps reference step
+model-lock:
+	$(PYTHON) -m model.lock --corner $(CORNER)
 
 plots:
 	for corner in tt ss ff; do table=build/signoff/liemdll/spec/tuning/$$corner/tuning.csv; \

@@ -60,6 +60,8 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation |
+| `make model-parameters` | the model's corner includes from the tuning tables in tests/cases/ |
+| `make model-lock` | the present logic closed around the model at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`.
@@ -93,12 +95,63 @@ Whole transistor runs of the present ring, recorded outside CI (schematic). They
 
 At ss the code ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The calibration pair of the two-run form puts the ss lock code at 111.388 where the earlier calibration put it at 111.034, since the error against code is not a straight line there, and the whole run has not been repeated with it.
 
+## Loop model
+
+model/liemdll_model.sv is the analog side of the loop in real-number SystemVerilog: the reference source and refbuf, the ring with its band and DAC, the DAC filter and its bypass, bias and wake, the divider (N = 4P + S), the retime's select window and miss flop, and the detector. Its ports face the logic's analog ports with the same names, and a bench drives its temperature, reference period and phase, and a stuck divider output. It runs under Verilator with `--timing`. Times are in picoseconds and frequencies in gigahertz.
+
+The ring runs at f(band, u), where u is the DAC current in units of its step. Between two neighbouring points a and b of the corner's tuning table, f = f_a (u / u_a)^k with k = ln(f_b / f_a) / ln(u_b / u_a), the law the tuning bench interpolates by. u is 100 + x for a uniform DAC (the tuning bench's base of 100 units), or the DAC bench's currents at each code when given. x is the filtered code plus a drift of the code per degree away from the corner temperature, taken for each band from the table's rows at the moved temperature in the nearest band that has them. The filter is a first-order low pass of the DAC code with the time constant R C of the DAC netlist at the corner's spread, or the measured bypassed time constant while relock is high. The sleeping DAC carries no current, and the ring cannot run until the standby bench's wake count of reference cycles has passed since sleep fell.
+
+The ring counts N edges from a restart on a reference edge. The select opens a fixed delay after the ring's fall before the Nth edge, so that at 5.0 GHz it opens the divider bench's select margin before the ring's own edge. A reference inside the window replaces the Nth edge, a later one stalls the ring and replaces it, and one that is already high when the select opens is reported as a miss and the select times the edge. The detector samples fb, the ring's own edges, at the reference edge plus its offset (ring edge less reference at the flip, the mismatch bench's sign), so it reads early when the ring's own edge leads by more than the offset. Within the aperture around an fb edge the decision is a bit of a fixed-seed xorshift generator. early follows its clock by the mismatch bench's clock-to-early delay. div_out rises at the start of each count and falls half a count later.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | out | ref_r, the logic's clock |
+| early, miss, div_out | out | detector decision, window miss, divided ring |
+| code, band, p, s, inj_en, relock, run, sleep | in | the logic's outputs |
+| lock | in | the logic's lock, for the lock_held check |
+| temperature, reference_period, reference_shift | in | °C, ps, and a phase step in ps taken at the next reference edge |
+| divider_stuck | in | holds div_out low |
+| edge_error, select_margin, select_timed, injections | out | own edge less reference, reference less select, and the count of framed injections |
+| ring_frequency, check_failures | out | GHz, and the count of failed checks |
+
+The checks are immediate assertions (Verilator `--assert`), each counted and printed by name: code_in_range (no DAC code of 0 or 127 while injecting), miss_when_slow (a miss only with the ring's own edge after the reference), lock_held (lock falls only after sleep, a stopped ring, or a change of temperature, reference, N or divider output), wake (no release before the wake count), divider_ratio (S not above P) and select_before_edge (the select opens before the framed edge).
+
+model/parameters.py writes a corner's include, model/CORNER/liemdll_parameters.svh, from the tuning table and the block figures, given on its command line or read from the benches' logs. `make model-parameters` writes all three from tests/cases/tuning_CORNER.csv with the figures that the Makefile lists, and the includes are committed as generated.
+
+| parameter | tt | ss | ff | source |
+|---|---|---|---|---|
+| filter time constant (ns) | 16.0 | 22.08 | 10.88 | R C of the DAC netlist |
+| bypassed time constant (ns) | 1.953 | 3.840 | 1.015 | model/filter_step.py, vn, slower than vp |
+| wake count (cycles) | 10 | 15 | 7 | standby bench |
+| select margin at 5 GHz (ps) | 37.7 | 29.9 | 47.4 | divider bench |
+| detector offset at the 5.0 GHz end (ps) | -3.45 | -8.96 | +0.36 | mismatch bench, doc/notes/detector-bench-present-ring.md |
+| clock to early (ps) | 29.94 | 41.69 | 22.25 | mismatch bench |
+| aperture (ps) | 0.000244 | 0.000244 | 0.000244 | mismatch bench at tt, used at every corner |
+| drift at the 5.0 GHz point (codes per degree) | +0.031 hot, +0.040 cold | -0.366 | +0.112 | tuning table |
+
+The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT --vdd V` on the bias and DAC of the tuning bench's netlist in the sign-off run of 691168d (schematic, 2026-12-23), a step from code 60 to 68 read at 1 - 1/e. The same runs give 15.2, 22.4 and 9.5 ns with the resistor in (schematic). The ss drift of -0.366 codes per degree (7.3 codes over 20 °C) is larger than the tuning bench's 6.29, because it takes the code step between the measured codes 96 and 104 rather than a parabola through codes 0, 96 and 127.
+
+### Lock with the present logic
+
+`make model-lock CORNER=C` (python3 -m model.lock) closes the logic of rtl/ with its presets around the model: N = 20, the band by the plan's rule, the code 2 above the code at which the band runs at 5.0 GHz, gain index 3 (1 code a decision), hold 2, the reference 40 ps late at the first framed injection, 96 framed cycles. It prints each cycle's injected-edge error and code and judges the last 16 cycles by the lock test of the closed-loop bench (no miss, every edge timed by the reference, every error within 5 ps, tracking gain, code within half a code of the lock code) and no failed model check. The lock code is the code at which the error is zero. The figures below are from the model, runs of `python3 -m model.lock` on 2026-12-23 with the committed includes.
+
+| corner | band, lock code | locked | worst error of the last 16 (ps) | code less lock code | tracking gain at cycle |
+|---|---|---|---|---|---|
+| tt | 2, 100.626 | 1 | -4.07 | +0.374 | 59 |
+| ss | 0, 109.491 | 0 | -9.14 | +2.376 | 66 |
+| ff | 4, 103.581 | 1 | +2.13 | -0.061 | 37 |
+| ss, detector offset 0 | 0, 109.491 | 1 | +0.40 | -0.077 | 62 |
+| ss, detector offset -1.5 ps | 0, 109.491 | 1 | -1.82 | +0.438 | 65 |
+
+The loop settles where the detector flips, so at ss it sits 9 ps early and 2.4 codes fast with the mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about code 0) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
+
 ## Layout
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; circuits/README.md gives the conventions (wire loads, junction areas, ports) |
 | rtl/ | the loop logic: integrator with gain schedule, delta-sigma modulator and control top |
+| model/ | the loop model, its corner includes and their generator, the filter step and the model's lock bench |
 | benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
 | sim/ | ngspice runner and the measurements (edges, frequency, duty, spur, power, lock) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
