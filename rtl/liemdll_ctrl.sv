@@ -1,124 +1,206 @@
-module liemdll_ctrl #(
-  parameter logic [2:0]  PRESET_BAND = '0,
-  parameter logic [14:0] PRESET_CODE = 15'(64 * 256),
-  parameter logic [3:0]  PRESET_GAIN = '0,
-  parameter logic [2:0]  PRESET_P = 3'd5,
-  parameter logic [1:0]  PRESET_S = '0,
-  parameter logic [7:0]  HOLD_CYCLES = 8'd4
-) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       early,
-  input  logic       miss,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic       div_out,
-  /* verilator lint_on UNUSEDSIGNAL */
-  output logic [6:0] code,
-  output logic [2:0] band,
-  output logic [2:0] p,
-  output logic [1:0] s,
-  output logic       relock,
-  output logic       run,
-  output logic       inj_en
+module liemdll_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        standby,
+  input  logic        early,
+  input  logic        miss,
+  input  logic        div_out,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  output logic [6:0]  code,
+  output logic [2:0]  band,
+  output logic [2:0]  p,
+  output logic [1:0]  s,
+  output logic        inj_en,
+  output logic        relock,
+  output logic        run,
+  output logic        sleep,
+  output logic        lock
 );
 
-  // a step of a quarter code or more is gain index 5 or lower
   localparam logic [3:0] FineGain = 4'd6;
 
-  logic [7:0]  held;
-  logic        running;
-  logic        armed;
-  logic        settled;
-  logic        coarse;
-  logic        stepped;
-  logic        changing;
+  logic        enable;
+  logic        recalibrate;
+  logic        override_mode;
+  logic        standby_request;
+  logic        divider_changed;
+  logic [2:0]  override_band;
+  logic [14:0] override_code;
+  logic [3:0]  override_gain;
+  logic [7:0]  wake_cycles;
+  logic [6:0]  drift_codes;
+  logic [3:0]  first_gain;
+  logic [2:0]  state;
+  logic        calibrating;
+  logic        calibration_failed;
+  logic        search_start;
+  logic        search_measure;
+  logic        search_done;
+  logic        search_failed;
+  logic [2:0]  search_band;
+  logic [6:0]  search_code;
+  logic        lock_measure;
+  logic        count_done;
+  logic [13:0] count;
+  logic        loss;
+  logic        load;
+  logic [14:0] load_code;
+  logic [3:0]  load_gain;
   logic        decide;
-  // the registered code is read by the benches only
-  /* verilator lint_off UNUSEDSIGNAL */
+  logic        tracking;
+  logic        modulate;
+  logic        coarse;
+  logic        changing;
   logic [14:0] integrator_code;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [14:0] next_code;
   logic [3:0]  gain;
+  logic [3:0]  next_gain;
 
-  assign band = PRESET_BAND;
-  assign p = PRESET_P;
-  assign s = PRESET_S;
-
-  // hold, then release the ring
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      held <= '0;
-      running <= 1'b0;
-      armed <= 1'b0;
-      settled <= 1'b0;
-    end else begin
-      armed <= running;
-      settled <= armed;
-      if (!running) begin
-        if (held >= HOLD_CYCLES)
-          running <= 1'b1;
-        else
-          held <= held + 8'd1;
-      end
-    end
-  end
-
-  // The release leaves on the falling reference edge, so the retime's hold clears on the next rising one and
-  // the ring restarts from the reference, never in a race with the edge that clocked the logic.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      run <= 1'b0;
-    else
-      run <= running;
-  end
-
-  // injection follows the release until the sequencer takes it over
-  assign inj_en = run;
-
-  // While coarse, the decision read at the edge after the DAC code changed was made on the old code, so the
-  // integrator skips it; a step that leaves the rounded code alone costs no wait.
   assign coarse = gain < FineGain;
-  assign decide = settled && !(coarse && stepped);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      stepped <= 1'b0;
-    else
-      stepped <= changing;
-  end
-
-  // The ring restarts on the first reference edge after the release and the next one is the first framed
-  // injection, whose decision is read one edge later (settled).
-  liemdll_integrator #(
-    .RESET_CODE(PRESET_CODE),
-    .RESET_GAIN(PRESET_GAIN)
-  ) integrator (
+  liemdll_registers registers (
     .clk,
     .rst_n,
-    .load(!running),
-    .preset_code(PRESET_CODE),
-    .preset_gain(PRESET_GAIN),
+    .psel,
+    .penable,
+    .pwrite,
+    .paddr,
+    .pwdata,
+    .prdata,
+    .pready,
+    .pslverr,
+    .enable,
+    .recalibrate,
+    .override_mode,
+    .standby_request,
+    .p,
+    .s,
+    .divider_changed,
+    .override_band,
+    .override_code,
+    .override_gain,
+    .wake_cycles,
+    .drift_codes,
+    .first_gain,
+    .lock,
+    .loss,
+    .calibration_failed,
+    .state,
+    .band,
+    .code(integrator_code),
+    .gain
+  );
+
+  liemdll_sequencer sequencer (
+    .clk,
+    .rst_n,
+    .enable,
+    .override_mode,
+    .standby(standby || standby_request),
+    .recalibrate,
+    .divider_changed,
+    .override_band,
+    .override_code,
+    .override_gain,
+    .wake_cycles,
+    .drift_codes,
+    .first_gain,
+    .search_done,
+    .search_failed,
+    .search_band,
+    .search_code,
+    .loss,
+    .code(integrator_code),
+    .next_gain,
+    .coarse,
+    .changing,
+    .state,
+    .calibrating,
+    .search_start,
+    .load,
+    .load_code,
+    .load_gain,
+    .decide,
+    .tracking,
+    .modulate,
+    .calibration_failed,
+    .band,
+    .sleep,
+    .relock,
+    .run,
+    .inj_en
+  );
+
+  // one counter serves the calibration windows and the lock check
+  liemdll_divider_counter divider_counter (
+    .clk,
+    .rst_n,
+    .div_out,
+    .start(search_measure || lock_measure),
+    .long_window(calibrating),
+    .done(count_done),
+    .count
+  );
+
+  liemdll_band_search band_search (
+    .clk,
+    .rst_n,
+    .active(calibrating),
+    .start(search_start),
+    .count_done,
+    .count,
+    .measure(search_measure),
+    .band(search_band),
+    .code(search_code),
+    .done(search_done),
+    .failed(search_failed)
+  );
+
+  liemdll_lock_detect lock_detect (
+    .clk,
+    .rst_n,
+    .tracking,
+    .early,
+    .miss,
+    .gain,
+    .integer_code(integrator_code[14:8]),
+    .count_done,
+    .count,
+    .measure(lock_measure),
+    .lock,
+    .loss
+  );
+
+  liemdll_integrator integrator (
+    .clk,
+    .rst_n,
+    .load,
+    .preset_code(load_code),
+    .preset_gain(load_gain),
     .enable(decide),
     .early,
     .miss,
     .code(integrator_code),
     .next_code,
-    .gain
+    .gain,
+    .next_gain
   );
 
   // the modulator takes the code being registered, so the DAC follows a decision one cycle sooner
-  liemdll_dsm #(
-    .RESET_CODE(PRESET_CODE)
-  ) modulator (
+  liemdll_dsm modulator (
     .clk,
     .rst_n,
-    .enable(!coarse),
+    .enable(modulate),
     .code(next_code),
     .dac_code(code),
     .changing
   );
-
-  // filter resistor bypassed while coarse
-  assign relock = coarse;
 
 endmodule

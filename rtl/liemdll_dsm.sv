@@ -1,6 +1,4 @@
-module liemdll_dsm #(
-  parameter logic [14:0] RESET_CODE = '0
-) (
+module liemdll_dsm (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
@@ -17,7 +15,6 @@ module liemdll_dsm #(
   logic signed [8:0]  level;
   logic [6:0]         clipped;
   logic [6:0]         rounded;
-  logic [6:0]         reset_code;
 
   assign sum = $signed({2'b00, code}) + $signed({8'd0, error1, 1'b0}) - $signed({9'd0, error2});
   assign level = sum[16:8];
@@ -27,7 +24,6 @@ module liemdll_dsm #(
 
   // off, the output is the input rounded to the nearest code
   assign rounded = (&code[14:8]) ? 7'd127 : code[14:8] + {6'd0, code[7]};
-  assign reset_code = (&RESET_CODE[14:8]) ? 7'd127 : RESET_CODE[14:8] + {6'd0, RESET_CODE[7]};
 
   // the output takes a new code at this edge
   assign changing = (enable ? clipped : rounded) != dac_code;
@@ -36,7 +32,7 @@ module liemdll_dsm #(
     if (!rst_n) begin
       error1 <= '0;
       error2 <= '0;
-      dac_code <= reset_code;
+      dac_code <= '0;
     end else if (!enable) begin
       error1 <= '0;
       error2 <= '0;

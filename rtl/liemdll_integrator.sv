@@ -1,7 +1,4 @@
-module liemdll_integrator #(
-  parameter logic [14:0] RESET_CODE = '0,
-  parameter logic [3:0]  RESET_GAIN = '0
-) (
+module liemdll_integrator (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        load,
@@ -12,7 +9,8 @@ module liemdll_integrator #(
   input  logic        miss,
   output logic [14:0] code,
   output logic [14:0] next_code,
-  output logic [3:0]  gain
+  output logic [3:0]  gain,
+  output logic [3:0]  next_gain
 );
 
   // gain index 0 is 8 codes per decision, each index halves it down to 2^-6 code
@@ -24,7 +22,6 @@ module liemdll_integrator #(
   logic        have_last;
   logic        next_last_late;
   logic        next_have_last;
-  logic [3:0]  next_gain;
   logic [3:0]  stepped_gain;
   logic [14:0] step;
   logic [15:0] raised;
@@ -59,8 +56,8 @@ module liemdll_integrator #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code <= RESET_CODE;
-      gain <= RESET_GAIN;
+      code <= '0;
+      gain <= '0;
       last_late <= 1'b0;
       have_last <= 1'b0;
     end else begin
