@@ -1,6 +1,9 @@
 CONFIG := signoff/liemdll.toml
 CORNER ?= tt
 PYTHON ?= python3
+# simulator behind d_cosim in the loop benches, verilator or icarus
+LOGIC_SIMULATOR ?= verilator
+export LOGIC_SIMULATOR
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby behavioural plots clean

@@ -17,11 +17,14 @@ N = 20
 P, S = 5, 0
 TARGET_HZ = N * REFERENCE_HZ
 
-HOLD_CYCLES = 2
+# run rises on the falling edge after rising reference edge HOLD_CYCLES, the least that the wrapper's configuration
+# writes leave, so the release follows the edge of index RELEASE_EDGE
+HOLD_CYCLES = 12
+RELEASE_EDGE = HOLD_CYCLES - 1
 # the ring restarts on the reference edge after the release, so the first framed injection is two edges on; the
 # reference moves late there in the calibration runs too, since the first ring cycle after the restart is long
 # and at ss a trial near lock was otherwise timed by the select from its first injection on
-STEP_CYCLE = HOLD_CYCLES + 2
+STEP_CYCLE = RELEASE_EDGE + 2
 WINDOW_CYCLES = 16
 SPUR_CYCLES = 16
 DONE_CYCLES = WINDOW_CYCLES + 2
@@ -38,8 +41,9 @@ BAND_TRIAL_CODE = 112
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 # the injected-edge error of a frozen run still moved by 0.5 to 1 ps a cycle after 18 cycles at tt and ss, and a
-# lock run settled about 6 ps from the trial's reading at the same code (doc/notes/loop-filter-settling.md)
-CALIBRATION_CYCLES = 36
+# lock run settled about 6 ps from the trial's reading at the same code (doc/notes/loop-filter-settling.md), so a
+# trial runs 34 reference cycles from the one of its release
+CALIBRATION_CYCLES = RELEASE_EDGE + 34
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
@@ -620,7 +624,7 @@ def settling_run(corner, folder, code, code_gain):
     start_code = code + START_OFFSET_CODES
     log_rows, waves, edges = loop_behavioural.settling_run(
         folder / "settling", corner.vdd, corner.params["res_factor"], corner.params["cap_factor"], blocks,
-        start_code, START_GAIN, HOLD_CYCLES, STEP_CYCLE, PHASE_STEP_S, HOLD_CYCLES + MAX_LOCK_CYCLES)
+        start_code, START_GAIN, HOLD_CYCLES, STEP_CYCLE, PHASE_STEP_S, RELEASE_EDGE + MAX_LOCK_CYCLES)
     loop_behavioural.write_log(folder / "settling_cycles.csv", log_rows)
     injected = edges[[row["edge"] for row in log_rows]]
     margins = measure.select_margins(waves["time"], waves["v(sel)"], waves["v(ref_r)"], corner.vdd / 2,
@@ -702,7 +706,7 @@ def full_run(corner, folder):
     """The whole transistor loop, started fast at 1 code per decision with a reference phase step."""
     band, code, filters, _ = block_fits(corner, folder)
     start_code = code + START_OFFSET_CODES
-    waves, steps = run_loop(corner, folder / "lock", band, start_code, HOLD_CYCLES + MAX_LOCK_CYCLES, STEP_CYCLE,
+    waves, steps = run_loop(corner, folder / "lock", band, start_code, RELEASE_EDGE + MAX_LOCK_CYCLES, STEP_CYCLE,
                             START_GAIN, filters, False)
     edges, errors, rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", rows)

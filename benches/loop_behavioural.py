@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.cosim import check_log, compile_logic, logic_lines
+from benches.cosim import SIMULATOR_VARIABLE, SIMULATORS, check_log, compile_logic, logic_lines
 from sim import spice
 from sim.spice import ROOT, SimulationError
 
@@ -19,10 +19,11 @@ REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 10e-12
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 1e-9
-HOLD_CYCLES = 4
-CYCLES = 60
+# run rises on the falling edge after rising edge HOLD_CYCLES, and the reference steps at the fourth edge after that
+HOLD_CYCLES = 12
+CYCLES = 67
 PHASE_STEP = 25e-12
-STEP_AFTER_RELEASE = 4
+STEP_AFTER_RELEASE = 3
 MAX_STEP = 5e-12
 FINE_STEP = 0.25e-12
 FINE_WINDOW = 50e-12
@@ -316,7 +317,7 @@ def child_cpu_seconds():
 
 
 def settling_run(folder, vdd, res_factor, cap_factor, blocks, preset_code, gain, hold_cycles, step_edge, step,
-                 cycles):
+                 cycles, simulator=None):
     """One behavioural run from a preset code and gain with a reference phase step; returns the cycle log,
     the waveforms and the reference edges."""
     folder = Path(folder)
@@ -326,7 +327,7 @@ def settling_run(folder, vdd, res_factor, cap_factor, blocks, preset_code, gain,
     trace = folder / "logic_trace.csv"
     trace.unlink(missing_ok=True)
     vvp = compile_logic(folder, {"BAND": 0, "CODE": int(round(preset_code * 256)), "GAIN": gain,
-                                 "P": P, "S": S, "HOLD_CYCLES": hold_cycles}, trace=trace)
+                                 "P": P, "S": S, "HOLD_CYCLES": hold_cycles}, trace=trace, simulator=simulator)
     check_log(spice.run(deck(vvp, vdd, res_factor, cap_factor, edges, blocks, stop, preset_code),
                         "loop_behavioural", folder))
     waves = spice.read_wrdata(folder / "loop_behavioural.txt")
@@ -338,6 +339,8 @@ def main():
     parser = argparse.ArgumentParser(description="behavioural closed loop with the logic in d_cosim")
     parser.add_argument("--gain", type=int, default=PRESET_GAIN, help="initial gain index, 0 is 8 codes")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles to run")
+    parser.add_argument("--simulator", choices=SIMULATORS, default=None,
+                        help=f"simulator behind d_cosim, ${SIMULATOR_VARIABLE} or verilator by default")
     arguments = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop_behavioural")
@@ -347,7 +350,7 @@ def main():
     cap_factor = float(os.environ.get("SIGNOFF_CAP_FACTOR", "1.0"))
     cpu_before = child_cpu_seconds()
     log, _, _ = settling_run(folder, vdd, res_factor, cap_factor, Blocks(), PRESET_CODE, arguments.gain, HOLD_CYCLES,
-                             HOLD_CYCLES + STEP_AFTER_RELEASE, PHASE_STEP, arguments.cycles)
+                             HOLD_CYCLES + STEP_AFTER_RELEASE, PHASE_STEP, arguments.cycles, arguments.simulator)
     cpu_seconds = child_cpu_seconds() - cpu_before
     write_log(folder / "loop_behavioural_cycles.csv", log)
     figures = lock_figures(log)

@@ -189,6 +189,14 @@ module liemdll_logic_tb;
   // control top
   logic        ctrl_early = 1'b0;
   logic        ctrl_miss = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
   logic [6:0]  ctrl_code;
   logic [2:0]  band;
   logic [2:0]  p;
@@ -196,19 +204,22 @@ module liemdll_logic_tb;
   logic        relock;
   logic        run;
   logic        inj_en;
+  logic        sleep;
+  logic        lock;
   bit          watch_outputs = 1'b0;
   int          unknown_outputs = 0;
 
-  liemdll_ctrl #(
-    .PRESET_BAND(3'd5), .PRESET_CODE(15'(70 * 256 + 128)), .PRESET_GAIN(4'd3),
-    .PRESET_P(3'd5), .PRESET_S(2'd1), .HOLD_CYCLES(8'd4)
-  ) ctrl (
-    .clk, .rst_n, .early(ctrl_early), .miss(ctrl_miss), .div_out(1'b0),
-    .code(ctrl_code), .band, .p, .s, .relock, .run, .inj_en
+  liemdll_ctrl ctrl (
+    .clk, .rst_n, .standby(1'b0), .early(ctrl_early), .miss(ctrl_miss), .div_out(1'b0),
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .code(ctrl_code), .band, .p, .s, .inj_en, .relock, .run, .sleep, .lock
   );
 
+  `include "liemdll_apb.svh"
+
   always @(posedge clk or negedge clk) begin
-    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, inj_en, code, gain, modulator_output} === 1'bx) begin
+    if (watch_outputs && ^{ctrl_code, band, p, s, relock, run, inj_en, sleep, lock, prdata, pready, pslverr, code,
+                           gain, modulator_output} === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= 4)
         $display("FAIL at %0t ps: unknown output %b %b %b %b %b %b %b %b %b %b", $time,
@@ -233,12 +244,28 @@ module liemdll_logic_tb;
     int previous;
     bit is_early;
 
-    // presets from reset on, so the DAC never sees a code the loop did not ask for
-    check(ctrl_code == 7'd71 && band == 3'd5 && p == 3'd5 && s == 2'd1 && !run && !inj_en,
-          "outputs take their presets in reset");
+    logic error;
+    int   writes;
+
+    // idle from reset, then band, code and gain preset through the override
+    check(sleep && !run && !inj_en && ctrl_code == 7'd0, "idle after reset");
+    writes = 0;
+    apb_write(6'd1, 32'h14, error);
+    writes += int'(!error);
+    apb_write(6'd4, 32'h0305_0000 | (70 * 256 + 128), error);
+    writes += int'(!error);
+    apb_write(6'd5, 32'h0001_0402, error);
+    writes += int'(!error);
+    apb_write(6'd0, 32'h5, error);
+    writes += int'(!error);
+    check(writes == 4, "four configuration writes accepted");
+    @(posedge clk);
+    #1;
+    check(ctrl_code == 7'd71 && band == 3'd5 && p == 3'd4 && s == 2'd1 && !run && !inj_en && !sleep,
+          "outputs take their presets at the enable");
     check(relock, "filter bypassed at 1 code per decision");
 
-    // hold for four edges, then release run and injection on the falling edge after the fourth
+    // bias for two edges and the handoff for two, then release run on the falling edge after the fourth
     released = 0;
     for (int edge_count = 1; edge_count <= 8 && released == 0; edge_count++) begin
       @(posedge clk);
@@ -248,7 +275,7 @@ module liemdll_logic_tb;
       #1;
       if (run) released = edge_count;
     end
-    check(released == 5, $sformatf("run released after edge %0d after reset, expected 5", released));
+    check(released == 4, $sformatf("run released after edge %0d after the enable, expected 4", released));
     check(inj_en, "injection enabled with the release");
     check(ctrl.integrator_code == 15'(70 * 256 + 128) && ctrl.gain == 4'd3, "integrator holds the preset");
 
@@ -348,7 +375,7 @@ module liemdll_logic_tb;
     // reset again in the middle of a cycle: outputs must be known throughout
     #(Period / 4) rst_n = 1'b0;
     #(Period / 4);
-    check(ctrl_code == 7'd71 && !run && relock && code == 15'd0, "asynchronous reset restores the presets");
+    check(ctrl_code == 7'd0 && !run && sleep && !inj_en && code == 15'd0, "asynchronous reset returns to idle");
     @(negedge clk);
     rst_n = 1'b1;
     repeat (8) @(posedge clk);
