@@ -73,7 +73,8 @@ module liemdll_sequencer (
         Bias:      if (wait_over) next_state = pending ? Calibrate : Handoff;
         Calibrate: if (search_failed) next_state = Failed;
                    else if (search_done) next_state = Handoff;
-        Handoff:   if (elapsed == 8'd1) next_state = Track;
+        Handoff:   if (standby) next_state = Standby;
+                   else if (elapsed == 8'd1) next_state = Track;
         Track:     if (pending) next_state = Calibrate;
                    else if (standby) next_state = Standby;
         Standby:   if (!standby) next_state = Bias;
@@ -104,8 +105,9 @@ module liemdll_sequencer (
     end
   end
 
+  // a new N or a recalibration during the search starts it again
   assign calibrating = state == Calibrate;
-  assign search_start = state != Calibrate && next_state == Calibrate;
+  assign search_start = next_state == Calibrate && (state != Calibrate || recalibrate || divider_changed);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -258,6 +258,27 @@ module liemdll_sequencer_tb;
     wait_lock(400, "after the wake");
     expect_states("45134", "standby and wake");
 
+    // standby again during the handoff of a wake: the ring stays stopped
+    states = "";
+    @(negedge clk);
+    standby = 1'b1;
+    wait_state(Standby, 4, "standby");
+    @(negedge clk);
+    standby = 1'b0;
+    wait_state(Handoff, 40, "the wake");
+    #(Period / 4);
+    standby = 1'b1;
+    held = 0;
+    repeat (20) begin
+      @(negedge clk);
+      #1;
+      held += int'(run);
+    end
+    check(held == 0 && int'(ctrl.sequencer.state) == Standby, "standby in the handoff: no run pulse");
+    standby = 1'b0;
+    wait_lock(400, "after the second wake");
+    expect_states("45135134", "standby in the handoff");
+
     // standby by software, the same
     states = "";
     write(Control, 32'h9);
@@ -279,9 +300,30 @@ module liemdll_sequencer_tb;
     wait_lock(400, "after the new N");
     expect_states("4234", "new N");
 
+    // a new N during the calibration starts the search again
+    states = "";
+    write(Divider, 32'h13);
+    wait_state(Calibrate, 4, "a new N");
+    repeat (5000) @(posedge clk);
+    lock_band = 6;
+    lock_code = 45.0;
+    write(Divider, 32'h24);
+    wait_state(Track, 60000, "the calibration for the second new N");
+    check(ctrl.integrator_code == 15'(46 * 256) && band == 3'd6,
+          $sformatf("second new N calibrated to code %0d band %0d", ctrl.integrator_code, band));
+    wait_lock(400, "after the second new N");
+    expect_states("4234", "new N during the calibration");
+    lock_band = 3;
+    lock_code = 60.0;
+    write(Divider, 32'h13);
+    wait_state(Calibrate, 4, "the first new N again");
+    wait_state(Track, 60000, "the calibration back to the first new N");
+    wait_lock(400, "back at the first new N");
+    states = "";
+
     // the same N written again does not
     states = "";
-    write(Divider, 32'h24);
+    write(Divider, 32'h13);
     repeat (20) @(posedge clk);
     expect_states("4", "the same N");
 
