@@ -59,7 +59,7 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 | `make loop-full` | the whole closed loop on transistors at one corner, 55 to 100 CPU minutes, outside CI |
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
-| `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation |
+| `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`.
@@ -68,7 +68,7 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 36 reference cycles and is read over its last four. A run timed by the select is no point, and the upper one must be early. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 34 reference cycles from the edge that releases the ring and is read over its last four. A run timed by the select is no point, and the upper one must be early. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The settling run counts as locked when, over its last 16 reference cycles, no mi
 
 The model's detector has no offset. The transistor detector's systematic offset, which held the whole transistor run at ss half a code from the calibrated code, enters neither run (signoff/pending, plan:systematic-offset).
 
-Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim with Icarus Verilog behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The bench-only freeze and trace sit in the wrapper benches/liemdll_cosim.sv.
+Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, holds the ring for 12 reference edges and holds the bench-only freeze and trace.
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
@@ -93,12 +93,33 @@ Whole transistor runs of the present ring, recorded outside CI (schematic). They
 
 At ss the code ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The calibration pair of the two-run form puts the ss lock code at 111.388 where the earlier calibration put it at 111.034, since the error against code is not a straight line there, and the whole run has not been repeated with it.
 
+## Logic
+
+liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles with inj_en high and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
+
+The band search tries bands at code 112 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 112, the codes of band 0 are searched. A code still slow at 127 or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
+
+Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-6 code. While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step.
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0 | CONTROL | 0 enable, 1 recalibrate (reads 0), 2 override, 3 standby | 0 |
+| 1 | DIVIDER | 2:0 P, 5:4 S; a write with S > P or N = 4P + S outside 12 to 20 is refused with pslverr | P 5, S 0 |
+| 2 | STATUS, read-only | 0 lock, 1 loss_of_lock (write 1 to clear), 2 calibration_failed, 6:4 state (0 idle, 1 bias, 2 calibrate, 3 handoff, 4 track, 5 standby, 6 failed) | 0 |
+| 3 | READBACK, read-only | 14:0 integrator code (7 integer, 8 fraction bits), 18:16 band, 27:24 gain index | 0 |
+| 4 | OVERRIDE | 14:0 code, 18:16 band, 27:24 gain index | code 64.0, band 0, gain 1 |
+| 5 | TIMING | 7:0 wake_cycles, 14:8 drift_codes, 19:16 first_gain | 16, 4, 1 |
+
+paddr counts 32-bit words. pready is always high, and pslverr marks an unmapped address, a refused N and a write to READBACK.
+
+`make rtl` lints rtl/ with `verilator --lint-only -Wall` and builds it with Icarus. tests/test_logic_blocks.py runs a directed self-checking testbench of each block under Icarus (tests/rtl/), the band search on a stub ring whose frequency is a known function of band and code, and the sequence of the whole controller around the same stub. It also runs the reset test (tests/rtl/liemdll_reset_tb.sv), which must print `unknown_outputs = 0`, and the same test on a copy with the planted fault tests/faults/band_without_reset.patch, which must print more.
+
 ## Layout
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; circuits/README.md gives the conventions (wire loads, junction areas, ports) |
-| rtl/ | the loop logic: integrator with gain schedule, delta-sigma modulator and control top |
+| rtl/ | the loop controller, one module a file |
 | benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
 | sim/ | ngspice runner and the measurements (edges, frequency, duty, spur, power, lock) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
