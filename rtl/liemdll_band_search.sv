@@ -102,8 +102,8 @@ module liemdll_band_search (
             kept_code <= next_code;
             if (!trial_bit[0]) begin
               code <= next_code | (trial_bit >> 1);
-            end else if (next_code == TopCode) begin
-              // still slow at the top code: one band faster, once
+            end else if (next_code >= TopCode - 7'd1) begin
+              // slow up to the top code, which leaves no code above for tracking: one band faster, once
               if (!retried && kept_band != 3'd0) begin
                 retried <= 1'b1;
                 kept_band <= kept_band - 3'd1;

@@ -15,7 +15,7 @@ DIRECTED = {
     "liemdll_registers_tb": (["liemdll_registers.sv"], 80),
     "liemdll_lock_detect_tb": (["liemdll_lock_detect.sv"], 24),
     "liemdll_divider_counter_tb": (["liemdll_divider_counter.sv"], 34),
-    "liemdll_band_search_tb": (["liemdll_band_search.sv", "liemdll_divider_counter.sv"], 25),
+    "liemdll_band_search_tb": (["liemdll_band_search.sv", "liemdll_divider_counter.sv"], 30),
     "liemdll_sequencer_tb": ([path.name for path in cosim.SOURCES], 97),
 }
 

@@ -4,7 +4,7 @@ module liemdll_band_search_tb;
 
   localparam int  Period = 4000;
   localparam real CodeGain = 0.0017;
-  localparam int  Scenarios = 9;
+  localparam int  Scenarios = 11;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -57,14 +57,15 @@ module liemdll_band_search_tb;
   // Each case: band ratio, band and code of the target, then the band and code expected or -1 for a failure.
   // Where the bands overlap at the target the search keeps the slower one, so the low-code cases widen the
   // band ratio to put the target out of reach of the next band.
-  real scenario_ratio[Scenarios] = '{1.17, 1.17, 1.17, 1.23, 1.23, 1.23, 1.17, 1.35, 1.17};
-  int  scenario_band[Scenarios] = '{3, 0, 7, 5, 2, 4, 0, 4, 7};
-  int  scenario_code[Scenarios] = '{80, 111, 20, 1, 0, 116, 140, 135, -5};
-  int  expected_band[Scenarios] = '{3, 0, 7, 5, 2, 4, -1, -1, -1};
-  int  expected_code[Scenarios] = '{81, 112, 21, 2, 1, 117, -1, -1, -1};
+  real scenario_ratio[Scenarios] = '{1.17, 1.17, 1.17, 1.23, 1.23, 1.23, 1.17, 1.17, 1.17, 1.35, 1.17};
+  int  scenario_band[Scenarios] = '{3, 0, 7, 5, 2, 4, 0, 0, 0, 4, 7};
+  int  scenario_code[Scenarios] = '{80, 111, 20, 1, 0, 116, 118, 126, 140, 135, -5};
+  int  expected_band[Scenarios] = '{3, 0, 7, 5, 2, 4, 0, -1, -1, -1, -1};
+  int  expected_code[Scenarios] = '{81, 112, 21, 2, 1, 117, 119, -1, -1, -1, -1};
   string scenario_name[Scenarios] = '{"mid band", "fastest band", "slowest band", "code 2", "code 1",
-                                      "code 0 still fast, one band slower", "no band reaches",
-                                      "gap between bands", "slowest band too fast at code 0"};
+                                      "code 0 still fast, one band slower", "no band fast at code 112",
+                                      "only the top code fast", "no band reaches", "gap between bands",
+                                      "slowest band too fast at code 0"};
 
   initial begin
     int finished;

@@ -97,7 +97,7 @@ At ss the code ended 0.532 codes above its calibration and was still climbing at
 
 liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles with inj_en high and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
 
-The band search tries bands at code 112 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 112, the codes of band 0 are searched. A code still slow at 127 or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
+The band search tries bands at code 112 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 112, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
 
 Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-6 code. While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step.
 
