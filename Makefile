@@ -55,7 +55,7 @@ model/%/liemdll_parameters.svh: tests/cases/tuning_%.csv model/parameters.py
 
 model-parameters: model/tt/liemdll_parameters.svh model/ss/liemdll_parameters.svh model/ff/liemdll_parameters.svh
 
-# the present logic with presets closed around the model, started 2 codes fast with a 40 ps reference step
+# the logic closed around the model from OVERRIDE, started 2 codes fast with a 40 ps reference step
 model-lock:
 	$(PYTHON) -m model.lock --corner $(CORNER)
 

@@ -14,6 +14,7 @@ from sim import measure
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "liemdll_model.sv"
 BENCH = ROOT / "tests" / "rtl" / "model_lock_tb.sv"
+BENCH_INCLUDES = ROOT / "tests" / "rtl"
 CASES = ROOT / "tests" / "cases"
 REFERENCE_GHZ = 0.25
 # as the loop bench's settling run: the plan's band trial code, 2 codes fast at 1 code a decision, the reference
@@ -21,7 +22,6 @@ REFERENCE_GHZ = 0.25
 BAND_TRIAL_CODE = 112
 START_OFFSET_CODES = 2.0
 START_GAIN = 3
-HOLD_CYCLES = 2
 STEP_PS = 40.0
 CYCLES = 96
 WINDOW_CYCLES = 16
@@ -43,7 +43,7 @@ def logic_sources():
     return sorted((ROOT / "rtl").glob("*.sv"))
 
 
-def build(top, sources, include, parameters_by_name, folder):
+def build(top, sources, include, parameters_by_name, folder, includes=()):
     """Verilator binary of a bench with its model include folder and top-level parameters."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator is not on PATH")
@@ -56,7 +56,8 @@ def build(top, sources, include, parameters_by_name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     options = [f"-G{name}={value}" for name, value in parameters_by_name.items()]
-    done = subprocess.run(["verilator", *VERILATOR_OPTIONS, f"-I{include}", f"-I{MODEL.parent}", "--top-module", top,
+    done = subprocess.run(["verilator", *VERILATOR_OPTIONS, f"-I{include}", f"-I{MODEL.parent}",
+                           *[f"-I{folder_name}" for folder_name in includes], "--top-module", top,
                            *options, "-Mdir", str(folder), "-o", top, *map(str, sources)],
                           capture_output=True, text=True)
     binary = folder / top
@@ -155,7 +156,7 @@ def operating_point(table, corner, n, include):
 
 
 def run_lock(corner, folder, n=20, gain_scale=1.0, start_offset=START_OFFSET_CODES, start_gain=START_GAIN,
-             step_ps=STEP_PS, cycles=CYCLES, hold_cycles=HOLD_CYCLES, table=None, include=None, step_cycle=1):
+             step_ps=STEP_PS, cycles=CYCLES, table=None, include=None, step_cycle=1):
     include = include or include_dir(corner)
     table = table or CASES / f"tuning_{corner}.csv"
     band, lock_code = operating_point(table, corner, n, include)
@@ -163,11 +164,12 @@ def run_lock(corner, folder, n=20, gain_scale=1.0, start_offset=START_OFFSET_COD
     if s > p:
         raise BenchError(f"N = {n} has S above P")
     bench_parameters = {"BAND": band, "CODE": int(round((lock_code + start_offset) * 256)), "GAIN": start_gain,
-                        "P": p, "S": s, "HOLD_CYCLES": hold_cycles, "STEP_PS": f"{step_ps:.6g}",
+                        "P": p, "S": s, "STEP_PS": f"{step_ps:.6g}",
                         "STEP_CYCLE": step_cycle, "CYCLES": cycles, "GAIN_SCALE": f"{gain_scale:.6g}"}
     if not 0 <= bench_parameters["CODE"] < 128 * 256:
         raise BenchError(f"start code {lock_code + start_offset:.3f} outside the DAC")
-    binary = build("model_lock_tb", [*logic_sources(), MODEL, BENCH], include, bench_parameters, folder)
+    binary = build("model_lock_tb", [*logic_sources(), MODEL, BENCH], include, bench_parameters, folder,
+                   includes=[BENCH_INCLUDES])
     text = simulate(binary)
     (Path(folder) / "model_lock.log").write_text(text)
     rows, check_failures = read_cycles(text)
@@ -181,7 +183,7 @@ def run_lock(corner, folder, n=20, gain_scale=1.0, start_offset=START_OFFSET_COD
 
 
 def main():
-    parser = argparse.ArgumentParser(description="the present logic with presets, closed around the loop model")
+    parser = argparse.ArgumentParser(description="the logic started from its override, closed around the loop model")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--gain-scale", type=float, default=1.0, help="ring gain against the table's")
@@ -190,15 +192,14 @@ def main():
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference step at the first injection")
     parser.add_argument("--step-cycle", type=int, default=1, help="framed injection that the step reaches")
     parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--hold-cycles", type=int, default=HOLD_CYCLES)
     parser.add_argument("--include", help="folder of liemdll_parameters.svh, model/CORNER by default")
     parser.add_argument("--table", help="tuning table, tests/cases/tuning_CORNER.csv by default")
     parser.add_argument("--folder", help="build and run folder")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or ROOT / "build" / "model_lock" / arguments.corner)
     result = run_lock(arguments.corner, folder, arguments.n, arguments.gain_scale, arguments.start_offset,
-                      arguments.start_gain, arguments.step_ps, arguments.cycles, arguments.hold_cycles,
-                      arguments.table, arguments.include, arguments.step_cycle)
+                      arguments.start_gain, arguments.step_ps, arguments.cycles, arguments.table, arguments.include,
+                      arguments.step_cycle)
     for row in result["rows"]:
         print(f"cycle {int(row['cycle']):3d}: error {row['error_ps']:+9.3f} ps, margin {row['margin_ps']:8.3f} ps, "
               f"{'miss, ' if row['miss'] else ''}{'select-timed, ' if row['select_timed'] else ''}"

@@ -1,13 +1,13 @@
 `timescale 1ps / 1fs
 
-// The present controller with presets, closed around the loop model. One line per framed injection.
+// The controller started from OVERRIDE (band, code and gain), closed around the loop model. One line per framed
+// injection.
 module model_lock_tb #(
   parameter int  BAND = 0,
   parameter int  CODE = 64 * 256,
   parameter int  GAIN = 3,
   parameter int  P = 5,
   parameter int  S = 0,
-  parameter int  HOLD_CYCLES = 2,
   parameter real STEP_PS = 40.0,
   parameter int  STEP_CYCLE = 1,
   parameter int  CYCLES = 96,
@@ -16,8 +16,24 @@ module model_lock_tb #(
 
 `include "liemdll_parameters.svh"
 
-  logic       clk;
-  logic       rst_n;
+  localparam int Period = 4000;
+  localparam logic [5:0] Control = 6'd0;
+  localparam logic [5:0] Divider = 6'd1;
+  localparam logic [5:0] Override = 6'd4;
+  localparam logic [5:0] Timing = 6'd5;
+
+  logic        clk;
+  logic        rst_n;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic        sleep;
+  logic        lock;
   logic       early;
   logic       miss;
   logic       div_out;
@@ -36,26 +52,30 @@ module model_lock_tb #(
   real        ring_frequency;
   int         check_failures;
 
-  liemdll_ctrl #(
-    .PRESET_BAND(3'(BAND)),
-    .PRESET_CODE(15'(CODE)),
-    .PRESET_GAIN(4'(GAIN)),
-    .PRESET_P(3'(P)),
-    .PRESET_S(2'(S)),
-    .HOLD_CYCLES(8'(HOLD_CYCLES))
-  ) ctrl (
+  liemdll_ctrl ctrl (
     .clk,
     .rst_n,
+    .standby(1'b0),
     .early,
     .miss,
     .div_out,
+    .psel,
+    .penable,
+    .pwrite,
+    .paddr,
+    .pwdata,
+    .prdata,
+    .pready,
+    .pslverr,
     .code,
     .band,
     .p,
     .s,
+    .inj_en,
     .relock,
     .run,
-    .inj_en
+    .sleep,
+    .lock
   );
 
   liemdll_model #(
@@ -72,8 +92,8 @@ module model_lock_tb #(
     .inj_en,
     .relock,
     .run,
-    .sleep(1'b0),
-    .lock(1'b0),
+    .sleep,
+    .lock,
     .temperature(CornerTemperature),
     .reference_period(4000.0),
     .reference_shift,
@@ -86,12 +106,20 @@ module model_lock_tb #(
     .check_failures
   );
 
-  // an asynchronous reset acts on its falling edge, so it starts high
+`include "liemdll_apb.svh"
+
+  // An asynchronous reset acts on its falling edge, so it starts high. The bias waits the corner's wake count,
+  // then the handoff starts tracking from OVERRIDE.
   initial begin
+    logic error;
     rst_n = 1'b1;
     reference_shift = 0.0;
     #100 rst_n = 1'b0;
     #400 rst_n = 1'b1;
+    apb_write(Divider, {26'd0, 2'(S), 1'b0, 3'(P)}, error);
+    apb_write(Timing, {12'd0, 4'd1, 1'b0, 7'd4, 8'(WakeCycles)}, error);
+    apb_write(Override, {4'd0, 4'(GAIN), 5'd0, 3'(BAND), 1'b0, 15'(CODE)}, error);
+    apb_write(Control, 32'h5, error);
   end
 
   // the reference moves late at framed injection STEP_CYCLE, the first by default

@@ -61,7 +61,7 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
 | `make model-parameters` | the model's corner includes from the tuning tables in tests/cases/ |
-| `make model-lock` | the present logic closed around the model at one corner (CORNER=tt by default) |
+| `make model-lock` | the logic closed around the model from preset codes at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`.
@@ -131,9 +131,9 @@ model/parameters.py writes a corner's include, model/CORNER/liemdll_parameters.s
 
 The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT --vdd V` on the bias and DAC of the tuning bench's netlist in the sign-off run of 691168d (schematic, 2026-12-23), a step from code 60 to 68 read at 1 - 1/e. The same runs give 15.2, 22.4 and 9.5 ns with the resistor in (schematic). The ss drift of -0.366 codes per degree (7.3 codes over 20 °C) is larger than the tuning bench's 6.29, because it takes the code step between the measured codes 96 and 104 rather than a parabola through codes 0, 96 and 127.
 
-### Lock with the present logic
+### Lock from preset codes
 
-`make model-lock CORNER=C` (python3 -m model.lock) closes the logic of rtl/ with its presets around the model: N = 20, the band by the plan's rule, the code 2 above the code at which the band runs at 5.0 GHz, gain index 3 (1 code a decision), hold 2, the reference 40 ps late at the first framed injection, 96 framed cycles. It prints each cycle's injected-edge error and code and judges the last 16 cycles by the lock test of the closed-loop bench (no miss, every edge timed by the reference, every error within 5 ps, tracking gain, code within half a code of the lock code) and no failed model check. The lock code is the code at which the error is zero. The figures below are from the model, runs of `python3 -m model.lock` on 2026-12-23 with the committed includes.
+`make model-lock CORNER=C` (python3 -m model.lock) closes the logic around the model and starts it from OVERRIDE after the corner's wake count: N = 20, the band by the plan's rule, the code 2 above the code at which the band runs at 5.0 GHz, gain index 3 (1 code a decision), the reference 40 ps late at the first framed injection, 96 framed cycles. It prints each cycle's injected-edge error and code and judges the last 16 cycles by the lock test of the closed-loop bench (no miss, every edge timed by the reference, every error within 5 ps, tracking gain, code within half a code of the lock code) and no failed model check. The lock code is the code at which the error is zero. The figures below are from the model, runs of `python3 -m model.lock` on 2026-12-23 with the committed includes. The earlier logic, started from its parameter presets with a hold of 2 cycles, gave the same figures.
 
 | corner | band, lock code | locked | worst error of the last 16 (ps) | code less lock code | tracking gain at cycle |
 |---|---|---|---|---|---|

@@ -15,4 +15,6 @@ At the tracking gain the two agree: the step is taken up in one cycle, since eve
 
 At 1 code a decision the model takes longer to come down the gain schedule, to gain index 8 at cycle 40 against 32. Three differences account for it. The model's ring moves 0.226 % a code at band 2 code 100 (9.0 ps a code at N = 20, from the tuning table) where the behavioural ring was given 0.17 % (6.8 ps), so each coarse step moves the error a third further and the bang-bang loop limit-cycles longer at each gain. The model's bypassed filter settles with the measured 1.95 ns where the behavioural filter's 10 Ω switch settles in picoseconds, so a code change reaches the ring a little later. The behavioural select opens 15 ps after the ring's fall before the framed edge (the old gated reference), the model's 37.7 ps before the ring's own edge at 5 GHz, which does not change the error while no miss occurs. The detector delay (20 ps against 29.94 ps) is read a cycle later in both.
 
-Runs (model): `python3 -m model.lock --corner tt --start-offset 0.2 --start-gain G --hold-cycles 4 --step-ps 25 --step-cycle 3 --cycles 60`, with the committed tt include and with one generated with `--detector-offset-ps 0`. Runs (behavioural, ngspice): `python3 -m benches.loop_behavioural` and `python3 -m benches.loop_behavioural --gain 3`, which printed locked = 1 by their own test and 9.5 CPU seconds each. All on 2026-12-23 on this branch.
+Runs (model): `python3 -m model.lock --corner tt --start-offset 0.2 --start-gain G --step-ps 25 --step-cycle 3 --cycles 60`, then with a hold of 4 cycles, with the committed tt include and with one generated with `--detector-offset-ps 0`. Runs (behavioural, ngspice): `python3 -m benches.loop_behavioural` and `python3 -m benches.loop_behavioural --gain 3`, which printed locked = 1 by their own test and 9.5 CPU seconds each. All on 2026-12-23, with the logic as it was before the whole controller was merged, started from its parameter presets.
+
+Repeated with the whole controller started from OVERRIDE, which holds the ring for the wake count of 10 cycles rather than 4, the gain-3 runs are the same cycle for cycle. The gain-9 runs start with another phase of the modulator's dither and end with a worst error of 4.26 ps and the code 0.358 fast (offset -3.45 ps), and 1.17 ps and 0.030 (offset 0), over the last 16 of 60 cycles.
