@@ -7,7 +7,7 @@ export LOGIC_SIMULATOR
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby behavioural plots clean \
-	model-parameters model-lock
+	model-parameters model-lock logic
 
 all: build
 
@@ -54,6 +54,10 @@ model/%/liemdll_parameters.svh: tests/cases/tuning_%.csv model/parameters.py
 	$(PYTHON) -m model.parameters $< $@ --corner $* $(MODEL_FIGURES_$*) --source "$(MODEL_SOURCE)"
 
 model-parameters: model/tt/liemdll_parameters.svh model/ss/liemdll_parameters.svh model/ff/liemdll_parameters.svh
+
+# the whole logic closed around the model at each corner, and the reset test
+logic:
+	$(PYTHON) -m benches.logic
 
 # the logic closed around the model from OVERRIDE, started 2 codes fast with a 40 ps reference step
 model-lock:

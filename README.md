@@ -61,6 +61,7 @@ The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22,
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
 | `make model-parameters` | the model's corner includes from the tuning tables in tests/cases/ |
+| `make logic` | the whole logic closed around the model at tt, ss and ff, and the reset test |
 | `make model-lock` | the logic closed around the model from preset codes at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
@@ -164,6 +165,33 @@ Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at
 paddr counts 32-bit words. pready is always high, and pslverr marks an unmapped address, a refused N and a write to READBACK.
 
 `make rtl` lints rtl/ with `verilator --lint-only -Wall` and builds it with Icarus. tests/test_logic_blocks.py runs a directed self-checking testbench of each block under Icarus (tests/rtl/), the band search on a stub ring whose frequency is a known function of band and code, and the sequence of the whole controller around the same stub. It also runs the reset test (tests/rtl/liemdll_reset_tb.sv), which must print `unknown_outputs = 0`, and the same test on a copy with the planted fault tests/faults/band_without_reset.patch, which must print more.
+
+### Logic bench around the model
+
+tests/rtl/liemdll_loop_tb.sv closes the whole controller around the model at one corner, whose include it takes from the include path, and `python3 -m benches.logic` (`make logic`) builds it with Verilator for tt, ss and ff, runs the three at once, runs the reset test under Icarus, and prints failures per corner, their sum as `failures`, the worst relock per corner and `unknown_outputs`. Each case starts from reset and programs TIMING with the corner's wake count, the worst drift over 20 °C of any band rounded up, and a first step no larger than that drift or 4 codes. Lock in a case means the logic's lock output followed by 64 cycles with lock held, no miss, every edge timed by the reference and the injected edge within 5 ps of the detector's flip. The bench judges the logic, so the detector's own offset from the reference is left to the model's lock bench.
+
+| case | what is checked |
+|---|---|
+| register_access | reset values, N = 12 to 20 written and read, four refused values of N, OVERRIDE and TIMING read back, errors on READBACK and unmapped addresses, nothing starts without enable |
+| cold_start_n12 to n20 | from reset: the slowest band fast at code 112, a calibrated frequency 0 to 0.5 % above N times the reference, lock |
+| new_divider | a new N while locked calibrates again and locks |
+| overlap_bandB_above, _below | targets 0.3 % above and below band B's frequency at code 112, inside its overlap with band B - 1 |
+| search_above_band0, search_below_band7 | targets beyond the fastest and slowest bands: STATUS shows the failure, the loop sleeps, no lock and no injection for 2000 cycles |
+| handoff_phase_0 to 7 | the reference moved by k/8 of its period during calibration: no injection framed before the ring stops, no miss and no select-timed edge from the restart to lock |
+| relock_heated, relock_cooled | standby through the pin, 20 °C moved while asleep (inward at ss and ff), wake: no loss, no calibration, lock; relock_cycles printed |
+| miss_blanking | a reference step of 12 select margins early just after a wake: at least four misses above the tracking gain, no loss of lock, lock again |
+| loss_by_misses, _run, _rail_127, _rail_0, _count | from lock: a step of 8 select margins early, a reference 1 % slower, the code sent past either rail from OVERRIDE at the tracking gain, the divider output stuck; each must set STATUS.loss_of_lock |
+| standby_retention | standby through CONTROL: band and code held, no injection, READBACK unchanged, wake without calibration to within half a code |
+
+The model's checks must stay silent except code_in_range in the rail cases, which must fire there. relock_cycles counts the cycles from the release of standby until the integrator code stays within 2 codes of its mean over cycles 300 to 400. It is the specification's relock row, judged on the model, so it is printed but not counted among the logic's failures.
+
+| corner | failures | failed cases | relock_cycles, heated and cooled | loss after the step: misses, run, rail 127, rail 0, count (cycles) |
+|---|---|---|---|---|
+| tt | 6 | handoff_phase_2 to 7 | 15, 19 | 8, 132, 16, 34, 90 |
+| ss | 4 | handoff_phase_0 to 3 | 28, 32 | 8, 130, 16, 42, 76 |
+| ff | 4 | handoff_phase_0 to 3 | 20, 0 | 8, 132, 24, 24, 110 |
+
+These are from `python3 -m benches.logic` on this branch after the controller was merged, 2026-12-23 (model), with unknown_outputs = 0. Every cold start locked with the band of the plan's rule, 20.7 thousand cycles after enable. The handoff failures and the relock figures are in doc/notes/logic-handoff-injection.md and doc/notes/model-relock.md.
 
 ## Layout
 
