@@ -144,7 +144,9 @@ module liemdll_sequencer (
         band <= search_band;
 
       sleep <= next_state == Idle || next_state == Standby || next_state == Failed;
-      inj_en <= next_state == Handoff || next_state == Track || next_state == Standby;
+      // Injection waits for the second handoff cycle, after run has fallen, so that no divider count of the
+      // free-running ring frames an edge at an arbitrary reference phase.
+      inj_en <= (state == Handoff && next_state == Handoff) || next_state == Track || next_state == Standby;
       case (next_state)
         Bias, Calibrate: relock <= 1'b1;
         Handoff, Track:  relock <= next_gain < FineGain;

@@ -197,8 +197,13 @@ module liemdll_sequencer_tb;
           $sformatf("calibrated band %0d code %0d gain %0d, expected band 3 code 81 gain 1", band,
                     ctrl.integrator_code, ctrl.gain));
     #(Period / 2 + 1);
+    check(!run && !inj_en, "handoff: run falls before injection is enabled");
+    @(posedge clk);
+    #1;
     check(!run && inj_en, "handoff: run low, injection on");
-    run_low = 0;
+    @(negedge clk);
+    #1;
+    run_low = 1;
     while (!run && run_low < 10) begin
       @(posedge clk);
       run_low++;
