@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -78,7 +79,7 @@ def main():
     parser = argparse.ArgumentParser(description="the logic closed around the model at each corner, and the reset test")
     parser.add_argument("--folder", help="build and run folder")
     arguments = parser.parse_args()
-    folder = Path(arguments.folder or ROOT / "build" / "logic")
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         jobs = {corner: pool.submit(run_loop, corner, folder) for corner in CORNERS}

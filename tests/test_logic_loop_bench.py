@@ -4,10 +4,8 @@ from benches import logic
 from benches.logic import LogicError
 from model import lock
 
-# Listed miss: the controller raises inj_en on entering the handoff, half a reference cycle before run falls, so a
-# framed edge of the still free-running ring can be injected before the ring stops. Which phases meet it depends on
-# the corner.
-KNOWN_MISSES = {f"handoff_phase_{k}" for k in range(8)}
+# failed cases of the present logic that the bench is known to find
+KNOWN_MISSES = set()
 
 
 def bench_text(failures=0, checks=9000, relock=19, cases=()):
