@@ -144,7 +144,7 @@ def budget(corner, folder, point=None, bandwidth=LOOP_BANDWIDTH, beta=BETA):
         log(f"operating point: band {point.band} code {point.code}, {point.frequency / 1e9:.4f} GHz, "
             f"vn {point.vn:.4f} V, vp {point.vp:.4f} V")
         edge_job = pool.submit(noise_runs.reference_analysis, corner, folder / "reference_path", point, pool)
-        ring, devices, currents, parameters, _, stage = noise_runs.ring_analysis(corner, folder / "ring", point, pool)
+        ring, devices, currents, parameters, stage = noise_runs.ring_analysis(corner, folder / "ring", point, pool)
         edges, edge_devices, _ = edge_job.result()
     f0 = ring.frequency
 

@@ -45,15 +45,6 @@ class StageMap:
                     return len(copies) if position == 0 else 0
         return 1
 
-    def representative(self, node):
-        """The node whose impulse sensitivity stands for node: a copy's internal node maps to the first copy's."""
-        for out, copies in self.copies.items():
-            for copy in copies:
-                prefix = f"xring.{copy}."
-                if node.startswith(prefix):
-                    return f"xring.{copies[0]}." + node[len(prefix):]
-        return node
-
 
 def kick_source(name, node, kicks):
     """Triangular current pulses into node, each carrying its charge; a zero charge still sets the breakpoints."""

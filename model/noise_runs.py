@@ -249,7 +249,7 @@ def ring_analysis(corner, folder, point, pool):
         f"scatter {scatter['half'] * 1e15:.1f} fs against shifts up to {np.max(np.abs(half)) * charge[LINEARITY_NODE] / 2 * 1e15:.0f} fs")
 
     parameters = noise_decks.noise_parameters(noise_log.result())
-    noise_frequency, devices = gather_devices(folder / "frozen", names, len(points), nodes, stage.copies_of)
+    _, devices = gather_devices(folder / "frozen", names, len(points), nodes, stage.copies_of)
     sensitivity = {}
     for source in ("vn", "vp"):
         per_point = [noise_decks.read_ac(folder / "frozen" / f"point{index}_sensitivity_{source}.txt")[1]
@@ -257,7 +257,7 @@ def ring_analysis(corner, folder, point, pool):
         sensitivity[source] = {node: np.array([currents[f"i(vhold_{names[node]})"].real for currents in per_point])
                                for node in nodes}
     result = RingSensitivity(phases, delay, charge, capacitance, scatter, linearity, frequency)
-    return result, devices, sensitivity, parameters, noise_frequency, stage
+    return result, devices, sensitivity, parameters, stage
 
 
 # driven edges of the reference path: the mux held on its reference branch and the reference at a faster rate than

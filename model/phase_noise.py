@@ -162,11 +162,6 @@ def tracked(frequency, spectrum, n, ring_frequency, bandwidth):
     return np.abs(ramp) ** 2 * loop * spectrum(frequency)
 
 
-def white_sequence(variance, rate):
-    """One-sided spectrum of a white sequence of the given variance at the given rate, as a function of f."""
-    return lambda frequency: np.full_like(np.asarray(frequency, dtype=float), 2 * variance / rate)
-
-
 def dbc_per_hz(timing, ring_frequency):
     """L(f) = S_phi / 2 from a one-sided timing spectrum in s^2/Hz."""
     return 10 * np.log10((2 * np.pi * ring_frequency) ** 2 * np.asarray(timing, dtype=float) / 2)

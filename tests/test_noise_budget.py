@@ -103,7 +103,7 @@ def test_injection_every_cycle_leaves_only_the_reference():
     frequency = np.geomspace(1e6, 2e9, 40)
     ring = phase_noise.injected_ring(frequency, random_walk(1e-12), 1, F0)
     assert np.max(np.abs(ring)) < 1e-12 * random_walk(1e-12)(frequency).max()
-    reference = phase_noise.white_sequence(1e-25, F0)
+    reference = lambda frequency: np.full_like(frequency, 2e-25 / F0)
     assert phase_noise.injected_edge(frequency, reference, 1, F0) == pytest.approx(reference(frequency))
 
 
@@ -211,3 +211,12 @@ def test_an_aborted_noise_run_fails(tmp_path):
             "echo simulation(s) aborted\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         noise_runs.simulate(deck, "aborted", tmp_path)
+
+
+def test_stage_map_reads_the_ring_copies():
+    stage = noise_decks.StageMap()
+    assert stage.copies == {"n2": ["xstage2a", "xstage2b"], "fb": ["xstage3a", "xstage3b", "xstage3c"]}
+    assert stage.copies_of("n.xring.xstage3a.nnstarve") == 3
+    assert stage.copies_of("n.xring.xstage3b.nnstarve") == 0
+    assert stage.copies_of("n.xring.xmux.nnfb1") == 1
+    assert len(stage.held_nodes()) == 13
