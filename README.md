@@ -101,6 +101,7 @@ At ss the code ended 0.532 codes above its calibration and was still climbing at
 | rtl/ | the loop logic: integrator with gain schedule, delta-sigma modulator and control top |
 | benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
 | sim/ | ngspice runner and the measurements (edges, frequency, duty, spur, power, lock) |
+| model/ | the random-jitter budget: charge-kick sensitivities, frozen-bias .noise and the injection shaping (doc/notes/noise-budget.md) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
 | doc/ | the design review, design notes and failure notes, plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
