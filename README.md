@@ -202,6 +202,7 @@ These are from `python3 -m benches.logic` on this branch after the controller wa
 | model/ | the loop model, its corner includes and their generator, the filter step and the model's lock bench |
 | benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
 | sim/ | ngspice runner and the measurements (edges, frequency, duty, spur, power, lock) |
+| model/ | the random-jitter budget: charge-kick sensitivities, frozen-bias .noise and the injection shaping (doc/notes/noise-budget.md) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
 | doc/ | the design review, design notes and failure notes, plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
