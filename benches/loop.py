@@ -129,9 +129,10 @@ def fine_sweep(corner, band, folder, below, above):
         low, high = runs[low_code], runs[high_code]
         estimate = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"]) * (high_code - low_code)
         code = min(max(int(np.floor(estimate)), low_code), high_code - 1)
-        for candidate in (code, code + 1):
-            if candidate not in runs:
-                runs[candidate] = ring_at(corner, band, candidate, folder)
+        candidates = [candidate for candidate in (code, code + 1) if candidate not in runs]
+        with ThreadPoolExecutor(2) as pool:
+            for candidate, run in zip(candidates, pool.map(lambda c: ring_at(corner, band, c, folder), candidates)):
+                runs[candidate] = run
     low_code, high_code = bracket()
     if high_code - low_code != 1:
         raise spice.SimulationError(f"fine sweep ended between codes {low_code} and {high_code}")
