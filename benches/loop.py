@@ -126,8 +126,14 @@ def fine_sweep(corner, band, folder, below, above):
         low_code, high_code = bracket()
         if high_code - low_code <= 1:
             break
-        low, high = runs[low_code], runs[high_code]
-        estimate = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"]) * (high_code - low_code)
+        # Secant through the two runs nearest the target, since the bracket's far end stays at code 8 and a
+        # false position from it creeps toward the target a few codes a step.
+        nearest = sorted(runs, key=lambda c: abs(runs[c]["frequency"] - TARGET_HZ))[:2]
+        first, second = sorted(nearest)
+        slope = (runs[second]["frequency"] - runs[first]["frequency"]) / (second - first)
+        if slope <= 0:
+            raise spice.SimulationError(f"free-running frequency does not rise from code {first} to {second}")
+        estimate = first + (TARGET_HZ - runs[first]["frequency"]) / slope
         code = min(max(int(np.floor(estimate)), low_code), high_code - 1)
         candidates = [candidate for candidate in (code, code + 1) if candidate not in runs]
         with ThreadPoolExecutor(2) as pool:

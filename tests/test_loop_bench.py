@@ -394,3 +394,26 @@ def test_a_failed_operating_point_sends_later_runs_at_the_corner_to_the_settle_t
     assert loop.held_state(corner, tmp_path, 4, 101.0, 9, filters) == ["settled"]
     assert loop.held_state(other, tmp_path, 2, 91.0, 9, filters) == ["held"]
     assert names == ["operating_point", "settle", "settle", "operating_point"]
+
+
+def curved_ring(exponent):
+    def ring_at(corner, band, code, folder):
+        return {"frequency": loop.TARGET_HZ * (0.8 + 0.2 * (code / 90.3) ** exponent)}
+    return ring_at
+
+
+def test_fine_sweep_ends_on_the_two_codes_around_the_target(monkeypatch):
+    ring_at = curved_ring(1.5)
+    monkeypatch.setattr(loop, "ring_at", ring_at)
+    code, runs, gain = loop.fine_sweep(None, 2, None, (8, ring_at(None, 2, 8, None)), (112, ring_at(None, 2, 112, None)))
+    assert 90 < code < 91 and abs(code - 90.3) < 0.01
+    assert {90, 91} <= set(runs) and len(runs) <= 6
+    assert gain == pytest.approx((runs[91]["frequency"] - runs[90]["frequency"]) / loop.TARGET_HZ)
+
+
+def test_fine_sweep_fails_on_a_frequency_that_falls_with_code(monkeypatch):
+    def falling(corner, band, code, folder):
+        return {"frequency": loop.TARGET_HZ * (1.2 - 0.4 * code / 112)}
+    monkeypatch.setattr(loop, "ring_at", falling)
+    with pytest.raises(Exception):
+        loop.fine_sweep(None, 2, None, (112, falling(None, 2, 112, None)), (8, falling(None, 2, 8, None)))
