@@ -18,14 +18,19 @@ START_S = 0.5e-9
 P, S = 5, 0
 
 TARGET_HZ = 5.0e9
-# first guess of band and code near the target, then a search on the free-running ring; ss and ff are where
-# the search ended on the ring with stage 2 doubled, since each missed guess costs a ring run
-FIRST_GUESS = {"tt": (4, 72), "ss": (0, 111), "ff": (4, 101)}
+# first guess of band and code near the target, then a search on the free-running ring; each is where the
+# search ended at its corner on the ring with stage 2 doubled, since each missed guess costs a ring run
+FIRST_GUESS = {"tt": (2, 92), "ss": (0, 111), "ff": (4, 101)}
 # a typical lock code keeps room for drift and the wake preset at both ends
 CODE_SPAN = (16, 111)
+BANDS = range(8)
+MIDDLE_CODE = 64
 NEAR = 0.015
-# the plan's DAC step, used only for the first move
-STEP_PER_CODE = 0.0017
+# priors for the first moves, replaced by the measured points as they come. With large passives the ring rose
+# 0.28 to 0.30 % a code between codes 64 and 111, and its bands lay 1.14 to 1.17 apart at code 64, against
+# 1.2 to 1.3 in the plan
+LOG_STEP_PER_CODE = 0.003
+BAND_RATIO = 1.2
 SEARCH_RUNS = 8
 
 STANDBY_CYCLES = 6
@@ -401,34 +406,113 @@ def quiet_current(t, current, start, period, periods):
     return float(np.mean(values))
 
 
-def search_code(corner, folder):
-    """Band and code whose free-running ring lies within NEAR of the target, from the corner's first guess."""
-    band, code = FIRST_GUESS[corner.name]
-    runs = {}
-    for _ in range(SEARCH_RUNS):
-        if (band, code) not in runs:
-            runs[band, code] = ring.free_running(corner, band, code, cycles=4, folder=folder)["frequency"]
-        frequency = runs[band, code]
-        log(f"free-running ring at band {band} code {code}: {frequency / 1e9:.3f} GHz")
-        if abs(frequency / TARGET_HZ - 1) <= NEAR and CODE_SPAN[0] <= code <= CODE_SPAN[1]:
-            return band, code, frequency
-        known = sorted((c, f) for (b, c), f in runs.items() if b == band)
+def band_points(runs, band):
+    return sorted((code, frequency) for (known_band, code), frequency in runs.items() if known_band == band)
+
+
+def code_slope(runs):
+    """Mean rise of log frequency a code over the bands with two or more measured codes, or the prior."""
+    slopes = []
+    for band in sorted({band for band, _ in runs}):
+        known = band_points(runs, band)
         if len(known) >= 2:
             (code_a, frequency_a), (code_b, frequency_b) = known[0], known[-1]
-            slope = (frequency_b - frequency_a) / (code_b - code_a)
+            slope = np.log(frequency_b / frequency_a) / (code_b - code_a)
+            if not slope > 0:
+                raise measure.MeasurementError(f"the ring does not speed up with code in band {band}: {known}")
+            slopes.append(slope)
+    return float(np.mean(slopes)) if slopes else LOG_STEP_PER_CODE
+
+
+def middle_logs(runs, slope):
+    """Log frequency at the middle code of every band, from its own nearest point where it has one, and
+    otherwise from the nearest measured band and the band ratio."""
+    measured = {}
+    for band in sorted({band for band, _ in runs}):
+        code, frequency = min(band_points(runs, band), key=lambda point: abs(point[0] - MIDDLE_CODE))
+        measured[band] = np.log(frequency) + slope * (MIDDLE_CODE - code)
+    ratios = []
+    ordered = sorted(measured)
+    for faster, slower in zip(ordered, ordered[1:]):
+        ratio = (measured[faster] - measured[slower]) / (slower - faster)
+        if not ratio > 0:
+            raise measure.MeasurementError(f"the ring does not slow from band {faster} to band {slower}")
+        ratios.append(ratio)
+    log_ratio = float(np.mean(ratios)) if ratios else np.log(BAND_RATIO)
+    logs = {}
+    for band in BANDS:
+        nearest = min(ordered, key=lambda known: (abs(known - band), known))
+        logs[band] = measured[nearest] - (band - nearest) * log_ratio
+    return logs
+
+
+def predicted_code(runs, band, slope, middle):
+    """Code at which a band reaches the target, unrounded: a secant through the two measured points of the
+    band that bracket the target or lie nearest it, one point and the slope, or the band's middle estimate."""
+    target = np.log(TARGET_HZ)
+    known = [(code, np.log(frequency)) for code, frequency in band_points(runs, band)]
+    if len(known) >= 2:
+        below = [point for point in known if point[1] <= target]
+        above = [point for point in known if point[1] > target]
+        if below and above:
+            pair = [max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])]
         else:
-            slope = STEP_PER_CODE * frequency
-        if slope <= 0:
+            pair = sorted(known, key=lambda point: abs(point[1] - target))[:2]
+        (code_a, log_a), (code_b, log_b) = pair
+        secant = (log_b - log_a) / (code_b - code_a)
+        if not secant > 0:
             raise measure.MeasurementError(f"the ring does not speed up with code in band {band}")
-        wanted = code + (TARGET_HZ - frequency) / slope
-        if wanted < CODE_SPAN[0] and code <= CODE_SPAN[0]:
-            band, code = band + 1, 64
-        elif wanted > CODE_SPAN[1] and code >= CODE_SPAN[1]:
-            band, code = band - 1, 64
-        else:
-            code = int(round(min(max(wanted, CODE_SPAN[0]), CODE_SPAN[1])))
-        if not 0 <= band <= 7:
-            break
+        return code_a + (target - log_a) / secant
+    if known:
+        code, value = known[0]
+        return code + (target - value) / slope
+    return MIDDLE_CODE + (target - middle[band]) / slope
+
+
+def next_guess(runs, band):
+    """Next band and code to run after a miss in band. The present band is kept while it reaches the target
+    inside the code span, since its secant needs no band ratio. Otherwise the band whose code lands nearest
+    the middle, and where none lands inside, the code span's edge of the band nearest to reaching."""
+    slope = code_slope(runs)
+    middle = middle_logs(runs, slope)
+    low, high = CODE_SPAN
+    wanted = {known: predicted_code(runs, known, slope, middle) for known in BANDS}
+    if not all(np.isfinite(value) for value in wanted.values()):
+        raise measure.MeasurementError(f"no finite code estimate from the runs {runs}")
+    inside = [known for known in BANDS if low <= round(wanted[known]) <= high]
+    if band in inside:
+        choice = band
+    elif inside:
+        choice = min(inside, key=lambda known: (abs(wanted[known] - MIDDLE_CODE), abs(known - band)))
+    else:
+        choice = min(BANDS, key=lambda known: (max(low - wanted[known], wanted[known] - high), abs(known - band)))
+    code = int(round(min(max(wanted[choice], low), high)))
+    if (choice, code) in runs:
+        raise measure.MeasurementError(f"no band and code near {TARGET_HZ / 1e9:.1f} GHz: the nearest, band "
+                                       f"{choice} code {code}, ran at {runs[choice, code] / 1e9:.3f} GHz")
+    return choice, code
+
+
+def ring_frequency(corner, band, code, folder):
+    result = ring.free_running(corner, band, code, cycles=4, folder=folder)
+    frequency = result.get("frequency") if isinstance(result, dict) else None
+    if not (isinstance(frequency, (int, float)) and np.isfinite(frequency) and frequency > 0):
+        raise measure.MeasurementError(f"free-running ring at band {band} code {code} gave {result!r}")
+    return float(frequency)
+
+
+def search_code(corner, folder):
+    """Band and code whose free-running ring lies within NEAR of the target, from the corner's first guess,
+    and the number of ring runs it took."""
+    band, code = FIRST_GUESS[corner.name]
+    runs = {}
+    while len(runs) < SEARCH_RUNS:
+        frequency = ring_frequency(corner, band, code, folder)
+        runs[band, code] = frequency
+        log(f"free-running ring at band {band} code {code}: {frequency / 1e9:.3f} GHz")
+        if abs(frequency / TARGET_HZ - 1) <= NEAR and CODE_SPAN[0] <= code <= CODE_SPAN[1]:
+            return band, code, frequency, len(runs)
+        band, code = next_guess(runs, band)
     raise measure.MeasurementError(f"no band and code near {TARGET_HZ / 1e9:.1f} GHz after {len(runs)} runs")
 
 
@@ -438,7 +522,8 @@ def main():
     if corner.name not in FIRST_GUESS:
         raise spice.SimulationError(f"no first guess of band and code for corner {corner.name}")
     log(f"standby bench at {corner.name}: {corner.vdd} V, {corner.temp} C")
-    band, code, frequency = search_code(corner, folder / "ring")
+    band, code, frequency, search_runs = search_code(corner, folder / "ring")
+    log(f"search ended after {search_runs} ring runs")
 
     # settling bands from operating points
     points = read_points(spice.run(operating_deck(corner, band, code, folder / "operating"), "operating",
@@ -496,6 +581,7 @@ def main():
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"ring_ghz = {frequency / 1e9:.3f}")
+    print(f"search_runs = {search_runs}")
     for name, (whole, quiet) in sorted(blocks.items(), key=lambda item: -item[1][0]):
         print(f"current_{name}_ua = {whole * 1e6:.4f}")
         print(f"leakage_{name}_ua = {quiet * 1e6:.4f}")
