@@ -164,8 +164,9 @@ def test_quiet_current_leaves_out_the_edges():
         standby.quiet_current(t, current, 2 * PERIOD, PERIOD, 1.5)
 
 
-def fake_ring(frequencies):
+def fake_ring(frequencies, runs):
     def free_running(corner, band, code, cycles, folder):
+        runs.append((band, code))
         return {"frequency": frequencies(band, code)}
     return free_running
 
@@ -174,26 +175,93 @@ class Corner:
     name = "tt"
 
 
-def test_search_code_moves_band_and_code_to_the_target(monkeypatch):
-    # 0.2 % a code, band 4 at 4.4 GHz at code 64, each band 15 % slower than the one above
-    runs = []
-
+def ring_model(scale):
+    # bands 1.15 apart, 0.3 % a code with a bend, band 1 at 4.64 GHz at code 64 when scale is 1
     def frequency(band, code):
-        runs.append((band, code))
-        return 4.4e9 * 1.15 ** (4 - band) * (1 + 0.002 * (code - 64))
+        return scale * 4.64e9 * 1.15 ** (1 - band) * np.exp(0.003 * (code - 64) - 4e-6 * (code - 64) ** 2)
+    return frequency
 
-    monkeypatch.setattr(standby.ring, "free_running", fake_ring(frequency))
-    monkeypatch.setitem(standby.FIRST_GUESS, "tt", (4, 64))
-    band, code, found = standby.search_code(Corner(), None)
-    assert band == 3
-    assert abs(found / 5e9 - 1) <= standby.NEAR
+
+def search(monkeypatch, frequency, first_guess):
+    runs = []
+    monkeypatch.setattr(standby.ring, "free_running", fake_ring(frequency, runs))
+    monkeypatch.setattr(standby, "log", lambda message: None)
+    monkeypatch.setitem(standby.FIRST_GUESS, "tt", first_guess)
+    return standby.search_code(Corner(), None), runs
+
+
+def test_search_code_converges_from_a_far_first_guess(monkeypatch):
+    # the large-passive crossing started at band 4 code 72 (3.05 GHz) and reaches the target in band 1 near code
+    # 90, or in band 0 near code 43
+    for first_guess in ((4, 72), (7, 16), (2, 92), (0, 111)):
+        (band, code, found, count), runs = search(monkeypatch, ring_model(1.0), first_guess)
+        assert (band == 1 and 85 <= code <= 95) or (band == 0 and 37 <= code <= 47)
+        assert abs(found / 5e9 - 1) <= standby.NEAR
+        assert found == ring_model(1.0)(band, code)
+        assert count == len(runs) <= 4
+        assert len(set(runs)) == len(runs)
+
+
+def test_search_code_keeps_the_code_inside_its_span(monkeypatch):
+    for scale in (0.9, 1.1, 1.25, 1.4):
+        for first_guess in ((4, 72), (0, 111), (4, 101)):
+            (band, code, found, count), runs = search(monkeypatch, ring_model(scale), first_guess)
+            assert abs(found / 5e9 - 1) <= standby.NEAR
+            assert all(standby.CODE_SPAN[0] <= run[1] <= standby.CODE_SPAN[1] for run in runs)
+            assert count <= 4
+
+
+def test_search_code_stays_in_a_band_that_reaches(monkeypatch):
+    # band 2 code 40 runs 4 % slow, and band 2 reaches the target at code 53, so the search keeps the band
+    (band, code, found, count), runs = search(monkeypatch, ring_model(0.96 * 5e9 / ring_model(1.0)(2, 40)),
+                                               (2, 40))
+    assert band == 2
+    assert 50 <= code <= 56
+    assert count == 2
+
+
+def test_search_code_fails_cleanly_when_no_band_reaches(monkeypatch):
+    for scale, nearest in ((0.7, "band 0 code 111"), (4.0, "band 7 code 16")):
+        with pytest.raises(MeasurementError, match=nearest):
+            search(monkeypatch, ring_model(scale), (4, 72))
+    runs = []
+    monkeypatch.setattr(standby.ring, "free_running", fake_ring(ring_model(0.7), runs))
+    with pytest.raises(MeasurementError):
+        standby.search_code(Corner(), None)
+    assert len(runs) <= 3
+
+
+def test_search_code_fails_within_its_run_limit(monkeypatch):
+    # a ring that jumps about with code never lands, and the search stops at its limit
+    def erratic(band, code):
+        return 5e9 * (1.05 if (band + code) % 2 else 0.95) * 1.15 ** (1 - band)
+    runs = []
+    monkeypatch.setattr(standby.ring, "free_running", fake_ring(erratic, runs))
+    monkeypatch.setattr(standby, "log", lambda message: None)
+    with pytest.raises(MeasurementError):
+        standby.search_code(Corner(), None)
     assert len(runs) <= standby.SEARCH_RUNS
 
 
-def test_search_code_fails_when_no_band_reaches_the_target(monkeypatch):
-    monkeypatch.setattr(standby.ring, "free_running", fake_ring(lambda band, code: 2e9 * (1 + 0.002 * code)))
+def test_search_code_fails_on_a_garbled_run(monkeypatch):
+    for garbled in (float("nan"), 0.0, -5e9, None, "5e9"):
+        runs = []
+        monkeypatch.setattr(standby.ring, "free_running", fake_ring(lambda band, code: garbled, runs))
+        with pytest.raises(MeasurementError):
+            standby.search_code(Corner(), None)
+        assert len(runs) == 1
+    monkeypatch.setattr(standby.ring, "free_running", lambda corner, band, code, cycles, folder: {"duty": 0.5})
     with pytest.raises(MeasurementError):
         standby.search_code(Corner(), None)
+
+
+def test_search_code_fails_when_the_ring_runs_backwards(monkeypatch):
+    # slower with rising code: the secant in the band has the wrong sign
+    with pytest.raises(MeasurementError, match="speed up with code"):
+        search(monkeypatch, lambda band, code: 4.6e9 * 1.15 ** (1 - band) * np.exp(-0.003 * (code - 64)), (1, 64))
+    # faster with rising band, met when the search moves from band 1 to band 0
+    with pytest.raises(MeasurementError, match="slow from band"):
+        search(monkeypatch, lambda band, code: 3e9 * 1.15 ** band * np.exp(0.003 * (code - 64)), (1, 64))
 
 
 def test_wake_steps_start_at_the_corner_first_step(monkeypatch):
