@@ -11,7 +11,7 @@ The sign-off corners pair slow transistors with heat and low supply and fast tra
 
 ## Results
 
-The runs below are on the present ring (stage 2 doubled, one band bank on n2 and one on fb, band switches six times wider), schematic, with `signoff sim signoff/liemdll.toml BENCH` and the options of the table above. The divider and standby runs were made on commit 691168d. The tuning and mismatch runs were made on commit 76beb24, whose circuits are the same, since no file under circuits has changed between the two. A figure with no row is printed and gates nothing, and the plan's budget is named where it sets one.
+The runs below are on the present ring (stage 2 doubled, one band bank on n2 and one on fb, band switches six times wider), schematic, with `signoff sim signoff/liemdll.toml BENCH` and the options of the table above. The divider and standby runs were made on commit 691168d, except the standby run with large passives, which was made on commit 66d03d2 after its band and code search was mended (Band and code search of the standby bench, Fix). The tuning and mismatch runs were made on commit 76beb24, and no file under circuits differs between these three commits. A figure with no row is printed and gates nothing, and the plan's budget is named where it sets one.
 
 ### Tuning
 
@@ -72,18 +72,18 @@ divide_ratio is met at all four crossings. Every N from 12 to 20 divided exactly
 
 | figure | row | slow and cold | fast and hot at low supply | large passives | small passives |
 |---|---|---|---|---|---|
-| current_ua | standby_current, at most 10 at tt and 25 C (stretch) | 0.8342 | 7.1719 | no figure | 0.9949 |
-| leakage_ua | none | 0.0536 | 6.2640 | no figure | 0.0991 |
-| current_refbuf_ua | none | 0.6459 | 1.6420 | no figure | 0.7626 |
-| current_retime_ua | none | 0.1906 | 1.4780 | no figure | 0.1531 |
-| wake_cycles | none | 16 | 9 | no figure | 9 |
-| wake cycles of nbias, vn, vp | none | 7, 16, 10 | 7, 9, 8 | no figure | 6, 9, 7 |
-| band, code near 5.0 GHz | none | 0, 71 | 3, 77 | none found | 3, 88 |
-| ring_ghz | none | 5.038 | 5.016 | none found | 5.033 |
+| current_ua | standby_current, at most 10 at tt and 25 C (stretch) | 0.8342 | 7.1719 | 1.0278 | 0.9949 |
+| leakage_ua | none | 0.0536 | 6.2640 | 0.0987 | 0.0991 |
+| current_refbuf_ua | none | 0.6459 | 1.6420 | 0.7820 | 0.7626 |
+| current_retime_ua | none | 0.1906 | 1.4780 | 0.1684 | 0.1531 |
+| wake_cycles | none | 16 | 9 | 12 | 9 |
+| wake cycles of nbias, vn, vp | none | 7, 16, 10 | 7, 9, 8 | 7, 12, 9 | 6, 9, 7 |
+| band, code near 5.0 GHz | none | 0, 71 | 3, 77 | 1, 88 | 3, 88 |
+| ring_ghz | none | 5.038 | 5.016 | 4.998 | 5.033 |
 
 The standby row holds at typical and 25 C alone, so the slow and cold and the fast and hot figures are given against it only as context. With small passives, which are at typical and 25 C, it is met. The fast and hot crossing draws the most, and 6.26 of its 7.17 uA is static leakage, led by retime (1.41 uA), refbuf (0.79), the detector (0.49), the output buffer (0.45), the swallow counter (0.42) and the prescaler (0.37). The earlier ring drew 8.20 uA there (commit ef78c92). At the slow and cold crossing nearly all of the 0.83 uA is the switching of refbuf and retime, and vn takes 16 cycles to settle, one more than at the ss corner.
 
-With large passives the bench stopped before it measured a current, with no band and code near 5.0 GHz after 8 runs. Its search starts from the typical corner's first guess, band 4 code 72, which ran at 3.049 GHz there, and moves one band at a time, and its eighth and last run, band 1 code 110, gave 5.271 GHz, 5.4 % above the target against the 1.5 % it accepts. The ring does reach 5 GHz there, in band 1 as in the divider run, so the stop is the search's count and not the circuit, but the row has no figure at this crossing.
+With large passives the first run stopped before it measured a current, with no band and code near 5.0 GHz after 8 runs. Its search started from the typical corner's first guess, band 4 code 72, which ran at 3.049 GHz there, and moved one band at a time, and its eighth and last run, band 1 code 110, gave 5.271 GHz, 5.4 % above the target against the 1.5 % it accepts. The search now jumps bands by the measured frequency and takes a secant step on code within a band. From the typical corner's new first guess, band 2 code 92 (4.428 GHz here), it ran band 1 code 72 (4.767 GHz) and ended at band 1 code 88 (4.998 GHz) after three runs. The row is met there with 1.0278 uA against 1.0117 uA at tt on the same commit, and vn takes 12 cycles to settle against 10 at tt. The wake run's time step collapsed at a 5 ps maximum step and went through at 3 ps.
 
 At the slow and cold crossing the operating points of the current run (supplies split by block) and of the wake run did not converge with 1 Tohm shunts, so both transients started from the points with 10 Gohm shunts, as doc/notes/standby-wake.md had found at ff only. The wake run's time step collapsed at a 5 ps maximum step, and the run at 3 ps went through.
 
@@ -109,10 +109,10 @@ The machine was shared with a CI run and other work during these runs (load 7 to
 | standby | slow and cold | 02:44 | 17.9 | 17.1 |
 | standby | fast and hot at low supply | 02:17 | 19.3 | 19.2 |
 | standby | large passives (stopped) | 02:51 | 5.0 | 4.7 |
+| standby | large passives (commit 66d03d2) | 03:37 | 18.6 | not recorded |
 | standby | small passives | 03:07 | 10.1 | 10.1 |
 
 ## Not run
 
-- The standby bench has no figure with large passives, since its band and code search stopped after its eight runs (above).
 - The prescaler bench has not been run with large and small passives. Its four blocks hold no resistor, so there the crossings would move only their estimated wire capacitances by 15 %.
 - The loop bench is not a block bench and is not run at the crossings.
