@@ -147,7 +147,7 @@ The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT -
 The loop settles where the detector flips, so at ss it sits 9 ps early and 2.4 codes fast with the mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about code 0) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
 ## Logic
 
-liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles with inj_en high and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
+liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles, raises inj_en once run has fallen, and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
 
 The band search tries bands at code 112 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 112, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
 
@@ -187,11 +187,11 @@ The model's checks must stay silent except code_in_range in the rail cases, whic
 
 | corner | failures | failed cases | relock_cycles, heated and cooled | loss after the step: misses, run, rail 127, rail 0, count (cycles) |
 |---|---|---|---|---|
-| tt | 6 | handoff_phase_2 to 7 | 15, 19 | 8, 132, 16, 34, 90 |
-| ss | 4 | handoff_phase_0 to 3 | 28, 32 | 8, 130, 16, 42, 76 |
-| ff | 4 | handoff_phase_0 to 3 | 20, 0 | 8, 132, 24, 24, 110 |
+| tt | 0 | none | 15, 19 | 8, 132, 16, 34, 90 |
+| ss | 0 | none | 28, 32 | 8, 130, 16, 42, 76 |
+| ff | 0 | none | 20, 0 | 8, 132, 24, 24, 110 |
 
-These are from `python3 -m benches.logic` on this branch after the controller was merged, 2026-12-23 (model), with unknown_outputs = 0. Every cold start locked with the band of the plan's rule, 20.7 thousand cycles after enable. The handoff failures and the relock figures are in doc/notes/logic-handoff-injection.md and doc/notes/model-relock.md.
+The failure counts are from `python3 -m benches.logic` after the handoff was mended, 2026-12-23 (model), with unknown_outputs = 0; the loss counts and relock figures are from the run before it, whose relock figures the mended run repeats. Every cold start locked with the band of the plan's rule, 20.7 thousand cycles after enable. The first run of the bench failed handoff_phase_2 to 7 at tt and 0 to 3 at ss and ff, because inj_en rose half a reference cycle before run fell (doc/notes/logic-handoff-injection.md). The relock figures are in doc/notes/model-relock.md.
 
 ## Layout
 
