@@ -64,7 +64,7 @@ First review
      - A 40-cycle transistor loop cannot settle from a preset error of a code at the tracking gain, and would take about 37 CPU minutes a corner.
      - medium
      - The loop bench presets the code from block runs made in the same run, a free-running sweep refined by two closed-loop runs with the integrator frozen, presets the filter nodes and logs code, decisions and CPU time.
-     - loop bench, its per-cycle table and cpu_minutes; the start from a preset 0.05 code from lock was replaced by the start of finding F4
+     - loop bench, its calibration pair, per-cycle tables and cpu_minutes; the start from a preset 0.05 code from lock was replaced by the start of finding F4, and the whole transistor run, 55 to 100 CPU minutes a corner, by the two-run form (settling run on the model, ten transistor cycles started in lock)
 
 Second review
 -------------
@@ -137,7 +137,7 @@ The first transistor build locked at tt only. Its netlists, benches and sign-off
      - The lock run started 0.05 code from lock at 1/32 code a decision, so its span test could not fail, and the verdict passed a select-timed injection and misses.
      - high
      - The lock run starts 2 codes fast at 1 code a decision with a reference phase error, and lock needs no miss, reference-timed injection, every error within 5 ps, the tracking gain and the code within half a code of calibration. Spur, duty and power come only from a locked run.
-     - loop bench at every corner; tests/test_measure.py, test_lock_rejects_a_miss, test_lock_rejects_a_select_timed_injection, test_lock_rejects_a_stalled_gain and test_lock_rejects_a_code_half_a_code_off
+     - loop bench at every corner, whose settling run starts 2 codes fast at 1 code a decision and whose ten transistor cycles are judged by the same checks, with `make loop-full` for the whole transistor run; tests/test_measure.py, test_lock_rejects_a_miss, test_lock_rejects_a_select_timed_injection, test_lock_rejects_a_stalled_gain and test_lock_rejects_a_code_half_a_code_off
    * - F5
      - The prescaler was searched with the modulus control static, and its ff figure was the search's ceiling; the whole divider failed 7 of 9 ratios at 20 GHz.
      - medium
@@ -179,8 +179,8 @@ Review of the revised plan
    * - G1
      - A wake start at 8 codes a decision, acting on a decision made before the last code change reached the ring, stepped twice and ended far on the slow side, where the window recovers only the select margin a cycle.
      - high
-     - The first step is no larger than the worst drift, and above a quarter code the integrator acts on every second decision with the modulator off and the filter resistor bypassed. The transistor lock run starts 2 codes fast at 1 code a decision.
-     - logic testbench (tests/rtl) for the coarse rule; loop bench lock run from 2 codes fast at 1 code a decision. The model relock from the extreme codes is not built yet (pending).
+     - The first step is no larger than the worst drift, and above a quarter code the integrator acts on every second decision with the modulator off and the filter resistor bypassed. The loop bench's settling run, and the whole transistor run of `make loop-full`, start 2 codes fast at 1 code a decision.
+     - logic testbench (tests/rtl) for the coarse rule; loop bench settling run from 2 codes fast at 1 code a decision. The model relock from the extreme codes is not built yet (pending).
    * - G2
      - Taking the band loads off fb leaves the mux data gates on the pins, so the slope rises only to about 13 mV/ps, and wider detector buffers load the pins.
      - high
@@ -219,5 +219,5 @@ This finding comes from the closed-loop runs of the reworked front end, not from
    * - L1
      - With both band banks on n2, n2 never settles within a half period, so an injected edge that comes before the ring's own reverses n2 from a level that holds the error of the cycle before. At tt the injected-edge error at a fixed code alternated and grew (slope of the return map -1.1 to -1.4) until the select lost the reference.
      - high
-     - One band bank moved back to fb, stage 2 doubled and the band switches six times wider, since the loads settling through 6-fin switches were the memory. The tt lock run then locked with every error of its last 16 cycles within 2.63 ps, and the ss lock run kept them within 1.48 ps. The ff lock run was stopped by its time limit before its window.
+     - One band bank moved back to fb, stage 2 doubled and the band switches six times wider, since the loads settling through 6-fin switches were the memory. The tt lock run then locked with every error of its last 16 cycles within 2.63 ps, and the ss lock run kept them within 1.48 ps. The whole ff run, repeated outside CI, locked with every error of its last 16 cycles within 4.44 ps.
      - loop bench at tt, ss and ff, worst_error_ps and loop_cycles.csv; the return maps in doc/notes/loop-period-two-instability.md
