@@ -45,7 +45,7 @@ def main(folder, image, corner):
     transistor_error.plot(cycles, transistor["select_margin_ps"], ".", markersize=3, color="tab:green",
                           label="select margin")
     transistor_code.plot(cycles, transistor["integrator_code"], "o-", markersize=3, color="tab:red")
-    transistor_error.set_title("transistors (schematic), integrator held before the ten", fontsize=9)
+    transistor_error.set_title("transistors (schematic), held, then ten live", fontsize=9)
     transistor_error.legend(fontsize=7, loc="upper right")
     transistor_code.set_xlabel("injected cycle")
     for axis in (transistor_error, transistor_code):
