@@ -34,3 +34,13 @@ The correction changes by about 1.3 ps per picosecond of pin skew, and a correct
 ## What else moves
 
 The bank adds an estimated 2 µW of switching at 250 MHz (about 16 fF at band 2), not simulated. It slows ref_g to the pin slope of fb, 16 mV/ps here and about 7 mV/ps at the heavy bands, so the random offset of the devices on the reference pin grows in time, while the systematic offset shrinks. The mismatch, divider and tuning benches have not been run on either change, at 5.0 GHz or at the 3.0 GHz end, and no corner other than tt has been tried. The charged stack and the weaker pull-down need not scale alike with band and corner.
+
+## First trial on the sign-off benches
+
+Both changes were tried together on the present head (the band bank instantiated beside refbuf in the top level and in the tuning, divider and mismatch decks, and 14-fin reference pull-downs in the mux), schematic, tt, 2026-12-23, on a machine running about 17 simulations on 8 cores.
+
+The mismatch bench (`signoff sim signoff/liemdll.toml mismatch --corner tt`) found the detector's flip at a pin skew of +0.49 ps at both band ends, against -2.07 ps at the 5.0 GHz end and -4.50 ps at the 3.0 GHz end before (sign-off run of the present head), so the two pins are now balanced. The offset it reports, the ring's own n1 edge less the injected n1 edge at that flip, moved the other way, from -3.45 to -7.25 ps at the 5.0 GHz end and from -0.03 to -11.70 ps at the 3.0 GHz end, where ref_g now rises at 7.4 mV/ps against 41.7 before. The samples at the 3.0 GHz end gave a static phase error of 16.38 ps (mean -12.15 ps, sigma 1.41 ps) against 6.17 ps without the changes. Its DAC part did not finish within the bench's 60 minutes on the loaded machine.
+
+The loop bench at tt calibrated to code 92.290 and its settling run locked (worst error 0.87 ps), but `signoff sim` stopped it at its 90-minute limit in the 39th of its 47 transistor cycles, so it gave no spur. Runs at ss and ff were stopped in their calibration to free the machine for the sign-off run.
+
+The mismatch bench and the open-loop runs above disagree on the sign of the change. The open-loop runs compare the injected edge with the ring's own edge in a ring whose select opens every reference period, while the mismatch bench takes the own edge from a run whose select never opens, and the select's opening delays the ring's own fb edge by 3 to 13 ps (doc/notes/detector-bench-present-ring.md). Until the two are reconciled the changes stay out of the design, and the spur and the duty in lock at ss stand in signoff/pending.
