@@ -82,7 +82,7 @@ The settling run counts as locked when, over its last 16 reference cycles, no mi
 
 The model's detector has no offset. The transistor detector's systematic offset, which held the whole transistor run at ss half a code from the calibrated code, enters neither run (signoff/pending, plan:systematic-offset).
 
-Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, holds the ring for 12 reference edges and holds the bench-only freeze and trace.
+Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, holds the ring for 12 reference edges and holds the bench-only freeze and trace. Until the logic enables injection in its handoff, the wrapper shows the deck the preset band, the dithered preset code, run low and injection off instead of the logic's bias-start outputs, since relock high in the bias start would pull the preset filter nodes to the rounded code.
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
