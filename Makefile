@@ -1,6 +1,7 @@
 CONFIG := signoff/liemdll.toml
 CORNER ?= tt
 PYTHON ?= python3
+SIGNOFF_JOBS ?= 24
 # simulator behind d_cosim in the loop benches, verilator or icarus
 LOGIC_SIMULATOR ?= verilator
 export LOGIC_SIMULATOR
@@ -70,14 +71,16 @@ plots:
 		if [ -f $$folder/settling_cycles.csv ]; then $(PYTHON) -m benches.plot_loop $$folder doc/plots/lock_$$corner.png $$corner; fi; done
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# Every bench and corner starts at once, since the runs would otherwise start in the order of the limits
+# file's rows and the loop at ff, the longest, would start last.
 test: unit
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
 clean:
