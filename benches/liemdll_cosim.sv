@@ -182,21 +182,23 @@ module liemdll_cosim #(
   assign run = shown && ctrl_run;
   assign inj_en = shown && ctrl_inj_en;
 
-  // the calibration runs hold the integrator at its preset, and the run started in lock holds it for its
-  // first FREEZE_EDGES reference edges with run high
+  // The calibration runs hold the integrator at its preset, and the run started in lock holds it for its
+  // first FREEZE_EDGES reference edges with run high. The force is on the sequencer's settled flop, not on a
+  // net: a released flop keeps the forced value until its next clock edge in both simulators, while Verilator
+  // shows a released net only when its driver next changes. The flop is let go one edge early for that edge.
   initial begin
     if (FREEZE || FREEZE_EDGES > 0)
-      force ctrl.integrator.enable = 1'b0;
+      force ctrl.sequencer.settled = 1'b0;
   end
 
-  // released on the falling edge, so that no rising edge races the release
+  // let go on the falling edge, so that no rising edge races it
   always @(posedge clk)
     if (run)
       run_edges <= run_edges + 1;
 
   always @(negedge clk)
-    if (!FREEZE && FREEZE_EDGES > 0 && run_edges == FREEZE_EDGES)
-      release ctrl.integrator.enable;
+    if (!FREEZE && FREEZE_EDGES > 0 && run_edges == FREEZE_EDGES - 1)
+      release ctrl.sequencer.settled;
 
   // done once the gain has been at the tracking gain for DONE_CYCLES edges, so the bench can stop
   always @(posedge clk) begin

@@ -188,3 +188,31 @@ wrdata codes.txt v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) 
     held = np.array([0.2e-9, 3e-9, 20e-9, 36e-9])
     bits = [np.interp(held, waves["time"], waves[f"v(code{bit})"]) > 0.35 for bit in range(7)]
     assert np.all(sum(bit.astype(int) << weight for weight, bit in enumerate(bits)) == 71)
+
+
+FREEZE_TESTBENCH = ROOT / "tests" / "rtl" / "liemdll_freeze_tb.sv"
+
+
+def freeze_figures(simulator, folder):
+    sources = [*map(str, RTL), str(cosim.WRAPPER), str(FREEZE_TESTBENCH)]
+    if simulator == "icarus":
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), "-s", "liemdll_freeze_tb", *sources],
+                               capture_output=True, text=True)
+        assert built.returncode == 0, built.stderr
+        done = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], capture_output=True, text=True, timeout=300)
+    else:
+        built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                                "--top-module", "liemdll_freeze_tb", "--Mdir", str(folder / "obj"), "-o", "tb",
+                                *sources], capture_output=True, text=True, timeout=600)
+        assert built.returncode == 0, built.stderr
+        done = subprocess.run([str(folder / "obj" / "tb")], capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    return figure(text, "run_edge"), figure(text, "live_after_run")
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_the_held_integrator_takes_its_first_decision_at_the_same_edge_in_both_simulators(tmp_path, simulator):
+    run_edge, live_after_run = freeze_figures(simulator, tmp_path)
+    assert run_edge == 13
+    assert live_after_run == 27
