@@ -22,7 +22,7 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic, since nothing is drawn. Each comes from `signoff sim signoff/liemdll.toml BENCH --corner C` on the present design, run on 2026-12-22 on the commit that last changed that bench or a circuit it includes. The sign-off run of `make test` prints them all again for the landed design. Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
+Every figure is from the schematic, since nothing is drawn. Each comes from `signoff sim signoff/liemdll.toml BENCH --corner C` on the present design, run on 2026-12-22 on the commit that last changed that bench or a circuit it includes. The sign-off run of `.ci/run` on 2026-12-23 (commit 7cdd434) printed every tuning, prescaler, divider and mismatch figure of the table again unchanged, and the sign-off run of `make test` prints them all for the landed design. Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -42,14 +42,16 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | mismatch |
 | standby current (µA) | stretch 10 at tt | 1.0117 | 3.99 | 1.08 | standby |
 | wake from standby (reference cycles) | relock budget 4 | 10 | 15 | 7 | standby |
-| closed loop locked at 5.0 GHz | 1 | 1 | 0 | no figure | loop |
-| worst injected-edge error over the last 16 cycles (ps) | 5 | -2.63 | -1.48 | no figure | loop |
-| code less the calibrated lock code at the end | within 0.5 | 0.157 | 0.532 | no figure | loop |
-| reference spur (dBc) | at most -30 | -28.01 | no figure | no figure | loop |
-| duty in lock (%) | 45 to 55 | 50.26 to 53.11 | no figure | no figure | loop |
-| power in lock (mW) | at most 6 at tt | 1.652 | | | loop |
+| closed loop locked at 5.0 GHz, both runs | 1 | 1 | 1 | 1 | loop |
+| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | -2.91 | -1.86 | -3.11 | loop |
+| code less the calibrated lock code after the ten cycles | within 0.5 | 0.045 | 0.077 | 0.017 | loop |
+| select margin of the transistor cycles (ps) | budget 15 | 42.84 | 30.21 | 53.06 | loop |
+| reference spur (dBc) | at most -30 | -28.15 | -27.71 | -30.76 | loop |
+| duty in lock (%) | 45 to 55 | 47.13 to 52.97 | 47.00 to 55.04 | 46.43 to 52.17 | loop |
+| power in lock (mW) | at most 6 at tt | 1.652 | 1.171 | 2.437 | loop |
+| loop bench CPU minutes | 30 | 57.09 | 47.78 | 72.90 | loop |
 
-The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-22, where the standby bench runs at tt alone (doc/notes/standby-wake.md). The tt loop run locked, and its lock transient is in doc/plots/lock_tt.png. doc/plots/lock_ss.png shows the ss run, which did not lock. The ss loop run met every lock condition but the code, which ended 0.532 codes above its calibration and was still climbing at the tracking gain, because the loop settles where the detector flips (about -1 to -1.5 ps at ss) and the ss ring moves only 2.5 ps a code. The ff loop run reached the tracking gain at cycle 31 with its code 0.03 to 0.13 below the calibration, but `signoff sim` stopped it at its 90-minute limit at cycle 42 on a machine running eight simulations, so it printed nothing. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py, as `make plots` draws them, from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22.
+The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026-12-23, on a machine that ran other simulations beside it, where the loop bench ran in the two-run form with the earlier logic (integrator, modulator and a small top with presets) under Icarus Verilog. Every corner locked in both runs, the settling run on the model and the ten transistor cycles, and the ss and ff corners now lock where the whole transistor run at ss missed only on its code. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending). The loop bench took 47.8 to 72.9 CPU minutes a corner, most of it the calibration pair, against the 30 minutes that the two-run form aims at. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the same sign-off run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
 
 ## Running
 
