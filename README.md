@@ -59,7 +59,7 @@ The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026
 |---|---|
 | `make loop` | the main job: the closed loop at tt in the two-run form, a settling run on the model and ten cycles on transistors, printing its figures (CORNER=ss or ff for the others) |
 | `make loop-full` | the whole closed loop on transistors at one corner, 55 to 100 CPU minutes, outside CI |
-| `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run signoff/liemdll.toml` whole, then prints signoff/pending |
+| `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run -j 24 signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
 | `make model-parameters` | the model's corner includes from the tuning tables in tests/cases/ |
@@ -67,7 +67,7 @@ The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026
 | `make model-lock` | the logic closed around the model from preset codes at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
-`signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`.
+`signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`. `make test` gives signoff 24 cores (SIGNOFF_JOBS), so that every bench and corner starts at once. signoff otherwise starts its runs in the order of the limits file's rows, and the loop at ff, the longest run, started some 50 minutes into a run of 8 cores, which then took over two hours (sign-off run of `.ci/run`, 2026-12-23). The benches' time limits in signoff/liemdll.toml allow for the machine being shared that way.
 
 ## Closed-loop bench
 
