@@ -152,7 +152,7 @@ The first transistor build locked at tt only. Its netlists, benches and sign-off
      - A freeze input and a trace writer sat in the product logic.
      - medium
      - Bench-only controls live in the bench's wrapper.
-     - tests/test_logic.py, test_rtl_alone_lints_clean_and_holds_no_bench_code; the freeze and trace sit in benches/liemdll_cosim.sv
+     - tests/test_logic.py, test_rtl_alone_lints_clean_and_holds_no_bench_code and test_the_held_integrator_takes_its_first_decision_at_the_same_edge_in_both_simulators; the freeze, the register presets and the trace sit in benches/liemdll_cosim.sv
    * - F8
      - ref_r, early, miss and div_out drove unloaded bridges, and nothing stopped the divider and retime in standby.
      - medium
