@@ -49,12 +49,12 @@ First review
      - A fixed gear shift, the tracking gain and a 16-decision loss-of-lock rule contradict each other, so loss of lock fires after every wake.
      - high
      - The gain starts at 8 codes and halves at every reversal down to 2^-6; the run-length test is blanked above the tracking gain.
-     - logic testbench (tests/rtl) for the gain schedule; loss-of-lock detection and its logic bench are pending
+     - logic testbench (tests/rtl) for the gain schedule; logic bench around the model (benches/logic.py), cases loss_by_misses, loss_by_run and miss_blanking at tt, ss and ff
    * - R8
      - A band kept from a trial at mid code cannot reach a target in the overlap, so calibration fails for several N.
      - medium
      - Bands are tried near the top code and the search steps one band on a railed code.
-     - band search and its logic bench are pending
+     - logic bench, cases cold_start_n12 to cold_start_n20 and overlap_bandB_above and _below at tt, ss and ff; tests/rtl/liemdll_band_search_tb.sv
    * - R9
      - The band search runs the ring at its top band, beyond the divider's speed.
      - medium
@@ -82,7 +82,7 @@ Second review
      - Injection is enabled after calibration at an arbitrary phase. A select that opens while the reference is high reports a miss, and the ring recovers too little phase a cycle to avoid four misses in 16 cycles.
      - high
      - After calibration the ring is stopped with sel high and restarted with the divider on a reference edge, as on wake. The transistor loop already starts this way.
-     - the sequencer and a logic bench sweeping the handoff phase over a reference period are pending
+     - logic bench, cases handoff_phase_0 to handoff_phase_7 at tt, ss and ff, which found inj_en rising before run fell (doc/notes/logic-handoff-injection.md); tests/rtl/liemdll_sequencer_tb.sv
    * - C2
      - A band chosen at code 120 can leave the final code at 119, with no room for a 20 °C drift or the wake preset toward fast.
      - high
@@ -97,7 +97,7 @@ Second review
      - A ring slow beyond the select window at ss gets a decision of the wrong sign, because ref_g follows sel when the reference is already high.
      - high
      - A miss forces the decision to late, no gate stands in the reference path, and the miss count is blanked during relock.
-     - logic testbench (miss forces late); divider bench, retime_margin_ps; the blanking comes with loss-of-lock detection and is pending
+     - logic testbench (miss forces late); divider bench, retime_margin_ps; logic bench, case miss_blanking, and the planted fault lock_detect_no_blanking that it catches
    * - C5
      - refgate regenerated the reference edge after the replica stage, so the mux saw a fast edge on ref_g against the ring's slow edge on fb.
      - medium
