@@ -51,7 +51,7 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | power in lock (mW) | at most 6 at tt | 1.652 | 1.171 | 2.437 | loop |
 | loop bench CPU minutes | 30 | 57.09 | 47.78 | 72.90 | loop |
 
-The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026-12-23, on a machine that ran other simulations beside it, where the loop bench ran in the two-run form with the earlier logic (integrator, modulator and a small top with presets) under Icarus Verilog. Every corner locked in both runs, the settling run on the model and the ten transistor cycles, and the ss and ff corners now lock where the whole transistor run at ss missed only on its code. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending). With the present logic under Verilator, the ten transistor cycles run alone (benches.loop.transistor_run, from the calibrations of the sign-off run of 7cdd434 at tt and ss and of 691168d at ff, schematic, 2026-12-23) were right at every corner with worst errors of -2.43, -1.62 and -3.21 ps, spurs of -27.77, -27.42 and -30.88 dBc, duty in lock of 46.86 to 53.07, 46.95 to 55.05 and 45.99 to 52.19 % and the same power. The loop bench took 47.8 to 72.9 CPU minutes a corner, most of it the calibration pair, against the 30 minutes that the two-run form aims at. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the same sign-off run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
+The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026-12-23, on a machine that ran other simulations beside it, where the loop bench ran in the two-run form with the earlier logic (integrator, modulator and a small top with presets) under Icarus Verilog. Every corner locked in both runs, the settling run on the model and the ten transistor cycles, and the ss and ff corners now lock where the whole transistor run at ss missed only on its code. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending). With the present logic under Verilator, the ten transistor cycles run alone (benches.loop.transistor_run, from the calibrations of the sign-off run of 7cdd434 at tt and ss and of 691168d at ff, schematic, 2026-12-23) were right at every corner with worst errors of -2.43, -1.62 and -3.21 ps, spurs of -27.77, -27.42 and -30.88 dBc, duty in lock of 46.86 to 53.07, 46.95 to 55.05 and 45.99 to 52.19 % and the same power. The whole loop bench at ss on the landed head (`signoff sim signoff/liemdll.toml loop --corner ss`, schematic, 2026-12-23) locked in both runs with a worst error of -1.75 ps, a spur of -27.19 dBc, duty in lock of 46.88 to 55.03 %, 1.171 mW and 51.42 CPU minutes. The loop bench took 47.8 to 72.9 CPU minutes a corner, most of it the calibration pair, against the 30 minutes that the two-run form aims at. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the same sign-off run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
 
 ## Running
 
