@@ -63,7 +63,8 @@ RAMP_TOLERANCE = 1e-4
 # shunt of 1 Tohm every node of the ring-top deck ended as NaN at ff; 10 Gohm converges, and its 70 pA at vdd
 # moves a 0.3 fF dynamic node by about 1 mV in a 4.5 ns reference period.
 TRAN_OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e10"
-MAX_STEP = 1e-12
+# about 85 steps a cycle at 1.1 times the ring's top
+MAX_STEP = 2e-12
 
 # The divider and the retime block have their own supply, which ramps up in 100 ps from an all-zero operating
 # point, because the operating point of their dynamic nodes does not converge reliably; the bias, the DAC and

@@ -46,7 +46,7 @@ def timeline(frequency):
 def deck(corner, frequency, supply):
     period = 1 / frequency
     release, stop = timeline(frequency)
-    step = min(1e-12, period / 40)
+    step = min(2e-12, period / 40)
     bits = [(LOAD_P >> k) & 1 for k in (2, 1, 0)] + [(LOAD_S >> k) & 1 for k in (1, 0)]
     return f"""prescaler at {frequency / 1e9:.3f} GHz and {supply:.3f} V
 {spice.header_lines(corner)}.param supply={supply}

@@ -98,7 +98,11 @@ wrdata ring.txt v(n2) v(out) v(vn) v(vp) i(vdd_core) i(vdd_out) v(ref_g) v(fb) v
 """
 
 
-def free_running(corner, band, code, temperature=None, cycles=3, guess=DEFAULT_GUESS, folder=None, step=1e-12):
+# A 2 ps step moved a 3.24 GHz ring's period by 15 ppm against 1 ps, at half the CPU (ff, band 4, code 8).
+FREE_STEP = 2e-12
+
+
+def free_running(corner, band, code, temperature=None, cycles=3, guess=DEFAULT_GUESS, folder=None, step=FREE_STEP):
     """Run the ring free at one band and code; frequencies in Hz, duty as a fraction, currents in A."""
     name = f"ring_b{band}_c{code}" + ("" if temperature is None else f"_t{temperature:g}")
     folder = Path(folder or corner.workdir) / name
