@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -407,16 +408,19 @@ def write_table(path, rows):
 
 # corners whose held operating point has failed once; later runs there settle in a transient at once
 OPERATING_POINT_FAILED = set()
+# the calibration pair runs at once, and at ff each run's failing operating point cost about 2.5 CPU minutes
+OPERATING_POINT_LOCK = threading.Lock()
 
 
 def held_state(corner, folder, band, code, gain, filters):
-    if corner.name not in OPERATING_POINT_FAILED:
-        try:
-            spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
-            return initial_conditions(folder / "operating_point.txt")
-        except spice.SimulationError as error:
-            OPERATING_POINT_FAILED.add(corner.name)
-            log(f"{folder.name}: {error}; the held loop settles in a transient instead")
+    with OPERATING_POINT_LOCK:
+        if corner.name not in OPERATING_POINT_FAILED:
+            try:
+                spice.run(operating_point_deck(corner, band, code, gain, filters), "operating_point", folder)
+                return initial_conditions(folder / "operating_point.txt")
+            except spice.SimulationError as error:
+                OPERATING_POINT_FAILED.add(corner.name)
+                log(f"{folder.name}: {error}; the held loop settles in a transient instead")
     spice.run(settle_deck(corner, band, code, gain, filters), "settle", folder)
     return settled_conditions(folder / "settle.raw")
 
@@ -523,8 +527,10 @@ def calibrate(corner, folder, band, code, runs, gain):
                    for index, trial_code in ((1, lower), (2, upper))}
         results = {trial_code: future.result() for trial_code, future in futures.items()}
     index = 2
-    # the lower trial need not be early: a run that the select did not time measures its error on either side
-    if results[lower] is not None and early(results[upper]):
+    # the lower trial need not be early: a run that the select did not time measures its error on either side,
+    # and a pair whose errors straddle zero brackets the lock code whatever the upper trial's margin
+    straddle = results[lower] is not None and results[upper] is not None and results[lower][0] >= 0 > results[upper][0]
+    if results[lower] is not None and (early(results[upper]) or straddle):
         points = [(lower, results[lower]), (upper, results[upper])]
     else:
         first, result = upper, results[upper]

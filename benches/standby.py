@@ -35,7 +35,8 @@ SEARCH_RUNS = 8
 
 STANDBY_CYCLES = 6
 STANDBY_SETTLE_CYCLES = 2
-WAKE_CYCLES = 40
+# The slowest corner settled in 15 cycles; a node still moving after cycle 20 fails the bench.
+WAKE_CYCLES = 24
 # a node counts as settled only if it stays inside its band for this many cycles before the run ends
 GUARD_CYCLES = 4
 QUARTER_CODE = 0.25

@@ -275,6 +275,23 @@ def test_calibration_takes_a_late_lower_trial_that_the_select_did_not_time(monke
     assert code == pytest.approx(93.5, abs=1e-9)
 
 
+def test_calibration_takes_a_pair_that_straddles_lock_inside_the_margin(monkeypatch):
+    # the upper trial is early by 1.5 ps, under the margin, and the lower one late
+    trials = stub_trials(monkeypatch, 94.85, 10e-12)
+    code, _, gain = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    assert sorted(trials) == [93, 95]
+    assert code == pytest.approx(94.85, abs=1e-9)
+    assert gain == pytest.approx(10e-12 * loop.REFERENCE_HZ)
+
+
+def test_calibration_moves_up_when_both_trials_are_late_inside_the_margin(monkeypatch):
+    trials = stub_trials(monkeypatch, 95.1, 10e-12)
+    code, _, _ = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
+    assert sorted(trials[:2]) == [93, 95]
+    assert len(trials) == 4
+    assert code == pytest.approx(95.1, abs=1e-9)
+
+
 def test_calibration_places_a_second_trial_when_the_select_timed_the_lower_one(monkeypatch):
     trials = stub_trials(monkeypatch, 93.5, 10e-12, select_timed_below=93.2)
     code, _, gain = loop.calibrate(None, Path("calibration"), 2, 90.2, {}, 8.7e-12 * loop.REFERENCE_HZ)
