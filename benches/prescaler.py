@@ -12,8 +12,9 @@ LOW_HZ = 3e9
 CEILING_HZ = 36e9
 CEILING_RAISE = 1.5
 CEILING_RAISES = 2
-SEARCH_STEPS = 6
-SUPPLY_SEARCH_STEPS = 4
+# four halvings in log frequency between a passing and a failing ceiling resolve the highest frequency to 3 %
+SEARCH_STEPS = 4
+SUPPLY_SEARCH_STEPS = 3
 SUPPLIES = {"fmax_ghz_600mv": 0.60, "fmax_ghz_700mv": 0.70, "fmax_ghz_800mv": 0.80}
 
 # the swallow counter closes the modulus loop at N = 4P + S, so every count holds S periods of 5 and P - S of 4
