@@ -3,6 +3,7 @@ import importlib.util
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -645,6 +646,11 @@ def main():
     if dac_missing:
         print(f"mismatch bench: {DAC_MODULE} is missing, so the bench will fail after the detector figures",
               file=sys.stderr)
+
+    # the DAC steps run beside the detector flips, one simulator each
+    pool = ThreadPoolExecutor(max_workers=1)
+    dac_future = pool.submit(dac_statistics, corner, range(SAMPLES), corner.workdir / "dac")
+
     with log_path.open("w", buffering=1) as log:
         bench = Bench(corner, log)
         devices = matched_devices(corner.netlist.read_text(), spice.circuit("ring").read_text())
@@ -709,7 +715,8 @@ def main():
     print(f"mismatch bench: {bench.runs} detector runs, cpu {cpu:.0f} s, log {log_path}", file=sys.stderr)
     sys.stdout.flush()
 
-    dac = dac_statistics(corner, range(SAMPLES), corner.workdir / "dac")
+    dac = dac_future.result()
+    pool.shutdown()
     print(f"dac_step_sigma_lsb = {dac['sigma_lsb']:.4f}")
     print(f"dac_worst_step_lsb = {dac['worst_lsb']:.4f}")
 

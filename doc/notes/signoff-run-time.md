@@ -5,3 +5,29 @@ The sign-off run of `.ci/run` on commit 691168d (2026-12-23, schematic) took 133
 signoff hands its runs to as many threads as it has cores and submits them in the order of the limits file's rows: tuning, prescaler, divider and mismatch at three corners each, then the loop. On 8 cores the loop at ff, the longest run at 48 to 73 CPU minutes, started about 50 minutes in, and for its last half hour it ran nearly alone. On the first run the prescaler, divider and standby benches also ran past their time limits, because other simulations shared the machine.
 
 `make test` now gives signoff 24 cores (`signoff run -j 24`), so that every bench and corner starts at once and the loop at ff runs from the start. The benches' time limits in signoff/liemdll.toml were raised to allow for the slower start of each run on a shared machine. The two runs used about 433 CPU minutes of benches, so the whole run is expected to take 75 to 90 minutes. This setting has not yet been through a whole run of `.ci/run`.
+
+## Where the time went
+
+The landing CI of the -j 24 setting did not finish within its 120 minutes. Every bench was then run alone at ff with `signoff sim` on commit cd33b11 (schematic, 2026-12-23, on a machine that ran two other workers' simulations beside it), and the CPU time of each was read with `time`.
+
+| bench at ff | CPU minutes | largest part |
+|---|---|---|
+| loop | over 80 (the run was not waited for) | two calibration trials of 45 reference cycles and the transistor run of 47, each about 21 CPU minutes at 0.46 a cycle; one trial stopped on its time step after 8 minutes and ran again at reltol 5e-4 |
+| divider | 39.9 | the modulus sweep at 1.1 times the ring's top, 174 ns at a 1 ps maximum step |
+| mismatch | 25.9 | the detector flips, 16.7 minutes of wall time, then the DAC steps |
+| standby | 21.0 | the wake transient, 46 reference cycles of the whole IP |
+| tuning | 14.7 | 22 free-running ring runs at a 1 ps step |
+| prescaler | 13.6 | 31 runs, of which the four at 5 GHz took the longest |
+| logic (no corner) | 1.9 | |
+
+## What was changed
+
+The free-running ring deck (tuning, loop and standby searches, noise budget) now runs at a 2 ps maximum step. At ff, band 4 code 8, its period moved by 15 ppm against 1 ps and its CPU time fell from 34 to 19 seconds; 4 ps moved it by 77 ppm. The period-shift and pin-slope runs of the tuning bench stay at 1 ps. The divider's decks run at 2 ps, about 85 steps a cycle at 1.1 times the ring's top. The prescaler runs at 40 steps a cycle and no coarser than 2 ps, and its search halves four times between ceilings (three times against supply), which resolves its highest frequency to 3 %. The standby bench ends its wake run 24 cycles after wake instead of 40, since the slowest corner settles in 15; a node still outside its band in the last four cycles fails the bench, as before.
+
+In the loop bench the two calibration runs no longer try the held operating point at once, because at ff it fails in both after about 2.5 CPU minutes each; the second now waits for the first's outcome. A calibration pair whose errors straddle zero now gives the lock code directly, where before the upper trial also had to be 2 ps early. At ss the pair at codes 112 and 114 read +3.86 and -1.55 ps, and a third trial of 45 cycles followed.
+
+| bench at ff, after | CPU minutes | figures against before |
+|---|---|---|
+| divider | 22.1 | every figure equal (retime_margin_ps 47.4, n1_low_max_mv 47.9, miss_errors 1) |
+| tuning | 11.5 | fmax_ghz 8.4636 against 8.4692, every other figure equal |
+| prescaler (step alone) | 11.0 | every figure equal; the shorter search is not in this run |
