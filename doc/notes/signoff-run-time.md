@@ -31,3 +31,8 @@ In the loop bench the two calibration runs no longer try the held operating poin
 | divider | 22.1 | every figure equal (retime_margin_ps 47.4, n1_low_max_mv 47.9, miss_errors 1) |
 | tuning | 11.5 | fmax_ghz 8.4636 against 8.4692, every other figure equal |
 | prescaler (step alone) | 11.0 | every figure equal; the shorter search is not in this run |
+| standby | 15.6 | every figure equal (current_ua 1.0799, wake_cycles 7) |
+
+The mismatch bench now runs its DAC steps in a second simulator beside the detector flips, which takes about 9 minutes off its wall time at ff and none of its CPU time.
+
+The loop bench at ff stays the longest chain: its runs follow one another (band search, fine sweep, calibration pair, transistor run), and the calibration pair alone took 21 and 35 CPU minutes there. Every other bench now runs under `nice -n 10`, so that the loop benches get the cores they ask for and the short benches fill the rest. Their time limits in signoff/liemdll.toml are 120 minutes, since a niced bench may wait for most of the run.
