@@ -41,10 +41,10 @@ CODE_SPAN = (8, 119)
 BAND_TRIAL_CODE = 112
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
-# the injected-edge error of a frozen run still moved by 0.5 to 1 ps a cycle after 18 cycles at tt and ss, and a
-# lock run settled about 6 ps from the trial's reading at the same code (doc/notes/loop-filter-settling.md), so a
-# trial runs 34 reference cycles from the one of its release
-CALIBRATION_CYCLES = RELEASE_EDGE + 34
+# The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). On the present ring
+# both tt trials read about 0.4 ps less after 24 cycles than after 32, so the pair's zero crossing moves by under
+# a tenth of a code, and a trial runs 26 reference cycles from the one of its release.
+CALIBRATION_CYCLES = RELEASE_EDGE + 26
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
