@@ -67,13 +67,13 @@ The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026
 | `make model-lock` | the logic closed around the model from preset codes at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
 
-`signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`. `make test` gives signoff 24 cores (SIGNOFF_JOBS), so that every bench and corner starts at once. signoff otherwise starts its runs in the order of the limits file's rows, and the loop at ff, the longest run, started some 50 minutes into a run of 8 cores, which then took over two hours (sign-off run of `.ci/run`, 2026-12-23). The benches' time limits in signoff/liemdll.toml allow for the machine being shared that way.
+`signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`. `make test` gives signoff 24 cores (SIGNOFF_JOBS), so that every bench and corner starts at once. signoff otherwise starts its runs in the order of the limits file's rows, and the loop at ff, the longest run, started some 50 minutes into a run of 8 cores, which then took over two hours (sign-off run of `.ci/run`, 2026-12-23). Every bench but the loop runs under `nice -n 10`, so that the loop's chain of runs gets the cores it asks for, and the benches' time limits in signoff/liemdll.toml allow for the wait (doc/notes/signoff-run-time.md).
 
 ## Closed-loop bench
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 34 reference cycles from the edge that releases the ring and is read over its last four. A run timed by the select is no point, and the upper one must be early. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 26 reference cycles from the edge that releases the ring and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
