@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import lock
+from model import lock, relock
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_BENCH = ROOT / "tests" / "rtl" / "liemdll_loop_tb.sv"
@@ -46,7 +46,20 @@ def loop_results(text):
     cases = failed_cases(text)
     if failures > 0 and not cases:
         raise LogicError(f"{failures} failures but no failed case named")
-    return {"failures": failures, "checks": checks, "relock": figure(text, "relock_cycles_worst"), "cases": cases}
+    return {"failures": failures, "checks": checks, "relock": worst_relock(text), "cases": cases}
+
+
+def worst_relock(text):
+    """The most relock cycles of the relock cases, None with the reason if a case gives no count."""
+    try:
+        traces = relock.read_traces(text)
+    except relock.RelockError as error:
+        raise LogicError(str(error)) from error
+    try:
+        counts = {name: relock.relock_cycles(rows)[0] for name, rows in traces.items()}
+    except relock.RelockError as error:
+        return None, str(error)
+    return relock.worst(counts)[1], ""
 
 
 def run_loop(corner, folder, sources=None):
@@ -89,7 +102,11 @@ def main():
         print(f"{corner}: {result['checks']} checks, failed cases: {', '.join(result['cases']) or 'none'}",
               file=sys.stderr)
         print(f"failures_{corner} = {result['failures']}")
-        print(f"relock_cycles_{corner} = {result['relock']}")
+        cycles, reason = result["relock"]
+        if cycles is None:
+            print(f"{corner}: no relock count, {reason}", file=sys.stderr)
+        else:
+            print(f"relock_cycles_{corner} = {cycles}")
     print(f"failures = {sum(result['failures'] for result in results.values())}")
     print(f"unknown_outputs = {unknown}")
 

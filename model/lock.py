@@ -66,9 +66,9 @@ def build(top, sources, include, parameters_by_name, folder, includes=()):
     return binary
 
 
-def simulate(binary, timeout=600):
+def simulate(binary, timeout=600, arguments=()):
     try:
-        done = subprocess.run([str(binary)], capture_output=True, text=True, timeout=timeout)
+        done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{binary.name} ran over {timeout} s") from error
     text = done.stdout + done.stderr

@@ -59,8 +59,11 @@ module liemdll_sequencer (
   logic        woken;
   logic [15:0] raised;
   logic [14:0] preset_code;
+  logic        resumed;
 
-  assign wait_over = elapsed + 8'd1 >= wake_cycles;
+  // A wake from standby finds the ring stopped with sel high, so it goes from the bias straight to tracking and
+  // the ring restarts on the edge wake_cycles after sleep fell; a start from idle calibrates or hands off first.
+  assign wait_over = elapsed + (resumed && !pending ? 8'd2 : 8'd1) >= wake_cycles;
   assign woken = state == Standby && !standby;
 
   always_comb begin
@@ -70,7 +73,7 @@ module liemdll_sequencer (
     end else begin
       case (state)
         Idle:      next_state = Bias;
-        Bias:      if (wait_over) next_state = pending ? Calibrate : Handoff;
+        Bias:      if (wait_over) next_state = pending ? Calibrate : !resumed ? Handoff : standby ? Standby : Track;
         Calibrate: if (search_failed) next_state = Failed;
                    else if (search_done) next_state = Handoff;
         Handoff:   if (standby) next_state = Standby;
@@ -119,6 +122,7 @@ module liemdll_sequencer (
       sleep <= 1'b1;
       relock <= 1'b0;
       inj_en <= 1'b0;
+      resumed <= 1'b0;
     end else begin
       state <= next_state;
       elapsed <= next_state == state ? elapsed + 8'd1 : '0;
@@ -152,6 +156,11 @@ module liemdll_sequencer (
         Handoff, Track:  relock <= next_gain < FineGain;
         default:         relock <= 1'b0;
       endcase
+
+      if (state == Standby)
+        resumed <= 1'b1;
+      else if (state != Bias)
+        resumed <= 1'b0;
     end
   end
 

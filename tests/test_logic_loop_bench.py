@@ -8,22 +8,35 @@ from model import lock
 KNOWN_MISSES = set()
 
 
-def bench_text(failures=0, checks=9000, relock=19, cases=()):
+def trace(name, running_from, settle_at, cycles=400):
+    # asleep until running_from, 5 codes out until settle_at, then at code 60
+    return [f"trace {name} {k} {60.0 if k >= settle_at else 65.0:.4f} {60.0 if k >= settle_at else 65.0:.4f} "
+            f"{int(k >= running_from)}" for k in range(1, cycles + 1)]
+
+
+def bench_text(failures=0, checks=9000, cases=(), heated=19, cooled=12):
     lines = [f"FAIL {name} at 100 ps: something" for name in cases]
-    lines += [f"relock_cycles_worst = {relock}", f"checks = {checks}", f"failures = {failures}"]
+    lines += trace("relock_heated", 11, heated + 1) + trace("relock_cooled", 11, cooled + 1)
+    lines += [f"checks = {checks}", f"failures = {failures}"]
     return "\n".join(lines) + "\n"
 
 
 def test_results_of_a_run():
     result = logic.loop_results(bench_text(2, cases=("handoff_phase_3", "handoff_phase_3", "loss_by_run")))
-    assert result == {"failures": 2, "checks": 9000, "relock": 19, "cases": ["handoff_phase_3", "loss_by_run"]}
+    assert result == {"failures": 2, "checks": 9000, "relock": (19, ""), "cases": ["handoff_phase_3", "loss_by_run"]}
     assert logic.loop_results(bench_text())["failures"] == 0
+    assert logic.loop_results(bench_text(heated=12, cooled=19))["relock"] == (19, "")
+
+
+def test_a_relock_that_never_settles_gives_no_count():
+    cycles, reason = logic.loop_results(bench_text(heated=350))["relock"]
+    assert cycles is None and "did not stay" in reason
 
 
 @pytest.mark.parametrize("text", [
     bench_text(checks=100),
     bench_text(failures=3),
-    "checks = 9000\nrelock_cycles_worst = 3\n",
+    "checks = 9000\n" + "\n".join(trace("relock_heated", 11, 20)) + "\n",
     "checks = 9000\nfailures = 0\n",
     "",
 ])

@@ -319,9 +319,16 @@ module liemdll_loop_tb;
     lock_falls = 0;
   endtask
 
+  // a trial of other wake settings may set the preset and the first gain index by plusargs
   task automatic configure(input int n);
+    int preset;
+    int first_gain;
+    preset = drift_register();
+    first_gain = first_gain_register();
+    void'($value$plusargs("wake_preset=%d", preset));
+    void'($value$plusargs("first_gain=%d", first_gain));
     write_register(Divider, divider_value(n));
-    write_register(Timing, {12'd0, 4'(first_gain_register()), 1'b0, 7'(drift_register()), 8'(WakeCycles)});
+    write_register(Timing, {12'd0, 4'(first_gain), 1'b0, 7'(preset), 8'(WakeCycles)});
   endtask
 
   // cycles until lock rises, -1 past the limit
@@ -542,25 +549,38 @@ module liemdll_loop_tb;
       hold_lock("in lock");
   endtask
 
-  // The relock figure is the specification's relock row, judged on the model's figures, so it is printed here and
-  // not counted among the logic's failures.
-  int worst_relock = 0;
+  // The relock figure is the specification's relock row, judged on the model's figures, so each case prints its
+  // trace and the bench that reads it counts the cycles; the relock is not counted among the logic's failures.
+  localparam int TraceCycles = 400;
+
+  // the DAC code that the ring sees, the model's filter output
+  function automatic real filtered_dac_code();
+    return model.filter_target + (model.filter_code - model.filter_target)
+           * $exp(-($realtime - model.filter_time) / model.time_constant);
+  endfunction
 
   // standby through the pin with the temperature moved by 20 C, then the code is followed from the wake
-  task automatic relock_after_drift(input real start_temperature, input real end_temperature, input string name);
+  task automatic relock_after_drift(input real start_temperature, input real end_temperature, input int n,
+                                    input real period, input string name);
     int  taken;
     int  state;
     bit  lost;
     bit  calibration_failed;
-    real trace [0:399];
+    real code_trace [TraceCycles];
+    real dac_trace [TraceCycles];
+    bit  running_trace [TraceCycles];
     real slept_code;
-    real final_code;
-    int  settled;
+    int  locked_band;
+    int  calibrated_code;
     begin_case(name);
     temperature = start_temperature;
-    start_and_lock(20, taken);
+    reference_period = period;
+    start_and_lock(n, taken);
     if (taken <= 0)
       return;
+    // inj_en rises again on the wake, so the calibration's band and code are kept here
+    locked_band = handoff_band;
+    calibrated_code = handoff_code;
     repeat (200) @(posedge clk);
     slept_code = integrator_code();
     standby = 1'b1;
@@ -572,30 +592,59 @@ module liemdll_loop_tb;
     clear_watch();
     watching = 1'b1;
     @(negedge clk) standby = 1'b0;
-    foreach (trace[k]) begin
+    for (int k = 0; k < TraceCycles; k++) begin
       @(posedge clk);
-      #1 trace[k] = integrator_code();
+      #1;
+      code_trace[k] = integrator_code();
+      dac_trace[k] = filtered_dac_code();
+      running_trace[k] = model.running && inj_en;
     end
     watching = 1'b0;
-    final_code = 0.0;
-    for (int k = 300; k < 400; k++)
-      final_code += trace[k] / 100.0;
-    settled = 0;
-    foreach (trace[k])
-      if (magnitude(trace[k] - final_code) > RelockCodes)
-        settled = k + 1;
     read_status(state, lost, calibration_failed);
     check(!lost, "loss of lock raised during the relock");
     check(!calibration_seen, "the relock calibrated again");
-    check(lock, "no lock 400 cycles after the wake");
-    if (settled > worst_relock)
-      worst_relock = settled;
-    if ($test$plusargs("relock_trace"))
-      foreach (trace[k])
-        if (k < 40)
-          $display("%s cycle %0d: code %.3f", case_name, k + 1, trace[k]);
-    $display("%s: %.0f to %.0f C, code %.3f before sleep, final %.3f, relock_cycles = %0d, misses %0d", case_name,
-             start_temperature, end_temperature, slept_code, final_code, settled, watched_misses);
+    check(lock, $sformatf("no lock %0d cycles after the wake", TraceCycles));
+    check(band == 3'(locked_band), $sformatf("band %0d after the wake, %0d before", band, locked_band));
+    $display("%s: N = %0d, %.4f GHz, %.0f to %.0f C, calibrated to band %0d code %0d, code %.3f before sleep, misses %0d",
+             case_name, n, real'(n) * 1000.0 / period, start_temperature, end_temperature, locked_band,
+             calibrated_code, slept_code, watched_misses);
+    handoff_band = locked_band;
+    handoff_code = calibrated_code;
+    for (int k = 0; k < TraceCycles; k++)
+      $display("trace %s %0d %.4f %.4f %0d", case_name, k + 1, code_trace[k], dac_trace[k], running_trace[k]);
+  endtask
+
+  // The target at which the band search ends in the given band at its highest code (just below the band's trial
+  // frequency) or its lowest (just above the next slower band's), within 3.0 to 5.0 GHz; N is the nearest to a
+  // 250 MHz reference.
+  localparam real CountMargin = 1.0e-3;
+
+  function automatic real extreme_target(int at_band, bit highest, real at_temperature);
+    real target;
+    if (highest) begin
+      target = frequency(at_band, real'(TrialCode), at_temperature) / FastRatio * (1.0 - CountMargin);
+      return target < 5.0 ? target : 5.0;
+    end
+    target = at_band < 7 ? frequency(at_band + 1, real'(TrialCode), at_temperature) / FastRatio
+                           * (1.0 + CountMargin) : 3.0;
+    return target > 3.0 ? target : 3.0;
+  endfunction
+
+  function automatic int nearest_divider(real target);
+    int n;
+    n = int'(target / 0.25);
+    return n < 12 ? 12 : (n > 20 ? 20 : n);
+  endfunction
+
+  task automatic relock_from_extreme(input int at_band, input bit highest, input real start_temperature,
+                                     input real end_temperature, input string name);
+    real target;
+    int  n;
+    target = extreme_target(at_band, highest, start_temperature);
+    n = nearest_divider(target);
+    relock_after_drift(start_temperature, end_temperature, n, real'(n) * 1000.0 / target, name);
+    check(handoff_band == at_band, $sformatf("the search kept band %0d, not band %0d, for %.4f GHz", handoff_band,
+                                             at_band, target));
   endtask
 
   // misses while the gain is above the tracking gain must not count toward loss of lock
@@ -783,7 +832,30 @@ module liemdll_loop_tb;
   real fastest;
   real slowest;
 
+  int relock_band;
+  int relock_highest;
+
   initial begin
+    heat_start = CornerTemperature + DriftStep <= HighestTemperature ? CornerTemperature
+                                                                      : CornerTemperature - DriftStep;
+    cool_start = CornerTemperature - DriftStep >= LowestTemperature ? CornerTemperature
+                                                                     : CornerTemperature + DriftStep;
+    // the model bench's run: both drifts from the highest or lowest code that the search selects in a band
+    if ($value$plusargs("relock_band=%d", relock_band)) begin
+      if (!$value$plusargs("relock_highest=%d", relock_highest))
+        $fatal(1, "+relock_band needs +relock_highest");
+      relock_from_extreme(relock_band, relock_highest != 0, heat_start, heat_start + DriftStep, "relock_heated");
+      relock_from_extreme(relock_band, relock_highest != 0, cool_start, cool_start - DriftStep, "relock_cooled");
+      $display("model checks failed: code_in_range %0d, miss_when_slow %0d, lock_held %0d", model.code_failures,
+               model.miss_failures, model.lock_drops);
+      $display("model checks failed: wake %0d, divider_ratio %0d, select_before_edge %0d", model.early_releases,
+               model.bad_ratios, model.too_late_selects);
+      failures += check_failures;
+      $display("checks = %0d", checks);
+      $display("failures = %0d", failures);
+      $finish;
+    end
+
     register_access();
     for (int n = 12; n <= 20; n++)
       cold_start(n);
@@ -801,12 +873,8 @@ module liemdll_loop_tb;
     impossible_search(0.9 * slowest, "search_below_band7");
     for (int k = 0; k < 8; k++)
       handoff_phase(k);
-    heat_start = CornerTemperature + DriftStep <= HighestTemperature ? CornerTemperature
-                                                                      : CornerTemperature - DriftStep;
-    cool_start = CornerTemperature - DriftStep >= LowestTemperature ? CornerTemperature
-                                                                     : CornerTemperature + DriftStep;
-    relock_after_drift(heat_start, heat_start + DriftStep, "relock_heated");
-    relock_after_drift(cool_start, cool_start - DriftStep, "relock_cooled");
+    relock_after_drift(heat_start, heat_start + DriftStep, 20, NominalPeriod, "relock_heated");
+    relock_after_drift(cool_start, cool_start - DriftStep, 20, NominalPeriod, "relock_cooled");
     miss_blanking();
     loss_by_misses();
     loss_by_run();
@@ -821,7 +889,6 @@ module liemdll_loop_tb;
              model.miss_failures, model.lock_drops);
     $display("model checks failed: wake %0d, divider_ratio %0d, select_before_edge %0d", model.early_releases,
              model.bad_ratios, model.too_late_selects);
-    $display("relock_cycles_worst = %0d", worst_relock);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

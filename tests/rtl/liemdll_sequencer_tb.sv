@@ -248,7 +248,7 @@ module liemdll_sequencer_tb;
     end
     checks++;
 
-    // wake: code preset toward fast, bias for the wake count, handoff, tracking from the first step
+    // wake: code preset toward fast, bias, and tracking with the ring restarting the wake count after sleep fell
     @(negedge clk);
     lock_code = 80.0;
     standby = 1'b0;
@@ -258,19 +258,20 @@ module liemdll_sequencer_tb;
     check(ctrl.integrator_code == kept_code + 15'(4 * 256) && ctrl.gain == 4'd1,
           $sformatf("wake preset %0d at gain %0d from %0d", ctrl.integrator_code, ctrl.gain, kept_code));
     edges_to_run(count, 100);
-    check(count == 12, $sformatf("run rose %0d edges after the wake, wake count 10 and the handoff", count));
+    check(count == 9, $sformatf("run rose %0d edges after the wake, the ring restarting on the tenth, wake count 10",
+                                count));
     check(inj_en && int'(ctrl.sequencer.state) == Track, "tracking after the wake");
     wait_lock(400, "after the wake");
-    expect_states("45134", "standby and wake");
+    expect_states("4514", "standby and wake");
 
-    // standby again during the handoff of a wake: the ring stays stopped
+    // standby again during the bias of a wake: the ring stays stopped
     states = "";
     @(negedge clk);
     standby = 1'b1;
     wait_state(Standby, 4, "standby");
     @(negedge clk);
     standby = 1'b0;
-    wait_state(Handoff, 40, "the wake");
+    wait_state(Bias, 40, "the wake");
     #(Period / 4);
     standby = 1'b1;
     held = 0;
@@ -279,10 +280,10 @@ module liemdll_sequencer_tb;
       #1;
       held += int'(run);
     end
-    check(held == 0 && int'(ctrl.sequencer.state) == Standby, "standby in the handoff: no run pulse");
+    check(held == 0 && int'(ctrl.sequencer.state) == Standby, "standby in the bias of a wake: no run pulse");
     standby = 1'b0;
     wait_lock(400, "after the second wake");
-    expect_states("45135134", "standby in the handoff");
+    expect_states("451514", "standby in the bias of a wake");
 
     // standby by software, the same
     states = "";
@@ -292,7 +293,7 @@ module liemdll_sequencer_tb;
     check(sleep && int'(ctrl.sequencer.state) == Standby, "standby by software");
     write(Control, 32'h1);
     wait_lock(400, "after the wake by software");
-    expect_states("45134", "standby by software");
+    expect_states("4514", "standby by software");
 
     // a new N recalibrates
     states = "";

@@ -1,0 +1,300 @@
+import csv
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from benches import logic, tuning
+from model import bandwidth, lock, noise_budget, parameters, relock
+from sim import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+NOISE_RECORD = CASES / "noise_budget.csv"
+LOOP_BENCH = logic.LOOP_BENCH
+DRIFT_STEP = 20.0
+LOWEST_TEMPERATURE = -40.0
+HIGHEST_TEMPERATURE = 125.0
+RANGE_GHZ = (3.0, 5.0)
+REFERENCE_GHZ = 0.25
+DIVIDERS = range(12, 21)
+TRIAL_CODE = 112
+# the band search's fast count, 2050 of a 2048-cycle window, and the targets' distance from its threshold
+FAST_RATIO = 2050 / 2048
+COUNT_MARGIN = 1e-3
+# the second code of a drift point, for the ring's own slope there
+SLOPE_CODES = 8
+# ring runs at a time; the noise budget runs its own two after them
+RING_RUNS_AT_ONCE = 3
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def first_fast_code(table, band, target_ghz):
+    """The code at which the band search ends: the lowest code that counts fast for the target."""
+    return max(1, math.ceil(table.code_for(band, target_ghz * FAST_RATIO)))
+
+
+def search_extremes(table, low_ghz=RANGE_GHZ[0], high_ghz=RANGE_GHZ[1], margin=COUNT_MARGIN):
+    """Band and code of the highest and of the lowest code that the band search selects for a target within the
+    range: the slowest band fast at the trial code, then its first fast code. In a band the code rises with the
+    target, so the ends of the band's share of the range give its extremes."""
+    trial = [table.frequency(band, TRIAL_CODE) for band in range(parameters.BANDS)]
+    highest = lowest = None
+    for band in range(parameters.BANDS):
+        top = min(trial[band] / FAST_RATIO * (1 - margin), high_ghz)
+        bottom = max(trial[band + 1] / FAST_RATIO * (1 + margin), low_ghz) if band + 1 < parameters.BANDS else low_ghz
+        if top < bottom:
+            continue
+        for end, target in (("highest", top), ("lowest", bottom)):
+            code = first_fast_code(table, band, target)
+            if end == "highest" and (highest is None or code > highest[1]):
+                highest = (band, code, target)
+            if end == "lowest" and (lowest is None or code < lowest[1]):
+                lowest = (band, code, target)
+    if highest is None:
+        raise ModelBenchError(f"no band's share of {low_ghz:g} to {high_ghz:g} GHz")
+    return {"highest": highest, "lowest": lowest}
+
+
+def moved_temperatures(temperature):
+    """20 C either way at the corner temperature where the range allows it, else inward, as the relock cases."""
+    moved = []
+    if temperature - DRIFT_STEP >= LOWEST_TEMPERATURE:
+        moved.append(temperature - DRIFT_STEP)
+    if temperature + DRIFT_STEP <= HIGHEST_TEMPERATURE:
+        moved.append(temperature + DRIFT_STEP)
+    return moved
+
+
+def unit_code(units, value):
+    """Real code at which the DAC gives value units, straight on beyond the ends."""
+    units = list(units)
+    if value <= units[0]:
+        return (value - units[0]) / (units[1] - units[0])
+    for code in range(len(units) - 1):
+        if value <= units[code + 1]:
+            return code + (value - units[code]) / (units[code + 1] - units[code])
+    return len(units) - 1 + (value - units[-1]) / (units[-1] - units[-2])
+
+
+def code_shift(units, code, other_code, frequency, other_frequency, moved_frequency):
+    """Code shift at a fixed code that a moved frequency stands for, on a power of the DAC current through the
+    ring's runs at two codes: f = f_a (u / u_a)^k."""
+    if code == other_code:
+        raise ModelBenchError("the slope needs two codes")
+    for value in (frequency, other_frequency, moved_frequency):
+        if not (math.isfinite(value) and value > 0):
+            raise ModelBenchError(f"a ring frequency of {value}")
+    power = math.log(other_frequency / frequency) / math.log(units[other_code] / units[code])
+    if not power > 0:
+        raise ModelBenchError(f"the ring does not speed up from code {min(code, other_code)} to "
+                              f"{max(code, other_code)}")
+    return unit_code(units, units[code] * (moved_frequency / frequency) ** (1 / power)) - code
+
+
+def drift_per_degree(units, code, other_code, runs, temperature):
+    """Code shift per degree at a fixed code on each side of the corner temperature, from runs keyed by (code,
+    temperature): {'hot': ..., 'cold': ...} for the sides that were run."""
+    drifts = {}
+    for (run_code, run_temperature), frequency in runs.items():
+        if run_code != code or run_temperature == temperature:
+            continue
+        shift = code_shift(units, code, other_code, runs[(code, temperature)], runs[(other_code, temperature)],
+                           frequency)
+        drifts["hot" if run_temperature > temperature else "cold"] = shift / (run_temperature - temperature)
+    if not drifts:
+        raise ModelBenchError(f"no run at a moved temperature for code {code}")
+    return drifts
+
+
+DRIFT_LINE = r"^localparam real {name} \[8\] = '\{{([^}}]*)\}};$"
+
+
+def with_drift(text, band, drifts, note):
+    """A corner include with one band's drift per degree replaced by the measured sides, and a line naming them."""
+    for side, name in (("hot", "DriftHot"), ("cold", "DriftCold")):
+        pattern = re.compile(DRIFT_LINE.format(name=name), re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise ModelBenchError(f"the include holds {len(found)} {name} lines")
+        values = [float(value) for value in found[0].split(",")]
+        if len(values) != parameters.BANDS:
+            raise ModelBenchError(f"{name} holds {len(values)} values")
+        if side in drifts:
+            values[band] = drifts[side]
+        line = f"localparam real {name} [8] = " + parameters.real_list(values) + ";"
+        text = pattern.sub(lambda _: line, text)
+    return text.replace("localparam real DriftHot", f"// {note}\nlocalparam real DriftHot", 1)
+
+
+def include_value(text, name):
+    found = re.findall(rf"^localparam (?:real|int) {name} = ([-+0-9.eE]+);$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelBenchError(f"the include holds {len(found)} {name} lines")
+    return float(found[0])
+
+
+def recorded_jitter(corner, path=NOISE_RECORD):
+    """The noise budget's recorded estimate at a corner and the run that made it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelBenchError(f"missing noise budget record {path}")
+    with path.open(newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row.get("corner") == corner]
+    if len(rows) != 1:
+        raise ModelBenchError(f"{path} holds {len(rows)} rows for corner {corner}")
+    try:
+        value = float(rows[0]["jitter_rms_ps"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelBenchError(f"garbled row {rows[0]} in {path}") from error
+    if not (math.isfinite(value) and value > 0):
+        raise ModelBenchError(f"jitter {value} ps in {path}")
+    return value, rows[0].get("run", "")
+
+
+def log_slope(table, band, code):
+    """d ln f / d code of the model's tuning at a code."""
+    return math.log(table.frequency(band, code + 0.5) / table.frequency(band, code - 0.5))
+
+
+def worst_bandwidth(table, sigma_ps, filter_ps):
+    """The highest tracking bandwidth over N = 12 to 20 at the band search's band and code, and where."""
+    figures = []
+    for n in DIVIDERS:
+        target = n * REFERENCE_GHZ
+        band = max(b for b in range(parameters.BANDS) if table.frequency(b, TRIAL_CODE) >= target * FAST_RATIO)
+        code = first_fast_code(table, band, target)
+        period_ps = 1000 / REFERENCE_GHZ
+        gain = bandwidth.loop_gain(sigma_ps, period_ps, log_slope(table, band, code))
+        figures.append((bandwidth.bandwidth_hz(gain, filter_ps, period_ps), n, band, code, gain))
+    return max(figures)
+
+
+def ring_runs(corner, points, table):
+    """Free-running frequencies at each point's code and second code at the corner temperature, and at its code 20 C
+    either way, keyed by (band, code, temperature)."""
+    keys = set()
+    for band, code, other in points:
+        keys.add((band, code, corner.temp))
+        keys.add((band, other, corner.temp))
+        for moved in moved_temperatures(corner.temp):
+            keys.add((band, code, moved))
+
+    def run(key):
+        band, code, temperature = key
+        guess = 0.9 * table.frequency(band, code) * 1e9
+        result = tuning.run_point(corner, band, code, guess, None if temperature == corner.temp else temperature)
+        return result["frequency"]
+
+    with ThreadPoolExecutor(RING_RUNS_AT_ONCE) as pool:
+        frequencies = dict(zip(sorted(keys), pool.map(run, sorted(keys))))
+    for (band, code, temperature), frequency in sorted(frequencies.items()):
+        log(f"ring band {band} code {code} at {temperature:g} C: {frequency / 1e9:.5f} GHz (schematic)")
+    return frequencies
+
+
+def relock_point(folder, name, band, highest, include_text):
+    """Both relock cases from one extreme: the logic closed around the model with the measured drift."""
+    include = folder / name
+    include.mkdir(parents=True, exist_ok=True)
+    (include / "liemdll_parameters.svh").write_text(include_text)
+    binary = lock.build("liemdll_loop_tb", [*lock.logic_sources(), lock.MODEL, LOOP_BENCH], include, {},
+                        folder / name / "build")
+    text = lock.simulate(binary, timeout=1800, arguments=[f"+relock_band={band}", f"+relock_highest={int(highest)}"])
+    (folder / name / "relock.log").write_text(text)
+    return relock_counts(name, text)
+
+
+def relock_counts(name, text):
+    """Relock cycles of each case of one relock run, which must have failed no check."""
+    failures = logic.figure(text, "failures")
+    if failures:
+        raise ModelBenchError(f"{failures} failed checks in the {name} relock run: "
+                              + "; ".join(re.findall(r"^FAIL .*$", text, re.MULTILINE)[:4]))
+    for line in re.findall(r"^relock_\w+: .*$", text, re.MULTILINE):
+        log(f"{name} {line}")
+    counts = {}
+    for case, rows in relock.read_traces(text).items():
+        key = f"{name}_{case.removeprefix('relock_')}"
+        counts[key], final = relock.relock_cycles(rows)
+        log(f"{key}: final code {final:.3f}, relock {counts[key]} cycles")
+    return counts
+
+
+def main():
+    started = time.time()
+    corner = spice.corner_from_environment()
+    folder = corner.workdir
+    include_path = lock.include_dir(corner.name) / "liemdll_parameters.svh"
+    table_path = CASES / f"tuning_{corner.name}.csv"
+    committed = include_path.read_text()
+    units = lock.include_units(include_path)
+    settings = parameters.corner_settings(corner.name)
+    if settings["temperature"] != corner.temp:
+        raise ModelBenchError(f"corner {corner.name} runs at {corner.temp} C, its include at "
+                              f"{settings['temperature']} C")
+    table = parameters.Tuning(parameters.read_tuning(table_path, corner.name), corner.temp, units)
+    log(f"tuning, filter, wake, detector and select figures from {table_path.name} and {include_path} (model)")
+
+    # the search's extreme codes and the ring's drift there
+    extremes = search_extremes(table)
+    points = {}
+    for end, (band, code, target) in extremes.items():
+        other = code + SLOPE_CODES if code + SLOPE_CODES <= parameters.TOP_CODE else code - SLOPE_CODES
+        points[end] = (band, code, other)
+        log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz ({corner.temp:g} C, model)")
+    frequencies = ring_runs(corner, points.values(), table)
+    includes = {}
+    for end, (band, code, other) in points.items():
+        runs = {(c, t): f for (b, c, t), f in frequencies.items() if b == band}
+        drifts = drift_per_degree(units, code, other, runs, corner.temp)
+        log(f"{end}: band {band} code {code} drifts " + ", ".join(f"{value:+.5f} codes per degree {side}"
+                                                                  for side, value in sorted(drifts.items())))
+        note = (f"band {band}: drift at code {code} from free-running ring runs at {corner.temp:g} C and "
+                + ", ".join(f"{t:g}" for t in moved_temperatures(corner.temp)) + " C on this corner's netlist")
+        includes[end] = with_drift(committed, band, drifts, note)
+
+    with ThreadPoolExecutor(2) as pool:
+        noise_job = pool.submit(noise_budget.budget, corner, folder / "noise") if corner.name == "tt" else None
+        counts = {}
+        for end, (band, code, other) in points.items():
+            counts.update(relock_point(folder, end, band, end == "highest", includes[end]))
+        if noise_job is None:
+            log(f"the random-jitter row judges tt alone, so the noise budget does not run at {corner.name}")
+            sigma_ps, source = recorded_jitter(corner.name)
+            log(f"bandwidth at the recorded jitter {sigma_ps:.3f} ps of {source}")
+            result = None
+        else:
+            result = noise_job.result()
+            sigma_ps = result["jitter"]["total"] * 1e12
+
+    worst_case, worst_cycles = relock.worst(counts)
+    filter_ps = include_value(committed, "FilterTime")
+    figure = worst_bandwidth(table, sigma_ps, filter_ps)
+    log(f"bandwidth {figure[0] / 1e6:.3f} MHz at N = {figure[1]}, band {figure[2]} code {figure[3]}, loop gain "
+        f"{figure[4]:.4f} a cycle at {sigma_ps:.3f} ps, filter {filter_ps:.0f} ps (model)")
+    log(f"relock worst at {worst_case}: " + ", ".join(f"{key} {value}" for key, value in sorted(counts.items())))
+    if result is not None:
+        noise_budget.report(result)
+    print(f"relock_cycles = {worst_cycles}")
+    print(f"bandwidth_mhz = {figure[0] / 1e6:.3f}")
+    print(f"cpu_minutes = {noise_budget.cpu_minutes():.2f}")
+    log(f"wall time {(time.time() - started) / 60:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelBenchError, relock.RelockError, bandwidth.BandwidthError, lock.BenchError, logic.LogicError,
+            parameters.ParameterError, spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        log(f"model bench: {error}")
+        sys.exit(1)

@@ -1,0 +1,189 @@
+import math
+
+import pytest
+
+from benches import model as bench
+from benches.model import ModelBenchError
+from model import bandwidth, lock, parameters
+from tests.test_model_parameters import law, write_table
+
+UNITS = [100.0 + code for code in range(128)]
+INCLUDE = """localparam real CornerTemperature = 25.0;
+localparam real FilterTime = 16000.0;
+localparam int WakeCycles = 10;
+localparam real DriftHot [8] = '{0.031332, 0.031332, 0.031332, 0.071311, 0.071311, 0.071311, 0.071311, 0.071311};
+localparam real DriftCold [8] = '{0.040400, 0.040400, 0.040400, 0.075316, 0.075316, 0.075316, 0.075316, 0.075316};
+"""
+
+
+@pytest.fixture
+def table(tmp_path):
+    return parameters.Tuning(parameters.read_tuning(write_table(tmp_path / "tuning.csv"), "tt"), 25.0)
+
+
+def code_at(band, ghz):
+    # the inverse of the stub law: u / 100 = (f / f_0)^2
+    return 100 * (ghz * 1.2 ** band / 4.0) ** 2 - 100
+
+
+def test_search_extremes_of_the_stub_ring(table):
+    # bands 1.2 apart: the trial frequencies are 5.824 / 1.2^band GHz, so band 1 holds 4.04 to 4.85 GHz and ends at
+    # code 112, and the lowest code is where a band meets the next slower band's trial frequency
+    extremes = bench.search_extremes(table)
+    assert extremes["highest"][:2] == (1, 112)
+    band, code, target = extremes["lowest"]
+    trial = law(band + 1, 112)
+    assert target == pytest.approx(trial / bench.FAST_RATIO * (1 + bench.COUNT_MARGIN))
+    assert code == math.ceil(code_at(band, target * bench.FAST_RATIO))
+    assert 40 < code < 60
+
+
+def test_search_extremes_within_a_narrow_range(table):
+    # 4.1 to 4.2 GHz lies inside band 1 alone
+    extremes = bench.search_extremes(table, 4.1, 4.2)
+    assert extremes["highest"][:2] == (1, math.ceil(code_at(1, 4.2 * bench.FAST_RATIO)))
+    assert extremes["lowest"][:2] == (1, math.ceil(code_at(1, 4.1 * bench.FAST_RATIO)))
+    with pytest.raises(ModelBenchError):
+        bench.search_extremes(table, 9.0, 9.5)
+
+
+def test_moved_temperatures_stay_in_the_range():
+    assert bench.moved_temperatures(25.0) == [5.0, 45.0]
+    assert bench.moved_temperatures(125.0) == [105.0]
+    assert bench.moved_temperatures(-40.0) == [-20.0]
+
+
+def test_unit_code_inverts_the_dac():
+    assert bench.unit_code(UNITS, 150.0) == pytest.approx(50.0)
+    assert bench.unit_code(UNITS, 90.0) == pytest.approx(-10.0)
+    assert bench.unit_code(UNITS, 237.0) == pytest.approx(137.0)
+
+
+def ring(code, shift=0.0):
+    return 4.0e9 * ((100 + code + shift) / 100) ** 0.5
+
+
+@pytest.mark.parametrize("other", [72, 56])
+@pytest.mark.parametrize("shift", [3.0, -3.0])
+def test_code_shift_of_a_power_law_ring(other, shift):
+    assert bench.code_shift(UNITS, 64, other, ring(64), ring(other), ring(64, shift)) == pytest.approx(shift,
+                                                                                                      abs=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: bench.code_shift(UNITS, 64, 64, ring(64), ring(64), ring(65)),
+    lambda: bench.code_shift(UNITS, 64, 72, ring(72), ring(64), ring(65)),
+    lambda: bench.code_shift(UNITS, 64, 72, ring(64), ring(72), float("nan")),
+    lambda: bench.code_shift(UNITS, 64, 72, ring(64), 0.0, ring(65)),
+])
+def test_code_shift_refuses_bad_runs(call):
+    with pytest.raises(ModelBenchError):
+        call()
+
+
+def test_drift_per_degree_on_each_side():
+    runs = {(64, 25.0): ring(64), (72, 25.0): ring(72), (64, 45.0): ring(64, 2.0), (64, 5.0): ring(64, 1.0)}
+    drifts = bench.drift_per_degree(UNITS, 64, 72, runs, 25.0)
+    assert drifts == {"hot": pytest.approx(0.1), "cold": pytest.approx(-0.05)}
+    inward = bench.drift_per_degree(UNITS, 64, 72, {key: value for key, value in runs.items() if key[1] != 45.0},
+                                    25.0)
+    assert inward == {"cold": pytest.approx(-0.05)}
+    with pytest.raises(ModelBenchError):
+        bench.drift_per_degree(UNITS, 64, 72, {(64, 25.0): ring(64), (72, 25.0): ring(72)}, 25.0)
+
+
+def test_with_drift_replaces_one_band():
+    text = bench.with_drift(INCLUDE, 3, {"cold": -0.45}, "band 3: measured")
+    assert "localparam real DriftCold [8] = '{0.040400, 0.040400, 0.040400, -0.450000, 0.075316" in text
+    assert "localparam real DriftHot [8] = '{0.031332, 0.031332, 0.031332, 0.071311, 0.071311" in text
+    assert "// band 3: measured\nlocalparam real DriftHot" in text
+    both = bench.with_drift(INCLUDE, 0, {"hot": 0.2, "cold": 0.1}, "band 0")
+    assert "DriftHot [8] = '{0.200000, 0.031332" in both and "DriftCold [8] = '{0.100000, 0.040400" in both
+
+
+@pytest.mark.parametrize("text", [
+    INCLUDE.replace("DriftHot", "DriftWarm"),
+    INCLUDE.replace("0.040400, 0.040400, 0.040400, ", "0.040400, 0.040400, ", 1),
+    INCLUDE + INCLUDE.splitlines()[3] + "\n",
+])
+def test_with_drift_refuses_a_garbled_include(text):
+    with pytest.raises(ModelBenchError):
+        bench.with_drift(text, 3, {"cold": -0.45}, "note")
+
+
+def test_include_value():
+    assert bench.include_value(INCLUDE, "FilterTime") == 16000.0
+    assert bench.include_value(INCLUDE, "WakeCycles") == 10
+    with pytest.raises(ModelBenchError):
+        bench.include_value(INCLUDE, "BypassTime")
+
+
+def write_record(path, rows):
+    path.write_text("corner,jitter_rms_ps,run\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_recorded_jitter(tmp_path):
+    path = write_record(tmp_path / "noise.csv", ["tt,1.321,run a", "ss,0.837,run b"])
+    assert bench.recorded_jitter("ss", path) == (0.837, "run b")
+    assert bench.recorded_jitter("tt", path) == (1.321, "run a")
+
+
+@pytest.mark.parametrize("rows", [["tt,1.321,run a"], ["ss,slow,run b"], ["ss,-0.8,run b"], ["ss,0.8,a", "ss,0.9,b"]])
+def test_recorded_jitter_refuses_a_missing_or_garbled_row(tmp_path, rows):
+    with pytest.raises(ModelBenchError):
+        bench.recorded_jitter("ss", write_record(tmp_path / "noise.csv", rows))
+
+
+def test_recorded_jitter_needs_the_file(tmp_path):
+    with pytest.raises(ModelBenchError):
+        bench.recorded_jitter("ss", tmp_path / "none.csv")
+
+
+def test_log_slope_of_the_stub_ring(table):
+    # f ~ u^0.5, so d ln f / d code = 0.5 / (100 + code)
+    assert bench.log_slope(table, 2, 50) == pytest.approx(0.5 / 150, rel=1e-3)
+
+
+def test_worst_bandwidth_is_the_highest_over_n(table):
+    figure = bench.worst_bandwidth(table, 1.3, 16000.0)
+    others = []
+    for n in bench.DIVIDERS:
+        target = n * bench.REFERENCE_GHZ
+        band = max(b for b in range(8) if table.frequency(b, bench.TRIAL_CODE) >= target * bench.FAST_RATIO)
+        code = bench.first_fast_code(table, band, target)
+        gain = bandwidth.loop_gain(1.3, 4000.0, bench.log_slope(table, band, code))
+        others.append(bandwidth.bandwidth_hz(gain, 16000.0, 4000.0))
+    assert figure[0] == max(others) and min(others) < figure[0]
+    # twice the jitter halves the loop gain
+    assert bench.worst_bandwidth(table, 2.6, 16000.0)[4] == pytest.approx(figure[4] / 2)
+
+
+def relock_text(failures=0, heated_from=12, cooled_from=8):
+    lines = []
+    for case, start in (("relock_heated", heated_from), ("relock_cooled", cooled_from)):
+        lines += [f"trace {case} {k} {60.0 if k > start else 64.0:.4f} 60.0000 {int(k > 10)}" for k in range(1, 401)]
+    lines += ["FAIL relock_heated at 10 ps: no lock"] * failures + ["checks = 40", f"failures = {failures}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_relock_counts_of_a_run():
+    assert bench.relock_counts("highest", relock_text()) == {"highest_heated": 12, "highest_cooled": 10}
+
+
+@pytest.mark.parametrize("text", [relock_text(failures=1), "checks = 40\nfailures = 0\n", "trace relock_heated 1\n"])
+def test_relock_counts_refuse_a_failed_or_garbled_run(text):
+    with pytest.raises((ModelBenchError, bench.relock.RelockError, bench.logic.LogicError)):
+        bench.relock_counts("highest", text)
+
+
+def test_relock_run_from_the_lowest_code_at_ff(tmp_path):
+    # the ring is stopped for the wake count of 7 cycles, so no case can count fewer
+    include = lock.include_dir("ff")
+    binary = lock.build("liemdll_loop_tb", [*lock.logic_sources(), lock.MODEL, bench.LOOP_BENCH], include, {},
+                        tmp_path / "build")
+    text = lock.simulate(binary, arguments=["+relock_band=6", "+relock_highest=0"])
+    counts = bench.relock_counts("lowest", text)
+    assert set(counts) == {"lowest_heated", "lowest_cooled"}
+    assert all(7 <= value <= 30 for value in counts.values()), counts
+    assert "calibrated to band 6" in text

@@ -1,16 +1,33 @@
 # Relock from standby on the model
 
-The logic bench takes the loop through standby with the temperature moved by 20 °C while asleep and follows the integrator code from the release of standby (relock_heated and relock_cooled, `python3 -m benches.logic`, model, 2026-12-23). The specification asks for the code within 2 codes of its final value in 16 reference cycles.
+The specification asks for the code within 2 DAC codes of its final value 16 reference cycles after the wake from standby, after a 20 °C drift asleep, at every corner. The model bench runs it from the highest and the lowest code that the band search selects, heated and cooled, with the drift per degree from ring runs on the corner's netlist (doc/notes/model-bench.md). The logic bench runs the same cases at 5.0 GHz with the committed drift.
 
-| corner | direction | relock_cycles | first decision at cycle | first step (codes) |
-|---|---|---|---|---|
-| tt | 25 to 45 °C | 15 | 16 | 2 |
-| tt | 25 to 5 °C | 19 | 16 | 2 |
-| ss | 105 to 125 °C | 28 | 21 | 4 |
-| ss | 125 to 105 °C | 32 | 21 | 4 |
-| ff | -40 to -20 °C | 20 | 13 | 2 |
-| ff | -20 to -40 °C | 0 | 13 | 2 |
+## The count
 
-The relock misses 16 cycles at every corner in at least one direction. The wake count alone (10, 15 and 7 cycles from the standby bench) and the handoff and the two edges before the first decision put the first decision at cycle 13 to 21, against the plan's budget of 4 cycles for the bias, nbias and filter restart. At ss the first decision comes after 16 cycles, so no step size can meet the row there. The drift preset toward fast adds to the error when the ring moves fast, as at ss on cooling (the ss ring at 5 GHz runs 7.3 codes faster at 105 °C than at 125 °C), where the code starts 15.4 codes above its final value. A first step of the full worst drift overshoots from a start near lock, and the decisions every second cycle above a quarter code then take several cycles to return.
+A cycle counts as relocked only when the ring runs injected and both the integrator code and the DAC code that the ring sees through the filter lie within 2 codes of the final code (the mean integrator code over cycles 301 to 400), and the figure is the last cycle that is not. A trace that is not inside over its last 100 cycles gives no count. model/relock.py makes the count for both benches from the per-cycle trace that tests/rtl/liemdll_loop_tb.sv prints.
 
-The bench programs TIMING as the plan reads: the worst drift of any band over 20 °C rounded up as the preset (2, 8 and 3 codes), and a first step no larger than that or 4 codes. Shortening the wake (a low-current bias alive in standby, which the plan names as the remedy) is the change that the figures point to. The row stays unmet and is listed.
+The earlier logic bench counted the integrator code alone. At ff on cooling it printed 0: the wake presets the code 3 codes fast (the worst drift of any band over 20 °C rounded up), the ring at 5.0 GHz slows by 2.2 codes from -20 to -40 °C, so the preset lands 0.8 codes above the final code at the first edge of the wake, while the ring was still stopped for the wake count and the first decision came at cycle 13. The ring first ran injected at cycle 11 of that trace, so that case now counts 10 at least, and with the present logic 7.
+
+## Remedy
+
+**Wake without handoff.** A wake from standby finds the ring stopped with sel high and the divider and retime in reset, so it needs none of the handoff that stops a free-running ring after calibration. The sequencer now goes from the bias straight to tracking on a wake without a pending calibration, and counts the bias so that the ring restarts on the edge wake_cycles after sleep fell (the model's wake check allows half a cycle less). inj_en rises with the tracking state and run half a cycle later, as at the end of a handoff. A standby request during the bias of a wake returns to standby at the end of the bias without a run pulse. This saves three cycles: the ring restarts at cycle W + 1 of the trace instead of W + 4, W being the wake count (10, 15 and 7 cycles at tt, ss and ff). tests/rtl/liemdll_sequencer_tb.sv checks the new timing, the states 4, 5, 1, 4 of a wake and the standby during the bias.
+
+**Wake settings.** TIMING stays as the plan reads: the preset toward fast by the worst drift of any band over 20 °C rounded up, and a first step no larger than that or 4 codes. Other settings were tried with the bench's plusargs on the same builds (model, drift from the ring runs of the model bench, 2026-12-23); the worst of the four cases at each corner:
+
+| logic and TIMING | tt | ss | ff |
+|---|---|---|---|
+| earlier logic, handoff on wake, plan settings | 24 | 42 | 15 |
+| wake without handoff, plan settings (the design) | **21** | **39** | **12** |
+| no preset, first step 1 code | 17 | 32 | 10 |
+| no preset, first step 2 codes | 19 | 32 | 10 |
+| no preset, first step 1/2 code | 19 | 39 | 11 |
+| no preset, first step 4 codes | 23 | no count, 4 failed checks | 18 |
+| ring restart, the least possible count | 10 | 15 | 7 |
+
+Without a preset the code starts on the side that the drift sets, so a first step of a code reaches the final code from up to 2 codes away in one decision and the preset's overshoot is gone; it gives the lowest figures at every corner but approaches from the slow side, which the plan avoids, and with a 4-code step at ss the loop did not settle. Neither setting meets 16 cycles at tt or ss, so the plan's settings stay.
+
+Two further changes were tried and not kept. Skipping two decisions after each coarse DAC change, so that a decision sees a whole cycle of the new code through the bypassed filter (1.95, 3.84 and 1.02 ns), gave 19, 31 and 14 cycles with the plan's settings and would slow every calibration handoff. Halving the step at every decision instead of at every reversal gave 16 at tt with no preset and a 4-code step, but with its reach limited to twice the first step it did not settle from the ss drift of 9 codes nor from several other starts.
+
+## Results
+
+The relock row fails at tt (21 cycles, highest code 112 of band 3, heated and cooled) and ss (39 cycles, highest code of band 1, cooled), and is met at ff (12 cycles, lowest code 61 of band 6, heated), model bench, 2026-12-23. The logic bench at 5.0 GHz with the committed drift gives 17, 30 and 18 cycles (`signoff sim signoff/liemdll.toml logic`, model). The first decision after a wake comes at cycle W + 3, so with the wake count of the standby bench no step size can bring a drift of more than about 2 codes in by cycle 16 at ss, and at tt a drift of 3.9 codes (band 3 at code 112) takes the first two coarse decisions. The wake count is what the figures point to, as the plan's remedy: a low-current bias alive in standby.
