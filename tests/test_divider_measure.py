@@ -306,4 +306,4 @@ def test_every_deck_carries_the_shunt_and_a_whole_picosecond_stop(tmp_path, monk
              divider.control_deck(corner, 1.0004e-9)]
     for deck in decks:
         assert deck.count("rshunt=1e10") == 1
-        assert ".tran 2.500e-13 1.001000e-09 0 1.000e-12" in deck
+        assert ".tran 5.000e-13 1.001000e-09 0 2.000e-12" in deck
