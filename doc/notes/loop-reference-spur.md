@@ -44,3 +44,33 @@ The mismatch bench (`signoff sim signoff/liemdll.toml mismatch --corner tt`) fou
 The loop bench at tt calibrated to code 92.290 and its settling run locked (worst error 0.87 ps), but `signoff sim` stopped it at its 90-minute limit in the 39th of its 47 transistor cycles, so it gave no spur. Runs at ss and ff were stopped in their calibration to free the machine for the sign-off run.
 
 The mismatch bench and the open-loop runs above disagree on the sign of the change. The open-loop runs compare the injected edge with the ring's own edge in a ring whose select opens every reference period, while the mismatch bench takes the own edge from a run whose select never opens, and the select's opening delays the ring's own fb edge by 3 to 13 ps (doc/notes/detector-bench-present-ring.md). Until the two are reconciled the changes stay out of the design, and the spur and the duty in lock at ss stand in signoff/pending.
+
+## Second attempt on the loop bench
+
+Both changes were run on the loop bench at tt and ss (`signoff sim signoff/liemdll.toml loop --corner C`, schematic, 2026-12-23), with the band bank also beside refbuf in the tuning, divider, mismatch and noise decks. At tt the loop locked with a worst error of -0.99 ps and a spur of -44.08 dBc, duty in lock 50.28 to 51.31 % and 1.654 mW (62.6 CPU minutes). At ss it locked with +0.57 ps, a spur of -22.94 dBc and duty 45.61 to 54.89 % (81.2 CPU minutes, in a rerun whose start-up file printed 12 digits, since the first run stopped in calibration on repeated time points in the waveform file). ff gave no figure. The tuning and divider benches at tt met every row on the changes. Because the spur at ss got worse and ff was not run, the changes are not in the design.
+
+## The injected cycle at ss
+
+At ss the injected cycle is long for a reason the mux does not set. The retime closes the window when selb precharges on the falling n1 and sel falls after it. At ss sel falls 81.1 ps after the injected n1 fall, and the fb fall that follows the injection comes at 62.9 ps. Until sel falls, the reference branch holds n1 low, since ref_g is still high, and the fb branch's pull-up is cut. n1 then rises 54.3 ps after fb falls against 44.9 ps in a ring cycle, so the n1 low phase, which sets clk_out's high phase, is 9.4 ps long. At tt sel falls 58.6 ps after the injected edge and fb 69.1 ps after it, and the window is shut in time.
+
+| run | sel fall after the injected n1 fall | fb fall after it | fb fall to n1 rise, injected and ring cycle | injected clk_out cycle, duty |
+|---|---|---|---|---|
+| ss, before the changes, calibration at code 112 (an earlier loop bench run) | 79.6 ps | 61.2 ps | 54.6, 44.9 ps | 211.89 ps, 55.01 % |
+| ss, both changes, calibration at code 112 | 81.1 ps | 62.9 ps | 54.3, 44.9 ps | 211.51 ps, 54.92 % |
+| tt, both changes, in lock | 58.6 ps | 69.1 ps | 34.6, 38.5 ps | 196.9 to 204.6 ps, 50.3 % |
+
+At ss the hold lengthens the injected cycle, and the loop answers by running the ring fast and injecting late, so the spur there follows the hold and not the mux's edge. Making the injected edge earlier would cancel the hold at ss and bring back the error that the changes removed at tt, so no sizing of the mux serves both corners. The fix belongs to the retime, whose window must close before the fb fall that follows the injection at ss, by more than 18 ps sooner there, and the retime is not changed here.
+
+## Attempts
+
+| attempt | change | spur at tt, ss, ff | duty in lock at ss | where |
+|---|---|---|---|---|
+| before | none | -28.15, -27.19 to -27.71, -30.76 dBc | 55.03 to 55.04 % | sign-off run and loop bench on the present logic |
+| 1 | band bank on ref_g and 14-fin reference pull-downs, open-loop runs | -46.88 dBc at tt (open-loop form) | not run | open-loop runs above |
+| 2 | the same on the loop bench | -44.08, -22.94 dBc, ff stopped before its figures | 54.89 % | second attempt above |
+
+A third attempt was not made. With the changes both rows are met at tt, and at ss the duty is met and the spur is set by the retime's late closing of the window, which no sizing of the mux can cancel at ss without undoing the tt result. The next attempt is a retime whose window closes before the fb fall that follows the injection at ss, at least 18 ps sooner there, checked on the divider bench's select timing and then the loop bench at ss. Since the spur row stays unmet at ss after this second attempt on the loop bench, it counts as two of the three attempts before the row can be marked out of reach, which only the specification's owner may do.
+
+## The mismatch bench's window
+
+The same work found that the mismatch bench opens its select window from two sources with sel 10 ps before selb, the reverse of the retime, so that for those 10 ps n1 has no pull-up and fb comes about 6.5 ps late in the window run. A version of the bench that opens the window through the retime cell itself, selb first, and takes the offset as the phase step that the injection leaves on the ring two cycles later, read +5.69 ps at the 5.0 GHz end at tt on the present circuits against the 7.4 ps a period by which the locked tt loop is pulled back, and -1.43 ps on the changed circuits against 1.5 ps in that loop. On the changed circuits it gave a static phase error of 11.755 ps at tt (mean -6.905 ps, sigma 1.617 ps, taken at the 3.0 GHz end) in 40.4 CPU minutes. It was not run at ss or ff, and it is not in the project yet (signoff/pending, plan:mismatch-window-order).
