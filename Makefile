@@ -7,7 +7,7 @@ LOGIC_SIMULATOR ?= verilator
 export LOGIC_SIMULATOR
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby behavioural plots clean \
+.PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby model behavioural plots clean \
 	model-parameters model-lock logic
 
 all: build
@@ -34,7 +34,7 @@ loop:
 loop-full:
 	LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER)
 
-tuning prescaler divider mismatch standby:
+tuning prescaler divider mismatch standby model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 behavioural:

@@ -43,15 +43,18 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | standby current (µA) | stretch 10 at tt | 1.0117 | 3.99 | 1.08 | standby |
 | wake from standby (reference cycles) | relock budget 4 | 10 | 15 | 7 | standby |
 | closed loop locked at 5.0 GHz, both runs | 1 | 1 | 1 | 1 | loop |
-| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | -2.91 | -1.86 | -3.11 | loop |
-| code less the calibrated lock code after the ten cycles | within 0.5 | 0.045 | 0.077 | 0.017 | loop |
-| select margin of the transistor cycles (ps) | budget 15 | 42.84 | 30.21 | 53.06 | loop |
-| reference spur (dBc) | at most -30 | -28.15 | -27.71 | -30.76 | loop |
-| duty in lock (%) | 45 to 55 | 47.13 to 52.97 | 47.00 to 55.04 | 46.43 to 52.17 | loop |
-| power in lock (mW) | at most 6 at tt | 1.652 | 1.171 | 2.437 | loop |
-| loop bench CPU minutes | 30 | 57.09 | 47.78 | 72.90 | loop |
+| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | -2.14 | -1.75 | -4.58 | loop |
+| code less the calibrated lock code after the ten cycles | within 0.5 | 0.078 | -0.080 | -0.079 | loop |
+| select margin of the transistor cycles (ps) | budget 15 | 42.34 | 30.68 | 53.12 | loop |
+| reference spur (dBc) | at most -30 | -27.23 | -27.19 | -33.37 | loop |
+| duty in lock (%) | 45 to 55 | 46.71 to 53.16 | 46.88 to 55.03 | 45.68 to 52.16 | loop |
+| power in lock (mW) | at most 6 at tt | 1.651 | 1.171 | 2.438 | loop |
+| loop bench CPU minutes | 30 | 50.42 | 47.06 | 70.22 | loop |
+| random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 1.321 | | | model |
+| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 21 | 39 | 12 | model |
+| tracking bandwidth (MHz) | at most 5 | 9.848 | 9.265 | 7.913 | model |
 
-The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026-12-23, on a machine that ran other simulations beside it, where the loop bench ran in the two-run form with the earlier logic (integrator, modulator and a small top with presets) under Icarus Verilog. Every corner locked in both runs, the settling run on the model and the ten transistor cycles, and the ss and ff corners now lock where the whole transistor run at ss missed only on its code. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending). With the present logic under Verilator, the ten transistor cycles run alone (benches.loop.transistor_run, from the calibrations of the sign-off run of 7cdd434 at tt and ss and of 691168d at ff, schematic, 2026-12-23) were right at every corner with worst errors of -2.43, -1.62 and -3.21 ps, spurs of -27.77, -27.42 and -30.88 dBc, duty in lock of 46.86 to 53.07, 46.95 to 55.05 and 45.99 to 52.19 % and the same power. The whole loop bench at ss on the landed head (`signoff sim signoff/liemdll.toml loop --corner ss`, schematic, 2026-12-23) locked in both runs with a worst error of -1.75 ps, a spur of -27.19 dBc, duty in lock of 46.88 to 55.03 %, 1.171 mW and 51.42 CPU minutes. The loop bench took 47.8 to 72.9 CPU minutes a corner, most of it the calibration pair, against the 30 minutes that the two-run form aims at. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the same sign-off run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
+The loop figures come from `signoff sim signoff/liemdll.toml loop --corner C` on the present design (schematic, 2026-12-23), run with the shorter calibration trials, the 2 ps free-running ring and the present logic under Verilator. Every corner locked in both runs. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.03 % above 55 % in the injected cycle (signoff/pending, doc/notes/loop-reference-spur.md). The loop bench took 47.1 to 70.2 CPU minutes a corner, most of it the calibration pair and the transistor run, against the 30 minutes that the two-run form aims at. The model figures come from `signoff sim signoff/liemdll.toml model --corner C` (2026-12-23); the jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, relock and bandwidth come from the model with the drift from schematic ring runs (doc/notes/model-bench.md). The tuning, divider, prescaler and standby benches now run at coarser time steps and the prescaler's search is shorter (doc/notes/signoff-run-time.md); at ff the divider and standby figures and every tuning figure but fmax_ghz (8.4636 against 8.469) were unchanged by the steps, and the prescaler's highest frequencies may now differ from the table's by up to 3 %. Those figures in the table come from the earlier runs named above, and the sign-off run of `make test` prints them for the landed design. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the same sign-off run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
 
 ## Running
 
@@ -60,7 +63,7 @@ The loop figures come from the sign-off run of `.ci/run` on commit 691168d, 2026
 | `make loop` | the main job: the closed loop at tt in the two-run form, a settling run on the model and ten cycles on transistors, printing its figures (CORNER=ss or ff for the others) |
 | `make loop-full` | the whole closed loop on transistors at one corner, 55 to 100 CPU minutes, outside CI |
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run -j 24 signoff/liemdll.toml` whole, then prints signoff/pending |
-| `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby` | one bench at one corner (CORNER=tt by default) |
+| `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby`, `make model` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
 | `make model-parameters` | the model's corner includes from the tuning tables in tests/cases/ |
 | `make logic` | the whole logic closed around the model at tt, ss and ff, and the reset test |
@@ -185,15 +188,15 @@ tests/rtl/liemdll_loop_tb.sv closes the whole controller around the model at one
 | loss_by_misses, _run, _rail_127, _rail_0, _count | from lock: a step of 8 select margins early, a reference 1 % slower, the code sent past either rail from OVERRIDE at the tracking gain, the divider output stuck; each must set STATUS.loss_of_lock |
 | standby_retention | standby through CONTROL: band and code held, no injection, READBACK unchanged, wake without calibration to within half a code |
 
-The model's checks must stay silent except code_in_range in the rail cases, which must fire there. relock_cycles counts the cycles from the release of standby until the integrator code stays within 2 codes of its mean over cycles 300 to 400. It is the specification's relock row, judged on the model, so it is printed but not counted among the logic's failures.
+The model's checks must stay silent except code_in_range in the rail cases, which must fire there. relock_cycles counts the cycles from the release of standby until the ring runs injected and the integrator code and the filtered DAC code stay within 2 codes of their final value. It is printed but not counted among the logic's failures. The specification's relock row is judged by the model bench, from the highest and lowest codes the band search can select (doc/notes/model-bench.md). A wake from standby goes from the bias start straight to tracking, and the ring restarts TIMING.wake_cycles cycles after sleep falls.
 
 | corner | failures | failed cases | relock_cycles, heated and cooled | loss after the step: misses, run, rail 127, rail 0, count (cycles) |
 |---|---|---|---|---|
-| tt | 0 | none | 15, 19 | 8, 132, 16, 34, 90 |
-| ss | 0 | none | 28, 32 | 8, 130, 16, 42, 76 |
-| ff | 0 | none | 20, 0 | 8, 132, 24, 24, 110 |
+| tt | 0 | none | 17 (worst) | 8, 132, 16, 34, 90 |
+| ss | 0 | none | 30 (worst) | 8, 130, 16, 42, 76 |
+| ff | 0 | none | 18 (worst) | 8, 132, 24, 24, 110 |
 
-The failure counts are from `python3 -m benches.logic` after the handoff was mended, 2026-12-23 (model), with unknown_outputs = 0; the loss counts and relock figures are from the run before it, whose relock figures the mended run repeats. Every cold start locked with the band of the plan's rule, 20.7 thousand cycles after enable. The first run of the bench failed handoff_phase_2 to 7 at tt and 0 to 3 at ss and ff, because inj_en rose half a reference cycle before run fell (doc/notes/logic-handoff-injection.md). The relock figures are in doc/notes/model-relock.md.
+The failure counts are from `python3 -m benches.logic` after the handoff was mended, 2026-12-23 (model), with unknown_outputs = 0; the loss counts are from the run before it. The relock figures are from `signoff sim signoff/liemdll.toml logic` with the present count and the direct wake (model, 2026-12-23). Every cold start locked with the band of the plan's rule, 20.7 thousand cycles after enable. The first run of the bench failed handoff_phase_2 to 7 at tt and 0 to 3 at ss and ff, because inj_en rose half a reference cycle before run fell (doc/notes/logic-handoff-injection.md). The relock figures are in doc/notes/model-relock.md.
 
 ## Layout
 
