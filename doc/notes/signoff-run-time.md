@@ -36,3 +36,13 @@ In the loop bench the two calibration runs no longer try the held operating poin
 The mismatch bench now runs its DAC steps in a second simulator beside the detector flips, which takes about 9 minutes off its wall time at ff and none of its CPU time.
 
 The loop bench at ff stays the longest chain: its runs follow one another (band search, fine sweep, calibration pair, transistor run), and the calibration pair alone took 21 and 35 CPU minutes there. Every other bench now runs under `nice -n 10`, so that the loop benches get the cores they ask for and the short benches fill the rest. Their time limits in signoff/liemdll.toml are 120 minutes, since a niced bench may wait for most of the run.
+
+The calibration trials now end 26 reference cycles after their release instead of 34 (benches/loop.py). With that, the 2 ps ring and the serialised operating point, `signoff sim signoff/liemdll.toml loop --corner C` (schematic, 2026-12-23, machine shared with other work) locked at every corner:
+
+| corner | calibrated code | worst error in lock | spur | CPU minutes, before and after |
+|---|---|---|---|---|
+| tt | 91.141 | -2.14 ps | -27.23 dBc | 57.09, 50.42 |
+| ss | 111.459 (34-cycle trials) | -1.75 ps | -27.19 dBc | 51.42, 47.06 |
+| ff | 101.853 | -4.58 ps | -33.37 dBc | 92.0, 70.22 |
+
+The ss row ran before the trials were shortened. At ff the worst error moved from -3.21 to -4.58 ps, 0.42 ps inside the 5 ps check, and at tt the two 26-cycle trials were still rising by 0.1 to 0.15 ps a cycle when read, alike in both, so the shorter trials leave the zero crossing where the longer ones would put it to within about a tenth of a code. The whole of CI has not been run on these changes. Its estimate is about 450 CPU minutes of benches with the model bench, which is 56 minutes on 8 cores if the short benches fill the cores beside the loop's 50 to 60 minute chain at ff.
