@@ -42,7 +42,7 @@ The calibration trials now end 26 reference cycles after their release instead o
 | corner | calibrated code | worst error in lock | spur | CPU minutes, before and after |
 |---|---|---|---|---|
 | tt | 91.141 | -2.14 ps | -27.23 dBc | 57.09, 50.42 |
-| ss | 111.459 (34-cycle trials) | -1.75 ps | -27.19 dBc | 51.42, 47.06 |
+| ss | 111.459 with 34-cycle trials, 111.353 with 26 | -1.75 and -1.30 ps | -27.19 and -27.79 dBc | 51.42, 47.06 and 36.82 |
 | ff | 101.853 | -4.58 ps | -33.37 dBc | 92.0, 70.22 |
 
-The ss row ran before the trials were shortened. At ff the worst error moved from -3.21 to -4.58 ps, 0.42 ps inside the 5 ps check, and at tt the two 26-cycle trials were still rising by 0.1 to 0.15 ps a cycle when read, alike in both, so the shorter trials leave the zero crossing where the longer ones would put it to within about a tenth of a code. The whole of CI has not been run on these changes. Its estimate is about 450 CPU minutes of benches with the model bench, which is 56 minutes on 8 cores if the short benches fill the cores beside the loop's 50 to 60 minute chain at ff.
+At ss the first figures ran before the trials were shortened and the second after, with the model bench's logic. At ff the worst error moved from -3.21 to -4.58 ps, 0.42 ps inside the 5 ps check, and at tt the two 26-cycle trials were still rising by 0.1 to 0.15 ps a cycle when read, alike in both, so the shorter trials leave the zero crossing where the longer ones would put it to within about a tenth of a code. The whole of CI has not been run on these changes. Its estimate is about 450 CPU minutes of benches with the model bench, which is 56 minutes on 8 cores if the short benches fill the cores beside the loop's 50 to 60 minute chain at ff.
