@@ -54,7 +54,7 @@ Every figure is from the schematic, since nothing is drawn. Each comes from `sig
 | relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 21 | 39 | 12 | model |
 | tracking bandwidth (MHz) | at most 5 | 9.817 | 9.265 | 7.913 | model |
 
-The loop figures come from `signoff sim signoff/liemdll.toml loop --corner C` on the present design (schematic, 2026-12-23), run with the shorter calibration trials, the 2 ps free-running ring and the present logic under Verilator. Every corner locked in both runs. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending, doc/notes/loop-reference-spur.md). The loop bench took 36.8 to 70.2 CPU minutes a corner, most of it the calibration pair and the transistor run, against the 30 minutes that the two-run form aims at. The model figures come from `signoff sim signoff/liemdll.toml model --corner C` (2026-12-23), at tt on the present design and at ss and ff before the free-running ring's step went to 2 ps; the jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, relock and bandwidth come from the model with the drift from schematic ring runs (doc/notes/model-bench.md). The tuning, divider, prescaler and standby benches now run at coarser time steps and the prescaler's search is shorter (doc/notes/signoff-run-time.md); at ff the divider and standby figures and every tuning figure but fmax_ghz (8.4636 against 8.469) were unchanged by the steps, and the prescaler's highest frequencies may now differ from the table's by up to 3 %. Those figures in the table come from the earlier runs named above, and the sign-off run of `make test` prints them for the landed design. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the same sign-off run. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
+The loop figures come from `signoff sim signoff/liemdll.toml loop --corner C` on the present design (schematic, 2026-12-23), run with the shorter calibration trials, the 2 ps free-running ring and the present logic under Verilator. Every corner locked in both runs. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending, doc/notes/loop-reference-spur.md). The loop bench took 36.8 to 70.2 CPU minutes a corner, most of it the calibration pair and the transistor run, against the 30 minutes that the two-run form aims at. The model figures come from `signoff sim signoff/liemdll.toml model --corner C` (2026-12-23), at tt on the present design and at ss and ff before the free-running ring's step went to 2 ps; the jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, relock and bandwidth come from the model with the drift from schematic ring runs (doc/notes/model-bench.md). The tuning, divider, prescaler and standby benches now run at coarser time steps and the prescaler's search is shorter (doc/notes/signoff-run-time.md); at ff the divider and standby figures and every tuning figure but fmax_ghz (8.4636 against 8.469) were unchanged by the steps, and the prescaler's highest frequencies may now differ from the table's by up to 3 %. Those figures in the table come from the earlier runs named above, and the sign-off run of `make test` prints them for the landed design. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the sign-off run of `.ci/run` on commit 691168d (schematic, 2026-12-23), before the calibration trials were shortened, and have not been redrawn. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
 
 ## Running
 
