@@ -537,6 +537,7 @@ Rrst rst_source rst {CONTROL_OHMS}
 
 * reference path, ring and detector as in the top level
 Xrefbuf vdd vss vn vp ring_sleep relock ref ref_r ref_g refbuf
+Xband_ref vss ref_g band2 band1 band0 band_bank
 {ring_block('sel', 'selb', 'ref_g')}
 Xpd_clock vdd vss ref_g pd_clock pdbuf
 * the detector's latch has no reliable operating point at ff, so it shares the ramped supply

@@ -135,6 +135,7 @@ Rring_sleep ring_sleep_source ring_sleep {{1e3*res_factor}}
 {source}
 Rref ref_source ref_in {{1e3*res_factor}}
 Xrefbuf vdd 0 vn vp sleep 0 ref_in ref_r ref_g refbuf
+Xband_ref 0 ref_g band2 band1 band0 band_bank
 {gate_load("ref_r_load", "ref_r", 2)}
 
 * selects open the window after n1 rises before the test edge, selb falling after sel rises

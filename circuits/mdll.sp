@@ -8,6 +8,8 @@ Xidac vdd vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 vn vp
 
 * reference path, ungated; the mux's reference branch is cut by sel and selb
 Xrefbuf vdd vss vn vp sleep relock ref ref_r ref_g refbuf
+* band load of fb on ref_g, so the mux's two branches see one edge
+Xband_ref vss ref_g band2 band1 band0 band_bank
 
 * ring
 Xring vdd vss ref_g sel selb vn vp band2 band1 band0 sleep n1 n2 fb ring

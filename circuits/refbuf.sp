@@ -42,8 +42,8 @@ Nns2 sleep_replica sleep_b vss vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin
 Nps2 sleep_replica sleep_b vdd vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ drives the replica's sleep gates high in standby
 
 * replica of the third ring stage, three copies of the starved_inv devices as in the ring, so ref_g has the edge of fb
-Npstarve_a phead_a vp_replica vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ as starved_inv
-Nnstarve_a nhead_a vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Npstarve_a phead_a vp_replica vdd vdd pmos_lvt nfin=76 asej={76*fin_area} adej={76*fin_area} psej={76*fin_perimeter} pdej={76*fin_perimeter} $ as starved_inv
+Nnstarve_a nhead_a vn_replica vss vss nmos_lvt nfin=88 asej={88*fin_area} adej={88*fin_area} psej={88*fin_perimeter} pdej={88*fin_perimeter} $ as starved_inv
 Npsleep_a psupply_a sleep_replica phead_a vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
 Nclamp_a ref_g sleep_replica vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_a ref_g ref_rb psupply_a vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
@@ -51,8 +51,8 @@ Nninv_a ref_g ref_rb nhead_a vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fi
 Npfb_a psupply_a ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 Nnfb_a nhead_a ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
-Npstarve_b phead_b vp_replica vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ as starved_inv
-Nnstarve_b nhead_b vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Npstarve_b phead_b vp_replica vdd vdd pmos_lvt nfin=76 asej={76*fin_area} adej={76*fin_area} psej={76*fin_perimeter} pdej={76*fin_perimeter} $ as starved_inv
+Nnstarve_b nhead_b vn_replica vss vss nmos_lvt nfin=88 asej={88*fin_area} adej={88*fin_area} psej={88*fin_perimeter} pdej={88*fin_perimeter} $ as starved_inv
 Npsleep_b psupply_b sleep_replica phead_b vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
 Nclamp_b ref_g sleep_replica vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_b ref_g ref_rb psupply_b vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv
@@ -60,8 +60,8 @@ Nninv_b ref_g ref_rb nhead_b vss nmos_lvt nfin=24 asej={24*fin_area} adej={24*fi
 Npfb_b psupply_b ref_g vss vdd pmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 Nnfb_b nhead_b ref_g vdd vss nmos_lvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ as starved_inv
 
-Npstarve_c phead_c vp_replica vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ as starved_inv
-Nnstarve_c nhead_c vn_replica vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ as starved_inv
+Npstarve_c phead_c vp_replica vdd vdd pmos_lvt nfin=76 asej={76*fin_area} adej={76*fin_area} psej={76*fin_perimeter} pdej={76*fin_perimeter} $ as starved_inv
+Nnstarve_c nhead_c vn_replica vss vss nmos_lvt nfin=88 asej={88*fin_area} adej={88*fin_area} psej={88*fin_perimeter} pdej={88*fin_perimeter} $ as starved_inv
 Npsleep_c psupply_c sleep_replica phead_c vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ as starved_inv, cuts the pull-up in standby
 Nclamp_c ref_g sleep_replica vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as starved_inv, holds ref_g low in standby
 Npinv_c ref_g ref_rb psupply_c vdd pmos_lvt nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ as starved_inv

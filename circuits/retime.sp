@@ -51,15 +51,15 @@ Narm_n2 arm seen vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} pse
 
 * select, n-dynamic on n1; selb falls on the armed rising n1 and rises on the next falling n1, and sel
 * follows it, so selb rises before sel falls
-Nselb_p1 selb n1 selb_c vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ precharge, the rising selb has half a ring period
-Nselb_p2 selb_c holdall vdd vdd pmos_lvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ stops the precharge while held
-Nselb_n1 selb n1 selb_e vss nmos_lvt nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ evaluation, n1 next to the output for speed
-Nselb_n2 selb_e arm vss vss nmos_lvt nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ evaluation
+Nselb_p1 selb n1 selb_c vdd pmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ precharge, closes the window on the falling n1 before the fb fall that follows it
+Nselb_p2 selb_c holdall vdd vdd pmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ as wide as the precharge device above it
+Nselb_n1 selb n1 selb_e vss nmos_lvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} $ evaluation, n1 next to the output, wide against the wider precharge
+Nselb_n2 selb_e arm vss vss nmos_lvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} $ evaluation
 Nselb_n3 selb_e sel vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ keeps selb low for the rest of the high phase
 Nselb_n4 selb holdall vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ holds selb low
 Nselb_p3 selb sel vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ weak keeper for the precharged level
 Nsel_p sel selb vdd vdd pmos_lvt nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ rising sel opens the window, skewed for speed
-Nsel_n sel selb vss vss nmos_lvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ falling sel has half a ring period
+Nsel_n sel selb vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ falling sel closes the window, sized with the precharge for the closing margin
 
 * reference delay into the miss flop
 * In lock ref_r rises 20 ps after sel at tt, 0 ps at ss and 34 ps at ff at 5 GHz, and the flop reads ref_r

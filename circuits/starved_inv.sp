@@ -2,8 +2,8 @@
 .param fin_area=7.29e-16 fin_perimeter=5.4e-8
 
 * starving devices, single, since a stack leaves too little headroom at 0.7 V
-Npstarve phead vp vdd vdd pmos_lvt nfin=42 asej={42*fin_area} adej={42*fin_area} psej={42*fin_perimeter} pdej={42*fin_perimeter} $ sets the rise current, 42 fins against the 7-fin DAC pmos diode, a little under the nmos to centre the duty
-Nnstarve nhead vn vss vss nmos_lvt nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ sets the fall current, 44 fins against the 7-fin DAC nmos diode
+Npstarve phead vp vdd vdd pmos_lvt nfin=76 asej={76*fin_area} adej={76*fin_area} psej={76*fin_perimeter} pdej={76*fin_perimeter} $ sets the rise current, 76 fins against the 40-fin DAC pmos diode, under the nmos ratio to centre the duty
+Nnstarve nhead vn vss vss nmos_lvt nfin=88 asej={88*fin_area} adej={88*fin_area} psej={88*fin_perimeter} pdej={88*fin_perimeter} $ sets the fall current, 88 fins against the 14-fin DAC nmos diode
 
 * sleep cut-off and output clamp
 Npsleep psupply sleep phead vdd pmos_lvt nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ twice the inverter pmos, so that at high codes its drop does not slow the rise and lower the duty

@@ -76,6 +76,7 @@ Rref_drive ref_drive ref {ring.SOURCE_OHMS}
 
 * reference buffer and ring
 Xrefbuf vdd_load vss vn vp ring_sleep relock ref ref_r ref_g refbuf
+Xband_ref vss ref_g band2 band1 band0 band_bank
 Xring vdd_core vss ref_g sel selb vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
 
 """

@@ -61,6 +61,7 @@ Rref_drive ref_drive ref {SOURCE_OHMS}
 Xbias vdd_core vss sleep nbias bias
 Xidac vdd_core vss sleep relock nbias code6 code5 code4 code3 code2 code1 code0 vn vp idac
 Xrefbuf vdd_load vss vn vp ring_sleep relock ref ref_r ref_g refbuf
+Xband_ref vss ref_g band2 band1 band0 band_bank
 Xring vdd_core vss ref_g sel selb vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
 
 * loads of the ring nodes and of both mux pins as in the top, retime and prescaler held in reset
