@@ -56,7 +56,6 @@ CONTROL_TAIL_S = 1.5e-9
 SOURCE_OHMS = 200
 CONTROL_OHMS = 1000
 REFERENCE_EDGE_S = 20e-12
-SETTLED_FRACTION = 0.02
 RAMP_TOLERANCE = 1e-4
 
 # In the operating point the divider and the retime block hold many nodes that only leakage ties to a rail. With a
@@ -157,18 +156,23 @@ def first_framed_edge(restart, n1_rises, sel_rises):
 def low_phase_maximum(t, n1, injected_falls, vdd, ring_period):
     """Highest n1 level in the low phase after each injected edge, before the ring's next rise begins.
 
-    The low phase starts when n1 has settled below 2 % of vdd and ends at the last minimum of n1 before its next
-    rising crossing of vdd / 2, where the monotonic rise of the next ring cycle begins; a runt therefore shows
-    as a maximum inside it. ring_period bounds the search for that crossing.
+    The low phase starts at the first minimum of n1 below vdd / 2 after the edge and ends at the last minimum
+    before its next rising crossing of vdd / 2, where the monotonic rise of the next ring cycle begins; a runt
+    therefore shows as a maximum inside it. ring_period bounds the search for both.
     """
     t = np.asarray(t, dtype=float)
     n1 = np.asarray(n1, dtype=float)
     worst = None
     for fall in injected_falls:
-        settled = np.nonzero((t > fall) & (n1 < SETTLED_FRACTION * vdd))[0]
-        if settled.size == 0 or t[settled[0]] > fall + ring_period / 2:
-            raise measure.MeasurementError(f"n1 does not settle low after the edge at {fall:g} s")
-        first = settled[0]
+        below = np.nonzero((t > fall) & (n1 < vdd / 2))[0]
+        if below.size == 0 or t[below[0]] > fall + ring_period / 2:
+            raise measure.MeasurementError(f"n1 does not fall after the edge at {fall:g} s")
+        turning = np.nonzero(np.diff(n1[below[0]:]) > RAMP_TOLERANCE)[0]
+        if turning.size == 0:
+            raise measure.MeasurementError(f"the run ends inside the low phase after {fall:g} s")
+        first = below[0] + turning[0]
+        if t[first] > fall + ring_period:
+            raise measure.MeasurementError(f"n1 has no minimum within a ring period after the edge at {fall:g} s")
         rising = np.nonzero((t > t[first]) & (n1 > vdd / 2))[0]
         if rising.size == 0:
             raise measure.MeasurementError(f"the run ends inside the low phase after {fall:g} s")

@@ -307,3 +307,17 @@ def test_every_deck_carries_the_shunt_and_a_whole_picosecond_stop(tmp_path, monk
     for deck in decks:
         assert deck.count("rshunt=1e10") == 1
         assert ".tran 5.000e-13 1.001000e-09 0 2.000e-12" in deck
+
+
+def test_low_phase_maximum_of_a_shallow_ring_cycle():
+    # an injected cycle that turns at 60 mV, as the ring's own cycles do at ss, with no runt
+    t = np.arange(0, 1e-9, 0.5e-12)
+    fall = 0.2e-9
+    n1 = np.full_like(t, VDD)
+    down = (t >= fall) & (t < fall + 60e-12)
+    n1[down] = VDD - (VDD - 0.06) * (t[down] - fall) / 60e-12
+    up = t >= fall + 60e-12
+    n1[up] = np.minimum(VDD, 0.06 + (t[up] - fall - 60e-12) / 50e-12 * VDD)
+    assert divider.low_phase_maximum(t, n1, [fall], VDD, 200e-12) == pytest.approx(0.06, abs=2e-3)
+    with pytest.raises(MeasurementError):
+        divider.low_phase_maximum(t, n1, [fall], VDD, 20e-12)
