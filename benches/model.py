@@ -20,7 +20,7 @@ HIGHEST_TEMPERATURE = 125.0
 RANGE_GHZ = (3.0, 5.0)
 REFERENCE_GHZ = 0.25
 DIVIDERS = range(12, 21)
-TRIAL_CODE = 112
+TRIAL_CODE = 96
 # the band search's fast count, 2050 of a 2048-cycle window, and the targets' distance from its threshold
 FAST_RATIO = 2050 / 2048
 COUNT_MARGIN = 1e-3

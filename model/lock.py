@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 REFERENCE_GHZ = 0.25
 # as the loop bench's settling run: the plan's band trial code, 2 codes fast at 1 code a decision, the reference
 # 40 ps late at the first framed injection
-BAND_TRIAL_CODE = 112
+BAND_TRIAL_CODE = 96
 START_OFFSET_CODES = 2.0
 START_GAIN = 3
 STEP_PS = 40.0

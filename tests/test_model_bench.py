@@ -27,15 +27,15 @@ def code_at(band, ghz):
 
 
 def test_search_extremes_of_the_stub_ring(table):
-    # bands 1.2 apart: the trial frequencies are 5.824 / 1.2^band GHz, so band 1 holds 4.04 to 4.85 GHz and ends at
-    # code 112, and the lowest code is where a band meets the next slower band's trial frequency
+    # bands 1.2 apart: the trial frequencies are 5.6 / 1.2^band GHz, so band 1 holds 3.89 to 4.67 GHz and ends at
+    # the trial code, and the lowest code is where a band meets the next slower band's trial frequency
     extremes = bench.search_extremes(table)
-    assert extremes["highest"][:2] == (1, 112)
+    assert extremes["highest"][:2] == (1, bench.TRIAL_CODE)
     band, code, target = extremes["lowest"]
-    trial = law(band + 1, 112)
+    trial = law(band + 1, bench.TRIAL_CODE)
     assert target == pytest.approx(trial / bench.FAST_RATIO * (1 + bench.COUNT_MARGIN))
     assert code == math.ceil(code_at(band, target * bench.FAST_RATIO))
-    assert 40 < code < 60
+    assert 30 < code < 45
 
 
 def test_search_extremes_within_a_narrow_range(table):

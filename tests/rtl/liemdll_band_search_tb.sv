@@ -59,11 +59,11 @@ module liemdll_band_search_tb;
   // band ratio to put the target out of reach of the next band.
   real scenario_ratio[Scenarios] = '{1.17, 1.17, 1.17, 1.23, 1.23, 1.23, 1.17, 1.17, 1.17, 1.35, 1.17};
   int  scenario_band[Scenarios] = '{3, 0, 7, 5, 2, 4, 0, 0, 0, 4, 7};
-  int  scenario_code[Scenarios] = '{80, 111, 20, 1, 0, 116, 118, 126, 140, 135, -5};
+  int  scenario_code[Scenarios] = '{80, 95, 20, 1, 0, 100, 102, 126, 140, 135, -5};
   int  expected_band[Scenarios] = '{3, 0, 7, 5, 2, 4, 0, -1, -1, -1, -1};
-  int  expected_code[Scenarios] = '{81, 112, 21, 2, 1, 117, 119, -1, -1, -1, -1};
+  int  expected_code[Scenarios] = '{81, 96, 21, 2, 1, 101, 103, -1, -1, -1, -1};
   string scenario_name[Scenarios] = '{"mid band", "fastest band", "slowest band", "code 2", "code 1",
-                                      "code 0 still fast, one band slower", "no band fast at code 112",
+                                      "code 0 still fast, one band slower", "no band fast at the trial code",
                                       "only the top code fast", "no band reaches", "gap between bands",
                                       "slowest band too fast at code 0"};
 
