@@ -3,29 +3,31 @@ import importlib.util
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from sim import spice
 from sim.measure import MeasurementError, crossings
 
-# Offset sign: the offset is the time of the n1 edge that the ring itself would make (its fb edge through
-# the fb stack, as in every cycle without injection) minus the time of the injected n1 edge (ref_g through
-# the reference stack), at the skew where the detector decision flips. A positive offset means the loop
-# locks with the ring's own edge behind the reference.
+# Offset sign: the offset is the phase step that the injection leaves on the ring at the skew where the
+# detector decision flips, the ring's own falling n1 edge before tc moves, carried forward at the ring's
+# period, less the settled falling n1 edges after the window, all from one run. A positive offset means that
+# the injection pulls the ring earlier, so the loop locks with the ring's own edge behind the reference.
 
 SIGMA_ONE_FIN = 0.025
 SAMPLES = 20
 PILOT_SAMPLES = 3
 METASTABLE_LIMIT = 200e-12
+SIMULATORS = 2
 
 # search windows in source skew, fb minus ref
 NOMINAL_SPAN = 4e-12
-NOMINAL_STEPS = 8
-SAMPLE_SPAN = 12e-12
-SAMPLE_STEPS = 8
+NOMINAL_STEPS = 7
+SAMPLE_SPAN = 3.2e-12
+SAMPLE_STEPS = 6
 WIDENINGS = 2
 METASTABLE_SPAN = 2e-12
 METASTABLE_STEPS = 14
@@ -43,31 +45,51 @@ SETTLE_CYCLES = 2
 COUNTED_CYCLES = 3
 FIRST_GUESS = 3.0e9
 
-SOURCE_EDGE = 20e-12
+# Falling n1 edges are numbered from the ring's release. The reference replaces edge TEST_EDGE, which the
+# TEST_EDGE-th rising fb edge would make, the select opens on the rising n1 edge before it, and tc rises
+# TC_DELAY ring periods after the rising n1 edge before that one and stays high TC_WIDTH periods, as the
+# swallow counter's terminal count does. OWN_EDGE comes before tc moves, and SETTLED_EDGES after the retime
+# has gone back to its idle state.
 TEST_EDGE = 3
-SELECT_DELAY = 10e-12
-DECISION_SETTLE = 100e-12
+OWN_EDGE = 2
+SETTLED_EDGES = (6, 7, 8)
+TC_DELAY = 0.7
+TC_WIDTH = 2.0
+
+SOURCE_EDGE = 20e-12
+DECISION_SETTLE = 120e-12
 RING_RELEASE = 10e-12
 OUTPUT_LOAD = 20e-15
+# At tt a 2 ps maximum step moved the flip's pin skew by up to 0.14 ps against 1 ps over four seeds and took
+# about half the time. At 4 ps the detector's decision moved by up to 1.5 ps.
+MAX_STEP = 2e-12
 
 DAC_MODULE = "benches.dac"
 DAC_FIGURES = ("sigma_lsb", "worst_lsb")
 
+DECISION_PROBES = "v(fb) v(ref_g) v(n1) v(pd_clock) v(early) v(xbbpd.sod) v(xbbpd.soc) v(sel) v(selb) v(tc)"
+
+# dynamic nodes of the retime block that only leakage holds at the operating point, set to the idle state
+RETIME_IDLE = {"xretime.hold_b": 1, "xretime.hold_y": 1, "xretime.seen_y": 1, "xretime.seen": 0,
+               "selb": 1, "sel": 0}
+
 
 class NoFlipError(MeasurementError):
-    pass
+    def __init__(self, message, above):
+        super().__init__(message)
+        self.above = above
 
 
 class Timeline:
-    """Times of one run: the ring's test edge at fb, the reference pulse, the window and the stop.
+    """Times of one run: the ring's test edge at fb, the reference pulse, tc and the stop.
 
-    The ring runs free from its release, and its TEST_EDGE-th rising fb edge is the test edge, so fb has
-    the edge and history of a running ring. The reference source gets one pulse after a low that lasts
-    from the operating point, as the 250 MHz reference is low for 2 ns before each rising edge. skew is
-    the fb pin time minus the reference pin time that the calibration run predicts. Since the detector is
-    clocked by the reference pin alone, a preset of its latch holds until the test edge."""
+    The ring runs free from its release, and its TEST_EDGE-th rising fb edge is the test edge. The reference
+    source gets one pulse after a low that lasts from the operating point, as the 250 MHz reference is low
+    for 2 ns before each rising edge. skew is the fb pin time minus the reference pin time that the free run
+    predicts. Since the detector is clocked by the reference pin alone, a preset of its latch holds until the
+    test edge."""
 
-    def __init__(self, test, reference_delay, half_period, skew, settle, select=None, preset=None):
+    def __init__(self, test, reference_delay, half_period, skew, settle, tc=None, preset=None):
         if preset not in (None, "late", "early"):
             raise ValueError(f"preset must be late, early or None, not {preset!r}")
         self.test = test
@@ -76,14 +98,8 @@ class Timeline:
         if self.reference < SOURCE_EDGE:
             raise ValueError(f"skew {skew:g} s moves the reference edge before the start")
         self.preset = preset
-        self.select = select
-        self.stop = max(test, test - skew) + half_period + settle
-
-
-def calibration_timeline(half_period):
-    """A closed run long enough for the test edge, with the reference pulse near it."""
-    test = RING_RELEASE + (2 * TEST_EDGE - 0.5) * half_period
-    return Timeline(test, 0.0, 2 * half_period, 0.0, DECISION_SETTLE)
+        self.tc = tc
+        self.stop = max(test, test - skew) + settle
 
 
 def pulse_source(name, node, rise, width):
@@ -103,20 +119,23 @@ def gate_load(name, node, fins):
             f"C{name}_b {name}_b 0 {{wire_cap*cap_factor}}")
 
 
-def deck(corner, band, bias, stop, reference=None, select=None, offsets=None, preset=None,
-         probes="v(fb) v(ref_g) v(n1) v(pd_clock) v(early) v(xbbpd.sod) v(xbbpd.soc)"):
-    """The ring released from the sleep of its stages at RING_RELEASE, with every load of its nodes, the
-    reference path from a source with one pulse at the given time (none: held low), and the detector."""
-    if select is None:
-        sel_rise = selb_fall = 2 * stop
-    else:
-        sel_rise, selb_fall = select, select + 10e-12
-    source = "Vrefsource ref_source 0 0" if reference is None else \
+def deck(corner, band, bias, stop, reference=None, tc=None, offsets=None, preset=None, probes=DECISION_PROBES,
+         nodeset=""):
+    """The ring released from the sleep of its stages at RING_RELEASE, with every load of its nodes and the
+    retime block on n1, the reference path from a source with one pulse at the given time (none: held low),
+    tc from a source with one pulse (start, width) or held low, and the detector."""
+    reference_source = "Vrefsource ref_source 0 0" if reference is None else \
         pulse_source("refsource", "ref_source", reference, 2 * RING_RELEASE + stop)
+    tc_source = "Vtcsource tc_source 0 0" if tc is None else pulse_source("tcsource", "tc_source", *tc)
     alters = "\n".join(f"alter @{name}[delvtrand]={value:.6e}" for name, value in (offsets or {}).items())
     early = int(preset == "early")
     latch = f"v(xbbpd.sq)={{{early}*vdd}} v(xbbpd.sqb)={{{1 - early}*vdd}} v(early)={{{early}*vdd}}"
-    initial = f".ic {latch}" if preset is not None else ""
+    idle = " ".join(f"v({node})={{{level}*vdd}}" for node, level in RETIME_IDLE.items())
+    initial = f".ic {idle}" + (f" {latch}" if preset is not None else "")
+    idle_levels = (".nodeset v(fb)=0 v(ref_r)=0 v(ref_g)=0 v(n1)={vdd} v(n2)=0 v(pd_clock)=0 v(pd_data)=0\n"
+                   ".nodeset v(xbbpd.sod)={vdd} v(xbbpd.soc)={vdd} v(xbbpd.mod)={vdd} v(xbbpd.moc)={vdd} "
+                   "v(xbbpd.mq)=0\n"
+                   f".nodeset v(xbbpd.mqb)={{vdd}} {latch} v(logic_b)={{{1 - early}*vdd}}")
     return f"""detector offset bench at band {band}
 {spice.header_lines(corner)}.include {spice.circuit("ring")}
 Vdd vdd 0 {{vdd}}
@@ -131,21 +150,22 @@ Vring_sleep ring_sleep_source 0 PWL(0 {{vdd}} {RING_RELEASE:.3e} {{vdd}} {RING_R
 Rring_sleep ring_sleep_source ring_sleep {{1e3*res_factor}}
 
 * reference pin through the reference path, the input buffer and the replica stage, and ref_r into the
-* logic clock buffer and the retime flop
-{source}
+* logic clock buffer and the retime block
+{reference_source}
 Rref ref_source ref_in {{1e3*res_factor}}
 Xrefbuf vdd 0 vn vp sleep 0 ref_in ref_r ref_g refbuf
 {gate_load("ref_r_load", "ref_r", 2)}
 
-* selects open the window after n1 rises before the test edge, selb falling after sel rises
-Vselsource sel_source 0 PWL(0 0 {sel_rise:.6e} 0 {sel_rise + SOURCE_EDGE:.6e} {{vdd}})
-Vselbsource selb_source 0 PWL(0 {{vdd}} {selb_fall:.6e} {{vdd}} {selb_fall + SOURCE_EDGE:.6e} 0)
-Rsel sel_source sel {{1e3*res_factor}}
-Rselb selb_source selb {{1e3*res_factor}}
+* select window from the retime block, armed by tc with injection enabled and out of reset
+{tc_source}
+Rtc tc_source tc {{1e3*res_factor}}
+Vinj_en inj_en 0 {{vdd}}
+Vrst rst 0 0
+Xretime vdd 0 n1 tc ref_r inj_en rst sel selb miss retime
+{gate_load("miss_load", "miss", 2)}
 
-* ring, with the retime tap on n1, and the clock buffer and the output buffer on n2
+* ring, and the clock buffer and the output buffer on n2
 Xring vdd 0 ref_g sel selb vn vp band2 band1 band0 ring_sleep n1 n2 fb ring
-{gate_load("retime_tap", "n1", 1)}
 Xclkbuf vdd 0 sleep n2 clk clkbuf
 Xoutbuf vdd 0 n2 out outbuf
 Cout out 0 {OUTPUT_LOAD:.3e}
@@ -165,20 +185,21 @@ Cfb fb 0 {{wire_cap*cap_factor}}
 Cclk clk 0 {{wire_cap*cap_factor}}
 Csel sel 0 {{wire_cap*cap_factor}}
 Cselb selb 0 {{wire_cap*cap_factor}}
+Ctc tc 0 {{wire_cap*cap_factor}}
+Cmiss miss 0 {{wire_cap*cap_factor}}
 Cpd_clock pd_clock 0 {{wire_cap*cap_factor}}
 Cpd_data pd_data 0 {{wire_cap*cap_factor}}
 Cearly early 0 {{wire_cap*cap_factor}}
 
-* Start the operating point at the idle levels. Without them it needs gmin stepping, which can stop
-* on a singular matrix.
-.nodeset v(fb)=0 v(ref_r)=0 v(ref_g)=0 v(n1)={{vdd}} v(n2)=0 v(pd_clock)=0 v(pd_data)=0
-.nodeset v(xbbpd.sod)={{vdd}} v(xbbpd.soc)={{vdd}} v(xbbpd.mod)={{vdd}} v(xbbpd.moc)={{vdd}} v(xbbpd.mq)=0
-.nodeset v(xbbpd.mqb)={{vdd}} {latch} v(logic_b)={{{1 - early}*vdd}}
+* Start the operating point at the idle levels, or at the free run's initial solution when given. The dynamic
+* nodes of the retime block leave the matrix singular without a shunt, and gmin and source stepping then fail.
+{nodeset or idle_levels}
 {initial}
+.options rshunt=1e9
 
 .control
 {alters}
-tran 1p {stop:.6e} 0 1p
+tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
 wrdata waves.txt {probes}
 .endc
 .end
@@ -329,18 +350,79 @@ def measure_run(waves, timeline, vdd):
     }
 
 
-def calibrate_run(waves, timeline, vdd):
-    """Time of the test edge, the TEST_EDGE-th rising fb edge, and the delay from the reference source to its pin."""
-    t = waves["time"]
-    try:
-        fb, ref_g = waves["v(fb)"], waves["v(ref_g)"]
-    except KeyError as error:
-        raise MeasurementError(f"waveform lacks {error}") from error
-    rises = crossings(t, fb, vdd / 2, "rise")
-    if rises.size < TEST_EDGE:
-        raise MeasurementError(f"fb rose only {rises.size} times")
-    reference_delay = first_crossing(t, ref_g, vdd / 2, "rise", timeline.reference) - timeline.reference
-    return float(rises[TEST_EDGE - 1]), float(reference_delay)
+def initial_solution(log, skip=()):
+    """.nodeset lines from the initial transient solution that ngspice prints, every node but those skipped."""
+    table = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n\s*-+\s+-+\s*\n(.*?)\n\s*\n",
+                      log, re.DOTALL)
+    if not table:
+        raise MeasurementError("the log holds no initial transient solution")
+    levels = []
+    for line in table.group(1).splitlines():
+        fields = line.split()
+        if len(fields) != 2 or "#" in fields[0] or fields[0] in skip:
+            continue
+        try:
+            levels.append(f"v({fields[0]})={float(fields[1]):.6g}")
+        except ValueError as error:
+            raise MeasurementError(f"unreadable node voltage: {line.strip()}") from error
+    if not levels:
+        raise MeasurementError("the initial transient solution lists no node")
+    return "\n".join(".nodeset " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8))
+
+
+def ring_falls(t, n1, vdd):
+    """Falling n1 edges after the release, numbered from 1, each ring cycle within half to twice the last."""
+    falls = crossings(t, n1, vdd / 2, "fall")
+    falls = falls[falls > RING_RELEASE]
+    if falls.size < max(SETTLED_EDGES):
+        raise MeasurementError(f"n1 fell only {falls.size} times, against {max(SETTLED_EDGES)} needed")
+    cycles = np.diff(falls)
+    if np.any(cycles < 0.5 * cycles[-1]) or np.any(cycles > 2 * cycles[-1]):
+        raise MeasurementError("a ring cycle is less than half or more than twice the last: "
+                               + ", ".join(f"{cycle * 1e12:.1f}" for cycle in cycles) + " ps")
+    return falls
+
+
+def ring_advance(falls, own=OWN_EDGE, settled=SETTLED_EDGES):
+    """How much earlier the settled edges come than the own edge carried forward at their period."""
+    falls = np.asarray(falls, dtype=float)
+    numbers = np.asarray(settled)
+    if falls.ndim != 1 or falls.size < numbers.max() or not np.all(np.isfinite(falls)) or np.any(np.diff(falls) <= 0):
+        raise MeasurementError(f"need {numbers.max()} rising times of falling n1 edges")
+    if not own < numbers.min() or numbers.size < 2:
+        raise ValueError("the own edge must come before two or more settled edges")
+    times = falls[numbers - 1]
+    period = np.polyfit(numbers, times, 1)[0]
+    return float(falls[own - 1] + (numbers.mean() - own) * period - times.mean())
+
+
+def window_times(t, waves, vdd, test_fall, whole=True):
+    """Times of the select window around the test edge: selb falls before sel rises, once, after tc rose, and
+    before the injected n1 edge; in a whole run sel falls once, after that edge."""
+    middle = vdd / 2
+    edges = {}
+    for name in ("sel", "selb", "tc"):
+        try:
+            wave = waves[f"v({name})"]
+        except KeyError as error:
+            raise MeasurementError(f"waveform lacks {error}") from error
+        edges[name] = (crossings(t, wave, middle, "rise"), crossings(t, wave, middle, "fall"))
+    sel_rises, sel_falls = edges["sel"]
+    selb_falls = edges["selb"][1]
+    tc_rises = edges["tc"][0]
+    if sel_rises.size != 1 or selb_falls.size != 1 or tc_rises.size != 1:
+        raise MeasurementError(f"the window opened {sel_rises.size} times (selb fell {selb_falls.size} times, "
+                               f"tc rose {tc_rises.size} times), against once")
+    opened, led = sel_rises[0], selb_falls[0]
+    if not tc_rises[0] < led < opened < test_fall:
+        raise MeasurementError(f"tc {tc_rises[0]:g} s, selb fall {led:g} s, sel rise {opened:g} s and the injected "
+                               f"edge {test_fall:g} s are out of order")
+    closed = None
+    if whole:
+        if sel_falls.size != 1 or not sel_falls[0] > test_fall:
+            raise MeasurementError(f"sel fell {sel_falls.size} times, against once after the injected edge")
+        closed = sel_falls[0]
+    return {"selb_fall": led, "sel_rise": opened, "sel_fall": closed}
 
 
 def bisect_flip(decide, low, high, steps):
@@ -361,12 +443,25 @@ def bisect_flip(decide, low, high, steps):
     if low_result is None:
         low_result = decide(low)
         if not low_result["early"]:
-            raise NoFlipError(f"decision is late over the whole window from {low:g}")
+            raise NoFlipError(f"decision is late over the whole window from {low:g}", above=False)
     if high_result is None:
         high_result = decide(high)
         if high_result["early"]:
-            raise NoFlipError(f"decision is early over the whole window up to {high:g}")
+            raise NoFlipError(f"decision is early over the whole window up to {high:g}", above=True)
     return low, high, low_result, high_result
+
+
+def search_flip(decide, center, span, steps, moves=WIDENINGS, log=None):
+    """bisect_flip over [center - span, center + span], moved by its own width toward the flip when it holds none."""
+    for move in range(moves + 1):
+        try:
+            return bisect_flip(decide, center - span, center + span, steps)
+        except NoFlipError as error:
+            if move == moves:
+                raise
+            center += 2 * span if error.above else -2 * span
+            if log:
+                log(f"{error}, window moved to {(center - span) * 1e12:+.2f} .. {(center + span) * 1e12:+.2f} ps")
 
 
 def worst_by_magnitude(values):
@@ -451,8 +546,9 @@ def threshold_offsets(devices, seed):
 
 
 def matched_devices(netlist_text, ring_text):
-    """Every device that sees a pin edge or drives a pin, cell by cell in a fixed order, each device in file
-    order over its instances."""
+    """Every device that sees a pin edge, drives a pin or times the window, cell by cell in a fixed order, each
+    device in file order over its instances. The retime block comes last, so that every other device keeps the
+    offset that a seed gave it before the block was added."""
     mux, stage3 = ring_instances(ring_text)
     groups = [
         (subckt_devices(netlist_text, "bbpd"), ["xbbpd"]),
@@ -460,6 +556,7 @@ def matched_devices(netlist_text, ring_text):
         (subckt_devices(netlist_text, "inj_mux"), [f"xring.{mux}"]),
         (replica_devices(netlist_text), ["xrefbuf"]),
         (subckt_devices(netlist_text, "starved_inv"), [f"xring.{name}" for name in stage3]),
+        (subckt_devices(netlist_text, "retime"), ["xretime"]),
     ]
     return [(f"n.{instance}.{name}", fins) for devices, instances in groups
             for name, fins in devices for instance in instances]
@@ -521,6 +618,10 @@ class End:
     bias: dict
     test: float = 0.0
     reference_delay: float = 0.0
+    tc: tuple = ()
+    stop: float = 0.0
+    drift: float = 0.0
+    nodeset: str = ""
 
     @property
     def half_period(self):
@@ -528,179 +629,256 @@ class End:
 
 
 class Bench:
-    def __init__(self, corner, log):
+    def __init__(self, corner, log, slots=None):
         self.corner = corner
         self.log = log
         self.runs = 0
         self.folder = corner.workdir / "mismatch"
+        self.slots = slots or threading.Semaphore(SIMULATORS)
+        self.lock = threading.Lock()
         self.biases = {}
         self.frequencies = {}
 
-    def simulate(self, text):
-        spice.run(text, "detector", self.folder)
-        self.runs += 1
-        return spice.read_wrdata(self.folder / "waves.txt")
+    def note(self, text):
+        with self.lock:
+            print(text, file=self.log)
+
+    def simulate(self, text, folder, name="detector"):
+        """One ngspice run in its own folder, within the bench's share of simulators; the log and the waves."""
+        with self.slots:
+            log = spice.run(text, name, folder)
+        with self.lock:
+            self.runs += 1
+        return log, spice.read_wrdata(folder / "waves.txt")
+
+    def cached(self, table, key, measure):
+        """measure() once for each key, other threads waiting for the first."""
+        with self.lock:
+            entry, owner = table.get(key), False
+            if entry is None:
+                entry, owner = table.setdefault(key, Future()), True
+        if owner:
+            try:
+                entry.set_result(measure())
+            except BaseException as error:
+                entry.set_exception(error)
+        return entry.result()
 
     def bias(self, code):
         """Starving gate voltages that the DAC holds at a code, from a DC operating point."""
-        if code not in self.biases:
-            log = spice.run(bias_deck(self.corner, code), "bias", self.folder)
-            self.biases[code] = bias_values(log, self.corner.vdd)
-        return self.biases[code]
+        def measure():
+            with self.slots:
+                log = spice.run(bias_deck(self.corner, code), f"bias_{code}", self.folder / "bias")
+            return bias_values(log, self.corner.vdd)
+        return self.cached(self.biases, code, measure)
 
     def frequency(self, band, code):
         """The free-running ring's frequency at a band and code, run long enough for a slow guess."""
-        if (band, code) not in self.frequencies:
-            known = [f for (b, _), f in self.frequencies.items() if b <= band]
+        def measure():
+            with self.lock:
+                known = [entry.result() for (b, _), entry in self.frequencies.items() if b <= band and entry.done()
+                         and entry.exception() is None]
             guess = 0.7 * min(known) if known else FIRST_GUESS
             for _ in range(3):
                 stop = RING_RELEASE + (SETTLE_CYCLES + COUNTED_CYCLES + 1.5) / guess
-                waves = self.simulate(deck(self.corner, band, self.bias(code), stop, probes="v(fb)"))
+                _, waves = self.simulate(deck(self.corner, band, self.bias(code), stop, probes="v(fb)"),
+                                         self.folder / f"ring_{band}_{code}")
                 rises = crossings(waves["time"], waves["v(fb)"], self.corner.vdd / 2, "rise")
                 if rises.size >= SETTLE_CYCLES + COUNTED_CYCLES + 1:
                     break
                 guess /= 2
             period, swing = ring_period(waves, self.corner.vdd)
-            self.frequencies[band, code] = 1 / period
-            print(f"band {band} code {code}: ring at {1e-9 / period:.4f} GHz, fb from {swing[0]:.3f} to "
-                  f"{swing[1]:.3f} V", file=self.log)
-        return self.frequencies[band, code]
+            self.note(f"band {band} code {code}: ring at {1e-9 / period:.4f} GHz, fb from {swing[0]:.3f} to "
+                      f"{swing[1]:.3f} V")
+            return 1 / period
+        return self.cached(self.frequencies, (band, code), measure)
 
     def operating_point(self, name, target):
-        """The band and code at which calibration leaves the ring for a target frequency, with the time of
-        its test edge and the delay of the reference path there."""
+        """The band and code at which calibration leaves the ring for a target frequency, and a free run there
+        that gives the ring's own edges, the delay of the reference path, tc's timing and the initial solution."""
         band, code = calibrated_setting(self.frequency, target)
         end = End(name, band, code, self.frequency(band, code), self.bias(code))
-        timeline = calibration_timeline(end.half_period)
-        waves = self.simulate(deck(self.corner, band, end.bias, timeline.stop, reference=timeline.reference))
-        end.test, end.reference_delay = calibrate_run(waves, timeline, self.corner.vdd)
-        print(f"{name} end: band {band} code {code} at {end.frequency / 1e9:.4f} GHz for a target of "
-              f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
-              f"{end.reference_delay * 1e12:.1f} ps", file=self.log)
+        period = 2 * end.half_period
+        # long enough for the last settled edge, with half a period to spare
+        stop = RING_RELEASE + (max(SETTLED_EDGES) + 1) * period
+        test = RING_RELEASE + (TEST_EDGE - 0.5) * period
+        timeline = Timeline(test, 0.0, end.half_period, 0.0, DECISION_SETTLE)
+        log, waves = self.simulate(deck(self.corner, band, end.bias, stop, reference=timeline.reference),
+                                   self.folder / f"{name}_free")
+        t, vdd = waves["time"], self.corner.vdd
+        try:
+            fb, n1, ref_g = waves["v(fb)"], waves["v(n1)"], waves["v(ref_g)"]
+        except KeyError as error:
+            raise MeasurementError(f"waveform lacks {error}") from error
+        falls = ring_falls(t, n1, vdd)
+        fb_rises = crossings(t, fb, vdd / 2, "rise")
+        fb_rises = fb_rises[fb_rises > RING_RELEASE]
+        n1_rises = crossings(t, n1, vdd / 2, "rise")
+        n1_rises = n1_rises[n1_rises > falls[0]]
+        if fb_rises.size < TEST_EDGE or n1_rises.size < TEST_EDGE - 1:
+            raise MeasurementError(f"the free ring rose only {fb_rises.size} times at fb")
+        end.test = float(fb_rises[TEST_EDGE - 1])
+        end.reference_delay = float(first_crossing(t, ref_g, vdd / 2, "rise", timeline.reference) - timeline.reference)
+        period = float(np.mean(np.diff(falls[OWN_EDGE - 1:])))
+        end.frequency = 1 / period
+        tc_at = n1_rises[TEST_EDGE - 3] + TC_DELAY * period
+        end.tc = (float(tc_at - SOURCE_EDGE / 2), TC_WIDTH * period)
+        end.stop = float(falls[max(SETTLED_EDGES) - 1] + period / 2)
+        end.drift = ring_advance(falls)
+        skip = set(RETIME_IDLE) | {"xbbpd.sq", "xbbpd.sqb", "early"}
+        end.nodeset = initial_solution(log, skip)
+        self.note(f"{name} end: band {band} code {code} at {1e-9 / period:.4f} GHz for a target of "
+                  f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
+                  f"{end.reference_delay * 1e12:.1f} ps, tc source from {end.tc[0] * 1e12:.1f} ps, free-run drift "
+                  f"{end.drift * 1e12:+.4f} ps")
         return end
 
-    def run(self, end, skew, offsets=None, settle=DECISION_SETTLE, select=None, preset=None):
-        timeline = Timeline(end.test, end.reference_delay, end.half_period, skew, settle, select, preset)
-        waves = self.simulate(deck(self.corner, end.band, end.bias, timeline.stop, timeline.reference, select,
-                                   offsets, preset))
+    def run(self, end, skew, folder, offsets=None, settle=DECISION_SETTLE, preset=None, whole=False):
+        """One window run at a source skew: the decision, the pins, and in a whole run the ring's advance."""
+        timeline = Timeline(end.test, end.reference_delay, end.half_period, skew, settle, end.tc, preset)
+        stop = max(timeline.stop, end.stop) if whole else timeline.stop
+        _, waves = self.simulate(deck(self.corner, end.band, end.bias, stop, timeline.reference, end.tc, offsets,
+                                      preset, nodeset=end.nodeset), folder)
         result = measure_run(waves, timeline, self.corner.vdd)
         if preset is not None and result["preset"] != (preset == "early"):
             raise MeasurementError(f"the preset left early at {result['preset']}")
-        print(f"{end.name} {'closed' if select is None else 'window'} skew {skew * 1e12:+.4f} ps "
-              f"early {int(result['early'])} n1 fall {result['n1_fall'] * 1e12:.4f} ps "
-              f"pin skew {result['pin_skew'] * 1e12:+.4f} ps", file=self.log)
+        t = waves["time"]
+        if whole:
+            falls = ring_falls(t, waves["v(n1)"], self.corner.vdd)
+            result["advance"] = ring_advance(falls)
+            test_fall = falls[TEST_EDGE - 1]
+        else:
+            falls = crossings(t, waves["v(n1)"], self.corner.vdd / 2, "fall")
+            falls = falls[falls > RING_RELEASE]
+            if falls.size < TEST_EDGE:
+                raise MeasurementError(f"n1 fell only {falls.size} times by the decision")
+            test_fall = falls[TEST_EDGE - 1]
+        result.update(window_times(t, waves, self.corner.vdd, test_fall, whole))
+        self.note(f"{end.name} {folder.name} skew {skew * 1e12:+.4f} ps early {int(result['early'])} pin skew "
+                  f"{result['pin_skew'] * 1e12:+.4f} ps"
+                  + (f" advance {result['advance'] * 1e12:+.4f} ps" if whole else ""))
         return result
 
-    def flip(self, end, span, steps, offsets=None, pin_skew=0.0):
-        """Decision flip by bisection around the skew that puts the pins at the given pin skew in a window run.
+    def flip(self, end, span, steps, tag, offsets=None, center=None):
+        """Decision flip by bisection in short runs, and the phase step that a whole run at its middle leaves.
 
-        The closed run gives the n1 edge that the ring makes itself, and the n1 rise before it, on which the
-        selects open the window in the runs that follow. A window without the flip is widened twice."""
-        closed = self.run(end, pin_skew, offsets=offsets)
-        if closed["n1_rise"] is None:
-            raise MeasurementError("n1 did not rise before the test edge")
-        select = closed["n1_rise"] + SELECT_DELAY
-        # The select hands n1 to the reference branch while n1 is still rising, which slows the rise and
-        # moves the ring's own fb edge later than in the closed run, by 13 ps at the 3.0 GHz end at ss, so
-        # one window run places the search.
-        placed = self.run(end, pin_skew, offsets=offsets, select=select)
-        center = 2 * pin_skew - placed["pin_skew"]
-        for widening in range(WIDENINGS + 1):
-            try:
-                low, high, low_result, high_result = bisect_flip(
-                    lambda skew: self.run(end, skew, offsets=offsets, select=select),
-                    center - span, center + span, steps)
-                break
-            except NoFlipError as error:
-                if widening == WIDENINGS:
-                    raise
-                print(f"{end.name}: {error}, window widened to {2 * span * 1e12:.1f} ps", file=self.log)
-                span, steps = 2 * span, steps + 1
+        Without a center the search is placed by one run at zero skew, at the skew that would put the pins of
+        that run at zero pin skew, since opening the window moves the ring's own fb edge."""
+        folder = self.folder / tag
+        if center is None:
+            placed = self.run(end, 0.0, folder, offsets)
+            center = -placed["pin_skew"]
+        low, high, _, _ = search_flip(lambda skew: self.run(end, skew, folder, offsets), center, span, steps,
+                                      log=lambda text: self.note(f"{end.name} {tag}: {text}"))
+        whole = self.run(end, (low + high) / 2, folder, offsets, whole=True)
         return {
             "skew": (low + high) / 2,
-            "select": select,
-            "offset": closed["n1_fall"] - (low_result["n1_fall"] + high_result["n1_fall"]) / 2,
-            "pin_skew": (low_result["pin_skew"] + high_result["pin_skew"]) / 2,
-            "pin_slope": min(closed["fb_slope"], closed["ref_slope"]),
-            "slopes": (closed["fb_slope"], closed["ref_slope"]),
+            "offset": whole["advance"] - end.drift,
+            "pin_skew": whole["pin_skew"],
+            "pin_slope": min(whole["fb_slope"], whole["ref_slope"]),
+            "slopes": (whole["fb_slope"], whole["ref_slope"]),
             "resolution": high - low,
+            "window": (whole["selb_fall"], whole["sel_rise"], whole["sel_fall"]),
         }
 
-    def resolution(self, end, center, select, preset):
+    def resolution(self, end, center, preset):
         """Decision flip after a preset, to a fine step, and the time that early took at the closest skew."""
+        folder = self.folder / f"preset_{preset}"
         low, high, low_result, high_result = bisect_flip(
-            lambda skew: self.run(end, skew, settle=METASTABLE_LIMIT, select=select, preset=preset),
+            lambda skew: self.run(end, skew, folder, settle=METASTABLE_LIMIT, preset=preset),
             center - METASTABLE_SPAN, center + METASTABLE_SPAN, METASTABLE_STEPS)
         # the decision that differs from the preset is the one that moved early
         resolve_time = (low_result if preset == "late" else high_result)["resolve_time"]
-        print(f"{end.name} preset {preset}: flip within {low * 1e12:+.6f} .. {high * 1e12:+.6f} ps, "
-              f"early moved {resolve_time * 1e12:.2f} ps after the clock at the closest skew", file=self.log)
+        self.note(f"{end.name} preset {preset}: flip within {low * 1e12:+.6f} .. {high * 1e12:+.6f} ps, "
+                  f"early moved {resolve_time * 1e12:.2f} ps after the clock at the closest skew")
         return high - low, resolve_time
+
+
+def cpu_minutes():
+    used = os.times()
+    return (used.user + used.system + used.children_user + used.children_system) / 60
 
 
 def main():
     corner = spice.corner_from_environment()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     log_path = corner.workdir / "mismatch.log"
-    dac_missing = importlib.util.find_spec(DAC_MODULE) is None
-    if dac_missing:
+    if importlib.util.find_spec(DAC_MODULE) is None:
         print(f"mismatch bench: {DAC_MODULE} is missing, so the bench will fail after the detector figures",
               file=sys.stderr)
+    slots = threading.Semaphore(SIMULATORS)
 
-    # the DAC steps run beside the detector flips, one simulator each
-    pool = ThreadPoolExecutor(max_workers=1)
-    dac_future = pool.submit(dac_statistics, corner, range(SAMPLES), corner.workdir / "dac")
+    # the DAC steps take one simulator for their whole run, the detector runs the other and both once they end
+    def dac_steps():
+        with slots:
+            return dac_statistics(corner, range(SAMPLES), corner.workdir / "dac")
+
+    dac_pool = ThreadPoolExecutor(max_workers=1)
+    dac_future = dac_pool.submit(dac_steps)
+    pool = ThreadPoolExecutor(max_workers=SIMULATORS)
 
     with log_path.open("w", buffering=1) as log:
-        bench = Bench(corner, log)
+        bench = Bench(corner, log, slots)
         devices = matched_devices(corner.netlist.read_text(), spice.circuit("ring").read_text())
-        print(f"{len(devices)} devices take threshold mismatch", file=log)
+        bench.note(f"{len(devices)} devices take threshold mismatch")
 
-        ends = [bench.operating_point("fast", FAST_TARGET), bench.operating_point("slow", SLOW_TARGET)]
+        ends = list(pool.map(lambda target: bench.operating_point(*target),
+                             [("fast", FAST_TARGET), ("slow", SLOW_TARGET)]))
 
         # no mismatch, both band ends
-        nominal = {}
+        nominal = dict(zip([end.name for end in ends], pool.map(
+            lambda end: bench.flip(end, NOMINAL_SPAN, NOMINAL_STEPS, f"{end.name}_nominal"), ends)))
         for end in ends:
-            nominal[end.name] = found = bench.flip(end, NOMINAL_SPAN, NOMINAL_STEPS)
-            print(f"{end.name} end: flip at source skew {found['skew'] * 1e12:+.4f} ps, pin skew "
-                  f"{found['pin_skew'] * 1e12:+.4f} ps, offset {found['offset'] * 1e12:+.4f} ps, resolution "
-                  f"{found['resolution'] * 1e12:.4f} ps, rising slope fb {found['slopes'][0] * 1e-9:.2f} and "
-                  f"ref_g {found['slopes'][1] * 1e-9:.2f} mV/ps", file=log)
+            found = nominal[end.name]
+            bench.note(f"{end.name} end: flip at source skew {found['skew'] * 1e12:+.4f} ps, pin skew "
+                       f"{found['pin_skew'] * 1e12:+.4f} ps, offset {found['offset'] * 1e12:+.4f} ps, resolution "
+                       f"{found['resolution'] * 1e12:.4f} ps, rising slope fb {found['slopes'][0] * 1e-9:.2f} and "
+                       f"ref_g {found['slopes'][1] * 1e-9:.2f} mV/ps, selb fall, sel rise and fall at "
+                       + ", ".join(f"{time * 1e12:.1f}" for time in found["window"]) + " ps")
         nominal_offset = worst_by_magnitude([found["offset"] for found in nominal.values()])
         pin_slope = min(found["pin_slope"] for found in nominal.values())
 
-        # detector timing at the fast end
+        # detector timing at the fast end, beside the first seeds
         fast = nominal["fast"]
-        clear = bench.run(ends[0], fast["skew"] - CLEAR_SKEW, select=fast["select"], preset="late")
-        if clear["resolve_time"] is None:
-            raise MeasurementError("early did not rise for a clearly early ring edge")
-        timing = None
+        clear_future = pool.submit(bench.run, ends[0], fast["skew"] - CLEAR_SKEW, bench.folder / "clear",
+                                   preset="late")
+        timing_futures = []
         if corner.name == "tt":
-            timing = [bench.resolution(ends[0], fast["skew"], fast["select"], preset) for preset in ("late", "early")]
+            timing_futures = [pool.submit(bench.resolution, ends[0], fast["skew"], preset)
+                              for preset in ("late", "early")]
 
         # Fixed seeds, seed k for sample k. The first seeds run at both ends, and the rest only at the end
         # where the nominal offset and the spread of the first seeds promise the larger static phase error,
         # since twenty samples at both ends would double the bench's time.
         def sample(end, seed):
-            found = bench.flip(end, SAMPLE_SPAN, SAMPLE_STEPS, threshold_offsets(devices, seed),
-                               nominal[end.name]["pin_skew"])
-            print(f"{end.name} sample {seed}: offset {found['offset'] * 1e12:+.4f} ps", file=log)
+            found = bench.flip(end, SAMPLE_SPAN, SAMPLE_STEPS, f"{end.name}_seed{seed}",
+                               threshold_offsets(devices, seed), nominal[end.name]["skew"])
+            bench.note(f"{end.name} sample {seed}: offset {found['offset'] * 1e12:+.4f} ps, pin skew "
+                       f"{found['pin_skew'] * 1e12:+.4f} ps")
             return found["offset"]
 
-        pilot = {end.name: [sample(end, seed) for seed in range(PILOT_SAMPLES)] for end in ends}
+        pilot_futures = {end.name: [pool.submit(sample, end, seed) for seed in range(PILOT_SAMPLES)] for end in ends}
+        pilot = {name: [future.result() for future in futures] for name, futures in pilot_futures.items()}
         spread = {end.name: rms_deviation(pilot[end.name], nominal[end.name]["offset"]) for end in ends}
         expected = {end.name: abs(nominal[end.name]["offset"]) + 3 * spread[end.name] for end in ends}
         worse = max(ends, key=lambda end: expected[end.name])
-        print(f"pilot seeds 0 to {PILOT_SAMPLES - 1}: rms deviation from the nominal offset "
-              + ", ".join(f"{name} end {spread[name] * 1e12:.3f} ps (nominal size plus three of it "
-                          f"{expected[name] * 1e12:.3f} ps)" for name in spread)
-              + f"; seeds {PILOT_SAMPLES} to {SAMPLES - 1} run at the {worse.name} end only", file=log)
-        offsets = pilot[worse.name] + [sample(worse, seed) for seed in range(PILOT_SAMPLES, SAMPLES)]
+        bench.note(f"pilot seeds 0 to {PILOT_SAMPLES - 1}: rms deviation from the nominal offset "
+                   + ", ".join(f"{name} end {spread[name] * 1e12:.3f} ps (nominal size plus three of it "
+                               f"{expected[name] * 1e12:.3f} ps)" for name in spread)
+                   + f"; seeds {PILOT_SAMPLES} to {SAMPLES - 1} run at the {worse.name} end only")
+        offsets = pilot[worse.name] + list(pool.map(lambda seed: sample(worse, seed), range(PILOT_SAMPLES, SAMPLES)))
+        clear = clear_future.result()
+        if clear["resolve_time"] is None:
+            raise MeasurementError("early did not rise for a clearly early ring edge")
+        timing = [future.result() for future in timing_futures]
+        pool.shutdown()
 
     print(f"static_phase_error_ps = {static_phase_error(offsets) * 1e12:.4f}")
     print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.4f}")
     print(f"offset_sigma_ps = {np.std(offsets, ddof=1) * 1e12:.4f}")
     print(f"nominal_offset_ps = {nominal_offset * 1e12:.4f}")
+    for end in ends:
+        print(f"{end.name}_nominal_offset_ps = {nominal[end.name]['offset'] * 1e12:.4f}")
     print(f"pin_slope_mv_per_ps = {pin_slope * 1e-9:.2f}")
     print(f"sample_end_band = {worse.band}")
     for end in ends:
@@ -710,15 +888,14 @@ def main():
     if timing:
         print(f"metastable_window_ps = {max(width for width, _ in timing) * 1e12:.6f}")
         print(f"slowest_resolve_ps = {max(time for _, time in timing) * 1e12:.2f}")
-    used = os.times()
-    cpu = used.user + used.system + used.children_user + used.children_system
-    print(f"mismatch bench: {bench.runs} detector runs, cpu {cpu:.0f} s, log {log_path}", file=sys.stderr)
+    print(f"mismatch bench: {bench.runs} detector runs, log {log_path}", file=sys.stderr)
     sys.stdout.flush()
 
     dac = dac_future.result()
-    pool.shutdown()
+    dac_pool.shutdown()
     print(f"dac_step_sigma_lsb = {dac['sigma_lsb']:.4f}")
     print(f"dac_worst_step_lsb = {dac['worst_lsb']:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

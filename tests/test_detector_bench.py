@@ -166,7 +166,15 @@ def test_matched_devices_in_fixed_order():
         ("n.xpd_reference.npin", 3), ("n.xpd_feedback.npin", 3),
         ("n.xring.xmux.nnfb1", 8),
         ("n.xrefbuf.nninv", 20), ("n.xrefbuf.npinv", 25),
-    ] + stage3
+    ] + stage3 + [("n.xretime.nselb_n1", 10), ("n.xretime.nsel_p", 20)]
+
+
+def test_matched_devices_need_the_retime_block():
+    text = (CASES / "detector_matched.sp").read_text()
+    ring = (CASES / "detector_ring.sp").read_text()
+    without = text.split(".subckt retime")[0]
+    with pytest.raises(MeasurementError):
+        mismatch.matched_devices(without, ring)
 
 
 # one run's waveforms
@@ -293,10 +301,10 @@ def test_garbled_waveform_file_fails(tmp_path):
 def test_timeline_places_reference_and_stop():
     line = mismatch.Timeline(400e-12, 50e-12, 100e-12, 3e-12, 80e-12)
     assert line.reference == pytest.approx(347e-12)
-    assert line.stop == pytest.approx(580e-12)
+    assert line.stop == pytest.approx(480e-12)
     late_reference = mismatch.Timeline(400e-12, 50e-12, 100e-12, -5e-12, 80e-12)
     assert late_reference.reference == pytest.approx(355e-12)
-    assert late_reference.stop == pytest.approx(585e-12)
+    assert late_reference.stop == pytest.approx(485e-12)
     with pytest.raises(ValueError):
         mismatch.Timeline(60e-12, 50e-12, 100e-12, 0.0, 80e-12)
 
@@ -304,62 +312,81 @@ def test_timeline_places_reference_and_stop():
 
 # flip search on a ring whose fb edge moves when the window opens
 
-RING_N1_FALL = 500e-12
-RING_N1_RISE = 300e-12
 INJECTION_DELAY = 1e-12
+DRIFT = 0.05e-12
 
 
-def stub_bench(tmp_path, flip_pin_skew, window_shift, n1_rise=RING_N1_RISE):
-    """A bench whose window runs move the pin skew by window_shift, deciding early below flip_pin_skew.
-    The injected n1 edge follows the reference pin, so the offset is flip_pin_skew less INJECTION_DELAY."""
+def stub_bench(tmp_path, flip_pin_skew, window_shift):
+    """A bench whose window runs put the pins window_shift later than the skew asked for, deciding early below
+    flip_pin_skew. The injection advances the ring by the pin skew less INJECTION_DELAY, on top of the free
+    run's drift, so the offset is flip_pin_skew less INJECTION_DELAY."""
     bench = mismatch.Bench(types.SimpleNamespace(workdir=tmp_path, vdd=VDD), None)
+    bench.note = lambda text: None
     calls = []
 
-    def run(end, skew, offsets=None, settle=None, select=None, preset=None):
-        calls.append((skew, select))
-        pin = skew + (window_shift if select is not None else 0.0)
-        n1_fall = RING_N1_FALL if select is None else RING_N1_FALL - pin + INJECTION_DELAY
-        return {"early": pin < flip_pin_skew, "n1_rise": n1_rise, "n1_fall": n1_fall, "pin_skew": pin,
-                "fb_slope": 15e9, "ref_slope": 30e9}
+    def run(end, skew, folder, offsets=None, settle=None, preset=None, whole=False):
+        calls.append((skew, whole))
+        pin = skew + window_shift
+        result = {"early": pin < flip_pin_skew, "pin_skew": pin, "fb_slope": 15e9, "ref_slope": 30e9,
+                  "selb_fall": 1e-10, "sel_rise": 1.05e-10, "sel_fall": 2e-10}
+        if whole:
+            result["advance"] = pin - INJECTION_DELAY + DRIFT
+        return result
 
     bench.run = run
     return bench, calls
 
 
-@pytest.mark.parametrize("window_shift", [13e-12, -13e-12])
+def stub_end():
+    return mismatch.End("slow", 3, 47, 3e9, {}, drift=DRIFT)
+
+
+@pytest.mark.parametrize("window_shift", [0.6e-12, -13e-12])
 def test_flip_found_where_the_window_run_puts_the_pins(tmp_path, window_shift):
     bench, calls = stub_bench(tmp_path, -3e-12, window_shift)
-    end = mismatch.End("slow", 3, 47, 3e9, {})
-    found = bench.flip(end, 4e-12, 8)
+    found = bench.flip(stub_end(), 4e-12, 8, "nominal")
     assert found["skew"] == pytest.approx(-3e-12 - window_shift, abs=0.04e-12)
     assert found["pin_skew"] == pytest.approx(-3e-12, abs=0.04e-12)
     assert found["offset"] == pytest.approx(-3e-12 - INJECTION_DELAY, abs=0.04e-12)
-    assert found["select"] == pytest.approx(RING_N1_RISE + mismatch.SELECT_DELAY)
-    # the closed run, the placing window run and one bisection, no widening
-    assert len(calls) <= 2 + 8 + 2
-    assert calls[0][1] is None and calls[1][1] == pytest.approx(RING_N1_RISE + mismatch.SELECT_DELAY)
+    # the placing run, one bisection in short runs and one whole run at the middle of the last step
+    assert len(calls) <= 1 + 8 + 2 + 1
+    assert [whole for _, whole in calls] == [False] * (len(calls) - 1) + [True]
+    assert calls[-1][0] == pytest.approx(found["skew"])
 
 
-def test_flip_centres_on_the_requested_pin_skew(tmp_path):
-    bench, _ = stub_bench(tmp_path, 5e-12, 13e-12)
-    found = bench.flip(mismatch.End("fast", 2, 82, 5e9, {}), 2e-12, 8, pin_skew=4.5e-12)
+def test_flip_of_a_sample_searches_around_the_given_center(tmp_path):
+    bench, calls = stub_bench(tmp_path, 5e-12, 0.6e-12)
+    found = bench.flip(stub_end(), 2e-12, 8, "seed", center=3.9e-12)
     assert found["pin_skew"] == pytest.approx(5e-12, abs=0.02e-12)
+    assert calls[0][0] == pytest.approx(3.9e-12)
 
 
-def test_flip_rejects_missing_n1_rise_and_flip_beyond_the_widened_window(tmp_path):
-    end = mismatch.End("slow", 3, 47, 3e9, {})
-    bench, _ = stub_bench(tmp_path, -3e-12, 13e-12, n1_rise=None)
-    with pytest.raises(MeasurementError):
-        bench.flip(end, 4e-12, 8)
-    # a flip that moves with the skew under test leaves no window that holds it
-    bench, calls = stub_bench(tmp_path, -3e-12, 13e-12)
-    original = bench.run
-    bench.run = lambda end, skew, **keys: dict(original(end, skew, **keys), early=keys.get("select") is None)
+def test_flip_moves_a_window_that_misses_and_gives_up_after_the_last_move(tmp_path):
+    bench, calls = stub_bench(tmp_path, 9e-12, 0.0)
+    found = bench.flip(stub_end(), 2e-12, 6, "seed", center=0.0)
+    assert found["pin_skew"] == pytest.approx(9e-12, abs=0.07e-12)
+    bench, _ = stub_bench(tmp_path, -30e-12, 0.0)
     with pytest.raises(mismatch.NoFlipError):
-        bench.flip(end, 4e-12, 8)
+        bench.flip(stub_end(), 2e-12, 6, "seed", center=0.0)
 
 
-# free-running ring and calibration run
+def test_flip_rejects_a_decision_that_follows_the_skew_the_wrong_way(tmp_path):
+    bench, _ = stub_bench(tmp_path, -3e-12, 0.6e-12)
+    original = bench.run
+    bench.run = lambda end, skew, *args, **keys: dict(original(end, skew, *args, **keys), early=skew > -3e-12)
+    with pytest.raises(MeasurementError):
+        bench.flip(stub_end(), 4e-12, 8, "nominal")
+
+
+def test_search_flip_moves_toward_the_flip_either_way():
+    for flip in (7.1e-12, -7.1e-12):
+        low, high, _, _ = mismatch.search_flip(step_decision(flip), 0.0, 2e-12, 6)
+        assert low <= flip < high and high - low == pytest.approx(4e-12 / 64)
+    with pytest.raises(mismatch.NoFlipError):
+        mismatch.search_flip(step_decision(11e-12), 0.0, 2e-12, 6, moves=2)
+
+
+# free-running ring, the ring's falling edges and the window
 
 def ring_waves(period=200e-12, first=50e-12, low=0.0, high=VDD):
     t = np.linspace(0, first + 7 * period, 20001)
@@ -387,18 +414,131 @@ def test_ring_period_rejects_small_swing_few_edges_and_missing_node():
         mismatch.ring_period({"time": short["time"]}, VDD)
 
 
-def test_calibrate_run_reads_test_edge_and_reference_path():
-    line = mismatch.Timeline(600e-12, 0.0, 100e-12, 0.0, 80e-12)
-    data = ring_waves(period=200e-12, first=50e-12)
-    t = data["time"]
-    data = {"time": t, "v(fb)": data["v(fb)"], "v(ref_g)": ramp(t, 640e-12)}
-    test, delay = mismatch.calibrate_run(data, line, VDD)
-    assert test == pytest.approx(50e-12 + (mismatch.TEST_EDGE - 1) * 200e-12, abs=0.05e-12)
-    assert delay == pytest.approx(40e-12, abs=0.05e-12)
+def n1_waves(falls, period=200e-12, stop=None):
+    """n1 falling at the given times and rising half a period later, from a high start."""
+    t = np.linspace(0, stop or falls[-1] + period, 40001)
+    level = np.full_like(t, VDD)
+    for fall in falls:
+        level -= ramp(t, fall) - ramp(t, fall + period / 2)
+    return t, level
+
+
+def test_ring_advance_known_answer_and_sign():
+    period = 190e-12
+    own = 100e-12 + period * np.arange(8)
+    for step in (4.2e-12, -2.5e-12):
+        falls = np.where(np.arange(1, 9) >= mismatch.TEST_EDGE, own - step, own)
+        assert mismatch.ring_advance(falls) == pytest.approx(step, abs=1e-16)
+
+
+def test_ring_advance_takes_the_period_of_the_settled_edges():
+    # a ring that ran 200 ps before the window and 190 ps after it, advanced by 3 ps at the window
+    falls = np.r_[100e-12, 300e-12, 500e-12 - 3e-12 + 190e-12 * np.arange(6)]
+    expected = 300e-12 + (7 - 2) * 190e-12 - falls[6]
+    assert mismatch.ring_advance(falls) == pytest.approx(expected, abs=1e-16)
+
+
+def test_ring_advance_rejects_short_or_garbled_edges():
+    good = 100e-12 + 200e-12 * np.arange(8)
     with pytest.raises(MeasurementError):
-        mismatch.calibrate_run({"time": t, "v(fb)": np.zeros_like(t), "v(ref_g)": data["v(ref_g)"]}, line, VDD)
+        mismatch.ring_advance(good[:7])
     with pytest.raises(MeasurementError):
-        mismatch.calibrate_run({"time": t, "v(fb)": data["v(fb)"]}, line, VDD)
+        mismatch.ring_advance(np.r_[good[:4], np.nan, good[5:]])
+    with pytest.raises(MeasurementError):
+        mismatch.ring_advance(good[::-1])
+
+
+def test_ring_falls_count_from_the_release():
+    falls = 90e-12 + 200e-12 * np.arange(9)
+    t, n1 = n1_waves(falls)
+    found = mismatch.ring_falls(t, n1, VDD)
+    assert found == pytest.approx(falls, abs=0.05e-12)
+
+
+def test_ring_falls_reject_a_stalled_ring_and_too_few_edges():
+    falls = 90e-12 + 200e-12 * np.arange(9)
+    stalled = np.r_[falls[:3], falls[3:] + 450e-12]
+    t, n1 = n1_waves(stalled)
+    with pytest.raises(MeasurementError):
+        mismatch.ring_falls(t, n1, VDD)
+    t, n1 = n1_waves(falls[:6])
+    with pytest.raises(MeasurementError):
+        mismatch.ring_falls(t, n1, VDD)
+
+
+def window_waves(selb_fall=400e-12, sel_rise=405e-12, sel_fall=560e-12, tc_rise=330e-12):
+    t = np.linspace(0, 900e-12, 9001)
+    sel = ramp(t, sel_rise) - (ramp(t, sel_fall) if sel_fall else 0)
+    selb = VDD - ramp(t, selb_fall, width=5e-12) + ramp(t, sel_fall - 8e-12 if sel_fall else 2e-9, width=5e-12)
+    return t, {"v(sel)": sel, "v(selb)": selb, "v(tc)": ramp(t, tc_rise)}
+
+
+def test_window_times_read_selb_first_then_sel():
+    t, waves = window_waves()
+    found = mismatch.window_times(t, waves, VDD, 480e-12)
+    assert found["selb_fall"] == pytest.approx(400e-12, abs=0.05e-12)
+    assert found["sel_rise"] == pytest.approx(405e-12, abs=0.05e-12)
+    assert found["sel_fall"] == pytest.approx(560e-12, abs=0.05e-12)
+
+
+def test_window_times_reject_sel_first_a_late_window_and_a_window_left_open():
+    t, waves = window_waves(selb_fall=415e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.window_times(t, waves, VDD, 480e-12)
+    t, waves = window_waves()
+    with pytest.raises(MeasurementError):
+        mismatch.window_times(t, waves, VDD, 402e-12)
+    t, waves = window_waves(sel_fall=None)
+    with pytest.raises(MeasurementError):
+        mismatch.window_times(t, waves, VDD, 480e-12)
+    assert mismatch.window_times(t, waves, VDD, 480e-12, whole=False)["sel_fall"] is None
+
+
+def test_window_times_reject_a_missing_tc_or_a_second_window():
+    t, waves = window_waves()
+    del waves["v(tc)"]
+    with pytest.raises(MeasurementError):
+        mismatch.window_times(t, waves, VDD, 480e-12)
+    t, waves = window_waves()
+    waves["v(sel)"] = waves["v(sel)"] + ramp(t, 700e-12) - ramp(t, 750e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.window_times(t, waves, VDD, 480e-12)
+
+
+SOLUTION_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xretime.hold_b                        0.424129
+n1                                    0.700169
+vdd#branch                        -1.2e-05
+
+Source  Current
+"""
+
+
+def test_initial_solution_gives_nodesets_but_the_skipped_nodes():
+    lines = mismatch.initial_solution(SOLUTION_LOG, skip={"xretime.hold_b"})
+    assert lines == ".nodeset v(vdd)=0.7 v(n1)=0.700169"
+
+
+def test_initial_solution_rejects_a_log_without_it_or_with_a_garbled_level():
+    with pytest.raises(MeasurementError):
+        mismatch.initial_solution("Doing analysis\n")
+    with pytest.raises(MeasurementError):
+        mismatch.initial_solution(SOLUTION_LOG.replace("0.700169", "0.7o0169"))
+
+
+def test_deck_opens_the_window_through_the_retime_block():
+    corner = types.SimpleNamespace(header="h.spice", netlist="cells.spice", vdd=VDD)
+    text = mismatch.deck(corner, 2, {"vn": 0.37, "vp": 0.28}, 1e-9, reference=300e-12, tc=(200e-12, 400e-12))
+    assert "Xretime vdd 0 n1 tc ref_r inj_en rst sel selb miss retime" in text
+    assert "Vselsource" not in text and "Vselbsource" not in text
+    assert "Rtc tc_source tc" in text and "PWL(0 0 2.000000e-10 0 2.200000e-10 {vdd}" in text
+    idle = mismatch.deck(corner, 2, {"vn": 0.37, "vp": 0.28}, 1e-9)
+    assert "Vtcsource tc_source 0 0" in idle
 
 
 # operating band ends

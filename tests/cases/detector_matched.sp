@@ -24,3 +24,8 @@ Nn1 mid in vss vss nmos_lvt nfin=2
 Nninv ref_g mid vss vss nmos_lvt nfin=20
 Npinv ref_g mid vdd vdd pmos_lvt nfin=25
 .ends refbuf
+
+.subckt retime vdd vss n1 tc ref inj_en rst sel selb miss
+Nselb_n1 selb n1 selb_e vss nmos_lvt nfin=10
+Nsel_p sel selb vdd vdd pmos_lvt nfin=20
+.ends retime
