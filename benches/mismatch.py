@@ -759,15 +759,15 @@ class Bench:
                   + (f" advance {result['advance'] * 1e12:+.4f} ps" if whole else ""))
         return result
 
-    def flip(self, end, span, steps, tag, offsets=None, center=None):
+    def flip(self, end, span, steps, tag, offsets=None, start=0.0, pin_target=0.0):
         """Decision flip by bisection in short runs, and the phase step that a whole run at its middle leaves.
 
-        Without a center the search is placed by one run at zero skew, at the skew that would put the pins of
-        that run at zero pin skew, since opening the window moves the ring's own fb edge."""
+        The search is placed by one run at the start skew, at the skew that would put the pins of that run at
+        the target pin skew, since opening the window moves the ring's own fb edge, and a seed's ring period
+        moves it by up to 10 ps at the 3.0 GHz end."""
         folder = self.folder / tag
-        if center is None:
-            placed = self.run(end, 0.0, folder, offsets)
-            center = -placed["pin_skew"]
+        placed = self.run(end, start, folder, offsets)
+        center = start + pin_target - placed["pin_skew"]
         low, high, _, _ = search_flip(lambda skew: self.run(end, skew, folder, offsets), center, span, steps,
                                       log=lambda text: self.note(f"{end.name} {tag}: {text}"))
         whole = self.run(end, (low + high) / 2, folder, offsets, whole=True)
@@ -852,7 +852,8 @@ def main():
         # since twenty samples at both ends would double the bench's time.
         def sample(end, seed):
             found = bench.flip(end, SAMPLE_SPAN, SAMPLE_STEPS, f"{end.name}_seed{seed}",
-                               threshold_offsets(devices, seed), nominal[end.name]["skew"])
+                               threshold_offsets(devices, seed), nominal[end.name]["skew"],
+                               nominal[end.name]["pin_skew"])
             bench.note(f"{end.name} sample {seed}: offset {found['offset'] * 1e12:+.4f} ps, pin skew "
                        f"{found['pin_skew'] * 1e12:+.4f} ps")
             return found["offset"]
@@ -879,6 +880,7 @@ def main():
     print(f"nominal_offset_ps = {nominal_offset * 1e12:.4f}")
     for end in ends:
         print(f"{end.name}_nominal_offset_ps = {nominal[end.name]['offset'] * 1e12:.4f}")
+        print(f"{end.name}_flip_pin_skew_ps = {nominal[end.name]['pin_skew'] * 1e12:.4f}")
     print(f"pin_slope_mv_per_ps = {pin_slope * 1e-9:.2f}")
     print(f"sample_end_band = {worse.band}")
     for end in ends:

@@ -354,20 +354,23 @@ def test_flip_found_where_the_window_run_puts_the_pins(tmp_path, window_shift):
     assert calls[-1][0] == pytest.approx(found["skew"])
 
 
-def test_flip_of_a_sample_searches_around_the_given_center(tmp_path):
-    bench, calls = stub_bench(tmp_path, 5e-12, 0.6e-12)
-    found = bench.flip(stub_end(), 2e-12, 8, "seed", center=3.9e-12)
+def test_flip_of_a_sample_is_placed_at_the_target_pin_skew(tmp_path):
+    bench, calls = stub_bench(tmp_path, 5e-12, 7.5e-12)
+    found = bench.flip(stub_end(), 2e-12, 8, "seed", start=-3.9e-12, pin_target=4.6e-12)
     assert found["pin_skew"] == pytest.approx(5e-12, abs=0.02e-12)
-    assert calls[0][0] == pytest.approx(3.9e-12)
+    assert calls[0][0] == pytest.approx(-3.9e-12)
+    # one placing run, then a bisection about -2.9 ps that needs no move
+    assert calls[1][0] == pytest.approx(4.6e-12 - 7.5e-12)
+    assert len(calls) <= 1 + 8 + 2 + 1
 
 
 def test_flip_moves_a_window_that_misses_and_gives_up_after_the_last_move(tmp_path):
     bench, calls = stub_bench(tmp_path, 9e-12, 0.0)
-    found = bench.flip(stub_end(), 2e-12, 6, "seed", center=0.0)
+    found = bench.flip(stub_end(), 2e-12, 6, "seed")
     assert found["pin_skew"] == pytest.approx(9e-12, abs=0.07e-12)
     bench, _ = stub_bench(tmp_path, -30e-12, 0.0)
     with pytest.raises(mismatch.NoFlipError):
-        bench.flip(stub_end(), 2e-12, 6, "seed", center=0.0)
+        bench.flip(stub_end(), 2e-12, 6, "seed")
 
 
 def test_flip_rejects_a_decision_that_follows_the_skew_the_wrong_way(tmp_path):
