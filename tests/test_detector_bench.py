@@ -640,3 +640,22 @@ def test_bias_values_reject_missing_or_dead_bias():
     # a bias stuck in its zero-current state leaves vn at ground and vp at the supply
     with pytest.raises(MeasurementError):
         mismatch.bias_values("v(vn) = 1.0e-03\nv(vp) = 6.99e-01\n", VDD)
+
+
+# measurements shared between threads
+
+def test_cached_measures_each_key_once_and_passes_a_failure_on(tmp_path):
+    bench = mismatch.Bench(types.SimpleNamespace(workdir=tmp_path, vdd=VDD), None)
+    calls = []
+    table = {}
+    assert bench.cached(table, 3, lambda: calls.append(3) or 0.5) == 0.5
+    assert bench.cached(table, 3, lambda: calls.append(3) or 0.9) == 0.5
+    assert calls == [3]
+
+    def fail():
+        raise MeasurementError("no ring")
+
+    with pytest.raises(MeasurementError):
+        bench.cached(table, 4, fail)
+    with pytest.raises(MeasurementError):
+        bench.cached(table, 4, lambda: 1.0)

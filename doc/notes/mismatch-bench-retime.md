@@ -6,7 +6,7 @@ The mismatch bench (benches/mismatch.py) now opens and closes the select window 
 
 Each run holds the ring released from the sleep of its stages, its band banks, the clock and output buffers on n2, the reference path (a source with one pulse through 1 kΩ into refbuf), both pdbufs, the detector with a logic input on early, and the retime block on n1 with ref_r, inj_en high and rst low. tc comes from a source with a 20 ps edge through 1 kΩ, crosses mid-supply 0.7 ring periods after the rising n1 edge before the one that sets sel, and stays high for two ring periods, as the swallow counter's terminal count does in the low phase of the prescaler's first period. The divider's own tc came 160 ps after that rising edge at ss with a 193 ps period (doc/notes/divider-retime-margin.md). The starving gates are held at the DAC's operating-point voltages through the DAC filter's 20 kΩ and 0.8 pF.
 
-The retime block's dynamic nodes are held only by leakage at the operating point, so the deck sets them to the idle state with .ic and carries a 1 GΩ shunt on every node. Without the shunt gmin and source stepping failed and the transient operating point took 20 s of a run's 30 s. Every later run of a band end starts from the free run's initial solution as nodesets.
+The retime block's dynamic nodes are held only by leakage at the operating point, so the deck sets them to the idle state with .ic and carries a 1 GΩ shunt on every node. Without the shunt gmin and source stepping failed, and the transient operating point that followed took about 21 s of a 33 s scratch run. Every later run of a band end starts from the free run's initial solution as nodesets.
 
 Falling n1 edges are numbered from the ring's release. The reference replaces edge 3, the select opens on the rising n1 edge before it, and tc rises after the rising edge before that one, so edge 2 is the last edge that neither tc nor the window has touched. tc high makes the retime's edge latch switch on every rising n1, which lengthened the ring cycle by about 0.2 ps at tt, 5 GHz in a scratch run. The block is idle again from edge 6.
 
@@ -18,9 +18,9 @@ Falling n1 edges are numbered from the ring's release. The reference replaces ed
 
 ## Offset
 
-The phase step is edge 2 carried forward at the period of edges 6 to 8 (a line through them), less edges 6 to 8, so a positive value means that the window and the injection moved the ring earlier. The same figure of the free run is subtracted. It is not zero because the DAC filter nodes settle for some 16 ns after the ring starts, and it was +0.054 ps at the 5.0 GHz end and +0.199 ps at the 3.0 GHz end at tt, +0.293 and +0.224 ps at ss, and +0.165 and +0.579 ps at ff. The offset is the phase step at the middle of the last bisection step, from one whole run there, and it includes everything the window does to the ring in one reference period: the tc pulse, the select opening on a still-rising n1, the injected edge, and the window's closing. It keeps the bench's sign.
+The phase step is edge 2 carried forward at the period of edges 6 to 8 (a line through them), less edges 6 to 8, so a positive value means that the window and the injection moved the ring earlier. The same figure of the free run is subtracted. It is not zero, most likely because the DAC filter nodes (16 ns) are still settling after the ring starts, which was not checked, and it was +0.054 ps at the 5.0 GHz end and +0.199 ps at the 3.0 GHz end at tt, +0.293 and +0.224 ps at ss, and +0.165 and +0.579 ps at ff. The offset is the phase step at the middle of the last bisection step, from one whole run there, and it includes everything the window does to the ring in one reference period: the tc pulse, the select opening on a still-rising n1, the injected edge, and the window's closing. It keeps the bench's sign.
 
-The flip is found in decision runs by bisection of the reference source time. Without mismatch the search is placed by one run at zero skew and covers ±4 ps in 7 steps (0.0625 ps). Each seed is placed by one run at the nominal flip's source skew, at the skew that puts the pins of that run at the nominal flip's pin skew, and covers ±3.2 ps in 6 steps (0.1 ps), moved by its own width toward the flip at most twice. The placing run is needed because a seed's ring period moves its own fb edge at the third cycle by up to 10 ps at the 3.0 GHz end, and the first tt run, which centred every seed on the nominal flip's source skew, moved 12 of its 23 windows. delvtrand (25 mV over the root of the fin count, seed k for sample k) now also goes on the 65 devices of the retime block, after the 130 devices of the earlier bench, so those keep their offsets.
+The flip is found in decision runs by bisection of the reference source time. Without mismatch the search is placed by one run at zero skew and covers ±4 ps in 7 steps (0.0625 ps). Each seed is placed by one run at the nominal flip's source skew, at the skew that puts the pins of that run at the nominal flip's pin skew, and covers ±3.2 ps in 6 steps (0.1 ps), moved by its own width toward the flip at most twice. The placing run is needed because a seed's ring period moves its own fb edge at the third cycle by up to 10 ps at the 3.0 GHz end, and the first tt run, which centred every seed on the nominal flip's source skew, moved 10 of its 23 windows, and with the placing run no window moved at any corner. delvtrand (25 mV over the root of the fin count, seed k for sample k) now also goes on the 65 devices of the retime block, after the 130 devices of the earlier bench, so those keep their offsets.
 
 Two simulators run at once. The DAC steps take one for their whole run and the detector runs the other, and both once the DAC is done. The bench prints cpu_minutes, its own CPU time and that of every simulator it ran, the DAC's included.
 
@@ -39,17 +39,23 @@ At 4 ps the detector's decision moved by up to 1.5 ps of pin skew, so 4 ps is no
 
 ## Figures
 
-From `signoff sim signoff/liemdll.toml mismatch --corner C` (schematic, present circuits, 2026-12-23); tt on commit e56f309, whose seeds were centred on the nominal flip's source skew without the placing run, ss on f287013, ff on f287013. Offsets and pin skews are in ps, the pin skew being fb less ref_g at mid-supply at the flip.
+From `signoff sim signoff/liemdll.toml mismatch --corner C` on commit f287013 (schematic, present circuits, 2026-12-23). A first tt run on e56f309, whose seeds were centred on the nominal flip's source skew without the placing run, gave 14.6463 ps (mean +10.8296, sigma 1.2722 ps) with the same nominal figures, in 24.07 CPU minutes and 298 detector runs. Offsets and pin skews are in ps, the pin skew being fb less ref_g at mid-supply at the flip.
 
 | corner | 5.0 GHz end | 3.0 GHz end | nominal offset, 5.0 and 3.0 GHz ends | flip pin skew, 5.0 and 3.0 GHz ends | sample end | static_phase_error_ps | offset_mean_ps | offset_sigma_ps | clock_to_early_ps | dac_step_sigma_lsb, dac_worst_step_lsb | cpu_minutes | detector runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | band 2 code 90 | band 5 code 62 | +6.3338, +11.1781 | -2.0379, -3.9875 | 3.0 GHz | 14.6463 | +10.8296 | 1.2722 | 30.03 | 0.1534, +0.4872 | 24.07 | 298 |
+| tt | band 2 code 90 | band 5 code 62 | +6.3338, +11.1781 | -2.0379, -3.9875 | 3.0 GHz | 14.6836 | +10.831 | 1.2843 | 30.03 | 0.1534, +0.4872 | 21.51 | 251 |
 | ss | band 0 code 106 | band 3 code 54 | -8.1524, +14.8209 | -1.1556, -3.9167 | 3.0 GHz | 19.0787 | +14.459 | 1.5398 | 41.78 | 0.1432, +0.5615 | 14.58 | 220 |
 | ff | band 4 code 101 | band 7 code 78 | +4.9596, +13.5616 | -2.1570, -3.4869 | 3.0 GHz | 17.7426 | +13.178 | 1.5214 | 22.29 | 0.1653, +0.4250 | 26.48 | 221 |
 
+The placing run at zero skew shows how far the tc pulse and the window move the ring's own fb edge against the free run, by +0.52 and +1.22 ps at the 5.0 and 3.0 GHz ends at tt, -0.81 and +0.45 ps at ss, +0.72 and +1.34 ps at ff, where the earlier bench's sel-first window gave 6.7 to 13.2 ps (doc/notes/detector-bench-present-ring.md).
+
 At tt both presets flipped within 0.000244 ps (metastable_window_ps), and early moved within 62.78 ps of the clock at the closest skews. The 3.0 GHz end is band 5 at tt, where the earlier bench found band 6 code 109, because the retime block on n1 slows the ring (band 6 runs at 2.97 GHz at code 112).
 
-The static phase error misses the 2 ps limit at every corner by a wider margin than the earlier bench gave (6.17, 12.98 and 6.14 ps). The 3.0 GHz end sets it, where fb rises at 7.4 to 7.7 mV/ps against ref_g at 27 to 38, and the fb branch of the mux reaches n1 later after its pin than the reference branch after its own. At the 5.0 GHz end at ss the offset changes sign. There the retime closes the window after the fb fall that follows the injection, the reference branch holds n1 low until sel falls, and the ring comes out of the injected cycle late (doc/notes/loop-reference-spur.md, The injected cycle at ss).
+The static phase error misses the 2 ps limit at every corner by a wider margin than the earlier bench gave (6.17, 12.98 and 6.14 ps). The 3.0 GHz end sets it, where fb rises at 7.4 to 7.7 mV/ps against ref_g at 27 to 38, and, as the earlier bench found, the fb branch of the mux reaches n1 later after its pin than the reference branch after its own. At the 5.0 GHz end at ss the offset changes sign. There the retime closes the window after the fb fall that follows the injection, the reference branch holds n1 low until sel falls, and the ring comes out of the injected cycle late (doc/notes/loop-reference-spur.md, The injected cycle at ss).
+
+## Run time
+
+cpu_minutes was 21.51 at tt, 14.58 at ss and 26.48 at ff, against the 15 CPU minutes a corner that the bench aims at, so only ss meets it. The DAC steps took 4.1, 2.4 and 9.0 CPU minutes in their own bench (doc/notes/dac-segmented.md), which leaves roughly 17, 12 and 17 minutes for the detector runs. At tt 28 of the 251 detector runs are the metastability search, run at tt alone. The 20 samples at the 3.0 GHz end take most of the rest, since each decision run there lasts about 870 ps, of which 750 ps bring the ring to its third cycle. At ff a run costs more at the same maximum step, for a reason not looked into. The wall time was 9 to 14 minutes a corner with two simulators.
 
 ## Against the locked loop
 
@@ -57,11 +63,11 @@ The locked tt loop is pulled back by about 7.4 ps a period on the present ring (
 
 ## Random part
 
-The spread of the offset has two parts, the detector's own offset, seen as the spread of the flip's pin skew, and the rest of the path from the pins to the ring. At the 3.0 GHz end over the 20 seeds a line through offset against flip pin skew has a slope of 1.25 at tt, 1.27 at ss and 1.52 at ff, with a correlation of 0.80, 0.78 and 0.83.
+The spread of the offset has two parts, the detector's own offset, seen as the spread of the flip's pin skew, and the rest of the path from the pins to the ring. At the 3.0 GHz end over the 20 seeds a line through offset against flip pin skew has a slope of 1.27 at tt, 1.27 at ss and 1.52 at ff, with a correlation of 0.80, 0.78 and 0.83.
 
 | corner, 3.0 GHz end | flip pin skew sigma | offset sigma | offset sigma about the line |
 |---|---|---|---|
-| tt | 0.81 ps | 1.27 ps | 0.79 ps |
+| tt | 0.81 ps | 1.28 ps | 0.79 ps |
 | ss | 0.95 ps | 1.54 ps | 0.99 ps |
 | ff | 0.83 ps | 1.52 ps | 0.88 ps |
 
