@@ -37,7 +37,7 @@ CLEAR_SKEW = 10e-12
 # trial code, then the lowest code that reaches it
 FAST_TARGET = 5.0e9
 SLOW_TARGET = 3.0e9
-TRIAL_CODE = 112
+TRIAL_CODE = 96
 TOP_CODE = 127
 TOP_BAND = 7
 CODE_STEPS = 4
