@@ -49,7 +49,7 @@ MODEL_FIGURES_ss := --wake-cycles 15 --select-margin-ps 29.9 --detector-offset-p
 	--detector-aperture-ps 0.000244 --bypass-ns 3.840
 MODEL_FIGURES_ff := --wake-cycles 7 --select-margin-ps 47.4 --detector-offset-ps 0.36 --detector-delay-ps 22.25 \
 	--detector-aperture-ps 0.000244 --bypass-ns 1.015
-MODEL_SOURCE := tuning table of the sign-off run on 691168d; block figures as the Makefile lists them
+MODEL_SOURCE := tuning table of signoff sim on the circuits of 4e64a0e; block figures as the Makefile lists them
 
 model/%/liemdll_parameters.svh: tests/cases/tuning_%.csv model/parameters.py
 	$(PYTHON) -m model.parameters $< $@ --corner $* $(MODEL_FIGURES_$*) --source "$(MODEL_SOURCE)"

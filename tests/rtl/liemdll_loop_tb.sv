@@ -290,11 +290,13 @@ module liemdll_loop_tb;
     return int'($ceil(worst));
   endfunction
 
-  // the first step after a wake or a calibration is no larger than the worst drift or 4 codes, and at least a code
+  // The first step after a wake or a calibration is the largest of 4, 2 and 1 codes that lies below the worst
+  // drift, or a code. A step equal to the drift took the code past lock by more than the select margin recovers
+  // at ff, where the calibration leaves the ring within one code of the target.
   function automatic int first_gain_register();
     int index;
     index = 1;
-    while (index < 3 && real'(8 >> index) > real'(drift_register()))
+    while (index < 3 && real'(8 >> index) >= real'(drift_register()))
       index++;
     return index;
   endfunction
