@@ -6,11 +6,13 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from benches import cosim, loop_behavioural
+from model import filter_step
 from sim import measure, ring, spice
 
 REFERENCE_HZ = 250e6
@@ -37,14 +39,29 @@ REFERENCE_EDGE_S = 20e-12
 REFERENCE_SOURCE_OHMS = 200
 LOAD_F = 20e-15
 CODE_SPAN = (8, 119)
-# the plan's band search tries every band at this code
-BAND_TRIAL_CODE = 112
+BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 # The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). On the present ring
 # both tt trials read about 0.4 ps less after 24 cycles than after 32, so the pair's zero crossing moves by under
 # a tenth of a code, and a trial runs 26 reference cycles from the one of its release.
 CALIBRATION_CYCLES = RELEASE_EDGE + 26
+# The two-run form's trial and the transistor run's held cycles are read over the same four injected cycles, so
+# that the part of the filter's settling that is left there is common to both points of the line. At tt the
+# errors of a held run still rose by about 0.1 ps a cycle at cycles 20 to 24.
+READ_CYCLES = 20
+READ_WINDOW = 4
+# the trial lies this far above the free ring's estimate, since the injected ring locked 1.2 to 1.9 codes above it
+TRIAL_OFFSET = 2
+# points closer than this give the injected ring's code gain too coarsely, and the free ring's is taken instead
+MIN_GAIN_SPAN = 0.5
+# the return map: the reference moves MAP_STEP_S later after the read cycles, and MAP_CYCLES held cycles follow
+MAP_STEP_S = 20e-12
+MAP_CYCLES = 6
+MAP_LIMIT = 0.5
+# injected cycles left out of the detector's flip, the first after the restart being longer
+FLIP_SKIP = 2
+RING_STEP_S = 4e-12
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
@@ -67,10 +84,10 @@ TRANSISTOR_CYCLES = 10
 IN_LOCK_CYCLES = 8
 CORRECTION_ERROR_S = 10e-12
 # The ring's running pulls the filter nodes about 3 mV off where the held ring leaves them, and they return with
-# a time constant of about 5 reference cycles, so the run from the calibrated code holds its integrator for 24
-# injected cycles before the ten; after 20 cycles a frozen run at tt was within 2 ps of its settled error, and
-# at ff the error still moved by 2 to 4 ps a cycle with the dithered DAC code.
-FROZEN_CYCLES = 24
+# a time constant of about 5 reference cycles, so the run from the predicted code holds its integrator through
+# the read cycles and the return map before the ten; after 20 cycles a frozen run at tt was within 2 ps of its
+# settled error, and at ff the error still moved by 2 to 4 ps a cycle with the dithered DAC code.
+FROZEN_CYCLES = READ_CYCLES + MAP_CYCLES
 CHECK_STEP_S = 20e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
@@ -87,7 +104,8 @@ def log(message):
 
 
 def ring_at(corner, band, code, folder):
-    return ring.free_running(corner, band, code, cycles=4, folder=folder)
+    # 50 steps a cycle at 5 GHz; the band choice and the estimate only place the trial
+    return ring.free_running(corner, band, code, cycles=4, folder=folder, step=RING_STEP_S)
 
 
 def choose_band(corner, folder):
@@ -151,12 +169,13 @@ def fine_sweep(corner, band, folder, below, above):
     return code, runs, gain
 
 
-def reference_source(corner, cycles, start, step_cycle, check_cycle=None):
-    """PWL reference with real edges; from edge step_cycle on, the edges come PHASE_STEP_S late, and from edge
-    check_cycle on CHECK_STEP_S later still."""
+def reference_source(corner, cycles, start, step_cycle, check_cycle=None, map_cycle=None):
+    """PWL reference with real edges; from edge step_cycle on, the edges come PHASE_STEP_S late, from edge
+    map_cycle on MAP_STEP_S later and from edge check_cycle on CHECK_STEP_S later still."""
     points = [(0.0, 0.0)]
     for k in range(cycles):
         rise = start + k / REFERENCE_HZ + (PHASE_STEP_S if step_cycle is not None and k >= step_cycle else 0.0)
+        rise += MAP_STEP_S if map_cycle is not None and k >= map_cycle else 0.0
         rise += CHECK_STEP_S if check_cycle is not None and k >= check_cycle else 0.0
         fall = rise + 0.5 / REFERENCE_HZ
         points += [(rise, 0.0), (rise + REFERENCE_EDGE_S, corner.vdd),
@@ -187,7 +206,7 @@ def buffer_subcircuit(name, first_fins, second_fins):
 LOGIC_INPUTS = {"early": "early_g", "miss": "miss_g", "div_out": "div_g"}
 
 
-def circuit_lines(corner, cycles, step_cycle, check_cycle=None):
+def circuit_lines(corner, cycles, step_cycle, check_cycle=None, map_cycle=None):
     lines = [
         spice.header_lines(corner),
         f".include {spice.circuit('ring')}",
@@ -198,7 +217,7 @@ def circuit_lines(corner, cycles, step_cycle, check_cycle=None):
         f"Vdd vdd 0 {corner.vdd}",
         "",
         "* reference with real edges through a source impedance",
-        f"Vreference reference_source 0 PWL({reference_source(corner, cycles + 1, START_S, step_cycle, check_cycle)})",
+        f"Vreference reference_source 0 PWL({reference_source(corner, cycles + 1, START_S, step_cycle, check_cycle, map_cycle)})",
         f"Rreference reference_source ref {REFERENCE_SOURCE_OHMS}",
         "",
         "Xmdll vdd 0 ref 0 relock rst inj_en code6 code5 code4 code3 code2 code1 code0 band2 band1 band0 "
@@ -321,10 +340,11 @@ def initial_conditions(path):
 TOLERANCES = [{"reltol": 1e-3}, {"reltol": 5e-4}, {"reltol": 2e-4}]
 
 
-def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None, check_cycle=None):
+def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None, check_cycle=None,
+              map_cycle=None):
     stop = START_S + cycles / REFERENCE_HZ + 0.2e-9
     nodes = {"ref_r": "ref_clock", "hold": "rst", **LOGIC_INPUTS}
-    lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle, check_cycle)]
+    lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle, check_cycle, map_cycle)]
     lines += [
         "* logic in co-simulation; rst_n of the logic comes from a power-on source",
         f"Vpower_on rst_n 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
@@ -426,7 +446,7 @@ def held_state(corner, folder, band, code, gain, filters):
 
 
 def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze, free_run=False,
-             freeze_edges=0, check_cycle=None, stop_on_done=None):
+             freeze_edges=0, check_cycle=None, stop_on_done=None, map_cycle=None):
     """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace. A run that is not
     frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges, unless stop_on_done is False.
     With free_run the logic holds inj_en low and the ring runs free in the whole loop. freeze_edges holds the
@@ -439,7 +459,7 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
     initial = preset_filters(held_state(corner, folder, band, code, gain, filters), filters)
     for attempt, tolerance in enumerate(TOLERANCES):
         stop = not freeze if stop_on_done is None else stop_on_done
-        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, stop, tolerance, check_cycle)
+        deck = loop_deck(corner, vvp, initial, cycles, step_cycle, stop, tolerance, check_cycle, map_cycle)
         try:
             cosim.check_log(spice.run(deck, "loop", folder, timeout=3 * 3600))
             break
@@ -590,11 +610,19 @@ def corrections(rows, threshold=CORRECTION_ERROR_S):
     return checked
 
 
+def stage(name):
+    log(f"stage {name} ended at {cpu_minutes():.2f} CPU minutes")
+
+
 def block_fits(corner, folder):
-    """Band, calibrated lock code, filter preset and code gain at the corner."""
+    """Band, calibrated lock code, filter preset and code gain at the corner, from the calibration pair of the
+    whole transistor run."""
     band, below, above = choose_band(corner, folder / "blocks")
+    stage("band choice")
     free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
+    stage("fine sweep")
     code, filters, code_gain = calibrate(corner, folder, band, free_code, runs, gain)
+    stage("calibration")
     return band, code, filters, code_gain
 
 
@@ -625,15 +653,145 @@ def locked_figures(corner, waves, start, cycles):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
-def model_blocks(code, code_gain):
-    """Behavioural ring at the target frequency at the calibrated code, with the calibration's code gain."""
-    return loop_behavioural.Blocks(f0=TARGET_HZ, gain=code_gain, center=code)
+@dataclass
+class Trial:
+    """The two-run form's held trial: its code, the settled error and filter nodes of its read cycles, its
+    injected cycles, and the code and filter preset that it predicts for lock."""
+    code: float
+    error: float
+    filters: dict
+    rows: list
+    predicted_code: float
+    predicted_filters: dict
 
 
-def settling_run(corner, folder, code, code_gain):
+def read_error(rows):
+    """Mean injected-edge error of the read cycles of a held run, every one of them timed by the reference."""
+    window = rows[READ_CYCLES - READ_WINDOW: READ_CYCLES]
+    if len(window) != READ_WINDOW:
+        raise measure.MeasurementError(f"a held run gave {len(rows)} injected cycles, {READ_CYCLES} needed")
+    if any(row["miss"] or not row["select_margin_ps"] > 0 for row in window):
+        raise SelectTimed("the select opened after the reference in the read cycles, so the injected-edge error "
+                          "is not a measure")
+    return float(np.mean([row["error_ps"] for row in window])) * 1e-12
+
+
+def held_trial(corner, folder, band, code, filters):
+    """Injected cycles of a run held at one code up to the read cycles, and its settled filter nodes."""
+    waves, steps = run_loop(corner, folder, band, code, STEP_CYCLE + READ_CYCLES, STEP_CYCLE, TRACKING_GAIN,
+                            filters, True)
+    _, _, rows = cycle_rows(corner, waves, steps)
+    late = waves["time"] >= START_S + (STEP_CYCLE + READ_CYCLES - READ_WINDOW) / REFERENCE_HZ
+    settled = {name: float(np.mean(waves[f"v(xmdll.{name})"][late])) for name in ("vn", "vp")}
+    log(f"held trial at code {code:.3f}: errors {[round(float(row['error_ps']), 2) for row in rows]} ps, "
+        f"decisions {''.join('e' if row['early'] else 'l' for row in rows)}")
+    return rows, settled
+
+
+def free_filters(runs, code):
+    """Filter nodes of the free ring at a code, interpolated between the runs made."""
+    codes = sorted(runs)
+    return {name: float(np.interp(code, codes, [runs[c][name] for c in codes])) for name in ("vn", "vp")}
+
+
+def trial_point(corner, folder, band, code, runs, gain):
+    """One held trial a little above the free ring's estimate, moved up while the select times it, and the lock
+    code that its error predicts with the free ring's code gain."""
+    trial_code = int(np.ceil(code)) + TRIAL_OFFSET
+    for attempt in range(FIRST_TRIAL_ATTEMPTS):
+        if trial_code > CODE_SPAN[1]:
+            raise spice.SimulationError(f"trial code {trial_code} lies past the top of the band")
+        if trial_code not in runs:
+            runs[trial_code] = ring_at(corner, band, trial_code, folder / "blocks")
+        rows, settled = held_trial(corner, folder / f"trial{attempt + 1}", band, trial_code,
+                                   free_filters(runs, trial_code))
+        try:
+            error = read_error(rows)
+            break
+        except SelectTimed as problem:
+            log(f"trial at code {trial_code}: {problem}; the trial moves up")
+            trial_code += CALIBRATION_OFFSET
+    else:
+        raise spice.SimulationError(f"the select timed every trial up to code {trial_code - CALIBRATION_OFFSET}")
+    predicted = trial_code + error / (gain / REFERENCE_HZ)
+    if not CODE_SPAN[0] <= predicted <= CODE_SPAN[1]:
+        raise spice.SimulationError(f"predicted lock code {predicted:.2f} lies outside {CODE_SPAN}")
+    # the free ring's filter nodes move with code as the running ring's do
+    shift = {name: free_filters(runs, predicted)[name] - free_filters(runs, trial_code)[name] for name in settled}
+    filters = {name: settled[name] + shift[name] for name in settled}
+    log(f"trial at code {trial_code}: error {error * 1e12:.2f} ps, predicted lock code {predicted:.3f}, "
+        f"vn {filters['vn']:.4f} V, vp {filters['vp']:.4f} V")
+    return Trial(trial_code, error, settled, rows, predicted, filters)
+
+
+def lock_line(trial, code, error, free_gain):
+    """Calibrated lock code and the injected ring's code gain from the trial and the held cycles at code; the
+    free ring's gain where the two codes lie too close to give one."""
+    if abs(code - trial.code) >= MIN_GAIN_SPAN:
+        locked_code = zero_crossing((trial.code, trial.error), (code, error))
+        code_gain = -(error - trial.error) / (code - trial.code) * REFERENCE_HZ
+        return locked_code, code_gain, "the trial and the held cycles"
+    return code + error / (free_gain / REFERENCE_HZ), free_gain, "the free ring"
+
+
+def usable_rows(rows):
+    return [row for row in rows[FLIP_SKIP:] if not row["miss"] and row["select_margin_ps"] > 0]
+
+
+def detector_offset(rows):
+    """Injected-edge error at which the detector's decision changes over held cycles timed by the reference."""
+    usable = usable_rows(rows)
+    flip, wrong = measure.detector_flip([row["error_ps"] * 1e-12 for row in usable], [row["early"] for row in usable])
+    log(f"detector flip {flip * 1e12:.2f} ps over {len(usable)} held cycles, {wrong} decisions against it")
+    return flip
+
+
+def select_delay(rows):
+    """Delay of the select's rise from the ring's own falling edge half a ring period before its Nth edge, the
+    edge that the behavioural divider opens the select on."""
+    usable = usable_rows(rows)
+    if not usable:
+        raise measure.MeasurementError("no held cycle timed by the reference for the select delay")
+    delays = [0.5 / TARGET_HZ - (row["select_margin_ps"] + row["error_ps"]) * 1e-12 for row in usable]
+    return float(np.median(delays))
+
+
+def clock_to_early(corner, waves):
+    delays = measure.output_delays(waves["time"], waves["v(xmdll.ref_g)"], waves["v(early)"], corner.vdd / 2,
+                                   window=0.5 / REFERENCE_HZ)
+    return float(np.median(delays))
+
+
+def bypass_time_constant(corner, folder):
+    """Time constant of the DAC filter with its resistor bypassed, the slower of vn and vp after a code step."""
+    run = folder / "filter_step"
+    spice.run(filter_step.deck(corner.header, corner.netlist, corner.vdd, 1), "filter_step", run)
+    waves = spice.read_wrdata(run / "filter_step.txt")
+    return max(filter_step.time_constant(waves["time"], waves[f"v({node})"], filter_step.STEP_S)
+               for node in filter_step.NODES)
+
+
+def model_blocks(corner, code, code_gain, fits):
+    """Behavioural blocks at the target frequency at the calibrated code, with the code gain, detector flip,
+    delays and bypass measured in this run."""
+    blocks = loop_behavioural.Blocks(f0=TARGET_HZ, gain=code_gain, center=code)
+    capacitance = blocks.capacitance * corner.params["cap_factor"]
+    resistance = blocks.resistance * corner.params["res_factor"]
+    conductance = capacitance / fits["bypass_s"] - 1 / resistance
+    if conductance <= 0:
+        raise measure.MeasurementError(f"bypassed time constant {fits['bypass_s']:g} s is not below the filter's")
+    divider_delay = fits["select_delay_s"] - loop_behavioural.SELECT_OVERHEAD
+    detector_delay = fits["clock_to_early_s"] - loop_behavioural.DECISION_OVERHEAD
+    if divider_delay <= 0 or detector_delay <= 0:
+        raise measure.MeasurementError(f"select delay {fits['select_delay_s']:g} s or clock to early "
+                                       f"{fits['clock_to_early_s']:g} s is shorter than the behavioural blocks' own")
+    return replace(blocks, bypass=1 / conductance, divider_delay=divider_delay, detector_delay=detector_delay,
+                   detector_offset=fits["detector_offset_s"])
+
+
+def settling_run(corner, folder, code, blocks):
     """The behavioural loop started fast at 1 code per decision with the reference phase step, judged as the
     transistor loop is; returns the verdict."""
-    blocks = model_blocks(code, code_gain)
     start_code = code + START_OFFSET_CODES
     log_rows, waves, edges = loop_behavioural.settling_run(
         folder / "settling", corner.vdd, corner.params["res_factor"], corner.params["cap_factor"], blocks,
@@ -645,9 +803,11 @@ def settling_run(corner, folder, code, code_gain):
     errors = np.array([row["error_ps"] for row in log_rows]) * 1e-12
     locked, checks, worst = measure.lock_verdict(
         errors, [int(row["decision"] == "miss") for row in log_rows], margins, [row["gain"] for row in log_rows],
-        [row["code"] for row in log_rows], code, window=WINDOW_CYCLES, tracking_gain=TRACKING_GAIN)
+        [row["code"] for row in log_rows], code, [row["early"] for row in log_rows], window=WINDOW_CYCLES,
+        tracking_gain=TRACKING_GAIN)
     log(f"settling run (model): {len(log_rows)} cycles from {start_code:.3f} at gain index {START_GAIN}, first error "
-        f"{log_rows[0]['error_ps']:.2f} ps, checks {checks}")
+        f"{log_rows[0]['error_ps']:.2f} ps, select margin in the last cycles {np.nanmin(margins[-WINDOW_CYCLES:]) * 1e12:.1f} "
+        f"ps, checks {checks}")
     reached = [row["cycle"] for row in log_rows if row["gain"] == TRACKING_GAIN]
     print(f"model_locked = {int(locked)}")
     print(f"model_worst_error_ps = {worst['worst_error_ps']:.2f}")
@@ -658,17 +818,20 @@ def settling_run(corner, folder, code, code_gain):
     return locked
 
 
-def transistor_run(corner, folder, band, code, filters):
-    """Ten reference cycles on transistors in lock: the calibrated code and filter preset at the tracking gain,
-    the integrator held for FROZEN_CYCLES injected cycles while the filter nodes settle, and the reference
-    CHECK_STEP_S later after the cycles judged in lock. Returns whether the count, the corrections and the
-    cycles in lock were right, the waveforms, and the start and length of the window in lock."""
+def transistor_run(corner, folder, band, trial, free_gain):
+    """Ten reference cycles on transistors in lock: the predicted lock code and filter preset at the tracking gain,
+    the integrator held for FROZEN_CYCLES injected cycles, with the reference MAP_STEP_S later after the read
+    cycles, and CHECK_STEP_S later after the cycles judged in lock. Returns whether the count, the corrections
+    and the cycles in lock were right, the waveforms, the start and length of the window in lock, the calibrated
+    code and gain, and the held cycles."""
+    code = trial.predicted_code
+    map_cycle = STEP_CYCLE + READ_CYCLES
     check_cycle = STEP_CYCLE + FROZEN_CYCLES + IN_LOCK_CYCLES
     # the restart edge and the first framed injection come before the frozen cycles' decisions
     cycles = STEP_CYCLE + FROZEN_CYCLES + TRANSISTOR_CYCLES
-    waves, steps = run_loop(corner, folder / "transistor", band, code, cycles, STEP_CYCLE,
-                            TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
-                            stop_on_done=False)
+    waves, steps = run_loop(corner, folder / "transistor", band, code, cycles, STEP_CYCLE, TRACKING_GAIN,
+                            trial.predicted_filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
+                            stop_on_done=False, map_cycle=map_cycle)
     edges, errors, all_rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", all_rows)
     if len(all_rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES or edges.size < len(all_rows) + 1:
@@ -678,9 +841,28 @@ def transistor_run(corner, folder, band, code, filters):
     if any(live[:FROZEN_CYCLES]) or not all(live[FROZEN_CYCLES:]):
         raise measure.MeasurementError(f"the integrator ran at cycles {[i + 1 for i, on in enumerate(live) if on]}, "
                                        f"not from cycle {FROZEN_CYCLES + 1}")
+    held = all_rows[:FROZEN_CYCLES]
+    log(f"held cycles: errors {[round(float(row['error_ps']), 2) for row in held]} ps, "
+        f"decisions {''.join('e' if row['early'] else 'l' for row in held)}")
+
+    # calibration line through the trial and the read cycles
+    error = read_error(held)
+    locked_code, code_gain, source = lock_line(trial, code, error, free_gain)
+    log(f"held cycles at code {code:.3f}: error {error * 1e12:.2f} ps; calibrated lock code {locked_code:.3f}, "
+        f"{code_gain * 100:.3f} % per code from {source}")
+    print(f"preset_code = {locked_code:.3f}")
+    print(f"transistor_code = {code:.3f}")
+
+    # return map after the reference step
+    stepped = [row["error_ps"] * 1e-12 for row in held[READ_CYCLES:]]
+    slope = measure.return_map_slope(stepped, error)
+    log(f"return map: errors {[round(value * 1e12, 2) for value in stepped]} ps after a {MAP_STEP_S * 1e12:.0f} ps "
+        f"step from {error * 1e12:.2f} ps, slope {slope:+.3f}, {'within' if abs(slope) <= MAP_LIMIT else 'beyond'} "
+        f"+-{MAP_LIMIT}")
+    print(f"return_map_slope = {slope:.3f}")
+
     rows = all_rows[FROZEN_CYCLES:]
     edges = edges[FROZEN_CYCLES: FROZEN_CYCLES + TRANSISTOR_CYCLES + 1]
-    log(f"frozen cycles: errors {[round(float(row['error_ps']), 2) for row in all_rows[:FROZEN_CYCLES]]} ps")
     for index, row in enumerate(rows):
         log(f"cycle {index + 1}: error {row['error_ps']:.2f} ps, select margin {row['select_margin_ps']:.1f} ps, "
             f"{'early' if row['early'] else 'late'}{' miss' if row['miss'] else ''}, gain {row['gain']}, "
@@ -691,7 +873,7 @@ def transistor_run(corner, folder, band, code, filters):
     column = columns(rows[:IN_LOCK_CYCLES])
     in_lock, checks, worst = measure.lock_verdict(
         column["error_ps"] * 1e-12, column["miss"], column["select_margin_ps"] * 1e-12, column["gain"],
-        column["integrator_code"], code, window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
+        column["integrator_code"], locked_code, column["early"], window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
     log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {[bool(c) for c in checked]}, "
         f"checks over cycles 1 to {IN_LOCK_CYCLES}: {checks}")
     right = bool(np.all(counts == N)) and bool(checked) and all(checked) and in_lock
@@ -701,14 +883,29 @@ def transistor_run(corner, folder, band, code, filters):
     print(f"worst_error_ps = {worst['worst_error_ps']:.2f}")
     print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
     print(f"code_offset = {worst['code_offset']:.3f}")
-    return right, waves, edges[0], IN_LOCK_CYCLES
+    print(f"early_decisions = {worst['early_decisions']}")
+    return right, waves, edges[0], IN_LOCK_CYCLES, locked_code, code_gain, held
 
 
 def two_run_form(corner, folder):
-    band, code, filters, code_gain = block_fits(corner, folder)
-    print(f"preset_code = {code:.3f}")
-    model_locked = settling_run(corner, folder, code, code_gain)
-    right, waves, start, window = transistor_run(corner, folder, band, code, filters)
+    band, below, above = choose_band(corner, folder / "blocks")
+    stage("band choice")
+    free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
+    stage("fine sweep")
+    trial = trial_point(corner, folder, band, free_code, runs, gain)
+    stage("trial")
+    right, waves, start, window, code, code_gain, held = transistor_run(corner, folder, band, trial, gain)
+    stage("transistor run")
+
+    # the settling run's blocks, fitted to the trial and the transistor run
+    fits = {"detector_offset_s": detector_offset(trial.rows + held), "select_delay_s": select_delay(held),
+            "clock_to_early_s": clock_to_early(corner, waves), "bypass_s": bypass_time_constant(corner, folder)}
+    log("fitted blocks: " + ", ".join(f"{name} {value * 1e12:.2f} ps" for name, value in fits.items()))
+    print(f"detector_flip_ps = {fits['detector_offset_s'] * 1e12:.2f}")
+    stage("block fits")
+    model_locked = settling_run(corner, folder, code, model_blocks(corner, code, code_gain, fits))
+    stage("settling run")
+
     locked = model_locked and right
     print(f"locked = {int(locked)}")
     if locked:
@@ -734,7 +931,8 @@ def full_run(corner, folder):
     column = columns(rows)
     locked, checks, worst = measure.lock_verdict(column["error_ps"] * 1e-12, column["miss"],
                                                  column["select_margin_ps"] * 1e-12, column["gain"],
-                                                 column["integrator_code"], code, window=WINDOW_CYCLES,
+                                                 column["integrator_code"], code, column["early"],
+                                                 window=WINDOW_CYCLES,
                                                  tracking_gain=TRACKING_GAIN)
     log(f"lock checks over the last {WINDOW_CYCLES} cycles: {checks}")
     reached = np.nonzero(column["gain"] == TRACKING_GAIN)[0]

@@ -53,6 +53,14 @@ class Blocks:
     bypass: float = 10.0
     divider_delay: float = 15e-12
     detector_delay: float = 20e-12
+    # injected-edge error at which the detector's decision changes, negative when the ring must lead
+    detector_offset: float = 0.0
+
+
+# The bridges add 1 ps at the input, the flop's or gate's 1 ps output edge and half of the output bridge's 10 ps
+# ramp to the fitted delays of the detector's flop and the divider's select gate.
+DECISION_OVERHEAD = 7e-12
+SELECT_OVERHEAD = 7e-12
 
 
 def ring_model(blocks, vdd, n):
@@ -72,7 +80,7 @@ Bfree free 0 V=v(cycles)-v(start)
 
 * the ring stalls low a quarter cycle before its Nth edge until the reference replaces that edge
 Bout out 0 V={vdd / 2:g}*(1+tanh(3*sin(2*pi*min(v(phase),{n - 0.25:g}))))
-Bahead ahead 0 V=v(free)>={n} ? {vdd:g} : 0
+Bahead ahead 0 V=v(free)>={n - blocks.detector_offset * blocks.f0:.6g} ? {vdd:g} : 0
 .ends
 """
 
@@ -260,6 +268,7 @@ def cycle_log(trace, edges, time, start, cycles, n=N):
             "cycle": edge - release,
             "edge": edge,
             "decision": "miss" if row["miss"] else ("early" if row["early"] else "late"),
+            "early": row["early"],
             "code": row["integrator_code"] / 256,
             "gain": row["gain"],
             "error_ps": (n - advance) / frequency[edge] * 1e12,
@@ -305,7 +314,7 @@ def lock_figures(log):
 
 def write_log(path, log):
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=["cycle", "edge", "decision", "code", "gain", "error_ps"])
+        writer = csv.DictWriter(handle, fieldnames=["cycle", "edge", "decision", "early", "code", "gain", "error_ps"])
         writer.writeheader()
         for row in log:
             writer.writerow({**row, "code": f"{row['code']:.6f}", "error_ps": f"{row['error_ps']:.3f}"})

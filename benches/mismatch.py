@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sim import spice
+from sim import ring, spice
 from sim.measure import MeasurementError, crossings
 
 # Offset sign: the offset is the time of the n1 edge that the ring itself would make (its fb edge through
@@ -35,7 +35,7 @@ CLEAR_SKEW = 10e-12
 # trial code, then the lowest code that reaches it
 FAST_TARGET = 5.0e9
 SLOW_TARGET = 3.0e9
-TRIAL_CODE = 112
+TRIAL_CODE = ring.BAND_TRIAL_CODE
 TOP_CODE = 127
 TOP_BAND = 7
 CODE_STEPS = 4

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from benches import logic, tuning
 from model import bandwidth, lock, noise_budget, parameters, relock
-from sim import measure, spice
+from sim import measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,7 +20,7 @@ HIGHEST_TEMPERATURE = 125.0
 RANGE_GHZ = (3.0, 5.0)
 REFERENCE_GHZ = 0.25
 DIVIDERS = range(12, 21)
-TRIAL_CODE = 112
+TRIAL_CODE = ring.BAND_TRIAL_CODE
 # the band search's fast count, 2050 of a 2048-cycle window, and the targets' distance from its threshold
 FAST_RATIO = 2050 / 2048
 COUNT_MARGIN = 1e-3

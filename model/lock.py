@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import parameters
-from sim import measure
+from sim import measure, ring
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "liemdll_model.sv"
@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 REFERENCE_GHZ = 0.25
 # as the loop bench's settling run: the plan's band trial code, 2 codes fast at 1 code a decision, the reference
 # 40 ps late at the first framed injection
-BAND_TRIAL_CODE = 112
+BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 START_OFFSET_CODES = 2.0
 START_GAIN = 3
 STEP_PS = 40.0
@@ -117,11 +117,12 @@ def settle_cycle(errors, limit=ERROR_LIMIT_PS):
 
 
 def verdict(rows, lock_code, check_failures, window=WINDOW_CYCLES):
-    """The loop bench's lock test over the last window cycles, and no failed model check."""
+    """The loop bench's lock test over the last window cycles, and no failed model check. The model's rows carry
+    no detector decision, so the two decision checks are left out here."""
     column = {name: np.array([row[name] for row in rows]) for name in COLUMNS}
     locked, checks, figures = measure.lock_verdict(
         column["error_ps"] * 1e-12, column["miss"], column["margin_ps"] * 1e-12, column["gain"], column["code"],
-        lock_code, window=window, max_error_s=ERROR_LIMIT_PS * 1e-12, tracking_gain=TRACKING_GAIN)
+        lock_code, None, window=window, max_error_s=ERROR_LIMIT_PS * 1e-12, tracking_gain=TRACKING_GAIN)
     checks["model_checks"] = check_failures == 0
     reached = np.nonzero(column["gain"] == TRACKING_GAIN)[0]
     figures["tracking_cycle"] = int(column["cycle"][reached[0]]) if reached.size else None

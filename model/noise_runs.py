@@ -10,7 +10,7 @@ from model import noise_decks, phase_noise
 from sim import measure, ring, spice
 
 # the plan's band rule: the slowest band whose ring at the trial code runs above the target
-BAND_TRIAL_CODE = 112
+BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 LOWEST_CODE = 8
 
 # charge kicks: 24 phases over a cycle, two cycles apart, read from one cycle after a kick

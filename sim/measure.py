@@ -148,24 +148,42 @@ def select_margins(t, sel, reference, level, reference_edges, window):
     return np.where(np.abs(margins) <= window, margins, np.nan)
 
 
-def lock_verdict(errors_s, misses, margins_s, gains, codes, lock_code, window=16, max_error_s=5e-12,
-                 tracking_gain=9, max_code_offset=0.5):
+def longest_run(decisions):
+    """Length of the longest run of equal values."""
+    longest = current = 0
+    previous = None
+    for decision in decisions:
+        current = current + 1 if decision == previous else 1
+        previous = decision
+        longest = max(longest, current)
+    return longest
+
+
+def lock_verdict(errors_s, misses, margins_s, gains, codes, lock_code, decisions, window=16, max_error_s=5e-12,
+                 tracking_gain=9, max_code_offset=0.5, max_equal_decisions=8):
     """Lock over the last `window` reference cycles: no miss, every injected edge timed by the reference
-    (sel rose before ref_g), every injected-edge error within max_error_s, the gain at the tracking gain and
-    the integrator code within max_code_offset of the calibrated lock code.
+    (sel rose before ref_g), every injected-edge error within max_error_s, the gain at the tracking gain, the
+    integrator code within max_code_offset of the calibrated lock code, and the detector's decisions (1 early,
+    0 late) of both kinds with no run of more than max_equal_decisions equal ones. decisions must be given;
+    None leaves the two decision checks out, for a log that holds no decision.
 
     Returns the verdict, the check of each condition, and the worst figures of the window.
     """
-    columns = [np.asarray(values, dtype=float) for values in (errors_s, misses, margins_s, gains, codes)]
+    judged = decisions is not None
+    if not judged:
+        decisions = np.zeros(len(errors_s))
+    columns = [np.asarray(values, dtype=float) for values in (errors_s, misses, margins_s, gains, codes, decisions)]
     if any(column.ndim != 1 for column in columns) or len({column.size for column in columns}) != 1:
         raise MeasurementError("the cycle columns must be 1-D and of one length")
     if columns[0].size < window:
         raise MeasurementError(f"fewer than {window} cycles to judge lock")
-    if not all(np.all(np.isfinite(columns[i])) for i in (0, 1, 3, 4)):
-        raise MeasurementError("non-finite error, miss, gain or code")
+    if not all(np.all(np.isfinite(columns[i])) for i in (0, 1, 3, 4, 5)):
+        raise MeasurementError("non-finite error, miss, gain, code or decision")
     if not set(np.unique(columns[1])) <= {0, 1}:
         raise MeasurementError("misses must be 0 or 1")
-    errors_s, misses, margins_s, gains, codes = (column[-window:] for column in columns)
+    if not set(np.unique(columns[5])) <= {0, 1}:
+        raise MeasurementError("decisions must be 0 (late) or 1 (early)")
+    errors_s, misses, margins_s, gains, codes, decisions = (column[-window:] for column in columns)
     if not np.isfinite(lock_code):
         raise MeasurementError("non-finite lock code")
     timed = np.isfinite(margins_s)
@@ -175,6 +193,8 @@ def lock_verdict(errors_s, misses, margins_s, gains, codes, lock_code, window=16
         "misses": int(misses.sum()),
         "code_offset": float(codes[np.argmax(np.abs(codes - lock_code))] - lock_code),
         "lowest_gain": int(gains.min()),
+        "early_decisions": int(decisions.sum()),
+        "longest_run": longest_run(decisions.tolist()),
     }
     checks = {
         "no_miss": bool(misses.sum() == 0),
@@ -183,4 +203,64 @@ def lock_verdict(errors_s, misses, margins_s, gains, codes, lock_code, window=16
         "tracking_gain": bool(np.all(gains == tracking_gain)),
         "code": bool(np.max(np.abs(codes - lock_code)) <= max_code_offset),
     }
+    if judged:
+        checks["both_decisions"] = bool(0 < decisions.sum() < decisions.size)
+        checks["decision_runs"] = figures["longest_run"] <= max_equal_decisions
+    else:
+        del figures["early_decisions"], figures["longest_run"]
     return all(checks.values()), checks, figures
+
+
+def return_map_slope(errors_s, settled_s, minimum_cycles=3):
+    """Slope of the injected ring's return map from the injected-edge errors of the cycles that follow a phase
+    step, the first of them the stepped cycle: the least-squares ratio of each deviation from the settled error
+    to the one before it. A negative slope means the error changes sign from cycle to cycle."""
+    errors_s = np.asarray(errors_s, dtype=float)
+    if errors_s.ndim != 1 or errors_s.size < minimum_cycles:
+        raise MeasurementError(f"the return map needs at least {minimum_cycles} cycles after the step")
+    if not (np.all(np.isfinite(errors_s)) and np.isfinite(settled_s)):
+        raise MeasurementError("non-finite error in the return map")
+    deviations = errors_s - settled_s
+    before, after = deviations[:-1], deviations[1:]
+    if np.sum(before ** 2) == 0:
+        raise MeasurementError("no deviation from the settled error after the step")
+    return float(np.sum(before * after) / np.sum(before ** 2))
+
+
+def detector_flip(errors_s, decisions, most_wrong=0.25):
+    """Injected-edge error at which a bang-bang detector's decision changes: the threshold that the fewest
+    decisions contradict, an early decision (1) being right below it and a late one (0) above it. Where several
+    thresholds are equally good, their mean. Returns the threshold and the number of contradicting decisions."""
+    errors_s = np.asarray(errors_s, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if errors_s.ndim != 1 or errors_s.shape != decisions.shape:
+        raise MeasurementError("errors and decisions must be 1-D and of one length")
+    if not (np.all(np.isfinite(errors_s)) and np.all(np.isfinite(decisions))):
+        raise MeasurementError("non-finite error or decision")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise MeasurementError("decisions must be 0 (late) or 1 (early)")
+    if not 0 < decisions.sum() < decisions.size:
+        raise MeasurementError(f"all {decisions.size} decisions are {'early' if decisions.any() else 'late'}, "
+                               "so the flip is not bracketed")
+    levels = np.unique(errors_s)
+    candidates = np.concatenate([[levels[0] - 1e-12], (levels[:-1] + levels[1:]) / 2, [levels[-1] + 1e-12]])
+    wrong = np.array([np.sum((decisions == 1) & (errors_s > threshold)) + np.sum((decisions == 0) & (errors_s < threshold))
+                      for threshold in candidates])
+    if wrong.min() > most_wrong * decisions.size:
+        raise MeasurementError(f"{wrong.min()} of {decisions.size} decisions contradict every threshold")
+    return float(np.mean(candidates[wrong == wrong.min()])), int(wrong.min())
+
+
+def output_delays(t, clock, output, level, window):
+    """Delay of every change of a clocked output, either way, from the last rising clock edge before it within
+    window; changes with no clock edge in the window are left out."""
+    clock_edges = crossings(t, clock, level, "rise")
+    changes = np.sort(np.concatenate([crossings(t, output, level, "rise"), crossings(t, output, level, "fall")]))
+    if clock_edges.size == 0:
+        raise MeasurementError("the clock never rose")
+    index = np.searchsorted(clock_edges, changes) - 1
+    delays = changes[index >= 0] - clock_edges[index[index >= 0]]
+    delays = delays[delays <= window]
+    if delays.size == 0:
+        raise MeasurementError("the output never changed within the window after a clock edge")
+    return delays

@@ -4,6 +4,9 @@ import numpy as np
 
 from sim import measure, spice
 
+# the plan's band rule tries every band at this code, and keeps the slowest above the target
+BAND_TRIAL_CODE = 112
+
 OUTPUT_LOAD = 20e-15
 SETTLE_CYCLES = 2
 DEFAULT_GUESS = 2.0e9

@@ -165,3 +165,28 @@ def test_reference_edges_step_and_fine_steps():
     corners = np.array(loop.fine_steps(edges[:2], window=1e-12, step=0.25e-12).split()[::2], dtype=float)
     assert corners.size == 18
     assert np.allclose(corners[:9], edges[0] + 0.25e-12 * np.arange(-4, 5))
+
+
+# detector offset of the behavioural loop
+
+def settled_error(tmp_path, offset):
+    blocks = loop.Blocks(detector_offset=offset)
+    log, _, _ = loop.settling_run(tmp_path / f"offset{offset * 1e12:+.0f}", 0.7, 1.0, 1.0, blocks, blocks.center, 6,
+                                  loop.HOLD_CYCLES, None, 0.0, 60)
+    return float(np.mean([row["error_ps"] for row in log[-10:]]))
+
+
+def test_the_detector_offset_moves_where_the_behavioural_loop_settles(tmp_path):
+    # a short run of the real logic from the lock code at an eighth of a code a decision; the loop must settle
+    # where the detector flips, so the offset moves the error by itself and with its sign
+    centred = settled_error(tmp_path, 0.0)
+    leading = settled_error(tmp_path, -4e-12)
+    assert abs(centred) < 1.5
+    assert leading - centred == pytest.approx(-4.0, abs=1.0)
+
+
+def test_the_detector_offset_enters_the_ring_model():
+    # a ring 2 ps early at 5 GHz is a hundredth of a cycle ahead of the reference
+    assert "v(free)>=20.01 ?" in loop.ring_model(loop.Blocks(detector_offset=-2e-12), 0.7, 20)
+    assert "v(free)>=19.99 ?" in loop.ring_model(loop.Blocks(detector_offset=2e-12), 0.7, 20)
+    assert "v(free)>=20 ?" in loop.ring_model(loop.Blocks(), 0.7, 20)

@@ -434,3 +434,109 @@ def test_fine_sweep_fails_on_a_frequency_that_falls_with_code(monkeypatch):
     monkeypatch.setattr(loop, "ring_at", falling)
     with pytest.raises(Exception):
         loop.fine_sweep(None, 2, None, (112, falling(None, 2, 112, None)), (8, falling(None, 2, 8, None)))
+
+
+def held_rows(errors_ps, early=None, margins_ps=None, misses=None):
+    count = len(errors_ps)
+    early = [int(error < 0) for error in errors_ps] if early is None else early
+    margins_ps = [40.0] * count if margins_ps is None else margins_ps
+    misses = [0] * count if misses is None else misses
+    return [{"error_ps": error, "early": decision, "select_margin_ps": margin, "miss": miss}
+            for error, decision, margin, miss in zip(errors_ps, early, margins_ps, misses)]
+
+
+def test_read_error_takes_the_mean_of_the_read_cycles():
+    errors = [-60.0] * (loop.READ_CYCLES - 4) + [-6.0, -5.0, -7.0, -6.0] + [-30.0, 5.0]
+    assert loop.read_error(held_rows(errors)) == pytest.approx(-6e-12)
+
+
+def test_read_error_rejects_a_select_timed_or_short_read():
+    errors = [-6.0] * loop.READ_CYCLES
+    margins = [40.0] * loop.READ_CYCLES
+    margins[-2] = -3.0
+    with pytest.raises(loop.SelectTimed):
+        loop.read_error(held_rows(errors, margins_ps=margins))
+    margins[-2] = float("nan")
+    with pytest.raises(loop.SelectTimed):
+        loop.read_error(held_rows(errors, margins_ps=margins))
+    misses = [0] * loop.READ_CYCLES
+    misses[-1] = 1
+    with pytest.raises(loop.SelectTimed):
+        loop.read_error(held_rows(errors, misses=misses))
+    with pytest.raises(MeasurementError):
+        loop.read_error(held_rows(errors[:-1]))
+
+
+def trial(code, error_s):
+    return loop.Trial(code, error_s, {}, [], None, {})
+
+
+def test_lock_line_known_answer_in_either_order():
+    # 7 ps a code: lock at 91.2
+    for near, far in ((91.5, 92.0), (92.0, 91.5)):
+        code, gain, _ = loop.lock_line(trial(far, -(far - 91.2) * 7e-12), near, -(near - 91.2) * 7e-12, 0.002)
+        assert code == pytest.approx(91.2)
+        assert gain == pytest.approx(7e-12 * loop.REFERENCE_HZ)
+
+
+def test_lock_line_takes_the_free_gain_for_close_points_and_rejects_a_rising_error():
+    code, gain, source = loop.lock_line(trial(92.0, -3e-12), 91.8, -1e-12, 0.002)
+    assert gain == 0.002 and "free" in source
+    assert code == pytest.approx(91.8 - 1e-12 / (0.002 / loop.REFERENCE_HZ))
+    with pytest.raises(MeasurementError):
+        loop.lock_line(trial(92.0, 3e-12), 91.0, -3e-12, 0.002)
+
+
+def test_select_delay_known_answer_and_skips():
+    # the ring's own falling edge is half a 200 ps cycle before its own Nth edge
+    rows = held_rows([-80.0, 0.0, -5.0, 2.0, 1.0], margins_ps=[10.0, 10.0, 47.0, 40.0, 41.0])
+    assert loop.select_delay(rows) == pytest.approx(58e-12)
+    rows = held_rows([-5.0, 2.0, 1.0], margins_ps=[47.0, float("nan"), -1.0])
+    with pytest.raises(MeasurementError):
+        loop.select_delay(rows)
+
+
+def test_detector_offset_uses_cycles_after_the_restart():
+    errors = [-80.0, 30.0, -6.0, -5.0, -3.0, -1.0, 0.5, 2.0, -2.5]
+    early = [0, 1, 1, 1, 1, 0, 0, 0, 1]
+    assert loop.detector_offset(held_rows(errors, early)) == pytest.approx(-2e-12)
+    with pytest.raises(MeasurementError):
+        loop.detector_offset(held_rows([-6.0, -5.0, -4.0, -3.0], [1, 1, 1, 1]))
+
+
+def test_model_blocks_take_the_fitted_figures():
+    corner = Corner("tt", Path("h.sp"), Path("n.sp"), 0.7, 25.0, Path("."), {"res_factor": 1.0, "cap_factor": 1.2})
+    fits = {"detector_offset_s": -2e-12, "select_delay_s": 50e-12, "clock_to_early_s": 30e-12, "bypass_s": 2e-9}
+    blocks = loop.model_blocks(corner, 91.2, 0.0018, fits)
+    assert blocks.center == 91.2 and blocks.gain == 0.0018 and blocks.detector_offset == -2e-12
+    assert blocks.divider_delay == pytest.approx(43e-12) and blocks.detector_delay == pytest.approx(23e-12)
+    # the bypass in parallel with the filter resistor on the scaled capacitor gives the measured time constant
+    resistance = blocks.resistance * blocks.bypass / (blocks.resistance + blocks.bypass)
+    assert resistance * blocks.capacitance * 1.2 == pytest.approx(2e-9)
+    with pytest.raises(MeasurementError):
+        loop.model_blocks(corner, 91.2, 0.0018, {**fits, "bypass_s": 30e-9})
+    with pytest.raises(MeasurementError):
+        loop.model_blocks(corner, 91.2, 0.0018, {**fits, "select_delay_s": 5e-12})
+
+
+def test_trial_point_moves_up_past_a_select_timed_trial_and_predicts_with_the_free_gain(monkeypatch, tmp_path):
+    codes = []
+
+    def held_trial(corner, folder, band, code, filters):
+        codes.append(code)
+        margin = -5.0 if code < 93 else 40.0
+        error = -(code - 91.2) * 7.0
+        return held_rows([error] * loop.READ_CYCLES, margins_ps=[margin] * loop.READ_CYCLES), \
+            {"vn": 0.38 + 0.001 * code, "vp": 0.28}
+
+    monkeypatch.setattr(loop, "held_trial", held_trial)
+    monkeypatch.setattr(loop, "ring_at", lambda corner, band, code, folder: {"vn": 0.3 + 0.002 * code, "vp": 0.28})
+    monkeypatch.setattr(loop, "log", lambda message: None)
+    runs = {89: {"vn": 0.478, "vp": 0.28}, 90: {"vn": 0.48, "vp": 0.28}}
+    free_gain = 8e-12 * loop.REFERENCE_HZ
+    result = loop.trial_point(None, tmp_path, 2, 89.4, runs, free_gain)
+    assert codes == [92, 96]
+    assert result.code == 96 and result.error == pytest.approx(-4.8 * 7e-12)
+    assert result.predicted_code == pytest.approx(96 - 4.8 * 7 / 8)
+    # the settled vn moved by the free ring's vn between the two codes
+    assert result.predicted_filters["vn"] == pytest.approx(0.38 + 0.096 - 0.002 * 4.8 * 7 / 8)

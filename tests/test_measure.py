@@ -191,12 +191,12 @@ def locked_cycles(count=20):
     """Columns of a locked run: small alternating errors, no miss, sel 12 ps ahead, tracking gain, code at lock."""
     return {"errors_s": np.where(np.arange(count) % 2, 1e-12, -1e-12), "misses": np.zeros(count),
             "margins_s": np.full(count, 12e-12), "gains": np.full(count, 9),
-            "codes": LOCK_CODE + 0.02 * (np.arange(count) % 3)}
+            "codes": LOCK_CODE + 0.02 * (np.arange(count) % 3), "decisions": (np.arange(count) % 2 == 0).astype(int)}
 
 
 def verdict(columns, **options):
     return measure.lock_verdict(columns["errors_s"], columns["misses"], columns["margins_s"], columns["gains"],
-                                columns["codes"], LOCK_CODE, **options)
+                                columns["codes"], LOCK_CODE, columns["decisions"], **options)
 
 
 def test_lock_accepts_a_clean_locked_run():
@@ -291,6 +291,97 @@ def test_lock_rejects_short_or_garbled_logs():
         verdict(columns)
 
 
+@pytest.mark.parametrize("decision", [0, 1])
+def test_lock_rejects_one_sided_decisions(decision):
+    columns = locked_cycles()
+    columns["decisions"][:] = decision
+    locked, checks, worst = verdict(columns)
+    assert not locked and not checks["both_decisions"] and checks["error"]
+    assert worst["early_decisions"] == 16 * decision
+
+
+def test_lock_accepts_balanced_decisions():
+    columns = locked_cycles()
+    columns["decisions"] = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 0] * 2)
+    locked, checks, worst = verdict(columns)
+    assert locked and checks["both_decisions"] and checks["decision_runs"]
+    assert worst["early_decisions"] == 7 and worst["longest_run"] == 3
+
+
+@pytest.mark.parametrize("decision", [0, 1])
+def test_lock_allows_eight_equal_decisions_and_not_nine(decision):
+    columns = locked_cycles()
+    columns["decisions"] = np.full(20, 1 - decision)
+    columns["decisions"][-12:-4] = decision
+    locked, checks, worst = verdict(columns)
+    assert locked and worst["longest_run"] == 8
+    columns["decisions"][-13] = decision
+    locked, checks, worst = verdict(columns)
+    assert not locked and not checks["decision_runs"] and checks["both_decisions"] and worst["longest_run"] == 9
+
+
+def test_lock_judges_decisions_only_in_the_window():
+    columns = locked_cycles(30)
+    columns["decisions"][:14] = 1
+    assert verdict(columns)[0]
+    columns["decisions"][14:] = 0
+    assert not verdict(columns)[0]
+
+
+@pytest.mark.parametrize("bad", [[2], [-1], [0.5], [np.nan], "short", "long"])
+def test_lock_rejects_garbled_decisions(bad):
+    columns = locked_cycles()
+    if bad == "short":
+        columns["decisions"] = columns["decisions"][:-1]
+    elif bad == "long":
+        columns["decisions"] = np.append(columns["decisions"], 1)
+    else:
+        columns["decisions"] = columns["decisions"].astype(float)
+        columns["decisions"][7] = bad[0]
+    with pytest.raises(MeasurementError):
+        verdict(columns)
+
+
+def test_lock_without_decisions_leaves_out_only_the_decision_checks():
+    columns = locked_cycles()
+    columns["decisions"] = None
+    locked, checks, _ = verdict(columns)
+    assert locked and "both_decisions" not in checks and "decision_runs" not in checks
+    columns["errors_s"][-1] = 6e-12
+    assert not verdict(columns)[0]
+
+
+def test_lock_needs_the_decisions():
+    columns = locked_cycles()
+    with pytest.raises(TypeError):
+        measure.lock_verdict(columns["errors_s"], columns["misses"], columns["margins_s"], columns["gains"],
+                             columns["codes"], LOCK_CODE)
+
+
+# return map
+
+@pytest.mark.parametrize("ratio", [0.4, -0.3, -0.8])
+def test_return_map_slope_of_a_geometric_sequence(ratio):
+    settled = -2e-12
+    errors = settled + -20e-12 * ratio ** np.arange(5)
+    assert measure.return_map_slope(errors, settled) == pytest.approx(ratio, rel=1e-9)
+
+
+def test_return_map_slope_is_taken_from_the_settled_error():
+    # the same deviations about another settled error give the same ratio, about zero they do not
+    errors = 3e-12 + -20e-12 * (-0.5) ** np.arange(4)
+    assert measure.return_map_slope(errors, 3e-12) == pytest.approx(-0.5)
+    assert measure.return_map_slope(errors, 0.0) != pytest.approx(-0.5, abs=0.05)
+
+
+@pytest.mark.parametrize("errors, settled", [([-20e-12, 5e-12], 0.0), ([-20e-12, np.nan, 1e-12], 0.0),
+                                             ([-20e-12, 5e-12, 1e-12], np.inf), ([1e-12, 1e-12, 1e-12], 1e-12),
+                                             ([[-20e-12, 5e-12, 1e-12]], 0.0)])
+def test_return_map_slope_rejects_short_or_garbled_input(errors, settled):
+    with pytest.raises(MeasurementError):
+        measure.return_map_slope(errors, settled)
+
+
 def ring_and_edges(counts, period=4e-9, delay=30e-12):
     """A clock with counts[i] cycles in reference period i, each starting delay after the period's edge."""
     t = np.linspace(0, period * len(counts), 200001)
@@ -324,3 +415,60 @@ def test_cycle_counts_reject_a_garbled_waveform():
     t, v, edges = ring_and_edges([20, 20])
     with pytest.raises(MeasurementError):
         measure.cycle_counts(t, v[:-1], 0.5, edges)
+
+
+# detector flip
+
+@pytest.mark.parametrize("flip", [-2e-12, 3.5e-12])
+def test_detector_flip_known_answer(flip):
+    errors = np.array([-20, -6, -3, -2.5, -1.5, 0, 1, 3, 4, 6, 18]) * 1e-12
+    decisions = (errors < flip).astype(int)
+    threshold, wrong = measure.detector_flip(errors, decisions)
+    below, above = errors[errors < flip].max(), errors[errors > flip].min()
+    assert threshold == pytest.approx((below + above) / 2) and wrong == 0
+    assert below < threshold < above
+    # the order of the samples does not matter
+    assert measure.detector_flip(errors[::-1], decisions[::-1])[0] == pytest.approx(threshold)
+
+
+def test_detector_flip_keeps_its_sign_with_a_stray_decision():
+    errors = np.array([-9, -7, -5, -4, -3, -1, 1, 2, 4, 6]) * 1e-12
+    decisions = np.array([1, 1, 1, 1, 0, 1, 0, 0, 0, 0])
+    threshold, wrong = measure.detector_flip(errors, decisions)
+    assert wrong == 1 and -4e-12 < threshold < 1e-12
+
+
+@pytest.mark.parametrize("decisions", [np.ones(6), np.zeros(6), np.array([0, 0, 0, 1, 1, 1])])
+def test_detector_flip_rejects_one_sided_or_swapped_decisions(decisions):
+    errors = np.array([-6, -4, -2, 2, 4, 6]) * 1e-12
+    with pytest.raises(MeasurementError):
+        measure.detector_flip(errors, decisions)
+
+
+@pytest.mark.parametrize("errors, decisions", [([-1e-12, 1e-12], [1, 2]), ([-1e-12, np.nan], [1, 0]),
+                                               ([-1e-12, 1e-12, 2e-12], [1, 0])])
+def test_detector_flip_rejects_garbled_input(errors, decisions):
+    with pytest.raises(MeasurementError):
+        measure.detector_flip(errors, decisions)
+
+
+# clocked output delay
+
+def test_output_delays_known_answer_on_both_edges():
+    t = np.linspace(0, 20e-9, 200001)
+    clock = np.where((t % 4e-9) < 2e-9, 0.7, 0.0)
+    clock[t < 1e-9] = 0.0
+    output = np.zeros_like(t)
+    output[(t > 4.030e-9) & (t < 8.030e-9)] = 0.7
+    output[t > 16.030e-9] = 0.7
+    delays = measure.output_delays(t, clock, output, 0.35, window=1e-9)
+    assert delays == pytest.approx([30e-12] * 3, abs=0.2e-12)
+
+
+def test_output_delays_reject_an_output_that_never_changes():
+    t = np.linspace(0, 20e-9, 20001)
+    clock = np.where((t % 4e-9) < 2e-9, 0.7, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.output_delays(t, clock, np.zeros_like(t), 0.35, window=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.output_delays(t, np.zeros_like(t), clock, 0.35, window=1e-9)
