@@ -17,3 +17,30 @@ The correction of known sign comes from a reference 20 ps later at one cycle. Pu
 ## Calibration pair
 
 The two calibration runs now start together, 2 and 4 codes above the free ring's estimate of the lock code, since the injected ring locked 1.3 to 1.9 codes above that estimate at every corner. Where the lower run reads less than 2 ps early, the half-code second trial of the earlier scheme follows it. At ss the lower run at code 112 read -1.73 ps, less than 2 ps early, which the first form of the pair took for a failed trial and followed with a third run. A run that the select did not time measures its error on either side of lock, so only the upper run must now be early, and ss calibrates from the pair (111.388, where the earlier three-run calibration gave 111.034).
+
+## One trial, the return map and the fitted settling run
+
+The calibration pair cost two thirds of the bench's CPU time, and the transistor run started at the pair's code, so the half-code check of its eight cycles at the tracking gain could not fail. The two-run form now runs one held trial two codes above the free ring's estimate (moved up four codes while the select times it, at most three times) and predicts the lock code from its error with the free ring's code gain. The transistor run starts at that prediction with the trial's settled filter nodes, shifted by the free ring's change between the two codes. Both runs are read over the same injected cycles 17 to 20, so that what is left of the filter's settling is common to both, and the line through the two readings gives the calibrated lock code and the injected ring's code gain. The eight cycles in lock are judged against that code, so a prediction more than half a code off fails the lock check.
+
+After the read cycles the reference moves 20 ps later and the integrator stays held for six more cycles. The bench fits the ratio of successive deviations from the read error over those six cycles (sim/measure.py return_map_slope) and prints it as return_map_slope. It is not a locked row, and the log says whether it lies within ±0.5.
+
+The settling run's blocks now come from the same bench run. The detector's flip is the error that the fewest decisions of the held cycles of both runs contradict (the first two cycles after the restart left out), the select delay is half a ring period less the select margin and the error of each held cycle, the clock-to-early delay is the median delay of the early output's changes after ref_g, and the bypassed filter's time constant comes from a code step of the bias and DAC with relock high (model/filter_step.py), the slower of vn and vp. The behavioural detector takes the flip as an offset of its ring's phase, and the bridges' own 7 ps are taken off both delays. tests/test_logic_loop.py runs the behavioural loop from its lock code twice, with the offset at 0 and at -4 ps, and checks that the error where it settles moves by -4 ps.
+
+Lock in both runs also needs both detector decisions over the judged cycles and no run of more than eight equal ones.
+
+| figure, `signoff sim ... loop --corner tt`, commit 641a9e3 | value |
+|---|---|
+| trial at code 93, error of cycles 17 to 20 | -13.74 ps |
+| predicted lock code, transistor run's code | 91.420 |
+| error of the held cycles 17 to 20 at 91.420 | -3.56 ps |
+| calibrated lock code, code gain | 90.867, 0.161 % a code |
+| return_map_slope | -0.207 |
+| detector flip, contradicting decisions of 44 held cycles | -1.05 ps, 0 |
+| select delay, clock to early, bypassed time constant | 57.88 ps, 45.51 ps, 1.953 ns |
+| eight cycles in lock: worst error, early decisions, code less the calibrated code | -3.52 ps, 7 of 8, +0.555 |
+| settling run (model): locked, worst error, code offset, settle cycles | 1, -1.56 ps, +0.219, 15 |
+| locked | 0 |
+
+At tt the run failed the code check alone, by 0.055 code. The free ring gains 0.217 % a code and the injected ring near lock 0.161 %, so the prediction from the trial's -13.74 ps fell 0.55 code short of the line's zero crossing. The calibration pair of the run before put its lock code at 91.141 from trials at 92 and 94, where the injected ring gained 0.177 % a code, and its transistor run at that code read between -0.42 and -2.14 ps, so the error against code flattens near lock and a line through points 1.6 codes apart crosses zero lower. The held cycles at 91.420 read -3.56 ps, inside the 5 ps check, with 7 early decisions of 8. A second held point at the predicted code corrected by the pair's measured gain, or a trial placed one code rather than two above the free estimate, would bring the run within the check; neither has been run.
+
+The detector's flip is bracketed only by the held cycles' errors, -2.44 ps early and +0.35 ps late at tt, so -1.05 ps is known to about ±1.4 ps. The live cycles of the same run put it between -2.71 ps (early) and -1.89 ps (late), and the earlier run's between -2.14 and -1.86 ps. The settling run's select margin in lock was 34.3 ps against the transistors' 44.0 ps, so the behavioural divider's delay still differs from the fitted one by about 10 ps.

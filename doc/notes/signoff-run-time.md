@@ -46,3 +46,19 @@ The calibration trials now end 26 reference cycles after their release instead o
 | ff | 101.853 | -4.58 ps | -33.37 dBc | 92.0, 70.22 |
 
 At ss the first figures ran before the trials were shortened and the second after, with the model bench's logic. At ff the worst error moved from -3.21 to -4.58 ps, 0.42 ps inside the 5 ps check, and at tt the two 26-cycle trials were still rising by 0.1 to 0.15 ps a cycle when read, alike in both, so the shorter trials leave the zero crossing where the longer ones would put it to within about a tenth of a code. The whole of CI has not been run on these changes. Its estimate is about 450 CPU minutes of benches with the model bench, which is 56 minutes on 8 cores if the short benches fill the cores beside the loop's 50 to 60 minute chain at ff.
+
+## Loop bench stages
+
+The loop bench now logs the CPU minutes at the end of each stage. Both runs below are `signoff sim signoff/liemdll.toml loop --corner tt` on the present design (schematic, 2026-12-23), on a machine that three other workers' simulations shared, where a transistor loop cycle cost about 0.66 CPU minutes running and 0.33 held. The first ran the calibration pair of 26-cycle trials on commit 83099d4 with the stage log added, and took 74.86 CPU minutes where the same bench took 50.42 on a quieter machine. The second ran commit 641a9e3.
+
+| stage at tt | before (CPU minutes) | after (CPU minutes) | what changed |
+|---|---|---|---|
+| band choice, 4 free-running ring runs | 2.03 | 1.39 | ring step 4 ps, 50 steps a cycle at 5 GHz |
+| fine sweep, 2 ring runs | 2.17 | 1.67 | ring step 4 ps |
+| calibration | 43.60 (two trials of 24 injected cycles, run at once) | 16.69 (one trial of 20 injected cycles) | the second point of the line is read in the transistor run's held cycles |
+| transistor run | 26.43 (24 held and 10 live cycles) | 29.44 (26 held and 10 live cycles) | 20 held cycles read, then 6 for the return map |
+| block fits (filter step) | | 0.20 | new |
+| settling run (model) | 0.63 | 0.49 | |
+| whole bench | 74.86 | 49.88 | |
+
+The 4 ps ring step moved the free ring's estimate of the lock code from 89.929 to 90.303 at tt, 0.08 % in frequency, which only places the trial. The bench still needs about 0.66 CPU minutes a transistor cycle under this load and runs 33 + 49 cycles of the whole transistor loop, 24 of them held before the release, so it stays above the 30 CPU minutes a corner. A hold of 11 reference cycles is the least that the wrapper's configuration writes leave, and at a 4 ps maximum step a held cycle costs half a running one.
