@@ -44,3 +44,20 @@ Lock in both runs also needs both detector decisions over the judged cycles and 
 At tt the run failed the code check alone, by 0.055 code. The free ring gains 0.217 % a code and the injected ring near lock 0.161 %, so the prediction from the trial's -13.74 ps fell 0.55 code short of the line's zero crossing. The calibration pair of the run before put its lock code at 91.141 from trials at 92 and 94, where the injected ring gained 0.177 % a code, and its transistor run at that code read between -0.42 and -2.14 ps, so the error against code flattens near lock and a line through points 1.6 codes apart crosses zero lower. The held cycles at 91.420 read -3.56 ps, inside the 5 ps check, with 7 early decisions of 8. A second held point at the predicted code corrected by the pair's measured gain, or a trial placed one code rather than two above the free estimate, would bring the run within the check; neither has been run.
 
 The detector's flip is bracketed only by the held cycles' errors, -2.44 ps early and +0.35 ps late at tt, so -1.05 ps is known to about ±1.4 ps. The live cycles of the same run put it between -2.71 ps (early) and -1.89 ps (late), and the earlier run's between -2.14 and -1.86 ps. The settling run's select margin in lock was 34.3 ps against the transistors' 44.0 ps, so the behavioural divider's delay still differs from the fitted one by about 10 ps.
+
+The same commit at every corner (`signoff sim signoff/liemdll.toml loop --corner C`, schematic, 2026-12-23):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| free ring's code gain, injected ring's from the line (% a code) | 0.217, 0.161 | 0.097, 0.053 | 0.278, 0.200 |
+| trial code and error (ps) | 93, -13.74 | 113, -4.95 | 103, -13.07 |
+| transistor run's code, calibrated lock code | 91.420, 90.867 | 111.730, 110.665 | 101.824, 101.365 |
+| return_map_slope | -0.207 | -0.285 | -0.190 |
+| detector flip (ps) | -1.05 | -1.56 | -1.44 |
+| eight cycles in lock: worst error (ps), early decisions, code offset | -3.52, 7, +0.555 | -1.96, 8, +1.066 | -4.23, 6, +0.459 |
+| settling run (model): locked, worst error (ps), code offset | 1, -1.56, +0.219 | 0, -1.70, +0.765 | 1, -2.51, +0.189 |
+| locked | 0 | 0 | 1 |
+| spur (dBc), duty (%), power (mW) | not printed | not printed | -32.89, 46.01 to 52.11, 2.438 |
+
+At ss the injected ring moves only 2.1 ps a code near lock at the top of band 0, so the prediction with the free ring's 0.097 % a code landed 1.07 codes above the line's zero crossing while its error was only -2.26 ps. All eight cycles in lock then read early, between -1.53 and -1.96 ps, so the run failed on both decisions as well as on the code. The settling run, started from the calibrated code with its fitted blocks, reached 0.765 code above it in its last 16 cycles, with the behavioural detector flipping at -1.56 ps. At ss half a code is about 1 ps of error, less than the detector's offset, so the code check there cannot pass wherever the detector flips more than a picosecond from zero. The ss lock point lies on the compressed top of the DAC law, as the design review found. The return map's slope lies within ±0.5 at every corner.
+

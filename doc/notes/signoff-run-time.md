@@ -62,3 +62,18 @@ The loop bench now logs the CPU minutes at the end of each stage. Both runs belo
 | whole bench | 74.86 | 49.88 | |
 
 The 4 ps ring step moved the free ring's estimate of the lock code from 89.929 to 90.303 at tt, 0.08 % in frequency, which only places the trial. The bench still needs about 0.66 CPU minutes a transistor cycle under this load and runs 33 + 49 cycles of the whole transistor loop, 24 of them held before the release, so it stays above the 30 CPU minutes a corner. A hold of 11 reference cycles is the least that the wrapper's configuration writes leave, and at a 4 ps maximum step a held cycle costs half a running one.
+
+The same commit at ss and ff, run beside the tt run on the same machine:
+
+| stage | ss after | ff after |
+|---|---|---|
+| band choice | 1.28 | 1.62 |
+| fine sweep | 0.68 | 1.67 |
+| trial | 16.95 | 24.86, of which a failed held operating point and a 20 ns settle transient |
+| transistor run | 21.13 | 33.04 |
+| block fits | 0.16 | 0.16 |
+| settling run (model) | 0.44 | 0.40 |
+| whole bench | 40.64 | 61.75 |
+
+Against the earlier 36.82 at ss and 70.22 at ff, taken on a quieter machine, the bench took 3.8 minutes more at ss and 8.5 fewer at ff, and no corner came within the 30 CPU minutes.
+
