@@ -38,7 +38,7 @@ REFERENCE_SOURCE_OHMS = 200
 LOAD_F = 20e-15
 CODE_SPAN = (8, 119)
 # the plan's band search tries every band at this code
-BAND_TRIAL_CODE = 112
+BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 # The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). On the present ring
@@ -645,7 +645,8 @@ def settling_run(corner, folder, code, code_gain):
     errors = np.array([row["error_ps"] for row in log_rows]) * 1e-12
     locked, checks, worst = measure.lock_verdict(
         errors, [int(row["decision"] == "miss") for row in log_rows], margins, [row["gain"] for row in log_rows],
-        [row["code"] for row in log_rows], code, window=WINDOW_CYCLES, tracking_gain=TRACKING_GAIN)
+        [row["code"] for row in log_rows], code, [int(row["decision"] == "early") for row in log_rows],
+        window=WINDOW_CYCLES, tracking_gain=TRACKING_GAIN)
     log(f"settling run (model): {len(log_rows)} cycles from {start_code:.3f} at gain index {START_GAIN}, first error "
         f"{log_rows[0]['error_ps']:.2f} ps, checks {checks}")
     reached = [row["cycle"] for row in log_rows if row["gain"] == TRACKING_GAIN]
@@ -691,7 +692,7 @@ def transistor_run(corner, folder, band, code, filters):
     column = columns(rows[:IN_LOCK_CYCLES])
     in_lock, checks, worst = measure.lock_verdict(
         column["error_ps"] * 1e-12, column["miss"], column["select_margin_ps"] * 1e-12, column["gain"],
-        column["integrator_code"], code, window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
+        column["integrator_code"], code, column["early"], window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
     log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {[bool(c) for c in checked]}, "
         f"checks over cycles 1 to {IN_LOCK_CYCLES}: {checks}")
     right = bool(np.all(counts == N)) and bool(checked) and all(checked) and in_lock
@@ -734,7 +735,8 @@ def full_run(corner, folder):
     column = columns(rows)
     locked, checks, worst = measure.lock_verdict(column["error_ps"] * 1e-12, column["miss"],
                                                  column["select_margin_ps"] * 1e-12, column["gain"],
-                                                 column["integrator_code"], code, window=WINDOW_CYCLES,
+                                                 column["integrator_code"], code, column["early"],
+                                                 window=WINDOW_CYCLES,
                                                  tracking_gain=TRACKING_GAIN)
     log(f"lock checks over the last {WINDOW_CYCLES} cycles: {checks}")
     reached = np.nonzero(column["gain"] == TRACKING_GAIN)[0]

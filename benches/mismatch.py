@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sim import spice
+from sim import ring, spice
 from sim.measure import MeasurementError, crossings
 
 # Offset sign: the offset is the phase step that the injection leaves on the ring at the skew where the
@@ -37,7 +37,7 @@ CLEAR_SKEW = 10e-12
 # trial code, then the lowest code that reaches it
 FAST_TARGET = 5.0e9
 SLOW_TARGET = 3.0e9
-TRIAL_CODE = 96
+TRIAL_CODE = ring.BAND_TRIAL_CODE
 TOP_CODE = 127
 TOP_BAND = 7
 CODE_STEPS = 4
