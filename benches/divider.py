@@ -253,6 +253,39 @@ def miss_errors(offsets, misses, no_miss_from, miss_below):
     return errors
 
 
+def reference_injections(sel_rises, sel_falls, ref_g_rises, n1_falls):
+    """The falling n1 that each reference edge inside a select window makes, the window opened before it.
+
+    A reference that rose before its window opened is timed by the select and is left out, and so is one with
+    no window open, such as the restart edge. A reference inside a window with no falling n1 before the window
+    closes raises.
+    """
+    sel_rises, sel_falls, ref_g_rises, n1_falls = (np.asarray(values, dtype=float) for values in
+                                                   (sel_rises, sel_falls, ref_g_rises, n1_falls))
+    injected = []
+    for reference in ref_g_rises:
+        opened = sel_rises[sel_rises < reference]
+        if opened.size == 0:
+            continue
+        closed = sel_falls[sel_falls > opened[-1]]
+        if closed.size and closed[0] < reference:
+            continue
+        falls = n1_falls[n1_falls > reference]
+        if falls.size == 0 or (closed.size and falls[0] > closed[0]):
+            raise measure.MeasurementError(f"the reference at {reference:g} s makes no falling n1 in its window")
+        injected.append(falls[0])
+    return injected
+
+
+def window_close_margins(t, waves, edges, ref_g, level, ring_period):
+    """Close margins of the reference-timed injections of a select run; a run with none raises."""
+    injected = reference_injections(edges["sel"], edges["sel_fall"], ref_g, edges["n1_fall"])
+    if not injected:
+        raise measure.MeasurementError("no reference edge came inside a select window")
+    return measure.close_margins(t, waves["v(n1)"], waves["v(fb)"], waves["v(sel)"], waves["v(selb)"], level,
+                                 injected, ring_period)
+
+
 def ring_block(sel, selb, reference):
     """Bias, DAC and ring, with the loads on n1, n2 and fb that the top level gives them."""
     return f"""Xbias vdd vss sleep nbias bias
@@ -627,8 +660,13 @@ def select_run(corner, target, n, folder):
         f"sel to the ring's fb in the windows {', '.join(f'{(fb - s) * 1e12:.1f}' for s, (fb, _) in zip(sel_rises, pairs))} ps")
     # time from the injected reference edge to the ring's own fb edge N cycles later, for the timed run
     ring_time = pairs[-1][0] - ref_g[-2]
+    closes = None
+    if target == MARGIN_HZ:
+        closes = window_close_margins(t, waves, edges, ref_g, level, 1 / target)
+        log("window close before the fall of fb after each injection " +
+            ", ".join(f"{c * 1e12:.1f}" for c in closes) + " ps")
     return {"errors": errors, "low": low, "pair": pair, "delay": delay, "band": band, "code": code,
-            "ring_time": ring_time, "sel_rises": sel_rises, "n1_rises": n1_rises}
+            "ring_time": ring_time, "sel_rises": sel_rises, "n1_rises": n1_rises, "closes": closes}
 
 
 def timed_run(corner, n, setting, folder):
@@ -647,7 +685,10 @@ def timed_run(corner, n, setting, folder):
     log("reference offsets " + ", ".join(f"{o * 1e12:.1f}" for o in offsets) + " ps, misses " +
         ", ".join(str(int(m)) for m in misses))
     errors = miss_errors(offsets, misses, MISS_FREE_FROM, MISS_BELOW)
-    return errors, select_delays(edges["n1"], edges["sel"])
+    closes = window_close_margins(t, waves, edges, ref_g, corner.vdd / 2, 1 / MARGIN_HZ)
+    log("window close before the fall of fb after each reference-timed injection " +
+        ", ".join(f"{c * 1e12:.1f}" for c in closes) + " ps")
+    return errors, select_delays(edges["n1"], edges["sel"]), closes
 
 
 def control_deck(corner, stop):
@@ -738,6 +779,28 @@ def control_run(corner, folder):
     return errors
 
 
+def margin_runs(corner, n, folder):
+    """The select run and the timed run at 5 GHz; the select run's setting, its miss errors, the retime margin
+    and the close margin."""
+    setting = select_run(corner, MARGIN_HZ, n, folder)
+    misses, timed_delay, timed_closes = timed_run(corner, n, setting, folder)
+    margin = setting["pair"] - max(setting["delay"], timed_delay)
+    close = min(np.min(setting["closes"]), np.min(timed_closes))
+    return setting, misses, margin, close
+
+
+def select_only():
+    """The margin runs alone, for resizing the retime."""
+    corner = spice.corner_from_environment()
+    n = dict((target, n) for target, n in SELECT_CASES)[MARGIN_HZ]
+    _, misses, margin, close = margin_runs(corner, n, corner.workdir / "divider_select")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log(f"select runs at {corner.name}: {cpu:.0f} s of simulator CPU")
+    print(f"retime_margin_ps = {margin * 1e12:.1f}")
+    print(f"close_margin_ps = {close * 1e12:.1f}")
+    print(f"miss_errors = {misses}")
+
+
 def main():
     corner = spice.corner_from_environment()
     folder = corner.workdir / "divider"
@@ -763,14 +826,16 @@ def main():
         # the first after the release included, and a first select that does not frame the Nth ring edge after
         # the restart edge
         # n1_low_max_mv: highest n1 in the low phase after each injected edge has settled below 2 % of vdd
-        edge_errors, lows, margin, misses = 0, [], None, None
+        # close_margin_ps: the least, over the injections by a reference edge inside the window at 5 GHz, of
+        # the falling fb after the injected falling n1 less the later of the rising selb and the falling sel
+        edge_errors, lows, margin, misses, close = 0, [], None, None, None
         for target, n in SELECT_CASES:
-            setting = select_run(corner, target, n, folder)
+            if target == MARGIN_HZ:
+                setting, misses, margin, close = margin_runs(corner, n, folder)
+            else:
+                setting = select_run(corner, target, n, folder)
             edge_errors += setting["errors"]
             lows.append(setting["low"])
-            if target == MARGIN_HZ:
-                misses, timed_delay = timed_run(corner, n, setting, folder)
-                margin = setting["pair"] - max(setting["delay"], timed_delay)
         ratio_errors += sweep.result()
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -779,13 +844,19 @@ def main():
     print(f"edge_count_errors = {edge_errors}")
     print(f"n1_low_max_mv = {max(lows) * 1e3:.1f}")
     print(f"retime_margin_ps = {margin * 1e12:.1f}")
+    print(f"close_margin_ps = {close * 1e12:.1f}")
     print(f"miss_errors = {misses}")
     print(f"control_errors = {controls}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--select-only"]:
+            select_only()
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}; the only option is --select-only")
+        else:
+            main()
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         log(f"divider bench failed: {error}")
         sys.exit(1)

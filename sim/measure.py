@@ -184,3 +184,46 @@ def lock_verdict(errors_s, misses, margins_s, gains, codes, lock_code, window=16
         "code": bool(np.max(np.abs(codes - lock_code)) <= max_code_offset),
     }
     return all(checks.values()), checks, figures
+
+
+def close_margins(t, n1, fb, sel, selb, level, injected_falls, ring_period):
+    """For each injected falling n1, the falling fb that follows it less the later of the rising selb and the
+    falling sel that close its window.
+
+    Until sel falls the reference branch holds n1 low and the ring's own pull-up is cut, so a negative margin
+    means the window closed after the ring wanted n1 to rise. The window is the one whose rising sel came last
+    before the injection; its close and the fb edge must come within ring_period of the injection, or it raises.
+    """
+    t, n1 = _checked(t, n1)
+    for wave in (fb, sel, selb):
+        _checked(t, wave)
+    injected_falls = np.asarray(injected_falls, dtype=float)
+    if injected_falls.ndim != 1 or injected_falls.size == 0 or not np.all(np.isfinite(injected_falls)):
+        raise MeasurementError("no injected edge to judge the window's close against")
+    if not ring_period > 0:
+        raise MeasurementError("the ring period must be positive")
+    n1_falls = crossings(t, n1, level, "fall")
+    fb_falls = crossings(t, fb, level, "fall")
+    sel_rises = crossings(t, sel, level, "rise")
+    closes = {"sel": crossings(t, sel, level, "fall"), "selb": crossings(t, selb, level, "rise")}
+    margins = []
+    for injection in injected_falls:
+        if n1_falls.size == 0 or np.min(np.abs(n1_falls - injection)) > 1e-12:
+            raise MeasurementError(f"n1 does not fall at the injection at {injection:g} s")
+        opened = sel_rises[sel_rises < injection]
+        if opened.size == 0:
+            raise MeasurementError(f"no select opens before the injection at {injection:g} s")
+        stop = injection + ring_period
+        close = []
+        for name, times in closes.items():
+            later = times[(times > opened[-1]) & (times <= stop)]
+            if later.size == 0:
+                raise MeasurementError(f"the window of the injection at {injection:g} s has no {name} close")
+            close.append(later[0])
+        if close[0] <= injection:
+            raise MeasurementError(f"the window closed before the injection at {injection:g} s")
+        fb = fb_falls[(fb_falls > injection) & (fb_falls <= stop)]
+        if fb.size == 0:
+            raise MeasurementError(f"fb does not fall within a ring period of the injection at {injection:g} s")
+        margins.append(fb[0] - max(close))
+    return np.array(margins)

@@ -307,3 +307,40 @@ def test_every_deck_carries_the_shunt_and_a_whole_picosecond_stop(tmp_path, monk
     for deck in decks:
         assert deck.count("rshunt=1e10") == 1
         assert ".tran 5.000e-13 1.001000e-09 0 2.000e-12" in deck
+
+
+def test_reference_injections_keep_references_inside_a_window():
+    sel_rises = np.array([1.0e-9, 2.0e-9, 3.0e-9])
+    sel_falls = sel_rises + 100e-12
+    # inside the first window, before the second opens, and after the third has closed
+    ref_g = np.array([0.5e-9, 1.02e-9, 1.99e-9, 3.2e-9])
+    n1_falls = np.array([0.51e-9, 1.03e-9, 2.001e-9, 3.21e-9])
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls) == pytest.approx([1.03e-9])
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g[::-1], n1_falls) == pytest.approx([1.03e-9])
+
+
+def test_reference_injections_take_the_first_fall_after_the_reference():
+    sel_rises = np.array([1.0e-9, 2.0e-9])
+    sel_falls = sel_rises + 100e-12
+    ref_g = np.array([1.03e-9, 2.01e-9])
+    n1_falls = np.array([0.8e-9, 1.04e-9, 1.2e-9, 2.02e-9])
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls) == pytest.approx([1.04e-9, 2.02e-9])
+
+
+def test_reference_injections_need_a_fall_inside_the_window():
+    sel_rises = np.array([1.0e-9])
+    with pytest.raises(MeasurementError):
+        divider.reference_injections(sel_rises, sel_rises + 100e-12, [1.02e-9], [1.15e-9])
+    with pytest.raises(MeasurementError):
+        divider.reference_injections(sel_rises, sel_rises + 100e-12, [1.02e-9], [])
+    # a window still open at the end of the run
+    assert divider.reference_injections(sel_rises, [], [1.02e-9], [1.03e-9]) == pytest.approx([1.03e-9])
+
+
+def test_window_close_margins_need_an_injection():
+    t = np.arange(0, 2e-9, 1e-12)
+    flat = np.zeros_like(t)
+    waves = {"v(n1)": flat, "v(fb)": flat, "v(sel)": flat, "v(selb)": flat}
+    edges = {"sel": np.array([1.0e-9]), "sel_fall": np.array([1.1e-9]), "n1_fall": np.array([1.05e-9])}
+    with pytest.raises(MeasurementError):
+        divider.window_close_margins(t, waves, edges, np.array([0.5e-9]), VDD / 2, 200e-12)

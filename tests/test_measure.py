@@ -324,3 +324,77 @@ def test_cycle_counts_reject_a_garbled_waveform():
     t, v, edges = ring_and_edges([20, 20])
     with pytest.raises(MeasurementError):
         measure.cycle_counts(t, v[:-1], 0.5, edges)
+
+
+# window close
+
+def window_waves(injections, sel_fall_after, selb_rise_after, fb_fall_after, opened_before=60e-12):
+    """n1, fb, sel and selb around each injected falling n1, with 2 ps edges; each delay is from the injection."""
+    t = np.arange(0, 3e-9, 0.25e-12)
+
+    def step(at, rising):
+        ramp = np.clip((t - at) / 2e-12 + 0.5, 0, 1)
+        return ramp if rising else 1 - ramp
+
+    n1, fb, sel, selb = (np.full_like(t, 0.7) for _ in range(4))
+    sel[:] = 0.0
+    for injection, sel_fall, selb_rise, fb_fall in zip(injections, sel_fall_after, selb_rise_after,
+                                                       fb_fall_after):
+        opened = injection - opened_before
+        n1 = np.minimum(n1, 0.7 * np.maximum(step(injection, False), step(injection + fb_fall + 20e-12, True)))
+        fb = np.minimum(fb, 0.7 * np.maximum(step(injection + fb_fall, False), step(injection + 150e-12, True)))
+        sel = np.maximum(sel, 0.7 * np.minimum(step(opened, True), step(injection + sel_fall, False)))
+        selb = np.minimum(selb, 0.7 * np.maximum(step(opened - 5e-12, False), step(injection + selb_rise, True)))
+    return t, n1, fb, sel, selb
+
+
+def test_close_margin_known_answer():
+    t, n1, fb, sel, selb = window_waves([1e-9], [30e-12], [22e-12], [63e-12])
+    margins = measure.close_margins(t, n1, fb, sel, selb, 0.35, [1e-9], 200e-12)
+    assert margins == pytest.approx([33e-12], abs=0.1e-12)
+
+
+def test_close_margin_takes_the_later_of_selb_and_sel():
+    t, n1, fb, sel, selb = window_waves([1e-9], [30e-12], [45e-12], [63e-12])
+    assert measure.close_margins(t, n1, fb, sel, selb, 0.35, [1e-9], 200e-12) == pytest.approx([18e-12], abs=0.1e-12)
+
+
+def test_close_margin_is_negative_when_sel_falls_after_fb():
+    t, n1, fb, sel, selb = window_waves([1e-9], [81e-12], [70e-12], [63e-12])
+    assert measure.close_margins(t, n1, fb, sel, selb, 0.35, [1e-9], 200e-12) == pytest.approx([-18e-12], abs=0.1e-12)
+
+
+def test_close_margin_worst_in_either_order():
+    injections = [0.8e-9, 1.8e-9]
+    for sel_falls in ([30e-12, 50e-12], [50e-12, 30e-12]):
+        t, n1, fb, sel, selb = window_waves(injections, sel_falls, [20e-12, 20e-12], [63e-12, 63e-12])
+        margins = measure.close_margins(t, n1, fb, sel, selb, 0.35, injections, 200e-12)
+        assert np.min(margins) == pytest.approx(13e-12, abs=0.1e-12)
+        assert np.max(margins) == pytest.approx(33e-12, abs=0.1e-12)
+
+
+def test_close_margin_rejects_missing_and_garbled_waves():
+    t, n1, fb, sel, selb = window_waves([1e-9], [30e-12], [22e-12], [63e-12])
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, sel, selb, 0.35, [], 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, sel, selb, 0.35, [1.1e-9], 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, np.full_like(t, 0.7), sel, selb, 0.35, [1e-9], 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, np.zeros_like(t), selb, 0.35, [1e-9], 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, sel, selb[:-1], 0.35, [1e-9], 200e-12)
+    garbled = sel.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, garbled, selb, 0.35, [1e-9], 200e-12)
+
+
+def test_close_margin_rejects_a_close_beyond_a_ring_period_or_before_the_injection():
+    t, n1, fb, sel, selb = window_waves([1e-9], [260e-12], [250e-12], [63e-12])
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, sel, selb, 0.35, [1e-9], 200e-12)
+    t, n1, fb, sel, selb = window_waves([1e-9], [-10e-12], [-20e-12], [63e-12])
+    with pytest.raises(MeasurementError):
+        measure.close_margins(t, n1, fb, sel, selb, 0.35, [1e-9], 200e-12)
