@@ -6,14 +6,11 @@ import numpy as np
 
 from benches.mismatch import SAMPLES, subckt_devices, threshold_offsets
 from sim import spice
+from sim.dac_table import BLOCK, CODES, LOWER_BITS, block_files, read_table
 from sim.measure import MeasurementError
 
-CODES = 128
 TABLE_CODES = (0, 16, 32, 64, 96, 127)
 CODE_BITS = 7
-LOWER_BITS = 4
-BLOCKS = CODES >> LOWER_BITS
-BLOCK = 1 << LOWER_BITS
 # The upper bits are held for each block of 16 codes, so that no sweep passes through the thermometer
 # decoder, whose outputs jump between two sweep points where no solution near the last one converges.
 # Inside a block the lower bits ramp from one code to the next over SUBSTEPS sweep points: a switch
@@ -34,10 +31,6 @@ def code_sources():
         now, following = bit_level(count, bit), bit_level(f"{count}+1", bit)
         lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*({now}+({following}-{now})*{share})")
     return "\n".join(lines)
-
-
-def block_files(data):
-    return [f"{data}.block{block}" for block in range(BLOCKS)]
 
 
 def dac_devices(netlist_text):
@@ -77,29 +70,6 @@ save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 .endc
 .end
 """
-
-
-def read_block(path):
-    waves = spice.read_wrdata(path)
-    try:
-        lower = waves["v-sweep"]
-        columns = {"vn": waves["v(vn)"], "vp": waves["v(vp)"], "nbias": waves["v(nbias)"],
-                   "current": -waves["@n.xidac.npdiode[ids]"], "supply": -waves.get("i(vdd)", np.nan * lower)}
-    except KeyError as error:
-        raise MeasurementError(f"{path} lacks {error}") from error
-    whole = np.isclose(lower, np.round(lower), rtol=0, atol=1e-6)
-    if not np.array_equal(np.round(lower[whole]), np.arange(BLOCK)):
-        raise MeasurementError(f"{path} does not hold the {BLOCK} codes of a block")
-    return {name: values[whole] for name, values in columns.items()}
-
-
-def read_table(data):
-    """Code, vn, vp, nbias and the current into the pmos diode (positive) at every code, from the block files."""
-    blocks = [read_block(path) for path in block_files(data)]
-    table = {"code": np.arange(CODES)}
-    for name in blocks[0]:
-        table[name] = np.concatenate([block[name] for block in blocks])
-    return table
 
 
 def step_errors(currents):

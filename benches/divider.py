@@ -662,7 +662,7 @@ def select_run(corner, target, n, folder):
     ring_time = pairs[-1][0] - ref_g[-2]
     closes = None
     if target == MARGIN_HZ:
-        closes = window_close_margins(t, waves, edges, ref_g, level, 1 / target)
+        closes = window_close_margins(t, waves, edges, ref_g, corner.vdd / 2, 1 / target)
         log("window close before the fall of fb after each injection " +
             ", ".join(f"{c * 1e12:.1f}" for c in closes) + " ps")
     return {"errors": errors, "low": low, "pair": pair, "delay": delay, "band": band, "code": code,

@@ -4,19 +4,21 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sim import measure, ring, spice
+from sim import code_search, measure, ring, spice
+from sim.code_search import inside_point, refined_code
 
 BANDS = range(8)
 # just inside 3.0 and 5.0 GHz, so that an interpolation error still leaves the points in the range
 INSIDE_TARGETS = (3.1e9, 4.0e9, 4.9e9)
 DRIFT_TARGETS = (3.1e9, 4.9e9)
-# the DAC current is BASE_UNITS + code units
-BASE_UNITS = 100
 DRIFT_STEP = 20.0
 DUTY_RANGE = (3.0e9, 5.0e9)
 FIRST_GUESS = {0: 4.5e9, 1: 4.0e9}
 # lower bound of the rise from code 0 to code 127, so that a run is not longer than it need be
 TOP_SPEED_UP = 1.15
+# the plan's band rule: the slowest band whose ring at the trial code runs above the lock frequency
+TRIAL_CODE = 112
+LOCK_HZ = 5.0e9
 
 # pin slope and period shift at the points near 3 and 5 GHz, with the reference into refbuf toggling at the
 # reference rate or held, and sel low; 1.5 periods hold a rising and a falling reference edge
@@ -110,37 +112,6 @@ def run_point(corner, band, code, guess, temperature=None):
         return ring.free_running(corner, band, code, temperature=temperature, guess=0.9 * min(seen, guess))
 
 
-def inside_point(ranges, target):
-    """Band and code expected to run at target: the band that holds it nearest its middle, and the code from
-    a frequency that follows a power of the DAC current, the power fitted to the band ends."""
-    holding = [band for band, (low, high) in enumerate(ranges) if low <= target <= high]
-    if not holding:
-        raise ValueError(f"no band reaches {target / 1e9:g} GHz")
-    band = min(holding, key=lambda band: abs(np.log(target / np.sqrt(ranges[band][0] * ranges[band][1]))))
-    low, high = ranges[band]
-    power = np.log(high / low) / np.log((BASE_UNITS + 127) / BASE_UNITS)
-    code = int(round(BASE_UNITS * ((target / low) ** (1 / power) - 1)))
-    return band, min(max(code, 1), 126)
-
-
-def refined_code(points, target):
-    """Code expected to run at target, from a power of the DAC current fitted to the two measured (code,
-    frequency) points that bracket it, the nearest two if none does."""
-    points = sorted(points)
-    if len(points) < 2 or len({code for code, _ in points}) != len(points):
-        raise ValueError("need at least two distinct codes")
-    pairs = list(zip(points[:-1], points[1:]))
-    bracket = next(((a, b) for a, b in pairs if a[1] <= target <= b[1]), None)
-    if bracket is None:
-        bracket = pairs[0] if target < points[0][1] else pairs[-1]
-    (code_a, low), (code_b, high) = bracket
-    if not high > low > 0:
-        raise ValueError("frequency does not rise with code")
-    power = np.log(high / low) / np.log((BASE_UNITS + code_b) / (BASE_UNITS + code_a))
-    code = (BASE_UNITS + code_a) * (target / low) ** (1 / power) - BASE_UNITS
-    return min(max(int(round(code)), 1), 126)
-
-
 def slowest_codes(corner, pool):
     results = {}
     guesses = dict(FIRST_GUESS)
@@ -153,6 +124,37 @@ def slowest_codes(corner, pool):
 
     list(pool.map(chain, (0, 1)))
     return results
+
+
+def lock_plan(corner, ranges, measured):
+    """Band by the plan's rule, the code at which it reaches LOCK_HZ and the code gain there, from the runs
+    already made and a few more at the trial code and around the lock code."""
+    frequencies = {key: value["frequency"] for key, value in measured.items() if len(key) == 2}
+    estimates = [code_search.frequency_at({0: low, 127: high}, TRIAL_CODE) for low, high in ranges]
+    faster = [band for band, estimate in enumerate(estimates) if estimate > LOCK_HZ]
+    added = []
+
+    def frequency(band, code):
+        if (band, code) not in frequencies:
+            low, high = ranges[band]
+            guess = code_search.frequency_at({0: low, 127: high}, code)
+            frequencies[(band, code)] = run_point(corner, band, code, 0.9 * guess)["frequency"]
+            added.append((band, code))
+            log(f"band {band} code {code}: {frequencies[(band, code)] / 1e9:.4f} GHz (lock plan)")
+        return frequencies[(band, code)]
+
+    band, trials = code_search.lock_band(frequency, max(faster, default=0), LOCK_HZ, TRIAL_CODE)
+    if trials[band] <= LOCK_HZ:
+        log(f"no band runs above {LOCK_HZ / 1e9:g} GHz at code {TRIAL_CODE}; band 0 is searched")
+    points = {code: value for (b, code), value in frequencies.items() if b == band}
+    low_code, points = code_search.lock_bracket(lambda code: frequency(band, code), points, LOCK_HZ)
+    neighbours = {code: points[code] for code in (low_code, low_code + 1)}
+    lock_code = code_search.code_at(neighbours, LOCK_HZ)
+    gain = code_search.code_gain_pct(neighbours, lock_code)
+    log(f"lock plan: band {band}, codes {low_code} and {low_code + 1} at "
+        f"{neighbours[low_code] / 1e9:.4f} and {neighbours[low_code + 1] / 1e9:.4f} GHz, "
+        f"{len(added)} runs added")
+    return {"band": band, "code": lock_code, "gain_pct": gain}
 
 
 def reference_run(corner, band, code, guess, reference):
@@ -206,6 +208,8 @@ def main():
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
         inside = refined
         frequency = {key: value["frequency"] for key, value in results.items()}
+        # the lock plan's runs follow one another in one worker and stay out of the table and the figures above
+        plan = pool.submit(lock_plan, corner, ranges, dict(results))
 
         in_range = [value for value in results.values() if DUTY_RANGE[0] <= value["frequency"] <= DUTY_RANGE[1]]
         if not in_range:
@@ -237,6 +241,7 @@ def main():
             log(f"band {band} code {code} at {temperature:g} C: {moved['frequency'] / 1e9:.4f} GHz, "
                 f"step {step / 1e6:.2f} MHz, {drifts[-1]:.2f} codes")
         runs = {key: job.result() for key, job in runs.items()}
+        plan = plan.result()
 
     shifts, slopes = [], []
     for point in ends:
@@ -266,6 +271,10 @@ def main():
     print(f"drift_codes = {max(drifts):.2f}")
     print(f"period_shift_ps = {max(shifts) * 1e12:.3f}")
     print(f"pin_slope_mv_per_ps = {worst_slope(slopes) / 1e9:.2f}")
+    print(f"lock_band = {plan['band']}")
+    print(f"lock_code = {plan['code']:.3f}")
+    print(f"code_gain_pct = {plan['gain_pct']:.4f}")
+    print(f"codes_above = {code_search.TOP_CODE - plan['code']:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import tuning
 from model import noise_decks, phase_noise
 from sim import measure, ring, spice
+from sim.code_search import refined_code
 
 # the plan's band rule: the slowest band whose ring at the trial code runs above the target
 BAND_TRIAL_CODE = 112
@@ -79,7 +79,7 @@ def operating_point(corner, folder, target):
     if runs[LOWEST_CODE]["frequency"] > target:
         raise spice.SimulationError(f"band {fast} runs above {target / 1e9:.2f} GHz at code {LOWEST_CODE}")
     for _ in range(3):
-        code = tuning.refined_code([(code, run["frequency"]) for code, run in runs.items()], target)
+        code = refined_code([(code, run["frequency"]) for code, run in runs.items()], target)
         if code in runs:
             break
         runs[code] = free_run(corner, folder, fast, code, target)

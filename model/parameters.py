@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sim.code_search import BASE_UNITS
+from sim.dac_table import read_table
 from sim.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,8 +19,6 @@ DAC_CIRCUIT = ROOT / "circuits" / "idac.sp"
 BANDS = 8
 CODES = 128
 TOP_CODE = CODES - 1
-# the tuning bench's DAC law: the current is BASE_UNITS + code units
-BASE_UNITS = 100
 COLUMNS = ("corner", "band", "code", "temperature_c", "frequency_ghz")
 # the select margin and the detector figures are measured near 5 GHz
 SELECT_FREQUENCY_GHZ = 5.0
@@ -314,8 +314,7 @@ def main():
     arguments = parser.parse_args()
     currents = None
     if arguments.dac_table:
-        from benches import dac
-        currents = dac.read_table(arguments.dac_table)["current"]
+        currents = read_table(arguments.dac_table)["current"]
     generate(arguments.table, arguments.corner, arguments.output, arguments.bypass_ns,
              wake_cycles=arguments.wake_cycles, detector_offset_ps=arguments.detector_offset_ps,
              detector_delay_ps=arguments.detector_delay_ps, detector_aperture_ps=arguments.detector_aperture_ps,

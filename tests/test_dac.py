@@ -1,15 +1,11 @@
 import re
 from math import floor
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import dac
 from sim.measure import MeasurementError
-from sim.spice import SimulationError
-
-CASES = Path(__file__).parent / "cases"
 
 
 def table_from_steps(steps, first=40e-6, lsb=0.8e-6):
@@ -71,26 +67,6 @@ def test_bad_tables_fail():
         dac.step_errors(broken)
     with pytest.raises(MeasurementError):
         dac.statistics([table_from_steps(np.ones(127))])
-
-
-def test_read_table_joins_the_blocks_at_whole_codes():
-    table = dac.read_table(CASES / "dac_good.txt")
-    assert np.array_equal(table["code"], np.arange(128))
-    assert table["current"][0] == pytest.approx(33e-6)
-    assert table["current"][127] == pytest.approx(33e-6 + 127 * 0.5e-6)
-    assert table["current"][16] == pytest.approx(33e-6 + 16 * 0.5e-6)
-    assert table["vn"][64] == pytest.approx(0.33 + 64e-4)
-    _, worst = dac.step_errors(table["current"])
-    assert worst == pytest.approx(1.0)
-
-
-def test_read_table_rejects_missing_garbled_and_short():
-    with pytest.raises(SimulationError):
-        dac.read_table(CASES / "absent.txt")
-    with pytest.raises((SimulationError, ValueError)):
-        dac.read_table(CASES / "dac_garbled.txt")
-    with pytest.raises(MeasurementError):
-        dac.read_table(CASES / "dac_short.txt")
 
 
 def evaluate(expression, lower):

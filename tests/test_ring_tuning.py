@@ -223,39 +223,43 @@ def test_worst_slope_picks_the_least_in_either_order():
         tuning.worst_slope([steep, np.array([])])
 
 
-# operating points inside the bands
+# lock plan
 
-def test_inside_point_picks_the_band_nearest_its_middle():
-    ranges = [(6.0e9, 8.0e9), (4.5e9, 6.2e9), (3.5e9, 4.8e9)]
-    assert tuning.inside_point(ranges, 6.1e9)[0] == 0
-    assert tuning.inside_point(ranges, 4.7e9)[0] == 1
-    assert tuning.inside_point(ranges, 4.1e9)[0] == 2
+def synthetic_ring(monkeypatch, starts, power=0.8):
+    def law(band, code):
+        return starts[band] * ((100 + code) / 100) ** power
+    runs = []
 
-
-def test_inside_point_code_follows_the_current_law():
-    # a band that runs as the square root of the DAC current
-    low = 4.0e9
-    high = low * np.sqrt((tuning.BASE_UNITS + 127) / tuning.BASE_UNITS)
-    target = low * np.sqrt((tuning.BASE_UNITS + 40) / tuning.BASE_UNITS)
-    assert tuning.inside_point([(low, high)], target) == (0, 40)
-    assert tuning.inside_point([(low, high)], low) == (0, 1)
+    def run_point(corner, band, code, guess, temperature=None):
+        runs.append((band, code))
+        return {"frequency": law(band, code)}
+    monkeypatch.setattr(tuning, "run_point", run_point)
+    ranges = [(law(band, 0), law(band, 127)) for band in range(len(starts))]
+    measured = {(band, code): {"frequency": law(band, code)} for band in range(len(starts)) for code in (0, 127)}
+    return law, runs, ranges, measured
 
 
-def test_refined_code_lands_on_a_power_law():
-    def frequency(code):
-        return 3e9 * ((tuning.BASE_UNITS + code) / tuning.BASE_UNITS) ** 0.7
-    points = [(0, frequency(0)), (60, frequency(60)), (127, frequency(127))]
-    assert tuning.refined_code(points, frequency(30)) == 30
-    assert tuning.refined_code(points[::-1], frequency(100)) == 100
+def test_lock_plan_known_answer(monkeypatch):
+    starts = [3.9e9, 3.5e9, 3.1e9, 2.6e9, 2.3e9, 2.1e9, 1.9e9, 1.7e9]
+    law, runs, ranges, measured = synthetic_ring(monkeypatch, starts)
+    measured[(2, 60)] = {"frequency": law(2, 60)}
+    measured[(2, 0, 45.0)] = {"frequency": 1.0}
+    plan = tuning.lock_plan(None, ranges, measured)
+    # band 2 is the slowest above 5 GHz at code 112 (5.65 GHz; band 3 4.74 GHz)
+    assert plan["band"] == 2
+    lock = 100 * (5e9 / starts[2]) ** (1 / 0.8) - 100
+    assert plan["code"] == pytest.approx(lock, abs=1e-3)
+    # one code of 200 units at 100 + lock units, under the power 0.8
+    assert plan["gain_pct"] == pytest.approx(100 * 0.8 / (100 + lock), rel=2e-3)
+    assert len(runs) <= 5
 
 
-def test_refined_code_rejects_falling_or_short_input():
-    with pytest.raises(ValueError):
-        tuning.refined_code([(0, 3e9), (127, 2.9e9)], 2.95e9)
-    with pytest.raises(ValueError):
-        tuning.refined_code([(0, 3e9)], 3e9)
+def test_lock_plan_fails_on_a_ring_that_stops(monkeypatch):
+    starts = [3.9e9, 3.5e9, 3.1e9, 2.8e9, 2.5e9, 2.2e9, 2.0e9, 1.8e9]
+    law, runs, ranges, measured = synthetic_ring(monkeypatch, starts)
 
-
-def test_inside_point_needs_a_band_that_reaches():
-    with pytest.raises(ValueError):
-        tuning.inside_point([(6.0e9, 8.0e9), (4.5e9, 6.2e9)], 3.0e9)
+    def stopped(corner, band, code, guess, temperature=None):
+        raise MeasurementError("ring made only 1 rising edges")
+    monkeypatch.setattr(tuning, "run_point", stopped)
+    with pytest.raises(MeasurementError):
+        tuning.lock_plan(None, ranges, measured)
