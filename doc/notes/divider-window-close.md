@@ -1,0 +1,39 @@
+# Select window close at 5 GHz
+
+The reference branch of the mux holds n1 low until sel falls, and the ring branch's pull-up stays cut until then. The window must therefore close before the ring wants n1 to rise again, which is when fb falls two stages after the injected falling n1. The plan asks that selb rise and sel fall, each through vdd/2, at least 15 ps before that fb fall, at every corner at 5.0 GHz.
+
+The divider bench prints close_margin_ps, the least over the judged injections of the falling fb after the injected falling n1 less the later of the rising selb and the falling sel of that window. An injection is judged when the rising ref_g came after the rising sel that opened its window, so that the reference edge made the falling n1. The restart edge after reset and the select-timed edges of a reference that rose before its window opened are left out. The injections come from the two 5 GHz runs that already give retime_margin_ps: the select run (two late periods, the ring stalled until the reference) and the timed run (three late periods, one at lock and one about 10 ps early, and at tt the one aimed at 36 ps early, whose reference reached ref_g just after sel rose).
+
+## Present retime
+
+At ss the window closes about 20 ps after the fall of fb, so n1 stays low that much longer than the ring would hold it and the ring's next rise waits for sel. selb rises 56 to 59 ps after the injected falling n1, through the precharge stack of two 4-fin devices, onto the gates of the 20-fin and 6-fin sel inverter and of the mux's 24-fin select devices. sel then falls another 24 ps later, through the 6-fin pull-down of an inverter skewed for the rising sel, with the gates of the two other 24-fin mux select devices on it. The close is late by both steps.
+
+Edges after the injected falling n1 at ss, select run and timed run at 5.0 GHz (band 0 code 127, free ring 5.079 GHz), schematic:
+
+| injection | rising n2 | falling fb | rising selb | falling sel | margin |
+|---|---|---|---|---|---|
+| late reference (5 of them) | 38.2 ps | 62.5 ps | 58.8 ps | 82.4 ps | -20.0 to -19.7 ps |
+| reference at lock | 36.0 ps | 60.0 ps | 56.1 ps | 79.8 ps | -19.7 ps |
+| reference 11.2 ps early | 32.6 ps | 56.1 ps | 55.5 ps | 79.1 ps | -23.0 ps |
+
+The fix is in the retime block's close path, a wider precharge of selb and a stronger sel pull-down, traded against the opening margin that retime_margin_ps holds. The retime is being resized apart from this change, and the figures below are from the present circuits.
+
+## Figures
+
+From `signoff sim signoff/liemdll.toml divider --corner C` on the present circuits (schematic, 2026-12-23):
+
+| corner | close_margin_ps | retime_margin_ps | the other figures | simulator CPU |
+|---|---|---|---|---|
+| ss | -23.0 | 29.9 | ratio_errors 0, edge_count_errors 0, n1_low_max_mv 39.7, miss_errors 0, control_errors 0 | 36.8 min |
+
+The close margin misses its 15 ps at ss by 38 ps.
+
+## Select runs alone
+
+While the retime is resized, the select run and the timed run at 5.0 GHz can run alone:
+
+```
+python3 -m benches.divider --select-only
+```
+
+It reads the same environment as under `signoff sim` (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_RES_FACTOR, SIGNOFF_CAP_FACTOR, SIGNOFF_WIRE_CAP), for example the header.spice and cells.spice that a `signoff sim` run of the divider bench leaves in build/signoff/liemdll.sim.divider/spec/divider/CORNER/. cells.spice is a copy of the cells at that run, so a resized retime needs a new one, or a netlist that includes the cells of circuits/ directly. It chooses the band and code as the bench does and prints retime_margin_ps, close_margin_ps and miss_errors at 5.0 GHz. At ss it took 497 s of simulator CPU and 8.5 minutes of wall time, against 36.8 minutes for the whole bench.
