@@ -114,23 +114,47 @@ def lock_band(frequency, first, target, trial_code, bands=8, runs=4):
     return band, measured
 
 
+def _through(a, b, target):
+    """Code at target on the power law of the DAC current through two measured (code, frequency) points, also
+    outside them."""
+    (code_a, low), (code_b, high) = sorted((a, b))
+    if not high > low > 0:
+        raise MeasurementError(f"frequency does not rise from code {code_a} to code {code_b}")
+    return (BASE_UNITS + code_a) * (target / low) ** (1 / _power((code_a, low), (code_b, high))) - BASE_UNITS
+
+
+def neighbours_around(points, target):
+    """The code c for which c and c + 1 are both measured, the ring at c no faster than target and at c + 1
+    faster, or None."""
+    for code in sorted(points):
+        if code + 1 in points and points[code] <= target < points[code + 1]:
+            return code
+    return None
+
+
 def lock_bracket(frequency, points, target, runs=4):
     """Neighbouring codes c and c + 1 with the ring at c no faster than target and at c + 1 faster.
 
-    points maps the band's measured codes to frequencies and must bracket target; each step measures the two
-    codes around the estimate from the nearest bracketing points, and it raises after runs measurements.
+    points maps the band's measured codes to frequencies and must bracket target. The first estimate comes from
+    the two measured codes that bracket target; each later one from the code just measured and the measured
+    code nearest to it, so that the secant is local. A code measured already steps to its neighbour toward
+    target. It raises after runs measurements.
     """
     points = dict(points)
+    estimate = code_at(points, target)
     count = 0
-    while True:
-        code = min(max(math.floor(code_at(points, target)), 0), TOP_CODE - 1)
-        if points.get(code, math.inf) <= target < points.get(code + 1, -math.inf):
-            return code, points
-        missing = [neighbour for neighbour in (code, code + 1) if neighbour not in points]
-        if not missing:
-            raise MeasurementError(f"codes {code} and {code + 1} do not bracket {target / 1e9:g} GHz")
-        for neighbour in missing:
-            if count == runs:
-                raise MeasurementError(f"no neighbouring codes bracket {target / 1e9:g} GHz after {runs} runs")
-            points[neighbour] = frequency(neighbour)
-            count += 1
+    while neighbours_around(points, target) is None:
+        if count == runs:
+            raise MeasurementError(f"no neighbouring codes bracket {target / 1e9:g} GHz after {runs} runs")
+        code = min(max(int(round(estimate)), 0), TOP_CODE)
+        if code in points:
+            code += 1 if points[code] <= target else -1
+        if code in points or not 0 <= code <= TOP_CODE:
+            raise MeasurementError(f"the search for {target / 1e9:g} GHz returned to code {code}")
+        points[code] = frequency(code)
+        count += 1
+        if not (math.isfinite(points[code]) and points[code] > 0):
+            raise MeasurementError(f"code {code} has no finite positive frequency")
+        nearest = min((other for other in points if other != code), key=lambda other: abs(other - code))
+        estimate = _through((code, points[code]), (nearest, points[nearest]), target)
+    return neighbours_around(points, target), points

@@ -129,3 +129,25 @@ def test_lock_bracket_fails_on_a_ring_that_does_not_follow():
         code_search.lock_bracket(lambda code: float("nan"), {0: 3e9, 127: 6e9}, 5e9)
     with pytest.raises(MeasurementError):
         code_search.lock_bracket(lambda code: 4e9, {0: 3e9, 127: 6e9}, 5e9)
+
+
+def test_lock_bracket_steps_by_local_secants_on_a_bent_curve():
+    # a DAC curve that rises fast near code 0 puts the first estimate six codes high, as at tt
+    codes = [0, 91, 96, 112, 127]
+    frequencies = [3.458e9, 5.0115e9, 5.0639e9, 5.2147e9, 5.337e9]
+    curve = np.polyfit(codes, frequencies, 3)
+    measured = []
+
+    def run(code):
+        measured.append(code)
+        return float(np.polyval(curve, code))
+    start = {code: float(np.polyval(curve, code)) for code in (0, 112, 127)}
+    low, points = code_search.lock_bracket(run, start, 5e9)
+    assert points[low] <= 5e9 < points[low + 1]
+    assert low == 89
+    assert len(measured) <= 3
+
+
+def test_lock_bracket_accepts_neighbours_measured_already():
+    points = {0: 3e9, 88: 4.99e9, 89: 5.01e9, 127: 6e9}
+    assert code_search.lock_bracket(lambda code: pytest.fail("no run needed"), points, 5e9)[0] == 88
