@@ -253,15 +253,19 @@ def miss_errors(offsets, misses, no_miss_from, miss_below):
     return errors
 
 
-def reference_injections(sel_rises, sel_falls, ref_g_rises, n1_falls):
-    """The falling n1 that each reference edge inside a select window makes, the window opened before it.
+def reference_injections(sel_rises, sel_falls, ref_g_rises, n1_falls, fb_rises):
+    """The falling n1 that each reference edge inside a select window makes, the window opened before it, where
+    the ring's own rising fb came while the window was open.
 
     A reference that rose before its window opened is timed by the select and is left out, and so is one with
-    no window open, such as the restart edge. A reference inside a window with no falling n1 before the window
-    closes raises.
+    no window open, such as the restart edge. So is a reference early enough to pull n1 low before the ring's
+    own fb rose: n2 then turns back, fb stays low until the window closes, and no fall of fb follows the
+    injection. A reference inside a window with no falling n1 before the window closes raises.
     """
-    sel_rises, sel_falls, ref_g_rises, n1_falls = (np.asarray(values, dtype=float) for values in
-                                                   (sel_rises, sel_falls, ref_g_rises, n1_falls))
+    sel_rises, sel_falls, ref_g_rises, n1_falls, fb_rises = (np.asarray(values, dtype=float) for values in
+                                                             (sel_rises, sel_falls, ref_g_rises, n1_falls, fb_rises))
+    if any(np.any(np.diff(edges) <= 0) for edges in (sel_rises, sel_falls, n1_falls, fb_rises)):
+        raise measure.MeasurementError("the edges of a waveform must come in time order")
     injected = []
     for reference in ref_g_rises:
         opened = sel_rises[sel_rises < reference]
@@ -273,13 +277,17 @@ def reference_injections(sel_rises, sel_falls, ref_g_rises, n1_falls):
         falls = n1_falls[n1_falls > reference]
         if falls.size == 0 or (closed.size and falls[0] > closed[0]):
             raise measure.MeasurementError(f"the reference at {reference:g} s makes no falling n1 in its window")
+        own = fb_rises[fb_rises > opened[-1]]
+        if own.size == 0 or (closed.size and own[0] > closed[0]):
+            log(f"the reference at {reference:g} s came before the ring's own fb edge and is not judged")
+            continue
         injected.append(falls[0])
     return injected
 
 
 def window_close_margins(t, waves, edges, ref_g, level, ring_period):
     """Close margins of the reference-timed injections of a select run; a run with none raises."""
-    injected = reference_injections(edges["sel"], edges["sel_fall"], ref_g, edges["n1_fall"])
+    injected = reference_injections(edges["sel"], edges["sel_fall"], ref_g, edges["n1_fall"], edges["fb"])
     if not injected:
         raise measure.MeasurementError("no reference edge came inside a select window")
     return measure.close_margins(t, waves["v(n1)"], waves["v(fb)"], waves["v(sel)"], waves["v(selb)"], level,

@@ -315,8 +315,10 @@ def test_reference_injections_keep_references_inside_a_window():
     # inside the first window, before the second opens, and after the third has closed
     ref_g = np.array([0.5e-9, 1.02e-9, 1.99e-9, 3.2e-9])
     n1_falls = np.array([0.51e-9, 1.03e-9, 2.001e-9, 3.21e-9])
-    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls) == pytest.approx([1.03e-9])
-    assert divider.reference_injections(sel_rises, sel_falls, ref_g[::-1], n1_falls) == pytest.approx([1.03e-9])
+    fb_rises = sel_rises + 20e-12
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls, fb_rises) == pytest.approx([1.03e-9])
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g[::-1], n1_falls, fb_rises) == \
+        pytest.approx([1.03e-9])
 
 
 def test_reference_injections_take_the_first_fall_after_the_reference():
@@ -324,23 +326,42 @@ def test_reference_injections_take_the_first_fall_after_the_reference():
     sel_falls = sel_rises + 100e-12
     ref_g = np.array([1.03e-9, 2.01e-9])
     n1_falls = np.array([0.8e-9, 1.04e-9, 1.2e-9, 2.02e-9])
-    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls) == pytest.approx([1.04e-9, 2.02e-9])
+    fb_rises = sel_rises + 30e-12
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls, fb_rises) == \
+        pytest.approx([1.04e-9, 2.02e-9])
+
+
+def test_reference_injections_leave_out_a_reference_before_the_rings_own_edge():
+    # in the second window fb rises only after the window has closed
+    sel_rises = np.array([1.0e-9, 2.0e-9])
+    sel_falls = sel_rises + 60e-12
+    ref_g = np.array([1.045e-9, 2.008e-9])
+    n1_falls = ref_g + 10e-12
+    fb_rises = np.array([1.047e-9, 2.15e-9])
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g, n1_falls, fb_rises) == \
+        pytest.approx([1.055e-9])
+    assert divider.reference_injections(sel_rises, sel_falls, ref_g[::-1], n1_falls, fb_rises) == \
+        pytest.approx([1.055e-9])
+    with pytest.raises(MeasurementError):
+        divider.reference_injections(sel_rises[::-1], sel_falls, ref_g, n1_falls, fb_rises)
 
 
 def test_reference_injections_need_a_fall_inside_the_window():
     sel_rises = np.array([1.0e-9])
+    fb_rises = np.array([1.05e-9])
     with pytest.raises(MeasurementError):
-        divider.reference_injections(sel_rises, sel_rises + 100e-12, [1.02e-9], [1.15e-9])
+        divider.reference_injections(sel_rises, sel_rises + 100e-12, [1.02e-9], [1.15e-9], fb_rises)
     with pytest.raises(MeasurementError):
-        divider.reference_injections(sel_rises, sel_rises + 100e-12, [1.02e-9], [])
+        divider.reference_injections(sel_rises, sel_rises + 100e-12, [1.02e-9], [], fb_rises)
     # a window still open at the end of the run
-    assert divider.reference_injections(sel_rises, [], [1.02e-9], [1.03e-9]) == pytest.approx([1.03e-9])
+    assert divider.reference_injections(sel_rises, [], [1.02e-9], [1.03e-9], fb_rises) == pytest.approx([1.03e-9])
 
 
 def test_window_close_margins_need_an_injection():
     t = np.arange(0, 2e-9, 1e-12)
     flat = np.zeros_like(t)
     waves = {"v(n1)": flat, "v(fb)": flat, "v(sel)": flat, "v(selb)": flat}
-    edges = {"sel": np.array([1.0e-9]), "sel_fall": np.array([1.1e-9]), "n1_fall": np.array([1.05e-9])}
+    edges = {"sel": np.array([1.0e-9]), "sel_fall": np.array([1.1e-9]), "n1_fall": np.array([1.05e-9]),
+             "fb": np.array([1.04e-9])}
     with pytest.raises(MeasurementError):
         divider.window_close_margins(t, waves, edges, np.array([0.5e-9]), VDD / 2, 200e-12)
