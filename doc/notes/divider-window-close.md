@@ -2,17 +2,17 @@
 
 The reference branch of the mux holds n1 low until sel falls, and the ring branch's pull-up stays cut until then. The window must therefore close before the ring wants n1 to rise again, which is when fb falls two stages after the injected falling n1. The plan asks that selb rise and sel fall, each through vdd/2, at least 15 ps before that fb fall, at every corner at 5.0 GHz.
 
-The divider bench prints close_margin_ps, the least over the judged injections of the falling fb after the injected falling n1 less the later of the rising selb and the falling sel of that window. An injection is judged when the rising ref_g came after the rising sel that opened its window, so that the reference edge made the falling n1. The restart edge after reset and the select-timed edges of a reference that rose before its window opened are left out. The injections come from the two 5 GHz runs that already give retime_margin_ps: the select run (two late periods, the ring stalled until the reference) and the timed run (three late periods, one at lock and one about 10 ps early, and at tt the one aimed at 36 ps early, whose reference reached ref_g just after sel rose).
+The divider bench prints close_margin_ps, the least over the judged injections of the falling fb after the injected falling n1 less the later of the rising selb and the falling sel of that window. An injection is judged when the rising ref_g came after the rising sel that opened its window, so that the reference edge made the falling n1, and the ring's own fb rose before the window closed. The restart edge after reset and the select-timed edges of a reference that rose before its window opened are left out. So is a reference early enough to pull n1 low before the ring's own fb rose. n2 then turns back, fb stays low until the window closes, and no fall of fb follows the injection to race the close. The injections come from the two 5 GHz runs that already give retime_margin_ps: the select run (two late periods, the ring stalled until the reference) and the timed run (three late periods, one at lock and one 11 to 13 ps early). The period of the timed run aimed at 36 ps early is select-timed at tt and ss and comes before the ring's own fb edge at ff (doc/notes/divider-miss-flop.md).
 
 ## Present retime
 
-At ss the window closes about 20 ps after the fall of fb, so n1 stays low that much longer than the ring would hold it and the ring's next rise waits for sel. selb rises 56 to 59 ps after the injected falling n1, through the precharge stack of two 4-fin devices, onto the gates of the 20-fin and 6-fin sel inverter and of the mux's 24-fin select devices. sel then falls another 24 ps later, through the 6-fin pull-down of an inverter skewed for the rising sel, with the gates of the two other 24-fin mux select devices on it. The close is late by both steps.
+At ss the window closes about 20 ps after the fall of fb, so n1 stays low that much longer than the ring would hold it and the ring's next rise waits for sel. selb rises 55.5 to 58.8 ps after the injected falling n1, through the precharge stack of two 4-fin devices, onto the gates of the 20-fin and 6-fin sel inverter and of two of the mux's 24-fin select devices. sel then falls about 24 ps later, through the 6-fin pull-down of an inverter skewed for the rising sel, with the gates of the other two 24-fin select devices on it. The close is late by both steps.
 
 Edges after the injected falling n1 at ss, select run and timed run at 5.0 GHz (band 0 code 127, free ring 5.079 GHz), schematic:
 
 | injection | rising n2 | falling fb | rising selb | falling sel | margin |
 |---|---|---|---|---|---|
-| late reference (5 of them) | 38.2 ps | 62.5 ps | 58.8 ps | 82.4 ps | -20.0 to -19.7 ps |
+| late reference, five periods | 38.2 ps | 62.5 ps | 58.8 ps | 82.4 to 82.5 ps | -20.0 to -19.9 ps |
 | reference at lock | 36.0 ps | 60.0 ps | 56.1 ps | 79.8 ps | -19.7 ps |
 | reference 11.2 ps early | 32.6 ps | 56.1 ps | 55.5 ps | 79.1 ps | -23.0 ps |
 
@@ -20,13 +20,13 @@ The fix is in the retime block's close path, a wider precharge of selb and a str
 
 ## Figures
 
-From `signoff sim signoff/liemdll.toml divider --corner C` on the present circuits (schematic, 2026-12-23):
-
-| corner | close_margin_ps | retime_margin_ps | the other figures | simulator CPU |
+| corner | close_margin_ps | retime_margin_ps | other figures | run |
 |---|---|---|---|---|
-| ss | -23.0 | 29.9 | ratio_errors 0, edge_count_errors 0, n1_low_max_mv 39.7, miss_errors 0, control_errors 0 | 36.8 min |
+| tt | 1.3 | 37.7 | ratio_errors 0, edge_count_errors 0, n1_low_max_mv 41.8, miss_errors 0, control_errors 0 | `signoff sim signoff/liemdll.toml divider --corner tt`, 27.6 minutes of simulator CPU |
+| ss | -23.0 | 29.9 | ratio_errors 0, edge_count_errors 0, n1_low_max_mv 39.7, miss_errors 0, control_errors 0 | `signoff sim signoff/liemdll.toml divider --corner ss`, 36.8 minutes of simulator CPU |
+| ff | 17.0 | 47.4 | miss_errors 1; ratio_errors 0 in the runs that finished | the same at ff stopped in the timed run, on the reference that came before the ring's own fb edge, which the bench then still judged; these figures come from that run's select and timed waveforms, read after the run with the present bench code, and its 3 GHz select run did not run |
 
-The close margin misses its 15 ps at ss by 38 ps.
+Every figure is from the schematic of the present circuits, 2026-12-23. At every corner the worst injection is the timed run's reference 11.4 (tt), 11.2 (ss) and 13.0 ps (ff) early, after which fb falls sooner than after the injection at lock, by 3.9 ps at ss and 5.7 ps at ff. The close margin misses its 15 ps at tt by 13.7 ps and at ss by 38.0 ps, and is met at ff by 2.0 ps.
 
 ## Select runs alone
 
