@@ -28,6 +28,7 @@ WINDOW_CYCLES = 16
 TRACKING_GAIN = 9
 ERROR_LIMIT_PS = 5.0
 COLUMNS = ["cycle", "error_ps", "margin_ps", "select_timed", "miss", "gain", "code", "dac_code", "frequency_ghz"]
+BUILD_ATTEMPTS = 2
 VERILATOR_OPTIONS = ["--binary", "--timing", "--assert", "--sched-zero-delay", "-Wno-TIMESCALEMOD"]
 
 
@@ -56,14 +57,22 @@ def build(top, sources, include, parameters_by_name, folder, includes=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     options = [f"-G{name}={value}" for name, value in parameters_by_name.items()]
-    done = subprocess.run(["verilator", *VERILATOR_OPTIONS, f"-I{include}", f"-I{MODEL.parent}",
-                           *[f"-I{folder_name}" for folder_name in includes], "--top-module", top,
-                           *options, "-Mdir", str(folder), "-o", top, *map(str, sources)],
-                          capture_output=True, text=True)
+    command = ["verilator", *VERILATOR_OPTIONS, f"-I{include}", f"-I{MODEL.parent}",
+               *[f"-I{folder_name}" for folder_name in includes], "--top-module", top,
+               *options, "-Mdir", str(folder), "-o", top, *map(str, sources)]
     binary = folder / top
-    if done.returncode != 0 or not binary.is_file():
-        raise BenchError(f"verilator failed on {top}: " + (done.stderr.strip() or done.stdout.strip())[-2000:])
-    return binary
+    # One build in a CI run of the unit tests ended with no binary, an empty stderr and a clean compile log, and
+    # passed when run again, so a build that fails that way is made once more from a clean folder.
+    for attempt in range(BUILD_ATTEMPTS):
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode == 0 and binary.is_file():
+            return binary
+        if done.stderr.strip():
+            break
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True, exist_ok=True)
+    raise BenchError(f"verilator failed on {top} with exit code {done.returncode}: "
+                     + (done.stderr.strip() or done.stdout.strip())[-2000:])
 
 
 def simulate(binary, timeout=600, arguments=()):

@@ -47,9 +47,9 @@ The calibration trials now end 26 reference cycles after their release instead o
 
 At ss the first figures ran before the trials were shortened and the second after, with the model bench's logic. At ff the worst error moved from -3.21 to -4.58 ps, 0.42 ps inside the 5 ps check, and at tt the two 26-cycle trials were still rising by 0.1 to 0.15 ps a cycle when read, alike in both, so the shorter trials leave the zero crossing where the longer ones would put it to within about a tenth of a code. The whole of CI has not been run on these changes. Its estimate is about 450 CPU minutes of benches with the model bench, which is 56 minutes on 8 cores if the short benches fill the cores beside the loop's 50 to 60 minute chain at ff.
 
-## Loop bench stages
+## A one-trial loop bench, tried and not kept
 
-The loop bench now logs the CPU minutes at the end of each stage. Both runs below are `signoff sim signoff/liemdll.toml loop --corner tt` on the present design (schematic, 2026-12-23), on a machine that three other workers' simulations shared, where a transistor loop cycle cost about 0.66 CPU minutes running and 0.33 held. The first ran the calibration pair of 26-cycle trials on commit 83099d4 with the stage log added, and took 74.86 CPU minutes where the same bench took 50.42 on a quieter machine. The second ran commit 641a9e3.
+A form of the loop bench that replaced the calibration pair by one held trial, read the second point of the line in the transistor run's own held cycles, and logged the CPU minutes of each stage was built and run, and is not in the design. It saved a third of the bench at tt but none at ss and ff, and it broke the lock check at tt: the trial predicted the lock code with the free ring's code gain (0.217 % a code) where the injected ring gains 0.161 %, so the transistor cycles sat 0.555 code from the calibrated lock code. The landed bench keeps the calibration pair and takes that form's lock check on both decisions (sim/measure.py). Both runs below are `signoff sim signoff/liemdll.toml loop --corner tt` on the present design (schematic, 2026-12-23), on a machine that three other workers' simulations shared, where a transistor loop cycle cost about 0.66 CPU minutes running and 0.33 held. The first ran the calibration pair of 26-cycle trials on commit 83099d4 with the stage log added, and took 74.86 CPU minutes where the same bench took 50.42 on a quieter machine. The second ran commit 641a9e3.
 
 | stage at tt | before (CPU minutes) | after (CPU minutes) | what changed |
 |---|---|---|---|
