@@ -10,6 +10,7 @@ import numpy as np
 
 from benches.cosim import SIMULATOR_VARIABLE, SIMULATORS, check_log, compile_logic, logic_lines
 from sim import spice
+from sim.measure import longest_run
 from sim.spice import ROOT, SimulationError
 
 N = 20
@@ -276,16 +277,6 @@ def cycle_log(trace, edges, time, start, cycles, n=N):
     if not log:
         raise SimulationError("no reference cycle after the release")
     return log
-
-
-def longest_run(decisions):
-    longest = current = 0
-    previous = None
-    for decision in decisions:
-        current = current + 1 if decision == previous else 1
-        previous = decision
-        longest = max(longest, current)
-    return longest
 
 
 def lock_figures(log):

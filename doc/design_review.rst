@@ -221,3 +221,48 @@ This finding comes from the closed-loop runs of the reworked front end, not from
      - high
      - One band bank moved back to fb, stage 2 doubled and the band switches six times wider, since the loads settling through 6-fin switches were the memory. The tt lock run then locked with every error of its last 16 cycles within 2.63 ps, and the ss lock run kept them within 1.48 ps. The whole ff run, repeated outside CI, locked with every error of its last 16 cycles within 4.44 ps.
      - loop bench at tt, ss and ff, worst_error_ps and loop_cycles.csv; the return maps in doc/notes/loop-period-two-instability.md
+
+Review of the corners work
+--------------------------
+
+The sign-off run of the corners work was repeated in a clean clone and its decks and logs were read. The findings below changed the plan. The split of the band banks (finding L1) was reviewed from its return-map runs and is now part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H1
+     - At ss the ring reached 5.0 GHz only at the top of band 0 (5.013 GHz at code 112), where a code moved it 0.07 to 0.10 %, and with every wire load doubled it did not reach 5.0 GHz. The drift over 20 °C was 9 codes there, and the whole transistor loop at ss ended half a code off its calibration.
+     - high
+     - The band switches are sized to their loads' time constants, which cut their off-state load, the DAC diodes are twice as wide, so that the unit stacks keep their headroom at the top codes, and the starving devices are widened with them. Band 0 at ss now reaches 6.08 GHz and the bands are tried at code 96 (doc/notes/ring-slow-corner-speed.md).
+     - tuning bench at every corner, lock_code and code_gain_pct; at ss with wire_cap doubled the top is 5.84 GHz and the lock code 37.4 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md)
+   * - H2
+     - At ss the retime closed the window 81 ps after the injected n1 fall, while fb fell at 63 ps, so the injected cycle was 9.4 ps long (duty 55.04 % and a spur of -27.8 dBc at ss).
+     - high
+     - The precharge of selb and the pull-down of sel are widened, so the window closes 38.8 ps after the injected n1 fall at ss against a fb fall at 59.0 ps, and the injected n1 low phase is within 0.2 ps of a ring cycle's.
+     - divider bench, close_margin_ps beside retime_margin_ps at every corner; loop bench, ref_spur_dbc and duty at ss
+   * - H3
+     - The mismatch bench opened its window sel-first, the reverse of the retime, and took the ring's own edge from a run whose select never opened, so it read -3.45 ps at tt against a correction of 7.4 ps a period in the locked loop.
+     - high
+     - The window opens and closes through the retime block, and the offset is the phase step that the injection leaves on the ring at the detector's flip, from the same run (doc/notes/mismatch-bench-retime.md).
+     - mismatch bench, static_phase_error_ps and fast_nominal_offset_ps; tests/test_detector_bench.py
+   * - H4
+     - The two-run form's transistor cycles started at the tracking gain, so their code check could not fail, and a detector that decided one way every cycle passed. It printed locked = 1 at ss where the whole transistor run did not lock.
+     - high
+     - Lock also needs both detector decisions and no run of more than eight equal ones, in both forms and in the settling run. Fitting the settling run's blocks in the same run and a one-trial calibration were built and not kept (doc/notes/signoff-run-time.md).
+     - loop bench at tt, ss and ff; tests/test_measure.py, the one-sided and run-length cases of lock_verdict
+   * - J2
+     - Code 96 was still on the compressed top of the DAC law at ss, so the lock check and relock failed as in H1.
+     - high
+     - The ring of H1 puts 5.0 GHz below code 96 at ss. The band search, the model's lock bench and every bench read one trial code (sim/ring.py), and a test holds the logic to it.
+     - tests/test_band_trial_code.py; tuning bench lock_code at every corner
+   * - J4
+     - A band bank on ref_g balances the pins but slows both to about 7.4 mV/ps at the 3.0 GHz end, where the random offset alone is about 1.6 ps sigma.
+     - high
+     - The band bank on ref_g is in the design, beside refbuf in the top level and the benches. Stage 3 and the replica are still starved from the DAC code, and driving them from a fixed bias is not built yet (pending).
+     - tuning bench pin_slope_mv_per_ps; mismatch bench

@@ -18,7 +18,7 @@ liemdll is a multiplying delay-locked loop for the clock generator of a system o
      band[2:0], p, s, relock, run (rst of divider and retime), inj_en, sleep
 ```
 
-No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, so ref_g has the edge of fb. One band bank loads n2 and one fb, stage 2 is two copies of the starved inverter and the third stage three, and the band switches are wide, so that every ring node settles before an injected edge reverses it (doc/notes/loop-period-two-instability.md). The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, and the bias and DAC are off.
+No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, and a third band bank beside it loads ref_g as fb is loaded, so ref_g has the edge of fb at every band. One band bank loads n2 and one fb, and stage 2 is two copies of the starved inverter and the third stage three, so that every ring node settles before an injected edge reverses it (doc/notes/loop-period-two-instability.md). Each band switch is sized for a time constant near 5 ps with its load, which keeps its off-state load small, and the DAC diodes are wide, so that the slow corner reaches 5.0 GHz well below the top code (doc/notes/ring-slow-corner-speed.md). The retime closes the window on the injected n1 fall before the fb fall that follows it. The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, and the bias and DAC are off.
 
 ## Results
 
@@ -76,14 +76,14 @@ The loop figures come from `signoff sim signoff/liemdll.toml loop --corner C` on
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 112) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 26 reference cycles from the edge that releases the ring and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 96, the trial code of sim/ring.py) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 26 reference cycles from the edge that releases the ring and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
 | settling run (model) | behavioural ring at 5.0 GHz at the calibrated code with the calibration's code gain, behavioural DAC filter, divider and detector, the real logic | 2 codes fast of the calibrated code at 1 code a decision, the reference 40 ps late at the first framed injection | 96 reference cycles | model_locked, model_worst_error_ps, model_code_offset, model_tracking_cycle, model_settle_cycles |
 | ten cycles (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset at the tracking gain, the reference 40 ps late at the first framed injection, the integrator held for 24 injected cycles | 10 injected cycles with the integrator live | count_errors, right_corrections, wrong_corrections, worst_error_ps, select_margin_ps, code_offset, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
 
-The settling run counts as locked when, over its last 16 reference cycles, no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain and the code is within half a code of the calibrated lock code. The transistor run holds its integrator for 24 injected cycles, because the held ring leaves the filter nodes about 3 mV off their running values and they take some 20 cycles to return (doc/notes/loop-two-run-form.md). Of the ten cycles that follow, the first eight are held to the same lock checks as the settling run, the reference moves 20 ps later at the ninth, and the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps. Every one of the ten must hold 20 rising output edges between two injected edges. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
+The settling run counts as locked when, over its last 16 reference cycles, no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain, the code is within half a code of the calibrated lock code, and the detector gave both decisions with no run of more than eight equal ones. The transistor run holds its integrator for 24 injected cycles, because the held ring leaves the filter nodes about 3 mV off their running values and they take some 20 cycles to return (doc/notes/loop-two-run-form.md). Of the ten cycles that follow, the first eight are held to the same lock checks as the settling run, the reference moves 20 ps later at the ninth, and the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps. Every one of the ten must hold 20 rising output edges between two injected edges. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
 
 The model's detector has no offset. The transistor detector's systematic offset, which held the whole transistor run at ss half a code from the calibrated code, enters neither run (signoff/pending, plan:systematic-offset).
 
@@ -133,9 +133,9 @@ model/parameters.py writes a corner's include, model/CORNER/liemdll_parameters.s
 | detector offset at the 5.0 GHz end (ps) | -3.45 | -8.96 | +0.36 | mismatch bench, doc/notes/detector-bench-present-ring.md |
 | clock to early (ps) | 29.94 | 41.69 | 22.25 | mismatch bench |
 | aperture (ps) | 0.000244 | 0.000244 | 0.000244 | mismatch bench at tt, used at every corner |
-| drift at the 5.0 GHz point (codes per degree) | +0.031 hot, +0.040 cold | -0.366 | +0.112 | tuning table |
+| drift at the 5.0 GHz point (codes per degree) | 0.071 hot, 0.076 cold | 0.015 | 0.160 | tuning table |
 
-The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT --vdd V` on the bias and DAC of the tuning bench's netlist in the sign-off run of 691168d (schematic, 2026-12-23), a step from code 60 to 68 read at 1 - 1/e. The same runs give 15.2, 22.4 and 9.5 ns with the resistor in (schematic). The ss drift of -0.366 codes per degree (7.3 codes over 20 °C) is larger than the tuning bench's 6.29, because it takes the code step between the measured codes 96 and 104 rather than a parabola through codes 0, 96 and 127.
+The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT --vdd V` on the bias and DAC of the tuning bench's netlist in the sign-off run of 691168d (schematic, 2026-12-23), a step from code 60 to 68 read at 1 - 1/e. The same runs give 15.2, 22.4 and 9.5 ns with the resistor in (schematic). They ran on the DAC before its diodes were widened and have not been run again, so the wake count, select margin, detector figures and bypassed time constants of the includes all come from earlier circuits, while the tuning law and drift come from the present ring's tables (tests/cases/README.md). The drifts are the magnitudes that the include holds.
 
 ### Lock from preset codes
 
@@ -143,18 +143,18 @@ The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT -
 
 | corner | band, lock code | locked | worst error of the last 16 (ps) | code less lock code | tracking gain at cycle |
 |---|---|---|---|---|---|
-| tt | 2, 100.626 | 1 | -4.07 | +0.374 | 59 |
-| ss | 0, 109.491 | 0 | -9.14 | +2.376 | 66 |
-| ff | 4, 103.581 | 1 | +2.13 | -0.061 | 37 |
-| ss, detector offset 0 | 0, 109.491 | 1 | +0.40 | -0.077 | 62 |
-| ss, detector offset -1.5 ps | 0, 109.491 | 1 | -1.82 | +0.438 | 65 |
+| tt | 2, 56.866 | 1 | -4.42 | +0.252 | 48 |
+| ss | 0, 24.969 | 0 | -10.12 | +0.610 | 62 |
+| ff | 4, 87.669 | 1 | +1.71 | -0.063 | 47 |
 
-The loop settles where the detector flips, so at ss it sits 9 ps early and 2.4 codes fast with the mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about code 0) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
+These rows come from `python3 -m model.lock --corner C` on the present ring's includes (model, 2026-12-23). The earlier rows with the ss detector offset set to 0 and -1.5 ps, which locked, were run on the ring before it and are in doc/notes/model-lock-ss-offset.md.
+
+The loop settles where the detector flips, so at ss it sits 10 ps early with the earlier mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about code 0) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
 ## Logic
 
 liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles, raises inj_en once run has fallen, and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
 
-The band search tries bands at code 112 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 112, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
+The band search tries bands at code 96 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 96, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
 
 Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-6 code. While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step.
 
@@ -173,14 +173,14 @@ paddr counts 32-bit words. pready is always high, and pslverr marks an unmapped 
 
 ### Logic bench around the model
 
-tests/rtl/liemdll_loop_tb.sv closes the whole controller around the model at one corner, whose include it takes from the include path, and `python3 -m benches.logic` (`make logic`) builds it with Verilator for tt, ss and ff, runs the three at once, runs the reset test under Icarus, and prints failures per corner, their sum as `failures`, the worst relock per corner and `unknown_outputs`. Each case starts from reset and programs TIMING with the corner's wake count, the worst drift over 20 °C of any band rounded up, and a first step no larger than that drift or 4 codes. Lock in a case means the logic's lock output followed by 64 cycles with lock held, no miss, every edge timed by the reference and the injected edge within 5 ps of the detector's flip. The bench judges the logic, so the detector's own offset from the reference is left to the model's lock bench.
+tests/rtl/liemdll_loop_tb.sv closes the whole controller around the model at one corner, whose include it takes from the include path, and `python3 -m benches.logic` (`make logic`) builds it with Verilator for tt, ss and ff, runs the three at once, runs the reset test under Icarus, and prints failures per corner, their sum as `failures`, the worst relock per corner and `unknown_outputs`. Each case starts from reset and programs TIMING with the corner's wake count, the worst drift over 20 °C of any band rounded up, and a first step of the largest of 4, 2 and 1 codes below that drift, or a code. A first step equal to the drift took the code past lock by more than the select margin recovers at ff, where the calibration leaves the ring within a code of the target. Lock in a case means the logic's lock output followed by 64 cycles with lock held, no miss, every edge timed by the reference and the injected edge within 5 ps of the detector's flip. The bench judges the logic, so the detector's own offset from the reference is left to the model's lock bench.
 
 | case | what is checked |
 |---|---|
 | register_access | reset values, N = 12 to 20 written and read, four refused values of N, OVERRIDE and TIMING read back, errors on READBACK and unmapped addresses, nothing starts without enable |
-| cold_start_n12 to n20 | from reset: the slowest band fast at code 112, a calibrated frequency 0 to 0.5 % above N times the reference, lock |
+| cold_start_n12 to n20 | from reset: the slowest band fast at code 96, a calibrated frequency 0 to 0.5 % above N times the reference, lock |
 | new_divider | a new N while locked calibrates again and locks |
-| overlap_bandB_above, _below | targets 0.3 % above and below band B's frequency at code 112, inside its overlap with band B - 1 |
+| overlap_bandB_above, _below | targets 0.3 % above and below band B's frequency at code 96, inside its overlap with band B - 1 |
 | search_above_band0, search_below_band7 | targets beyond the fastest and slowest bands: STATUS shows the failure, the loop sleeps, no lock and no injection for 2000 cycles |
 | handoff_phase_0 to 7 | the reference moved by k/8 of its period during calibration: no injection framed before the ring stops, no miss and no select-timed edge from the restart to lock |
 | relock_heated, relock_cooled | standby through the pin, 20 °C moved while asleep (inward at ss and ff), wake: no loss, no calibration, lock; relock_cycles printed |

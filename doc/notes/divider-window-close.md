@@ -16,7 +16,21 @@ Edges after the injected falling n1 at ss, select run and timed run at 5.0 GHz (
 | reference at lock | 36.0 ps | 60.0 ps | 56.1 ps | 79.8 ps | -19.7 ps |
 | reference 11.2 ps early | 32.6 ps | 56.1 ps | 55.5 ps | 79.1 ps | -23.0 ps |
 
-The fix is in the retime block's close path, a wider precharge of selb and a stronger sel pull-down, traded against the opening margin that retime_margin_ps holds. The retime is being resized apart from this change, and the figures below are from the present circuits.
+The fix is in the retime block's close path, a wider precharge of selb and a stronger sel pull-down, traded against the opening margin that retime_margin_ps holds. The table above and the figures below are from the retime before that fix.
+
+## Fix
+
+The selb precharge went from two 4-fin devices to two 12-fin devices, the sel pull-down from 6 to 12 fins, and the selb evaluation pair from 10 to 14 fins, so that the wider precharge does not slow the opening. Open runs of the divider bench's select run at 5.0 GHz (N = 20, the reference late every period, schematic, 2026-12-23) on the ring with the narrower band switches and wider DAC diodes gave these edges after the injected falling n1:
+
+| run | rising selb | falling sel | falling fb | close margin | opening margin |
+|---|---|---|---|---|---|
+| ss, precharge 16 fins, sel pull-down 16 fins | 22.5 ps | 30.5 ps | 61.5 ps | 31.0 ps | 18.0 ps |
+| ss, the sizes above | 28.5 ps | 38.9 ps | 59.5 ps | 20.6 ps | 28.3 ps |
+| ss, the sizes above, inner mux nodes clamped to their ring-cycle level | 27.9 ps | 38.2 ps | 59.6 ps | 21.3 ps | 28.7 ps |
+
+The opening margin is two stage delays less the rising n1 to rising sel, as retime_margin_ps takes it from the select run. The first sizing cost 12 ps of opening margin for 10 ps of closing margin that was not needed. With the chosen sizes the n1 low phase of the injected cycle at ss is 101.5 ps against 101.7 ps in the ring's own cycles, where the old retime held it 14.4 ps longer. Clamping the ring branch's inner pmos node low during the window, as it sits in a ring cycle, lengthened the injected low phase to 109.2 ps, since the pull-up stack then has to charge it before n1 can rise, so the clamps are as before. On the final ring the same runs gave close margins of 37.3 ps (tt), 20.1 ps (ss) and 52.0 ps (ff) and opening margins of 37.7, 26.3 and 49.8 ps, with the DAC base at 60 units; the divider bench's close_margin_ps in the sign-off run gives the figures of the landed design.
+
+With the earlier close, n1 turns at about 60 mV at ss in the injected cycle, as it does in the ring's own cycles, and no longer settles to 2 % of vdd, so the divider bench's n1_low_max_mv now starts the low phase at n1's first minimum after the injected edge.
 
 ## Figures
 

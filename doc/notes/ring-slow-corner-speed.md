@@ -36,4 +36,17 @@ The base sets the share of the current that one code moves, so it trades the gai
 | 80 units | 4.742 to 5.335 GHz, 0.40 to 0.33 % a code | 4.863 GHz, so band 0 is chosen | 0.24 % (band 0, code 64 to 80) |
 | 100 units | 5.133 to 5.623 GHz, 0.31 to 0.25 % a code | 5.023 GHz, so band 1 is chosen | 0.16 % (band 1, code 80 to 96) |
 
-The design takes 90 units, between the two, where ss still chooses band 0 at code 96 and tt and ff stay under 0.5 % a code.
+At 90 units the tuning bench met every row, but the logic bench still failed eight cases at ff, where the calibration's one-code step was 0.45 % and a first step of 4 codes after the handoff took the code past lock. The design keeps the base at 100 units, as before. With the wider diodes and the smaller switch loads ss still chooses band 0 at code 96, and the logic bench passes at every corner (`python3 -m benches.logic`, model with the present ring's tuning tables, 0 failures), once its first step is the largest of 4, 2 and 1 codes below the worst drift.
+
+## Present ring
+
+| figure | tt | ss | ss, wire loads doubled | ff |
+|---|---|---|---|---|
+| lowest frequency (GHz) | 1.4455 | 1.2267 | 1.2156 | 1.8392 |
+| highest frequency (GHz) | 7.8794 | 6.0839 | 5.8387 | 9.6972 |
+| least band overlap (%) | 58.18 | 43.5 | 44.8 | 65.92 |
+| free-running duty (%) | 47.57 to 52.44 | 48.44 to 53.02 | 48.5 to 52.91 | 47.58 to 51.23 |
+| drift over 20 °C (codes) | 2.56 | 0.71 | 0.45 | 3.58 |
+| fb pin slope (mV/ps) | 7.68 | 7.36 | 7.43 | 8.13 |
+
+Each column is `signoff sim signoff/liemdll.toml tuning --corner C` on commit 4e64a0e (schematic, 2026-12-23), the doubled column with `--at wire_cap=0.3e-15`. That run also printed the plan's lock point at ss with doubled wire loads: band 0, code 37.4, 0.31 % a code, 89.6 codes above it. The lock points of the other columns come from the sign-off run, since the bench printed them only after these runs.
