@@ -93,9 +93,9 @@ def static_sources(prefix, value, width):
 
 
 def transient(stop):
-    """Transient to stop, rounded up to a whole picosecond: a stop time a fraction of a step past the last time
-    point once made ngspice collapse its final step to 1e-24 s at ff."""
-    stop = math.ceil(stop / 1e-12) * 1e-12
+    """Transient to stop, rounded up to a whole maximum step: a stop time a fraction of a step past the last time
+    point made ngspice collapse its final step to 1e-24 s, at ff and at ss (doc/notes/divider-simulation.md)."""
+    stop = math.ceil(round(stop / MAX_STEP, 6)) * MAX_STEP
     return f"{TRAN_OPTIONS}\n.tran {MAX_STEP / 4:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
 
 

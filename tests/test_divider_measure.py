@@ -306,7 +306,7 @@ def test_every_deck_carries_the_shunt_and_a_whole_picosecond_stop(tmp_path, monk
              divider.control_deck(corner, 1.0004e-9)]
     for deck in decks:
         assert deck.count("rshunt=1e10") == 1
-        assert ".tran 5.000e-13 1.001000e-09 0 2.000e-12" in deck
+        assert ".tran 5.000e-13 1.002000e-09 0 2.000e-12" in deck
 
 
 def test_low_phase_maximum_of_a_shallow_ring_cycle():
@@ -379,3 +379,9 @@ def test_window_close_margins_need_an_injection():
              "fb": np.array([1.04e-9])}
     with pytest.raises(MeasurementError):
         divider.window_close_margins(t, waves, edges, np.array([0.5e-9]), VDD / 2, 200e-12)
+
+
+def test_transient_ends_on_a_whole_maximum_step():
+    for stop, expected in ((6.225e-9, 6.226e-9), (27.705e-9, 27.706e-9), (6.224e-9, 6.224e-9)):
+        line = divider.transient(stop).splitlines()[-1]
+        assert float(line.split()[2]) == pytest.approx(expected, abs=1e-16)

@@ -52,3 +52,7 @@ With the shunt, the divider bench completes at every corner on the present ring 
 | simulator CPU (s) | 2493 | 3223 | 2487 |
 
 Every N from 12 to 20, the six with S above 0 among them, divided exactly in ten periods of tc and of div_out at 1.1 times the ring's top with the modulus loop closed, and the ring-clocked runs at the top (N = 19) and the bottom (N = 12) counted three periods each. The retime margin stays above the 15 ps bound at each corner. The miss error at ff is the timed period aimed at 36 ps early, which came about 41 ps early and read no miss, and whose printed offset is wrong (doc/notes/divider-miss-flop.md). A tt run on commit 1c21778 (16:30 UTC), with the 1 Tohm shunt, printed the same six figures.
+
+## Stop time at a half step
+
+In the sign-off run of `.ci/run` on commit 1e384b1 (schematic, 2026-12-23) the divider bench stopped at ss and ff with "timestep too small" at the very end of a run: the free ring at band 7 code 4 at ss stopped at 6.225 ns and the ring-clocked bottom case at ff at 27.705 ns, each half a 2 ps maximum step past the last time point. The stop had been rounded to a whole picosecond only. The same decks ran to the end with the stop at 6.226 and 27.706 ns, so every transient of the bench now ends on a whole maximum step.
