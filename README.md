@@ -22,39 +22,40 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic, since nothing is drawn. Each comes from `signoff sim signoff/liemdll.toml BENCH --corner C` on the present design, run on 2026-12-22 on the commit that last changed that bench or a circuit it includes. The sign-off run of `.ci/run` on 2026-12-23 (commit 7cdd434) printed every tuning, prescaler, divider and mismatch figure of the table again unchanged, and the sign-off run of `make test` prints them all for the landed design. Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
+Every figure is from the schematic, since nothing is drawn, and comes from the sign-off run of `.ci/run` on commit 1e384b1 (2026-12-23), in which every bench ran at once on 8 cores, unless its row says otherwise. That run's divider bench stopped at ss and ff on a time step at the very end of a free ring run, which is mended (doc/notes/divider-simulation.md); the divider bench has not yet been run whole on the mended bench, so it has no row here. Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 3.0 | 1.438 | 1.185 | 1.839 | tuning |
-| highest frequency (GHz) | at least 5.0 | 6.738 | 5.082 | 8.469 | tuning |
-| least band overlap (% of a span) | at least 10 | 55.2 | 37.64 | 64.59 | tuning |
-| free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 49.1 to 53.8 | 50.60 to 53.59 | 49.49 to 53.37 | tuning |
-| drift at a fixed code over 20 °C (codes) | budget 8 | 1.63 | 6.29 | 2.80 | tuning |
-| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.03 | 0.182 | 0.055 | tuning |
-| fb pin slope, worst of the points near 3 and 5 GHz (mV/ps) | target 25 | 8.61 | 8.37 | 8.69 | tuning |
+| lowest frequency (GHz) | at most 3.0 | 1.4455 | 1.2267 | 1.8392 | tuning |
+| highest frequency (GHz) | at least 5.0 | 7.8794 | 6.0839 | 9.6972 | tuning |
+| least band overlap (% of a span) | at least 10 | 58.18 | 43.50 | 65.92 | tuning |
+| free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 47.57 to 52.44 | 48.44 to 53.02 | 47.58 to 51.23 | tuning |
+| drift at a fixed code over 20 °C (codes) | budget 8 | 2.56 | 0.71 | 3.58 | tuning |
+| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.037 | 0.117 | 0.110 | tuning |
+| fb pin slope, worst of the points near 3 and 5 GHz (mV/ps) | target 20 | 7.68 | 7.36 | 8.13 | tuning |
+| band and lock code at 5.0 GHz by the band rule at code 96 | | 2, 56.8 | 1, 92.8 | 4, 83.9 | tuning |
+| code gain at the lock code (% a code) | plan 0.2 | 0.381 | 0.148 | 0.377 | tuning |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.128 | 19.426 | 40.863 | prescaler |
-| wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | 0 | divider |
-| select margin at 5 GHz (ps) | budget 15 | 37.7 | 29.9 | 47.4 | divider |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 6.170 | 12.977 | 6.137 | mismatch |
-| detector offset, signed mean over 20 samples (ps) | | -3.845 | -9.577 | +3.266 | mismatch |
-| detector offset without mismatch, larger end (ps) | budget 0.3 | -3.452 | -8.956 | +3.508 | mismatch |
-| DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.153, +0.49 | 0.143, +0.56 | 0.165, +0.43 | mismatch |
-| standby current (µA) | stretch 10 at tt | 1.0117 | 3.99 | 1.08 | standby |
-| wake from standby (reference cycles) | relock budget 4 | 10 | 15 | 7 | standby |
-| closed loop locked at 5.0 GHz, both runs | 1 | 1 | 1 | 1 | loop |
-| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | -2.14 | -1.30 | -4.58 | loop |
-| code less the calibrated lock code after the ten cycles | within 0.5 | 0.078 | 0.108 | -0.079 | loop |
-| select margin of the transistor cycles (ps) | budget 15 | 42.34 | 30.01 | 53.12 | loop |
-| reference spur (dBc) | at most -30 | -27.23 | -27.79 | -33.37 | loop |
-| duty in lock (%) | 45 to 55 | 46.71 to 53.16 | 47.03 to 55.04 | 45.68 to 52.16 | loop |
-| power in lock (mW) | at most 6 at tt | 1.651 | 1.171 | 2.438 | loop |
-| loop bench CPU minutes | 30 | 50.42 | 36.82 | 70.22 | loop |
-| random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 1.326 | | | model |
-| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 21 | 39 | 12 | model |
-| tracking bandwidth (MHz) | at most 5 | 9.817 | 9.265 | 7.913 | model |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 7.560 | 9.213 | 8.658 | mismatch |
+| detector offset, signed mean over 20 samples (ps) | | -2.453 | +4.540 | -3.120 | mismatch |
+| offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.10 | +5.17, -0.20 | -1.23, -2.94 | mismatch |
+| DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.138, +0.49 | 0.116, +0.56 | 0.155, +0.43 | mismatch |
+| standby current (µA) | stretch 10 at tt | 1.023 | | | standby |
+| wake from standby (reference cycles) | relock budget 4 | 10 | | | standby |
+| closed loop locked at 5.0 GHz, both runs | 1 | 1 | 0 | 0 | loop |
+| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | 2.88 | -1.33 | -1.91 | loop |
+| code less the calibrated lock code after the ten cycles | within 0.5 | -0.046 | -0.110 | -0.110 | loop |
+| select margin of the transistor cycles (ps) | budget 15 | 38.42 | 27.45 | 49.97 | loop |
+| reference spur (dBc) | at most -30 | -50.23 | | | loop |
+| duty in lock (%) | 45 to 55 | 45.92 to 51.88 | | | loop |
+| power in lock (mW) | at most 6 at tt | 1.623 | | | loop |
+| loop bench CPU minutes | 30 | 63.79 | 56.15 | 83.40 | loop |
+| random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 2.134 | | | model |
+| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 21 | 32 | 20 | model |
+| tracking bandwidth (MHz) | at most 5 | 7.866 | 11.290 | 8.971 | model |
+| logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The loop figures come from `signoff sim signoff/liemdll.toml loop --corner C` on the present design (schematic, 2026-12-23), run with the shorter calibration trials, the 2 ps free-running ring and the present logic under Verilator. Every corner locked in both runs. The spur misses its limit at tt and ss, and the duty in lock at ss ends 0.04 % above 55 % in the injected cycle (signoff/pending, doc/notes/loop-reference-spur.md). The loop bench took 36.8 to 70.2 CPU minutes a corner, most of it the calibration pair and the transistor run, against the 30 minutes that the two-run form aims at. The model figures come from `signoff sim signoff/liemdll.toml model --corner C` (2026-12-23), at tt on the present design and at ss and ff before the free-running ring's step went to 2 ps; the jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, relock and bandwidth come from the model with the drift from schematic ring runs (doc/notes/model-bench.md). The tuning, divider, prescaler and standby benches now run at coarser time steps and the prescaler's search is shorter (doc/notes/signoff-run-time.md); at ff the divider and standby figures and every tuning figure but fmax_ghz (8.4636 against 8.469) were unchanged by the steps, and the prescaler's highest frequencies may now differ from the table's by up to 3 %. Those figures in the table come from the earlier runs named above, and the sign-off run of `make test` prints them for the landed design. The standby figures at tt come from the sign-off run of `.ci/run` on 2026-12-23 (doc/notes/standby-wake.md). doc/plots/lock_tt.png, lock_ss.png and lock_ff.png show the two runs of each corner, drawn by benches/plot_loop.py from the sign-off run of `.ci/run` on commit 691168d (schematic, 2026-12-23), before the calibration trials were shortened, and have not been redrawn. doc/plots/tuning_tt.png, tuning_ss.png and tuning_ff.png show the bands of the present ring, drawn by benches/plot_tuning.py from the tuning tables of a sign-off run of `.ci/run` on 2026-12-22, which the run of 2026-12-23 repeated figure for figure.
+The loop locked at tt in both runs, with a spur of -50.23 dBc against -27.23 dBc before the band bank on ref_g and the earlier window close. At ss and ff the settling run locked and the transistor cycles held every error within 2 ps and the code within 0.11 code, but the detector decided early in all eight cycles in lock, so the check on both decisions fails there and the loop bench prints no spur, duty or power (signoff/pending). The standby bench runs at tt alone, where its row is judged. The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
@@ -69,6 +70,7 @@ The loop figures come from `signoff sim signoff/liemdll.toml loop --corner C` on
 | `make logic` | the whole logic closed around the model at tt, ss and ff, and the reset test |
 | `make model-lock` | the logic closed around the model from preset codes at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
+| `python3 -m benches.divider --select-only` | the divider bench's select and timed runs at 5.0 GHz alone, printing retime_margin_ps, close_margin_ps and miss_errors, in the environment that `signoff sim` gives a bench (doc/notes/divider-window-close.md) |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at the corners of signoff/liemdll.limits.toml and holds every figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. .ci/run installs the Python packages, checks for ngspice, Icarus Verilog, Verilator and signoff, and calls `make test`. `make test` gives signoff 24 cores (SIGNOFF_JOBS), so that every bench and corner starts at once. signoff otherwise starts its runs in the order of the limits file's rows, and the loop at ff, the longest run, started some 50 minutes into a run of 8 cores, which then took over two hours (sign-off run of `.ci/run`, 2026-12-23). Every bench but the loop runs under `nice -n 10`, so that the loop's chain of runs gets the cores it asks for, and the benches' time limits in signoff/liemdll.toml allow for the wait (doc/notes/signoff-run-time.md).
 
@@ -91,7 +93,7 @@ Every analog block in the transistor runs is transistors. The logic (rtl/) runs 
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
-Whole transistor runs of the present ring, recorded outside CI (schematic). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`. Its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
+Whole transistor runs of the ring before the present one, recorded outside CI (schematic). The present front end has not been run whole (signoff/pending, plan:loop-full). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`. Its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
 
 | corner | locked | worst error of the last 16 cycles (ps) | code less calibration | spur (dBc) | duty in lock (%) | power (mW) | CPU minutes | run |
 |---|---|---|---|---|---|---|---|---|
@@ -206,7 +208,7 @@ The failure counts are from `python3 -m benches.logic` after the handoff was men
 | rtl/ | the loop controller, one module a file |
 | model/ | the loop model, its corner includes and their generator, the filter step and the model's lock bench |
 | benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
-| sim/ | ngspice runner and the measurements (edges, frequency, duty, spur, power, lock) |
+| sim/ | ngspice runner, the measurements (edges, frequency, duty, spur, power, lock, window close, return map), the code search, the DAC table reader and the band rule's trial code |
 | model/ | the random-jitter budget: charge-kick sensitivities, frozen-bias .noise and the injection shaping (doc/notes/noise-budget.md) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
 | doc/ | the design review, design notes and failure notes, plots |
