@@ -22,7 +22,7 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic, since nothing is drawn, and comes from the sign-off run of `.ci/run` on commit 1e384b1 (2026-12-23), in which every bench ran at once on 8 cores, unless its row says otherwise. That run's divider bench stopped at ss and ff on a time step at the very end of a free ring run, which is mended (doc/notes/divider-simulation.md); the divider bench has not yet been run whole on the mended bench, so it has no row here. Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
+Every figure is from the schematic, since nothing is drawn, and comes from the sign-off run of `.ci/run` on commit 1e384b1 (2026-12-23), in which every bench ran at once on 8 cores, unless its row says otherwise. That run's divider bench stopped at ss and ff on a time step at the very end of a free ring run, which is mended (doc/notes/divider-simulation.md), and the divider figures come from `signoff sim signoff/liemdll.toml divider --corner C` on the mended bench (commit 0cfc52f, 2026-12-23). Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -36,6 +36,10 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | band and lock code at 5.0 GHz by the band rule at code 96 | | 2, 56.8 | 1, 92.8 | 4, 83.9 | tuning |
 | code gain at the lock code (% a code) | plan 0.2 | 0.381 | 0.148 | 0.377 | tuning |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.128 | 19.426 | 40.863 | prescaler |
+| wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | 0 | divider |
+| select margin at 5 GHz, opening (ps) | budget 15 | 38.5 | 25.8 | 47.5 | divider |
+| select margin at 5 GHz, closing before the fb fall (ps) | budget 15 | 32.0 | 15.6 | 38.2 | divider |
+| n1 in its low phase after an injection, highest (mV) | | 72.5 | 76.3 | 70.1 | divider |
 | static phase error, mean plus 3 sigma (ps) | at most 2 | 7.560 | 9.213 | 8.658 | mismatch |
 | detector offset, signed mean over 20 samples (ps) | | -2.453 | +4.540 | -3.120 | mismatch |
 | offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.10 | +5.17, -0.20 | -1.23, -2.94 | mismatch |
