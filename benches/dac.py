@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.mismatch import SAMPLES, subckt_devices, threshold_offsets
+from benches.mismatch import SAMPLES, analysis_seconds, subckt_devices, threshold_offsets
 from sim import spice
 from sim.dac_table import BLOCK, CODES, LOWER_BITS, block_files, read_table
 from sim.measure import MeasurementError
@@ -14,8 +14,11 @@ CODE_BITS = 7
 # The upper bits are held for each block of 16 codes, so that no sweep passes through the thermometer
 # decoder, whose outputs jump between two sweep points where no solution near the last one converges.
 # Inside a block the lower bits ramp from one code to the next over SUBSTEPS sweep points: a switch
-# gate that jumps does not converge either.
+# gate that jumps does not converge either. At ff (-40 C) the three lowest blocks fell back to gmin stepping
+# at 7, 7 and 3 of their points with 4 substeps, which doubled the run, and at 8 they did not.
 SUBSTEPS = 4
+FINE_SUBSTEPS = 8
+FINE_BLOCKS = 3
 
 
 def bit_level(count, bit):
@@ -48,7 +51,8 @@ def deck(corner, offsets=None, data="dac.txt"):
         upper = block << LOWER_BITS
         sweeps += [f"alter @vcode{bit}[dc]={corner.vdd * (upper >> bit & 1):g}"
                    for bit in range(CODE_BITS - 1, LOWER_BITS - 1, -1)]
-        sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / SUBSTEPS}",
+        substeps = FINE_SUBSTEPS if block < FINE_BLOCKS else SUBSTEPS
+        sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / substeps}",
                    f"wrdata {name} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)"]
     sweeps = "\n".join(sweeps)
     return f"""dac transfer
@@ -67,6 +71,7 @@ Cnbias nbias 0 {{wire_cap*cap_factor}}
 save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 {alters}
 {sweeps}
+rusage time
 .endc
 .end
 """
@@ -107,9 +112,13 @@ def step_statistics(corner, seeds, folder):
     """Step sigma and the smallest step over the given seeds, seed k giving each bias and DAC device its
     threshold offset in file order."""
     devices = dac_devices(corner.netlist.read_text())
-    tables = [run_table(corner, folder, threshold_offsets(devices, seed), f"dac_seed{seed}")["current"]
-              for seed in seeds]
-    return statistics(tables)
+    tables, seconds = [], 0.0
+    for seed in seeds:
+        name = f"dac_seed{seed}"
+        log = spice.run(deck(corner, threshold_offsets(devices, seed), f"{name}.txt"), name, folder)
+        seconds += analysis_seconds(log)
+        tables.append(read_table(os.path.join(folder, f"{name}.txt"))["current"])
+    return {**statistics(tables), "analysis_seconds": seconds}
 
 
 def nbias_gates(netlist_text):

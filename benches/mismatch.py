@@ -5,7 +5,8 @@ import re
 import sys
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -27,10 +28,10 @@ SIMULATORS = 2
 NOMINAL_SPAN = 4e-12
 NOMINAL_STEPS = 7
 SAMPLE_SPAN = 3.2e-12
-SAMPLE_STEPS = 6
+SAMPLE_STEPS = 5
 WIDENINGS = 2
-METASTABLE_SPAN = 2e-12
-METASTABLE_STEPS = 14
+METASTABLE_SPAN = 0.5e-12
+METASTABLE_STEPS = 12
 CLEAR_SKEW = 10e-12
 
 # operating band ends, found as calibration finds them: the slowest band that exceeds the target at the
@@ -44,6 +45,8 @@ CODE_STEPS = 4
 SETTLE_CYCLES = 2
 COUNTED_CYCLES = 3
 FIRST_GUESS = 3.0e9
+INTERPOLATED_MARGIN = 0.9
+FASTER_BAND_MARGIN = 0.7
 
 # Falling n1 edges are numbered from the ring's release. The reference replaces edge TEST_EDGE, which the
 # TEST_EDGE-th rising fb edge would make, the select opens on the rising n1 edge before it, and tc rises
@@ -55,6 +58,12 @@ OWN_EDGE = 2
 SETTLED_EDGES = (6, 7, 8)
 TC_DELAY = 0.7
 TC_WIDTH = 2.0
+# Every window run of a seed at a band end is the same until tc's source moves, so each seed runs the ring's
+# start-up once, to RESTART_LEAD before that, and its window runs start there from the node voltages it
+# left. The own edge comes from the start-up run.
+RESTART_LEAD = 20e-12
+RESTART_TOLERANCE = 0.05e-12
+STATE_CHUNK = 40
 
 SOURCE_EDGE = 20e-12
 DECISION_SETTLE = 120e-12
@@ -65,7 +74,7 @@ OUTPUT_LOAD = 20e-15
 MAX_STEP = 2e-12
 
 DAC_MODULE = "benches.dac"
-DAC_FIGURES = ("sigma_lsb", "worst_lsb")
+DAC_FIGURES = ("sigma_lsb", "worst_lsb", "analysis_seconds")
 
 DECISION_PROBES = "v(fb) v(ref_g) v(n1) v(pd_clock) v(early) v(xbbpd.sod) v(xbbpd.soc) v(sel) v(selb) v(tc)"
 
@@ -120,22 +129,44 @@ def gate_load(name, node, fins):
 
 
 def deck(corner, band, bias, stop, reference=None, tc=None, offsets=None, preset=None, probes=DECISION_PROBES,
-         nodeset=""):
+         nodeset="", restart=None, state_nodes=()):
     """The ring released from the sleep of its stages at RING_RELEASE, with every load of its nodes and the
     retime block on n1, the reference path from a source with one pulse at the given time (none: held low),
-    tc from a source with one pulse (start, width) or held low, and the detector."""
+    tc from a source with one pulse (start, width) or held low, and the detector. Times are from the ring's
+    start. A deck given a restart begins at its time from its node voltages, with the ring already released,
+    and one given state nodes writes them to state files at its stop."""
+    origin = 0.0 if restart is None else restart.time
+    if restart is not None:
+        if preset is not None:
+            raise ValueError("a restarted run takes no preset")
+        if reference is not None and reference - origin < SOURCE_EDGE:
+            raise ValueError(f"the reference edge at {reference:g} s comes before the restart at {origin:g} s")
+        if tc is not None and tc[0] < origin:
+            raise ValueError(f"tc moves at {tc[0]:g} s, before the restart at {origin:g} s")
+    if not stop > origin:
+        raise ValueError(f"the run stops at {stop:g} s, not after its start at {origin:g} s")
     reference_source = "Vrefsource ref_source 0 0" if reference is None else \
-        pulse_source("refsource", "ref_source", reference, 2 * RING_RELEASE + stop)
-    tc_source = "Vtcsource tc_source 0 0" if tc is None else pulse_source("tcsource", "tc_source", *tc)
+        pulse_source("refsource", "ref_source", reference - origin, 2 * RING_RELEASE + stop)
+    tc_source = "Vtcsource tc_source 0 0" if tc is None else \
+        pulse_source("tcsource", "tc_source", tc[0] - origin, tc[1])
+    release = "0" if restart is not None else \
+        f"PWL(0 {{vdd}} {RING_RELEASE:.3e} {{vdd}} {RING_RELEASE + SOURCE_EDGE:.3e} 0)"
     alters = "\n".join(f"alter @{name}[delvtrand]={value:.6e}" for name, value in (offsets or {}).items())
     early = int(preset == "early")
     latch = f"v(xbbpd.sq)={{{early}*vdd}} v(xbbpd.sqb)={{{1 - early}*vdd}} v(early)={{{early}*vdd}}"
-    idle = " ".join(f"v({node})={{{level}*vdd}}" for node, level in RETIME_IDLE.items())
-    initial = f".ic {idle}" + (f" {latch}" if preset is not None else "")
-    idle_levels = (".nodeset v(fb)=0 v(ref_r)=0 v(ref_g)=0 v(n1)={vdd} v(n2)=0 v(pd_clock)=0 v(pd_data)=0\n"
-                   ".nodeset v(xbbpd.sod)={vdd} v(xbbpd.soc)={vdd} v(xbbpd.mod)={vdd} v(xbbpd.moc)={vdd} "
-                   "v(xbbpd.mq)=0\n"
-                   f".nodeset v(xbbpd.mqb)={{vdd}} {latch} v(logic_b)={{{1 - early}*vdd}}")
+    if restart is not None:
+        levels = [f"v({node})={value:.9g}" for node, value in restart.levels.items()]
+        start_levels = "\n".join(".ic " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8))
+    else:
+        idle = " ".join(f"v({node})={{{level}*vdd}}" for node, level in RETIME_IDLE.items())
+        initial = f".ic {idle}" + (f" {latch}" if preset is not None else "")
+        idle_levels = (".nodeset v(fb)=0 v(ref_r)=0 v(ref_g)=0 v(n1)={vdd} v(n2)=0 v(pd_clock)=0 v(pd_data)=0\n"
+                       ".nodeset v(xbbpd.sod)={vdd} v(xbbpd.soc)={vdd} v(xbbpd.mod)={vdd} v(xbbpd.moc)={vdd} "
+                       "v(xbbpd.mq)=0\n"
+                       f".nodeset v(xbbpd.mqb)={{vdd}} {latch} v(logic_b)={{{1 - early}*vdd}}")
+        start_levels = f"{nodeset or idle_levels}\n{initial}"
+    state = "\n".join(f"wrdata state{i // STATE_CHUNK}.txt " + " ".join(f"v({node})" for node in state_nodes[i:i + STATE_CHUNK])
+                      for i in range(0, len(state_nodes), STATE_CHUNK))
     return f"""detector offset bench at band {band}
 {spice.header_lines(corner)}.include {spice.circuit("ring")}
 Vdd vdd 0 {{vdd}}
@@ -146,7 +177,7 @@ Vsleep sleep 0 0
 {bias_lines(bias)}
 
 * ring stages released from sleep
-Vring_sleep ring_sleep_source 0 PWL(0 {{vdd}} {RING_RELEASE:.3e} {{vdd}} {RING_RELEASE + SOURCE_EDGE:.3e} 0)
+Vring_sleep ring_sleep_source 0 {release}
 Rring_sleep ring_sleep_source ring_sleep {{1e3*res_factor}}
 
 * reference pin through the reference path, the input buffer and the replica stage, and ref_r into the
@@ -192,16 +223,18 @@ Cpd_clock pd_clock 0 {{wire_cap*cap_factor}}
 Cpd_data pd_data 0 {{wire_cap*cap_factor}}
 Cearly early 0 {{wire_cap*cap_factor}}
 
-* Start the operating point at the idle levels, or at the free run's initial solution when given. The dynamic
-* nodes of the retime block leave the matrix singular without a shunt, and gmin and source stepping then fail.
-{nodeset or idle_levels}
-{initial}
+* Start the operating point at the idle levels, at the free run's initial solution, or at the node voltages of
+* the start-up run. The dynamic nodes of the retime block leave the matrix singular without a shunt, and gmin
+* and source stepping then fail.
+{start_levels}
 .options rshunt=1e9
 
 .control
 {alters}
-tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+tran 1p {stop - origin:.6e} 0 {MAX_STEP:.3e}
+rusage time
 wrdata waves.txt {probes}
+{state}
 .endc
 .end
 """
@@ -351,8 +384,9 @@ def measure_run(waves, timeline, vdd):
     }
 
 
-def initial_solution(log, skip=()):
-    """.nodeset lines from the initial transient solution that ngspice prints, every node but those skipped."""
+def solution_levels(log):
+    """Node names and voltages of the initial transient solution that ngspice prints, in its order, without the
+    branch currents and device nodes, whose names hold #."""
     table = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n\s*-+\s+-+\s*\n(.*?)\n\s*\n",
                       log, re.DOTALL)
     if not table:
@@ -360,27 +394,69 @@ def initial_solution(log, skip=()):
     levels = []
     for line in table.group(1).splitlines():
         fields = line.split()
-        if len(fields) != 2 or "#" in fields[0] or fields[0] in skip:
+        if len(fields) != 2 or "#" in fields[0]:
             continue
         try:
-            levels.append(f"v({fields[0]})={float(fields[1]):.6g}")
+            levels.append((fields[0], float(fields[1])))
         except ValueError as error:
             raise MeasurementError(f"unreadable node voltage: {line.strip()}") from error
+    return levels
+
+
+def initial_solution(log, skip=()):
+    """.nodeset lines from the initial transient solution that ngspice prints, every node but those skipped."""
+    levels = [f"v({name})={value:.6g}" for name, value in solution_levels(log) if name not in skip]
     if not levels:
         raise MeasurementError("the initial transient solution lists no node")
     return "\n".join(".nodeset " + " ".join(levels[i:i + 8]) for i in range(0, len(levels), 8))
 
 
-def ring_falls(t, n1, vdd):
-    """Falling n1 edges after the release, numbered from 1, each ring cycle within half to twice the last."""
+def state_levels(folder, nodes, stop):
+    """Every node's voltage at the stop of a start-up run, from the state files that its deck wrote."""
+    if not nodes:
+        raise MeasurementError("no node to restart from")
+    levels = {}
+    for index in range(0, len(nodes), STATE_CHUNK):
+        waves = spice.read_wrdata(Path(folder) / f"state{index // STATE_CHUNK}.txt")
+        try:
+            end = waves["time"][-1]
+            for node in nodes[index:index + STATE_CHUNK]:
+                levels[node] = float(waves[f"v({node})"][-1])
+        except KeyError as error:
+            raise MeasurementError(f"the state of the start-up run lacks {error}") from error
+        if abs(end - stop) > 1e-15:
+            raise MeasurementError(f"the start-up run stopped at {end:g} s, not at {stop:g} s")
+    if not all(np.isfinite(value) for value in levels.values()):
+        raise MeasurementError("the state of the start-up run holds a non-finite voltage")
+    return levels
+
+
+def analysis_seconds(log):
+    """The analysis time that ngspice's rusage prints."""
+    hit = re.search(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
+    if not hit:
+        raise MeasurementError("the log holds no analysis time")
+    return float(hit.group(1))
+
+
+def ring_falls(t, n1, vdd, before=()):
+    """Falling n1 edges after the release, numbered from 1, each ring cycle within half to twice the last. A
+    waveform that begins at a restart follows the edges that its start-up run gave before it."""
+    before = np.asarray(before, dtype=float)
+    if before.size and not before[-1] < t[0]:
+        raise MeasurementError("the start-up run's edges reach into the restarted run")
     falls = crossings(t, n1, vdd / 2, "fall")
-    falls = falls[falls > RING_RELEASE]
+    falls = np.concatenate([before, falls[falls > RING_RELEASE]])
     if falls.size < max(SETTLED_EDGES):
         raise MeasurementError(f"n1 fell only {falls.size} times, against {max(SETTLED_EDGES)} needed")
     cycles = np.diff(falls)
     if np.any(cycles < 0.5 * cycles[-1]) or np.any(cycles > 2 * cycles[-1]):
         raise MeasurementError("a ring cycle is less than half or more than twice the last: "
                                + ", ".join(f"{cycle * 1e12:.1f}" for cycle in cycles) + " ps")
+    # an edge lost or counted twice at the restart shows as a cycle there far from the last
+    if before.size and not 0.7 * cycles[-1] < cycles[before.size - 1] < 1.3 * cycles[-1]:
+        raise MeasurementError(f"the cycle across the restart lasts {cycles[before.size - 1] * 1e12:.1f} ps, against "
+                               f"{cycles[-1] * 1e12:.1f} ps at the end")
     return falls
 
 
@@ -577,6 +653,20 @@ def dac_statistics(corner, seeds, folder, module=DAC_MODULE):
     return values
 
 
+def frequency_guess(known, band, code):
+    """A frequency a little below that of the ring at a band and code, so that a run sized by it holds enough
+    cycles: from the codes of the same band on either side, since the frequency rises with the code and
+    bends down, else from the slowest of the same or faster bands, else FIRST_GUESS."""
+    same = {other: value for (other_band, other), value in known.items() if other_band == band}
+    below = [other for other in same if other < code]
+    above = [other for other in same if other > code]
+    if below and above:
+        low, high = max(below), min(above)
+        return INTERPOLATED_MARGIN * (same[low] + (same[high] - same[low]) * (code - low) / (high - low))
+    faster = [value for (other_band, _), value in known.items() if other_band <= band]
+    return FASTER_BAND_MARGIN * min(faster) if faster else FIRST_GUESS
+
+
 def calibrated_setting(frequency, target):
     """Band and code as calibration finds them from frequency(band, code): the slowest band that runs above
     the target at the trial code (band 0 up to the top code if none does), then the lowest code found at or
@@ -623,10 +713,22 @@ class End:
     stop: float = 0.0
     drift: float = 0.0
     nodeset: str = ""
+    restart: float = 0.0
+    nodes: list = field(default_factory=list)
+    start: object = None
 
     @property
     def half_period(self):
         return 0.5 / self.frequency
+
+
+@dataclass
+class Restart:
+    """Where the window runs of one seed at a band end begin: the time, every node's voltage there, and the
+    falling n1 edges before it."""
+    time: float
+    levels: dict
+    falls: np.ndarray
 
 
 class Bench:
@@ -639,17 +741,23 @@ class Bench:
         self.lock = threading.Lock()
         self.biases = {}
         self.frequencies = {}
+        self.profile = {}
+        self.preset_starts = {}
 
     def note(self, text):
         with self.lock:
             print(text, file=self.log)
 
-    def simulate(self, text, folder, name="detector"):
-        """One ngspice run in its own folder, within the bench's share of simulators; the log and the waves."""
+    def simulate(self, text, folder, stage, name="detector"):
+        """One ngspice run in its own folder, within the bench's share of simulators; the log and the waves.
+        Its analysis time counts to its stage."""
         with self.slots:
             log = spice.run(text, name, folder)
+        seconds = analysis_seconds(log)
         with self.lock:
             self.runs += 1
+            runs, total = self.profile.get(stage, (0, 0.0))
+            self.profile[stage] = (runs + 1, total + seconds)
         return log, spice.read_wrdata(folder / "waves.txt")
 
     def cached(self, table, key, measure):
@@ -677,13 +785,13 @@ class Bench:
         """The free-running ring's frequency at a band and code, run long enough for a slow guess."""
         def measure():
             with self.lock:
-                known = [entry.result() for (b, _), entry in self.frequencies.items() if b <= band and entry.done()
-                         and entry.exception() is None]
-            guess = 0.7 * min(known) if known else FIRST_GUESS
+                known = {key: entry.result() for key, entry in self.frequencies.items()
+                         if key != (band, code) and entry.done() and entry.exception() is None}
+            guess = frequency_guess(known, band, code)
             for _ in range(3):
                 stop = RING_RELEASE + (SETTLE_CYCLES + COUNTED_CYCLES + 1.5) / guess
                 _, waves = self.simulate(deck(self.corner, band, self.bias(code), stop, probes="v(fb)"),
-                                         self.folder / f"ring_{band}_{code}")
+                                         self.folder / f"ring_{band}_{code}", "ring frequency")
                 rises = crossings(waves["time"], waves["v(fb)"], self.corner.vdd / 2, "rise")
                 if rises.size >= SETTLE_CYCLES + COUNTED_CYCLES + 1:
                     break
@@ -705,7 +813,7 @@ class Bench:
         test = RING_RELEASE + (TEST_EDGE - 0.5) * period
         timeline = Timeline(test, 0.0, end.half_period, 0.0, DECISION_SETTLE)
         log, waves = self.simulate(deck(self.corner, band, end.bias, stop, reference=timeline.reference),
-                                   self.folder / f"{name}_free")
+                                   self.folder / f"{name}_free", "free run")
         t, vdd = waves["time"], self.corner.vdd
         try:
             fb, n1, ref_g = waves["v(fb)"], waves["v(n1)"], waves["v(ref_g)"]
@@ -725,32 +833,80 @@ class Bench:
         tc_at = n1_rises[TEST_EDGE - 3] + TC_DELAY * period
         end.tc = (float(tc_at - SOURCE_EDGE / 2), TC_WIDTH * period)
         end.stop = float(falls[max(SETTLED_EDGES) - 1] + period / 2)
-        end.drift = ring_advance(falls)
         skip = set(RETIME_IDLE) | {"xbbpd.sq", "xbbpd.sqb", "early"}
         end.nodeset = initial_solution(log, skip)
+        end.nodes = [node for node, _ in solution_levels(log)]
+        end.restart = end.tc[0] - RESTART_LEAD
+        if not RING_RELEASE + SOURCE_EDGE < end.restart < timeline.test - end.half_period:
+            raise MeasurementError(f"the restart at {end.restart * 1e12:.1f} ps does not lie between the ring's "
+                                   "release and its test edge")
+
+        # The drift that the phase steps are taken against comes from the free ring restarted as the window
+        # runs are, so that whatever the restart does to the ring drops out.
+        end.start = self.startup(end, None, self.folder / f"{name}_nominal")
+        _, restarted = self.simulate(deck(self.corner, band, end.bias, stop, reference=timeline.reference,
+                                          probes="v(n1)", restart=end.start), self.folder / f"{name}_free_restart",
+                                     "free run")
+        restarted_falls = ring_falls(restarted["time"] + end.restart, restarted["v(n1)"], vdd, end.start.falls)
+        if restarted_falls.size < falls.size:
+            raise MeasurementError(f"the restarted free ring fell {restarted_falls.size} times, against "
+                                   f"{falls.size} in the free run")
+        moved = np.abs(restarted_falls[:max(SETTLED_EDGES)] - falls[:max(SETTLED_EDGES)]).max()
+        continuous = ring_advance(falls)
+        end.drift = ring_advance(restarted_falls)
         self.note(f"{name} end: band {band} code {code} at {1e-9 / period:.4f} GHz for a target of "
                   f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
-                  f"{end.reference_delay * 1e12:.1f} ps, tc source from {end.tc[0] * 1e12:.1f} ps, free-run drift "
-                  f"{end.drift * 1e12:+.4f} ps")
+                  f"{end.reference_delay * 1e12:.1f} ps, tc source from {end.tc[0] * 1e12:.1f} ps, restart at "
+                  f"{end.restart * 1e12:.1f} ps, free-run drift {end.drift * 1e12:+.4f} ps restarted and "
+                  f"{continuous * 1e12:+.4f} ps in one run, restart moved the free ring's falling n1 edges by at "
+                  f"most {moved * 1e12:.4f} ps")
+        if moved > RESTART_TOLERANCE:
+            raise MeasurementError(f"the restart moved the free ring's edges by {moved * 1e12:.4f} ps, against "
+                                   f"{RESTART_TOLERANCE * 1e12:.2f} ps")
         return end
 
-    def run(self, end, skew, folder, offsets=None, settle=DECISION_SETTLE, preset=None, whole=False):
-        """One window run at a source skew: the decision, the pins, and in a whole run the ring's advance."""
+    def startup(self, end, offsets, folder, preset=None):
+        """The ring's start-up at a band end with a seed's offsets, to the end's restart time: the falling n1
+        edges before it and every node's voltage there. The detector's latch holds a preset until the reference
+        edge, so a start-up run may carry one."""
+        folder = folder / "startup"
+        _, waves = self.simulate(deck(self.corner, end.band, end.bias, end.restart, offsets=offsets, preset=preset,
+                                      probes="v(n1)", nodeset=end.nodeset, state_nodes=end.nodes), folder, "start-up")
+        try:
+            t, n1 = waves["time"], waves["v(n1)"]
+        except KeyError as error:
+            raise MeasurementError(f"waveform lacks {error}") from error
+        falls = crossings(t, n1, self.corner.vdd / 2, "fall")
+        falls = falls[falls > RING_RELEASE]
+        if falls.size < OWN_EDGE:
+            raise MeasurementError(f"n1 fell only {falls.size} times before the restart, against {OWN_EDGE} needed")
+        return Restart(end.restart, state_levels(folder, end.nodes, end.restart), falls)
+
+    def run(self, end, skew, folder, offsets=None, settle=DECISION_SETTLE, preset=None, whole=False, restart=None):
+        """One window run at a source skew: the decision, the pins, and in a whole run the ring's advance. A run
+        given a restart begins there, and its times are counted from the ring's start."""
         timeline = Timeline(end.test, end.reference_delay, end.half_period, skew, settle, end.tc, preset)
         stop = max(timeline.stop, end.stop) if whole else timeline.stop
+        stage = "whole" if whole else "preset" if preset is not None else "decision"
+        # a restarted run holds the preset of its start-up run
         _, waves = self.simulate(deck(self.corner, end.band, end.bias, stop, timeline.reference, end.tc, offsets,
-                                      preset, nodeset=end.nodeset), folder)
+                                      preset if restart is None else None, nodeset=end.nodeset, restart=restart),
+                                 folder, stage)
+        before = ()
+        if restart is not None:
+            waves["time"] = waves["time"] + restart.time
+            before = restart.falls
         result = measure_run(waves, timeline, self.corner.vdd)
         if preset is not None and result["preset"] != (preset == "early"):
             raise MeasurementError(f"the preset left early at {result['preset']}")
         t = waves["time"]
         if whole:
-            falls = ring_falls(t, waves["v(n1)"], self.corner.vdd)
+            falls = ring_falls(t, waves["v(n1)"], self.corner.vdd, before)
             result["advance"] = ring_advance(falls)
             test_fall = falls[TEST_EDGE - 1]
         else:
             falls = crossings(t, waves["v(n1)"], self.corner.vdd / 2, "fall")
-            falls = falls[falls > RING_RELEASE]
+            falls = np.concatenate([before, falls[falls > RING_RELEASE]])
             if falls.size < TEST_EDGE:
                 raise MeasurementError(f"n1 fell only {falls.size} times by the decision")
             test_fall = falls[TEST_EDGE - 1]
@@ -767,11 +923,12 @@ class Bench:
         the target pin skew, since opening the window moves the ring's own fb edge, and a seed's ring period
         moves it by up to 10 ps at the 3.0 GHz end."""
         folder = self.folder / tag
-        placed = self.run(end, start, folder, offsets)
+        restart = end.start if offsets is None else self.startup(end, offsets, folder)
+        placed = self.run(end, start, folder, offsets, restart=restart)
         center = start + pin_target - placed["pin_skew"]
-        low, high, _, _ = search_flip(lambda skew: self.run(end, skew, folder, offsets), center, span, steps,
-                                      log=lambda text: self.note(f"{end.name} {tag}: {text}"))
-        whole = self.run(end, (low + high) / 2, folder, offsets, whole=True)
+        low, high, _, _ = search_flip(lambda skew: self.run(end, skew, folder, offsets, restart=restart), center,
+                                      span, steps, log=lambda text: self.note(f"{end.name} {tag}: {text}"))
+        whole = self.run(end, (low + high) / 2, folder, offsets, whole=True, restart=restart)
         return {
             "skew": (low + high) / 2,
             "offset": whole["advance"] - end.drift,
@@ -782,12 +939,18 @@ class Bench:
             "window": (whole["selb_fall"], whole["sel_rise"], whole["sel_fall"]),
         }
 
+    def preset_start(self, end, preset):
+        """The start-up run of a band end without mismatch and with the detector's latch preset, once for each."""
+        return self.cached(self.preset_starts, (end.name, preset),
+                           lambda: self.startup(end, None, self.folder / f"{end.name}_preset_{preset}", preset))
+
     def resolution(self, end, center, preset):
         """Decision flip after a preset, to a fine step, and the time that early took at the closest skew."""
         folder = self.folder / f"preset_{preset}"
-        low, high, low_result, high_result = bisect_flip(
-            lambda skew: self.run(end, skew, folder, settle=METASTABLE_LIMIT, preset=preset),
-            center - METASTABLE_SPAN, center + METASTABLE_SPAN, METASTABLE_STEPS)
+        restart = self.preset_start(end, preset)
+        low, high, low_result, high_result = search_flip(
+            lambda skew: self.run(end, skew, folder, settle=METASTABLE_LIMIT, preset=preset, restart=restart), center,
+            METASTABLE_SPAN, METASTABLE_STEPS, log=lambda text: self.note(f"{end.name} preset {preset}: {text}"))
         # the decision that differs from the preset is the one that moved early
         resolve_time = (low_result if preset == "late" else high_result)["resolve_time"]
         self.note(f"{end.name} preset {preset}: flip within {low * 1e12:+.6f} .. {high * 1e12:+.6f} ps, "
@@ -841,8 +1004,8 @@ def main():
 
         # detector timing at the fast end, beside the first seeds
         fast = nominal["fast"]
-        clear_future = pool.submit(bench.run, ends[0], fast["skew"] - CLEAR_SKEW, bench.folder / "clear",
-                                   preset="late")
+        clear_future = pool.submit(lambda: bench.run(ends[0], fast["skew"] - CLEAR_SKEW, bench.folder / "clear",
+                                                     preset="late", restart=bench.preset_start(ends[0], "late")))
         timing_futures = []
         if corner.name == "tt":
             timing_futures = [pool.submit(bench.resolution, ends[0], fast["skew"], preset)
@@ -898,6 +1061,14 @@ def main():
     dac_pool.shutdown()
     print(f"dac_step_sigma_lsb = {dac['sigma_lsb']:.4f}")
     print(f"dac_worst_step_lsb = {dac['worst_lsb']:.4f}")
+
+    # ngspice analysis time by stage, which leaves out parsing and the bench's own time
+    bench.profile["dac"] = (SAMPLES, dac["analysis_seconds"])
+    with log_path.open("a") as log:
+        for stage, (runs, seconds) in bench.profile.items():
+            line = f"profile {stage}: {runs} runs, {seconds / 60:.2f} minutes of analysis"
+            print(line, file=log)
+            print(f"mismatch bench: {line}", file=sys.stderr)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import dac
+from sim.dac_table import read_block
 from sim.measure import MeasurementError
 
 
@@ -97,6 +98,42 @@ def test_deck_holds_the_upper_bits_of_each_block():
         [((block >> 2) & 1, (block >> 1) & 1, block & 1) for block in range(8)]
     assert "alter @n.xidac.nbit0_1[delvtrand]=1.000000e-02" in text
     assert text.index("delvtrand") < text.index("dc Vlower")
+
+
+def test_deck_sweeps_the_lowest_blocks_finer():
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"})()
+    steps = re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE)
+    assert [float(step) for step in steps] == [0.125] * 3 + [0.25] * 5
+    assert dac.deck(corner).rstrip().endswith("rusage time\n.endc\n.end")
+
+
+def test_read_block_takes_whole_codes_of_a_fine_sweep(tmp_path):
+    lower = np.arange(0, 15.0001, 0.125)
+    rows = [[x, 0.33 + x * 1e-3, 0.3, 0.44, -(40e-6 + 0.5e-6 * x), -1e-4] for x in lower]
+    path = tmp_path / "fine.block0"
+    path.write_text("v-sweep v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)\n"
+                    + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    block = read_block(path)
+    assert block["current"] == pytest.approx(40e-6 + 0.5e-6 * np.arange(16))
+    assert block["vn"] == pytest.approx(0.33 + np.arange(16) * 1e-3)
+
+
+def test_step_statistics_sum_the_analysis_time(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": tmp_path / "n.sp"})()
+    corner.netlist.write_text(".subckt bias vdd vss\nNa a b c d nmos_lvt nfin=6\n.ends bias\n"
+                              ".subckt idac vdd vss\nNb a b c d nmos_lvt nfin=16\n.ends idac\n")
+    steps = [alternating(0.1), alternating(0.2)]
+    logs = iter(["Total analysis time (seconds) = 10.5\n", "Total analysis time (seconds) = 11.25\n"])
+    tables = iter([table_from_steps(step) for step in steps])
+    monkeypatch.setattr(dac.spice, "run", lambda text, name, folder: next(logs))
+    monkeypatch.setattr(dac, "read_table", lambda path: {"current": next(tables)})
+    found = dac.step_statistics(corner, [0, 1], tmp_path)
+    assert found["analysis_seconds"] == pytest.approx(21.75)
+    assert found["sigma_lsb"] == pytest.approx(dac.statistics([table_from_steps(step) for step in steps])["sigma_lsb"])
+    logs = iter(["Total analysis time (seconds) = 10.5\n", "no time\n"])
+    tables = iter([table_from_steps(step) for step in steps])
+    with pytest.raises(MeasurementError):
+        dac.step_statistics(corner, [0, 1], tmp_path)
 
 
 def test_nbias_gates_found_by_gate_node():

@@ -324,7 +324,8 @@ def stub_bench(tmp_path, flip_pin_skew, window_shift):
     bench.note = lambda text: None
     calls = []
 
-    def run(end, skew, folder, offsets=None, settle=None, preset=None, whole=False):
+    def run(end, skew, folder, offsets=None, settle=None, preset=None, whole=False, restart=None):
+        assert restart is starts.get(offsets is None)
         calls.append((skew, whole))
         pin = skew + window_shift
         result = {"early": pin < flip_pin_skew, "pin_skew": pin, "fb_slope": 15e9, "ref_slope": 30e9,
@@ -333,7 +334,14 @@ def stub_bench(tmp_path, flip_pin_skew, window_shift):
             result["advance"] = pin - INJECTION_DELAY + DRIFT
         return result
 
+    def startup(end, offsets, folder):
+        assert offsets is not None
+        return starts[False]
+
+    # the nominal flip starts from the end's own start-up run, and a seed's from one of its own
+    starts = {True: None, False: object()}
     bench.run = run
+    bench.startup = startup
     return bench, calls
 
 
@@ -469,6 +477,22 @@ def test_ring_falls_reject_a_stalled_ring_and_too_few_edges():
         mismatch.ring_falls(t, n1, VDD)
 
 
+def test_ring_falls_follow_the_start_up_edges_of_a_restarted_run():
+    falls = 90e-12 + 200e-12 * np.arange(9)
+    t, n1 = n1_waves(falls)
+    restart = 300e-12
+    later = t >= restart
+    found = mismatch.ring_falls(t[later], n1[later], VDD, before=falls[:2])
+    assert found == pytest.approx(falls, abs=0.05e-12)
+    # an edge counted twice or lost at the restart makes one cycle too short or too long
+    with pytest.raises(MeasurementError):
+        mismatch.ring_falls(t[later], n1[later], VDD, before=np.r_[falls[:2], 280e-12])
+    with pytest.raises(MeasurementError):
+        mismatch.ring_falls(t[later], n1[later], VDD, before=falls[:1])
+    with pytest.raises(MeasurementError):
+        mismatch.ring_falls(t[later], n1[later], VDD, before=falls[:3])
+
+
 def window_waves(selb_fall=400e-12, sel_rise=405e-12, sel_fall=560e-12, tc_rise=330e-12):
     t = np.linspace(0, 900e-12, 9001)
     sel = ramp(t, sel_rise) - (ramp(t, sel_fall) if sel_fall else 0)
@@ -534,6 +558,88 @@ def test_initial_solution_rejects_a_log_without_it_or_with_a_garbled_level():
         mismatch.initial_solution(SOLUTION_LOG.replace("0.700169", "0.7o0169"))
 
 
+def test_solution_levels_keep_order_and_leave_out_branches():
+    assert mismatch.solution_levels(SOLUTION_LOG) == [("vdd", 0.7), ("xretime.hold_b", 0.424129), ("n1", 0.700169)]
+    with pytest.raises(MeasurementError):
+        mismatch.solution_levels("Doing analysis\n")
+
+
+def write_state(folder, columns, stop):
+    names = ["time"] + list(columns)
+    rows = [[0.0] + [0.0] * len(columns), [stop] + list(columns.values())]
+    (folder / "state0.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                                       for row in rows) + "\n")
+
+
+def test_state_levels_read_the_last_row(tmp_path):
+    write_state(tmp_path, {"v(n1)": 0.6123, "v(xretime.hold_b)": 0.0041}, 310e-12)
+    levels = mismatch.state_levels(tmp_path, ["n1", "xretime.hold_b"], 310e-12)
+    assert levels == {"n1": pytest.approx(0.6123), "xretime.hold_b": pytest.approx(0.0041)}
+
+
+def test_state_levels_reject_a_missing_node_file_or_stop(tmp_path):
+    write_state(tmp_path, {"v(n1)": 0.6123}, 310e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.state_levels(tmp_path, ["n1", "fb"], 310e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.state_levels(tmp_path, ["n1"], 320e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.state_levels(tmp_path, [], 310e-12)
+    with pytest.raises(spice.SimulationError):
+        mismatch.state_levels(tmp_path / "none", ["n1"], 310e-12)
+    write_state(tmp_path, {"v(n1)": float("nan")}, 310e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.state_levels(tmp_path, ["n1"], 310e-12)
+
+
+def test_analysis_seconds_read_from_log():
+    log = "No. of Data Rows : 462\nTotal analysis time (seconds) = 2.2187\nNote: done\n"
+    assert mismatch.analysis_seconds(log) == pytest.approx(2.2187)
+    with pytest.raises(MeasurementError):
+        mismatch.analysis_seconds("No. of Data Rows : 462\nTotal elapsed time (seconds) = 2.4\n")
+
+
+def test_restarted_deck_starts_from_the_state_with_shifted_sources():
+    corner = types.SimpleNamespace(header="h.spice", netlist="cells.spice", vdd=VDD)
+    restart = mismatch.Restart(250e-12, {"n1": 0.61234567891, "xretime.hold_b": 0.7}, np.array([90e-12]))
+    text = mismatch.deck(corner, 2, {"vn": 0.37, "vp": 0.28}, 1e-9, reference=300e-12, tc=(260e-12, 400e-12),
+                         restart=restart)
+    assert ".ic v(n1)=0.612345679 v(xretime.hold_b)=0.7" in text
+    assert ".nodeset" not in text
+    assert "Vring_sleep ring_sleep_source 0 0\n" in text
+    assert "Vrefsource ref_source 0 PWL(0 0 5.000000e-11 0" in text
+    assert "Vtcsource tc_source 0 PWL(0 0 1.000000e-11 0" in text
+    assert "tran 1p 7.500000e-10 0" in text
+    # the continuous deck releases the ring and starts from the idle levels
+    whole = mismatch.deck(corner, 2, {"vn": 0.37, "vp": 0.28}, 1e-9, reference=300e-12, tc=(260e-12, 400e-12))
+    assert "Vring_sleep ring_sleep_source 0 PWL(0 {vdd}" in whole and ".nodeset" in whole
+    assert "tran 1p 1.000000e-09 0" in whole
+
+
+def test_restarted_deck_rejects_a_source_before_the_restart_or_a_preset():
+    corner = types.SimpleNamespace(header="h.spice", netlist="cells.spice", vdd=VDD)
+    restart = mismatch.Restart(250e-12, {"n1": 0.6}, np.array([90e-12]))
+    bias = {"vn": 0.37, "vp": 0.28}
+    with pytest.raises(ValueError):
+        mismatch.deck(corner, 2, bias, 1e-9, reference=260e-12, restart=restart)
+    with pytest.raises(ValueError):
+        mismatch.deck(corner, 2, bias, 1e-9, tc=(240e-12, 400e-12), restart=restart)
+    with pytest.raises(ValueError):
+        mismatch.deck(corner, 2, bias, 1e-9, reference=300e-12, preset="late", restart=restart)
+    with pytest.raises(ValueError):
+        mismatch.deck(corner, 2, bias, 200e-12, restart=restart)
+
+
+def test_start_up_deck_writes_every_node_in_chunks():
+    corner = types.SimpleNamespace(header="h.spice", netlist="cells.spice", vdd=VDD)
+    nodes = [f"node{index}" for index in range(mismatch.STATE_CHUNK + 3)]
+    text = mismatch.deck(corner, 2, {"vn": 0.37, "vp": 0.28}, 300e-12, state_nodes=nodes)
+    lines = [line for line in text.splitlines() if line.startswith("wrdata state")]
+    assert len(lines) == 2
+    assert lines[0].startswith("wrdata state0.txt v(node0) v(node1)")
+    assert lines[1] == "wrdata state1.txt " + " ".join(f"v({node})" for node in nodes[mismatch.STATE_CHUNK:])
+
+
 def test_deck_opens_the_window_through_the_retime_block():
     corner = types.SimpleNamespace(header="h.spice", netlist="cells.spice", vdd=VDD)
     text = mismatch.deck(corner, 2, {"vn": 0.37, "vp": 0.28}, 1e-9, reference=300e-12, tc=(200e-12, 400e-12))
@@ -545,6 +651,24 @@ def test_deck_opens_the_window_through_the_retime_block():
 
 
 # operating band ends
+
+def test_frequency_guess_interpolates_between_codes_of_the_band():
+    known = {(6, 0): 1.8e9, (6, 96): 3.0e9, (2, 96): 5.6e9, (7, 96): 2.4e9}
+    assert mismatch.frequency_guess(known, 6, 90) == pytest.approx(0.9 * (1.8e9 + 1.2e9 * 90 / 96))
+    # the nearest codes on either side, in either order
+    for extra in ({(6, 92): 3.2e9, (6, 80): 2.0e9}, {(6, 80): 2.0e9, (6, 92): 3.2e9}):
+        assert mismatch.frequency_guess({**known, **extra}, 6, 90) == pytest.approx(0.9 * (2.0e9 + 1.2e9 * 10 / 12))
+
+
+def test_frequency_guess_falls_back_to_the_slowest_faster_band():
+    for known in ({(0, 96): 7.4e9, (1, 96): 6.5e9, (3, 96): 4.1e9},
+                  {(3, 96): 4.1e9, (1, 96): 6.5e9, (0, 96): 7.4e9}):
+        # band 3 is slower and does not bound band 2 from below
+        assert mismatch.frequency_guess(known, 2, 96) == pytest.approx(0.7 * 6.5e9)
+    # codes of the band on one side only
+    assert mismatch.frequency_guess({(2, 0): 3.6e9, (1, 96): 6.5e9}, 2, 60) == pytest.approx(0.7 * 3.6e9)
+    assert mismatch.frequency_guess({}, 0, 96) == mismatch.FIRST_GUESS
+
 
 def ring_model(top=7.5e9, ratio=1.17, span=0.3, curve=0.0):
     calls = []
@@ -608,9 +732,10 @@ def stub_dac(monkeypatch, figures):
 
 
 def test_dac_statistics_calls_with_same_seeds(monkeypatch, tmp_path):
-    calls = stub_dac(monkeypatch, {"sigma_lsb": 0.21, "worst_lsb": 0.43})
+    calls = stub_dac(monkeypatch, {"sigma_lsb": 0.21, "worst_lsb": 0.43, "analysis_seconds": 130.0})
     figures = mismatch.dac_statistics("corner", range(20), tmp_path, module="stub_dac")
-    assert figures == {"sigma_lsb": pytest.approx(0.21), "worst_lsb": pytest.approx(0.43)}
+    assert figures == {"sigma_lsb": pytest.approx(0.21), "worst_lsb": pytest.approx(0.43),
+                       "analysis_seconds": pytest.approx(130.0)}
     assert calls == [("corner", list(range(20)), tmp_path)]
 
 
@@ -620,8 +745,9 @@ def test_dac_statistics_missing_module_fails(tmp_path):
 
 
 def test_dac_statistics_rejects_missing_or_bad_figures(monkeypatch, tmp_path):
-    for figures in ({"sigma_lsb": 0.2}, {"sigma_lsb": 0.2, "worst_lsb": float("nan")}, None,
-                    {"sigma_lsb": "none", "worst_lsb": 0.4}):
+    for figures in ({"sigma_lsb": 0.2}, {"sigma_lsb": 0.2, "worst_lsb": float("nan"), "analysis_seconds": 1.0},
+                    None, {"sigma_lsb": "none", "worst_lsb": 0.4, "analysis_seconds": 1.0},
+                    {"sigma_lsb": 0.2, "worst_lsb": 0.4}):
         stub_dac(monkeypatch, figures)
         with pytest.raises(MeasurementError):
             mismatch.dac_statistics("corner", range(20), tmp_path, module="stub_dac")
