@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.mismatch import SAMPLES, analysis_seconds, subckt_devices, threshold_offsets
+from benches.mismatch import SAMPLES, subckt_devices, threshold_offsets
 from sim import spice
 from sim.dac_table import BLOCK, CODES, LOWER_BITS, block_files, read_table
 from sim.measure import MeasurementError
@@ -14,11 +14,14 @@ CODE_BITS = 7
 # The upper bits are held for each block of 16 codes, so that no sweep passes through the thermometer
 # decoder, whose outputs jump between two sweep points where no solution near the last one converges.
 # Inside a block the lower bits ramp from one code to the next over SUBSTEPS sweep points: a switch
-# gate that jumps does not converge either. At ff (-40 C) the three lowest blocks fell back to gmin stepping
-# at 7, 7 and 3 of their points with 4 substeps, which doubled the run, and at 8 they did not.
+# gate that jumps does not converge either. With 4 substeps the three lowest blocks fell back to gmin
+# stepping at 7, 7 and 3 of their points at ff (-40 C, seed 0), and blocks 3 to 7 at 18 to 23 of theirs for
+# some seeds, which made a run up to seven times longer; 8 substeps took none. At tt 8 substeps cost half
+# as much again in the upper blocks, where 4 fall back nowhere, so only cold corners take 8 in every block.
 SUBSTEPS = 4
 FINE_SUBSTEPS = 8
 FINE_BLOCKS = 3
+COLD_C = 0.0
 
 
 def bit_level(count, bit):
@@ -51,7 +54,7 @@ def deck(corner, offsets=None, data="dac.txt"):
         upper = block << LOWER_BITS
         sweeps += [f"alter @vcode{bit}[dc]={corner.vdd * (upper >> bit & 1):g}"
                    for bit in range(CODE_BITS - 1, LOWER_BITS - 1, -1)]
-        substeps = FINE_SUBSTEPS if block < FINE_BLOCKS else SUBSTEPS
+        substeps = FINE_SUBSTEPS if block < FINE_BLOCKS or corner.temp < COLD_C else SUBSTEPS
         sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / substeps}",
                    f"wrdata {name} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)"]
     sweeps = "\n".join(sweeps)
@@ -71,7 +74,6 @@ Cnbias nbias 0 {{wire_cap*cap_factor}}
 save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 {alters}
 {sweeps}
-rusage time
 .endc
 .end
 """
@@ -115,10 +117,10 @@ def step_statistics(corner, seeds, folder):
     tables, seconds = [], 0.0
     for seed in seeds:
         name = f"dac_seed{seed}"
-        log = spice.run(deck(corner, threshold_offsets(devices, seed), f"{name}.txt"), name, folder)
-        seconds += analysis_seconds(log)
+        _, used = spice.run_counted(deck(corner, threshold_offsets(devices, seed), f"{name}.txt"), name, folder)
+        seconds += used
         tables.append(read_table(os.path.join(folder, f"{name}.txt"))["current"])
-    return {**statistics(tables), "analysis_seconds": seconds}
+    return {**statistics(tables), "cpu_seconds": seconds}
 
 
 def nbias_gates(netlist_text):

@@ -74,7 +74,7 @@ OUTPUT_LOAD = 20e-15
 MAX_STEP = 2e-12
 
 DAC_MODULE = "benches.dac"
-DAC_FIGURES = ("sigma_lsb", "worst_lsb", "analysis_seconds")
+DAC_FIGURES = ("sigma_lsb", "worst_lsb", "cpu_seconds")
 
 DECISION_PROBES = "v(fb) v(ref_g) v(n1) v(pd_clock) v(early) v(xbbpd.sod) v(xbbpd.soc) v(sel) v(selb) v(tc)"
 
@@ -165,7 +165,8 @@ def deck(corner, band, bias, stop, reference=None, tc=None, offsets=None, preset
                        "v(xbbpd.mq)=0\n"
                        f".nodeset v(xbbpd.mqb)={{vdd}} {latch} v(logic_b)={{{1 - early}*vdd}}")
         start_levels = f"{nodeset or idle_levels}\n{initial}"
-    state = "\n".join(f"wrdata state{i // STATE_CHUNK}.txt " + " ".join(f"v({node})" for node in state_nodes[i:i + STATE_CHUNK])
+    state = "\n".join(f"wrdata state{i // STATE_CHUNK}.txt "
+                      + " ".join(f"v({node})" for node in state_nodes[i:i + STATE_CHUNK])
                       for i in range(0, len(state_nodes), STATE_CHUNK))
     return f"""detector offset bench at band {band}
 {spice.header_lines(corner)}.include {spice.circuit("ring")}
@@ -232,7 +233,6 @@ Cearly early 0 {{wire_cap*cap_factor}}
 .control
 {alters}
 tran 1p {stop - origin:.6e} 0 {MAX_STEP:.3e}
-rusage time
 wrdata waves.txt {probes}
 {state}
 .endc
@@ -429,14 +429,6 @@ def state_levels(folder, nodes, stop):
     if not all(np.isfinite(value) for value in levels.values()):
         raise MeasurementError("the state of the start-up run holds a non-finite voltage")
     return levels
-
-
-def analysis_seconds(log):
-    """The analysis time that ngspice's rusage prints."""
-    hit = re.search(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
-    if not hit:
-        raise MeasurementError("the log holds no analysis time")
-    return float(hit.group(1))
 
 
 def ring_falls(t, n1, vdd, before=()):
@@ -750,10 +742,9 @@ class Bench:
 
     def simulate(self, text, folder, stage, name="detector"):
         """One ngspice run in its own folder, within the bench's share of simulators; the log and the waves.
-        Its analysis time counts to its stage."""
+        Its CPU time counts to its stage."""
         with self.slots:
-            log = spice.run(text, name, folder)
-        seconds = analysis_seconds(log)
+            log, seconds = spice.run_counted(text, name, folder)
         with self.lock:
             self.runs += 1
             runs, total = self.profile.get(stage, (0, 0.0))
@@ -1062,11 +1053,11 @@ def main():
     print(f"dac_step_sigma_lsb = {dac['sigma_lsb']:.4f}")
     print(f"dac_worst_step_lsb = {dac['worst_lsb']:.4f}")
 
-    # ngspice analysis time by stage, which leaves out parsing and the bench's own time
-    bench.profile["dac"] = (SAMPLES, dac["analysis_seconds"])
+    # CPU time of the simulators by stage, which leaves out the bench's own
+    bench.profile["dac"] = (SAMPLES, dac["cpu_seconds"])
     with log_path.open("a") as log:
         for stage, (runs, seconds) in bench.profile.items():
-            line = f"profile {stage}: {runs} runs, {seconds / 60:.2f} minutes of analysis"
+            line = f"profile {stage}: {runs} runs, {seconds / 60:.2f} CPU minutes"
             print(line, file=log)
             print(f"mismatch bench: {line}", file=sys.stderr)
     print(f"cpu_minutes = {cpu_minutes():.2f}")

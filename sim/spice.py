@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,23 +89,58 @@ def write_spiceinit(folder):
 
 def run(deck, name, folder, timeout=3600):
     """Run one ngspice deck in batch mode and return the log text."""
+    folder, deck_path, log_path = _prepared(deck, name, folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from error
+    return _checked_log(done.stdout + done.stderr, done.returncode, name, log_path)
+
+
+def run_counted(deck, name, folder, timeout=3600):
+    """As run, and the CPU seconds that the ngspice process used, read when it is reaped."""
+    folder, deck_path, log_path = _prepared(deck, name, folder)
+    outputs = [folder / f"{name}.stdout", folder / f"{name}.stderr"]
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        process.kill()
+
+    with outputs[0].open("w") as out, outputs[1].open("w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=err)
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = "".join(path.read_text() for path in outputs)
+    for path in outputs:
+        path.unlink()
+    if killed.is_set():
+        log_path.write_text(log)
+        raise SimulationError(f"{name}: ngspice ran over {timeout} s")
+    return _checked_log(log, process.returncode, name, log_path), usage.ru_utime + usage.ru_stime
+
+
+def _prepared(deck, name, folder):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from error
-    log = done.stdout + done.stderr
+    return folder, deck_path, folder / f"{name}.log"
+
+
+def _checked_log(log, returncode, name, log_path):
     log_path.write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {returncode}, see {log_path}")
     for pattern in FATAL_PATTERNS:
         hit = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
         if hit:

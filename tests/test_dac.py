@@ -91,7 +91,7 @@ def test_lower_bits_ramp_in_order():
 
 
 def test_deck_holds_the_upper_bits_of_each_block():
-    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"})()
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp", "temp": 25.0})()
     text = dac.deck(corner, {"n.xidac.nbit0_1": 0.01})
     upper = re.findall(r"alter @vcode6\[dc\]=(\S+)\nalter @vcode5\[dc\]=(\S+)\nalter @vcode4\[dc\]=(\S+)", text)
     assert [tuple(round(float(v) / 0.7) for v in levels) for levels in upper] == \
@@ -100,11 +100,15 @@ def test_deck_holds_the_upper_bits_of_each_block():
     assert text.index("delvtrand") < text.index("dc Vlower")
 
 
-def test_deck_sweeps_the_lowest_blocks_finer():
-    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"})()
+def test_deck_sweeps_the_lowest_blocks_finer_and_every_block_when_cold():
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp", "temp": 25.0})()
     steps = re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE)
     assert [float(step) for step in steps] == [0.125] * 3 + [0.25] * 5
-    assert dac.deck(corner).rstrip().endswith("rusage time\n.endc\n.end")
+    corner.temp = 125.0
+    assert re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE) == steps
+    corner.temp = -40.0
+    steps = re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE)
+    assert [float(step) for step in steps] == [0.125] * 8
 
 
 def test_read_block_takes_whole_codes_of_a_fine_sweep(tmp_path):
@@ -118,21 +122,24 @@ def test_read_block_takes_whole_codes_of_a_fine_sweep(tmp_path):
     assert block["vn"] == pytest.approx(0.33 + np.arange(16) * 1e-3)
 
 
-def test_step_statistics_sum_the_analysis_time(monkeypatch, tmp_path):
-    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": tmp_path / "n.sp"})()
+def test_step_statistics_sum_the_cpu_time(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": tmp_path / "n.sp", "temp": 25.0})()
     corner.netlist.write_text(".subckt bias vdd vss\nNa a b c d nmos_lvt nfin=6\n.ends bias\n"
                               ".subckt idac vdd vss\nNb a b c d nmos_lvt nfin=16\n.ends idac\n")
     steps = [alternating(0.1), alternating(0.2)]
-    logs = iter(["Total analysis time (seconds) = 10.5\n", "Total analysis time (seconds) = 11.25\n"])
+    runs = iter([("log", 10.5), ("log", 11.25)])
     tables = iter([table_from_steps(step) for step in steps])
-    monkeypatch.setattr(dac.spice, "run", lambda text, name, folder: next(logs))
+    monkeypatch.setattr(dac.spice, "run_counted", lambda text, name, folder: next(runs))
     monkeypatch.setattr(dac, "read_table", lambda path: {"current": next(tables)})
     found = dac.step_statistics(corner, [0, 1], tmp_path)
-    assert found["analysis_seconds"] == pytest.approx(21.75)
+    assert found["cpu_seconds"] == pytest.approx(21.75)
     assert found["sigma_lsb"] == pytest.approx(dac.statistics([table_from_steps(step) for step in steps])["sigma_lsb"])
-    logs = iter(["Total analysis time (seconds) = 10.5\n", "no time\n"])
-    tables = iter([table_from_steps(step) for step in steps])
-    with pytest.raises(MeasurementError):
+
+    def failed(text, name, folder):
+        raise dac.spice.SimulationError("ngspice exit code 1")
+
+    monkeypatch.setattr(dac.spice, "run_counted", failed)
+    with pytest.raises(dac.spice.SimulationError):
         dac.step_statistics(corner, [0, 1], tmp_path)
 
 

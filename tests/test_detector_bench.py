@@ -592,13 +592,6 @@ def test_state_levels_reject_a_missing_node_file_or_stop(tmp_path):
         mismatch.state_levels(tmp_path, ["n1"], 310e-12)
 
 
-def test_analysis_seconds_read_from_log():
-    log = "No. of Data Rows : 462\nTotal analysis time (seconds) = 2.2187\nNote: done\n"
-    assert mismatch.analysis_seconds(log) == pytest.approx(2.2187)
-    with pytest.raises(MeasurementError):
-        mismatch.analysis_seconds("No. of Data Rows : 462\nTotal elapsed time (seconds) = 2.4\n")
-
-
 def test_restarted_deck_starts_from_the_state_with_shifted_sources():
     corner = types.SimpleNamespace(header="h.spice", netlist="cells.spice", vdd=VDD)
     restart = mismatch.Restart(250e-12, {"n1": 0.61234567891, "xretime.hold_b": 0.7}, np.array([90e-12]))
@@ -732,10 +725,10 @@ def stub_dac(monkeypatch, figures):
 
 
 def test_dac_statistics_calls_with_same_seeds(monkeypatch, tmp_path):
-    calls = stub_dac(monkeypatch, {"sigma_lsb": 0.21, "worst_lsb": 0.43, "analysis_seconds": 130.0})
+    calls = stub_dac(monkeypatch, {"sigma_lsb": 0.21, "worst_lsb": 0.43, "cpu_seconds": 130.0})
     figures = mismatch.dac_statistics("corner", range(20), tmp_path, module="stub_dac")
     assert figures == {"sigma_lsb": pytest.approx(0.21), "worst_lsb": pytest.approx(0.43),
-                       "analysis_seconds": pytest.approx(130.0)}
+                       "cpu_seconds": pytest.approx(130.0)}
     assert calls == [("corner", list(range(20)), tmp_path)]
 
 
@@ -745,8 +738,8 @@ def test_dac_statistics_missing_module_fails(tmp_path):
 
 
 def test_dac_statistics_rejects_missing_or_bad_figures(monkeypatch, tmp_path):
-    for figures in ({"sigma_lsb": 0.2}, {"sigma_lsb": 0.2, "worst_lsb": float("nan"), "analysis_seconds": 1.0},
-                    None, {"sigma_lsb": "none", "worst_lsb": 0.4, "analysis_seconds": 1.0},
+    for figures in ({"sigma_lsb": 0.2}, {"sigma_lsb": 0.2, "worst_lsb": float("nan"), "cpu_seconds": 1.0},
+                    None, {"sigma_lsb": "none", "worst_lsb": 0.4, "cpu_seconds": 1.0},
                     {"sigma_lsb": 0.2, "worst_lsb": 0.4}):
         stub_dac(monkeypatch, figures)
         with pytest.raises(MeasurementError):

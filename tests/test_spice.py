@@ -40,3 +40,26 @@ def test_run_fails_on_an_aborted_transient(tmp_path):
     deck = "aborted\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 1n\n.control\nrun\necho simulation(s) aborted\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         spice.run(deck, "aborted", tmp_path)
+
+
+def test_run_counted_gives_the_log_and_the_cpu_time(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log, seconds = spice.run_counted(deck, "divider", tmp_path)
+    assert "v(b) = 7.500000e-01" in log
+    assert (tmp_path / "divider.log").read_text() == log
+    assert 0 <= seconds < 60
+    assert not list(tmp_path.glob("divider.std*"))
+
+
+def test_run_counted_fails_on_an_aborted_transient_or_a_bad_deck(tmp_path):
+    deck = "aborted\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 1n\n.control\nrun\necho simulation(s) aborted\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        spice.run_counted(deck, "aborted", tmp_path)
+    with pytest.raises(SimulationError):
+        spice.run_counted("broken\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n", "broken", tmp_path)
+
+
+def test_run_counted_fails_on_a_run_over_its_time(tmp_path):
+    deck = "endless\nV1 a 0 1\nR1 a 0 1k\n.control\nlet k = 0\nwhile 1\nlet k = k + 1\nend\n.endc\n.end\n"
+    with pytest.raises(SimulationError, match="ran over"):
+        spice.run_counted(deck, "endless", tmp_path, timeout=1)
