@@ -452,6 +452,20 @@ def ring_falls(t, n1, vdd, before=()):
     return falls
 
 
+def restart_shift(falls, restarted, count=max(SETTLED_EDGES)):
+    """Largest move of the first count falling n1 edges of the free ring, restarted against in one piece; a
+    move beyond RESTART_TOLERANCE raises."""
+    falls, restarted = np.asarray(falls, dtype=float), np.asarray(restarted, dtype=float)
+    if falls.size < count or restarted.size < count:
+        raise MeasurementError(f"the free ring fell {falls.size} times in one piece and {restarted.size} times "
+                               f"restarted, against {count} needed")
+    moved = float(np.abs(restarted[:count] - falls[:count]).max())
+    if not moved <= RESTART_TOLERANCE:
+        raise MeasurementError(f"the restart moved the free ring's edges by {moved * 1e12:.4f} ps, against "
+                               f"{RESTART_TOLERANCE * 1e12:.2f} ps")
+    return moved
+
+
 def ring_advance(falls, own=OWN_EDGE, settled=SETTLED_EDGES):
     """How much earlier the settled edges come than the own edge carried forward at their period."""
     falls = np.asarray(falls, dtype=float)
@@ -839,10 +853,7 @@ class Bench:
                                           probes="v(n1)", restart=end.start), self.folder / f"{name}_free_restart",
                                      "free run")
         restarted_falls = ring_falls(restarted["time"] + end.restart, restarted["v(n1)"], vdd, end.start.falls)
-        if restarted_falls.size < falls.size:
-            raise MeasurementError(f"the restarted free ring fell {restarted_falls.size} times, against "
-                                   f"{falls.size} in the free run")
-        moved = np.abs(restarted_falls[:max(SETTLED_EDGES)] - falls[:max(SETTLED_EDGES)]).max()
+        moved = restart_shift(falls, restarted_falls)
         continuous = ring_advance(falls)
         end.drift = ring_advance(restarted_falls)
         self.note(f"{name} end: band {band} code {code} at {1e-9 / period:.4f} GHz for a target of "
@@ -851,9 +862,6 @@ class Bench:
                   f"{end.restart * 1e12:.1f} ps, free-run drift {end.drift * 1e12:+.4f} ps restarted and "
                   f"{continuous * 1e12:+.4f} ps in one run, restart moved the free ring's falling n1 edges by at "
                   f"most {moved * 1e12:.4f} ps")
-        if moved > RESTART_TOLERANCE:
-            raise MeasurementError(f"the restart moved the free ring's edges by {moved * 1e12:.4f} ps, against "
-                                   f"{RESTART_TOLERANCE * 1e12:.2f} ps")
         return end
 
     def startup(self, end, offsets, folder, preset=None):

@@ -493,6 +493,20 @@ def test_ring_falls_follow_the_start_up_edges_of_a_restarted_run():
         mismatch.ring_falls(t[later], n1[later], VDD, before=falls[:3])
 
 
+def test_restart_shift_known_answer_and_limit():
+    falls = 90e-12 + 200e-12 * np.arange(9)
+    restarted = falls + np.r_[np.zeros(4), 0.01e-12, -0.03e-12, 0.0, 0.02e-12, 0.5e-12]
+    # the ninth edge lies beyond the eight compared
+    assert mismatch.restart_shift(falls, restarted) == pytest.approx(0.03e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.restart_shift(falls, falls + np.r_[np.zeros(6), 0.06e-12, 0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        mismatch.restart_shift(falls, falls[:7])
+    # a lost edge is not a pass
+    with pytest.raises(MeasurementError):
+        mismatch.restart_shift(falls, np.r_[np.nan, falls[1:]])
+
+
 def window_waves(selb_fall=400e-12, sel_rise=405e-12, sel_fall=560e-12, tc_rise=330e-12):
     t = np.linspace(0, 900e-12, 9001)
     sel = ramp(t, sel_rise) - (ramp(t, sel_fall) if sel_fall else 0)
