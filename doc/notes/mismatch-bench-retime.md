@@ -55,6 +55,8 @@ The static phase error misses the 2 ps limit at every corner by a wider margin t
 
 ## Run time
 
+The figures of this section are those of the bench in one piece. Its runs now start from one start-up run a seed, and its run time and its comparison with the locked loop on the present ring are in doc/notes/mismatch-bench-run-time.md.
+
 cpu_minutes was 21.51 at tt, 14.58 at ss and 26.48 at ff, against the 15 CPU minutes a corner that the bench aims at, so only ss meets it. The DAC steps took 4.1, 2.4 and 9.0 CPU minutes in their own bench (doc/notes/dac-segmented.md), which leaves roughly 17, 12 and 17 minutes for the detector runs. At tt 28 of the 251 detector runs are the metastability search, run at tt alone. The 20 samples at the 3.0 GHz end take most of the rest, since each decision run there lasts about 870 ps, of which 750 ps bring the ring to its third cycle. At ff a run costs more at the same maximum step, for a reason not looked into. The wall time was 9 to 14 minutes a corner with two simulators.
 
 ## Against the locked loop
