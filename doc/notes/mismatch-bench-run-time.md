@@ -12,7 +12,7 @@ Each seed's bisection takes 5 steps over its ±3.2 ps window (0.2 ps) where it t
 
 The free-running ring runs that find the band ends are sized from the frequencies of the nearest codes on either side in the same band when those are known. They were sized from the slowest run of any band at or above, often the code-0 run, which made the 3.0 GHz end's code search run to 5 ns where 2.4 ns is enough.
 
-The DAC sweep takes 8 substeps a code in its three lowest blocks and 4 in the rest, and 8 in every block at a corner below 0 °C. With 4 everywhere the sweep fell back to gmin stepping at 7, 7 and 3 points of the three lowest blocks at ff (-40 °C, seed 0), where one seed's run took 23.4 CPU seconds against 11.3 with 8 there, and for seed 19 at 18 to 23 points of each of blocks 3 to 7, where it took 76.7 seconds against 14.6 with 8 everywhere. At tt 8 substeps in every block took 15.1 seconds for seed 0 against 10.2 with 4, so tt and ss keep 4 above the lowest blocks. The currents at the whole codes agreed within 2.2e-5 LSB at tt and ff (seed 0), and the 20-seed figures at every corner equal those of the sign-off run to the printed digits. Some seeds still fall back at tt (seed 13 took 44.8 seconds against about 10).
+The DAC sweep takes 8 substeps a code in its three lowest blocks and 4 in the rest, and 8 in every block at a corner below 0 °C. With 4 everywhere the sweep fell back to gmin stepping at 7, 7 and 3 points of the three lowest blocks at ff (-40 °C, seed 0), where one seed's run took 23.4 CPU seconds against 11.3 with 8 there, and for seed 19 at 18 to 23 points of each of blocks 3 to 7, where it took 76.7 seconds of analysis time against 14.6 with 8 everywhere. At tt 8 substeps in every block took 15.1 seconds for seed 0 against 10.2 with 4, so tt and ss keep 4 above the lowest blocks. The currents at the whole codes agreed within 2.2e-5 LSB at tt and ff (seed 0), and the 20-seed figures at every corner equal those of the sign-off run to the printed digits. Some seeds still fall back at tt (seed 13 took 44.8 seconds against about 10).
 
 The seeds and their count are as before. The bench now writes a profile of the simulators' CPU time by stage to mismatch.log and the command log, from each ngspice process as it is reaped (sim/spice.py run_counted). It leaves out the bench's own time, so it sums to a little less than cpu_minutes.
 
@@ -53,7 +53,7 @@ From `signoff sim signoff/liemdll.toml mismatch --corner C --out build/mismatch_
 
 The bands, codes, sample ends and pin slope are unchanged. The slowest resolution moved from 58.64 to 62.93 ps because the closest skew of the preset search now lies 0.0014 ps from the old one, where early's delay grows without bound.
 
-CPU time on this machine rises with its load. The same DAC deck (ff, seed 0, 8 substeps everywhere) took 59.1 CPU seconds inside a bench run at a load average near 10 and 12.7 seconds alone a few minutes later, and the same bench work gave 11.90, 14.13 and 16.28 CPU minutes at tt. Every run below had other work beside it, at times seven other simulations on the 8 cores.
+CPU time on this machine rises with its load, and the same bench work gave 11.90, 14.13 and 16.28 CPU minutes at tt. ngspice's own analysis time, which counts time waiting for a core, was 59.1 seconds for one DAC deck (ff, seed 0, 8 substeps everywhere) inside a bench run at a load average near 10, and 12.7 seconds for the same deck alone a few minutes later. Every run below had other work beside it, at times seven other simulations on the 8 cores.
 
 | run | commit | load average | tt | ss | ff |
 |---|---|---|---|---|---|
