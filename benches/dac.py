@@ -14,8 +14,14 @@ CODE_BITS = 7
 # The upper bits are held for each block of 16 codes, so that no sweep passes through the thermometer
 # decoder, whose outputs jump between two sweep points where no solution near the last one converges.
 # Inside a block the lower bits ramp from one code to the next over SUBSTEPS sweep points: a switch
-# gate that jumps does not converge either.
+# gate that jumps does not converge either. With 4 substeps the three lowest blocks fell back to gmin
+# stepping at 7, 7 and 3 of their points at ff (-40 C, seed 0), and blocks 3 to 7 at 18 to 23 of theirs for
+# some seeds, which made a run up to seven times longer; 8 substeps took none. At tt 8 substeps cost half
+# as much again in the upper blocks, where 4 fall back nowhere, so only cold corners take 8 in every block.
 SUBSTEPS = 4
+FINE_SUBSTEPS = 8
+FINE_BLOCKS = 3
+COLD_C = 0.0
 
 
 def bit_level(count, bit):
@@ -48,7 +54,8 @@ def deck(corner, offsets=None, data="dac.txt"):
         upper = block << LOWER_BITS
         sweeps += [f"alter @vcode{bit}[dc]={corner.vdd * (upper >> bit & 1):g}"
                    for bit in range(CODE_BITS - 1, LOWER_BITS - 1, -1)]
-        sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / SUBSTEPS}",
+        substeps = FINE_SUBSTEPS if block < FINE_BLOCKS or corner.temp < COLD_C else SUBSTEPS
+        sweeps += [f"dc Vlower 0 {BLOCK - 1} {1 / substeps}",
                    f"wrdata {name} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)"]
     sweeps = "\n".join(sweeps)
     return f"""dac transfer
@@ -107,9 +114,13 @@ def step_statistics(corner, seeds, folder):
     """Step sigma and the smallest step over the given seeds, seed k giving each bias and DAC device its
     threshold offset in file order."""
     devices = dac_devices(corner.netlist.read_text())
-    tables = [run_table(corner, folder, threshold_offsets(devices, seed), f"dac_seed{seed}")["current"]
-              for seed in seeds]
-    return statistics(tables)
+    tables, seconds = [], 0.0
+    for seed in seeds:
+        name = f"dac_seed{seed}"
+        _, used = spice.run_counted(deck(corner, threshold_offsets(devices, seed), f"{name}.txt"), name, folder)
+        seconds += used
+        tables.append(read_table(os.path.join(folder, f"{name}.txt"))["current"])
+    return {**statistics(tables), "cpu_seconds": seconds}
 
 
 def nbias_gates(netlist_text):

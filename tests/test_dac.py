@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import dac
+from sim.dac_table import read_block
 from sim.measure import MeasurementError
 
 
@@ -90,13 +91,56 @@ def test_lower_bits_ramp_in_order():
 
 
 def test_deck_holds_the_upper_bits_of_each_block():
-    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"})()
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp", "temp": 25.0})()
     text = dac.deck(corner, {"n.xidac.nbit0_1": 0.01})
     upper = re.findall(r"alter @vcode6\[dc\]=(\S+)\nalter @vcode5\[dc\]=(\S+)\nalter @vcode4\[dc\]=(\S+)", text)
     assert [tuple(round(float(v) / 0.7) for v in levels) for levels in upper] == \
         [((block >> 2) & 1, (block >> 1) & 1, block & 1) for block in range(8)]
     assert "alter @n.xidac.nbit0_1[delvtrand]=1.000000e-02" in text
     assert text.index("delvtrand") < text.index("dc Vlower")
+
+
+def test_deck_sweeps_the_lowest_blocks_finer_and_every_block_when_cold():
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp", "temp": 25.0})()
+    steps = re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE)
+    assert [float(step) for step in steps] == [0.125] * 3 + [0.25] * 5
+    corner.temp = 125.0
+    assert re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE) == steps
+    corner.temp = -40.0
+    steps = re.findall(r"^dc Vlower 0 15 (\S+)$", dac.deck(corner), re.MULTILINE)
+    assert [float(step) for step in steps] == [0.125] * 8
+
+
+def test_read_block_takes_whole_codes_of_a_fine_sweep(tmp_path):
+    lower = np.arange(0, 15.0001, 0.125)
+    rows = [[x, 0.33 + x * 1e-3, 0.3, 0.44, -(40e-6 + 0.5e-6 * x), -1e-4] for x in lower]
+    path = tmp_path / "fine.block0"
+    path.write_text("v-sweep v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)\n"
+                    + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    block = read_block(path)
+    assert block["current"] == pytest.approx(40e-6 + 0.5e-6 * np.arange(16))
+    assert block["vn"] == pytest.approx(0.33 + np.arange(16) * 1e-3)
+
+
+def test_step_statistics_sum_the_cpu_time(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": tmp_path / "n.sp", "temp": 25.0})()
+    corner.netlist.write_text(".subckt bias vdd vss\nNa a b c d nmos_lvt nfin=6\n.ends bias\n"
+                              ".subckt idac vdd vss\nNb a b c d nmos_lvt nfin=16\n.ends idac\n")
+    steps = [alternating(0.1), alternating(0.2)]
+    runs = iter([("log", 10.5), ("log", 11.25)])
+    tables = iter([table_from_steps(step) for step in steps])
+    monkeypatch.setattr(dac.spice, "run_counted", lambda text, name, folder: next(runs))
+    monkeypatch.setattr(dac, "read_table", lambda path: {"current": next(tables)})
+    found = dac.step_statistics(corner, [0, 1], tmp_path)
+    assert found["cpu_seconds"] == pytest.approx(21.75)
+    assert found["sigma_lsb"] == pytest.approx(dac.statistics([table_from_steps(step) for step in steps])["sigma_lsb"])
+
+    def failed(text, name, folder):
+        raise dac.spice.SimulationError("ngspice exit code 1")
+
+    monkeypatch.setattr(dac.spice, "run_counted", failed)
+    with pytest.raises(dac.spice.SimulationError):
+        dac.step_statistics(corner, [0, 1], tmp_path)
 
 
 def test_nbias_gates_found_by_gate_node():
