@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import cosim, loop_behavioural
+from model import filter_step
 from sim import measure, ring, spice
 
 REFERENCE_HZ = 250e6
@@ -41,10 +42,16 @@ CODE_SPAN = (8, 119)
 BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
-# The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). On the present ring
-# both tt trials read about 0.4 ps less after 24 cycles than after 32, so the pair's zero crossing moves by under
-# a tenth of a code, and a trial runs 26 reference cycles from the one of its release.
-CALIBRATION_CYCLES = RELEASE_EDGE + 26
+# The held ring follows the reference while the wrapper writes its configuration, so those edges come every
+# nanosecond; at 4 ps steps the 44 ns of a 250 MHz hold cost about 4 CPU minutes a run.
+HOLD_PERIOD_S = 1e-9
+# The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). Both trials of a
+# pair drift the same way, by 1.3 to 1.9 ps from their 9th to their 24th cycle at every corner, which moves the
+# pair's zero crossing by up to 0.4 code at ss; the run in lock seeks its own flip, so a trial runs 20 reference
+# cycles from the one of its release.
+CALIBRATION_CYCLES = RELEASE_EDGE + 20
+# the return map is read from the first cycles after the reference step of the trial nearest lock
+RETURN_MAP_CYCLES = 6
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
@@ -58,19 +65,20 @@ SECOND_TRIAL_CODES = 0.5
 # above the free ring's estimate), run at once
 PAIR_SPACING = 2
 TRACKING_GAIN = 9
-# the two-run form: ten reference cycles on transistors from the calibrated code, and the settling run on the
-# behavioural ring and divider
-TRANSISTOR_CYCLES = 10
-# the first eight of the ten are judged in lock and give the spur, duty and power; the reference then moves
-# CHECK_STEP_S later at the ninth, for a correction of known sign read at the tenth, since after such a step
-# the injected-edge error rings for two cycles
+# The two-run form: reference cycles on transistors from the calibrated code, and the settling run on the
+# behavioural ring and divider. The transistor run seeks the detector's flip from an eighth of a code a
+# decision, since the calibration finds where the error crosses zero and at the tracking gain eight decisions
+# move the code by only an eighth of a code. The integrator then must reach the tracking gain by itself.
+SEEK_GAIN = 7
+SEEK_CYCLES = 12
+# the eight after the seek are judged in lock and give the spur, duty and power; the reference then moves
+# CHECK_STEP_S later, for a correction of known sign read at the next cycle, since after such a step the
+# injected-edge error rings for two cycles
 IN_LOCK_CYCLES = 8
+TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + 2
 CORRECTION_ERROR_S = 10e-12
-# The ring's running pulls the filter nodes about 3 mV off where the held ring leaves them, and they return with
-# a time constant of about 5 reference cycles, so the run from the calibrated code holds its integrator for 24
-# injected cycles before the ten; after 20 cycles a frozen run at tt was within 2 ps of its settled error, and
-# at ff the error still moved by 2 to 4 ps a cycle with the dithered DAC code.
-FROZEN_CYCLES = 24
+# the integrator is held over the cycles in which the phase step of the first framed injection dies away
+FROZEN_CYCLES = 4
 CHECK_STEP_S = 20e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
@@ -151,14 +159,20 @@ def fine_sweep(corner, band, folder, below, above):
     return code, runs, gain
 
 
+def edge_time(k, start=START_S):
+    """Nominal time of rising reference edge k: every HOLD_PERIOD_S up to the release edge, then every
+    reference period."""
+    return start + min(k, RELEASE_EDGE) * HOLD_PERIOD_S + max(k - RELEASE_EDGE, 0) / REFERENCE_HZ
+
+
 def reference_source(corner, cycles, start, step_cycle, check_cycle=None):
     """PWL reference with real edges; from edge step_cycle on, the edges come PHASE_STEP_S late, and from edge
     check_cycle on CHECK_STEP_S later still."""
     points = [(0.0, 0.0)]
     for k in range(cycles):
-        rise = start + k / REFERENCE_HZ + (PHASE_STEP_S if step_cycle is not None and k >= step_cycle else 0.0)
+        rise = edge_time(k, start) + (PHASE_STEP_S if step_cycle is not None and k >= step_cycle else 0.0)
         rise += CHECK_STEP_S if check_cycle is not None and k >= check_cycle else 0.0
-        fall = rise + 0.5 / REFERENCE_HZ
+        fall = rise + (0.5 / REFERENCE_HZ if k >= RELEASE_EDGE else HOLD_PERIOD_S / 2)
         points += [(rise, 0.0), (rise + REFERENCE_EDGE_S, corner.vdd),
                    (fall, corner.vdd), (fall + REFERENCE_EDGE_S, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
@@ -322,7 +336,7 @@ TOLERANCES = [{"reltol": 1e-3}, {"reltol": 5e-4}, {"reltol": 2e-4}]
 
 
 def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None, check_cycle=None):
-    stop = START_S + cycles / REFERENCE_HZ + 0.2e-9
+    stop = edge_time(cycles) + 0.2e-9
     nodes = {"ref_r": "ref_clock", "hold": "rst", **LOGIC_INPUTS}
     lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle, check_cycle)]
     lines += [
@@ -474,7 +488,7 @@ def trial_error(corner, folder, band, index, trial_code, filters):
     """Mean injected-edge error of a frozen run at a trial code, and its settled filter nodes."""
     waves, steps = run_loop(corner, folder / f"calibration{index}", band, trial_code, CALIBRATION_CYCLES,
                             STEP_CYCLE, TRACKING_GAIN, filters, True)
-    start = START_S + (CALIBRATION_CYCLES - 4) / REFERENCE_HZ
+    start = edge_time(CALIBRATION_CYCLES - 4)
     edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"],
                                         corner.vdd / 2, start=start)
     margins = measure.select_margins(waves["time"], waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"],
@@ -600,7 +614,7 @@ def block_fits(corner, folder):
 
 def cycle_rows(corner, waves, steps):
     edges, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], corner.vdd / 2,
-                                        start=START_S + (STEP_CYCLE - 0.5) / REFERENCE_HZ)
+                                        start=edge_time(STEP_CYCLE) - 0.5 / REFERENCE_HZ)
     margins = measure.select_margins(waves["time"], waves["v(xmdll.sel)"], waves["v(xmdll.ref_g)"], corner.vdd / 2,
                                      edges, window=1 / TARGET_HZ)
     rows = cycle_table(edges, errors, margins, steps)
@@ -625,15 +639,16 @@ def locked_figures(corner, waves, start, cycles):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
-def model_blocks(code, code_gain):
-    """Behavioural ring at the target frequency at the calibrated code, with the calibration's code gain."""
-    return loop_behavioural.Blocks(f0=TARGET_HZ, gain=code_gain, center=code)
+def model_blocks(code, code_gain, fitted):
+    """Behavioural ring at the target frequency at the calibrated code, with the calibration's code gain and the
+    detector, select and filter figures fitted in the same bench."""
+    return loop_behavioural.Blocks(f0=TARGET_HZ, gain=code_gain, center=code, **fitted)
 
 
-def settling_run(corner, folder, code, code_gain):
+def settling_run(corner, folder, code, code_gain, fitted):
     """The behavioural loop started fast at 1 code per decision with the reference phase step, judged as the
     transistor loop is; returns the verdict."""
-    blocks = model_blocks(code, code_gain)
+    blocks = model_blocks(code, code_gain, fitted)
     start_code = code + START_OFFSET_CODES
     log_rows, waves, edges = loop_behavioural.settling_run(
         folder / "settling", corner.vdd, corner.params["res_factor"], corner.params["cap_factor"], blocks,
@@ -659,16 +674,82 @@ def settling_run(corner, folder, code, code_gain):
     return locked
 
 
+def filter_time_constants(corner, folder):
+    """Time constants of the DAC filter with its resistor and with the resistor bypassed, the slower of vn and vp."""
+    taus = []
+    for relock in (0, 1):
+        run = folder / f"filter_step{relock}"
+        spice.run(filter_step.deck(corner.header, corner.netlist, corner.vdd, relock), "filter_step", run)
+        waves = spice.read_wrdata(run / "filter_step.txt")
+        taus.append(max(filter_step.time_constant(waves["time"], waves[f"v({node})"], filter_step.STEP_S)
+                        for node in filter_step.NODES))
+    return taus
+
+
+def fitted_blocks(corner, waves, rows, start, taus):
+    """The behavioural blocks' detector offset, clock-to-early delay, select delay and filter from the transistor
+    run's cycles after start and the filter steps, each less the delay that the model's bridges add."""
+    t, level = waves["time"], corner.vdd / 2
+    late = t >= start
+    flip, contradicted = measure.detector_flip([row["error_ps"] * 1e-12 for row in rows], [row["early"] for row in rows])
+    clock_to_early = float(np.median(measure.output_delays(t[late], waves["v(xmdll.ref_g)"][late],
+                                                           waves["v(early)"][late], level, 0.5 / REFERENCE_HZ)))
+    select_delay = float(np.median(measure.edge_delays(t[late], waves["v(xmdll.fb)"][late], waves["v(xmdll.sel)"][late],
+                                                       level, "fall", "rise", 1 / TARGET_HZ)))
+    filter_s, bypass_s = taus
+    capacitance = loop_behavioural.Blocks().capacitance * corner.params["cap_factor"]
+    fitted = {"detector_offset": flip,
+              "detector_delay": clock_to_early - loop_behavioural.DECISION_OVERHEAD,
+              "divider_delay": select_delay - loop_behavioural.SELECT_OVERHEAD,
+              "resistance": filter_s / capacitance / corner.params["res_factor"],
+              "bypass": bypass_s / capacitance}
+    if min(fitted["detector_delay"], fitted["divider_delay"]) <= 0:
+        raise measure.MeasurementError(f"clock to early {clock_to_early * 1e12:.1f} ps or select delay "
+                                       f"{select_delay * 1e12:.1f} ps lies within the model's bridge delays")
+    log(f"fitted blocks: detector flip {flip * 1e12:.2f} ps ({contradicted} decisions contradict it), clock to early "
+        f"{clock_to_early * 1e12:.1f} ps, select delay {select_delay * 1e12:.1f} ps, filter {filter_s * 1e9:.3f} ns, "
+        f"bypassed {bypass_s * 1e9:.3f} ns")
+    print(f"detector_flip_ps = {flip * 1e12:.2f}")
+    print(f"clock_to_early_ps = {clock_to_early * 1e12:.1f}")
+    print(f"select_delay_ps = {select_delay * 1e12:.1f}")
+    print(f"filter_ns = {filter_s * 1e9:.3f}")
+    print(f"bypass_ns = {bypass_s * 1e9:.3f}")
+    return fitted
+
+
+def return_map(corner, folder):
+    """Return-map slope after the reference step of the calibration trial whose settled error lies nearest zero,
+    the integrator held."""
+    trials = []
+    for path in sorted(folder.glob("calibration*/waves.txt")):
+        waves = spice.read_wrdata(path)
+        _, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], corner.vdd / 2,
+                                        start=edge_time(STEP_CYCLE) - 0.5 / REFERENCE_HZ)
+        if errors.size < CALIBRATION_CYCLES - STEP_CYCLE:
+            raise measure.MeasurementError(f"{path.parent.name} holds {errors.size} injected edges")
+        trials.append((abs(float(np.mean(errors[-4:]))), path.parent.name, errors))
+    if not trials:
+        raise measure.MeasurementError("no calibration trial to read the return map from")
+    _, name, errors = min(trials, key=lambda trial: trial[0])
+    slope = measure.return_map_slope(errors[:RETURN_MAP_CYCLES], float(np.mean(errors[-4:])))
+    log(f"return map from {name}: errors {np.round(errors[:RETURN_MAP_CYCLES] * 1e12, 2).tolist()} ps, settled "
+        f"{np.mean(errors[-4:]) * 1e12:.2f} ps, slope {slope:.3f} ({'within' if abs(slope) <= 0.5 else 'outside'} "
+        "the plan's 0.5)")
+    print(f"return_map_slope = {slope:.3f}")
+    return slope
+
+
 def transistor_run(corner, folder, band, code, filters):
-    """Ten reference cycles on transistors in lock: the calibrated code and filter preset at the tracking gain,
-    the integrator held for FROZEN_CYCLES injected cycles while the filter nodes settle, and the reference
-    CHECK_STEP_S later after the cycles judged in lock. Returns whether the count, the corrections and the
-    cycles in lock were right, the waveforms, and the start and length of the window in lock."""
-    check_cycle = STEP_CYCLE + FROZEN_CYCLES + IN_LOCK_CYCLES
+    """Reference cycles on transistors from the calibrated code and filter preset: the integrator held for
+    FROZEN_CYCLES injected cycles while the phase step dies away, SEEK_CYCLES from SEEK_GAIN in which it must find
+    the detector's flip and reach the tracking gain, IN_LOCK_CYCLES judged in lock, and the reference CHECK_STEP_S
+    later after them. Returns whether the count, the corrections and the cycles in lock were right, the waveforms,
+    the live cycles, and the start of the window in lock."""
+    check_cycle = STEP_CYCLE + FROZEN_CYCLES + SEEK_CYCLES + IN_LOCK_CYCLES
     # the restart edge and the first framed injection come before the frozen cycles' decisions
     cycles = STEP_CYCLE + FROZEN_CYCLES + TRANSISTOR_CYCLES
     waves, steps = run_loop(corner, folder / "transistor", band, code, cycles, STEP_CYCLE,
-                            TRACKING_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
+                            SEEK_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
                             stop_on_done=False)
     edges, errors, all_rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", all_rows)
@@ -689,31 +770,47 @@ def transistor_run(corner, folder, band, code, filters):
 
     counts = measure.cycle_counts(waves["time"], waves["v(clk_out)"], corner.vdd / 2, edges)
     checked = corrections(rows)
-    column = columns(rows[:IN_LOCK_CYCLES])
+    window = rows[SEEK_CYCLES: SEEK_CYCLES + IN_LOCK_CYCLES]
+    column = columns(window)
     in_lock, checks, worst = measure.lock_verdict(
         column["error_ps"] * 1e-12, column["miss"], column["select_margin_ps"] * 1e-12, column["gain"],
         column["integrator_code"], code, column["early"], window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
+    reached = [index + 1 for index, row in enumerate(rows) if row["gain"] == TRACKING_GAIN]
     log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {[bool(c) for c in checked]}, "
-        f"checks over cycles 1 to {IN_LOCK_CYCLES}: {checks}")
+        f"checks over cycles {SEEK_CYCLES + 1} to {SEEK_CYCLES + IN_LOCK_CYCLES}: {checks}")
     right = bool(np.all(counts == N)) and bool(checked) and all(checked) and in_lock
     print(f"count_errors = {int(np.sum(counts != N))}")
     print(f"right_corrections = {sum(checked)}")
     print(f"wrong_corrections = {len(checked) - sum(checked)}")
+    if reached:
+        print(f"tracking_cycle = {reached[0]}")
     print(f"worst_error_ps = {worst['worst_error_ps']:.2f}")
     print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
     print(f"code_offset = {worst['code_offset']:.3f}")
-    return right, waves, edges[0], IN_LOCK_CYCLES
+    print(f"early_decisions = {worst['early_decisions']}")
+    return right, waves, rows, edges[SEEK_CYCLES]
 
 
 def two_run_form(corner, folder):
-    band, code, filters, code_gain = block_fits(corner, folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        taus = pool.submit(filter_time_constants, corner, folder / "blocks")
+        band, code, filters, code_gain = block_fits(corner, folder)
+        taus = taus.result()
     print(f"preset_code = {code:.3f}")
-    model_locked = settling_run(corner, folder, code, code_gain)
-    right, waves, start, window = transistor_run(corner, folder, band, code, filters)
+    return_map(corner, folder)
+    right, waves, rows, start = transistor_run(corner, folder, band, code, filters)
+    try:
+        fitted = fitted_blocks(corner, waves, rows, edge_time(STEP_CYCLE + FROZEN_CYCLES), taus)
+    except measure.MeasurementError as error:
+        # a one-sided run brackets no flip, and the transistor verdict has failed already
+        log(f"no settling run: {error}")
+        print("locked = 0")
+        return
+    model_locked = settling_run(corner, folder, code, code_gain, fitted)
     locked = model_locked and right
     print(f"locked = {int(locked)}")
     if locked:
-        locked_figures(corner, waves, start, window)
+        locked_figures(corner, waves, start, IN_LOCK_CYCLES)
 
 
 def full_run(corner, folder):
@@ -740,7 +837,7 @@ def full_run(corner, folder):
                                                  tracking_gain=TRACKING_GAIN)
     log(f"lock checks over the last {WINDOW_CYCLES} cycles: {checks}")
     reached = np.nonzero(column["gain"] == TRACKING_GAIN)[0]
-    settle = settle_cycles(edges[: len(rows)], errors[: len(rows)], START_S + STEP_CYCLE / REFERENCE_HZ)
+    settle = settle_cycles(edges[: len(rows)], errors[: len(rows)], edge_time(STEP_CYCLE))
 
     print(f"locked = {int(locked)}")
     if locked:

@@ -266,6 +266,22 @@ def output_delays(t, clock, output, level, window):
     return delays
 
 
+def edge_delays(t, trigger, response, level, trigger_edge, response_edge, window):
+    """Delay of every response edge of the given kind from the last trigger edge of its kind before it; each
+    response edge must have one within window."""
+    triggers = crossings(t, trigger, level, trigger_edge)
+    responses = crossings(t, response, level, response_edge)
+    if responses.size == 0:
+        raise MeasurementError(f"the response never makes a {response_edge}")
+    index = np.searchsorted(triggers, responses) - 1
+    if np.any(index < 0):
+        raise MeasurementError(f"a response {response_edge} at {responses[index < 0][0]:g} s has no trigger before it")
+    delays = responses - triggers[index]
+    if np.any(delays > window):
+        raise MeasurementError(f"a response {response_edge} comes {delays.max():g} s after its trigger, over {window:g} s")
+    return delays
+
+
 def close_margins(t, n1, fb, sel, selb, level, injected_falls, ring_period):
     """For each injected falling n1, the falling fb that follows it less the later of the rising selb and the
     falling sel that close its window.

@@ -380,14 +380,23 @@ def test_filter_preset_needs_every_filter_node():
 
 def test_reference_source_steps_known_answer():
     corner = Corner("tt", Path("h.sp"), Path("n.sp"), 0.7, 25.0, Path("."))
-    points = [float(value) for value in loop.reference_source(corner, 8, 0.5e-9, 2, 5).split()]
+    cycles = loop.RELEASE_EDGE + 8
+    step, check = loop.RELEASE_EDGE + 2, loop.RELEASE_EDGE + 5
+    points = [float(value) for value in loop.reference_source(corner, cycles, 0.5e-9, step, check).split()]
     # each edge gives four corners after the first point; the rising edge starts the first of them
-    rises = points[2::8]
+    rises, falls = points[2::8], points[6::8]
     period = 1 / loop.REFERENCE_HZ
-    expected = [0.5e-9 + k * period + (loop.PHASE_STEP_S if k >= 2 else 0) + (loop.CHECK_STEP_S if k >= 5 else 0)
-                for k in range(8)]
+    expected = [0.5e-9 + min(k, loop.RELEASE_EDGE) * loop.HOLD_PERIOD_S + max(k - loop.RELEASE_EDGE, 0) * period
+                + (loop.PHASE_STEP_S if k >= step else 0) + (loop.CHECK_STEP_S if k >= check else 0)
+                for k in range(cycles)]
     assert rises == pytest.approx(expected, abs=1e-15)
     assert loop.CHECK_STEP_S > 0
+    # the hold runs fast, and the release edge and every later one are whole reference cycles
+    highs = np.array(falls) - np.array(rises)
+    assert highs[: loop.RELEASE_EDGE] == pytest.approx(loop.HOLD_PERIOD_S / 2, abs=1e-15)
+    assert highs[loop.RELEASE_EDGE:] == pytest.approx(period / 2, abs=1e-15)
+    assert rises[loop.RELEASE_EDGE + 1] - rises[loop.RELEASE_EDGE] == pytest.approx(period, abs=1e-15)
+    assert loop.edge_time(loop.RELEASE_EDGE + 3) == pytest.approx(expected[loop.RELEASE_EDGE + 3] - loop.PHASE_STEP_S)
 
 
 def test_a_failed_operating_point_sends_later_runs_at_the_corner_to_the_settle_transient(tmp_path, monkeypatch):
@@ -434,3 +443,109 @@ def test_fine_sweep_fails_on_a_frequency_that_falls_with_code(monkeypatch):
     monkeypatch.setattr(loop, "ring_at", falling)
     with pytest.raises(Exception):
         loop.fine_sweep(None, 2, None, (112, falling(None, 2, 112, None)), (8, falling(None, 2, 8, None)))
+
+
+# blocks of the settling run fitted from the transistor run
+
+def fit_corner(tmp_path):
+    return Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path,
+                  params={"res_factor": 1.1, "cap_factor": 0.9, "wire_cap": 0.15e-15})
+
+
+def transistor_waves(clock_to_early=45e-12, select_delay=61e-12, cycles=6):
+    """ref_g every reference period, sel opening 40 ps before it, fb falling every ring period with one fall
+    select_delay before each sel rise, and early changing clock_to_early after every other ref_g edge."""
+    t = np.arange(0, (cycles + 1) * PERIOD, 1e-12)
+    references = 1e-9 + PERIOD * np.arange(cycles)
+    ref_g = np.zeros_like(t)
+    sel = np.zeros_like(t)
+    early = np.zeros_like(t)
+    for k, edge in enumerate(references):
+        ref_g[(t >= edge) & (t < edge + PERIOD / 2)] = 0.7
+        sel[(t >= edge - 40e-12) & (t < edge + 60e-12)] = 0.7
+        if k % 2:
+            early[(t >= edge + clock_to_early) & (t < edge + PERIOD + clock_to_early)] = 0.7
+    first_fall = references[0] - 40e-12 - select_delay
+    phase = (t - first_fall) % 200e-12
+    fb = np.where(phase < 100e-12, 0.0, 0.7)
+    return {"time": t + 0.25e-12, "v(xmdll.ref_g)": ref_g, "v(early)": early, "v(xmdll.fb)": fb, "v(xmdll.sel)": sel}
+
+
+def decision_rows(flip=0.6e-12):
+    errors = [-3e-12, 2e-12, -1e-12, 0.2e-12, 1.2e-12, -0.4e-12]
+    return [{"error_ps": error * 1e12, "early": int(error < flip)} for error in errors]
+
+
+def test_fitted_blocks_known_answer(tmp_path):
+    corner = fit_corner(tmp_path)
+    fitted = loop.fitted_blocks(corner, transistor_waves(), decision_rows(), 0.5e-9, (16e-9, 2e-9))
+    # the flip lies midway between the nearest early and late errors
+    assert fitted["detector_offset"] == pytest.approx(0.7e-12, abs=0.01e-12)
+    assert fitted["detector_delay"] == pytest.approx(45e-12 - loop.loop_behavioural.DECISION_OVERHEAD, abs=1e-12)
+    assert fitted["divider_delay"] == pytest.approx(61e-12 - loop.loop_behavioural.SELECT_OVERHEAD, abs=1e-12)
+    capacitance = loop.loop_behavioural.Blocks().capacitance * 0.9
+    assert fitted["resistance"] == pytest.approx(16e-9 / capacitance / 1.1)
+    assert fitted["bypass"] == pytest.approx(2e-9 / capacitance)
+    later = loop.fitted_blocks(corner, transistor_waves(clock_to_early=60e-12, select_delay=75e-12),
+                               decision_rows(flip=-2e-12), 0.5e-9, (16e-9, 2e-9))
+    assert later["detector_offset"] == pytest.approx(-2e-12, abs=0.01e-12)
+    assert later["detector_delay"] - fitted["detector_delay"] == pytest.approx(15e-12, abs=1e-12)
+    assert later["divider_delay"] - fitted["divider_delay"] == pytest.approx(14e-12, abs=1e-12)
+
+
+def test_fitted_blocks_fail_on_a_one_sided_run_or_a_delay_inside_the_bridges(tmp_path):
+    corner = fit_corner(tmp_path)
+    one_sided = [{"error_ps": error, "early": 1} for error in (-2.0, -1.0, 0.5)]
+    with pytest.raises(MeasurementError):
+        loop.fitted_blocks(corner, transistor_waves(), one_sided, 0.5e-9, (16e-9, 2e-9))
+    with pytest.raises(MeasurementError):
+        loop.fitted_blocks(corner, transistor_waves(clock_to_early=5e-12), decision_rows(), 0.5e-9, (16e-9, 2e-9))
+
+
+def test_the_fitted_offset_reaches_the_behavioural_ring():
+    fitted = {"detector_offset": -2e-12, "detector_delay": 40e-12, "divider_delay": 50e-12, "resistance": 16e3,
+              "bypass": 2e3}
+    blocks = loop.model_blocks(60.3, 0.003, fitted)
+    assert (blocks.detector_offset, blocks.detector_delay, blocks.divider_delay) == (-2e-12, 40e-12, 50e-12)
+    assert (blocks.f0, blocks.gain, blocks.center) == (loop.TARGET_HZ, 0.003, 60.3)
+    assert "v(free)>=20.01 ?" in loop.loop_behavioural.ring_model(blocks, 0.7, 20)
+    moved = loop.model_blocks(60.3, 0.003, {**fitted, "detector_offset": 2e-12})
+    assert "v(free)>=19.99 ?" in loop.loop_behavioural.ring_model(moved, 0.7, 20)
+
+
+# return map from the calibration trials
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_return_map_reads_the_trial_nearest_lock(tmp_path, monkeypatch, capsys, order):
+    settled = {"near": -0.5e-12, "far": 7e-12}
+    ratio = {"near": -0.3, "far": 0.6}
+    names = dict(zip(order, ("near", "far")))
+    for index in order:
+        (tmp_path / f"calibration{index}").mkdir()
+        (tmp_path / f"calibration{index}" / "waves.txt").write_text("")
+    count = loop.CALIBRATION_CYCLES - loop.STEP_CYCLE
+
+    def errors(name):
+        return settled[name] + 40e-12 * ratio[name] ** np.arange(count)
+
+    # the stub waves carry the trial's name in place of its time column
+    monkeypatch.setattr(loop.spice, "read_wrdata",
+                        lambda path: {"time": names[int(Path(path).parent.name[-1])], "v(xmdll.ref_g)": None,
+                                      "v(xmdll.fb)": None})
+    monkeypatch.setattr(loop.measure, "edge_errors", lambda t, *args, **kwargs: (np.arange(count), errors(t)))
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    assert loop.return_map(corner, tmp_path) == pytest.approx(-0.3, abs=0.01)
+    assert "return_map_slope = -0.30" in capsys.readouterr().out
+
+
+def test_return_map_fails_without_a_trial_or_on_a_short_one(tmp_path, monkeypatch):
+    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+    with pytest.raises(MeasurementError):
+        loop.return_map(corner, tmp_path)
+    (tmp_path / "calibration1").mkdir()
+    (tmp_path / "calibration1" / "waves.txt").write_text("")
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path: {"time": None, "v(xmdll.ref_g)": None,
+                                                                 "v(xmdll.fb)": None})
+    monkeypatch.setattr(loop.measure, "edge_errors", lambda *args, **kwargs: (np.arange(3), np.zeros(3)))
+    with pytest.raises(MeasurementError):
+        loop.return_map(corner, tmp_path)

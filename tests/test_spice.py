@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from sim import spice
@@ -40,3 +42,12 @@ def test_run_fails_on_an_aborted_transient(tmp_path):
     deck = "aborted\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 1n\n.control\nrun\necho simulation(s) aborted\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         spice.run(deck, "aborted", tmp_path)
+
+
+def test_run_keeps_the_title_and_solves_with_klu(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log = spice.run(deck, "divider", tmp_path)
+    written = (tmp_path / "divider.sp").read_text().splitlines()
+    assert written[:2] == ["divider", ".option klu"]
+    assert "Using KLU" in log
+    assert re.search(r"v\(b\)\s*=\s*7\.5+0*e-01", log)
