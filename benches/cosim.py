@@ -28,6 +28,7 @@ OUTPUTS = ["code6", "code5", "code4", "code3", "code2", "code1", "code0", "band2
 MIN_HOLD_CYCLES = 12
 PARAMETERS = {"BAND": (0, 7), "CODE": (0, 2**15 - 1), "GAIN": (0, 9), "P": (0, 7), "S": (0, 3),
               "HOLD_CYCLES": (MIN_HOLD_CYCLES, 266), "FREEZE": (0, 1), "FREEZE_EDGES": (0, 255), "FREE_RUN": (0, 1),
+              "LIVE_START": (0, 1),
               "DONE_CYCLES": (1, 255)}
 
 STARTED = "liemdll_cosim: logic running"

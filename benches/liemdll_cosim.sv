@@ -13,6 +13,7 @@ module liemdll_cosim #(
   parameter bit FREEZE = 1'b0,
   parameter int FREEZE_EDGES = 0,
   parameter bit FREE_RUN = 1'b0,
+  parameter bit LIVE_START = 1'b0,
   parameter int DONE_CYCLES = 18,
   parameter TRACE = ""
 ) (
@@ -72,6 +73,7 @@ module liemdll_cosim #(
   logic        relock;
   logic        run;
   logic        inj_en;
+  logic        logic_ran;
   logic        done = 1'b0;
   int          tracking = 0;
   int          run_edges = 0;
@@ -179,11 +181,20 @@ module liemdll_cosim #(
   assign p = shown ? ctrl_p : 3'(P);
   assign s = shown ? ctrl_s : 2'(S);
   assign relock = shown ? ctrl_relock : 4'(GAIN) < FineGain;
-  assign run = shown && ctrl_run;
-  assign inj_en = shown && ctrl_inj_en;
+  // With LIVE_START the deck's ring runs injected at the preset from the start, so that the cycles of the
+  // writes serve as held cycles of a running ring, until the logic's own run takes over.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      logic_ran <= 1'b0;
+    else if (shown && ctrl_run)
+      logic_ran <= 1'b1;
+  end
+
+  assign run = (LIVE_START && !logic_ran) || (shown && ctrl_run);
+  assign inj_en = (LIVE_START && !logic_ran) || (shown && ctrl_inj_en);
 
   // The calibration runs hold the integrator at its preset, and the run started in lock holds it for its
-  // first FREEZE_EDGES reference edges with run high. The force is on the sequencer's settled flop, not on a
+  // first FREEZE_EDGES reference edges with the logic's run high. The force is on the sequencer's settled flop, not on a
   // net: a released flop keeps the forced value until its next clock edge in both simulators, while Verilator
   // shows a released net only when its driver next changes. The flop is let go one edge early for that edge.
   initial begin
@@ -193,7 +204,7 @@ module liemdll_cosim #(
 
   // let go on the falling edge, so that no rising edge races it
   always @(posedge clk)
-    if (run)
+    if (shown && ctrl_run)
       run_edges <= run_edges + 1;
 
   always @(negedge clk)

@@ -19,14 +19,18 @@ N = 20
 P, S = 5, 0
 TARGET_HZ = N * REFERENCE_HZ
 
-# run rises on the falling edge after rising reference edge HOLD_CYCLES, the least that the wrapper's configuration
-# writes leave, so the release follows the edge of index RELEASE_EDGE
+# The logic's run rises on the falling edge after rising reference edge HOLD_CYCLES, the least that the wrapper's
+# configuration writes leave, so the logic takes over after the edge of index RELEASE_EDGE. Until then the
+# wrapper runs the ring injected at the preset with the integrator held (LIVE_START), so that those cycles settle
+# the running ring rather than a held one, which left the filter nodes 3 mV off for some 30 cycles.
 HOLD_CYCLES = 12
 RELEASE_EDGE = HOLD_CYCLES - 1
-# the ring restarts on the reference edge after the release, so the first framed injection is two edges on; the
-# reference moves late there in the calibration runs too, since the first ring cycle after the restart is long
-# and at ss a trial near lock was otherwise timed by the select from its first injection on
-STEP_CYCLE = RELEASE_EDGE + 2
+# The ring starts on the first reference edge, so the first framed injection is the next one. The reference
+# moves late there, since the first ring cycle after the start is long and at ss a trial near lock was otherwise
+# timed by the select from its first injection on.
+STEP_CYCLE = 1
+# the settling run holds its behavioural ring until the logic's run, and steps two edges on
+SETTLING_STEP_CYCLE = RELEASE_EDGE + 2
 WINDOW_CYCLES = 16
 SPUR_CYCLES = 16
 DONE_CYCLES = WINDOW_CYCLES + 2
@@ -42,16 +46,10 @@ CODE_SPAN = (8, 119)
 BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 MAX_STEP_S = 4e-12
 START_S = 0.5e-9
-# The held ring follows the reference while the wrapper writes its configuration, so those edges come every
-# nanosecond; at 4 ps steps the 44 ns of a 250 MHz hold cost about 4 CPU minutes a run.
-HOLD_PERIOD_S = 1e-9
 # The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). Both trials of a
-# pair drift the same way, by 1.3 to 1.9 ps from their 9th to their 24th cycle at every corner, which moves the
-# pair's zero crossing by up to 0.4 code at ss; the run in lock seeks its own flip, so a trial runs 20 reference
-# cycles from the one of its release.
-CALIBRATION_CYCLES = RELEASE_EDGE + 20
-# the return map is read from the first cycles after the reference step of the trial nearest lock
-RETURN_MAP_CYCLES = 6
+# pair drift the same way, which moves the pair's zero crossing, and the run in lock seeks its own flip, so a
+# trial runs 24 reference cycles and is read over its last four.
+CALIBRATION_CYCLES = 24
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
@@ -71,14 +69,18 @@ TRACKING_GAIN = 9
 # move the code by only an eighth of a code. The integrator then must reach the tracking gain by itself.
 SEEK_GAIN = 7
 SEEK_CYCLES = 12
-# the eight after the seek are judged in lock and give the spur, duty and power; the reference then moves
-# CHECK_STEP_S later, for a correction of known sign read at the next cycle, since after such a step the
-# injected-edge error rings for two cycles
+# The eight after the seek are judged in lock and give the spur, duty and power. The reference then moves
+# CHECK_STEP_S later, for a correction of known sign, and the error's response over the stepped cycle and the
+# three after it gives the return map's slope at the lock point. The integrator stays at the tracking gain over
+# them, whose steps move the error by at most 0.2 ps a cycle against the 20 ps step.
 IN_LOCK_CYCLES = 8
-TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + 2
+RETURN_MAP_CYCLES = 4
+TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + RETURN_MAP_CYCLES
 CORRECTION_ERROR_S = 10e-12
-# the integrator is held over the cycles in which the phase step of the first framed injection dies away
-FROZEN_CYCLES = 4
+# the integrator is held over the cycles of the writes and one more, in which the phase step of the first framed
+# injection dies away
+FROZEN_CYCLES = 12
+FREEZE_EDGES = FROZEN_CYCLES + STEP_CYCLE - RELEASE_EDGE
 CHECK_STEP_S = 20e-12
 FINE_GAIN = 6
 START_ERROR_S = 20e-12
@@ -160,9 +162,8 @@ def fine_sweep(corner, band, folder, below, above):
 
 
 def edge_time(k, start=START_S):
-    """Nominal time of rising reference edge k: every HOLD_PERIOD_S up to the release edge, then every
-    reference period."""
-    return start + min(k, RELEASE_EDGE) * HOLD_PERIOD_S + max(k - RELEASE_EDGE, 0) / REFERENCE_HZ
+    """Nominal time of rising reference edge k, before any phase step."""
+    return start + k / REFERENCE_HZ
 
 
 def reference_source(corner, cycles, start, step_cycle, check_cycle=None):
@@ -172,7 +173,7 @@ def reference_source(corner, cycles, start, step_cycle, check_cycle=None):
     for k in range(cycles):
         rise = edge_time(k, start) + (PHASE_STEP_S if step_cycle is not None and k >= step_cycle else 0.0)
         rise += CHECK_STEP_S if check_cycle is not None and k >= check_cycle else 0.0
-        fall = rise + (0.5 / REFERENCE_HZ if k >= RELEASE_EDGE else HOLD_PERIOD_S / 2)
+        fall = rise + 0.5 / REFERENCE_HZ
         points += [(rise, 0.0), (rise + REFERENCE_EDGE_S, corner.vdd),
                    (fall, corner.vdd), (fall + REFERENCE_EDGE_S, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
@@ -449,7 +450,8 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
     trace = folder / "logic_trace.csv"
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
                                        "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze), "FREE_RUN": int(free_run),
-                                       "DONE_CYCLES": DONE_CYCLES, "FREEZE_EDGES": freeze_edges}, trace=trace)
+                                       "DONE_CYCLES": DONE_CYCLES, "FREEZE_EDGES": freeze_edges,
+                                       "LIVE_START": 1}, trace=trace)
     initial = preset_filters(held_state(corner, folder, band, code, gain, filters), filters)
     for attempt, tolerance in enumerate(TOLERANCES):
         stop = not freeze if stop_on_done is None else stop_on_done
@@ -652,7 +654,7 @@ def settling_run(corner, folder, code, code_gain, fitted):
     start_code = code + START_OFFSET_CODES
     log_rows, waves, edges = loop_behavioural.settling_run(
         folder / "settling", corner.vdd, corner.params["res_factor"], corner.params["cap_factor"], blocks,
-        start_code, START_GAIN, HOLD_CYCLES, STEP_CYCLE, PHASE_STEP_S, RELEASE_EDGE + MAX_LOCK_CYCLES)
+        start_code, START_GAIN, HOLD_CYCLES, SETTLING_STEP_CYCLE, PHASE_STEP_S, RELEASE_EDGE + MAX_LOCK_CYCLES)
     loop_behavioural.write_log(folder / "settling_cycles.csv", log_rows)
     injected = edges[[row["edge"] for row in log_rows]]
     margins = measure.select_margins(waves["time"], waves["v(sel)"], waves["v(ref_r)"], corner.vdd / 2,
@@ -690,7 +692,8 @@ def fitted_blocks(corner, waves, rows, start, taus):
     """The behavioural blocks' detector offset, clock-to-early delay, select delay and filter from the transistor
     run's cycles after start and the filter steps, each less the delay that the model's bridges add."""
     t, level = waves["time"], corner.vdd / 2
-    late = t >= start
+    # from a reference period early, so that the first edges after start find the edge that set them off
+    late = t >= start - 1 / REFERENCE_HZ
     flip, contradicted = measure.detector_flip([row["error_ps"] * 1e-12 for row in rows], [row["early"] for row in rows])
     clock_to_early = float(np.median(measure.output_delays(t[late], waves["v(xmdll.ref_g)"][late],
                                                            waves["v(early)"][late], level, 0.5 / REFERENCE_HZ)))
@@ -717,24 +720,19 @@ def fitted_blocks(corner, waves, rows, start, taus):
     return fitted
 
 
-def return_map(corner, folder):
-    """Return-map slope after the reference step of the calibration trial whose settled error lies nearest zero,
-    the integrator held."""
-    trials = []
-    for path in sorted(folder.glob("calibration*/waves.txt")):
-        waves = spice.read_wrdata(path)
-        _, errors = measure.edge_errors(waves["time"], waves["v(xmdll.ref_g)"], waves["v(xmdll.fb)"], corner.vdd / 2,
-                                        start=edge_time(STEP_CYCLE) - 0.5 / REFERENCE_HZ)
-        if errors.size < CALIBRATION_CYCLES - STEP_CYCLE:
-            raise measure.MeasurementError(f"{path.parent.name} holds {errors.size} injected edges")
-        trials.append((abs(float(np.mean(errors[-4:]))), path.parent.name, errors))
-    if not trials:
-        raise measure.MeasurementError("no calibration trial to read the return map from")
-    _, name, errors = min(trials, key=lambda trial: trial[0])
-    slope = measure.return_map_slope(errors[:RETURN_MAP_CYCLES], float(np.mean(errors[-4:])))
-    log(f"return map from {name}: errors {np.round(errors[:RETURN_MAP_CYCLES] * 1e12, 2).tolist()} ps, settled "
-        f"{np.mean(errors[-4:]) * 1e12:.2f} ps, slope {slope:.3f} ({'within' if abs(slope) <= 0.5 else 'outside'} "
-        "the plan's 0.5)")
+def return_map(rows):
+    """Return-map slope from the cycles that follow the reference step, the stepped cycle first, about the mean
+    error of the cycles in lock before it."""
+    window = rows[SEEK_CYCLES: SEEK_CYCLES + IN_LOCK_CYCLES]
+    stepped = rows[SEEK_CYCLES + IN_LOCK_CYCLES: SEEK_CYCLES + IN_LOCK_CYCLES + RETURN_MAP_CYCLES]
+    if len(window) != IN_LOCK_CYCLES or len(stepped) != RETURN_MAP_CYCLES:
+        raise measure.MeasurementError(f"the return map needs {IN_LOCK_CYCLES + RETURN_MAP_CYCLES} cycles after the "
+                                       f"seek, not {len(window) + len(stepped)}")
+    settled = float(np.mean([row["error_ps"] for row in window])) * 1e-12
+    errors = np.array([row["error_ps"] for row in stepped]) * 1e-12
+    slope = measure.return_map_slope(errors, settled)
+    log(f"return map: errors {np.round(errors * 1e12, 2).tolist()} ps after the step, settled {settled * 1e12:.2f} ps, "
+        f"slope {slope:.3f} ({'within' if abs(slope) <= 0.5 else 'outside'} the plan's 0.5)")
     print(f"return_map_slope = {slope:.3f}")
     return slope
 
@@ -749,7 +747,7 @@ def transistor_run(corner, folder, band, code, filters):
     # the restart edge and the first framed injection come before the frozen cycles' decisions
     cycles = STEP_CYCLE + FROZEN_CYCLES + TRANSISTOR_CYCLES
     waves, steps = run_loop(corner, folder / "transistor", band, code, cycles, STEP_CYCLE,
-                            SEEK_GAIN, filters, False, freeze_edges=FROZEN_CYCLES + 2, check_cycle=check_cycle,
+                            SEEK_GAIN, filters, False, freeze_edges=FREEZE_EDGES, check_cycle=check_cycle,
                             stop_on_done=False)
     edges, errors, all_rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", all_rows)
@@ -788,6 +786,7 @@ def transistor_run(corner, folder, band, code, filters):
     print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
     print(f"code_offset = {worst['code_offset']:.3f}")
     print(f"early_decisions = {worst['early_decisions']}")
+    return_map(rows)
     return right, waves, rows, edges[SEEK_CYCLES]
 
 
@@ -797,7 +796,6 @@ def two_run_form(corner, folder):
         band, code, filters, code_gain = block_fits(corner, folder)
         taus = taus.result()
     print(f"preset_code = {code:.3f}")
-    return_map(corner, folder)
     right, waves, rows, start = transistor_run(corner, folder, band, code, filters)
     try:
         fitted = fitted_blocks(corner, waves, rows, edge_time(STEP_CYCLE + FROZEN_CYCLES), taus)

@@ -380,23 +380,16 @@ def test_filter_preset_needs_every_filter_node():
 
 def test_reference_source_steps_known_answer():
     corner = Corner("tt", Path("h.sp"), Path("n.sp"), 0.7, 25.0, Path("."))
-    cycles = loop.RELEASE_EDGE + 8
-    step, check = loop.RELEASE_EDGE + 2, loop.RELEASE_EDGE + 5
-    points = [float(value) for value in loop.reference_source(corner, cycles, 0.5e-9, step, check).split()]
+    points = [float(value) for value in loop.reference_source(corner, 8, 0.5e-9, 2, 5).split()]
     # each edge gives four corners after the first point; the rising edge starts the first of them
     rises, falls = points[2::8], points[6::8]
     period = 1 / loop.REFERENCE_HZ
-    expected = [0.5e-9 + min(k, loop.RELEASE_EDGE) * loop.HOLD_PERIOD_S + max(k - loop.RELEASE_EDGE, 0) * period
-                + (loop.PHASE_STEP_S if k >= step else 0) + (loop.CHECK_STEP_S if k >= check else 0)
-                for k in range(cycles)]
+    expected = [0.5e-9 + k * period + (loop.PHASE_STEP_S if k >= 2 else 0) + (loop.CHECK_STEP_S if k >= 5 else 0)
+                for k in range(8)]
     assert rises == pytest.approx(expected, abs=1e-15)
+    assert np.array(falls) - np.array(rises) == pytest.approx(period / 2, abs=1e-15)
     assert loop.CHECK_STEP_S > 0
-    # the hold runs fast, and the release edge and every later one are whole reference cycles
-    highs = np.array(falls) - np.array(rises)
-    assert highs[: loop.RELEASE_EDGE] == pytest.approx(loop.HOLD_PERIOD_S / 2, abs=1e-15)
-    assert highs[loop.RELEASE_EDGE:] == pytest.approx(period / 2, abs=1e-15)
-    assert rises[loop.RELEASE_EDGE + 1] - rises[loop.RELEASE_EDGE] == pytest.approx(period, abs=1e-15)
-    assert loop.edge_time(loop.RELEASE_EDGE + 3) == pytest.approx(expected[loop.RELEASE_EDGE + 3] - loop.PHASE_STEP_S)
+    assert loop.edge_time(3) == pytest.approx(loop.START_S + 3 * period)
 
 
 def test_a_failed_operating_point_sends_later_runs_at_the_corner_to_the_settle_transient(tmp_path, monkeypatch):
@@ -513,39 +506,21 @@ def test_the_fitted_offset_reaches_the_behavioural_ring():
     assert "v(free)>=19.99 ?" in loop.loop_behavioural.ring_model(moved, 0.7, 20)
 
 
-# return map from the calibration trials
+# return map from the cycles after the check step
 
-@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_return_map_reads_the_trial_nearest_lock(tmp_path, monkeypatch, capsys, order):
-    settled = {"near": -0.5e-12, "far": 7e-12}
-    ratio = {"near": -0.3, "far": 0.6}
-    names = dict(zip(order, ("near", "far")))
-    for index in order:
-        (tmp_path / f"calibration{index}").mkdir()
-        (tmp_path / f"calibration{index}" / "waves.txt").write_text("")
-    count = loop.CALIBRATION_CYCLES - loop.STEP_CYCLE
-
-    def errors(name):
-        return settled[name] + 40e-12 * ratio[name] ** np.arange(count)
-
-    # the stub waves carry the trial's name in place of its time column
-    monkeypatch.setattr(loop.spice, "read_wrdata",
-                        lambda path: {"time": names[int(Path(path).parent.name[-1])], "v(xmdll.ref_g)": None,
-                                      "v(xmdll.fb)": None})
-    monkeypatch.setattr(loop.measure, "edge_errors", lambda t, *args, **kwargs: (np.arange(count), errors(t)))
-    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
-    assert loop.return_map(corner, tmp_path) == pytest.approx(-0.3, abs=0.01)
-    assert "return_map_slope = -0.30" in capsys.readouterr().out
+def stepped_rows(settled, ratio, step=-20e-12):
+    window = [{"error_ps": (settled + 0.3e-12 * (-1) ** k) * 1e12} for k in range(loop.IN_LOCK_CYCLES)]
+    stepped = [{"error_ps": (settled + step * ratio ** k) * 1e12} for k in range(loop.RETURN_MAP_CYCLES)]
+    seek = [{"error_ps": 9.0} for _ in range(loop.SEEK_CYCLES)]
+    return seek + window + stepped
 
 
-def test_return_map_fails_without_a_trial_or_on_a_short_one(tmp_path, monkeypatch):
-    corner = Corner("tt", tmp_path / "h.sp", tmp_path / "n.sp", 0.7, 25.0, tmp_path)
+@pytest.mark.parametrize("ratio", [-0.3, 0.4])
+def test_return_map_known_answer_about_the_cycles_in_lock(capsys, ratio):
+    assert loop.return_map(stepped_rows(-1e-12, ratio)) == pytest.approx(ratio, abs=0.01)
+    assert f"return_map_slope = {ratio:.3f}" in capsys.readouterr().out
+
+
+def test_return_map_fails_on_a_short_run():
     with pytest.raises(MeasurementError):
-        loop.return_map(corner, tmp_path)
-    (tmp_path / "calibration1").mkdir()
-    (tmp_path / "calibration1" / "waves.txt").write_text("")
-    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path: {"time": None, "v(xmdll.ref_g)": None,
-                                                                 "v(xmdll.fb)": None})
-    monkeypatch.setattr(loop.measure, "edge_errors", lambda *args, **kwargs: (np.arange(3), np.zeros(3)))
-    with pytest.raises(MeasurementError):
-        loop.return_map(corner, tmp_path)
+        loop.return_map(stepped_rows(-1e-12, -0.3)[:-1])
