@@ -176,11 +176,14 @@ module liemdll_cosim #(
   assign held_code = clocked ? dithered_code : RoundedCode;
 
   assign shown = configured || ctrl_inj_en;
-  assign code = shown ? ctrl_code : held_code;
+  // A live start holds the rounded preset with the filter resistor bypassed until the logic's run, so that
+  // the filter nodes settle from the start's kick in the bypassed time constant and not in some seven reference
+  // cycles of the filter's.
+  assign code = shown ? ctrl_code : (LIVE_START ? RoundedCode : held_code);
   assign band = shown ? ctrl_band : 3'(BAND);
   assign p = shown ? ctrl_p : 3'(P);
   assign s = shown ? ctrl_s : 2'(S);
-  assign relock = shown ? ctrl_relock : 4'(GAIN) < FineGain;
+  assign relock = shown ? ctrl_relock : (LIVE_START || 4'(GAIN) < FineGain);
   // With LIVE_START the deck's ring runs injected at the preset from the start, so that the cycles of the
   // writes serve as held cycles of a running ring, until the logic's own run takes over.
   always_ff @(posedge clk or negedge rst_n) begin

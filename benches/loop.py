@@ -697,8 +697,9 @@ def fitted_blocks(corner, waves, rows, start, taus):
     flip, contradicted = measure.detector_flip([row["error_ps"] * 1e-12 for row in rows], [row["early"] for row in rows])
     clock_to_early = float(np.median(measure.output_delays(t[late], waves["v(xmdll.ref_g)"][late],
                                                            waves["v(early)"][late], level, 0.5 / REFERENCE_HZ)))
-    select_delay = float(np.median(measure.edge_delays(t[late], waves["v(xmdll.fb)"][late], waves["v(xmdll.sel)"][late],
-                                                       level, "fall", "rise", 1 / TARGET_HZ)))
+    references = np.array([row["reference_edge_ns"] for row in rows]) * 1e-9
+    select_delay = float(np.median(measure.opening_delays(t, waves["v(xmdll.fb)"], waves["v(xmdll.sel)"], level,
+                                                          references, 1 / TARGET_HZ)))
     filter_s, bypass_s = taus
     capacitance = loop_behavioural.Blocks().capacitance * corner.params["cap_factor"]
     fitted = {"detector_offset": flip,

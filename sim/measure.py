@@ -266,20 +266,24 @@ def output_delays(t, clock, output, level, window):
     return delays
 
 
-def edge_delays(t, trigger, response, level, trigger_edge, response_edge, window):
-    """Delay of every response edge of the given kind from the last trigger edge of its kind before it; each
-    response edge must have one within window."""
-    triggers = crossings(t, trigger, level, trigger_edge)
-    responses = crossings(t, response, level, response_edge)
-    if responses.size == 0:
-        raise MeasurementError(f"the response never makes a {response_edge}")
-    index = np.searchsorted(triggers, responses) - 1
-    if np.any(index < 0):
-        raise MeasurementError(f"a response {response_edge} at {responses[index < 0][0]:g} s has no trigger before it")
-    delays = responses - triggers[index]
-    if np.any(delays > window):
-        raise MeasurementError(f"a response {response_edge} comes {delays.max():g} s after its trigger, over {window:g} s")
-    return delays
+def opening_delays(t, fb, sel, level, reference_edges, window):
+    """For each reference edge, the delay from the falling fb before the select's opening to that opening, the
+    rising sel last before the edge. Both must lie within window of what follows them."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.ndim != 1 or reference_edges.size == 0 or not np.all(np.isfinite(reference_edges)):
+        raise MeasurementError("no reference edge to find the select's opening before")
+    fb_falls = crossings(t, fb, level, "fall")
+    sel_rises = crossings(t, sel, level, "rise")
+    delays = []
+    for edge in reference_edges:
+        opened = sel_rises[(sel_rises < edge) & (sel_rises >= edge - window)]
+        if opened.size == 0:
+            raise MeasurementError(f"the select does not open within {window:g} s before the edge at {edge:g} s")
+        falls = fb_falls[(fb_falls < opened[-1]) & (fb_falls >= opened[-1] - window)]
+        if falls.size == 0:
+            raise MeasurementError(f"fb does not fall within {window:g} s before the opening at {opened[-1]:g} s")
+        delays.append(opened[-1] - falls[-1])
+    return np.array(delays)
 
 
 def close_margins(t, n1, fb, sel, selb, level, injected_falls, ring_period):

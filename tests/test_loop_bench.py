@@ -466,7 +466,8 @@ def transistor_waves(clock_to_early=45e-12, select_delay=61e-12, cycles=6):
 
 def decision_rows(flip=0.6e-12):
     errors = [-3e-12, 2e-12, -1e-12, 0.2e-12, 1.2e-12, -0.4e-12]
-    return [{"error_ps": error * 1e12, "early": int(error < flip)} for error in errors]
+    return [{"reference_edge_ns": (1e-9 + k * PERIOD) * 1e9, "error_ps": error * 1e12, "early": int(error < flip)}
+            for k, error in enumerate(errors)]
 
 
 def test_fitted_blocks_known_answer(tmp_path):
@@ -488,7 +489,7 @@ def test_fitted_blocks_known_answer(tmp_path):
 
 def test_fitted_blocks_fail_on_a_one_sided_run_or_a_delay_inside_the_bridges(tmp_path):
     corner = fit_corner(tmp_path)
-    one_sided = [{"error_ps": error, "early": 1} for error in (-2.0, -1.0, 0.5)]
+    one_sided = [{**row, "early": 1} for row in decision_rows()]
     with pytest.raises(MeasurementError):
         loop.fitted_blocks(corner, transistor_waves(), one_sided, 0.5e-9, (16e-9, 2e-9))
     with pytest.raises(MeasurementError):

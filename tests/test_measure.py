@@ -474,39 +474,38 @@ def test_output_delays_reject_an_output_that_never_changes():
         measure.output_delays(t, np.zeros_like(t), clock, 0.35, window=1e-9)
 
 
-# edge to edge delay
+# select opening after the fb fall
 
-def edge_waves(trigger_falls, response_rises, response_width=100e-12):
+def opening_waves(references, opened_before=40e-12, fall_before_opening=61e-12):
     t = np.arange(0, 2e-9, 0.5e-12)
-    trigger = np.full_like(t, 0.7)
-    response = np.zeros_like(t)
-    for fall in trigger_falls:
-        trigger[(t > fall) & (t < fall + 100e-12)] = 0.0
-    for rise in response_rises:
-        response[(t > rise) & (t < rise + response_width)] = 0.7
-    return t, trigger, response
+    sel = np.zeros_like(t)
+    fb = np.full_like(t, 0.7)
+    for edge in references:
+        opening = edge - opened_before
+        sel[(t > opening) & (t < edge + 60e-12)] = 0.7
+        # an extra select rise after the edge, as a glitch, must not count
+        sel[(t > edge + 100e-12) & (t < edge + 110e-12)] = 0.7
+        fall = opening - fall_before_opening
+        fb[(t > fall) & (t < fall + 100e-12)] = 0.0
+        fb[(t > fall - 200e-12) & (t < fall - 100e-12)] = 0.0
+    return t, fb, sel
 
 
-def test_edge_delays_known_answer_from_the_falls_before_each_rise():
-    t, trigger, response = edge_waves([0.2e-9, 0.4e-9, 0.6e-9], [0.261e-9, 0.4615e-9, 0.6605e-9])
-    delays = measure.edge_delays(t, trigger, response, 0.35, "fall", "rise", window=100e-12)
-    assert delays == pytest.approx([61e-12, 61.5e-12, 60.5e-12], abs=0.6e-12)
-    # the same edges read from the rise of the trigger give the delay after it rose again
-    later = measure.edge_delays(t, trigger, response, 0.35, "rise", "fall", window=200e-12)
-    assert later == pytest.approx([61e-12, 61.5e-12, 60.5e-12], abs=0.6e-12)
+def test_opening_delays_known_answer_and_a_glitch_after_the_edge():
+    t, fb, sel = opening_waves([0.6e-9, 1.4e-9])
+    assert measure.opening_delays(t, fb, sel, 0.35, [0.6e-9, 1.4e-9], 200e-12) == pytest.approx([61e-12] * 2, abs=0.6e-12)
+    t, fb, sel = opening_waves([0.6e-9], fall_before_opening=75e-12)
+    assert measure.opening_delays(t, fb, sel, 0.35, [0.6e-9], 200e-12) == pytest.approx([75e-12], abs=0.6e-12)
 
 
-def test_edge_delays_reject_a_response_with_no_trigger_or_too_late():
-    t, trigger, response = edge_waves([0.4e-9], [0.3e-9])
+def test_opening_delays_reject_a_missing_opening_fall_or_edge():
+    t, fb, sel = opening_waves([0.6e-9])
     with pytest.raises(MeasurementError):
-        measure.edge_delays(t, trigger, response, 0.35, "fall", "rise", window=100e-12)
-    t, trigger, response = edge_waves([0.2e-9], [0.45e-9])
+        measure.opening_delays(t, fb, sel, 0.35, [1.5e-9], 200e-12)
     with pytest.raises(MeasurementError):
-        measure.edge_delays(t, trigger, response, 0.35, "fall", "rise", window=100e-12)
+        measure.opening_delays(t, np.full_like(t, 0.7), sel, 0.35, [0.6e-9], 200e-12)
     with pytest.raises(MeasurementError):
-        measure.edge_delays(t, trigger, np.zeros_like(t), 0.35, "fall", "rise", window=100e-12)
-    with pytest.raises(MeasurementError):
-        measure.edge_delays(t, trigger, response, 0.35, "down", "rise", window=100e-12)
+        measure.opening_delays(t, fb, sel, 0.35, [], 200e-12)
 
 
 # window close
