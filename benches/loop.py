@@ -64,10 +64,11 @@ SECOND_TRIAL_CODES = 0.5
 PAIR_SPACING = 2
 TRACKING_GAIN = 9
 # The two-run form: reference cycles on transistors from the calibrated code, and the settling run on the
-# behavioural ring and divider. The transistor run seeks the detector's flip from an eighth of a code a
-# decision, since the calibration finds where the error crosses zero and at the tracking gain eight decisions
-# move the code by only an eighth of a code. The integrator then must reach the tracking gain by itself.
-SEEK_GAIN = 7
+# behavioural ring and divider. The transistor run seeks the detector's flip from a 32nd of a code a decision,
+# since the calibration finds where the error crosses zero and at the tracking gain eight decisions move the code
+# by only an eighth of a code. The integrator then must reach the tracking gain by itself. From a 16th of a code
+# the ss run overshot by 0.8 code, since the filter's lag there is some five reference cycles.
+SEEK_GAIN = 8
 SEEK_CYCLES = 12
 # The eight after the seek are judged in lock and give the spur, duty and power. The reference then moves
 # CHECK_STEP_S later, for a correction of known sign, and the error's response over the stepped cycle and the
