@@ -266,6 +266,26 @@ def output_delays(t, clock, output, level, window):
     return delays
 
 
+def opening_delays(t, fb, sel, level, reference_edges, window):
+    """For each reference edge, the delay from the falling fb before the select's opening to that opening, the
+    rising sel last before the edge. Both must lie within window of what follows them."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.ndim != 1 or reference_edges.size == 0 or not np.all(np.isfinite(reference_edges)):
+        raise MeasurementError("no reference edge to find the select's opening before")
+    fb_falls = crossings(t, fb, level, "fall")
+    sel_rises = crossings(t, sel, level, "rise")
+    delays = []
+    for edge in reference_edges:
+        opened = sel_rises[(sel_rises < edge) & (sel_rises >= edge - window)]
+        if opened.size == 0:
+            raise MeasurementError(f"the select does not open within {window:g} s before the edge at {edge:g} s")
+        falls = fb_falls[(fb_falls < opened[-1]) & (fb_falls >= opened[-1] - window)]
+        if falls.size == 0:
+            raise MeasurementError(f"fb does not fall within {window:g} s before the opening at {opened[-1]:g} s")
+        delays.append(opened[-1] - falls[-1])
+    return np.array(delays)
+
+
 def close_margins(t, n1, fb, sel, selb, level, injected_falls, ring_period):
     """For each injected falling n1, the falling fb that follows it less the later of the rising selb and the
     falling sel that close its window.

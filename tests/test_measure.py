@@ -474,6 +474,40 @@ def test_output_delays_reject_an_output_that_never_changes():
         measure.output_delays(t, np.zeros_like(t), clock, 0.35, window=1e-9)
 
 
+# select opening after the fb fall
+
+def opening_waves(references, opened_before=40e-12, fall_before_opening=61e-12):
+    t = np.arange(0, 2e-9, 0.5e-12)
+    sel = np.zeros_like(t)
+    fb = np.full_like(t, 0.7)
+    for edge in references:
+        opening = edge - opened_before
+        sel[(t > opening) & (t < edge + 60e-12)] = 0.7
+        # an extra select rise after the edge, as a glitch, must not count
+        sel[(t > edge + 100e-12) & (t < edge + 110e-12)] = 0.7
+        fall = opening - fall_before_opening
+        fb[(t > fall) & (t < fall + 100e-12)] = 0.0
+        fb[(t > fall - 200e-12) & (t < fall - 100e-12)] = 0.0
+    return t, fb, sel
+
+
+def test_opening_delays_known_answer_and_a_glitch_after_the_edge():
+    t, fb, sel = opening_waves([0.6e-9, 1.4e-9])
+    assert measure.opening_delays(t, fb, sel, 0.35, [0.6e-9, 1.4e-9], 200e-12) == pytest.approx([61e-12] * 2, abs=0.6e-12)
+    t, fb, sel = opening_waves([0.6e-9], fall_before_opening=75e-12)
+    assert measure.opening_delays(t, fb, sel, 0.35, [0.6e-9], 200e-12) == pytest.approx([75e-12], abs=0.6e-12)
+
+
+def test_opening_delays_reject_a_missing_opening_fall_or_edge():
+    t, fb, sel = opening_waves([0.6e-9])
+    with pytest.raises(MeasurementError):
+        measure.opening_delays(t, fb, sel, 0.35, [1.5e-9], 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.opening_delays(t, np.full_like(t, 0.7), sel, 0.35, [0.6e-9], 200e-12)
+    with pytest.raises(MeasurementError):
+        measure.opening_delays(t, fb, sel, 0.35, [], 200e-12)
+
+
 # window close
 
 def window_waves(injections, sel_fall_after, selb_rise_after, fb_fall_after, opened_before=60e-12):
