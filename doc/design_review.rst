@@ -250,7 +250,7 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - The mismatch bench opened its window sel-first, the reverse of the retime, and took the ring's own edge from a run whose select never opened, so it read -3.45 ps at tt against a correction of 7.4 ps a period in the locked loop.
      - high
      - The window opens and closes through the retime block, and the offset is the phase step that the injection leaves on the ring at the detector's flip, from the same run (doc/notes/mismatch-bench-retime.md).
-     - mismatch bench, static_phase_error_ps and fast_nominal_offset_ps; tests/test_detector_bench.py
+     - mismatch bench, static_phase_error_ps and fast_nominal_offset_ps; tests/test_detector_bench.py; on the present ring the nominal offset at the 5.0 GHz end at tt (-0.18 ps) lies 0.31 ps from the locked tt loop's mean injected-edge error over its eight cycles in lock (+0.13 ps), doc/notes/mismatch-bench-run-time.md
    * - H4
      - The two-run form's transistor cycles started at the tracking gain, so their code check could not fail, and a detector that decided one way every cycle passed. It printed locked = 1 at ss where the whole transistor run did not lock.
      - high
@@ -264,5 +264,5 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
    * - J4
      - A band bank on ref_g balances the pins but slows both to about 7.4 mV/ps at the 3.0 GHz end, where the random offset alone is about 1.6 ps sigma.
      - high
-     - The band bank on ref_g is in the design, beside refbuf in the top level and the benches. Stage 3 and the replica are still starved from the DAC code, and driving them from a fixed bias is not built yet (pending).
+     - The band bank on ref_g is in the design, beside refbuf in the top level and the benches. Stage 3 and the replica are still starved from the DAC code. Three attempts at driving them from a fixed light bias broke the tuning range at ff, because stage 3 gives much of the tuning at the heavy bands (doc/notes/ring-stage3-drive.md), so the fix needs a change of the plan (pending).
      - tuning bench pin_slope_mv_per_ps; mismatch bench
