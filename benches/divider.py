@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -807,30 +806,33 @@ def select_only():
     corner = spice.corner_from_environment()
     n = dict((target, n) for target, n in SELECT_CASES)[MARGIN_HZ]
     _, misses, margin, close = margin_runs(corner, n, corner.workdir / "divider_select")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log(f"select runs at {corner.name}: {cpu:.0f} s of simulator CPU")
     print(f"retime_margin_ps = {margin * 1e12:.1f}")
     print(f"close_margin_ps = {close * 1e12:.1f}")
     print(f"miss_errors = {misses}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 def main():
     corner = spice.corner_from_environment()
     folder = corner.workdir / "divider"
+    stages = spice.StageClock(log)
 
     # control_errors: sel not held high by rst or low by inj_en, or no select once both allow it
     controls = control_run(corner, folder)
+    stages.end("control run")
 
     # ratio_errors: one count for each case (nine N values at 1.1 times the ring's top, and the ring's top and
     # bottom) that shows a wrong number of input cycles between rising tc or rising div_out edges, or too few
     band, code, n = RING_CASES["top"]
     ratio_errors, top_frequency = counting_run(corner, "top", band, code, n, folder)
+    stages.end("ring top count")
 
     # The sweep is the longest run, so it runs beside the others: two simulator processes at most.
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweep = pool.submit(sweep_run, corner, SPEED_MARGIN * top_frequency, folder)
         band, code, n = RING_CASES["bottom"]
         ratio_errors += counting_run(corner, "bottom", band, code, n, folder)[0]
+        stages.end("ring bottom count, and the sweep if it ended first")
 
         # retime_margin_ps: two stage delays of a free ring cycle (rising n1 to rising fb) less the worst rising
         # n1 to rising sel at the mux, at 5 GHz
@@ -849,10 +851,9 @@ def main():
                 setting = select_run(corner, target, n, folder)
             edge_errors += setting["errors"]
             lows.append(setting["low"])
+            stages.end(f"select runs at {target / 1e9:g} GHz, and the sweep if it ended first")
         ratio_errors += sweep.result()
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log(f"divider bench at {corner.name}: {cpu:.0f} s of simulator CPU")
+        stages.end("rest of the sweep")
     print(f"ratio_errors = {ratio_errors}")
     print(f"edge_count_errors = {edge_errors}")
     print(f"n1_low_max_mv = {max(lows) * 1e3:.1f}")
@@ -860,6 +861,7 @@ def main():
     print(f"close_margin_ps = {close * 1e12:.1f}")
     print(f"miss_errors = {misses}")
     print(f"control_errors = {controls}")
+    print(f"cpu_minutes = {stages.total():.2f}")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ COUNT_MARGIN = 1e-3
 # the second code of a drift point, for the ring's own slope there
 SLOPE_CODES = 8
 # ring runs at a time; the noise budget runs its own two after them
-RING_RUNS_AT_ONCE = 3
+RING_RUNS_AT_ONCE = 2
 
 
 class ModelBenchError(RuntimeError):
@@ -252,7 +252,9 @@ def main():
         other = code + SLOPE_CODES if code + SLOPE_CODES <= parameters.TOP_CODE else code - SLOPE_CODES
         points[end] = (band, code, other)
         log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz ({corner.temp:g} C, model)")
+    stages = spice.StageClock(log)
     frequencies = ring_runs(corner, points.values(), table)
+    stages.end("ring runs for the drift")
     includes = {}
     for end, (band, code, other) in points.items():
         runs = {(c, t): f for (b, c, t), f in frequencies.items() if b == band}
@@ -277,6 +279,7 @@ def main():
             result = noise_job.result()
             sigma_ps = result["jitter"]["total"] * 1e12
 
+    stages.end("relock runs" + (" and noise budget" if result is not None else ""))
     worst_case, worst_cycles = relock.worst(counts)
     filter_ps = include_value(committed, "FilterTime")
     figure = worst_bandwidth(table, sigma_ps, filter_ps)

@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 
 import numpy as np
@@ -185,6 +184,7 @@ def highest_frequency(test, steps, required=REQUIRED_HZ, low_end=LOW_HZ, ceiling
 
 def main():
     corner = spice.corner_from_environment()
+    stages = spice.StageClock(log)
     results = {}
     runs = [("fmax_ghz", corner.vdd, "corner_supply", SEARCH_STEPS)]
     runs += [(name, supply, name, SUPPLY_SEARCH_STEPS) for name, supply in SUPPLIES.items()
@@ -194,13 +194,13 @@ def main():
         if bound:
             log(f"{name}: the raised ceiling of {value / 1e9:.3f} GHz still divides, so this figure is a lower bound")
         results[name] = value
+        stages.end(f"{name} search")
     for name, supply in SUPPLIES.items():
         if abs(supply - corner.vdd) <= 1e-6:
             results[name] = results["fmax_ghz"]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log(f"prescaler bench at {corner.name}: {cpu:.0f} s of simulator CPU")
     for name in ["fmax_ghz", *SUPPLIES]:
         print(f"{name} = {results[name] / 1e9:.3f}")
+    print(f"cpu_minutes = {stages.total():.2f}")
 
 
 if __name__ == "__main__":

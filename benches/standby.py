@@ -523,8 +523,10 @@ def main():
     if corner.name not in FIRST_GUESS:
         raise spice.SimulationError(f"no first guess of band and code for corner {corner.name}")
     log(f"standby bench at {corner.name}: {corner.vdd} V, {corner.temp} C")
+    stages = spice.StageClock(log)
     band, code, frequency, search_runs = search_code(corner, folder / "ring")
     log(f"search ended after {search_runs} ring runs")
+    stages.end("ring search")
 
     # settling bands from operating points
     points = read_points(spice.run(operating_deck(corner, band, code, folder / "operating"), "operating",
@@ -533,6 +535,7 @@ def main():
     final = points["at_code"]
     log("final " + ", ".join(f"{name} {final[name]:.5f} V" for name in SETTLED_NODES))
     log("band " + ", ".join(f"{name} {tolerances[name] * 1e6:.1f} uV" for name in SETTLED_NODES))
+    stages.end("operating points")
 
     # current by block
     start = START_S + STANDBY_SETTLE_CYCLES * PERIOD_S
@@ -545,6 +548,7 @@ def main():
         current = waves[f"i(v{supply})"]
         blocks[supply[4:]] = (mean_current(waves["time"], current, start, PERIOD_S, periods),
                               quiet_current(waves["time"], current, start, PERIOD_S, periods))
+    stages.end("current by block")
 
     # standby and wake of the whole IP
     lines, stop = wake_lines(corner, band, code)
@@ -552,6 +556,7 @@ def main():
     vectors = ["i(vvdd)", "v(sleep)", "v(ref)", *(f"v(xmdll.{name})" for name in SETTLED_NODES),
                *(f"v(xmdll.xrefbuf.{name})" for name in replica)]
     run_transient(lines, stop, "wake.txt", vectors, "wake", folder / "wake", wake_steps(corner.name))
+    stages.end("standby and wake")
     waves = spice.read_wrdata(folder / "wake" / "wake.txt")
     t = waves["time"]
     current = mean_current(t, waves["i(vvdd)"], start, PERIOD_S, periods)
@@ -594,6 +599,7 @@ def main():
     print(f"wake_cycles = {max(counts.values())}")
     for name, count in replica_counts.items():
         print(f"wake_cycles_{name} = {count}")
+    print(f"cpu_minutes = {stages.total():.2f}")
 
 
 if __name__ == "__main__":

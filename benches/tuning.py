@@ -178,6 +178,7 @@ def reference_run(corner, band, code, guess, reference):
 
 def main():
     corner = spice.corner_from_environment()
+    stages = spice.StageClock(log)
     with ThreadPoolExecutor(2) as pool:
         results = slowest_codes(corner, pool)
         jobs = {(band, 127): pool.submit(run_point, corner, band, 127, results[(band, 0)]["frequency"] * TOP_SPEED_UP)
@@ -189,6 +190,7 @@ def main():
         for band, (low, high) in enumerate(ranges):
             if not low < high:
                 raise measure.MeasurementError(f"band {band} does not rise with code")
+        stages.end("band ends")
 
         # points inside bands near 3, 4 and 5 GHz, for the duty and as the operating band ends
         inside = {target: inside_point(ranges, target) for target in INSIDE_TARGETS}
@@ -207,6 +209,7 @@ def main():
             results[key] = job.result()
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
         inside = refined
+        stages.end("points near 3, 4 and 5 GHz")
         frequency = {key: value["frequency"] for key, value in results.items()}
         # the lock plan's runs follow one another in one worker and stay out of the table and the figures above
         plan = pool.submit(lock_plan, corner, ranges, dict(results))
@@ -242,6 +245,7 @@ def main():
                 f"step {step / 1e6:.2f} MHz, {drifts[-1]:.2f} codes")
         runs = {key: job.result() for key, job in runs.items()}
         plan = plan.result()
+        stages.end("drift, period shift, pin slope and lock plan")
 
     shifts, slopes = [], []
     for point in ends:
@@ -275,6 +279,7 @@ def main():
     print(f"lock_code = {plan['code']:.3f}")
     print(f"code_gain_pct = {plan['gain_pct']:.4f}")
     print(f"codes_above = {code_search.TOP_CODE - plan['code']:.3f}")
+    print(f"cpu_minutes = {stages.total():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -135,6 +136,35 @@ def read_wrdata(path):
     if data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"garbled waveform file {path}")
     return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def cpu_minutes():
+    """User and system CPU minutes of the finished child processes, the simulators of a bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+class StageClock:
+    """Logs the CPU minutes of the simulators that finished since the last stage ended.
+
+    A simulator that runs across two stages counts in the stage in which it finished."""
+
+    def __init__(self, log, clock=cpu_minutes):
+        self.log = log
+        self.clock = clock
+        self.started = self.mark = clock()
+
+    def end(self, name):
+        now = self.clock()
+        spent = now - self.mark
+        if spent < 0:
+            raise ValueError("the CPU clock ran backwards")
+        self.log(f"stage {name}: {spent:.2f} CPU minutes")
+        self.mark = now
+        return spent
+
+    def total(self):
+        return self.clock() - self.started
 
 
 def header_lines(corner):
