@@ -10,7 +10,10 @@ from sim import measure, spice
 REFERENCE_HZ = 250e6
 N_VALUES = range(12, 21)
 SPEED_MARGIN = 1.1
-SWEEP_PERIODS = 10
+# A count repeats from one period to the next once the first has begun, and every sweep of ten periods in the
+# sign-off run on commit 1e384b1 gave ten equal counts at each corner, so three periods are read, as in the ring
+# runs.
+SWEEP_PERIODS = 3
 RING_PERIODS = 3
 
 # ring settings for the counting runs, as (band, code, N)
@@ -63,6 +66,8 @@ RAMP_TOLERANCE = 1e-4
 TRAN_OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e10"
 # about 85 steps a cycle at 1.1 times the ring's top
 MAX_STEP = 2e-12
+# the ring's bottom, 1.2 to 1.8 GHz, still gets 140 steps a cycle
+BOTTOM_STEP = 4e-12
 
 # The divider and the retime block have their own supply, which ramps up in 100 ps from an all-zero operating
 # point, because the operating point of their dynamic nodes does not converge reliably; the bias, the DAC and
@@ -91,11 +96,11 @@ def static_sources(prefix, value, width):
                      for i, bit in enumerate(bit_levels(value, width)))
 
 
-def transient(stop):
+def transient(stop, step=MAX_STEP):
     """Transient to stop, rounded up to a whole maximum step: a stop time a fraction of a step past the last time
     point made ngspice collapse its final step to 1e-24 s, at ff and at ss (doc/notes/divider-simulation.md)."""
-    stop = math.ceil(round(stop / MAX_STEP, 6)) * MAX_STEP
-    return f"{TRAN_OPTIONS}\n.tran {MAX_STEP / 4:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
+    stop = math.ceil(round(stop / step, 6)) * step
+    return f"{TRAN_OPTIONS}\n.tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}"
 
 
 def ratios(marks, edges):
@@ -320,7 +325,7 @@ Rring_sleep ring_sleep_source ring_sleep {CONTROL_OHMS}
 Cring_sleep ring_sleep vss {{wire_cap*cap_factor}}"""
 
 
-def free_ring_deck(corner, band, code, stop, divider):
+def free_ring_deck(corner, band, code, stop, divider, step=MAX_STEP):
     """Ring running free with injection off, as in the band search; n1 carries the retime as its load."""
     if divider is None:
         # only the clock buffer of the divider loads n2; a capacitor of the prescaler's clock input (10 fins and
@@ -369,7 +374,7 @@ Cretime_selb retime_selb vss {{wire_cap*cap_factor}}
 Cretime_miss retime_miss vss {{wire_cap*cap_factor}}
 {load}
 
-{transient(stop)}
+{transient(stop, step)}
 .save {saved}
 .control
 run
@@ -379,8 +384,13 @@ wrdata ring.txt {saved}
 """
 
 
-def free_frequency(corner, band, code, guess, folder):
-    """Free-running frequency of the ring with its loads, from rising n2 edges 2 to 6; a slow ring gets a longer run."""
+def free_frequency(corner, band, code, guess, folder, known=None):
+    """Free-running frequency of the ring with its loads, from rising n2 edges 2 to 6; a slow ring gets a longer run.
+
+    known maps (band, code) to the frequencies of the runs made already, which the run's length does not change;
+    a new one is added to it."""
+    if known is not None and (band, code) in known:
+        return known[band, code]
     run_folder = folder / f"free_b{band}_c{code}"
     stop = 7.5 / guess + 0.2e-9
     for _ in range(2):
@@ -390,6 +400,8 @@ def free_frequency(corner, band, code, guess, folder):
         if rises.size >= 7:
             frequency = 4 / (rises[6] - rises[2])
             log(f"free ring band {band} code {code}: {frequency / 1e9:.3f} GHz")
+            if known is not None:
+                known[band, code] = frequency
             return frequency
         if rises.size >= 3:
             stop = 7.5 * (rises[-1] - rises[1]) / (rises.size - 2) + 0.3e-9
@@ -398,18 +410,17 @@ def free_frequency(corner, band, code, guess, folder):
     raise measure.MeasurementError(f"ring at band {band} code {code} made {rises.size} edges by {stop:g} s")
 
 
-def choose_setting(corner, target, folder):
+def choose_setting(corner, target, folder, known=None):
     """A band and code at which the free ring runs 1 to 6 % above the target, or the slowest one above it.
 
     The band is the slowest whose code 127 reaches the target, by bisection; the code follows by secant steps.
     """
     low, high = SELECT_ABOVE
-    fastest, slowest, memo = 0, 7, {}
+    fastest, slowest = 0, 7
+    known = {} if known is None else known
 
     def frequency(band, code):
-        if (band, code) not in memo:
-            memo[band, code] = free_frequency(corner, band, code, target, folder)
-        return memo[band, code]
+        return free_frequency(corner, band, code, target, folder, known)
 
     if frequency(0, 127) < low * target:
         raise spice.SimulationError(f"no band reaches {target / 1e9:.2f} GHz")
@@ -437,13 +448,13 @@ def choose_setting(corner, target, folder):
     return band, top, frequency(band, top)
 
 
-def counting_run(corner, name, band, code, n, folder):
+def counting_run(corner, name, band, code, n, folder, known=None, step=MAX_STEP):
     """Divider clocked by the free ring; returns the error flag of the case and the ring frequency."""
-    guess = free_frequency(corner, band, code, 5e9 if name == "top" else 2.5e9, folder)
+    guess = free_frequency(corner, band, code, 5e9 if name == "top" else 2.5e9, folder, known)
     release = 0.4e-9
     stop = release + ((RING_PERIODS + 1) * n + 4) / guess
     run_folder = folder / f"ring_{name}"
-    spice.run(free_ring_deck(corner, band, code, stop, (n, release)), "ring", run_folder)
+    spice.run(free_ring_deck(corner, band, code, stop, (n, release), step), "ring", run_folder)
     waves = read_waves(run_folder / "ring.txt")
     t, level = waves["time"], corner.vdd / 2
     edges = measure.crossings(t, waves["v(n2)"], level, "rise")
@@ -632,9 +643,9 @@ def select_waves(corner, band, code, n, rises, folder):
     return t, waves, edges
 
 
-def select_run(corner, target, n, folder):
+def select_run(corner, target, n, folder, known=None):
     """Edge counts, n1 low level and select timing with the reference late in every period (ring fast)."""
-    band, code, free = choose_setting(corner, target, folder)
+    band, code, free = choose_setting(corner, target, folder, known)
     log(f"select path at {target / 1e9:.1f} GHz, N = {n}: band {band} code {code}, free ring {free / 1e9:.3f} GHz")
     rises = [START_EDGE_S + k * LATE_PERIOD_S for k in range(LATE_PERIODS + 1)]
     t, waves, edges = select_waves(corner, band, code, n, rises, folder / f"select_{n}")
@@ -791,10 +802,10 @@ def control_run(corner, folder):
     return errors
 
 
-def margin_runs(corner, n, folder):
+def margin_runs(corner, n, folder, known=None):
     """The select run and the timed run at 5 GHz; the select run's setting, its miss errors, the retime margin
     and the close margin."""
-    setting = select_run(corner, MARGIN_HZ, n, folder)
+    setting = select_run(corner, MARGIN_HZ, n, folder, known)
     misses, timed_delay, timed_closes = timed_run(corner, n, setting, folder)
     margin = setting["pair"] - max(setting["delay"], timed_delay)
     close = min(np.min(setting["closes"]), np.min(timed_closes))
@@ -823,15 +834,17 @@ def main():
 
     # ratio_errors: one count for each case (nine N values at 1.1 times the ring's top, and the ring's top and
     # bottom) that shows a wrong number of input cycles between rising tc or rising div_out edges, or too few
+    # free ring frequencies by band and code, shared by the counting runs and the band and code choices
+    known = {}
     band, code, n = RING_CASES["top"]
-    ratio_errors, top_frequency = counting_run(corner, "top", band, code, n, folder)
+    ratio_errors, top_frequency = counting_run(corner, "top", band, code, n, folder, known)
     stages.end("ring top count")
 
     # The sweep is the longest run, so it runs beside the others: two simulator processes at most.
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweep = pool.submit(sweep_run, corner, SPEED_MARGIN * top_frequency, folder)
         band, code, n = RING_CASES["bottom"]
-        ratio_errors += counting_run(corner, "bottom", band, code, n, folder)[0]
+        ratio_errors += counting_run(corner, "bottom", band, code, n, folder, known, BOTTOM_STEP)[0]
         stages.end("ring bottom count, and the sweep if it ended first")
 
         # retime_margin_ps: two stage delays of a free ring cycle (rising n1 to rising fb) less the worst rising
@@ -846,9 +859,9 @@ def main():
         edge_errors, lows, margin, misses, close = 0, [], None, None, None
         for target, n in SELECT_CASES:
             if target == MARGIN_HZ:
-                setting, misses, margin, close = margin_runs(corner, n, folder)
+                setting, misses, margin, close = margin_runs(corner, n, folder, known)
             else:
-                setting = select_run(corner, target, n, folder)
+                setting = select_run(corner, target, n, folder, known)
             edge_errors += setting["errors"]
             lows.append(setting["low"])
             stages.end(f"select runs at {target / 1e9:g} GHz, and the sweep if it ended first")

@@ -11,10 +11,16 @@ LOW_HZ = 3e9
 CEILING_HZ = 36e9
 CEILING_RAISE = 1.5
 CEILING_RAISES = 2
-# four halvings in log frequency between a passing and a failing ceiling resolve the highest frequency to 3 %
+# four halvings in log frequency from the requirement to the ceiling, a grid of 13 % steps
 SEARCH_STEPS = 4
-SUPPLY_SEARCH_STEPS = 3
 SUPPLIES = {"fmax_ghz_600mv": 0.60, "fmax_ghz_700mv": 0.70, "fmax_ghz_800mv": 0.80}
+# where each search starts on its grid, in GHz, from the sign-off run on commit 1e384b1; a wrong guess costs
+# a run for each grid step it is off, and the figure is the same
+FIRST_GUESS_GHZ = {
+    "tt": {"fmax_ghz": 28.1, "fmax_ghz_600mv": 22.0, "fmax_ghz_800mv": 28.1},
+    "ss": {"fmax_ghz": 19.4, "fmax_ghz_600mv": 17.2, "fmax_ghz_700mv": 17.2, "fmax_ghz_800mv": 22.0},
+    "ff": {"fmax_ghz": 40.9, "fmax_ghz_600mv": 28.1, "fmax_ghz_700mv": 37.9, "fmax_ghz_800mv": 41.9},
+}
 
 # the swallow counter closes the modulus loop at N = 4P + S, so every count holds S periods of 5 and P - S of 4
 LOAD_P, LOAD_S = 4, 3
@@ -46,7 +52,7 @@ def timeline(frequency):
 def deck(corner, frequency, supply):
     period = 1 / frequency
     release, stop = timeline(frequency)
-    step = min(2e-12, period / 40)
+    step = period / 40
     bits = [(LOAD_P >> k) & 1 for k in (2, 1, 0)] + [(LOAD_S >> k) & 1 for k in (1, 0)]
     return f"""prescaler at {frequency / 1e9:.3f} GHz and {supply:.3f} V
 {spice.header_lines(corner)}.param supply={supply}
@@ -150,28 +156,8 @@ def passes(corner, frequency, supply, tag):
     return good
 
 
-def highest_frequency(test, steps, required=REQUIRED_HZ, low_end=LOW_HZ, ceiling=CEILING_HZ):
-    """Highest frequency at which test(frequency) passes, and whether it is only a bound.
-
-    The required frequency is tried first. When it fails, the search runs between the low end and it, and a
-    failing low end gives 0, so no figure at or above the requirement comes from a divider that fails there.
-    When it passes, the ceiling is tried and raised while it passes; a raised ceiling that still passes is
-    returned as a bound. Otherwise a bisection in log frequency runs between the highest pass and the lowest
-    failure.
-    """
-    if test(required):
-        low = required
-        high = ceiling
-        for _ in range(CEILING_RAISES + 1):
-            if not test(high):
-                break
-            low, high = high, high * CEILING_RAISE
-        else:
-            return low, True
-    else:
-        if not test(low_end):
-            return 0.0, False
-        low, high = low_end, required
+def bisected(test, steps, low, high):
+    """The highest of steps halvings in log frequency between a pass at low and a failure at high."""
     low, high = math.log(low), math.log(high)
     for _ in range(steps):
         middle = (low + high) / 2
@@ -179,18 +165,61 @@ def highest_frequency(test, steps, required=REQUIRED_HZ, low_end=LOW_HZ, ceiling
             low = middle
         else:
             high = middle
-    return math.exp(low), False
+    return math.exp(low)
+
+
+def below_requirement(test, steps, required, low_end):
+    """The search below a failing requirement: 0 when the low end fails too."""
+    if not test(low_end):
+        return 0.0
+    return bisected(test, steps, low_end, required)
+
+
+def grid_frequency(index, steps, required=REQUIRED_HZ, ceiling=CEILING_HZ):
+    """Point index of the search grid: the points that steps halvings in log frequency reach between the
+    requirement and the ceiling, continued above the ceiling with the same ratio."""
+    return required * (ceiling / required) ** (index / 2 ** steps)
+
+
+def highest_frequency(test, steps, guess, required=REQUIRED_HZ, low_end=LOW_HZ, ceiling=CEILING_HZ):
+    """Highest frequency at which test(frequency) passes, and whether it is only a bound.
+
+    The required frequency is tried first. When it fails, the search bisects between the low end and it, and a
+    failing low end gives 0, so no figure at or above the requirement comes from a divider that fails there.
+    When it passes, the search walks the grid from the point nearest guess, up while the points pass and down
+    while they fail, and gives the highest point that passed next to one that failed. A pass at the highest
+    grid point at or below the raised ceiling is returned as a bound."""
+    if not guess > 0:
+        raise ValueError(f"no first guess of {guess} Hz")
+    top = int(math.floor(2 ** steps * math.log(ceiling * CEILING_RAISE ** CEILING_RAISES / required)
+                         / math.log(ceiling / required) + 1e-9))
+    if not test(required):
+        return below_requirement(test, steps, required, low_end), False
+    index = round(2 ** steps * math.log(guess / required) / math.log(ceiling / required))
+    index = min(max(index, 1), top)
+    if test(grid_frequency(index, steps, required, ceiling)):
+        while index < top:
+            if not test(grid_frequency(index + 1, steps, required, ceiling)):
+                return grid_frequency(index, steps, required, ceiling), False
+            index += 1
+        return grid_frequency(top, steps, required, ceiling), True
+    index -= 1
+    while index > 0 and not test(grid_frequency(index, steps, required, ceiling)):
+        index -= 1
+    return grid_frequency(index, steps, required, ceiling), False
 
 
 def main():
     corner = spice.corner_from_environment()
     stages = spice.StageClock(log)
+    guesses = FIRST_GUESS_GHZ.get(corner.name, {})
     results = {}
-    runs = [("fmax_ghz", corner.vdd, "corner_supply", SEARCH_STEPS)]
-    runs += [(name, supply, name, SUPPLY_SEARCH_STEPS) for name, supply in SUPPLIES.items()
-             if abs(supply - corner.vdd) > 1e-6]
-    for name, supply, tag, steps in runs:
-        value, bound = highest_frequency(lambda f: passes(corner, f, supply, tag), steps)
+    runs = [("fmax_ghz", corner.vdd, "corner_supply")]
+    runs += [(name, supply, name) for name, supply in SUPPLIES.items() if abs(supply - corner.vdd) > 1e-6]
+    for name, supply, tag in runs:
+        # with no guess for the corner, the walk starts halfway up the grid in log frequency
+        guess = guesses.get(name, 1e-9 * math.sqrt(REQUIRED_HZ * CEILING_HZ)) * 1e9
+        value, bound = highest_frequency(lambda f: passes(corner, f, supply, tag), SEARCH_STEPS, guess)
         if bound:
             log(f"{name}: the raised ceiling of {value / 1e9:.3f} GHz still divides, so this figure is a lower bound")
         results[name] = value

@@ -14,17 +14,22 @@ DRIFT_TARGETS = (3.1e9, 4.9e9)
 DRIFT_STEP = 20.0
 DUTY_RANGE = (3.0e9, 5.0e9)
 FIRST_GUESS = {0: 4.5e9, 1: 4.0e9}
-# lower bound of the rise from code 0 to code 127, so that a run is not longer than it need be
-TOP_SPEED_UP = 1.15
+# lower bound of the rise from code 0 to code 127 (1.37 at ss, 1.58 at tt, 1.75 at ff), so that a run is not
+# longer than it need be
+TOP_SPEED_UP = 1.3
+# share of an estimated frequency taken as a run's guess, so that an estimate a little high still leaves enough
+# cycles
+GUESS_SHARE = 0.9
 # the plan's band rule: the slowest band whose ring at the trial code runs above the lock frequency
 TRIAL_CODE = ring.BAND_TRIAL_CODE
 LOCK_HZ = 5.0e9
 
 # pin slope and period shift at the points near 3 and 5 GHz, with the reference into refbuf toggling at the
-# reference rate or held, and sel low; 1.5 periods hold a rising and a falling reference edge
+# reference rate or held, and sel low; the run ends 0.75 ns, two ring cycles at 3 GHz, after the falling
+# reference edge
 REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 20e-12
-REFERENCE_CYCLES = 1.5
+REFERENCE_TAIL = 0.75e-9
 SHIFT_STEP = 1e-12
 
 
@@ -112,6 +117,12 @@ def run_point(corner, band, code, guess, temperature=None):
         return ring.free_running(corner, band, code, temperature=temperature, guess=0.9 * min(seen, guess))
 
 
+def estimate(ranges, band, code):
+    """Frequency at a code of a band from its two ends, on the power law of the DAC current."""
+    low, high = ranges[band]
+    return code_search.frequency_at({0: low, code_search.TOP_CODE: high}, code)
+
+
 def slowest_codes(corner, pool):
     results = {}
     guesses = dict(FIRST_GUESS)
@@ -160,7 +171,7 @@ def lock_plan(corner, ranges, measured):
 def reference_run(corner, band, code, guess, reference):
     """The ring with its reference toggling or held, both through refbuf: ring edges, pin slopes, ref_g edges."""
     folder = corner.workdir / f"{'toggled' if reference else 'held'}_b{band}_c{code}"
-    stop = REFERENCE_PERIOD * REFERENCE_CYCLES
+    stop = 0.75 * REFERENCE_PERIOD + REFERENCE_EDGE + REFERENCE_TAIL
     clock = (REFERENCE_PERIOD, REFERENCE_EDGE) if reference else None
     spice.run(ring.deck(corner, band, code, stop=stop, step=SHIFT_STEP, reference=clock), "ring", folder)
     waves = spice.read_wrdata(folder / "ring.txt")
@@ -194,7 +205,8 @@ def main():
 
         # points inside bands near 3, 4 and 5 GHz, for the duty and as the operating band ends
         inside = {target: inside_point(ranges, target) for target in INSIDE_TARGETS}
-        jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0]) for point in set(inside.values())}
+        jobs = {point: pool.submit(run_point, corner, *point, GUESS_SHARE * estimate(ranges, *point))
+                for point in set(inside.values())}
         for key, job in jobs.items():
             results[key] = job.result()
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
@@ -203,7 +215,7 @@ def main():
         for target, (band, code) in inside.items():
             points = [(point, results[(band, point)]["frequency"]) for point in (0, code, 127)]
             refined[target] = (band, refined_code(points, target))
-        jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0])
+        jobs = {point: pool.submit(run_point, corner, *point, GUESS_SHARE * estimate(ranges, *point))
                 for point in set(refined.values()) if point not in results}
         for key, job in jobs.items():
             results[key] = job.result()
@@ -228,7 +240,7 @@ def main():
         else:
             temperatures = (corner.temp + DRIFT_STEP,)
         drift_jobs = {(inside[target], temperature): pool.submit(run_point, corner, *inside[target],
-                                                                 ranges[inside[target][0]][0], temperature)
+                                                                 GUESS_SHARE * frequency[inside[target]], temperature)
                       for target in DRIFT_TARGETS for temperature in temperatures}
         # both operating band ends, reference toggling and held
         ends = sorted({inside[target] for target in DRIFT_TARGETS})

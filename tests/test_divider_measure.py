@@ -74,41 +74,63 @@ def threshold_test(threshold_hz, calls):
     return test
 
 
-def test_search_finds_the_threshold_between_required_and_ceiling():
+GRID = [prescaler.grid_frequency(k, prescaler.SEARCH_STEPS) for k in range(40)]
+
+
+def test_grid_runs_from_the_requirement_to_the_ceiling():
+    assert GRID[0] == pytest.approx(prescaler.REQUIRED_HZ)
+    assert GRID[2 ** prescaler.SEARCH_STEPS] == pytest.approx(prescaler.CEILING_HZ)
+    assert GRID[1] / GRID[0] == pytest.approx(GRID[21] / GRID[20])
+
+
+@pytest.mark.parametrize("guess", [5.5e9, 12e9, 19e9, 20e9, 28e9, 80e9])
+def test_search_ends_below_the_threshold_from_any_guess(guess):
     calls = []
-    value, bound = prescaler.highest_frequency(threshold_test(20e9, calls), 8)
+    value, bound = prescaler.highest_frequency(threshold_test(20e9, calls), prescaler.SEARCH_STEPS, guess)
     assert not bound
     assert calls[0] == prescaler.REQUIRED_HZ
-    assert 19e9 < value <= 20e9
+    assert value == pytest.approx(max(f for f in GRID if f <= 20e9))
+    assert min(f for f in calls if f > 20e9) == pytest.approx(min(f for f in GRID if f > 20e9))
 
 
-def test_search_raises_a_passing_ceiling_and_reports_a_bound():
+def test_search_from_a_good_guess_takes_three_runs():
     calls = []
-    value, bound = prescaler.highest_frequency(threshold_test(45e9, calls), 6)
-    assert calls[:2] == [prescaler.REQUIRED_HZ, prescaler.CEILING_HZ]
-    assert prescaler.CEILING_HZ * prescaler.CEILING_RAISE in calls
-    assert not bound and prescaler.CEILING_HZ <= value <= 45e9
+    prescaler.highest_frequency(threshold_test(20e9, calls), prescaler.SEARCH_STEPS, 19e9)
+    assert len(calls) == 3
+
+
+def test_search_above_the_ceiling_is_a_bound_only_when_the_top_passes():
+    top = prescaler.CEILING_HZ * prescaler.CEILING_RAISE ** prescaler.CEILING_RAISES
     calls = []
-    value, bound = prescaler.highest_frequency(threshold_test(1e12, calls), 6)
+    value, bound = prescaler.highest_frequency(threshold_test(45e9, calls), prescaler.SEARCH_STEPS, 40e9)
+    assert not bound and prescaler.CEILING_HZ < value <= 45e9
+    value, bound = prescaler.highest_frequency(threshold_test(1e12, []), prescaler.SEARCH_STEPS, 40e9)
     assert bound
-    assert value == pytest.approx(prescaler.CEILING_HZ * prescaler.CEILING_RAISE ** prescaler.CEILING_RAISES)
+    assert value == pytest.approx(max(f for f in GRID if f <= top * (1 + 1e-9)))
 
 
 def test_search_below_the_requirement_stays_below_it():
     calls = []
-    value, bound = prescaler.highest_frequency(threshold_test(4e9, calls), 6)
+    value, bound = prescaler.highest_frequency(threshold_test(4e9, calls), prescaler.SEARCH_STEPS, 28e9)
     assert not bound and prescaler.LOW_HZ <= value <= 4e9
     assert max(calls[1:]) < prescaler.REQUIRED_HZ
 
 
 def test_search_reports_a_failing_low_end_as_zero():
-    value, bound = prescaler.highest_frequency(threshold_test(2e9, []), 6)
+    calls = []
+    value, bound = prescaler.highest_frequency(threshold_test(2e9, calls), prescaler.SEARCH_STEPS, 28e9)
     assert value == 0.0 and not bound
+    assert calls == [prescaler.REQUIRED_HZ, prescaler.LOW_HZ]
 
 
 def test_a_failure_at_the_requirement_wins_over_a_pass_above():
-    value, bound = prescaler.highest_frequency(lambda f: f != prescaler.REQUIRED_HZ, 6)
+    value, bound = prescaler.highest_frequency(lambda f: f != prescaler.REQUIRED_HZ, prescaler.SEARCH_STEPS, 28e9)
     assert value < prescaler.REQUIRED_HZ and not bound
+
+
+def test_search_needs_a_guess():
+    with pytest.raises(ValueError):
+        prescaler.highest_frequency(threshold_test(20e9, []), prescaler.SEARCH_STEPS, 0.0)
 
 
 def test_ratios_count_input_cycles_despite_merge_skew():
@@ -385,3 +407,22 @@ def test_transient_ends_on_a_whole_maximum_step():
     for stop, expected in ((6.225e-9, 6.226e-9), (27.705e-9, 27.706e-9), (6.224e-9, 6.224e-9)):
         line = divider.transient(stop).splitlines()[-1]
         assert float(line.split()[2]) == pytest.approx(expected, abs=1e-16)
+
+
+def test_free_frequency_reuses_a_known_run(monkeypatch, tmp_path):
+    def no_run(*arguments, **options):
+        raise AssertionError("a known ring ran again")
+    monkeypatch.setattr(divider.spice, "run", no_run)
+    known = {(3, 127): 5.1e9}
+    assert divider.free_frequency(None, 3, 127, 3e9, tmp_path, known) == 5.1e9
+
+
+def test_free_frequency_runs_an_unknown_point(monkeypatch, tmp_path):
+    def failed_run(*arguments, **options):
+        raise divider.spice.SimulationError("ring: ngspice exit code 1")
+    monkeypatch.setattr(divider.spice, "run", failed_run)
+    corner = divider.spice.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, 25.0, tmp_path)
+    known = {(3, 127): 5.1e9}
+    with pytest.raises(divider.spice.SimulationError):
+        divider.free_frequency(corner, 3, 126, 3e9, tmp_path, known)
+    assert known == {(3, 127): 5.1e9}

@@ -263,3 +263,18 @@ def test_lock_plan_fails_on_a_ring_that_stops(monkeypatch):
     monkeypatch.setattr(tuning, "run_point", stopped)
     with pytest.raises(MeasurementError):
         tuning.lock_plan(None, ranges, measured)
+
+
+def test_estimate_follows_the_power_law_between_the_band_ends():
+    ranges = [(2e9, 4e9), (1e9, 3e9)]
+    assert tuning.estimate(ranges, 0, 0) == pytest.approx(2e9)
+    assert tuning.estimate(ranges, 0, 127) == pytest.approx(4e9)
+    # the DAC current doubles from code 0 to 100 of a base of 100 units, so the frequency doubles by 227 / 100
+    power = np.log(2) / np.log(227 / 100)
+    assert tuning.estimate(ranges, 0, 100) == pytest.approx(2e9 * 2 ** power)
+    assert tuning.estimate(ranges, 1, 64) < tuning.estimate(ranges, 0, 64)
+
+
+def test_estimate_rejects_a_band_that_does_not_rise():
+    with pytest.raises(MeasurementError):
+        tuning.estimate([(3e9, 3e9)], 0, 64)
