@@ -18,9 +18,10 @@ START_S = 0.5e-9
 P, S = 5, 0
 
 TARGET_HZ = 5.0e9
-# first guess of band and code near the target, then a search on the free-running ring; each is where the
-# search ended at its corner on the ring with stage 2 doubled, since each missed guess costs a ring run
-FIRST_GUESS = {"tt": (2, 92), "ss": (0, 111), "ff": (4, 101)}
+# first guess of band and code near the target, then a search on the free-running ring, since each missed guess
+# costs a ring run; tt is where the search ended on the present ring, ss and ff the band and code next above
+# the tuning bench's lock code in the sign-off run on commit 1e384b1
+FIRST_GUESS = {"tt": (2, 56), "ss": (1, 93), "ff": (4, 84)}
 # a typical lock code keeps room for drift and the wake preset at both ends
 CODE_SPAN = (16, 111)
 BANDS = range(8)
@@ -35,8 +36,8 @@ SEARCH_RUNS = 8
 
 STANDBY_CYCLES = 6
 STANDBY_SETTLE_CYCLES = 2
-# The slowest corner settled in 15 cycles; a node still moving after cycle 20 fails the bench.
-WAKE_CYCLES = 24
+# The slowest corner settled in 15 cycles and tt in 10; a node still moving after cycle 16 fails the bench.
+WAKE_CYCLES = 20
 # a node counts as settled only if it stays inside its band for this many cycles before the run ends
 GUARD_CYCLES = 4
 QUARTER_CODE = 0.25

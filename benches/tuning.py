@@ -210,9 +210,10 @@ def main():
         for key, job in jobs.items():
             results[key] = job.result()
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
-        # one secant step from the first guess toward each target
-        refined = {}
-        for target, (band, code) in inside.items():
+        # one secant step toward the targets near 3 and 5 GHz; the point near 4 GHz serves only the duty
+        refined = dict(inside)
+        for target in DRIFT_TARGETS:
+            band, code = inside[target]
             points = [(point, results[(band, point)]["frequency"]) for point in (0, code, 127)]
             refined[target] = (band, refined_code(points, target))
         jobs = {point: pool.submit(run_point, corner, *point, GUESS_SHARE * estimate(ranges, *point))

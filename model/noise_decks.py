@@ -216,6 +216,14 @@ def read_ac(path):
     return data[0, 0], values
 
 
+def underscore_prefixes(name):
+    """The parts of an onoise_ name before each later underscore, longest first."""
+    start = len("onoise_")
+    if not name.startswith("onoise_"):
+        return []
+    return [name[:index] for index in range(len(name) - 1, start, -1) if name[index] == "_"]
+
+
 def read_noise(path):
     """Per-device noise densities from a wrdata file of a noise1 plot: thermal and flicker spectral density in A^2/Hz
     at each frequency, the white sources summed and the 1/f source apart."""
@@ -231,14 +239,16 @@ def read_noise(path):
         raise spice.SimulationError(f"non-finite noise in {path}")
     frequency = data[:, names.index("frequency")]
     # a generator's total is the name that its sources extend: onoise_n.xring.xmux.nnfb1, then _id, _1overf, ...
-    outputs = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
-    generators = sorted({name[len("onoise_"):] for name in outputs
-                         if any(other.startswith(name + "_") for other in outputs)}, key=len, reverse=True)
+    # A source belongs to the longest generator that it extends. The names are looked up by their prefixes
+    # at each underscore, since a frozen deck's file holds thousands of them.
+    outputs = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    generators = {prefix for name in outputs for prefix in underscore_prefixes(name) if prefix in outputs}
     devices = {}
     for name, column in zip(names, data.T):
-        owner = next((generator for generator in generators if name.startswith(f"onoise_{generator}_")), None)
+        owner = next((prefix for prefix in underscore_prefixes(name) if prefix in generators), None)
         if owner is None:
             continue
+        owner = owner[len("onoise_"):]
         source = name[len(f"onoise_{owner}_"):]
         entry = devices.setdefault(owner, {"thermal": np.zeros_like(frequency), "flicker": np.zeros_like(frequency)})
         entry["flicker" if source == "1overf" else "thermal"] += column ** 2

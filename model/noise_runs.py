@@ -13,8 +13,10 @@ from sim.code_search import refined_code
 BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 LOWEST_CODE = 8
 
-# charge kicks: 24 phases over a cycle, two cycles apart, read from one cycle after a kick
-KICKS = 24
+# charge kicks: 12 phases over a cycle, two cycles apart, read from one cycle after a kick. The budget at tt
+# recomputed from either half of the 24 phases that were read before moved by 0.0003 ps at most
+# (doc/notes/signoff-run-time.md).
+KICKS = 12
 KICK_SPACING = 2
 SETTLE_CYCLES = 8
 TAIL_CYCLES = 6

@@ -169,6 +169,21 @@ def test_read_noise_splits_thermal_and_flicker(tmp_path):
     assert devices["n.x1.n1"]["thermal"] == pytest.approx([9.0, 9.0])
 
 
+def test_read_noise_gives_a_source_to_the_longest_generator_it_extends(tmp_path):
+    path = tmp_path / "noise.txt"
+    header = ("frequency onoise_n.xa.nin_a onoise_n.xa.nin_a_id onoise_n.xa.nin_a_1overf onoise_n.x1 onoise_n.x1_id "
+              "onoise_n.x1_b onoise_n.x1_b_id onoise_spectrum\n")
+    path.write_text(header + "1e6 5 3 4 2 2 0 1 5.477225575\n")
+    frequency, devices = noise_decks.read_noise(path)
+    assert sorted(devices) == ["n.x1", "n.x1_b", "n.xa.nin_a"]
+    assert devices["n.xa.nin_a"]["thermal"] == pytest.approx([9.0])
+    assert devices["n.xa.nin_a"]["flicker"] == pytest.approx([16.0])
+    assert devices["n.x1"]["thermal"] == pytest.approx([4.0])
+    assert devices["n.x1_b"]["thermal"] == pytest.approx([1.0])
+    assert noise_decks.underscore_prefixes("onoise_n.x1_b_id") == ["onoise_n.x1_b", "onoise_n.x1"]
+    assert noise_decks.underscore_prefixes("frequency") == []
+
+
 def test_read_noise_rejects_missing_garbled_and_inconsistent_files(tmp_path):
     with pytest.raises(spice.SimulationError):
         noise_decks.read_noise(tmp_path / "absent.txt")
