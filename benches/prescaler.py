@@ -14,12 +14,12 @@ CEILING_RAISES = 2
 # four halvings in log frequency from the requirement to the ceiling, a grid of 13 % steps
 SEARCH_STEPS = 4
 SUPPLIES = {"fmax_ghz_600mv": 0.60, "fmax_ghz_700mv": 0.70, "fmax_ghz_800mv": 0.80}
-# where each search starts on its grid, in GHz, from the sign-off run on commit 1e384b1; a wrong guess costs
-# a run for each grid step it is off, and the figure is the same
+# where each search starts on its grid, in GHz, from this bench's runs on the present prescaler (2026-12-24); a
+# wrong guess costs a run for each grid step it is off, and the figure is the same
 FIRST_GUESS_GHZ = {
-    "tt": {"fmax_ghz": 28.1, "fmax_ghz_600mv": 22.0, "fmax_ghz_800mv": 28.1},
-    "ss": {"fmax_ghz": 19.4, "fmax_ghz_600mv": 17.2, "fmax_ghz_700mv": 17.2, "fmax_ghz_800mv": 22.0},
-    "ff": {"fmax_ghz": 40.9, "fmax_ghz_600mv": 28.1, "fmax_ghz_700mv": 37.9, "fmax_ghz_800mv": 41.9},
+    "tt": {"fmax_ghz": 28.1, "fmax_ghz_600mv": 22.0, "fmax_ghz_800mv": 31.8},
+    "ss": {"fmax_ghz": 19.4, "fmax_ghz_600mv": 17.2, "fmax_ghz_700mv": 19.4, "fmax_ghz_800mv": 22.0},
+    "ff": {"fmax_ghz": 40.7, "fmax_ghz_600mv": 28.1, "fmax_ghz_700mv": 36.0, "fmax_ghz_800mv": 40.7},
 }
 
 # the swallow counter closes the modulus loop at N = 4P + S, so every count holds S periods of 5 and P - S of 4

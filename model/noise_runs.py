@@ -13,10 +13,9 @@ from sim.code_search import refined_code
 BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 LOWEST_CODE = 8
 
-# charge kicks: 12 phases over a cycle, two cycles apart, read from one cycle after a kick. The budget at tt
-# recomputed from either half of the 24 phases that were read before moved by 0.0003 ps at most
-# (doc/notes/signoff-run-time.md).
-KICKS = 12
+# charge kicks: 24 phases over a cycle, two cycles apart, read from one cycle after a kick; 12 phases moved the
+# tt estimate by 0.116 ps (doc/notes/signoff-run-time.md)
+KICKS = 24
 KICK_SPACING = 2
 SETTLE_CYCLES = 8
 TAIL_CYCLES = 6

@@ -77,3 +77,29 @@ The same commit at ss and ff, run beside the tt run on the same machine:
 
 Against the earlier 36.82 at ss and 70.22 at ff, taken on a quieter machine, the bench took 3.8 minutes more at ss and 8.5 fewer at ff, and no corner came within the 30 CPU minutes.
 
+
+## Tuning, prescaler, divider, standby and model benches against 240 CPU minutes
+
+The sign-off run of `.ci/run` on commit 1e384b1 (2026-12-23, all benches at once on 8 cores) took about 509 CPU minutes against the 240 that the specification allows. The tuning, prescaler, divider, standby and model benches now print cpu_minutes, the user and system time of their finished simulators and builds (children's rusage, as the loop and mismatch benches print it), and log `stage NAME: X CPU minutes` as each stage ends. A simulator that runs across two stages counts in the stage in which it ends, so where a bench runs two at once the stage log says which run may have fallen in it. cpu_minutes leaves out the Python of the bench itself, which at tt in the model bench came to about 4.5 minutes more (below).
+
+Every run below is `signoff sim signoff/liemdll.toml BENCH --corner C` from the schematic, 2026-12-24, on a machine that other workers' simulations shared at a load of about 8 on 8 cores. The before runs are of commit a3bd694, the bench as it was with the CPU print and the stage log added, except the tuning bench at ff, which ran on 5152bac without them and whose CPU time is that of `time` on the whole `signoff sim` (user and system, the bench's Python included). The after runs are of this branch.
+
+### What changed
+
+| bench | change | how the figures are known to hold |
+|---|---|---|
+| tuning | the runs at code 127 start from 1.3 times the code 0 frequency instead of 1.15 (the rise is 1.37 to 2.01 over the three corners of the sign-off run); the points inside the bands and the drift runs start from 0.9 of their expected frequency instead of the band's code 0 frequency | a guess sets only how long a free run lasts, and the frequency is read over the same edges 2 to 5 |
+| tuning | the point near 4.0 GHz, which serves only the duty, is no longer refined by a second run | its first run stays in the duty points; at ff the duty extremes come from band 7 code 127 and band 1 code 0 |
+| tuning | the period-shift and pin-slope runs end 0.75 ns after the falling reference edge (3.77 ns) instead of at 1.5 reference periods (6 ns) | the 6 ns runs of the before run at ff, cut at 3.77 ns, gave 0.107 ps and 8.14 mV/ps, which the after run printed |
+| prescaler | the search tries 5.0 GHz first as before, then walks the grid of four halvings between 5 and 36 GHz (13 % steps, continued above 36 GHz to the raised ceiling of 81 GHz) up or down from a first guess for each corner and supply, instead of trying the ceiling and bisecting | below 36 GHz the walk ends on the grid point that the bisection gave; above 36 GHz the old search bisected the raised ceilings more finely, so the ff figures there moved to the 13 % grid; the three supply searches now use the same grid instead of one of 28 % steps |
+| prescaler | 40 steps a cycle at every frequency instead of no more than 2 ps, which was 100 steps a cycle at 5 GHz and 167 at 3 GHz | only the runs below 12.5 GHz change, since 2 ps was already finer than 40 steps a cycle above it; the 5.0 GHz runs divide at every corner and supply, as before, and at ff every frequency that passed or failed in the after run lies on the side of each threshold that the before run found |
+| divider | the sweep over N = 12 to 20 reads three periods of each N instead of ten | a count repeats once the first period has begun; every sweep of ten periods in the sign-off run on 1e384b1 and in the before run at ff gave ten equal counts |
+| divider | the counting run at the ring's bottom (1.2 to 1.8 GHz) runs at a 4 ps maximum step, 140 steps a cycle or more | at ff the ring ran at 1.887 GHz and counted 12, 12, 12 at both steps |
+| divider | the free ring runs that choose a band and code for the select runs are shared between the two targets and the counting runs | a free run's frequency does not depend on its length; 14 free runs instead of 19 at ff |
+| standby | the wake run ends 20 cycles after wake instead of 24, and the search starts at band 2 code 56 at tt, where it ended, band 1 code 93 at ss and band 4 code 84 at ff (the tuning bench's lock code) | the counts come from the same cycles; tt settles in 10 cycles, ss in 15 on the ring before the present one, and a node still moving after cycle 16 fails the bench as before |
+| model | the noise files are read with a lookup of each name's prefixes instead of a search of every pair of names | the new reader gave the same devices and densities as the old on the files of the before run, about 40 times faster |
+| model | two ring runs at a time instead of three | CPU is unchanged |
+
+The noise budget's ring was tried with kicks at 12 phases of its cycle instead of 24, which shortens the nine kick runs from 63 to 39 ring cycles and halves the frozen .noise points. Recomputed from the before run's waves and noise files with either half of its 24 phases, the tt estimate was 2.1338 and 2.1334 ps against 2.1336. That replay keeps kicks that came 2 1/24 cycles apart, and the run with 12 kicks, 2 1/12 cycles apart, gave 2.018 ps, with 1.951 ps from the bias and DAC against 2.071 and a kick scatter of 1.1 to 4.5 fs against 2.9 to 8.6 fs, for 0.94 CPU minutes less (11.21 against 12.15). The estimate is therefore not settled in the kick plan, and the kicks stay at 24. The reference path of the noise budget was tried at kicks 10 ps apart instead of 5, on the before run's waves. The mux's share moved to 0.0441 and 0.0554 ps against 0.0501 and the detector's to 0.0111 and 0.0059 against 0.0089, so the spacing stays at 5 ps. A kick tail of 2 cycles instead of 6 moved the tt estimate from 2.1336 to 2.1334 ps, and the tail stays too.
+
+### Figures before and after at one corner
