@@ -96,10 +96,96 @@ Every run below is `signoff sim signoff/liemdll.toml BENCH --corner C` from the 
 | divider | the sweep over N = 12 to 20 reads three periods of each N instead of ten | a count repeats once the first period has begun; every sweep of ten periods in the sign-off run on 1e384b1 and in the before run at ff gave ten equal counts |
 | divider | the counting run at the ring's bottom (1.2 to 1.8 GHz) runs at a 4 ps maximum step, 140 steps a cycle or more | at ff the ring ran at 1.887 GHz and counted 12, 12, 12 at both steps |
 | divider | the free ring runs that choose a band and code for the select runs are shared between the two targets and the counting runs | a free run's frequency does not depend on its length; 14 free runs instead of 19 at ff |
-| standby | the wake run ends 20 cycles after wake instead of 24, and the search starts at band 2 code 56 at tt, where it ended, band 1 code 93 at ss and band 4 code 84 at ff (the tuning bench's lock code) | the counts come from the same cycles; tt settles in 10 cycles, ss in 15 on the ring before the present one, and a node still moving after cycle 16 fails the bench as before |
+| standby | the wake run ends 20 cycles after wake instead of 24, and the search starts at band 2 code 56 at tt, where it ended, band 1 code 93 at ss and band 4 code 84 at ff (the tuning bench's lock code) | the counts come from the same cycles; tt settles in 10 cycles and ss settled in 15 in its last run, and a node still moving after cycle 16 fails the bench as before |
 | model | the noise files are read with a lookup of each name's prefixes instead of a search of every pair of names | the new reader gave the same devices and densities as the old on the files of the before run, about 40 times faster |
-| model | two ring runs at a time instead of three | CPU is unchanged |
+| model | two ring runs at a time instead of three, which keeps the bench within two simulators at a time | the runs are the same |
 
 The noise budget's ring was tried with kicks at 12 phases of its cycle instead of 24, which shortens the nine kick runs from 63 to 39 ring cycles and halves the frozen .noise points. Recomputed from the before run's waves and noise files with either half of its 24 phases, the tt estimate was 2.1338 and 2.1334 ps against 2.1336. That replay keeps kicks that came 2 1/24 cycles apart, and the run with 12 kicks, 2 1/12 cycles apart, gave 2.018 ps, with 1.951 ps from the bias and DAC against 2.071 and a kick scatter of 1.1 to 4.5 fs against 2.9 to 8.6 fs, for 0.94 CPU minutes less (11.21 against 12.15). The estimate is therefore not settled in the kick plan, and the kicks stay at 24. The reference path of the noise budget was tried at kicks 10 ps apart instead of 5, on the before run's waves. The mux's share moved to 0.0441 and 0.0554 ps against 0.0501 and the detector's to 0.0111 and 0.0059 against 0.0089, so the spacing stays at 5 ps. A kick tail of 2 cycles instead of 6 moved the tt estimate from 2.1336 to 2.1334 ps, and the tail stays too.
 
 ### Figures before and after at one corner
+
+Each bench at ff, except the standby bench, which the sign-off run runs at tt alone, and the model bench, whose noise budget runs at tt alone. Every figure that the bench prints is listed, cpu_minutes aside. A figure that moved is in bold.
+
+| tuning at ff | before | after |
+|---|---|---|
+| fmin_ghz | 1.8392 | 1.8392 |
+| fmax_ghz | 9.6972 | 9.6972 |
+| overlap_pct | 65.92 | 65.92 |
+| duty_min_pct, duty_max_pct | 47.58, 51.23 | 47.58, 51.23 |
+| drift_codes | 3.58 | 3.58 |
+| period_shift_ps | 0.110 | **0.107** |
+| pin_slope_mv_per_ps | 8.13 | **8.14** |
+| lock_band, lock_code | 4, 83.872 | 4, 83.872 |
+| code_gain_pct, codes_above | 0.3771, 43.128 | 0.3771, 43.128 |
+
+The period shift is each period's distance from its run's mean, compared between the toggled and the held run, so a shorter run moves the mean. At tt the same change gave 0.033 ps against 0.037 in the sign-off run on 1e384b1, with every other tuning figure equal. The pin slope is the least over the edges in the run, and the 6 ns runs held one more fb edge, at 8.132 mV/ps.
+
+| prescaler at ff | before | after |
+|---|---|---|
+| fmax_ghz | 40.863 | **40.727** |
+| fmax_ghz_600mv | 28.128 | 28.128 |
+| fmax_ghz_700mv | 37.872 | **36.000** |
+| fmax_ghz_800mv | 41.912 | **40.727** |
+
+The before run passed 40.863 and failed 41.912 GHz at the corner supply, passed 37.872 and failed 39.841 at 700 mV, and passed 41.912 and failed 44.091 at 800 mV. The after run passed 40.727 and failed 46.075, passed 36.000 and failed 40.727, and passed 40.727 and failed 46.075. Each figure moved by less than a grid step of 13 %, down to the grid point below the threshold. At tt the figures were 28.128, 21.977, 28.128 and 31.821 against 28.128, 21.977, 28.128 and 28.128 in the sign-off run, and at ss 19.426, 17.171, 19.426 and 21.977 against 19.426, 17.171, 17.171 and 21.977, where the supply searches' 28 % grid had stopped lower.
+
+| divider at ff | before | after |
+|---|---|---|
+| ratio_errors | 0 | 0 |
+| edge_count_errors | 0 | 0 |
+| n1_low_max_mv | 70.1 | 70.1 |
+| retime_margin_ps | 47.5 | 47.5 |
+| close_margin_ps | 38.2 | 38.2 |
+| miss_errors | 0 | 0 |
+| control_errors | 0 | 0 |
+
+At tt the divider bench gave every figure of the sign-off run on 1e384b1 (ratio_errors 0, edge_count_errors 0, n1_low_max_mv 72.5, retime_margin_ps 38.5, close_margin_ps 32.0, miss_errors 0, control_errors 0).
+
+| standby at tt | before | after |
+|---|---|---|
+| band, code, ring_ghz | 2, 56, 4.985 | 2, 56, 4.985 |
+| search_runs | 2 | **1** |
+| current_ua, leakage_ua | 1.0230, 0.1100 | 1.0230, 0.1100 |
+| current and leakage of each of the 16 blocks | | all equal |
+| band_nbias_uv, band_vn_uv, band_vp_uv | 195.25, 88.57, 114.45 | 195.25, 88.57, 114.45 |
+| wake_cycles (nbias, vn, vp) | 10 (7, 10, 8) | 10 (7, 10, 8) |
+| wake_cycles_vn_replica, wake_cycles_vp_replica | 10, 8 | 10, 8 |
+
+| model at tt | before | with 12 kicks, not kept |
+|---|---|---|
+| jitter_ring_thermal_ps, jitter_ring_flicker_ps | 0.501, 0.040 | 0.501, 0.040 |
+| jitter_bias_and_dac_ps | 2.071 | **1.951** |
+| jitter_reference_path_ps, jitter_mux_ps, jitter_detector_ps | 0.092, 0.050, 0.009 | 0.092, 0.050, 0.009 |
+| jitter_rms_ps | 2.134 | **2.018** |
+| relock_cycles | 21 | 21 |
+| bandwidth_mhz | 7.866 | **8.290** |
+
+The bandwidth follows the estimated jitter, which sets the bang-bang loop's gain.
+
+At tt the model bench with 24 kicks and the new noise-file reader gave every figure of the before run (jitter_rms_ps 2.134, relock_cycles 21, bandwidth_mhz 7.866).
+
+### CPU minutes
+
+cpu_minutes as the bench printed it, and in brackets the user and system time of the whole `signoff sim`, the bench's own Python included. The sign-off run's figures are the simulators' user time that the prescaler and divider benches logged and the model bench's cpu_minutes, with every bench running at once on 8 cores. The tuning and standby benches printed none there, and the divider stopped at ss and ff on a time step.
+
+| bench | corner | target | sign-off run on 1e384b1 | before | after |
+|---|---|---|---|---|---|
+| tuning | tt | 8 | | | 12.63 (12.68) |
+| tuning | ss | 8 | | | not run |
+| tuning | ff | 8 | | (14.69) | 10.26 (10.29) |
+| prescaler | tt | 6 | 8.70 | | 4.08 (4.11) |
+| prescaler | ss | 6 | 11.03 | | 4.86 (4.89) |
+| prescaler | ff | 6 | 12.83 | 10.21 (10.25) | 4.56 (4.59) |
+| divider | tt | 10 | 29.50 | | 17.44 (17.49) |
+| divider | ss | 10 | | | not run |
+| divider | ff | 10 | | 23.06 (23.12) | 17.14 (17.19) |
+| standby | tt | 8 | | 7.36 (7.39) | 5.78 (5.81) |
+| model | tt | 8 | 15.34 | 12.15 (16.64) | 15.18 (15.41) |
+| model | ss | 3 | 2.57 | | not run |
+| model | ff | 3 | 3.02 | | not run |
+
+The machine was shared, and its load moved CPU time as much as the changes did in some benches: the model bench at tt ran the same simulations before and after and took 12.15 and 15.18 CPU minutes. The time points that the simulators wrote do not depend on the load. At ff they fell from 54291 to 42187 in the tuning bench, from 106677 to 42663 in the prescaler bench and from 142396 to 86663 in the divider bench, and at tt from 33286 to 28148 in the standby bench. The model bench's Python fell from about 4.5 CPU minutes to 0.2 with the new noise-file reader. The prescaler runs at tt and ss started from the sign-off run's guesses, one grid step low at 800 mV (tt) and 700 mV (ss), and the committed guesses save that run. At ss and ff the model bench runs no noise budget, and its simulations are those of the sign-off run.
+
+### Where the targets are missed
+
+The tuning bench at ff still spends 4.23 CPU minutes on the 16 band ends at a 2 ps step, and the four period-shift and pin-slope runs at 1 ps, which the plan's rule of 200 steps a cycle holds at 5 GHz, write 15164 of its 42187 time points. The divider bench at ff spends about 9 of its 17 minutes on the three runs of the whole IP at 5 and 3 GHz (select, timed and 3 GHz select, about 2.1, 4.9 and 2.0 minutes of wall time alone on the machine), whose reference periods follow the ring's stall and whose 2 ps step is already coarser than 200 steps a cycle. The model bench's relock runs and noise budget took 10.34 and 13.13 CPU minutes in the two runs at tt, of which the nine kick runs of 63 ring cycles and the two reference-path runs of 36 ns are most, and neither the kick plan nor the reference-path spacing could be cut without moving the estimate. None of these was cut further.
