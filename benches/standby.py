@@ -18,9 +18,10 @@ START_S = 0.5e-9
 P, S = 5, 0
 
 TARGET_HZ = 5.0e9
-# first guess of band and code near the target, then a search on the free-running ring; each is where the
-# search ended at its corner on the ring with stage 2 doubled, since each missed guess costs a ring run
-FIRST_GUESS = {"tt": (2, 92), "ss": (0, 111), "ff": (4, 101)}
+# first guess of band and code near the target, then a search on the free-running ring, since each missed guess
+# costs a ring run; tt is where the search ended on the present ring, ss and ff the band and code next above
+# the tuning bench's lock code in the sign-off run on commit 1e384b1
+FIRST_GUESS = {"tt": (2, 56), "ss": (1, 93), "ff": (4, 84)}
 # a typical lock code keeps room for drift and the wake preset at both ends
 CODE_SPAN = (16, 111)
 BANDS = range(8)
@@ -35,8 +36,8 @@ SEARCH_RUNS = 8
 
 STANDBY_CYCLES = 6
 STANDBY_SETTLE_CYCLES = 2
-# The slowest corner settled in 15 cycles; a node still moving after cycle 20 fails the bench.
-WAKE_CYCLES = 24
+# The slowest corner settled in 15 cycles and tt in 10; a node still moving after cycle 16 fails the bench.
+WAKE_CYCLES = 20
 # a node counts as settled only if it stays inside its band for this many cycles before the run ends
 GUARD_CYCLES = 4
 QUARTER_CODE = 0.25
@@ -523,8 +524,10 @@ def main():
     if corner.name not in FIRST_GUESS:
         raise spice.SimulationError(f"no first guess of band and code for corner {corner.name}")
     log(f"standby bench at {corner.name}: {corner.vdd} V, {corner.temp} C")
+    stages = spice.StageClock(log)
     band, code, frequency, search_runs = search_code(corner, folder / "ring")
     log(f"search ended after {search_runs} ring runs")
+    stages.end("ring search")
 
     # settling bands from operating points
     points = read_points(spice.run(operating_deck(corner, band, code, folder / "operating"), "operating",
@@ -533,6 +536,7 @@ def main():
     final = points["at_code"]
     log("final " + ", ".join(f"{name} {final[name]:.5f} V" for name in SETTLED_NODES))
     log("band " + ", ".join(f"{name} {tolerances[name] * 1e6:.1f} uV" for name in SETTLED_NODES))
+    stages.end("operating points")
 
     # current by block
     start = START_S + STANDBY_SETTLE_CYCLES * PERIOD_S
@@ -545,6 +549,7 @@ def main():
         current = waves[f"i(v{supply})"]
         blocks[supply[4:]] = (mean_current(waves["time"], current, start, PERIOD_S, periods),
                               quiet_current(waves["time"], current, start, PERIOD_S, periods))
+    stages.end("current by block")
 
     # standby and wake of the whole IP
     lines, stop = wake_lines(corner, band, code)
@@ -552,6 +557,7 @@ def main():
     vectors = ["i(vvdd)", "v(sleep)", "v(ref)", *(f"v(xmdll.{name})" for name in SETTLED_NODES),
                *(f"v(xmdll.xrefbuf.{name})" for name in replica)]
     run_transient(lines, stop, "wake.txt", vectors, "wake", folder / "wake", wake_steps(corner.name))
+    stages.end("standby and wake")
     waves = spice.read_wrdata(folder / "wake" / "wake.txt")
     t = waves["time"]
     current = mean_current(t, waves["i(vvdd)"], start, PERIOD_S, periods)
@@ -594,6 +600,7 @@ def main():
     print(f"wake_cycles = {max(counts.values())}")
     for name, count in replica_counts.items():
         print(f"wake_cycles_{name} = {count}")
+    print(f"cpu_minutes = {stages.total():.2f}")
 
 
 if __name__ == "__main__":

@@ -14,17 +14,22 @@ DRIFT_TARGETS = (3.1e9, 4.9e9)
 DRIFT_STEP = 20.0
 DUTY_RANGE = (3.0e9, 5.0e9)
 FIRST_GUESS = {0: 4.5e9, 1: 4.0e9}
-# lower bound of the rise from code 0 to code 127, so that a run is not longer than it need be
-TOP_SPEED_UP = 1.15
+# lower bound of the rise from code 0 to code 127 (1.37 at ss, 1.58 at tt, 1.75 at ff), so that a run is not
+# longer than it need be
+TOP_SPEED_UP = 1.3
+# share of an estimated frequency taken as a run's guess, so that an estimate a little high still leaves enough
+# cycles
+GUESS_SHARE = 0.9
 # the plan's band rule: the slowest band whose ring at the trial code runs above the lock frequency
 TRIAL_CODE = ring.BAND_TRIAL_CODE
 LOCK_HZ = 5.0e9
 
 # pin slope and period shift at the points near 3 and 5 GHz, with the reference into refbuf toggling at the
-# reference rate or held, and sel low; 1.5 periods hold a rising and a falling reference edge
+# reference rate or held, and sel low; the run ends 0.75 ns, two ring cycles at 3 GHz, after the falling
+# reference edge
 REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 20e-12
-REFERENCE_CYCLES = 1.5
+REFERENCE_TAIL = 0.75e-9
 SHIFT_STEP = 1e-12
 
 
@@ -112,6 +117,12 @@ def run_point(corner, band, code, guess, temperature=None):
         return ring.free_running(corner, band, code, temperature=temperature, guess=0.9 * min(seen, guess))
 
 
+def estimate(ranges, band, code):
+    """Frequency at a code of a band from its two ends, on the power law of the DAC current."""
+    low, high = ranges[band]
+    return code_search.frequency_at({0: low, code_search.TOP_CODE: high}, code)
+
+
 def slowest_codes(corner, pool):
     results = {}
     guesses = dict(FIRST_GUESS)
@@ -160,7 +171,7 @@ def lock_plan(corner, ranges, measured):
 def reference_run(corner, band, code, guess, reference):
     """The ring with its reference toggling or held, both through refbuf: ring edges, pin slopes, ref_g edges."""
     folder = corner.workdir / f"{'toggled' if reference else 'held'}_b{band}_c{code}"
-    stop = REFERENCE_PERIOD * REFERENCE_CYCLES
+    stop = 0.75 * REFERENCE_PERIOD + REFERENCE_EDGE + REFERENCE_TAIL
     clock = (REFERENCE_PERIOD, REFERENCE_EDGE) if reference else None
     spice.run(ring.deck(corner, band, code, stop=stop, step=SHIFT_STEP, reference=clock), "ring", folder)
     waves = spice.read_wrdata(folder / "ring.txt")
@@ -178,6 +189,7 @@ def reference_run(corner, band, code, guess, reference):
 
 def main():
     corner = spice.corner_from_environment()
+    stages = spice.StageClock(log)
     with ThreadPoolExecutor(2) as pool:
         results = slowest_codes(corner, pool)
         jobs = {(band, 127): pool.submit(run_point, corner, band, 127, results[(band, 0)]["frequency"] * TOP_SPEED_UP)
@@ -189,24 +201,28 @@ def main():
         for band, (low, high) in enumerate(ranges):
             if not low < high:
                 raise measure.MeasurementError(f"band {band} does not rise with code")
+        stages.end("band ends")
 
         # points inside bands near 3, 4 and 5 GHz, for the duty and as the operating band ends
         inside = {target: inside_point(ranges, target) for target in INSIDE_TARGETS}
-        jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0]) for point in set(inside.values())}
+        jobs = {point: pool.submit(run_point, corner, *point, GUESS_SHARE * estimate(ranges, *point))
+                for point in set(inside.values())}
         for key, job in jobs.items():
             results[key] = job.result()
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
-        # one secant step from the first guess toward each target
-        refined = {}
-        for target, (band, code) in inside.items():
+        # one secant step toward the targets near 3 and 5 GHz; the point near 4 GHz serves only the duty
+        refined = dict(inside)
+        for target in DRIFT_TARGETS:
+            band, code = inside[target]
             points = [(point, results[(band, point)]["frequency"]) for point in (0, code, 127)]
             refined[target] = (band, refined_code(points, target))
-        jobs = {point: pool.submit(run_point, corner, *point, ranges[point[0]][0])
+        jobs = {point: pool.submit(run_point, corner, *point, GUESS_SHARE * estimate(ranges, *point))
                 for point in set(refined.values()) if point not in results}
         for key, job in jobs.items():
             results[key] = job.result()
             log(f"band {key[0]} code {key[1]}: {results[key]['frequency'] / 1e9:.3f} GHz")
         inside = refined
+        stages.end("points near 3, 4 and 5 GHz")
         frequency = {key: value["frequency"] for key, value in results.items()}
         # the lock plan's runs follow one another in one worker and stay out of the table and the figures above
         plan = pool.submit(lock_plan, corner, ranges, dict(results))
@@ -225,7 +241,7 @@ def main():
         else:
             temperatures = (corner.temp + DRIFT_STEP,)
         drift_jobs = {(inside[target], temperature): pool.submit(run_point, corner, *inside[target],
-                                                                 ranges[inside[target][0]][0], temperature)
+                                                                 GUESS_SHARE * frequency[inside[target]], temperature)
                       for target in DRIFT_TARGETS for temperature in temperatures}
         # both operating band ends, reference toggling and held
         ends = sorted({inside[target] for target in DRIFT_TARGETS})
@@ -242,6 +258,7 @@ def main():
                 f"step {step / 1e6:.2f} MHz, {drifts[-1]:.2f} codes")
         runs = {key: job.result() for key, job in runs.items()}
         plan = plan.result()
+        stages.end("drift, period shift, pin slope and lock plan")
 
     shifts, slopes = [], []
     for point in ends:
@@ -275,6 +292,7 @@ def main():
     print(f"lock_code = {plan['code']:.3f}")
     print(f"code_gain_pct = {plan['gain_pct']:.4f}")
     print(f"codes_above = {code_search.TOP_CODE - plan['code']:.3f}")
+    print(f"cpu_minutes = {stages.total():.2f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ from sim.code_search import refined_code
 BAND_TRIAL_CODE = ring.BAND_TRIAL_CODE
 LOWEST_CODE = 8
 
-# charge kicks: 24 phases over a cycle, two cycles apart, read from one cycle after a kick
+# charge kicks: 24 phases over a cycle, two cycles apart, read from one cycle after a kick; 12 phases moved the
+# tt estimate by 0.116 ps (doc/notes/signoff-run-time.md)
 KICKS = 24
 KICK_SPACING = 2
 SETTLE_CYCLES = 8

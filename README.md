@@ -82,20 +82,19 @@ The loop locked at tt in both runs, with a spur of -50.23 dBc against -27.23 dBc
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 96, the trial code of sim/ring.py) and estimate the code for 5.0 GHz. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 26 reference cycles from the edge that releases the ring and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 96, the trial code of sim/ring.py) and estimate the code for 5.0 GHz, and two steps of the DAC filter, with its resistor and bypassed, give its time constants. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 24 reference cycles and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
-| settling run (model) | behavioural ring at 5.0 GHz at the calibrated code with the calibration's code gain, behavioural DAC filter, divider and detector, the real logic | 2 codes fast of the calibrated code at 1 code a decision, the reference 40 ps late at the first framed injection | 96 reference cycles | model_locked, model_worst_error_ps, model_code_offset, model_tracking_cycle, model_settle_cycles |
-| ten cycles (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset at the tracking gain, the reference 40 ps late at the first framed injection, the integrator held for 24 injected cycles | 10 injected cycles with the integrator live | count_errors, right_corrections, wrong_corrections, worst_error_ps, select_margin_ps, code_offset, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
+| transistor run (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset, the reference 40 ps late at the first framed injection, the integrator held for 12 injected cycles, then live from 1/32 code a decision | 12 cycles to find the detector's flip and reach the tracking gain, 8 judged in lock, then the reference 20 ps later and 3 cycles more | count_errors, right_corrections, wrong_corrections, tracking_cycle, worst_error_ps, select_margin_ps, code_offset, early_decisions, return_map_slope, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
+| block fits | the transistor run's cycles and the filter steps | | | detector_flip_ps, clock_to_early_ps, select_delay_ps, filter_ns, bypass_ns |
+| settling run (model) | behavioural ring at 5.0 GHz at the calibrated code with the calibration's code gain, behavioural DAC filter, divider and detector with the fitted figures, the real logic | 2 codes fast of the calibrated code at 1 code a decision, the reference 40 ps late at the first framed injection | 96 reference cycles | model_locked, model_worst_error_ps, model_code_offset, model_tracking_cycle, model_settle_cycles |
 
-The settling run counts as locked when, over its last 16 reference cycles, no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain, the code is within half a code of the calibrated lock code, and the detector gave both decisions with no run of more than eight equal ones. The transistor run holds its integrator for 24 injected cycles, because the held ring leaves the filter nodes about 3 mV off their running values and they take some 20 cycles to return (doc/notes/loop-two-run-form.md). Of the ten cycles that follow, the first eight are held to the same lock checks as the settling run, the reference moves 20 ps later at the ninth, and the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps. Every one of the ten must hold 20 rising output edges between two injected edges. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
+A run counts as locked when, over its judged cycles (the transistor run's eight, the settling run's last 16), no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain, the code is within half a code of the calibrated lock code, and the detector gave both decisions with no run of more than eight equal ones. The transistor run must find the detector's flip itself, since the calibration places the lock code where the error crosses zero and the detector flips some tenths of a picosecond away, which eight decisions at the tracking gain of 1/64 code cannot reach (doc/notes/loop-one-sided-lock.md). After the eight cycles in lock the reference moves 20 ps later, the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps, and the error's response over the stepped cycle and the three after it gives the return map's slope about the mean error in lock. Every transistor cycle must hold 20 rising output edges between two injected edges. The block fits take the detector's flip from the decisions and errors of the live transistor cycles (the threshold that the fewest decisions contradict), the clock-to-early delay from ref_g to the detector's output, the select delay from the fb fall to the select's opening before each reference edge, and the filter's time constants, and the settling run's behavioural blocks take them. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
 
-The model's detector has no offset. The transistor detector's systematic offset, which held the whole transistor run at ss half a code from the calibrated code, enters neither run (signoff/pending, plan:systematic-offset).
+Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, which takes 12 reference edges, and holds the bench-only freeze and trace. Until the logic's own run rises, the wrapper runs the ring injected at the rounded preset code with the filter resistor bypassed (a live start), so that those 12 cycles settle the running ring and the filter nodes settle from the start in the bypassed time constant. A ring held stopped over the writes left the filter nodes about 3 mV off their running values for some 30 reference cycles (doc/notes/loop-one-sided-lock.md). Every deck solves with KLU, which gives the default solver's waveforms in about four fifths of the time.
 
-Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, holds the ring for 12 reference edges and holds the bench-only freeze and trace. Until the logic enables injection in its handoff, the wrapper shows the deck the preset band, the dithered preset code, run low and injection off instead of the logic's bias-start outputs, since relock high in the bias start would pull the preset filter nodes to the rounded code.
-
-The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code at 1 code a decision, holds the ring with sel high, releases it on a falling reference edge, moves the reference 40 ps late at the first framed injection, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
+The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code with the same live start, moves the reference 40 ps late at the first framed injection, lets the logic take over at 1 code a decision, and runs until the gain has reached the tracking gain of 2^-6 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
 Whole transistor runs of the ring before the present one, recorded outside CI (schematic). The present front end has not been run whole (signoff/pending, plan:loop-full). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`. Its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
 
