@@ -31,19 +31,20 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | least band overlap (% of a span) | at least 10 | 58.18 | 43.50 | 65.92 | tuning |
 | free-running duty into 20 fF, 3.0 to 5.0 GHz (%) | 45 to 55 | 47.57 to 52.44 | 48.44 to 53.02 | 47.58 to 51.23 | tuning |
 | drift at a fixed code over 20 °C (codes) | budget 8 | 2.56 | 0.71 | 3.58 | tuning |
-| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.037 | 0.117 | 0.110 | tuning |
-| fb pin slope, worst of the points near 3 and 5 GHz (mV/ps) | target 20 | 7.68 | 7.36 | 8.13 | tuning |
+| period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.033 | 0.117 | 0.107 | tuning |
+| fb pin slope, worst of the points near 3 and 5 GHz (mV/ps) | target 20 | 7.68 | 7.36 | 8.14 | tuning |
 | band and lock code at 5.0 GHz by the band rule at code 96 | | 2, 56.8 | 1, 92.8 | 4, 83.9 | tuning |
 | code gain at the lock code (% a code) | plan 0.2 | 0.381 | 0.148 | 0.377 | tuning |
-| prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.128 | 19.426 | 40.863 | prescaler |
+| prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.128 | 19.426 | 40.727 | prescaler |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | 0 | divider |
 | select margin at 5 GHz, opening (ps) | budget 15 | 38.5 | 25.8 | 47.5 | divider |
 | select margin at 5 GHz, closing before the fb fall (ps) | budget 15 | 32.0 | 15.6 | 38.2 | divider |
 | n1 in its low phase after an injection, highest (mV) | | 72.5 | 76.3 | 70.1 | divider |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 7.560 | 9.213 | 8.658 | mismatch |
-| detector offset, signed mean over 20 samples (ps) | | -2.453 | +4.540 | -3.120 | mismatch |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 7.544 | 9.169 | 8.592 | mismatch |
+| detector offset, signed mean over 20 samples (ps) | | -2.447 | +4.549 | -3.113 | mismatch |
 | offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.10 | +5.17, -0.20 | -1.23, -2.94 | mismatch |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.138, +0.49 | 0.116, +0.56 | 0.155, +0.43 | mismatch |
+| mismatch bench CPU minutes | 15 | 14.13 | 9.64 | 13.09 | mismatch |
 | standby current (µA) | stretch 10 at tt | 1.023 | | | standby |
 | wake from standby (reference cycles) | relock budget 4 | 10 | | | standby |
 | closed loop locked at 5.0 GHz, both runs | 1 | 1 | 0 | 0 | loop |
