@@ -11,42 +11,29 @@ The sign-off corners pair slow transistors with heat and low supply and fast tra
 
 ## Results
 
-The runs below are on the present ring (stage 2 doubled, one band bank on n2 and one on fb, band switches six times wider), schematic, with `signoff sim signoff/liemdll.toml BENCH` and the options of the table above. The divider and standby runs were made on commit 691168d, except the standby run with large passives, which was made on commit 66d03d2 after its band and code search was mended (Band and code search of the standby bench, Fix). The tuning and mismatch runs were made on commit 76beb24, and no file under circuits differs between these three commits. A figure with no row is printed and gates nothing, and the plan's budget is named where it sets one.
+The runs below are on the present ring (band switches sized to their loads, wider DAC diodes and starving devices, the earlier window close in the retime and a band bank on ref_g beside refbuf), schematic, each `signoff sim signoff/liemdll.toml BENCH` with the options of the table above and its own `--out` folder. They were made on commit 2df425c on 2026-12-24, one bench at a time. No file under circuits has changed since commit 4e64a0e. A figure with no row is printed and gates nothing, and the plan's budget is named where it sets one.
+
+No row misses at any crossing. The code gain is above the plan's 0.2 % a code and the pin slope below its 20 mV/ps target at all four, as at the sign-off corners, and neither has a row.
 
 ### Tuning
 
 | figure | row | slow and cold | fast and hot at low supply | large passives | small passives |
 |---|---|---|---|---|---|
-| fmin_ghz | range_low, at most 3.0 | 0.9896 | 2.1128 | 1.0983 | 1.9408 |
-| fmax_ghz | range_high, at least 5.0 | 5.6309 | 7.1740 | 6.2497 | 7.2117 |
-| overlap_pct | band_overlap, at least 10 | 49.55 | 47.21 | 56.31 | 50.54 |
-| duty_min_pct | duty_band_low, at least 45 | 49.34 | 48.94 | 49.53 | 49.21 |
-| duty_max_pct | duty_band_high, at most 55 | 54.13 | 52.68 | 53.95 | 53.00 |
-| drift_codes | none (8 codes budgeted) | 1.57 | 0.87 | 2.49 | 0.88 |
-| period_shift_ps | none | 0.017 | 0.212 | 0.028 | 0.026 |
-| pin_slope_mv_per_ps | none (25 mV/ps target) | 8.87 | 7.14 | 8.57 | 7.90 |
+| fmin_ghz | range_low, at most 3.0 | 0.9820 | 2.1862 | 1.0955 | 1.9829 |
+| fmax_ghz | range_high, at least 5.0 | 6.5979 | 8.4203 | 7.2817 | 8.4691 |
+| overlap_pct | band_overlap, at least 10 | 52.92 | 53.25 | 58.01 | 55.56 |
+| duty_min_pct | duty_band_low, at least 45 | 47.95 | 47.38 | 47.82 | 47.30 |
+| duty_max_pct | duty_band_high, at most 55 | 52.90 | 50.55 | 52.46 | 50.90 |
+| drift_codes | none (8 codes budgeted) | 2.21 | 2.03 | 3.18 | 1.73 |
+| period_shift_ps | none (0.3 ps budgeted) | 0.038 | 0.083 | 0.051 | 0.042 |
+| pin_slope_mv_per_ps | none (20 mV/ps target) | 8.21 | 6.90 | 7.86 | 7.67 |
+| lock_band, lock_code | none | 1, 75.142 | 3, 42.486 | 1, 55.031 | 3, 50.515 |
+| code_gain_pct | none (0.2 % a code planned) | 0.3167 | 0.3284 | 0.4491 | 0.3219 |
+| codes_above | none | 51.858 | 84.514 | 71.969 | 76.485 |
 
-Every row is met at all four crossings. The lowest frequency is band 7 at code 0 and the highest band 0 at code 127 in each run. range_low, which failed at the fast and hot crossing and with small passives on the front end with both band banks on n2 (3.824 and 3.309 GHz, commit 010b037), now has more than 0.8 GHz to spare at both. The slow and cold crossing has the least room at the top, since only band 0 passes 5.0 GHz there (band 1 ends at 4.882 GHz). The pin slope is fb's edge at the operating point near 3.1 GHz in each run, far below its target as at the sign-off corners (plan:pin-slope).
+Every row is met at all four crossings. The lowest frequency is band 7 at code 0 and the highest band 0 at code 127 in each run. The slow and cold crossing now has two bands above 5.0 GHz at the top code (band 1 reaches 5.639 GHz), where the earlier ring had only band 0. The pin slope is fb's or ref_g's edge at the point near 3 GHz in each run, far below its target as at the sign-off corners (plan:pin-slope), and least at the fast and hot crossing (band 6 code 28). The largest drift is with large passives, band 3 code 33 cooled to 5 °C.
 
-### Mismatch
-
-| figure | row | slow and cold | fast and hot at low supply | large passives | small passives |
-|---|---|---|---|---|---|
-| static_phase_error_ps | static_phase_error, at most 2 | 9.5273 | 6.2881 | 5.9292 | 6.4007 |
-| offset_mean_ps | none | -6.6836 | -3.6706 | -3.4829 | -4.0500 |
-| offset_sigma_ps | none (0.5 ps budgeted) | 0.9479 | 0.8725 | 0.8154 | 0.7836 |
-| nominal_offset_ps | none (0.3 ps budgeted) | -6.1092 | -3.2655 | -3.0248 | -3.6258 |
-| pin_slope_mv_per_ps | none (25 mV/ps target) | 8.31 | 5.91 | 8.10 | 7.48 |
-| fast_band, fast_code | none | 0, 62 | 3, 65 | 1, 82 | 3, 74 |
-| slow_band, slow_code | none | 4, 92 | 7, 90 | 4, 64 | 6, 40 |
-| sample_end_band | none | 0 | 3 | 1 | 3 |
-| clock_to_early_ps | none | 36.07 | 28.54 | 30.63 | 29.26 |
-| metastable_window_ps | none | not printed | not printed | 0.000244 | 0.000244 |
-| slowest_resolve_ps | none | not printed | not printed | 58.94 | 63.01 |
-| dac_step_sigma_lsb | none | 0.1803 | 0.1328 | 0.1602 | 0.1486 |
-| dac_worst_step_lsb | none | 0.3824 | 0.5750 | 0.4512 | 0.5401 |
-
-static_phase_error misses its 2 ps at all four crossings, as at the three sign-off corners (6.17 ps at tt, 12.98 at ss and 6.14 at ff), and stands in signoff/pending. The 20 samples ran at the 5.0 GHz end in each run, where the nominal offset's size plus three pilot spreads was the larger. The nominal offsets there were -6.11, -3.27, -3.02 and -3.63 ps against -4.02, +0.63, -1.46 and -0.30 ps at the 3.0 GHz end. The metastable window and the slowest resolution are measured at the typical corner alone, so the ss and ff crossings print neither. At the fast and hot crossing the 3.0 GHz end is band 7, where fb swings only from 0.013 to 0.632 V on the 0.665 V supply and rises at 5.91 mV/ps, the slowest pin edge of these runs.
+The code gain at the lock code is above the plan's 0.2 % at every crossing, as at tt and ff. It is largest with large passives, 0.4491 % at band 1 code 55.0, against 0.381 % at tt at band 2 code 56.8, where the slower ring takes the next faster band. Codes 55 and 56 ran at 4.9993 and 5.0218 GHz there. On the ring with a DAC base of 90 units the logic bench failed at ff with a calibration step of 0.45 % a code, before its first tracking step was tied to the drift (doc/notes/ring-slow-corner-speed.md). The logic and model benches have not been run with the gain of this crossing.
 
 ### Divider
 
@@ -54,65 +41,72 @@ static_phase_error misses its 2 ps at all four crossings, as at the three sign-o
 |---|---|---|---|---|---|
 | ratio_errors | divide_ratio, at most 0 | 0 | 0 | 0 | 0 |
 | edge_count_errors | none | 0 | 0 | 0 | 0 |
-| retime_margin_ps | none (15 ps budgeted) | 31.7 | 37.7 | 37.5 | 36.5 |
+| retime_margin_ps | none (15 ps budgeted) | 31.0 | 39.8 | 36.9 | 36.9 |
+| close_margin_ps | none (15 ps budgeted) | 22.0 | 31.1 | 29.0 | 29.4 |
 | miss_errors | none | 0 | 0 | 0 | 0 |
-| n1_low_max_mv | none | 40.1 | 39.8 | 42.5 | 42.6 |
+| n1_low_max_mv | none | 65.8 | 74.8 | 73.1 | 73.2 |
 | control_errors | none | 0 | 0 | 0 | 0 |
-| ring top, band 0 code 127 (GHz) | none | 5.622 | 7.170 | 6.244 | 7.206 |
-| ring bottom, band 7 code 4 (GHz) | none | 1.023 | 2.166 | 1.136 | 1.995 |
-| ring at 5 GHz, band and code | none | 0, 87 | 3, 111 | 1, 110 | 3, 127 |
-| ring at 5 GHz (GHz) | none | 5.237 | 5.265 | 5.269 | 5.290 |
-| two stage delays at 5 GHz (ps) | none | 60.8 | 59.9 | 61.2 | 60.1 |
-| worst rising n1 to rising sel at 5 GHz (ps) | none | 29.2 | 22.1 | 23.7 | 23.6 |
-| simulator CPU (s) | none | 3017 | 2417 | 2569 | 2134 |
+| ring top, band 0 code 127 (GHz) | none | 6.586 | 8.420 | 7.275 | 8.466 |
+| ring bottom, band 7 code 4 (GHz) | none | 1.014 | 2.242 | 1.130 | 2.039 |
+| 5 GHz select runs, band and code | none | 1, 92 | 4, 127 | 2, 118 | 3, 69 |
+| free ring there (GHz) | none | 5.240 | 5.056 | 5.236 | 5.266 |
+| two stage delays at 5 GHz (ps) | none | 58.3 | 61.4 | 59.2 | 59.0 |
+| worst rising n1 to rising sel at 5 GHz (ps) | none | 27.2 | 21.6 | 22.3 | 22.1 |
+| timed run's reference offsets (ps) | none | -0.1, -11.9, -132.7 | -0.1, -17.0, -124.7 | -0.1, -12.7, -121.5 | -0.1, -13.3, -120.5 |
+| simulator CPU (s) | none | 1801 | 1496 | 1809 | 1334 |
 
-divide_ratio is met at all four crossings. Every N from 12 to 20 divided exactly in ten periods of tc and of div_out at 1.1 times the ring's top, and the ring-clocked runs at the top (N = 19) and the bottom (N = 12) counted three periods each. The retime margin keeps 16.7 ps or more above its 15 ps budget. It is least at the slow and cold crossing, where rising n1 to rising sel is slowest (29.2 ps), as at the ss corner (30.9 ps, margin 29.9 ps). In the timed run the period aimed 36 ps early read a miss at each crossing and the periods aimed on time and 10 ps early read none. At the ff corner, by contrast, a reference aimed 36 ps early came about 41 ps early and read no miss (plan:miss-threshold). The ring's top and bottom agree with the tuning bench's fmax_ghz and fmin_ghz above to within 0.06 GHz, the bottom here being at code 4 and not 0.
+divide_ratio is met at all four crossings, and both select margins keep their 15 ps budget, the least being the slow and cold crossing's close margin of 22.0 ps. As at the sign-off corners the close margin is least for the timed run's reference that came 11.9 to 17.0 ps early, after which fb falls sooner. The other injections, at lock and with the reference late, gave 27.0 to 29.1 ps (slow and cold), 37.5 to 39.3 (fast and hot), 34.5 to 36.9 (large passives) and 34.4 to 36.3 (small passives). The slow and cold crossing has the slowest rising n1 to rising sel and so the least opening margin, though 5.2 ps more than the ss corner's 25.8 ps. Its close margin of 22.0 ps is 6.4 ps above the ss corner's 15.6 ps. In each timed run the period aimed 36 ps early read a miss and the periods aimed on time and 10 ps early read none. The printed offset of the early period pairs ref_g with a later fb edge, as at the sign-off corners (plan:miss-threshold). The fast and hot crossing ran its 5 GHz select runs at the top code of band 4, whose free ring at 5.056 GHz lies 1.1 % above 5.0 GHz.
 
-### Standby
+### Run times
+
+CPU is the user and system time of signoff and everything below it, from /usr/bin/time. Each run had its own folder under build and ran alone among this work's runs, on a machine shared with other work (load 7 to 12 on 8 cores).
+
+| bench | crossing | ended (UTC) | wall minutes | CPU minutes |
+|---|---|---|---|---|
+| tuning | slow and cold | 00:29 | 7.85 | 13.97 |
+| tuning | fast and hot at low supply | 00:35 | 6.01 | 11.20 |
+| tuning | large passives | 00:42 | 7.07 | 12.97 |
+| tuning | small passives | 00:48 | 5.64 | 10.63 |
+| divider | slow and cold | 01:08 | 19.96 | 30.12 |
+| divider | fast and hot at low supply | 01:25 | 16.90 | 25.03 |
+| divider | large passives | 01:45 | 20.19 | 30.28 |
+| divider | small passives | 02:00 | 14.51 | 22.32 |
+
+## Earlier ring
+
+These runs were made on the ring before the present one (stage 2 doubled, one band bank on n2 and one on fb, band switches six times wider, the retime before its earlier window close), schematic, with the options above. The divider and standby runs were made on commit 691168d, the standby run with large passives on commit 66d03d2 after its band and code search was mended (doc/notes/standby-search.md), and the tuning and mismatch runs on commit 76beb24. No file under circuits differs between these three commits.
 
 | figure | row | slow and cold | fast and hot at low supply | large passives | small passives |
 |---|---|---|---|---|---|
-| current_ua | standby_current, at most 10 at tt and 25 C (stretch) | 0.8342 | 7.1719 | 1.0278 | 0.9949 |
-| leakage_ua | none | 0.0536 | 6.2640 | 0.0987 | 0.0991 |
-| current_refbuf_ua | none | 0.6459 | 1.6420 | 0.7820 | 0.7626 |
-| current_retime_ua | none | 0.1906 | 1.4780 | 0.1684 | 0.1531 |
-| wake_cycles | none | 16 | 9 | 12 | 9 |
-| wake cycles of nbias, vn, vp | none | 7, 16, 10 | 7, 9, 8 | 7, 12, 9 | 6, 9, 7 |
-| band, code near 5.0 GHz | none | 0, 71 | 3, 77 | 1, 88 | 3, 88 |
-| ring_ghz | none | 5.038 | 5.016 | 4.998 | 5.033 |
+| tuning fmin_ghz | range_low, at most 3.0 | 0.9896 | 2.1128 | 1.0983 | 1.9408 |
+| tuning fmax_ghz | range_high, at least 5.0 | 5.6309 | 7.1740 | 6.2497 | 7.2117 |
+| tuning overlap_pct | band_overlap, at least 10 | 49.55 | 47.21 | 56.31 | 50.54 |
+| tuning duty_min_pct, duty_max_pct | duty_band_low and duty_band_high, 45 to 55 | 49.34, 54.13 | 48.94, 52.68 | 49.53, 53.95 | 49.21, 53.00 |
+| tuning drift_codes | none (8 codes budgeted) | 1.57 | 0.87 | 2.49 | 0.88 |
+| tuning pin_slope_mv_per_ps | none (20 mV/ps target) | 8.87 | 7.14 | 8.57 | 7.90 |
+| mismatch static_phase_error_ps | static_phase_error, at most 2 | 9.5273 | 6.2881 | 5.9292 | 6.4007 |
+| mismatch offset_mean_ps | none | -6.6836 | -3.6706 | -3.4829 | -4.0500 |
+| mismatch nominal_offset_ps | none (0.3 ps budgeted) | -6.1092 | -3.2655 | -3.0248 | -3.6258 |
+| divider ratio_errors | divide_ratio, at most 0 | 0 | 0 | 0 | 0 |
+| divider retime_margin_ps | none (15 ps budgeted) | 31.7 | 37.7 | 37.5 | 36.5 |
+| divider n1_low_max_mv | none | 40.1 | 39.8 | 42.5 | 42.6 |
+| standby current_ua | standby_current, at most 10 at tt and 25 C (stretch) | 0.8342 | 7.1719 | 1.0278 | 0.9949 |
+| standby leakage_ua | none | 0.0536 | 6.2640 | 0.0987 | 0.0991 |
+| standby wake_cycles | none | 16 | 9 | 12 | 9 |
 
-The standby row holds at typical and 25 C alone, so the slow and cold and the fast and hot figures are given against it only as context. With small passives, which are at typical and 25 C, it is met. The fast and hot crossing draws the most, and 6.26 of its 7.17 uA is static leakage, led by retime (1.41 uA), refbuf (0.79), the detector (0.49), the output buffer (0.45), the swallow counter (0.42) and the prescaler (0.37). The earlier ring drew 8.20 uA there (commit ef78c92). At the slow and cold crossing nearly all of the 0.83 uA is the switching of refbuf and retime, and vn takes 16 cycles to settle, one more than at the ss corner.
+static_phase_error missed its 2 ps at all four crossings, as at the sign-off corners, and every other row was met. The divider bench of that ring printed no close_margin_ps. At the slow and cold crossing only band 0 passed 5.0 GHz (band 1 ended at 4.882 GHz). At the fast and hot crossing 6.26 of the 7.17 uA in standby was static leakage, led by retime (1.41 uA), refbuf (0.79), the detector (0.49), the output buffer (0.45), the swallow counter (0.42) and the prescaler (0.37). At the slow and cold crossing the standby bench's operating points converged only with 10 Gohm shunts, and its wake run went through at a 3 ps maximum step.
 
-With large passives the first run stopped before it measured a current, with no band and code near 5.0 GHz after 8 runs. Its search started from the typical corner's first guess, band 4 code 72, which ran at 3.049 GHz there, and moved one band at a time, and its eighth and last run, band 1 code 110, gave 5.271 GHz, 5.4 % above the target against the 1.5 % it accepts. The search now jumps bands by the measured frequency and takes a secant step on code within a band. From the typical corner's new first guess, band 2 code 92 (4.428 GHz here), it ran band 1 code 72 (4.767 GHz) and ended at band 1 code 88 (4.998 GHz) after three runs. The row is met there with 1.0278 uA against 1.0117 uA at tt on the same commit, and vn takes 12 cycles to settle against 10 at tt. The wake run's time step collapsed at a 5 ps maximum step and went through at 3 ps.
-
-At the slow and cold crossing the operating points of the current run (supplies split by block) and of the wake run did not converge with 1 Tohm shunts, so both transients started from the points with 10 Gohm shunts, as doc/notes/standby-wake.md had found at ff only. The wake run's time step collapsed at a 5 ps maximum step, and the run at 3 ps went through.
-
-### Prescaler
-
-The prescaler bench was not run again. The bench script and the four blocks it places (clkbuf, prescaler, swallow and retime) have not changed since commit 42dd6a6, nor have the simulation helpers it calls, so its figures from that commit still describe the present circuits. Both crossings meet prescaler_fmax, at least 5.0 GHz.
+The prescaler bench ran at the two crossings that move temperature and supply on commit 42dd6a6 and met prescaler_fmax at both.
 
 | crossing | fmax_ghz | at 0.60 V | at 0.70 V | at 0.80 V |
 |---|---|---|---|---|
 | slow and cold | 23.376 | 19.426 | 24.863 | 28.128 |
 | fast and hot at low supply | 29.918 | 24.863 | 31.821 | 36 (a bound, the raised ceiling passed) |
 
-### Run times
-
-The machine was shared with a CI run and other work during these runs (load 7 to 18 on 8 cores), so the wall times are long. CPU is the user time of signoff and everything below it. Each run used its own folder under build/signoff.
-
-| bench | crossing | ended (UTC) | wall minutes | CPU minutes |
-|---|---|---|---|---|
-| divider | slow and cold | 02:02 | 35.9 | 50.3 |
-| divider | fast and hot at low supply | 01:56 | 29.4 | 40.3 |
-| divider | large passives | 02:34 | 28.1 | 42.9 |
-| divider | small passives | 03:00 | 23.7 | 35.6 |
-| standby | slow and cold | 02:44 | 17.9 | 17.1 |
-| standby | fast and hot at low supply | 02:17 | 19.3 | 19.2 |
-| standby | large passives (stopped) | 02:51 | 5.0 | 4.7 |
-| standby | large passives (commit 66d03d2) | 03:37 | 18.6 | not recorded |
-| standby | small passives | 03:07 | 10.1 | 10.1 |
+Since then the retime's select path was resized and the prescaler bench halves its search fewer times at a coarser time step. The devices on tc, the retime's only pin in the prescaler bench that switches, are as before, and the bench has not been run at the crossings again.
 
 ## Not run
 
-- The prescaler bench has not been run with large and small passives. Its four blocks hold no resistor, so there the crossings would move only their estimated wire capacitances by 15 %.
+- The standby bench has not been run at the fast and hot crossing or with large or small passives on the present ring.
+- The mismatch and prescaler benches have not been run at the crossings on the present ring.
 - The loop bench is not a block bench and is not run at the crossings.
