@@ -13,7 +13,7 @@ The sign-off corners pair slow transistors with heat and low supply and fast tra
 
 The runs below are on the present ring (band switches sized to their loads, wider DAC diodes and starving devices, the earlier window close in the retime and a band bank on ref_g beside refbuf), schematic, each `signoff sim signoff/liemdll.toml BENCH` with the options of the table above and its own `--out` folder. They were made on commit 2df425c on 2026-12-24, one bench at a time. No file under circuits has changed since commit 4e64a0e. A figure with no row is printed and gates nothing, and the plan's budget is named where it sets one.
 
-No row misses at any crossing. The code gain is above the plan's 0.2 % a code and the pin slope below its 20 mV/ps target at all four, as at the sign-off corners, and neither has a row.
+No row misses at any crossing that was run. The code gain is above the plan's 0.2 % a code and the pin slope below its 20 mV/ps target at all four, as at the sign-off corners, and neither has a row.
 
 ### Tuning
 
@@ -55,7 +55,24 @@ The code gain at the lock code is above the plan's 0.2 % at every crossing, as a
 | timed run's reference offsets (ps) | none | -0.1, -11.9, -132.7 | -0.1, -17.0, -124.7 | -0.1, -12.7, -121.5 | -0.1, -13.3, -120.5 |
 | simulator CPU (s) | none | 1801 | 1496 | 1809 | 1334 |
 
-divide_ratio is met at all four crossings, and both select margins keep their 15 ps budget, the least being the slow and cold crossing's close margin of 22.0 ps. As at the sign-off corners the close margin is least for the timed run's reference that came 11.9 to 17.0 ps early, after which fb falls sooner. The other injections, at lock and with the reference late, gave 27.0 to 29.1 ps (slow and cold), 37.5 to 39.3 (fast and hot), 34.5 to 36.9 (large passives) and 34.4 to 36.3 (small passives). The slow and cold crossing has the slowest rising n1 to rising sel and so the least opening margin, though 5.2 ps more than the ss corner's 25.8 ps. Its close margin of 22.0 ps is 6.4 ps above the ss corner's 15.6 ps. In each timed run the period aimed 36 ps early read a miss and the periods aimed on time and 10 ps early read none. The printed offset of the early period pairs ref_g with a later fb edge, as at the sign-off corners (plan:miss-threshold). The fast and hot crossing ran its 5 GHz select runs at the top code of band 4, whose free ring at 5.056 GHz lies 1.1 % above 5.0 GHz.
+divide_ratio is met at all four crossings, and both select margins keep their 15 ps budget, the least being the slow and cold crossing's close margin of 22.0 ps. As at the sign-off corners the close margin is least for the timed run's reference that came 11.9 to 17.0 ps early, after which fb falls sooner. The other injections, at lock and with the reference late, gave 27.0 to 29.1 ps (slow and cold), 37.5 to 39.3 (fast and hot), 34.5 to 36.9 (large passives) and 34.4 to 36.3 (small passives). The slow and cold crossing has the slowest rising n1 to rising sel and so the least opening margin, though 5.2 ps more than the ss corner's 25.8 ps. Its close margin of 22.0 ps is 6.4 ps above the ss corner's 15.6 ps (both ss figures from the divider bench on commit 0cfc52f). In each timed run the period aimed 36 ps early read a miss and the periods aimed on time and 10 ps early read none. The printed offset of the early period pairs ref_g with a later fb edge, as at the sign-off corners (plan:miss-threshold). The fast and hot crossing ran its 5 GHz select runs at the top code of band 4, whose free ring at 5.056 GHz lies 1.1 % above 5.0 GHz.
+
+### Standby
+
+| figure | row | slow and cold | fast and hot at low supply |
+|---|---|---|---|
+| current_ua | standby_current, at most 10 at tt and 25 C (stretch) | 0.7827 | 7.9351 |
+| leakage_ua | none | -0.0011 | 7.0272 |
+| current_refbuf_ua, leakage_refbuf_ua | none | 0.6428, 0.0025 | 1.8685, 1.0132 |
+| current_retime_ua, leakage_retime_ua | none | 0.1570, 0.0172 | 1.5362, 1.4657 |
+| current_idac_ua, leakage_idac_ua | none | -0.0302, -0.0292 | 0.2917, 0.2917 |
+| wake_cycles | none | 14 | 8 |
+| wake_cycles of nbias, vn, vp | none | 8, 14, 11 | 6, 8, 7 |
+| wake_cycles of vn_replica, vp_replica | none | 15, 11 | 8, 7 |
+| band, code, ring_ghz | none | 0, 33, 5.005 | 4, 109, 4.940 |
+| search_runs | none | 4 | 2 |
+
+The standby row holds at typical and 25 C alone, so these two figures are context, and both lie below its 10 uA. The fast and hot crossing draws the most, 7.9351 uA against 7.1719 on the earlier ring, and 7.0272 uA of it is static leakage, led by retime (1.47 uA), refbuf (1.01), the detector (0.49), the output buffer (0.45), the swallow counter (0.42) and the prescaler (0.37). refbuf, which now carries a band bank on ref_g, leaked 0.79 uA there on the earlier ring and retime 1.41. At the slow and cold crossing nearly all of the 0.7827 uA is the switching of refbuf and retime. There the DAC's own supply reads -0.0302 uA, current flowing back into it, and the quiet current of the whole is -0.0011 uA. The path has not been traced. At the slow and cold crossing vn settles in 14 cycles and the replica's vn in 15, against a wake_cycles of 10 at tt in the sign-off run on commit 1e384b1. As on the earlier ring, the slow and cold crossing's operating points of the current run and of the wake run did not converge with 1 Tohm shunts, and both transients started from the points with 10 Gohm shunts.
 
 ### Run times
 
@@ -71,10 +88,12 @@ CPU is the user and system time of signoff and everything below it, from /usr/bi
 | divider | fast and hot at low supply | 01:25 | 16.90 | 25.03 |
 | divider | large passives | 01:45 | 20.19 | 30.28 |
 | divider | small passives | 02:00 | 14.51 | 22.32 |
+| standby | slow and cold | 02:12 | 8.84 | 8.55 |
+| standby | fast and hot at low supply | 02:26 | 13.57 | 13.60 |
 
 ## Earlier ring
 
-These runs were made on the ring before the present one (stage 2 doubled, one band bank on n2 and one on fb, band switches six times wider, the retime before its earlier window close), schematic, with the options above. The divider and standby runs were made on commit 691168d, the standby run with large passives on commit 66d03d2 after its band and code search was mended (doc/notes/standby-search.md), and the tuning and mismatch runs on commit 76beb24. No file under circuits differs between these three commits.
+These runs were made on the ring before the present one (stage 2 doubled, one band bank on n2 and one on fb, band switches six times wider, the window closed later by the retime), schematic, with the options above. The divider and standby runs were made on commit 691168d, the standby run with large passives on commit 66d03d2 after its band and code search was mended (doc/notes/standby-search.md), and the tuning and mismatch runs on commit 76beb24. No file under circuits differs between these three commits.
 
 | figure | row | slow and cold | fast and hot at low supply | large passives | small passives |
 |---|---|---|---|---|---|
@@ -107,6 +126,6 @@ Since then the retime's select path was resized and the prescaler bench halves i
 
 ## Not run
 
-- The standby bench has not been run at the fast and hot crossing or with large or small passives on the present ring.
+- The standby bench has not been run with large or small passives on the present ring.
 - The mismatch and prescaler benches have not been run at the crossings on the present ring.
 - The loop bench is not a block bench and is not run at the crossings.
