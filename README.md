@@ -47,20 +47,23 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | mismatch bench CPU minutes | 15 | 14.13 | 9.64 | 13.09 | mismatch |
 | standby current (µA) | stretch 10 at tt | 1.023 | | | standby |
 | wake from standby (reference cycles) | relock budget 4 | 10 | | | standby |
-| closed loop locked at 5.0 GHz, both runs | 1 | 1 | 0 | 0 | loop |
-| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | 2.88 | -1.33 | -1.91 | loop |
-| code less the calibrated lock code after the ten cycles | within 0.5 | -0.046 | -0.110 | -0.110 | loop |
-| select margin of the transistor cycles (ps) | budget 15 | 38.42 | 27.45 | 49.97 | loop |
-| reference spur (dBc) | at most -30 | -50.23 | | | loop |
-| duty in lock (%) | 45 to 55 | 45.92 to 51.88 | | | loop |
-| power in lock (mW) | at most 6 at tt | 1.623 | | | loop |
-| loop bench CPU minutes | 30 | 63.79 | 56.15 | 83.40 | loop |
+| closed loop locked at 5.0 GHz, both runs | 1 | 1 | 0 | 1 | loop |
+| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | 1.88 | 0.88 | 2.65 | loop |
+| code less the calibrated lock code over the eight cycles, worst | within 0.5 | -0.111 | -0.501 | 0.157 | loop |
+| cycle at which the transistor run reached the tracking gain | at most 12 | 6 | 18 | 8 | loop |
+| detector flip fitted from the transistor cycles (ps) | | +0.44 | +0.50 | +0.20 | loop |
+| return-map slope after the 20 ps check step | plan 0.5 | -0.323 | -0.544 | -0.233 | loop |
+| select margin of the transistor cycles (ps) | budget 15 | 39.59 | 26.80 | 47.42 | loop |
+| reference spur (dBc) | at most -30 | -46.31 | | -44.70 | loop |
+| duty in lock (%) | 45 to 55 | 44.92 to 51.46 | | 43.92 to 49.98 | loop |
+| power in lock (mW) | at most 6 at tt | 1.623 | | 2.461 | loop |
+| loop bench CPU minutes | 30 | 43.28 | 36.74 | 63.98 | loop |
 | random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 2.134 | | | model |
 | relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 21 | 32 | 20 | model |
 | tracking bandwidth (MHz) | at most 5 | 7.866 | 11.290 | 8.971 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The loop locked at tt in both runs, with a spur of -50.23 dBc against -27.23 dBc before the band bank on ref_g and the earlier window close. At ss and ff the settling run locked and the transistor cycles held every error within 2 ps and the code within 0.11 code, but the detector decided early in all eight cycles in lock, so the check on both decisions fails there and the loop bench prints no spur, duty or power (signoff/pending). The standby bench runs at tt alone, where its row is judged. The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on commit 2a76724 (2026-12-24, beside other simulations on 8 cores), whose loop bench is the one in this state. The loop locked at tt and ff in both runs. At ss the transistor run found the detector's flip and dithered about it with both decisions, but reached the tracking gain only at cycle 18 and settled half a code below the calibration, so it printed no spur, duty or power there (signoff/pending, doc/notes/loop-one-sided-lock.md). The duty in lock misses 45 % by about 1 % at tt and ff. The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench runs at tt alone, where its row is judged. The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
