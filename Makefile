@@ -26,7 +26,7 @@ build/rtl/liemdll_ctrl.vvp: $(RTL)
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-# the main job: closed loop at one corner, a settling run on the model and ten cycles on transistors
+# the main job: closed loop at one corner, a transistor run in lock and a settling run on the model
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 

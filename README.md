@@ -69,7 +69,7 @@ The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on co
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop at tt in the two-run form, a settling run on the model and ten cycles on transistors, printing its figures (CORNER=ss or ff for the others) |
+| `make loop` | the main job: the closed loop at tt in the two-run form, a transistor run that seeks and holds lock and a settling run on the model, printing its figures (CORNER=ss or ff for the others) |
 | `make loop-full` | the whole closed loop on transistors at one corner, 55 to 100 CPU minutes, outside CI |
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run -j 24 signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby`, `make model` | one bench at one corner (CORNER=tt by default) |
