@@ -189,3 +189,15 @@ The machine was shared, and its load moved CPU time as much as the changes did i
 ### Where the targets are missed
 
 The tuning bench at ff still spends 4.23 CPU minutes on the 16 band ends at a 2 ps step, and the four period-shift and pin-slope runs at 1 ps, which the plan's rule of 200 steps a cycle holds at 5 GHz, write 15164 of its 42187 time points. The divider bench at ff spends about 9 of its 17 minutes on the three runs of the whole IP at 5 and 3 GHz (select, timed and 3 GHz select, about 2.1, 4.9 and 2.0 minutes of wall time alone on the machine), whose reference periods follow the ring's stall and whose 2 ps step is already coarser than 200 steps a cycle. The model bench's relock runs and noise budget took 10.34 and 13.13 CPU minutes in the two runs at tt, of which the nine kick runs of 63 ring cycles and the two reference-path runs of 36 ns are most, and neither the kick plan nor the reference-path spacing could be cut without moving the estimate. None of these was cut further.
+
+## Loop bench with the live start
+
+Every deck now solves with KLU, which gave the default solver's waveforms to 1e-7 V in 27 CPU seconds where the default took 33 (8 ns of the held loop at tt, schematic). The hold over the logic's writes cost about 4 CPU minutes a run at the 4 ps maximum step. A reference at 1 GHz over the writes cut that, but the faster toggling of the held ring kicked vn by 2 mV, and the runs then drifted for some 20 cycles, so it was not kept. The ring now runs injected from the start while the logic writes (doc/notes/loop-one-sided-lock.md), so those cycles serve as settled cycles of the trials and the transistor run, and a trial lasts 24 reference cycles in all where it lasted 12 held and 26 running.
+
+| corner | sign-off run on 1e384b1 (CPU minutes) | live start, commit 2a76724 (CPU minutes) |
+|---|---|---|
+| tt | 63.79 | 43.28 |
+| ss | 56.15 | 36.74 |
+| ff | 83.40 | 63.98 |
+
+The runs on 2a76724 were `signoff sim signoff/liemdll.toml loop --corner C`, the three corners at once beside other simulations on 8 cores (schematic, 2026-12-24). At ff the held operating point fails and a 20 ns settle transient stands in for it, and one trial ran again at a tighter tolerance after a time-step stop, which together add about 15 CPU minutes. No corner is within 30.
