@@ -21,7 +21,9 @@ Runs of `signoff sim signoff/liemdll.toml loop --corner C` (schematic, 2026-12-2
 | live start with the resistor bypassed, seek from 1/16 code | locked, spur -40.11 dBc | frozen errors settled within 0.5 ps by the 9th cycle; seek overshot to 0.814 code below and reached the tracking gain at cycle 16, since the filter's lag at ss is some five cycles | not run |
 | live start with the resistor bypassed, seek from 1/32 code (commit 2a76724) | locked, worst error 1.88 ps, spur -46.31 dBc | dithers about the flip at +0.50 ps with both decisions, but reaches the tracking gain at cycle 18 and settles 0.501 code below the calibration | locked, worst error 2.65 ps, spur -44.70 dBc |
 
-ss therefore still fails, by a cycle count and a hundredth of a code. The calibrated lock code is where the error crosses zero, and the detector flips at +0.50 ps at ss, where a code moves the error by only 3.5 ps. The next step is to calibrate the code check to the detector's fitted flip, which the bench already measures, and to give the seek more cycles at ss.
+ss therefore still fails, by a cycle count and a hundredth of a code. The calibrated lock code is where the error crosses zero, and the detector flips at +0.50 ps at ss, where a code moves the error by only 3.5 ps.
+
+A next form of the bench judges the code against the calibration's line at the fitted flip (the lock code less the flip over the line's slope) and gives the seek 20 cycles. At ss (commit 05adf84, which is not in this state and has run at ss alone) it reached the tracking gain at cycle 18, its code stayed within 0.340 of the flip's code of 96.15, and it locked with both decisions, a worst error of 1.04 ps, a spur of -29.97 dBc, duty of 45.69 to 52.25 % and 1.219 mW, in 54.80 CPU minutes. It has not been run at tt and ff or in a sign-off run.
 
 ## Fitted settling run
 
