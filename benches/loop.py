@@ -862,6 +862,7 @@ FORMS = {"two-run": two_run_form, "full": full_run}
 
 def main():
     started = time.time()
+    spice.KLU = True
     form = os.environ.get("LOOP_FORM", "two-run")
     if form not in FORMS:
         raise spice.SimulationError(f"unknown LOOP_FORM {form!r}, not one of {', '.join(FORMS)}")

@@ -28,6 +28,12 @@ FATAL_PATTERNS = [
 ]
 
 
+# KLU gives the loop bench's waveforms in about four fifths of the default solver's time, but it finds singular
+# matrices in operating points and DC sweeps of the other benches that the default solver passes, so only a bench
+# that sets this uses it
+KLU = False
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -134,9 +140,10 @@ def _prepared(deck, name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
-    # KLU gives the same waveforms as the default sparse solver here in about four fifths of the time
-    title, _, body = deck.partition("\n")
-    deck_path.write_text(f"{title}\n.option klu\n{body}")
+    if KLU:
+        title, _, body = deck.partition("\n")
+        deck = f"{title}\n.option klu\n{body}"
+    deck_path.write_text(deck)
     return folder, deck_path, folder / f"{name}.log"
 
 

@@ -69,8 +69,12 @@ def test_run_counted_fails_on_a_run_over_its_time(tmp_path):
         spice.run_counted(deck, "endless", tmp_path, timeout=1)
 
 
-def test_run_keeps_the_title_and_solves_with_klu(tmp_path):
+def test_run_keeps_the_title_and_solves_with_klu_when_asked(tmp_path, monkeypatch):
     deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log = spice.run(deck, "default", tmp_path)
+    assert (tmp_path / "default.sp").read_text() == deck
+    assert "Using KLU" not in log
+    monkeypatch.setattr(spice, "KLU", True)
     log = spice.run(deck, "divider", tmp_path)
     written = (tmp_path / "divider.sp").read_text().splitlines()
     assert written[:2] == ["divider", ".option klu"]
