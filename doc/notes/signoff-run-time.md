@@ -192,7 +192,7 @@ The tuning bench at ff still spends 4.23 CPU minutes on the 16 band ends at a 2 
 
 ## Loop bench with the live start
 
-Every deck now solves with KLU, which gave the default solver's waveforms to 1e-7 V in 27 CPU seconds where the default took 33 (8 ns of the held loop at tt, schematic). The hold over the logic's writes cost about 4 CPU minutes a run at the 4 ps maximum step. A reference at 1 GHz over the writes cut that, but the faster toggling of the held ring kicked vn by 2 mV, and the runs then drifted for some 20 cycles, so it was not kept. The ring now runs injected from the start while the logic writes (doc/notes/loop-one-sided-lock.md), so those cycles serve as settled cycles of the trials and the transistor run, and a trial lasts 24 reference cycles in all where it lasted 12 held and 26 running.
+The loop bench's decks solve with KLU, which gave the default solver's waveforms to 1e-7 V in 27 CPU seconds where the default took 33 (8 ns of the held loop at tt, schematic). Used in every deck, KLU found singular matrices in the operating points and DC sweeps of the tuning and divider benches at ff, the model bench's noise runs at tt and the mismatch bench's DAC steps at tt and ff, which the default solver passes, so the sign-off run of `.ci/run` on commit e0450e1 gave no value for their rows; the other benches keep the default solver. The hold over the logic's writes cost about 4 CPU minutes a run at the 4 ps maximum step. A reference at 1 GHz over the writes cut that, but the faster toggling of the held ring kicked vn by 2 mV, and the runs then drifted for some 20 cycles, so it was not kept. The ring now runs injected from the start while the logic writes (doc/notes/loop-one-sided-lock.md), so those cycles serve as settled cycles of the trials and the transistor run, and a trial lasts 24 reference cycles in all where it lasted 12 held and 26 running.
 
 | corner | sign-off run on 1e384b1 (CPU minutes) | live start, commit 2a76724 (CPU minutes) |
 |---|---|---|
