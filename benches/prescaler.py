@@ -52,7 +52,9 @@ def timeline(frequency):
 def deck(corner, frequency, supply):
     period = 1 / frequency
     release, stop = timeline(frequency)
-    step = period / 40
+    # 40 steps a cycle, and no more than 2 ps, since at 8 ps steps the faulted divider's run at 3 GHz stopped on
+    # its time step instead of failing to divide
+    step = min(period / 40, 2e-12)
     bits = [(LOAD_P >> k) & 1 for k in (2, 1, 0)] + [(LOAD_S >> k) & 1 for k in (1, 0)]
     return f"""prescaler at {frequency / 1e9:.3f} GHz and {supply:.3f} V
 {spice.header_lines(corner)}.param supply={supply}
