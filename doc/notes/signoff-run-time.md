@@ -203,3 +203,5 @@ The loop bench's decks solve with KLU, which gave the default solver's waveforms
 The runs on 2a76724 were `signoff sim signoff/liemdll.toml loop --corner C`, the three corners at once beside other simulations on 8 cores (schematic, 2026-12-24). At ff the held operating point fails and a 20 ns settle transient stands in for it, and one trial ran again at a tighter tolerance after a time-step stop, which together add about 15 CPU minutes. No corner is within 30.
 
 The prescaler's 40 steps a cycle without the 2 ps cap did not survive the planted fault prescaler_modulus_sense in the sign-off run of `.ci/run` on commit e0450e1: with the fault the 5.0 GHz run fails, the search goes down to 3.0 GHz, and that run stopped on its time step (with KLU in use at the time), so the bench gave no value and the fault check found no row going from pass to fail. The cap of 2 ps is back, which costs the runs below 12.5 GHz their saving and changes no figure of the unfaulted bench.
+
+In the sign-off run of `.ci/run` at the landing of commit 8f9a724, with KLU in the loop bench alone, the faulted prescaler bench printed a failing figure and the fault check passed. The stop seen before did not come back there, and its cause was not found.
