@@ -48,8 +48,9 @@ MAX_STEP_S = 4e-12
 START_S = 0.5e-9
 # The injected-edge error of a frozen run settles slowly (doc/notes/loop-filter-settling.md). Both trials of a
 # pair drift the same way, which moves the pair's zero crossing, and the run in lock seeks its own flip, so a
-# trial runs 24 reference cycles and is read over its last four.
-CALIBRATION_CYCLES = 24
+# trial runs 18 reference cycles and is read over its last four. From cycle 18 to 24 the mean error moved by at
+# most 0.5 ps at ss and 0.2 ps at tt and ff.
+CALIBRATION_CYCLES = 18
 SETTLE_RAMP_S = 1e-9
 # the bias starts slowly from zero at ff: after 3 ns the ring still ran at a third of its speed
 SETTLE_S = 20e-9
@@ -739,7 +740,7 @@ def return_map(rows):
     return slope
 
 
-def transistor_run(corner, folder, band, code, filters):
+def transistor_run(corner, folder, band, code, filters, code_gain):
     """Reference cycles on transistors from the calibrated code and filter preset: the integrator held for
     FROZEN_CYCLES injected cycles while the phase step dies away, SEEK_CYCLES from SEEK_GAIN in which it must find
     the detector's flip and reach the tracking gain, IN_LOCK_CYCLES judged in lock, and the reference CHECK_STEP_S
@@ -772,9 +773,19 @@ def transistor_run(corner, folder, band, code, filters):
     checked = corrections(rows)
     window = rows[SEEK_CYCLES: SEEK_CYCLES + IN_LOCK_CYCLES]
     column = columns(window)
+    # the loop settles where the detector flips, which lies on the calibration's line at the fitted flip
+    try:
+        flip, _ = measure.detector_flip([row["error_ps"] * 1e-12 for row in rows], [row["early"] for row in rows])
+        flip_code = code - flip * REFERENCE_HZ / code_gain
+        log(f"lock code at the detector's flip of {flip * 1e12:.2f} ps: {flip_code:.3f}")
+        print(f"flip_code = {flip_code:.3f}")
+    except measure.MeasurementError as error:
+        # a one-sided run fails the decision check whatever code it is judged against
+        log(f"no flip for the code check, which falls back on the calibrated code: {error}")
+        flip_code = code
     in_lock, checks, worst = measure.lock_verdict(
         column["error_ps"] * 1e-12, column["miss"], column["select_margin_ps"] * 1e-12, column["gain"],
-        column["integrator_code"], code, column["early"], window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
+        column["integrator_code"], flip_code, column["early"], window=IN_LOCK_CYCLES, tracking_gain=TRACKING_GAIN)
     reached = [index + 1 for index, row in enumerate(rows) if row["gain"] == TRACKING_GAIN]
     log(f"transistor run: ring cycles between injections {counts.tolist()}, corrections {[bool(c) for c in checked]}, "
         f"checks over cycles {SEEK_CYCLES + 1} to {SEEK_CYCLES + IN_LOCK_CYCLES}: {checks}")
@@ -798,7 +809,7 @@ def two_run_form(corner, folder):
         band, code, filters, code_gain = block_fits(corner, folder)
         taus = taus.result()
     print(f"preset_code = {code:.3f}")
-    right, waves, rows, start = transistor_run(corner, folder, band, code, filters)
+    right, waves, rows, start = transistor_run(corner, folder, band, code, filters, code_gain)
     try:
         fitted = fitted_blocks(corner, waves, rows, edge_time(STEP_CYCLE + FROZEN_CYCLES), taus)
     except measure.MeasurementError as error:
