@@ -29,7 +29,7 @@ MIN_HOLD_CYCLES = 12
 PARAMETERS = {"BAND": (0, 7), "CODE": (0, 2**15 - 1), "GAIN": (0, 9), "P": (0, 7), "S": (0, 3),
               "HOLD_CYCLES": (MIN_HOLD_CYCLES, 266), "FREEZE": (0, 1), "FREEZE_EDGES": (0, 255), "FREE_RUN": (0, 1),
               "LIVE_START": (0, 1),
-              "DONE_CYCLES": (1, 255)}
+              "DONE_CYCLES": (1, 255), "COARSE_PS": (0, 2**31 - 1), "COARSE_GAIN": (0, 9)}
 
 STARTED = "liemdll_cosim: logic running"
 # ngspice carries on without the logic when vvp fails, so its messages are looked for in the log

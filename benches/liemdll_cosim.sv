@@ -15,6 +15,8 @@ module liemdll_cosim #(
   parameter bit FREE_RUN = 1'b0,
   parameter bit LIVE_START = 1'b0,
   parameter int DONE_CYCLES = 18,
+  parameter int COARSE_PS = 0,
+  parameter int COARSE_GAIN = 3,
   parameter TRACE = ""
 ) (
   input  logic [4:0]  digital_in,
@@ -213,6 +215,17 @@ module liemdll_cosim #(
   always @(negedge clk)
     if (!FREEZE && FREEZE_EDGES > 0 && run_edges == FREEZE_EDGES - 1)
       release ctrl.sequencer.settled;
+
+  // From the first falling edge after COARSE_PS the integrator is held at COARSE_GAIN, its step too, so that a
+  // reversal does not halve it, for the decisions at one code each that the model is compared on.
+  logic coarse_forced = 1'b0;
+
+  always @(negedge clk)
+    if (COARSE_PS > 0 && $time >= COARSE_PS && !coarse_forced) begin
+      force ctrl.integrator.gain = 4'(COARSE_GAIN);
+      force ctrl.integrator.stepped_gain = 4'(COARSE_GAIN);
+      coarse_forced <= 1'b1;
+    end
 
   // done once the gain has been at the tracking gain for DONE_CYCLES edges, so the bench can stop
   always @(posedge clk) begin

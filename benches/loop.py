@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import cosim, loop_behavioural
-from model import filter_step
+from model import filter_step, lock, parameters
 from sim import measure, ring, spice
 
 REFERENCE_HZ = 250e6
@@ -73,11 +73,20 @@ SEEK_GAIN = 8
 SEEK_CYCLES = 12
 # The eight after the seek are judged in lock and give the spur, duty and power. The reference then moves
 # CHECK_STEP_S later, for a correction of known sign, and the error's response over the stepped cycle and the
-# three after it gives the return map's slope at the lock point. The integrator stays at the tracking gain over
-# them, whose steps move the error by at most 0.2 ps a cycle against the 20 ps step.
+# two after it gives the return map's slope at the lock point, since no step larger than the tracking gain's
+# reaches the ring before the third. From the falling edge after the next reference edge the integrator is held at
+# one code a decision, and the model is compared with the transistors over those decisions, which with the wait
+# after each step need the eleven cycles from the stepped one.
 IN_LOCK_CYCLES = 8
-RETURN_MAP_CYCLES = 4
-TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + RETURN_MAP_CYCLES
+RETURN_MAP_CYCLES = 3
+COARSE_GAIN = 3
+COARSE_DECISIONS = 4
+STEP_RESPONSE_CYCLES = 11
+TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + STEP_RESPONSE_CYCLES
+# The model's DAC filter starts from the sleeping DAC, and the wake count, over which it settles bypassed, sets
+# when its ring starts. Its cycles in lock before its step let the dither settle.
+MODEL_WAKE_CYCLES = 8
+MODEL_LEAD_CYCLES = 8
 CORRECTION_ERROR_S = 10e-12
 # the integrator is held over the cycles of the writes and one more, in which the phase step of the first framed
 # injection dies away
@@ -443,7 +452,7 @@ def held_state(corner, folder, band, code, gain, filters):
 
 
 def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, freeze, free_run=False,
-             freeze_edges=0, check_cycle=None, stop_on_done=None):
+             freeze_edges=0, check_cycle=None, stop_on_done=None, coarse_s=0.0):
     """One closed-loop transistor run; returns the waveforms and the logic's per-edge trace. A run that is not
     frozen stops once the gain has been at the tracking gain for DONE_CYCLES edges, unless stop_on_done is False.
     With free_run the logic holds inj_en low and the ring runs free in the whole loop. freeze_edges holds the
@@ -453,7 +462,8 @@ def run_loop(corner, folder, band, code, cycles, step_cycle, gain, filters, free
     vvp = cosim.compile_logic(folder, {"BAND": band, "CODE": int(round(code * 256)), "GAIN": gain, "P": P, "S": S,
                                        "HOLD_CYCLES": HOLD_CYCLES, "FREEZE": int(freeze), "FREE_RUN": int(free_run),
                                        "DONE_CYCLES": DONE_CYCLES, "FREEZE_EDGES": freeze_edges,
-                                       "LIVE_START": 1}, trace=trace)
+                                       "LIVE_START": 1, "COARSE_PS": int(round(coarse_s * 1e12)),
+                                       "COARSE_GAIN": COARSE_GAIN}, trace=trace)
     initial = preset_filters(held_state(corner, folder, band, code, gain, filters), filters)
     for attempt, tolerance in enumerate(TOLERANCES):
         stop = not freeze if stop_on_done is None else stop_on_done
@@ -740,6 +750,82 @@ def return_map(rows):
     return slope
 
 
+def agreement_tuning(corner, code, code_gain, slope):
+    """Tuning rows of the model's ring for the agreement run: every band on the line that the calibration pair
+    measured about the lock code, its gain a cycle raised by 1 - slope, since the pair read the return map's fixed
+    point and not one cycle's error; a row 20 degrees hotter gives no drift, as the run holds its temperature."""
+    def frequency(value):
+        return TARGET_HZ / 1e9 * np.exp((1 - slope) * code_gain * (value - code))
+    low = int(min(max(np.floor(code) - 3, 1), parameters.TOP_CODE - 2))
+    high = int(min(max(np.ceil(code) + 3, low + 1), parameters.TOP_CODE - 1))
+    rows = [(band, value, corner.temp, frequency(value)) for band in range(parameters.BANDS)
+            for value in (0, low, high, parameters.TOP_CODE)]
+    return rows + [(band, low, corner.temp + 20, frequency(low)) for band in range(parameters.BANDS)]
+
+
+def agreement_include(corner, folder, code, code_gain, slope, fitted, taus, select_margin):
+    """The model's include from this run's figures; the detector's aperture is left at zero, since the run
+    measures none, and the wake count only lets the model's filter settle before its ring starts."""
+    settings = {"temperature": corner.temp}
+    tuning = parameters.Tuning(agreement_tuning(corner, code, code_gain, slope), corner.temp)
+    figures = {"filter_ps": taus[0] * 1e12, "bypass_ps": taus[1] * 1e12, "wake_cycles": MODEL_WAKE_CYCLES,
+               "detector_offset_ps": fitted["detector_offset"] * 1e12,
+               "detector_delay_ps": (fitted["detector_delay"] + loop_behavioural.DECISION_OVERHEAD) * 1e12,
+               "detector_aperture_ps": 0.0, "select_margin_ps": select_margin * 1e12}
+    folder.mkdir(parents=True, exist_ok=True)
+    text = parameters.include_text(corner.name, settings, tuning, figures,
+                                   "the loop bench's own run: calibration line, fitted detector, delays and filter")
+    (folder / "liemdll_parameters.svh").write_text(text)
+    return folder
+
+
+def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, slope):
+    """Per-cycle change of the injected-edge error of the loop model against the transistors, from the code that
+    the transistors held before the check step, over the cycles from the stepped one."""
+    start = SEEK_CYCLES + IN_LOCK_CYCLES
+    stepped = rows[start: start + STEP_RESPONSE_CYCLES]
+    if len(stepped) != STEP_RESPONSE_CYCLES:
+        raise measure.MeasurementError(f"the step response has {len(stepped)} cycles, not {STEP_RESPONSE_CYCLES}")
+    coarse = sum(1 for row in stepped if row["gain"] == COARSE_GAIN and row["decide"])
+    if coarse < COARSE_DECISIONS:
+        raise measure.MeasurementError(f"the transistors took {coarse} decisions at one code after the step, "
+                                       f"not {COARSE_DECISIONS}")
+    window = rows[SEEK_CYCLES: start]
+    select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
+    include = agreement_include(corner, folder / "model_agreement", code, code_gain, slope, fitted, taus,
+                                select_margin)
+    step_cycle = MODEL_LEAD_CYCLES + 1
+    bench = {"BAND": band, "CODE": int(round(rows[start]["integrator_code"] * 256)), "GAIN": TRACKING_GAIN,
+             "P": P, "S": S, "STEP_PS": f"{CHECK_STEP_S * 1e12:.6g}", "STEP_CYCLE": step_cycle,
+             "CYCLES": MODEL_LEAD_CYCLES + STEP_RESPONSE_CYCLES, "RETURN_SLOPE": f"{slope:.6g}",
+             "FORCE_GAIN": COARSE_GAIN, "FORCE_CYCLE": step_cycle + 1}
+    try:
+        binary = lock.build("model_lock_tb", [*lock.logic_sources(), lock.MODEL, lock.BENCH], include, bench,
+                            include / "build", includes=[lock.BENCH_INCLUDES])
+        text = lock.simulate(binary)
+        (include / "model_step.log").write_text(text)
+        model_rows, check_failures = lock.read_cycles(text)
+    except lock.BenchError as error:
+        raise measure.MeasurementError(f"the model's step run failed: {error}") from error
+    if check_failures:
+        raise measure.MeasurementError(f"the model's step run failed {check_failures} of its checks")
+    by_cycle = {int(row["cycle"]): row for row in model_rows}
+    wanted = range(step_cycle - 1, step_cycle + STEP_RESPONSE_CYCLES)
+    if any(cycle not in by_cycle for cycle in wanted):
+        raise measure.MeasurementError(f"the model's step run printed cycles {sorted(by_cycle)}, not "
+                                       f"{step_cycle - 1} to {step_cycle + STEP_RESPONSE_CYCLES - 1}")
+    model_errors = [by_cycle[cycle]["error_ps"] * 1e-12 for cycle in wanted]
+    transistor_errors = [row["error_ps"] * 1e-12 for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]
+    error_pct = measure.step_response_error_pct(transistor_errors[1:], model_errors[1:], transistor_errors[0],
+                                                model_errors[0])
+    log(f"step response, transistors: errors {np.round(np.array(transistor_errors) * 1e12, 2).tolist()} ps, codes "
+        f"{[round(row['integrator_code'], 3) for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]}")
+    log(f"step response, model: errors {np.round(np.array(model_errors) * 1e12, 2).tolist()} ps, codes "
+        f"{[round(by_cycle[cycle]['code'], 3) for cycle in wanted]}")
+    print(f"model_error_pct = {error_pct:.2f}")
+    return error_pct
+
+
 def transistor_run(corner, folder, band, code, filters, code_gain):
     """Reference cycles on transistors from the calibrated code and filter preset: the integrator held for
     FROZEN_CYCLES injected cycles while the phase step dies away, SEEK_CYCLES from SEEK_GAIN in which it must find
@@ -749,9 +835,10 @@ def transistor_run(corner, folder, band, code, filters, code_gain):
     check_cycle = STEP_CYCLE + FROZEN_CYCLES + SEEK_CYCLES + IN_LOCK_CYCLES
     # the restart edge and the first framed injection come before the frozen cycles' decisions
     cycles = STEP_CYCLE + FROZEN_CYCLES + TRANSISTOR_CYCLES
+    coarse_s = edge_time(check_cycle + 1) + PHASE_STEP_S + CHECK_STEP_S + 0.25 / REFERENCE_HZ
     waves, steps = run_loop(corner, folder / "transistor", band, code, cycles, STEP_CYCLE,
                             SEEK_GAIN, filters, False, freeze_edges=FREEZE_EDGES, check_cycle=check_cycle,
-                            stop_on_done=False)
+                            stop_on_done=False, coarse_s=coarse_s)
     edges, errors, all_rows = cycle_rows(corner, waves, steps)
     write_table(folder / "loop_cycles.csv", all_rows)
     if len(all_rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES or edges.size < len(all_rows) + 1:
@@ -799,8 +886,8 @@ def transistor_run(corner, folder, band, code, filters, code_gain):
     print(f"select_margin_ps = {worst['select_margin_ps']:.2f}")
     print(f"code_offset = {worst['code_offset']:.3f}")
     print(f"early_decisions = {worst['early_decisions']}")
-    return_map(rows)
-    return right, waves, rows, edges[SEEK_CYCLES]
+    slope = return_map(rows)
+    return right, waves, rows, edges[SEEK_CYCLES], slope
 
 
 def two_run_form(corner, folder):
@@ -809,7 +896,7 @@ def two_run_form(corner, folder):
         band, code, filters, code_gain = block_fits(corner, folder)
         taus = taus.result()
     print(f"preset_code = {code:.3f}")
-    right, waves, rows, start = transistor_run(corner, folder, band, code, filters, code_gain)
+    right, waves, rows, start, slope = transistor_run(corner, folder, band, code, filters, code_gain)
     try:
         fitted = fitted_blocks(corner, waves, rows, edge_time(STEP_CYCLE + FROZEN_CYCLES), taus)
     except measure.MeasurementError as error:
@@ -822,6 +909,10 @@ def two_run_form(corner, folder):
     print(f"locked = {int(locked)}")
     if locked:
         locked_figures(corner, waves, start, IN_LOCK_CYCLES)
+    try:
+        model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, slope)
+    except measure.MeasurementError as error:
+        log(f"no model agreement: {error}")
 
 
 def full_run(corner, folder):

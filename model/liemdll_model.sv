@@ -4,6 +4,8 @@
 // model/parameters.py writes from the block benches; the include path picks the corner.
 module liemdll_model #(
   parameter real         GAIN_SCALE = 1.0,
+  parameter real         GAIN_CENTER = 0.0,
+  parameter real         RETURN_SLOPE = 0.0,
   parameter int unsigned SEED = 32'h2545f491
 ) (
   output logic       clk,
@@ -73,7 +75,8 @@ module liemdll_model #(
   end
 
   function automatic real frequency_now();
-    return band_frequency(int'(band), dac_units(GAIN_SCALE * filtered_code() + drift_codes(int'(band), temperature)));
+    return band_frequency(int'(band), dac_units(GAIN_CENTER + GAIN_SCALE * (filtered_code() - GAIN_CENTER)
+                                                + drift_codes(int'(band), temperature)));
   endfunction
 
   // reference source and refbuf
@@ -211,8 +214,11 @@ module liemdll_model #(
             reference = last_rise;
             injected = open;
           end else begin
+            // an injection that leaves part of the ring's own error, the return map's slope, on the next cycle
             reference = next_rise;
-            injected = next_rise;
+            injected = next_rise + RETURN_SLOPE * (own - next_rise);
+            if (injected < $realtime)
+              injected = $realtime;
           end
           edge_error = own - reference;
           select_margin = reference - open;

@@ -205,8 +205,11 @@ def real_list(values):
 
 
 def include_text(corner, settings, tuning, figures, source):
-    resistance, capacitance = figures["filter_parts"]
-    filter_ps = resistance * settings["res_factor"] * capacitance * settings["cap_factor"] * 1e12
+    if "filter_ps" in figures:
+        filter_ps = figures["filter_ps"]
+    else:
+        resistance, capacitance = figures["filter_parts"]
+        filter_ps = resistance * settings["res_factor"] * capacitance * settings["cap_factor"] * 1e12
     points = max(len(codes) for codes, _ in tuning.bands)
     counts = [len(codes) for codes, _ in tuning.bands]
     units = [real_list([tuning.unit_at(code) for code in codes] + [0.0] * (points - len(codes)))

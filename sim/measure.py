@@ -227,6 +227,25 @@ def return_map_slope(errors_s, settled_s, minimum_cycles=3):
     return float(np.sum(before * after) / np.sum(before ** 2))
 
 
+def step_response_error_pct(reference_errors_s, model_errors_s, reference_before_s, model_before_s):
+    """Disagreement of a model with a reference run on a phase step: the rms difference of the per-cycle change of
+    the injected-edge error, in percent of the reference's rms change. Each run's errors start at the stepped
+    cycle, and its error in the cycle before the step gives the first change."""
+    reference = np.asarray(reference_errors_s, dtype=float)
+    model = np.asarray(model_errors_s, dtype=float)
+    if reference.ndim != 1 or reference.shape != model.shape or reference.size < 2:
+        raise MeasurementError("the step responses must be 1-D, of one length and of at least two cycles")
+    values = np.concatenate([reference, model, [reference_before_s, model_before_s]])
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("non-finite error in a step response")
+    reference_changes = np.diff(np.concatenate([[reference_before_s], reference]))
+    model_changes = np.diff(np.concatenate([[model_before_s], model]))
+    scale = np.sqrt(np.mean(reference_changes ** 2))
+    if scale == 0:
+        raise MeasurementError("the reference run's error did not change after the step")
+    return float(100 * np.sqrt(np.mean((model_changes - reference_changes) ** 2)) / scale)
+
+
 def detector_flip(errors_s, decisions, most_wrong=0.25):
     """Injected-edge error at which a bang-bang detector's decision changes: the threshold that the fewest
     decisions contradict, an early decision (1) being right below it and a late one (0) above it. Where several

@@ -382,6 +382,52 @@ def test_return_map_slope_rejects_short_or_garbled_input(errors, settled):
         measure.return_map_slope(errors, settled)
 
 
+def stepped_loop(gain, cycles=8, step=20e-12, ratio=-0.3):
+    """Errors of a first-order loop after a phase step: the return map's ratio plus a correction of gain a cycle."""
+    errors, error = [], -step
+    for _ in range(cycles):
+        errors.append(error)
+        error = ratio * error - gain * error
+    return np.array(errors)
+
+
+def test_step_response_error_is_zero_for_the_same_run():
+    errors = stepped_loop(0.4)
+    assert measure.step_response_error_pct(errors, errors, 0.0, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_response_error_of_a_known_change():
+    reference = np.array([-10e-12, 0.0, -10e-12, 0.0])
+    model = reference.copy()
+    model[1] = 2e-12
+    # changes: reference -10, +10, -10, +10 ps; model -10, +12, -12, +10 ps
+    expected = 100 * np.sqrt((0 + 4 + 4 + 0) / 4) / 10
+    assert measure.step_response_error_pct(reference, model, 0.0, 0.0) == pytest.approx(expected)
+
+
+def test_step_response_error_of_a_doubled_loop_gain_passes_20_percent():
+    reference = stepped_loop(0.4)
+    doubled = stepped_loop(0.8)
+    assert measure.step_response_error_pct(reference, doubled, 0.0, 0.0) > 20
+    assert measure.step_response_error_pct(doubled, reference, 0.0, 0.0) > 20
+    assert measure.step_response_error_pct(reference, stepped_loop(0.42), 0.0, 0.0) < 20
+
+
+def test_step_response_error_takes_the_cycle_before_the_step():
+    errors = stepped_loop(0.4)
+    assert measure.step_response_error_pct(errors, errors, 0.0, 20e-12) > 20
+
+
+@pytest.mark.parametrize("reference, model, before", [([-20e-12], [-20e-12], 0.0),
+                                                      ([-20e-12, 1e-12], [-20e-12], 0.0),
+                                                      ([-20e-12, np.nan], [-20e-12, 1e-12], 0.0),
+                                                      ([-20e-12, 1e-12], [-20e-12, 1e-12], np.inf),
+                                                      ([0.0, 0.0], [1e-12, 0.0], 0.0)])
+def test_step_response_error_rejects_short_or_garbled_input(reference, model, before):
+    with pytest.raises(MeasurementError):
+        measure.step_response_error_pct(reference, model, before, 0.0)
+
+
 def ring_and_edges(counts, period=4e-9, delay=30e-12):
     """A clock with counts[i] cycles in reference period i, each starting delay after the period's edge."""
     t = np.linspace(0, period * len(counts), 200001)

@@ -11,7 +11,11 @@ module model_lock_tb #(
   parameter real STEP_PS = 40.0,
   parameter int  STEP_CYCLE = 1,
   parameter int  CYCLES = 96,
-  parameter real GAIN_SCALE = 1.0
+  parameter real GAIN_SCALE = 1.0,
+  parameter real GAIN_CENTER = 0.0,
+  parameter real RETURN_SLOPE = 0.0,
+  parameter int  FORCE_GAIN = -1,
+  parameter int  FORCE_CYCLE = 0
 );
 
 `include "liemdll_parameters.svh"
@@ -79,7 +83,9 @@ module model_lock_tb #(
   );
 
   liemdll_model #(
-    .GAIN_SCALE(GAIN_SCALE)
+    .GAIN_SCALE(GAIN_SCALE),
+    .GAIN_CENTER(GAIN_CENTER),
+    .RETURN_SLOPE(RETURN_SLOPE)
   ) model (
     .clk,
     .early,
@@ -128,6 +134,17 @@ module model_lock_tb #(
     if (STEP_CYCLE > 1)
       wait (injections == STEP_CYCLE - 1);
     reference_shift = STEP_PS;
+  end
+
+  // the integrator and its step held at FORCE_GAIN from the falling edge after framed injection FORCE_CYCLE, as
+  // the transistor loop bench does after its check step
+  initial begin
+    if (FORCE_GAIN >= 0) begin
+      wait (injections == FORCE_CYCLE);
+      @(negedge clk);
+      force ctrl.integrator.gain = 4'(FORCE_GAIN);
+      force ctrl.integrator.stepped_gain = 4'(FORCE_GAIN);
+    end
   end
 
   initial
