@@ -175,7 +175,8 @@ def run_lock(corner, folder, n=20, gain_scale=1.0, start_offset=START_OFFSET_COD
         raise BenchError(f"N = {n} has S above P")
     bench_parameters = {"BAND": band, "CODE": int(round((lock_code + start_offset) * 256)), "GAIN": start_gain,
                         "P": p, "S": s, "STEP_PS": f"{step_ps:.6g}",
-                        "STEP_CYCLE": step_cycle, "CYCLES": cycles, "GAIN_SCALE": f"{gain_scale:.6g}"}
+                        "STEP_CYCLE": step_cycle, "CYCLES": cycles, "GAIN_SCALE": f"{gain_scale:.6g}",
+                        "GAIN_CENTER": f"{lock_code:.6g}"}
     if not 0 <= bench_parameters["CODE"] < 128 * 256:
         raise BenchError(f"start code {lock_code + start_offset:.3f} outside the DAC")
     binary = build("model_lock_tb", [*logic_sources(), MODEL, BENCH], include, bench_parameters, folder,
