@@ -86,15 +86,16 @@ The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on co
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 96, the trial code of sim/ring.py) and estimate the code for 5.0 GHz, and two steps of the DAC filter, with its resistor and bypassed, give its time constants. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 24 reference cycles and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 96, the trial code of sim/ring.py) and estimate the code for 5.0 GHz, and two steps of the DAC filter, with its resistor and bypassed, give its time constants. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 18 reference cycles and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
-| transistor run (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset, the reference 40 ps late at the first framed injection, the integrator held for 12 injected cycles, then live from 1/32 code a decision | 12 cycles to find the detector's flip and reach the tracking gain, 8 judged in lock, then the reference 20 ps later and 3 cycles more | count_errors, right_corrections, wrong_corrections, tracking_cycle, worst_error_ps, select_margin_ps, code_offset, early_decisions, return_map_slope, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
+| transistor run (schematic) | every analog block as transistors, the real logic | the calibrated code and filter preset, the reference 40 ps late at the first framed injection, the integrator held for 12 injected cycles, then live from 1/32 code a decision | 12 cycles to find the detector's flip and reach the tracking gain, 8 judged in lock, then the reference 20 ps later and 11 cycles more, the last eight held at one code a decision | count_errors, right_corrections, wrong_corrections, tracking_cycle, worst_error_ps, select_margin_ps, code_offset, flip_code, early_decisions, return_map_slope, and in lock ref_spur_dbc, duty_min_pct, duty_max_pct, power_mw |
 | block fits | the transistor run's cycles and the filter steps | | | detector_flip_ps, clock_to_early_ps, select_delay_ps, filter_ns, bypass_ns |
 | settling run (model) | behavioural ring at 5.0 GHz at the calibrated code with the calibration's code gain, behavioural DAC filter, divider and detector with the fitted figures, the real logic | 2 codes fast of the calibrated code at 1 code a decision, the reference 40 ps late at the first framed injection | 96 reference cycles | model_locked, model_worst_error_ps, model_code_offset, model_tracking_cycle, model_settle_cycles |
+| step response (model) | model/liemdll_model.sv with an include made from this run (the calibration's line, its slope a cycle raised by one less the return map's slope, the fitted detector and clock to early, the select margin in lock, the filter steps), the return map's slope, the real logic | the transistor run's code before the check step, 8 cycles in lock at the tracking gain, then the 20 ps step and one code a decision from the same cycle as the transistors | 11 cycles from the stepped one | model_error_pct |
 
-A run counts as locked when, over its judged cycles (the transistor run's eight, the settling run's last 16), no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain, the code is within half a code of the calibrated lock code, and the detector gave both decisions with no run of more than eight equal ones. The transistor run must find the detector's flip itself, since the calibration places the lock code where the error crosses zero and the detector flips some tenths of a picosecond away, which eight decisions at the tracking gain of 1/64 code cannot reach (doc/notes/loop-one-sided-lock.md). After the eight cycles in lock the reference moves 20 ps later, the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps, and the error's response over the stepped cycle and the three after it gives the return map's slope about the mean error in lock. Every transistor cycle must hold 20 rising output edges between two injected edges. The block fits take the detector's flip from the decisions and errors of the live transistor cycles (the threshold that the fewest decisions contradict), the clock-to-early delay from ref_g to the detector's output, the select delay from the fb fall to the select's opening before each reference edge, and the filter's time constants, and the settling run's behavioural blocks take them. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
+A run counts as locked when, over its judged cycles (the transistor run's eight, the settling run's last 16), no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain, the code is within half a code of the lock code (for the transistor run the code at which the calibration's line reaches the fitted detector flip), and the detector gave both decisions with no run of more than eight equal ones. The transistor run must find the detector's flip itself, since the calibration places the lock code where the error crosses zero and the detector flips some tenths of a picosecond away, which eight decisions at the tracking gain of 1/64 code cannot reach (doc/notes/loop-one-sided-lock.md). After the eight cycles in lock the reference moves 20 ps later, the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps, and the error's response over the stepped cycle and the two after it gives the return map's slope about the mean error in lock. From the falling edge after the next reference edge the wrapper holds the integrator and its step at one code a decision, with the modulator off, the filter bypassed and the wait after each step that the logic gives that gain, and the model from the same code and step takes the same decisions. model_error_pct is the rms difference of the per-cycle change of the injected-edge error between the model and the transistors over the eleven cycles from the stepped one, in percent of the transistors' rms change. Every transistor cycle must hold 20 rising output edges between two injected edges. The block fits take the detector's flip from the decisions and errors of the live transistor cycles (the threshold that the fewest decisions contradict), the clock-to-early delay from ref_g to the detector's output, the select delay from the fb fall to the select's opening before each reference edge, and the filter's time constants, and the settling run's behavioural blocks take them. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
 
 Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, which takes 12 reference edges, and holds the bench-only freeze and trace. Until the logic's own run rises, the wrapper runs the ring injected at the rounded preset code with the filter resistor bypassed (a live start), so that those 12 cycles settle the running ring and the filter nodes settle from the start in the bypassed time constant. A ring held stopped over the writes left the filter nodes about 3 mV off their running values for some 30 reference cycles (doc/notes/loop-one-sided-lock.md). Every deck of the loop bench solves with KLU, which gives the default solver's waveforms in about four fifths of the time; the other benches keep the default solver, since KLU found singular matrices in their operating points and DC sweeps.
 
@@ -116,7 +117,7 @@ model/liemdll_model.sv is the analog side of the loop in real-number SystemVeril
 
 The ring runs at f(band, u), where u is the DAC current in units of its step. Between two neighbouring points a and b of the corner's tuning table, f = f_a (u / u_a)^k with k = ln(f_b / f_a) / ln(u_b / u_a), the law the tuning bench interpolates by. u is 100 + x for a uniform DAC (the tuning bench's base of 100 units), or the DAC bench's currents at each code when given. x is the filtered code plus a drift of the code per degree away from the corner temperature, taken for each band from the table's rows at the moved temperature in the nearest band that has them. The filter is a first-order low pass of the DAC code with the time constant R C of the DAC netlist at the corner's spread, or the measured bypassed time constant while relock is high. The sleeping DAC carries no current, and the ring cannot run until the standby bench's wake count of reference cycles has passed since sleep fell.
 
-The ring counts N edges from a restart on a reference edge. The select opens a fixed delay after the ring's fall before the Nth edge, so that at 5.0 GHz it opens the divider bench's select margin before the ring's own edge. A reference inside the window replaces the Nth edge, a later one stalls the ring and replaces it, and one that is already high when the select opens is reported as a miss and the select times the edge. The detector samples fb, the ring's own edges, at the reference edge plus its offset (ring edge less reference at the flip, the mismatch bench's sign), so it reads early when the ring's own edge leads by more than the offset. Within the aperture around an fb edge the decision is a bit of a fixed-seed xorshift generator. early follows its clock by the mismatch bench's clock-to-early delay. div_out rises at the start of each count and falls half a count later.
+The ring counts N edges from a restart on a reference edge. The select opens a fixed delay after the ring's fall before the Nth edge, so that at 5.0 GHz it opens the divider bench's select margin before the ring's own edge. A reference inside the window replaces the Nth edge (with RETURN_SLOPE, the return map's slope, the ring restarts that share of its own error from the reference, 0 by default), a later one stalls the ring and replaces it, and one that is already high when the select opens is reported as a miss and the select times the edge. The detector samples fb, the ring's own edges, at the reference edge plus its offset (ring edge less reference at the flip, the mismatch bench's sign), so it reads early when the ring's own edge leads by more than the offset. Within the aperture around an fb edge the decision is a bit of a fixed-seed xorshift generator. early follows its clock by the mismatch bench's clock-to-early delay. div_out rises at the start of each count and falls half a count later.
 
 | port | direction | meaning |
 |---|---|---|
@@ -158,7 +159,7 @@ The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT -
 
 These rows come from `python3 -m model.lock --corner C` on the present ring's includes (model, 2026-12-23). The earlier rows with the ss detector offset set to 0 and -1.5 ps, which locked, were run on the ring before it and are in doc/notes/model-lock-ss-offset.md.
 
-The loop settles where the detector flips, so at ss it sits 10 ps early with the earlier mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about code 0) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
+The loop settles where the detector flips, so at ss it sits 10 ps early with the earlier mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about GAIN_CENTER, the lock code in this test) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
 ## Logic
 
 liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles, raises inj_en once run has fallen, and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
