@@ -221,7 +221,7 @@ module liemdll_cosim #(
   logic coarse_forced = 1'b0;
 
   always @(negedge clk)
-    if (COARSE_PS > 0 && $time >= COARSE_PS && !coarse_forced) begin
+    if (COARSE_PS > 0 && $time >= 64'(COARSE_PS) && !coarse_forced) begin
       force ctrl.integrator.gain = 4'(COARSE_GAIN);
       force ctrl.integrator.stepped_gain = 4'(COARSE_GAIN);
       coarse_forced <= 1'b1;
