@@ -794,10 +794,29 @@ def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, s
     select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
     include = agreement_include(corner, folder / "model_agreement", code, code_gain, slope, fitted, taus,
                                 select_margin)
+    model_rows = model_step_run(include, band, rows[start]["integrator_code"], slope)
+    model_errors = [row["error_ps"] * 1e-12 for row in model_rows]
+    transistor_errors = [row["error_ps"] * 1e-12 for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]
+    error_pct = measure.step_response_error_pct(transistor_errors[1:], model_errors[1:], transistor_errors[0],
+                                                model_errors[0])
+    log(f"step response, transistors: errors {np.round(np.array(transistor_errors) * 1e12, 2).tolist()} ps, codes "
+        f"{[round(row['integrator_code'], 3) for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]}")
+    log(f"step response, model: errors {np.round(np.array(model_errors) * 1e12, 2).tolist()} ps, codes "
+        f"{[round(row['code'], 3) for row in model_rows]}")
+    print(f"model_error_pct = {error_pct:.2f}")
+    return error_pct
+
+
+def model_step_run(include, band, start_code, slope, gain_scale=1.0, gain_center=0.0):
+    """The model's rows from the cycle before its check step to the last of the step response: in lock at the
+    tracking gain from start_code, then the step, then one code a decision from the cycle the transistors take
+    it. include is the folder of its liemdll_parameters.svh, and the model builds and runs there."""
+    include = Path(include)
     step_cycle = MODEL_LEAD_CYCLES + 1
-    bench = {"BAND": band, "CODE": int(round(rows[start]["integrator_code"] * 256)), "GAIN": TRACKING_GAIN,
-             "P": P, "S": S, "STEP_PS": f"{CHECK_STEP_S * 1e12:.6g}", "STEP_CYCLE": step_cycle,
+    bench = {"BAND": band, "CODE": int(round(start_code * 256)), "GAIN": TRACKING_GAIN, "P": P, "S": S,
+             "STEP_PS": f"{CHECK_STEP_S * 1e12:.6g}", "STEP_CYCLE": step_cycle,
              "CYCLES": MODEL_LEAD_CYCLES + STEP_RESPONSE_CYCLES, "RETURN_SLOPE": f"{slope:.6g}",
+             "GAIN_SCALE": f"{gain_scale:.6g}", "GAIN_CENTER": f"{gain_center:.6g}",
              "FORCE_GAIN": COARSE_GAIN, "FORCE_CYCLE": step_cycle + 1}
     try:
         binary = lock.build("model_lock_tb", [*lock.logic_sources(), lock.MODEL, lock.BENCH], include, bench,
@@ -814,16 +833,7 @@ def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, s
     if any(cycle not in by_cycle for cycle in wanted):
         raise measure.MeasurementError(f"the model's step run printed cycles {sorted(by_cycle)}, not "
                                        f"{step_cycle - 1} to {step_cycle + STEP_RESPONSE_CYCLES - 1}")
-    model_errors = [by_cycle[cycle]["error_ps"] * 1e-12 for cycle in wanted]
-    transistor_errors = [row["error_ps"] * 1e-12 for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]
-    error_pct = measure.step_response_error_pct(transistor_errors[1:], model_errors[1:], transistor_errors[0],
-                                                model_errors[0])
-    log(f"step response, transistors: errors {np.round(np.array(transistor_errors) * 1e12, 2).tolist()} ps, codes "
-        f"{[round(row['integrator_code'], 3) for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]}")
-    log(f"step response, model: errors {np.round(np.array(model_errors) * 1e12, 2).tolist()} ps, codes "
-        f"{[round(by_cycle[cycle]['code'], 3) for cycle in wanted]}")
-    print(f"model_error_pct = {error_pct:.2f}")
-    return error_pct
+    return [by_cycle[cycle] for cycle in wanted]
 
 
 def transistor_run(corner, folder, band, code, filters, code_gain):
