@@ -205,3 +205,25 @@ The runs on 2a76724 were `signoff sim signoff/liemdll.toml loop --corner C`, the
 The prescaler's 40 steps a cycle without the 2 ps cap did not survive the planted fault prescaler_modulus_sense in the sign-off run of `.ci/run` on commit e0450e1: with the fault the 5.0 GHz run fails, the search goes down to 3.0 GHz, and that run stopped on its time step (with KLU in use at the time), so the bench gave no value and the fault check found no row going from pass to fail. The cap of 2 ps is back, which costs the runs below 12.5 GHz their saving and changes no figure of the unfaulted bench.
 
 In the sign-off run of `.ci/run` at the landing of commit 8f9a724, with KLU in the loop bench alone, the faulted prescaler bench printed a failing figure and the fault check passed. The stop seen before did not come back there, and its cause was not found.
+
+## Loop bench, simulator settings and shorter trials
+
+The loop bench's transistor deck was run for its first 16 ns (four reference cycles) with other simulator settings, from the decks of the sign-off run on commit e0450e1, one ngspice each (2026-12-24). ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which the d_cosim logic and its bridges are; `set xtrtol` gives it back.
+
+| deck | settings | CPU seconds | time points | result |
+|---|---|---|---|---|
+| ff | the bench's: gear, reltol 1e-3, 4 ps largest step, trtol 1 | 178.4 | 7162 | ran |
+| ff | trapezoidal | 77.7 | 2424 | stopped on its time step at 7.18 ns |
+| ff | reltol 2e-3 | 11.2 | | stopped on its time step at 0.566 ns |
+| ff | 20 ps largest step | 8.3 | 62 | stopped on its time step at 0.063 ns |
+| ff | vntol 1e-5, abstol 1e-10, chgtol 1e-15 | 323.0 | 15157 | ran, slower |
+| ff | xtrtol 7 | 20.4 | 383 | stopped on its time step at 1.29 ns |
+| ff | xtrtol 3 | 11.2 | 190 | stopped on its time step at 0.566 ns |
+| ff | xtrtol 7 and cshunt 1e-18 | 5.2 | 189 | stopped on its time step at 0.566 ns |
+| tt | the bench's | 146.6 | 5766 | ran |
+| tt | xtrtol 7 | 107.2 | 3683 | stopped on its time step at 14.4 ns |
+| tt | xtrtol 3 | 118.6 | 4587 | ran, 19 % less CPU |
+
+Nearly all of the time is the devices' load (163 of 179 s at ff), at 2352 equations. The only setting that ran faster than the bench's stops at ff near the first reference edge, so none is kept. A calibration trial with the logic replaced by fixed sources, which would leave no XSPICE device and trtol at 7, stopped on its time step at 0.578 ns at node ref at tt, so the trials keep the logic.
+
+A trial's injected-edge error moved by at most 0.5 ps at ss and 0.2 ps at tt and ff from cycle 18 to cycle 24 (the trials of the sign-off run on commit e0450e1), and the trials now last 18 reference cycles. At tt the calibrated lock code moved from 59.787 to 59.789.
