@@ -75,13 +75,13 @@ SEEK_CYCLES = 12
 # CHECK_STEP_S later, for a correction of known sign, and the error's response over the stepped cycle and the
 # two after it gives the return map's slope at the lock point, since no step larger than the tracking gain's
 # reaches the ring before the third. From the falling edge after the next reference edge the integrator is held at
-# one code a decision, and the model is compared with the transistors over those decisions, which with the wait
-# after each step need the eleven cycles from the stepped one.
+# one code a decision, and the model is compared with the transistors over four of those decisions. With the
+# wait after each step, the fourth reaches the error ten cycles from the stepped one.
 IN_LOCK_CYCLES = 8
 RETURN_MAP_CYCLES = 3
 COARSE_GAIN = 3
 COARSE_DECISIONS = 4
-STEP_RESPONSE_CYCLES = 11
+STEP_RESPONSE_CYCLES = 10
 TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + STEP_RESPONSE_CYCLES
 # The model's DAC filter starts from the sleeping DAC, and the wake count, over which it settles bypassed, sets
 # when its ring starts. Its cycles in lock before its step let the dither settle.
@@ -607,14 +607,19 @@ def cpu_minutes():
 
 def corrections(rows, threshold=CORRECTION_ERROR_S):
     """For each cycle whose error lies beyond threshold, whether its decision and the integrator's next step
-    have the sign that error calls for: an early ring edge must read early and lower the code."""
+    have the sign that error calls for: an early ring edge must read early and lower the code. A cycle in which
+    the logic waits after a coarse step has its decision judged and must leave the code where it was."""
     checked = []
     for row, following in zip(rows, rows[1:]):
         if abs(row["error_ps"]) * 1e-12 <= threshold:
             continue
         ring_early = row["error_ps"] < 0
         step = following["integrator_code"] - row["integrator_code"]
-        checked.append(bool(row["early"]) == ring_early and (step < 0 if ring_early else step > 0))
+        if row["decide"]:
+            moved = step < 0 if ring_early else step > 0
+        else:
+            moved = step == 0
+        checked.append(bool(row["early"]) == ring_early and moved)
     return checked
 
 
@@ -854,10 +859,12 @@ def transistor_run(corner, folder, band, code, filters, code_gain):
     if len(all_rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES or edges.size < len(all_rows) + 1:
         raise measure.MeasurementError(f"the transistor run gave {len(all_rows)} injected cycles, not "
                                        f"{FROZEN_CYCLES + TRANSISTOR_CYCLES}")
+    # at one code a decision the logic waits a cycle after each step, so the check ends with the cycles before it
     live = [row["decide"] for row in all_rows]
-    if any(live[:FROZEN_CYCLES]) or not all(live[FROZEN_CYCLES:]):
+    held = FROZEN_CYCLES + SEEK_CYCLES + IN_LOCK_CYCLES + 1
+    if any(live[:FROZEN_CYCLES]) or not all(live[FROZEN_CYCLES: held]):
         raise measure.MeasurementError(f"the integrator ran at cycles {[i + 1 for i, on in enumerate(live) if on]}, "
-                                       f"not from cycle {FROZEN_CYCLES + 1}")
+                                       f"not at every cycle from {FROZEN_CYCLES + 1} to {held}")
     rows = all_rows[FROZEN_CYCLES:]
     edges = edges[FROZEN_CYCLES: FROZEN_CYCLES + TRANSISTOR_CYCLES + 1]
     log(f"frozen cycles: errors {[round(float(row['error_ps']), 2) for row in all_rows[:FROZEN_CYCLES]]} ps")

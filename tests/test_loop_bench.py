@@ -341,9 +341,10 @@ def test_calibration_fails_past_the_top_of_the_band(monkeypatch):
         loop.calibrate(None, Path("calibration"), 2, 112.5, {}, 10e-12 * loop.REFERENCE_HZ)
 
 
-def correction_rows(errors_ps, decisions, codes):
-    return [{"error_ps": error, "early": early, "integrator_code": code}
-            for error, early, code in zip(errors_ps, decisions, codes)]
+def correction_rows(errors_ps, decisions, codes, decided=None):
+    decided = decided or [1] * len(errors_ps)
+    return [{"error_ps": error, "early": early, "integrator_code": code, "decide": decide}
+            for error, early, code, decide in zip(errors_ps, decisions, codes, decided)]
 
 
 def test_corrections_known_answer_in_both_directions():
@@ -357,6 +358,16 @@ def test_corrections_catch_a_swapped_decision_or_step():
     assert loop.corrections(correction_rows([-40.0, 0.0], [1, 0], [91.0, 91.02])) == [False]
     assert loop.corrections(correction_rows([40.0, 0.0], [0, 0], [91.0, 90.98])) == [False]
     assert loop.corrections(correction_rows([40.0, 0.0], [0, 0], [91.0, 91.0])) == [False]
+
+
+def test_corrections_in_a_waiting_cycle_judge_the_decision_and_a_held_code():
+    # the second excursion falls in the cycle after a coarse step, where the logic takes no step
+    rows = correction_rows([-40.0, -30.0, 0.0], [1, 1, 0], [91.0, 90.0, 90.0], decided=[1, 0, 1])
+    assert loop.corrections(rows) == [True, True]
+    assert loop.corrections(correction_rows([-40.0, -30.0, 0.0], [1, 0, 0], [91.0, 90.0, 90.0],
+                                            decided=[1, 0, 1])) == [True, False]
+    assert loop.corrections(correction_rows([-40.0, -30.0, 0.0], [1, 1, 0], [91.0, 90.0, 89.0],
+                                            decided=[1, 0, 1])) == [True, False]
 
 
 def test_corrections_judge_only_errors_beyond_the_threshold():
