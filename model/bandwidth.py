@@ -1,13 +1,39 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
-# the integrator's tracking step, 2^-6 code a decision
-TRACKING_STEP_CODES = 2.0 ** -6
+ROOT = Path(__file__).resolve().parent.parent
+GAIN_FILES = (ROOT / "rtl" / "liemdll_integrator.sv", ROOT / "rtl" / "liemdll_lock_detect.sv")
 
 
 class BandwidthError(ValueError):
     pass
+
+
+def tracking_gain(paths=GAIN_FILES):
+    """The logic's tracking gain index, which the integrator and the lock detection must both hold."""
+    found = set()
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise BandwidthError(f"missing {path}")
+        hits = re.findall(r"localparam logic \[3:0\]\s+TrackingGain = 4'd(\d+);", path.read_text())
+        if len(hits) != 1:
+            raise BandwidthError(f"{path.name} holds {len(hits)} TrackingGain lines")
+        found.add(int(hits[0]))
+    if len(found) != 1:
+        raise BandwidthError(f"the logic's files disagree on the tracking gain: {sorted(found)}")
+    return found.pop()
+
+
+def tracking_step(index=None):
+    """Codes a decision at a gain index: index 0 is 8 codes, and each index halves it."""
+    index = tracking_gain() if index is None else index
+    if not 0 <= index <= 11:
+        raise BandwidthError(f"gain index {index} is outside the integrator's 8 fraction bits")
+    return 2.0 ** (3 - index)
 
 
 def detector_gain(sigma_ps):
@@ -24,8 +50,9 @@ def edge_per_code(period_ps, log_slope):
     return period_ps * log_slope
 
 
-def loop_gain(sigma_ps, period_ps, log_slope, step=TRACKING_STEP_CODES):
+def loop_gain(sigma_ps, period_ps, log_slope, step=None):
     """Code correction per cycle for a code of error, the bang-bang detector linearised around the jitter."""
+    step = tracking_step() if step is None else step
     return step * detector_gain(sigma_ps) * edge_per_code(period_ps, log_slope)
 
 

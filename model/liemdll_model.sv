@@ -4,7 +4,9 @@
 // model/parameters.py writes from the block benches; the include path picks the corner.
 module liemdll_model #(
   parameter real         GAIN_SCALE = 1.0,
-  parameter int unsigned SEED = 32'h2545f491
+  parameter int unsigned SEED = 32'h2545f491,
+  parameter real         CYCLE_JITTER = 0.0,
+  parameter int unsigned JITTER_SEED = 32'h9e3779b9
 ) (
   output logic       clk,
   output logic       early,
@@ -132,6 +134,32 @@ module liemdll_model #(
     own_fall[newest] = fall;
   endtask
 
+  // ring period noise, white and Gaussian, from its own fixed-seed generator; edge_jitter is the noise that the
+  // last framed edge carried
+  int unsigned jitter_state;
+  real         accumulated_jitter;
+  real         edge_jitter;
+
+  initial begin
+    jitter_state = JITTER_SEED;
+    accumulated_jitter = 0.0;
+  end
+
+  function automatic real uniform();
+    jitter_state = jitter_state ^ (jitter_state << 13);
+    jitter_state = jitter_state ^ (jitter_state >> 17);
+    jitter_state = jitter_state ^ (jitter_state << 5);
+    return (real'(jitter_state) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real period_noise();
+    real radius;
+    if (CYCLE_JITTER == 0.0)
+      return 0.0;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    return CYCLE_JITTER * radius * $cos(6.283185307179586 * uniform());
+  endfunction
+
   // ring, divider and retime
   logic ring;
   logic running;
@@ -144,6 +172,7 @@ module liemdll_model #(
   real  edge_time;
   real  period;
   real  own;
+  real  noise;
   real  open;
   real  reference;
   real  injected;
@@ -156,6 +185,7 @@ module liemdll_model #(
     select_timed = 1'b0;
     injections = 0;
     edge_error = 0.0;
+    edge_jitter = 0.0;
     select_margin = 0.0;
     ring_frequency = 0.0;
     too_late_selects = 0;
@@ -192,13 +222,16 @@ module liemdll_model #(
       edge_count = 0;
       modulus = 4 * int'(p) + int'(s);
       div_out = 1'b1;
+      accumulated_jitter = 0.0;
       period = 1000.0 / frequency_now();
       record_rise(edge_time, edge_time + period / 2.0);
 
       while (run && !sleep) begin
         ring_frequency = frequency_now();
         period = 1000.0 / ring_frequency;
-        own = edge_time + period;
+        noise = period_noise();
+        accumulated_jitter += noise;
+        own = edge_time + period + noise;
         #(edge_time + period / 2.0 - $realtime) ring = 1'b0;
         open = own - period / 2.0 + SelectDelay;
 
@@ -215,6 +248,7 @@ module liemdll_model #(
             injected = next_rise;
           end
           edge_error = own - reference;
+          edge_jitter = accumulated_jitter;
           select_margin = reference - open;
           select_timed = clk;
           miss = clk;
@@ -231,6 +265,7 @@ module liemdll_model #(
           #(injected - $realtime);
           injections++;
           edge_time = injected;
+          accumulated_jitter = 0.0;
         end else begin
           // a framed edge whose select would open after it passes uninjected
           select_before_edge: assert (edge_count != modulus - 1 || !inj_en)

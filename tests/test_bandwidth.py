@@ -13,9 +13,14 @@ def test_detector_gain_is_that_of_gaussian_noise():
     assert bandwidth.detector_gain(2.0) == pytest.approx(0.39894, rel=1e-4)
 
 
-def test_loop_gain_of_the_tracking_step():
+def test_loop_gain_of_a_tracking_step():
     # 2^-6 code, 0.798 / 1.321 ps, 4000 ps times 0.279 % a code
-    assert bandwidth.loop_gain(1.321, PERIOD_PS, 0.00279) == pytest.approx(0.10532, rel=1e-3)
+    assert bandwidth.loop_gain(1.321, PERIOD_PS, 0.00279, 2.0 ** -6) == pytest.approx(0.10532, rel=1e-3)
+
+
+def test_loop_gain_takes_the_logic_step():
+    step = bandwidth.tracking_step(bandwidth.tracking_gain())
+    assert bandwidth.loop_gain(1.321, PERIOD_PS, 0.00279) == pytest.approx(0.10532 * step * 64, rel=1e-3)
 
 
 def test_small_gain_without_filter_is_a_first_order_loop():
