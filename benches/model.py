@@ -1,13 +1,16 @@
+import argparse
+import cmath
 import csv
 import math
 import re
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import logic, tuning
-from model import bandwidth, lock, noise_budget, parameters, relock
+from model import bandwidth, lock, noise_budget, parameters, relock, transfer
 from sim import measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -166,17 +169,39 @@ def log_slope(table, band, code):
     return math.log(table.frequency(band, code + 0.5) / table.frequency(band, code - 0.5))
 
 
-def worst_bandwidth(table, sigma_ps, filter_ps):
-    """The highest tracking bandwidth over N = 12 to 20 at the band search's band and code, and where."""
+LinearisedPoint = namedtuple("LinearisedPoint", "bandwidth n band code gain lock_code")
+
+
+def linearised_points(table, sigma_ps, filter_ps, step=None):
+    """The linearised tracking bandwidth at the band search's band and code for each N of 12 to 20, with the code
+    at which the band runs at N times the reference."""
     figures = []
     for n in DIVIDERS:
         target = n * REFERENCE_GHZ
         band = max(b for b in range(parameters.BANDS) if table.frequency(b, TRIAL_CODE) >= target * FAST_RATIO)
         code = first_fast_code(table, band, target)
         period_ps = 1000 / REFERENCE_GHZ
-        gain = bandwidth.loop_gain(sigma_ps, period_ps, log_slope(table, band, code))
-        figures.append((bandwidth.bandwidth_hz(gain, filter_ps, period_ps), n, band, code, gain))
-    return max(figures)
+        gain = bandwidth.loop_gain(sigma_ps, period_ps, log_slope(table, band, code), step)
+        figures.append(LinearisedPoint(bandwidth.bandwidth_hz(gain, filter_ps, period_ps), n, band, code, gain,
+                                       table.code_for(band, target)))
+    return figures
+
+
+def worst_bandwidth(table, sigma_ps, filter_ps, step=None):
+    """The highest linearised tracking bandwidth over N = 12 to 20, and where."""
+    return max(linearised_points(table, sigma_ps, filter_ps, step))
+
+
+def measured_bandwidth(corner, folder, include, point, sigma_ps):
+    """The -3 dB frequency of the jitter transfer of the logic closed around the model at a point, the framed edge
+    carrying the noise budget's jitter at N = 20 as ring period noise."""
+    binary = transfer.build(corner, folder / "build", transfer.cycle_jitter(sigma_ps), include=include)
+    points, figure, bound = transfer.sweep(binary, point.band, point.lock_code, point.n, bandwidth.tracking_gain(),
+                                           log_folder=folder)
+    for cycles, value in sorted(points.items(), reverse=True):
+        log(f"transfer at {REFERENCE_GHZ * 1e3 / cycles:.3f} MHz: |H| {abs(value):.4f} "
+            f"({20 * math.log10(abs(value)):+.2f} dB), {math.degrees(cmath.phase(value)):+.1f} deg (model)")
+    return figure, bound
 
 
 def ring_runs(corner, points, table):
@@ -282,22 +307,88 @@ def main():
     stages.end("relock runs" + (" and noise budget" if result is not None else ""))
     worst_case, worst_cycles = relock.worst(counts)
     filter_ps = include_value(committed, "FilterTime")
-    figure = worst_bandwidth(table, sigma_ps, filter_ps)
-    log(f"bandwidth {figure[0] / 1e6:.3f} MHz at N = {figure[1]}, band {figure[2]} code {figure[3]}, loop gain "
-        f"{figure[4]:.4f} a cycle at {sigma_ps:.3f} ps, filter {filter_ps:.0f} ps (model)")
+    worst = worst_bandwidth(table, sigma_ps, filter_ps)
+    step = bandwidth.tracking_step()
+    log(f"linearised bandwidth {worst.bandwidth / 1e6:.3f} MHz at N = {worst.n}, band {worst.band} code "
+        f"{worst.code}, loop gain {worst.gain:.4f} a cycle at {step:g} code a decision, {sigma_ps:.3f} ps, filter "
+        f"{filter_ps:.0f} ps (model, the detector linearised)")
+    measured, bound = measured_bandwidth(corner.name, folder / "transfer", include_path.parent, worst, sigma_ps)
+    log(f"measured bandwidth {measured / 1e6:.3f} MHz at N = {worst.n}, band {worst.band} from lock code "
+        f"{worst.lock_code:.3f}, {transfer.AMPLITUDE_PS:g} ps of reference phase, ring period noise "
+        f"{transfer.cycle_jitter(sigma_ps):.4f} ps rms (model, jitter transfer with the logic)")
+    if bound:
+        log("the response stayed above -3 dB to the top of the sweep, so bandwidth_mhz is a lower bound")
     log(f"relock worst at {worst_case}: " + ", ".join(f"{key} {value}" for key, value in sorted(counts.items())))
     if result is not None:
         noise_budget.report(result)
     print(f"relock_cycles = {worst_cycles}")
-    print(f"bandwidth_mhz = {figure[0] / 1e6:.3f}")
+    print(f"bandwidth_mhz = {measured / 1e6:.3f}")
+    print(f"bandwidth_linearised_mhz = {worst.bandwidth / 1e6:.3f}")
     print(f"cpu_minutes = {noise_budget.cpu_minutes():.2f}")
     log(f"wall time {(time.time() - started) / 60:.1f} min")
 
 
+def bandwidth_main(arguments):
+    """The measured and linearised bandwidths alone, at one N or at the linearised worst, from the committed include
+    and tuning table and a given or recorded jitter."""
+    corner = arguments.corner
+    include_path = lock.include_dir(corner) / "liemdll_parameters.svh"
+    settings = parameters.corner_settings(corner)
+    table = parameters.Tuning(parameters.read_tuning(CASES / f"tuning_{corner}.csv", corner),
+                              settings["temperature"], lock.include_units(include_path))
+    sigma_ps = arguments.jitter_ps if arguments.jitter_ps is not None else recorded_jitter(corner)[0]
+    filter_ps = include_value(include_path.read_text(), "FilterTime")
+    points = linearised_points(table, sigma_ps, filter_ps)
+    chosen = [point for point in points if arguments.n in (None, point.n)]
+    if not chosen:
+        raise ModelBenchError(f"no N = {arguments.n} in 12 to 20")
+    point = max(chosen)
+    folder = Path(arguments.folder or ROOT / "build" / "transfer" / corner)
+    measured, bound = measured_bandwidth(corner, folder, include_path.parent, point, sigma_ps)
+    log(f"N = {point.n}, band {point.band}, lock code {point.lock_code:.3f}, framed-edge jitter {sigma_ps:.3f} ps at "
+        f"N = {transfer.BUDGET_DIVIDER}, gain index {bandwidth.tracking_gain()}"
+        + (", the sweep's top is a lower bound" if bound else ""))
+    print(f"bandwidth_mhz = {measured / 1e6:.3f}")
+    print(f"bandwidth_linearised_mhz = {point.bandwidth / 1e6:.3f}")
+
+
+def relock_main(arguments):
+    """The relock cases from both extreme codes with the committed include's drift, which stands in for the ring
+    runs' drift."""
+    corner = arguments.relock_corner
+    include_path = lock.include_dir(corner) / "liemdll_parameters.svh"
+    settings = parameters.corner_settings(corner)
+    table = parameters.Tuning(parameters.read_tuning(CASES / f"tuning_{corner}.csv", corner),
+                              settings["temperature"], lock.include_units(include_path))
+    folder = Path(arguments.folder or ROOT / "build" / "relock" / corner)
+    counts = {}
+    for end, (band, code, target) in search_extremes(table).items():
+        log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz (model)")
+        counts.update(relock_point(folder, end, band, end == "highest", include_path.read_text()))
+    worst_case, worst_cycles = relock.worst(counts)
+    log(f"relock worst at {worst_case} with the committed drift, gain index {bandwidth.tracking_gain()}")
+    print(f"relock_cycles = {worst_cycles}")
+
+
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="the model rows at the corner that signoff gives")
+    parser.add_argument("--bandwidth-only", metavar="CORNER", dest="corner",
+                        help="only the tracking bandwidth, from the committed figures, outside signoff")
+    parser.add_argument("--relock-only", metavar="CORNER", dest="relock_corner",
+                        help="only the relock cases, with the committed include's drift, outside signoff")
+    parser.add_argument("--n", type=int, help="with --bandwidth-only, N instead of the linearised worst")
+    parser.add_argument("--jitter-ps", type=float, help="with --bandwidth-only, the noise budget's jitter")
+    parser.add_argument("--folder", help="with --bandwidth-only, the run folder")
+    options = parser.parse_args()
     try:
-        main()
-    except (ModelBenchError, relock.RelockError, bandwidth.BandwidthError, lock.BenchError, logic.LogicError,
-            parameters.ParameterError, spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        if options.corner:
+            bandwidth_main(options)
+        elif options.relock_corner:
+            relock_main(options)
+        else:
+            main()
+    except (ModelBenchError, relock.RelockError, bandwidth.BandwidthError, transfer.TransferError, lock.BenchError,
+            logic.LogicError, parameters.ParameterError, spice.SimulationError, measure.MeasurementError,
+            ValueError) as error:
         log(f"model bench: {error}")
         sys.exit(1)

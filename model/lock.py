@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import parameters
+from model import bandwidth, parameters
 from sim import measure, ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +25,7 @@ START_GAIN = 3
 STEP_PS = 40.0
 CYCLES = 96
 WINDOW_CYCLES = 16
-TRACKING_GAIN = 9
+TRACKING_GAIN = bandwidth.tracking_gain()
 ERROR_LIMIT_PS = 5.0
 COLUMNS = ["cycle", "error_ps", "margin_ps", "select_timed", "miss", "gain", "code", "dac_code", "frequency_ghz"]
 BUILD_ATTEMPTS = 2

@@ -6,7 +6,7 @@ from model.lock import BenchError
 HEADER = ",".join(lock.COLUMNS)
 
 
-def cycle_text(count=40, error=-1.0, margin=36.0, miss_at=(), timed_at=(), gain=9, code=100.2, checks=0,
+def cycle_text(count=40, error=-1.0, margin=36.0, miss_at=(), timed_at=(), gain=lock.TRACKING_GAIN, code=100.2, checks=0,
                code_at=None):
     lines = ["some start-up line", HEADER]
     for cycle in range(1, count + 1):
@@ -37,7 +37,7 @@ def test_settled_run_locks_and_reports_its_figures():
     ({"timed_at": (30,)}, "reference_timed"),
     ({"error": -5.5}, "error"),
     ({"error": 5.5}, "error"),
-    ({"gain": 8}, "tracking_gain"),
+    ({"gain": lock.TRACKING_GAIN - 1}, "tracking_gain"),
     ({"code": 100.6}, "code"),
     ({"code": 99.4}, "code"),
     ({"checks": 1}, "model_checks"),
