@@ -60,6 +60,7 @@ module liemdll_ctrl (
   logic        changing;
   logic [14:0] integrator_code;
   logic [14:0] next_code;
+  logic [14:0] modulator_code;
   logic [3:0]  gain;
   logic [3:0]  next_gain;
 
@@ -193,12 +194,16 @@ module liemdll_ctrl (
     .next_gain
   );
 
-  // the modulator takes the code being registered, so the DAC follows a decision one cycle sooner
+  // The modulator takes the code being registered, so the DAC follows a decision one cycle sooner. Asleep it is
+  // given its own output, so the DAC holds the last dithered code rather than stepping to the rounded one, except
+  // on the edge that loads a preset.
+  assign modulator_code = (sleep && !load) ? {code, 8'd0} : next_code;
+
   liemdll_dsm modulator (
     .clk,
     .rst_n,
     .enable(modulate),
-    .code(next_code),
+    .code(modulator_code),
     .dac_code(code),
     .changing
   );
