@@ -14,7 +14,7 @@ module liemdll_integrator (
 );
 
   // gain index 0 is 8 codes per decision, each index halves it down to 2^-6 code
-  localparam logic [3:0]  TrackingGain = 4'd9;
+  localparam logic [3:0]  TrackingGain = 4'd11;
   localparam logic [14:0] FullScale = 15'h7fff;
 
   logic        late;

@@ -13,7 +13,7 @@ module liemdll_lock_detect (
   output logic        loss
 );
 
-  localparam logic [3:0]  TrackingGain = 4'd9;
+  localparam logic [3:0]  TrackingGain = 4'd11;
   localparam logic [4:0]  CleanDecisions = 5'd16;
   localparam logic [4:0]  MostMisses = 5'd4;
   localparam logic [7:0]  LongestRun = 8'd128;

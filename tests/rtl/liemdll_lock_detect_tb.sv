@@ -3,13 +3,14 @@
 module liemdll_lock_detect_tb;
 
   localparam int Period = 4000;
+  localparam logic [3:0] Tracking = 4'd11;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        tracking = 1'b0;
   logic        early = 1'b0;
   logic        miss = 1'b0;
-  logic [3:0]  gain = 4'd9;
+  logic [3:0]  gain = Tracking;
   logic [6:0]  integer_code = 7'd60;
   logic        count_done = 1'b0;
   logic [13:0] count = '0;
@@ -83,7 +84,7 @@ module liemdll_lock_detect_tb;
     #1;
 
     // lock after 16 clean decisions at the tracking gain
-    restart(4'd9);
+    restart(Tracking);
     alternate(15);
     check(!lock, "no lock after 15 decisions");
     alternate(1);
@@ -92,12 +93,12 @@ module liemdll_lock_detect_tb;
     check(lock && losses == 0, "one miss neither unlocks nor loses lock");
 
     // no lock above the tracking gain
-    restart(4'd8);
+    restart(Tracking - 4'd1);
     alternate(40);
-    check(!lock && losses == 0, "no lock at gain index 8");
+    check(!lock && losses == 0, "no lock one index above the tracking gain");
 
     // a miss restarts the count of clean decisions
-    restart(4'd9);
+    restart(Tracking);
     alternate(10);
     decision(1'b1, 1'b1);
     alternate(15);
@@ -106,7 +107,7 @@ module liemdll_lock_detect_tb;
     check(lock, "lock 16 decisions after a miss");
 
     // four misses in 16 cycles lose lock, four in 17 do not
-    restart(4'd9);
+    restart(Tracking);
     alternate(20);
     decision(1'b0, 1'b1);
     alternate(4);
@@ -122,12 +123,12 @@ module liemdll_lock_detect_tb;
     check(!lock, "lock falls with a loss");
 
     // blanked above the tracking gain
-    restart(4'd8);
+    restart(Tracking - 4'd1);
     repeat (8) decision(1'b0, 1'b1);
-    check(losses == 0, "misses blanked at gain index 8");
+    check(losses == 0, "misses blanked one index above the tracking gain");
 
     // 128 equal decisions lose lock, 127 do not
-    restart(4'd9);
+    restart(Tracking);
     alternate(4);
     repeat (127) decision(1'b1, 1'b0);
     check(losses == 0, "127 equal decisions keep lock");
@@ -135,7 +136,7 @@ module liemdll_lock_detect_tb;
     check(losses == 0, "127 late decisions keep lock");
     decision(1'b0, 1'b0);
     check(losses == 1, "128 late decisions lose lock");
-    restart(4'd9);
+    restart(Tracking);
     repeat (128) decision(1'b1, 1'b0);
     check(losses == 1, "128 early decisions lose lock");
     restart(4'd7);
@@ -148,12 +149,12 @@ module liemdll_lock_detect_tb;
     integer_code = 7'd0;
     decision(1'b0, 1'b0);
     check(losses >= 1, "code 0 loses lock");
-    restart(4'd9);
+    restart(Tracking);
     alternate(4);
     integer_code = 7'd127;
     decision(1'b0, 1'b0);
     check(losses >= 1, "code 127 loses lock");
-    restart(4'd9);
+    restart(Tracking);
     integer_code = 7'd1;
     alternate(4);
     integer_code = 7'd126;
@@ -161,7 +162,7 @@ module liemdll_lock_detect_tb;
     check(losses == 0 && lock, "codes 1 and 126 keep lock");
 
     // the divider count: 255 to 257 agree with N, 254 and 258 do not
-    restart(4'd9);
+    restart(Tracking);
     measures = 0;
     alternate(2);
     check(measures == 1, $sformatf("one window started (%0d)", measures));

@@ -3,7 +3,8 @@
 module liemdll_logic_tb;
 
   localparam int Period = 4000;
-  localparam int Tracking = 9;
+  localparam int Tracking = 11;
+  localparam int TrackingStep = 2048 >> Tracking;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -68,19 +69,19 @@ module liemdll_logic_tb;
     int expected_step;
     bit is_early;
 
-    // direction at the tracking gain of 4 LSB (2^-6 code)
+    // direction at the tracking gain of 1 LSB (2^-8 code)
     preset(60 * 256, Tracking);
-    expect_step(1'b1, 1'b0, -4, "early lowers the code");
-    expect_step(1'b1, 1'b0, -4, "early again lowers the code");
-    expect_step(1'b0, 1'b0, 4, "late raises the code");
+    expect_step(1'b1, 1'b0, -TrackingStep, "early lowers the code");
+    expect_step(1'b1, 1'b0, -TrackingStep, "early again lowers the code");
+    expect_step(1'b0, 1'b0, TrackingStep, "late raises the code");
     check(gain == 4'(Tracking), "gain stays at the tracking gain");
 
     // a miss forces late whatever the detector says
     preset(60 * 256, Tracking);
-    expect_step(1'b1, 1'b1, 4, "a miss with early raises the code");
-    expect_step(1'b0, 1'b1, 4, "a miss with late raises the code");
+    expect_step(1'b1, 1'b1, TrackingStep, "a miss with early raises the code");
+    expect_step(1'b0, 1'b1, TrackingStep, "a miss with late raises the code");
 
-    // schedule: 8 codes, then half at every reversal down to 2^-6 code
+    // schedule: 8 codes, then half at every reversal down to 2^-8 code
     preset(64 * 256, 0);
     expect_step(1'b0, 1'b0, 2048, "first decision after a preset uses 8 codes");
     expect_step(1'b0, 1'b0, 2048, "no reversal keeps 8 codes");
@@ -96,7 +97,7 @@ module liemdll_logic_tb;
             $sformatf("gain index %0d after reversal %0d", gain, index));
       is_early = !is_early;
     end
-    check(gain == 4'(Tracking), "gain stops at 2^-6 code");
+    check(gain == 4'(Tracking) && expected_step == 1, "gain stops at 2^-8 code");
 
     // a preset restarts the schedule with no reversal remembered
     preset(64 * 256, 2);

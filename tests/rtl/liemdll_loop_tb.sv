@@ -19,7 +19,7 @@ module liemdll_loop_tb;
   localparam int Track = 4;
   localparam int Standby = 5;
   localparam int Failed = 6;
-  localparam int TrackingGain = 9;
+  localparam int TrackingGain = 11;
   localparam int TrialCode = 96;
   // a window of 2048 cycles reads fast from 2050 counts
   localparam real FastRatio = 2050.0 / 2048.0;
@@ -726,7 +726,7 @@ module liemdll_loop_tb;
     clear_loss();
     clear_watch();
     watching = 1'b1;
-    // one percent slower reference, several codes at 2^-6 code a decision
+    // one percent slower reference, several codes at 2^-8 code a decision
     reference_period = reference_period * 1.01;
     wait_loss(400, taken);
     watching = 1'b0;
@@ -745,11 +745,13 @@ module liemdll_loop_tb;
     real start_code;
     real target;
     begin_case(top ? "loss_by_rail_127" : "loss_by_rail_0");
-    // the modulator reaches the rail once the code is within two codes of it, which the model flags
+    // The modulator reaches the rail once the code is within two codes of it, which the model flags. The lock
+    // code lies within 0.4 code of the integer rail, so that at 2^-8 code a decision the rail comes before the
+    // run of 128 equal decisions.
     railed_before = model.code_failures;
     at_band = 2;
-    start_code = top ? 126.5 : 1.5;
-    target = frequency(at_band, top ? 126.7 : 1.3, temperature);
+    start_code = top ? 126.7 : 1.3;
+    target = frequency(at_band, top ? 126.9 : 1.1, temperature);
     reference_period = 20.0 * 1000.0 / target;
     configure(20);
     write_register(Override, {4'd0, 4'(TrackingGain), 5'd0, 3'(at_band), 1'b0, 15'(int'(start_code * 256.0))});
@@ -802,7 +804,6 @@ module liemdll_loop_tb;
     repeat (300) @(posedge clk);
     write_register(Control, 32'h9);
     wait (sleep);
-    // the modulator hands the DAC its rounded code on the first edge asleep
     repeat (2) @(posedge clk);
     read_register(Readback, asleep);
     held_code = code;

@@ -217,7 +217,7 @@ module liemdll_sequencer_tb;
     read(Status, data);
     check(data[0] && !data[1] && !data[2] && data[6:4] == 3'(Track), $sformatf("STATUS %h in lock", data));
     read(Readback, data);
-    check(data[27:24] == 4'd9 && data[18:16] == 3'd3 && data[14:8] >= 7'd79 && data[14:8] <= 7'd81,
+    check(data[27:24] == 4'd11 && data[18:16] == 3'd3 && data[14:8] >= 7'd79 && data[14:8] <= 7'd81,
           $sformatf("READBACK %h in lock", data));
 
     // standby keeps band and code, the integrator frozen
