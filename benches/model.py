@@ -31,6 +31,9 @@ COUNT_MARGIN = 1e-3
 SLOPE_CODES = 8
 # ring runs at a time; the noise budget runs its own two after them
 RING_RUNS_AT_ONCE = 2
+# N measured for the bandwidth, those of the highest linearised figures, since the detector's noise and the dither
+# order them differently
+MEASURED_POINTS = 3
 
 
 class ModelBenchError(RuntimeError):
@@ -192,16 +195,31 @@ def worst_bandwidth(table, sigma_ps, filter_ps, step=None):
     return max(linearised_points(table, sigma_ps, filter_ps, step))
 
 
-def measured_bandwidth(corner, folder, include, point, sigma_ps):
-    """The -3 dB frequency of the jitter transfer of the logic closed around the model at a point, the framed edge
-    carrying the noise budget's jitter at N = 20 as ring period noise."""
+def measured_bandwidth(corner, folder, include, points, sigma_ps):
+    """The highest -3 dB frequency of the jitter transfer of the logic closed around the model over the given
+    points, the framed edge carrying the noise budget's jitter at N = 20 as ring period noise: (frequency, whether
+    it is a bound, point)."""
     binary = transfer.build(corner, folder / "build", transfer.cycle_jitter(sigma_ps), include=include)
-    points, figure, bound = transfer.sweep(binary, point.band, point.lock_code, point.n, bandwidth.tracking_gain(),
-                                           log_folder=folder)
-    for cycles, value in sorted(points.items(), reverse=True):
-        log(f"transfer at {REFERENCE_GHZ * 1e3 / cycles:.3f} MHz: |H| {abs(value):.4f} "
-            f"({20 * math.log10(abs(value)):+.2f} dB), {math.degrees(cmath.phase(value)):+.1f} deg (model)")
-    return figure, bound
+    figures = []
+    for point in points:
+        runs = folder / f"n{point.n}"
+        runs.mkdir(parents=True, exist_ok=True)
+        measured, figure, bound = transfer.sweep(binary, point.band, point.lock_code, point.n,
+                                                 bandwidth.tracking_gain(), log_folder=runs)
+        for cycles, value in sorted(measured.items(), reverse=True):
+            log(f"N = {point.n} transfer at {REFERENCE_GHZ * 1e3 / cycles:.3f} MHz: |H| {abs(value):.4f} "
+                f"({20 * math.log10(abs(value)):+.2f} dB), {math.degrees(cmath.phase(value)):+.1f} deg (model)")
+        log(f"N = {point.n}, band {point.band} from lock code {point.lock_code:.3f}: {figure / 1e6:.3f} MHz"
+            + (", a lower bound at the sweep's top" if bound else "") + f", linearised {point.bandwidth / 1e6:.3f}")
+        figures.append((figure, bound, point))
+    return highest_measured(figures)
+
+
+def highest_measured(figures):
+    """The measurement of the highest bandwidth; a bound counts as above every crossing."""
+    if not figures:
+        raise ModelBenchError("no bandwidth was measured")
+    return max(figures, key=lambda figure: (figure[1], figure[0]))
 
 
 def ring_runs(corner, points, table):
@@ -312,10 +330,12 @@ def main():
     log(f"linearised bandwidth {worst.bandwidth / 1e6:.3f} MHz at N = {worst.n}, band {worst.band} code "
         f"{worst.code}, loop gain {worst.gain:.4f} a cycle at {step:g} code a decision, {sigma_ps:.3f} ps, filter "
         f"{filter_ps:.0f} ps (model, the detector linearised)")
-    measured, bound = measured_bandwidth(corner.name, folder / "transfer", include_path.parent, worst, sigma_ps)
-    log(f"measured bandwidth {measured / 1e6:.3f} MHz at N = {worst.n}, band {worst.band} from lock code "
-        f"{worst.lock_code:.3f}, {transfer.AMPLITUDE_PS:g} ps of reference phase, ring period noise "
-        f"{transfer.cycle_jitter(sigma_ps):.4f} ps rms (model, jitter transfer with the logic)")
+    chosen = sorted(linearised_points(table, sigma_ps, filter_ps), reverse=True)[:MEASURED_POINTS]
+    measured, bound, point = measured_bandwidth(corner.name, folder / "transfer", include_path.parent, chosen,
+                                                sigma_ps)
+    log(f"measured bandwidth {measured / 1e6:.3f} MHz at N = {point.n}, band {point.band}, highest of N = "
+        + ", ".join(str(other.n) for other in chosen) + f", ring period noise {transfer.cycle_jitter(sigma_ps):.4f} "
+        f"ps rms (model, jitter transfer with the logic)")
     if bound:
         log("the response stayed above -3 dB to the top of the sweep, so bandwidth_mhz is a lower bound")
     log(f"relock worst at {worst_case}: " + ", ".join(f"{key} {value}" for key, value in sorted(counts.items())))
@@ -338,18 +358,17 @@ def bandwidth_main(arguments):
                               settings["temperature"], lock.include_units(include_path))
     sigma_ps = arguments.jitter_ps if arguments.jitter_ps is not None else recorded_jitter(corner)[0]
     filter_ps = include_value(include_path.read_text(), "FilterTime")
-    points = linearised_points(table, sigma_ps, filter_ps)
-    chosen = [point for point in points if arguments.n in (None, point.n)]
+    points = sorted(linearised_points(table, sigma_ps, filter_ps), reverse=True)
+    chosen = [point for point in points if point.n == arguments.n] if arguments.n else points[:MEASURED_POINTS]
     if not chosen:
         raise ModelBenchError(f"no N = {arguments.n} in 12 to 20")
-    point = max(chosen)
     folder = Path(arguments.folder or ROOT / "build" / "transfer" / corner)
-    measured, bound = measured_bandwidth(corner, folder, include_path.parent, point, sigma_ps)
-    log(f"N = {point.n}, band {point.band}, lock code {point.lock_code:.3f}, framed-edge jitter {sigma_ps:.3f} ps at "
-        f"N = {transfer.BUDGET_DIVIDER}, gain index {bandwidth.tracking_gain()}"
+    measured, bound, point = measured_bandwidth(corner, folder, include_path.parent, chosen, sigma_ps)
+    log(f"highest at N = {point.n}, band {point.band}, lock code {point.lock_code:.3f}, framed-edge jitter "
+        f"{sigma_ps:.3f} ps at N = {transfer.BUDGET_DIVIDER}, gain index {bandwidth.tracking_gain()}"
         + (", the sweep's top is a lower bound" if bound else ""))
     print(f"bandwidth_mhz = {measured / 1e6:.3f}")
-    print(f"bandwidth_linearised_mhz = {point.bandwidth / 1e6:.3f}")
+    print(f"bandwidth_linearised_mhz = {points[0].bandwidth / 1e6:.3f}")
 
 
 def relock_main(arguments):
@@ -376,7 +395,7 @@ if __name__ == "__main__":
                         help="only the tracking bandwidth, from the committed figures, outside signoff")
     parser.add_argument("--relock-only", metavar="CORNER", dest="relock_corner",
                         help="only the relock cases, with the committed include's drift, outside signoff")
-    parser.add_argument("--n", type=int, help="with --bandwidth-only, N instead of the linearised worst")
+    parser.add_argument("--n", type=int, help="with --bandwidth-only, N instead of the three linearised worst")
     parser.add_argument("--jitter-ps", type=float, help="with --bandwidth-only, the noise budget's jitter")
     parser.add_argument("--folder", help="with --bandwidth-only, the run folder")
     options = parser.parse_args()

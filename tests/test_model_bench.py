@@ -187,3 +187,17 @@ def test_relock_run_from_the_lowest_code_at_ff(tmp_path):
     assert set(counts) == {"lowest_heated", "lowest_cooled"}
     assert all(7 <= value <= 30 for value in counts.values()), counts
     assert "calibrated to band 6" in text
+
+
+def test_highest_measured_bandwidth_in_either_order():
+    figures = [(2.4e6, False, "n20"), (2.6e6, False, "n15"), (2.3e6, False, "n16")]
+    assert bench.highest_measured(figures)[2] == "n15"
+    assert bench.highest_measured(figures[::-1])[2] == "n15"
+
+
+def test_a_bound_counts_above_every_crossing():
+    figures = [(4.0e6, False, "n20"), (31.25e6, True, "n15")]
+    assert bench.highest_measured(figures)[2] == "n15"
+    assert bench.highest_measured(figures[::-1])[2] == "n15"
+    with pytest.raises(ModelBenchError):
+        bench.highest_measured([])
