@@ -6,7 +6,7 @@ The model bench (`python3 -m benches.model`, bench `model` in signoff/liemdll.to
 |---|---|---|
 | jitter_rms_ps | model/noise_budget.py on the corner's netlist (doc/notes/noise-budget.md) | tt alone, the only corner the row judges |
 | relock_cycles | the logic closed around the model, with the drift per degree from ring runs on the corner's netlist | every corner |
-| bandwidth_mhz | the tracking loop linearised around the estimated jitter, from the model's tuning and filter | every corner |
+| bandwidth_mhz | the −3 dB frequency of the jitter transfer of the logic closed around the model (doc/notes/model-tracking-bandwidth.md), and the linearised loop beside it as bandwidth_linearised_mhz | every corner |
 
 At ss and ff the bench says on stderr that the noise budget does not run and prints no jitter.
 
@@ -28,15 +28,17 @@ At ss and ff the bench says on stderr that the noise budget does not run and pri
 
 ## Tracking bandwidth
 
-In tracking the integrator moves 2^-6 code a decision and every decision counts. The code registered at an edge reaches the DAC at that edge (the modulator takes the code being registered), the filter (R C with the corner's spread, 16.0, 22.1 and 10.9 ns) moves the ring through the cycle, the framed edge at the next reference edge carries that cycle's mean frequency error, and the integrator takes the decision at the edge after. With the bang-bang detector linearised around Gaussian timing noise of σ, a mean decision of sqrt(2/π) e/σ for an edge error e, the loop is
+bandwidth_mhz is measured on the model with the logic, as doc/notes/model-tracking-bandwidth.md describes, at the three N of the highest linearised figure below. The linearised loop, printed as bandwidth_linearised_mhz, works as follows.
 
-c[k+2] = c[k+1] − a y[k],  a = 2^-6 · sqrt(2/π) / σ · T_ref · d ln f / d code,
+In tracking the integrator moves the tracking step, 2^-8 code, a decision and every decision counts. The code registered at an edge reaches the DAC at that edge (the modulator takes the code being registered), the filter (R C with the corner's spread, 16.0, 22.1 and 10.9 ns) moves the ring through the cycle, the framed edge at the next reference edge carries that cycle's mean frequency error, and the integrator takes the decision at the edge after. With the bang-bang detector linearised around Gaussian timing noise of σ, a mean decision of sqrt(2/π) e/σ for an edge error e, the loop is
+
+c[k+2] = c[k+1] − a y[k],  a = 2^-8 · sqrt(2/π) / σ · T_ref · d ln f / d code,
 
 where y[k] is the cycle mean of the filtered code: y = u + (x − u) τ (1 − p) / T for a cycle-held input u, a filter state x[k+1] = p x[k] + (1 − p) u[k] and p = exp(−T/τ). model/bandwidth.py evaluates the closed loop from the reference's frequency to the ring's, a F(z) / (z (z − 1) + a F(z)), on a logarithmic grid up to half the reference rate, refines the first −3 dB crossing by bisection, and fails on a loop that is unstable (a root of z (z − 1)(z − p) + a ((1 − g) z + g − p) on or outside the unit circle) or that does not fall to −3 dB.
 
 σ is the noise budget's jitter_rms_ps: the fresh run at tt, and at ss and ff the recorded estimates in tests/cases/noise_budget.csv (0.837 and 1.823 ps, noise budget under `signoff sim` on 188f8b2, model estimate from the schematic). d ln f / d code comes from the model's tuning at the band search's band and code for N = 12 to 20 at 250 MHz, and the bench prints the highest bandwidth of the nine.
 
-The linearisation leaves out the modulator's dither at the detector, the bang-bang loop's own limit cycle and the larger accumulated jitter of the framed edge against the output's mean, all of which widen the noise that the detector sees and narrow the bandwidth, so the figure is an upper estimate. It has not been checked against a simulation of the model with noise, which has no noise source.
+The linearisation leaves out the modulator's dither at the detector and the bang-bang loop's own limit cycle, and at 2^-8 code the bench's measured figure lies 14 % (tt), 21 % (ss) and 16 % (ff) below the highest linearised one.
 
 ## Results
 
@@ -48,7 +50,7 @@ Runs of `signoff sim signoff/liemdll.toml model --corner C` on the worktree with
 | drift at the highest code (codes per degree, cold / hot) | −0.192 / −0.195 | −0.455 / not run | not run / −0.021 | |
 | drift at the lowest code (codes per degree, cold / hot) | +0.056 / +0.039 | −0.022 / not run | not run / +0.126 | |
 | relock_cycles (worst case) | 21 (highest, both ways) | 39 (highest, cooled) | 12 (lowest, heated) | 16 |
-| bandwidth_mhz (worst N) | 9.848 (N = 16) | 9.265 (N = 16) | 7.913 (N = 12) | 5 |
+| bandwidth_mhz, then linearised at 2^-6 code (worst N) | 9.848 (N = 16) | 9.265 (N = 16) | 7.913 (N = 12) | 5 |
 | CPU minutes | 12.65 | 3.54 | 3.12 | 15 at tt, 6 at ss and ff |
 
 The relock row fails at tt and ss and the bandwidth row at every corner (doc/notes/model-relock.md, doc/notes/model-tracking-bandwidth.md). The ss ring at band 1 code 112 drifts 9.1 codes over 20 °C, beyond the plan's 8-code budget, because its code slope near the top of the DAC is 0.10 % a code against about 0.3 % in the middle.
