@@ -6,8 +6,8 @@ from model.lock import BenchError
 HEADER = ",".join(lock.COLUMNS)
 
 
-def cycle_text(count=40, error=-1.0, margin=36.0, miss_at=(), timed_at=(), gain=lock.TRACKING_GAIN, code=100.2, checks=0,
-               code_at=None):
+def cycle_text(count=40, error=-1.0, margin=36.0, miss_at=(), timed_at=(), gain=lock.TRACKING_GAIN, code=100.2,
+               checks=0, code_at=None):
     lines = ["some start-up line", HEADER]
     for cycle in range(1, count + 1):
         timed = cycle in timed_at
