@@ -23,7 +23,7 @@ module liemdll_cosim #(
   output logic [19:0] digital_out
 );
 
-  localparam logic [3:0] TrackingGain = 4'd9;
+  localparam logic [3:0] TrackingGain = 4'd11;
   localparam logic [3:0] FineGain = 4'd6;
   localparam logic [5:0] Control = 6'd0;
   localparam logic [5:0] Divider = 6'd1;

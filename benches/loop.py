@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import cosim, loop_behavioural
-from model import filter_step, lock, parameters
+from model import bandwidth, filter_step, lock, parameters
 from sim import measure, ring, spice
 
 REFERENCE_HZ = 250e6
@@ -63,11 +63,11 @@ SECOND_TRIAL_CODES = 0.5
 # the pair of first trials, both on the fast side at every corner (the injected ring locked 1.3 to 1.9 codes
 # above the free ring's estimate), run at once
 PAIR_SPACING = 2
-TRACKING_GAIN = 9
+TRACKING_GAIN = bandwidth.tracking_gain()
 # The two-run form: reference cycles on transistors from the calibrated code, and the settling run on the
 # behavioural ring and divider. The transistor run seeks the detector's flip from a 32nd of a code a decision,
 # since the calibration finds where the error crosses zero and at the tracking gain eight decisions move the code
-# by only an eighth of a code. The integrator then must reach the tracking gain by itself. From a 16th of a code
+# by only a 32nd of a code. The integrator then must reach the tracking gain by itself. From a 16th of a code
 # the ss run overshot by 0.8 code, since the filter's lag there is some five reference cycles.
 SEEK_GAIN = 8
 SEEK_CYCLES = 12

@@ -95,7 +95,7 @@ def test_sources_are_every_rtl_file():
     assert sorted(path.name for path in cosim.SOURCES) == sorted(path.name for path in (ROOT / "rtl").glob("*.sv"))
 
 
-@pytest.mark.parametrize("parameters", [{"CODE": 2**15}, {"GAIN": 10}, {"BAND": -1}, {"GAIN": True},
+@pytest.mark.parametrize("parameters", [{"CODE": 2**15}, {"GAIN": 12}, {"BAND": -1}, {"GAIN": True},
                                         {"GAIN": 1.0}, {"N": 20}, {"HOLD_CYCLES": 11}, {"HOLD_CYCLES": 267}])
 def test_compile_logic_rejects_bad_parameters(tmp_path, parameters):
     for simulator in cosim.SIMULATORS:

@@ -20,11 +20,11 @@ module liemdll_cosim_tb #(
 
   always #(Period / 2) clk = !clk;
 
-  liemdll_cosim #(.CODE(Preset), .GAIN(9), .HOLD_CYCLES(12), .FREEZE(1'b1), .TRACE(TRACE)) frozen (
+  liemdll_cosim #(.CODE(Preset), .GAIN(11), .HOLD_CYCLES(12), .FREEZE(1'b1), .TRACE(TRACE)) frozen (
     .digital_in({clk, rst_n, early, 1'b0, 1'b0}), .digital_out(frozen_out)
   );
 
-  liemdll_cosim #(.CODE(Preset), .GAIN(9), .HOLD_CYCLES(12), .DONE_CYCLES(5)) free (
+  liemdll_cosim #(.CODE(Preset), .GAIN(11), .HOLD_CYCLES(12), .DONE_CYCLES(5)) free (
     .digital_in({clk, rst_n, early, 1'b0, 1'b0}), .digital_out(free_out)
   );
 
