@@ -12,7 +12,7 @@ module liemdll_band_search (
   output logic        failed
 );
 
-  localparam logic [6:0] TrialCode = 7'd96;
+  localparam logic [6:0] TrialCode = 7'd88;
   localparam logic [6:0] TopCode = 7'd127;
   localparam logic [6:0] TopBit = 7'b1000000;
   localparam logic [2:0] SlowestBand = 3'd7;

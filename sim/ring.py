@@ -4,8 +4,10 @@ import numpy as np
 
 from sim import measure, spice
 
-# the plan's band rule tries every band at this code, and keeps the slowest above the target
-BAND_TRIAL_CODE = 96
+# The plan's band rule tries every band at this code and keeps the slowest above the target. At 96 the ss ring
+# kept band 1 and locked at 5.0 GHz near code 93, where a code moves it only 0.15 %; below 88 the ff ring takes
+# band 3, where a code moves it 0.53 %, too coarse for the calibration (doc/notes/band-rule.md).
+BAND_TRIAL_CODE = 88
 
 OUTPUT_LOAD = 20e-15
 SETTLE_CYCLES = 2

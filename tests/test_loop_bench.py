@@ -213,9 +213,12 @@ def linear_bands(top):
 
 
 def test_choose_band_takes_the_slowest_band_above_target_at_the_trial_code(monkeypatch):
-    stub_ring(monkeypatch, linear_bands(8.0e9))
+    # band 3 runs at 5.2 GHz at the trial code and band 4 at 4.52 GHz
+    share = 0.7 + 0.3 * (loop.BAND_TRIAL_CODE - 8) / 104
+    bands = linear_bands(5.2e9 * 1.15 ** 3 / share)
+    assert bands[3](loop.BAND_TRIAL_CODE) == pytest.approx(5.2e9)
+    stub_ring(monkeypatch, bands)
     band, (low_code, low), (high_code, high) = loop.choose_band(None, None)
-    # 8.0 / 1.15**3 = 5.26 GHz, 8.0 / 1.15**4 = 4.57 GHz
     assert band == 3
     assert (low_code, high_code) == (loop.CODE_SPAN[0], loop.BAND_TRIAL_CODE)
     assert low["frequency"] < loop.TARGET_HZ < high["frequency"]

@@ -20,7 +20,7 @@ module liemdll_loop_tb;
   localparam int Standby = 5;
   localparam int Failed = 6;
   localparam int TrackingGain = 9;
-  localparam int TrialCode = 96;
+  localparam int TrialCode = 88;
   // a window of 2048 cycles reads fast from 2050 counts
   localparam real FastRatio = 2050.0 / 2048.0;
   localparam int CalibrationCycles = 60000;
