@@ -153,11 +153,11 @@ The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT -
 
 | corner | band, lock code | locked | worst error of the last 16 (ps) | code less lock code | tracking gain at cycle |
 |---|---|---|---|---|---|
-| tt | 2, 56.866 | 1 | -4.42 | +0.252 | 48 |
-| ss | 0, 24.969 | 0 | -10.12 | +0.610 | 62 |
-| ff | 4, 87.669 | 1 | +1.71 | -0.063 | 47 |
+| tt | 2, 56.866 | 1 | -4.79 | +0.248 | 51 |
+| ss | 0, 24.969 | 0 | -9.56 | +0.598 | 77 |
+| ff | 4, 87.669 | 1 | -1.86 | -0.013 | 50 |
 
-These rows come from `python3 -m model.lock --corner C` on the present ring's includes (model, 2026-12-23). The earlier rows with the ss detector offset set to 0 and -1.5 ps, which locked, were run on the ring before it and are in doc/notes/model-lock-ss-offset.md.
+These rows come from `python3 -m model.lock --corner C` on the present ring's includes with the tracking step of 2^-8 code and the trial code of 88 (model, 2026-12-24). The earlier rows with the ss detector offset set to 0 and -1.5 ps, which locked, were run on the ring before it and are in doc/notes/model-lock-ss-offset.md.
 
 The loop settles where the detector flips, so at ss it sits 10 ps early with the earlier mismatch bench's offset of -8.96 ps (doc/notes/model-lock-ss-offset.md). With the ring's gain wrong by a factor of 2 either way (GAIN_SCALE 2 or 0.5, which scales the code about GAIN_CENTER, the lock code in this test) no corner locks, which tests/test_model_lock.py checks at tt. The comparison with the behavioural loop in ngspice is in doc/notes/model-behavioural-comparison.md.
 ## Logic
