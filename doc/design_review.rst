@@ -256,6 +256,11 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - high
      - Lock also needs both detector decisions and no run of more than eight equal ones, in both forms and in the settling run. The transistor run seeks the detector's flip from 1/32 code a decision and must reach the tracking gain within 12 cycles before the eight judged ones, after a live start that settles the running ring. The settling run's detector flip, clock-to-early and select delays and filter time constants are fitted in the same bench (doc/notes/loop-one-sided-lock.md). ss still fails, by the cycle at which it reaches the tracking gain and half a code (pending).
      - loop bench at tt, ss and ff (locked at tt and ff); tests/test_measure.py, the one-sided and run-length cases of lock_verdict; tests/test_loop_bench.py, the fitted blocks and the return map; tests/test_logic_loop.py, a changed detector offset moves the behavioural loop
+   * - H7
+     - The tracking bandwidth linearised the detector around the integrated output jitter rather than the injected-edge error with the modulator's dither, so 7.9 to 11.3 MHz was only an upper bound, and halving the step blindly would also halve the slew and the loss-of-lock run.
+     - medium
+     - The bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model, with the dither and ring period noise at the noise budget's jitter. It measured 9.547, 8.632 and 7.690 MHz at 2^-6 code and 5.292, 5.529 and 3.121 MHz at 2^-7 code, so the tracking step is 2^-8 code (gain index 11), which gives 2.244, 2.614 and 1.258 MHz (doc/notes/model-tracking-bandwidth.md).
+     - model bench bandwidth_mhz; tests/test_transfer.py, a first-order loop with a closed-form -3 dB point; logic bench loss and rail cases at 2^-8 code
    * - J2
      - Code 96 was still on the compressed top of the DAC law at ss, so the lock check and relock failed as in H1.
      - high
