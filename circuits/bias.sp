@@ -59,7 +59,29 @@ Npboff pb sleepb vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} pse
 Npcoff pc sleepb vdd vdd pmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ CTAT mirror gates to vdd
 Ng1off g1 sleep vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ core gate to vss
 Nyoff y sleep vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ follower gate to vss
-Nnbiasoff nbias sleep vss vss nmos_lvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ DAC mirror gates to vss
+
+* nbias keeper in standby
+* The whole bias kept alive draws about 15 uA. The keeper holds nbias within a few mV of its working level for about
+* 1 uA, so the DAC's gates need no charging on wake, and the kick of the DAC stacks turning on is larger than its error.
+Nkeepfeed keep_top sleepb vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ on in standby alone, small against Rkeep
+Rkeep keep_top nbias {256e3*res_factor} $ about 1 uA into one fin of the stack, the density of the six-fin output stack at tt
+Nkeepswitch nbias sleep keep_1 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ closed in standby alone, so the keeper stack draws nothing awake
+Nkeepdiode_1 keep_1 nbias keep_2 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_2 keep_2 nbias keep_3 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_3 keep_3 nbias keep_4 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_4 keep_4 nbias keep_5 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_5 keep_5 nbias keep_6 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_6 keep_6 nbias keep_7 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_7 keep_7 nbias keep_8 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_8 keep_8 nbias keep_9 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_9 keep_9 nbias keep_10 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_10 keep_10 nbias keep_11 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_11 keep_11 nbias keep_12 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_12 keep_12 nbias keep_13 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_13 keep_13 nbias keep_14 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_14 keep_14 nbias keep_15 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_15 keep_15 nbias keep_16 vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
+Nkeepdiode_16 keep_16 nbias vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ one fin of the output stack's 16 in series, so nbias tracks the output stack over process
 
 * wire loads
 Cw1 sleepb vss {wire_cap*cap_factor}
@@ -90,4 +112,21 @@ Cw25 outstack_12 vss {wire_cap*cap_factor}
 Cw26 outstack_13 vss {wire_cap*cap_factor}
 Cw27 outstack_14 vss {wire_cap*cap_factor}
 Cw28 outstack_15 vss {wire_cap*cap_factor}
+Cw29 keep_top vss {wire_cap*cap_factor}
+Cw30 keep_1 vss {wire_cap*cap_factor}
+Cw31 keep_2 vss {wire_cap*cap_factor}
+Cw32 keep_3 vss {wire_cap*cap_factor}
+Cw33 keep_4 vss {wire_cap*cap_factor}
+Cw34 keep_5 vss {wire_cap*cap_factor}
+Cw35 keep_6 vss {wire_cap*cap_factor}
+Cw36 keep_7 vss {wire_cap*cap_factor}
+Cw37 keep_8 vss {wire_cap*cap_factor}
+Cw38 keep_9 vss {wire_cap*cap_factor}
+Cw39 keep_10 vss {wire_cap*cap_factor}
+Cw40 keep_11 vss {wire_cap*cap_factor}
+Cw41 keep_12 vss {wire_cap*cap_factor}
+Cw42 keep_13 vss {wire_cap*cap_factor}
+Cw43 keep_14 vss {wire_cap*cap_factor}
+Cw44 keep_15 vss {wire_cap*cap_factor}
+Cw45 keep_16 vss {wire_cap*cap_factor}
 .ends bias

@@ -23,8 +23,8 @@ Logic levels are vss and vdd. A bus such as band[2:0] is written as separate por
 
 | block | ports | function |
 |---|---|---|
-| bias | vdd vss sleep nbias | beta-multiplier bias with CTAT part, start-up and power-down |
-| idac | vdd vss sleep relock nbias code6 … code0 vn vp | segmented current DAC (three thermometer and four binary bits) on a base current, RC low-pass with bypass switch |
+| bias | vdd vss sleep nbias | beta-multiplier bias with CTAT part, start-up, power-down and a low-current keeper of nbias in standby |
+| idac | vdd vss sleep relock nbias code6 … code0 vn vp | segmented current DAC (three thermometer and four binary bits) on a base current, code gated off in standby, RC low-pass with bypass switch |
 | inj_mux | vdd vss fb ref_g sel selb n1 | two clocked inverters on n1, the first ring stage |
 | starved_inv | vdd vss in out vn vp sleep | current-starved inverter with hysteresis, ring stages 2 and 3 |
 | band_bank | vss node band2 band1 band0 | seven thermometer-decoded switched loads |
