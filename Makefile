@@ -40,16 +40,16 @@ tuning prescaler divider mismatch standby model:
 behavioural:
 	$(PYTHON) -m benches.loop_behavioural
 
-# Block figures of the model at each corner: the wake count (standby bench) and select margin (divider bench) of
-# the README's results, the detector's offset at the 5.0 GHz end, its clock to early and the tt aperture (mismatch
+# Block figures of the model at each corner: the wake count (standby bench, signoff sim on commit 6ef97f1 with the
+# nbias keeper, doc/notes/standby-keeper.md), the select margin (divider bench) of the README's results, the detector's offset at the 5.0 GHz end, its clock to early and the tt aperture (mismatch
 # bench, doc/notes/detector-bench-present-ring.md), and the filter's bypassed time constant (model/filter_step.py).
-MODEL_FIGURES_tt := --wake-cycles 10 --select-margin-ps 37.7 --detector-offset-ps -3.45 --detector-delay-ps 29.94 \
+MODEL_FIGURES_tt := --wake-cycles 6 --select-margin-ps 37.7 --detector-offset-ps -3.45 --detector-delay-ps 29.94 \
 	--detector-aperture-ps 0.000244 --bypass-ns 1.953
-MODEL_FIGURES_ss := --wake-cycles 15 --select-margin-ps 29.9 --detector-offset-ps -8.96 --detector-delay-ps 41.69 \
+MODEL_FIGURES_ss := --wake-cycles 10 --select-margin-ps 29.9 --detector-offset-ps -8.96 --detector-delay-ps 41.69 \
 	--detector-aperture-ps 0.000244 --bypass-ns 3.840
 MODEL_FIGURES_ff := --wake-cycles 7 --select-margin-ps 47.4 --detector-offset-ps 0.36 --detector-delay-ps 22.25 \
 	--detector-aperture-ps 0.000244 --bypass-ns 1.015
-MODEL_SOURCE := tuning table of signoff sim on the circuits of 4e64a0e; block figures as the Makefile lists them
+MODEL_SOURCE := tuning table of signoff sim on the circuits of 4e64a0e; wake count of the standby bench on 6ef97f1; other block figures as the Makefile lists them
 
 model/%/liemdll_parameters.svh: tests/cases/tuning_%.csv model/parameters.py
 	$(PYTHON) -m model.parameters $< $@ --corner $* $(MODEL_FIGURES_$*) --source "$(MODEL_SOURCE)"
