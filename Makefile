@@ -47,7 +47,7 @@ MODEL_FIGURES_tt := --wake-cycles 6 --select-margin-ps 37.7 --detector-offset-ps
 	--detector-aperture-ps 0.000244 --bypass-ns 1.953
 MODEL_FIGURES_ss := --wake-cycles 10 --select-margin-ps 29.9 --detector-offset-ps -8.96 --detector-delay-ps 41.69 \
 	--detector-aperture-ps 0.000244 --bypass-ns 3.840
-MODEL_FIGURES_ff := --wake-cycles 7 --select-margin-ps 47.4 --detector-offset-ps 0.36 --detector-delay-ps 22.25 \
+MODEL_FIGURES_ff := --wake-cycles 5 --select-margin-ps 47.4 --detector-offset-ps 0.36 --detector-delay-ps 22.25 \
 	--detector-aperture-ps 0.000244 --bypass-ns 1.015
 MODEL_SOURCE := tuning table of signoff sim on the circuits of 4e64a0e; wake count of the standby bench on 6ef97f1; other block figures as the Makefile lists them
 
