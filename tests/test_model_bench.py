@@ -178,12 +178,13 @@ def test_relock_counts_refuse_a_failed_or_garbled_run(text):
 
 
 def test_relock_run_from_the_lowest_code_at_ff(tmp_path):
-    # the ring is stopped for the wake count of 7 cycles, so no case can count fewer
+    # the ring is stopped for the include's wake count, so no case can count fewer
     include = lock.include_dir("ff")
+    wake = bench.include_value((include / "liemdll_parameters.svh").read_text(), "WakeCycles")
     binary = lock.build("liemdll_loop_tb", [*lock.logic_sources(), lock.MODEL, bench.LOOP_BENCH], include, {},
                         tmp_path / "build")
     text = lock.simulate(binary, arguments=["+relock_band=6", "+relock_highest=0"])
     counts = bench.relock_counts("lowest", text)
     assert set(counts) == {"lowest_heated", "lowest_cooled"}
-    assert all(7 <= value <= 30 for value in counts.values()), counts
+    assert all(wake <= value <= 30 for value in counts.values()), counts
     assert "calibrated to band 6" in text
