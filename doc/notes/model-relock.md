@@ -31,3 +31,25 @@ Two further changes were tried and not kept. Skipping two decisions after each c
 ## Results
 
 The relock row fails at tt (21 cycles, highest code 112 of band 3, heated and cooled) and ss (39 cycles, highest code of band 1, cooled), and is met at ff (12 cycles, lowest code 61 of band 6, heated), model bench, 2026-12-23. The logic bench at 5.0 GHz with the committed drift gives 17, 30 and 18 cycles (`signoff sim signoff/liemdll.toml logic`, model). The first decision after a wake comes at cycle W + 3, so with the wake count of the standby bench no step size can bring a drift of more than about 2 codes in by cycle 16 at ss, and at tt a drift of 3.9 codes (band 3 at code 112) takes the first two coarse decisions. The wake count is what the figures point to, as the plan's remedy: a low-current bias alive in standby.
+
+## With the nbias keeper
+
+The standby bench with the nbias keeper gives a wake count of 6 cycles at tt, 10 at ss and 5 at ff, against 10, 15 and 7 before (doc/notes/standby-keeper.md), and the includes carry them. The model bench then relocks in 17, 26 and 18 cycles at tt, ss and ff (`signoff sim signoff/liemdll.toml model --corner C` on the state of commit a11f4fe at tt and ss and on commit 8ade8c6 at ff, model, 2026-12-24), worst at the lowest code of band 3 heated at tt, the highest code of band 1 cooled at ss and the lowest code of band 6 heated at ff. The earlier 21, 32 and 20 cycles are from the sign-off run of commit 1e384b1.
+
+Other settings were tried on the model bench's own includes from those runs, with the bench's plusargs for the preset and the first gain index and with the include's wake count changed, one Verilator build each (model, 2026-12-24). The figure is the worst of the four cases, and each row gives the worst case's relock.
+
+| wake count, preset, first step | tt | ss | ff |
+|---|---|---|---|
+| measured wake, the plan's preset and first step (the design) | **17** | **26** | **18** |
+| measured wake, the plan's preset, first step 1 code | 15 | 27 | 18 |
+| measured wake, the plan's preset, first step 1/2 code | 18 | not run | not run |
+| measured wake, preset 2 codes, first step 1 code | 13 | 21 | 14 |
+| measured wake, preset 2 codes, first step 2 codes | not run | 20 | not run |
+| measured wake, no preset, first step 1 code | 9 | 17 | 10 |
+| measured wake, no preset, first step 2 codes | 9 | 18 | 14 |
+| measured wake, no preset, first step 4 codes | not run | 22 | not run |
+| wake of 3 cycles, the plan's preset and first step | 14 | 19 | 16 |
+| wake of 3 cycles, the plan's preset, first step 1 code | 12 | 20 | 16 |
+| wake of 3 cycles, no preset, first step 2 codes | not run | 16 | not run |
+
+The plan's preset and first step are 5 and 4 codes at the highest code at ss, whose drift over 20 °C is 4.0 codes, 3 and 2 codes at tt, and 4 and 2 codes at ff. At ss no setting meets 16 cycles with the measured wake of 10. With a wake of 3 cycles only the start without a preset does, and it approaches from the slow side, which the plan avoids. At tt a first step of 1 code with the plan's preset meets it with the measured wake, and at ff a preset of 2 codes with a first step of 1 code does, or the plan's settings with a wake of 3 cycles. The settings stay as the plan reads, since a change of the wake rule for one corner is the plan's to make. The decision wait is the logic's and was not changed here.

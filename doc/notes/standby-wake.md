@@ -54,3 +54,5 @@ With a maximum step of 10 ps the wake transient at tt stopped on a time step of 
 On the present ring the ff run of E took 29.4 minutes of the bench's 30, 29.3 of them CPU. The search for band and code needed seven free-running runs, about 5 minutes, from the old first guess of band 6 code 64 to band 4 code 101, and the wake run collapsed at 5 ps and then at 3 ps before it ran through at 2 ps. In the rerun below the 3 ps try collapsed at 40.6 ns, four reference cycles after the wake. The first guesses at ss and ff are now the points where the search ended, band 0 code 111 and band 4 code 101, and a rerun at ff with them gave the same figures in 26.7 minutes. The wake run at ff now starts at 2 ps, since the two tries above it took about 5 minutes. With both changes the ff run gave the same figures again in 21.3 minutes, 16.7 of them in the wake run. At ss the new first guess gave the same figures in 8.0 minutes against 9.8.
 
 At ff the operating point of the woken IP and of the standby IP failed after gmin and source stepping, with 1 TΩ shunts from every node to ground. 10 GΩ shunts let the woken point converge with the first ring, but not with the ring of run B, whose starved stages have hysteresis, so the woken operating points now keep the ring, refbuf and divider asleep and take 10 GΩ shunts, which move nbias, vn and vp by about a microvolt. Where the standby operating point fails, the transients start from the one with 10 GΩ shunts (uic) and run with 1 TΩ, so floating nodes begin where the 10 GΩ shunts put them; this applies at ff only.
+
+The runs with the nbias keeper in standby are in doc/notes/standby-keeper.md.
