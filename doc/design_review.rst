@@ -256,6 +256,11 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - high
      - Lock also needs both detector decisions and no run of more than eight equal ones, in both forms and in the settling run. The transistor run seeks the detector's flip from 1/32 code a decision and must reach the tracking gain within 12 cycles before the eight judged ones, after a live start that settles the running ring. The settling run's detector flip, clock-to-early and select delays and filter time constants are fitted in the same bench (doc/notes/loop-one-sided-lock.md). ss still fails, by the cycle at which it reaches the tracking gain and half a code (pending).
      - loop bench at tt, ss and ff (locked at tt and ff); tests/test_measure.py, the one-sided and run-length cases of lock_verdict; tests/test_loop_bench.py, the fitted blocks and the return map; tests/test_logic_loop.py, a changed detector offset moves the behavioural loop
+   * - H6
+     - The wake count was 10 to 15 cycles, of which the cold bias and nbias took 7 at tt and 9 at ss, and vn and vp, taken to the rails in standby, refilled through the bypassed filter in about eight cycles at ss, so relock missed 16 cycles at tt and ss.
+     - high
+     - A keeper of about 1 µA holds nbias in standby and the DAC's code is gated off while asleep (doc/notes/standby-keeper.md). The wake count is 6, 10 and 5 cycles at tt, ss and ff, not 3; the stacks' kick on nbias and the refill of vn through the bypass gates set it, and the remedies that would shorten it change the loop's circuit while relock is high (pending).
+     - standby bench wake_cycles and current_ua at tt, ss and ff; model bench relock_cycles 17, 26 and 18
    * - H7
      - The tracking bandwidth linearised the detector around the integrated output jitter rather than the injected-edge error with the modulator's dither, so 7.9 to 11.3 MHz was only an upper bound, and halving the step blindly would also halve the slew and the loss-of-lock run.
      - medium

@@ -18,7 +18,7 @@ liemdll is a multiplying delay-locked loop for the clock generator of a system o
      band[2:0], p, s, relock, run (rst of divider and retime), inj_en, sleep
 ```
 
-No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, and a third band bank beside it loads ref_g as fb is loaded, so ref_g has the edge of fb at every band. One band bank loads n2 and one fb, and stage 2 is two copies of the starved inverter and the third stage three, so that every ring node settles before an injected edge reverses it (doc/notes/loop-period-two-instability.md). Each band switch is sized for a time constant near 5 ps with its load, which keeps its off-state load small, and the DAC diodes are wide, so that the slow corner reaches 5.0 GHz well below the top code (doc/notes/ring-slow-corner-speed.md). The retime closes the window on the injected n1 fall before the fb fall that follows it. The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, and the bias and DAC are off.
+No gate stands in the reference path. The mux's reference branch, cut at both rails by sel and selb, is the gate, so the select reaches the mux two stage delays less its own clock-to-output delay before the reference. refbuf ends in a replica of the third ring stage, and a third band bank beside it loads ref_g as fb is loaded, so ref_g has the edge of fb at every band. One band bank loads n2 and one fb, and stage 2 is two copies of the starved inverter and the third stage three, so that every ring node settles before an injected edge reverses it (doc/notes/loop-period-two-instability.md). Each band switch is sized for a time constant near 5 ps with its load, which keeps its off-state load small, and the DAC diodes are wide, so that the slow corner reaches 5.0 GHz well below the top code (doc/notes/ring-slow-corner-speed.md). The retime closes the window on the injected n1 fall before the fb fall that follows it. The DAC is segmented into seven thermometer segments of 16 units and four binary bits, each one stack of sixteen series devices. In standby the ring is stopped with sel high and its starving off, the replica is starved off, the divider and retime are held in reset with the clock buffer's input gated, the main bias and the DAC are off, a keeper of about 1 µA holds nbias, and the DAC's code is gated off (doc/notes/standby-keeper.md).
 
 ## Results
 
@@ -45,8 +45,8 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.10 | +5.17, -0.20 | -1.23, -2.94 | mismatch |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.138, +0.49 | 0.116, +0.56 | 0.155, +0.43 | mismatch |
 | mismatch bench CPU minutes | 15 | 14.13 | 9.64 | 13.09 | mismatch |
-| standby current (µA) | stretch 10 at tt | 1.023 | | | standby |
-| wake from standby (reference cycles) | relock budget 4 | 10 | | | standby |
+| standby current (µA) | stretch 10 at tt | 2.0103 | 5.6303 | 2.5931 | standby |
+| wake from standby (reference cycles) | relock budget 4 | 6 | 10 | 5 | standby |
 | closed loop locked at 5.0 GHz, both runs | 1 | 1 | 0 | 1 | loop |
 | worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | 1.88 | 0.88 | 2.65 | loop |
 | code less the calibrated lock code over the eight cycles, worst | within 0.5 | -0.111 | -0.501 | 0.157 | loop |
@@ -59,11 +59,11 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | power in lock (mW) | at most 6 at tt | 1.623 | | 2.461 | loop |
 | loop bench CPU minutes | 30 | 43.28 | 36.74 | 63.98 | loop |
 | random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 2.134 | | | model |
-| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 21 | 32 | 20 | model |
-| tracking bandwidth (MHz) | at most 5 | 7.866 | 11.290 | 8.971 | model |
+| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 17 | 26 | 18 | model |
+| tracking bandwidth (MHz) | at most 5 | 1.583 | 2.614 | 1.258 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on commit 2a76724 (2026-12-24, beside other simulations on 8 cores), whose loop bench is the one in this state. The loop locked at tt and ff in both runs. At ss the transistor run found the detector's flip and dithered about it with both decisions, but reached the tracking gain only at cycle 18 and settled half a code below the calibration, so it printed no spur, duty or power there (signoff/pending, doc/notes/loop-one-sided-lock.md). The duty in lock misses 45 % by about 1 % at tt and ff. The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench runs at tt alone, where its row is judged. The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on commit 2a76724 (2026-12-24, beside other simulations on 8 cores), whose loop bench is the one in this state. The loop locked at tt and ff in both runs. At ss the transistor run found the detector's flip and dithered about it with both decisions, but reached the tracking gain only at cycle 18 and settled half a code below the calibration, so it printed no spur, duty or power there (signoff/pending, doc/notes/loop-one-sided-lock.md). The duty in lock misses 45 % by about 1 % at tt and ff. The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock figures from `signoff sim signoff/liemdll.toml model --corner C` on the keeper's state before the tracking step was cut to 2^-8 code (2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code, at tt from `signoff sim signoff/liemdll.toml model --corner tt` and at ss and ff from `python3 -m benches.model --bandwidth-only C` (model, 2026-12-24, doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
