@@ -76,11 +76,19 @@ At ff the 3.0 GHz target (N = 12) ends 0.570 % above at every trial code from 96
 
 96 misses the plan at ss by 0.052 % a code. 88 meets it at every corner and crossing, with a least gain of 0.3063 % (ss with doubled wire loads) and at least 43.1 codes above (ff). At 80 and below ff takes band 3 at 0.530 % a code, and at 72 and below the slow and cold crossing takes band 0 at 0.510 %, where a calibration at 5.0 GHz ended 0.605 % above.
 
+The tuning bench at ss with the trial code at 88 (`signoff sim signoff/liemdll.toml tuning --corner ss`, commit 4bfc0da, schematic, 10.85 CPU minutes as it printed them) printed lock_band = 0, lock_code = 24.891, code_gain_pct = 0.3765 and codes_above = 102.11, and every row as at 96.
+
+The rule holds at the corners and crossings, not at every temperature between them. At ss band 1 runs at 5.0021 GHz at code 88 at 95 °C, 0.04 % above 5.0 GHz and just under the fast count, and a code moves it 0.168 % there (codes 87 and 88). At 105 °C it runs at 4.9892 GHz. By the slope between the two, below about 93 °C band 1 counts fast at 88 and is kept, so the 5.0 GHz lock code lies just below 88 at about 0.17 % a code. These are free-running runs of the deck of sim/ring.py at ss with `.temp` moved, band 1 codes 86 to 90 at 95 and 105 °C (schematic, 1.94 CPU minutes). For the rule to hold at every temperature, the trial code itself must lie where each band that can be kept moves the ring by 0.2 % a code, which at ss band 1 is near code 72 (0.204 % between codes 64 and 72 at 125 °C), and at 72 the slow and cold crossing and ff leave the step limit.
+
 Two misses stand at 88 as they did at 96. With large passives a code moves the ring 0.449 % at 5.0 GHz and 0.486 % at 3.0 GHz, above 0.40 % at every trial code, so a target just below a code's fast count ends above 0.5 %, though the two targets studied end within it. At ff the 3.0 GHz calibration ends 0.570 % above.
 
 ## Logic bench
 
 `python3 -m benches.logic` and `make logic` at 88 (model with the committed includes, 2026-12-24) gave 0 failures at tt and ss and 1 at ff, cold_start_n12, with unknown_outputs = 0. Its calibration ended at band 7 code 79, 3.0158 GHz for 3.0 GHz (0.527 % above). In the model band 7 at ff runs at 3.0015 GHz at code 78, an expected count of 2049.02, which reads 2049 or 2050 with the window's phase. With the trial code at 96 the same case read 2050 and ended at code 78, so the case passed there by the count's phase, not by a margin. The relock counts were 17, 15 and 20 cycles at tt, ss and ff, as at 96. The case stays in as a miss.
+
+## Model bench
+
+`signoff sim signoff/liemdll.toml model --corner tt --out build/model_tt` at 88 (commit 9087930, schematic blocks and model, 12.30 CPU minutes of the whole command, 12.09 as the bench printed them) gave jitter_rms_ps = 2.134, relock_cycles = 21 and bandwidth_mhz = 7.866, the figures of the sign-off run at 96. The highest code the search selects is now band 3 code 88 (4.6331 GHz) and the lowest band 3 code 39 (3.8997 GHz), and the worst relock is the lowest code heated, 21 cycles (highest cooled 13, highest heated 19, lowest cooled 10). The bandwidth is set at N = 12, band 5 code 51, as before. The model bench was not run at ss and ff.
 
 ## Model tables against the schematic
 
