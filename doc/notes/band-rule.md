@@ -76,7 +76,13 @@ At ff the 3.0 GHz target (N = 12) ends 0.570 % above at every trial code from 96
 
 96 misses the plan at ss by 0.052 % a code. 88 meets it at every corner and crossing, with a least gain of 0.3063 % (ss with doubled wire loads) and at least 43.1 codes above (ff). At 80 and below ff takes band 3 at 0.530 % a code, and at 72 and below the slow and cold crossing takes band 0 at 0.510 %, where a calibration at 5.0 GHz ended 0.605 % above.
 
-The tuning bench at ss with the trial code at 88 (`signoff sim signoff/liemdll.toml tuning --corner ss`, commit 4bfc0da, schematic, 10.85 CPU minutes as it printed them) printed lock_band = 0, lock_code = 24.891, code_gain_pct = 0.3765 and codes_above = 102.11, and every row as at 96.
+The tuning bench with the trial code at 88 (`signoff sim signoff/liemdll.toml tuning --corner C`, schematic, ss on commit 4bfc0da and ff and tt on commit 3d099dd) printed every row as at 96 and these lock plans:
+
+| corner | lock_band | lock_code | code_gain_pct | codes_above | cpu_minutes as printed |
+|---|---|---|---|---|---|
+| tt | 2 | 56.779 | 0.3811 | 70.221 | 10.51 |
+| ss | 0 | 24.891 | 0.3765 | 102.11 | 10.85 |
+| ff | 4 | 83.872 | 0.3771 | 43.128 | 11.86 |
 
 The rule holds at the corners and crossings, not at every temperature between them. At ss band 1 runs at 5.0021 GHz at code 88 at 95 °C, 0.04 % above 5.0 GHz and just under the fast count, and a code moves it 0.168 % there (codes 87 and 88). At 105 °C it runs at 4.9892 GHz. By the slope between the two, below about 93 °C band 1 counts fast at 88 and is kept, so the 5.0 GHz lock code lies just below 88 at about 0.17 % a code. These are free-running runs of the deck of sim/ring.py at ss with `.temp` moved, band 1 codes 86 to 90 at 95 and 105 °C (schematic, 1.94 CPU minutes). For the rule to hold at every temperature, the trial code itself must lie where each band that can be kept moves the ring by 0.2 % a code, which at ss band 1 is near code 72 (0.204 % between codes 64 and 72 at 125 °C), and at 72 the slow and cold crossing and ff leave the step limit.
 
