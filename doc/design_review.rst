@@ -239,7 +239,7 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
    * - H1
      - At ss the ring reached 5.0 GHz only at the top of band 0 (5.013 GHz at code 112), where a code moved it 0.07 to 0.10 %, and with every wire load doubled it did not reach 5.0 GHz. The drift over 20 °C was 9 codes there, and the whole transistor loop at ss ended half a code off its calibration.
      - high
-     - The band switches are sized to their loads' time constants, which cut their off-state load, the DAC diodes are twice as wide, so that the unit stacks keep their headroom at the top codes, and the starving devices are widened with them. Band 0 at ss now reaches 6.08 GHz and the bands are tried at code 96 (doc/notes/ring-slow-corner-speed.md).
+     - The band switches are sized to their loads' time constants, which cut their off-state load, the DAC diodes are twice as wide, so that the unit stacks keep their headroom at the top codes, and the starving devices are widened with them. Band 0 at ss now reaches 6.08 GHz and the bands are tried at code 88 (J2, doc/notes/ring-slow-corner-speed.md).
      - tuning bench at every corner, lock_code and code_gain_pct; at ss with wire_cap doubled the top is 5.84 GHz and the lock code 37.4 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md)
    * - H2
      - At ss the retime closed the window 81 ps after the injected n1 fall, while fb fell at 63 ps, so the injected cycle was 9.4 ps long (duty 55.04 % and a spur of -27.8 dBc at ss).
@@ -269,10 +269,35 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
    * - J2
      - Code 96 was still on the compressed top of the DAC law at ss, so the lock check and relock failed as in H1.
      - high
-     - The ring of H1 puts 5.0 GHz below code 96 at ss. The band search, the model's lock bench and every bench read one trial code (sim/ring.py), and a test holds the logic to it.
-     - tests/test_band_trial_code.py; tuning bench lock_code at every corner
+     - The trial code is 88, the highest of 96, 88, 80, 72 and 64 that puts the 5.0 GHz lock code where a code moves the ring by at least 0.2 % with 16 codes above at every corner and crossing. ss now keeps band 0 and locks at code 24.9 at 0.3765 % a code. At 80 and below ff takes band 3 at 0.530 % a code, too coarse for the calibration. The band search, the model's lock bench and every bench read one trial code (sim/ring.py), and a test holds the logic to it. Near 93 °C at ss band 1 is still kept, with a lock code just below 88 at about 0.17 % a code (pending).
+     - tests/test_band_trial_code.py; tuning bench lock_code and code_gain_pct at every corner; benches/band_rule.py at the corners and crossings (doc/notes/band-rule.md)
    * - J4
      - A band bank on ref_g balances the pins but slows both to about 7.4 mV/ps at the 3.0 GHz end, where the random offset alone is about 1.6 ps sigma.
      - high
      - The band bank on ref_g is in the design, beside refbuf in the top level and the benches. Stage 3 and the replica are still starved from the DAC code. Three attempts at driving them from a fixed light bias broke the tuning range at ff, because stage 3 gives much of the tuning at the heavy bands (doc/notes/ring-stage3-drive.md), so the fix needs a change of the plan (pending).
      - tuning bench pin_slope_mv_per_ps; mismatch bench
+
+Findings of the band rule study
+-------------------------------
+
+These findings come from free-running ring runs at trial codes 96 to 64, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - At ff band 7 moves the ring 0.485 % a code at 3.0 GHz, so the calibration, which ends at the lowest code counting 2050 of 2048, ends 0.570 % above the target against the logic bench's 0.5 %; with large passives a code is 0.449 to 0.486 %.
+     - medium
+     - None yet; no trial code mends it.
+     - logic bench cold_start_n12 at ff (fails at code 88); doc/notes/band-rule.md
+   * - K2
+     - At ss band 1 counts fast at code 88 below about 93 °C, so between the corner and the slow and cold crossing the 5.0 GHz lock code lies just below 88 at about 0.17 % a code.
+     - medium
+     - None; a trial code near 72 would mend it, but takes band 3 at ff (0.530 % a code) and band 0 at slow and cold (0.510 %).
+     - free-running ring runs at ss, 95 and 105 °C (doc/notes/band-rule.md)

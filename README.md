@@ -33,8 +33,8 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | drift at a fixed code over 20 °C (codes) | budget 8 | 2.56 | 0.71 | 3.58 | tuning |
 | period shift with the reference toggling, sel low (ps) | budget 0.3 | 0.033 | 0.117 | 0.107 | tuning |
 | fb pin slope, worst of the points near 3 and 5 GHz (mV/ps) | target 20 | 7.68 | 7.36 | 8.14 | tuning |
-| band and lock code at 5.0 GHz by the band rule at code 96 | | 2, 56.8 | 1, 92.8 | 4, 83.9 | tuning |
-| code gain at the lock code (% a code) | plan 0.2 | 0.381 | 0.148 | 0.377 | tuning |
+| band and lock code at 5.0 GHz by the band rule at code 88 | | 2, 56.8 | 0, 24.9 | 4, 83.9 | tuning |
+| code gain at the lock code (% a code) | plan 0.2 | 0.3811 | 0.3765 | 0.3771 | tuning |
 | prescaler highest input frequency, modulus loop closed (GHz) | at least 5.0 | 28.128 | 19.426 | 40.727 | prescaler |
 | wrong division ratios, N = 12 to 20 and ring-clocked | 0 | 0 | 0 | 0 | divider |
 | select margin at 5 GHz, opening (ps) | budget 15 | 38.5 | 25.8 | 47.5 | divider |
@@ -63,7 +63,7 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | tracking bandwidth (MHz) | at most 5 | 1.583 | 2.614 | 1.258 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on commit 2a76724 (2026-12-24, beside other simulations on 8 cores), whose loop bench is the one in this state. The loop locked at tt and ff in both runs. At ss the transistor run found the detector's flip and dithered about it with both decisions, but reached the tracking gain only at cycle 18 and settled half a code below the calibration, so it printed no spur, duty or power there (signoff/pending, doc/notes/loop-one-sided-lock.md). The duty in lock misses 45 % by about 1 % at tt and ff. The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock figures from `signoff sim signoff/liemdll.toml model --corner C` on the keeper's state before the tracking step was cut to 2^-8 code (2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code, at tt from `signoff sim signoff/liemdll.toml model --corner tt` and at ss and ff from `python3 -m benches.model --bandwidth-only C` (model, 2026-12-24, doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on commit 2a76724 (2026-12-24, beside other simulations on 8 cores), whose loop bench is the one in this state. The loop locked at tt and ff in both runs. At ss the transistor run found the detector's flip and dithered about it with both decisions, but reached the tracking gain only at cycle 18 and settled half a code below the calibration, so it printed no spur, duty or power there (signoff/pending, doc/notes/loop-one-sided-lock.md). The duty in lock misses 45 % by about 1 % at tt and ff. The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock figures from `signoff sim signoff/liemdll.toml model --corner C` on the keeper's state before the tracking step was cut to 2^-8 code (2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code, at tt from `signoff sim signoff/liemdll.toml model --corner tt` and at ss and ff from `python3 -m benches.model --bandwidth-only C` (model, 2026-12-24, doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
@@ -86,7 +86,7 @@ The loop rows come from `signoff sim signoff/liemdll.toml loop --corner C` on co
 
 The whole loop on transistors takes 55 to 100 CPU minutes a corner, over the 30 minutes after which the specification lets two runs serve in its place. The loop bench (benches/loop.py) therefore runs in the two-run form. The whole transistor run stays as `make loop-full`, outside CI, and its results are recorded below.
 
-The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 96, the trial code of sim/ring.py) and estimate the code for 5.0 GHz, and two steps of the DAC filter, with its resistor and bypassed, give its time constants. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 18 reference cycles and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
+The bench first measures the blocks it needs at the corner. Free-running runs of bias, DAC, ring and its loads choose the band by the plan's rule (the slowest band above 5.0 GHz at code 88, the trial code of sim/ring.py) and estimate the code for 5.0 GHz, and two steps of the DAC filter, with its resistor and bypassed, give its time constants. Two runs of the whole transistor loop with the integrator frozen, 2 and 4 codes above that estimate and run at once, give the injected-edge error against code. The calibrated lock code is where the line through them crosses zero, and its slope is the code gain of the injected ring. Each run lasts 18 reference cycles and is read over its last four. A run timed by the select is no point, and the pair is taken when the upper one is early by 2 ps or the two errors straddle zero. If the select timed the lower one, a second trial runs half a code fast of the lock code that the upper one predicts, and if the upper one is not early it moves up 4 codes, at most twice. The settled filter voltages of the two runs give the filter preset at the lock code.
 
 | run | blocks | start | length | figures |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ The loop settles where the detector flips, so at ss it sits 10 ps early with the
 
 liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles, raises inj_en once run has fallen, and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
 
-The band search tries bands at code 96 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, 0.05 to 0.27 % above the target for a code of 0.17 %. If no band is fast at code 96, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
+The band search tries bands at code 88 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, between 0.098 % and 0.098 % plus one code's step above the target, and a code moves the ring by 0.18 to 0.49 % at the 3.0 and 5.0 GHz lock points of the corners and crossings (doc/notes/band-rule.md). If no band is fast at code 88, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
 
 Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-8 code (gain index 11). While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step.
 
@@ -188,9 +188,9 @@ tests/rtl/liemdll_loop_tb.sv closes the whole controller around the model at one
 | case | what is checked |
 |---|---|
 | register_access | reset values, N = 12 to 20 written and read, four refused values of N, OVERRIDE and TIMING read back, errors on READBACK and unmapped addresses, nothing starts without enable |
-| cold_start_n12 to n20 | from reset: the slowest band fast at code 96, a calibrated frequency 0 to 0.5 % above N times the reference, lock |
+| cold_start_n12 to n20 | from reset: the slowest band fast at code 88, a calibrated frequency 0 to 0.5 % above N times the reference, lock |
 | new_divider | a new N while locked calibrates again and locks |
-| overlap_bandB_above, _below | targets 0.3 % above and below band B's frequency at code 96, inside its overlap with band B - 1 |
+| overlap_bandB_above, _below | targets 0.3 % above and below band B's frequency at code 88, inside its overlap with band B - 1 |
 | search_above_band0, search_below_band7 | targets beyond the fastest and slowest bands: STATUS shows the failure, the loop sleeps, no lock and no injection for 2000 cycles |
 | handoff_phase_0 to 7 | the reference moved by k/8 of its period during calibration: no injection framed before the ring stops, no miss and no select-timed edge from the restart to lock |
 | relock_heated, relock_cooled | standby through the pin, 20 °C moved while asleep (inward at ss and ff), wake: no loss, no calibration, lock; relock_cycles printed |
