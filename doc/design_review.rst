@@ -255,7 +255,7 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - The two-run form's transistor cycles started at the tracking gain, so their code check could not fail, and a detector that decided one way every cycle passed. It printed locked = 1 at ss where the whole transistor run did not lock.
      - high
      - Lock also needs both detector decisions and no run of more than eight equal ones, in both forms and in the settling run. The transistor run seeks the detector's flip from 1/32 code a decision and must reach the tracking gain within 12 cycles before the eight judged ones, after a live start that settles the running ring. The settling run's detector flip, clock-to-early and select delays and filter time constants are fitted in the same bench (doc/notes/loop-one-sided-lock.md). ss still fails, by the cycle at which it reaches the tracking gain and half a code (pending).
-     - loop bench at tt, ss and ff (locked at tt and ff); tests/test_measure.py, the one-sided and run-length cases of lock_verdict; tests/test_loop_bench.py, the fitted blocks and the return map; tests/test_logic_loop.py, a changed detector offset moves the behavioural loop
+     - loop bench at tt, ss and ff (locked at tt and ff); tests/test_measure.py, the one-sided and run-length cases of lock_verdict; tests/test_loop_bench.py, the fitted blocks and the return map; tests/test_logic_loop.py, a changed detector offset moves the behavioural loop; `make loop-full` on commit 5c57291 locked at no corner: at tt every decision at the tracking gain was late, ss ended 0.642 code below its calibration, and ff's modulator dither gave 5.30 ps (doc/notes/loop-full-run.md)
    * - H6
      - The wake count was 10 to 15 cycles, of which the cold bias and nbias took 7 at tt and 9 at ss, and vn and vp, taken to the rails in standby, refilled through the bypassed filter in about eight cycles at ss, so relock missed 16 cycles at tt and ss.
      - high

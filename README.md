@@ -70,7 +70,7 @@ The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning -
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the closed loop at tt in the two-run form, a transistor run that seeks and holds lock and a settling run on the model, printing its figures (CORNER=ss or ff for the others) |
-| `make loop-full` | the whole closed loop on transistors at one corner, 55 to 100 CPU minutes, outside CI |
+| `make loop-full` | the whole closed loop on transistors at one corner, 43 to 85 CPU minutes, outside CI |
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run -j 24 signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby`, `make model` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
@@ -101,7 +101,15 @@ Every analog block in the transistor runs is transistors. The logic (rtl/) runs 
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code with the same live start, moves the reference 40 ps late at the first framed injection, lets the logic take over at 1 code a decision, and runs until the gain has reached the tracking gain of 2^-8 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 
-Whole transistor runs of the ring before the present one, recorded outside CI (schematic). The present front end has not been run whole (signoff/pending, plan:loop-full). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`. Its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
+Whole transistor runs on the present front end, `LOOP_FORM=full signoff sim signoff/liemdll.toml loop --corner C` on commit 5c57291 (schematic, 2026-12-24, beside other simulations on 8 cores, before the tracking step of 2^-8 code and the trial code of 88), recorded outside CI. None locked (signoff/pending, plan:loop-full, doc/notes/loop-full-run.md).
+
+| corner | locked | failed checks | worst error of the last 16 cycles (ps) | code less calibration | tracking cycle | lock cycles | settle cycles | final code | preset code | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | both_decisions, decision_runs | 2.75 | -0.236 | 55 | 72 | 29 | 59.785 | 59.787 | 69.98 |
+| ss | 0 | code, decision_runs | 1.16 | -0.642 | 31 | 48 | 24 | 95.855 | 96.294 | 43.13 |
+| ff | 0 | error | 5.30 | +0.423 | 38 | 55 | 53 | 87.871 | 87.495 | 84.64 |
+
+Whole transistor runs of the ring before the present one, recorded outside CI (schematic). They ran as the loop bench before the two-run form, whose whole run is now `make loop-full`. Its calibration then placed the second trial half a code fast of the first trial's prediction rather than running a pair at once.
 
 | corner | locked | worst error of the last 16 cycles (ps) | code less calibration | spur (dBc) | duty in lock (%) | power (mW) | CPU minutes | run |
 |---|---|---|---|---|---|---|---|---|
