@@ -217,15 +217,23 @@ module liemdll_cosim #(
       release ctrl.sequencer.settled;
 
   // From the first falling edge after COARSE_PS the integrator is held at COARSE_GAIN, its step too, so that a
-  // reversal does not halve it, for the decisions at one code each that the model is compared on.
+  // reversal does not halve it, for the decisions at one code each that the model is compared on. The
+  // sequencer's wait is held over the next two edges, since whether the modulator's last dithered code left a
+  // wait depends on its phase, which the model does not share; the decisions then start on the third edge.
   logic coarse_forced = 1'b0;
+  logic wait_released = 1'b0;
 
-  always @(negedge clk)
+  always @(negedge clk) begin
     if (COARSE_PS > 0 && $time >= 64'(COARSE_PS) && !coarse_forced) begin
       force ctrl.integrator.gain = 4'(COARSE_GAIN);
       force ctrl.integrator.stepped_gain = 4'(COARSE_GAIN);
+      force ctrl.sequencer.stepped = 1'b1;
       coarse_forced <= 1'b1;
+    end else if (coarse_forced && !wait_released) begin
+      release ctrl.sequencer.stepped;
+      wait_released <= 1'b1;
     end
+  end
 
   // done once the gain has been at the tracking gain for DONE_CYCLES edges, so the bench can stop
   always @(posedge clk) begin

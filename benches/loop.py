@@ -75,13 +75,14 @@ SEEK_CYCLES = 12
 # CHECK_STEP_S later, for a correction of known sign, and the error's response over the stepped cycle and the
 # two after it gives the return map's slope at the lock point, since no step larger than the tracking gain's
 # reaches the ring before the third. From the falling edge after the next reference edge the integrator is held at
-# one code a decision, and the model is compared with the transistors over four of those decisions. With the
-# wait after each step, the fourth reaches the error ten cycles from the stepped one.
+# one code a decision, and the model is compared with the transistors over four of those decisions. The wait is
+# held over the first two edges of the hold, and with the wait after each step the fourth decision reaches the
+# error twelve cycles from the stepped one.
 IN_LOCK_CYCLES = 8
 RETURN_MAP_CYCLES = 3
 COARSE_GAIN = 3
 COARSE_DECISIONS = 4
-STEP_RESPONSE_CYCLES = 10
+STEP_RESPONSE_CYCLES = 12
 TRANSISTOR_CYCLES = SEEK_CYCLES + IN_LOCK_CYCLES + STEP_RESPONSE_CYCLES
 # The model's DAC filter starts from the sleeping DAC, and the wake count, over which it settles bypassed, sets
 # when its ring starts. Its cycles in lock before its step let the dither settle.

@@ -137,13 +137,17 @@ module model_lock_tb #(
   end
 
   // the integrator and its step held at FORCE_GAIN from the falling edge after framed injection FORCE_CYCLE, as
-  // the transistor loop bench does after its check step
+  // the transistor loop bench does after its check step, with the sequencer's wait held over two edges
   initial begin
     if (FORCE_GAIN >= 0) begin
       wait (injections == FORCE_CYCLE);
       @(negedge clk);
       force ctrl.integrator.gain = 4'(FORCE_GAIN);
       force ctrl.integrator.stepped_gain = 4'(FORCE_GAIN);
+      // the sequencer's wait over the next two edges, as the loop bench's wrapper holds it
+      force ctrl.sequencer.stepped = 1'b1;
+      @(negedge clk);
+      release ctrl.sequencer.stepped;
     end
   end
 
