@@ -25,6 +25,10 @@ ss therefore still fails, by a cycle count and a hundredth of a code. The calibr
 
 A next form of the bench judges the code against the calibration's line at the fitted flip (the lock code less the flip over the line's slope) and gives the seek 20 cycles. At ss (commit 05adf84, which is not in this state and has run at ss alone) it reached the tracking gain at cycle 18, its code stayed within 0.340 of the flip's code of 96.15, and it locked with both decisions, a worst error of 1.04 ps, a spur of -29.97 dBc, duty of 45.69 to 52.25 % and 1.219 mW, in 54.80 CPU minutes. It has not been run at tt and ff or in a sign-off run.
 
+## The slow corner in band 0
+
+The code check now takes the calibration's line at the fitted flip, the seek stays at 12 cycles, and the band search tries bands at code 88 (doc/notes/band-rule.md), so ss takes band 0 at code 26.3, where a code moves the injected ring 0.269 % against 0.087 % in band 1. The ss transistor run then reached the tracking gain at cycle 6 and locked with its code 0.006 below the flip's, a worst error of 1.86 ps, a spur of -29.48 dBc and a duty of 47.13 to 53.96 % (`signoff sim signoff/liemdll.toml loop --corner ss` on commit 47498a6 with the 2^-8 code tracking step, schematic, 2026-12-24, 41.02 CPU minutes). tt locked in the same state with a worst error of 3.42 ps, a spur of -44.19 dBc and a duty of 45.42 to 52.09 % (47.43 CPU minutes). The ff run of that state was stopped before its transistor run to free the cores for the sign-off run.
+
 ## Fitted settling run
 
 The settling run's behavioural detector, select and filter now take the figures measured in the same bench: the detector's flip from the live transistor cycles' decisions and errors, the clock-to-early delay and the select delay from the transistor waveforms, and the filter's time constants from two steps of the DAC filter run beside the calibration. At ss they were a flip of +0.50 ps, 66.0 ps from ref_g to early, 77.8 ps from the fb fall to the select's opening, 21.0 ns with the resistor and 2.5 ns bypassed, where the earlier settling run had no offset, 27 and 22 ps and 10 ps. The settling run locked at all three corners with them.
