@@ -11,7 +11,7 @@ After its eight cycles in lock the transistor run moves the reference 20 ps late
 | tt | 76.15 | the transistors skipped their first decision at one code, the model took it |
 | ss | 17.83 | both took the same decisions on the same edges |
 
-Both are `signoff sim signoff/liemdll.toml loop --corner C` on commit 47498a6 with the tracking step of 2^-8 code and the trial code of 88 merged (schematic and model, 2026-12-24). The tt transistor run of commit 57c5f9b, reanalysed over the ten cycles that four decisions reach, gave 18.9 %.
+Both are `signoff sim signoff/liemdll.toml loop --corner C` on commit 9f6f4ce, with the tracking step of 2^-8 code and the trial code of 88 (schematic and model, 2026-12-24). The tt transistor run of commit 57c5f9b, reanalysed over the ten cycles that four decisions reach, gave 18.9 %.
 
 ## Cause
 

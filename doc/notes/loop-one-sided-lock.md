@@ -27,7 +27,7 @@ A next form of the bench judges the code against the calibration's line at the f
 
 ## The slow corner in band 0
 
-The code check now takes the calibration's line at the fitted flip, the seek stays at 12 cycles, and the band search tries bands at code 88 (doc/notes/band-rule.md), so ss takes band 0 at code 26.3, where a code moves the injected ring 0.269 % against 0.087 % in band 1. The ss transistor run then reached the tracking gain at cycle 6 and locked with its code 0.006 below the flip's, a worst error of 1.86 ps, a spur of -29.48 dBc and a duty of 47.13 to 53.96 % (`signoff sim signoff/liemdll.toml loop --corner ss` on commit 47498a6 with the 2^-8 code tracking step, schematic, 2026-12-24, 41.02 CPU minutes). tt locked in the same state with a worst error of 3.42 ps, a spur of -44.19 dBc and a duty of 45.42 to 52.09 % (47.43 CPU minutes). The ff run of that state was stopped before its transistor run to free the cores for the sign-off run.
+The code check now takes the calibration's line at the fitted flip, the seek stays at 12 cycles, and the band search tries bands at code 88 (doc/notes/band-rule.md), so ss takes band 0 at code 26.3, where a code moves the injected ring 0.269 % against 0.087 % in band 1. The ss transistor run then reached the tracking gain at cycle 6 and locked with its code 0.006 below the flip's, a worst error of 1.86 ps, a spur of -29.48 dBc and a duty of 47.13 to 53.96 % (`signoff sim signoff/liemdll.toml loop --corner ss` on commit 9f6f4ce, schematic, 2026-12-24, 41.02 CPU minutes). tt locked in the same state with a worst error of 3.42 ps, a spur of -44.19 dBc and a duty of 45.42 to 52.09 % (47.43 CPU minutes). The ff run of that state was stopped before its transistor run to free the cores for the sign-off run.
 
 ## Fitted settling run
 
