@@ -351,7 +351,10 @@ TOLERANCES = [{"reltol": 1e-3}, {"reltol": 5e-4}, {"reltol": 2e-4}]
 def loop_deck(corner, vvp, initial, cycles, step_cycle, stop_on_done, tolerance=None, check_cycle=None):
     stop = edge_time(cycles) + 0.2e-9
     nodes = {"ref_r": "ref_clock", "hold": "rst", **LOGIC_INPUTS}
-    lines = ["closed loop of liemdll on transistors", *circuit_lines(corner, cycles, step_cycle, check_cycle)]
+    # KLU solves this deck in about four fifths of the default solver's time; the bench's other decks keep the
+    # default solver, since KLU found a singular matrix in a free-running ring deck's operating point at ff
+    lines = ["closed loop of liemdll on transistors", ".option klu",
+             *circuit_lines(corner, cycles, step_cycle, check_cycle)]
     lines += [
         "* logic in co-simulation; rst_n of the logic comes from a power-on source",
         f"Vpower_on rst_n 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
@@ -982,7 +985,6 @@ FORMS = {"two-run": two_run_form, "full": full_run}
 
 def main():
     started = time.time()
-    spice.KLU = True
     form = os.environ.get("LOOP_FORM", "two-run")
     if form not in FORMS:
         raise spice.SimulationError(f"unknown LOOP_FORM {form!r}, not one of {', '.join(FORMS)}")

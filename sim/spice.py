@@ -28,9 +28,9 @@ FATAL_PATTERNS = [
 ]
 
 
-# KLU gives the loop bench's waveforms in about four fifths of the default solver's time, but it finds singular
-# matrices in operating points and DC sweeps of the other benches that the default solver passes, so only a bench
-# that sets this uses it
+# KLU gives the loop deck's waveforms in about four fifths of the default solver's time, but it finds singular
+# matrices in operating points and DC sweeps that the default solver passes, so the loop bench names it in its
+# closed-loop deck alone and this stays off
 KLU = False
 
 

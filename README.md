@@ -97,7 +97,7 @@ The bench first measures the blocks it needs at the corner. Free-running runs of
 
 A run counts as locked when, over its judged cycles (the transistor run's eight, the settling run's last 16), no miss is reported, the select rises before the reference on every injected edge, every injected-edge error is within 5 ps, the gain is the tracking gain, the code is within half a code of the lock code (for the transistor run the code at which the calibration's line reaches the fitted detector flip), and the detector gave both decisions with no run of more than eight equal ones. The transistor run must find the detector's flip itself, since the calibration places the lock code where the error crosses zero and the detector flips some tenths of a picosecond away, which eight decisions at the tracking gain of 2^-8 code cannot reach (doc/notes/loop-one-sided-lock.md). After the eight cycles in lock the reference moves 20 ps later, the decision and integrator step that follow must have the sign of the error wherever it lies beyond 10 ps, and the error's response over the stepped cycle and the two after it gives the return map's slope about the mean error in lock. From the falling edge after the next reference edge the wrapper holds the integrator and its step at one code a decision, with the modulator off, the filter bypassed and the wait after each step that the logic gives that gain. It also holds the logic's wait over the first two edges of the hold, since whether the modulator's last dithered code leaves a wait depends on its phase, which the model does not share. The model from the same code and step is held the same way. model_error_pct is the rms difference of the per-cycle change of the injected-edge error between the model and the transistors over the twelve cycles from the stepped one, which the first four decisions at one code reach, in percent of the transistors' rms change. Every transistor cycle must hold 20 rising output edges between two injected edges. The block fits take the detector's flip from the decisions and errors of the live transistor cycles (the threshold that the fewest decisions contradict), the clock-to-early delay from ref_g to the detector's output, the select delay from the fb fall to the select's opening before each reference edge, and the filter's time constants, and the settling run's behavioural blocks take them. The bench prints locked = 1 only when both runs pass, and the spur, duty and power, over the eight cycles in lock, only then. It writes loop_cycles.csv (error, select margin, decision, miss, gain and codes of each transistor cycle, the held ones first) and settling_cycles.csv, and prints cpu_minutes.
 
-Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, which takes 12 reference edges, and holds the bench-only freeze and trace. Until the logic's own run rises, the wrapper runs the ring injected at the rounded preset code with the filter resistor bypassed (a live start), so that those 12 cycles settle the running ring and the filter nodes settle from the start in the bypassed time constant. A ring held stopped over the writes left the filter nodes about 3 mV off their running values for some 30 reference cycles (doc/notes/loop-one-sided-lock.md). Every deck of the loop bench solves with KLU, which gives the default solver's waveforms in about four fifths of the time; the other benches keep the default solver, since KLU found singular matrices in their operating points and DC sweeps.
+Every analog block in the transistor runs is transistors. The logic (rtl/) runs in ngspice through d_cosim, built by Verilator unless LOGIC_SIMULATOR=icarus, behind a transistor clock buffer on ref_r and a transistor gate on each of early, miss and div_out. The wrapper benches/liemdll_cosim.sv writes band, code and gain to the logic's registers after reset, which takes 12 reference edges, and holds the bench-only freeze and trace. Until the logic's own run rises, the wrapper runs the ring injected at the rounded preset code with the filter resistor bypassed (a live start), so that those 12 cycles settle the running ring and the filter nodes settle from the start in the bypassed time constant. A ring held stopped over the writes left the filter nodes about 3 mV off their running values for some 30 reference cycles (doc/notes/loop-one-sided-lock.md). The loop bench's closed-loop decks solve with KLU, which gives the default solver's waveforms in about four fifths of the time. Its other decks and the other benches keep the default solver, since KLU found singular matrices in their operating points and DC sweeps, and at ff in a free-running ring deck's operating point once the DAC's code was gated for standby.
 
 The whole transistor run (`make loop-full CORNER=C`) presets band and filter nodes, starts 2 codes fast of the calibrated code with the same live start, moves the reference 40 ps late at the first framed injection, lets the logic take over at 1 code a decision, and runs until the gain has reached the tracking gain of 2^-8 code and 18 cycles more. It is judged by the lock checks above over its last 16 cycles.
 

@@ -227,3 +227,5 @@ The loop bench's transistor deck was run for its first 16 ns (four reference cyc
 Nearly all of the time is the devices' load (163 of 179 s at ff), at 2352 equations. The only setting that ran faster than the bench's stops at ff near the first reference edge, so none is kept. A calibration trial with the logic replaced by fixed sources, which would leave no XSPICE device and trtol at 7, stopped on its time step at 0.578 ns at node ref at tt, so the trials keep the logic.
 
 A trial's injected-edge error moved by at most 0.5 ps at ss and 0.2 ps at tt and ff from cycle 18 to cycle 24 (the trials of the sign-off run on commit e0450e1), and the trials now last 18 reference cycles. At tt the calibrated lock code moved from 59.787 to 59.789.
+
+In the sign-off run of `.ci/run` on commit 022ca75 the loop bench at ff stopped when the free-running ring deck of its lower calibration trial (band 4, code 86) found a singular matrix in its operating point under KLU, at a refbuf node, after the DAC's code inputs were gated for standby. The same deck passes with the default solver. KLU is now named in the closed-loop deck alone, and the loop bench's ring, filter-step and held-loop decks keep the default solver.
