@@ -266,6 +266,16 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - medium
      - The bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model, with the dither and ring period noise at the noise budget's jitter. It measured 9.547, 8.632 and 7.690 MHz at 2^-6 code and 5.292, 5.529 and 3.121 MHz at 2^-7 code, so the tracking step is 2^-8 code (gain index 11), which gives 2.244, 2.614 and 1.258 MHz (doc/notes/model-tracking-bandwidth.md).
      - model bench bandwidth_mhz; tests/test_transfer.py, a first-order loop with a closed-form -3 dB point; logic bench loss and rail cases at 2^-8 code
+   * - H8
+     - After the 20 ps step the transistor cycles decided at 1/64 code under the dither, so a model with its oscillator gain doubled would agree, and the GAIN_SCALE test scaled about code 0.
+     - medium
+     - After the step and the return map's cycles the bench holds the integrator at one code a decision, and the logic's wait over the first two edges, in the transistors and in the model from the same code and step; model_error_pct compares the per-cycle change of the error over the cycles that four decisions reach. GAIN_SCALE scales about GAIN_CENTER, the lock code (doc/notes/loop-model-agreement.md). tt misses 20 % (pending).
+     - loop bench model_error_pct, 25.03 % at tt and 16.55 % at ss (sign-off run on 022ca75); tests/test_measure.py, a doubled loop gain fails 20 % in both orders; tests/test_model_lock.py with the gain scaled about the lock code, where the halved gain is a listed miss
+   * - J3
+     - A ring whose return map has a slope of -0.5 carries half of each error into the next cycle, and a model without memory then differs on the first cycles after the step by more than the doubled-gain error.
+     - high
+     - The model's ring restarts from the reference with RETURN_SLOPE of its own error, the slope the loop bench measures in the same run, and its tuning line's gain a cycle is the calibration's raised by one less that slope.
+     - loop bench model_error_pct; the step responses in the sign-off run follow the transistors' first three cycles within 2 ps at tt and ss
    * - J2
      - Code 96 was still on the compressed top of the DAC law at ss, so the lock check and relock failed as in H1.
      - high
