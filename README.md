@@ -60,11 +60,11 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | model against transistors on the phase step (%) | at most 20 | 25.03 | 16.55 | 39.26 | loop |
 | loop bench CPU minutes | 30 | 66.91 | 57.20 | 78.67 | loop |
 | random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 2.134 | | | model |
-| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 17 | 26 | 18 | model |
-| tracking bandwidth (MHz) | at most 5 | 1.583 | 2.614 | 1.258 | model |
+| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 17 | 24 | 18 | model |
+| tracking bandwidth (MHz) | at most 5 | 1.564 | 3.299 | 1.256 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24). With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock figures from `signoff sim signoff/liemdll.toml model --corner C` on the keeper's state before the tracking step was cut to 2^-8 code (2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code, at tt from `signoff sim signoff/liemdll.toml model --corner tt` and at ss and ff from `python3 -m benches.model --bandwidth-only C` (model, 2026-12-24, doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24). With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock and bandwidth figures from the model bench in the sign-off run of `.ci/run` on commit 022ca75 (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 

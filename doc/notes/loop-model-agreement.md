@@ -20,3 +20,7 @@ The logic waits after a cycle in which the DAC code changed. Before the hold the
 ## Fix
 
 The wrapper and the model's bench hold the logic's wait over the first two edges of the hold. The second edge finds no change, since the first took no decision, so both runs decide from the third edge on, and every later wait follows from their own steps. The comparison runs over the twelve cycles from the stepped one. The sign-off run of `.ci/run` on the fixed bench gives the figures in the README.
+
+## Other failures on the way
+
+The first build of the hold stopped under Verilator's lint, which wanted the time comparison in 64 bits (`$time >= 64'(COARSE_PS)` mends it). The first tt run with the hold then failed its own check that the integrator decides every live cycle, since the logic waits a cycle after each coarse step, and its correction check counted those waits as wrong. The live check now ends with the cycles before the hold, and a waiting cycle's decision is judged with its code held (tests/test_loop_bench.py).
