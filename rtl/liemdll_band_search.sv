@@ -7,7 +7,8 @@ module liemdll_band_search (
   input  logic [13:0] count,
   output logic        measure,
   output logic [2:0]  band,
-  output logic [6:0]  code,
+  output logic [14:0] code,
+  output logic        dither,
   output logic        done,
   output logic        failed
 );
@@ -29,12 +30,20 @@ module liemdll_band_search (
   localparam logic [1:0] Bands = 2'd0;
   localparam logic [1:0] Codes = 2'd1;
   localparam logic [1:0] Bottom = 2'd2;
+  localparam logic [1:0] Fraction = 2'd3;
+
+  // in sixteenths of a code above the highest slow code
+  localparam logic [4:0] HalfCode = 5'd8;
 
   logic [1:0] step;
   logic [1:0] phase;
   logic [6:0] trial_bit;
   logic [2:0] kept_band;
   logic [6:0] kept_code;
+  logic [6:0] whole_code;
+  logic [4:0] sixteenths;
+  logic [4:0] kept_sixteenths;
+  logic [4:0] next_sixteenths;
   logic [3:0] settle;
   logic       retried;
   logic       fast;
@@ -44,9 +53,14 @@ module liemdll_band_search (
   assign fast = count >= FastCount;
   assign measure = active && !start && step == Settling && settle == SettleLast;
 
-  // the slowest band fast at the trial code, then the highest code that is not fast
+  // the slowest band fast at the trial code, then the highest code and fraction that are not fast
   assign next_band = fast ? band : kept_band;
-  assign next_code = fast ? kept_code : code;
+  assign next_code = fast ? kept_code : whole_code;
+  assign next_sixteenths = fast ? kept_sixteenths : sixteenths;
+
+  // The modulator realises the fraction while the window counts, so the count averages the two codes.
+  assign code = {whole_code, 8'd0} + {6'd0, sixteenths, 4'd0};
+  assign dither = active && step != Waiting && phase == Fraction;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -55,10 +69,12 @@ module liemdll_band_search (
       trial_bit <= '0;
       kept_band <= '0;
       kept_code <= '0;
+      sixteenths <= '0;
+      kept_sixteenths <= '0;
       settle <= '0;
       retried <= 1'b0;
       band <= '0;
-      code <= TrialCode;
+      whole_code <= TrialCode;
       done <= 1'b0;
       failed <= 1'b0;
     end else begin
@@ -72,10 +88,11 @@ module liemdll_band_search (
         trial_bit <= 7'b0000100;
         kept_band <= '0;
         kept_code <= '0;
+        sixteenths <= '0;
         retried <= 1'b0;
         settle <= '0;
         band <= 3'b100;
-        code <= TrialCode;
+        whole_code <= TrialCode;
       end else if (!active) begin
         step <= Waiting;
       end else if (step == Settling && settle == SettleLast) begin
@@ -92,7 +109,7 @@ module liemdll_band_search (
               phase <= Codes;
               trial_bit <= TopBit;
               band <= next_band;
-              code <= TopBit;
+              whole_code <= TopBit;
             end else begin
               band <= next_band | trial_bit[3:1];
             end
@@ -101,7 +118,7 @@ module liemdll_band_search (
           Codes: begin
             kept_code <= next_code;
             if (!trial_bit[0]) begin
-              code <= next_code | (trial_bit >> 1);
+              whole_code <= next_code | (trial_bit >> 1);
             end else if (next_code >= TopCode - 7'd1) begin
               // slow up to the top code, which leaves no code above for tracking: one band faster, once
               if (!retried && kept_band != 3'd0) begin
@@ -110,7 +127,7 @@ module liemdll_band_search (
                 band <= kept_band - 3'd1;
                 kept_code <= '0;
                 trial_bit <= TopBit;
-                code <= TopBit;
+                whole_code <= TopBit;
               end else begin
                 step <= Waiting;
                 failed <= 1'b1;
@@ -118,10 +135,28 @@ module liemdll_band_search (
             end else if (next_code == 7'd0) begin
               // code 1 was fast, so code 0 decides
               phase <= Bottom;
-              code <= 7'd0;
+              whole_code <= 7'd0;
+            end else begin
+              // The fraction is searched in the upper half of the code above the highest slow one, so that the
+              // rounded code the DAC holds while the modulator is off is still the lowest fast code.
+              phase <= Fraction;
+              whole_code <= next_code;
+              sixteenths <= HalfCode;
+              kept_sixteenths <= '0;
+              trial_bit <= {2'd0, HalfCode};
+            end
+          end
+
+          Fraction: begin
+            kept_sixteenths <= next_sixteenths;
+            if (trial_bit[3] && fast) begin
+              step <= Waiting;
+              done <= 1'b1;
+            end else if (!trial_bit[0]) begin
+              sixteenths <= next_sixteenths | 5'(trial_bit >> 1);
             end else begin
               step <= Waiting;
-              code <= next_code + 7'd1;
+              sixteenths <= next_sixteenths + 5'd1;
               done <= 1'b1;
             end
           end
@@ -129,7 +164,7 @@ module liemdll_band_search (
           default: begin
             if (!fast) begin
               step <= Waiting;
-              code <= 7'd1;
+              whole_code <= 7'd1;
               done <= 1'b1;
             end else if (!retried && kept_band != SlowestBand) begin
               // still fast at code 0: one band slower, once
@@ -139,7 +174,7 @@ module liemdll_band_search (
               band <= kept_band + 3'd1;
               kept_code <= '0;
               trial_bit <= TopBit;
-              code <= TopBit;
+              whole_code <= TopBit;
             end else begin
               step <= Waiting;
               failed <= 1'b1;

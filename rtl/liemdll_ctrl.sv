@@ -45,7 +45,8 @@ module liemdll_ctrl (
   logic        search_done;
   logic        search_failed;
   logic [2:0]  search_band;
-  logic [6:0]  search_code;
+  logic [14:0] search_code;
+  logic        search_dither;
   logic        lock_measure;
   logic        count_done;
   logic [13:0] count;
@@ -160,6 +161,7 @@ module liemdll_ctrl (
     .measure(search_measure),
     .band(search_band),
     .code(search_code),
+    .dither(search_dither),
     .done(search_done),
     .failed(search_failed)
   );
@@ -202,7 +204,7 @@ module liemdll_ctrl (
   liemdll_dsm modulator (
     .clk,
     .rst_n,
-    .enable(modulate),
+    .enable(modulate || search_dither),
     .code(modulator_code),
     .dac_code(code),
     .changing

@@ -15,7 +15,7 @@ module liemdll_sequencer (
   input  logic        search_done,
   input  logic        search_failed,
   input  logic [2:0]  search_band,
-  input  logic [6:0]  search_code,
+  input  logic [14:0] search_code,
   input  logic        loss,
   input  logic [14:0] code,
   input  logic [3:0]  next_gain,
@@ -94,7 +94,7 @@ module liemdll_sequencer (
 
   always_comb begin
     load = 1'b0;
-    load_code = {search_code, 8'd0};
+    load_code = search_code;
     load_gain = first_gain;
     if (enable && state == Idle && override_mode) begin
       load = 1'b1;

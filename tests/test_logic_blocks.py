@@ -15,7 +15,7 @@ DIRECTED = {
     "liemdll_registers_tb": (["liemdll_registers.sv"], 80),
     "liemdll_lock_detect_tb": (["liemdll_lock_detect.sv"], 24),
     "liemdll_divider_counter_tb": (["liemdll_divider_counter.sv"], 34),
-    "liemdll_band_search_tb": (["liemdll_band_search.sv", "liemdll_divider_counter.sv"], 30),
+    "liemdll_band_search_tb": (["liemdll_band_search.sv", "liemdll_divider_counter.sv", "liemdll_dsm.sv"], 60),
     "liemdll_sequencer_tb": ([path.name for path in cosim.SOURCES], 97),
 }
 
@@ -72,5 +72,47 @@ def test_a_failing_testbench_fails(tmp_path):
     assert broken != source
     (tmp_path / "liemdll_band_search.sv").write_text(broken)
     text = simulate(tmp_path, "liemdll_band_search_tb",
-                    [tmp_path / "liemdll_band_search.sv", ROOT / "rtl" / "liemdll_divider_counter.sv"])
+                    [tmp_path / "liemdll_band_search.sv", ROOT / "rtl" / "liemdll_divider_counter.sv",
+                     ROOT / "rtl" / "liemdll_dsm.sv"])
     assert figure(text, "failures") > 0
+
+
+# the calibration's old end at the lowest fast whole code, and a fraction counted with the modulator off
+WHOLE_CODE_END = ("""              phase <= Fraction;
+              whole_code <= next_code;
+              sixteenths <= HalfCode;
+              kept_sixteenths <= '0;
+              trial_bit <= {2'd0, HalfCode};""", """              step <= Waiting;
+              whole_code <= next_code + 7'd1;
+              done <= 1'b1;""")
+UNDITHERED_COUNT = ("assign dither = active && step != Waiting && phase == Fraction;", "assign dither = 1'b0;")
+
+
+def broken_band_search(tmp_path, change):
+    source = (ROOT / "rtl" / "liemdll_band_search.sv").read_text()
+    broken = source.replace(*change)
+    assert broken != source
+    path = tmp_path / "rtl" / "liemdll_band_search.sv"
+    path.parent.mkdir()
+    path.write_text(broken)
+    return path
+
+
+@pytest.mark.parametrize("change", [WHOLE_CODE_END, UNDITHERED_COUNT], ids=["whole_code_end", "undithered_count"])
+def test_band_search_testbench_finds_an_end_past_half_a_percent(tmp_path, change):
+    search = broken_band_search(tmp_path, change)
+    text = simulate(tmp_path, "liemdll_band_search_tb",
+                    [search, ROOT / "rtl" / "liemdll_divider_counter.sv", ROOT / "rtl" / "liemdll_dsm.sv"])
+    failed = re.findall(r"^FAIL at \d+ ps: (.*)$", text, re.MULTILINE)
+    assert figure(text, "failures") == len(failed) == 2, text
+    assert failed[0].startswith("0.55 % a code, just above code 60: 1.0053 of the target"), failed
+    assert failed[1].startswith("0.60 % a code, just above code 60: 1.0059 of the target"), failed
+
+
+def test_sequencer_testbench_finds_the_whole_code_end(tmp_path):
+    search = broken_band_search(tmp_path, WHOLE_CODE_END)
+    sources = [search if path.name == search.name else path for path in cosim.SOURCES]
+    text = simulate(tmp_path, "liemdll_sequencer_tb", sources)
+    failed = re.findall(r"^FAIL at \d+ ps: (.*)$", text, re.MULTILINE)
+    assert figure(text, "failures") == len(failed) == 1, text
+    assert failed[0] == "0.55 % a code: code 61.0000 runs at 1.00529 of the target", failed

@@ -63,3 +63,21 @@ def test_loop_bench_finds_misses_counted_above_the_tracking_gain(tmp_path):
     detect.write_text(broken)
     result = logic.run_loop("tt", tmp_path, [*sorted(copy.glob("*.sv")), lock.MODEL, logic.LOOP_BENCH])
     assert "miss_blanking" in result["cases"], result["cases"]
+
+
+def test_loop_bench_judges_the_calibration_on_the_counted_ring(tmp_path):
+    # With the modulator off while the fraction is counted, the ring runs at the rounded code, 0.527 % above
+    # 3.0 GHz at ff, while the code found lies half a code lower; only a judge of the counted ring sees it.
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    for source in lock.logic_sources():
+        (copy / source.name).write_text(source.read_text())
+    search = copy / "liemdll_band_search.sv"
+    text = search.read_text()
+    broken = text.replace("assign dither = active && step != Waiting && phase == Fraction;", "assign dither = 1'b0;")
+    assert broken != text
+    search.write_text(broken)
+    result = logic.run_loop("ff", tmp_path, [*sorted(copy.glob("*.sv")), lock.MODEL, logic.LOOP_BENCH])
+    assert result["cases"] == ["cold_start_n12"], result["cases"]
+    log = (tmp_path / "ff" / "loop.log").read_text()
+    assert "calibration ended at band 7 code 78.5000, 3.0158 GHz counted for 3.0000 GHz" in log

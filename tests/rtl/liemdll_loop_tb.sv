@@ -255,13 +255,47 @@ module liemdll_loop_tb;
     if (run && !inj_en)
       calibration_seen = 1'b1;
 
-  // band and code at each handoff
-  int handoff_band;
-  int handoff_code;
+  // The ring's mean frequency over each calibration window, kept by band and code, so that the calibration is
+  // judged on what the ring ran at while the modulator realised the fraction.
+  int  ring_edges = 0;
+  real last_ring_edge = 0.0;
+  int  window_edges;
+  real window_start;
+  int  window_band;
+  int  window_code;
+  real counted [int];
+
+  always @(posedge model.ring) begin
+    ring_edges++;
+    last_ring_edge = $realtime;
+  end
+
+  always @(posedge clk) begin
+    if (ctrl.search_start)
+      counted.delete();
+    if (ctrl.search_measure) begin
+      window_edges = ring_edges;
+      window_start = last_ring_edge;
+      window_band = int'(ctrl.search_band);
+      window_code = int'(ctrl.search_code);
+    end
+    if (ctrl.calibrating && ctrl.count_done && ring_edges > window_edges + 1)
+      counted[window_band * 32768 + window_code] = 1000.0 * real'(ring_edges - window_edges)
+                                                   / (last_ring_edge - window_start);
+  end
+
+  // band, DAC code and integrator code at each handoff, and the ring's frequency counted at that code
+  int  handoff_band;
+  int  handoff_code;
+  real handoff_calibrated;
+  real handoff_counted;
 
   always @(posedge inj_en) begin
     handoff_band = int'(band);
     handoff_code = int'(code);
+    handoff_calibrated = integrator_code();
+    handoff_counted = counted.exists(handoff_band * 32768 + int'(ctrl.integrator_code))
+                      ? counted[handoff_band * 32768 + int'(ctrl.integrator_code)] : -1.0;
   end
 
   // corner
@@ -388,18 +422,27 @@ module liemdll_loop_tb;
     check(taken > 0, $sformatf("no lock at N = %0d within %0d cycles", n, CalibrationCycles));
   endtask
 
+  // The calibration ends at a fractional code, which the modulator realised while its window counted; the DAC
+  // code that tracking starts from, the rounded one, must run above the target.
   task automatic judge_calibration(input real target);
     int  wanted;
-    real reached;
+    real started;
     wanted = expected_band(target, temperature);
-    reached = frequency(handoff_band, real'(handoff_code), temperature);
+    started = frequency(handoff_band, real'(handoff_code), temperature);
     // a band whose trial code lies within the count's resolution of the target may go either way
     if (wanted >= 0 && magnitude(frequency(wanted, real'(TrialCode), temperature) / target - FastRatio) > 1.0e-3)
       check(handoff_band == wanted, $sformatf("band %0d kept, %0d is the slowest fast at code %0d",
                                               handoff_band, wanted, TrialCode));
-    check(reached >= target && reached <= 1.005 * target,
-          $sformatf("calibration ended at band %0d code %0d, %.4f GHz for %.4f GHz", handoff_band, handoff_code,
-                    reached, target));
+    check(handoff_counted > 0.0, $sformatf("no calibration window counted band %0d code %.4f", handoff_band,
+                                           handoff_calibrated));
+    check(handoff_counted >= target && handoff_counted <= 1.005 * target,
+          $sformatf("calibration ended at band %0d code %.4f, %.4f GHz counted for %.4f GHz", handoff_band,
+                    handoff_calibrated, handoff_counted, target));
+    check(started > target, $sformatf("tracking starts at code %0d, %.4f GHz for %.4f GHz", handoff_code, started,
+                                      target));
+    $display("%s: calibrated to band %0d code %.4f, %.4f %% above counted, tracking from code %0d, %.4f %% above",
+             case_name, handoff_band, handoff_calibrated, 100.0 * (handoff_counted / target - 1.0), handoff_code,
+             100.0 * (started / target - 1.0));
   endtask
 
   // cases
@@ -462,7 +505,7 @@ module liemdll_loop_tb;
     if (taken > 0) begin
       judge_calibration(target);
       hold_lock("in lock");
-      $display("%s: band %0d code %0d, lock after %0d cycles", case_name, handoff_band, handoff_code, taken);
+      $display("%s: band %0d code %.4f, lock after %0d cycles", case_name, handoff_band, handoff_calibrated, taken);
     end
   endtask
 
@@ -497,7 +540,7 @@ module liemdll_loop_tb;
     if (taken > 0) begin
       judge_calibration(target);
       hold_lock("in lock");
-      $display("%s: target %.4f GHz, band %0d code %0d", case_name, target, handoff_band, handoff_code);
+      $display("%s: target %.4f GHz, band %0d code %.4f", case_name, target, handoff_band, handoff_calibrated);
     end
   endtask
 
@@ -573,7 +616,9 @@ module liemdll_loop_tb;
     bit  running_trace [TraceCycles];
     real slept_code;
     int  locked_band;
-    int  calibrated_code;
+    int  started_code;
+    real calibrated_code;
+    real counted_frequency;
     begin_case(name);
     temperature = start_temperature;
     reference_period = period;
@@ -582,7 +627,9 @@ module liemdll_loop_tb;
       return;
     // inj_en rises again on the wake, so the calibration's band and code are kept here
     locked_band = handoff_band;
-    calibrated_code = handoff_code;
+    started_code = handoff_code;
+    calibrated_code = handoff_calibrated;
+    counted_frequency = handoff_counted;
     repeat (200) @(posedge clk);
     slept_code = integrator_code();
     standby = 1'b1;
@@ -607,11 +654,13 @@ module liemdll_loop_tb;
     check(!calibration_seen, "the relock calibrated again");
     check(lock, $sformatf("no lock %0d cycles after the wake", TraceCycles));
     check(band == 3'(locked_band), $sformatf("band %0d after the wake, %0d before", band, locked_band));
-    $display("%s: N = %0d, %.4f GHz, %.0f to %.0f C, calibrated to band %0d code %0d, code %.3f before sleep, misses %0d",
+    $display("%s: N = %0d, %.4f GHz, %.0f to %.0f C, calibrated to band %0d code %.4f, code %.3f before sleep, misses %0d",
              case_name, n, real'(n) * 1000.0 / period, start_temperature, end_temperature, locked_band,
              calibrated_code, slept_code, watched_misses);
     handoff_band = locked_band;
-    handoff_code = calibrated_code;
+    handoff_code = started_code;
+    handoff_calibrated = calibrated_code;
+    handoff_counted = counted_frequency;
     for (int k = 0; k < TraceCycles; k++)
       $display("trace %s %0d %.4f %.4f %0d", case_name, k + 1, code_trace[k], dac_trace[k], running_trace[k]);
   endtask

@@ -3,7 +3,6 @@
 module liemdll_sequencer_tb;
 
   localparam int  Period = 4000;
-  localparam real CodeGain = 0.0017;
   localparam logic [5:0] Control = 6'd0;
   localparam logic [5:0] Divider = 6'd1;
   localparam logic [5:0] Status = 6'd2;
@@ -62,15 +61,16 @@ module liemdll_sequencer_tb;
   endtask
 
   // Stub ring and detector: free-running, div_out against the reference is
-  // exp(CodeGain (code - lock_code)) band_ratio^(lock_band - band); injected, div_out follows the reference
+  // exp(code_gain (code - lock_code)) band_ratio^(lock_band - band); injected, div_out follows the reference
   // and the detector reads early when the free ring would be fast. Held, div_out stays low.
+  real code_gain = 0.0017;
   real band_ratio = 1.17;
   int  lock_band = 3;
   real lock_code = 80.0;
   bit  forced_miss = 1'b0;
 
-  function automatic real ratio(input int at_band, input int at_code);
-    return $exp(CodeGain * (at_code - lock_code)) * band_ratio ** (lock_band - at_band);
+  function automatic real ratio(input int at_band, input real at_code);
+    return $exp(code_gain * (at_code - lock_code)) * band_ratio ** (lock_band - at_band);
   endfunction
 
   always begin
@@ -155,6 +155,18 @@ module liemdll_sequencer_tb;
     count = cycles - first;
   endtask
 
+  // The calibration ends in the upper half of the code below the lowest fast one, which the DAC holds rounded
+  // while the modulator is off, and within 0.5 % above the target.
+  task automatic check_calibrated(input int wanted_band, input int wanted_code, input string what);
+    real calibrated;
+    calibrated = real'(ctrl.integrator_code) / 256.0;
+    check(int'(band) == wanted_band && calibrated >= real'(wanted_code) - 0.5 && calibrated <= real'(wanted_code),
+          $sformatf("%s: calibrated to band %0d code %.4f, expected band %0d and code %0d or up to half a code below",
+                    what, band, calibrated, wanted_band, wanted_code));
+    check(ratio(int'(band), calibrated) > 1.0 && ratio(int'(band), calibrated) <= 1.005,
+          $sformatf("%s: code %.4f runs at %.5f of the target", what, calibrated, ratio(int'(band), calibrated)));
+  endtask
+
   task automatic wait_lock(input int limit, input string what);
     int waited = 0;
     while (!lock && waited < limit) begin
@@ -193,9 +205,8 @@ module liemdll_sequencer_tb;
     check(count == 10, $sformatf("run rose %0d edges after the bias start, wake count 10", count));
     check(int'(ctrl.sequencer.state) == Calibrate && !inj_en && relock && !sleep, "calibrating with the ring free");
     wait_state(Handoff, 60000, "calibration ends in the handoff");
-    check(band == 3'd3 && ctrl.integrator_code == 15'(81 * 256) && ctrl.gain == 4'd1,
-          $sformatf("calibrated band %0d code %0d gain %0d, expected band 3 code 81 gain 1", band,
-                    ctrl.integrator_code, ctrl.gain));
+    check_calibrated(3, 81, "enable");
+    check(ctrl.gain == 4'd1, $sformatf("gain index %0d after the calibration, expected 1", ctrl.gain));
     #(Period / 2 + 1);
     check(!run && !inj_en, "handoff: run falls before injection is enabled");
     @(posedge clk);
@@ -300,9 +311,9 @@ module liemdll_sequencer_tb;
     lock_code = 60.0;
     write(Divider, 32'h24);
     wait_state(Calibrate, 4, "a new N");
-    wait_state(Track, 60000, "the calibration for the new N");
-    check(ctrl.integrator_code == 15'(61 * 256) && band == 3'd3,
-          $sformatf("new N calibrated to code %0d band %0d", ctrl.integrator_code, band));
+    wait_state(Handoff, 60000, "the calibration for the new N");
+    check_calibrated(3, 61, "new N");
+    wait_state(Track, 4, "the handoff for the new N");
     wait_lock(400, "after the new N");
     expect_states("4234", "new N");
 
@@ -314,9 +325,9 @@ module liemdll_sequencer_tb;
     lock_band = 6;
     lock_code = 45.0;
     write(Divider, 32'h24);
-    wait_state(Track, 60000, "the calibration for the second new N");
-    check(ctrl.integrator_code == 15'(46 * 256) && band == 3'd6,
-          $sformatf("second new N calibrated to code %0d band %0d", ctrl.integrator_code, band));
+    wait_state(Handoff, 60000, "the calibration for the second new N");
+    check_calibrated(6, 46, "second new N");
+    wait_state(Track, 4, "the handoff for the second new N");
     wait_lock(400, "after the second new N");
     expect_states("4234", "new N during the calibration");
     lock_band = 3;
@@ -357,6 +368,21 @@ module liemdll_sequencer_tb;
     wait_state(Track, 60000, "the recalibration");
     wait_lock(400, "after the recalibration");
     expect_states("4234", "recalibrate");
+
+    // a recalibration at 0.55 % a code with the target just above code 60, where code 61 runs 0.53 % above
+    states = "";
+    code_gain = 0.0055;
+    lock_code = 60.04;
+    write(Control, 32'h3);
+    wait_state(Calibrate, 4, "recalibrate at 0.55 % a code");
+    wait_state(Handoff, 60000, "the recalibration at 0.55 % a code");
+    check_calibrated(3, 61, "0.55 % a code");
+    @(posedge clk);
+    #1;
+    check(code == 7'd61, $sformatf("0.55 %% a code: the DAC holds code %0d at the handoff, expected 61", code));
+    wait_lock(400, "after the recalibration at 0.55 % a code");
+    expect_states("4234", "recalibrate at 0.55 % a code");
+    code_gain = 0.0017;
 
     // disable
     write(Control, 32'h0);
