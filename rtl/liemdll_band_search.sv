@@ -149,6 +149,7 @@ module liemdll_band_search (
 
           Fraction: begin
             kept_sixteenths <= next_sixteenths;
+            // fast at half a code ends the search there
             if (trial_bit[3] && fast) begin
               step <= Waiting;
               done <= 1'b1;
