@@ -304,8 +304,8 @@ These findings come from free-running ring runs at trial codes 96 to 64, not fro
    * - K1
      - At ff band 7 moves the ring 0.485 % a code at 3.0 GHz, so the calibration, which ends at the lowest code counting 2050 of 2048, ends 0.570 % above the target against the logic bench's 0.5 %; with large passives a code is 0.449 to 0.486 %.
      - medium
-     - None yet; no trial code mends it.
-     - logic bench cold_start_n12 at ff (fails at code 88); doc/notes/band-rule.md
+     - The search goes on into the fraction bits in the upper half of the code above the highest slow one, counted with the modulator on, and ends between 0.049 % and 0.098 % plus half a code's step above the target, within 0.5 % for a step up to 0.80 % a code. The DAC holds the lowest fast whole code until the modulator comes on in tracking. cold_start_n12 at ff ends at band 7 code 78.5, 0.288 % above 3.0 GHz.
+     - logic bench at tt, ss and ff (passes on commit 7795473); the band search testbench at 0.55 and 0.60 % a code and the sequencer testbench at 0.55 % a code, each shown to fail on the whole-code end (tests/test_logic_blocks.py); doc/notes/logic-calibration-fraction.md
    * - K2
      - At ss band 1 counts fast at code 88 below about 93 °C, so between the corner and the slow and cold crossing the 5.0 GHz lock code lies just below 88 at about 0.17 % a code.
      - medium

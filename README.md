@@ -173,7 +173,7 @@ The loop settles where the detector flips, so at ss it sits 10 ps early with the
 
 liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in rtl/: the sequencer, the band search, the divider counter, the integrator with its gain schedule, the delta-sigma modulator, the lock detection and the registers. After reset it is idle with sleep high. CONTROL.enable starts the bias (sleep low, relock high) for TIMING.wake_cycles reference cycles, then calibrates with injection off and run high, hands off to injection and tracks. The handoff holds run low for two cycles, raises inj_en once run has fallen, and raises run on a falling reference edge, so the ring restarts on the next rising one and the edge after that is the first framed injection. With CONTROL.override set, enable skips the calibration and tracks from the band, code and gain of OVERRIDE.
 
-The band search tries bands at code 88 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. The search ends at the lowest fast code, between 0.098 % and 0.098 % plus one code's step above the target, and a code moves the ring by 0.18 to 0.49 % at the 3.0 and 5.0 GHz lock points of the corners and crossings (doc/notes/band-rule.md). If no band is fast at code 88, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
+The band search tries bands at code 88 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. With the lowest fast whole code c found, the search counts c - 1/2 with the modulator on and ends there if it counts fast, or else finds the lowest fast sixteenth of a code above it in three more windows, so the ring dithers while the window counts and the count averages it. It ends between 0.049 % and 0.098 % plus half a code's step above the target, within 0.5 % for a step of up to 0.80 % a code, and a code moves the ring by 0.18 to 0.49 % at the 3.0 and 5.0 GHz lock points of the corners and crossings (doc/notes/band-rule.md, doc/notes/logic-calibration-fraction.md). The integrator takes the fractional code, and the DAC holds c, the nearest whole code above, until the modulator comes on in tracking. Code 1 ends whole. If no band is fast at code 88, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
 
 Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-8 code (gain index 11). While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step.
 
@@ -188,7 +188,7 @@ Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at
 
 paddr counts 32-bit words. pready is always high, and pslverr marks an unmapped address, a refused N and a write to READBACK.
 
-`make rtl` lints rtl/ with `verilator --lint-only -Wall` and builds it with Icarus. tests/test_logic_blocks.py runs a directed self-checking testbench of each block under Icarus (tests/rtl/), the band search on a stub ring whose frequency is a known function of band and code, and the sequence of the whole controller around the same stub. It also runs the reset test (tests/rtl/liemdll_reset_tb.sv), which must print `unknown_outputs = 0`, and the same test on a copy with the planted fault tests/faults/band_without_reset.patch, which must print more.
+`make rtl` lints rtl/ with `verilator --lint-only -Wall` and builds it with Icarus. tests/test_logic_blocks.py runs a directed self-checking testbench of each block under Icarus (tests/rtl/), the band search with the modulator on a stub ring whose frequency is a known function of band and code, with steps of 0.17, 0.55 and 0.60 % a code, and the sequence of the whole controller around the same stub. It also runs the reset test (tests/rtl/liemdll_reset_tb.sv), which must print `unknown_outputs = 0`, and the same test on a copy with the planted fault tests/faults/band_without_reset.patch, which must print more.
 
 ### Logic bench around the model
 
@@ -197,7 +197,7 @@ tests/rtl/liemdll_loop_tb.sv closes the whole controller around the model at one
 | case | what is checked |
 |---|---|
 | register_access | reset values, N = 12 to 20 written and read, four refused values of N, OVERRIDE and TIMING read back, errors on READBACK and unmapped addresses, nothing starts without enable |
-| cold_start_n12 to n20 | from reset: the slowest band fast at code 88, a calibrated frequency 0 to 0.5 % above N times the reference, lock |
+| cold_start_n12 to n20 | from reset: the slowest band fast at code 88, the ring's mean frequency over the window that counted the code found 0 to 0.5 % above N times the reference, the DAC code at the handoff above it, lock |
 | new_divider | a new N while locked calibrates again and locks |
 | overlap_bandB_above, _below | targets 0.3 % above and below band B's frequency at code 88, inside its overlap with band B - 1 |
 | search_above_band0, search_below_band7 | targets beyond the fastest and slowest bands: STATUS shows the failure, the loop sleeps, no lock and no injection for 2000 cycles |
@@ -211,11 +211,11 @@ The model's checks must stay silent except code_in_range in the rail cases, whic
 
 | corner | failures | failed cases | relock_cycles, heated and cooled | loss after the step: misses, run, rail 127, rail 0, count (cycles) |
 |---|---|---|---|---|
-| tt | 0 | none | 17 (worst) | 8, 132, 16, 34, 90 |
-| ss | 0 | none | 30 (worst) | 8, 130, 16, 42, 76 |
-| ff | 0 | none | 18 (worst) | 8, 132, 24, 24, 110 |
+| tt | 0 | none | 13 (worst) | 8, 132, 62, 66, 74 |
+| ss | 0 | none | 10 (worst) | 8, 132, 62, 98, 78 |
+| ff | 0 | none | 18 (worst) | 8, 130, 8, 62, 104 |
 
-The failure counts are from `python3 -m benches.logic` after the handoff was mended, 2026-12-23 (model), with unknown_outputs = 0; the loss counts are from the run before it. The relock figures are from `signoff sim signoff/liemdll.toml logic` with the present count and the direct wake (model, 2026-12-23). Every cold start locked with the band of the plan's rule, 20.7 thousand cycles after enable. The first run of the bench failed handoff_phase_2 to 7 at tt and 0 to 3 at ss and ff, because inj_en rose half a reference cycle before run fell (doc/notes/logic-handoff-injection.md). The relock figures are in doc/notes/model-relock.md.
+The failure, relock and loss counts are from `python3 -m benches.logic` on commit 7795473 (model, 2026-12-24), with unknown_outputs = 0, and `signoff sim signoff/liemdll.toml logic` on the same commit printed the same failures and relock counts. Every cold start locked with the band of the plan's rule, 22.8 to 29.0 thousand cycles after enable, the calibration ending 0.058 to 0.288 % above its target. The bench failed cold_start_n12 at ff while the search ended on a whole code, where band 7 moves the ring 0.48 % a code (doc/notes/logic-calibration-fraction.md). The first run of the bench failed handoff_phase_2 to 7 at tt and 0 to 3 at ss and ff, because inj_en rose half a reference cycle before run fell (doc/notes/logic-handoff-injection.md). The relock figures are in doc/notes/model-relock.md.
 
 ## Layout
 
