@@ -6,6 +6,7 @@ import numpy as np
 
 from benches.prescaler import read_waves
 from sim import measure, spice
+from sim.measure import select_delays, stage_pair_delay
 
 REFERENCE_HZ = 250e6
 N_VALUES = range(12, 21)
@@ -185,36 +186,6 @@ def low_phase_maximum(t, n1, injected_falls, vdd, ring_period):
         worst = level if worst is None else max(worst, level)
     if worst is None:
         raise measure.MeasurementError("no injected edge")
-    return worst
-
-
-def stage_pair_delay(n1_rises, fb_rises, windows):
-    """Median delay from a rising n1 to the next rising fb, over ring cycles outside the select windows."""
-    delays = []
-    for rise in n1_rises:
-        if any(start - 1e-12 <= rise <= stop for start, stop in windows):
-            continue
-        later = fb_rises[fb_rises > rise]
-        if later.size:
-            delays.append(later[0] - rise)
-    if len(delays) < 3:
-        raise measure.MeasurementError("fewer than three free ring cycles")
-    delays = np.array(delays)
-    return float(np.median(delays[delays < 2 * np.median(delays)]))
-
-
-def select_delays(n1_rises, sel_rises):
-    """Worst delay from a rising n1 to the rising sel that it sets, over every select pulse."""
-    n1_rises = np.asarray(n1_rises, dtype=float)
-    worst = None
-    for sel in np.asarray(sel_rises, dtype=float):
-        before = n1_rises[n1_rises < sel]
-        if before.size == 0:
-            raise measure.MeasurementError(f"select at {sel:g} s has no n1 edge before it")
-        delay = sel - before[-1]
-        worst = delay if worst is None else max(worst, delay)
-    if worst is None:
-        raise measure.MeasurementError("no select pulse")
     return worst
 
 

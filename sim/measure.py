@@ -346,3 +346,33 @@ def close_margins(t, n1, fb, sel, selb, level, injected_falls, ring_period):
             raise MeasurementError(f"fb does not fall within a ring period of the injection at {injection:g} s")
         margins.append(fb[0] - max(close))
     return np.array(margins)
+
+
+def stage_pair_delay(n1_rises, fb_rises, windows):
+    """Median delay from a rising n1 to the next rising fb, over ring cycles outside the select windows."""
+    delays = []
+    for rise in n1_rises:
+        if any(start - 1e-12 <= rise <= stop for start, stop in windows):
+            continue
+        later = fb_rises[fb_rises > rise]
+        if later.size:
+            delays.append(later[0] - rise)
+    if len(delays) < 3:
+        raise MeasurementError("fewer than three free ring cycles")
+    delays = np.array(delays)
+    return float(np.median(delays[delays < 2 * np.median(delays)]))
+
+
+def select_delays(n1_rises, sel_rises):
+    """Worst delay from a rising n1 to the rising sel that it sets, over every select pulse."""
+    n1_rises = np.asarray(n1_rises, dtype=float)
+    worst = None
+    for sel in np.asarray(sel_rises, dtype=float):
+        before = n1_rises[n1_rises < sel]
+        if before.size == 0:
+            raise MeasurementError(f"select at {sel:g} s has no n1 edge before it")
+        delay = sel - before[-1]
+        worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise MeasurementError("no select pulse")
+    return worst

@@ -16,10 +16,11 @@ def test_the_logic_tries_the_bands_at_the_benches_trial_code():
 
 
 def test_every_bench_reads_the_one_trial_code():
-    from benches import loop, mismatch, model, tuning
+    from benches import loop, model, tuning
     from model import lock, noise_runs
+    from sim import detector
     assert loop.BAND_TRIAL_CODE == lock.BAND_TRIAL_CODE == noise_runs.BAND_TRIAL_CODE == BAND_TRIAL_CODE
-    assert model.TRIAL_CODE == mismatch.TRIAL_CODE == tuning.TRIAL_CODE == BAND_TRIAL_CODE
-    for path in ("benches/loop.py", "benches/model.py", "benches/mismatch.py", "benches/tuning.py", "model/lock.py",
+    assert model.TRIAL_CODE == detector.TRIAL_CODE == tuning.TRIAL_CODE == BAND_TRIAL_CODE
+    for path in ("benches/loop.py", "benches/model.py", "sim/detector.py", "benches/tuning.py", "model/lock.py",
                  "model/noise_runs.py"):
         assert not re.search(r"TRIAL_CODE\s*=\s*\d", (ROOT / path).read_text()), path
