@@ -183,7 +183,8 @@ class DetectorRuns(Bench):
         spread = sum(found["span"] for found in sides.values()) / 2
         self.note(f"aperture {aperture * 1e12:.6f} ps within {spread * 1e12:.6f} ps, half the pin skews' spans over "
                   "the edges' last brackets")
-        if any(found["bound"] for found in sides.values()):
+        bound = any(found["bound"] for found in sides.values())
+        if bound:
             self.note(f"the aperture is a bound, since an edge lies within {APERTURE_INNER * 1e12:g} ps of the "
                       "other end of the flip's bracket")
         # The phase step is positive when the injection pulls the ring earlier, so the loop locks with the ring's
@@ -193,12 +194,14 @@ class DetectorRuns(Bench):
             "detector_delay_ps": sides["early"]["delay"] * 1e12,
             "detector_aperture_ps": aperture * 1e12,
             "select_margin_ps": margin * 1e12,
+            "aperture_bound": bound,
         }
 
 
 def measure(corner, folder, log):
     """Detector offset, clock to early, aperture and select margin at the 5.0 GHz end, in ps, from short runs of the
-    ring, the reference path, the retime and the detector at the corner, with the simulators' CPU minutes."""
+    ring, the reference path, the retime and the detector at the corner, with the simulators' CPU minutes and
+    whether the aperture is a bound."""
     runs = DetectorRuns(corner, folder, log)
     with ThreadPoolExecutor(SIMULATORS) as pool:
         figures = runs.figures(pool)
@@ -216,6 +219,8 @@ def main():
                       lambda text: print(text, file=sys.stderr, flush=True))
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6f}" if name == "detector_aperture_ps" else f"{name} = {figures[name]:.4f}")
+    if figures["aperture_bound"]:
+        print("detector runs: detector_aperture_ps is a bound", file=sys.stderr)
     print(f"cpu_minutes = {figures['cpu_minutes']:.2f}")
 
 

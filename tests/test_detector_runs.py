@@ -138,7 +138,7 @@ FLIP = -1.2e-12
 PIN_SHIFT = 0.5e-12
 
 
-def stub_runs(tmp_path, offset, taus, far_delays, wrong_side=None):
+def stub_runs(tmp_path, offset, taus, far_delays, wrong_side=None, estimate=FLIP + 0.01e-12):
     """Runs whose detector flips at FLIP in source skew, puts the pins PIN_SHIFT later, and resolves by a log law
     on each side; the flip leaves the given phase step. wrong_side makes the far run of that side decide the
     other way."""
@@ -154,7 +154,7 @@ def stub_runs(tmp_path, offset, taus, far_delays, wrong_side=None):
         return {"early": early, "pin_skew": skew + PIN_SHIFT, "resolve_time": resolve}
 
     runs.operating_point = lambda name, target: End(name, 2, 57, 5.02e9, {})
-    runs.flip = lambda end, span, steps, tag: {"skew": FLIP + 0.01e-12, "offset": offset, "pin_skew": FLIP + PIN_SHIFT,
+    runs.flip = lambda end, span, steps, tag: {"skew": estimate, "offset": offset, "pin_skew": FLIP + PIN_SHIFT,
                                                "resolution": 0.0625e-12, "window": (0.9e-10, 1.35e-10, 2e-10),
                                                "n1_rise": 1.0e-10}
     runs.preset_start = lambda end, preset: preset
@@ -172,7 +172,8 @@ def figures(runs):
 def test_figures_keep_the_phase_step_and_its_sign(tmp_path, offset):
     found = figures(stub_runs(tmp_path, offset, {"early": 3e-12, "late": 5e-12},
                               {"early": 30e-12, "late": 36e-12}))
-    assert set(found) == set(detector_runs.FIGURES)
+    assert set(found) == set(detector_runs.FIGURES) | {"aperture_bound"}
+    assert not found["aperture_bound"]
     assert found["detector_offset_ps"] == pytest.approx(offset * 1e12)
     assert found["select_margin_ps"] == pytest.approx(35.0)
 
@@ -186,6 +187,13 @@ def test_figures_take_the_delay_from_the_early_side_and_the_aperture_from_both(t
     assert found["detector_delay_ps"] == pytest.approx(far_delays["early"] * 1e12, abs=0.05)
     width = expected_edge(taus["early"]) + expected_edge(taus["late"])
     assert found["detector_aperture_ps"] == pytest.approx(width * 1e12, rel=0.01)
+
+
+def test_figures_say_when_the_aperture_is_a_bound(tmp_path):
+    # the late side's search starts on the flip itself, and its edge lies nearer than APERTURE_INNER
+    found = figures(stub_runs(tmp_path, 1e-12, {"early": 3e-12, "late": 0.3e-12}, {"early": 30e-12, "late": 36e-12},
+                              estimate=FLIP + 0.03125e-12))
+    assert found["aperture_bound"]
 
 
 def test_figures_fail_on_a_decision_on_the_wrong_side(tmp_path):
