@@ -7,6 +7,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -792,6 +793,24 @@ def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, s
     """Per-cycle change of the injected-edge error of the loop model against the transistors, from the code that
     the transistors held before the check step, over the cycles from the stepped one."""
     start = SEEK_CYCLES + IN_LOCK_CYCLES
+    window = rows[SEEK_CYCLES: start]
+    select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
+    step_response_rows(rows)
+    include = agreement_include(corner, folder / "model_agreement", code, code_gain, slope, fitted, taus,
+                                select_margin)
+    error_pct, transistor_rows, model_rows = agreement_error_pct(include, band, rows, slope, code)
+    log(f"step response, transistors: errors {[round(row['error_ps'], 2) for row in transistor_rows]} ps, codes "
+        f"{[round(row['integrator_code'], 3) for row in transistor_rows]}")
+    log(f"step response, model: errors {[round(row['error_ps'], 2) for row in model_rows]} ps, codes "
+        f"{[round(row['code'], 3) for row in model_rows]}")
+    print(f"model_error_pct = {error_pct:.2f}")
+    return error_pct
+
+
+def step_response_rows(rows):
+    """The transistors' cycle before the check step and the STEP_RESPONSE_CYCLES from the stepped one, which
+    must hold the COARSE_DECISIONS at one code a decision."""
+    start = SEEK_CYCLES + IN_LOCK_CYCLES
     stepped = rows[start: start + STEP_RESPONSE_CYCLES]
     if len(stepped) != STEP_RESPONSE_CYCLES:
         raise measure.MeasurementError(f"the step response has {len(stepped)} cycles, not {STEP_RESPONSE_CYCLES}")
@@ -799,27 +818,28 @@ def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, s
     if coarse < COARSE_DECISIONS:
         raise measure.MeasurementError(f"the transistors took {coarse} decisions at one code after the step, "
                                        f"not {COARSE_DECISIONS}")
-    window = rows[SEEK_CYCLES: start]
-    select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
-    include = agreement_include(corner, folder / "model_agreement", code, code_gain, slope, fitted, taus,
-                                select_margin)
-    model_rows = model_step_run(include, band, rows[start]["integrator_code"], slope)
+    return rows[start - 1: start + STEP_RESPONSE_CYCLES]
+
+
+def agreement_error_pct(include, band, rows, slope, lock_code, gain_scale=1.0):
+    """model_error_pct of the model built with the include in folder include against the transistors' live
+    cycles rows, with the ring's gain scaled by gain_scale about lock_code, and the two runs' rows from the cycle
+    before the check step."""
+    transistor_rows = step_response_rows(rows)
+    model_rows = model_step_run(include, band, transistor_rows[1]["integrator_code"], slope, gain_scale,
+                                lock_code)
+    transistor_errors = [row["error_ps"] * 1e-12 for row in transistor_rows]
     model_errors = [row["error_ps"] * 1e-12 for row in model_rows]
-    transistor_errors = [row["error_ps"] * 1e-12 for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]
     error_pct = measure.step_response_error_pct(transistor_errors[1:], model_errors[1:], transistor_errors[0],
                                                 model_errors[0])
-    log(f"step response, transistors: errors {np.round(np.array(transistor_errors) * 1e12, 2).tolist()} ps, codes "
-        f"{[round(row['integrator_code'], 3) for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]}")
-    log(f"step response, model: errors {np.round(np.array(model_errors) * 1e12, 2).tolist()} ps, codes "
-        f"{[round(row['code'], 3) for row in model_rows]}")
-    print(f"model_error_pct = {error_pct:.2f}")
-    return error_pct
+    return error_pct, transistor_rows, model_rows
 
 
-def model_step_run(include, band, start_code, slope, gain_scale=1.0, gain_center=0.0):
+def model_step_run(include, band, start_code, slope, gain_scale, gain_center):
     """The model's rows from the cycle before its check step to the last of the step response: in lock at the
     tracking gain from start_code, then the step, then one code a decision from the cycle the transistors take
-    it. include is the folder of its liemdll_parameters.svh, and the model builds and runs there."""
+    it. include is the folder of its liemdll_parameters.svh, and the model builds and runs there. The ring's gain
+    is scaled by gain_scale about the code gain_center."""
     include = Path(include)
     step_cycle = MODEL_LEAD_CYCLES + 1
     bench = {"BAND": band, "CODE": int(round(start_code * 256)), "GAIN": TRACKING_GAIN, "P": P, "S": S,
@@ -843,6 +863,76 @@ def model_step_run(include, band, start_code, slope, gain_scale=1.0, gain_center
         raise measure.MeasurementError(f"the model's step run printed cycles {sorted(by_cycle)}, not "
                                        f"{step_cycle - 1} to {step_cycle + STEP_RESPONSE_CYCLES - 1}")
     return [by_cycle[cycle] for cycle in wanted]
+
+
+CYCLE_COLUMNS = ["reference_edge_ns", "error_ps", "select_margin_ps", "early", "miss", "decide", "gain",
+                 "integrator_code", "dac_code"]
+WHOLE_COLUMNS = {"early", "miss", "decide", "gain", "dac_code"}
+RECORD_FIGURES = ["band", "temperature_c", "lock_code", "code_gain_pct", "return_map_slope", "detector_flip_ps",
+                  "clock_to_early_ps", "select_margin_ps", "filter_ns", "bypass_ns"]
+
+
+def data_lines(path):
+    """Lines of a recorded table; leading lines that start with # name its run."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"missing recorded table {path}")
+    lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    return lines
+
+
+def read_cycle_table(path):
+    """A transistor run's loop_cycles.csv, the frozen cycles first. The select margin of a cycle before the ring's
+    restart is nan, and every other value must be a number."""
+    rows = list(csv.DictReader(data_lines(path)))
+    if len(rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES:
+        raise measure.MeasurementError(f"{path} holds {len(rows)} cycles, not {FROZEN_CYCLES + TRANSISTOR_CYCLES}")
+    table = []
+    for index, row in enumerate(rows):
+        if any(row.get(name) in (None, "") for name in CYCLE_COLUMNS) or None in row:
+            raise measure.MeasurementError(f"{path}: cycle {index + 1} lacks a column or has one too many")
+        try:
+            values = {name: float(row[name]) for name in CYCLE_COLUMNS}
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: garbled cycle {index + 1}: {error}") from error
+        live = index >= FROZEN_CYCLES
+        if not all(np.isfinite(value) for name, value in values.items() if live or name != "select_margin_ps"):
+            raise measure.MeasurementError(f"{path}: non-finite value in cycle {index + 1}")
+        table.append({name: int(value) if name in WHOLE_COLUMNS else value for name, value in values.items()})
+    return table
+
+
+def read_record_figures(path):
+    """The figures of a recorded loop bench run that its model step run took, by name."""
+    rows = list(csv.DictReader(data_lines(path)))
+    figures = {}
+    for row in rows:
+        try:
+            figures[row["figure"]] = float(row["value"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise measure.MeasurementError(f"{path}: garbled figure line {row}") from error
+    missing = [name for name in RECORD_FIGURES if name not in figures]
+    if missing:
+        raise measure.MeasurementError(f"{path} lacks " + ", ".join(missing))
+    if not all(np.isfinite(figures[name]) for name in RECORD_FIGURES):
+        raise measure.MeasurementError(f"{path}: non-finite figure")
+    return figures
+
+
+def recorded_agreement(corner_name, figures, all_rows, folder, gain_scale=1.0):
+    """model_error_pct of the model against a recorded transistor run, from the figures that its model step run
+    took and its cycles, with the ring's gain a cycle scaled by gain_scale about the lock code."""
+    corner = SimpleNamespace(name=corner_name, temp=figures["temperature_c"])
+    fitted = {"detector_offset": figures["detector_flip_ps"] * 1e-12,
+              "detector_delay": figures["clock_to_early_ps"] * 1e-12 - loop_behavioural.DECISION_OVERHEAD}
+    taus = (figures["filter_ns"] * 1e-9, figures["bypass_ns"] * 1e-9)
+    include = agreement_include(corner, Path(folder), figures["lock_code"], figures["code_gain_pct"] / 100,
+                                figures["return_map_slope"], fitted, taus, figures["select_margin_ps"] * 1e-12)
+    error_pct, _, _ = agreement_error_pct(include, int(figures["band"]), all_rows[FROZEN_CYCLES:],
+                                          figures["return_map_slope"], figures["lock_code"], gain_scale)
+    return error_pct
 
 
 def transistor_run(corner, folder, band, code, filters, code_gain):

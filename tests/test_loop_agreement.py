@@ -1,0 +1,128 @@
+from pathlib import Path
+
+import pytest
+
+from benches import loop
+from sim.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LIMIT_PCT = 20.0
+CORNERS = ["tt", "ss", "ff"]
+
+
+def recorded(corner):
+    return (loop.read_record_figures(CASES / f"loop_agreement_{corner}.csv"),
+            loop.read_cycle_table(CASES / f"loop_cycles_{corner}.csv"))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_recorded_cases_name_their_run(corner):
+    for name in (f"loop_agreement_{corner}.csv", f"loop_cycles_{corner}.csv"):
+        first = (CASES / name).read_text().splitlines()[0]
+        assert first.startswith("# ") and "schematic" in first and "commit" in first
+
+
+# the model as the loop bench built it gives the figure that its run printed
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_as_it_is_gives_the_recorded_figure(tmp_path, corner):
+    figures, rows = recorded(corner)
+    assert loop.recorded_agreement(corner, figures, rows, tmp_path) == pytest.approx(figures["model_error_pct"],
+                                                                                   abs=0.01)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_with_the_ring_gain_doubled_about_the_lock_code_fails_the_limit(tmp_path, corner):
+    figures, rows = recorded(corner)
+    doubled = loop.recorded_agreement(corner, figures, rows, tmp_path, gain_scale=2.0)
+    assert doubled > LIMIT_PCT
+    assert doubled > figures["model_error_pct"]
+
+
+# A listed miss: at ss the model with its ring gain halved about the lock code agrees with the transistors better
+# than the model as it is, so the comparison does not catch a gain too low by 2 there.
+HALVED_GAIN_MISS = pytest.mark.xfail(reason="at ss the halved gain gives 14.96 % against 16.55 % as it is",
+                                     strict=True)
+
+
+@pytest.mark.parametrize("corner", [pytest.param("ss", marks=HALVED_GAIN_MISS)])
+def test_model_with_the_ring_gain_halved_about_the_lock_code_fails_the_limit(tmp_path, corner):
+    figures, rows = recorded(corner)
+    assert loop.recorded_agreement(corner, figures, rows, tmp_path, gain_scale=0.5) > LIMIT_PCT
+
+
+# step response cycles
+
+def test_step_response_rows_start_at_the_cycle_before_the_step():
+    _, rows = recorded("tt")
+    live = rows[loop.FROZEN_CYCLES:]
+    stepped = loop.step_response_rows(live)
+    assert len(stepped) == loop.STEP_RESPONSE_CYCLES + 1
+    assert [round(row["error_ps"], 2) for row in stepped[:3]] == [1.78, -18.88, 6.20]
+    assert stepped[1]["integrator_code"] == pytest.approx(59.6797)
+
+
+def test_step_response_rows_need_the_decisions_at_one_code():
+    _, rows = recorded("tt")
+    live = [dict(row) for row in rows[loop.FROZEN_CYCLES:]]
+    for row in live[loop.SEEK_CYCLES + loop.IN_LOCK_CYCLES:]:
+        row["gain"] = loop.TRACKING_GAIN
+    with pytest.raises(MeasurementError):
+        loop.step_response_rows(live)
+    with pytest.raises(MeasurementError):
+        loop.step_response_rows(rows[loop.FROZEN_CYCLES:-1])
+
+
+def test_a_model_that_cannot_build_fails(tmp_path):
+    _, rows = recorded("tt")
+    with pytest.raises(MeasurementError):
+        loop.agreement_error_pct(tmp_path, 2, rows[loop.FROZEN_CYCLES:], -0.28, 59.78)
+
+
+# recorded tables
+
+def write_case(tmp_path, name, change):
+    lines = (CASES / name).read_text().splitlines()
+    path = tmp_path / name
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-1],
+    lambda lines: lines + [lines[-1]],
+    lambda lines: lines[:20] + [lines[20].replace(lines[20].split(",")[1], "fast")] + lines[21:],
+    lambda lines: lines[:20] + [lines[20].replace(lines[20].split(",")[1], "nan")] + lines[21:],
+    lambda lines: lines[:20] + [lines[20].replace(lines[20].split(",")[2], "nan")] + lines[21:],
+    lambda lines: lines[:20] + [lines[20].rsplit(",", 1)[0]] + lines[21:],
+    lambda lines: lines[:20] + [lines[20] + ",3"] + lines[21:],
+    lambda lines: [lines[0], lines[1].replace("error_ps", "error")] + lines[2:],
+])
+def test_garbled_or_short_cycle_table_fails(tmp_path, change):
+    with pytest.raises(MeasurementError):
+        loop.read_cycle_table(write_case(tmp_path, "loop_cycles_tt.csv", change))
+
+
+def test_cycle_table_keeps_the_nan_margin_of_a_frozen_cycle():
+    rows = loop.read_cycle_table(CASES / "loop_cycles_tt.csv")
+    assert rows[0]["select_margin_ps"] != rows[0]["select_margin_ps"]
+    assert rows[0]["error_ps"] == pytest.approx(191.1639)
+    assert rows[loop.FROZEN_CYCLES]["early"] == 1 and rows[loop.FROZEN_CYCLES]["dac_code"] == 60
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("lock_code,")],
+    lambda lines: [line.replace("0.254040", "fast").replace("0.25404", "fast") for line in lines],
+    lambda lines: [line.replace("-0.280068", "nan") for line in lines],
+    lambda lines: [lines[0], "name,value"] + lines[2:],
+])
+def test_garbled_or_missing_figure_fails(tmp_path, change):
+    with pytest.raises(MeasurementError):
+        loop.read_record_figures(write_case(tmp_path, "loop_agreement_tt.csv", change))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        loop.read_cycle_table(tmp_path / "loop_cycles_tt.csv")
+    with pytest.raises(MeasurementError):
+        loop.read_record_figures(tmp_path / "loop_agreement_tt.csv")
