@@ -629,11 +629,31 @@ def corrections(rows, threshold=CORRECTION_ERROR_S):
 
 
 def block_fits(corner, folder):
-    """Band, calibrated lock code, filter preset and code gain at the corner."""
+    """Band, calibrated lock code, filter preset, code gain and the free ring's gain about the lock code at the
+    corner."""
     band, below, above = choose_band(corner, folder / "blocks")
     free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
     code, filters, code_gain = calibrate(corner, folder, band, free_code, runs, gain)
-    return band, code, filters, code_gain
+    ring_gain = free_ring_gain(runs, code)
+    print(f"free_ring_gain_pct = {ring_gain * 100:.4f}")
+    return band, code, filters, code_gain, ring_gain
+
+
+def free_ring_gain(runs, code):
+    """Frequency step a code of the free ring between its runs nearest below and above code, in parts of the
+    target. Between two injections the ring runs free, so this is the ring's gain a cycle at the lock point."""
+    below = [value for value in runs if value <= code]
+    above = [value for value in runs if value > code]
+    if not below or not above:
+        raise measure.MeasurementError(f"no free ring run on each side of code {code:.3f}: {sorted(runs)}")
+    low, high = max(below), min(above)
+    frequencies = [runs[low]["frequency"], runs[high]["frequency"]]
+    if not np.all(np.isfinite(frequencies)) or frequencies[1] <= frequencies[0]:
+        raise measure.MeasurementError(f"free ring frequency {frequencies[0]:g} Hz at code {low} and "
+                                       f"{frequencies[1]:g} Hz at code {high} does not rise")
+    gain = (frequencies[1] - frequencies[0]) / TARGET_HZ / (high - low)
+    log(f"free ring between codes {low} and {high}: {gain * 100:.4f} % per code")
+    return gain
 
 
 def cycle_rows(corner, waves, steps):
@@ -760,12 +780,11 @@ def return_map(rows):
     return slope
 
 
-def agreement_tuning(corner, code, code_gain, slope):
-    """Tuning rows of the model's ring for the agreement run: every band on the line that the calibration pair
-    measured about the lock code, its gain a cycle raised by 1 - slope, since the pair read the return map's fixed
-    point and not one cycle's error; a row 20 degrees hotter gives no drift, as the run holds its temperature."""
+def agreement_tuning(corner, code, cycle_gain):
+    """Tuning rows of the model's ring for the agreement run: every band on a line through the target at the lock
+    code with the ring's gain a cycle; a row 20 degrees hotter gives no drift, as the run holds its temperature."""
     def frequency(value):
-        return TARGET_HZ / 1e9 * np.exp((1 - slope) * code_gain * (value - code))
+        return TARGET_HZ / 1e9 * np.exp(cycle_gain * (value - code))
     low = int(min(max(np.floor(code) - 3, 1), parameters.TOP_CODE - 2))
     high = int(min(max(np.ceil(code) + 3, low + 1), parameters.TOP_CODE - 1))
     rows = [(band, value, corner.temp, frequency(value)) for band in range(parameters.BANDS)
@@ -773,31 +792,33 @@ def agreement_tuning(corner, code, code_gain, slope):
     return rows + [(band, low, corner.temp + 20, frequency(low)) for band in range(parameters.BANDS)]
 
 
-def agreement_include(corner, folder, code, code_gain, slope, fitted, taus, select_margin):
+def agreement_include(corner, folder, code, cycle_gain, fitted, taus, select_margin):
     """The model's include from this run's figures; the detector's aperture is left at zero, since the run
     measures none, and the wake count only lets the model's filter settle before its ring starts."""
     settings = {"temperature": corner.temp}
-    tuning = parameters.Tuning(agreement_tuning(corner, code, code_gain, slope), corner.temp)
+    tuning = parameters.Tuning(agreement_tuning(corner, code, cycle_gain), corner.temp)
     figures = {"filter_ps": taus[0] * 1e12, "bypass_ps": taus[1] * 1e12, "wake_cycles": MODEL_WAKE_CYCLES,
                "detector_offset_ps": fitted["detector_offset"] * 1e12,
                "detector_delay_ps": (fitted["detector_delay"] + loop_behavioural.DECISION_OVERHEAD) * 1e12,
                "detector_aperture_ps": 0.0, "select_margin_ps": select_margin * 1e12}
     folder.mkdir(parents=True, exist_ok=True)
     text = parameters.include_text(corner.name, settings, tuning, figures,
-                                   "the loop bench's own run: calibration line, fitted detector, delays and filter")
+                                   "the loop bench's own run: lock code, free ring's gain, fitted detector, delays "
+                                   "and filter")
     (folder / "liemdll_parameters.svh").write_text(text)
     return folder
 
 
-def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, slope):
+def model_agreement(corner, folder, band, code, cycle_gain, rows, fitted, taus, slope):
     """Per-cycle change of the injected-edge error of the loop model against the transistors, from the code that
-    the transistors held before the check step, over the cycles from the stepped one."""
+    the transistors held before the check step, over the cycles from the stepped one. The model's ring runs at
+    the target at the calibrated lock code with the free ring's gain a cycle, and restarts from the reference with
+    the return map's slope of its own error."""
     start = SEEK_CYCLES + IN_LOCK_CYCLES
     window = rows[SEEK_CYCLES: start]
     select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
     step_response_rows(rows)
-    include = agreement_include(corner, folder / "model_agreement", code, code_gain, slope, fitted, taus,
-                                select_margin)
+    include = agreement_include(corner, folder / "model_agreement", code, cycle_gain, fitted, taus, select_margin)
     error_pct, transistor_rows, model_rows = agreement_error_pct(include, band, rows, slope, code)
     log(f"step response, transistors: errors {[round(row['error_ps'], 2) for row in transistor_rows]} ps, codes "
         f"{[round(row['integrator_code'], 3) for row in transistor_rows]}")
@@ -869,7 +890,8 @@ CYCLE_COLUMNS = ["reference_edge_ns", "error_ps", "select_margin_ps", "early", "
                  "integrator_code", "dac_code"]
 WHOLE_COLUMNS = {"early", "miss", "decide", "gain", "dac_code"}
 RECORD_FIGURES = ["band", "temperature_c", "lock_code", "code_gain_pct", "return_map_slope", "detector_flip_ps",
-                  "clock_to_early_ps", "select_margin_ps", "filter_ns", "bypass_ns"]
+                  "clock_to_early_ps", "select_margin_ps", "filter_ns", "bypass_ns", "free_ring_code_below",
+                  "free_ring_ghz_below", "free_ring_code_above", "free_ring_ghz_above"]
 
 
 def data_lines(path):
@@ -921,15 +943,22 @@ def read_record_figures(path):
     return figures
 
 
-def recorded_agreement(corner_name, figures, all_rows, folder, gain_scale=1.0):
+def recorded_free_ring_gain(figures):
+    """The free ring's gain about the lock code from the two free ring runs of a recorded loop bench run."""
+    runs = {figures[f"free_ring_code_{side}"]: {"frequency": figures[f"free_ring_ghz_{side}"] * 1e9}
+            for side in ("below", "above")}
+    return free_ring_gain(runs, figures["lock_code"])
+
+
+def recorded_agreement(corner_name, figures, all_rows, folder, cycle_gain, gain_scale=1.0):
     """model_error_pct of the model against a recorded transistor run, from the figures that its model step run
-    took and its cycles, with the ring's gain a cycle scaled by gain_scale about the lock code."""
+    took and its cycles, with the ring's gain a cycle cycle_gain scaled by gain_scale about the lock code."""
     corner = SimpleNamespace(name=corner_name, temp=figures["temperature_c"])
     fitted = {"detector_offset": figures["detector_flip_ps"] * 1e-12,
               "detector_delay": figures["clock_to_early_ps"] * 1e-12 - loop_behavioural.DECISION_OVERHEAD}
     taus = (figures["filter_ns"] * 1e-9, figures["bypass_ns"] * 1e-9)
-    include = agreement_include(corner, Path(folder), figures["lock_code"], figures["code_gain_pct"] / 100,
-                                figures["return_map_slope"], fitted, taus, figures["select_margin_ps"] * 1e-12)
+    include = agreement_include(corner, Path(folder), figures["lock_code"], cycle_gain, fitted, taus,
+                                figures["select_margin_ps"] * 1e-12)
     error_pct, _, _ = agreement_error_pct(include, int(figures["band"]), all_rows[FROZEN_CYCLES:],
                                           figures["return_map_slope"], figures["lock_code"], gain_scale)
     return error_pct
@@ -1004,7 +1033,7 @@ def transistor_run(corner, folder, band, code, filters, code_gain):
 def two_run_form(corner, folder):
     with ThreadPoolExecutor(max_workers=1) as pool:
         taus = pool.submit(filter_time_constants, corner, folder / "blocks")
-        band, code, filters, code_gain = block_fits(corner, folder)
+        band, code, filters, code_gain, ring_gain = block_fits(corner, folder)
         taus = taus.result()
     print(f"preset_code = {code:.3f}")
     right, waves, rows, start, slope = transistor_run(corner, folder, band, code, filters, code_gain)
@@ -1021,14 +1050,14 @@ def two_run_form(corner, folder):
     if locked:
         locked_figures(corner, waves, start, IN_LOCK_CYCLES)
     try:
-        model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, slope)
+        model_agreement(corner, folder, band, code, ring_gain, rows, fitted, taus, slope)
     except measure.MeasurementError as error:
         log(f"no model agreement: {error}")
 
 
 def full_run(corner, folder):
     """The whole transistor loop, started fast at 1 code per decision with a reference phase step."""
-    band, code, filters, _ = block_fits(corner, folder)
+    band, code, filters, _, _ = block_fits(corner, folder)
     start_code = code + START_OFFSET_CODES
     waves, steps = run_loop(corner, folder / "lock", band, start_code, RELEASE_EDGE + MAX_LOCK_CYCLES, STEP_CYCLE,
                             START_GAIN, filters, False)

@@ -22,33 +22,81 @@ def test_recorded_cases_name_their_run(corner):
         assert first.startswith("# ") and "schematic" in first and "commit" in first
 
 
-# the model as the loop bench built it gives the figure that its run printed
+# The model as the recorded runs built it took the calibration's gain raised by one less the return map's slope,
+# and gives the figure that its run printed. The present bench takes the free ring's gain about the lock code.
+PRESENT_PCT = {"tt": 24.41, "ss": 14.60, "ff": 33.99}
+
+
+def calibration_gain(figures):
+    return (1 - figures["return_map_slope"]) * figures["code_gain_pct"] / 100
+
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_model_as_it_is_gives_the_recorded_figure(tmp_path, corner):
+def test_model_as_the_recorded_run_built_it_gives_the_recorded_figure(tmp_path, corner):
     figures, rows = recorded(corner)
-    assert loop.recorded_agreement(corner, figures, rows, tmp_path) == pytest.approx(figures["model_error_pct"],
-                                                                                   abs=0.01)
+    error_pct = loop.recorded_agreement(corner, figures, rows, tmp_path, calibration_gain(figures))
+    assert error_pct == pytest.approx(figures["model_error_pct"], abs=0.01)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_with_the_free_ring_gain_gives_the_offline_figure(tmp_path, corner):
+    figures, rows = recorded(corner)
+    error_pct = loop.recorded_agreement(corner, figures, rows, tmp_path, loop.recorded_free_ring_gain(figures))
+    assert error_pct == pytest.approx(PRESENT_PCT[corner], abs=0.01)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_model_with_the_ring_gain_doubled_about_the_lock_code_fails_the_limit(tmp_path, corner):
     figures, rows = recorded(corner)
-    doubled = loop.recorded_agreement(corner, figures, rows, tmp_path, gain_scale=2.0)
+    doubled = loop.recorded_agreement(corner, figures, rows, tmp_path, loop.recorded_free_ring_gain(figures),
+                                      gain_scale=2.0)
     assert doubled > LIMIT_PCT
-    assert doubled > figures["model_error_pct"]
+    assert doubled > PRESENT_PCT[corner]
 
 
-# A listed miss: at ss the model with its ring gain halved about the lock code agrees with the transistors better
-# than the model as it is, so the comparison does not catch a gain too low by 2 there.
-HALVED_GAIN_MISS = pytest.mark.xfail(reason="at ss the halved gain gives 14.96 % against 16.55 % as it is",
+# A listed miss: at ss the model with its ring gain halved about the lock code gives 17.30 %, inside the limit.
+HALVED_GAIN_MISS = pytest.mark.xfail(reason="at ss the halved gain gives 17.30 %, inside the 20 % limit",
                                      strict=True)
 
 
-@pytest.mark.parametrize("corner", [pytest.param("ss", marks=HALVED_GAIN_MISS)])
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=HALVED_GAIN_MISS), "ff"])
 def test_model_with_the_ring_gain_halved_about_the_lock_code_fails_the_limit(tmp_path, corner):
     figures, rows = recorded(corner)
-    assert loop.recorded_agreement(corner, figures, rows, tmp_path, gain_scale=0.5) > LIMIT_PCT
+    halved = loop.recorded_agreement(corner, figures, rows, tmp_path, loop.recorded_free_ring_gain(figures),
+                                     gain_scale=0.5)
+    assert halved > LIMIT_PCT
+
+
+# free ring gain about the lock code
+
+def free_runs(frequencies):
+    return {code: {"frequency": value} for code, value in frequencies.items()}
+
+
+def test_free_ring_gain_known_answer_from_the_nearest_runs_on_each_side():
+    # 1 % a code between codes 59 and 61, and far runs that would give another gain
+    runs = free_runs({8: 3.8e9, 61: 5.1e9, 59: 5.0e9, 88: 5.5e9, 57: 4.0e9})
+    assert loop.free_ring_gain(runs, 59.8) == pytest.approx(0.01)
+    reordered = free_runs(dict(reversed(list({8: 3.8e9, 61: 5.1e9, 59: 5.0e9, 88: 5.5e9, 57: 4.0e9}.items()))))
+    assert loop.free_ring_gain(reordered, 59.8) == pytest.approx(0.01)
+    assert loop.free_ring_gain(runs, 58.5) == pytest.approx(0.1)
+
+
+def test_recorded_free_ring_gain_of_tt():
+    figures, _ = recorded("tt")
+    assert loop.recorded_free_ring_gain(figures) == pytest.approx((5.078927 - 5.041958) / 5.0 / 2)
+
+
+@pytest.mark.parametrize("frequencies, code", [
+    ({59: 5.0e9, 61: 5.1e9}, 61.5),
+    ({59: 5.0e9, 61: 5.1e9}, 58.5),
+    ({59: 5.1e9, 61: 5.0e9}, 59.8),
+    ({59: 5.0e9, 61: float("nan")}, 59.8),
+    ({59: 5.0e9, 61: 5.0e9}, 59.8),
+])
+def test_free_ring_gain_fails_without_a_rising_pair_about_the_code(frequencies, code):
+    with pytest.raises(MeasurementError):
+        loop.free_ring_gain(free_runs(frequencies), code)
 
 
 # step response cycles
@@ -114,6 +162,7 @@ def test_cycle_table_keeps_the_nan_margin_of_a_frozen_cycle():
     lambda lines: [line for line in lines if not line.startswith("lock_code,")],
     lambda lines: [line.replace("0.254040", "fast").replace("0.25404", "fast") for line in lines],
     lambda lines: [line.replace("-0.280068", "nan") for line in lines],
+    lambda lines: [line for line in lines if not line.startswith("free_ring_ghz_above,")],
     lambda lines: [lines[0], "name,value"] + lines[2:],
 ])
 def test_garbled_or_missing_figure_fails(tmp_path, change):
