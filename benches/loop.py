@@ -730,6 +730,25 @@ def filter_time_constants(corner, folder):
     return taus
 
 
+def code_step_time_constants(corner, folder, code):
+    """Time constants of the bypassed DAC filter for one code up and one code down between the two codes about
+    the lock code, the slower of vn and vp, since the step response's decisions move the DAC by one code there
+    and an eight-code rise settles at neither."""
+    low = int(np.floor(code))
+    taus = []
+    for first, second in ((low, low + 1), (low + 1, low)):
+        run = folder / f"filter_step_{first}_{second}"
+        spice.run(filter_step.deck(corner.header, corner.netlist, corner.vdd, 1, first, second), "filter_step", run)
+        waves = spice.read_wrdata(run / "filter_step.txt")
+        taus.append(max(filter_step.time_constant(waves["time"], waves[f"v({node})"], filter_step.STEP_S)
+                        for node in filter_step.NODES))
+    rise, fall = taus
+    log(f"bypassed filter from code {low} to {low + 1}: {rise * 1e9:.3f} ns, back: {fall * 1e9:.3f} ns")
+    print(f"bypass_rise_ns = {rise * 1e9:.4f}")
+    print(f"bypass_fall_ns = {fall * 1e9:.4f}")
+    return rise, fall
+
+
 def fitted_blocks(corner, waves, rows, start, taus):
     """The behavioural blocks' detector offset, clock-to-early delay, select delay and filter from the transistor
     run's cycles after start and the filter steps, each less the delay that the model's bridges add."""
@@ -809,17 +828,20 @@ def agreement_include(corner, folder, code, cycle_gain, fitted, taus, select_mar
     return folder
 
 
-def model_agreement(corner, folder, band, code, cycle_gain, rows, fitted, taus, slope):
+def model_agreement(corner, folder, band, code, cycle_gain, rows, fitted, taus, slope, code_steps):
     """Per-cycle change of the injected-edge error of the loop model against the transistors, from the code that
     the transistors held before the check step, over the cycles from the stepped one. The model's ring runs at
-    the target at the calibrated lock code with the free ring's gain a cycle, and restarts from the reference with
-    the return map's slope of its own error."""
+    the target at the calibrated lock code with the free ring's gain a cycle, restarts from the reference with
+    the return map's slope of its own error, and its bypassed filter takes the one-code rise and fall of
+    code_steps."""
     start = SEEK_CYCLES + IN_LOCK_CYCLES
     window = rows[SEEK_CYCLES: start]
     select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
     step_response_rows(rows)
-    include = agreement_include(corner, folder / "model_agreement", code, cycle_gain, fitted, taus, select_margin)
-    error_pct, transistor_rows, model_rows = agreement_error_pct(include, band, rows, slope, code)
+    rise, fall = code_steps
+    include = agreement_include(corner, folder / "model_agreement", code, cycle_gain, fitted, (taus[0], rise),
+                                select_margin)
+    error_pct, transistor_rows, model_rows = agreement_error_pct(include, band, rows, slope, code, bypass_fall=fall)
     log(f"step response, transistors: errors {[round(row['error_ps'], 2) for row in transistor_rows]} ps, codes "
         f"{[round(row['integrator_code'], 3) for row in transistor_rows]}")
     log(f"step response, model: errors {[round(row['error_ps'], 2) for row in model_rows]} ps, codes "
@@ -842,13 +864,14 @@ def step_response_rows(rows):
     return rows[start - 1: start + STEP_RESPONSE_CYCLES]
 
 
-def agreement_error_pct(include, band, rows, slope, lock_code, gain_scale=1.0):
+def agreement_error_pct(include, band, rows, slope, lock_code, gain_scale=1.0, bypass_fall=0.0):
     """model_error_pct of the model built with the include in folder include against the transistors' live
-    cycles rows, with the ring's gain scaled by gain_scale about lock_code, and the two runs' rows from the cycle
-    before the check step."""
+    cycles rows, with the ring's gain scaled by gain_scale about lock_code and a falling code settling bypassed
+    at bypass_fall (the include's bypassed time constant when 0), and the two runs' rows from the cycle before
+    the check step."""
     transistor_rows = step_response_rows(rows)
     model_rows = model_step_run(include, band, transistor_rows[1]["integrator_code"], slope, gain_scale,
-                                lock_code)
+                                lock_code, bypass_fall)
     transistor_errors = [row["error_ps"] * 1e-12 for row in transistor_rows]
     model_errors = [row["error_ps"] * 1e-12 for row in model_rows]
     error_pct = measure.step_response_error_pct(transistor_errors[1:], model_errors[1:], transistor_errors[0],
@@ -856,17 +879,19 @@ def agreement_error_pct(include, band, rows, slope, lock_code, gain_scale=1.0):
     return error_pct, transistor_rows, model_rows
 
 
-def model_step_run(include, band, start_code, slope, gain_scale, gain_center):
+def model_step_run(include, band, start_code, slope, gain_scale, gain_center, bypass_fall=0.0):
     """The model's rows from the cycle before its check step to the last of the step response: in lock at the
     tracking gain from start_code, then the step, then one code a decision from the cycle the transistors take
     it. include is the folder of its liemdll_parameters.svh, and the model builds and runs there. The ring's gain
-    is scaled by gain_scale about the code gain_center."""
+    is scaled by gain_scale about the code gain_center, and a falling code settles bypassed at bypass_fall
+    seconds, or at the include's bypassed time constant when 0."""
     include = Path(include)
     step_cycle = MODEL_LEAD_CYCLES + 1
     bench = {"BAND": band, "CODE": int(round(start_code * 256)), "GAIN": TRACKING_GAIN, "P": P, "S": S,
              "STEP_PS": f"{CHECK_STEP_S * 1e12:.6g}", "STEP_CYCLE": step_cycle,
              "CYCLES": MODEL_LEAD_CYCLES + STEP_RESPONSE_CYCLES, "RETURN_SLOPE": f"{slope:.6g}",
              "GAIN_SCALE": f"{gain_scale:.6g}", "GAIN_CENTER": f"{gain_center:.6g}",
+             "BYPASS_FALL_TIME": f"{bypass_fall * 1e12:.6g}",
              "FORCE_GAIN": COARSE_GAIN, "FORCE_CYCLE": step_cycle + 1}
     try:
         binary = lock.build("model_lock_tb", [*lock.logic_sources(), lock.MODEL, lock.BENCH], include, bench,
@@ -891,7 +916,8 @@ CYCLE_COLUMNS = ["reference_edge_ns", "error_ps", "select_margin_ps", "early", "
 WHOLE_COLUMNS = {"early", "miss", "decide", "gain", "dac_code"}
 RECORD_FIGURES = ["band", "temperature_c", "lock_code", "code_gain_pct", "return_map_slope", "detector_flip_ps",
                   "clock_to_early_ps", "select_margin_ps", "filter_ns", "bypass_ns", "free_ring_code_below",
-                  "free_ring_ghz_below", "free_ring_code_above", "free_ring_ghz_above"]
+                  "free_ring_ghz_below", "free_ring_code_above", "free_ring_ghz_above", "bypass_rise_ns",
+                  "bypass_fall_ns"]
 
 
 def data_lines(path):
@@ -950,17 +976,20 @@ def recorded_free_ring_gain(figures):
     return free_ring_gain(runs, figures["lock_code"])
 
 
-def recorded_agreement(corner_name, figures, all_rows, folder, cycle_gain, gain_scale=1.0):
+def recorded_agreement(corner_name, figures, all_rows, folder, cycle_gain, gain_scale=1.0, code_steps=False):
     """model_error_pct of the model against a recorded transistor run, from the figures that its model step run
-    took and its cycles, with the ring's gain a cycle cycle_gain scaled by gain_scale about the lock code."""
+    took and its cycles, with the ring's gain a cycle cycle_gain scaled by gain_scale about the lock code. With
+    code_steps the bypassed filter takes the recorded one-code rise and fall, else the recorded eight-code rise
+    both ways."""
     corner = SimpleNamespace(name=corner_name, temp=figures["temperature_c"])
     fitted = {"detector_offset": figures["detector_flip_ps"] * 1e-12,
               "detector_delay": figures["clock_to_early_ps"] * 1e-12 - loop_behavioural.DECISION_OVERHEAD}
-    taus = (figures["filter_ns"] * 1e-9, figures["bypass_ns"] * 1e-9)
-    include = agreement_include(corner, Path(folder), figures["lock_code"], cycle_gain, fitted, taus,
-                                figures["select_margin_ps"] * 1e-12)
+    rise, fall = ((figures["bypass_rise_ns"] * 1e-9, figures["bypass_fall_ns"] * 1e-9) if code_steps
+                  else (figures["bypass_ns"] * 1e-9, 0.0))
+    include = agreement_include(corner, Path(folder), figures["lock_code"], cycle_gain, fitted,
+                                (figures["filter_ns"] * 1e-9, rise), figures["select_margin_ps"] * 1e-12)
     error_pct, _, _ = agreement_error_pct(include, int(figures["band"]), all_rows[FROZEN_CYCLES:],
-                                          figures["return_map_slope"], figures["lock_code"], gain_scale)
+                                          figures["return_map_slope"], figures["lock_code"], gain_scale, fall)
     return error_pct
 
 
@@ -1050,8 +1079,9 @@ def two_run_form(corner, folder):
     if locked:
         locked_figures(corner, waves, start, IN_LOCK_CYCLES)
     try:
-        model_agreement(corner, folder, band, code, ring_gain, rows, fitted, taus, slope)
-    except measure.MeasurementError as error:
+        code_steps = code_step_time_constants(corner, folder / "blocks", code)
+        model_agreement(corner, folder, band, code, ring_gain, rows, fitted, taus, slope, code_steps)
+    except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"no model agreement: {error}")
 
 

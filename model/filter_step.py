@@ -43,17 +43,17 @@ def time_constant(t, v, step_time):
     return float(t[k - 1] + fraction * (t[k] - t[k - 1]) - step_time)
 
 
-def code_sources(vdd):
+def code_sources(vdd, first=FIRST_CODE, second=SECOND_CODE):
     lines = []
     for bit in range(CODE_BITS - 1, -1, -1):
-        before = vdd * (FIRST_CODE >> bit & 1)
-        after = vdd * (SECOND_CODE >> bit & 1)
+        before = vdd * (first >> bit & 1)
+        after = vdd * (second >> bit & 1)
         lines.append(f"Vcode{bit} code{bit} 0 PWL(0 {before:g} {STEP_S:.4e} {before:g} "
                      f"{STEP_S + EDGE_S:.4e} {after:g})")
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, relock):
+def deck(header, netlist, vdd, relock, first=FIRST_CODE, second=SECOND_CODE):
     codes = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
     return f"""dac filter step, relock {relock}
 .include {header}
@@ -61,7 +61,7 @@ def deck(header, netlist, vdd, relock):
 Vdd vdd 0 {{vdd}}
 Vsleep sleep 0 0
 Vrelock relock 0 {relock * vdd:g}
-{code_sources(vdd)}
+{code_sources(vdd, first, second)}
 Xbias vdd 0 sleep nbias bias
 Xidac vdd 0 sleep relock nbias {codes} vn vp idac
 Cnbias nbias 0 {{wire_cap*cap_factor}}

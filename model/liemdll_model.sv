@@ -6,6 +6,7 @@ module liemdll_model #(
   parameter real         GAIN_SCALE = 1.0,
   parameter real         GAIN_CENTER = 0.0,
   parameter real         RETURN_SLOPE = 0.0,
+  parameter real         BYPASS_FALL_TIME = 0.0,
   parameter int unsigned SEED = 32'h2545f491,
   parameter real         CYCLE_JITTER = 0.0,
   parameter int unsigned JITTER_SEED = 32'h9e3779b9
@@ -73,7 +74,14 @@ module liemdll_model #(
     filter_code = filtered_code();
     filter_time = $realtime;
     filter_target = sleep ? OffCode : real'(code);
-    time_constant = relock ? BypassTime : FilterTime;
+    // The bypassed DAC settles from a one-code fall more slowly than from a rise, and BYPASS_FALL_TIME, when
+    // set, gives the fall its own time constant.
+    if (!relock)
+      time_constant = FilterTime;
+    else if (BYPASS_FALL_TIME > 0.0 && filter_target < filter_code)
+      time_constant = BYPASS_FALL_TIME;
+    else
+      time_constant = BypassTime;
   end
 
   function automatic real frequency_now();

@@ -37,3 +37,13 @@ def test_garbled_waveform_fails():
         filter_step.time_constant(t[:3], v[:3], STEP)
     with pytest.raises(MeasurementError):
         filter_step.time_constant(t, waveform(2e-9)[1], 200e-9)
+
+
+def test_code_sources_step_between_the_given_codes():
+    lines = filter_step.code_sources(0.7, 59, 60).splitlines()
+    # 59 is 0111011 and 60 is 0111100, most significant bit first
+    levels = [(line.split()[4], line.split()[-1].rstrip(")")) for line in lines]
+    assert [line.split()[0] for line in lines] == [f"Vcode{bit}" for bit in range(6, -1, -1)]
+    assert levels == [("0", "0"), ("0.7", "0.7"), ("0.7", "0.7"), ("0.7", "0.7"), ("0", "0.7"), ("0.7", "0"),
+                      ("0.7", "0")]
+    assert filter_step.code_sources(0.7) == filter_step.code_sources(0.7, 60, 68)

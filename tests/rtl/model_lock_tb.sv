@@ -14,6 +14,7 @@ module model_lock_tb #(
   parameter real GAIN_SCALE = 1.0,
   parameter real GAIN_CENTER = 0.0,
   parameter real RETURN_SLOPE = 0.0,
+  parameter real BYPASS_FALL_TIME = 0.0,
   parameter int  FORCE_GAIN = -1,
   parameter int  FORCE_CYCLE = 0
 );
@@ -85,7 +86,8 @@ module model_lock_tb #(
   liemdll_model #(
     .GAIN_SCALE(GAIN_SCALE),
     .GAIN_CENTER(GAIN_CENTER),
-    .RETURN_SLOPE(RETURN_SLOPE)
+    .RETURN_SLOPE(RETURN_SLOPE),
+    .BYPASS_FALL_TIME(BYPASS_FALL_TIME)
   ) model (
     .clk,
     .early,
