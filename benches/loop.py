@@ -634,8 +634,13 @@ def block_fits(corner, folder):
     band, below, above = choose_band(corner, folder / "blocks")
     free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
     code, filters, code_gain = calibrate(corner, folder, band, free_code, runs, gain)
-    ring_gain = free_ring_gain(runs, code)
-    print(f"free_ring_gain_pct = {ring_gain * 100:.4f}")
+    try:
+        ring_gain = free_ring_gain(runs, code)
+        print(f"free_ring_gain_pct = {ring_gain * 100:.4f}")
+    except measure.MeasurementError as error:
+        # only the model agreement needs it, and it fails without it
+        log(f"no free ring gain: {error}")
+        ring_gain = None
     return band, code, filters, code_gain, ring_gain
 
 
@@ -1079,6 +1084,8 @@ def two_run_form(corner, folder):
     if locked:
         locked_figures(corner, waves, start, IN_LOCK_CYCLES)
     try:
+        if ring_gain is None:
+            raise measure.MeasurementError("the free ring's gain about the lock code is missing")
         code_steps = code_step_time_constants(corner, folder / "blocks", code)
         model_agreement(corner, folder, band, code, ring_gain, rows, fitted, taus, slope, code_steps)
     except (spice.SimulationError, measure.MeasurementError) as error:

@@ -240,3 +240,15 @@ def test_code_step_time_constants_fail_on_a_failed_or_unsettled_run(tmp_path, mo
     monkeypatch.setattr(loop.spice, "read_wrdata", fake_read)
     with pytest.raises(MeasurementError):
         loop.code_step_time_constants(corner, tmp_path, 59.78)
+
+
+@pytest.mark.parametrize("frequencies, expected", [({59: 5.0e9, 61: 5.1e9}, 0.01), ({58: 4.9e9, 59: 5.0e9}, None)])
+def test_block_fits_give_the_free_ring_gain_or_leave_it_out(tmp_path, monkeypatch, frequencies, expected):
+    monkeypatch.setattr(loop, "choose_band", lambda corner, folder: (2, None, None))
+    monkeypatch.setattr(loop, "fine_sweep", lambda corner, band, folder, below, above: (57.0, free_runs(frequencies),
+                                                                                        0.004))
+    monkeypatch.setattr(loop, "calibrate", lambda corner, folder, band, code, runs, gain: (59.8, {}, 0.0025))
+    monkeypatch.setattr(loop, "log", lambda message: None)
+    band, code, _, code_gain, ring_gain = loop.block_fits(None, tmp_path)
+    assert (band, code, code_gain) == (2, 59.8, 0.0025)
+    assert ring_gain == (pytest.approx(expected) if expected else None)
