@@ -7,6 +7,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -628,11 +629,36 @@ def corrections(rows, threshold=CORRECTION_ERROR_S):
 
 
 def block_fits(corner, folder):
-    """Band, calibrated lock code, filter preset and code gain at the corner."""
+    """Band, calibrated lock code, filter preset, code gain and the free ring's gain about the lock code at the
+    corner."""
     band, below, above = choose_band(corner, folder / "blocks")
     free_code, runs, gain = fine_sweep(corner, band, folder / "blocks", below, above)
     code, filters, code_gain = calibrate(corner, folder, band, free_code, runs, gain)
-    return band, code, filters, code_gain
+    try:
+        ring_gain = free_ring_gain(runs, code)
+        print(f"free_ring_gain_pct = {ring_gain * 100:.4f}")
+    except measure.MeasurementError as error:
+        # only the model agreement needs it, and it fails without it
+        log(f"no free ring gain: {error}")
+        ring_gain = None
+    return band, code, filters, code_gain, ring_gain
+
+
+def free_ring_gain(runs, code):
+    """Frequency step a code of the free ring between its runs nearest below and above code, in parts of the
+    target. Between two injections the ring runs free, so this is the ring's gain a cycle at the lock point."""
+    below = [value for value in runs if value <= code]
+    above = [value for value in runs if value > code]
+    if not below or not above:
+        raise measure.MeasurementError(f"no free ring run on each side of code {code:.3f}: {sorted(runs)}")
+    low, high = max(below), min(above)
+    frequencies = [runs[low]["frequency"], runs[high]["frequency"]]
+    if not np.all(np.isfinite(frequencies)) or frequencies[1] <= frequencies[0]:
+        raise measure.MeasurementError(f"free ring frequency {frequencies[0]:g} Hz at code {low} and "
+                                       f"{frequencies[1]:g} Hz at code {high} does not rise")
+    gain = (frequencies[1] - frequencies[0]) / TARGET_HZ / (high - low)
+    log(f"free ring between codes {low} and {high}: {gain * 100:.4f} % per code")
+    return gain
 
 
 def cycle_rows(corner, waves, steps):
@@ -709,6 +735,25 @@ def filter_time_constants(corner, folder):
     return taus
 
 
+def code_step_time_constants(corner, folder, code):
+    """Time constants of the bypassed DAC filter for one code up and one code down between the two codes about
+    the lock code, the slower of vn and vp, since the step response's decisions move the DAC by one code there
+    and an eight-code rise settles at neither."""
+    low = int(np.floor(code))
+    taus = []
+    for first, second in ((low, low + 1), (low + 1, low)):
+        run = folder / f"filter_step_{first}_{second}"
+        spice.run(filter_step.deck(corner.header, corner.netlist, corner.vdd, 1, first, second), "filter_step", run)
+        waves = spice.read_wrdata(run / "filter_step.txt")
+        taus.append(max(filter_step.time_constant(waves["time"], waves[f"v({node})"], filter_step.STEP_S)
+                        for node in filter_step.NODES))
+    rise, fall = taus
+    log(f"bypassed filter from code {low} to {low + 1}: {rise * 1e9:.3f} ns, back: {fall * 1e9:.3f} ns")
+    print(f"bypass_rise_ns = {rise * 1e9:.4f}")
+    print(f"bypass_fall_ns = {fall * 1e9:.4f}")
+    return rise, fall
+
+
 def fitted_blocks(corner, waves, rows, start, taus):
     """The behavioural blocks' detector offset, clock-to-early delay, select delay and filter from the transistor
     run's cycles after start and the filter steps, each less the delay that the model's bridges add."""
@@ -759,12 +804,11 @@ def return_map(rows):
     return slope
 
 
-def agreement_tuning(corner, code, code_gain, slope):
-    """Tuning rows of the model's ring for the agreement run: every band on the line that the calibration pair
-    measured about the lock code, its gain a cycle raised by 1 - slope, since the pair read the return map's fixed
-    point and not one cycle's error; a row 20 degrees hotter gives no drift, as the run holds its temperature."""
+def agreement_tuning(corner, code, cycle_gain):
+    """Tuning rows of the model's ring for the agreement run: every band on a line through the target at the lock
+    code with the ring's gain a cycle; a row 20 degrees hotter gives no drift, as the run holds its temperature."""
     def frequency(value):
-        return TARGET_HZ / 1e9 * np.exp((1 - slope) * code_gain * (value - code))
+        return TARGET_HZ / 1e9 * np.exp(cycle_gain * (value - code))
     low = int(min(max(np.floor(code) - 3, 1), parameters.TOP_CODE - 2))
     high = int(min(max(np.ceil(code) + 3, low + 1), parameters.TOP_CODE - 1))
     rows = [(band, value, corner.temp, frequency(value)) for band in range(parameters.BANDS)
@@ -772,25 +816,48 @@ def agreement_tuning(corner, code, code_gain, slope):
     return rows + [(band, low, corner.temp + 20, frequency(low)) for band in range(parameters.BANDS)]
 
 
-def agreement_include(corner, folder, code, code_gain, slope, fitted, taus, select_margin):
+def agreement_include(corner, folder, code, cycle_gain, fitted, taus, select_margin):
     """The model's include from this run's figures; the detector's aperture is left at zero, since the run
     measures none, and the wake count only lets the model's filter settle before its ring starts."""
     settings = {"temperature": corner.temp}
-    tuning = parameters.Tuning(agreement_tuning(corner, code, code_gain, slope), corner.temp)
+    tuning = parameters.Tuning(agreement_tuning(corner, code, cycle_gain), corner.temp)
     figures = {"filter_ps": taus[0] * 1e12, "bypass_ps": taus[1] * 1e12, "wake_cycles": MODEL_WAKE_CYCLES,
                "detector_offset_ps": fitted["detector_offset"] * 1e12,
                "detector_delay_ps": (fitted["detector_delay"] + loop_behavioural.DECISION_OVERHEAD) * 1e12,
                "detector_aperture_ps": 0.0, "select_margin_ps": select_margin * 1e12}
     folder.mkdir(parents=True, exist_ok=True)
     text = parameters.include_text(corner.name, settings, tuning, figures,
-                                   "the loop bench's own run: calibration line, fitted detector, delays and filter")
+                                   "the loop bench's own run: lock code, free ring's gain, fitted detector, delays "
+                                   "and filter")
     (folder / "liemdll_parameters.svh").write_text(text)
     return folder
 
 
-def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, slope):
+def model_agreement(corner, folder, band, code, cycle_gain, rows, fitted, taus, slope, code_steps):
     """Per-cycle change of the injected-edge error of the loop model against the transistors, from the code that
-    the transistors held before the check step, over the cycles from the stepped one."""
+    the transistors held before the check step, over the cycles from the stepped one. The model's ring runs at
+    the target at the calibrated lock code with the free ring's gain a cycle, restarts from the reference with
+    the return map's slope of its own error, and its bypassed filter takes the one-code rise and fall of
+    code_steps."""
+    start = SEEK_CYCLES + IN_LOCK_CYCLES
+    window = rows[SEEK_CYCLES: start]
+    select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
+    step_response_rows(rows)
+    rise, fall = code_steps
+    include = agreement_include(corner, folder / "model_agreement", code, cycle_gain, fitted, (taus[0], rise),
+                                select_margin)
+    error_pct, transistor_rows, model_rows = agreement_error_pct(include, band, rows, slope, code, bypass_fall=fall)
+    log(f"step response, transistors: errors {[round(row['error_ps'], 2) for row in transistor_rows]} ps, codes "
+        f"{[round(row['integrator_code'], 3) for row in transistor_rows]}")
+    log(f"step response, model: errors {[round(row['error_ps'], 2) for row in model_rows]} ps, codes "
+        f"{[round(row['code'], 3) for row in model_rows]}")
+    print(f"model_error_pct = {error_pct:.2f}")
+    return error_pct
+
+
+def step_response_rows(rows):
+    """The transistors' cycle before the check step and the STEP_RESPONSE_CYCLES from the stepped one, which
+    must hold the COARSE_DECISIONS at one code a decision."""
     start = SEEK_CYCLES + IN_LOCK_CYCLES
     stepped = rows[start: start + STEP_RESPONSE_CYCLES]
     if len(stepped) != STEP_RESPONSE_CYCLES:
@@ -799,33 +866,37 @@ def model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, s
     if coarse < COARSE_DECISIONS:
         raise measure.MeasurementError(f"the transistors took {coarse} decisions at one code after the step, "
                                        f"not {COARSE_DECISIONS}")
-    window = rows[SEEK_CYCLES: start]
-    select_margin = float(np.median([row["select_margin_ps"] + row["error_ps"] for row in window])) * 1e-12
-    include = agreement_include(corner, folder / "model_agreement", code, code_gain, slope, fitted, taus,
-                                select_margin)
-    model_rows = model_step_run(include, band, rows[start]["integrator_code"], slope)
+    return rows[start - 1: start + STEP_RESPONSE_CYCLES]
+
+
+def agreement_error_pct(include, band, rows, slope, lock_code, gain_scale=1.0, bypass_fall=0.0):
+    """model_error_pct of the model built with the include in folder include against the transistors' live
+    cycles rows, with the ring's gain scaled by gain_scale about lock_code and a falling code settling bypassed
+    at bypass_fall (the include's bypassed time constant when 0), and the two runs' rows from the cycle before
+    the check step."""
+    transistor_rows = step_response_rows(rows)
+    model_rows = model_step_run(include, band, transistor_rows[1]["integrator_code"], slope, gain_scale,
+                                lock_code, bypass_fall)
+    transistor_errors = [row["error_ps"] * 1e-12 for row in transistor_rows]
     model_errors = [row["error_ps"] * 1e-12 for row in model_rows]
-    transistor_errors = [row["error_ps"] * 1e-12 for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]
     error_pct = measure.step_response_error_pct(transistor_errors[1:], model_errors[1:], transistor_errors[0],
                                                 model_errors[0])
-    log(f"step response, transistors: errors {np.round(np.array(transistor_errors) * 1e12, 2).tolist()} ps, codes "
-        f"{[round(row['integrator_code'], 3) for row in rows[start - 1: start + STEP_RESPONSE_CYCLES]]}")
-    log(f"step response, model: errors {np.round(np.array(model_errors) * 1e12, 2).tolist()} ps, codes "
-        f"{[round(row['code'], 3) for row in model_rows]}")
-    print(f"model_error_pct = {error_pct:.2f}")
-    return error_pct
+    return error_pct, transistor_rows, model_rows
 
 
-def model_step_run(include, band, start_code, slope, gain_scale=1.0, gain_center=0.0):
+def model_step_run(include, band, start_code, slope, gain_scale, gain_center, bypass_fall=0.0):
     """The model's rows from the cycle before its check step to the last of the step response: in lock at the
     tracking gain from start_code, then the step, then one code a decision from the cycle the transistors take
-    it. include is the folder of its liemdll_parameters.svh, and the model builds and runs there."""
+    it. include is the folder of its liemdll_parameters.svh, and the model builds and runs there. The ring's gain
+    is scaled by gain_scale about the code gain_center, and a falling code settles bypassed at bypass_fall
+    seconds, or at the include's bypassed time constant when 0."""
     include = Path(include)
     step_cycle = MODEL_LEAD_CYCLES + 1
     bench = {"BAND": band, "CODE": int(round(start_code * 256)), "GAIN": TRACKING_GAIN, "P": P, "S": S,
              "STEP_PS": f"{CHECK_STEP_S * 1e12:.6g}", "STEP_CYCLE": step_cycle,
              "CYCLES": MODEL_LEAD_CYCLES + STEP_RESPONSE_CYCLES, "RETURN_SLOPE": f"{slope:.6g}",
              "GAIN_SCALE": f"{gain_scale:.6g}", "GAIN_CENTER": f"{gain_center:.6g}",
+             "BYPASS_FALL_TIME": f"{bypass_fall * 1e12:.6g}",
              "FORCE_GAIN": COARSE_GAIN, "FORCE_CYCLE": step_cycle + 1}
     try:
         binary = lock.build("model_lock_tb", [*lock.logic_sources(), lock.MODEL, lock.BENCH], include, bench,
@@ -843,6 +914,88 @@ def model_step_run(include, band, start_code, slope, gain_scale=1.0, gain_center
         raise measure.MeasurementError(f"the model's step run printed cycles {sorted(by_cycle)}, not "
                                        f"{step_cycle - 1} to {step_cycle + STEP_RESPONSE_CYCLES - 1}")
     return [by_cycle[cycle] for cycle in wanted]
+
+
+CYCLE_COLUMNS = ["reference_edge_ns", "error_ps", "select_margin_ps", "early", "miss", "decide", "gain",
+                 "integrator_code", "dac_code"]
+WHOLE_COLUMNS = {"early", "miss", "decide", "gain", "dac_code"}
+RECORD_FIGURES = ["band", "temperature_c", "lock_code", "code_gain_pct", "return_map_slope", "detector_flip_ps",
+                  "clock_to_early_ps", "select_margin_ps", "filter_ns", "bypass_ns", "free_ring_code_below",
+                  "free_ring_ghz_below", "free_ring_code_above", "free_ring_ghz_above", "bypass_rise_ns",
+                  "bypass_fall_ns"]
+
+
+def data_lines(path):
+    """Lines of a recorded table; leading lines that start with # name its run."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"missing recorded table {path}")
+    lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    return lines
+
+
+def read_cycle_table(path):
+    """A transistor run's loop_cycles.csv, the frozen cycles first. The select margin of a cycle before the ring's
+    restart is nan, and every other value must be a number."""
+    rows = list(csv.DictReader(data_lines(path)))
+    if len(rows) != FROZEN_CYCLES + TRANSISTOR_CYCLES:
+        raise measure.MeasurementError(f"{path} holds {len(rows)} cycles, not {FROZEN_CYCLES + TRANSISTOR_CYCLES}")
+    table = []
+    for index, row in enumerate(rows):
+        if any(row.get(name) in (None, "") for name in CYCLE_COLUMNS) or None in row:
+            raise measure.MeasurementError(f"{path}: cycle {index + 1} lacks a column or has one too many")
+        try:
+            values = {name: float(row[name]) for name in CYCLE_COLUMNS}
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: garbled cycle {index + 1}: {error}") from error
+        live = index >= FROZEN_CYCLES
+        if not all(np.isfinite(value) for name, value in values.items() if live or name != "select_margin_ps"):
+            raise measure.MeasurementError(f"{path}: non-finite value in cycle {index + 1}")
+        table.append({name: int(value) if name in WHOLE_COLUMNS else value for name, value in values.items()})
+    return table
+
+
+def read_record_figures(path):
+    """The figures of a recorded loop bench run that its model step run took, by name."""
+    rows = list(csv.DictReader(data_lines(path)))
+    figures = {}
+    for row in rows:
+        try:
+            figures[row["figure"]] = float(row["value"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise measure.MeasurementError(f"{path}: garbled figure line {row}") from error
+    missing = [name for name in RECORD_FIGURES if name not in figures]
+    if missing:
+        raise measure.MeasurementError(f"{path} lacks " + ", ".join(missing))
+    if not all(np.isfinite(figures[name]) for name in RECORD_FIGURES):
+        raise measure.MeasurementError(f"{path}: non-finite figure")
+    return figures
+
+
+def recorded_free_ring_gain(figures):
+    """The free ring's gain about the lock code from the two free ring runs of a recorded loop bench run."""
+    runs = {figures[f"free_ring_code_{side}"]: {"frequency": figures[f"free_ring_ghz_{side}"] * 1e9}
+            for side in ("below", "above")}
+    return free_ring_gain(runs, figures["lock_code"])
+
+
+def recorded_agreement(corner_name, figures, all_rows, folder, cycle_gain, gain_scale=1.0, code_steps=False):
+    """model_error_pct of the model against a recorded transistor run, from the figures that its model step run
+    took and its cycles, with the ring's gain a cycle cycle_gain scaled by gain_scale about the lock code. With
+    code_steps the bypassed filter takes the recorded one-code rise and fall, else the recorded eight-code rise
+    both ways."""
+    corner = SimpleNamespace(name=corner_name, temp=figures["temperature_c"])
+    fitted = {"detector_offset": figures["detector_flip_ps"] * 1e-12,
+              "detector_delay": figures["clock_to_early_ps"] * 1e-12 - loop_behavioural.DECISION_OVERHEAD}
+    rise, fall = ((figures["bypass_rise_ns"] * 1e-9, figures["bypass_fall_ns"] * 1e-9) if code_steps
+                  else (figures["bypass_ns"] * 1e-9, 0.0))
+    include = agreement_include(corner, Path(folder), figures["lock_code"], cycle_gain, fitted,
+                                (figures["filter_ns"] * 1e-9, rise), figures["select_margin_ps"] * 1e-12)
+    error_pct, _, _ = agreement_error_pct(include, int(figures["band"]), all_rows[FROZEN_CYCLES:],
+                                          figures["return_map_slope"], figures["lock_code"], gain_scale, fall)
+    return error_pct
 
 
 def transistor_run(corner, folder, band, code, filters, code_gain):
@@ -914,7 +1067,7 @@ def transistor_run(corner, folder, band, code, filters, code_gain):
 def two_run_form(corner, folder):
     with ThreadPoolExecutor(max_workers=1) as pool:
         taus = pool.submit(filter_time_constants, corner, folder / "blocks")
-        band, code, filters, code_gain = block_fits(corner, folder)
+        band, code, filters, code_gain, ring_gain = block_fits(corner, folder)
         taus = taus.result()
     print(f"preset_code = {code:.3f}")
     right, waves, rows, start, slope = transistor_run(corner, folder, band, code, filters, code_gain)
@@ -931,14 +1084,17 @@ def two_run_form(corner, folder):
     if locked:
         locked_figures(corner, waves, start, IN_LOCK_CYCLES)
     try:
-        model_agreement(corner, folder, band, code, code_gain, rows, fitted, taus, slope)
-    except measure.MeasurementError as error:
+        if ring_gain is None:
+            raise measure.MeasurementError("the free ring's gain about the lock code is missing")
+        code_steps = code_step_time_constants(corner, folder / "blocks", code)
+        model_agreement(corner, folder, band, code, ring_gain, rows, fitted, taus, slope, code_steps)
+    except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"no model agreement: {error}")
 
 
 def full_run(corner, folder):
     """The whole transistor loop, started fast at 1 code per decision with a reference phase step."""
-    band, code, filters, _ = block_fits(corner, folder)
+    band, code, filters, _, _ = block_fits(corner, folder)
     start_code = code + START_OFFSET_CODES
     waves, steps = run_loop(corner, folder / "lock", band, start_code, RELEASE_EDGE + MAX_LOCK_CYCLES, STEP_CYCLE,
                             START_GAIN, filters, False)
