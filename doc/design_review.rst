@@ -269,12 +269,12 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
    * - H8
      - After the 20 ps step the transistor cycles decided at 1/64 code under the dither, so a model with its oscillator gain doubled would agree, and the GAIN_SCALE test scaled about code 0.
      - medium
-     - After the step and the return map's cycles the bench holds the integrator at one code a decision, and the logic's wait over the first two edges, in the transistors and in the model from the same code and step; model_error_pct compares the per-cycle change of the error over the cycles that four decisions reach. GAIN_SCALE scales about GAIN_CENTER, the lock code (doc/notes/loop-model-agreement.md). tt misses 20 % (pending).
-     - loop bench model_error_pct, 25.03 % at tt and 16.55 % at ss (sign-off run on 022ca75); tests/test_measure.py, a doubled loop gain fails 20 % in both orders; tests/test_model_lock.py with the gain scaled about the lock code, where the halved gain is a listed miss
+     - After the step and the return map's cycles the bench holds the integrator at one code a decision, and the logic's wait over the first two edges, in the transistors and in the model from the same code and step; model_error_pct compares the per-cycle change of the error over the cycles that four decisions reach. GAIN_SCALE scales about GAIN_CENTER, the lock code (doc/notes/loop-model-agreement.md). tt and ff miss 20 % in the sign-off figures, and ff also offline (pending).
+     - loop bench model_error_pct, 25.03 % at tt and 16.55 % at ss (sign-off run on 022ca75) and 39.26 % at ff (b91086a); tests/test_loop_agreement.py on those recorded step responses, where the present bench's model gives 15.20, 12.68 and 23.34 %, the ring gain doubled about the lock code 48.80, 38.22 and 52.17 %, and the halved gain at ss (18.43 %) is a listed miss; tests/test_measure.py, a doubled loop gain fails 20 % in both orders; tests/test_model_lock.py with the gain scaled about the lock code, where the halved gain is a listed miss
    * - J3
      - A ring whose return map has a slope of -0.5 carries half of each error into the next cycle, and a model without memory then differs on the first cycles after the step by more than the doubled-gain error.
      - high
-     - The model's ring restarts from the reference with RETURN_SLOPE of its own error, the slope the loop bench measures in the same run, and its tuning line's gain a cycle is the calibration's raised by one less that slope.
+     - The model's ring restarts from the reference with RETURN_SLOPE of its own error, the slope the loop bench measures in the same run. Its gain a cycle is the free ring's between the runs about the lock code, and its bypassed filter takes the one-code rise and fall measured at the lock code (doc/notes/loop-model-agreement.md).
      - loop bench model_error_pct; the step responses in the sign-off run follow the transistors' first three cycles within 2 ps at tt and ss
    * - J2
      - Code 96 was still on the compressed top of the DAC law at ss, so the lock check and relock failed as in H1.
