@@ -53,3 +53,7 @@ Other settings were tried on the model bench's own includes from those runs, wit
 | wake of 3 cycles, no preset, first step 2 codes | not run | 16 | not run |
 
 The plan's preset and first step are 5 and 4 codes at the highest code at ss, whose drift over 20 °C is 4.0 codes, 3 and 2 codes at tt, and 4 and 2 codes at ff. At ss no setting meets 16 cycles with the measured wake of 10. With a wake of 3 cycles only the start without a preset does, and it approaches from the slow side, which the plan avoids. At tt a first step of 1 code with the plan's preset meets it with the measured wake, and at ff a preset of 2 codes with a first step of 1 code does, or the plan's settings with a wake of 3 cycles. The settings stay as the plan reads, since a change of the wake rule for one corner is the plan's to make. The decision wait is the logic's and was not changed here.
+
+## Without a faster restart
+
+The restart of 3 cycles was not reached (doc/notes/standby-restart.md), so the wake counts of the includes stay at 6, 10 and 5 cycles and the model bench was not run again. Nothing in the circuits, the logic, the model, its includes or the model bench has changed since commit 022ca75, so its sign-off run's relock figures stand, 17 cycles at tt, 24 at ss and 18 at ff (model bench, model with schematic block runs, 2026-12-24). With a wake of 3 cycles the plan's settings gave 14, 19 and 16 cycles on the model bench's includes (above), so at ss a 3-cycle restart alone would still leave the row 3 cycles over, and a further change of the preset, the first step or the decision wait would be needed there. The decision wait is set in the logic and was not tried.

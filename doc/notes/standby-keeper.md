@@ -67,4 +67,4 @@ Scratch decks of the bias and idac, with refbuf and five starved_inv copies asle
 
 Held filter capacitors do not help a wake after 20 °C of drift. A 0.8 pF node isolated by an off 4-fin transmission gate from a node at vss lost 0.45 mV a microsecond at tt and 7.3 mV a microsecond at ss (scratch transient, 2 µs), against a quarter code of about 0.09 mV, so the held state is gone long before the die can drift 20 °C.
 
-Wider bypass gates, a wider bias output and a smaller filter capacitor each act while relock is high or in tracking, so the loop bench would see a different circuit, and they were not made. A window that closes wider gates only after a wake kept the loop's circuit, but gained 2 cycles at ss and none at tt.
+Wider bypass gates, a wider bias output and a smaller filter capacitor each act while relock is high or in tracking, so the loop bench would see a different circuit, and they were not made. A window that closes wider gates only after a wake kept the loop's circuit, but gained 2 cycles at ss and none at tt. Later attempts, with the DAC's copy path and the bias output boosted in such a window, are in doc/notes/standby-restart.md.
