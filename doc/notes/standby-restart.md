@@ -6,7 +6,7 @@ The plan asks the bias, DAC and filter to restart within 3 reference cycles of t
 
 nbias sets the count. When the gated code closes the DAC's switches, the inner nodes of the unit stacks rise from vss and lift nbias by about 70 mV at tt through the stacks' gate capacitance. nbias then falls by 3.3 times a cycle at tt, 3.1 at ss and 4.1 at ff, a time constant of 3.4, 3.5 and 2.8 ns set by the bias output branch against the DAC's gates, and reaches its quarter-code band only in the sixth cycle. vn and vp refill from the rails through the bypassed filter. Where their path is made faster they follow nbias, so no change to the DAC alone gains a cycle.
 
-A faster nbias needs more current at the output branch's density. The only sources of it are copies of the PTAT and CTAT mirrors, and at ss the bias does not restart cleanly with more gate load on pc. In the decks below, 5 more fins on pc were enough: the start-up node toggled between 0.13 and 0.46 V and the CTAT loop's follower gate between 0.06 and 0.14 V, against 0.325 V settled, and nbias stayed 7 to 8 mV under its operating point 80 ns after the wake. The same deck settled with a largest time step of 20 ps in place of 5 ps, so the margin of the CTAT loop and its start-up at ss needs its own look.
+A faster nbias needs more current at the output branch's density. The only sources of it are copies of the PTAT and CTAT mirrors, and at ss the bias does not restart cleanly with more gate load on pc. In the decks below, 5 more fins on pc were enough. The start-up node then toggled between 0.13 and 0.46 V and the CTAT loop's follower gate between 0.06 and 0.14 V, against 0.325 V settled, and nbias stayed 7 to 8 mV under its operating point 80 ns after the wake. The deck with the output branch four times wider did the same with a largest time step of 2 ps (start-up node 0.11 to 0.46 V), where the design's own bias settles, and the deck with 5 more fins settled with a largest step of 20 ps, so the oscillation is taken as the circuit's. The margin of the CTAT loop and its start-up at ss needs its own look.
 
 ## Attempts
 
