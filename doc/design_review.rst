@@ -259,8 +259,8 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
    * - H6
      - The wake count was 10 to 15 cycles, of which the cold bias and nbias took 7 at tt and 9 at ss, and vn and vp, taken to the rails in standby, refilled through the bypassed filter in about eight cycles at ss, so relock missed 16 cycles at tt and ss.
      - high
-     - A keeper of about 1 µA holds nbias in standby and the DAC's code is gated off while asleep (doc/notes/standby-keeper.md). The wake count is 6, 10 and 5 cycles at tt, ss and ff, not 3; the stacks' kick on nbias and the refill of vn through the bypass gates set it, and the remedies that would shorten it change the loop's circuit while relock is high (pending).
-     - standby bench wake_cycles and current_ua at tt, ss and ff; model bench relock_cycles 17, 26 and 18
+     - A keeper of about 1 µA holds nbias in standby and the DAC's code is gated off while asleep (doc/notes/standby-keeper.md). The wake count is 6, 10 and 5 cycles at tt, ss and ff, not 3. nbias sets it, lifted by the unit stacks on wake and settling with the bias output branch at about 3.4 ns, and vn and vp follow it once their path is boosted (doc/notes/standby-restart.md, pending).
+     - standby bench wake_cycles and current_ua at tt, ss and ff; model bench relock_cycles 17, 24 and 18
    * - H7
      - The tracking bandwidth linearised the detector around the integrated output jitter rather than the injected-edge error with the modulator's dither, so 7.9 to 11.3 MHz was only an upper bound, and halving the step blindly would also halve the slew and the loss-of-lock run.
      - medium
@@ -271,6 +271,11 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - medium
      - After the step and the return map's cycles the bench holds the integrator at one code a decision, and the logic's wait over the first two edges, in the transistors and in the model from the same code and step; model_error_pct compares the per-cycle change of the error over the cycles that four decisions reach. GAIN_SCALE scales about GAIN_CENTER, the lock code (doc/notes/loop-model-agreement.md). tt and ff miss 20 % in the sign-off figures, and ff also offline (pending).
      - loop bench model_error_pct, 25.03 % at tt and 16.55 % at ss (sign-off run on 022ca75) and 39.26 % at ff (b91086a); tests/test_loop_agreement.py on those recorded step responses, where the present bench's model gives 15.20, 12.68 and 23.34 %, the ring gain doubled about the lock code 48.80, 38.22 and 52.17 %, and the halved gain at ss (18.43 %) is a listed miss; tests/test_measure.py, a doubled loop gain fails 20 % in both orders; tests/test_model_lock.py with the gain scaled about the lock code, where the halved gain is a listed miss
+   * - J1
+     - In standby vn and vp go to the rails and refill through the bypassed filter, 3.84 ns at ss, so a quarter code took about eight cycles there, and relock at ss came to about 19 cycles even with the bias alive.
+     - high
+     - Not reached. The unit stacks lift the kept nbias by about 70 mV on wake and it settles with the bias output branch's time constant of 3.4 ns at tt and 3.5 ns at ss, so the wake count stays 6, 10 and 5 cycles. A DAC copy path and bypass gates boosted in a window after the wake make vn and vp follow nbias and gain nothing. A bias output branch four times wider gives 4 cycles at tt and 3 at ff with that window, but changes the circuit awake, and at ss the bias then did not restart cleanly (doc/notes/standby-restart.md, pending).
+     - standby bench wake_cycles at every corner; model bench relock_cycles 17, 24 and 18
    * - J3
      - A ring whose return map has a slope of -0.5 carries half of each error into the next cycle, and a model without memory then differs on the first cycles after the step by more than the doubled-gain error.
      - high
