@@ -1,12 +1,13 @@
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from benches.mismatch import SAMPLES, subckt_devices, threshold_offsets
 from sim import spice
-from sim.dac_table import BLOCK, CODES, LOWER_BITS, block_files, read_table
+from sim.dac_table import BLOCK, CODES, LOWER_BITS, block_files, join_held, read_held, read_table
 from sim.measure import MeasurementError
 
 TABLE_CODES = (0, 16, 32, 64, 96, 127)
@@ -79,6 +80,116 @@ save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 """
 
 
+# The sweep of deck() stands as the reference. Since the code inputs pass through the standby gating, a NAND
+# and an inverter ahead of the decoder and the switches, their outputs jump rail to rail within one sweep point,
+# Newton from the last point fails, and ngspice falls back to gmin stepping at some 170 points of a table.
+# held_deck() steps the codes in a transient instead, each held for HOLD and read at its end. A failed Newton
+# leaves the BSIM-CMG devices with no solution to go back to, and every smaller step then fails too (the
+# solution turns NaN), so the edges are short and each node moves only as fast as its gates drive it.
+HOLD = 100e-9
+EDGE = 60e-12
+SEGMENTS = 4
+MAX_STEP = 10e-9
+HELD_OPTIONS = "rshunt=1e9 method=gear"
+# A run may still stop at an edge now and then. The codes it held stand, and the next run starts from an
+# operating point at the code that it did not reach.
+STOPS = 6
+# The output filter (20 kohm, 0.8 pF) sets the slowest settling, so each sample must move less than this
+# over the last SETTLE of its hold.
+SETTLE = 20e-9
+DRIFT_LSB = 0.01
+DRIFT_VOLTS = 50e-6
+
+
+def held_sources(vdd, first=0):
+    """Code sources from code first to the top code, code first + k held from k * HOLD to (k + 1) * HOLD, the
+    bits that change moving together over EDGE."""
+    points = {bit: [(0.0, vdd * (first >> bit & 1))] for bit in range(CODE_BITS)}
+    for k, code in enumerate(range(first + 1, CODES), start=1):
+        for bit in range(CODE_BITS):
+            old, new = vdd * ((code - 1) >> bit & 1), vdd * (code >> bit & 1)
+            if new != old:
+                points[bit] += [(k * HOLD + EDGE * j / SEGMENTS, old + (new - old) * j / SEGMENTS)
+                                for j in range(SEGMENTS + 1)]
+    lines = []
+    for bit in range(CODE_BITS - 1, -1, -1):
+        pairs = [f"{time:.6e} {level:g}" for time, level in points[bit]]
+        chunks = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+        lines.append(f"Vcode{bit} code{bit} 0 PWL(" + "\n+ ".join(chunks) + ")")
+    return "\n".join(lines)
+
+
+def held_deck(corner, offsets=None, data="dac.txt", first=0):
+    alters = "\n".join(f"alter @{path}[delvtrand]={value:.6e}" for path, value in (offsets or {}).items())
+    codes = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+    return f"""dac transfer, codes held in turn
+{spice.header_lines(corner)}
+Vdd vdd 0 {{vdd}}
+Vsleep sleep 0 0
+Vrelock relock 0 0
+{held_sources(corner.vdd, first)}
+Xbias vdd 0 sleep nbias bias
+Xidac vdd 0 sleep relock nbias {codes} vn vp idac
+Cnbias nbias 0 {{wire_cap*cap_factor}}
+* Idle decoder and switch nodes float at -40 C, and an operating point may not converge without a
+* path to ground. 1 Gohm takes about 0.3 nA, a thousandth of a unit.
+.options {HELD_OPTIONS}
+.control
+save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
+{alters}
+tran {EDGE / 10:.3e} {(CODES - first) * HOLD:.6e} 0 {MAX_STEP:.3e}
+wrdata {data} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
+.endc
+.end
+"""
+
+
+def stopped_at_edge(error, folder, name):
+    """Whether a failed run stopped on its time step, the one failure after which its held codes stand."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and re.search(r"timestep too small", log.read_text(), re.IGNORECASE) is not None
+
+
+def settled(table, drift):
+    """Raises unless every sample moved less than the drift limits over the last SETTLE of its hold."""
+    lsb = (table["current"][-1] - table["current"][0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasurementError("the current does not rise from code 0 to the top code")
+    moving = np.abs(drift["current"]) / lsb
+    if moving.max() > DRIFT_LSB:
+        raise MeasurementError(f"code {int(np.argmax(moving))} still moved {moving.max():.4f} LSB at the end of its hold")
+    for name in ("vn", "vp"):
+        if np.abs(drift[name]).max() > DRIFT_VOLTS:
+            worst = int(np.argmax(np.abs(drift[name])))
+            raise MeasurementError(f"{name} still moved {drift[name][worst] * 1e3:.4f} mV at the end of the hold of code {worst}")
+    return {"current_lsb": float(moving.max()), "vn_volts": float(np.abs(drift["vn"]).max()),
+            "vp_volts": float(np.abs(drift["vp"]).max())}
+
+
+def held_table(corner, folder, offsets=None, name="dac"):
+    """The table of every code from held runs, the CPU seconds of the runs, and their count."""
+    parts, drifts, seconds, first = [], [], 0.0, 0
+    for run in range(STOPS + 1):
+        part = name if first == 0 else f"{name}_from{first}"
+        try:
+            _, used = spice.run_counted(held_deck(corner, offsets, f"{part}.txt", first), part, folder)
+        except spice.SimulationError as error:
+            seconds += getattr(error, "cpu_seconds", 0.0)
+            if not stopped_at_edge(error, folder, part):
+                raise
+        else:
+            seconds += used
+        table, drift = read_held(Path(folder) / f"{part}.txt", first, HOLD, SETTLE)
+        parts.append(table)
+        drifts.append(drift)
+        first = int(table["code"][-1]) + 1
+        if first == CODES:
+            table = join_held(parts)
+            drift = {column: np.concatenate([part[column] for part in drifts]) for column in drifts[0]}
+            return table, settled(table, drift), seconds, run + 1
+    raise MeasurementError(f"{name}: the runs stopped {STOPS + 1} times and reached code {first - 1}")
+
+
 def step_errors(currents):
     """Signed step errors in LSB (step over the mean LSB, less 1) and the smallest step in LSB, of one table."""
     currents = np.asarray(currents, dtype=float)
@@ -106,6 +217,10 @@ def statistics(tables):
 
 
 def run_table(corner, folder, offsets=None, name="dac"):
+    return held_table(corner, folder, offsets, name)[0]
+
+
+def run_sweep_table(corner, folder, offsets=None, name="dac_sweep"):
     spice.run(deck(corner, offsets, f"{name}.txt"), name, folder)
     return read_table(os.path.join(folder, f"{name}.txt"))
 
@@ -114,13 +229,13 @@ def step_statistics(corner, seeds, folder):
     """Step sigma and the smallest step over the given seeds, seed k giving each bias and DAC device its
     threshold offset in file order."""
     devices = dac_devices(corner.netlist.read_text())
-    tables, seconds = [], 0.0
+    tables, seconds, runs = [], 0.0, 0
     for seed in seeds:
-        name = f"dac_seed{seed}"
-        _, used = spice.run_counted(deck(corner, threshold_offsets(devices, seed), f"{name}.txt"), name, folder)
+        table, _, used, count = held_table(corner, folder, threshold_offsets(devices, seed), f"dac_seed{seed}")
+        tables.append(table["current"])
         seconds += used
-        tables.append(read_table(os.path.join(folder, f"{name}.txt"))["current"])
-    return {**statistics(tables), "cpu_seconds": seconds}
+        runs += count
+    return {**statistics(tables), "cpu_seconds": seconds, "runs": runs}
 
 
 def nbias_gates(netlist_text):

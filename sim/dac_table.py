@@ -34,3 +34,53 @@ def read_table(data):
     for name in blocks[0]:
         table[name] = np.concatenate([block[name] for block in blocks])
     return table
+
+
+COLUMNS = {"vn": "v(vn)", "vp": "v(vp)", "nbias": "v(nbias)", "current": "@n.xidac.npdiode[ids]", "supply": "i(vdd)"}
+# signs that make the diode and supply currents positive
+SIGNS = {"vn": 1.0, "vp": 1.0, "nbias": 1.0, "current": -1.0, "supply": -1.0}
+
+
+def read_held(path, first, hold, settle):
+    """Samples of a transient that holds code first + k from k * hold to (k + 1) * hold, taken at the end of
+    each hold, with each column's change over the last settle of it. The samples end at the last hold that the
+    run finished; a run that finished none gives no table."""
+    waves = spice.read_wrdata(path)
+    try:
+        time = waves["time"]
+        columns = {name: SIGNS[name] * waves[vector] for name, vector in COLUMNS.items()}
+    except KeyError as error:
+        raise MeasurementError(f"{path} lacks {error}") from error
+    if not np.all(np.diff(time) > 0):
+        raise MeasurementError(f"{path} has times that do not rise")
+    if not 0 < settle < hold:
+        raise ValueError(f"settle {settle:g} s must lie inside the hold of {hold:g} s")
+    tolerance = 1e-6 * hold
+    reached = []
+    for k in range(CODES - first):
+        end = (k + 1) * hold
+        row = np.searchsorted(time, end - tolerance)
+        if row >= time.size or abs(time[row] - end) > tolerance:
+            break
+        reached.append(row)
+    if not reached:
+        raise MeasurementError(f"{path} reaches the end of no hold")
+    codes = first + np.arange(len(reached))
+    table = {"code": codes}
+    drift = {}
+    for name, values in columns.items():
+        table[name] = values[reached]
+        earlier = np.interp(time[reached] - settle, time, values)
+        drift[name] = table[name] - earlier
+    return table, drift
+
+
+def join_held(parts):
+    """One table of every code from the partial tables of successive runs, each code from exactly one run."""
+    if not parts:
+        raise MeasurementError("no partial tables to join")
+    codes = np.concatenate([part["code"] for part in parts])
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasurementError(f"the runs give codes {codes.min()} to {codes.max()}, "
+                               f"{codes.size} in all, not each of the {CODES} once in order")
+    return {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}

@@ -127,10 +127,16 @@ def run_counted(deck, name, folder, timeout=3600):
     log = "".join(path.read_text() for path in outputs)
     for path in outputs:
         path.unlink()
-    if killed.is_set():
-        log_path.write_text(log)
-        raise SimulationError(f"{name}: ngspice ran over {timeout} s")
-    return _checked_log(log, process.returncode, name, log_path), usage.ru_utime + usage.ru_stime
+    used = usage.ru_utime + usage.ru_stime
+    try:
+        if killed.is_set():
+            log_path.write_text(log)
+            raise SimulationError(f"{name}: ngspice ran over {timeout} s")
+        return _checked_log(log, process.returncode, name, log_path), used
+    except SimulationError as error:
+        # a bench that goes on after a failed run still counts its time
+        error.cpu_seconds = used
+        raise
 
 
 def _prepared(deck, name, folder):

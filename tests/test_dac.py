@@ -1,5 +1,6 @@
 import re
 from math import floor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -122,18 +123,123 @@ def test_read_block_takes_whole_codes_of_a_fine_sweep(tmp_path):
     assert block["vn"] == pytest.approx(0.33 + np.arange(16) * 1e-3)
 
 
-def test_step_statistics_sum_the_cpu_time(monkeypatch, tmp_path):
+def netlist_corner(tmp_path):
     corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": tmp_path / "n.sp", "temp": 25.0})()
     corner.netlist.write_text(".subckt bias vdd vss\nNa a b c d nmos_lvt nfin=6\n.ends bias\n"
                               ".subckt idac vdd vss\nNb a b c d nmos_lvt nfin=16\n.ends idac\n")
-    steps = [alternating(0.1), alternating(0.2)]
-    runs = iter([("log", 10.5), ("log", 11.25)])
-    tables = iter([table_from_steps(step) for step in steps])
-    monkeypatch.setattr(dac.spice, "run_counted", lambda text, name, folder: next(runs))
-    monkeypatch.setattr(dac, "read_table", lambda path: {"current": next(tables)})
+    return corner
+
+
+def held_rows(first, last, current, stop=None):
+    """wrdata rows of a held run from code first that ends after the hold of code last, each hold settled at
+    its value, the run going on to stop if given."""
+    rows = []
+    for k, code in enumerate(range(first, last + 1)):
+        start = k * dac.HOLD
+        for time in (start + 1e-12, start + 0.5 * dac.HOLD, start + dac.HOLD - 1.5 * dac.SETTLE, (k + 1) * dac.HOLD):
+            if time > 0:
+                rows.append([time, 0.3 + code * 1e-4, 0.4 - code * 1e-4, 0.45, -current(code), -(current(code) + 50e-6)])
+    if stop is not None:
+        rows.append([stop, 0.3, 0.4, 0.45, -1e-6, -1e-6])
+    return rows
+
+
+def write_held(path, rows):
+    path.write_text("time v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)\n"
+                    + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+class HeldRuns:
+    """Stands in for ngspice: each run from a code writes the holds planned for it, and a run planned to stop
+    writes its log with the time-step failure and raises."""
+
+    def __init__(self, folder, plan, current, seconds=5.0, failure="Timestep too small; time = 4.1e-06"):
+        self.folder, self.plan, self.current, self.seconds, self.failure = folder, plan, current, seconds, failure
+        self.firsts = []
+
+    def __call__(self, text, name, folder):
+        first = int(re.search(r"_from(\d+)$", name).group(1)) if "_from" in name else 0
+        self.firsts.append(first)
+        last = self.plan.get(first, dac.CODES - 1)
+        data = re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
+        stopped = last < dac.CODES - 1
+        stop = (last - first + 1) * dac.HOLD + 0.5 * dac.EDGE if stopped else None
+        write_held(Path(folder) / data, held_rows(first, last, self.current, stop))
+        if stopped:
+            (Path(folder) / f"{name}.log").write_text(f"doAnalyses: TRAN:  {self.failure}\n")
+            error = dac.spice.SimulationError(f"{name}: ngspice exit code 1")
+            error.cpu_seconds = self.seconds
+            raise error
+        return "log", self.seconds
+
+
+def linear(code):
+    return 40e-6 + 0.8e-6 * code
+
+
+def test_held_table_takes_every_code_across_a_stop(monkeypatch, tmp_path):
+    runs = HeldRuns(tmp_path, {0: 40}, linear, seconds=4.0)
+    monkeypatch.setattr(dac.spice, "run_counted", runs)
+    table, drift, seconds, count = dac.held_table(netlist_corner(tmp_path), tmp_path, None, "dac_seed3")
+    assert runs.firsts == [0, 41]
+    assert (count, seconds) == (2, pytest.approx(8.0))
+    assert np.array_equal(table["code"], np.arange(128))
+    assert table["current"] == pytest.approx(linear(np.arange(128)))
+    assert table["supply"] == pytest.approx(linear(np.arange(128)) + 50e-6)
+    assert table["vn"][100] == pytest.approx(0.31) and table["vp"][100] == pytest.approx(0.39)
+    assert drift["current_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_table_fails_on_a_stop_before_any_hold_other_failures_and_too_many_stops(monkeypatch, tmp_path):
+    corner = netlist_corner(tmp_path)
+    monkeypatch.setattr(dac.spice, "run_counted", HeldRuns(tmp_path, {0: 40, 41: 40}, linear))
+    with pytest.raises(MeasurementError):
+        dac.held_table(corner, tmp_path, None, "dac")
+    monkeypatch.setattr(dac.spice, "run_counted", HeldRuns(tmp_path, {0: 40}, linear, failure="singular matrix"))
+    with pytest.raises(dac.spice.SimulationError):
+        dac.held_table(corner, tmp_path, None, "dac")
+    short = {first: first + 4 for first in range(0, 128, 5)}
+    monkeypatch.setattr(dac.spice, "run_counted", HeldRuns(tmp_path, short, linear))
+    with pytest.raises(MeasurementError):
+        dac.held_table(corner, tmp_path, None, "dac")
+
+
+def test_held_table_fails_when_a_hold_has_not_settled(monkeypatch, tmp_path):
+    class Drifting(HeldRuns):
+        def __call__(self, text, name, folder):
+            result = super().__call__(text, name, folder)
+            path = Path(folder) / re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
+            rows = [row.split() for row in path.read_text().splitlines()]
+            # the sample of code 70 lies 0.05 LSB above the rest of its hold
+            end = 71 * dac.HOLD
+            for row in rows[1:]:
+                if abs(float(row[0]) - end) < 1e-15:
+                    row[4] = f"{-(linear(70) + 0.05 * 0.8e-6):.9e}"
+            path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+            return result
+
+    monkeypatch.setattr(dac.spice, "run_counted", Drifting(tmp_path, {}, linear))
+    with pytest.raises(MeasurementError, match="code 70"):
+        dac.held_table(netlist_corner(tmp_path), tmp_path, None, "dac")
+
+
+def test_step_statistics_sum_the_cpu_time(monkeypatch, tmp_path):
+    corner = netlist_corner(tmp_path)
+    steps = {0: alternating(0.1), 1: alternating(0.2)}
+    seconds = iter([10.5, 11.25])
+
+    class Seeded(HeldRuns):
+        def __call__(self, text, name, folder):
+            self.current = lambda code: table_from_steps(steps[int(name[8])])[code]
+            self.seconds = next(seconds)
+            return super().__call__(text, name, folder)
+
+    monkeypatch.setattr(dac.spice, "run_counted", Seeded(tmp_path, {}, None))
     found = dac.step_statistics(corner, [0, 1], tmp_path)
     assert found["cpu_seconds"] == pytest.approx(21.75)
-    assert found["sigma_lsb"] == pytest.approx(dac.statistics([table_from_steps(step) for step in steps])["sigma_lsb"])
+    assert found["runs"] == 2
+    assert found["sigma_lsb"] == pytest.approx(dac.statistics([table_from_steps(step) for step in steps.values()])["sigma_lsb"])
+    assert found["worst_lsb"] == pytest.approx(0.8)
 
     def failed(text, name, folder):
         raise dac.spice.SimulationError("ngspice exit code 1")
@@ -141,6 +247,33 @@ def test_step_statistics_sum_the_cpu_time(monkeypatch, tmp_path):
     monkeypatch.setattr(dac.spice, "run_counted", failed)
     with pytest.raises(dac.spice.SimulationError):
         dac.step_statistics(corner, [0, 1], tmp_path)
+
+
+def pwl_points(text, bit):
+    body = re.search(rf"^Vcode{bit} code{bit} 0 PWL\((.*?)\)$", text, re.MULTILINE | re.DOTALL).group(1)
+    values = [float(value) for value in re.sub(r"\n\+", " ", body).split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_held_deck_holds_each_code_and_moves_its_bits_together(tmp_path):
+    corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp", "temp": 25.0})()
+    for first in (0, 41):
+        text = dac.held_deck(corner, {"n.xidac.nbit0_1": 0.01}, "held.txt", first)
+        sources = {bit: pwl_points(text, bit) for bit in range(7)}
+        for k, code in enumerate(range(first, 128)):
+            for when in ((k + 1) * dac.HOLD, k * dac.HOLD + dac.EDGE + 1e-12):
+                levels = [np.interp(when, *sources[bit]) / 0.7 for bit in range(7)]
+                assert levels == pytest.approx([(code >> bit) & 1 for bit in range(7)], abs=1e-9)
+        # from 47 to 48 five bits move over the same edge, halfway at its middle
+        k = 48 - first
+        middle = k * dac.HOLD + dac.EDGE / 2
+        assert [np.interp(middle, *sources[bit]) / 0.7 for bit in range(5)] == pytest.approx([0.5] * 5)
+        assert np.interp(middle, *sources[5]) == pytest.approx(0.7)
+        stop = re.search(r"^tran \S+ (\S+) 0 (\S+)$", text, re.MULTILINE)
+        assert float(stop.group(1)) == pytest.approx((128 - first) * dac.HOLD)
+        assert float(stop.group(2)) == pytest.approx(dac.MAX_STEP)
+        assert text.index("alter @n.xidac.nbit0_1[delvtrand]=1.000000e-02") < text.index("tran ")
+        assert "wrdata held.txt v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)" in text
 
 
 def test_nbias_gates_found_by_gate_node():
