@@ -80,12 +80,13 @@ save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 """
 
 
-# The sweep of deck() stands as the reference. Since the code inputs pass through the standby gating, a NAND
-# and an inverter ahead of the decoder and the switches, their outputs jump rail to rail within one sweep point,
-# Newton from the last point fails, and ngspice falls back to gmin stepping at some 170 points of a table.
-# held_deck() steps the codes in a transient instead, each held for HOLD and read at its end. A failed Newton
-# leaves the BSIM-CMG devices with no solution to go back to, and every smaller step then fails too (the
-# solution turns NaN), so the edges are short and each node moves only as fast as its gates drive it.
+# The sweep of deck() stays as the reference. The standby gating puts a NAND and an inverter on each code input,
+# whose outputs jump rail to rail within one sweep point, and ngspice falls back to gmin stepping at some 170
+# points of a table. held_deck() steps the codes in a transient instead, each held for HOLD and read at its end.
+# ngspice evaluates the BSIM-CMG devices at the last Newton iterate, with no predicted state to go back to, so
+# after one failed Newton every shorter retry starts from a diverged iterate and the run stops on its time step.
+# The corners of each edge keep the steps across it near 6 ps. At ff (-40 C) a 30 ps edge in one piece stopped
+# at every fourth code, and 60 ps in three pieces stopped seven times for seed 1.
 HOLD = 100e-9
 EDGE = 60e-12
 SEGMENTS = 4
@@ -144,7 +145,7 @@ wrdata {data} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 """
 
 
-def stopped_at_edge(error, folder, name):
+def stopped_on_time_step(folder, name):
     """Whether a failed run stopped on its time step, the one failure after which its held codes stand."""
     log = Path(folder) / f"{name}.log"
     return log.is_file() and re.search(r"timestep too small", log.read_text(), re.IGNORECASE) is not None
@@ -175,11 +176,15 @@ def held_table(corner, folder, offsets=None, name="dac"):
             _, used = spice.run_counted(held_deck(corner, offsets, f"{part}.txt", first), part, folder)
         except spice.SimulationError as error:
             seconds += getattr(error, "cpu_seconds", 0.0)
-            if not stopped_at_edge(error, folder, part):
+            if not stopped_on_time_step(folder, part):
                 raise
+            stopped = True
         else:
             seconds += used
+            stopped = False
         table, drift = read_held(Path(folder) / f"{part}.txt", first, HOLD, SETTLE)
+        if not stopped and table["code"][-1] != CODES - 1:
+            raise MeasurementError(f"{part} ran to its end but holds codes {first} to {table['code'][-1]} alone")
         parts.append(table)
         drifts.append(drift)
         first = int(table["code"][-1]) + 1

@@ -198,6 +198,16 @@ def test_held_table_fails_on_a_stop_before_any_hold_other_failures_and_too_many_
     monkeypatch.setattr(dac.spice, "run_counted", HeldRuns(tmp_path, {0: 40}, linear, failure="singular matrix"))
     with pytest.raises(dac.spice.SimulationError):
         dac.held_table(corner, tmp_path, None, "dac")
+    class Short(HeldRuns):
+        def __call__(self, text, name, folder):
+            # a run that ends without a failure but holds codes 0 to 99 alone
+            data = re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
+            write_held(Path(folder) / data, held_rows(0, 99, self.current))
+            return "log", self.seconds
+
+    monkeypatch.setattr(dac.spice, "run_counted", Short(tmp_path, {}, linear))
+    with pytest.raises(MeasurementError, match="ran to its end"):
+        dac.held_table(corner, tmp_path, None, "dac")
     short = {first: first + 4 for first in range(0, 128, 5)}
     monkeypatch.setattr(dac.spice, "run_counted", HeldRuns(tmp_path, short, linear))
     with pytest.raises(MeasurementError):
