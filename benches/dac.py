@@ -91,6 +91,7 @@ HOLD = 100e-9
 EDGE = 60e-12
 SEGMENTS = 4
 MAX_STEP = 10e-9
+ORDER = list(range(CODES))
 HELD_OPTIONS = "rshunt=1e9 method=gear"
 # A run may still stop at an edge now and then. The codes it held stand, and the next run starts from an
 # operating point at the code that it did not reach.
@@ -102,13 +103,13 @@ DRIFT_LSB = 0.01
 DRIFT_VOLTS = 50e-6
 
 
-def held_sources(vdd, first=0):
-    """Code sources from code first to the top code, code first + k held from k * HOLD to (k + 1) * HOLD, the
-    bits that change moving together over EDGE."""
-    points = {bit: [(0.0, vdd * (first >> bit & 1))] for bit in range(CODE_BITS)}
-    for k, code in enumerate(range(first + 1, CODES), start=1):
+def held_sources(vdd, codes):
+    """Code sources that hold the k-th of the codes from k * HOLD to (k + 1) * HOLD, the bits that change
+    moving together over EDGE."""
+    points = {bit: [(0.0, vdd * (codes[0] >> bit & 1))] for bit in range(CODE_BITS)}
+    for k in range(1, len(codes)):
         for bit in range(CODE_BITS):
-            old, new = vdd * ((code - 1) >> bit & 1), vdd * (code >> bit & 1)
+            old, new = vdd * (codes[k - 1] >> bit & 1), vdd * (codes[k] >> bit & 1)
             if new != old:
                 points[bit] += [(k * HOLD + EDGE * j / SEGMENTS, old + (new - old) * j / SEGMENTS)
                                 for j in range(SEGMENTS + 1)]
@@ -120,17 +121,18 @@ def held_sources(vdd, first=0):
     return "\n".join(lines)
 
 
-def held_deck(corner, offsets=None, data="dac.txt", first=0):
+def held_deck(corner, offsets=None, data="dac.txt", codes=None):
+    codes = ORDER if codes is None else codes
     alters = "\n".join(f"alter @{path}[delvtrand]={value:.6e}" for path, value in (offsets or {}).items())
-    codes = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+    pins = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
     return f"""dac transfer, codes held in turn
 {spice.header_lines(corner)}
 Vdd vdd 0 {{vdd}}
 Vsleep sleep 0 0
 Vrelock relock 0 0
-{held_sources(corner.vdd, first)}
+{held_sources(corner.vdd, codes)}
 Xbias vdd 0 sleep nbias bias
-Xidac vdd 0 sleep relock nbias {codes} vn vp idac
+Xidac vdd 0 sleep relock nbias {pins} vn vp idac
 Cnbias nbias 0 {{wire_cap*cap_factor}}
 * Idle decoder and switch nodes float at -40 C, and an operating point may not converge without a
 * path to ground. 1 Gohm takes about 0.3 nA, a thousandth of a unit.
@@ -138,7 +140,7 @@ Cnbias nbias 0 {{wire_cap*cap_factor}}
 .control
 save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 {alters}
-tran {EDGE / 10:.3e} {(CODES - first) * HOLD:.6e} 0 {MAX_STEP:.3e}
+tran {EDGE / 10:.3e} {len(codes) * HOLD:.6e} 0 {MAX_STEP:.3e}
 wrdata {data} v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 .endc
 .end
@@ -169,11 +171,12 @@ def settled(table, drift):
 
 def held_table(corner, folder, offsets=None, name="dac"):
     """The table of every code from held runs, the CPU seconds of the runs, and their count."""
-    parts, drifts, seconds, first = [], [], 0.0, 0
+    parts, drifts, seconds, start = [], [], 0.0, 0
     for run in range(STOPS + 1):
-        part = name if first == 0 else f"{name}_from{first}"
+        part = name if start == 0 else f"{name}_from{start}"
+        codes = ORDER[start:]
         try:
-            _, used = spice.run_counted(held_deck(corner, offsets, f"{part}.txt", first), part, folder)
+            _, used = spice.run_counted(held_deck(corner, offsets, f"{part}.txt", codes), part, folder)
         except spice.SimulationError as error:
             seconds += getattr(error, "cpu_seconds", 0.0)
             if not stopped_on_time_step(folder, part):
@@ -182,17 +185,18 @@ def held_table(corner, folder, offsets=None, name="dac"):
         else:
             seconds += used
             stopped = False
-        table, drift = read_held(Path(folder) / f"{part}.txt", first, HOLD, SETTLE)
-        if not stopped and table["code"][-1] != CODES - 1:
-            raise MeasurementError(f"{part} ran to its end but holds codes {first} to {table['code'][-1]} alone")
+        table, drift = read_held(Path(folder) / f"{part}.txt", codes, HOLD, SETTLE)
+        if not stopped and table["code"].size < len(codes):
+            raise MeasurementError(f"{part} ran to its end but holds {table['code'].size} of its {len(codes)} codes")
         parts.append(table)
         drifts.append(drift)
-        first = int(table["code"][-1]) + 1
-        if first == CODES:
+        start += table["code"].size
+        if start == CODES:
+            order = np.argsort(np.concatenate([part["code"] for part in parts]))
+            drift = {column: np.concatenate([part[column] for part in drifts])[order] for column in drifts[0]}
             table = join_held(parts)
-            drift = {column: np.concatenate([part[column] for part in drifts]) for column in drifts[0]}
             return table, settled(table, drift), seconds, run + 1
-    raise MeasurementError(f"{name}: the runs stopped {STOPS + 1} times and reached code {first - 1}")
+    raise MeasurementError(f"{name}: the runs stopped {STOPS + 1} times and held {start} of the {CODES} codes")
 
 
 def step_errors(currents):

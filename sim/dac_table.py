@@ -41,10 +41,10 @@ COLUMNS = {"vn": "v(vn)", "vp": "v(vp)", "nbias": "v(nbias)", "current": "@n.xid
 SIGNS = {"vn": 1.0, "vp": 1.0, "nbias": 1.0, "current": -1.0, "supply": -1.0}
 
 
-def read_held(path, first, hold, settle):
-    """Samples of a transient that holds code first + k from k * hold to (k + 1) * hold, taken at the end of
-    each hold, with each column's change over the last settle of it. The samples end at the last hold that the
-    run finished; a run that finished none gives no table."""
+def read_held(path, codes, hold, settle):
+    """Samples of a transient that holds the k-th of the given codes from k * hold to (k + 1) * hold, taken at the
+    end of each hold, with each column's change over the last settle of it. The samples end at the last hold that
+    the run finished; a run that finished none gives no table."""
     waves = spice.read_wrdata(path)
     try:
         time = waves["time"]
@@ -57,7 +57,7 @@ def read_held(path, first, hold, settle):
         raise ValueError(f"settle {settle:g} s must lie inside the hold of {hold:g} s")
     tolerance = 1e-6 * hold
     reached = []
-    for k in range(CODES - first):
+    for k in range(len(codes)):
         end = (k + 1) * hold
         row = np.searchsorted(time, end - tolerance)
         if row >= time.size or abs(time[row] - end) > tolerance:
@@ -65,8 +65,7 @@ def read_held(path, first, hold, settle):
         reached.append(row)
     if not reached:
         raise MeasurementError(f"{path} reaches the end of no hold")
-    codes = first + np.arange(len(reached))
-    table = {"code": codes}
+    table = {"code": np.asarray(codes[:len(reached)])}
     drift = {}
     for name, values in columns.items():
         table[name] = values[reached]
@@ -76,11 +75,11 @@ def read_held(path, first, hold, settle):
 
 
 def join_held(parts):
-    """One table of every code from the partial tables of successive runs, each code from exactly one run."""
+    """One table in code order from the partial tables of successive runs, each code from exactly one run."""
     if not parts:
         raise MeasurementError("no partial tables to join")
     codes = np.concatenate([part["code"] for part in parts])
-    if not np.array_equal(codes, np.arange(CODES)):
-        raise MeasurementError(f"the runs give codes {codes.min()} to {codes.max()}, "
-                               f"{codes.size} in all, not each of the {CODES} once in order")
-    return {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+    order = np.argsort(codes, kind="stable")
+    if not np.array_equal(codes[order], np.arange(CODES)):
+        raise MeasurementError(f"the runs give {codes.size} codes, not each of the {CODES} once")
+    return {name: np.concatenate([part[name] for part in parts])[order] for name in parts[0]}

@@ -130,11 +130,11 @@ def netlist_corner(tmp_path):
     return corner
 
 
-def held_rows(first, last, current, stop=None):
-    """wrdata rows of a held run from code first that ends after the hold of code last, each hold settled at
-    its value, the run going on to stop if given."""
+def held_rows(codes, current, stop=None):
+    """wrdata rows of a held run of the given codes, each hold settled at its value, the run going on to stop
+    if given."""
     rows = []
-    for k, code in enumerate(range(first, last + 1)):
+    for k, code in enumerate(codes):
         start = k * dac.HOLD
         for time in (start + 1e-12, start + 0.5 * dac.HOLD, start + dac.HOLD - 1.5 * dac.SETTLE, (k + 1) * dac.HOLD):
             if time > 0:
@@ -164,7 +164,7 @@ class HeldRuns:
         data = re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
         stopped = last < dac.CODES - 1
         stop = (last - first + 1) * dac.HOLD + 0.5 * dac.EDGE if stopped else None
-        write_held(Path(folder) / data, held_rows(first, last, self.current, stop))
+        write_held(Path(folder) / data, held_rows(dac.ORDER[first:last + 1], self.current, stop))
         if stopped:
             (Path(folder) / f"{name}.log").write_text(f"doAnalyses: TRAN:  {self.failure}\n")
             error = dac.spice.SimulationError(f"{name}: ngspice exit code 1")
@@ -202,7 +202,7 @@ def test_held_table_fails_on_a_stop_before_any_hold_other_failures_and_too_many_
         def __call__(self, text, name, folder):
             # a run that ends without a failure but holds codes 0 to 99 alone
             data = re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
-            write_held(Path(folder) / data, held_rows(0, 99, self.current))
+            write_held(Path(folder) / data, held_rows(dac.ORDER[:100], self.current))
             return "log", self.seconds
 
     monkeypatch.setattr(dac.spice, "run_counted", Short(tmp_path, {}, linear))
@@ -221,7 +221,7 @@ def test_held_table_fails_when_a_hold_has_not_settled(monkeypatch, tmp_path):
             path = Path(folder) / re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
             rows = [row.split() for row in path.read_text().splitlines()]
             # the sample of code 70 lies 0.05 LSB above the rest of its hold
-            end = 71 * dac.HOLD
+            end = (dac.ORDER.index(70) + 1) * dac.HOLD
             for row in rows[1:]:
                 if abs(float(row[0]) - end) < 1e-15:
                     row[4] = f"{-(linear(70) + 0.05 * 0.8e-6):.9e}"
@@ -268,7 +268,7 @@ def pwl_points(text, bit):
 def test_held_deck_holds_each_code_and_moves_its_bits_together(tmp_path):
     corner = type("Corner", (), {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp", "temp": 25.0})()
     for first in (0, 41):
-        text = dac.held_deck(corner, {"n.xidac.nbit0_1": 0.01}, "held.txt", first)
+        text = dac.held_deck(corner, {"n.xidac.nbit0_1": 0.01}, "held.txt", list(range(first, 128)))
         sources = {bit: pwl_points(text, bit) for bit in range(7)}
         for k, code in enumerate(range(first, 128)):
             for when in ((k + 1) * dac.HOLD, k * dac.HOLD + dac.EDGE + 1e-12):
