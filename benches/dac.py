@@ -85,14 +85,13 @@ save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 # points of a table. held_deck() steps the codes in a transient instead, each held for HOLD and read at its end.
 # ngspice evaluates the BSIM-CMG devices at the last Newton iterate, with no predicted state to go back to, so
 # after one failed Newton every shorter retry starts from a diverged iterate and the run stops on its time step.
-# The corners of each edge keep the steps across it near 6 ps. At ff (-40 C) a 30 ps edge in one piece stopped
+# The corners of each edge keep the steps across it under about 8 ps. At ff (-40 C) a 30 ps edge in one piece stopped
 # at every fourth code, and 60 ps in three pieces stopped seven times for seed 1.
 HOLD = 100e-9
 EDGE = 60e-12
 SEGMENTS = 4
 MAX_STEP = 10e-9
 ORDER = list(range(CODES))
-HELD_OPTIONS = "rshunt=1e9 method=gear"
 # A run may still stop at an edge now and then. The codes it held stand, and the next run starts from an
 # operating point at the code that it did not reach.
 STOPS = 6
@@ -136,7 +135,7 @@ Xidac vdd 0 sleep relock nbias {pins} vn vp idac
 Cnbias nbias 0 {{wire_cap*cap_factor}}
 * Idle decoder and switch nodes float at -40 C, and an operating point may not converge without a
 * path to ground. 1 Gohm takes about 0.3 nA, a thousandth of a unit.
-.options {HELD_OPTIONS}
+.options rshunt=1e9 method=gear
 .control
 save v(vn) v(vp) v(nbias) @n.xidac.npdiode[ids] i(vdd)
 {alters}

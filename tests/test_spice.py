@@ -65,8 +65,17 @@ def test_run_counted_fails_on_an_aborted_transient_or_a_bad_deck(tmp_path):
 
 def test_run_counted_fails_on_a_run_over_its_time(tmp_path):
     deck = "endless\nV1 a 0 1\nR1 a 0 1k\n.control\nlet k = 0\nwhile 1\nlet k = k + 1\nend\n.endc\n.end\n"
-    with pytest.raises(SimulationError, match="ran over"):
+    with pytest.raises(SimulationError, match="ran over") as raised:
         spice.run_counted(deck, "endless", tmp_path, timeout=1)
+    # the loop ran on a core until it was killed
+    assert 0.05 < raised.value.cpu_seconds < 30
+
+
+def test_run_counted_gives_the_cpu_time_of_a_failed_run(tmp_path):
+    deck = "aborted\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 1n\n.control\nrun\necho simulation(s) aborted\n.endc\n.end\n"
+    with pytest.raises(SimulationError) as raised:
+        spice.run_counted(deck, "aborted", tmp_path)
+    assert 0 <= raised.value.cpu_seconds < 60
 
 
 def test_run_keeps_the_title_and_solves_with_klu_when_asked(tmp_path, monkeypatch):

@@ -12,7 +12,7 @@ Each seed's bisection takes 5 steps over its ±3.2 ps window (0.2 ps) where it t
 
 The free-running ring runs that find the band ends are sized from the frequencies of the nearest codes on either side in the same band when those are known. They were sized from the slowest run of any band at or above, often the code-0 run, which made the 3.0 GHz end's code search run to 5 ns where 2.4 ns is enough.
 
-The DAC sweep takes 8 substeps a code in its three lowest blocks and 4 in the rest, and 8 in every block at a corner below 0 °C. With 4 everywhere the sweep fell back to gmin stepping at 7, 7 and 3 points of the three lowest blocks at ff (-40 °C, seed 0), where one seed's run took 23.4 CPU seconds against 11.3 with 8 there, and for seed 19 at 18 to 23 points of each of blocks 3 to 7, where it took 76.7 seconds of analysis time against 14.6 with 8 everywhere. At tt 8 substeps in every block took 15.1 seconds for seed 0 against 10.2 with 4, so tt and ss keep 4 above the lowest blocks. The currents at the whole codes agreed within 2.2e-5 LSB at tt and ff (seed 0), and the 20-seed figures at every corner equal those of the sign-off run to the printed digits. Some seeds still fall back at tt (seed 13 took 44.8 seconds against about 10).
+The DAC sweep takes 8 substeps a code in its three lowest blocks and 4 in the rest, and 8 in every block at a corner below 0 °C. With 4 everywhere the sweep fell back to gmin stepping at 7, 7 and 3 points of the three lowest blocks at ff (-40 °C, seed 0), where one seed's run took 23.4 CPU seconds against 11.3 with 8 there, and for seed 19 at 18 to 23 points of each of blocks 3 to 7, where it took 76.7 seconds of analysis time against 14.6 with 8 everywhere. At tt 8 substeps in every block took 15.1 seconds for seed 0 against 10.2 with 4, so tt and ss keep 4 above the lowest blocks. The currents at the whole codes agreed within 2.2e-5 LSB at tt and ff (seed 0), and the 20-seed figures at every corner equal those of the sign-off run to the printed digits. Some seeds still fall back at tt (seed 13 took 44.8 seconds against about 10). Since the standby code gates went into the DAC, the sweep falls back at most points, and the tables come from transient runs that hold each code (doc/notes/dac-held-codes.md).
 
 The seeds and their count are as before. The bench now writes a profile of the simulators' CPU time by stage to mismatch.log and the command log, from each ngspice process as it is reaped (sim/spice.py run_counted). It leaves out the bench's own time, so it sums to a little less than cpu_minutes.
 
