@@ -132,7 +132,7 @@ The first transistor build locked at tt only. Its netlists, benches and sign-off
      - The DAC's 1-fin LSB mirror sat in weak inversion, so a step had 7 to 10 LSB sigma over 40 seeds and went backward in about half of them.
      - high
      - A segmented DAC, three thermometer and four binary bits, each bit or segment one stack of series devices in moderate or strong inversion.
-     - mismatch bench, dac_step_sigma_lsb and dac_worst_step_lsb from benches/dac.py over the same seeds (tests/test_dac.py)
+     - mismatch bench, dac_step_sigma_lsb and dac_worst_step_lsb from benches/dac.py over the same seeds, each table from transient runs that hold every code for 100 ns through the standby code gates (tests/test_dac.py, tests/test_dac_table.py, doc/notes/dac-held-codes.md)
    * - F4
      - The lock run started 0.05 code from lock at 1/32 code a decision, so its span test could not fail, and the verdict passed a select-timed injection and misses.
      - high

@@ -40,11 +40,11 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | select margin at 5 GHz, opening (ps) | budget 15 | 38.5 | 25.8 | 47.5 | divider |
 | select margin at 5 GHz, closing before the fb fall (ps) | budget 15 | 32.0 | 15.6 | 38.2 | divider |
 | n1 in its low phase after an injection, highest (mV) | | 72.5 | 76.3 | 70.1 | divider |
-| static phase error, mean plus 3 sigma (ps) | at most 2 | 7.544 | 9.169 | 8.592 | mismatch |
-| detector offset, signed mean over 20 samples (ps) | | -2.447 | +4.549 | -3.113 | mismatch |
-| offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.10 | +5.17, -0.20 | -1.23, -2.94 | mismatch |
-| DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.138, +0.49 | 0.116, +0.56 | 0.155, +0.43 | mismatch |
-| mismatch bench CPU minutes | 15 | 14.13 | 9.64 | 13.09 | mismatch |
+| static phase error, mean plus 3 sigma (ps) | at most 2 | 7.641 | 8.508 | 8.590 | mismatch |
+| detector offset, signed mean over 20 samples (ps) | | -2.313 | +4.098 | -3.109 | mismatch |
+| offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.05 | +4.73, -0.21 | -1.23, -2.94 | mismatch |
+| DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.148, +0.36 | 0.126, +0.41 | 0.164, +0.35 | mismatch |
+| mismatch bench CPU minutes | 15 | 15.94 | 16.48 | 24.64 | mismatch |
 | standby current (µA) | stretch 10 at tt | 2.0103 | 5.6303 | 2.5931 | standby |
 | wake from standby (reference cycles) | relock budget 4 | 6 | 10 | 5 | standby |
 | closed loop locked at 5.0 GHz, both runs | 1 | 1 | 1 | 1 | loop |
@@ -64,7 +64,7 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | tracking bandwidth (MHz) | at most 5 | 1.564 | 3.299 | 1.256 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24). With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commit 237b5f5 (2026-12-24), whose runs of each seed start from one start-up run, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock and bandwidth figures from the model bench in the sign-off run of `.ci/run` on commit 022ca75 (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24). With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock and bandwidth figures from the model bench in the sign-off run of `.ci/run` on commit 022ca75 (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
