@@ -3,15 +3,18 @@ import cmath
 import csv
 import math
 import re
+import subprocess
 import sys
 import time
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import logic, tuning
+import numpy as np
+
+from benches import logic, model_blocks, tuning
 from model import bandwidth, lock, noise_budget, parameters, relock, transfer
-from sim import measure, ring, spice
+from sim import code_search, measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,6 +37,19 @@ RING_RUNS_AT_ONCE = 2
 # N measured for the bandwidth, those of the highest linearised figures, since the detector's noise and the dither
 # order them differently
 MEASURED_POINTS = 3
+# the trial code runs where a band's estimate from its ends lies this near the range, so the band rule reads a
+# measured point
+TRIAL_MARGIN = 1.1
+# a lock code of N = 12 to 20 has its own ring run unless its band has one this near
+LOCK_POINT_CODES = 4
+EARLIER_DETECTOR_FIGURES = {
+    "tt": {"detector_offset_ps": -3.45, "detector_delay_ps": 29.94, "detector_aperture_ps": 0.000244,
+           "select_margin_ps": 37.7},
+    "ss": {"detector_offset_ps": -8.96, "detector_delay_ps": 41.69, "detector_aperture_ps": 0.000244,
+           "select_margin_ps": 29.9},
+    "ff": {"detector_offset_ps": 0.36, "detector_delay_ps": 22.25, "detector_aperture_ps": 0.000244,
+           "select_margin_ps": 47.4},
+}
 
 
 class ModelBenchError(RuntimeError):
@@ -222,27 +238,172 @@ def highest_measured(figures):
     return max(figures, key=lambda figure: (figure[1], figure[0]))
 
 
-def ring_runs(corner, points, table):
-    """Free-running frequencies at each point's code and second code at the corner temperature, and at its code 20 C
-    either way, keyed by (band, code, temperature)."""
-    keys = set()
-    for band, code, other in points:
-        keys.add((band, code, corner.temp))
-        keys.add((band, other, corner.temp))
-        for moved in moved_temperatures(corner.temp):
-            keys.add((band, code, moved))
+def ring_runs(corner, keys, guesses, pool):
+    """Free-running frequencies in Hz keyed by (band, code, temperature), each run from its guess in Hz."""
+    keys = sorted(keys)
 
     def run(key):
         band, code, temperature = key
-        guess = 0.9 * table.frequency(band, code) * 1e9
-        result = tuning.run_point(corner, band, code, guess, None if temperature == corner.temp else temperature)
+        result = tuning.run_point(corner, band, code, guesses[key], None if temperature == corner.temp else temperature)
         return result["frequency"]
 
-    with ThreadPoolExecutor(RING_RUNS_AT_ONCE) as pool:
-        frequencies = dict(zip(sorted(keys), pool.map(run, sorted(keys))))
+    frequencies = dict(zip(keys, pool.map(run, keys)))
     for (band, code, temperature), frequency in sorted(frequencies.items()):
         log(f"ring band {band} code {code} at {temperature:g} C: {frequency / 1e9:.5f} GHz (schematic)")
     return frequencies
+
+
+def band_end_runs(corner, pool):
+    """Every band at code 0 and the top code, in Hz keyed by (band, code, temperature), as the tuning bench runs
+    them."""
+    slowest = tuning.slowest_codes(corner, pool)
+    tops = {band: pool.submit(tuning.run_point, corner, band, parameters.TOP_CODE,
+                              slowest[(band, 0)]["frequency"] * tuning.TOP_SPEED_UP)
+            for band in range(parameters.BANDS)}
+    frequencies = {(band, 0, corner.temp): slowest[(band, 0)]["frequency"] for band in range(parameters.BANDS)}
+    frequencies.update({(band, parameters.TOP_CODE, corner.temp): job.result()["frequency"]
+                        for band, job in tops.items()})
+    for (band, code, temperature), frequency in sorted(frequencies.items()):
+        log(f"ring band {band} code {code} at {temperature:g} C: {frequency / 1e9:.5f} GHz (schematic)")
+    return frequencies
+
+
+def trial_bands(frequencies, temperature, low_ghz=RANGE_GHZ[0], high_ghz=RANGE_GHZ[1], margin=TRIAL_MARGIN):
+    """Bands whose frequency at the trial code, estimated from their ends, lies within margin of the range, so
+    that the band rule reads a measured point where it decides."""
+    chosen = []
+    for band in range(parameters.BANDS):
+        ends = {code: frequencies[(band, code, temperature)] / 1e9 for code in (0, parameters.TOP_CODE)}
+        estimate = code_search.frequency_at(ends, TRIAL_CODE)
+        if low_ghz / margin <= estimate <= high_ghz * margin:
+            chosen.append(band)
+    return chosen
+
+
+def table_rows(frequencies):
+    """Tuning rows (band, code, temperature, GHz) of ring runs in Hz keyed by (band, code, temperature)."""
+    rows = []
+    for (band, code, temperature), frequency in sorted(frequencies.items()):
+        if not (isinstance(frequency, float) and math.isfinite(frequency) and frequency > 0):
+            raise ModelBenchError(f"band {band} code {code} at {temperature:g} C ran at {frequency!r} Hz")
+        rows.append((band, code, float(temperature), frequency / 1e9))
+    return rows
+
+
+def search_band(table, target_ghz):
+    """The band of the plan's rule: the slowest that counts fast at the trial code, band 0 if none does."""
+    fast = [band for band in range(parameters.BANDS) if table.frequency(band, TRIAL_CODE) >= target_ghz * FAST_RATIO]
+    return max(fast, default=0)
+
+
+def lock_points(table, measured, spacing=LOCK_POINT_CODES):
+    """(band, code) of the band search's end for each N of 12 to 20 that lies more than spacing codes from every
+    measured or already chosen code of its band."""
+    chosen = []
+    known = {(band, code) for band, code in measured}
+    for n in DIVIDERS:
+        target = n * REFERENCE_GHZ
+        band = search_band(table, target)
+        code = min(first_fast_code(table, band, target), parameters.TOP_CODE - 1)
+        if all(abs(code - other) > spacing for known_band, other in known if known_band == band):
+            chosen.append((band, code))
+            known.add((band, code))
+    return chosen
+
+
+def drift_points(extremes):
+    """Each extreme's band, code and the code of its slope run."""
+    points = {}
+    for end, (band, code, _) in extremes.items():
+        other = code + SLOPE_CODES if code + SLOPE_CODES <= parameters.TOP_CODE else code - SLOPE_CODES
+        points[end] = (band, code, other)
+    return points
+
+
+def detector_figures(corner, folder):
+    """Detector offset, clock to early and aperture at the 5.0 GHz end, and the select margin, in ps."""
+    # the figures the Makefile gave before this bench measured its blocks, from the mismatch and divider benches of
+    # earlier circuits; the merge puts detector_runs.measure(corner, folder, log) in their place
+    return dict(EARLIER_DETECTOR_FIGURES[corner.name])
+
+
+def checked_detector_figures(figures):
+    names = ("detector_offset_ps", "detector_delay_ps", "detector_aperture_ps", "select_margin_ps")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelBenchError("the detector figures lack " + ", ".join(missing))
+    for name in names:
+        value = figures[name]
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ModelBenchError(f"{name} is {value!r}")
+    return {name: float(figures[name]) for name in names}
+
+
+def run_name():
+    """Commit of the worktree, marked when it holds changes, for the include's header."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ModelBenchError(f"no commit for the include's header: {error}") from error
+    if not commit:
+        raise ModelBenchError("git gave no commit")
+    return commit + (" with local changes" if changes else "")
+
+
+def measure_blocks(corner, folder, pool):
+    """The model's block figures at the corner from short runs of each block: tuning rows, DAC currents, the
+    bypassed filter's time constant and the wake count, with the search's extreme points."""
+    dac_job = pool.submit(model_blocks.dac_law, corner, folder / "dac")
+    frequencies = band_end_runs(corner, pool)
+    bands = trial_bands(frequencies, corner.temp)
+    log("trial code runs in bands " + ", ".join(str(band) for band in bands))
+    guesses = {}
+    for band in bands:
+        ends = {code: frequencies[(band, code, corner.temp)] for code in (0, parameters.TOP_CODE)}
+        guesses[(band, TRIAL_CODE, corner.temp)] = 0.9 * code_search.frequency_at(ends, TRIAL_CODE)
+    frequencies.update(ring_runs(corner, guesses, guesses, pool))
+    currents = dac_job.result()
+    units = parameters.dac_units(currents)
+    log(f"DAC law: {currents[0] * 1e6:.3f} uA at code 0, {currents[-1] * 1e6:.3f} uA at code 127, "
+        f"{units[0]:.2f} units at code 0, smallest step {np.diff(units).min():.3f} and largest "
+        f"{np.diff(units).max():.3f} units (schematic)")
+    plan = parameters.Tuning(table_rows(frequencies), corner.temp, units, need_drift=False)
+
+    extremes = search_extremes(plan)
+    points = drift_points(extremes)
+    for end, (band, code, target) in extremes.items():
+        log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz (from the band ends and "
+            f"trial code runs)")
+    keys = set()
+    for band, code, other in points.values():
+        keys |= {(band, code, corner.temp), (band, other, corner.temp)}
+        keys |= {(band, code, moved) for moved in moved_temperatures(corner.temp)}
+    measured = {(band, code) for band, code, _ in frequencies} | {(band, code) for band, code, _ in keys}
+    keys |= {(band, code, corner.temp) for band, code in lock_points(plan, measured)}
+    keys -= set(frequencies)
+    guesses = {key: 0.9 * plan.frequency(key[0], key[1]) * 1e9 for key in keys}
+    wake_band = search_band(plan, DIVIDERS[-1] * REFERENCE_GHZ)
+    wake_code = min(first_fast_code(plan, wake_band, DIVIDERS[-1] * REFERENCE_GHZ), parameters.TOP_CODE - 1)
+    bypass_job = pool.submit(model_blocks.bypass, corner, folder / "bypass")
+    wake_job = pool.submit(model_blocks.wake, corner, folder / "wake", wake_code, log)
+    frequencies.update(ring_runs(corner, keys, guesses, pool))
+    bypass_s, nodes = bypass_job.result()
+    log(f"bypassed filter from code 60 to 68: vn {nodes['vn'] * 1e9:.3f} ns, vp {nodes['vp'] * 1e9:.3f} ns "
+        f"(schematic)")
+    wake_cycles, _ = wake_job.result()
+    return {"frequencies": frequencies, "currents": currents, "bypass_s": bypass_s, "wake_cycles": wake_cycles,
+            "points": points}
+
+
+def write_table(path, corner_name, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(parameters.COLUMNS)
+        for band, code, temperature, frequency in rows:
+            writer.writerow([corner_name, band, code, f"{temperature:g}", f"{frequency:.5f}"])
 
 
 def relock_point(folder, name, band, highest, include_text):
@@ -277,27 +438,41 @@ def main():
     started = time.time()
     corner = spice.corner_from_environment()
     folder = corner.workdir
-    include_path = lock.include_dir(corner.name) / "liemdll_parameters.svh"
-    table_path = CASES / f"tuning_{corner.name}.csv"
-    committed = include_path.read_text()
-    units = lock.include_units(include_path)
     settings = parameters.corner_settings(corner.name)
     if settings["temperature"] != corner.temp:
-        raise ModelBenchError(f"corner {corner.name} runs at {corner.temp} C, its include at "
+        raise ModelBenchError(f"corner {corner.name} runs at {corner.temp} C, its limits at "
                               f"{settings['temperature']} C")
-    table = parameters.Tuning(parameters.read_tuning(table_path, corner.name), corner.temp, units)
-    log(f"tuning, filter, wake, detector and select figures from {table_path.name} and {include_path} (model)")
+    detector = checked_detector_figures(detector_figures(corner, folder))
+    stages = spice.StageClock(log)
+    with ThreadPoolExecutor(RING_RUNS_AT_ONCE) as pool:
+        blocks = measure_blocks(corner, folder, pool)
+    block_minutes = stages.end("block runs")
+
+    # the include of this run
+    rows = table_rows(blocks["frequencies"])
+    write_table(folder / "tuning.csv", corner.name, rows)
+    figures = {**detector, "bypass_ps": blocks["bypass_s"] * 1e12, "wake_cycles": blocks["wake_cycles"]}
+    source = (f"model bench at {corner.name}, signoff sim signoff/liemdll.toml model --corner {corner.name} on commit "
+              f"{run_name()}, {time.strftime('%Y-%m-%d', time.gmtime())}: tuning, DAC law, bypass and wake from "
+              f"schematic runs in {folder}; detector and select figures of earlier runs")
+    include_path = folder / "liemdll_parameters.svh"
+    table, written = parameters.write_include(rows, corner.name, include_path, figures, blocks["currents"], source)
+    text = include_path.read_text()
+    units = table.units
+    for name in ("wake_cycles", "bypass_ps", *detector):
+        log(f"block figure {name} = {written[name]:g}")
+    log(f"block figure tuning rows = {len(rows)}, in {folder / 'tuning.csv'}")
+    log(f"block runs: {block_minutes:.2f} CPU minutes" + (", over the budget of 15" if block_minutes > 15 else ""))
 
     # the search's extreme codes and the ring's drift there
-    extremes = search_extremes(table)
-    points = {}
-    for end, (band, code, target) in extremes.items():
-        other = code + SLOPE_CODES if code + SLOPE_CODES <= parameters.TOP_CODE else code - SLOPE_CODES
-        points[end] = (band, code, other)
-        log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz ({corner.temp:g} C, model)")
-    stages = spice.StageClock(log)
-    frequencies = ring_runs(corner, points.values(), table)
-    stages.end("ring runs for the drift")
+    points = blocks["points"]
+    for end, (band, code, target) in search_extremes(table).items():
+        log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz ({corner.temp:g} C, model "
+            f"on this run's table)")
+        if (band, code) != points[end][:2]:
+            log(f"the {end} code moved from band {points[end][0]} code {points[end][1]} of the plan; the drift runs "
+                f"stay there")
+    frequencies = blocks["frequencies"]
     includes = {}
     for end, (band, code, other) in points.items():
         runs = {(c, t): f for (b, c, t), f in frequencies.items() if b == band}
@@ -306,7 +481,7 @@ def main():
                                                                   for side, value in sorted(drifts.items())))
         note = (f"band {band}: drift at code {code} from free-running ring runs at {corner.temp:g} C and "
                 + ", ".join(f"{t:g}" for t in moved_temperatures(corner.temp)) + " C on this corner's netlist")
-        includes[end] = with_drift(committed, band, drifts, note)
+        includes[end] = with_drift(text, band, drifts, note)
 
     with ThreadPoolExecutor(2) as pool:
         noise_job = pool.submit(noise_budget.budget, corner, folder / "noise") if corner.name == "tt" else None
@@ -324,15 +499,14 @@ def main():
 
     stages.end("relock runs" + (" and noise budget" if result is not None else ""))
     worst_case, worst_cycles = relock.worst(counts)
-    filter_ps = include_value(committed, "FilterTime")
+    filter_ps = include_value(text, "FilterTime")
     worst = worst_bandwidth(table, sigma_ps, filter_ps)
     step = bandwidth.tracking_step()
     log(f"linearised bandwidth {worst.bandwidth / 1e6:.3f} MHz at N = {worst.n}, band {worst.band} code "
         f"{worst.code}, loop gain {worst.gain:.4f} a cycle at {step:g} code a decision, {sigma_ps:.3f} ps, filter "
         f"{filter_ps:.0f} ps (model, the detector linearised)")
     chosen = sorted(linearised_points(table, sigma_ps, filter_ps), reverse=True)[:MEASURED_POINTS]
-    measured, bound, point = measured_bandwidth(corner.name, folder / "transfer", include_path.parent, chosen,
-                                                sigma_ps)
+    measured, bound, point = measured_bandwidth(corner.name, folder / "transfer", folder, chosen, sigma_ps)
     log(f"measured bandwidth {measured / 1e6:.3f} MHz at N = {point.n}, band {point.band}, highest of N = "
         + ", ".join(str(other.n) for other in chosen) + f", ring period noise {transfer.cycle_jitter(sigma_ps):.4f} "
         f"ps rms (model, jitter transfer with the logic)")
@@ -344,6 +518,7 @@ def main():
     print(f"relock_cycles = {worst_cycles}")
     print(f"bandwidth_mhz = {measured / 1e6:.3f}")
     print(f"bandwidth_linearised_mhz = {worst.bandwidth / 1e6:.3f}")
+    print(f"block_cpu_minutes = {block_minutes:.2f}")
     print(f"cpu_minutes = {noise_budget.cpu_minutes():.2f}")
     log(f"wall time {(time.time() - started) / 60:.1f} min")
 

@@ -75,13 +75,16 @@ wrdata filter_step.txt v(vn) v(vp)
 
 
 def measure_folder(folder, out, vdd):
-    header = Path(folder) / "header.spice"
-    netlist = Path(folder) / "cells.spice"
+    return measure(Path(folder) / "header.spice", Path(folder) / "cells.spice", out, vdd)
+
+
+def measure(header, netlist, out, vdd, relocks=(0, 1)):
+    """Time constants of vn and vp after the code step, with the resistor in (relock 0) and bypassed (relock 1)."""
     for path in (header, netlist):
-        if not path.is_file():
+        if not Path(path).is_file():
             raise spice.SimulationError(f"missing {path}")
     figures = {}
-    for relock in (0, 1):
+    for relock in relocks:
         run = Path(out) / f"relock{relock}"
         spice.run(deck(header, netlist, vdd, relock), "filter_step", run)
         waves = spice.read_wrdata(run / "filter_step.txt")

@@ -96,7 +96,7 @@ class Tuning:
     """Ring frequency against band and code at the corner temperature: a power of the DAC current between
     neighbouring table points, as the tuning bench interpolates, and code shifts for temperature."""
 
-    def __init__(self, rows, temperature, units=None):
+    def __init__(self, rows, temperature, units=None, need_drift=True):
         self.temperature = temperature
         self.units = dac_units() if units is None else np.asarray(units, dtype=float)
         self.points = {}
@@ -117,7 +117,7 @@ class Tuning:
             if np.any(np.diff(frequencies) <= 0):
                 raise ParameterError(f"band {band} does not rise with code")
             self.bands.append((codes, frequencies))
-        if not moved:
+        if not moved and need_drift:
             raise ParameterError("no row at a moved temperature, so no drift")
         self.drifts = []
         for band, code, row_temperature, frequency in moved:
@@ -261,6 +261,37 @@ localparam real PointFrequency [8][TablePoints] = '{{
 localparam real DacUnits [128] = '{{
   {dac_lines}}};
 """
+
+
+FIGURE_NAMES = ("bypass_ps", "wake_cycles", "detector_offset_ps", "detector_delay_ps", "detector_aperture_ps",
+                "select_margin_ps")
+
+
+def write_include(rows, corner, output, figures, dac_currents=None, source="", limits=LIMITS,
+                  dac_circuit=DAC_CIRCUIT):
+    """Write a corner's include from tuning rows (band, code, temperature, GHz) and the block figures, and return
+    the model's tuning and the figures as written."""
+    settings = corner_settings(corner, limits)
+    tuning = Tuning(rows, settings["temperature"], dac_units(dac_currents))
+    missing = [name for name in FIGURE_NAMES if name not in figures]
+    if missing:
+        raise ParameterError("no " + ", ".join(missing))
+    figures = {name: figures[name] for name in FIGURE_NAMES}
+    for name, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{name} is {value!r}")
+    for name in ("bypass_ps", "detector_delay_ps", "select_margin_ps"):
+        if not figures[name] > 0:
+            raise ParameterError(f"{name} must be positive, not {figures[name]}")
+    if figures["detector_aperture_ps"] < 0 or figures["wake_cycles"] < 0:
+        raise ParameterError("the aperture and the wake count cannot be negative")
+    if figures["wake_cycles"] != int(figures["wake_cycles"]):
+        raise ParameterError(f"a wake count of {figures['wake_cycles']} cycles")
+    figures["filter_parts"] = filter_parts(Path(dac_circuit).read_text())
+    text = include_text(corner, settings, tuning, figures, source)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return tuning, figures
 
 
 def generate(table, corner, output, bypass_ns, wake_cycles=None, detector_offset_ps=None, detector_delay_ps=None,
