@@ -8,7 +8,7 @@ export LOGIC_SIMULATOR
 RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all test build rtl unit signoff pending loop loop-full tuning prescaler divider mismatch standby model behavioural plots clean \
-	model-parameters model-lock logic
+	model-include model-includes model-lock logic
 
 all: build
 
@@ -40,21 +40,19 @@ tuning prescaler divider mismatch standby model:
 behavioural:
 	$(PYTHON) -m benches.loop_behavioural
 
-# Block figures of the model at each corner: the wake count (standby bench, signoff sim on commit 6ef97f1 with the
-# nbias keeper, doc/notes/standby-keeper.md), the select margin (divider bench) of the README's results, the detector's offset at the 5.0 GHz end, its clock to early and the tt aperture (mismatch
-# bench, doc/notes/detector-bench-present-ring.md), and the filter's bypassed time constant (model/filter_step.py).
-MODEL_FIGURES_tt := --wake-cycles 6 --select-margin-ps 37.7 --detector-offset-ps -3.45 --detector-delay-ps 29.94 \
-	--detector-aperture-ps 0.000244 --bypass-ns 1.953
-MODEL_FIGURES_ss := --wake-cycles 10 --select-margin-ps 29.9 --detector-offset-ps -8.96 --detector-delay-ps 41.69 \
-	--detector-aperture-ps 0.000244 --bypass-ns 3.840
-MODEL_FIGURES_ff := --wake-cycles 5 --select-margin-ps 47.4 --detector-offset-ps 0.36 --detector-delay-ps 22.25 \
-	--detector-aperture-ps 0.000244 --bypass-ns 1.015
-MODEL_SOURCE := tuning table of signoff sim on the circuits of 4e64a0e; wake count of the standby bench on 6ef97f1; other block figures as the Makefile lists them
+# The model's corner includes and tuning tables are copied from model bench runs, which measure the blocks and write
+# both into their run folders; MODEL_RUNS holds a folder per corner, as signoff leaves it, and MODEL_RUN one corner's.
+MODEL_RUNS ?= build/signoff/liemdll/spec/model
+MODEL_RUN ?= $(MODEL_RUNS)/$(CORNER)
 
-model/%/liemdll_parameters.svh: tests/cases/tuning_%.csv model/parameters.py
-	$(PYTHON) -m model.parameters $< $@ --corner $* $(MODEL_FIGURES_$*) --source "$(MODEL_SOURCE)"
+model-include:
+	grep -q "^// model bench at $(CORNER), " $(MODEL_RUN)/liemdll_parameters.svh
+	grep -q "^corner,band,code,temperature_c,frequency_ghz" $(MODEL_RUN)/tuning.csv
+	cp $(MODEL_RUN)/liemdll_parameters.svh $(MODEL_RUN)/tuning.csv model/$(CORNER)/
 
-model-parameters: model/tt/liemdll_parameters.svh model/ss/liemdll_parameters.svh model/ff/liemdll_parameters.svh
+model-includes:
+	for corner in tt ss ff; do $(MAKE) --no-print-directory model-include CORNER=$$corner \
+		MODEL_RUN=$(MODEL_RUNS)/$$corner || exit 1; done
 
 # the whole logic closed around the model at each corner, and the reset test
 logic:

@@ -320,6 +320,15 @@ def drift_points(extremes):
     return points
 
 
+def drift_keys(points, temperature):
+    """Ring runs for the drift at each (band, code, other): both codes at the temperature, the code moved."""
+    keys = set()
+    for band, code, other in points:
+        keys |= {(band, code, temperature), (band, other, temperature)}
+        keys |= {(band, code, moved) for moved in moved_temperatures(temperature)}
+    return keys
+
+
 def detector_figures(corner, folder):
     """Detector offset, clock to early and aperture at the 5.0 GHz end, and the select margin, in ps."""
     # the figures the Makefile gave before this bench measured its blocks, from the mismatch and divider benches of
@@ -377,10 +386,7 @@ def measure_blocks(corner, folder, pool):
     for end, (band, code, target) in extremes.items():
         log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz (from the band ends and "
             f"trial code runs)")
-    keys = set()
-    for band, code, other in points.values():
-        keys |= {(band, code, corner.temp), (band, other, corner.temp)}
-        keys |= {(band, code, moved) for moved in moved_temperatures(corner.temp)}
+    keys = drift_keys(points.values(), corner.temp)
     measured = {(band, code) for band, code, _ in frequencies} | {(band, code) for band, code, _ in keys}
     keys |= {(band, code, corner.temp) for band, code in lock_points(plan, measured)}
     keys -= set(frequencies)
@@ -390,6 +396,17 @@ def measure_blocks(corner, folder, pool):
     bypass_job = pool.submit(model_blocks.bypass, corner, folder / "bypass")
     wake_job = pool.submit(model_blocks.wake, corner, folder / "wake", wake_code, log)
     frequencies.update(ring_runs(corner, keys, guesses, pool))
+
+    # the points near the lock codes can move an extreme; its drift is then run where it moved, once
+    plan = parameters.Tuning(table_rows(frequencies), corner.temp, units, need_drift=False)
+    moved = {end: point for end, point in drift_points(search_extremes(plan)).items() if point[:2] != points[end][:2]}
+    for end, (band, code, _) in moved.items():
+        log(f"the {end} code moved from band {points[end][0]} code {points[end][1]} to band {band} code {code} with "
+            f"the points near the lock codes")
+    keys = drift_keys(moved.values(), corner.temp) - set(frequencies)
+    guesses = {key: 0.9 * plan.frequency(key[0], key[1]) * 1e9 for key in keys}
+    frequencies.update(ring_runs(corner, keys, guesses, pool))
+    points.update(moved)
     bypass_s, nodes = bypass_job.result()
     log(f"bypassed filter from code 60 to 68: vn {nodes['vn'] * 1e9:.3f} ns, vp {nodes['vp'] * 1e9:.3f} ns "
         f"(schematic)")
@@ -470,8 +487,8 @@ def main():
         log(f"{end} code the search selects: band {band} code {code} at {target:.4f} GHz ({corner.temp:g} C, model "
             f"on this run's table)")
         if (band, code) != points[end][:2]:
-            log(f"the {end} code moved from band {points[end][0]} code {points[end][1]} of the plan; the drift runs "
-                f"stay there")
+            log(f"the {end} code moved again, from band {points[end][0]} code {points[end][1]}, whose drift runs "
+                f"stand for it")
     frequencies = blocks["frequencies"]
     includes = {}
     for end, (band, code, other) in points.items():
@@ -529,7 +546,7 @@ def bandwidth_main(arguments):
     corner = arguments.corner
     include_path = lock.include_dir(corner) / "liemdll_parameters.svh"
     settings = parameters.corner_settings(corner)
-    table = parameters.Tuning(parameters.read_tuning(CASES / f"tuning_{corner}.csv", corner),
+    table = parameters.Tuning(parameters.read_tuning(include_path.parent / "tuning.csv", corner),
                               settings["temperature"], lock.include_units(include_path))
     sigma_ps = arguments.jitter_ps if arguments.jitter_ps is not None else recorded_jitter(corner)[0]
     filter_ps = include_value(include_path.read_text(), "FilterTime")
@@ -552,7 +569,7 @@ def relock_main(arguments):
     corner = arguments.relock_corner
     include_path = lock.include_dir(corner) / "liemdll_parameters.svh"
     settings = parameters.corner_settings(corner)
-    table = parameters.Tuning(parameters.read_tuning(CASES / f"tuning_{corner}.csv", corner),
+    table = parameters.Tuning(parameters.read_tuning(include_path.parent / "tuning.csv", corner),
                               settings["temperature"], lock.include_units(include_path))
     folder = Path(arguments.folder or ROOT / "build" / "relock" / corner)
     counts = {}

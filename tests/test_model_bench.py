@@ -5,6 +5,7 @@ import pytest
 from benches import model as bench
 from benches.model import ModelBenchError
 from model import bandwidth, lock, parameters
+from sim import spice
 from tests.test_model_parameters import law, write_table
 
 UNITS = [100.0 + code for code in range(128)]
@@ -202,3 +203,89 @@ def test_a_bound_counts_above_every_crossing():
     assert bench.highest_measured(figures[::-1])[2] == "n15"
     with pytest.raises(ModelBenchError):
         bench.highest_measured([])
+
+
+def test_table_rows_of_ring_runs():
+    rows = bench.table_rows({(2, 64, 45.0): 5.1e9, (2, 64, 25.0): 5.0e9, (0, 0, 25.0): 4.0e9})
+    assert rows == [(0, 0, 25.0, 4.0), (2, 64, 25.0, 5.0), (2, 64, 45.0, 5.1)]
+
+
+@pytest.mark.parametrize("frequency", [0.0, -4e9, float("nan"), None, "4e9"])
+def test_table_rows_refuse_a_garbled_run(frequency):
+    with pytest.raises(ModelBenchError):
+        bench.table_rows({(0, 0, 25.0): 4.0e9, (0, 127, 25.0): frequency})
+
+
+def ends(scale=1.0):
+    return {(band, code, 25.0): scale * law(band, code) * 1e9 for band in range(8) for code in (0, 127)}
+
+
+def test_trial_bands_are_those_near_the_range():
+    # the stub's estimate at code 88 is 5.485 / 1.2^band GHz: bands 0 to 3 lie within 2.73 to 5.5 GHz
+    assert bench.trial_bands(ends(), 25.0) == [0, 1, 2, 3]
+    # 20 % slower, band 0 comes in at 4.39 GHz and band 3 falls out at 2.54 GHz
+    assert bench.trial_bands(ends(0.8), 25.0) == [0, 1, 2]
+
+
+def test_trial_bands_need_both_ends():
+    runs = ends()
+    del runs[(5, 127, 25.0)]
+    with pytest.raises(KeyError):
+        bench.trial_bands(runs, 25.0)
+
+
+def test_search_band_of_the_stub_ring(table):
+    # trial frequencies 5.485, 4.571, 3.809, 3.174 GHz for bands 0 to 3
+    assert bench.search_band(table, 3.0) == 3
+    assert bench.search_band(table, 3.5) == 2
+    assert bench.search_band(table, 4.5) == 1
+    assert bench.search_band(table, 5.0) == 0
+    # none fast at the trial code: band 0, as the logic falls back
+    assert bench.search_band(table, 6.0) == 0
+
+
+def test_lock_points_keep_their_spacing(table):
+    chosen = bench.lock_points(table, set())
+    for n in bench.DIVIDERS:
+        target = n * bench.REFERENCE_GHZ
+        band = bench.search_band(table, target)
+        code = bench.first_fast_code(table, band, target)
+        assert any(b == band and abs(c - code) <= bench.LOCK_POINT_CODES for b, c in chosen)
+    for band in {b for b, _ in chosen}:
+        codes = sorted(c for b, c in chosen if b == band)
+        assert all(b - a > bench.LOCK_POINT_CODES for a, b in zip(codes, codes[1:]))
+    # a measured point near a lock code takes its place
+    band, code = chosen[0]
+    assert (band, code) not in bench.lock_points(table, {(band, code + 1)})
+
+
+def test_detector_figures_of_each_corner(tmp_path):
+    for name in ("tt", "ss", "ff"):
+        corner = spice.Corner(name, tmp_path, tmp_path, 0.7, 25.0, tmp_path)
+        figures = bench.checked_detector_figures(bench.detector_figures(corner, tmp_path))
+        assert set(figures) == {"detector_offset_ps", "detector_delay_ps", "detector_aperture_ps",
+                                "select_margin_ps"}
+    corner = spice.Corner("ss", tmp_path, tmp_path, 0.665, 125.0, tmp_path)
+    assert bench.detector_figures(corner, tmp_path)["detector_offset_ps"] == -8.96
+    with pytest.raises(KeyError):
+        bench.detector_figures(spice.Corner("sf", tmp_path, tmp_path, 0.7, 25.0, tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("change", [{"select_margin_ps": float("nan")}, {"detector_delay_ps": None},
+                                    {"detector_offset_ps": "-3.45"}])
+def test_checked_detector_figures_refuse_a_garbled_one(change):
+    figures = {"detector_offset_ps": -3.45, "detector_delay_ps": 29.94, "detector_aperture_ps": 0.000244,
+               "select_margin_ps": 37.7}
+    assert bench.checked_detector_figures(figures) == figures
+    with pytest.raises(ModelBenchError):
+        bench.checked_detector_figures({**figures, **change})
+    del figures["select_margin_ps"]
+    with pytest.raises(ModelBenchError):
+        bench.checked_detector_figures(figures)
+
+
+def test_drift_keys_of_a_point():
+    keys = bench.drift_keys([(3, 88, 96)], 25.0)
+    assert keys == {(3, 88, 25.0), (3, 96, 25.0), (3, 88, 5.0), (3, 88, 45.0)}
+    # ss at 125 C moves inward alone
+    assert bench.drift_keys([(1, 120, 112)], 125.0) == {(1, 120, 125.0), (1, 112, 125.0), (1, 120, 105.0)}
