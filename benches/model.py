@@ -362,6 +362,12 @@ def run_name():
     return commit + (" with local changes" if changes else "")
 
 
+def run_folder(folder):
+    """A run folder as the include names it, from the project's root where it lies inside."""
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
+
+
 def measure_blocks(corner, folder, pool):
     """The model's block figures at the corner from short runs of each block: tuning rows, DAC currents, the
     bypassed filter's time constant and the wake count, with the search's extreme points."""
@@ -471,7 +477,7 @@ def main():
     figures = {**detector, "bypass_ps": blocks["bypass_s"] * 1e12, "wake_cycles": blocks["wake_cycles"]}
     source = (f"model bench at {corner.name}, signoff sim signoff/liemdll.toml model --corner {corner.name} on commit "
               f"{run_name()}, {time.strftime('%Y-%m-%d', time.gmtime())}: tuning, DAC law, bypass and wake from "
-              f"schematic runs in {folder}; detector and select figures of earlier runs")
+              f"schematic runs in {run_folder(folder)}; detector and select figures of earlier runs")
     include_path = folder / "liemdll_parameters.svh"
     table, written = parameters.write_include(rows, corner.name, include_path, figures, blocks["currents"], source)
     text = include_path.read_text()

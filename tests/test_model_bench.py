@@ -289,3 +289,8 @@ def test_drift_keys_of_a_point():
     assert keys == {(3, 88, 25.0), (3, 96, 25.0), (3, 88, 5.0), (3, 88, 45.0)}
     # ss at 125 C moves inward alone
     assert bench.drift_keys([(1, 120, 112)], 125.0) == {(1, 120, 125.0), (1, 112, 125.0), (1, 120, 105.0)}
+
+
+def test_run_folder_is_named_from_the_root(tmp_path):
+    assert bench.run_folder(bench.ROOT / "build" / "model_tt" / "spec") == "build/model_tt/spec"
+    assert bench.run_folder(tmp_path) == str(tmp_path.resolve())
