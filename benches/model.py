@@ -552,7 +552,7 @@ def bandwidth_main(arguments):
     corner = arguments.corner
     include_path = lock.include_dir(corner) / "liemdll_parameters.svh"
     settings = parameters.corner_settings(corner)
-    table = parameters.Tuning(parameters.read_tuning(include_path.parent / "tuning.csv", corner),
+    table = parameters.Tuning(parameters.read_tuning(lock.tuning_table(include_path.parent, corner), corner),
                               settings["temperature"], lock.include_units(include_path))
     sigma_ps = arguments.jitter_ps if arguments.jitter_ps is not None else recorded_jitter(corner)[0]
     filter_ps = include_value(include_path.read_text(), "FilterTime")
@@ -575,7 +575,7 @@ def relock_main(arguments):
     corner = arguments.relock_corner
     include_path = lock.include_dir(corner) / "liemdll_parameters.svh"
     settings = parameters.corner_settings(corner)
-    table = parameters.Tuning(parameters.read_tuning(include_path.parent / "tuning.csv", corner),
+    table = parameters.Tuning(parameters.read_tuning(lock.tuning_table(include_path.parent, corner), corner),
                               settings["temperature"], lock.include_units(include_path))
     folder = Path(arguments.folder or ROOT / "build" / "relock" / corner)
     counts = {}

@@ -40,6 +40,13 @@ def include_dir(corner):
     return ROOT / "model" / corner
 
 
+def tuning_table(include, corner):
+    """The tuning table that a model bench run copied beside its include, else the tuning bench's table from which
+    the older includes were made."""
+    beside = Path(include) / "tuning.csv"
+    return beside if beside.is_file() else CASES / f"tuning_{corner}.csv"
+
+
 def logic_sources():
     return sorted((ROOT / "rtl").glob("*.sv"))
 
@@ -168,7 +175,7 @@ def operating_point(table, corner, n, include):
 def run_lock(corner, folder, n=20, gain_scale=1.0, start_offset=START_OFFSET_CODES, start_gain=START_GAIN,
              step_ps=STEP_PS, cycles=CYCLES, table=None, include=None, step_cycle=1):
     include = include or include_dir(corner)
-    table = table or CASES / f"tuning_{corner}.csv"
+    table = table or tuning_table(include, corner)
     band, lock_code = operating_point(table, corner, n, include)
     p, s = divmod(n, 4)
     if s > p:
@@ -204,7 +211,7 @@ def main():
     parser.add_argument("--step-cycle", type=int, default=1, help="framed injection that the step reaches")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--include", help="folder of liemdll_parameters.svh, model/CORNER by default")
-    parser.add_argument("--table", help="tuning table, tests/cases/tuning_CORNER.csv by default")
+    parser.add_argument("--table", help="tuning table, tuning.csv beside the include or else tests/cases/tuning_CORNER.csv")
     parser.add_argument("--folder", help="build and run folder")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or ROOT / "build" / "model_lock" / arguments.corner)

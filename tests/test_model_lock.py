@@ -95,3 +95,9 @@ HALVED_GAIN_MISS = pytest.mark.xfail(reason="the lock verdict does not see a hal
 def test_model_with_the_ring_gain_wrong_by_two_does_not_lock(tmp_path, scale):
     result = lock.run_lock("tt", tmp_path, gain_scale=scale)
     assert not result["locked"]
+
+
+def test_tuning_table_beside_a_copied_include(tmp_path):
+    assert lock.tuning_table(tmp_path, "ss") == lock.CASES / "tuning_ss.csv"
+    (tmp_path / "tuning.csv").write_text("corner,band,code,temperature_c,frequency_ghz\n")
+    assert lock.tuning_table(tmp_path, "ss") == tmp_path / "tuning.csv"
