@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import logic, model_blocks, tuning
-from model import bandwidth, lock, noise_budget, parameters, relock, transfer
+from model import bandwidth, detector_runs, lock, noise_budget, parameters, relock, transfer
 from sim import code_search, measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,16 +42,6 @@ MEASURED_POINTS = 3
 TRIAL_MARGIN = 1.1
 # a lock code of N = 12 to 20 has its own ring run unless its band has one this near
 LOCK_POINT_CODES = 4
-EARLIER_DETECTOR_FIGURES = {
-    "tt": {"detector_offset_ps": -3.45, "detector_delay_ps": 29.94, "detector_aperture_ps": 0.000244,
-           "select_margin_ps": 37.7},
-    "ss": {"detector_offset_ps": -8.96, "detector_delay_ps": 41.69, "detector_aperture_ps": 0.000244,
-           "select_margin_ps": 29.9},
-    "ff": {"detector_offset_ps": 0.36, "detector_delay_ps": 22.25, "detector_aperture_ps": 0.000244,
-           "select_margin_ps": 47.4},
-}
-
-
 class ModelBenchError(RuntimeError):
     pass
 
@@ -331,9 +321,10 @@ def drift_keys(points, temperature):
 
 def detector_figures(corner, folder):
     """Detector offset, clock to early and aperture at the 5.0 GHz end, and the select margin, in ps."""
-    # the figures the Makefile gave before this bench measured its blocks, from the mismatch and divider benches of
-    # earlier circuits; the merge puts detector_runs.measure(corner, folder, log) in their place
-    return dict(EARLIER_DETECTOR_FIGURES[corner.name])
+    figures = detector_runs.measure(corner, folder / "detector", log)
+    if figures["aperture_bound"]:
+        log("detector runs: the aperture is a bound")
+    return figures
 
 
 def checked_detector_figures(figures):
@@ -465,8 +456,8 @@ def main():
     if settings["temperature"] != corner.temp:
         raise ModelBenchError(f"corner {corner.name} runs at {corner.temp} C, its limits at "
                               f"{settings['temperature']} C")
-    detector = checked_detector_figures(detector_figures(corner, folder))
     stages = spice.StageClock(log)
+    detector = checked_detector_figures(detector_figures(corner, folder))
     with ThreadPoolExecutor(RING_RUNS_AT_ONCE) as pool:
         blocks = measure_blocks(corner, folder, pool)
     block_minutes = stages.end("block runs")

@@ -259,16 +259,29 @@ def test_lock_points_keep_their_spacing(table):
     assert (band, code) not in bench.lock_points(table, {(band, code + 1)})
 
 
-def test_detector_figures_of_each_corner(tmp_path):
-    for name in ("tt", "ss", "ff"):
-        corner = spice.Corner(name, tmp_path, tmp_path, 0.7, 25.0, tmp_path)
-        figures = bench.checked_detector_figures(bench.detector_figures(corner, tmp_path))
-        assert set(figures) == {"detector_offset_ps", "detector_delay_ps", "detector_aperture_ps",
-                                "select_margin_ps"}
+def test_detector_figures_come_from_the_detector_runs(tmp_path, monkeypatch):
+    calls = []
+
+    def measured(corner, folder, log):
+        calls.append((corner.name, folder))
+        return {"detector_offset_ps": 4.7337, "detector_delay_ps": 41.7425, "detector_aperture_ps": 0.211896,
+                "select_margin_ps": 30.5683, "cpu_minutes": 1.32, "aperture_bound": False}
+
+    monkeypatch.setattr(bench.detector_runs, "measure", measured)
     corner = spice.Corner("ss", tmp_path, tmp_path, 0.665, 125.0, tmp_path)
-    assert bench.detector_figures(corner, tmp_path)["detector_offset_ps"] == -8.96
-    with pytest.raises(KeyError):
-        bench.detector_figures(spice.Corner("sf", tmp_path, tmp_path, 0.7, 25.0, tmp_path), tmp_path)
+    figures = bench.checked_detector_figures(bench.detector_figures(corner, tmp_path))
+    assert calls == [("ss", tmp_path / "detector")]
+    assert figures == {"detector_offset_ps": 4.7337, "detector_delay_ps": 41.7425, "detector_aperture_ps": 0.211896,
+                       "select_margin_ps": 30.5683}
+
+
+def test_detector_figures_fail_with_their_runs(tmp_path, monkeypatch):
+    def failed(corner, folder, log):
+        raise spice.SimulationError("the flip search found no decision")
+
+    monkeypatch.setattr(bench.detector_runs, "measure", failed)
+    with pytest.raises(spice.SimulationError):
+        bench.detector_figures(spice.Corner("tt", tmp_path, tmp_path, 0.7, 25.0, tmp_path), tmp_path)
 
 
 @pytest.mark.parametrize("change", [{"select_margin_ps": float("nan")}, {"detector_delay_ps": None},
