@@ -14,10 +14,12 @@ REFERENCE_HZ = 250e6
 N = 20
 TARGET_HZ = N * REFERENCE_HZ
 BAND = (1e6, 125e6)
-# the injection is taken to replace the ring's edge outright
+# the injection is taken to replace the ring's edge outright where no measured strength is given
 BETA = 1.0
+BETA_SOURCE = "taken as 1, the injection replacing the ring's edge outright"
 # the specification's ceiling on the tracking bandwidth, the worst case for the detector's share
 LOOP_BANDWIDTH = 5e6
+BANDWIDTH_SOURCE = "the specification's ceiling on the tracking bandwidth"
 # the detector compares two matched buffers, so the clock buffer's noise counts twice
 DETECTOR_BUFFERS = 2
 GRID = np.geomspace(*BAND, 241)
@@ -134,8 +136,16 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def budget(corner, folder, point=None, bandwidth=LOOP_BANDWIDTH, beta=BETA):
+def budget(corner, folder, point=None, bandwidth=LOOP_BANDWIDTH, beta=BETA, bandwidth_source=BANDWIDTH_SOURCE,
+           beta_source=BETA_SOURCE):
     """The random-jitter budget at one corner; returns the output spectra by source and the integrated jitter."""
+    return shape(analyse(corner, folder, point), bandwidth, beta, bandwidth_source, beta_source)
+
+
+def analyse(corner, folder, point=None):
+    """The budget's simulations at one corner: the ring's sensitivities and device noise, the bias and DAC's rate
+    noise and the injected edge's noise, which shape() turns into spectra for a bandwidth and an injection
+    strength."""
     folder = Path(folder)
     # threads wait on one another's runs, so there are more of them than simulations at a time
     with ThreadPoolExecutor(6) as pool:
@@ -192,11 +202,38 @@ def budget(corner, folder, point=None, bandwidth=LOOP_BANDWIDTH, beta=BETA):
                 for label, _ in EDGE_GROUPS}
     for label, (variance, _) in per_edge.items():
         log(f"{label}: {np.sqrt(variance) * 1e15:.1f} fs rms white on each edge")
+    write_isf(folder / "isf.csv", ring, isf)
+    return {"corner": corner.name, "folder": folder, "point": point, "frequency": f0, "parameters": parameters,
+            "white": white_total, "flicker": flicker_total, "flicker_at": flicker_at, "exponent": exponent,
+            "bias_frequency": bias_frequency, "bias_density": bias_density, "per_edge": per_edge,
+            "edge_exponent": edge_exponent}
+
+
+def checked_inputs(bandwidth, beta):
+    """The loop bandwidth must be positive and the injection strength must leave a stable injection, 0 < beta < 2,
+    since the error left after an injection is (1 - beta) of the error before it."""
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise measure.MeasurementError(f"loop bandwidth {bandwidth} Hz")
+    if not (np.isfinite(beta) and 0 < beta < 2):
+        raise measure.MeasurementError(f"injection strength {beta} leaves no stable injection")
+    return float(bandwidth), float(beta)
+
+
+def shape(analysis, bandwidth=LOOP_BANDWIDTH, beta=BETA, bandwidth_source=BANDWIDTH_SOURCE, beta_source=BETA_SOURCE):
+    """Output spectra by source and the integrated jitter from the budget's simulations, with the detector's noise
+    tracked up to bandwidth and the injection taking the share beta of the error at the injected edge."""
+    bandwidth, beta = checked_inputs(bandwidth, beta)
+    f0, folder = analysis["frequency"], Path(analysis["folder"])
+    white_total, flicker_total = analysis["white"], analysis["flicker"]
+    flicker_at, exponent = analysis["flicker_at"], analysis["exponent"]
+    per_edge, edge_exponent = analysis["per_edge"], analysis["edge_exponent"]
+    log(f"shaping with beta {beta:g} ({beta_source}) and the detector's noise tracked up to {bandwidth / 1e6:g} MHz "
+        f"({bandwidth_source})")
 
     # output spectra
     ring_white = lambda f: phase_noise.free_running(f, white_total, 0.0, flicker_at, exponent, f0)
     ring_flicker = lambda f: phase_noise.free_running(f, 0.0, flicker_total, flicker_at, exponent, f0)
-    ring_bias = bias_spectrum(bias_frequency, bias_density, f0)
+    ring_bias = bias_spectrum(analysis["bias_frequency"], analysis["bias_density"], f0)
     sources = {
         "ring thermal": phase_noise.injected_ring(GRID, ring_white, N, f0, beta),
         "ring flicker": phase_noise.injected_ring(GRID, ring_flicker, N, f0, beta),
@@ -215,10 +252,9 @@ def budget(corner, folder, point=None, bandwidth=LOOP_BANDWIDTH, beta=BETA):
     jitter = {label: phase_noise.rms_jitter(GRID, spectrum, *BAND) for label, spectrum in sources.items()}
     jitter["total"] = phase_noise.rms_jitter(GRID, total, *BAND)
     write_spectra(folder / "noise_spectra.csv", GRID, sources, total, free, f0)
-    write_isf(folder / "isf.csv", ring, isf)
-    plot_spectra(folder / "noise_spectra.png", GRID, sources, total, free, f0, corner.name)
-    return {"point": point, "frequency": f0, "jitter": jitter, "parameters": parameters, "beta": beta,
-            "bandwidth": bandwidth}
+    plot_spectra(folder / "noise_spectra.png", GRID, sources, total, free, f0, analysis["corner"])
+    return {"point": analysis["point"], "frequency": f0, "jitter": jitter, "parameters": analysis["parameters"],
+            "beta": beta, "bandwidth": bandwidth, "beta_source": beta_source, "bandwidth_source": bandwidth_source}
 
 
 def write_spectra(path, frequency, sources, total, free, ring_frequency):
@@ -272,8 +308,9 @@ def report(result):
     log(f"jitter_rms_ps is an estimate from .noise at frozen bias points of the cycle and impulse sensitivities "
         f"from charge kicks (schematic), integrated from 1 to 125 MHz at {result['frequency'] / 1e9:.3f} GHz, N = {N}. "
         f"The ASAP7 model cards set no noise parameters, so the BSIM-CMG defaults apply: {models}. The injection "
-        f"is taken to replace the ring's edge outright (beta = {result['beta']:g}), and the detector's noise passes "
-        f"the frequency loop up to {result['bandwidth'] / 1e6:g} MHz.")
+        f"takes the share beta = {result['beta']:.3f} of the error at the injected edge ({result['beta_source']}), "
+        f"and the detector's noise passes the frequency loop up to {result['bandwidth'] / 1e6:.3f} MHz "
+        f"({result['bandwidth_source']}).")
 
 
 def main():

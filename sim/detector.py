@@ -100,8 +100,20 @@ class Timeline:
 
 
 def pulse_source(name, node, rise, width):
-    return (f"V{name} {node} 0 PWL(0 0 {rise:.6e} 0 {rise + SOURCE_EDGE:.6e} {{vdd}} "
-            f"{rise + width:.6e} {{vdd}} {rise + width + SOURCE_EDGE:.6e} 0)")
+    return pulse_train_source(name, node, [(rise, width)])
+
+
+def pulse_train_source(name, node, pulses):
+    """A source of pulses (rise, width) with SOURCE_EDGE edges, low between them."""
+    points = ["0 0"]
+    last = 0.0
+    for rise, width in pulses:
+        if not (rise > last and width > SOURCE_EDGE):
+            raise ValueError(f"pulse at {rise:g} s of {width:g} s overlaps the one before or has no top")
+        points += [f"{rise:.6e} 0", f"{rise + SOURCE_EDGE:.6e} {{vdd}}", f"{rise + width:.6e} {{vdd}}",
+                   f"{rise + width + SOURCE_EDGE:.6e} 0"]
+        last = rise + width + SOURCE_EDGE
+    return f"V{name} {node} 0 PWL({' '.join(points)})"
 
 
 def band_sources(band):
@@ -117,12 +129,20 @@ def gate_load(name, node, fins):
 
 
 def deck(corner, band, bias, stop, reference=None, tc=None, offsets=None, preset=None, probes=DECISION_PROBES,
-         nodeset="", restart=None, state_nodes=()):
+         nodeset="", restart=None, state_nodes=(), reference_pulses=None, tc_pulses=None):
     """The ring released from the sleep of its stages at RING_RELEASE, with every load of its nodes and the
     retime block on n1, the reference path from a source with one pulse at the given time (none: held low),
     tc from a source with one pulse (start, width) or held low, and the detector. Times are from the ring's
-    start. A deck given a restart begins at its time from its node voltages, with the ring already released,
-    and one given state nodes writes them to state files at its stop."""
+    start. reference_pulses and tc_pulses, lists of (rise, width), give trains of pulses instead. A deck given a
+    restart begins at its time from its node voltages, with the ring already released, and one given state nodes
+    writes them to state files at its stop."""
+    if reference_pulses is not None or tc_pulses is not None:
+        if reference is not None or tc is not None or restart is not None:
+            raise ValueError("pulse trains take no single reference or tc pulse and no restart")
+        reference_source = "Vrefsource ref_source 0 0" if reference_pulses is None else \
+            pulse_train_source("refsource", "ref_source", reference_pulses)
+        tc_source = "Vtcsource tc_source 0 0" if tc_pulses is None else \
+            pulse_train_source("tcsource", "tc_source", tc_pulses)
     origin = 0.0 if restart is None else restart.time
     if restart is not None:
         if preset is not None:
@@ -133,10 +153,11 @@ def deck(corner, band, bias, stop, reference=None, tc=None, offsets=None, preset
             raise ValueError(f"tc moves at {tc[0]:g} s, before the restart at {origin:g} s")
     if not stop > origin:
         raise ValueError(f"the run stops at {stop:g} s, not after its start at {origin:g} s")
-    reference_source = "Vrefsource ref_source 0 0" if reference is None else \
-        pulse_source("refsource", "ref_source", reference - origin, 2 * RING_RELEASE + stop)
-    tc_source = "Vtcsource tc_source 0 0" if tc is None else \
-        pulse_source("tcsource", "tc_source", tc[0] - origin, tc[1])
+    if reference_pulses is None and tc_pulses is None:
+        reference_source = "Vrefsource ref_source 0 0" if reference is None else \
+            pulse_source("refsource", "ref_source", reference - origin, 2 * RING_RELEASE + stop)
+        tc_source = "Vtcsource tc_source 0 0" if tc is None else \
+            pulse_source("tcsource", "tc_source", tc[0] - origin, tc[1])
     release = "0" if restart is not None else \
         f"PWL(0 {{vdd}} {RING_RELEASE:.3e} {{vdd}} {RING_RELEASE + SOURCE_EDGE:.3e} 0)"
     alters = "\n".join(f"alter @{name}[delvtrand]={value:.6e}" for name, value in (offsets or {}).items())
@@ -687,7 +708,41 @@ class Bench:
         """The band and code at which calibration leaves the ring for a target frequency, and a free run there
         that gives the ring's own edges, the delay of the reference path, tc's timing and the initial solution."""
         band, code = calibrated_setting(self.frequency, target)
-        end = End(name, band, code, self.frequency(band, code), self.bias(code))
+        end, log, timeline, falls = self.free_end(name, band, code)
+        stop = RING_RELEASE + (max(SETTLED_EDGES) + 1) / self.frequency(band, code)
+        vdd = self.corner.vdd
+        skip = set(RETIME_IDLE) | {"xbbpd.sq", "xbbpd.sqb", "early"}
+        end.nodeset = initial_solution(log, skip)
+        end.nodes = [node for node, _ in solution_levels(log)]
+        end.restart = end.tc[0] - RESTART_LEAD
+        if not RING_RELEASE + SOURCE_EDGE < end.restart < timeline.test - end.half_period:
+            raise MeasurementError(f"the restart at {end.restart * 1e12:.1f} ps does not lie between the ring's "
+                                   "release and its test edge")
+        period = 1 / end.frequency
+
+        # The drift that the phase steps are taken against comes from the free ring restarted as the window
+        # runs are, so that whatever the restart does to the ring drops out.
+        end.start = self.startup(end, None, self.folder / f"{name}_nominal")
+        _, restarted = self.simulate(deck(self.corner, band, end.bias, stop, reference=timeline.reference,
+                                          probes="v(n1)", restart=end.start), self.folder / f"{name}_free_restart",
+                                     "free run")
+        restarted_falls = ring_falls(restarted["time"] + end.restart, restarted["v(n1)"], vdd, end.start.falls)
+        moved = restart_shift(falls, restarted_falls)
+        continuous = ring_advance(falls)
+        end.drift = ring_advance(restarted_falls)
+        self.note(f"{name} end: band {band} code {code} at {1e-9 / period:.4f} GHz for a target of "
+                  f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
+                  f"{end.reference_delay * 1e12:.1f} ps, tc source from {end.tc[0] * 1e12:.1f} ps, restart at "
+                  f"{end.restart * 1e12:.1f} ps, free-run drift {end.drift * 1e12:+.4f} ps restarted and "
+                  f"{continuous * 1e12:+.4f} ps in one run, restart moved the free ring's falling n1 edges by at "
+                  f"most {moved * 1e12:.4f} ps")
+        return end
+
+    def free_end(self, name, band, code, bias=None):
+        """A free run at a band and code, or at the given starving bias, with one reference edge at the ring's
+        test edge: the ring's own edges, the delay of the reference path and tc's timing. Returns the end, the
+        run's log, its timeline and the ring's falling n1 edges."""
+        end = End(name, band, code, self.frequency(band, code), bias or self.bias(code))
         period = 2 * end.half_period
         # long enough for the last settled edge, with half a period to spare
         stop = RING_RELEASE + (max(SETTLED_EDGES) + 1) * period
@@ -714,31 +769,7 @@ class Bench:
         tc_at = n1_rises[TEST_EDGE - 3] + TC_DELAY * period
         end.tc = (float(tc_at - SOURCE_EDGE / 2), TC_WIDTH * period)
         end.stop = float(falls[max(SETTLED_EDGES) - 1] + period / 2)
-        skip = set(RETIME_IDLE) | {"xbbpd.sq", "xbbpd.sqb", "early"}
-        end.nodeset = initial_solution(log, skip)
-        end.nodes = [node for node, _ in solution_levels(log)]
-        end.restart = end.tc[0] - RESTART_LEAD
-        if not RING_RELEASE + SOURCE_EDGE < end.restart < timeline.test - end.half_period:
-            raise MeasurementError(f"the restart at {end.restart * 1e12:.1f} ps does not lie between the ring's "
-                                   "release and its test edge")
-
-        # The drift that the phase steps are taken against comes from the free ring restarted as the window
-        # runs are, so that whatever the restart does to the ring drops out.
-        end.start = self.startup(end, None, self.folder / f"{name}_nominal")
-        _, restarted = self.simulate(deck(self.corner, band, end.bias, stop, reference=timeline.reference,
-                                          probes="v(n1)", restart=end.start), self.folder / f"{name}_free_restart",
-                                     "free run")
-        restarted_falls = ring_falls(restarted["time"] + end.restart, restarted["v(n1)"], vdd, end.start.falls)
-        moved = restart_shift(falls, restarted_falls)
-        continuous = ring_advance(falls)
-        end.drift = ring_advance(restarted_falls)
-        self.note(f"{name} end: band {band} code {code} at {1e-9 / period:.4f} GHz for a target of "
-                  f"{target / 1e9:.2f} GHz, test edge at {end.test * 1e12:.1f} ps, reference path "
-                  f"{end.reference_delay * 1e12:.1f} ps, tc source from {end.tc[0] * 1e12:.1f} ps, restart at "
-                  f"{end.restart * 1e12:.1f} ps, free-run drift {end.drift * 1e12:+.4f} ps restarted and "
-                  f"{continuous * 1e12:+.4f} ps in one run, restart moved the free ring's falling n1 edges by at "
-                  f"most {moved * 1e12:.4f} ps")
-        return end
+        return end, log, timeline, falls
 
     def startup(self, end, offsets, folder, preset=None):
         """The ring's start-up at a band end with a seed's offsets, to the end's restart time: the falling n1
