@@ -15,17 +15,16 @@ TARGET_HZ = N * REFERENCE_HZ
 # the loop bench's check step, the reference moved later
 STEP_S = 20e-12
 # Injections are numbered from 0, the first at the free ring's test edge. The map is read from the stepped
-# injection and MAP_INJECTIONS - 1 after it. At tt the error of a run with no step still rose by 1 to 2 ps an
-# injection at the fifth, as the held gates settle behind the DAC's 16 ns filter, so the step's own response is
-# the stepped run's error less that of a run at the same code without the step, which runs beside it.
+# injection and MAP_INJECTIONS - 1 after it. At tt the error of a run without the step still rose by about 1 ps an
+# injection over those injections, a slow settling whose cause is not known, so the step's own response is the
+# stepped run's error less that of a run at the same code without the step, which runs beside it.
 STEP_INJECTION = 5
 MAP_INJECTIONS = 4
-# The search starts at the free ring's 5.0 GHz code, where the ring held at tt settled 6 ps early; two codes
-# below it the ring came 8 to 17 ps late and had not settled after four injections, and four codes above it
-# ran 46 ps early and the select timed every second injection.
+# The search starts at the free ring's 5.0 GHz code and moves by the free ring's step a code. At tt the ring held
+# at code 57 came 8 to 17 ps late, and at code 62 it ran 46 ps early and the select timed every second injection.
 SEARCH_RUNS = 3
 LOCK_TOLERANCE_S = 2e-12
-# the stepped injection's deviation must be the step itself, since the ring's own edge comes before the reference
+# the ring's own edge at the stepped injection owes nothing to the step, so its deviation must be the step itself
 STEP_TOLERANCE_S = 2e-12
 CODE_LIMITS = (1.0, 126.0)
 PROBES = "v(fb) v(ref_g) v(n1) v(sel)"
@@ -264,8 +263,9 @@ def measure_injection(corner, folder, sink=log, slots=None):
 
 
 def measure(corner, folder, log):
-    """The injected ring's return map after a reference step at the 5.0 GHz lock point, the DAC held at the
-    fractional code where the settled error is zero, and the injection strength beta = 1 - slope."""
+    """The injected ring's return map after a reference step at the 5.0 GHz lock point, the starving gates held at
+    the fractional code where the error without the step averages within LOCK_TOLERANCE_S of zero, and the
+    injection strength beta = 1 - slope."""
     return measure_injection(corner, folder, log)
 
 

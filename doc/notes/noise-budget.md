@@ -45,8 +45,8 @@ The CPU time splits into the operating point (about 2 minutes), nine ring transi
 ## Assumptions and limits
 
 - The ASAP7 model cards set no noise parameters, so every figure uses the BSIM-CMG defaults: NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1, EM = 4.1e7, read by showmod and printed with the result.
-- beta = 1: each injection is taken to replace the ring's edge outright. The loop bench's injected-edge errors have not been used to measure beta.
-- The detector's noise passes the loop at the specification's ceiling of 5 MHz, and only the two detector buffers are counted; the sense amplifier's own noise is not modelled.
+- The results above take beta = 1, each injection replacing the ring's edge outright. model/injection_runs.py now measures beta from the injected ring's return map, 1.277 at tt, and with it the tt estimate falls to 1.276 ps (doc/notes/injection-strength.md).
+- The results above pass the detector's noise through the loop at the specification's ceiling of 5 MHz, and `budget()` and `shape()` now take the bandwidth as an input. Only the two detector buffers are counted, and the sense amplifier's own noise is not modelled.
 - The frequency loop's tracking of low-frequency ring and bias noise within its bandwidth is left out, which overstates those shares slightly.
 - The reference source is taken as noiseless, and supply noise and the delta-sigma dither are not random jitter here.
 - The frozen-bias points hold their nodes at DC, so the noise of a node is that of its devices at the cycle's voltages, and stack nodes between held nodes (the mux stacks, phead) settle to DC. The white noise is read at 1 GHz and the flicker at 1 MHz.
