@@ -204,10 +204,18 @@ class Runs:
         return errors, margins
 
     def pair(self, code):
-        """The runs with and without the step at one code, side by side."""
+        """The runs with and without the step at one code, side by side. A stepped run that cannot be read is
+        returned as its error, since away from lock the search needs only the run without the step."""
+        def stepped_run():
+            try:
+                return self.injected(code, True)
+            except MeasurementError as error:
+                self.sink(f"code {code:.3f} stepped: {error}")
+                return error
         with ThreadPoolExecutor(2) as pool:
-            stepped, held = pool.map(lambda step: self.injected(code, step), (True, False))
-        return stepped, held
+            stepped = pool.submit(stepped_run)
+            held = self.injected(code, False)
+            return stepped.result(), held
 
 
 def measure_injection(corner, folder, sink=log, slots=None):
@@ -229,10 +237,13 @@ def measure_injection(corner, folder, sink=log, slots=None):
             code = lock_code(points)
         if not CODE_LIMITS[0] <= code <= CODE_LIMITS[1]:
             raise MeasurementError(f"the lock code {code:.3f} lies outside the codes")
-        (stepped, margins), (held, _) = runs.pair(code)
+        stepped, (held, _) = runs.pair(code)
         settled, rise = settled_error(held)
         points.append((code, settled))
         if abs(settled) <= LOCK_TOLERANCE_S:
+            if isinstance(stepped, MeasurementError):
+                raise stepped
+            stepped, margins = stepped
             break
     else:
         raise MeasurementError(f"no pair of {SEARCH_RUNS} settled within {LOCK_TOLERANCE_S * 1e12:g} ps of the "

@@ -228,3 +228,59 @@ def test_report_names_the_source_of_beta_and_bandwidth(tmp_path, capsys):
     text = capsys.readouterr().err
     assert "beta = 1.280 of the error at the injected edge (the injected ring's return map)" in text
     assert "up to 1.564 MHz (the model bench's jitter transfer)" in text
+
+
+class FakeBench:
+    def frequency(self, band, code):
+        return 5e9 * (1 + 0.004 * (code - 59))
+
+    def free_end(self, name, band, code):
+        return an_end(), "", None, None
+
+    def cpu_minutes(self):
+        return 1.0
+
+
+def fake_runs(settled_at, stepped_fails):
+    """Runs whose error without the step averages settled_at(code) over the map, and whose stepped run at the
+    codes in stepped_fails cannot be read."""
+    class Runs:
+        def __init__(self, corner, folder, sink, slots=None):
+            self.bench = FakeBench()
+            self.end = None
+            self.count = 0
+            self.codes = []
+
+        def pair(self, code):
+            self.codes.append(code)
+            self.count += 2
+            held = np.full(9, settled_at(code))
+            if any(abs(code - failing) < 1e-9 for failing in stepped_fails):
+                return MeasurementError("ring cycles between injections [20, 19], against 20"), (held, None)
+            stepped = held.copy()
+            stepped[5:] += -20e-12 * (-0.3) ** np.arange(4)
+            return (stepped, np.full(9, 30e-12)), (held, None)
+    return Runs
+
+
+def test_search_goes_past_an_unreadable_stepped_run_away_from_lock(monkeypatch):
+    # 15 ps late at the free ring's code, 12 ps a code, so lock lies 1.25 codes above
+    settled_at = lambda code: 15e-12 - 12e-12 * (code - 59)
+    monkeypatch.setattr(injection_runs.detector, "calibrated_setting", lambda frequency, target: (4, 59))
+    monkeypatch.setattr(injection_runs, "Runs", fake_runs(settled_at, [59.0]))
+    result = injection_runs.measure_injection(types.SimpleNamespace(), "folder", lambda text: None)
+    assert abs(result["lock_code"] - 60.25) < 0.2
+    assert abs(result["settled_error_ps"]) <= 2
+    assert result["return_map_slope"] == pytest.approx(-0.3, rel=1e-9)
+    assert result["injection_beta"] == pytest.approx(1.3, rel=1e-9)
+
+
+def test_search_fails_on_an_unreadable_stepped_run_at_lock_or_no_lock(monkeypatch):
+    monkeypatch.setattr(injection_runs.detector, "calibrated_setting", lambda frequency, target: (4, 59))
+    monkeypatch.setattr(injection_runs, "Runs", fake_runs(lambda code: 0.5e-12, [59.0]))
+    with pytest.raises(MeasurementError):
+        injection_runs.measure_injection(types.SimpleNamespace(), "folder", lambda text: None)
+    # an error that rises with the code stops the search
+    monkeypatch.setattr(injection_runs, "Runs", fake_runs(lambda code: 15e-12 + 1e-15 * code, []))
+    with pytest.raises(MeasurementError):
+        injection_runs.measure_injection(types.SimpleNamespace(), "folder", lambda text: None)
