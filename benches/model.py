@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import logic, model_blocks, tuning
-from model import bandwidth, detector_runs, lock, noise_budget, parameters, relock, transfer
+from model import bandwidth, detector_runs, injection_runs, lock, noise_budget, parameters, relock, transfer
 from sim import code_search, measure, ring, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -420,6 +420,14 @@ def write_table(path, corner_name, rows):
             writer.writerow([corner_name, band, code, f"{temperature:g}", f"{frequency:.5f}"])
 
 
+def noise_and_injection(corner, folder):
+    """The noise budget's simulations and the injection strength measured on the injected ring, one after the
+    other, within the noise budget's two simulators."""
+    analysis = noise_budget.analyse(corner, folder / "noise")
+    injection = injection_runs.measure(corner, folder / "injection", log)
+    return analysis, injection
+
+
 def relock_point(folder, name, band, highest, include_text):
     """Both relock cases from one extreme: the logic closed around the model with the measured drift."""
     include = folder / name
@@ -498,7 +506,7 @@ def main():
         includes[end] = with_drift(text, band, drifts, note)
 
     with ThreadPoolExecutor(2) as pool:
-        noise_job = pool.submit(noise_budget.budget, corner, folder / "noise") if corner.name == "tt" else None
+        noise_job = pool.submit(noise_and_injection, corner, folder) if corner.name == "tt" else None
         counts = {}
         for end, (band, code, other) in points.items():
             counts.update(relock_point(folder, end, band, end == "highest", includes[end]))
@@ -506,12 +514,18 @@ def main():
             log(f"the random-jitter row judges tt alone, so the noise budget does not run at {corner.name}")
             sigma_ps, source = recorded_jitter(corner.name)
             log(f"bandwidth at the recorded jitter {sigma_ps:.3f} ps of {source}")
-            result = None
+            analysis = None
         else:
-            result = noise_job.result()
-            sigma_ps = result["jitter"]["total"] * 1e12
+            analysis, injection = noise_job.result()
+            beta = injection["injection_beta"]
+            beta_source = (f"1 less the return map slope {injection['return_map_slope']:+.3f} of the injected ring held "
+                           f"at band {injection['band']} code {injection['lock_code']:.3f}, schematic")
+            # the bandwidth is measured at the jitter, so the first estimate takes the specification's ceiling
+            first = noise_budget.shape(analysis, beta=beta, beta_source=beta_source)
+            sigma_ps = first["jitter"]["total"] * 1e12
+            log(f"jitter at the specification's ceiling on the bandwidth {sigma_ps:.3f} ps")
 
-    stages.end("relock runs" + (" and noise budget" if result is not None else ""))
+    stages.end("relock runs" + (" and noise budget" if analysis is not None else ""))
     worst_case, worst_cycles = relock.worst(counts)
     filter_ps = include_value(text, "FilterTime")
     worst = worst_bandwidth(table, sigma_ps, filter_ps)
@@ -527,8 +541,14 @@ def main():
     if bound:
         log("the response stayed above -3 dB to the top of the sweep, so bandwidth_mhz is a lower bound")
     log(f"relock worst at {worst_case}: " + ", ".join(f"{key} {value}" for key, value in sorted(counts.items())))
-    if result is not None:
-        noise_budget.report(result)
+    if analysis is not None:
+        # a bound at the sweep's top says nothing of how far the loop passes the detector's noise
+        tracked = noise_budget.LOOP_BANDWIDTH if bound else measured
+        tracked_source = ("the specification's ceiling, since the measured bandwidth is a bound" if bound else
+                          f"the model's jitter transfer with the logic at N = {point.n}")
+        noise_budget.report(noise_budget.shape(analysis, bandwidth=tracked, beta=beta,
+                                               bandwidth_source=tracked_source, beta_source=beta_source))
+        injection_runs.report(injection)
     print(f"relock_cycles = {worst_cycles}")
     print(f"bandwidth_mhz = {measured / 1e6:.3f}")
     print(f"bandwidth_linearised_mhz = {worst.bandwidth / 1e6:.3f}")
