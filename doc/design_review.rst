@@ -92,7 +92,7 @@ Second review
      - The relock count from wake leaves out the restart of the bias and DAC, which no bench measures.
      - high
      - The wake transient of bias, DAC and filter is measured at each corner and enters the model.
-     - standby bench, wake_cycles at every corner; its entry into the model is pending
+     - model bench, the wake count of bias, DAC and filter alone in the include of each run; standby bench wake_cycles at every corner
    * - C4
      - A ring slow beyond the select window at ss gets a decision of the wrong sign, because ref_g follows sel when the reference is already high.
      - high
@@ -256,6 +256,11 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - high
      - Lock also needs both detector decisions and no run of more than eight equal ones, in both forms and in the settling run. The transistor run seeks the detector's flip from 1/32 code a decision and must reach the tracking gain within 12 cycles before the eight judged ones, after a live start that settles the running ring. The settling run's detector flip, clock-to-early and select delays and filter time constants are fitted in the same bench (doc/notes/loop-one-sided-lock.md). ss still fails, by the cycle at which it reaches the tracking gain and half a code (pending).
      - loop bench at tt, ss and ff (locked at tt and ff); tests/test_measure.py, the one-sided and run-length cases of lock_verdict; tests/test_loop_bench.py, the fitted blocks and the return map; tests/test_logic_loop.py, a changed detector offset moves the behavioural loop; `make loop-full` on commit 5c57291 locked at no corner: at tt every decision at the tracking gain was late, ss ended 0.642 code below its calibration, and ff's modulator dither gave 5.30 ps (doc/notes/loop-full-run.md)
+   * - H5
+     - The model's block figures (wake count, select margin, detector offset and delay, bypassed time constant) were typed in the Makefile, its tuning table came from an old commit, its DAC law was uniform and its aperture was the bisection's floor, so the planted bias fault did not reach the model.
+     - high
+     - The model bench measures at its corner, in its own run, the tuning points about the band ends, the trial code and the lock codes, the DAC law, the bypassed time constant, the wake count of bias, DAC and filter alone, and the detector offset, clock to early, aperture and select margin from short runs of ring, reference path, retime and detector (model/detector_runs.py). It writes the include into its run folder and runs the model on it. The committed includes are copied from its runs by `make model-include` and name their run (doc/notes/model-bench.md, doc/notes/model-detector-runs.md).
+     - model bench at tt, ss and ff; tests/test_model_blocks.py, a ring 20 % slower moves the include's table by the known law; tests/test_detector_runs.py; the bias fault at ff moved the include's DAC current at code 0 from 114.388 to 80.224 µA and relock from 18 to 23 cycles (doc/notes/model-bench.md)
    * - H6
      - The wake count was 10 to 15 cycles, of which the cold bias and nbias took 7 at tt and 9 at ss, and vn and vp, taken to the rails in standby, refilled through the bypassed filter in about eight cycles at ss, so relock missed 16 cycles at tt and ss.
      - high
@@ -264,8 +269,8 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
    * - H7
      - The tracking bandwidth linearised the detector around the integrated output jitter rather than the injected-edge error with the modulator's dither, so 7.9 to 11.3 MHz was only an upper bound, and halving the step blindly would also halve the slew and the loss-of-lock run.
      - medium
-     - The bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model, with the dither and ring period noise at the noise budget's jitter. It measured 9.547, 8.632 and 7.690 MHz at 2^-6 code and 5.292, 5.529 and 3.121 MHz at 2^-7 code, so the tracking step is 2^-8 code (gain index 11), which gives 2.244, 2.614 and 1.258 MHz (doc/notes/model-tracking-bandwidth.md).
-     - model bench bandwidth_mhz; tests/test_transfer.py, a first-order loop with a closed-form -3 dB point; logic bench loss and rail cases at 2^-8 code
+     - The bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model, with the dither and ring period noise at the noise budget's jitter. It measured 9.547, 8.632 and 7.690 MHz at 2^-6 code and 5.292, 5.529 and 3.121 MHz at 2^-7 code, so the tracking step is 2^-8 code (gain index 11), which gives 2.244, 2.614 and 1.258 MHz (doc/notes/model-tracking-bandwidth.md). The noise budget passes the detector's noise at the measured bandwidth and shapes the other sources with the injection strength measured on the injected ring held at its lock code, 1 less the return map's slope after a 20 ps step (model/injection_runs.py, 1.277 at tt and 1.390 at ss, doc/notes/injection-strength.md).
+     - model bench bandwidth_mhz; tests/test_transfer.py, a first-order loop with a closed-form -3 dB point; logic bench loss and rail cases at 2^-8 code; tests/test_injection_runs.py, geometric error sequences of both signs and the injection gain at a known strength; model bench jitter_rms_ps at tt
    * - H8
      - After the 20 ps step the transistor cycles decided at 1/64 code under the dither, so a model with its oscillator gain doubled would agree, and the GAIN_SCALE test scaled about code 0.
      - medium
@@ -291,6 +296,11 @@ The sign-off run of the corners work was repeated in a clean clone and its decks
      - high
      - The band bank on ref_g is in the design, beside refbuf in the top level and the benches. Stage 3 and the replica are still starved from the DAC code. Three attempts at driving them from a fixed light bias broke the tuning range at ff, because stage 3 gives much of the tuning at the heavy bands (doc/notes/ring-stage3-drive.md), so the fix needs a change of the plan (pending).
      - tuning bench pin_slope_mv_per_ps; mismatch bench
+   * - J5
+     - A model bench measuring every block figure in its own run could add about 50 CPU minutes a corner to a sign-off run of about 370, against 240.
+     - medium
+     - Short runs of each block alone, two simulators at a time. The block runs took 15.55, 11.24 and 12.08 CPU minutes at tt, ss and ff before the detector's runs joined them (1.3 to 1.7 more), so tt is over the 15 (pending).
+     - model bench block_cpu_minutes at every corner
 
 Findings of the band rule study
 -------------------------------

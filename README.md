@@ -75,7 +75,8 @@ The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning -
 | `make test` | what CI runs: builds the logic, runs the unit tests, then `signoff run -j 24 signoff/liemdll.toml` whole, then prints signoff/pending |
 | `make tuning`, `make prescaler`, `make divider`, `make mismatch`, `make standby`, `make model` | one bench at one corner (CORNER=tt by default) |
 | `make behavioural` | the closed loop with behavioural blocks and the real logic in co-simulation, built by Verilator (LOGIC_SIMULATOR=icarus for Icarus Verilog) |
-| `make model-parameters` | the model's corner includes from the tuning tables in tests/cases/ |
+| `make model-include`, `make model-includes` | copy a model bench run's include and tuning table into model/CORNER/ (CORNER and MODEL_RUN), or all three from the folders under MODEL_RUNS |
+| `python3 -m model.detector_runs` | the model's detector offset, clock to early, aperture and select margin at the 5.0 GHz end, in the environment that `signoff sim` gives a bench (doc/notes/model-detector-runs.md) |
 | `make logic` | the whole logic closed around the model at tt, ss and ff, and the reset test |
 | `make model-lock` | the logic closed around the model from preset codes at one corner (CORNER=tt by default) |
 | `make plots` | the tuning and lock plots from the last sign-off run's tables |
@@ -124,7 +125,7 @@ At ss the code ended 0.532 codes above its calibration and was still climbing at
 
 model/liemdll_model.sv is the analog side of the loop in real-number SystemVerilog: the reference source and refbuf, the ring with its band and DAC, the DAC filter and its bypass, bias and wake, the divider (N = 4P + S), the retime's select window and miss flop, and the detector. Its ports face the logic's analog ports with the same names, and a bench drives its temperature, reference period and phase, and a stuck divider output. It runs under Verilator with `--timing`. Times are in picoseconds and frequencies in gigahertz.
 
-The ring runs at f(band, u), where u is the DAC current in units of its step. Between two neighbouring points a and b of the corner's tuning table, f = f_a (u / u_a)^k with k = ln(f_b / f_a) / ln(u_b / u_a), the law the tuning bench interpolates by. u is 100 + x for a uniform DAC (the tuning bench's base of 100 units), or the DAC bench's currents at each code when given. x is the filtered code plus a drift of the code per degree away from the corner temperature, taken for each band from the table's rows at the moved temperature in the nearest band that has them. The filter is a first-order low pass of the DAC code with the time constant R C of the DAC netlist at the corner's spread, or the measured bypassed time constant while relock is high. The sleeping DAC carries no current, and the ring cannot run until the standby bench's wake count of reference cycles has passed since sleep fell.
+The ring runs at f(band, u), where u is the DAC current in units of its step. Between two neighbouring points a and b of the corner's tuning table, f = f_a (u / u_a)^k with k = ln(f_b / f_a) / ln(u_b / u_a), the law the tuning bench interpolates by. u is 100 + x for a uniform DAC (the tuning bench's base of 100 units), or the DAC bench's currents at each code when given. x is the filtered code plus a drift of the code per degree away from the corner temperature, taken for each band from the table's rows at the moved temperature in the nearest band that has them. The filter is a first-order low pass of the DAC code with the time constant R C of the DAC netlist at the corner's spread, or the measured bypassed time constant while relock is high. BYPASS_FALL_TIME, when set, gives a falling code its own bypassed time constant; the loop bench's agreement run sets the one-code fall it measures, and every other bench leaves it at 0. The sleeping DAC carries no current, and the ring cannot run until the wake count of reference cycles has passed since sleep fell.
 
 The ring counts N edges from a restart on a reference edge. The select opens a fixed delay after the ring's fall before the Nth edge, so that at 5.0 GHz it opens the divider bench's select margin before the ring's own edge. A reference inside the window replaces the Nth edge (with RETURN_SLOPE, the return map's slope, the ring restarts that share of its own error from the reference, 0 by default), a later one stalls the ring and replaces it, and one that is already high when the select opens is reported as a miss and the select times the edge. The detector samples fb, the ring's own edges, at the reference edge plus its offset (ring edge less reference at the flip, the mismatch bench's sign), so it reads early when the ring's own edge leads by more than the offset. Within the aperture around an fb edge the decision is a bit of a fixed-seed xorshift generator. early follows its clock by the mismatch bench's clock-to-early delay. div_out rises at the start of each count and falls half a count later.
 
