@@ -57,14 +57,14 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | reference spur (dBc) | at most -30 | -42.23 | -31.02 | -50.32 | loop |
 | duty in lock (%) | 45 to 55 | 45.44 to 51.44 | 46.98 to 53.61 | 44.20 to 49.60 | loop |
 | power in lock (mW) | at most 6 at tt | 1.623 | 1.077 | | loop |
-| model against transistors on the phase step (%) | at most 20 | 25.03 | 16.55 | 39.26 | loop |
-| loop bench CPU minutes | 30 | 66.91 | 57.20 | 78.67 | loop |
+| model against transistors on the phase step (%) | at most 20 | 25.03 | 16.55 | 23.34 | loop |
+| loop bench CPU minutes | 30 | 66.91 | 57.20 | 84.98 | loop |
 | random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 2.134 | | | model |
 | relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 17 | 24 | 18 | model |
 | tracking bandwidth (MHz) | at most 5 | 1.564 | 3.299 | 1.256 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24). With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock and bandwidth figures from the model bench in the sign-off run of `.ci/run` on commit 022ca75 (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24), except the model agreement and CPU minutes, which come from the same command on commit 3c1c75d, where the model takes the free ring's gain and the bypassed filter's one-code steps measured in the same run. Every other ff figure of that run equals that of b91086a. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock and bandwidth figures from the model bench in the sign-off run of `.ci/run` on commit 022ca75 (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
