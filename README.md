@@ -59,12 +59,12 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | power in lock (mW) | at most 6 at tt | 1.623 | 1.077 | | loop |
 | model against transistors on the phase step (%) | at most 20 | 25.03 | 16.55 | 23.34 | loop |
 | loop bench CPU minutes | 30 | 66.91 | 57.20 | 84.98 | loop |
-| random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 2.134 | | | model |
-| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 17 | 24 | 18 | model |
-| tracking bandwidth (MHz) | at most 5 | 1.564 | 3.299 | 1.256 | model |
+| random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 1.275 | | | model |
+| relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 11 | 21 | 18 | model |
+| tracking bandwidth (MHz) | at most 5 | 2.352 | 2.869 | 1.433 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24), except the model agreement and CPU minutes, which come from the same command on commit 3c1c75d, where the model takes the free ring's gain and the bypassed filter's one-code steps measured in the same run. Every other ff figure of that run equals that of b91086a. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the relock and bandwidth figures from the model bench in the sign-off run of `.ci/run` on commit 022ca75 (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24), except the model agreement and CPU minutes, which come from the same command on commit 3c1c75d, where the model takes the free ring's gain and the bypassed filter's one-code steps measured in the same run. Every other ff figure of that run equals that of b91086a. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the jitter, relock and bandwidth figures from `signoff sim signoff/liemdll.toml model --corner C` on commit f0a01d5, whose block runs measure the tuning points, DAC law, bypassed filter, wake count, detector and select figures at the corner and, at tt, the injection strength (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The jitter estimate shapes the noise with the injection strength of 1.277 measured on the injected ring (1 less its return map's slope of -0.277 after a 20 ps step, against -0.280 in the loop bench) and passes the detector's noise at the measured bandwidth, where the sign-off run on 022ca75 took the strength as 1 and the 5 MHz ceiling and gave 2.135 ps (doc/notes/injection-strength.md). The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
@@ -142,20 +142,22 @@ The ring counts N edges from a restart on a reference edge. The select opens a f
 
 The checks are immediate assertions (Verilator `--assert`), each counted and printed by name: code_in_range (no DAC code of 0 or 127 while injecting), miss_when_slow (a miss only with the ring's own edge after the reference), lock_held (lock falls only after sleep, a stopped ring, or a change of temperature, reference, N or divider output), wake (no release before the wake count), divider_ratio (S not above P) and select_before_edge (the select opens before the framed edge).
 
-model/parameters.py writes a corner's include, model/CORNER/liemdll_parameters.svh, from the tuning table and the block figures, given on its command line or read from the benches' logs. `make model-parameters` writes all three from tests/cases/tuning_CORNER.csv with the figures that the Makefile lists, and the includes are committed as generated.
+The model bench writes each corner's include into its run folder from its own block runs: free-running ring runs at the band ends, the trial code and the lock codes of N = 12 to 20, the DAC law of bias and DAC alone, the bypassed filter step, the wake transient of bias, DAC and filter alone, and the detector's and retime's runs of model/detector_runs.py (doc/notes/model-bench.md, doc/notes/model-detector-runs.md). model/parameters.py writes the include from those figures. Relock, the jitter transfer and the noise budget then run on it.
 
-| parameter | tt | ss | ff | source |
+| parameter | tt | ss | ff | source in the model bench |
 |---|---|---|---|---|
 | filter time constant (ns) | 16.0 | 22.08 | 10.88 | R C of the DAC netlist |
-| bypassed time constant (ns) | 1.953 | 3.840 | 1.015 | model/filter_step.py, vn, slower than vp |
-| wake count (cycles) | 10 | 15 | 7 | standby bench |
-| select margin at 5 GHz (ps) | 37.7 | 29.9 | 47.4 | divider bench |
-| detector offset at the 5.0 GHz end (ps) | -3.45 | -8.96 | +0.36 | mismatch bench, doc/notes/detector-bench-present-ring.md |
-| clock to early (ps) | 29.94 | 41.69 | 22.25 | mismatch bench |
-| aperture (ps) | 0.000244 | 0.000244 | 0.000244 | mismatch bench at tt, used at every corner |
-| drift at the 5.0 GHz point (codes per degree) | 0.071 hot, 0.076 cold | 0.015 | 0.160 | tuning table |
+| bypassed time constant (ns) | 1.427 | 2.596 | 0.765 | model/filter_step.py with relock high, the slower of vn and vp |
+| wake count (cycles) | 6 | 8 | 5 | wake of bias, DAC and filter alone |
+| DAC current at codes 0 and 127 (µA) | 93.601, 211.904 | 81.811, 183.496 | 114.388, 259.237 | DAC law of bias and DAC alone |
+| select margin at 5 GHz (ps) | 40.62 | 30.57 | 50.21 | model/detector_runs.py |
+| detector offset at the 5.0 GHz end (ps) | -0.178 | +4.734 | -1.226 | model/detector_runs.py |
+| clock to early (ps) | 30.14 | 41.74 | 22.40 | model/detector_runs.py |
+| aperture (ps) | 0.0390 | 0.2119 | 0.0030 | model/detector_runs.py |
 
-The bypassed time constants come from `python3 -m model.filter_step FOLDER OUT --vdd V` on the bias and DAC of the tuning bench's netlist in the sign-off run of 691168d (schematic, 2026-12-23), a step from code 60 to 68 read at 1 - 1/e. The same runs give 15.2, 22.4 and 9.5 ns with the resistor in (schematic). They ran on the DAC before its diodes were widened and have not been run again, so the wake count, select margin, detector figures and bypassed time constants of the includes all come from earlier circuits, while the tuning law and drift come from the present ring's tables (tests/cases/README.md). The drifts are the magnitudes that the include holds.
+The block figures come from `signoff sim signoff/liemdll.toml model --corner C` on commit bf25c93 (ss on 886451e) and the detector figures from `python3 -m model.detector_runs` on commit 06e0965 (schematic, 2026-12-24). The aperture is the width in pin skew about the flip within which early settles more than 10 ps later than it does 10 ps from the flip on the same side.
+
+The committed includes in model/CORNER/, which the logic bench and `make model-lock` read, are still generated by model/parameters.py from tests/cases/tuning_CORNER.csv with earlier figures: bypassed time constants of 1.953, 3.840 and 1.015 ns, wake counts of 6, 10 and 5, select margins of 37.7, 29.9 and 47.4 ps, detector offsets of -3.45, -8.96 and +0.36 ps, clock to early of 29.94, 41.69 and 22.25 ps, and an aperture of 0.000244 ps, the bisection's floor. With the model bench's tt include the logic bench failed two cases while the calibration ended on a whole code (doc/notes/model-bench.md), and the bench has not been run on the measured includes since the calibration takes a fraction (pending). `make model-include CORNER=C MODEL_RUN=FOLDER` copies a run's include and tuning table into model/C/.
 
 ### Lock from preset codes
 
