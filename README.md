@@ -226,10 +226,10 @@ The failure, relock and loss counts are from `python3 -m benches.logic` on commi
 |---|---|
 | circuits/ | one subcircuit a file; circuits/README.md gives the conventions (wire loads, junction areas, ports) |
 | rtl/ | the loop controller, one module a file |
-| model/ | the loop model, its corner includes and their generator, the filter step and the model's lock bench |
-| benches/ | bench scripts, the co-simulation wrapper, the behavioural loop and the plot generators |
-| sim/ | ngspice runner, the measurements (edges, frequency, duty, spur, power, lock, window close, return map), the code search, the DAC table reader and the band rule's trial code |
-| model/ | the random-jitter budget: charge-kick sensitivities, frozen-bias .noise and the injection shaping (doc/notes/noise-budget.md) |
+| model/ | the loop model, its corner includes and their generator, the filter step, the model's lock bench, and the detector, select and injection runs of the model bench |
+| benches/ | bench scripts, the model bench's block runs, the co-simulation wrapper, the behavioural loop and the plot generators |
+| sim/ | ngspice runner, the measurements (edges, frequency, duty, spur, power, lock, window close, return map, select delays), the code search, the DAC table reader, the band rule's trial code, and the detector's window-run deck and flip search |
+| model/ | the random-jitter budget: charge-kick sensitivities, frozen-bias .noise, the injection shaping and the injection strength from the injected ring's return map (doc/notes/noise-budget.md, doc/notes/injection-strength.md) |
 | tests/ | unit tests of the measurements and the logic, test cases and planted faults |
 | doc/ | the design review, design notes and failure notes, plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
