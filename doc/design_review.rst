@@ -39,7 +39,7 @@ First review
      - An early reference (ring slow) is neither injected nor flagged, and the loop slips without tripping loss of lock.
      - high
      - The loop approaches lock from the fast side, and a window-miss flop reports a reference that came before the select.
-     - the miss flop is in the retime block and the logic treats a miss as late. The model relock at ss and the ten transistor cycles started slow come with the model and are pending.
+     - the miss flop is in the retime block and the logic treats a miss as late; divider bench miss_errors; logic bench miss_blanking and loss_by_misses; model bench relock_cycles from the highest and lowest codes the search can select, heated and cooled, with the model's one-sided window and miss (relock misses 16 cycles at ss and ff, pending); the model's miss_when_slow check in every logic bench case
    * - R6
      - A constant-gm bias drifts the ring by 30 to 60 codes per 20 °C at a fixed code.
      - high
@@ -180,7 +180,7 @@ Review of the revised plan
      - A wake start at 8 codes a decision, acting on a decision made before the last code change reached the ring, stepped twice and ended far on the slow side, where the window recovers only the select margin a cycle.
      - high
      - The first step is no larger than the worst drift, and above a quarter code the integrator acts on every second decision with the modulator off and the filter resistor bypassed. The loop bench's settling run, and the whole transistor run of `make loop-full`, start 2 codes fast at 1 code a decision.
-     - logic testbench (tests/rtl) for the coarse rule; loop bench settling run from 2 codes fast at 1 code a decision. The model relock from the extreme codes is not built yet (pending).
+     - logic testbench (tests/rtl) for the coarse rule; loop bench settling run from 2 codes fast at 1 code a decision; model bench relock_cycles from the highest and lowest codes the search can select, 11, 21 and 18 cycles at tt, ss and ff on commit f0a01d5 (ss and ff over 16, pending)
    * - G2
      - Taking the band loads off fb leaves the mux data gates on the pins, so the slope rises only to about 13 mV/ps, and wider detector buffers load the pins.
      - high
