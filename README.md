@@ -44,27 +44,27 @@ Every figure is from the schematic, since nothing is drawn, and comes from the s
 | detector offset, signed mean over 20 samples (ps) | | -2.313 | +4.098 | -3.109 | mismatch |
 | offset without mismatch at the 5.0 and 3.0 GHz ends (ps) | budget 0.3 | -0.18, -2.05 | +4.73, -0.21 | -1.23, -2.94 | mismatch |
 | DAC step sigma and worst step over 20 seeds (LSB) | 0.3, above 0 | 0.148, +0.36 | 0.126, +0.41 | 0.164, +0.35 | mismatch |
-| mismatch bench CPU minutes | 15 | 15.94 | 16.48 | 24.64 | mismatch |
+| mismatch bench CPU minutes | 15 | 21.01 | 18.92 | 20.58 | mismatch |
 | standby current (µA) | stretch 10 at tt | 2.0103 | 5.6303 | 2.5931 | standby |
 | wake from standby (reference cycles) | relock budget 4 | 6 | 10 | 5 | standby |
 | closed loop locked at 5.0 GHz, both runs | 1 | 1 | 1 | 1 | loop |
-| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | 1.78 | 1.07 | 3.77 | loop |
-| code less the lock code at the fitted flip over the eight cycles, worst | within 0.5 | -0.074 | +0.015 | | loop |
-| cycle at which the transistor run reached the tracking gain | at most 12 | 9 | 8 | | loop |
-| detector flip fitted from the transistor cycles (ps) | | +0.43 | +0.44 | | loop |
-| return-map slope after the 20 ps check step | plan 0.5 | -0.280 | -0.474 | -0.163 | loop |
-| select margin of the transistor cycles (ps) | budget 15 | 39.71 | 28.54 | | loop |
-| reference spur (dBc) | at most -30 | -42.23 | -31.02 | -50.32 | loop |
-| duty in lock (%) | 45 to 55 | 45.44 to 51.44 | 46.98 to 53.61 | 44.20 to 49.60 | loop |
-| power in lock (mW) | at most 6 at tt | 1.623 | 1.077 | | loop |
-| model against transistors on the phase step (%) | at most 20 | 25.03 | 16.55 | 23.34 | loop |
-| loop bench CPU minutes | 30 | 66.91 | 57.20 | 84.98 | loop |
+| worst injected-edge error of the eight transistor cycles in lock (ps) | 5 | 1.81 | 1.02 | 3.77 | loop |
+| code less the lock code at the fitted flip over the eight cycles, worst | within 0.5 | -0.074 | -0.014 | -0.136 | loop |
+| cycle at which the transistor run reached the tracking gain | at most 12 | 9 | 9 | 10 | loop |
+| detector flip fitted from the transistor cycles (ps) | | +0.42 | +0.30 | +0.50 | loop |
+| return-map slope after the 20 ps check step | plan 0.5 | -0.276 | -0.401 | -0.163 | loop |
+| select margin of the transistor cycles (ps) | budget 15 | 39.68 | 28.58 | 46.56 | loop |
+| reference spur (dBc) | at most -30 | -42.36 | -31.20 | -50.32 | loop |
+| duty in lock (%) | 45 to 55 | 45.42 to 51.47 | 46.52 to 53.59 | 44.20 to 49.60 | loop |
+| power in lock (mW) | at most 6 at tt | 1.623 | 1.077 | 2.461 | loop |
+| model against transistors on the phase step (%) | at most 20 | 15.15 | 11.52 | 23.34 | loop |
+| loop bench CPU minutes | 30 | 60.27 | 52.97 | 77.30 | loop |
 | random jitter, 1 to 125 MHz, estimate (ps rms) | at most 4 at tt | 1.275 | | | model |
 | relock after 20 °C asleep, worst case (reference cycles) | at most 16 | 11 | 21 | 18 | model |
 | tracking bandwidth (MHz) | at most 5 | 2.352 | 2.869 | 1.433 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows at tt and ss come from the sign-off run of `.ci/run` on commit 022ca75 (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct). Its ff loop bench stopped in a free-running ring deck's operating point under KLU, which this state mends, and the ff column comes from `signoff sim signoff/liemdll.toml loop --corner ff` on commit b91086a, which mends it (schematic, 2026-12-24), except the model agreement and CPU minutes, which come from the same command on commit 3c1c75d, where the model takes the free ring's gain and the bypassed filter's one-code steps measured in the same run. Every other ff figure of that run equals that of b91086a. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). Offline on the same recorded runs, with the free ring's gain about the lock code and the bypassed filter's one-code rise and fall that the loop bench now measures, the model gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (the model against the recorded transistor cycles, filter-step decks on the recorded netlists, schematic, 2026-12-24, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the jitter, relock and bandwidth figures from `signoff sim signoff/liemdll.toml model --corner C` on commit f0a01d5, whose block runs measure the tuning points, DAC law, bypassed filter, wake count, detector and select figures at the corner and, at tt, the injection strength (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The jitter estimate shapes the noise with the injection strength of 1.277 measured on the injected ring (1 less its return map's slope of -0.277 after a 20 ps step, against -0.280 in the loop bench) and passes the detector's noise at the measured bandwidth, where the sign-off run on 022ca75 took the strength as 1 and the 5 MHz ceiling and gave 2.135 ps (doc/notes/injection-strength.md). The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows come from the sign-off run of `.ci/run` on commit 0a9e2ce in a fresh clone with an empty HOME (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct), where the model takes the free ring's gain about the lock code and the bypassed filter's one-code rise and fall measured in the same run. The mismatch CPU minutes come from the same run. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). The same model on the recorded transistor cycles of the sign-off run on 022ca75 gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (tests/test_loop_agreement.py, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the jitter, relock and bandwidth figures from `signoff sim signoff/liemdll.toml model --corner C` on commit f0a01d5, whose block runs measure the tuning points, DAC law, bypassed filter, wake count, detector and select figures at the corner and, at tt, the injection strength (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The jitter estimate shapes the noise with the injection strength of 1.277 measured on the injected ring (1 less its return map's slope of -0.277 after a 20 ps step, against -0.280 in the loop bench) and passes the detector's noise at the measured bandwidth, where the sign-off run on 022ca75 took the strength as 1 and the 5 MHz ceiling and gave 2.135 ps (doc/notes/injection-strength.md). The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
