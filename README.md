@@ -22,7 +22,7 @@ No gate stands in the reference path. The mux's reference branch, cut at both ra
 
 ## Results
 
-Every figure is from the schematic, since nothing is drawn, and comes from the sign-off run of `.ci/run` on commit 1e384b1 (2026-12-23), in which every bench ran at once on 8 cores, unless its row says otherwise. That run's divider bench stopped at ss and ff on a time step at the very end of a free ring run, which is mended (doc/notes/divider-simulation.md), and the divider figures come from `signoff sim signoff/liemdll.toml divider --corner C` on the mended bench (commit 0cfc52f, 2026-12-23). Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
+Every transistor figure is from the schematic, since nothing is drawn, and the jitter, relock, bandwidth and model agreement rows are from the model, as their rows say. A figure comes from the sign-off run of `.ci/run` on commit 1e384b1 (2026-12-23), in which every bench ran at once on 8 cores, unless its row says otherwise. That run's divider bench stopped at ss and ff on a time step at the very end of a free ring run, which is mended (doc/notes/divider-simulation.md), and the divider figures come from `signoff sim signoff/liemdll.toml divider --corner C` on the mended bench (commit 0cfc52f, 2026-12-23). Figures that miss a limit stand in signoff/pending. The figures of earlier rings are kept in doc/notes/.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
