@@ -64,7 +64,7 @@ Every transistor figure is from the schematic, since nothing is drawn, and the j
 | tracking bandwidth (MHz) | at most 5 | 2.352 | 2.869 | 1.433 | model |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic |
 
-The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows come from the sign-off run of `.ci/run` on commit 0a9e2ce in a fresh clone with an empty HOME (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct), where the model takes the free ring's gain about the lock code and the bypassed filter's one-code rise and fall measured in the same run. The mismatch CPU minutes come from the same run. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). The same model on the recorded transistor cycles of the sign-off run on 022ca75 gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (tests/test_loop_agreement.py, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the jitter, relock and bandwidth figures from `signoff sim signoff/liemdll.toml model --corner C` on commit f0a01d5, whose block runs measure the tuning points, DAC law, bypassed filter, wake count, detector and select figures at the corner and, at tt, the injection strength (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The jitter estimate shapes the noise with the injection strength of 1.277 measured on the injected ring (1 less its return map's slope of -0.277 after a 20 ps step, against -0.280 in the loop bench) and passes the detector's noise at the measured bandwidth, where the sign-off run on 022ca75 took the strength as 1 and the 5 MHz ceiling and gave 2.135 ps (doc/notes/injection-strength.md). The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
+The band and code-gain rows come from `signoff sim signoff/liemdll.toml tuning --corner C` with the trial code at 88 (schematic, 2026-12-24, doc/notes/band-rule.md). The loop rows come from the sign-off run of `.ci/run` on commit 0a9e2ce in a fresh clone with an empty HOME (2026-12-24, every bench at once on 8 cores, schematic, and the model for model_error_pct), where the model takes the free ring's gain about the lock code and the bypassed filter's one-code rise and fall measured in the same run. The mismatch CPU minutes come from the same run. With the trial code at 88 ss locks in band 0 (doc/notes/loop-one-sided-lock.md). The same model on the recorded transistor cycles of the sign-off run on 022ca75 gives 15.20 % at tt, 12.68 % at ss and 23.34 % at ff (tests/test_loop_agreement.py, doc/notes/loop-model-agreement.md). The mismatch rows come from `signoff sim signoff/liemdll.toml mismatch --corner C` on commits bd2da5d (tt) and baf032c (ss, ff) (2026-12-24), whose runs of each seed start from one start-up run and whose DAC tables come from transient runs that hold each code 100 ns (doc/notes/dac-held-codes.md); every figure of theirs but the worst DAC step at tt and ff (0.3614 and 0.3482 against 0.3613 and 0.3481) equals that of the sign-off run of `.ci/run` on commit 022ca75, and the prescaler figures at ff and the period shift and pin slope from `signoff sim` after the shorter prescaler search and period-shift runs (doc/notes/signoff-run-time.md). Three attempts at driving stage 3 and the replica from a fixed light bias broke the range at ff, and the best gave an fb slope of 9.29 mV/ps at tt (doc/notes/ring-stage3-drive.md). At the four corner crossings the tuning and divider benches meet every row on the present ring, with a highest frequency of 6.5979 GHz and a close margin of 22.0 ps at the least, both at slow and cold (commit 2df425c, doc/notes/corner-crossings.md). The standby bench's figures at tt, ss and ff come from `signoff sim signoff/liemdll.toml standby --corner C` with the nbias keeper, and the jitter, relock and bandwidth figures from `signoff sim signoff/liemdll.toml model --corner C` on commit f0a01d5, whose block runs measure the tuning points, DAC law, bypassed filter, wake count, detector and select figures at the corner and, at tt, the injection strength (model with schematic block runs, 2026-12-24); the sign-off run judges standby at tt alone. The relock figures take TIMING.wake_cycles at the corner's wake count of 6, 8 and 5 cycles. The jitter estimate shapes the noise with the injection strength of 1.277 measured on the injected ring (1 less its return map's slope of -0.277 after a 20 ps step, against -0.280 in the loop bench) and passes the detector's noise at the measured bandwidth, where the sign-off run on 022ca75 took the strength as 1 and the 5 MHz ceiling and gave 2.135 ps (doc/notes/injection-strength.md). The tracking bandwidth is the -3 dB frequency of the jitter transfer of the logic closed around the model at the tracking step of 2^-8 code (doc/notes/model-tracking-bandwidth.md). The jitter is a model estimate from the schematic with the BSIM-CMG default noise parameters, and relock and bandwidth come from the model with the drift of schematic ring runs and block figures of earlier circuits (signoff/pending, plan:model-detector-offset). At ss with every wire load doubled (`signoff sim signoff/liemdll.toml tuning --corner ss --at wire_cap=0.3e-15`, commit 4e64a0e) the ring reaches 5.84 GHz and the lock code is 37.4 in band 0 at 0.31 % a code (doc/notes/ring-slow-corner-speed.md). doc/plots/ still shows the lock transients and bands of the ring before the present one, drawn by benches/plot_loop.py and benches/plot_tuning.py from the sign-off run on commit 691168d, and they have not been redrawn.
 
 ## Running
 
@@ -178,7 +178,7 @@ liemdll_ctrl runs on ref_r, APB included, and is built from one module a file in
 
 The band search tries bands at code 88 by bisection and keeps the slowest whose divider count is fast, then finds the code by successive approximation. A window is 2048 reference cycles, in which the target counts 2048 and one code about 3.5 counts, and fast means 2050 or more, so the count's one-count uncertainty never orders two neighbouring codes wrongly. With the lowest fast whole code c found, the search counts c - 1/2 with the modulator on and ends there if it counts fast, or else finds the lowest fast sixteenth of a code above it in three more windows, so the ring dithers while the window counts and the count averages it. It ends between 0.049 % and 0.098 % plus half a code's step above the target, within 0.5 % for a step of up to 0.80 % a code, and a code moves the ring by 0.18 to 0.49 % at the 3.0 and 5.0 GHz lock points of the corners and crossings (doc/notes/band-rule.md, doc/notes/logic-calibration-fraction.md). The integrator takes the fractional code, and the DAC holds c, the nearest whole code above, until the modulator comes on in tracking. Code 1 ends whole. If no band is fast at code 88, the codes of band 0 are searched. A code still slow at 126, which would leave no code above for tracking, or still fast at 0 moves the search one band faster or slower, once. A search that rails again, or rails where no band is left, sets STATUS.calibration_failed and leaves the logic asleep with injection off until a recalibration. div_out is counted in its own clock domain by a Gray counter synchronised into the reference domain by two flops.
 
-Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-8 code (gain index 11). While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step.
+Tracking starts at TIMING.first_gain (4 codes a decision) and the step halves at every reversal down to the tracking gain of 2^-8 code (gain index 11). While the step is a quarter code or more the modulator is off, relock is high and only a decision made after the last code change reached the ring counts. Lock is set after 16 decisions at the tracking gain with no miss and no railed code. Loss of lock is four misses in 16 cycles or 128 equal decisions at the tracking gain, an integer code of 0 or 127, or a divider count outside 255 to 257 over a window of 256 cycles. It sets STATUS.loss_of_lock and starts a calibration, except under override, where tracking goes on. A new N and CONTROL.recalibrate calibrate again. Standby (the pin or CONTROL.standby) is taken in tracking: run falls, sleep rises, and band and code are kept. On wake the code is preset TIMING.drift_codes toward fast, the bias waits the wake count and the handoff and tracking follow from the first step. At the reset value of 16 the ring restarts 16 cycles after the wake, so relock misses the specification's 16 cycles.
 
 | address | register | bits | reset |
 |---|---|---|---|
